@@ -1,0 +1,91 @@
+import collections
+import pathlib
+import re
+
+from dolcap.capdac import Law
+
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+class ExtractionError(Exception):
+    pass
+
+
+class Extraction:
+    """Capacitors of a flat extracted netlist: MIM devices by (top, bottom) and wiring by net pair."""
+
+    def __init__(self, path, law: Law):
+        self.path = pathlib.Path(path)
+        self.mim = collections.defaultdict(float)
+        self.devices = collections.Counter()
+        self.wiring = collections.defaultdict(float)
+        self.ports = []
+        try:
+            text = self.path.read_text()
+        except FileNotFoundError:
+            raise ExtractionError(f"{self.path}: file not found") from None
+        lines = []
+        for number, line in enumerate(text.splitlines(), start=1):
+            if line.startswith("+") and lines:
+                lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+            else:
+                lines.append((number, line))
+        for number, line in lines:
+            self.read_line(number, line.strip(), law)
+        if not self.ports:
+            raise ExtractionError(f"{self.path}: no .subckt line")
+        if not self.devices:
+            raise ExtractionError(f"{self.path}: no {MIM} device")
+
+    def read_line(self, number, line, law):
+        fields = line.split()
+        if not fields or line.startswith("*") or fields[0].lower() in (".ends", ".end"):
+            return
+        head = fields[0].lower()
+        if head == ".subckt":
+            self.ports = fields[2:]
+        elif head.startswith("x") and len(fields) >= 4 and fields[3] == MIM:
+            sizes = dict(re.findall(rf"(\w+)=({NUMBER})", " ".join(fields[4:])))
+            if "w" not in sizes or "l" not in sizes:
+                raise ExtractionError(f"{self.path}: line {number}: {MIM} without w and l")
+            side_w, side_l = float(sizes["w"]) + law.edge_um, float(sizes["l"]) + law.edge_um
+            self.mim[(fields[1], fields[2])] += law.area_ff_um2 * side_w * side_l
+            self.devices[(fields[1], fields[2])] += 1
+        elif head.startswith("c") and len(fields) >= 4 and re.fullmatch(rf"({NUMBER})([afpnum]?)F?", fields[3], re.I):
+            value, unit = re.fullmatch(rf"({NUMBER})([afpnum]?)F?", fields[3], re.I).groups()
+            pair = tuple(sorted(fields[1:3]))
+            self.wiring[pair] += float(value) * SCALE[unit.lower()] * 1e15
+        else:
+            raise ExtractionError(f"{self.path}: line {number}: not read: {line[:60]}")
+
+    def between(self, first, second):
+        return self.wiring.get(tuple(sorted((first, second))), 0.0)
+
+    def capacitance(self, top, bottom):
+        """MIM plus wiring between two nets, in fF, and the number of MIM devices."""
+        return self.mim[(top, bottom)] + self.between(top, bottom), self.devices[(top, bottom)]
+
+
+def unit_figures(extraction, main=("D11", "D10", "D9", "D8", "D7", "D6"), sub=("D5", "D4", "D3", "D2", "D1", "D0")):
+    """Extracted unit, bridge and the parasitics of X and Y that the sub-DAC weight depends on."""
+    figures = {}
+    for name, top, bits in (("main", "X", main), ("sub", "Y", sub)):
+        total, count = 0.0, 0
+        for bit in bits:
+            capacitance, devices = extraction.capacitance(top, bit)
+            if not devices:
+                raise ExtractionError(f"{extraction.path}: no {MIM} from {top} to {bit}")
+            figures[f"unit_{bit}_ff"] = capacitance / devices
+            total += capacitance
+            count += devices
+        figures[f"unit_{name}_ff"] = total / count
+    bridge, devices = extraction.capacitance("Y", "X")
+    if devices != 1:
+        raise ExtractionError(f"{extraction.path}: {devices} bridge devices from Y to X, expected 1")
+    figures["bridge_ff"] = bridge
+    figures["c_xy_ff"] = extraction.between("X", "Y")
+    figures["cp_x_ff"] = extraction.between("X", "VSS")
+    figures["cp_y_ff"] = extraction.between("Y", "VSS")
+    return figures

@@ -1,0 +1,176 @@
+import json
+import math
+import os
+import pathlib
+
+from dolcap import capdac, kit
+from dolcap.unitcell import GRID_UM, UnitCell, snap
+from dolcap.write import magic, xschem
+
+VERSION = 1
+CELL = "sar_dac"
+PORTS = ["X", "Y"] + [f"D{index}" for index in range(11, -1, -1)] + ["VSS"]
+
+SPECIFICATION = {
+    "bits": 12,
+    "vref_v": 3.3,
+    "fs_hz": 2000.0,
+    "temp_c": 27.0,
+    "yield_target": 0.94,
+    "samples": 4000,
+    "seed": 1,
+}
+ARRAY = {"bits": list(capdac.BITS), "bridge_units": 1, "sub_dummy": False}
+LAYOUT = {"columns": 9, "rows": 7, "dummy_um": 2.0}
+
+
+class SizingError(Exception):
+    pass
+
+
+def source(fact, root):
+    path = os.path.relpath(fact.path, root)
+    return {"value": fact.value, "unit": fact.unit, "source": f"$PDK_ROOT/{path}:{fact.line}"}
+
+
+def rounded(value, digits=6):
+    if isinstance(value, dict):
+        return {key: rounded(item, digits) for key, item in value.items()}
+    if isinstance(value, float):
+        return float(f"{value:.{digits}g}") if math.isfinite(value) else value
+    return value
+
+
+def array_area(w, rules):
+    plan = magic.plan_dac({"unit": {"w_um": w}, "layout": LAYOUT, "array": ARRAY}, rules)
+    x0, y0, x1, y1 = plan.boundary
+    return x1 - x0, y1 - y0
+
+
+def predict(law, w, facts, spec):
+    cell = UnitCell.from_rules(w, facts.rules)
+    dac = capdac.make_dac(law, cell, facts.m4_m3_overlap.value)
+    passing, worst = dac.yield_mc(spec["samples"], spec["seed"])
+    sigmas = dac.carry_sigmas()
+    total, from_vrefp, from_vcm = capdac.conversion_energy(dac, spec["vref_v"])
+    sampling = dac.sampling_capacitance_ff()
+    noise = capdac.ktc_noise_uv(sampling, spec["temp_c"] + 273.15)
+    full_scale = dac.nominal_weights().sum() * spec["vref_v"] * 1e6
+    width, height = array_area(w, facts.rules)
+    return cell, dac, {
+        "dnl_yield": passing,
+        "dnl_sigma_lsb": sigmas,
+        "worst_carry": capdac.worst_carry(sigmas)[0],
+        "dnl_sigma_main_carry_lsb": sigmas["D11"],
+        "dnl_sigma_main_carry_hand_lsb": 64 * math.sqrt(63) * dac.sigma_unit * dac.mim_ff / dac.unit_ff,
+        "dnl_sigma_main_carry_mc_lsb": float(dac.main_carry_mc(spec["samples"], spec["seed"]).std()),
+        "sampling_capacitance_ff": sampling,
+        "ktc_noise_uv": noise,
+        "ktc_noise_lsb": noise / (full_scale / 4096),
+        "dac_energy_pj": total * 1e12,
+        "dac_energy_vrefp_pj": from_vrefp * 1e12,
+        "dac_energy_vcm_pj": from_vcm * 1e12,
+        "dac_power_nw": total * spec["fs_hz"] * 1e9,
+        "array_width_um": width,
+        "array_height_um": height,
+        "array_area_um2": width * height,
+    }
+
+
+def size(facts=None):
+    facts = facts or kit.load()
+    spec = SPECIFICATION
+    overlap = facts.m4_m3_overlap.value
+    law = capdac.combined_law(facts)
+    w = capdac.smallest_unit(law, facts.rules, overlap, spec["yield_target"], spec["samples"], spec["seed"])
+    cell, dac, predicted = predict(law, w, facts, spec)
+    below = snap(w - GRID_UM)
+    below_dac = capdac.make_dac(law, UnitCell.from_rules(below, facts.rules), overlap)
+    predicted["dnl_yield_one_step_below"] = below_dac.yield_mc(spec["samples"], spec["seed"])[0]
+
+    # the other model set's law, for the caveat only
+    other = capdac.ngspice_law(facts)
+    other_w = capdac.smallest_unit(other, facts.rules, overlap, spec["yield_target"], spec["samples"], spec["seed"],
+                                   low=w)
+    _, other_dac, other_predicted = predict(other, other_w, facts, spec)
+    at_unit = capdac.make_dac(other, cell, overlap).yield_mc(spec["samples"], spec["seed"])[0]
+
+    root = facts.pdk_root
+    return rounded({
+        "generator": "dolcap size sar",
+        "version": VERSION,
+        "kit": {
+            "name": facts.kit,
+            "mim_ca": source(facts.mim_ca, root),
+            "mim_dw": source(facts.mim_dw, root),
+            "mim_mm": source(facts.mim_mm, root),
+            "mismatch_factor": source(facts.mismatch_factor, root),
+            "m4_m3_overlap": source(facts.m4_m3_overlap, root),
+            "rules": {name: source(fact, root) for name, fact in sorted(facts.rules.items())},
+        },
+        "specification": spec,
+        "array": ARRAY,
+        "layout": LAYOUT,
+        "unit": {
+            "w_um": w,
+            "l_um": w,
+            "mim_ff": dac.mim_ff,
+            "overlap_ff": dac.unit_ff - dac.mim_ff,
+            "cu_pred_ff": dac.unit_ff,
+            "sigma_pct": dac.sigma_unit * 100,
+            "pitch_x_um": cell.pitch_x,
+            "pitch_y_um": cell.pitch_y,
+            "plate_area_um2": cell.plate_area,
+        },
+        "predicted": predicted,
+        "ngspice_law_caveat": {
+            "mismatch": source(facts.ngspice_mm, root),
+            "edge": source(facts.ngspice_dw, root),
+            "perimeter": source(facts.ngspice_cperim, root),
+            "dnl_yield_at_unit": at_unit,
+            "w_um": other_w,
+            "cu_ff": other_dac.unit_ff,
+            "dac_power_nw": other_predicted["dac_power_nw"],
+            "array_area_um2": other_predicted["array_area_um2"],
+        },
+    })
+
+
+def read_sizing(path):
+    path = pathlib.Path(path)
+    try:
+        sizing = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise SizingError(f"{path}: file not found") from None
+    except json.JSONDecodeError as error:
+        raise SizingError(f"{path}: not JSON ({error.msg}, line {error.lineno})") from None
+    if not isinstance(sizing, dict) or sizing.get("version") != VERSION:
+        raise SizingError(f"{path}: version {sizing.get('version') if isinstance(sizing, dict) else None}, "
+                          f"this tool reads version {VERSION}")
+    for key in ("unit", "layout", "array"):
+        if not isinstance(sizing.get(key), dict):
+            raise SizingError(f"{path}: no '{key}' section")
+    w = sizing["unit"].get("w_um")
+    if not isinstance(w, (int, float)) or not w > 0:
+        raise SizingError(f"{path}: unit.w_um {w!r} is not a size")
+    return sizing
+
+
+def write_sizing(sizing, path):
+    path = pathlib.Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(".tmp")
+    temporary.write_text(json.dumps(sizing, indent=2) + "\n")
+    temporary.replace(path)
+
+
+def draw(sizing, folder, facts=None, command="dolcap draw sar"):
+    facts = facts or kit.load()
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    w = sizing["unit"]["w_um"]
+    written = xschem.write_dac(folder, CELL, xschem.dac_instances(), w, w, PORTS, command)
+    plan = magic.plan_dac(sizing, facts.rules)
+    script = folder / f"{CELL}.tcl"
+    script.write_text(magic.tcl(plan, command))
+    return written + [script]

@@ -1,0 +1,46 @@
+import json
+import pathlib
+
+import pytest
+
+from dolcap import cli, sar
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+SIZING = ROOT / "designs/sar_core/sizing.json"
+
+
+def test_sizing_is_repeatable():
+    assert sar.size() == json.loads(SIZING.read_text())
+
+
+def test_drawn_views_equal_the_committed(tmp_path):
+    written = sar.draw(sar.read_sizing(SIZING), tmp_path)
+    assert sorted(path.name for path in written) == ["sar_dac.sch", "sar_dac.sym", "sar_dac.tcl"]
+    for path in written:
+        assert path.read_text() == (ROOT / "designs/sar_core" / path.name).read_text()
+
+
+@pytest.mark.parametrize("text, words", [
+    (None, "file not found"),
+    ("{unit: 1", "not JSON"),
+    ('{"version": 0, "unit": {"w_um": 4}}', "version 0"),
+    ('{"version": 1, "unit": {"w_um": -4}, "layout": {}, "array": {}}', "not a size"),
+    ('{"version": 1, "unit": {"w_um": 4}, "array": {}}', "no 'layout'"),
+])
+def test_bad_sizing_fails_in_one_line(tmp_path, capsys, text, words):
+    path = tmp_path / "sizing.json"
+    if text is not None:
+        path.write_text(text)
+    assert cli.main(["draw", "sar", "--sizing", str(path), "--out", str(tmp_path / "out")]) == 2
+    message = capsys.readouterr().err
+    assert words in message and str(path) in message and message.count("\n") == 1
+    assert not (tmp_path / "out").exists()
+
+
+def test_wrong_kit_fails_in_one_line(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+    out = tmp_path / "sizing.json"
+    assert cli.main(["size", "sar", "--out", str(out)]) == 2
+    message = capsys.readouterr().err
+    assert "nokit" in message and message.count("\n") == 1
+    assert not out.exists()

@@ -1,0 +1,37 @@
+# Dolcap
+
+Dolcap sizes, draws and signs off the analog core of a slow, nanowatt 12-bit SAR ADC on SKY130.
+It finds the smallest area that still meets a fixed specification, predicts every figure from the
+kit's own numbers, and holds the prediction against ngspice on the extracted layout at corners.
+The first block is sar_core (split 6+6 MIM DAC, reference switches, two auto-zeroed preamplifiers,
+low-kickback latch, 3.3 V devices, 2 kS/s); the second is sram8t, an 8T buffer of 16 words by 12
+bits at 1.8 V. So far the capacitor DAC of sar_core is sized, drawn and through DRC, LVS and
+extraction; the datasheet is doc/sar_core.rst.
+
+## Commands
+
+    make          # sizes, draws, builds the views, runs sign-off and writes the datasheets
+    make test     # builds the views, runs pytest and `signoff run` on every configuration
+
+Both create their own Python environment in .venv on a fresh machine. `make check` runs pytest
+alone, `make views` writes the schematics, symbols and layout scripts from the committed
+designs/sar_core/sizing.json into build/designs/ and builds build/netlists/ and build/gds/ from
+there.
+
+## What it needs
+
+| tool | use |
+|---|---|
+| Python 3.11 with venv | the tool (numpy, scipy, matplotlib, klayout from PyPI) |
+| the SKY130 PDK, sky130A in $PDK_ROOT | model set libs.tech/combined, Magic and KLayout rules, xschem symbols |
+| xschem | netlist export of the schematics |
+| Magic | layout from the generated Tcl, GDS |
+| ngspice | benches |
+| signoff | the project's sign-off: DRC, LVS, extraction, specification rows and faults |
+
+`signoff run signoff/sar_core.toml` prints a verdict on its last line. Only SIGNOFF PASS is
+signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending, which lists
+every figure, cell and fault not met or built yet.
+
+The specification is signoff/sar_core.limits.toml, signoff/sram8t.limits.toml and
+signoff/tolerances.toml. They are copies of the locked specification and are never edited here.
