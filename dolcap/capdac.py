@@ -57,12 +57,16 @@ def weights(main, sub, bridge, cp_x=0.0, cp_y=0.0, c_xy=0.0):
     return np.concatenate([main * (c_yy / det)[..., None], sub * (coupling / det)[..., None]], -1)
 
 
-def levels(weight):
-    """DAC level of every bottom-plate pattern 0..4095 (bit 11 on D11)."""
+def checked(weight):
     weight = np.asarray(weight, float)
     if weight.shape[-1:] != (12,) or not np.all(np.isfinite(weight)):
         raise ValueError(f"weights of shape {weight.shape}: need twelve finite weights, D11..D0")
-    return weight @ PATTERN_BITS.T
+    return weight
+
+
+def levels(weight):
+    """DAC level of every bottom-plate pattern 0..4095 (bit 11 on D11)."""
+    return checked(weight) @ PATTERN_BITS.T
 
 
 def transfer(weight):
@@ -84,9 +88,7 @@ def transfer(weight):
 
 def carry_dnl(weight):
     """DNL at the carry of each bit D11..D1, where every lower bit flips at once."""
-    weight = np.asarray(weight, float)
-    if weight.shape[-1:] != (12,) or not np.all(np.isfinite(weight)):
-        raise ValueError(f"weights of shape {weight.shape}: need twelve finite weights, D11..D0")
+    weight = checked(weight)
     full = weight.sum(-1)
     lsb = (full - weight[..., -1]) / 4094
     steps = []

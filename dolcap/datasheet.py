@@ -51,10 +51,11 @@ def sar_core(sizing_path, extracted_path, report_path, facts=None):
     spec = sizing["specification"]
     area = report["figures"]["sar_dac.area_um2"]
     wiring = report["figures"]["sar_dac.wiring_fF"]
-    gds = pathlib.Path(report_path).parents[2] / "gds" / "sar_dac.gds"
-    run = f"signoff {report['version']}, ``signoff run signoff/sar_core.toml``, verdict {report['verdict']}"
-    if gds.is_file():
-        run += f", GDS sha256 {digest(gds)}"
+    script = report.get("inputs", {}).get("build/designs/sar_core/sar_dac.tcl")
+    if not script:
+        raise DatasheetError(f"{report_path}: the run did not read build/designs/sar_core/sar_dac.tcl")
+    run = (f"signoff {report['version']}, ``signoff run signoff/sar_core.toml``, verdict {report['verdict']}, "
+           f"on the layout script with sha256 {script[:12]}")
     extraction = f"``signoff extract signoff/sar_core.toml sar_dac``, netlist sha256 {digest(extracted_path)}"
     sizing_run = f"``dolcap size sar``, sizing.json sha256 {digest(sizing_path)}"
 
@@ -158,7 +159,7 @@ def sar_core(sizing_path, extracted_path, report_path, facts=None):
         "C_XY holds the bridge's own plate overlap, which every unit has as well: the bridge with its",
         f"wiring is {figures['bridge_ff'] - figures['unit_sub_ff']:+.3f} fF from the mean sub unit. "
         f"Cp_Y is p = {p:.3f} of a unit. With the sub array",
-        f"ideal otherwise, it narrows the sub-DAC and widens every code at a main-bit carry by about",
+        "ideal otherwise, it narrows the sub-DAC and widens every code at a main-bit carry by about",
         f"63 p / (64 + p) = {63 * p / (64 + p):.2f} LSB. The DNL bench on the extracted array and the "
         "sizing with",
         "Cp_Y are not built yet, so this is stated here as an open item, not a measured figure.",

@@ -1,6 +1,3 @@
-import math
-
-
 def common_centroid(counts, columns, rows):
     """Assign units of each bit to the sites of an odd grid, point-symmetric about its centre.
 

@@ -46,7 +46,7 @@ class Plan:
     sites: list = field(default_factory=list)
     shapes: list = field(default_factory=list)     # (layer, box)
     labels: list = field(default_factory=list)     # (name, layer, box)
-    grids: dict = field(default_factory=dict)      # name -> (columns, rows, origin, centre)
+    grids: dict = field(default_factory=dict)      # name -> (columns, rows, origin, centre, sheet, tracks, skirts)
     boundary: tuple = (0, 0, 0, 0)
 
     def add(self, layer, box):
