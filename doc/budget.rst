@@ -13,12 +13,16 @@ which adds the user and system time of signoff and its tools. The wall time is t
 =====================================  ==========  ==========
 step                                   CPU (min)   wall (min)
 =====================================  ==========  ==========
-drc of sar_dac (KLayout and Magic)     0.105       0.12
-lvs of sar_dac                         0.028       0.026
-pex of sar_dac                         0.028       0.024
-whole `signoff run`, sar_core          0.15        0.11
-`make views`                           0.035       0.016
+drc of sar_dac (KLayout and Magic)     0.100       0.065
+lvs of sar_dac                         0.028       0.012
+pex of sar_dac                         0.029       0.012
+whole `signoff run`, sar_core          0.171       0.109
+`make views`                           0.035       0.012
 =====================================  ==========  ==========
+
+The whole run's wall time is the time of the command; the other wall times are the report's
+seconds for the check. A clean clone's `.ci/run` took 37 s of wall time and 99 CPU seconds here,
+with the Python environment installed from PyPI.
 
 `dolcap size sar` takes about 40 CPU seconds (4 s of wall time on 8 cores), most of it in the
 4,000-sample yield estimates of the bisection and of the caveat's second law; the pytest suite
