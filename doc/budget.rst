@@ -21,9 +21,9 @@ whole `signoff run`, sar_core          0.171       0.109
 =====================================  ==========  ==========
 
 The whole run's wall time is the time of the command; the other wall times are the report's
-seconds for the check. A clean clone's `.ci/run` took 37 s of wall time and 99 CPU seconds here,
-with the Python environment installed from PyPI.
+seconds for the check. `.ci/run` on a clean clone of commit 8ea5c0a took 37 s of wall time and
+99 CPU seconds here, with the Python environment installed from PyPI.
 
-`dolcap size sar` takes about 40 CPU seconds (4 s of wall time on 8 cores), most of it in the
-4,000-sample yield estimates of the bisection and of the caveat's second law; the pytest suite
-repeats the sizing once. No bench simulates yet, so no ngspice time is counted here.
+`dolcap size sar`, timed with `time` on 2026-12-24, took 32 CPU seconds and 4.1 s of wall time
+on 8 cores, most of it in the 4,000-sample yield estimates of the bisection and of the caveat's
+second law; the pytest suite repeats the sizing once. No bench simulates yet, so no ngspice time is counted here.

@@ -39,6 +39,9 @@ def read_report(path):
     for check in ("drc", "lvs", "pex"):
         if report["checks"].get(check, {}).get("status") != "pass":
             raise DatasheetError(f"{path}: {check} did not pass")
+    for figure in ("sar_dac.area_um2", "sar_dac.wiring_fF"):
+        if not isinstance(report["figures"].get(figure), (int, float)):
+            raise DatasheetError(f"{path}: no figure {figure}")
     return report
 
 

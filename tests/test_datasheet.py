@@ -1,17 +1,26 @@
 import json
+import pathlib
 
 import pytest
 
-from dolcap.datasheet import DatasheetError, read_report
+from dolcap.datasheet import DatasheetError, read_report, sar_core
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "extracted"
 
 
 def report(tmp_path, **changes):
-    body = {"version": "1.6c", "verdict": "OPEN", "figures": {},
+    body = {"version": "1.6c", "verdict": "OPEN", "figures": {"sar_dac.area_um2": 7668.7, "sar_dac.wiring_fF": 984.4},
             "checks": {name: {"status": "pass"} for name in ("drc", "lvs", "pex")}}
     body.update(changes)
     path = tmp_path / "report.json"
     path.write_text(json.dumps(body))
     return path
+
+
+def test_run_without_layout_script_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="did not read build/designs/sar_core/sar_dac.tcl"):
+        sar_core(ROOT / "designs/sar_core/sizing.json", CASES / "tiny.spice", report(tmp_path, inputs={}))
 
 
 def test_passing_report_reads(tmp_path):
@@ -40,3 +49,8 @@ def test_report_without_section_fails(tmp_path):
     path.write_text(json.dumps({"version": "1.6c", "verdict": "OPEN", "checks": {}}))
     with pytest.raises(DatasheetError, match="no 'figures'"):
         read_report(path)
+
+
+def test_report_without_figure_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="no figure sar_dac.wiring_fF"):
+        read_report(report(tmp_path, figures={"sar_dac.area_um2": 7668.7}))
