@@ -1,13 +1,14 @@
 PYTHON ?= python3
 VENV := .venv
-DOLCAP := $(VENV)/bin/dolcap
+# run from the working tree, so that a patched copy of the project uses its own writers
+DOLCAP := $(VENV)/bin/python -m dolcap
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CELLS := sar_dac
 export PDK_ROOT PDK
 
-.PHONY: all size views check test signoff datasheet clean
+.PHONY: all size views extract parasitics check check-layout test signoff datasheet clean
 
 all: size views signoff datasheet
 
@@ -31,18 +32,27 @@ views: $(VENV)/.done
 	  test -s build/gds/$$cell.gds || { echo "magic wrote no build/gds/$$cell.gds"; exit 1; }; \
 	done
 
+# signoff's extraction of the views, which the tests compare with the committed parasitics
+extract: $(VENV)/.done
+	signoff extract signoff/sar_core.toml $(CELLS)
+
+parasitics: extract
+	$(DOLCAP) parasitics sar
+
 check: $(VENV)/.done
 	$(VENV)/bin/python -m pytest -q
+
+check-layout: $(VENV)/.done
+	$(DOLCAP) check-layout build/gds/sar_dac.gds
 
 signoff: $(VENV)/.done
 	signoff run signoff/sar_core.toml
 	signoff run signoff/sram8t.toml
 
-datasheet: $(VENV)/.done
-	signoff extract signoff/sar_core.toml sar_dac
+datasheet: extract
 	$(DOLCAP) datasheet sar
 
-test: views check signoff
+test: views extract check signoff
 
 clean:
 	rm -rf build

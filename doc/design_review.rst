@@ -28,8 +28,9 @@ where it stands open.
      - A mixed grid has about 100 X/Y edges, each -0.19 LSB at every sub-DAC carry.
      - Main and sub array are separate grids, each in a VSS dummy ring inside a VSS band, with a
        met3 VSS fence between them; C_XY is read from the extraction.
-     - tests/test_magic_plan.py (no X/Y shared edge), C_XY in doc/sar_core.rst from
-       ``signoff extract``. The GDS layout check is issue 3.
+     - tests/test_magic_plan.py (no X/Y shared edge in the plan); ``make check-layout``
+       (dolcap/layoutcheck.py counts X/Y edges in the GDS, tests/test_layoutcheck.py); C_XY in
+       doc/sar_core.rst from ``signoff extract``.
    * - 3
      - serious
      - Code centres from sar_dac weights alone leave about 2 LSB and 4 code errors.
@@ -45,8 +46,11 @@ where it stands open.
      - A fault patches the writer but `make views` keeps the committed layout.
      - `make views` runs the writers from the committed sizing.json into build/designs/ and builds
        the netlist and GDS from there; [[rebuilt]] holds designs/ and netlists/ equal to them.
-     - signoff rebuilt items (designs/sar_core/sar_dac.*, netlists/sar_dac.spice). The fault
-       patches are issue 3.
+     - signoff rebuilt items (designs/sar_core/sar_dac.*, netlists/sar_dac.spice). The faults
+       dummy_ring_deleted and centroid_broken patch the writer and are caught by
+       ``make check-layout`` in ``signoff run``. The Makefile and the benches run the tool as
+       ``python -m dolcap`` from the project root, because the editable install would otherwise
+       load the unpatched package of the original checkout in signoff's copy.
    * - 6
      - serious
      - Under a layout fault the kickback bench probes nets two levels down and the run is void.
@@ -79,7 +83,7 @@ where it stands open.
      - minor
      - A wildcard pending row lets a met row regress while its twin is open.
      - Narrow each wildcard in the change that first passes one of its rows.
-     - No specification row is measured yet; applies from issue 3 on.
+     - sar_core:spec:dnl_yield* was narrowed to the dnl_yield row when its bench landed.
    * - 12
      - minor
      - Magic adds the met4-over-met3 overlap, 4 % of the unit, most of the 5 % tolerance.
@@ -138,4 +142,6 @@ Layout findings from this issue
      - Partly: small dummy contacts far from the sheets, edge skirts under the sub sheet, no VSS
        band around the bridge (15.9 fF before). The rest is the sheet's fringe to the ring and
        the substrate.
-     - Open: the DNL bench and the sizing with Cp_Y (issue 3), doc/sar_core.rst.
+     - Measured: ``signoff run`` gives a DNL yield of 0.89 on 100 samples, and the prediction
+       with the extracted Cp_Y gives 0.875 (doc/sar_core.rst, Linearity). Open until the bridge
+       is trimmed, row sar_core:spec:dnl_yield.

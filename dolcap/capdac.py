@@ -7,6 +7,7 @@ from dolcap.unitcell import GRID_UM, UnitCell, snap
 
 BITS = (32, 16, 8, 4, 2, 1)
 NAMES = tuple(f"D{index}" for index in range(11, -1, -1))
+MAIN_BITS, SUB_BITS = NAMES[:6], NAMES[6:]
 CODES = 4096
 BOLTZMANN = 1.380649e-23
 
@@ -108,7 +109,11 @@ def worst_carry(sigmas):
 
 @dataclass(frozen=True)
 class Dac:
-    """Nominal 6+6 split array: unit capacitance in fF, the part that mismatches, parasitics."""
+    """Nominal 6+6 split array: unit capacitance in fF, the part that mismatches, parasitics.
+
+    main_ff, sub_ff and bridge_ff, where given, replace the ideal multiples of the unit, as when
+    each bit's capacitance is read from an extraction.
+    """
 
     unit_ff: float
     mim_ff: float
@@ -116,10 +121,25 @@ class Dac:
     cp_x: float = 0.0
     cp_y: float = 0.0
     c_xy: float = 0.0
+    main_ff: tuple | None = None
+    sub_ff: tuple | None = None
+    bridge_ff: float | None = None
+
+    @classmethod
+    def from_parasitics(cls, figures, mim_ff, sigma_unit, main=MAIN_BITS, sub=SUB_BITS):
+        """The array as extracted: each bit's capacitance, the whole X-to-Y capacitance as the bridge."""
+        bits = figures["bits"]
+        units = sum(bits[name]["units"] for name in main + sub)
+        unit = sum(bits[name]["capacitance_ff"] for name in main + sub) / units
+        return cls(unit, mim_ff, sigma_unit, figures["cp_x_ff"], figures["cp_y_ff"], 0.0,
+                   tuple(bits[name]["capacitance_ff"] for name in main),
+                   tuple(bits[name]["capacitance_ff"] for name in sub), figures["c_xy_ff"])
 
     def nominal(self):
         bits = np.array(BITS, float) * self.unit_ff
-        return bits, bits.copy(), self.unit_ff
+        main = bits if self.main_ff is None else np.array(self.main_ff, float)
+        sub = bits.copy() if self.sub_ff is None else np.array(self.sub_ff, float)
+        return main, sub, self.unit_ff if self.bridge_ff is None else self.bridge_ff
 
     def nominal_weights(self):
         main, sub, bridge = self.nominal()
@@ -130,9 +150,10 @@ class Dac:
         rng = np.random.default_rng(seed)
         spread = self.mim_ff * self.sigma_unit
         counts = np.array(BITS, float)
-        main = counts * self.unit_ff + spread * np.sqrt(counts) * rng.standard_normal((samples, 6))
-        sub = counts * self.unit_ff + spread * np.sqrt(counts) * rng.standard_normal((samples, 6))
-        bridge = self.unit_ff + spread * rng.standard_normal(samples)
+        main, sub, bridge = self.nominal()
+        main = main + spread * np.sqrt(counts) * rng.standard_normal((samples, 6))
+        sub = sub + spread * np.sqrt(counts) * rng.standard_normal((samples, 6))
+        bridge = bridge + spread * rng.standard_normal(samples)
         return main, sub, bridge
 
     def carry_sigmas(self):

@@ -2,7 +2,7 @@ import hashlib
 import json
 import pathlib
 
-from dolcap import capdac, kit
+from dolcap import capdac, kit, linearity
 from dolcap.extracted import Extraction, unit_figures
 from dolcap.sar import read_sizing
 
@@ -26,6 +26,10 @@ def digest(path):
     return hashlib.sha256(pathlib.Path(path).read_bytes()).hexdigest()[:12]
 
 
+def figure_path(path):
+    return pathlib.Path(path).relative_to("doc").as_posix() if str(path).startswith("doc/") else str(path)
+
+
 def read_report(path):
     try:
         report = json.loads(pathlib.Path(path).read_text())
@@ -45,7 +49,8 @@ def read_report(path):
     return report
 
 
-def sar_core(sizing_path, extracted_path, report_path, facts=None):
+def sar_core(sizing_path, extracted_path, report_path, runs="build/signoff/sar_core/spec/dnl",
+             figures_folder="doc/figures", facts=None):
     facts = facts or kit.load()
     sizing = read_sizing(sizing_path)
     report = read_report(report_path)
@@ -57,10 +62,36 @@ def sar_core(sizing_path, extracted_path, report_path, facts=None):
     script = report.get("inputs", {}).get("build/designs/sar_core/sar_dac.tcl")
     if not script:
         raise DatasheetError(f"{report_path}: the run did not read build/designs/sar_core/sar_dac.tcl")
+    if "predicted_extracted" not in sizing:
+        raise DatasheetError(f"{sizing_path}: no 'predicted_extracted' section (run dolcap parasitics sar, then size)")
+    yield_figure = report["figures"].get("spec.dnl_yield")
+    if not isinstance(yield_figure, (int, float)):
+        raise DatasheetError(f"{report_path}: no figure spec.dnl_yield")
+    try:
+        samples = linearity.read_samples(runs)
+    except linearity.LinearityError as error:
+        raise DatasheetError(str(error)) from None
+    measured = linearity.summary(samples)
+    curves, histogram = linearity.plot(samples, figures_folder)
     run = (f"signoff {report['version']}, ``signoff run signoff/sar_core.toml``, verdict {report['verdict']}, "
            f"on the layout script with sha256 {script[:12]}")
     extraction = f"``signoff extract signoff/sar_core.toml sar_dac``, netlist sha256 {digest(extracted_path)}"
     sizing_run = f"``dolcap size sar``, sizing.json sha256 {digest(sizing_path)}"
+
+    drawn = sizing["predicted_extracted"]
+    if abs(measured["dnl_yield"] - yield_figure) > 1e-9:
+        raise DatasheetError(f"{runs}: the sample logs give a DNL yield of {measured['dnl_yield']}, "
+                             f"{report_path} {yield_figure}")
+    sigma_error = (measured["main_carry_sigma_lsb"] / drawn["dnl_sigma_main_carry_lsb"] - 1) * 100
+    weight_error = (measured["sub_dac_weight"] / drawn["sub_dac_weight"] - 1) * 100
+    if yield_figure >= 0.9:
+        yield_text = f"The DNL yield of {yield_figure} meets the limit of 0.9."
+    else:
+        yield_text = (
+            f"The DNL yield of {yield_figure} misses the limit of 0.9, and the row stays on signoff/pending.\n"
+            f"Before any mismatch the main carry sits at {drawn['main_carry_dnl_lsb']:+.2f} LSB and the carry of "
+            f"{drawn['worst_carry']} at\n{drawn['carry_dnl_lsb'][drawn['worst_carry']]:+.2f} LSB, because Cp_Y "
+            "narrows the sub-DAC. The cure is a bridge wider than the unit by\nCp_Y / 63.")
 
     cu = figures["unit_main_ff"]
     error = (unit["cu_pred_ff"] - cu) / cu * 100
@@ -163,9 +194,48 @@ def sar_core(sizing_path, extracted_path, report_path, facts=None):
         f"wiring is {figures['bridge_ff'] - figures['unit_sub_ff']:+.3f} fF from the mean sub unit. "
         f"Cp_Y is p = {p:.3f} of a unit. With the sub array",
         "ideal otherwise, it narrows the sub-DAC and widens every code at a main-bit carry by about",
-        f"63 p / (64 + p) = {63 * p / (64 + p):.2f} LSB. The DNL bench on the extracted array and the "
-        "sizing with",
-        "Cp_Y are not built yet, so this is stated here as an open item, not a measured figure.",
+        f"63 p / (64 + p) = {63 * p / (64 + p):.2f} LSB. The weight bench below measures the effect.",
+        "",
+        "Linearity",
+        "---------",
+        "",
+        "The weight bench drives each bit line of the extracted sar_dac in turn, with X and Y floating,",
+        "and reads the step at X in an AC analysis at 1 MHz. All twelve weights come from one ngspice run,",
+        "so one mismatch draw of the kit's MIM model serves every bit. The 4096-code transfer is built from",
+        "the weights with the output code taken as the complement of the bottom-plate pattern, and DNL and",
+        "INL are given in end-point LSB. A sample counts toward the DNL yield when its largest abs(DNL) is",
+        "under 1 LSB. The bench is ``dolcap bench dnl`` on the deck benches/sar_core/weights.sp.",
+        "",
+        "The prediction applies the kit's unit mismatch to the array as extracted: every bit's capacitance",
+        "with its wiring, the whole capacitance from X to Y as the bridge, and Cp_X and Cp_Y. It is",
+        f"written by {sizing_run} from designs/sar_core/parasitics.json, which",
+        f"``dolcap parasitics sar`` read from the netlist with sha256 {drawn['extraction']['sha256']}.",
+        f"The measured figures are from {run}, {measured['samples']} mismatch samples at tt with the",
+        "seeds signoff assigns.",
+        "",
+        table(["figure", "predicted", "measured", "unit"], [
+            ["DNL yield (limit 0.9)", drawn["dnl_yield"], round(yield_figure, 4), ""],
+            ["DNL at the main carry, mean", round(drawn["main_carry_dnl_lsb"], 3),
+             round(measured["main_carry_mean_lsb"], 3), "LSB"],
+            ["sigma of DNL at the main carry", round(drawn["dnl_sigma_main_carry_lsb"], 3),
+             round(measured["main_carry_sigma_lsb"], 3), "LSB"],
+            ["sub-DAC weight, per unit of the main array", f"{drawn['sub_dac_weight']:.6f}",
+             f"{measured['sub_dac_weight']:.6f}", ""],
+            ["largest abs(INL), mean (stretch limit 1.0)", "", round(measured["inl_mean_lsb"], 3), "LSB"],
+        ]),
+        f"The measured sigma at the main carry is {sigma_error:+.1f} % from the prediction, against the "
+        "30 % of",
+        f"dnl_sigma_lsb in the tolerances. The measured sub-DAC weight is {weight_error:+.3f} % from the "
+        "prediction, against",
+        f"the 2 % of sub_dac_weight. An ideal sub-DAC weighs 1/64 = {1 / 64:.6f} of a main unit.",
+        "",
+        f"Sample {measured['worst_sample']} has the largest abs(DNL), {measured['worst_dnl_lsb']:.3f} LSB.",
+        "",
+        f".. image:: {figure_path(curves)}",
+        "",
+        f".. image:: {figure_path(histogram)}",
+        "",
+        yield_text,
         "",
         "Caveat on the other model set",
         "-----------------------------",

@@ -9,6 +9,10 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
+MAIN = ("D11", "D10", "D9", "D8", "D7", "D6")
+SUB = ("D5", "D4", "D3", "D2", "D1", "D0")
+
+
 class ExtractionError(Exception):
     pass
 
@@ -16,11 +20,13 @@ class ExtractionError(Exception):
 class Extraction:
     """Capacitors of a flat extracted netlist: MIM devices by (top, bottom) and wiring by net pair."""
 
-    def __init__(self, path, law: Law):
+    def __init__(self, path, law: Law, values=None):
+        """values, where given, holds a capacitance in fF for every MIM instance by name (one sample)."""
         self.path = pathlib.Path(path)
         self.mim = collections.defaultdict(float)
         self.devices = collections.Counter()
         self.wiring = collections.defaultdict(float)
+        self.instances = []
         self.ports = []
         try:
             text = self.path.read_text()
@@ -38,6 +44,15 @@ class Extraction:
             raise ExtractionError(f"{self.path}: no .subckt line")
         if not self.devices:
             raise ExtractionError(f"{self.path}: no {MIM} device")
+        if values is not None:
+            self.use_values(values)
+
+    def use_values(self, values):
+        self.mim.clear()
+        for name, top, bottom, _ in self.instances:
+            if name not in values:
+                raise ExtractionError(f"{self.path}: no sample value for {name}")
+            self.mim[(top, bottom)] += values[name]
 
     def read_line(self, number, line, law):
         fields = line.split()
@@ -51,7 +66,9 @@ class Extraction:
             if "w" not in sizes or "l" not in sizes:
                 raise ExtractionError(f"{self.path}: line {number}: {MIM} without w and l")
             side_w, side_l = float(sizes["w"]) + law.edge_um, float(sizes["l"]) + law.edge_um
-            self.mim[(fields[1], fields[2])] += law.area_ff_um2 * side_w * side_l
+            capacitance = law.area_ff_um2 * side_w * side_l
+            self.instances.append((fields[0], fields[1], fields[2], capacitance))
+            self.mim[(fields[1], fields[2])] += capacitance
             self.devices[(fields[1], fields[2])] += 1
         elif head.startswith("c") and len(fields) >= 4 and re.fullmatch(rf"({NUMBER})([afpnum]?)F?", fields[3], re.I):
             value, unit = re.fullmatch(rf"({NUMBER})([afpnum]?)F?", fields[3], re.I).groups()
@@ -59,6 +76,10 @@ class Extraction:
             self.wiring[pair] += float(value) * SCALE[unit.lower()] * 1e15
         else:
             raise ExtractionError(f"{self.path}: line {number}: not read: {line[:60]}")
+
+    def on(self, net):
+        """Wiring capacitance from net to every other net, by net."""
+        return {next(iter(set(pair) - {net})): value for pair, value in self.wiring.items() if net in pair and pair[0] != pair[1]}
 
     def between(self, first, second):
         return self.wiring.get(tuple(sorted((first, second))), 0.0)
@@ -68,7 +89,7 @@ class Extraction:
         return self.mim[(top, bottom)] + self.between(top, bottom), self.devices[(top, bottom)]
 
 
-def unit_figures(extraction, main=("D11", "D10", "D9", "D8", "D7", "D6"), sub=("D5", "D4", "D3", "D2", "D1", "D0")):
+def unit_figures(extraction, main=MAIN, sub=SUB):
     """Extracted unit, bridge and the parasitics of X and Y that the sub-DAC weight depends on."""
     figures = {}
     for name, top, bits in (("main", "X", main), ("sub", "Y", sub)):
@@ -89,3 +110,38 @@ def unit_figures(extraction, main=("D11", "D10", "D9", "D8", "D7", "D6"), sub=("
     figures["cp_x_ff"] = extraction.between("X", "VSS")
     figures["cp_y_ff"] = extraction.between("Y", "VSS")
     return figures
+
+
+def parasitics(extraction, main=MAIN, sub=SUB):
+    """Each bit's capacitance to its own plate node, the total from X to Y, and what else loads X and Y.
+
+    Cp_X and Cp_Y hold every wiring capacitance from the node to VSS and to bit lines of the other
+    array: during a conversion those lines are driven, so for the plate node they are ground, and
+    their own small weight at X (tens of aF) is neglected.
+    """
+    nets = set(extraction.ports) | {net for pair in extraction.mim for net in pair}
+    for node in ("X", "Y"):
+        if node not in nets:
+            raise ExtractionError(f"{extraction.path}: no node {node}")
+
+    bits = {}
+    for top, names in (("X", main), ("Y", sub)):
+        for bit in names:
+            capacitance, devices = extraction.capacitance(top, bit)
+            if not devices:
+                raise ExtractionError(f"{extraction.path}: no {MIM} from {top} to {bit}")
+            bits[bit] = {"capacitance_ff": capacitance, "units": devices}
+    bridge, devices = extraction.capacitance("Y", "X")
+    if devices != 1:
+        raise ExtractionError(f"{extraction.path}: {devices} bridge devices from Y to X, expected 1")
+    loads = {}
+    for node, other, own in (("X", "Y", main), ("Y", "X", sub)):
+        wiring = extraction.on(node)
+        loads[node] = sum(value for net, value in wiring.items() if net not in own and net != other)
+    return {
+        "bits": bits,
+        "c_xy_ff": bridge,
+        "cp_x_ff": loads["X"],
+        "cp_y_ff": loads["Y"],
+        "sub_sum_ff": sum(bits[bit]["capacitance_ff"] for bit in sub),
+    }

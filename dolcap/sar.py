@@ -1,13 +1,15 @@
+import hashlib
 import json
 import math
 import os
 import pathlib
 
-from dolcap import capdac, kit
+from dolcap import capdac, extracted, kit
 from dolcap.unitcell import GRID_UM, UnitCell, snap
 from dolcap.write import magic, xschem
 
-VERSION = 1
+VERSION = 2
+PARASITICS_VERSION = 1
 CELL = "sar_dac"
 PORTS = ["X", "Y"] + [f"D{index}" for index in range(11, -1, -1)] + ["VSS"]
 
@@ -22,6 +24,9 @@ SPECIFICATION = {
 }
 ARRAY = {"bits": list(capdac.BITS), "bridge_units": 1, "sub_dummy": False}
 LAYOUT = {"columns": 9, "rows": 7, "dummy_um": 2.0}
+PARASITICS = "designs/sar_core/parasitics.json"
+EXTRACTED = "build/extracted/sar_dac.spice"
+EXTRACTOR = "signoff extract signoff/sar_core.toml sar_dac"
 
 
 class SizingError(Exception):
@@ -42,7 +47,8 @@ def rounded(value, digits=6):
 
 
 def array_area(w, rules):
-    plan = magic.plan_dac({"unit": {"w_um": w}, "layout": LAYOUT, "array": ARRAY}, rules)
+    plan = magic.plan_dac({"unit": {"w_um": w}, "bridge": {"w_um": w, "l_um": w}, "layout": LAYOUT, "array": ARRAY},
+                          rules)
     x0, y0, x1, y1 = plan.boundary
     return x1 - x0, y1 - y0
 
@@ -77,7 +83,59 @@ def predict(law, w, facts, spec):
     }
 
 
-def size(facts=None):
+def predict_extracted(dac, figures, spec):
+    """The unit's mismatch on the array as extracted: every bit, the bridge with its wiring, Cp_X and Cp_Y."""
+    drawn = capdac.Dac.from_parasitics(figures, dac.mim_ff, dac.sigma_unit)
+    weight = drawn.nominal_weights()
+    carries = capdac.carry_dnl(weight)
+    sigmas = drawn.carry_sigmas()
+    worst = max(range(11), key=lambda index: (abs(carries[index]), -index))
+    return {
+        "sub_dac_weight": float(weight[6:].sum() / weight[:6].sum()),
+        "sub_dac_weight_ideal": 1 / 64,
+        "main_carry_dnl_lsb": float(carries[0]),
+        "carry_dnl_lsb": {name: float(value) for name, value in zip(capdac.NAMES, carries)},
+        "worst_carry": capdac.NAMES[worst],
+        "dnl_sigma_main_carry_lsb": sigmas["D11"],
+        "dnl_sigma_main_carry_mc_lsb": float(drawn.main_carry_mc(spec["samples"], spec["seed"]).std()),
+        "dnl_yield": drawn.yield_mc(spec["samples"], spec["seed"])[0],
+    }
+
+
+def read_json(path):
+    try:
+        return json.loads(pathlib.Path(path).read_text())
+    except FileNotFoundError:
+        raise SizingError(f"{path}: file not found") from None
+    except json.JSONDecodeError as error:
+        raise SizingError(f"{path}: not JSON ({error.msg}, line {error.lineno})") from None
+
+
+def read_parasitics(path):
+    figures = read_json(path)
+    if not isinstance(figures, dict) or figures.get("version") != PARASITICS_VERSION:
+        raise SizingError(f"{path}: not a parasitics file of version {PARASITICS_VERSION}")
+    for key in ("bits", "c_xy_ff", "cp_x_ff", "cp_y_ff", "sub_sum_ff"):
+        if key not in figures:
+            raise SizingError(f"{path}: no '{key}'")
+    return figures
+
+
+def parasitics(extracted_path=EXTRACTED, cell=CELL, facts=None):
+    """Figures of the plate nodes read from signoff's extraction of the cell."""
+    facts = facts or kit.load()
+    figures = extracted.parasitics(extracted.Extraction(extracted_path, capdac.combined_law(facts)))
+    digest = hashlib.sha256(pathlib.Path(extracted_path).read_bytes()).hexdigest()[:12]
+    return rounded({
+        "generator": "dolcap parasitics sar",
+        "version": PARASITICS_VERSION,
+        "cell": cell,
+        "extraction": {"netlist": str(extracted_path), "made_by": EXTRACTOR, "sha256": digest},
+        **figures,
+    }, digits=9)
+
+
+def size(facts=None, parasitics_path=PARASITICS):
     facts = facts or kit.load()
     spec = SPECIFICATION
     overlap = facts.m4_m3_overlap.value
@@ -95,8 +153,14 @@ def size(facts=None):
     _, other_dac, other_predicted = predict(other, other_w, facts, spec)
     at_unit = capdac.make_dac(other, cell, overlap).yield_mc(spec["samples"], spec["seed"])[0]
 
+    drawn = None
+    if parasitics_path and pathlib.Path(parasitics_path).exists():
+        figures = read_parasitics(parasitics_path)
+        drawn = {"parasitics": str(parasitics_path), "extraction": figures.get("extraction"),
+                 **predict_extracted(dac, figures, spec)}
+
     root = facts.pdk_root
-    return rounded({
+    sizing = {
         "generator": "dolcap size sar",
         "version": VERSION,
         "kit": {
@@ -122,6 +186,7 @@ def size(facts=None):
             "pitch_y_um": cell.pitch_y,
             "plate_area_um2": cell.plate_area,
         },
+        "bridge": {"w_um": w, "l_um": w},
         "predicted": predicted,
         "ngspice_law_caveat": {
             "mismatch": source(facts.ngspice_mm, root),
@@ -133,26 +198,24 @@ def size(facts=None):
             "dac_power_nw": other_predicted["dac_power_nw"],
             "array_area_um2": other_predicted["array_area_um2"],
         },
-    })
+    }
+    if drawn:
+        sizing["predicted_extracted"] = drawn
+    return rounded(sizing)
 
 
 def read_sizing(path):
-    path = pathlib.Path(path)
-    try:
-        sizing = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise SizingError(f"{path}: file not found") from None
-    except json.JSONDecodeError as error:
-        raise SizingError(f"{path}: not JSON ({error.msg}, line {error.lineno})") from None
+    sizing = read_json(path)
     if not isinstance(sizing, dict) or sizing.get("version") != VERSION:
         raise SizingError(f"{path}: version {sizing.get('version') if isinstance(sizing, dict) else None}, "
                           f"this tool reads version {VERSION}")
-    for key in ("unit", "layout", "array"):
+    for key in ("unit", "bridge", "layout", "array"):
         if not isinstance(sizing.get(key), dict):
             raise SizingError(f"{path}: no '{key}' section")
-    w = sizing["unit"].get("w_um")
-    if not isinstance(w, (int, float)) or not w > 0:
-        raise SizingError(f"{path}: unit.w_um {w!r} is not a size")
+    for key, name in (("unit", "w_um"), ("bridge", "w_um"), ("bridge", "l_um")):
+        size = sizing[key].get(name)
+        if not isinstance(size, (int, float)) or not size > 0:
+            raise SizingError(f"{path}: {key}.{name} {size!r} is not a size")
     return sizing
 
 
@@ -169,7 +232,8 @@ def draw(sizing, folder, facts=None, command="dolcap draw sar"):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     w = sizing["unit"]["w_um"]
-    written = xschem.write_dac(folder, CELL, xschem.dac_instances(), w, w, PORTS, command)
+    bridge = (sizing["bridge"]["w_um"], sizing["bridge"]["l_um"])
+    written = xschem.write_dac(folder, CELL, xschem.dac_instances(), w, w, PORTS, command, {"CB": bridge})
     plan = magic.plan_dac(sizing, facts.rules)
     script = folder / f"{CELL}.tcl"
     script.write_text(magic.tcl(plan, command))

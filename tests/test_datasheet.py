@@ -54,3 +54,10 @@ def test_report_without_section_fails(tmp_path):
 def test_report_without_figure_fails(tmp_path):
     with pytest.raises(DatasheetError, match="no figure sar_dac.wiring_fF"):
         read_report(report(tmp_path, figures={"sar_dac.area_um2": 7668.7}))
+
+
+def test_report_without_dnl_yield_fails(tmp_path):
+    inputs = {"build/designs/sar_core/sar_dac.tcl": "0" * 64}
+    with pytest.raises(DatasheetError, match="no figure spec.dnl_yield"):
+        sar_core(ROOT / "designs/sar_core/sizing.json", CASES / "tiny.spice", report(tmp_path, inputs=inputs),
+                 runs=tmp_path / "runs", figures_folder=tmp_path / "figures")

@@ -24,8 +24,13 @@ def test_drawn_views_equal_the_committed(tmp_path):
     (None, "file not found"),
     ("{unit: 1", "not JSON"),
     ('{"version": 0, "unit": {"w_um": 4}}', "version 0"),
-    ('{"version": 1, "unit": {"w_um": -4}, "layout": {}, "array": {}}', "not a size"),
-    ('{"version": 1, "unit": {"w_um": 4}, "array": {}}', "no 'layout'"),
+    ('{"version": 1, "unit": {"w_um": 4}}', "version 1"),
+    ('{"version": 2, "unit": {"w_um": -4}, "bridge": {"w_um": 4, "l_um": 4}, "layout": {}, "array": {}}',
+     "unit.w_um -4 is not a size"),
+    ('{"version": 2, "unit": {"w_um": 4}, "bridge": {"w_um": 4, "l_um": 0}, "layout": {}, "array": {}}',
+     "bridge.l_um 0 is not a size"),
+    ('{"version": 2, "unit": {"w_um": 4}, "bridge": {"w_um": 4, "l_um": 4}, "array": {}}', "no 'layout'"),
+    ('{"version": 2, "unit": {"w_um": 4}, "layout": {}, "array": {}}', "no 'bridge'"),
 ])
 def test_bad_sizing_fails_in_one_line(tmp_path, capsys, text, words):
     path = tmp_path / "sizing.json"

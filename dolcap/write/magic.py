@@ -92,16 +92,18 @@ def plan_dac(sizing, rules):
     fence = (east + gap_x - unit.surround, 0, east + gap_x - unit.surround + FENCE_WIDTH, 0)
     pad_x = fence[2] + 0.5
     bridge_x = pad_x + 0.5 + 2.0
-    sub_west_dummy = bridge_x + w + gap_y
+    bridge_w, bridge_l = sizing["bridge"]["w_um"], sizing["bridge"]["l_um"]
+    sub_west_dummy = bridge_x + bridge_w + gap_y
     draw_grid(plan, "sub", "Y", sub_bits, counts, columns, rows, sub_west_dummy, dummy)
 
     gap_centre = 3 * py + w + gap_y / 2
-    bridge_y = snap(gap_centre - w / 2)
-    gap_centre = snap(bridge_y + w / 2)
-    bridge = Site("bridge", "bridge", (bridge_x, bridge_y, snap(bridge_x + w), snap(bridge_y + w)), "Y", "X")
+    bridge_y = snap(gap_centre - bridge_l / 2)
+    gap_centre = snap(bridge_y + bridge_l / 2)
+    bridge = Site("bridge", "bridge", (bridge_x, bridge_y, snap(bridge_x + bridge_w), snap(bridge_y + bridge_l)), "Y", "X")
     plan.sites.append(bridge)
-    draw_unit(plan, bridge, track_x=snap(bridge_x + w / 2), tracked=False)
-    cell_box = shift(unit.cell, bridge.capm[0], bridge.capm[1])
+    draw_unit(plan, bridge, track_x=snap(bridge_x + bridge_w / 2), tracked=False)
+    x0, y0, x1, y1 = unit.cell
+    cell_box = (bridge_x + x0, bridge_y + y0, bridge_x + bridge_w + x1 - w, bridge_y + bridge_l + y1 - w)
     plan.add("m4", cell_box)
 
     # bridge bottom plate to X, top plate to Y

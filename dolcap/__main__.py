@@ -1,0 +1,5 @@
+import sys
+
+from dolcap.cli import main
+
+sys.exit(main())

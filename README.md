@@ -6,7 +6,8 @@ kit's own numbers, and holds the prediction against ngspice on the extracted lay
 The first block is sar_core (split 6+6 MIM DAC, reference switches, two auto-zeroed preamplifiers,
 low-kickback latch, 3.3 V devices, 2 kS/s); the second is sram8t, an 8T buffer of 16 words by 12
 bits at 1.8 V. So far the capacitor DAC of sar_core is sized, drawn and through DRC, LVS and
-extraction; the datasheet is doc/sar_core.rst.
+extraction, and its DNL is measured on the extracted array over 100 mismatch samples; the
+datasheet is doc/sar_core.rst.
 
 ## Commands
 
@@ -16,7 +17,13 @@ extraction; the datasheet is doc/sar_core.rst.
 Both create their own Python environment in .venv on a fresh machine. `make check` runs pytest
 alone, `make views` writes the schematics, symbols and layout scripts from the committed
 designs/sar_core/sizing.json into build/designs/ and builds build/netlists/ and build/gds/ from
-there.
+there. `make extract` writes signoff's extraction to build/extracted/, which some tests read, and
+`make parasitics` reads Cp_X, Cp_Y and the X-to-Y capacitance from it into
+designs/sar_core/parasitics.json. `make check-layout` checks the built GDS of sar_dac: each bit's
+centroid, the closed dummy rings and the absence of X/Y edges.
+
+The tool runs as `.venv/bin/python -m dolcap` from the project root, so that a copy of the
+project with a patched writer (a planted fault) uses its own code.
 
 ## What it needs
 
