@@ -18,8 +18,9 @@ $(VENV)/.done: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
+# size, draw, extract and read the parasitics again until the bridge trim settles (at most 3 passes)
 size: $(VENV)/.done
-	$(DOLCAP) size sar
+	$(DOLCAP) settle sar
 
 # views from the committed sizing, so that a patched writer reaches every view
 views: $(VENV)/.done
@@ -43,7 +44,7 @@ check: $(VENV)/.done
 	$(VENV)/bin/python -m pytest -q
 
 check-layout: $(VENV)/.done
-	$(DOLCAP) check-layout build/gds/sar_dac.gds
+	$(DOLCAP) check-layout build/gds/sar_dac.gds --sizing designs/sar_core/sizing.json --netlist build/netlists/sar_dac.spice
 
 signoff: $(VENV)/.done
 	signoff run signoff/sar_core.toml

@@ -24,11 +24,14 @@ faults: bridge_doubled's 100 samples and the   3.24        3.14 (command)
 two layout faults, each with `make views`
 whole `signoff run`, sar_core                  4.31        2.49 (command)
 `make views`                                   0.035       0.012
+`make size`, two passes of the bridge trim     4.13        0.89 (command)
 =============================================  ==========  ==========
 
-The drc, lvs and pex rows are from the run on 2026-12-24 before the weight bench landed; the
-layout has not changed since. The whole run was timed on a copy of the working tree with the
-weight bench and the three sar_dac faults in place.
+The drc, lvs and pex rows are from the run on 2026-12-24 before the weight bench landed. The
+weight bench, spec and faults rows and the whole run were timed on a copy of the working tree
+with the weight bench and the three sar_dac faults in place and the bridge equal to the unit;
+the trimmed bridge changes no count. `make size` is not part of `make test`, and neither is the
+untrimmed run of the weight bench kept in designs/sar_core/dnl_untrimmed.json.
 
 `.ci/run` on a clean clone of commit 8ea5c0a took 37 s of wall time and 99 CPU seconds here, with
 the Python environment installed from PyPI, before the weight bench existed.

@@ -2,7 +2,7 @@ Design review findings
 ======================
 
 The plan was reviewed once before any design work; the second review of the plan added one case
-(issue 5). Each finding is listed with its severity, the failing case in short, the fix or the
+(issue 5), and a later round took up the bridge trim. Each finding is listed with its severity, the failing case in short, the fix or the
 reason for none, and the test or run that covers it. A finding whose part is not built yet names
 where it stands open.
 
@@ -139,9 +139,51 @@ Layout findings from this issue
      - serious
      - Cp_Y of 12.4 fF (0.31 of a unit) narrows the sub-DAC by about 0.30 LSB at every main-bit
        carry.
-     - Partly: small dummy contacts far from the sheets, edge skirts under the sub sheet, no VSS
-       band around the bridge (15.9 fF before). The rest is the sheet's fringe to the ring and
-       the substrate.
-     - Measured: ``signoff run`` gives a DNL yield of 0.89 on 100 samples, and the prediction
-       with the extracted Cp_Y gives 0.875 (doc/sar_core.rst, Linearity). Open until the bridge
-       is trimmed, row sar_core:spec:dnl_yield.
+     - Small dummy contacts far from the sheets, edge skirts under the sub sheet, no VSS band
+       around the bridge (15.9 fF before). The rest is the sheet's fringe to the ring and the
+       substrate, which the bridge trim cancels.
+     - Partly in layout, and then by the bridge trim (T1 below).
+
+Bridge trim
+-----------
+
+T1 records what the untrimmed layout showed; T2 and T3 are the later round's findings on the
+trim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 26 26 26
+
+   * - no.
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - T1
+     - serious
+     - With the bridge equal to the unit, the extracted Cp_Y of 12.1 fF leaves the main carry at
+       +0.33 LSB before mismatch, and the DNL yield is 0.89 on 100 samples (0.875 predicted).
+     - The bridge is widened at the unit's length until the whole X-to-Y capacitance is
+       (sub array to Y + Cp_Y) / 63 as extracted, 5 grid steps (4.210 um). ``make size`` loops
+       size, draw, extract and parasitics until the width settles.
+     - dnl_yield in ``signoff run``: 0.94 on 100 samples (doc/sar_core.rst, Linearity); the
+       untrimmed run is kept in designs/sar_core/dnl_untrimmed.json; tests/test_trim.py (hand
+       formula 63 p / (64 + p), the trim's width, the loop); tests/test_parasitics.py holds
+       parasitics.json to the fresh extraction within 0.04 fF.
+   * - T2
+     - serious
+     - LVS cannot see the trim: netgen allows 1 % on a MIM's W and the trim is 0.6 %, so a writer
+       that leaves the bridge at the unit still matches.
+     - The bridge width of the exported netlist and of the GDS is held to sizing.json within
+       0.001 um.
+     - tests/test_trim.py (both views, and one grid step off fails); ``make check-layout
+       --sizing`` in the faults' clean runs. No file claims that LVS covers it.
+   * - T3
+     - serious
+     - The trim is tuned on sar_dac alone, while in sar_core Y also carries the off purge switch
+       and its wiring, about +0.14 LSB at every main carry.
+     - ``dolcap parasitics`` takes the cell whose extraction it reads (``--cell``), so the
+       extraction of sar_switches with sar_dac, and later of sar_core, enters the trim and the
+       weight bench without a change of method.
+     - Open: sar_switches and sar_core are not drawn (rows cell:sar_switches, cell:sar_core).
+       doc/sar_core.rst says that the trim holds for sar_dac alone.

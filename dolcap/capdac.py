@@ -107,6 +107,14 @@ def worst_carry(sigmas):
     return name, sigmas[name]
 
 
+def worst_dnl(carries):
+    """Name and DNL of the carry farthest from zero, either sign."""
+    if not carries:
+        raise ValueError("no carry DNL given")
+    name = max(carries, key=lambda key: (abs(carries[key]), key))
+    return name, carries[name]
+
+
 @dataclass(frozen=True)
 class Dac:
     """Nominal 6+6 split array: unit capacitance in fF, the part that mismatches, parasitics.

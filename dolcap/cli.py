@@ -1,10 +1,27 @@
 import argparse
+import subprocess
 import sys
 
-from dolcap import datasheet, extracted, kit, layoutcheck, sar, weightbench
+from dolcap import datasheet, extracted, kit, layoutcheck, linearity, sar, weightbench
 from dolcap.write import xschem
 
 SIZING = "designs/sar_core/sizing.json"
+
+
+def size_pass():
+    sizing = sar.size()
+    sar.write_sizing(sizing, SIZING)
+    bridge = sizing["bridge"]
+    print(f"unit {sizing['unit']['w_um']} um, bridge {bridge['w_um']} um ({bridge['trim_steps']} steps) -> {SIZING}")
+    return bridge["w_um"]
+
+
+def rebuild():
+    result = subprocess.run(["make", "views", "extract"], capture_output=True, text=True)
+    if result.returncode:
+        tail = (result.stdout + result.stderr).strip().splitlines()[-1:] or ["no output"]
+        raise sar.SizingError(f"make views extract: exit {result.returncode}: {tail[0]}")
+    sar.write_sizing(sar.parasitics(sar.EXTRACTED), sar.PARASITICS)
 
 
 def main(argv=None):
@@ -13,9 +30,12 @@ def main(argv=None):
     size = commands.add_parser("size", help="size a block and write its sizing.json")
     size.add_argument("block", choices=["sar"])
     size.add_argument("--out", default=SIZING)
+    settle = commands.add_parser("settle", help="size, draw, extract and read the parasitics until the bridge settles")
+    settle.add_argument("block", choices=["sar"])
     stray = commands.add_parser("parasitics", help="read the plate nodes' parasitics from signoff's extraction")
     stray.add_argument("block", choices=["sar"])
-    stray.add_argument("--extracted", default=sar.EXTRACTED)
+    stray.add_argument("--cell", default=sar.CELL, help="the cell whose extraction holds Y (sar_dac until sar_core is drawn)")
+    stray.add_argument("--extracted", help="default build/extracted/CELL.spice")
     stray.add_argument("--out", default=sar.PARASITICS)
     draw = commands.add_parser("draw", help="write the schematic, symbol and layout script of a block")
     draw.add_argument("block", choices=["sar"])
@@ -26,12 +46,21 @@ def main(argv=None):
     netlist.add_argument("--out", default="build/netlists")
     layout = commands.add_parser("check-layout", help="check the sar_dac GDS: plates, centroids, dummy rings, X/Y edges")
     layout.add_argument("gds")
+    layout.add_argument("--sizing", help="also hold the bridge of the GDS and of --netlist to this sizing.json")
+    layout.add_argument("--netlist")
     sheet = commands.add_parser("datasheet", help="write a block's datasheet from its sizing and sign-off run")
     sheet.add_argument("block", choices=["sar"])
     sheet.add_argument("--sizing", default=SIZING)
     sheet.add_argument("--extracted", default="build/extracted/sar_dac.spice")
     sheet.add_argument("--report", default="build/signoff/sar_core/report.json")
     sheet.add_argument("--out", default="doc/sar_core.rst")
+    keep = commands.add_parser("dnl-record", help="keep the weight bench's figures of a signoff run outside CI")
+    keep.add_argument("--runs", default="build/signoff/sar_core/spec/dnl")
+    keep.add_argument("--report", default="build/signoff/sar_core/report.json")
+    keep.add_argument("--netlist", default="build/netlists/sar_dac.spice")
+    keep.add_argument("--run-command", required=True, help="the signoff command that made the run")
+    keep.add_argument("--commit", required=True)
+    keep.add_argument("--out", required=True)
     bench = commands.add_parser("bench", help="a command bench run by signoff for each corner and sample")
     bench.add_argument("name", choices=["dnl"])
     arguments = parser.parse_args(argv)
@@ -48,14 +77,30 @@ def main(argv=None):
             for path in sar.draw(sizing, arguments.out):
                 print(path)
         elif arguments.command == "parasitics":
-            figures = sar.parasitics(arguments.extracted)
+            extracted_path = arguments.extracted or f"build/extracted/{arguments.cell}.spice"
+            figures = sar.parasitics(extracted_path, arguments.cell)
             sar.write_sizing(figures, arguments.out)
             print(f"Cp_X {figures['cp_x_ff']} fF, Cp_Y {figures['cp_y_ff']} fF, C_XY {figures['c_xy_ff']} fF "
                   f"-> {arguments.out}")
+        elif arguments.command == "settle":
+            widths = sar.settle(size_pass, rebuild)
+            print(f"bridge settled after {len(widths)} passes: " + ", ".join(f"{width:.3f}" for width in widths) + " um")
+        elif arguments.command == "dnl-record":
+            figures = linearity.record(arguments.runs, arguments.report, arguments.netlist, arguments.run_command,
+                                       arguments.commit)
+            sar.write_sizing(figures, arguments.out)
+            print(f"DNL yield {figures['dnl_yield']} on {figures['samples']} samples -> {arguments.out}")
         elif arguments.command == "bench":
             print(weightbench.run_from_environment())
         elif arguments.command == "check-layout":
             print(layoutcheck.check(arguments.gds).summary())
+            if arguments.sizing:
+                bridge = sar.read_sizing(arguments.sizing)["bridge"]
+                views = {arguments.gds: layoutcheck.bridge_size(arguments.gds)}
+                if arguments.netlist:
+                    views[arguments.netlist] = layoutcheck.netlist_size(arguments.netlist)
+                layoutcheck.check_bridge((bridge["w_um"], bridge["l_um"]), views)
+                print(f"bridge {bridge['w_um']} x {bridge['l_um']} um in {', '.join(views)}")
         elif arguments.command == "netlist":
             print(xschem.export_netlist(arguments.schematic, arguments.out))
         else:
@@ -64,7 +109,7 @@ def main(argv=None):
                 handle.write(text)
             print(arguments.out)
     except (kit.KitError, sar.SizingError, xschem.NetlistError, extracted.ExtractionError,
-            datasheet.DatasheetError, weightbench.BenchError, ValueError) as error:
+            datasheet.DatasheetError, weightbench.BenchError, linearity.LinearityError, ValueError) as error:
         print(f"dolcap: {error}", file=sys.stderr)
         return 2
     return 0

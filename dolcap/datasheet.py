@@ -49,8 +49,13 @@ def read_report(path):
     return report
 
 
+def carry(predicted):
+    name = predicted["worst_main_carry"]
+    return f"{predicted['carry_dnl_lsb'][name]:+.3f} ({name})"
+
+
 def sar_core(sizing_path, extracted_path, report_path, runs="build/signoff/sar_core/spec/dnl",
-             figures_folder="doc/figures", facts=None):
+             figures_folder="doc/figures", untrimmed="designs/sar_core/dnl_untrimmed.json", facts=None):
     facts = facts or kit.load()
     sizing = read_sizing(sizing_path)
     report = read_report(report_path)
@@ -79,19 +84,20 @@ def sar_core(sizing_path, extracted_path, report_path, runs="build/signoff/sar_c
     sizing_run = f"``dolcap size sar``, sizing.json sha256 {digest(sizing_path)}"
 
     drawn = sizing["predicted_extracted"]
+    before, after = drawn["untrimmed"], drawn["trimmed"]
     if abs(measured["dnl_yield"] - yield_figure) > 1e-9:
         raise DatasheetError(f"{runs}: the sample logs give a DNL yield of {measured['dnl_yield']}, "
                              f"{report_path} {yield_figure}")
-    sigma_error = (measured["main_carry_sigma_lsb"] / drawn["dnl_sigma_main_carry_lsb"] - 1) * 100
-    weight_error = (measured["sub_dac_weight"] / drawn["sub_dac_weight"] - 1) * 100
-    if yield_figure >= 0.9:
-        yield_text = f"The DNL yield of {yield_figure} meets the limit of 0.9."
-    else:
-        yield_text = (
-            f"The DNL yield of {yield_figure} misses the limit of 0.9, and the row stays on signoff/pending.\n"
-            f"Before any mismatch the main carry sits at {drawn['main_carry_dnl_lsb']:+.2f} LSB and the carry of "
-            f"{drawn['worst_carry']} at\n{drawn['carry_dnl_lsb'][drawn['worst_carry']]:+.2f} LSB, because Cp_Y "
-            "narrows the sub-DAC. The cure is a bridge wider than the unit by\nCp_Y / 63.")
+    try:
+        earlier = json.loads(pathlib.Path(untrimmed).read_text())
+    except FileNotFoundError:
+        raise DatasheetError(f"{untrimmed}: file not found (the untrimmed run, kept by dolcap dnl-record)") from None
+    sigma_error = (measured["main_carry_sigma_lsb"] / after["dnl_sigma_main_carry_lsb"] - 1) * 100
+    weight_error = (measured["sub_dac_weight"] / after["sub_dac_weight"] - 1) * 100
+    verdict = "meets" if yield_figure >= 0.9 else "misses"
+    bridge = sizing["bridge"]
+    earlier_run = (f"``{earlier['run']['command']}`` on commit {earlier['run']['commit']}, signoff "
+                   f"{earlier['run']['signoff']}, outside CI, kept in designs/sar_core/dnl_untrimmed.json")
 
     cu = figures["unit_main_ff"]
     error = (unit["cu_pred_ff"] - cu) / cu * 100
@@ -114,9 +120,10 @@ def sar_core(sizing_path, extracted_path, report_path, runs="build/signoff/sar_c
         "-------------",
         "",
         "sar_dac is a split binary array of MIM units (sky130_fd_pr__cap_mim_m3_1). The main array",
-        "holds 32, 16, 8, 4, 2 and 1 units on X, the sub array the same on Y, and one unit bridges Y to X",
-        "with its bottom plate on X. The sub array has no terminating unit, so the bridge equals the",
-        "unit. The input is sampled on X with the MSB bottom plate at VREFP and the others at VREFN.",
+        "holds 32, 16, 8, 4, 2 and 1 units on X, the sub array the same on Y, and a bridge joins Y to X",
+        "with its bottom plate on X. The sub array has no terminating unit. The bridge is the unit",
+        "widened by the extracted parasitic of Y (see Bridge trim). The input is sampled on X with the",
+        "MSB bottom plate at VREFP and the others at VREFN.",
         "",
         "Each array is a 9 by 7 common-centroid grid: the MSB takes the checkerboard, the next bit one",
         "of its two-by-two lattices, the LSB the centre site, and every bit is point-symmetric about",
@@ -185,16 +192,32 @@ def sar_core(sizing_path, extracted_path, report_path, runs="build/signoff/sar_c
             ["extracted unit, D6", round(figures["unit_D6_ff"], 3), "fF"],
             ["extracted unit, sub array mean", round(figures["unit_sub_ff"], 3), "fF"],
             ["predicted Cu against the extracted unit", f"{error:+.2f}", "%"],
-            ["bridge, MIM and wiring", round(figures["bridge_ff"], 3), "fF"],
-            ["C_XY, wiring from X to Y", round(figures["c_xy_ff"], 3), "fF"],
+            ["C_XY, all from X to Y (bridge MIM and wiring)", round(figures["bridge_ff"], 3), "fF"],
+            ["wiring alone from X to Y", round(figures["c_xy_ff"], 3), "fF"],
             ["Cp_X, X to VSS", round(figures["cp_x_ff"], 3), "fF"],
             ["Cp_Y, Y to VSS", round(figures["cp_y_ff"], 3), "fF"],
         ]),
-        "C_XY holds the bridge's own plate overlap, which every unit has as well: the bridge with its",
-        f"wiring is {figures['bridge_ff'] - figures['unit_sub_ff']:+.3f} fF from the mean sub unit. "
-        f"Cp_Y is p = {p:.3f} of a unit. With the sub array",
-        "ideal otherwise, it narrows the sub-DAC and widens every code at a main-bit carry by about",
-        f"63 p / (64 + p) = {63 * p / (64 + p):.2f} LSB. The weight bench below measures the effect.",
+        f"Cp_Y is p = {p:.3f} of a unit. With a bridge equal to the unit it would narrow the sub-DAC and",
+        "widen every code at a main-bit carry by about",
+        f"63 p / (64 + p) = {63 * p / (64 + p):.2f} LSB, so the bridge is widened to cancel it.",
+        "",
+        "Bridge trim",
+        "-----------",
+        "",
+        "The sub-DAC weighs C_XY / (C_Y + C_XY + Cp_Y) of a main unit, where C_XY is the whole capacitance",
+        "from Y to X (the bridge's MIM, its plate overlap and every wiring coupling) and C_Y the sub array's",
+        "capacitance to Y. It is 1/64 when C_XY = (C_Y + Cp_Y) / 63. ``dolcap size sar`` reads C_Y, Cp_Y",
+        "and C_XY from designs/sar_core/parasitics.json and widens the bridge, at the unit's length, by",
+        f"the capacitance still missing at {bridge['slope_ff_um']:.3f} fF/um (the kit's MIM and Magic's overlap of the",
+        "wider plate), rounded to the 0.005 um grid. The drawn width stands while the trim lies within",
+        "one grid step of it. ``make size`` sizes, draws, extracts and reads the parasitics again until",
+        "the width settles, in at most three passes.",
+        "",
+        f"The trimmed bridge is {bridge['w_um']} um by {bridge['l_um']} um, {bridge['trim_steps']} grid steps wider "
+        f"than the unit, for a",
+        f"target C_XY of {bridge['target_c_xy_ff']:.3f} fF. The trim holds for sar_dac alone: the off switches of",
+        "sar_switches and the wiring of sar_core will add to Cp_Y, about 0.024 LSB a fF at every main",
+        "carry, and enter the trim as they are drawn.",
         "",
         "Linearity",
         "---------",
@@ -207,35 +230,44 @@ def sar_core(sizing_path, extracted_path, report_path, runs="build/signoff/sar_c
         "under 1 LSB. The bench is ``dolcap bench dnl`` on the deck benches/sar_core/weights.sp.",
         "",
         "The prediction applies the kit's unit mismatch to the array as extracted: every bit's capacitance",
-        "with its wiring, the whole capacitance from X to Y as the bridge, and Cp_X and Cp_Y. It is",
-        f"written by {sizing_run} from designs/sar_core/parasitics.json, which",
+        "with its wiring, C_XY as the bridge, and Cp_X and Cp_Y. For the untrimmed column C_XY is",
+        "taken back by the trim's capacitance. The predictions are written by",
+        f"{sizing_run} from designs/sar_core/parasitics.json, which",
         f"``dolcap parasitics sar`` read from the netlist with sha256 {drawn['extraction']['sha256']}.",
-        f"The measured figures are from {run}, {measured['samples']} mismatch samples at tt with the",
-        "seeds signoff assigns.",
+        f"The trimmed measurement is from {run}, {measured['samples']} mismatch samples at",
+        "tt with the seeds signoff assigns. The untrimmed measurement is from",
+        f"{earlier_run}.",
         "",
-        table(["figure", "predicted", "measured", "unit"], [
-            ["DNL yield (limit 0.9)", drawn["dnl_yield"], round(yield_figure, 4), ""],
-            ["DNL at the main carry, mean", round(drawn["main_carry_dnl_lsb"], 3),
-             round(measured["main_carry_mean_lsb"], 3), "LSB"],
-            ["sigma of DNL at the main carry", round(drawn["dnl_sigma_main_carry_lsb"], 3),
-             round(measured["main_carry_sigma_lsb"], 3), "LSB"],
-            ["sub-DAC weight, per unit of the main array", f"{drawn['sub_dac_weight']:.6f}",
-             f"{measured['sub_dac_weight']:.6f}", ""],
-            ["largest abs(INL), mean (stretch limit 1.0)", "", round(measured["inl_mean_lsb"], 3), "LSB"],
+        table(["figure", "untrimmed, predicted", "untrimmed, measured", "trimmed, predicted", "trimmed, measured",
+               "unit"], [
+            ["bridge width", earlier["bridge_um"]["w"], earlier["bridge_um"]["w"], bridge["w_um"], bridge["w_um"], "um"],
+            ["C_XY", f"{before['c_xy_ff']:.3f}", "", f"{after['c_xy_ff']:.3f}", "", "fF"],
+            ["DNL at the main carry, nominal", f"{before['main_carry_dnl_lsb']:+.3f}", "",
+             f"{after['main_carry_dnl_lsb']:+.3f}", "", "LSB"],
+            ["largest nominal main-bit carry", carry(before), "", carry(after), "", "LSB"],
+            ["DNL at the main carry, mean", "", f"{earlier['main_carry_mean_lsb']:+.3f}", "",
+             f"{measured['main_carry_mean_lsb']:+.3f}", "LSB"],
+            ["sigma of DNL at the main carry", f"{before['dnl_sigma_main_carry_lsb']:.3f}",
+             f"{earlier['main_carry_sigma_lsb']:.3f}", f"{after['dnl_sigma_main_carry_lsb']:.3f}",
+             f"{measured['main_carry_sigma_lsb']:.3f}", "LSB"],
+            ["sub-DAC weight", f"{before['sub_dac_weight']:.6f}", f"{earlier['sub_dac_weight']:.6f}",
+             f"{after['sub_dac_weight']:.6f}", f"{measured['sub_dac_weight']:.6f}", ""],
+            ["DNL yield (limit 0.9)", before["dnl_yield"], earlier["dnl_yield"], after["dnl_yield"],
+             round(yield_figure, 4), ""],
+            ["largest abs(INL), mean (stretch 1.0)", "", f"{earlier['inl_mean_lsb']:.3f}", "",
+             f"{measured['inl_mean_lsb']:.3f}", "LSB"],
         ]),
-        f"The measured sigma at the main carry is {sigma_error:+.1f} % from the prediction, against the "
-        "30 % of",
-        f"dnl_sigma_lsb in the tolerances. The measured sub-DAC weight is {weight_error:+.3f} % from the "
-        "prediction, against",
-        f"the 2 % of sub_dac_weight. An ideal sub-DAC weighs 1/64 = {1 / 64:.6f} of a main unit.",
+        f"The DNL yield of the trimmed design {verdict} the limit of 0.9. An ideal sub-DAC weighs",
+        f"1/64 = {1 / 64:.6f} of a main unit. The measured sigma at the main carry is {sigma_error:+.1f} % from",
+        f"the prediction, against the 30 % of dnl_sigma_lsb in the tolerances, and the measured sub-DAC",
+        f"weight is {weight_error:+.3f} % from it, against the 2 % of sub_dac_weight.",
         "",
-        f"Sample {measured['worst_sample']} has the largest abs(DNL), {measured['worst_dnl_lsb']:.3f} LSB.",
+        f"Sample {measured['worst_sample']} of the trimmed design has the largest abs(DNL), "
+        f"{measured['worst_dnl_lsb']:.3f} LSB.",
         "",
         f".. image:: {figure_path(curves)}",
         "",
         f".. image:: {figure_path(histogram)}",
-        "",
-        yield_text,
         "",
         "Caveat on the other model set",
         "-----------------------------",

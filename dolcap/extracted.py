@@ -27,6 +27,7 @@ class Extraction:
         self.devices = collections.Counter()
         self.wiring = collections.defaultdict(float)
         self.instances = []
+        self.sizes = {}
         self.ports = []
         try:
             text = self.path.read_text()
@@ -68,6 +69,7 @@ class Extraction:
             side_w, side_l = float(sizes["w"]) + law.edge_um, float(sizes["l"]) + law.edge_um
             capacitance = law.area_ff_um2 * side_w * side_l
             self.instances.append((fields[0], fields[1], fields[2], capacitance))
+            self.sizes[fields[0]] = (float(sizes["w"]), float(sizes["l"]))
             self.mim[(fields[1], fields[2])] += capacitance
             self.devices[(fields[1], fields[2])] += 1
         elif head.startswith("c") and len(fields) >= 4 and re.fullmatch(rf"({NUMBER})([afpnum]?)F?", fields[3], re.I):
@@ -138,7 +140,14 @@ def parasitics(extraction, main=MAIN, sub=SUB):
     for node, other, own in (("X", "Y", main), ("Y", "X", sub)):
         wiring = extraction.on(node)
         loads[node] = sum(value for net, value in wiring.items() if net not in own and net != other)
+    drawn = {}
+    for name, top, bottom, _ in extraction.instances:
+        key = "bridge" if (top, bottom) == ("Y", "X") else "unit" if (top, bottom) == ("X", main[-1]) else None
+        if key:
+            w, l = extraction.sizes[name]
+            drawn[key] = {"w_um": w, "l_um": l}
     return {
+        "drawn": drawn,
         "bits": bits,
         "c_xy_ff": bridge,
         "cp_x_ff": loads["X"],

@@ -25,6 +25,7 @@ EPSILON = 0.001
 # capm corners lie on the 0.005 um grid, so a centred bit can read a few nm off. Swapping two
 # units of different bits moves a 32-unit bit by at least a pitch over 32 (0.18 um).
 CENTROID_TOLERANCE = 0.02
+BRIDGE_TOLERANCE = 0.001
 
 
 class LayoutError(ValueError):
@@ -350,3 +351,41 @@ def centroid_offsets(grid):
         # rounded so that float noise on centred bits does not pick the worst one
         offsets[bit] = round(math.hypot(x - centre[0], y - centre[1]), 6)
     return offsets
+
+
+def bridge_size(path):
+    """Width (x) and length (y) in um of the one capm with its top plate on Y and its bottom plate on X."""
+    path = pathlib.Path(path)
+    layout, cell = read(path)
+    bridges = [capacitor for capacitor in plates(path, layout, cell) if (capacitor.top, capacitor.bottom) == BRIDGE]
+    if len(bridges) != 1:
+        raise LayoutError(f"{path}: {len(bridges)} capms from Y to X, expected one bridge")
+    x0, y0, x1, y1 = bridges[0].box
+    return round(x1 - x0, 4), round(y1 - y0, 4)
+
+
+def netlist_size(path, instance="XCB"):
+    """W and L in um of one instance of a SPICE netlist."""
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise LayoutError(f"{path}: file not found") from None
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].upper() == instance.upper():
+            sizes = {key.upper(): value for key, value in (field.split("=", 1) for field in fields if "=" in field)}
+            try:
+                return float(sizes["W"]), float(sizes["L"])
+            except (KeyError, ValueError):
+                raise LayoutError(f"{path}: {instance} has no numeric W and L") from None
+    raise LayoutError(f"{path}: no instance {instance}")
+
+
+def check_bridge(expected, views, tolerance=BRIDGE_TOLERANCE):
+    """Each view's bridge (w, l) against the sizing's; LVS allows 1 % on a MIM and cannot see the trim."""
+    for view, size in views.items():
+        for name, value, wanted in zip(("width", "length"), size, expected):
+            if abs(value - wanted) > tolerance:
+                raise LayoutError(f"{view}: bridge {name} {value:.4f} um, the sizing asks {wanted:.4f} um "
+                                  f"(tolerance {tolerance} um)")

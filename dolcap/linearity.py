@@ -1,9 +1,11 @@
+import hashlib
 import pathlib
 import re
 
 import numpy as np
 
 from dolcap import capdac, weightbench
+from dolcap.sar import read_json
 
 FIGURES = ("within_1lsb", "max_abs_dnl_lsb", "max_abs_inl_lsb", "main_carry_lsb", "sub_dac_weight")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -94,3 +96,30 @@ def plot(samples, folder, stem="sar_dac"):
     figure.savefig(histogram, dpi=90)
     pyplot.close(figure)
     return curves, histogram
+
+
+def record(runs, report_path, netlist, command, commit):
+    """The weight bench's figures of one signoff run, for a run that CI does not repeat."""
+    report = read_json(report_path)
+    figure = report.get("figures", {}).get("spec.dnl_yield")
+    if not isinstance(figure, (int, float)):
+        raise LinearityError(f"{report_path}: no figure spec.dnl_yield")
+    facts = summary(read_samples(runs))
+    if abs(facts["dnl_yield"] - figure) > 1e-9:
+        raise LinearityError(f"{runs}: the sample logs give a DNL yield of {facts['dnl_yield']}, the report {figure}")
+    bridge = None
+    for line in pathlib.Path(netlist).read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].upper() == "XCB":
+            bridge = {key.lower(): float(value) for key, value in (field.split("=") for field in fields[4:])
+                      if key.lower() in ("w", "l")}
+    if not bridge:
+        raise LinearityError(f"{netlist}: no bridge XCB")
+    del facts["worst_index"]
+    return {
+        "generator": "dolcap dnl-record",
+        "run": {"command": command, "commit": commit, "signoff": report.get("version"),
+                "netlist_sha256": hashlib.sha256(pathlib.Path(netlist).read_bytes()).hexdigest()[:12]},
+        "bridge_um": bridge,
+        **facts,
+    }

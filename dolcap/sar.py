@@ -83,23 +83,89 @@ def predict(law, w, facts, spec):
     }
 
 
-def predict_extracted(dac, figures, spec):
-    """The unit's mismatch on the array as extracted: every bit, the bridge with its wiring, Cp_X and Cp_Y."""
-    drawn = capdac.Dac.from_parasitics(figures, dac.mim_ff, dac.sigma_unit)
+def predict_extracted(dac, figures, spec, bridge_ff):
+    """The unit's mismatch on the array as extracted, with the whole X-to-Y capacitance set to bridge_ff."""
+    drawn = capdac.Dac.from_parasitics({**figures, "c_xy_ff": bridge_ff}, dac.mim_ff, dac.sigma_unit)
     weight = drawn.nominal_weights()
-    carries = capdac.carry_dnl(weight)
+    carries = dict(zip(capdac.NAMES, map(float, capdac.carry_dnl(weight))))
     sigmas = drawn.carry_sigmas()
-    worst = max(range(11), key=lambda index: (abs(carries[index]), -index))
+    main = {name: carries[name] for name in capdac.MAIN_BITS}
     return {
+        "c_xy_ff": bridge_ff,
         "sub_dac_weight": float(weight[6:].sum() / weight[:6].sum()),
-        "sub_dac_weight_ideal": 1 / 64,
-        "main_carry_dnl_lsb": float(carries[0]),
-        "carry_dnl_lsb": {name: float(value) for name, value in zip(capdac.NAMES, carries)},
-        "worst_carry": capdac.NAMES[worst],
+        "main_carry_dnl_lsb": carries["D11"],
+        "carry_dnl_lsb": carries,
+        "worst_main_carry": capdac.worst_dnl(main)[0],
         "dnl_sigma_main_carry_lsb": sigmas["D11"],
         "dnl_sigma_main_carry_mc_lsb": float(drawn.main_carry_mc(spec["samples"], spec["seed"]).std()),
         "dnl_yield": drawn.yield_mc(spec["samples"], spec["seed"])[0],
     }
+
+
+def bridge_slope(law, cell, overlap_af_um2):
+    """fF a um of bridge width at the unit's length: the MIM and Magic's overlap of the wider plate."""
+    x0, y0, x1, y1 = cell.plate
+    return law.area_ff_um2 * (cell.w + law.edge_um) + overlap_af_um2 * 1e-3 * (y1 - y0)
+
+
+def trimmed_width(figures, slope, units=63):
+    """Bridge width that makes the whole X-to-Y capacitance (sub array to Y + Cp_Y) / units.
+
+    figures hold the extraction at the drawn bridge width; the width is moved along the slope.
+    Returns the exact width and the target capacitance.
+    """
+    target = (figures["sub_sum_ff"] + figures["cp_y_ff"]) / units
+    drawn = figures["drawn"]["bridge"]["w_um"]
+    return drawn + (target - figures["c_xy_ff"]) / slope, target
+
+
+def scaled(figures, factor, unit_w):
+    """The extraction moved to another unit: every capacitance scaled, the bridge's extra width kept."""
+    drawn = figures["drawn"]
+    bits = {name: {**bit, "capacitance_ff": bit["capacitance_ff"] * factor} for name, bit in figures["bits"].items()}
+    extra = drawn["bridge"]["w_um"] - drawn["unit"]["w_um"]
+    return {**figures, "bits": bits, **{key: figures[key] * factor for key in ("c_xy_ff", "cp_x_ff", "cp_y_ff",
+                                                                            "sub_sum_ff")},
+            "drawn": {"unit": {"w_um": unit_w, "l_um": unit_w}, "bridge": {"w_um": unit_w + extra, "l_um": unit_w}}}
+
+
+def trim(law, facts, w, figures, spec):
+    """Bridge trimmed against the extraction; the unit grows while the trimmed yield misses the target.
+
+    The drawn width stands while the trim lies within one grid step of it, so that a design that
+    is sized, drawn and extracted again keeps its width.
+    """
+    overlap = facts.m4_m3_overlap.value
+    units = sum(ARRAY["bits"])
+    drawn_unit = figures["drawn"]["unit"]["w_um"]
+    drawn_cu = capdac.unit_ff(law, UnitCell.from_rules(drawn_unit, facts.rules), overlap)[0]
+    while True:
+        cell = UnitCell.from_rules(w, facts.rules)
+        dac = capdac.make_dac(law, cell, overlap)
+        here = figures if abs(w - drawn_unit) < 1e-9 else scaled(figures, dac.unit_ff / drawn_cu, w)
+        slope = bridge_slope(law, cell, overlap)
+        exact, target = trimmed_width(here, slope, units)
+        drawn = here["drawn"]["bridge"]["w_um"]
+        width = snap(exact)
+        if abs(width - drawn) <= GRID_UM + 1e-9:
+            width = drawn
+        untrimmed = predict_extracted(dac, here, spec, here["c_xy_ff"] - slope * (drawn - w))
+        trimmed = predict_extracted(dac, here, spec, here["c_xy_ff"] + slope * (width - drawn))
+        if trimmed["dnl_yield"] >= spec["yield_target"]:
+            break
+        w = snap(w + GRID_UM)
+        if w > 40.0:
+            raise SizingError("no unit up to 40 um reaches the DNL yield target with the extracted parasitics")
+    bridge = {
+        "w_um": width,
+        "l_um": w,
+        "exact_w_um": exact,
+        "trim_steps": round((width - w) / GRID_UM),
+        "target_c_xy_ff": target,
+        "slope_ff_um": slope,
+        "drawn_w_um": drawn,
+    }
+    return w, bridge, {"untrimmed": untrimmed, "trimmed": trimmed}
 
 
 def read_json(path):
@@ -115,7 +181,7 @@ def read_parasitics(path):
     figures = read_json(path)
     if not isinstance(figures, dict) or figures.get("version") != PARASITICS_VERSION:
         raise SizingError(f"{path}: not a parasitics file of version {PARASITICS_VERSION}")
-    for key in ("bits", "c_xy_ff", "cp_x_ff", "cp_y_ff", "sub_sum_ff"):
+    for key in ("drawn", "bits", "c_xy_ff", "cp_x_ff", "cp_y_ff", "sub_sum_ff"):
         if key not in figures:
             raise SizingError(f"{path}: no '{key}'")
     return figures
@@ -141,6 +207,12 @@ def size(facts=None, parasitics_path=PARASITICS):
     overlap = facts.m4_m3_overlap.value
     law = capdac.combined_law(facts)
     w = capdac.smallest_unit(law, facts.rules, overlap, spec["yield_target"], spec["samples"], spec["seed"])
+    bridge, drawn = {"w_um": w, "l_um": w}, None
+    if parasitics_path and pathlib.Path(parasitics_path).exists():
+        figures = read_parasitics(parasitics_path)
+        w, bridge, predictions = trim(law, facts, w, figures, spec)
+        drawn = {"parasitics": str(parasitics_path), "extraction": figures.get("extraction"),
+                 "drawn": figures["drawn"], **predictions}
     cell, dac, predicted = predict(law, w, facts, spec)
     below = snap(w - GRID_UM)
     below_dac = capdac.make_dac(law, UnitCell.from_rules(below, facts.rules), overlap)
@@ -153,11 +225,6 @@ def size(facts=None, parasitics_path=PARASITICS):
     _, other_dac, other_predicted = predict(other, other_w, facts, spec)
     at_unit = capdac.make_dac(other, cell, overlap).yield_mc(spec["samples"], spec["seed"])[0]
 
-    drawn = None
-    if parasitics_path and pathlib.Path(parasitics_path).exists():
-        figures = read_parasitics(parasitics_path)
-        drawn = {"parasitics": str(parasitics_path), "extraction": figures.get("extraction"),
-                 **predict_extracted(dac, figures, spec)}
 
     root = facts.pdk_root
     sizing = {
@@ -186,7 +253,7 @@ def size(facts=None, parasitics_path=PARASITICS):
             "pitch_y_um": cell.pitch_y,
             "plate_area_um2": cell.plate_area,
         },
-        "bridge": {"w_um": w, "l_um": w},
+        "bridge": bridge,
         "predicted": predicted,
         "ngspice_law_caveat": {
             "mismatch": source(facts.ngspice_mm, root),
@@ -238,3 +305,18 @@ def draw(sizing, folder, facts=None, command="dolcap draw sar"):
     script = folder / f"{CELL}.tcl"
     script.write_text(magic.tcl(plan, command))
     return written + [script]
+
+
+def settle(size_pass, rebuild, passes=3):
+    """Sizes, then draws and extracts again, until the bridge width stays within one grid step.
+
+    size_pass() sizes from the current parasitics and returns the bridge width it wrote; rebuild()
+    draws the views, extracts them and reads the parasitics again. Returns the widths of the passes.
+    """
+    widths = []
+    for _ in range(passes):
+        widths.append(size_pass())
+        if len(widths) > 1 and abs(widths[-1] - widths[-2]) <= GRID_UM + 1e-9:
+            return widths
+        rebuild()
+    raise SizingError("bridge trim does not settle: widths " + ", ".join(f"{width:.3f}" for width in widths) + " um")

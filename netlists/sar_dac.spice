@@ -126,5 +126,5 @@ XC2_3 Y D2 sky130_fd_pr__cap_mim_m3_1 W=4.185 L=4.185 m=1
 XC1_0 Y D1 sky130_fd_pr__cap_mim_m3_1 W=4.185 L=4.185 m=1
 XC1_1 Y D1 sky130_fd_pr__cap_mim_m3_1 W=4.185 L=4.185 m=1
 XC0_0 Y D0 sky130_fd_pr__cap_mim_m3_1 W=4.185 L=4.185 m=1
-XCB Y X sky130_fd_pr__cap_mim_m3_1 W=4.185 L=4.185 m=1
+XCB Y X sky130_fd_pr__cap_mim_m3_1 W=4.21 L=4.185 m=1
 .ends

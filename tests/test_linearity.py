@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from dolcap import linearity, weightbench
+from dolcap import linearity, sar, weightbench
 
 IDEAL = np.array([2.0 ** (11 - index) for index in range(12)]) / 4095
 
@@ -61,3 +61,34 @@ def test_plots_are_small(tmp_path):
         write_run(tmp_path / "runs", seed, msb_raised(step))
     for path in linearity.plot(linearity.read_samples(tmp_path / "runs"), tmp_path / "figures"):
         assert 0 < path.stat().st_size < 200_000
+
+
+def recorded_run(tmp_path, yield_figure=1.0, bridge="XCB Y X sky130_fd_pr__cap_mim_m3_1 W=4.185 L=4.185 m=1"):
+    write_run(tmp_path / "runs", 1, msb_raised(0.2))
+    (tmp_path / "report.json").write_text(f'{{"version": "1.6c", "figures": {{"spec.dnl_yield": {yield_figure}}}}}')
+    (tmp_path / "sar_dac.spice").write_text(f".subckt sar_dac X Y\n{bridge}\n.ends\n")
+    return tmp_path / "runs", tmp_path / "report.json", tmp_path / "sar_dac.spice"
+
+
+def test_record_keeps_the_run(tmp_path):
+    record = linearity.record(*recorded_run(tmp_path), "signoff run signoff/sar_core.toml --only spec", "06ba114")
+    assert record["dnl_yield"] == 1.0 and record["samples"] == 1
+    assert record["bridge_um"] == {"w": 4.185, "l": 4.185}
+    assert record["run"]["commit"] == "06ba114"
+
+
+def test_record_of_another_run_fails(tmp_path):
+    with pytest.raises(linearity.LinearityError, match="the report 0.5"):
+        linearity.record(*recorded_run(tmp_path, yield_figure=0.5), "signoff run", "06ba114")
+
+
+def test_record_without_bridge_fails(tmp_path):
+    with pytest.raises(linearity.LinearityError, match="no bridge XCB"):
+        linearity.record(*recorded_run(tmp_path, bridge="XC0 X D0 sky130_fd_pr__cap_mim_m3_1 W=4 L=4"), "run", "x")
+
+
+def test_record_without_report_fails(tmp_path):
+    runs, report, netlist = recorded_run(tmp_path)
+    report.unlink()
+    with pytest.raises(sar.SizingError, match="report.json: file not found"):
+        linearity.record(runs, report, netlist, "run", "x")

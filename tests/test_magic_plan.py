@@ -49,7 +49,8 @@ def test_units_and_bridge(plan, sizing):
 
     for site in sites:
         x0, y0, x1, y1 = site.capm
-        assert x1 - x0 == pytest.approx(w, abs=TOLERANCE) and y1 - y0 == pytest.approx(w, abs=TOLERANCE)
+        width, length = (sizing["bridge"]["w_um"], sizing["bridge"]["l_um"]) if site.kind == "bridge" else (w, w)
+        assert x1 - x0 == pytest.approx(width, abs=TOLERANCE) and y1 - y0 == pytest.approx(length, abs=TOLERANCE)
 
 
 @pytest.mark.parametrize("grid", ["main", "sub"])

@@ -10,7 +10,7 @@ from dolcap.extracted import Extraction, parasitics
 ROOT = pathlib.Path(__file__).parents[1]
 EXTRACTED = ROOT / "build" / "extracted" / "sar_dac.spice"
 LSB_PATTERN = np.array([2.0 ** (11 - index) for index in range(12)]) / 4095
-SEED = 1
+SEEDS = (1, 2, 3, 4, 5)
 
 
 def printout(weight, skip=None):
@@ -108,14 +108,8 @@ def test_outside_signoff_fails():
         weightbench.run_from_environment({})
 
 
-def test_main_carry_against_the_sample_capacitances(tmp_path):
-    """One mismatch sample: ngspice's weights against capdac fed with the same sample's capacitors."""
-    if not EXTRACTED.exists():
-        pytest.fail(f"{EXTRACTED}: missing; run `make views` and `signoff extract signoff/sar_core.toml sar_dac`")
-    facts = kit.load()
-    combined = pathlib.Path(facts.pdk_root) / facts.kit / "libs.tech" / "combined"
-    header = tmp_path / "header.spice"
-    # the kit's tt section with the mismatch switched on, as signoff writes it for a sample
+def sample_header(path, combined, seed):
+    """The kit's tt section with the mismatch switched on, as signoff writes it for a sample."""
     lines, start, stop = kit.spice_section(str(combined / "sky130.lib.spice"), "tt")
     text = ["* one mismatch sample of the MIM"]
     for line in lines[start + 1:stop]:
@@ -123,20 +117,35 @@ def test_main_carry_against_the_sample_capacitances(tmp_path):
         if line.startswith(".include "):
             line = f".include {combined / line.split()[1]}"
         text.append(line)
-    header.write_text("\n".join(text + [f".option seed={SEED}", ".temp 27", ""]))
+    path.write_text("\n".join(text + [f".option seed={seed}", ".temp 27", ""]))
 
+
+def test_dnl_against_the_sample_capacitances(tmp_path):
+    """One mismatch sample: ngspice's weights against capdac fed with the same sample's capacitors."""
+    if not EXTRACTED.exists():
+        pytest.fail(f"{EXTRACTED}: missing; run `make views` and `signoff extract signoff/sar_core.toml sar_dac`")
+    facts = kit.load()
+    combined = pathlib.Path(facts.pdk_root) / facts.kit / "libs.tech" / "combined"
     extraction = Extraction(EXTRACTED, capdac.combined_law(facts))
     probes = {name: f"@c.xdac.{name.lower()}.c1[capacitance]" for name, *_ in extraction.instances}
-    weight, values = weightbench.simulate(header, EXTRACTED, tmp_path, list(probes.values()))
-    simulated = weightbench.figures(weight)["main_carry_lsb"]
 
-    nominal = capdac.carry_dnl(capdac.Dac.from_parasitics(parasitics(extraction), 1.0, 0.0).nominal_weights())[0]
-    extraction.use_values({name: values[probe] * 1e15 for name, probe in probes.items()})
-    sample = capdac.Dac.from_parasitics(parasitics(extraction), 1.0, 0.0)
-    calculated = capdac.carry_dnl(sample.nominal_weights())[0]
+    # the first of a few fixed seeds whose draw puts a carry past 0.3 LSB, so that the comparison
+    # can tell a factor of 2 or a swapped sense
+    for seed in SEEDS:
+        folder = tmp_path / f"seed_{seed}"
+        folder.mkdir()
+        sample_header(folder / "header.spice", combined, seed)
+        weight, values = weightbench.simulate(folder / "header.spice", EXTRACTED, folder, list(probes.values()))
+        extraction.use_values({name: values[probe] * 1e15 for name, probe in probes.items()})
+        calculated, _ = capdac.transfer(capdac.Dac.from_parasitics(parasitics(extraction), 1.0, 0.0).nominal_weights())
+        if np.abs(calculated).max() > 0.3:
+            break
+    else:
+        pytest.fail(f"no seed of {SEEDS} drew a carry past 0.3 LSB")
+    simulated, _ = capdac.transfer(weight)
 
-    # the draw must move the carry, or the comparison shows nothing
-    assert abs(calculated - nominal) > 0.1
-    # capdac lumps the 20 aF from X to the sub bit lines into Cp_X, which leaves 0.03 LSB here;
-    # a factor of 2 or a swapped sense is off by 0.3 LSB or more
-    assert simulated == pytest.approx(calculated, abs=0.05)
+    # capdac lumps the 20 aF from X to the sub bit lines into Cp_X, which leaves about 0.03 LSB
+    worst = int(np.argmax(np.abs(calculated)))
+    assert np.abs(simulated - calculated).max() < 0.05
+    assert simulated[worst] == pytest.approx(calculated[worst], abs=0.05)
+    assert weightbench.figures(weight)["main_carry_lsb"] == pytest.approx(simulated[2047])

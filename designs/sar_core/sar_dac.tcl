@@ -599,607 +599,607 @@ box 42.545um 34.950um 47.910um 40.625um
 paint m2
 box 48.210um 34.950um 53.575um 40.625um
 paint m2
-box 71.120um -0.450um 75.585um 4.325um
+box 71.145um -0.450um 75.610um 4.325um
 paint m3
-box 71.260um 0.000um 75.445um 4.185um
+box 71.285um 0.000um 75.470um 4.185um
 paint mimcap
-box 76.785um -0.450um 81.250um 4.325um
+box 76.810um -0.450um 81.275um 4.325um
 paint m3
-box 76.925um 0.000um 81.110um 4.185um
+box 76.950um 0.000um 81.135um 4.185um
 paint mimcap
-box 82.450um -0.450um 86.915um 4.325um
+box 82.475um -0.450um 86.940um 4.325um
 paint m3
-box 82.590um 0.000um 86.775um 4.185um
+box 82.615um 0.000um 86.800um 4.185um
 paint mimcap
-box 88.115um -0.450um 92.580um 4.325um
+box 88.140um -0.450um 92.605um 4.325um
 paint m3
-box 88.255um 0.000um 92.440um 4.185um
+box 88.280um 0.000um 92.465um 4.185um
 paint mimcap
-box 93.780um -0.450um 98.245um 4.325um
+box 93.805um -0.450um 98.270um 4.325um
 paint m3
-box 93.920um 0.000um 98.105um 4.185um
+box 93.945um 0.000um 98.130um 4.185um
 paint mimcap
-box 99.445um -0.450um 103.910um 4.325um
+box 99.470um -0.450um 103.935um 4.325um
 paint m3
-box 99.585um 0.000um 103.770um 4.185um
+box 99.610um 0.000um 103.795um 4.185um
 paint mimcap
-box 105.110um -0.450um 109.575um 4.325um
+box 105.135um -0.450um 109.600um 4.325um
 paint m3
-box 105.250um 0.000um 109.435um 4.185um
+box 105.275um 0.000um 109.460um 4.185um
 paint mimcap
-box 110.775um -0.450um 115.240um 4.325um
+box 110.800um -0.450um 115.265um 4.325um
 paint m3
-box 110.915um 0.000um 115.100um 4.185um
+box 110.940um 0.000um 115.125um 4.185um
 paint mimcap
-box 116.440um -0.450um 120.905um 4.325um
+box 116.465um -0.450um 120.930um 4.325um
 paint m3
-box 116.580um 0.000um 120.765um 4.185um
+box 116.605um 0.000um 120.790um 4.185um
 paint mimcap
-box 71.120um 5.525um 75.585um 10.300um
+box 71.145um 5.525um 75.610um 10.300um
 paint m3
-box 71.260um 5.975um 75.445um 10.160um
+box 71.285um 5.975um 75.470um 10.160um
 paint mimcap
-box 76.785um 5.525um 81.250um 10.300um
+box 76.810um 5.525um 81.275um 10.300um
 paint m3
-box 76.925um 5.975um 81.110um 10.160um
+box 76.950um 5.975um 81.135um 10.160um
 paint mimcap
-box 82.450um 5.525um 86.915um 10.300um
+box 82.475um 5.525um 86.940um 10.300um
 paint m3
-box 82.590um 5.975um 86.775um 10.160um
+box 82.615um 5.975um 86.800um 10.160um
 paint mimcap
-box 88.115um 5.525um 92.580um 10.300um
+box 88.140um 5.525um 92.605um 10.300um
 paint m3
-box 88.255um 5.975um 92.440um 10.160um
+box 88.280um 5.975um 92.465um 10.160um
 paint mimcap
-box 93.780um 5.525um 98.245um 10.300um
+box 93.805um 5.525um 98.270um 10.300um
 paint m3
-box 93.920um 5.975um 98.105um 10.160um
+box 93.945um 5.975um 98.130um 10.160um
 paint mimcap
-box 99.445um 5.525um 103.910um 10.300um
+box 99.470um 5.525um 103.935um 10.300um
 paint m3
-box 99.585um 5.975um 103.770um 10.160um
+box 99.610um 5.975um 103.795um 10.160um
 paint mimcap
-box 105.110um 5.525um 109.575um 10.300um
+box 105.135um 5.525um 109.600um 10.300um
 paint m3
-box 105.250um 5.975um 109.435um 10.160um
+box 105.275um 5.975um 109.460um 10.160um
 paint mimcap
-box 110.775um 5.525um 115.240um 10.300um
+box 110.800um 5.525um 115.265um 10.300um
 paint m3
-box 110.915um 5.975um 115.100um 10.160um
+box 110.940um 5.975um 115.125um 10.160um
 paint mimcap
-box 116.440um 5.525um 120.905um 10.300um
+box 116.465um 5.525um 120.930um 10.300um
 paint m3
-box 116.580um 5.975um 120.765um 10.160um
+box 116.605um 5.975um 120.790um 10.160um
 paint mimcap
-box 71.120um 11.500um 75.585um 16.275um
+box 71.145um 11.500um 75.610um 16.275um
 paint m3
-box 71.260um 11.950um 75.445um 16.135um
+box 71.285um 11.950um 75.470um 16.135um
 paint mimcap
-box 76.785um 11.500um 81.250um 16.275um
+box 76.810um 11.500um 81.275um 16.275um
 paint m3
-box 76.925um 11.950um 81.110um 16.135um
+box 76.950um 11.950um 81.135um 16.135um
 paint mimcap
-box 82.450um 11.500um 86.915um 16.275um
+box 82.475um 11.500um 86.940um 16.275um
 paint m3
-box 82.590um 11.950um 86.775um 16.135um
+box 82.615um 11.950um 86.800um 16.135um
 paint mimcap
-box 88.115um 11.500um 92.580um 16.275um
+box 88.140um 11.500um 92.605um 16.275um
 paint m3
-box 88.255um 11.950um 92.440um 16.135um
+box 88.280um 11.950um 92.465um 16.135um
 paint mimcap
-box 93.780um 11.500um 98.245um 16.275um
+box 93.805um 11.500um 98.270um 16.275um
 paint m3
-box 93.920um 11.950um 98.105um 16.135um
+box 93.945um 11.950um 98.130um 16.135um
 paint mimcap
-box 99.445um 11.500um 103.910um 16.275um
+box 99.470um 11.500um 103.935um 16.275um
 paint m3
-box 99.585um 11.950um 103.770um 16.135um
+box 99.610um 11.950um 103.795um 16.135um
 paint mimcap
-box 105.110um 11.500um 109.575um 16.275um
+box 105.135um 11.500um 109.600um 16.275um
 paint m3
-box 105.250um 11.950um 109.435um 16.135um
+box 105.275um 11.950um 109.460um 16.135um
 paint mimcap
-box 110.775um 11.500um 115.240um 16.275um
+box 110.800um 11.500um 115.265um 16.275um
 paint m3
-box 110.915um 11.950um 115.100um 16.135um
+box 110.940um 11.950um 115.125um 16.135um
 paint mimcap
-box 116.440um 11.500um 120.905um 16.275um
+box 116.465um 11.500um 120.930um 16.275um
 paint m3
-box 116.580um 11.950um 120.765um 16.135um
+box 116.605um 11.950um 120.790um 16.135um
 paint mimcap
-box 71.120um 17.475um 75.585um 22.250um
+box 71.145um 17.475um 75.610um 22.250um
 paint m3
-box 71.260um 17.925um 75.445um 22.110um
+box 71.285um 17.925um 75.470um 22.110um
 paint mimcap
-box 76.785um 17.475um 81.250um 22.250um
+box 76.810um 17.475um 81.275um 22.250um
 paint m3
-box 76.925um 17.925um 81.110um 22.110um
+box 76.950um 17.925um 81.135um 22.110um
 paint mimcap
-box 82.450um 17.475um 86.915um 22.250um
+box 82.475um 17.475um 86.940um 22.250um
 paint m3
-box 82.590um 17.925um 86.775um 22.110um
+box 82.615um 17.925um 86.800um 22.110um
 paint mimcap
-box 88.115um 17.475um 92.580um 22.250um
+box 88.140um 17.475um 92.605um 22.250um
 paint m3
-box 88.255um 17.925um 92.440um 22.110um
+box 88.280um 17.925um 92.465um 22.110um
 paint mimcap
-box 93.780um 17.475um 98.245um 22.250um
+box 93.805um 17.475um 98.270um 22.250um
 paint m3
-box 93.920um 17.925um 98.105um 22.110um
+box 93.945um 17.925um 98.130um 22.110um
 paint mimcap
-box 99.445um 17.475um 103.910um 22.250um
+box 99.470um 17.475um 103.935um 22.250um
 paint m3
-box 99.585um 17.925um 103.770um 22.110um
+box 99.610um 17.925um 103.795um 22.110um
 paint mimcap
-box 105.110um 17.475um 109.575um 22.250um
+box 105.135um 17.475um 109.600um 22.250um
 paint m3
-box 105.250um 17.925um 109.435um 22.110um
+box 105.275um 17.925um 109.460um 22.110um
 paint mimcap
-box 110.775um 17.475um 115.240um 22.250um
+box 110.800um 17.475um 115.265um 22.250um
 paint m3
-box 110.915um 17.925um 115.100um 22.110um
+box 110.940um 17.925um 115.125um 22.110um
 paint mimcap
-box 116.440um 17.475um 120.905um 22.250um
+box 116.465um 17.475um 120.930um 22.250um
 paint m3
-box 116.580um 17.925um 120.765um 22.110um
+box 116.605um 17.925um 120.790um 22.110um
 paint mimcap
-box 71.120um 23.450um 75.585um 28.225um
+box 71.145um 23.450um 75.610um 28.225um
 paint m3
-box 71.260um 23.900um 75.445um 28.085um
+box 71.285um 23.900um 75.470um 28.085um
 paint mimcap
-box 76.785um 23.450um 81.250um 28.225um
+box 76.810um 23.450um 81.275um 28.225um
 paint m3
-box 76.925um 23.900um 81.110um 28.085um
+box 76.950um 23.900um 81.135um 28.085um
 paint mimcap
-box 82.450um 23.450um 86.915um 28.225um
+box 82.475um 23.450um 86.940um 28.225um
 paint m3
-box 82.590um 23.900um 86.775um 28.085um
+box 82.615um 23.900um 86.800um 28.085um
 paint mimcap
-box 88.115um 23.450um 92.580um 28.225um
+box 88.140um 23.450um 92.605um 28.225um
 paint m3
-box 88.255um 23.900um 92.440um 28.085um
+box 88.280um 23.900um 92.465um 28.085um
 paint mimcap
-box 93.780um 23.450um 98.245um 28.225um
+box 93.805um 23.450um 98.270um 28.225um
 paint m3
-box 93.920um 23.900um 98.105um 28.085um
+box 93.945um 23.900um 98.130um 28.085um
 paint mimcap
-box 99.445um 23.450um 103.910um 28.225um
+box 99.470um 23.450um 103.935um 28.225um
 paint m3
-box 99.585um 23.900um 103.770um 28.085um
+box 99.610um 23.900um 103.795um 28.085um
 paint mimcap
-box 105.110um 23.450um 109.575um 28.225um
+box 105.135um 23.450um 109.600um 28.225um
 paint m3
-box 105.250um 23.900um 109.435um 28.085um
+box 105.275um 23.900um 109.460um 28.085um
 paint mimcap
-box 110.775um 23.450um 115.240um 28.225um
+box 110.800um 23.450um 115.265um 28.225um
 paint m3
-box 110.915um 23.900um 115.100um 28.085um
+box 110.940um 23.900um 115.125um 28.085um
 paint mimcap
-box 116.440um 23.450um 120.905um 28.225um
+box 116.465um 23.450um 120.930um 28.225um
 paint m3
-box 116.580um 23.900um 120.765um 28.085um
+box 116.605um 23.900um 120.790um 28.085um
 paint mimcap
-box 71.120um 29.425um 75.585um 34.200um
+box 71.145um 29.425um 75.610um 34.200um
 paint m3
-box 71.260um 29.875um 75.445um 34.060um
+box 71.285um 29.875um 75.470um 34.060um
 paint mimcap
-box 76.785um 29.425um 81.250um 34.200um
+box 76.810um 29.425um 81.275um 34.200um
 paint m3
-box 76.925um 29.875um 81.110um 34.060um
+box 76.950um 29.875um 81.135um 34.060um
 paint mimcap
-box 82.450um 29.425um 86.915um 34.200um
+box 82.475um 29.425um 86.940um 34.200um
 paint m3
-box 82.590um 29.875um 86.775um 34.060um
+box 82.615um 29.875um 86.800um 34.060um
 paint mimcap
-box 88.115um 29.425um 92.580um 34.200um
+box 88.140um 29.425um 92.605um 34.200um
 paint m3
-box 88.255um 29.875um 92.440um 34.060um
+box 88.280um 29.875um 92.465um 34.060um
 paint mimcap
-box 93.780um 29.425um 98.245um 34.200um
+box 93.805um 29.425um 98.270um 34.200um
 paint m3
-box 93.920um 29.875um 98.105um 34.060um
+box 93.945um 29.875um 98.130um 34.060um
 paint mimcap
-box 99.445um 29.425um 103.910um 34.200um
+box 99.470um 29.425um 103.935um 34.200um
 paint m3
-box 99.585um 29.875um 103.770um 34.060um
+box 99.610um 29.875um 103.795um 34.060um
 paint mimcap
-box 105.110um 29.425um 109.575um 34.200um
+box 105.135um 29.425um 109.600um 34.200um
 paint m3
-box 105.250um 29.875um 109.435um 34.060um
+box 105.275um 29.875um 109.460um 34.060um
 paint mimcap
-box 110.775um 29.425um 115.240um 34.200um
+box 110.800um 29.425um 115.265um 34.200um
 paint m3
-box 110.915um 29.875um 115.100um 34.060um
+box 110.940um 29.875um 115.125um 34.060um
 paint mimcap
-box 116.440um 29.425um 120.905um 34.200um
+box 116.465um 29.425um 120.930um 34.200um
 paint m3
-box 116.580um 29.875um 120.765um 34.060um
+box 116.605um 29.875um 120.790um 34.060um
 paint mimcap
-box 71.120um 35.400um 75.585um 40.175um
+box 71.145um 35.400um 75.610um 40.175um
 paint m3
-box 71.260um 35.850um 75.445um 40.035um
+box 71.285um 35.850um 75.470um 40.035um
 paint mimcap
-box 76.785um 35.400um 81.250um 40.175um
+box 76.810um 35.400um 81.275um 40.175um
 paint m3
-box 76.925um 35.850um 81.110um 40.035um
+box 76.950um 35.850um 81.135um 40.035um
 paint mimcap
-box 82.450um 35.400um 86.915um 40.175um
+box 82.475um 35.400um 86.940um 40.175um
 paint m3
-box 82.590um 35.850um 86.775um 40.035um
+box 82.615um 35.850um 86.800um 40.035um
 paint mimcap
-box 88.115um 35.400um 92.580um 40.175um
+box 88.140um 35.400um 92.605um 40.175um
 paint m3
-box 88.255um 35.850um 92.440um 40.035um
+box 88.280um 35.850um 92.465um 40.035um
 paint mimcap
-box 93.780um 35.400um 98.245um 40.175um
+box 93.805um 35.400um 98.270um 40.175um
 paint m3
-box 93.920um 35.850um 98.105um 40.035um
+box 93.945um 35.850um 98.130um 40.035um
 paint mimcap
-box 99.445um 35.400um 103.910um 40.175um
+box 99.470um 35.400um 103.935um 40.175um
 paint m3
-box 99.585um 35.850um 103.770um 40.035um
+box 99.610um 35.850um 103.795um 40.035um
 paint mimcap
-box 105.110um 35.400um 109.575um 40.175um
+box 105.135um 35.400um 109.600um 40.175um
 paint m3
-box 105.250um 35.850um 109.435um 40.035um
+box 105.275um 35.850um 109.460um 40.035um
 paint mimcap
-box 110.775um 35.400um 115.240um 40.175um
+box 110.800um 35.400um 115.265um 40.175um
 paint m3
-box 110.915um 35.850um 115.100um 40.035um
+box 110.940um 35.850um 115.125um 40.035um
 paint mimcap
-box 116.440um 35.400um 120.905um 40.175um
+box 116.465um 35.400um 120.930um 40.175um
 paint m3
-box 116.580um 35.850um 120.765um 40.035um
+box 116.605um 35.850um 120.790um 40.035um
 paint mimcap
-box 71.120um -4.240um 75.585um -1.650um
+box 71.145um -4.240um 75.610um -1.650um
 paint m3
-box 71.260um -3.790um 75.445um -1.790um
+box 71.285um -3.790um 75.470um -1.790um
 paint mimcap
-box 73.190um -4.215um 73.520um -3.385um
+box 73.215um -4.215um 73.545um -3.385um
 paint m4
-box 71.120um 41.685um 75.585um 44.275um
+box 71.145um 41.685um 75.610um 44.275um
 paint m3
-box 71.260um 41.825um 75.445um 43.825um
+box 71.285um 41.825um 75.470um 43.825um
 paint mimcap
-box 73.190um 43.420um 73.520um 44.250um
+box 73.215um 43.420um 73.545um 44.250um
 paint m4
-box 76.785um -4.240um 81.250um -1.650um
+box 76.810um -4.240um 81.275um -1.650um
 paint m3
-box 76.925um -3.790um 81.110um -1.790um
+box 76.950um -3.790um 81.135um -1.790um
 paint mimcap
-box 78.855um -4.215um 79.185um -3.385um
+box 78.880um -4.215um 79.210um -3.385um
 paint m4
-box 76.785um 41.685um 81.250um 44.275um
+box 76.810um 41.685um 81.275um 44.275um
 paint m3
-box 76.925um 41.825um 81.110um 43.825um
+box 76.950um 41.825um 81.135um 43.825um
 paint mimcap
-box 78.855um 43.420um 79.185um 44.250um
+box 78.880um 43.420um 79.210um 44.250um
 paint m4
-box 82.450um -4.240um 86.915um -1.650um
+box 82.475um -4.240um 86.940um -1.650um
 paint m3
-box 82.590um -3.790um 86.775um -1.790um
+box 82.615um -3.790um 86.800um -1.790um
 paint mimcap
-box 84.520um -4.215um 84.850um -3.385um
+box 84.545um -4.215um 84.875um -3.385um
 paint m4
-box 82.450um 41.685um 86.915um 44.275um
+box 82.475um 41.685um 86.940um 44.275um
 paint m3
-box 82.590um 41.825um 86.775um 43.825um
+box 82.615um 41.825um 86.800um 43.825um
 paint mimcap
-box 84.520um 43.420um 84.850um 44.250um
+box 84.545um 43.420um 84.875um 44.250um
 paint m4
-box 88.115um -4.240um 92.580um -1.650um
+box 88.140um -4.240um 92.605um -1.650um
 paint m3
-box 88.255um -3.790um 92.440um -1.790um
+box 88.280um -3.790um 92.465um -1.790um
 paint mimcap
-box 90.185um -4.215um 90.515um -3.385um
+box 90.210um -4.215um 90.540um -3.385um
 paint m4
-box 88.115um 41.685um 92.580um 44.275um
+box 88.140um 41.685um 92.605um 44.275um
 paint m3
-box 88.255um 41.825um 92.440um 43.825um
+box 88.280um 41.825um 92.465um 43.825um
 paint mimcap
-box 90.185um 43.420um 90.515um 44.250um
+box 90.210um 43.420um 90.540um 44.250um
 paint m4
-box 93.780um -4.240um 98.245um -1.650um
+box 93.805um -4.240um 98.270um -1.650um
 paint m3
-box 93.920um -3.790um 98.105um -1.790um
+box 93.945um -3.790um 98.130um -1.790um
 paint mimcap
-box 95.850um -4.215um 96.180um -3.385um
+box 95.875um -4.215um 96.205um -3.385um
 paint m4
-box 93.780um 41.685um 98.245um 44.275um
+box 93.805um 41.685um 98.270um 44.275um
 paint m3
-box 93.920um 41.825um 98.105um 43.825um
+box 93.945um 41.825um 98.130um 43.825um
 paint mimcap
-box 95.850um 43.420um 96.180um 44.250um
+box 95.875um 43.420um 96.205um 44.250um
 paint m4
-box 99.445um -4.240um 103.910um -1.650um
+box 99.470um -4.240um 103.935um -1.650um
 paint m3
-box 99.585um -3.790um 103.770um -1.790um
+box 99.610um -3.790um 103.795um -1.790um
 paint mimcap
-box 101.515um -4.215um 101.845um -3.385um
+box 101.540um -4.215um 101.870um -3.385um
 paint m4
-box 99.445um 41.685um 103.910um 44.275um
+box 99.470um 41.685um 103.935um 44.275um
 paint m3
-box 99.585um 41.825um 103.770um 43.825um
+box 99.610um 41.825um 103.795um 43.825um
 paint mimcap
-box 101.515um 43.420um 101.845um 44.250um
+box 101.540um 43.420um 101.870um 44.250um
 paint m4
-box 105.110um -4.240um 109.575um -1.650um
+box 105.135um -4.240um 109.600um -1.650um
 paint m3
-box 105.250um -3.790um 109.435um -1.790um
+box 105.275um -3.790um 109.460um -1.790um
 paint mimcap
-box 107.180um -4.215um 107.510um -3.385um
+box 107.205um -4.215um 107.535um -3.385um
 paint m4
-box 105.110um 41.685um 109.575um 44.275um
+box 105.135um 41.685um 109.600um 44.275um
 paint m3
-box 105.250um 41.825um 109.435um 43.825um
+box 105.275um 41.825um 109.460um 43.825um
 paint mimcap
-box 107.180um 43.420um 107.510um 44.250um
+box 107.205um 43.420um 107.535um 44.250um
 paint m4
-box 110.775um -4.240um 115.240um -1.650um
+box 110.800um -4.240um 115.265um -1.650um
 paint m3
-box 110.915um -3.790um 115.100um -1.790um
+box 110.940um -3.790um 115.125um -1.790um
 paint mimcap
-box 112.845um -4.215um 113.175um -3.385um
+box 112.870um -4.215um 113.200um -3.385um
 paint m4
-box 110.775um 41.685um 115.240um 44.275um
+box 110.800um 41.685um 115.265um 44.275um
 paint m3
-box 110.915um 41.825um 115.100um 43.825um
+box 110.940um 41.825um 115.125um 43.825um
 paint mimcap
-box 112.845um 43.420um 113.175um 44.250um
+box 112.870um 43.420um 113.200um 44.250um
 paint m4
-box 116.440um -4.240um 120.905um -1.650um
+box 116.465um -4.240um 120.930um -1.650um
 paint m3
-box 116.580um -3.790um 120.765um -1.790um
+box 116.605um -3.790um 120.790um -1.790um
 paint mimcap
-box 118.510um -4.215um 118.840um -3.385um
+box 118.535um -4.215um 118.865um -3.385um
 paint m4
-box 116.440um 41.685um 120.905um 44.275um
+box 116.465um 41.685um 120.930um 44.275um
 paint m3
-box 116.580um 41.825um 120.765um 43.825um
+box 116.605um 41.825um 120.790um 43.825um
 paint mimcap
-box 118.510um 43.420um 118.840um 44.250um
+box 118.535um 43.420um 118.865um 44.250um
 paint m4
-box 67.330um -0.140um 69.920um 4.325um
+box 67.355um -0.140um 69.945um 4.325um
 paint m3
-box 67.780um 0.000um 69.780um 4.185um
+box 67.805um 0.000um 69.805um 4.185um
 paint mimcap
-box 67.355um 1.925um 68.185um 2.255um
+box 67.380um 1.925um 68.210um 2.255um
 paint m4
-box 122.105um -0.140um 124.695um 4.325um
+box 122.130um -0.140um 124.720um 4.325um
 paint m3
-box 122.245um 0.000um 124.245um 4.185um
+box 122.270um 0.000um 124.270um 4.185um
 paint mimcap
-box 123.840um 1.925um 124.670um 2.255um
+box 123.865um 1.925um 124.695um 2.255um
 paint m4
-box 67.330um 5.835um 69.920um 10.300um
+box 67.355um 5.835um 69.945um 10.300um
 paint m3
-box 67.780um 5.975um 69.780um 10.160um
+box 67.805um 5.975um 69.805um 10.160um
 paint mimcap
-box 67.355um 7.900um 68.185um 8.230um
+box 67.380um 7.900um 68.210um 8.230um
 paint m4
-box 122.105um 5.835um 124.695um 10.300um
+box 122.130um 5.835um 124.720um 10.300um
 paint m3
-box 122.245um 5.975um 124.245um 10.160um
+box 122.270um 5.975um 124.270um 10.160um
 paint mimcap
-box 123.840um 7.900um 124.670um 8.230um
+box 123.865um 7.900um 124.695um 8.230um
 paint m4
-box 67.330um 11.810um 69.920um 16.275um
+box 67.355um 11.810um 69.945um 16.275um
 paint m3
-box 67.780um 11.950um 69.780um 16.135um
+box 67.805um 11.950um 69.805um 16.135um
 paint mimcap
-box 67.355um 13.875um 68.185um 14.205um
+box 67.380um 13.875um 68.210um 14.205um
 paint m4
-box 122.105um 11.810um 124.695um 16.275um
+box 122.130um 11.810um 124.720um 16.275um
 paint m3
-box 122.245um 11.950um 124.245um 16.135um
+box 122.270um 11.950um 124.270um 16.135um
 paint mimcap
-box 123.840um 13.875um 124.670um 14.205um
+box 123.865um 13.875um 124.695um 14.205um
 paint m4
-box 67.330um 17.785um 69.920um 22.250um
+box 67.355um 17.785um 69.945um 22.250um
 paint m3
-box 67.780um 17.925um 69.780um 22.110um
+box 67.805um 17.925um 69.805um 22.110um
 paint mimcap
-box 67.355um 19.850um 68.185um 20.180um
+box 67.380um 19.850um 68.210um 20.180um
 paint m4
-box 122.105um 17.785um 124.695um 22.250um
+box 122.130um 17.785um 124.720um 22.250um
 paint m3
-box 122.245um 17.925um 124.245um 22.110um
+box 122.270um 17.925um 124.270um 22.110um
 paint mimcap
-box 123.840um 19.850um 124.670um 20.180um
+box 123.865um 19.850um 124.695um 20.180um
 paint m4
-box 67.330um 23.760um 69.920um 28.225um
+box 67.355um 23.760um 69.945um 28.225um
 paint m3
-box 67.780um 23.900um 69.780um 28.085um
+box 67.805um 23.900um 69.805um 28.085um
 paint mimcap
-box 67.355um 25.825um 68.185um 26.155um
+box 67.380um 25.825um 68.210um 26.155um
 paint m4
-box 122.105um 23.760um 124.695um 28.225um
+box 122.130um 23.760um 124.720um 28.225um
 paint m3
-box 122.245um 23.900um 124.245um 28.085um
+box 122.270um 23.900um 124.270um 28.085um
 paint mimcap
-box 123.840um 25.825um 124.670um 26.155um
+box 123.865um 25.825um 124.695um 26.155um
 paint m4
-box 67.330um 29.735um 69.920um 34.200um
+box 67.355um 29.735um 69.945um 34.200um
 paint m3
-box 67.780um 29.875um 69.780um 34.060um
+box 67.805um 29.875um 69.805um 34.060um
 paint mimcap
-box 67.355um 31.805um 68.185um 32.135um
+box 67.380um 31.805um 68.210um 32.135um
 paint m4
-box 122.105um 29.735um 124.695um 34.200um
+box 122.130um 29.735um 124.720um 34.200um
 paint m3
-box 122.245um 29.875um 124.245um 34.060um
+box 122.270um 29.875um 124.270um 34.060um
 paint mimcap
-box 123.840um 31.805um 124.670um 32.135um
+box 123.865um 31.805um 124.695um 32.135um
 paint m4
-box 67.330um 35.710um 69.920um 40.175um
+box 67.355um 35.710um 69.945um 40.175um
 paint m3
-box 67.780um 35.850um 69.780um 40.035um
+box 67.805um 35.850um 69.805um 40.035um
 paint mimcap
-box 67.355um 37.775um 68.185um 38.105um
+box 67.380um 37.775um 68.210um 38.105um
 paint m4
-box 122.105um 35.710um 124.695um 40.175um
+box 122.130um 35.710um 124.720um 40.175um
 paint m3
-box 122.245um 35.850um 124.245um 40.035um
+box 122.270um 35.850um 124.270um 40.035um
 paint mimcap
-box 123.840um 37.775um 124.670um 38.105um
+box 123.865um 37.775um 124.695um 38.105um
 paint m4
-box 67.640um -4.240um 69.920um -1.650um
+box 67.665um -4.240um 69.945um -1.650um
 paint m3
-box 67.780um -3.790um 69.780um -1.790um
+box 67.805um -3.790um 69.805um -1.790um
 paint mimcap
-box 68.615um -4.215um 68.945um -3.385um
+box 68.640um -4.215um 68.970um -3.385um
 paint m4
-box 67.640um 41.685um 69.920um 44.275um
+box 67.665um 41.685um 69.945um 44.275um
 paint m3
-box 67.780um 41.825um 69.780um 43.825um
+box 67.805um 41.825um 69.805um 43.825um
 paint mimcap
-box 68.615um 43.420um 68.945um 44.250um
+box 68.640um 43.420um 68.970um 44.250um
 paint m4
-box 122.105um -4.240um 124.385um -1.650um
+box 122.130um -4.240um 124.410um -1.650um
 paint m3
-box 122.245um -3.790um 124.245um -1.790um
+box 122.270um -3.790um 124.270um -1.790um
 paint mimcap
-box 123.080um -4.215um 123.410um -3.385um
+box 123.105um -4.215um 123.435um -3.385um
 paint m4
-box 122.105um 41.685um 124.385um 44.275um
+box 122.130um 41.685um 124.410um 44.275um
 paint m3
-box 122.245um 41.825um 124.245um 43.825um
+box 122.270um 41.825um 124.270um 43.825um
 paint mimcap
-box 123.080um 43.420um 123.410um 44.250um
+box 123.105um 43.420um 123.435um 44.250um
 paint m4
-box 70.520um -1.050um 121.505um 40.775um
+box 70.545um -1.050um 121.530um 40.775um
 paint m4
-box 68.170um -3.400um 76.035um 4.775um
+box 68.195um -3.400um 76.060um 4.775um
 paint m2
-box 76.335um -3.400um 81.700um 4.775um
+box 76.360um -3.400um 81.725um 4.775um
 paint m2
-box 82.000um -3.400um 87.365um 4.775um
+box 82.025um -3.400um 87.390um 4.775um
 paint m2
-box 87.665um -3.400um 93.030um 4.775um
+box 87.690um -3.400um 93.055um 4.775um
 paint m2
-box 93.330um -3.400um 98.695um 4.775um
+box 93.355um -3.400um 98.720um 4.775um
 paint m2
-box 98.995um -3.400um 104.360um 4.775um
+box 99.020um -3.400um 104.385um 4.775um
 paint m2
-box 104.660um -3.400um 110.025um 4.775um
+box 104.685um -3.400um 110.050um 4.775um
 paint m2
-box 110.325um -3.400um 115.690um 4.775um
+box 110.350um -3.400um 115.715um 4.775um
 paint m2
-box 115.990um -3.400um 123.855um 4.775um
+box 116.015um -3.400um 123.880um 4.775um
 paint m2
-box 68.170um 5.075um 76.035um 10.750um
+box 68.195um 5.075um 76.060um 10.750um
 paint m2
-box 76.335um 5.075um 81.700um 10.750um
+box 76.360um 5.075um 81.725um 10.750um
 paint m2
-box 82.000um 5.075um 87.365um 10.750um
+box 82.025um 5.075um 87.390um 10.750um
 paint m2
-box 87.665um 5.075um 93.030um 10.750um
+box 87.690um 5.075um 93.055um 10.750um
 paint m2
-box 93.330um 5.075um 98.695um 10.750um
+box 93.355um 5.075um 98.720um 10.750um
 paint m2
-box 98.995um 5.075um 104.360um 10.750um
+box 99.020um 5.075um 104.385um 10.750um
 paint m2
-box 104.660um 5.075um 110.025um 10.750um
+box 104.685um 5.075um 110.050um 10.750um
 paint m2
-box 110.325um 5.075um 115.690um 10.750um
+box 110.350um 5.075um 115.715um 10.750um
 paint m2
-box 115.990um 5.075um 123.855um 10.750um
+box 116.015um 5.075um 123.880um 10.750um
 paint m2
-box 68.170um 11.050um 76.035um 16.725um
+box 68.195um 11.050um 76.060um 16.725um
 paint m2
-box 76.335um 11.050um 81.700um 16.725um
+box 76.360um 11.050um 81.725um 16.725um
 paint m2
-box 82.000um 11.050um 87.365um 16.725um
+box 82.025um 11.050um 87.390um 16.725um
 paint m2
-box 87.665um 11.050um 93.030um 16.725um
+box 87.690um 11.050um 93.055um 16.725um
 paint m2
-box 93.330um 11.050um 98.695um 16.725um
+box 93.355um 11.050um 98.720um 16.725um
 paint m2
-box 98.995um 11.050um 104.360um 16.725um
+box 99.020um 11.050um 104.385um 16.725um
 paint m2
-box 104.660um 11.050um 110.025um 16.725um
+box 104.685um 11.050um 110.050um 16.725um
 paint m2
-box 110.325um 11.050um 115.690um 16.725um
+box 110.350um 11.050um 115.715um 16.725um
 paint m2
-box 115.990um 11.050um 123.855um 16.725um
+box 116.015um 11.050um 123.880um 16.725um
 paint m2
-box 68.170um 17.025um 76.035um 22.700um
+box 68.195um 17.025um 76.060um 22.700um
 paint m2
-box 76.335um 17.025um 81.700um 22.700um
+box 76.360um 17.025um 81.725um 22.700um
 paint m2
-box 82.000um 17.025um 87.365um 22.700um
+box 82.025um 17.025um 87.390um 22.700um
 paint m2
-box 87.665um 17.025um 93.030um 22.700um
+box 87.690um 17.025um 93.055um 22.700um
 paint m2
-box 93.330um 17.025um 98.695um 22.700um
+box 93.355um 17.025um 98.720um 22.700um
 paint m2
-box 98.995um 17.025um 104.360um 22.700um
+box 99.020um 17.025um 104.385um 22.700um
 paint m2
-box 104.660um 17.025um 110.025um 22.700um
+box 104.685um 17.025um 110.050um 22.700um
 paint m2
-box 110.325um 17.025um 115.690um 22.700um
+box 110.350um 17.025um 115.715um 22.700um
 paint m2
-box 115.990um 17.025um 123.855um 22.700um
+box 116.015um 17.025um 123.880um 22.700um
 paint m2
-box 68.170um 23.000um 76.035um 28.675um
+box 68.195um 23.000um 76.060um 28.675um
 paint m2
-box 76.335um 23.000um 81.700um 28.675um
+box 76.360um 23.000um 81.725um 28.675um
 paint m2
-box 82.000um 23.000um 87.365um 28.675um
+box 82.025um 23.000um 87.390um 28.675um
 paint m2
-box 87.665um 23.000um 93.030um 28.675um
+box 87.690um 23.000um 93.055um 28.675um
 paint m2
-box 93.330um 23.000um 98.695um 28.675um
+box 93.355um 23.000um 98.720um 28.675um
 paint m2
-box 98.995um 23.000um 104.360um 28.675um
+box 99.020um 23.000um 104.385um 28.675um
 paint m2
-box 104.660um 23.000um 110.025um 28.675um
+box 104.685um 23.000um 110.050um 28.675um
 paint m2
-box 110.325um 23.000um 115.690um 28.675um
+box 110.350um 23.000um 115.715um 28.675um
 paint m2
-box 115.990um 23.000um 123.855um 28.675um
+box 116.015um 23.000um 123.880um 28.675um
 paint m2
-box 68.170um 28.975um 76.035um 34.650um
+box 68.195um 28.975um 76.060um 34.650um
 paint m2
-box 76.335um 28.975um 81.700um 34.650um
+box 76.360um 28.975um 81.725um 34.650um
 paint m2
-box 82.000um 28.975um 87.365um 34.650um
+box 82.025um 28.975um 87.390um 34.650um
 paint m2
-box 87.665um 28.975um 93.030um 34.650um
+box 87.690um 28.975um 93.055um 34.650um
 paint m2
-box 93.330um 28.975um 98.695um 34.650um
+box 93.355um 28.975um 98.720um 34.650um
 paint m2
-box 98.995um 28.975um 104.360um 34.650um
+box 99.020um 28.975um 104.385um 34.650um
 paint m2
-box 104.660um 28.975um 110.025um 34.650um
+box 104.685um 28.975um 110.050um 34.650um
 paint m2
-box 110.325um 28.975um 115.690um 34.650um
+box 110.350um 28.975um 115.715um 34.650um
 paint m2
-box 115.990um 28.975um 123.855um 34.650um
+box 116.015um 28.975um 123.880um 34.650um
 paint m2
-box 68.170um 34.950um 76.035um 43.125um
+box 68.195um 34.950um 76.060um 43.125um
 paint m2
-box 76.335um 34.950um 81.700um 43.125um
+box 76.360um 34.950um 81.725um 43.125um
 paint m2
-box 82.000um 34.950um 87.365um 43.125um
+box 82.025um 34.950um 87.390um 43.125um
 paint m2
-box 87.665um 34.950um 93.030um 43.125um
+box 87.690um 34.950um 93.055um 43.125um
 paint m2
-box 93.330um 34.950um 98.695um 43.125um
+box 93.355um 34.950um 98.720um 43.125um
 paint m2
-box 98.995um 34.950um 104.360um 43.125um
+box 99.020um 34.950um 104.385um 43.125um
 paint m2
-box 104.660um 34.950um 110.025um 43.125um
+box 104.685um 34.950um 110.050um 43.125um
 paint m2
-box 110.325um 34.950um 115.690um 43.125um
+box 110.350um 34.950um 115.715um 43.125um
 paint m2
-box 115.990um 34.950um 123.855um 43.125um
+box 116.015um 34.950um 123.880um 43.125um
 paint m2
-box 61.665um 20.460um 66.130um 25.235um
+box 61.665um 20.460um 66.155um 25.235um
 paint m3
-box 61.805um 20.910um 65.990um 25.095um
+box 61.805um 20.910um 66.015um 25.095um
 paint mimcap
-box 61.065um 19.860um 66.730um 25.835um
+box 61.065um 19.860um 66.755um 25.835um
 paint m4
 box 59.305um 22.750um 59.805um 23.250um
 paint m3
@@ -1209,41 +1209,41 @@ box 59.305um 22.750um 59.805um 23.250um
 paint m4
 box 54.725um 22.850um 59.305um 23.150um
 paint m4
-box 66.730um 22.850um 70.520um 23.150um
+box 66.755um 22.850um 70.545um 23.150um
 paint m4
-box -0.750um -4.540um 124.995um -3.700um
+box -0.750um -4.540um 125.020um -3.700um
 paint m2
-box -0.750um -3.700um 67.870um -1.200um
+box -0.750um -3.700um 67.895um -1.200um
 paint m2
-box 124.155um -3.700um 124.995um -1.200um
+box 124.180um -3.700um 125.020um -1.200um
 paint m2
 box -0.750um -1.200um 2.590um 17.860um
 paint m2
-box 53.875um -1.200um 67.870um 17.860um
+box 53.875um -1.200um 67.895um 17.860um
 paint m2
-box 124.155um -1.200um 124.995um 17.860um
+box 124.180um -1.200um 125.020um 17.860um
 paint m2
 box -0.750um 17.860um 2.590um 27.835um
 paint m2
 box 53.875um 17.860um 59.065um 27.835um
 paint m2
-box 66.880um 17.860um 67.870um 27.835um
+box 66.905um 17.860um 67.895um 27.835um
 paint m2
-box 124.155um 17.860um 124.995um 27.835um
+box 124.180um 17.860um 125.020um 27.835um
 paint m2
 box -0.750um 27.835um 2.590um 40.925um
 paint m2
-box 53.875um 27.835um 67.870um 40.925um
+box 53.875um 27.835um 67.895um 40.925um
 paint m2
-box 124.155um 27.835um 124.995um 40.925um
+box 124.180um 27.835um 125.020um 40.925um
 paint m2
-box -0.750um 40.925um 67.870um 43.425um
+box -0.750um 40.925um 67.895um 43.425um
 paint m2
-box 124.155um 40.925um 124.995um 43.425um
+box 124.180um 40.925um 125.020um 43.425um
 paint m2
-box -0.750um 43.425um 124.995um 44.575um
+box -0.750um 43.425um 125.020um 44.575um
 paint m2
-box 61.215um 20.010um 66.580um 25.685um
+box 61.215um 20.010um 66.605um 25.685um
 paint m2
 box 57.805um -3.540um 58.805um 43.575um
 paint m3
@@ -1301,89 +1301,89 @@ box 8.680um -10.240um 30.030um -9.840um
 paint m2
 box 29.570um -10.240um 29.890um 17.365um
 paint m1
-box 71.460um -6.240um 117.475um -5.840um
+box 71.485um -6.240um 117.500um -5.840um
 paint m2
-box 71.695um -6.240um 72.015um 35.290um
+box 71.720um -6.240um 72.040um 35.290um
 paint m1
-box 77.360um -6.240um 77.680um 29.315um
+box 77.385um -6.240um 77.705um 29.315um
 paint m1
-box 83.025um -6.240um 83.345um 35.290um
+box 83.050um -6.240um 83.370um 35.290um
 paint m1
-box 88.690um -6.240um 89.010um 29.315um
+box 88.715um -6.240um 89.035um 29.315um
 paint m1
-box 94.355um -6.240um 94.675um 35.290um
+box 94.380um -6.240um 94.700um 35.290um
 paint m1
-box 100.020um -6.240um 100.340um 29.315um
+box 100.045um -6.240um 100.365um 29.315um
 paint m1
-box 105.685um -6.240um 106.005um 35.290um
+box 105.710um -6.240um 106.030um 35.290um
 paint m1
-box 111.350um -6.240um 111.670um 29.315um
+box 111.375um -6.240um 111.695um 29.315um
 paint m1
-box 117.015um -6.240um 117.335um 35.290um
+box 117.040um -6.240um 117.360um 35.290um
 paint m1
-box 72.460um -7.040um 112.410um -6.640um
+box 72.485um -7.040um 112.430um -6.640um
 paint m2
-box 77.960um -7.040um 78.280um 35.290um
+box 77.985um -7.040um 78.305um 35.290um
 paint m1
-box 89.290um -7.040um 89.610um 35.290um
+box 89.310um -7.040um 89.630um 35.290um
 paint m1
-box 100.620um -7.040um 100.940um 35.290um
+box 100.640um -7.040um 100.960um 35.290um
 paint m1
-box 111.950um -7.040um 112.270um 35.290um
+box 111.970um -7.040um 112.290um 35.290um
 paint m1
-box 72.755um -7.840um 118.675um -7.440um
+box 72.780um -7.840um 118.700um -7.440um
 paint m2
-box 72.895um -7.840um 73.215um 29.315um
+box 72.920um -7.840um 73.240um 29.315um
 paint m1
-box 84.225um -7.840um 84.545um 29.315um
+box 84.250um -7.840um 84.570um 29.315um
 paint m1
-box 106.885um -7.840um 107.205um 5.415um
+box 106.910um -7.840um 107.230um 5.415um
 paint m1
-box 118.215um -7.840um 118.535um 29.315um
+box 118.240um -7.840um 118.560um 29.315um
 paint m1
-box 74.460um -8.640um 107.945um -8.240um
+box 74.485um -8.640um 107.970um -8.240um
 paint m2
-box 84.825um -8.640um 85.145um 17.365um
+box 84.850um -8.640um 85.170um 17.365um
 paint m1
-box 107.485um -8.640um 107.805um 29.315um
+box 107.510um -8.640um 107.830um 29.315um
 paint m1
-box 75.460um -9.440um 97.215um -9.040um
+box 75.485um -9.440um 97.240um -9.040um
 paint m2
-box 96.755um -9.440um 97.075um 29.315um
+box 96.780um -9.440um 97.100um 29.315um
 paint m1
-box 76.460um -10.240um 97.815um -9.840um
+box 76.485um -10.240um 97.840um -9.840um
 paint m2
-box 97.355um -10.240um 97.675um 17.365um
+box 97.380um -10.240um 97.700um 17.365um
 paint m1
-box -2.350um -11.840um 126.595um -11.240um
+box -2.350um -11.840um 126.620um -11.240um
 paint psd
-box -2.350um 45.575um 126.595um 46.175um
+box -2.350um 45.575um 126.620um 46.175um
 paint psd
 box -2.350um -11.240um -1.750um 45.575um
 paint psd
-box 125.995um -11.240um 126.595um 45.575um
+box 126.020um -11.240um 126.620um 45.575um
 paint psd
-box -2.215um -11.705um 126.460um -11.375um
+box -2.215um -11.705um 126.485um -11.375um
 paint li
-box -2.215um 45.710um 126.460um 46.040um
+box -2.215um 45.710um 126.485um 46.040um
 paint li
 box -2.215um -11.375um -1.885um 45.710um
 paint li
-box 126.130um -11.375um 126.460um 45.710um
+box 126.155um -11.375um 126.485um 45.710um
 paint li
-box -2.250um -11.740um 126.495um -11.340um
+box -2.250um -11.740um 126.520um -11.340um
 paint m1
-box -2.250um 45.675um 126.495um 46.075um
+box -2.250um 45.675um 126.520um 46.075um
 paint m1
 box -2.250um -11.340um -1.850um 45.675um
 paint m1
-box 126.095um -11.340um 126.495um 45.675um
+box 126.120um -11.340um 126.520um 45.675um
 paint m1
 box 1.250um 44.075um 1.850um 46.075um
 paint m2
-box 62.125um 44.075um 62.725um 46.075um
+box 62.135um 44.075um 62.735um 46.075um
 paint m2
-box 122.395um 44.075um 122.995um 46.075um
+box 122.420um 44.075um 123.020um 46.075um
 paint m2
 box 3.980um -12.340um 4.380um -5.840um
 paint m3
@@ -1397,17 +1397,17 @@ box 7.980um -12.340um 8.380um -9.040um
 paint m3
 box 8.980um -12.340um 9.380um -9.840um
 paint m3
-box 71.760um -12.340um 72.160um -5.840um
+box 71.785um -12.340um 72.185um -5.840um
 paint m3
-box 72.760um -12.340um 73.160um -6.640um
+box 72.785um -12.340um 73.185um -6.640um
 paint m3
-box 73.760um -12.340um 74.160um -7.440um
+box 73.785um -12.340um 74.185um -7.440um
 paint m3
-box 74.760um -12.340um 75.160um -8.240um
+box 74.785um -12.340um 75.185um -8.240um
 paint m3
-box 75.760um -12.340um 76.160um -9.040um
+box 75.785um -12.340um 76.185um -9.040um
 paint m3
-box 76.760um -12.340um 77.160um -9.840um
+box 76.785um -12.340um 77.185um -9.840um
 paint m3
 box 3.560um 0.080um 7.585um 4.105um
 paint mimcc
@@ -2003,603 +2003,603 @@ box 55.305um 43.925um 55.625um 44.245um
 paint via3
 box 55.965um 43.925um 56.245um 44.205um
 paint via2
-box 71.340um 0.080um 75.365um 4.105um
+box 71.365um 0.080um 75.390um 4.105um
 paint mimcc
-box 71.715um -0.380um 71.995um -0.100um
+box 71.740um -0.380um 72.020um -0.100um
 paint via2
-box 71.725um -0.850um 71.985um -0.590um
+box 71.750um -0.850um 72.010um -0.590um
 paint via
-box 77.005um 0.080um 81.030um 4.105um
+box 77.030um 0.080um 81.055um 4.105um
 paint mimcc
-box 77.980um -0.380um 78.260um -0.100um
+box 78.005um -0.380um 78.285um -0.100um
 paint via2
-box 77.990um -0.850um 78.250um -0.590um
+box 78.015um -0.850um 78.275um -0.590um
 paint via
-box 82.670um 0.080um 86.695um 4.105um
+box 82.695um 0.080um 86.720um 4.105um
 paint mimcc
-box 83.045um -0.380um 83.325um -0.100um
+box 83.070um -0.380um 83.350um -0.100um
 paint via2
-box 83.055um -0.850um 83.315um -0.590um
+box 83.080um -0.850um 83.340um -0.590um
 paint via
-box 88.335um 0.080um 92.360um 4.105um
+box 88.360um 0.080um 92.385um 4.105um
 paint mimcc
-box 89.310um -0.380um 89.590um -0.100um
+box 89.330um -0.380um 89.610um -0.100um
 paint via2
-box 89.320um -0.850um 89.580um -0.590um
+box 89.340um -0.850um 89.600um -0.590um
 paint via
-box 94.000um 0.080um 98.025um 4.105um
+box 94.025um 0.080um 98.050um 4.105um
 paint mimcc
-box 94.375um -0.380um 94.655um -0.100um
+box 94.400um -0.380um 94.680um -0.100um
 paint via2
-box 94.385um -0.850um 94.645um -0.590um
+box 94.410um -0.850um 94.670um -0.590um
 paint via
-box 99.665um 0.080um 103.690um 4.105um
+box 99.690um 0.080um 103.715um 4.105um
 paint mimcc
-box 100.640um -0.380um 100.920um -0.100um
+box 100.660um -0.380um 100.940um -0.100um
 paint via2
-box 100.650um -0.850um 100.910um -0.590um
+box 100.670um -0.850um 100.930um -0.590um
 paint via
-box 105.330um 0.080um 109.355um 4.105um
+box 105.355um 0.080um 109.380um 4.105um
 paint mimcc
-box 105.705um -0.380um 105.985um -0.100um
+box 105.730um -0.380um 106.010um -0.100um
 paint via2
-box 105.715um -0.850um 105.975um -0.590um
+box 105.740um -0.850um 106.000um -0.590um
 paint via
-box 110.995um 0.080um 115.020um 4.105um
+box 111.020um 0.080um 115.045um 4.105um
 paint mimcc
-box 111.970um -0.380um 112.250um -0.100um
+box 111.990um -0.380um 112.270um -0.100um
 paint via2
-box 111.980um -0.850um 112.240um -0.590um
+box 112.000um -0.850um 112.260um -0.590um
 paint via
-box 116.660um 0.080um 120.685um 4.105um
+box 116.685um 0.080um 120.710um 4.105um
 paint mimcc
-box 117.035um -0.380um 117.315um -0.100um
+box 117.060um -0.380um 117.340um -0.100um
 paint via2
-box 117.045um -0.850um 117.305um -0.590um
+box 117.070um -0.850um 117.330um -0.590um
 paint via
-box 71.340um 6.055um 75.365um 10.080um
+box 71.365um 6.055um 75.390um 10.080um
 paint mimcc
-box 72.915um 5.595um 73.195um 5.875um
+box 72.940um 5.595um 73.220um 5.875um
 paint via2
-box 72.925um 5.125um 73.185um 5.385um
+box 72.950um 5.125um 73.210um 5.385um
 paint via
-box 77.005um 6.055um 81.030um 10.080um
+box 77.030um 6.055um 81.055um 10.080um
 paint mimcc
-box 77.380um 5.595um 77.660um 5.875um
+box 77.405um 5.595um 77.685um 5.875um
 paint via2
-box 77.390um 5.125um 77.650um 5.385um
+box 77.415um 5.125um 77.675um 5.385um
 paint via
-box 82.670um 6.055um 86.695um 10.080um
+box 82.695um 6.055um 86.720um 10.080um
 paint mimcc
-box 84.845um 5.595um 85.125um 5.875um
+box 84.870um 5.595um 85.150um 5.875um
 paint via2
-box 84.855um 5.125um 85.115um 5.385um
+box 84.880um 5.125um 85.140um 5.385um
 paint via
-box 88.335um 6.055um 92.360um 10.080um
+box 88.360um 6.055um 92.385um 10.080um
 paint mimcc
-box 88.710um 5.595um 88.990um 5.875um
+box 88.735um 5.595um 89.015um 5.875um
 paint via2
-box 88.720um 5.125um 88.980um 5.385um
+box 88.745um 5.125um 89.005um 5.385um
 paint via
-box 94.000um 6.055um 98.025um 10.080um
+box 94.025um 6.055um 98.050um 10.080um
 paint mimcc
-box 96.775um 5.595um 97.055um 5.875um
+box 96.800um 5.595um 97.080um 5.875um
 paint via2
-box 96.785um 5.125um 97.045um 5.385um
+box 96.810um 5.125um 97.070um 5.385um
 paint via
-box 99.665um 6.055um 103.690um 10.080um
+box 99.690um 6.055um 103.715um 10.080um
 paint mimcc
-box 100.040um 5.595um 100.320um 5.875um
+box 100.065um 5.595um 100.345um 5.875um
 paint via2
-box 100.050um 5.125um 100.310um 5.385um
+box 100.075um 5.125um 100.335um 5.385um
 paint via
-box 105.330um 6.055um 109.355um 10.080um
+box 105.355um 6.055um 109.380um 10.080um
 paint mimcc
-box 106.905um 5.595um 107.185um 5.875um
+box 106.930um 5.595um 107.210um 5.875um
 paint via2
-box 106.915um 5.125um 107.175um 5.385um
+box 106.940um 5.125um 107.200um 5.385um
 paint via
-box 110.995um 6.055um 115.020um 10.080um
+box 111.020um 6.055um 115.045um 10.080um
 paint mimcc
-box 111.370um 5.595um 111.650um 5.875um
+box 111.395um 5.595um 111.675um 5.875um
 paint via2
-box 111.380um 5.125um 111.640um 5.385um
+box 111.405um 5.125um 111.665um 5.385um
 paint via
-box 116.660um 6.055um 120.685um 10.080um
+box 116.685um 6.055um 120.710um 10.080um
 paint mimcc
-box 118.235um 5.595um 118.515um 5.875um
+box 118.260um 5.595um 118.540um 5.875um
 paint via2
-box 118.245um 5.125um 118.505um 5.385um
+box 118.270um 5.125um 118.530um 5.385um
 paint via
-box 71.340um 12.030um 75.365um 16.055um
+box 71.365um 12.030um 75.390um 16.055um
 paint mimcc
-box 71.715um 11.570um 71.995um 11.850um
+box 71.740um 11.570um 72.020um 11.850um
 paint via2
-box 71.725um 11.100um 71.985um 11.360um
+box 71.750um 11.100um 72.010um 11.360um
 paint via
-box 77.005um 12.030um 81.030um 16.055um
+box 77.030um 12.030um 81.055um 16.055um
 paint mimcc
-box 77.980um 11.570um 78.260um 11.850um
+box 78.005um 11.570um 78.285um 11.850um
 paint via2
-box 77.990um 11.100um 78.250um 11.360um
+box 78.015um 11.100um 78.275um 11.360um
 paint via
-box 82.670um 12.030um 86.695um 16.055um
+box 82.695um 12.030um 86.720um 16.055um
 paint mimcc
-box 83.045um 11.570um 83.325um 11.850um
+box 83.070um 11.570um 83.350um 11.850um
 paint via2
-box 83.055um 11.100um 83.315um 11.360um
+box 83.080um 11.100um 83.340um 11.360um
 paint via
-box 88.335um 12.030um 92.360um 16.055um
+box 88.360um 12.030um 92.385um 16.055um
 paint mimcc
-box 89.310um 11.570um 89.590um 11.850um
+box 89.330um 11.570um 89.610um 11.850um
 paint via2
-box 89.320um 11.100um 89.580um 11.360um
+box 89.340um 11.100um 89.600um 11.360um
 paint via
-box 94.000um 12.030um 98.025um 16.055um
+box 94.025um 12.030um 98.050um 16.055um
 paint mimcc
-box 94.375um 11.570um 94.655um 11.850um
+box 94.400um 11.570um 94.680um 11.850um
 paint via2
-box 94.385um 11.100um 94.645um 11.360um
+box 94.410um 11.100um 94.670um 11.360um
 paint via
-box 99.665um 12.030um 103.690um 16.055um
+box 99.690um 12.030um 103.715um 16.055um
 paint mimcc
-box 100.640um 11.570um 100.920um 11.850um
+box 100.660um 11.570um 100.940um 11.850um
 paint via2
-box 100.650um 11.100um 100.910um 11.360um
+box 100.670um 11.100um 100.930um 11.360um
 paint via
-box 105.330um 12.030um 109.355um 16.055um
+box 105.355um 12.030um 109.380um 16.055um
 paint mimcc
-box 105.705um 11.570um 105.985um 11.850um
+box 105.730um 11.570um 106.010um 11.850um
 paint via2
-box 105.715um 11.100um 105.975um 11.360um
+box 105.740um 11.100um 106.000um 11.360um
 paint via
-box 110.995um 12.030um 115.020um 16.055um
+box 111.020um 12.030um 115.045um 16.055um
 paint mimcc
-box 111.970um 11.570um 112.250um 11.850um
+box 111.990um 11.570um 112.270um 11.850um
 paint via2
-box 111.980um 11.100um 112.240um 11.360um
+box 112.000um 11.100um 112.260um 11.360um
 paint via
-box 116.660um 12.030um 120.685um 16.055um
+box 116.685um 12.030um 120.710um 16.055um
 paint mimcc
-box 117.035um 11.570um 117.315um 11.850um
+box 117.060um 11.570um 117.340um 11.850um
 paint via2
-box 117.045um 11.100um 117.305um 11.360um
+box 117.070um 11.100um 117.330um 11.360um
 paint via
-box 71.340um 18.005um 75.365um 22.030um
+box 71.365um 18.005um 75.390um 22.030um
 paint mimcc
-box 72.915um 17.545um 73.195um 17.825um
+box 72.940um 17.545um 73.220um 17.825um
 paint via2
-box 72.925um 17.075um 73.185um 17.335um
+box 72.950um 17.075um 73.210um 17.335um
 paint via
-box 77.005um 18.005um 81.030um 22.030um
+box 77.030um 18.005um 81.055um 22.030um
 paint mimcc
-box 77.380um 17.545um 77.660um 17.825um
+box 77.405um 17.545um 77.685um 17.825um
 paint via2
-box 77.390um 17.075um 77.650um 17.335um
+box 77.415um 17.075um 77.675um 17.335um
 paint via
-box 82.670um 18.005um 86.695um 22.030um
+box 82.695um 18.005um 86.720um 22.030um
 paint mimcc
-box 84.845um 17.545um 85.125um 17.825um
+box 84.870um 17.545um 85.150um 17.825um
 paint via2
-box 84.855um 17.075um 85.115um 17.335um
+box 84.880um 17.075um 85.140um 17.335um
 paint via
-box 88.335um 18.005um 92.360um 22.030um
+box 88.360um 18.005um 92.385um 22.030um
 paint mimcc
-box 88.710um 17.545um 88.990um 17.825um
+box 88.735um 17.545um 89.015um 17.825um
 paint via2
-box 88.720um 17.075um 88.980um 17.335um
+box 88.745um 17.075um 89.005um 17.335um
 paint via
-box 94.000um 18.005um 98.025um 22.030um
+box 94.025um 18.005um 98.050um 22.030um
 paint mimcc
-box 97.375um 17.545um 97.655um 17.825um
+box 97.400um 17.545um 97.680um 17.825um
 paint via2
-box 97.385um 17.075um 97.645um 17.335um
+box 97.410um 17.075um 97.670um 17.335um
 paint via
-box 99.665um 18.005um 103.690um 22.030um
+box 99.690um 18.005um 103.715um 22.030um
 paint mimcc
-box 100.040um 17.545um 100.320um 17.825um
+box 100.065um 17.545um 100.345um 17.825um
 paint via2
-box 100.050um 17.075um 100.310um 17.335um
+box 100.075um 17.075um 100.335um 17.335um
 paint via
-box 105.330um 18.005um 109.355um 22.030um
+box 105.355um 18.005um 109.380um 22.030um
 paint mimcc
-box 107.505um 17.545um 107.785um 17.825um
+box 107.530um 17.545um 107.810um 17.825um
 paint via2
-box 107.515um 17.075um 107.775um 17.335um
+box 107.540um 17.075um 107.800um 17.335um
 paint via
-box 110.995um 18.005um 115.020um 22.030um
+box 111.020um 18.005um 115.045um 22.030um
 paint mimcc
-box 111.370um 17.545um 111.650um 17.825um
+box 111.395um 17.545um 111.675um 17.825um
 paint via2
-box 111.380um 17.075um 111.640um 17.335um
+box 111.405um 17.075um 111.665um 17.335um
 paint via
-box 116.660um 18.005um 120.685um 22.030um
+box 116.685um 18.005um 120.710um 22.030um
 paint mimcc
-box 118.235um 17.545um 118.515um 17.825um
+box 118.260um 17.545um 118.540um 17.825um
 paint via2
-box 118.245um 17.075um 118.505um 17.335um
+box 118.270um 17.075um 118.530um 17.335um
 paint via
-box 71.340um 23.980um 75.365um 28.005um
+box 71.365um 23.980um 75.390um 28.005um
 paint mimcc
-box 71.715um 23.520um 71.995um 23.800um
+box 71.740um 23.520um 72.020um 23.800um
 paint via2
-box 71.725um 23.050um 71.985um 23.310um
+box 71.750um 23.050um 72.010um 23.310um
 paint via
-box 77.005um 23.980um 81.030um 28.005um
+box 77.030um 23.980um 81.055um 28.005um
 paint mimcc
-box 77.980um 23.520um 78.260um 23.800um
+box 78.005um 23.520um 78.285um 23.800um
 paint via2
-box 77.990um 23.050um 78.250um 23.310um
+box 78.015um 23.050um 78.275um 23.310um
 paint via
-box 82.670um 23.980um 86.695um 28.005um
+box 82.695um 23.980um 86.720um 28.005um
 paint mimcc
-box 83.045um 23.520um 83.325um 23.800um
+box 83.070um 23.520um 83.350um 23.800um
 paint via2
-box 83.055um 23.050um 83.315um 23.310um
+box 83.080um 23.050um 83.340um 23.310um
 paint via
-box 88.335um 23.980um 92.360um 28.005um
+box 88.360um 23.980um 92.385um 28.005um
 paint mimcc
-box 89.310um 23.520um 89.590um 23.800um
+box 89.330um 23.520um 89.610um 23.800um
 paint via2
-box 89.320um 23.050um 89.580um 23.310um
+box 89.340um 23.050um 89.600um 23.310um
 paint via
-box 94.000um 23.980um 98.025um 28.005um
+box 94.025um 23.980um 98.050um 28.005um
 paint mimcc
-box 94.375um 23.520um 94.655um 23.800um
+box 94.400um 23.520um 94.680um 23.800um
 paint via2
-box 94.385um 23.050um 94.645um 23.310um
+box 94.410um 23.050um 94.670um 23.310um
 paint via
-box 99.665um 23.980um 103.690um 28.005um
+box 99.690um 23.980um 103.715um 28.005um
 paint mimcc
-box 100.640um 23.520um 100.920um 23.800um
+box 100.660um 23.520um 100.940um 23.800um
 paint via2
-box 100.650um 23.050um 100.910um 23.310um
+box 100.670um 23.050um 100.930um 23.310um
 paint via
-box 105.330um 23.980um 109.355um 28.005um
+box 105.355um 23.980um 109.380um 28.005um
 paint mimcc
-box 105.705um 23.520um 105.985um 23.800um
+box 105.730um 23.520um 106.010um 23.800um
 paint via2
-box 105.715um 23.050um 105.975um 23.310um
+box 105.740um 23.050um 106.000um 23.310um
 paint via
-box 110.995um 23.980um 115.020um 28.005um
+box 111.020um 23.980um 115.045um 28.005um
 paint mimcc
-box 111.970um 23.520um 112.250um 23.800um
+box 111.990um 23.520um 112.270um 23.800um
 paint via2
-box 111.980um 23.050um 112.240um 23.310um
+box 112.000um 23.050um 112.260um 23.310um
 paint via
-box 116.660um 23.980um 120.685um 28.005um
+box 116.685um 23.980um 120.710um 28.005um
 paint mimcc
-box 117.035um 23.520um 117.315um 23.800um
+box 117.060um 23.520um 117.340um 23.800um
 paint via2
-box 117.045um 23.050um 117.305um 23.310um
+box 117.070um 23.050um 117.330um 23.310um
 paint via
-box 71.340um 29.955um 75.365um 33.980um
+box 71.365um 29.955um 75.390um 33.980um
 paint mimcc
-box 72.915um 29.495um 73.195um 29.775um
+box 72.940um 29.495um 73.220um 29.775um
 paint via2
-box 72.925um 29.025um 73.185um 29.285um
+box 72.950um 29.025um 73.210um 29.285um
 paint via
-box 77.005um 29.955um 81.030um 33.980um
+box 77.030um 29.955um 81.055um 33.980um
 paint mimcc
-box 77.380um 29.495um 77.660um 29.775um
+box 77.405um 29.495um 77.685um 29.775um
 paint via2
-box 77.390um 29.025um 77.650um 29.285um
+box 77.415um 29.025um 77.675um 29.285um
 paint via
-box 82.670um 29.955um 86.695um 33.980um
+box 82.695um 29.955um 86.720um 33.980um
 paint mimcc
-box 84.245um 29.495um 84.525um 29.775um
+box 84.270um 29.495um 84.550um 29.775um
 paint via2
-box 84.255um 29.025um 84.515um 29.285um
+box 84.280um 29.025um 84.540um 29.285um
 paint via
-box 88.335um 29.955um 92.360um 33.980um
+box 88.360um 29.955um 92.385um 33.980um
 paint mimcc
-box 88.710um 29.495um 88.990um 29.775um
+box 88.735um 29.495um 89.015um 29.775um
 paint via2
-box 88.720um 29.025um 88.980um 29.285um
+box 88.745um 29.025um 89.005um 29.285um
 paint via
-box 94.000um 29.955um 98.025um 33.980um
+box 94.025um 29.955um 98.050um 33.980um
 paint mimcc
-box 96.775um 29.495um 97.055um 29.775um
+box 96.800um 29.495um 97.080um 29.775um
 paint via2
-box 96.785um 29.025um 97.045um 29.285um
+box 96.810um 29.025um 97.070um 29.285um
 paint via
-box 99.665um 29.955um 103.690um 33.980um
+box 99.690um 29.955um 103.715um 33.980um
 paint mimcc
-box 100.040um 29.495um 100.320um 29.775um
+box 100.065um 29.495um 100.345um 29.775um
 paint via2
-box 100.050um 29.025um 100.310um 29.285um
+box 100.075um 29.025um 100.335um 29.285um
 paint via
-box 105.330um 29.955um 109.355um 33.980um
+box 105.355um 29.955um 109.380um 33.980um
 paint mimcc
-box 107.505um 29.495um 107.785um 29.775um
+box 107.530um 29.495um 107.810um 29.775um
 paint via2
-box 107.515um 29.025um 107.775um 29.285um
+box 107.540um 29.025um 107.800um 29.285um
 paint via
-box 110.995um 29.955um 115.020um 33.980um
+box 111.020um 29.955um 115.045um 33.980um
 paint mimcc
-box 111.370um 29.495um 111.650um 29.775um
+box 111.395um 29.495um 111.675um 29.775um
 paint via2
-box 111.380um 29.025um 111.640um 29.285um
+box 111.405um 29.025um 111.665um 29.285um
 paint via
-box 116.660um 29.955um 120.685um 33.980um
+box 116.685um 29.955um 120.710um 33.980um
 paint mimcc
-box 118.235um 29.495um 118.515um 29.775um
+box 118.260um 29.495um 118.540um 29.775um
 paint via2
-box 118.245um 29.025um 118.505um 29.285um
+box 118.270um 29.025um 118.530um 29.285um
 paint via
-box 71.340um 35.930um 75.365um 39.955um
+box 71.365um 35.930um 75.390um 39.955um
 paint mimcc
-box 71.715um 35.470um 71.995um 35.750um
+box 71.740um 35.470um 72.020um 35.750um
 paint via2
-box 71.725um 35.000um 71.985um 35.260um
+box 71.750um 35.000um 72.010um 35.260um
 paint via
-box 77.005um 35.930um 81.030um 39.955um
+box 77.030um 35.930um 81.055um 39.955um
 paint mimcc
-box 77.980um 35.470um 78.260um 35.750um
+box 78.005um 35.470um 78.285um 35.750um
 paint via2
-box 77.990um 35.000um 78.250um 35.260um
+box 78.015um 35.000um 78.275um 35.260um
 paint via
-box 82.670um 35.930um 86.695um 39.955um
+box 82.695um 35.930um 86.720um 39.955um
 paint mimcc
-box 83.045um 35.470um 83.325um 35.750um
+box 83.070um 35.470um 83.350um 35.750um
 paint via2
-box 83.055um 35.000um 83.315um 35.260um
+box 83.080um 35.000um 83.340um 35.260um
 paint via
-box 88.335um 35.930um 92.360um 39.955um
+box 88.360um 35.930um 92.385um 39.955um
 paint mimcc
-box 89.310um 35.470um 89.590um 35.750um
+box 89.330um 35.470um 89.610um 35.750um
 paint via2
-box 89.320um 35.000um 89.580um 35.260um
+box 89.340um 35.000um 89.600um 35.260um
 paint via
-box 94.000um 35.930um 98.025um 39.955um
+box 94.025um 35.930um 98.050um 39.955um
 paint mimcc
-box 94.375um 35.470um 94.655um 35.750um
+box 94.400um 35.470um 94.680um 35.750um
 paint via2
-box 94.385um 35.000um 94.645um 35.260um
+box 94.410um 35.000um 94.670um 35.260um
 paint via
-box 99.665um 35.930um 103.690um 39.955um
+box 99.690um 35.930um 103.715um 39.955um
 paint mimcc
-box 100.640um 35.470um 100.920um 35.750um
+box 100.660um 35.470um 100.940um 35.750um
 paint via2
-box 100.650um 35.000um 100.910um 35.260um
+box 100.670um 35.000um 100.930um 35.260um
 paint via
-box 105.330um 35.930um 109.355um 39.955um
+box 105.355um 35.930um 109.380um 39.955um
 paint mimcc
-box 105.705um 35.470um 105.985um 35.750um
+box 105.730um 35.470um 106.010um 35.750um
 paint via2
-box 105.715um 35.000um 105.975um 35.260um
+box 105.740um 35.000um 106.000um 35.260um
 paint via
-box 110.995um 35.930um 115.020um 39.955um
+box 111.020um 35.930um 115.045um 39.955um
 paint mimcc
-box 111.970um 35.470um 112.250um 35.750um
+box 111.990um 35.470um 112.270um 35.750um
 paint via2
-box 111.980um 35.000um 112.240um 35.260um
+box 112.000um 35.000um 112.260um 35.260um
 paint via
-box 116.660um 35.930um 120.685um 39.955um
+box 116.685um 35.930um 120.710um 39.955um
 paint mimcc
-box 117.035um 35.470um 117.315um 35.750um
+box 117.060um 35.470um 117.340um 35.750um
 paint via2
-box 117.045um 35.000um 117.305um 35.260um
+box 117.070um 35.000um 117.330um 35.260um
 paint via
-box 73.195um -3.710um 73.515um -3.390um
+box 73.220um -3.710um 73.540um -3.390um
 paint mimcc
-box 73.195um -4.210um 73.515um -3.890um
+box 73.220um -4.210um 73.540um -3.890um
 paint via3
-box 73.855um -4.170um 74.135um -3.890um
+box 73.880um -4.170um 74.160um -3.890um
 paint via2
-box 73.195um 43.425um 73.515um 43.745um
+box 73.220um 43.425um 73.540um 43.745um
 paint mimcc
-box 73.195um 43.925um 73.515um 44.245um
+box 73.220um 43.925um 73.540um 44.245um
 paint via3
-box 73.855um 43.925um 74.135um 44.205um
+box 73.880um 43.925um 74.160um 44.205um
 paint via2
-box 78.860um -3.710um 79.180um -3.390um
+box 78.885um -3.710um 79.205um -3.390um
 paint mimcc
-box 78.860um -4.210um 79.180um -3.890um
+box 78.885um -4.210um 79.205um -3.890um
 paint via3
-box 79.520um -4.170um 79.800um -3.890um
+box 79.545um -4.170um 79.825um -3.890um
 paint via2
-box 78.860um 43.425um 79.180um 43.745um
+box 78.885um 43.425um 79.205um 43.745um
 paint mimcc
-box 78.860um 43.925um 79.180um 44.245um
+box 78.885um 43.925um 79.205um 44.245um
 paint via3
-box 79.520um 43.925um 79.800um 44.205um
+box 79.545um 43.925um 79.825um 44.205um
 paint via2
-box 84.525um -3.710um 84.845um -3.390um
+box 84.550um -3.710um 84.870um -3.390um
 paint mimcc
-box 84.525um -4.210um 84.845um -3.890um
+box 84.550um -4.210um 84.870um -3.890um
 paint via3
-box 85.185um -4.170um 85.465um -3.890um
+box 85.210um -4.170um 85.490um -3.890um
 paint via2
-box 84.525um 43.425um 84.845um 43.745um
+box 84.550um 43.425um 84.870um 43.745um
 paint mimcc
-box 84.525um 43.925um 84.845um 44.245um
+box 84.550um 43.925um 84.870um 44.245um
 paint via3
-box 85.185um 43.925um 85.465um 44.205um
+box 85.210um 43.925um 85.490um 44.205um
 paint via2
-box 90.190um -3.710um 90.510um -3.390um
+box 90.215um -3.710um 90.535um -3.390um
 paint mimcc
-box 90.190um -4.210um 90.510um -3.890um
+box 90.215um -4.210um 90.535um -3.890um
 paint via3
-box 90.850um -4.170um 91.130um -3.890um
+box 90.875um -4.170um 91.155um -3.890um
 paint via2
-box 90.190um 43.425um 90.510um 43.745um
+box 90.215um 43.425um 90.535um 43.745um
 paint mimcc
-box 90.190um 43.925um 90.510um 44.245um
+box 90.215um 43.925um 90.535um 44.245um
 paint via3
-box 90.850um 43.925um 91.130um 44.205um
+box 90.875um 43.925um 91.155um 44.205um
 paint via2
-box 95.855um -3.710um 96.175um -3.390um
+box 95.880um -3.710um 96.200um -3.390um
 paint mimcc
-box 95.855um -4.210um 96.175um -3.890um
+box 95.880um -4.210um 96.200um -3.890um
 paint via3
-box 96.515um -4.170um 96.795um -3.890um
+box 96.540um -4.170um 96.820um -3.890um
 paint via2
-box 95.855um 43.425um 96.175um 43.745um
+box 95.880um 43.425um 96.200um 43.745um
 paint mimcc
-box 95.855um 43.925um 96.175um 44.245um
+box 95.880um 43.925um 96.200um 44.245um
 paint via3
-box 96.515um 43.925um 96.795um 44.205um
+box 96.540um 43.925um 96.820um 44.205um
 paint via2
-box 101.520um -3.710um 101.840um -3.390um
+box 101.545um -3.710um 101.865um -3.390um
 paint mimcc
-box 101.520um -4.210um 101.840um -3.890um
+box 101.545um -4.210um 101.865um -3.890um
 paint via3
-box 102.180um -4.170um 102.460um -3.890um
+box 102.205um -4.170um 102.485um -3.890um
 paint via2
-box 101.520um 43.425um 101.840um 43.745um
+box 101.545um 43.425um 101.865um 43.745um
 paint mimcc
-box 101.520um 43.925um 101.840um 44.245um
+box 101.545um 43.925um 101.865um 44.245um
 paint via3
-box 102.180um 43.925um 102.460um 44.205um
+box 102.205um 43.925um 102.485um 44.205um
 paint via2
-box 107.185um -3.710um 107.505um -3.390um
+box 107.210um -3.710um 107.530um -3.390um
 paint mimcc
-box 107.185um -4.210um 107.505um -3.890um
+box 107.210um -4.210um 107.530um -3.890um
 paint via3
-box 107.845um -4.170um 108.125um -3.890um
+box 107.870um -4.170um 108.150um -3.890um
 paint via2
-box 107.185um 43.425um 107.505um 43.745um
+box 107.210um 43.425um 107.530um 43.745um
 paint mimcc
-box 107.185um 43.925um 107.505um 44.245um
+box 107.210um 43.925um 107.530um 44.245um
 paint via3
-box 107.845um 43.925um 108.125um 44.205um
+box 107.870um 43.925um 108.150um 44.205um
 paint via2
-box 112.850um -3.710um 113.170um -3.390um
+box 112.875um -3.710um 113.195um -3.390um
 paint mimcc
-box 112.850um -4.210um 113.170um -3.890um
+box 112.875um -4.210um 113.195um -3.890um
 paint via3
-box 113.510um -4.170um 113.790um -3.890um
+box 113.535um -4.170um 113.815um -3.890um
 paint via2
-box 112.850um 43.425um 113.170um 43.745um
+box 112.875um 43.425um 113.195um 43.745um
 paint mimcc
-box 112.850um 43.925um 113.170um 44.245um
+box 112.875um 43.925um 113.195um 44.245um
 paint via3
-box 113.510um 43.925um 113.790um 44.205um
+box 113.535um 43.925um 113.815um 44.205um
 paint via2
-box 118.515um -3.710um 118.835um -3.390um
+box 118.540um -3.710um 118.860um -3.390um
 paint mimcc
-box 118.515um -4.210um 118.835um -3.890um
+box 118.540um -4.210um 118.860um -3.890um
 paint via3
-box 119.175um -4.170um 119.455um -3.890um
+box 119.200um -4.170um 119.480um -3.890um
 paint via2
-box 118.515um 43.425um 118.835um 43.745um
+box 118.540um 43.425um 118.860um 43.745um
 paint mimcc
-box 118.515um 43.925um 118.835um 44.245um
+box 118.540um 43.925um 118.860um 44.245um
 paint via3
-box 119.175um 43.925um 119.455um 44.205um
+box 119.200um 43.925um 119.480um 44.205um
 paint via2
-box 67.860um 1.930um 68.180um 2.250um
+box 67.885um 1.930um 68.205um 2.250um
 paint mimcc
-box 67.360um 1.930um 67.680um 2.250um
+box 67.385um 1.930um 67.705um 2.250um
 paint via3
-box 67.400um 2.590um 67.680um 2.870um
+box 67.425um 2.590um 67.705um 2.870um
 paint via2
-box 123.845um 1.930um 124.165um 2.250um
+box 123.870um 1.930um 124.190um 2.250um
 paint mimcc
-box 124.345um 1.930um 124.665um 2.250um
+box 124.370um 1.930um 124.690um 2.250um
 paint via3
-box 124.345um 2.590um 124.625um 2.870um
+box 124.370um 2.590um 124.650um 2.870um
 paint via2
-box 67.860um 7.905um 68.180um 8.225um
+box 67.885um 7.905um 68.205um 8.225um
 paint mimcc
-box 67.360um 7.905um 67.680um 8.225um
+box 67.385um 7.905um 67.705um 8.225um
 paint via3
-box 67.400um 8.565um 67.680um 8.845um
+box 67.425um 8.565um 67.705um 8.845um
 paint via2
-box 123.845um 7.905um 124.165um 8.225um
+box 123.870um 7.905um 124.190um 8.225um
 paint mimcc
-box 124.345um 7.905um 124.665um 8.225um
+box 124.370um 7.905um 124.690um 8.225um
 paint via3
-box 124.345um 8.565um 124.625um 8.845um
+box 124.370um 8.565um 124.650um 8.845um
 paint via2
-box 67.860um 13.880um 68.180um 14.200um
+box 67.885um 13.880um 68.205um 14.200um
 paint mimcc
-box 67.360um 13.880um 67.680um 14.200um
+box 67.385um 13.880um 67.705um 14.200um
 paint via3
-box 67.400um 14.540um 67.680um 14.820um
+box 67.425um 14.540um 67.705um 14.820um
 paint via2
-box 123.845um 13.880um 124.165um 14.200um
+box 123.870um 13.880um 124.190um 14.200um
 paint mimcc
-box 124.345um 13.880um 124.665um 14.200um
+box 124.370um 13.880um 124.690um 14.200um
 paint via3
-box 124.345um 14.540um 124.625um 14.820um
+box 124.370um 14.540um 124.650um 14.820um
 paint via2
-box 67.860um 19.855um 68.180um 20.175um
+box 67.885um 19.855um 68.205um 20.175um
 paint mimcc
-box 67.360um 19.855um 67.680um 20.175um
+box 67.385um 19.855um 67.705um 20.175um
 paint via3
-box 67.400um 20.515um 67.680um 20.795um
+box 67.425um 20.515um 67.705um 20.795um
 paint via2
-box 123.845um 19.855um 124.165um 20.175um
+box 123.870um 19.855um 124.190um 20.175um
 paint mimcc
-box 124.345um 19.855um 124.665um 20.175um
+box 124.370um 19.855um 124.690um 20.175um
 paint via3
-box 124.345um 20.515um 124.625um 20.795um
+box 124.370um 20.515um 124.650um 20.795um
 paint via2
-box 67.860um 25.830um 68.180um 26.150um
+box 67.885um 25.830um 68.205um 26.150um
 paint mimcc
-box 67.360um 25.830um 67.680um 26.150um
+box 67.385um 25.830um 67.705um 26.150um
 paint via3
-box 67.400um 26.490um 67.680um 26.770um
+box 67.425um 26.490um 67.705um 26.770um
 paint via2
-box 123.845um 25.830um 124.165um 26.150um
+box 123.870um 25.830um 124.190um 26.150um
 paint mimcc
-box 124.345um 25.830um 124.665um 26.150um
+box 124.370um 25.830um 124.690um 26.150um
 paint via3
-box 124.345um 26.490um 124.625um 26.770um
+box 124.370um 26.490um 124.650um 26.770um
 paint via2
-box 67.860um 31.810um 68.180um 32.130um
+box 67.885um 31.810um 68.205um 32.130um
 paint mimcc
-box 67.360um 31.810um 67.680um 32.130um
+box 67.385um 31.810um 67.705um 32.130um
 paint via3
-box 67.400um 32.470um 67.680um 32.750um
+box 67.425um 32.470um 67.705um 32.750um
 paint via2
-box 123.845um 31.810um 124.165um 32.130um
+box 123.870um 31.810um 124.190um 32.130um
 paint mimcc
-box 124.345um 31.810um 124.665um 32.130um
+box 124.370um 31.810um 124.690um 32.130um
 paint via3
-box 124.345um 32.470um 124.625um 32.750um
+box 124.370um 32.470um 124.650um 32.750um
 paint via2
-box 67.860um 37.780um 68.180um 38.100um
+box 67.885um 37.780um 68.205um 38.100um
 paint mimcc
-box 67.360um 37.780um 67.680um 38.100um
+box 67.385um 37.780um 67.705um 38.100um
 paint via3
-box 67.400um 38.440um 67.680um 38.720um
+box 67.425um 38.440um 67.705um 38.720um
 paint via2
-box 123.845um 37.780um 124.165um 38.100um
+box 123.870um 37.780um 124.190um 38.100um
 paint mimcc
-box 124.345um 37.780um 124.665um 38.100um
+box 124.370um 37.780um 124.690um 38.100um
 paint via3
-box 124.345um 38.440um 124.625um 38.720um
+box 124.370um 38.440um 124.650um 38.720um
 paint via2
-box 68.620um -3.710um 68.940um -3.390um
+box 68.645um -3.710um 68.965um -3.390um
 paint mimcc
-box 68.620um -4.210um 68.940um -3.890um
+box 68.645um -4.210um 68.965um -3.890um
 paint via3
-box 69.280um -4.170um 69.560um -3.890um
+box 69.305um -4.170um 69.585um -3.890um
 paint via2
-box 68.620um 43.425um 68.940um 43.745um
+box 68.645um 43.425um 68.965um 43.745um
 paint mimcc
-box 68.620um 43.925um 68.940um 44.245um
+box 68.645um 43.925um 68.965um 44.245um
 paint via3
-box 69.280um 43.925um 69.560um 44.205um
+box 69.305um 43.925um 69.585um 44.205um
 paint via2
-box 123.085um -3.710um 123.405um -3.390um
+box 123.110um -3.710um 123.430um -3.390um
 paint mimcc
-box 123.085um -4.210um 123.405um -3.890um
+box 123.110um -4.210um 123.430um -3.890um
 paint via3
-box 123.745um -4.170um 124.025um -3.890um
+box 123.770um -4.170um 124.050um -3.890um
 paint via2
-box 123.085um 43.425um 123.405um 43.745um
+box 123.110um 43.425um 123.430um 43.745um
 paint mimcc
-box 123.085um 43.925um 123.405um 44.245um
+box 123.110um 43.925um 123.430um 44.245um
 paint via3
-box 123.745um 43.925um 124.025um 44.205um
+box 123.770um 43.925um 124.050um 44.205um
 paint via2
-box 61.885um 20.990um 65.910um 25.015um
+box 61.885um 20.990um 65.935um 25.015um
 paint mimcc
-box 63.760um 20.530um 64.040um 20.810um
+box 63.770um 20.530um 64.050um 20.810um
 paint via2
 box 59.395um 22.840um 59.715um 23.160um
 paint via3
@@ -2703,81 +2703,81 @@ box 29.600um -10.170um 29.860um -9.910um
 paint via
 box 9.040um -10.180um 9.320um -9.900um
 paint via2
-box 71.725um -6.170um 71.985um -5.910um
+box 71.750um -6.170um 72.010um -5.910um
 paint via
-box 77.390um -6.170um 77.650um -5.910um
+box 77.415um -6.170um 77.675um -5.910um
 paint via
-box 83.055um -6.170um 83.315um -5.910um
+box 83.080um -6.170um 83.340um -5.910um
 paint via
-box 88.720um -6.170um 88.980um -5.910um
+box 88.745um -6.170um 89.005um -5.910um
 paint via
-box 94.385um -6.170um 94.645um -5.910um
+box 94.410um -6.170um 94.670um -5.910um
 paint via
-box 100.050um -6.170um 100.310um -5.910um
+box 100.075um -6.170um 100.335um -5.910um
 paint via
-box 105.715um -6.170um 105.975um -5.910um
+box 105.740um -6.170um 106.000um -5.910um
 paint via
-box 111.380um -6.170um 111.640um -5.910um
+box 111.405um -6.170um 111.665um -5.910um
 paint via
-box 117.045um -6.170um 117.305um -5.910um
+box 117.070um -6.170um 117.330um -5.910um
 paint via
-box 71.820um -6.180um 72.100um -5.900um
+box 71.845um -6.180um 72.125um -5.900um
 paint via2
-box 77.990um -6.970um 78.250um -6.710um
+box 78.015um -6.970um 78.275um -6.710um
 paint via
-box 89.320um -6.970um 89.580um -6.710um
+box 89.340um -6.970um 89.600um -6.710um
 paint via
-box 100.650um -6.970um 100.910um -6.710um
+box 100.670um -6.970um 100.930um -6.710um
 paint via
-box 111.980um -6.970um 112.240um -6.710um
+box 112.000um -6.970um 112.260um -6.710um
 paint via
-box 72.820um -6.980um 73.100um -6.700um
+box 72.845um -6.980um 73.125um -6.700um
 paint via2
-box 72.925um -7.770um 73.185um -7.510um
+box 72.950um -7.770um 73.210um -7.510um
 paint via
-box 84.255um -7.770um 84.515um -7.510um
+box 84.280um -7.770um 84.540um -7.510um
 paint via
-box 106.915um -7.770um 107.175um -7.510um
+box 106.940um -7.770um 107.200um -7.510um
 paint via
-box 118.245um -7.770um 118.505um -7.510um
+box 118.270um -7.770um 118.530um -7.510um
 paint via
-box 73.820um -7.780um 74.100um -7.500um
+box 73.845um -7.780um 74.125um -7.500um
 paint via2
-box 84.855um -8.570um 85.115um -8.310um
+box 84.880um -8.570um 85.140um -8.310um
 paint via
-box 107.515um -8.570um 107.775um -8.310um
+box 107.540um -8.570um 107.800um -8.310um
 paint via
-box 74.820um -8.580um 75.100um -8.300um
+box 74.845um -8.580um 75.125um -8.300um
 paint via2
-box 96.785um -9.370um 97.045um -9.110um
+box 96.810um -9.370um 97.070um -9.110um
 paint via
-box 75.820um -9.380um 76.100um -9.100um
+box 75.845um -9.380um 76.125um -9.100um
 paint via2
-box 97.385um -10.170um 97.645um -9.910um
+box 97.410um -10.170um 97.670um -9.910um
 paint via
-box 76.820um -10.180um 77.100um -9.900um
+box 76.845um -10.180um 77.125um -9.900um
 paint via2
-box -2.135um -11.625um 126.380um -11.455um
+box -2.135um -11.625um 126.405um -11.455um
 paint psc
-box -2.135um 45.790um 126.380um 45.960um
+box -2.135um 45.790um 126.405um 45.960um
 paint psc
 box -2.135um -11.455um -1.965um 45.790um
 paint psc
-box 126.210um -11.455um 126.380um 45.790um
+box 126.235um -11.455um 126.405um 45.790um
 paint psc
-box -2.135um -11.625um 126.380um -11.455um
+box -2.135um -11.625um 126.405um -11.455um
 paint mcon
-box -2.135um 45.790um 126.380um 45.960um
+box -2.135um 45.790um 126.405um 45.960um
 paint mcon
 box -2.135um -11.455um -1.965um 45.790um
 paint mcon
-box 126.210um -11.455um 126.380um 45.790um
+box 126.235um -11.455um 126.405um 45.790um
 paint mcon
 box 1.420um 45.745um 1.680um 46.005um
 paint via
-box 62.295um 45.745um 62.555um 46.005um
+box 62.305um 45.745um 62.565um 46.005um
 paint via
-box 122.565um 45.745um 122.825um 46.005um
+box 122.590um 45.745um 122.850um 46.005um
 paint via
 box 3.980um -12.340um 4.380um -11.940um
 label D11 c m3
@@ -2797,34 +2797,34 @@ port make 5
 box 8.980um -12.340um 9.380um -11.940um
 label D6 c m3
 port make 6
-box 71.760um -12.340um 72.160um -11.940um
+box 71.785um -12.340um 72.185um -11.940um
 label D5 c m3
 port make 7
-box 72.760um -12.340um 73.160um -11.940um
+box 72.785um -12.340um 73.185um -11.940um
 label D4 c m3
 port make 8
-box 73.760um -12.340um 74.160um -11.940um
+box 73.785um -12.340um 74.185um -11.940um
 label D3 c m3
 port make 9
-box 74.760um -12.340um 75.160um -11.940um
+box 74.785um -12.340um 75.185um -11.940um
 label D2 c m3
 port make 10
-box 75.760um -12.340um 76.160um -11.940um
+box 75.785um -12.340um 76.185um -11.940um
 label D1 c m3
 port make 11
-box 76.760um -12.340um 77.160um -11.940um
+box 76.785um -12.340um 77.185um -11.940um
 label D0 c m3
 port make 12
 box 27.730um 19.360um 28.730um 20.360um
 label X c m4
 port make 13
-box 95.515um 19.360um 96.515um 20.360um
+box 95.540um 19.360um 96.540um 20.360um
 label Y c m4
 port make 14
 box -1.650um 45.675um -1.250um 46.075um
 label VSS c m1
 port make 15
-box -2.850um -12.340um 127.095um 46.675um
+box -2.850um -12.340um 127.120um 46.675um
 property FIXED_BBOX [box values]
 gds write sar_dac
 quit -noprompt

@@ -11,16 +11,18 @@ datasheet is doc/sar_core.rst.
 
 ## Commands
 
-    make          # sizes, draws, builds the views, runs sign-off and writes the datasheets
-    make test     # builds the views, runs pytest and `signoff run` on every configuration
+    make          # sizes and trims the bridge, draws, runs sign-off and writes the datasheets
+    make test     # builds and extracts the views, runs pytest and `signoff run` on every configuration
 
 Both create their own Python environment in .venv on a fresh machine. `make check` runs pytest
 alone, `make views` writes the schematics, symbols and layout scripts from the committed
 designs/sar_core/sizing.json into build/designs/ and builds build/netlists/ and build/gds/ from
 there. `make extract` writes signoff's extraction to build/extracted/, which some tests read, and
 `make parasitics` reads Cp_X, Cp_Y and the X-to-Y capacitance from it into
-designs/sar_core/parasitics.json. `make check-layout` checks the built GDS of sar_dac: each bit's
-centroid, the closed dummy rings and the absence of X/Y edges.
+designs/sar_core/parasitics.json. `make size` sizes the unit, trims the bridge against those
+parasitics, and draws, extracts and reads them again until the bridge width settles.
+`make check-layout` checks the built GDS of sar_dac: each bit's centroid, the closed dummy rings,
+the absence of X/Y edges, and the bridge width of the GDS and the netlist against sizing.json.
 
 The tool runs as `.venv/bin/python -m dolcap` from the project root, so that a copy of the
 project with a patched writer (a planted fault) uses its own code.
