@@ -148,3 +148,15 @@ def test_sub_dac_weight_at_nominal(tmp_path, facts):
     error_lsb = 63 * abs(simulated / predicted - 1)
     assert error_lsb < 0.05
     assert abs(simulated / predicted - 1) < 0.02
+
+
+def test_unit_grows_when_the_trimmed_yield_misses(facts, design):
+    law, _, dac, _ = design
+    figures = made_up(dac.unit_ff, 0.3)
+    strict = {**SPEC, "samples": 100, "yield_target": 1.0}
+    w, bridge, predicted = sar.trim(law, facts, W, figures, strict)
+    assert w > W
+    assert predicted["trimmed"]["dnl_yield"] >= 1.0
+    assert bridge["l_um"] == w
+    smaller = sar.trim(law, facts, W, figures, {**strict, "yield_target": 0.5})[0]
+    assert smaller == W
