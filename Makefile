@@ -5,7 +5,7 @@ DOLCAP := $(VENV)/bin/python -m dolcap
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-CELLS := sar_dac
+CELLS := sar_dac sar_switches
 export PDK_ROOT PDK
 
 .PHONY: all size views extract parasitics check check-layout test signoff datasheet clean

@@ -2,7 +2,7 @@ import argparse
 import subprocess
 import sys
 
-from dolcap import datasheet, extracted, kit, layoutcheck, linearity, sar, weightbench
+from dolcap import datasheet, extracted, kit, layoutcheck, linearity, noisebench, sar, switchtables, weightbench
 from dolcap.write import xschem
 
 SIZING = "designs/sar_core/sizing.json"
@@ -13,7 +13,17 @@ def size_pass():
     sar.write_sizing(sizing, SIZING)
     bridge = sizing["bridge"]
     print(f"unit {sizing['unit']['w_um']} um, bridge {bridge['w_um']} um ({bridge['trim_steps']} steps) -> {SIZING}")
+    if "switches" in sizing:
+        print(switch_summary(sizing["switches"]))
     return bridge["w_um"]
+
+
+def switch_summary(section):
+    timing, predicted = section["timing"], section["predicted"]
+    droop = predicted["droop"]["worst"]
+    sizes = section["sizes"]
+    return (f"hold {timing['hold_x_us']} us on X, {timing['hold_y_us']} us on Y; input gate n {sizes['input_n']['l']} um, "
+            f"p {sizes['input_p']['l']} um; droop {droop['droop_lsb']:.3f} LSB ({droop['corner']}, input {droop['input']})")
 
 
 def rebuild():
@@ -61,8 +71,9 @@ def main(argv=None):
     keep.add_argument("--run-command", required=True, help="the signoff command that made the run")
     keep.add_argument("--commit", required=True)
     keep.add_argument("--out", required=True)
+    commands.add_parser("switch-tables", help="sweep the switches' off current and on-resistance at every corner")
     bench = commands.add_parser("bench", help="a command bench run by signoff for each corner and sample")
-    bench.add_argument("name", choices=["dnl"])
+    bench.add_argument("name", choices=["dnl", "noise"])
     arguments = parser.parse_args(argv)
 
     try:
@@ -72,6 +83,8 @@ def main(argv=None):
             unit, predicted = sizing["unit"], sizing["predicted"]
             print(f"unit {unit['w_um']} um, Cu {unit['cu_pred_ff']} fF, DNL yield {predicted['dnl_yield']}, "
                   f"DAC {predicted['dac_power_nw']} nW -> {arguments.out}")
+            if "switches" in sizing:
+                print(switch_summary(sizing["switches"]))
         elif arguments.command == "draw":
             sizing = sar.read_sizing(arguments.sizing)
             for path in sar.draw(sizing, arguments.out):
@@ -91,7 +104,8 @@ def main(argv=None):
             sar.write_sizing(figures, arguments.out)
             print(f"DNL yield {figures['dnl_yield']} on {figures['samples']} samples -> {arguments.out}")
         elif arguments.command == "bench":
-            print(weightbench.run_from_environment())
+            runner = noisebench if arguments.name == "noise" else weightbench
+            print(runner.run_from_environment())
         elif arguments.command == "check-layout":
             print(layoutcheck.check(arguments.gds).summary())
             if arguments.sizing:
@@ -101,6 +115,9 @@ def main(argv=None):
                     views[arguments.netlist] = layoutcheck.netlist_size(arguments.netlist)
                 layoutcheck.check_bridge((bridge["w_um"], bridge["l_um"]), views)
                 print(f"bridge {bridge['w_um']} x {bridge['l_um']} um in {', '.join(views)}")
+        elif arguments.command == "switch-tables":
+            for path in switchtables.write():
+                print(path)
         elif arguments.command == "netlist":
             print(xschem.export_netlist(arguments.schematic, arguments.out))
         else:

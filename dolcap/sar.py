@@ -4,11 +4,11 @@ import math
 import os
 import pathlib
 
-from dolcap import capdac, extracted, kit
+from dolcap import capdac, extracted, kit, switches, switchtables
 from dolcap.unitcell import GRID_UM, UnitCell, snap
-from dolcap.write import magic, xschem
+from dolcap.write import devices, magic, switchlayout, xschem
 
-VERSION = 2
+VERSION = 3
 PARASITICS_VERSION = 1
 CELL = "sar_dac"
 PORTS = ["X", "Y"] + [f"D{index}" for index in range(11, -1, -1)] + ["VSS"]
@@ -27,6 +27,7 @@ LAYOUT = {"columns": 9, "rows": 7, "dummy_um": 2.0}
 PARASITICS = "designs/sar_core/parasitics.json"
 EXTRACTED = "build/extracted/sar_dac.spice"
 EXTRACTOR = "signoff extract signoff/sar_core.toml sar_dac"
+EXTRACTED_SWITCHES = "build/extracted/sar_switches.spice"
 
 
 class SizingError(Exception):
@@ -129,11 +130,12 @@ def scaled(figures, factor, unit_w):
             "drawn": {"unit": {"w_um": unit_w, "l_um": unit_w}, "bridge": {"w_um": unit_w + extra, "l_um": unit_w}}}
 
 
-def trim(law, facts, w, figures, spec):
+def trim(law, facts, w, figures, spec, alone=None):
     """Bridge trimmed against the extraction; the unit grows while the trimmed yield misses the target.
 
     The drawn width stands while the trim lies within one grid step of it, so that a design that
-    is sized, drawn and extracted again keeps its width.
+    is sized, drawn and extracted again keeps its width. alone holds sar_dac's figures without the
+    switches, for the prediction that the weight bench on sar_dac is held to.
     """
     overlap = facts.m4_m3_overlap.value
     units = sum(ARRAY["bits"])
@@ -143,6 +145,7 @@ def trim(law, facts, w, figures, spec):
         cell = UnitCell.from_rules(w, facts.rules)
         dac = capdac.make_dac(law, cell, overlap)
         here = figures if abs(w - drawn_unit) < 1e-9 else scaled(figures, dac.unit_ff / drawn_cu, w)
+        bare = alone if alone is None or abs(w - drawn_unit) < 1e-9 else scaled(alone, dac.unit_ff / drawn_cu, w)
         slope = bridge_slope(law, cell, overlap)
         exact, target = trimmed_width(here, slope, units)
         drawn = here["drawn"]["bridge"]["w_um"]
@@ -165,7 +168,10 @@ def trim(law, facts, w, figures, spec):
         "slope_ff_um": slope,
         "drawn_w_um": drawn,
     }
-    return w, bridge, {"untrimmed": untrimmed, "trimmed": trimmed}
+    predictions = {"untrimmed": untrimmed, "trimmed": trimmed}
+    if bare is not None:
+        predictions["trimmed_sar_dac_alone"] = predict_extracted(dac, bare, spec, trimmed["c_xy_ff"])
+    return w, bridge, predictions
 
 
 def read_json(path):
@@ -187,18 +193,24 @@ def read_parasitics(path):
     return figures
 
 
-def parasitics(extracted_path=EXTRACTED, cell=CELL, facts=None):
-    """Figures of the plate nodes read from signoff's extraction of the cell."""
+def parasitics(extracted_path=EXTRACTED, cell=CELL, facts=None, switches_path=EXTRACTED_SWITCHES):
+    """Figures of the plate nodes read from signoff's extraction of the cell, and the off capacitance
+    of the extracted sar_switches where it has been extracted."""
     facts = facts or kit.load()
     figures = extracted.parasitics(extracted.Extraction(extracted_path, capdac.combined_law(facts)))
     digest = hashlib.sha256(pathlib.Path(extracted_path).read_bytes()).hexdigest()[:12]
-    return rounded({
+    result = {
         "generator": "dolcap parasitics sar",
         "version": PARASITICS_VERSION,
         "cell": cell,
         "extraction": {"netlist": str(extracted_path), "made_by": EXTRACTOR, "sha256": digest},
         **figures,
-    }, digits=9)
+    }
+    if switches_path and pathlib.Path(switches_path).is_file():
+        digest = hashlib.sha256(pathlib.Path(switches_path).read_bytes()).hexdigest()[:12]
+        result["switches"] = {"netlist": str(switches_path), "sha256": digest, "bench": "benches/sar_core/offcap.sp",
+                              **switches.off_capacitance(switches_path)}
+    return rounded(result, digits=9)
 
 
 def size(facts=None, parasitics_path=PARASITICS):
@@ -208,9 +220,11 @@ def size(facts=None, parasitics_path=PARASITICS):
     law = capdac.combined_law(facts)
     w = capdac.smallest_unit(law, facts.rules, overlap, spec["yield_target"], spec["samples"], spec["seed"])
     bridge, drawn = {"w_um": w, "l_um": w}, None
+    figures = None
     if parasitics_path and pathlib.Path(parasitics_path).exists():
-        figures = read_parasitics(parasitics_path)
-        w, bridge, predictions = trim(law, facts, w, figures, spec)
+        bare = read_parasitics(parasitics_path)
+        figures = switches.with_switches(bare)
+        w, bridge, predictions = trim(law, facts, w, figures, spec, bare if figures is not bare else None)
         drawn = {"parasitics": str(parasitics_path), "extraction": figures.get("extraction"),
                  "drawn": figures["drawn"], **predictions}
     cell, dac, predicted = predict(law, w, facts, spec)
@@ -268,6 +282,9 @@ def size(facts=None, parasitics_path=PARASITICS):
     }
     if drawn:
         sizing["predicted_extracted"] = drawn
+    if figures:
+        sizing["switches"] = switches.size(figures, switchtables.read_leakage(), switchtables.read_resistance(),
+                                           switchtables.corners())
     return rounded(sizing)
 
 
@@ -276,13 +293,17 @@ def read_sizing(path):
     if not isinstance(sizing, dict) or sizing.get("version") != VERSION:
         raise SizingError(f"{path}: version {sizing.get('version') if isinstance(sizing, dict) else None}, "
                           f"this tool reads version {VERSION}")
-    for key in ("unit", "bridge", "layout", "array"):
+    for key in ("unit", "bridge", "layout", "array", "switches"):
         if not isinstance(sizing.get(key), dict):
             raise SizingError(f"{path}: no '{key}' section")
     for key, name in (("unit", "w_um"), ("bridge", "w_um"), ("bridge", "l_um")):
         size = sizing[key].get(name)
         if not isinstance(size, (int, float)) or not size > 0:
             raise SizingError(f"{path}: {key}.{name} {size!r} is not a size")
+    try:
+        switches.devices(sizing["switches"].get("sizes") or {})
+    except ValueError as error:
+        raise SizingError(f"{path}: {error}") from None
     return sizing
 
 
@@ -304,7 +325,15 @@ def draw(sizing, folder, facts=None, command="dolcap draw sar"):
     plan = magic.plan_dac(sizing, facts.rules)
     script = folder / f"{CELL}.tcl"
     script.write_text(magic.tcl(plan, command))
-    return written + [script]
+    written.append(script)
+
+    # the switches sit under the DAC with their bit-line pins at its pitch
+    sizes = sizing["switches"]["sizes"]
+    parts = [(name, kind, drain, gate, source, body, w, l)
+             for name, kind, _, drain, gate, source, body, w, l in switches.devices(sizes)]
+    written += xschem.write_transistors(folder, switches.CELL, parts, switches.PORTS, command)
+    written.append(switchlayout.write(folder, sizes, switchlayout.dac_pins(plan), devices.load_rules(), command))
+    return written
 
 
 def settle(size_pass, rebuild, passes=3):

@@ -141,7 +141,8 @@ def test_sub_dac_weight_at_nominal(tmp_path, facts):
 
     weight, _ = weightbench.simulate(tmp_path / "header.spice", EXTRACTED, tmp_path)
     simulated = weightbench.figures(weight)["sub_dac_weight"]
-    predicted = json.loads(SIZING.read_text())["predicted_extracted"]["trimmed"]["sub_dac_weight"]
+    drawn = json.loads(SIZING.read_text())["predicted_extracted"]
+    predicted = drawn.get("trimmed_sar_dac_alone", drawn["trimmed"])["sub_dac_weight"]
 
     # the sub-DAC spans 63 of its units, so its error at the main carry is 63 units times the
     # relative error, in LSB of the main unit's sixty-fourth

@@ -1,0 +1,265 @@
+import json
+import math
+import pathlib
+import re
+
+import pytest
+
+from dolcap import switches, switchtables
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+SIZING = ROOT / "designs/sar_core/sizing.json"
+PARASITICS = ROOT / "designs/sar_core/parasitics.json"
+HOT = {"name": "hot", "process": "ff", "vdd": 3.6, "temp": 85.0}
+COLD = {"name": "cold", "process": "ss", "vdd": 3.0, "temp": -40.0}
+
+
+def figures(main=2000.0, sub=2000.0, coupling=40.0):
+    """A made-up array: each half split 32:16:8:4:2:2 of its total."""
+    shares = (32, 16, 8, 4, 2, 2)
+    bits = {}
+    for names, total in ((range(11, 5, -1), main), (range(5, -1, -1), sub)):
+        for index, share in zip(names, shares):
+            bits[f"D{index}"] = {"capacitance_ff": total * share / 64, "units": share}
+    return {"bits": bits, "c_xy_ff": coupling, "cp_x_ff": 0.0, "cp_y_ff": 0.0}
+
+
+def leakage(channel_n=None, channel_p=None, junction=0.5, gmin=0.0, corner="hot"):
+    """Rows of a leakage table: channel current by length, the same junction on every drain."""
+    rows = []
+    for kind, channel in (("nfet", channel_n or {}), ("pfet", channel_p or {})):
+        for l in switches.LENGTH_GRID:
+            rows.append({"corner": corner, "type": kind, "w_um": 0.42, "l_um": l, "vds_v": 1.8,
+                         "channel_pa": channel.get(l, 0.0), "junction_pa": junction, "gmin_pa": gmin})
+    return rows
+
+
+def sizes(**lengths):
+    chosen = {group: dict(size) for group, size in switches.START.items()}
+    for group, l in lengths.items():
+        chosen[group] = {"w": 0.42, "l": l}
+    return chosen
+
+
+# droop
+
+def test_droop_is_current_times_hold_over_capacitance():
+    made_up = figures()
+    rows = leakage(channel_n={2.5: 1.0}, junction=0.0)
+    hold = switches.timing()
+    result = switches.droop(sizes(input_n=2.5), rows, [HOT], made_up, hold)
+    worst = switches.worst(result, "droop_lsb")
+
+    # by hand: 1 pA out of X over the hold, on [C^-1]_XX of [[2040, -40], [-40, 2040]] fF
+    inverse_xx = 2040 / (2040 ** 2 - 40 ** 2) * 1e15
+    volts = 1e-12 * hold["hold_x_us"] * 1e-6 * inverse_xx
+    assert worst["input"] == "vrefn"
+    assert worst["droop_lsb"] == pytest.approx(volts / (3.6 / 4096), rel=1e-9)
+
+
+def test_droop_of_y_reaches_x_through_the_bridge():
+    made_up = figures()
+    rows = leakage(channel_n={4.0: 2.0}, junction=0.0)
+    hold = switches.timing()
+    result = switches.droop(sizes(input_n=2.5, purge_x_n=8.0, purge_y_n=4.0), rows, [HOT], made_up, hold)
+    mid = [entry for entry in result if entry["input"] == "mid"][0]
+    inverse_xy = 40 / (2040 ** 2 - 40 ** 2) * 1e15
+    volts = 2e-12 * hold["hold_y_us"] * 1e-6 * inverse_xy
+    assert mid["y_pa"] == pytest.approx(-2.0)
+    assert mid["droop_lsb"] == pytest.approx(volts / (3.6 / 4096), rel=1e-9)
+
+
+def test_one_step_shorter_misses_and_the_chosen_length_holds():
+    sizing = json.loads(SIZING.read_text())["switches"]
+    chosen = sizing["sizes"]
+    rows = switchtables.read_leakage(ROOT / switchtables.LEAKAGE)
+    made_up = switches.with_switches(json.loads(PARASITICS.read_text()))
+    corners = switchtables.corners(ROOT / switchtables.LIMITS)
+    hold = switches.timing()
+    scales = sizing["mim_scale"]
+    held = switches.worst(switches.droop(chosen, rows, corners, made_up, hold, scales=scales), "droop_lsb")
+    shorter = switches.LENGTH_GRID[switches.LENGTH_GRID.index(chosen["input_n"]["l"]) - 1]
+    short = {**chosen, "input_n": {"w": chosen["input_n"]["w"], "l": shorter}}
+    missed = switches.worst(switches.droop(short, rows, corners, made_up, hold, scales=scales), "droop_lsb")
+    assert held["droop_lsb"] <= switches.DROOP_LSB < missed["droop_lsb"]
+    assert sizing["predicted"]["droop_input_n_one_step_shorter"]["droop_lsb"] == pytest.approx(missed["droop_lsb"],
+                                                                                              rel=1e-5)
+
+
+def test_gmin_counts_only_where_asked():
+    rows = leakage(junction=0.0, gmin=1.8)
+    with_gmin, _ = switches.hold_currents(sizes(), rows, "hot")
+    without, _ = switches.hold_currents(sizes(), rows, "hot", gmin=False)
+    assert with_gmin["mid"] == pytest.approx(0.0) and without["mid"] == pytest.approx(0.0)
+    _, y = switches.hold_currents(sizes(), rows, "hot")
+    _, y_bare = switches.hold_currents(sizes(), rows, "hot", gmin=False)
+    assert y == pytest.approx(-1.8) and y_bare == pytest.approx(0.0)
+
+
+# settling
+
+def resistance(ohms=10e3, corner="hot", vdd=3.6):
+    rows = []
+    for kind in ("nfet", "pfet"):
+        for l in switches.LENGTH_GRID:
+            for w in (0.42, 0.84):
+                for step in range(11):
+                    rows.append({"corner": corner, "type": kind, "w_um": w, "l_um": l, "pass_v": vdd * step / 10,
+                                 "ron_ohm": ohms})
+    return rows
+
+
+def test_rc_settles_in_the_predicted_number_of_time_constants():
+    made_up = figures()
+    hold = switches.timing()
+    result = switches.settling(sizes(), resistance(1e6), made_up, hold, HOT)
+    msb = result["D11"]
+
+    # by hand: 1 Mohm into the MSB's 1000 fF, a step of 3.6 V * 1000 / 2040 at X
+    tau = 1e6 * 1000e-15
+    step = 3.6 * 1000 / 2040 / (3.6 / 4096)
+    assert msb["tau_ns"] == pytest.approx(tau * 1e9)
+    assert msb["needed"] == pytest.approx(math.log(step / 0.1))
+    assert msb["error_lsb"] == pytest.approx(step * math.exp(-3.75e-6 / tau))
+    assert step * math.exp(-msb["needed"]) == pytest.approx(0.1)
+
+
+def test_transmission_gate_takes_its_worst_pass_voltage():
+    rows = resistance(1e4)
+    for row in rows:
+        if row["type"] == "nfet" and row["pass_v"] > 2.0:
+            row["ron_ohm"] = 1e9
+        if row["type"] == "pfet":
+            row["ron_ohm"] = 3e4 if row["pass_v"] > 1.0 else 1e9
+    ohms, volts = switches.gate_resistance(rows, "hot", sizes(), "input_n", "input_p")
+    assert volts > 2.0 and ohms == pytest.approx(3e4, rel=1e-3)
+
+
+# pedestal fit
+
+def test_straight_line_plus_bow_returns_the_bow():
+    inputs = [index / 8 for index in range(9)]
+    line = [0.002 + 0.999 * value for value in inputs]
+    residual, slope, _ = switches.fit_residual(inputs, line)
+    assert residual == pytest.approx(0.0, abs=1e-15) and slope == pytest.approx(0.999)
+
+    # a bow of 1 mV at mid-scale: the fit splits it, so the residual is half of its span
+    bow = [value + 1e-3 * (1 - (2 * x - 1) ** 2) for x, value in zip(inputs, line)]
+    residual, _, _ = switches.fit_residual(inputs, bow)
+    parabola = [1e-3 * (1 - (2 * x - 1) ** 2) for x in inputs]
+    assert residual == pytest.approx(switches.fit_residual(inputs, parabola)[0])
+    assert 0.4e-3 < residual < 0.7e-3
+
+
+def test_fit_refuses_too_few_points():
+    with pytest.raises(switches.SwitchError, match="pedestal fit"):
+        switches.fit_residual([0, 1], [0, 1])
+    with pytest.raises(switches.SwitchError, match="every input is the same"):
+        switches.fit_residual([1, 1, 1], [0, 1, 2])
+
+
+# worst picks
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_corner_and_input_in_both_orders(order):
+    cases = [{"corner": "tt", "input": "mid", "droop_lsb": 0.01},
+             {"corner": "ff_hot", "input": "vrefn", "droop_lsb": 0.05},
+             {"corner": "ss_cold", "input": "vrefp", "droop_lsb": 0.02}][::order]
+    worst = switches.worst(cases, "droop_lsb")
+    assert (worst["corner"], worst["input"]) == ("ff_hot", "vrefn")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_hotter_corner_wins_in_both_orders(order):
+    rows = leakage(channel_n={2.5: 3.0}) + leakage(channel_n={2.5: 0.1}, corner="cold")
+    corners = [HOT, COLD][::order]
+    worst = switches.worst(switches.droop(sizes(input_n=2.5), rows, corners, figures(), switches.timing()),
+                           "droop_lsb")
+    assert worst["corner"] == "hot"
+
+
+def test_no_results_fail():
+    with pytest.raises(switches.SwitchError, match="no results"):
+        switches.worst([], "droop_lsb")
+
+
+# bad inputs
+
+def test_missing_table_names_the_file(tmp_path):
+    path = tmp_path / "switch_leakage.csv"
+    with pytest.raises(switchtables.TableError, match=re.escape(f"{path}: file not found")):
+        switchtables.read_leakage(path)
+
+
+@pytest.mark.parametrize("text, words", [
+    ("", "empty table"),
+    ("corner,type,w_um\ntt,nfet,0.42\n", "columns"),
+    ("corner,type,w_um,l_um,vds_v,channel_pa,junction_pa,gmin_pa\ntt,nfet,0.42,0.5,1.65,abc,0.1,1\n", "row 2"),
+    ("corner,type,w_um,l_um,vds_v,channel_pa,junction_pa,gmin_pa\ntt,diode,0.42,0.5,1.65,1,0.1,1\n", "type 'diode'"),
+    ("corner,type,w_um,l_um,vds_v,channel_pa,junction_pa,gmin_pa\ntt,nfet,0.42,0.5,1.65,nan,0.1,1\n", "finite"),
+])
+def test_garbled_table_names_the_file(tmp_path, text, words):
+    path = tmp_path / "switch_leakage.csv"
+    path.write_text(text)
+    with pytest.raises(switchtables.TableError) as error:
+        switchtables.read_leakage(path)
+    assert str(path) in str(error.value) and words in str(error.value) and "\n" not in str(error.value)
+
+
+def test_size_missing_from_the_table_fails():
+    with pytest.raises(switches.SwitchError, match="no nfet w = 0.42 l = 3.3"):
+        switches.lookup(leakage(), "hot", "nfet", 0.42, 3.3, "channel_pa")
+
+
+def test_missing_extraction_names_the_file(tmp_path):
+    path = tmp_path / "sar_switches.spice"
+    with pytest.raises(switches.SwitchError, match=re.escape(f"{path}: file not found")):
+        switches.off_capacitance(path, tmp_path / "run")
+
+
+def test_parasitics_without_plates_fail():
+    with pytest.raises(switches.SwitchError, match="parasitics"):
+        switches.capacitance_matrix({"bits": {}})
+
+
+def test_missing_group_fails_in_one_line():
+    broken = dict(switches.START)
+    broken.pop("purge_y_n")
+    with pytest.raises(ValueError, match="no size for purge_y_n"):
+        switches.devices(broken)
+    with pytest.raises(ValueError, match="input_n"):
+        switches.devices({**switches.START, "input_n": {"w": "wide", "l": 1}})
+
+
+# the benches run the timing that the sizing wrote
+
+def deck_parameters(name):
+    text = (ROOT / "benches/sar_core" / name).read_text()
+    found = re.search(r"^\.param (.+)$", text, re.MULTILINE).group(1)
+    values = {}
+    for key, value in re.findall(r"(\w+)=(\S+)", found):
+        scale = {"u": 1.0, "n": 1e-3}[value[-1]]
+        values[key] = float(value[:-1]) * scale
+    return values
+
+
+def test_hold_bench_runs_the_sizing_timing():
+    timing = json.loads(SIZING.read_text())["switches"]["timing"]
+    assert timing == switches.timing()
+    values = deck_parameters("hold.sp")
+    phases = timing["phases_us"]
+    assert values["tpurge"] == phases["purge"][1]
+    assert values["tsample"] == phases["sample"][0]
+    assert values["thold"] == phases["sample"][1]
+    assert values["tconv"] == phases["conversion"][0]
+    assert values["tlast"] == phases["conversion"][1]
+    assert values["tcycle"] == timing["bit_cycle_us"]
+    assert values["tedge"] == pytest.approx(timing["edge_ns"] * 1e-3)
+
+
+def test_settle_bench_runs_the_bit_cycle():
+    values = deck_parameters("settle.sp")
+    assert values["tcycle"] == switches.BIT_CYCLE_US
+    text = (ROOT / "benches/sar_core/settle.sp").read_text()
+    half = re.search(r"msb_half find v\(offset\) at=([\d.]+)u", text).group(1)
+    assert float(half) == pytest.approx(values["tmsb"] + switches.BIT_CYCLE_US / 2 + 0.01, abs=1e-9)
