@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CELLS := sar_dac sar_switches
 export PDK_ROOT PDK
 
-.PHONY: all size views extract parasitics check check-layout test signoff datasheet clean
+.PHONY: all size tables views extract parasitics check check-layout test signoff datasheet clean
 
 all: size views signoff datasheet
 
@@ -21,6 +21,10 @@ $(VENV)/.done: pyproject.toml
 # size, draw, extract and read the parasitics again until the bridge trim settles (at most 3 passes)
 size: $(VENV)/.done
 	$(DOLCAP) settle sar
+
+# off current and on-resistance of the switches at every corner, committed; not part of all or test
+tables: $(VENV)/.done
+	$(DOLCAP) switch-tables
 
 # views from the committed sizing, so that a patched writer reaches every view
 views: $(VENV)/.done

@@ -2,7 +2,8 @@ Design review findings
 ======================
 
 The plan was reviewed once before any design work; the second review of the plan added one case
-(issue 5), and a later round took up the bridge trim. Each finding is listed with its severity, the failing case in short, the fix or the
+(issue 5), and a later round took up the bridge trim. The sampling path's findings follow at the
+end. Each finding is listed with its severity, the failing case in short, the fix or the
 reason for none, and the test or run that covers it. A finding whose part is not built yet names
 where it stands open.
 
@@ -39,8 +40,12 @@ where it stands open.
    * - 4
      - serious
      - A 0.5 um input switch leaks 292 pA at ff_hot, 10.9 LSB of droop.
-     - Not built: sar_switches.
-     - Open, rows cell:sar_switches and sar_core:spec:carry_codes*.
+     - Every device on X and Y takes its length from the off current that ``dolcap switch-tables``
+       sweeps at each corner (tables/switch_leakage.csv); the input gate is the shortest pair that
+       holds 0.1 LSB over the hold at ff_hot, and X is purged to VCM.
+     - hold row in ``signoff run`` on the extracted sar_dac and sar_switches; fault
+       input_gate_short (a 1 um nfet) must fail it; tests/test_switches.py (I t / C by hand, one
+       grid step shorter misses).
    * - 5
      - serious
      - A fault patches the writer but `make views` keeps the committed layout.
@@ -59,14 +64,17 @@ where it stands open.
    * - 7
      - serious
      - The .noise case reads NaN through fully-on nfet drivers.
-     - Not built: the kT/C bench. The tool's kT/C figure is in doc/sar_core.rst.
-     - Open, row sar_core:spec:ktc_noise*; tests/test_capdac.py holds the kT/C formula to a
-       hand figure.
+     - The static case runs on the extracted sar_dac with its bit lines on the bench's sources and
+       kit resistors (res_high_po) into X and Y; the tool computes k T [C^-1]_XX from the
+       capacitance that the run itself reports.
+     - ktc_noise row in ``signoff run``; tests/test_noisebench.py (a two-capacitor network
+       against a hand-solved inverse).
    * - 8
      - serious
      - Sequencer levels fixed at 3.3 V leave switches leaking at 3.6 V.
-     - Not built: the XSPICE sequencer.
-     - Open, row dolcap:xspice_sequencer.
+     - The benches of the sampling path drive every control at {vdd}. The XSPICE sequencer is not
+       built.
+     - hold, settle and pedestal decks; open for the sequencer, row dolcap:xspice_sequencer.
    * - 9
      - serious
      - About 476 runs with 4.2 s of model loading each break the 45-minute budget.
@@ -182,8 +190,78 @@ trim.
      - serious
      - The trim is tuned on sar_dac alone, while in sar_core Y also carries the off purge switch
        and its wiring, about +0.14 LSB at every main carry.
-     - ``dolcap parasitics`` takes the cell whose extraction it reads (``--cell``), so the
-       extraction of sar_switches with sar_dac, and later of sar_core, enters the trim and the
-       weight bench without a change of method.
-     - Open: sar_switches and sar_core are not drawn (rows cell:sar_switches, cell:sar_core).
-       doc/sar_core.rst says that the trim holds for sar_dac alone.
+     - ``dolcap parasitics sar`` runs an AC bench (benches/sar_core/offcap.sp) on the extracted
+       sar_switches with every switch open and adds its capacitance on X and Y to Cp_X and Cp_Y
+       before the trim. The weight bench still reads sar_dac alone and is held to the prediction
+       without the switches.
+     - designs/sar_core/parasitics.json (switches section), tests/test_parasitics.py. Open for the
+       core's own wiring: row cell:sar_core.
+
+Sampling path findings
+----------------------
+
+These came up while sar_switches was sized and its benches were written. The runs named
+"outside signoff" were ngspice runs of the same decks on the extracted sar_dac with the
+schematic netlist of sar_switches, before the layout existed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 26 26 26
+
+   * - no.
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - S1
+     - serious
+     - The floor of about 1.8 pA a device at ff_hot and 1.8 V, which length cannot remove, is
+       ngspice's gmin (1e-12 S) across each junction. The models' own junction current there is
+       about 1.8 fA. In the settle bench it pulled X up by 4.5 uV/us near VREFN (0.07 LSB at every
+       corner, ss_cold included, outside signoff).
+     - tables/switch_leakage.csv gives the junction at gmin = 1e-15 S and, apart, what the default
+       gmin adds. The benches on floating nodes set gmin = 1e-15 S. The sizing holds the droop
+       with the default gmin counted as leakage, an upper bound.
+     - tests/test_switches.py (gmin counted only where asked); settle row 0.0014 LSB at most in
+       ``signoff run``.
+   * - S2
+     - serious
+     - An isolation gate 4 um long moves X by its channel charge when it closes at the start of
+       conversion: 0.80 to 0.84 LSB of residual at the MSB decision over the corners (outside
+       signoff).
+     - The isolation gate is on through the hold, so its off current does not count, and it is
+       drawn at the minimum length (0.097 to 0.109 LSB outside signoff).
+     - sample bench prints decision_residual_lsb beside the pedestal row's figure.
+   * - S3
+     - serious
+     - The pedestal's bow depends on how the n and p channel charges offset each other. With
+       the n gate at 2.5 um, a p gate of 1, 2 and 4 um gives a worst residual of 0.26, 0.20 and
+       0.45 LSB on a lumped X over the corners (``dolcap size sar``, sizing.json
+       pedestal_candidates).
+     - The sizing runs every pair of lengths that holds the droop on a lumped X at each corner
+       and keeps the least worst residual.
+     - pedestal row in ``signoff run``; fault input_gate_unbalanced (a 4 um p gate) must fail it;
+       designs/sar_core/sizing.json lists every candidate.
+   * - S4
+     - minor
+     - ngspice's meas keeps seven significant digits, so X near 1.8 V reads in steps of 1 uV
+       (0.0013 LSB), and a droop read as a difference of two such values came out in those steps.
+     - The decks read X through a behavioural probe as its distance from VCM or from the input,
+       in mV, and tighten reltol where tens of microvolts are judged.
+     - hold, settle and sample decks.
+   * - S5
+     - minor
+     - Returning every bit line to the sampling pattern at once with X floating dragged the MSB
+       bit line, held by its minimum pfet, 2.2 V down and X to -0.7 V. The junctions on X opened
+       and X lost 176 LSB (outside signoff, ff_hot).
+     - The hold bench reads the droop before the return. The sequencer must return the bit lines
+       only while RST holds X and Y at VCM.
+     - Open for the sequencer, row dolcap:xspice_sequencer.
+   * - S6
+     - minor
+     - The droop was predicted on the typical MIM capacitance, 21 % under the hold bench at
+       ff_hot, where the low capacitance corner has 0.85 of it.
+     - The sizing scales the capacitance matrix by each corner's MIM capacitance of the drawn
+       unit, from the kit's hh and ll sections.
+     - designs/sar_core/sizing.json (mim_scale); doc/sar_core.rst puts the prediction beside the
+       hold bench.

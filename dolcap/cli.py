@@ -14,16 +14,22 @@ def size_pass():
     bridge = sizing["bridge"]
     print(f"unit {sizing['unit']['w_um']} um, bridge {bridge['w_um']} um ({bridge['trim_steps']} steps) -> {SIZING}")
     if "switches" in sizing:
-        print(switch_summary(sizing["switches"]))
+        print(switch_summary(sizing))
     return bridge["w_um"]
 
 
-def switch_summary(section):
+def switch_summary(sizing):
+    section = sizing["switches"]
     timing, predicted = section["timing"], section["predicted"]
     droop = predicted["droop"]["worst"]
     sizes = section["sizes"]
-    return (f"hold {timing['hold_x_us']} us on X, {timing['hold_y_us']} us on Y; input gate n {sizes['input_n']['l']} um, "
+    text = (f"hold {timing['hold_x_us']} us on X, {timing['hold_y_us']} us on Y; input gate n {sizes['input_n']['l']} um, "
             f"p {sizes['input_p']['l']} um; droop {droop['droop_lsb']:.3f} LSB ({droop['corner']}, input {droop['input']})")
+    drawn = sizing.get("predicted_extracted", {})
+    if "trimmed_sar_dac_alone" in drawn:
+        text += (f"\nnominal main carry {drawn['trimmed']['main_carry_dnl_lsb']:+.3f} LSB with the switches, "
+                 f"{drawn['trimmed_sar_dac_alone']['main_carry_dnl_lsb']:+.3f} LSB for sar_dac alone")
+    return text
 
 
 def rebuild():
@@ -84,7 +90,7 @@ def main(argv=None):
             print(f"unit {unit['w_um']} um, Cu {unit['cu_pred_ff']} fF, DNL yield {predicted['dnl_yield']}, "
                   f"DAC {predicted['dac_power_nw']} nW -> {arguments.out}")
             if "switches" in sizing:
-                print(switch_summary(sizing["switches"]))
+                print(switch_summary(sizing))
         elif arguments.command == "draw":
             sizing = sar.read_sizing(arguments.sizing)
             for path in sar.draw(sizing, arguments.out):

@@ -29,6 +29,14 @@ def test_committed_parasitics_are_this_layouts(fresh, figure):
         "run make parasitics and make size")
 
 
+@pytest.mark.parametrize("figure", ["off_x_ff", "off_y_ff"])
+def test_committed_switch_capacitance_is_this_layouts(fresh, figure):
+    committed = json.loads(COMMITTED.read_text())["switches"]
+    assert abs(committed[figure] - fresh["switches"][figure]) <= STALE_FF, (
+        f"{COMMITTED} is stale: switches {figure} {committed[figure]} fF, the extraction gives "
+        f"{fresh['switches'][figure]} fF; run make parasitics and make size")
+
+
 def test_every_bit_is_read(fresh):
     assert [fresh["bits"][name]["units"] for name in sar.capdac.NAMES] == [32, 16, 8, 4, 2, 1] * 2
     assert fresh["sub_sum_ff"] == pytest.approx(sum(fresh["bits"][name]["capacitance_ff"]

@@ -5,9 +5,10 @@ It finds the smallest area that still meets a fixed specification, predicts ever
 kit's own numbers, and holds the prediction against ngspice on the extracted layout at corners.
 The first block is sar_core (split 6+6 MIM DAC, reference switches, two auto-zeroed preamplifiers,
 low-kickback latch, 3.3 V devices, 2 kS/s); the second is sram8t, an 8T buffer of 16 words by 12
-bits at 1.8 V. So far the capacitor DAC of sar_core is sized, drawn and through DRC, LVS and
-extraction, and its DNL is measured on the extracted array over 100 mismatch samples; the
-datasheet is doc/sar_core.rst.
+bits at 1.8 V. So far the capacitor DAC of sar_core and its switches are sized, drawn and
+through DRC, LVS and extraction. The DNL is measured on the extracted array over 100 mismatch
+samples, and the hold droop, bit-line settling, sampling pedestal and kT/C noise on the extracted
+DAC and switches at every corner; the datasheet is doc/sar_core.rst.
 
 ## Commands
 
@@ -21,8 +22,14 @@ there. `make extract` writes signoff's extraction to build/extracted/, which som
 `make parasitics` reads Cp_X, Cp_Y and the X-to-Y capacitance from it into
 designs/sar_core/parasitics.json. `make size` sizes the unit, trims the bridge against those
 parasitics, and draws, extracts and reads them again until the bridge width settles.
-`make check-layout` checks the built GDS of sar_dac: each bit's centroid, the closed dummy rings,
-the absence of X/Y edges, and the bridge width of the GDS and the netlist against sizing.json.
+The parasitics include the capacitance that the extracted sar_switches adds to X and Y with every
+switch open. `make check-layout` checks the built GDS of sar_dac: each bit's centroid, the closed
+dummy rings, the absence of X/Y edges, and the bridge width of the GDS and the netlist against
+sizing.json.
+
+The switches are sized from two tables that `make tables` sweeps with ngspice at every corner of
+the specification, tables/switch_leakage.csv (off current) and tables/switch_ron.csv
+(on-resistance). They are committed, and neither `make` nor `make test` sweeps them again.
 
 The tool runs as `.venv/bin/python -m dolcap` from the project root, so that a copy of the
 project with a patched writer (a planted fault) uses its own code.
