@@ -22,9 +22,11 @@ $(VENV)/.done: pyproject.toml
 size: $(VENV)/.done
 	$(DOLCAP) settle sar
 
-# off current and on-resistance of the switches at every corner, committed; not part of all or test
+# gm/ID tables and the switches' off current and on-resistance at every corner, committed; not
+# part of all or test
 tables: $(VENV)/.done
 	$(DOLCAP) switch-tables
+	$(DOLCAP) tables
 
 # views from the committed sizing, so that a patched writer reaches every view
 views: $(VENV)/.done

@@ -217,8 +217,9 @@ schematic netlist of sar_switches, before the layout existed.
      - serious
      - The floor of about 1.8 pA a device at ff_hot and 1.8 V, which length cannot remove, is
        ngspice's gmin (1e-12 S) across each junction. The models' own junction current there is
-       about 1.8 fA. In the settle bench it pulled X up by 4.5 uV/us near VREFN (0.07 LSB at every
-       corner, ss_cold included, outside signoff).
+       78 fA for the 0.11 um2 drain of an nfet and 5.6 fA for a pfet's, and below the 1.8 fA that
+       a gmin of 1e-15 S passes at the cold corners. In the settle bench the default gmin pulled X
+       up by 4.5 uV/us near VREFN (0.07 LSB at every corner, ss_cold included, outside signoff).
      - tables/switch_leakage.csv gives the junction at gmin = 1e-15 S and, apart, what the default
        gmin adds. The benches on floating nodes set gmin = 1e-15 S. The sizing holds the droop
        with the default gmin counted as leakage, an upper bound.
@@ -228,10 +229,15 @@ schematic netlist of sar_switches, before the layout existed.
      - serious
      - An isolation gate 4 um long moves X by its channel charge when it closes at the start of
        conversion: 0.80 to 0.84 LSB of residual at the MSB decision over the corners (outside
-       signoff).
-     - The isolation gate is on through the hold, so its off current does not count, and it is
-       drawn at the minimum length (0.097 to 0.109 LSB outside signoff).
-     - sample bench prints decision_residual_lsb beside the pedestal row's figure.
+       signoff, comparator input floating). At the minimum length the gate leaks 121 pA at
+       ff_hot while it is open, so a comparator input held at VCM pulls X by 0.25 LSB within
+       4 us of the input gate opening (first sample bench in ``signoff run``, 0.306 LSB).
+     - The isolation gate is drawn at the minimum length, because it is on through the hold. The
+       sample bench holds the comparator input at VCM through a bench switch and closes the
+       isolation gate 0.1 us after the input gate opens, as the timing does; the sequencer must
+       keep that gap under 0.5 us (0.03 LSB).
+     - sample bench prints decision_residual_lsb beside the pedestal row's figure; the gap is
+       open for the sequencer, row dolcap:xspice_sequencer.
    * - S3
      - serious
      - The pedestal's bow depends on how the n and p channel charges offset each other. With
@@ -265,3 +271,14 @@ schematic netlist of sar_switches, before the layout existed.
        unit, from the kit's hh and ll sections.
      - designs/sar_core/sizing.json (mim_scale); doc/sar_core.rst puts the prediction beside the
        hold bench.
+   * - S7
+     - serious
+     - The first leakage tables gave the diffusions' area and perimeter in m2 and m. The kit's
+       transistor subcircuits take um2 and um, as Magic and xschem write them, so the junction
+       currents came out a million times too small, and the four n drains on X, each leaking
+       78 fA more than a p drain at 85 C, were missing. The hold bench read 0.0196 LSB at ss_hot
+       against 0.0087 predicted.
+     - dolcap/switchtables.py writes ad and pd in um2 and um; the prediction at ss_hot is now
+       0.0207 LSB.
+     - tests/test_switchtables.py (a table row's channel and junction current against a deck with
+       Magic's units).

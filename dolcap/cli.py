@@ -2,7 +2,7 @@ import argparse
 import subprocess
 import sys
 
-from dolcap import datasheet, extracted, kit, layoutcheck, linearity, noisebench, sar, switchtables, weightbench
+from dolcap import datasheet, extracted, gmid, kit, layoutcheck, linearity, noisebench, sar, switchtables, weightbench
 from dolcap.write import xschem
 
 SIZING = "designs/sar_core/sizing.json"
@@ -78,6 +78,7 @@ def main(argv=None):
     keep.add_argument("--commit", required=True)
     keep.add_argument("--out", required=True)
     commands.add_parser("switch-tables", help="sweep the switches' off current and on-resistance at every corner")
+    commands.add_parser("tables", help="sweep gm/ID of the 3.3 V nfet and pfet at every corner and plot it")
     bench = commands.add_parser("bench", help="a command bench run by signoff for each corner and sample")
     bench.add_argument("name", choices=["dnl", "noise"])
     arguments = parser.parse_args(argv)
@@ -123,6 +124,9 @@ def main(argv=None):
                 print(f"bridge {bridge['w_um']} x {bridge['l_um']} um in {', '.join(views)}")
         elif arguments.command == "switch-tables":
             for path in switchtables.write():
+                print(path)
+        elif arguments.command == "tables":
+            for path in gmid.write():
                 print(path)
         elif arguments.command == "netlist":
             print(xschem.export_netlist(arguments.schematic, arguments.out))

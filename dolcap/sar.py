@@ -4,7 +4,7 @@ import math
 import os
 import pathlib
 
-from dolcap import capdac, extracted, kit, switches, switchtables
+from dolcap import capdac, extracted, gmid, kit, optimise, switches, switchtables
 from dolcap.unitcell import GRID_UM, UnitCell, snap
 from dolcap.write import devices, magic, switchlayout, xschem
 
@@ -42,6 +42,8 @@ def source(fact, root):
 def rounded(value, digits=6):
     if isinstance(value, dict):
         return {key: rounded(item, digits) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [rounded(item, digits) for item in value]
     if isinstance(value, float):
         return float(f"{value:.{digits}g}") if math.isfinite(value) else value
     return value
@@ -283,8 +285,12 @@ def size(facts=None, parasitics_path=PARASITICS):
     if drawn:
         sizing["predicted_extracted"] = drawn
     if figures:
+        corners = switchtables.corners()
         sizing["switches"] = switches.size(figures, switchtables.read_leakage(), switchtables.read_resistance(),
-                                           switchtables.corners())
+                                           corners)
+        tables = {kind: gmid.read(kind) for kind in gmid.KINDS}
+        sizing["preamp"] = optimise.size(tables, corners, sizing["switches"]["timing"], predicted["dac_power_nw"],
+                                         sizing["switches"]["predicted"]["ktc_uv"], law)
     return rounded(sizing)
 
 

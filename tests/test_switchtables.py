@@ -22,7 +22,8 @@ def run(folder, text):
 
 
 def test_leakage_row_against_a_direct_run(tmp_path):
-    """One row of the committed table against a deck written apart: the nfet input gate at ff_hot."""
+    """One row of the committed table against a deck written apart: the nfet input gate at ff_hot,
+    its diffusion in um2 and um as Magic writes it."""
     row = [entry for entry in switchtables.read_leakage(ROOT / switchtables.LEAKAGE)
            if entry["corner"] == "ff_hot" and entry["type"] == "nfet" and entry["w_um"] == 0.42
            and entry["l_um"] == 2.5][0]
@@ -31,16 +32,19 @@ def test_leakage_row_against_a_direct_run(tmp_path):
 .temp 85
 vdrain drain 0 1.8
 vsource source 0 0
-xdevice drain 0 source 0 sky130_fd_pr__nfet_g5v0d10v5 L=2.5 W=0.42 nf=1 ad=0.1113e-12 as=0.1113e-12 pd=1.37e-6 ps=1.37e-6
+xdevice drain 0 source 0 sky130_fd_pr__nfet_g5v0d10v5 L=2.5 W=0.42 nf=1 ad=0.1113 as=0.1113 pd=1.37 ps=1.37
+.options gmin=1e-15
 .control
 set num_threads=1
 op
-print i(vsource)
+print i(vsource) @m.xdevice.msky130_fd_pr__nfet_g5v0d10v5[ibd]
 .endc
 .end
 """)
     current = float(re.search(r"i\(vsource\)\s*=\s*(\S+)", output).group(1))
+    junction = float(re.search(r"\[ibd\]\s*=\s*(\S+)", output).group(1))
     assert abs(current) * 1e12 == pytest.approx(row["channel_pa"], rel=0.01)
+    assert abs(junction) * 1e12 == pytest.approx(row["junction_pa"], rel=0.01)
 
 
 def test_off_capacitance_against_a_charge_ramp(tmp_path):
@@ -107,3 +111,8 @@ def test_every_size_drawn_is_in_the_tables():
             size = sizing[group]
             switches.lookup(leakage, corner["name"], kind, size["w"], size["l"], "channel_pa")
             switches.on_resistance(resistance, corner["name"], kind, size, 0.0)
+
+
+def test_diffusion_is_in_the_kits_units():
+    area, perimeter = switchtables.diffusion(0.265, 0.42)
+    assert area == pytest.approx(0.1113) and perimeter == pytest.approx(1.37)

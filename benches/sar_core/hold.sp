@@ -3,8 +3,9 @@ xdac x y d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vss sar_dac
 xsw x y d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 xc vin vcm vrefp vrefn samp rst conv
 + b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 vdd vss sar_switches
 
-* ngspice puts gmin (1e-12 S) across every junction, a leak a thousand times the models' own
-* junction current at 85 C (tables/switch_leakage.csv), so it is lowered for the floating nodes
+* ngspice puts gmin (1e-12 S) across every junction, 1.8 pA at 1.8 V and more than twenty times
+* the models' own junction current at 85 C (tables/switch_leakage.csv), so it is lowered for the
+* floating nodes
 * and a droop of tens of microvolts needs a tighter tolerance than the default 1e-3
 .options gmin=1e-15 reltol=1e-5 vntol=1e-9 abstol=1e-14
 
@@ -20,6 +21,13 @@ vin vin 0 0
 vrst rst 0 pwl(0 {vdd} {tpurge} {vdd} {tpurge+tedge} 0)
 vsamp samp 0 pwl(0 0 {tsample} 0 {tsample+tedge} {vdd} {thold} {vdd} {thold+tedge} 0)
 vconv conv 0 pwl(0 0 {tconv} 0 {tconv+tedge} {vdd} {tlast} {vdd} {tlast+tedge} 0)
+
+* the comparator holds its input at VCM until just before the isolation gate closes; a bench
+* switch stands in for its auto-zero switch and 10 fF for its input
+vazhold azhold 0 pwl(0 {vdd} {tconv-50n} {vdd} {tconv-50n+tedge} 0)
+sxc xc vcm azhold 0 azswitch
+.model azswitch sw vt={vdd/2} vh=0.1 ron=1k roff=1e15
+cxc xc 0 10f
 
 * after the first decision the bit lines take the pattern that brings X to VCM for this input
 * meas keeps seven digits, so X is read as its distance from VCM in mV

@@ -3,8 +3,9 @@ xdac x y d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vss sar_dac
 xsw x y d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 xc vin vcm vrefp vrefn samp rst conv
 + b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 vdd vss sar_switches
 
-* ngspice puts gmin (1e-12 S) across every junction, a leak a thousand times the models' own
-* junction current at 85 C (tables/switch_leakage.csv), so it is lowered for the floating nodes
+* ngspice puts gmin (1e-12 S) across every junction, 1.8 pA at 1.8 V and more than twenty times
+* the models' own junction current at 85 C (tables/switch_leakage.csv), so it is lowered for the
+* floating nodes
 .options gmin=1e-15
 
 vdd vdd 0 {vdd}
@@ -29,13 +30,21 @@ vb1 b1 0 {vdd}
 vb0 b0 0 {vdd}
 
 * purge, then sample long enough to settle at ss_cold, then open with the sequencer's 20 ns edge;
-* X is read 4 us after the input gate opens and again a bit cycle after the isolation gate closes,
-* when the MSB is decided
+* the comparator's input is released 50 ns later and the isolation gate closes 0.1 us after the
+* input gate opens, as in the timing of designs/sar_core/sizing.json
 vrst rst 0 pwl(0 {vdd} 1u {vdd} 1.02u 0)
 vsamp samp 0 pwl(0 0 1.1u 0 1.12u {vdd} 30u {vdd} 30.02u 0)
-vconv conv 0 pwl(0 0 34.1u 0 34.12u {vdd})
+vconv conv 0 pwl(0 0 30.1u 0 30.12u {vdd})
 
-* meas keeps seven digits, so X is read as its distance from the input in mV
+* the comparator holds its input at VCM until just before the isolation gate closes; a bench
+* switch stands in for its auto-zero switch and 10 fF for its input
+vazhold azhold 0 pwl(0 {vdd} 30.05u {vdd} 30.07u 0)
+sxc xc vcm azhold 0 azswitch
+.model azswitch sw vt={vdd/2} vh=0.1 ron=1k roff=1e15
+cxc xc 0 10f
+
+* meas keeps seven digits, so X is read as its distance from the input in mV, 70 ns after the
+* input gate opens and again at the MSB decision a bit cycle later
 bprobe pedestal 0 v = (v(x) - v(vin)) * 1000
 
 .control
@@ -52,9 +61,9 @@ let index = 0
 while index < 9
   let value = inputs[index]
   alter vin dc = $&value
-  tran 5n 41.7u
-  meas tran opened find v(pedestal) at=34u
-  meas tran decided find v(pedestal) at=41.6u
+  tran 5n 37.7u
+  meas tran opened find v(pedestal) at=30.09u
+  meas tran decided find v(pedestal) at=37.6u
   let const.pedestals[const.index] = opened
   let const.decisions[const.index] = decided
   setplot const

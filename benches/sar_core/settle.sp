@@ -3,8 +3,9 @@ xdac x y d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vss sar_dac
 xsw x y d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 xc vin vcm vrefp vrefn samp rst conv
 + b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 vdd vss sar_switches
 
-* ngspice puts gmin (1e-12 S) across every junction, a leak a thousand times the models' own
-* junction current at 85 C (tables/switch_leakage.csv), so it is lowered for the floating nodes
+* ngspice puts gmin (1e-12 S) across every junction, 1.8 pA at 1.8 V and more than twenty times
+* the models' own junction current at 85 C (tables/switch_leakage.csv), so it is lowered for the
+* floating nodes
 * and an error of tens of microvolts needs a tighter tolerance than the default 1e-3
 .options gmin=1e-15 reltol=1e-5 vntol=1e-9 abstol=1e-14
 

@@ -1,0 +1,319 @@
+import math
+import time
+
+import numpy as np
+from scipy import optimize
+
+from dolcap import comparator
+
+LENGTHS = (0.5, 1.0, 2.0, 4.0, 8.0)
+W_MIN = 0.42
+W_MAX = 10.0
+TAIL = {"l": 4.0, "gm_id": 10.0}
+# cross-coupled pfet width over the diode's: each side's load conductance is (1 - R) / (1 + R) of the
+# diode alone at the same current, and the positive feedback loop gain R stays well under one
+CROSS = 0.6
+WIRE_FF = 5.0                    # output wiring of one side
+AZ_BOTTOM = 0.1                  # bottom-plate parasitic of a MIM, of its capacitance
+TAIL_HEADROOM_V = 0.25
+DRAIN_MARGIN_V = 0.1
+START = {"w_in": 2.0, "w_load": 0.84, "current": 0.3e-6, "c_az": 100e-15}
+GRID = 0.005
+BINDING = 0.02                   # a constraint within 2 % of its budget binds
+# the minimiser keeps 1 % over every budget, so that the sizes rounded to the grid still hold
+MARGIN = 0.01
+NAMES = ("w_in", "w_load", "current", "c_az")
+MARGINS = ("gain", "bandwidth", "noise", "current", "switch_offset", "tail_headroom", "pair_headroom")
+BOUNDS = {"w_in": (W_MIN, W_MAX), "w_load": (W_MIN / CROSS, W_MAX), "current": (1e-9, 20e-6),
+          "c_az": (10e-15, 2e-12)}
+
+
+class OptimiseError(ValueError):
+    pass
+
+
+def stage(model, corner, lengths, values, budgets):
+    """Small-signal figures of one preamplifier at one corner, the next stage and AZ capacitor behind it."""
+    side = values["current"] / 2
+    diode = side / (1 + CROSS)
+    devices = model.devices(corner, [("nfet", 2 * values["w_in"], lengths["input"], side),
+                                     ("pfet", values["w_load"], lengths["load"], diode),
+                                     ("pfet", CROSS * values["w_load"], lengths["load"], side - diode)])
+    pair, load, cross = devices
+    conductance = load["gm"] - cross["gm"] + pair["gds"] + load["gds"] + cross["gds"]
+    gain = pair["gm"] / conductance
+
+    # load: the diode, the cross pair with its gate-drain capacitance seen twice, the pair's drain,
+    # the AZ capacitor's bottom plate and, through it, the next input
+    following = pair["cgg"] + pair["cgd"] * gain
+    series = values["c_az"] * following / (values["c_az"] + following)
+    load_f = (load["cgg"] + cross["cgg"] + 2 * cross["cgd"] + pair["cgd"] + AZ_BOTTOM * values["c_az"] + series
+              + WIRE_FF * 1e-15)
+    bandwidth = conductance / (2 * math.pi * load_f)
+
+    # noise of two identical stages and the AZ capacitors, referred to the first input
+    density = 2 * comparator.thermal(pair["gm"], corner["temp"]) * (1 + (load["gm"] + cross["gm"]) / pair["gm"])
+    first = density * math.pi / 2 * bandwidth
+    az = 2 * comparator.BOLTZMANN * (corner["temp"] + 273.15) / values["c_az"]
+    noise = math.sqrt(first * (1 + 1 / gain ** 2) + az / gain ** 2)
+
+    # headroom: the tail and the pair stay saturated
+    vcm = corner["vdd"] / 2
+    source = vcm - pair["vgs"]
+    output = corner["vdd"] - load["vgs"]
+    saturation = max(2 / (pair["gm"] / side), DRAIN_MARGIN_V)
+    charge = comparator.switch_charge(model.cox(corner), corner["vdd"], vcm)
+    return {
+        "gain": gain,
+        "bandwidth_hz": bandwidth,
+        "noise_v": noise,
+        "stage_noise_v": math.sqrt(first),
+        "current_a": values["current"],
+        "switch_offset_v": charge / values["c_az"] / gain,
+        "tail_headroom_v": source - TAIL_HEADROOM_V,
+        "pair_headroom_v": output - source - saturation - DRAIN_MARGIN_V,
+        "gm_id_input": pair["gm"] / side,
+        "gm_id_load": load["gm"] / diode,
+        "load_ff": load_f * 1e15,
+        "output_v": output,
+    }
+
+
+def margins(figures, budgets):
+    """Each constraint as a relative margin, positive where it holds."""
+    return {
+        "gain": figures["gain"] / budgets["gain_min"] - 1,
+        "bandwidth": figures["bandwidth_hz"] / budgets["bandwidth_min_hz"] - 1,
+        "noise": 1 - figures["noise_v"] / budgets["noise_max_v"],
+        "current": 1 - figures["current_a"] / budgets["current_max_a"],
+        "switch_offset": 1 - figures["switch_offset_v"] / budgets["switch_offset_max_v"],
+        "tail_headroom": figures["tail_headroom_v"],
+        "pair_headroom": figures["pair_headroom_v"],
+    }
+
+
+def tail_width(model, corner, current):
+    return max(W_MIN, model.width_at(corner, "nfet", TAIL["l"], TAIL["gm_id"], current / 2))
+
+
+def area(lengths, values, tail_w, mim_ff_um2):
+    """Gate area of the quad, its two dummies, the loads and the tail, and both AZ capacitors (um2)."""
+    gates = (6 * values["w_in"] * lengths["input"] + 2 * (1 + CROSS) * values["w_load"] * lengths["load"]
+             + 2 * tail_w * TAIL["l"])
+    return gates + 2 * values["c_az"] * 1e15 / mim_ff_um2
+
+
+def worst(results, key, sense="min"):
+    """The corner where key is least (sense min) or greatest (max)."""
+    if not results:
+        raise OptimiseError(f"no corners to pick the worst {key} from")
+    pick = min if sense == "min" else max
+    return pick(results, key=lambda entry: entry[key])
+
+
+def search(model, corners, budgets, lengths, mim_ff_um2, start=None):
+    """Least area at these lengths that holds every budget at every corner (scipy SLSQP on log sizes)."""
+    typical = [corner for corner in corners if corner["name"] == "tt"][0]
+    calls = {"count": 0}
+
+    def unpack(x):
+        return {name: 10 ** value for name, value in zip(NAMES, x)}
+
+    def objective(x):
+        values = unpack(x)
+        return area(lengths, values, tail_width(model, typical, values["current"]), mim_ff_um2)
+
+    def constraints(x):
+        calls["count"] += 1
+        values = unpack(x)
+        out = []
+        for corner in corners:
+            try:
+                out += [value - MARGIN for value in margins(stage(model, corner, lengths, values, budgets),
+                                                            budgets).values()]
+            except OptimiseError:
+                # a bias off the table's ends counts as far from every budget
+                out += [-10.0] * len(MARGINS)
+        return np.array(out)
+
+    begin = start or START
+    x0 = np.log10([begin[name] for name in NAMES])
+    bounds = [tuple(np.log10(BOUNDS[name])) for name in NAMES]
+    result = optimize.minimize(objective, x0, method="SLSQP", bounds=bounds,
+                               constraints=[{"type": "ineq", "fun": constraints}],
+                               options={"maxiter": 200, "ftol": 1e-6})
+    values = {name: float(value) for name, value in unpack(result.x).items()}
+    slack = constraints(result.x)
+    return {"values": values, "area_um2": float(objective(result.x)), "feasible": bool(slack.min() >= -1e-6),
+            "evaluations": calls["count"], "message": result.message}
+
+
+def minimum(model, corners, budgets, mim_ff_um2, lengths=LENGTHS):
+    """The least area over every pair of input and load lengths; which constraint binds, and where."""
+    began = time.perf_counter()
+    tried = []
+    for l_in in lengths:
+        for l_load in lengths:
+            chosen = {"input": l_in, "load": l_load}
+            try:
+                found = search(model, corners, budgets, chosen, mim_ff_um2)
+            except OptimiseError:
+                continue
+            tried.append({"lengths": chosen, **found})
+    feasible = [entry for entry in tried if entry["feasible"]]
+    if not feasible:
+        binding = infeasible_constraint(model, corners, budgets, mim_ff_um2, lengths)
+        raise OptimiseError(f"preamplifier: no size meets the {binding} budget at every corner")
+    best = min(feasible, key=lambda entry: entry["area_um2"])
+    return {**best, "evaluations": sum(entry["evaluations"] for entry in tried), "tried": len(tried),
+            "seconds": time.perf_counter() - began, **report(model, corners, budgets, best)}
+
+
+
+def snapped(model, corners, best):
+    """Sizes on the kit's grid, widths rounded up, in the groups of dolcap.preamp."""
+    def up(value):
+        return round(math.ceil(value / GRID - 1e-9) * GRID, 3)
+
+    values, lengths = best["values"], best["lengths"]
+    typical = [corner for corner in corners if corner["name"] == "tt"][0]
+    load = up(values["w_load"])
+    return {
+        "input": {"w": up(values["w_in"]), "l": lengths["input"]},
+        "load": {"w": load, "l": lengths["load"]},
+        "cross": {"w": up(CROSS * load), "l": lengths["load"]},
+        "tail": {"w": up(tail_width(model, typical, values["current"])), "l": TAIL["l"]},
+    }
+
+
+def report(model, corners, budgets, best):
+    """Figures at every corner, the worst corner of each, and the constraint with the least margin."""
+    per_corner = []
+    for corner in corners:
+        figures = stage(model, corner, best["lengths"], best["values"], budgets)
+        per_corner.append({"corner": corner["name"], **{key: float(value) for key, value in figures.items()},
+                           "margins": {key: float(value) for key, value in margins(figures, budgets).items()}})
+    least = {}
+    for entry in per_corner:
+        for name, value in entry["margins"].items():
+            if name not in least or value < least[name][1]:
+                least[name] = (entry["corner"], float(value))
+    binding = sorted(((name, corner, value) for name, (corner, value) in least.items() if value < BINDING),
+                     key=lambda item: item[2])
+    return {
+        "corners": per_corner,
+        "binding": [{"constraint": name, "corner": corner, "margin": value} for name, corner, value in binding],
+        "worst": {"gain": worst(per_corner, "gain")["corner"], "bandwidth_hz": worst(per_corner, "bandwidth_hz")["corner"],
+                  "noise_v": worst(per_corner, "noise_v", "max")["corner"]},
+    }
+
+
+def infeasible_constraint(model, corners, budgets, mim_ff_um2, lengths):
+    """The constraint furthest from holding at the most generous sizes, to name in the error."""
+    generous = {"w_in": W_MAX, "w_load": BOUNDS["w_load"][0], "current": BOUNDS["current"][1] / 2,
+                "c_az": BOUNDS["c_az"][1]}
+    worst_margin = {}
+    for l_in in lengths:
+        for l_load in lengths:
+            for corner in corners:
+                try:
+                    figures = stage(model, corner, {"input": l_in, "load": l_load}, generous, budgets)
+                except OptimiseError:
+                    continue
+                for name, value in margins(figures, budgets).items():
+                    worst_margin[name] = max(worst_margin.get(name, -math.inf), value)
+    if not worst_margin:
+        raise OptimiseError("preamplifier: no pair of lengths has its bias inside the gm/ID tables")
+    return min(worst_margin, key=worst_margin.get)
+
+
+class TableModel:
+    """Device figures interpolated from the gm/ID tables at a given current, by ID/W on each curve."""
+
+    def __init__(self, tables):
+        self.curves = {}
+        for kind, rows in tables.items():
+            for row in rows:
+                self.curves.setdefault((kind, row["corner"], row["l_um"]), []).append(row)
+        for key, rows in self.curves.items():
+            rows.sort(key=lambda row: row["vgs_v"])
+            current = np.array([row["id_a_um"] for row in rows])
+
+            # above the subthreshold floor, where the current rises with every step
+            start = int(np.argmax(current > current.max() * 1e-9))
+            kept = rows[start:]
+            self.curves[key] = {
+                "log_id": np.log([row["id_a_um"] for row in kept]),
+                **{name: np.array([row[name] for row in kept])
+                   for name in ("vgs_v", "gm_s_um", "gds_s_um", "cgg_f_um", "cgd_f_um")},
+            }
+
+    def curve(self, corner, kind, l):
+        key = (kind, corner["name"], float(l))
+        if key not in self.curves:
+            raise OptimiseError(f"gm/ID table: no {kind} L = {l:g} um at corner {corner['name']}")
+        return self.curves[key]
+
+    def device(self, corner, kind, w, l, current):
+        curve = self.curve(corner, kind, l)
+        density = math.log(current / w)
+        if not curve["log_id"][0] <= density <= curve["log_id"][-1]:
+            raise OptimiseError(f"{kind} L = {l:g} um at {corner['name']}: {current / w:.3g} A/um is outside the table")
+
+        def at(name):
+            return float(np.interp(density, curve["log_id"], curve[name]))
+
+        per_amp = current / math.exp(density)
+        return {"gm": at("gm_s_um") * per_amp, "gds": at("gds_s_um") * per_amp, "cgg": at("cgg_f_um") * w,
+                "cgd": at("cgd_f_um") * w, "vgs": at("vgs_v")}
+
+    def devices(self, corner, requests):
+        return [self.device(corner, kind, w, l, current) for kind, w, l, current in requests]
+
+    def cox(self, corner):
+        """Gate capacitance per um2 of the nfet in strong inversion, from the longest curve."""
+        longest = max(l for kind, name, l in self.curves if kind == "nfet" and name == corner["name"])
+        return float(self.curve(corner, "nfet", longest)["cgg_f_um"][-1] / longest)
+
+    def width_at(self, corner, kind, l, gm_id, current):
+        curve = self.curve(corner, kind, l)
+        ratio = curve["gm_s_um"] / np.exp(curve["log_id"])
+        above = np.nonzero(ratio <= gm_id)[0]
+        if not len(above):
+            raise OptimiseError(f"{kind} L = {l:g} um at {corner['name']}: gm/ID never falls to {gm_id:g} /V")
+        return current / math.exp(curve["log_id"][above[0]])
+
+
+def az_width(law, c_az):
+    """Side of a square MIM (um, on the grid, rounded up) whose capacitance is at least c_az (F)."""
+    side = math.sqrt(c_az * 1e15 / law.area_ff_um2) - law.edge_um
+    return round(math.ceil(max(side, 0.0) / GRID - 1e-9) * GRID, 3)
+
+
+def size(tables, corners, timing, dac_power_nw, ktc_uv, law):
+    """The preamplifier's section of sizing.json: budgets, the area minimum, sizes and predictions."""
+    model = TableModel(tables)
+    budgets = comparator.budgets(corners, timing, dac_power_nw, ktc_uv)
+    best = minimum(model, corners, budgets, law.area_ff_um2)
+    sizes = snapped(model, corners, best)
+    side = az_width(law, best["values"]["c_az"])
+    drawn = {"w_in": sizes["input"]["w"], "w_load": sizes["load"]["w"], "current": best["values"]["current"],
+             "c_az": law.capacitance_ff(side) * 1e-15}
+    lengths = {"input": sizes["input"]["l"], "load": sizes["load"]["l"]}
+    at_sizes = report(model, corners, budgets, {"lengths": lengths, "values": drawn})
+    return {
+        "topology": "nfet pair as a common-centroid quad, diode pfet loads with a cross-coupled pfet pair of "
+                    f"{CROSS} of their width, two tail nfets on BIAS; output offset storage on AZ capacitors",
+        "budgets": budgets,
+        "sizes": sizes,
+        "cross_ratio": CROSS,
+        "tail_current_a": drawn["current"],
+        "bias_reference_a": drawn["current"] / 2,
+        "az": {"c_ff": drawn["c_az"] * 1e15, "w_um": side, "l_um": side, "minimum_ff": best["values"]["c_az"] * 1e15},
+        "area_um2": area(lengths, drawn, sizes["tail"]["w"], law.area_ff_um2),
+        "optimiser": {"method": "scipy SLSQP on log sizes, every pair of lengths", "pairs": best["tried"],
+                      "evaluations": best["evaluations"], "area_um2": best["area_um2"],
+                      "values": {name: float(value) for name, value in best["values"].items()},
+                      "binding": best["binding"]},
+        "predicted": at_sizes,
+    }
