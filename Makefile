@@ -5,7 +5,7 @@ DOLCAP := $(VENV)/bin/python -m dolcap
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-CELLS := sar_dac sar_switches
+CELLS := sar_dac sar_switches sar_preamp
 export PDK_ROOT PDK
 
 .PHONY: all size tables views extract parasitics check check-layout test signoff datasheet clean

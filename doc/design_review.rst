@@ -282,3 +282,42 @@ schematic netlist of sar_switches, before the layout existed.
        0.0207 LSB.
      - tests/test_switchtables.py (a table row's channel and junction current against a deck with
        Magic's units).
+
+Preamplifier findings
+---------------------
+
+These came up while sar_preamp was sized from the gm/ID tables. The runs named "outside
+signoff" were ngspice runs of benches/sar_core/preamp.sp on the schematic netlist of sar_preamp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 26 26 26
+
+   * - no.
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - P1
+     - serious
+     - Diode loads alone give a gain of about 4.5 at the current that the power budget leaves
+       (gm/ID of an 8 um pfet load 3.3 to 4.6 at 0.2 uA), against 9.8 needed at ff_hot.
+     - Each output also carries cross-coupled pfets that cancel part of the diode's
+       conductance.
+     - The area minimum's gain at every corner in designs/sar_core/sizing.json; the preamp bench.
+   * - P2
+     - serious
+     - With the cross-coupled pfet drawn narrower than the diode (0.42 against 0.7 um), the
+       narrow-width effect gave it 14 % more current per um, the feedback 0.65 instead of 0.6,
+       and a gain 30 % over the prediction from the tables at W = 1 um (outside signoff, tt).
+     - The loads are units of one size, three diode units and two cross-coupled units on each
+       output, so the feedback is two thirds by construction.
+     - tests/test_preamp.py (units and their connections); the preamp bench against the
+       prediction at every corner.
+   * - P3
+     - minor
+     - The kit's nfet gm/ID is not monotonic in weak inversion, so a lookup by gm/ID can land on
+       either side of its peak.
+     - The optimiser interpolates each curve by ID/W, which rises with VGS everywhere above the
+       subthreshold floor.
+     - tests/test_optimise.py (a table point read back), tests/test_gmid.py.

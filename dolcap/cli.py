@@ -77,7 +77,11 @@ def main(argv=None):
     keep.add_argument("--run-command", required=True, help="the signoff command that made the run")
     keep.add_argument("--commit", required=True)
     keep.add_argument("--out", required=True)
+    post = commands.add_parser("post", help="figures from a deck's run, run by signoff after the deck")
+    post.add_argument("bench", choices=["preamp"])
     commands.add_parser("switch-tables", help="sweep the switches' off current and on-resistance at every corner")
+    benchmark = commands.add_parser("benchmark", help="size the preamplifier once on the tables and once on ngspice")
+    benchmark.add_argument("block", choices=["preamp"])
     commands.add_parser("tables", help="sweep gm/ID of the 3.3 V nfet and pfet at every corner and plot it")
     bench = commands.add_parser("bench", help="a command bench run by signoff for each corner and sample")
     bench.add_argument("name", choices=["dnl", "noise"])
@@ -122,6 +126,15 @@ def main(argv=None):
                     views[arguments.netlist] = layoutcheck.netlist_size(arguments.netlist)
                 layoutcheck.check_bridge((bridge["w_um"], bridge["l_um"]), views)
                 print(f"bridge {bridge['w_um']} x {bridge['l_um']} um in {', '.join(views)}")
+        elif arguments.command == "post":
+            from dolcap import preampbench
+            print(preampbench.run_from_environment())
+        elif arguments.command == "benchmark":
+            from dolcap import benchmark as timing
+            result = timing.run()
+            print(f"tables {result['tables']['seconds']:.3g} s, ngspice {result['ngspice']['seconds']:.3g} s "
+                  f"({result['speedup']:.0f} times), areas {result['tables']['area_um2']:.2f} and "
+                  f"{result['ngspice']['area_um2']:.2f} um2 -> {timing.OUT}")
         elif arguments.command == "switch-tables":
             for path in switchtables.write():
                 print(path)

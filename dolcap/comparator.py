@@ -13,7 +13,7 @@ SHARES = {
     "offset_latch": 0.5,         # latch offset over both gains, of the 0.5 LSB offset row
     "offset_switches": 0.3,      # AZ switch charge over the AZ capacitor and the first gain
     "kickback_latch": 0.6,       # latch kick over both gains, of the 0.25 LSB row
-    "power": 0.5,                # of the power left after the DAC, for both preamplifiers
+    "power": 0.6,                # of the power left after the DAC, for both preamplifiers
     "decision": 0.5,             # of a bit cycle, for the chain to resolve 0.5 LSB
 }
 

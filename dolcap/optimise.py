@@ -10,21 +10,23 @@ LENGTHS = (0.5, 1.0, 2.0, 4.0, 8.0)
 W_MIN = 0.42
 W_MAX = 10.0
 TAIL = {"l": 4.0, "gm_id": 10.0}
-# cross-coupled pfet width over the diode's: each side's load conductance is (1 - R) / (1 + R) of the
-# diode alone at the same current, and the positive feedback loop gain R stays well under one
-CROSS = 0.6
+# each side's load is two diode units and one cross-coupled unit of one size, so the feedback R is
+# one half by construction and the side's conductance is (1 - R) / (1 + R) of the diodes alone
+DIODE_UNITS = 3
+CROSS = 2 / 3
 WIRE_FF = 5.0                    # output wiring of one side
 AZ_BOTTOM = 0.1                  # bottom-plate parasitic of a MIM, of its capacitance
+NETWORK = {"wire_ff": WIRE_FF, "az_bottom": AZ_BOTTOM}
 TAIL_HEADROOM_V = 0.25
 DRAIN_MARGIN_V = 0.1
-START = {"w_in": 2.0, "w_load": 0.84, "current": 0.3e-6, "c_az": 100e-15}
+START = {"w_in": 2.0, "w_load": 0.42, "current": 0.3e-6, "c_az": 100e-15}
 GRID = 0.005
 BINDING = 0.02                   # a constraint within 2 % of its budget binds
 # the minimiser keeps 1 % over every budget, so that the sizes rounded to the grid still hold
 MARGIN = 0.01
 NAMES = ("w_in", "w_load", "current", "c_az")
 MARGINS = ("gain", "bandwidth", "noise", "current", "switch_offset", "tail_headroom", "pair_headroom")
-BOUNDS = {"w_in": (W_MIN, W_MAX), "w_load": (W_MIN / CROSS, W_MAX), "current": (1e-9, 20e-6),
+BOUNDS = {"w_in": (W_MIN, W_MAX), "w_load": (W_MIN, W_MAX), "current": (1e-9, 20e-6),
           "c_az": (10e-15, 2e-12)}
 
 
@@ -32,13 +34,17 @@ class OptimiseError(ValueError):
     pass
 
 
-def stage(model, corner, lengths, values, budgets):
-    """Small-signal figures of one preamplifier at one corner, the next stage and AZ capacitor behind it."""
+def stage(model, corner, lengths, values, budgets, network=None):
+    """Small-signal figures of one preamplifier at one corner, the next stage and AZ capacitor behind it.
+
+    network holds the output wiring (wire_ff) and the AZ capacitor's bottom-plate share (az_bottom).
+    """
+    network = network or NETWORK
     side = values["current"] / 2
     diode = side / (1 + CROSS)
     devices = model.devices(corner, [("nfet", 2 * values["w_in"], lengths["input"], side),
-                                     ("pfet", values["w_load"], lengths["load"], diode),
-                                     ("pfet", CROSS * values["w_load"], lengths["load"], side - diode)])
+                                     ("pfet", DIODE_UNITS * values["w_load"], lengths["load"], diode),
+                                     ("pfet", CROSS * DIODE_UNITS * values["w_load"], lengths["load"], side - diode)])
     pair, load, cross = devices
     conductance = load["gm"] - cross["gm"] + pair["gds"] + load["gds"] + cross["gds"]
     gain = pair["gm"] / conductance
@@ -47,8 +53,8 @@ def stage(model, corner, lengths, values, budgets):
     # the AZ capacitor's bottom plate and, through it, the next input
     following = pair["cgg"] + pair["cgd"] * gain
     series = values["c_az"] * following / (values["c_az"] + following)
-    load_f = (load["cgg"] + cross["cgg"] + 2 * cross["cgd"] + pair["cgd"] + AZ_BOTTOM * values["c_az"] + series
-              + WIRE_FF * 1e-15)
+    load_f = (load["cgg"] + cross["cgg"] + 2 * cross["cgd"] + pair["cgd"] + network["az_bottom"] * values["c_az"]
+              + series + network["wire_ff"] * 1e-15)
     bandwidth = conductance / (2 * math.pi * load_f)
 
     # noise of two identical stages and the AZ capacitors, referred to the first input
@@ -98,7 +104,8 @@ def tail_width(model, corner, current):
 
 def area(lengths, values, tail_w, mim_ff_um2):
     """Gate area of the quad, its two dummies, the loads and the tail, and both AZ capacitors (um2)."""
-    gates = (6 * values["w_in"] * lengths["input"] + 2 * (1 + CROSS) * values["w_load"] * lengths["load"]
+    units = DIODE_UNITS * (1 + CROSS)
+    gates = (6 * values["w_in"] * lengths["input"] + 2 * units * values["w_load"] * lengths["load"]
              + 2 * tail_w * TAIL["l"])
     return gates + 2 * values["c_az"] * 1e15 / mim_ff_um2
 
@@ -111,7 +118,7 @@ def worst(results, key, sense="min"):
     return pick(results, key=lambda entry: entry[key])
 
 
-def search(model, corners, budgets, lengths, mim_ff_um2, start=None):
+def search(model, corners, budgets, lengths, mim_ff_um2, start=None, network=None):
     """Least area at these lengths that holds every budget at every corner (scipy SLSQP on log sizes)."""
     typical = [corner for corner in corners if corner["name"] == "tt"][0]
     calls = {"count": 0}
@@ -129,7 +136,7 @@ def search(model, corners, budgets, lengths, mim_ff_um2, start=None):
         out = []
         for corner in corners:
             try:
-                out += [value - MARGIN for value in margins(stage(model, corner, lengths, values, budgets),
+                out += [value - MARGIN for value in margins(stage(model, corner, lengths, values, budgets, network),
                                                             budgets).values()]
             except OptimiseError:
                 # a bias off the table's ends counts as far from every budget
@@ -148,7 +155,7 @@ def search(model, corners, budgets, lengths, mim_ff_um2, start=None):
             "evaluations": calls["count"], "message": result.message}
 
 
-def minimum(model, corners, budgets, mim_ff_um2, lengths=LENGTHS):
+def minimum(model, corners, budgets, mim_ff_um2, lengths=LENGTHS, network=None):
     """The least area over every pair of input and load lengths; which constraint binds, and where."""
     began = time.perf_counter()
     tried = []
@@ -156,41 +163,40 @@ def minimum(model, corners, budgets, mim_ff_um2, lengths=LENGTHS):
         for l_load in lengths:
             chosen = {"input": l_in, "load": l_load}
             try:
-                found = search(model, corners, budgets, chosen, mim_ff_um2)
+                found = search(model, corners, budgets, chosen, mim_ff_um2, network=network)
             except OptimiseError:
                 continue
             tried.append({"lengths": chosen, **found})
     feasible = [entry for entry in tried if entry["feasible"]]
     if not feasible:
-        binding = infeasible_constraint(model, corners, budgets, mim_ff_um2, lengths)
+        binding = infeasible_constraint(model, corners, budgets, mim_ff_um2, lengths, network)
         raise OptimiseError(f"preamplifier: no size meets the {binding} budget at every corner")
     best = min(feasible, key=lambda entry: entry["area_um2"])
     return {**best, "evaluations": sum(entry["evaluations"] for entry in tried), "tried": len(tried),
-            "seconds": time.perf_counter() - began, **report(model, corners, budgets, best)}
+            "seconds": time.perf_counter() - began, **report(model, corners, budgets, best, network)}
 
 
 
 def snapped(model, corners, best):
     """Sizes on the kit's grid, widths rounded up, in the groups of dolcap.preamp."""
+    # a width within 0.05 nm above a grid point is taken as on it, so a bound of 0.42 um stays 0.42
     def up(value):
-        return round(math.ceil(value / GRID - 1e-9) * GRID, 3)
+        return round(math.ceil(value / GRID - 0.01) * GRID, 3)
 
     values, lengths = best["values"], best["lengths"]
     typical = [corner for corner in corners if corner["name"] == "tt"][0]
-    load = up(values["w_load"])
     return {
         "input": {"w": up(values["w_in"]), "l": lengths["input"]},
-        "load": {"w": load, "l": lengths["load"]},
-        "cross": {"w": up(CROSS * load), "l": lengths["load"]},
+        "load": {"w": up(values["w_load"]), "l": lengths["load"]},
         "tail": {"w": up(tail_width(model, typical, values["current"])), "l": TAIL["l"]},
     }
 
 
-def report(model, corners, budgets, best):
+def report(model, corners, budgets, best, network=None):
     """Figures at every corner, the worst corner of each, and the constraint with the least margin."""
     per_corner = []
     for corner in corners:
-        figures = stage(model, corner, best["lengths"], best["values"], budgets)
+        figures = stage(model, corner, best["lengths"], best["values"], budgets, network)
         per_corner.append({"corner": corner["name"], **{key: float(value) for key, value in figures.items()},
                            "margins": {key: float(value) for key, value in margins(figures, budgets).items()}})
     least = {}
@@ -208,7 +214,7 @@ def report(model, corners, budgets, best):
     }
 
 
-def infeasible_constraint(model, corners, budgets, mim_ff_um2, lengths):
+def infeasible_constraint(model, corners, budgets, mim_ff_um2, lengths, network=None):
     """The constraint furthest from holding at the most generous sizes, to name in the error."""
     generous = {"w_in": W_MAX, "w_load": BOUNDS["w_load"][0], "current": BOUNDS["current"][1] / 2,
                 "c_az": BOUNDS["c_az"][1]}
@@ -217,7 +223,7 @@ def infeasible_constraint(model, corners, budgets, mim_ff_um2, lengths):
         for l_load in lengths:
             for corner in corners:
                 try:
-                    figures = stage(model, corner, {"input": l_in, "load": l_load}, generous, budgets)
+                    figures = stage(model, corner, {"input": l_in, "load": l_load}, generous, budgets, network)
                 except OptimiseError:
                     continue
                 for name, value in margins(figures, budgets).items():
@@ -290,23 +296,34 @@ def az_width(law, c_az):
     return round(math.ceil(max(side, 0.0) / GRID - 1e-9) * GRID, 3)
 
 
-def size(tables, corners, timing, dac_power_nw, ktc_uv, law):
-    """The preamplifier's section of sizing.json: budgets, the area minimum, sizes and predictions."""
+def size(tables, corners, timing, dac_power_nw, ktc_uv, law, wiring=None):
+    """The preamplifier's section of sizing.json: budgets, the area minimum, sizes and predictions.
+
+    wiring holds the output wiring read from the extracted sar_preamp (parasitics.json), which then
+    replaces the estimate. The design keeps the AZ capacitor's bottom-plate share; the prediction
+    is made for the bench's network, whose kit MIM capacitor has none.
+    """
     model = TableModel(tables)
     budgets = comparator.budgets(corners, timing, dac_power_nw, ktc_uv)
-    best = minimum(model, corners, budgets, law.area_ff_um2)
+    wire = wiring["out_ff"] if wiring else WIRE_FF
+    design = {"wire_ff": wire, "az_bottom": AZ_BOTTOM}
+    bench = {"wire_ff": wire, "az_bottom": 0.0}
+    best = minimum(model, corners, budgets, law.area_ff_um2, network=design)
     sizes = snapped(model, corners, best)
     side = az_width(law, best["values"]["c_az"])
     drawn = {"w_in": sizes["input"]["w"], "w_load": sizes["load"]["w"], "current": best["values"]["current"],
              "c_az": law.capacitance_ff(side) * 1e-15}
     lengths = {"input": sizes["input"]["l"], "load": sizes["load"]["l"]}
-    at_sizes = report(model, corners, budgets, {"lengths": lengths, "values": drawn})
+    at_sizes = report(model, corners, budgets, {"lengths": lengths, "values": drawn}, bench)
+    designed = report(model, corners, budgets, {"lengths": lengths, "values": drawn}, design)
     return {
-        "topology": "nfet pair as a common-centroid quad, diode pfet loads with a cross-coupled pfet pair of "
-                    f"{CROSS} of their width, two tail nfets on BIAS; output offset storage on AZ capacitors",
+        "topology": "nfet pair as a common-centroid quad between dummies, each output loaded by two diode pfet "
+                    "units and one cross-coupled unit, two tail nfets on BIAS; output offset storage on AZ "
+                    "capacitors",
         "budgets": budgets,
         "sizes": sizes,
         "cross_ratio": CROSS,
+        "diode_units": DIODE_UNITS,
         "tail_current_a": drawn["current"],
         "bias_reference_a": drawn["current"] / 2,
         "az": {"c_ff": drawn["c_az"] * 1e15, "w_um": side, "l_um": side, "minimum_ff": best["values"]["c_az"] * 1e15},
@@ -315,5 +332,8 @@ def size(tables, corners, timing, dac_power_nw, ktc_uv, law):
                       "evaluations": best["evaluations"], "area_um2": best["area_um2"],
                       "values": {name: float(value) for name, value in best["values"].items()},
                       "binding": best["binding"]},
+        "network": {"design": design, "bench": bench,
+                    "wiring": "extracted sar_preamp" if wiring else "estimate, no extraction read yet"},
+        "designed": designed,
         "predicted": at_sizes,
     }

@@ -1,20 +1,23 @@
+import re
+
 CELL = "sar_preamp"
 PORTS = ["INP", "INN", "OUTP", "OUTN", "BIAS", "VDD", "VSS"]
 MODELS = {"nfet": "sky130_fd_pr__nfet_g5v0d10v5", "pfet": "sky130_fd_pr__pfet_g5v0d10v5"}
-GROUPS = ("input", "load", "cross", "tail")
+GROUPS = ("input", "load", "tail")
 
-# starting sizes before the optimiser has run; each input device is two fingers of this size
-START = {"input": {"w": 1.0, "l": 1.0}, "load": {"w": 0.84, "l": 8.0}, "cross": {"w": 0.42, "l": 8.0},
-         "tail": {"w": 0.42, "l": 4.0}}
+# starting sizes before the optimiser has run; each input device is two fingers of this size, and
+# every load device is one unit of the load size
+START = {"input": {"w": 1.0, "l": 1.0}, "load": {"w": 0.42, "l": 8.0}, "tail": {"w": 0.42, "l": 4.0}}
 
 
 def devices(sizes):
     """(instance, type, group, drain, gate, source, body, w, l) of every transistor.
 
     The input pair is a common-centroid quad (M1A, M2A, M2B, M1B in a row) between two dummies of
-    the input size with every terminal on VSS. The diode loads M3 and M4 with the cross-coupled M6
-    and M7 set the gain. The tail is two devices on BIAS, which the comparator pulls to VSS to
-    power the stage down.
+    the input size with every terminal on VSS. Each output has a diode load of three units (M3A to
+    M3C, M4A to M4C) and two cross-coupled units (M6A and M6B, M7A and M7B) of the same size, so the
+    positive feedback is two thirds of the diode's by construction. The tail is two devices on
+    BIAS, which the comparator pulls to VSS to power the stage down.
     """
     missing = [group for group in GROUPS if group not in sizes]
     if missing:
@@ -26,10 +29,16 @@ def devices(sizes):
         ("M2B", "nfet", "input", "OUTP", "INN", "TAIL", "VSS"),
         ("M1B", "nfet", "input", "OUTN", "INP", "TAIL", "VSS"),
         ("MDR", "nfet", "input", "VSS", "VSS", "VSS", "VSS"),
-        ("M3", "pfet", "load", "OUTN", "OUTN", "VDD", "VDD"),
-        ("M4", "pfet", "load", "OUTP", "OUTP", "VDD", "VDD"),
-        ("M6", "pfet", "cross", "OUTN", "OUTP", "VDD", "VDD"),
-        ("M7", "pfet", "cross", "OUTP", "OUTN", "VDD", "VDD"),
+        ("M3A", "pfet", "load", "OUTN", "OUTN", "VDD", "VDD"),
+        ("M3B", "pfet", "load", "OUTN", "OUTN", "VDD", "VDD"),
+        ("M3C", "pfet", "load", "OUTN", "OUTN", "VDD", "VDD"),
+        ("M6A", "pfet", "load", "OUTN", "OUTP", "VDD", "VDD"),
+        ("M6B", "pfet", "load", "OUTN", "OUTP", "VDD", "VDD"),
+        ("M7A", "pfet", "load", "OUTP", "OUTN", "VDD", "VDD"),
+        ("M7B", "pfet", "load", "OUTP", "OUTN", "VDD", "VDD"),
+        ("M4A", "pfet", "load", "OUTP", "OUTP", "VDD", "VDD"),
+        ("M4B", "pfet", "load", "OUTP", "OUTP", "VDD", "VDD"),
+        ("M4C", "pfet", "load", "OUTP", "OUTP", "VDD", "VDD"),
         ("M5A", "nfet", "tail", "TAIL", "BIAS", "VSS", "VSS"),
         ("M5B", "nfet", "tail", "TAIL", "BIAS", "VSS", "VSS"),
     ]
@@ -54,3 +63,33 @@ def spice(sizes, cell=CELL):
     for name, kind, _, drain, gate, source, body, w, l in devices(sizes):
         lines.append(f"X{name} {drain} {gate} {source} {body} {MODELS[kind]} L={l:g} W={w:g} nf=1")
     return "\n".join(lines + [".ends", ""])
+
+
+def wiring(path):
+    """Wiring capacitance (fF) of each output in an extracted netlist, the OUTP-OUTN part counted twice
+    because the outputs move in opposite senses."""
+    totals = {"OUTP": 0.0, "OUTN": 0.0}
+    between = 0.0
+    try:
+        lines = open(path).read().splitlines()
+    except FileNotFoundError:
+        raise ValueError(f"{path}: file not found") from None
+    scale = {"f": 1e-15, "a": 1e-18, "p": 1e-12}
+    for number, line in enumerate(lines, start=1):
+        if not line[:1].upper() == "C":
+            continue
+        fields = line.split()
+        found = re.fullmatch(r"([-+0-9.eE]+)([fap]?)", fields[3]) if len(fields) >= 4 else None
+        if not found:
+            raise ValueError(f"{path}: line {number}: capacitor not read: {line.strip()}")
+        farads = float(found.group(1)) * scale.get(found.group(2), 1.0)
+        nets = {fields[1].upper(), fields[2].upper()}
+        if nets == {"OUTP", "OUTN"}:
+            between += farads
+        for net in totals:
+            if net in nets:
+                totals[net] += farads
+    if not all(totals.values()):
+        raise ValueError(f"{path}: no wiring capacitance on OUTP or OUTN")
+    return {"outp_ff": totals["OUTP"] * 1e15, "outn_ff": totals["OUTN"] * 1e15, "between_ff": between * 1e15,
+            "out_ff": ((totals["OUTP"] + totals["OUTN"]) / 2 + between) * 1e15}

@@ -4,9 +4,9 @@ import math
 import os
 import pathlib
 
-from dolcap import capdac, extracted, gmid, kit, optimise, switches, switchtables
+from dolcap import capdac, extracted, gmid, kit, optimise, preamp, switches, switchtables
 from dolcap.unitcell import GRID_UM, UnitCell, snap
-from dolcap.write import devices, magic, switchlayout, xschem
+from dolcap.write import devices, magic, preamplayout, switchlayout, xschem
 
 VERSION = 3
 PARASITICS_VERSION = 1
@@ -28,6 +28,7 @@ PARASITICS = "designs/sar_core/parasitics.json"
 EXTRACTED = "build/extracted/sar_dac.spice"
 EXTRACTOR = "signoff extract signoff/sar_core.toml sar_dac"
 EXTRACTED_SWITCHES = "build/extracted/sar_switches.spice"
+EXTRACTED_PREAMP = "build/extracted/sar_preamp.spice"
 
 
 class SizingError(Exception):
@@ -195,9 +196,10 @@ def read_parasitics(path):
     return figures
 
 
-def parasitics(extracted_path=EXTRACTED, cell=CELL, facts=None, switches_path=EXTRACTED_SWITCHES):
-    """Figures of the plate nodes read from signoff's extraction of the cell, and the off capacitance
-    of the extracted sar_switches where it has been extracted."""
+def parasitics(extracted_path=EXTRACTED, cell=CELL, facts=None, switches_path=EXTRACTED_SWITCHES,
+               preamp_path=EXTRACTED_PREAMP):
+    """Figures of the plate nodes read from signoff's extraction of the cell, the off capacitance of
+    the extracted sar_switches and the output wiring of the extracted sar_preamp, where extracted."""
     facts = facts or kit.load()
     figures = extracted.parasitics(extracted.Extraction(extracted_path, capdac.combined_law(facts)))
     digest = hashlib.sha256(pathlib.Path(extracted_path).read_bytes()).hexdigest()[:12]
@@ -212,6 +214,9 @@ def parasitics(extracted_path=EXTRACTED, cell=CELL, facts=None, switches_path=EX
         digest = hashlib.sha256(pathlib.Path(switches_path).read_bytes()).hexdigest()[:12]
         result["switches"] = {"netlist": str(switches_path), "sha256": digest, "bench": "benches/sar_core/offcap.sp",
                               **switches.off_capacitance(switches_path)}
+    if preamp_path and pathlib.Path(preamp_path).is_file():
+        digest = hashlib.sha256(pathlib.Path(preamp_path).read_bytes()).hexdigest()[:12]
+        result["preamp"] = {"netlist": str(preamp_path), "sha256": digest, **preamp.wiring(preamp_path)}
     return rounded(result, digits=9)
 
 
@@ -290,7 +295,7 @@ def size(facts=None, parasitics_path=PARASITICS):
                                            corners)
         tables = {kind: gmid.read(kind) for kind in gmid.KINDS}
         sizing["preamp"] = optimise.size(tables, corners, sizing["switches"]["timing"], predicted["dac_power_nw"],
-                                         sizing["switches"]["predicted"]["ktc_uv"], law)
+                                         sizing["switches"]["predicted"]["ktc_uv"], law, figures.get("preamp"))
     return rounded(sizing)
 
 
@@ -299,7 +304,7 @@ def read_sizing(path):
     if not isinstance(sizing, dict) or sizing.get("version") != VERSION:
         raise SizingError(f"{path}: version {sizing.get('version') if isinstance(sizing, dict) else None}, "
                           f"this tool reads version {VERSION}")
-    for key in ("unit", "bridge", "layout", "array", "switches"):
+    for key in ("unit", "bridge", "layout", "array", "switches", "preamp"):
         if not isinstance(sizing.get(key), dict):
             raise SizingError(f"{path}: no '{key}' section")
     for key, name in (("unit", "w_um"), ("bridge", "w_um"), ("bridge", "l_um")):
@@ -308,6 +313,7 @@ def read_sizing(path):
             raise SizingError(f"{path}: {key}.{name} {size!r} is not a size")
     try:
         switches.devices(sizing["switches"].get("sizes") or {})
+        preamp.devices(sizing["preamp"].get("sizes") or {})
     except ValueError as error:
         raise SizingError(f"{path}: {error}") from None
     return sizing
@@ -337,8 +343,16 @@ def draw(sizing, folder, facts=None, command="dolcap draw sar"):
     sizes = sizing["switches"]["sizes"]
     parts = [(name, kind, drain, gate, source, body, w, l)
              for name, kind, _, drain, gate, source, body, w, l in switches.devices(sizes)]
+    rules = devices.load_rules()
     written += xschem.write_transistors(folder, switches.CELL, parts, switches.PORTS, command)
-    written.append(switchlayout.write(folder, sizes, switchlayout.dac_pins(plan), devices.load_rules(), command))
+    written.append(switchlayout.write(folder, sizes, switchlayout.dac_pins(plan), rules, command))
+
+    # one preamplifier, used twice in the comparator
+    sizes = sizing["preamp"]["sizes"]
+    parts = [(name, kind, drain, gate, source, body, w, l)
+             for name, kind, _, drain, gate, source, body, w, l in preamp.devices(sizes)]
+    written += xschem.write_transistors(folder, preamp.CELL, parts, preamp.PORTS, command)
+    written.append(preamplayout.write(folder, sizes, rules, command))
     return written
 
 

@@ -37,6 +37,13 @@ def test_committed_switch_capacitance_is_this_layouts(fresh, figure):
         f"{fresh['switches'][figure]} fF; run make parasitics and make size")
 
 
+def test_committed_preamp_wiring_is_this_layouts(fresh):
+    committed = json.loads(COMMITTED.read_text())["preamp"]
+    assert abs(committed["out_ff"] - fresh["preamp"]["out_ff"]) <= STALE_FF, (
+        f"{COMMITTED} is stale: preamp out_ff {committed['out_ff']} fF, the extraction gives "
+        f"{fresh['preamp']['out_ff']} fF; run make parasitics and make size")
+
+
 def test_every_bit_is_read(fresh):
     assert [fresh["bits"][name]["units"] for name in sar.capdac.NAMES] == [32, 16, 8, 4, 2, 1] * 2
     assert fresh["sub_sum_ff"] == pytest.approx(sum(fresh["bits"][name]["capacitance_ff"]

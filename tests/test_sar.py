@@ -16,6 +16,7 @@ def test_sizing_is_repeatable():
 def test_drawn_views_equal_the_committed(tmp_path):
     written = sar.draw(sar.read_sizing(SIZING), tmp_path)
     assert sorted(path.name for path in written) == ["sar_dac.sch", "sar_dac.sym", "sar_dac.tcl",
+                                                     "sar_preamp.sch", "sar_preamp.sym", "sar_preamp.tcl",
                                                      "sar_switches.sch", "sar_switches.sym", "sar_switches.tcl"]
     for path in written:
         assert path.read_text() == (ROOT / "designs/sar_core" / path.name).read_text()
@@ -28,15 +29,17 @@ def test_drawn_views_equal_the_committed(tmp_path):
     ('{"version": 1, "unit": {"w_um": 4}}', "version 1"),
     ('{"version": 2, "unit": {"w_um": 4}}', "version 2"),
     ('{"version": 3, "unit": {"w_um": -4}, "bridge": {"w_um": 4, "l_um": 4}, "layout": {}, "array": {}, '
-     '"switches": {}}', "unit.w_um -4 is not a size"),
+     '"switches": {}, "preamp": {}}', "unit.w_um -4 is not a size"),
     ('{"version": 3, "unit": {"w_um": 4}, "bridge": {"w_um": 4, "l_um": 0}, "layout": {}, "array": {}, '
-     '"switches": {}}', "bridge.l_um 0 is not a size"),
+     '"switches": {}, "preamp": {}}', "bridge.l_um 0 is not a size"),
     ('{"version": 3, "unit": {"w_um": 4}, "bridge": {"w_um": 4, "l_um": 4}, "array": {}}', "no 'layout'"),
     ('{"version": 3, "unit": {"w_um": 4}, "layout": {}, "array": {}}', "no 'bridge'"),
     ('{"version": 3, "unit": {"w_um": 4}, "bridge": {"w_um": 4, "l_um": 4}, "layout": {}, "array": {}}',
      "no 'switches'"),
     ('{"version": 3, "unit": {"w_um": 4}, "bridge": {"w_um": 4, "l_um": 4}, "layout": {}, "array": {}, '
-     '"switches": {"sizes": {"driver_n": {"w": 0.42}}}}', "switch sizes: no size for driver_p"),
+     '"switches": {"sizes": {"driver_n": {"w": 0.42}}}, "preamp": {}}', "switch sizes: no size for driver_p"),
+    ('{"version": 3, "unit": {"w_um": 4}, "bridge": {"w_um": 4, "l_um": 4}, "layout": {}, "array": {}, '
+     '"switches": {}}', "no 'preamp'"),
 ])
 def test_bad_sizing_fails_in_one_line(tmp_path, capsys, text, words):
     path = tmp_path / "sizing.json"

@@ -1,0 +1,121 @@
+import json
+import math
+import os
+import pathlib
+import subprocess
+import time
+
+import numpy as np
+
+from dolcap import comparator, gmid, optimise, switchtables
+from dolcap.switchtables import TableError
+
+OUT = "designs/sar_core/preamp_benchmark.json"
+COMMAND = "dolcap benchmark preamp"
+
+
+class NgspiceModel:
+    """Device figures from an ngspice sweep of the very device at every call, for the benchmark."""
+
+    def __init__(self, folder="build/benchmark", pdk_root=None):
+        self.library = gmid.library(pdk_root)
+        self.folder = pathlib.Path(folder)
+        self.runs = 0
+        self.cache = {}
+
+    def sweep(self, corner, requests):
+        """One ngspice run at the corner, a DC sweep of every requested device at VDS = VDD/2."""
+        key = (corner["name"], tuple((kind, round(w, 9), l) for kind, w, l in requests))
+        if key in self.cache:
+            return self.cache[key]
+        run = self.folder / corner["name"]
+        run.mkdir(parents=True, exist_ok=True)
+        vdd = corner["vdd"]
+        count = gmid.steps(corner)
+        lines = [f"* benchmark sweep at {corner['name']}", f".lib {self.library} {corner['process']}",
+                 f".temp {corner['temp']:g}", "vgate gn 0 0", f"vdrainn dn 0 {vdd / 2:g}", "egate gp 0 gn 0 -1",
+                 f"vdrainp dp 0 {-vdd / 2:g}"]
+        names = []
+        for index, (kind, w, l) in enumerate(requests, start=1):
+            lines.append(f"x{kind[0]}{index} d{kind[0]} g{kind[0]} 0 0 {gmid.switches.MODELS[kind]} L={l:g} W={w:.6g} nf=1")
+            names += [gmid.vector(kind, index, quantity) for quantity in gmid.QUANTITIES]
+        lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                  "save " + " ".join(names), f"dc vgate 0 {vdd:.6g} {vdd / count:.9g}",
+                  "wrdata sweep.txt " + " ".join(names), "quit", ".endc", ".end", ""]
+        (run / "sweep.sp").write_text("\n".join(lines))
+        (run / "sweep.txt").unlink(missing_ok=True)
+        result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=run, capture_output=True, text=True, timeout=600)
+        self.runs += 1
+        if result.returncode or not (run / "sweep.txt").exists():
+            raise TableError(f"{run / 'sweep.sp'}: ngspice exit {result.returncode}")
+        columns = gmid.parse(result.stdout, (run / "sweep.txt").read_text(), names, corner, run / "sweep.sp")
+        curves = []
+        for index, (kind, w, l) in enumerate(requests, start=1):
+            series = {quantity: np.abs(np.array(columns[gmid.vector(kind, index, quantity).lower()]))
+                      for quantity in gmid.QUANTITIES}
+            gate = series["cgg"] + series["cgso"] + series["cgdo"] + series["cgbo"]
+            current = series["id"]
+            start = int(np.argmax(current > current.max() * 1e-9))
+            curves.append({"log_id": np.log(current[start:]), "gm": series["gm"][start:], "gds": series["gds"][start:],
+                           "cgg": gate[start:], "cgd": series["cgdo"][start:] + series["cgd"][start:],
+                           "vgs": np.linspace(0, vdd, count + 1)[start:]})
+        self.cache[key] = curves
+        return curves
+
+    def devices(self, corner, requests):
+        curves = self.sweep(corner, [(kind, w, l) for kind, w, l, _ in requests])
+        out = []
+        for (kind, w, l, current), curve in zip(requests, curves):
+            level = math.log(current)
+            if not curve["log_id"][0] <= level <= curve["log_id"][-1]:
+                raise optimise.OptimiseError(f"{kind} W = {w:.3g} L = {l:g} at {corner['name']}: {current:.3g} A "
+                                             "is outside the sweep")
+            out.append({name: float(np.interp(level, curve["log_id"], curve[name]))
+                        for name in ("gm", "gds", "cgg", "cgd", "vgs")})
+        return out
+
+    def cox(self, corner):
+        curve = self.sweep(corner, [("nfet", 1.0, 8.0)])[0]
+        return float(curve["cgg"][-1] / 8.0)
+
+    def width_at(self, corner, kind, l, gm_id, current):
+        curve = self.sweep(corner, [(kind, 1.0, l)])[0]
+        ratio = curve["gm"] / np.exp(curve["log_id"])
+        above = np.nonzero(ratio <= gm_id)[0]
+        if not len(above):
+            raise optimise.OptimiseError(f"{kind} L = {l:g} um at {corner['name']}: gm/ID never falls to {gm_id:g} /V")
+        return current / math.exp(curve["log_id"][above[0]])
+
+
+def run(sizing_path="designs/sar_core/sizing.json", out=OUT, folder="build/benchmark"):
+    """The preamplifier's search at its chosen lengths, once on the tables and once on ngspice."""
+    sizing = json.loads(pathlib.Path(sizing_path).read_text())
+    section = sizing["preamp"]
+    lengths = {"input": section["sizes"]["input"]["l"], "load": section["sizes"]["load"]["l"]}
+    corners = switchtables.corners()
+    budgets = section["budgets"]
+    mim = sizing["kit"]["mim_ca"]["value"]
+    tables = optimise.TableModel({kind: gmid.read(kind) for kind in gmid.KINDS})
+
+    began = time.perf_counter()
+    fast = optimise.search(tables, corners, budgets, lengths, mim)
+    table_seconds = time.perf_counter() - began
+
+    model = NgspiceModel(folder)
+    began = time.perf_counter()
+    slow = optimise.search(model, corners, budgets, lengths, mim)
+    ngspice_seconds = time.perf_counter() - began
+
+    result = {
+        "generator": COMMAND,
+        "lengths_um": lengths,
+        "tables": {"seconds": table_seconds, "evaluations": fast["evaluations"], "area_um2": fast["area_um2"],
+                   "feasible": fast["feasible"], "values": fast["values"]},
+        "ngspice": {"seconds": ngspice_seconds, "evaluations": slow["evaluations"], "ngspice_runs": model.runs,
+                    "area_um2": slow["area_um2"], "feasible": slow["feasible"], "values": slow["values"]},
+        "speedup": ngspice_seconds / table_seconds,
+        "area_difference_pct": (fast["area_um2"] / slow["area_um2"] - 1) * 100,
+        "machine_cores": os.cpu_count(),
+    }
+    pathlib.Path(out).write_text(json.dumps(result, indent=2) + "\n")
+    return result

@@ -1,0 +1,117 @@
+import json
+import math
+import pathlib
+
+import pytest
+
+from dolcap import comparator, gmid, optimise, switchtables
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+SIZING = ROOT / "designs/sar_core/sizing.json"
+CORNER = {"name": "tt", "process": "tt", "vdd": 10.0, "temp": 27.0}
+LOOSE = {"gain_min": 8.0, "bandwidth_min_hz": 1.0, "noise_max_v": 1.0, "current_max_a": 1e-5,
+         "switch_offset_max_v": 1.0}
+MIM = 2.0
+
+
+class SquareLaw:
+    """A made-up square-law device with no output conductance: gm = sqrt(2 k W/L I)."""
+
+    k = 50e-6
+    vt = 0.5
+
+    def devices(self, corner, requests):
+        out = []
+        for kind, w, l, current in requests:
+            out.append({"gm": math.sqrt(2 * self.k * w / l * current), "gds": 0.0, "cgg": 1e-15 * w * l,
+                        "cgd": 0.0, "vgs": self.vt + math.sqrt(2 * current * l / (self.k * w))})
+        return out
+
+    def cox(self, corner):
+        return 1e-15
+
+    def width_at(self, corner, kind, l, gm_id, current):
+        overdrive = 2 / gm_id
+        return 2 * current * l / (self.k * overdrive ** 2)
+
+
+def test_square_law_minimum_by_hand():
+    lengths = (1.0,)
+    found = optimise.minimum(SquareLaw(), [CORNER], LOOSE, MIM, lengths=lengths)
+
+    # gain^2 = (2 W_in / L) (1 + R) / ((1 - R)^2 3 W_unit / L) at the least unit width, which also
+    # gives the least area; current leaves the gain alone, and every other budget is loose
+    ratio = optimise.CROSS
+    diode = optimise.DIODE_UNITS * optimise.W_MIN
+    gain = LOOSE["gain_min"] * (1 + optimise.MARGIN)
+    w_in = gain ** 2 * (1 - ratio) ** 2 * diode / (2 * (1 + ratio))
+    tail = optimise.W_MIN
+    area = (6 * w_in * 1.0 + 2 * (1 + ratio) * diode * 1.0 + 2 * tail * optimise.TAIL["l"]
+            + 2 * optimise.BOUNDS["c_az"][0] * 1e15 / MIM)
+    assert found["values"]["w_in"] == pytest.approx(w_in, rel=0.01)
+    assert found["area_um2"] == pytest.approx(area, rel=0.01)
+    assert found["binding"][0]["constraint"] == "gain"
+
+
+def test_infeasible_budget_names_the_constraint():
+    with pytest.raises(optimise.OptimiseError) as error:
+        optimise.minimum(SquareLaw(), [CORNER], {**LOOSE, "gain_min": 1e4}, MIM, lengths=(1.0,))
+    message = str(error.value)
+    assert "gain budget" in message and "\n" not in message
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_corner_in_both_orders(order):
+    results = [{"corner": "tt", "gain": 10.9, "noise_v": 1.5e-4},
+               {"corner": "ff_hot", "gain": 9.8, "noise_v": 1.8e-4},
+               {"corner": "ss_cold", "gain": 12.4, "noise_v": 1.2e-4}][::order]
+    assert optimise.worst(results, "gain")["corner"] == "ff_hot"
+    assert optimise.worst(results, "noise_v", "max")["corner"] == "ff_hot"
+
+
+def test_no_corners_fail():
+    with pytest.raises(optimise.OptimiseError, match="no corners"):
+        optimise.worst([], "gain")
+    with pytest.raises(comparator.BudgetError, match="no corners"):
+        comparator.budgets([], {}, 62.5, 40.0)
+
+
+def test_budgets_by_hand():
+    sizing = json.loads(SIZING.read_text())
+    corners = switchtables.corners(ROOT / switchtables.LIMITS)
+    timing = sizing["switches"]["timing"]
+    budgets = comparator.budgets(corners, timing, 62.5, 40.0)
+
+    # gain: 3.5 sigma of a 5 mV latch within half of 0.5 LSB at 3.0 V, over two stages
+    lsb = 3.0 / 4096 * 1e3
+    assert budgets["gain_min"] == pytest.approx(math.sqrt(3.5 * 5.0 / (0.5 * 0.5 * lsb)))
+
+    # current: 0.6 of (1.5 - 0.0625) uW over two stages at 3.3 V, on 130 of 500 us
+    assert budgets["duty"] == pytest.approx(130.0 / 500.0)
+    assert budgets["current_max_a"] == pytest.approx(0.6 * 1.4375e-6 / (2 * 3.3 * 0.26))
+
+    # noise: ENOB 11 on a -0.5 dBFS sine of 1.5 V peak, less quantisation and kT/C
+    total = 1.5 * 10 ** (-0.5 / 20) / math.sqrt(2) / 10 ** ((6.02 * 11 + 1.76) / 20)
+    quantisation = lsb * 1e-3 / math.sqrt(12)
+    assert budgets["noise_max_v"] == pytest.approx(math.sqrt(total ** 2 - quantisation ** 2 - 40e-6 ** 2))
+
+
+def test_table_model_against_the_table_row():
+    """At a table point the model returns the row's own figures, scaled to the width."""
+    rows = gmid.read("nfet", ROOT / gmid.TABLES["nfet"])
+    row = [entry for entry in rows if entry["corner"] == "tt" and entry["l_um"] == 2.0 and entry["vgs_v"] == 0.8][0]
+    model = optimise.TableModel({"nfet": rows})
+    width = 3.0
+    device = model.device({"name": "tt"}, "nfet", width, 2.0, row["id_a_um"] * width)
+    assert device["gm"] == pytest.approx(row["gm_s_um"] * width, rel=1e-6)
+    assert device["vgs"] == pytest.approx(0.8, abs=1e-6)
+    assert device["cgg"] == pytest.approx(row["cgg_f_um"] * width, rel=1e-6)
+
+
+def test_bias_off_the_table_fails():
+    rows = gmid.read("nfet", ROOT / gmid.TABLES["nfet"])
+    model = optimise.TableModel({"nfet": rows})
+    with pytest.raises(optimise.OptimiseError, match="outside the table"):
+        model.device({"name": "tt"}, "nfet", 1.0, 2.0, 1.0)
+    with pytest.raises(optimise.OptimiseError, match="no nfet L = 3 um at corner nocorner"):
+        model.device({"name": "nocorner"}, "nfet", 1.0, 3.0, 1e-7)
