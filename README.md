@@ -5,10 +5,11 @@ It finds the smallest area that still meets a fixed specification, predicts ever
 kit's own numbers, and holds the prediction against ngspice on the extracted layout at corners.
 The first block is sar_core (split 6+6 MIM DAC, reference switches, two auto-zeroed preamplifiers,
 low-kickback latch, 3.3 V devices, 2 kS/s); the second is sram8t, an 8T buffer of 16 words by 12
-bits at 1.8 V. So far the capacitor DAC of sar_core and its switches are sized, drawn and
-through DRC, LVS and extraction. The DNL is measured on the extracted array over 100 mismatch
+bits at 1.8 V. So far the capacitor DAC of sar_core, its switches and its preamplifier are sized,
+drawn and through DRC, LVS and extraction. The DNL is measured on the extracted array over 100 mismatch
 samples, and the hold droop, bit-line settling, sampling pedestal and kT/C noise on the extracted
-DAC and switches at every corner; the datasheet is doc/sar_core.rst.
+DAC and switches at every corner, and the preamplifier's gain, bandwidth, noise and current
+against the sizing's prediction at every corner; the datasheet is doc/sar_core.rst.
 
 ## Commands
 
@@ -29,7 +30,11 @@ sizing.json.
 
 The switches are sized from two tables that `make tables` sweeps with ngspice at every corner of
 the specification, tables/switch_leakage.csv (off current) and tables/switch_ron.csv
-(on-resistance). They are committed, and neither `make` nor `make test` sweeps them again.
+(on-resistance), and the preamplifier from the gm/ID tables tables/gmid_nfet.csv and
+tables/gmid_pfet.csv that the same target sweeps, by a scipy minimum of its area. The tables are
+committed, and neither `make` nor `make test` sweeps them again. `dolcap benchmark preamp` sizes
+the preamplifier once on the tables and once with ngspice in the loop, and writes the two times to
+designs/sar_core/preamp_benchmark.json; it takes most of an hour and is not part of any target.
 
 The tool runs as `.venv/bin/python -m dolcap` from the project root, so that a copy of the
 project with a patched writer (a planted fault) uses its own code.
