@@ -224,12 +224,8 @@ def read_extract(path, key):
     raise failure(path, key, f"'{statement}' not found in the nominal variants of the first extract style")
 
 
-def read_magic_rule(path, key):
-    statement, tag = MAGIC_RULES[key]
-    lines, start, stop = tech_section(path, key, "drc")
-    pattern = re.compile(r"\s+".join(map(re.escape, statement.split())) + r"\s+(\S+)")
-
-    # the rule tag sits in the message, often on a backslash continuation; the fact keeps the value's line
+def statements(lines, start, stop):
+    """(first line index, text) of each statement of a tech-file section, continuations joined, no comments."""
     i = start + 1
     while i < stop:
         first = i
@@ -238,7 +234,18 @@ def read_magic_rule(path, key):
             i += 1
             text = text[:-1] + " " + lines[i].strip()
         i += 1
-        if text.startswith("#") or not pattern.match(text):
+        if not text.startswith("#"):
+            yield first, text
+
+
+def read_magic_rule(path, key):
+    statement, tag = MAGIC_RULES[key]
+    lines, start, stop = tech_section(path, key, "drc")
+    pattern = re.compile(r"\s+".join(map(re.escape, statement.split())) + r"\s+(\S+)")
+
+    # the rule tag sits in the message, often on a backslash continuation; the fact keeps the value's line
+    for first, text in statements(lines, start, stop):
+        if not pattern.match(text):
             continue
         if not re.search(rf"\(\s*{re.escape(tag)}(?![\w.])", text):
             raise failure(path, key, f"line {first + 1}: rule message lacks '({tag}'")

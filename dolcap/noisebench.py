@@ -2,12 +2,11 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 
 import numpy as np
 
 from dolcap import capdac, extracted, kit
-from dolcap.weightbench import NUMBER, BenchError, deck_text
+from dolcap.weightbench import NUMBER, BenchError, deck_text, run_deck
 
 DECK = pathlib.Path(__file__).resolve().parents[1] / "benches" / "sar_core" / "noise.sp"
 NODES = ("X", "Y")
@@ -148,19 +147,8 @@ def converged(band, wide):
 
 
 def simulate(header, netlist, folder, instances):
-    folder = pathlib.Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "noise.sp"
-    deck.write_text(deck_text(header, netlist, [probe(name) for name in instances], DECK))
-    try:
-        run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    except FileNotFoundError:
-        raise BenchError("ngspice: not found on PATH") from None
-    log = folder / "noise.out"
-    log.write_text(run.stdout + run.stderr)
-    if run.returncode:
-        raise BenchError(f"{log}: ngspice exited with {run.returncode}")
-    return parse(run.stdout + run.stderr, instances, str(log))
+    output, log = run_deck(folder, "noise", deck_text(header, netlist, [probe(name) for name in instances], DECK))
+    return parse(output, instances, str(log))
 
 
 def figures(capacitance, temp_c, simulated, spread=0.0, nominal=None):

@@ -1,8 +1,10 @@
 import re
 
+from dolcap import cells
+
 CELL = "sar_preamp"
 PORTS = ["INP", "INN", "OUTP", "OUTN", "BIAS", "VDD", "VSS"]
-MODELS = {"nfet": "sky130_fd_pr__nfet_g5v0d10v5", "pfet": "sky130_fd_pr__pfet_g5v0d10v5"}
+MODELS = cells.MODELS
 GROUPS = ("input", "load", "tail")
 
 # starting sizes before the optimiser has run; each input device is two fingers of this size, and
@@ -19,9 +21,6 @@ def devices(sizes):
     positive feedback is two thirds of the diode's by construction. The tail is two devices on
     BIAS, which the comparator pulls to VSS to power the stage down.
     """
-    missing = [group for group in GROUPS if group not in sizes]
-    if missing:
-        raise ValueError(f"preamp sizes: no size for {', '.join(missing)}")
     parts = [
         ("MDL", "nfet", "input", "VSS", "VSS", "VSS", "VSS"),
         ("M1A", "nfet", "input", "OUTN", "INP", "TAIL", "VSS"),
@@ -42,27 +41,12 @@ def devices(sizes):
         ("M5A", "nfet", "tail", "TAIL", "BIAS", "VSS", "VSS"),
         ("M5B", "nfet", "tail", "TAIL", "BIAS", "VSS", "VSS"),
     ]
-    return [(name, kind, group, drain, gate, source, body, *sized(sizes, group))
-            for name, kind, group, drain, gate, source, body in parts]
-
-
-def sized(sizes, group):
-    entry = sizes[group]
-    try:
-        w, l = float(entry["w"]), float(entry["l"])
-    except (KeyError, TypeError, ValueError):
-        raise ValueError(f"preamp sizes: {group} = {entry!r} is not {{'w': um, 'l': um}}") from None
-    if not (w > 0 and l > 0):
-        raise ValueError(f"preamp sizes: {group} w = {w}, l = {l}: not positive")
-    return w, l
+    return cells.sized_parts(parts, sizes, GROUPS, "preamp")
 
 
 def spice(sizes, cell=CELL):
     """LVS subcircuit of the cell, in the form that xschem's lvs_netlist writes."""
-    lines = [f".subckt {cell} {' '.join(PORTS)}", "*.PININFO " + " ".join(f"{port}:B" for port in PORTS)]
-    for name, kind, _, drain, gate, source, body, w, l in devices(sizes):
-        lines.append(f"X{name} {drain} {gate} {source} {body} {MODELS[kind]} L={l:g} W={w:g} nf=1")
-    return "\n".join(lines + [".ends", ""])
+    return cells.subcircuit(cell, PORTS, devices(sizes))
 
 
 def wiring(path):

@@ -6,13 +6,13 @@ import subprocess
 
 import numpy as np
 
-from dolcap import noisebench
+from dolcap import cells, noisebench
 
 CELL = "sar_switches"
 BITS = [f"D{index}" for index in range(11, -1, -1)]
 CONTROLS = [f"B{index}" for index in range(11, -1, -1)]
 PORTS = ["X", "Y", *BITS, "XC", "VIN", "VCM", "VREFP", "VREFN", "SAMP", "RST", "CONV", *CONTROLS, "VDD", "VSS"]
-MODELS = {"nfet": "sky130_fd_pr__nfet_g5v0d10v5", "pfet": "sky130_fd_pr__pfet_g5v0d10v5"}
+MODELS = cells.MODELS
 
 # device groups: the sizing chooses (w, l) per group, in um
 GROUPS = ("driver_n", "driver_p", "inverter_n", "inverter_p", "input_n", "input_p",
@@ -34,9 +34,6 @@ START = {
 
 def devices(sizes):
     """(instance, type, group, drain, gate, source, body, w, l) of every transistor; X and Y are drains."""
-    missing = [group for group in GROUPS if group not in sizes]
-    if missing:
-        raise ValueError(f"switch sizes: no size for {', '.join(missing)}")
     parts = []
 
     # bit-line drivers: the control bit low puts VREFP on the bit line
@@ -60,27 +57,12 @@ def devices(sizes):
         ("MNISO", "nfet", "isolation_n", "X", "CONV", "XC", "VSS"),
         ("MPISO", "pfet", "isolation_p", "X", "CONVB", "XC", "VDD"),
     ]
-    return [(name, kind, group, drain, gate, source, body, *sized(sizes, group))
-            for name, kind, group, drain, gate, source, body in parts]
-
-
-def sized(sizes, group):
-    entry = sizes[group]
-    try:
-        w, l = float(entry["w"]), float(entry["l"])
-    except (KeyError, TypeError, ValueError):
-        raise ValueError(f"switch sizes: {group} = {entry!r} is not {{'w': um, 'l': um}}") from None
-    if not (w > 0 and l > 0):
-        raise ValueError(f"switch sizes: {group} w = {w}, l = {l}: not positive")
-    return w, l
+    return cells.sized_parts(parts, sizes, GROUPS, "switch")
 
 
 def spice(sizes, cell=CELL):
     """LVS subcircuit of the cell, in the form that xschem's lvs_netlist writes."""
-    lines = [f".subckt {cell} {' '.join(PORTS)}", "*.PININFO " + " ".join(f"{port}:B" for port in PORTS)]
-    for name, kind, _, drain, gate, source, body, w, l in devices(sizes):
-        lines.append(f"X{name} {drain} {gate} {source} {body} {MODELS[kind]} L={l:g} W={w:g} nf=1")
-    return "\n".join(lines + [".ends", ""])
+    return cells.subcircuit(cell, PORTS, devices(sizes))
 
 
 # timing of one 500 us conversion, in us; edges are the sequencer's rise and fall times

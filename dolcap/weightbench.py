@@ -63,19 +63,25 @@ def parse(text, probes=(), source="ngspice output"):
 
 
 def simulate(header, netlist, folder, probes=()):
+    output, log = run_deck(folder, "weights", deck_text(header, netlist, probes))
+    return parse(output, probes, str(log))
+
+
+def run_deck(folder, name, text):
+    """Runs folder/name.sp in ngspice; returns its output and the log that keeps it."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "weights.sp"
-    deck.write_text(deck_text(header, netlist, probes))
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
     try:
         run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     except FileNotFoundError:
         raise BenchError("ngspice: not found on PATH") from None
-    log = folder / "weights.out"
+    log = folder / f"{name}.out"
     log.write_text(run.stdout + run.stderr)
     if run.returncode:
         raise BenchError(f"{log}: ngspice exited with {run.returncode}")
-    return parse(run.stdout + run.stderr, probes, str(log))
+    return run.stdout + run.stderr, log
 
 
 def figures(weight):

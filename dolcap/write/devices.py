@@ -109,15 +109,8 @@ def read_rule(path, key):
 
     # several rules share a statement, so the tag in the message picks the line
     seen = None
-    i = start + 1
-    while i < stop:
-        first = i
-        text = lines[i].strip()
-        while text.endswith("\\") and i + 1 < stop:
-            i += 1
-            text = text[:-1] + " " + lines[i].strip()
-        i += 1
-        if text.startswith("#") or not pattern.match(text):
+    for first, text in kit.statements(lines, start, stop):
+        if not pattern.match(text):
             continue
         seen = first if seen is None else seen
         if re.search(rf"\(\s*{re.escape(tag)}(?![\w.])", text):
