@@ -5,38 +5,75 @@ CI runs `.ci/run` on a clean clone, which must end within 45 minutes on 2 cores.
 bounded by counts (samples, steps, runs), so its time follows from the counts and the figures
 below.
 
-The figures were measured on 2026-12-24 with sar_dac as drawn from designs/sar_core/sizing.json
-(w = 4.185 um, bridge equal to the unit), by timing `signoff run signoff/sar_core.toml --only CHECK`
-or `signoff sim` with /usr/bin/time, which adds the user and system time of signoff and its tools.
-The wall time is the ``seconds`` that signoff writes for the check into
-build/signoff/sar_core/report.json, or the command's own time where the table says so. The
-machine had 8 cores, so the wall times are shorter than on the 2 cores of CI.
+CPU time is the user and system time of a command and its children, from /usr/bin/time or the
+shell's ``time``; wall time is the command's own, or the ``seconds`` that signoff writes for a
+check into build/signoff/sar_core/report.json. The machine had 8 cores, so the wall times are
+shorter than on the 2 cores of CI.
 
-=============================================  ==========  ==========
-step                                           CPU (min)   wall (min)
-=============================================  ==========  ==========
-drc of sar_dac (KLayout and Magic)             0.100       0.065
-lvs of sar_dac                                 0.028       0.012
-pex of sar_dac                                 0.029       0.012
-weight bench, `signoff sim` of 2 samples       0.083       0.058 (command)
-spec, 100 samples of the weight bench          1.66        0.25 (command)
-faults: bridge_doubled's 100 samples and the   3.24        3.14 (command)
-two layout faults, each with `make views`
-whole `signoff run`, sar_core                  4.31        2.49 (command)
-`make views`                                   0.035       0.012
-`make size`, two passes of the bridge trim     4.13        0.89 (command)
-=============================================  ==========  ==========
+Sign-off of sar_core
+--------------------
 
-The drc, lvs and pex rows are from the run on 2026-12-24 before the weight bench landed. The
-weight bench, spec and faults rows and the whole run were timed on a copy of the working tree
-with the weight bench and the three sar_dac faults in place and the bridge equal to the unit;
-the trimmed bridge changes no count. `make size` is not part of `make test`, and neither is the
-untrimmed run of the weight bench kept in designs/sar_core/dnl_untrimmed.json.
+=================================================  ==========  ==========
+step                                               CPU (min)   wall (min)
+=================================================  ==========  ==========
+drc of sar_dac (KLayout and Magic)                 0.100       0.065
+lvs of sar_dac                                     0.028       0.012
+pex of sar_dac                                     0.029       0.012
+weight bench, `signoff sim` of 2 samples           0.083       0.058
+spec, 100 samples of the weight bench              1.66        0.25
+hold bench, 5 corners                              0.97        0.97
+settle bench, 5 corners                            0.20        0.20
+sample bench, 5 corners                            0.90        0.90
+noise bench, 5 corners                             0.09        0.05
+preamp bench and its post step, 5 corners          0.12        0.04
+whole `signoff run`, before sar_preamp             6.34        1.77
+whole `signoff run`, with sar_preamp               8.68        3.16
+=================================================  ==========  ==========
 
-`.ci/run` on a clean clone of commit 8ea5c0a took 37 s of wall time and 99 CPU seconds here, with
-the Python environment installed from PyPI, before the weight bench existed.
+The drc, lvs and pex rows of sar_dac and the weight bench rows were measured on 2026-12-24 with
+``signoff run signoff/sar_core.toml --only CHECK`` and ``signoff sim``; the trimmed bridge and the
+switches change no count there. The hold, settle and sample rows are ngspice runs, on 2026-12-25, of the decks that
+``signoff run`` wrote for each corner (build/signoff/sar_core/spec/BENCH/CORNER/run.sp), one after
+another, so their wall time equals their CPU time. The noise row is from ``signoff sim
+signoff/sar_core.toml noise``, the preamp row from ``signoff sim signoff/sar_core.toml preamp``,
+both on 2026-12-25. The two whole runs are ``signoff run signoff/sar_core.toml`` on 2026-12-25
+under /usr/bin/time on the working tree, the first after commit e407dd1 with the sampling path's
+two faults, the second on the tree that was committed as 0ad684f, with sar_preamp. During the second,
+``dolcap benchmark preamp`` held one core, and its faults check took 150 s of wall time against
+72 s in the first.
 
-`dolcap size sar`, timed with `time` on 2026-12-24, took 32 CPU seconds and 4.1 s of wall time
-on 8 cores, most of it in the 4,000-sample yield estimates of the bisection and of the caveat's
-second law; the pytest suite repeats the sizing once. With designs/sar_core/parasitics.json in
-place it adds the prediction on the extracted array, another 4,000-sample estimate.
+The faults check reruns whole rows: bridge_doubled the 100 samples of the weight bench,
+input_gate_short the hold bench and input_gate_unbalanced the sample bench at every corner, each
+after `make views`.
+
+The whole of CI
+---------------
+
+`.ci/run` on a clean clone of commit 5922aca, with CI=true and the Python environment installed
+from PyPI, took 5.0 minutes of wall time and 13.8 CPU minutes here (/usr/bin/time), and ended
+SIGNOFF OPEN for both configurations, with 335 tests passed. On 2 cores that is about 7 minutes
+of wall time, within the 45.
+
+Steps outside CI
+----------------
+
+=================================================  ==========  ==========
+step                                               CPU (min)   wall (min)
+=================================================  ==========  ==========
+`make size`, two passes of the bridge trim with    4.70        1.28
+the switches and the preamplifier
+`dolcap size sar` alone                            1.79        0.45
+`dolcap switch-tables`                             0.93        0.92
+`dolcap tables` (gm/ID)                            0.32        0.31
+=================================================  ==========  ==========
+
+All four were timed with ``time`` on 2026-12-25. `dolcap size sar` runs the pedestal search
+(18 candidate input gates at 5 corners, one ngspice run a corner in parallel) and the MIM
+capacitance at each capacitance corner, besides the yield estimates and the area minimum of the
+preamplifier, which takes under a second (2,375 evaluations over 25 pairs of lengths). The
+pytest suite repeats the sizing once.
+
+The benchmark of the area minimum, the preamplifier sized once on the gm/ID tables and once with
+an ngspice sweep of the very devices at every evaluation, is kept in
+designs/sar_core/preamp_benchmark.json by ``dolcap benchmark preamp``; doc/sar_core.rst gives
+its two times, evaluations and areas.

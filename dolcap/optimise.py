@@ -10,8 +10,8 @@ LENGTHS = (0.5, 1.0, 2.0, 4.0, 8.0)
 W_MIN = 0.42
 W_MAX = 10.0
 TAIL = {"l": 4.0, "gm_id": 10.0}
-# each side's load is two diode units and one cross-coupled unit of one size, so the feedback R is
-# one half by construction and the side's conductance is (1 - R) / (1 + R) of the diodes alone
+# each side's load is three diode units and two cross-coupled units of one size, so the feedback R
+# is two thirds by construction and the side's conductance is (1 - R) / (1 + R) of the diodes alone
 DIODE_UNITS = 3
 CROSS = 2 / 3
 WIRE_FF = 5.0                    # output wiring of one side
@@ -317,8 +317,8 @@ def size(tables, corners, timing, dac_power_nw, ktc_uv, law, wiring=None):
     at_sizes = report(model, corners, budgets, {"lengths": lengths, "values": drawn}, bench)
     designed = report(model, corners, budgets, {"lengths": lengths, "values": drawn}, design)
     return {
-        "topology": "nfet pair as a common-centroid quad between dummies, each output loaded by two diode pfet "
-                    "units and one cross-coupled unit, two tail nfets on BIAS; output offset storage on AZ "
+        "topology": "nfet pair as a common-centroid quad between dummies, each output loaded by three diode pfet "
+                    "units and two cross-coupled units, two tail nfets on BIAS; output offset storage on AZ "
                     "capacitors",
         "budgets": budgets,
         "sizes": sizes,

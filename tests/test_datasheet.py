@@ -130,3 +130,104 @@ def test_sizing_without_switches_fails(tmp_path):
     (tmp_path / "sizing.json").write_text(json.dumps(sizing))
     with pytest.raises(DatasheetError, match="sizing.json: no 'switches' section"):
         sar_core(tmp_path / "sizing.json", CASES / "tiny.spice", report(tmp_path))
+
+
+PREAMP_FACTORS = {"gain": ("gain", 1.1), "bandwidth_hz": ("bandwidth_hz", 0.9), "noise_uv": ("stage_noise_v", 1.05e6),
+                  "current_ua": ("current_a", 1.01e6)}
+
+
+def preamp_run(tmp_path, figures_drop=None):
+    from dolcap import preampbench
+
+    sizing = json.loads((ROOT / "designs/sar_core/sizing.json").read_text())
+    predicted = {entry["corner"]: entry for entry in sizing["preamp"]["predicted"]["corners"]}
+    allowed = preampbench.tolerances(ROOT / "signoff/tolerances.toml")
+    runs = tmp_path / "spec"
+    worst = {}
+    for corner in CORNERS:
+        folder = runs / "preamp" / corner
+        folder.mkdir(parents=True)
+        printed = {name: float(f"{predicted[corner][key] * factor:.6e}")
+                   for name, (key, factor) in PREAMP_FACTORS.items()}
+        (folder / "run.log").write_text("".join(f"{name}        =  {figure:.6e}\n" for name, figure in printed.items()))
+        ratios = preampbench.ratios(printed, predicted[corner], allowed)
+        (folder / "post.log").write_text("".join(f"{name} = {figure:.6g}\n" for name, figure in ratios.items()))
+        worst[corner] = float(f"{ratios['worst_ratio']:.6g}")
+    (runs / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(
+        f"preamp_prediction,{corner},{worst[corner]},,layout\n" for corner in CORNERS))
+    figures = {"sar_dac.area_um2": 7668.7, "sar_dac.wiring_fF": 984.4, "sar_preamp.area_um2": 1296.4,
+               "sar_preamp.wiring_fF": 105.8, "spec.preamp_prediction": max(worst.values())}
+    figures.pop(figures_drop, None)
+    checks = {name: {"status": "pass"} for name in ("drc", "lvs", "pex")}
+    checks["spec"] = {"items": [{"name": "preamp_prediction", "status": "pass"}]}
+    deck = datasheet.digest(ROOT / "benches/sar_core/preamp.sp")
+    inputs = {"build/designs/sar_core/sar_preamp.tcl": "1" * 64, "benches/sar_core/preamp.sp": deck + "0" * 52}
+    plot = tmp_path / "gmid.png"
+    plot.write_bytes(b"\x89PNG\r\n")
+    return runs, report(tmp_path, figures=figures, checks=checks, inputs=inputs), plot
+
+
+def test_preamp_tables_carry_the_run(tmp_path, monkeypatch):
+    runs, path, plot = preamp_run(tmp_path)
+    monkeypatch.chdir(ROOT)
+    text = "\n".join(datasheet.preamp_section(ROOT / "designs/sar_core/sizing.json", path, runs, figure=plot,
+                                              benchmark_path=tmp_path / "preamp_benchmark.json"))
+    assert "port  direction  layer" in text and "BIAS  input" in text
+    assert "input  input pair          M1A, M2A, M2B, M1B" in text
+    assert "gain of each stage              at least 9.78" in text
+    assert "tt       10.98  12.07" in text
+    assert "drawn sar_preamp, transistors only          1296.4" in text
+    assert f".. figure:: {plot}" in text
+    assert "``dolcap benchmark preamp`` has not been\nrun" in text
+
+
+def test_preamp_benchmark_is_tabled(tmp_path, monkeypatch):
+    runs, path, plot = preamp_run(tmp_path)
+    (tmp_path / "preamp_benchmark.json").write_text(json.dumps({
+        "tables": {"seconds": 2.5, "evaluations": 80, "area_um2": 110.0, "feasible": True},
+        "ngspice": {"seconds": 900.0, "evaluations": 80, "ngspice_runs": 400, "area_um2": 111.0, "feasible": True},
+        "speedup": 360.0}))
+    monkeypatch.chdir(ROOT)
+    text = "\n".join(datasheet.preamp_section(ROOT / "designs/sar_core/sizing.json", path, runs, figure=plot,
+                                              benchmark_path=tmp_path / "preamp_benchmark.json"))
+    assert "ngspice in the loop  900" in text and "360 times faster" in text
+
+
+def test_missing_preamp_log_fails(tmp_path, monkeypatch):
+    runs, path, plot = preamp_run(tmp_path)
+    (runs / "preamp" / "ss_hot" / "run.log").unlink()
+    monkeypatch.chdir(ROOT)
+    with pytest.raises(DatasheetError, match="preamp/ss_hot/run.log: file not found"):
+        datasheet.preamp_section(ROOT / "designs/sar_core/sizing.json", path, runs, figure=plot)
+
+
+def test_missing_gmid_plot_fails(tmp_path, monkeypatch):
+    runs, path, plot = preamp_run(tmp_path)
+    plot.unlink()
+    monkeypatch.chdir(ROOT)
+    with pytest.raises(DatasheetError, match="gmid.png: file not found"):
+        datasheet.preamp_section(ROOT / "designs/sar_core/sizing.json", path, runs, figure=plot)
+
+
+def test_missing_preamp_figure_fails(tmp_path, monkeypatch):
+    runs, path, plot = preamp_run(tmp_path, figures_drop="sar_preamp.area_um2")
+    monkeypatch.chdir(ROOT)
+    with pytest.raises(DatasheetError, match="no figure sar_preamp.area_um2"):
+        datasheet.preamp_section(ROOT / "designs/sar_core/sizing.json", path, runs, figure=plot)
+
+
+def test_post_ratio_off_the_prediction_fails(tmp_path, monkeypatch):
+    runs, path, plot = preamp_run(tmp_path)
+    post = runs / "preamp" / "tt" / "post.log"
+    post.write_text(post.read_text().replace("gain_ratio = ", "gain_ratio = 1"))
+    monkeypatch.chdir(ROOT)
+    with pytest.raises(DatasheetError, match="tt/post.log: gain_ratio"):
+        datasheet.preamp_section(ROOT / "designs/sar_core/sizing.json", path, runs, figure=plot)
+
+
+def test_sizing_without_preamp_fails(tmp_path):
+    sizing = json.loads((ROOT / "designs/sar_core/sizing.json").read_text())
+    del sizing["preamp"]
+    (tmp_path / "sizing.json").write_text(json.dumps(sizing))
+    with pytest.raises(DatasheetError, match="sizing.json: no 'preamp' section"):
+        sar_core(tmp_path / "sizing.json", CASES / "tiny.spice", report(tmp_path))
