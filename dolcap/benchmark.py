@@ -17,19 +17,14 @@ COMMAND = "dolcap benchmark preamp"
 class NgspiceModel:
     """Device figures from an ngspice sweep of the very device at every call, for the benchmark."""
 
-    def __init__(self, folder="build/benchmark", pdk_root=None):
+    def __init__(self, corners, folder="build/benchmark", pdk_root=None):
         self.library = gmid.library(pdk_root)
+        self.corners = corners
         self.folder = pathlib.Path(folder)
         self.runs = 0
         self.cache = {}
 
-    def sweep(self, corner, requests):
-        """One ngspice run at the corner, a DC sweep of every requested device at VDS = VDD/2."""
-        key = (corner["name"], tuple((kind, round(w, 9), l) for kind, w, l in requests))
-        if key in self.cache:
-            return self.cache[key]
-        run = self.folder / corner["name"]
-        run.mkdir(parents=True, exist_ok=True)
+    def deck(self, corner, requests):
         vdd = corner["vdd"]
         count = gmid.steps(corner)
         lines = [f"* benchmark sweep at {corner['name']}", f".lib {self.library} {corner['process']}",
@@ -42,13 +37,34 @@ class NgspiceModel:
         lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                   "save " + " ".join(names), f"dc vgate 0 {vdd:.6g} {vdd / count:.9g}",
                   "wrdata sweep.txt " + " ".join(names), "quit", ".endc", ".end", ""]
-        (run / "sweep.sp").write_text("\n".join(lines))
-        (run / "sweep.txt").unlink(missing_ok=True)
-        result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=run, capture_output=True, text=True, timeout=600)
-        self.runs += 1
-        if result.returncode or not (run / "sweep.txt").exists():
-            raise TableError(f"{run / 'sweep.sp'}: ngspice exit {result.returncode}")
-        columns = gmid.parse(result.stdout, (run / "sweep.txt").read_text(), names, corner, run / "sweep.sp")
+        return "\n".join(lines), names
+
+    def sweep(self, corner, requests):
+        """DC sweeps of every requested device at VDS = VDD/2; a miss runs every corner at once, one
+        ngspice a corner in its own folder, because the search asks for the same devices at each."""
+        requests = tuple((kind, round(w, 9), l) for kind, w, l in requests)
+        if (corner["name"], requests) in self.cache:
+            return self.cache[(corner["name"], requests)]
+        jobs = []
+        for each in self.corners:
+            run = self.folder / each["name"]
+            run.mkdir(parents=True, exist_ok=True)
+            text, names = self.deck(each, requests)
+            (run / "sweep.sp").write_text(text)
+            (run / "sweep.txt").unlink(missing_ok=True)
+            jobs.append((each, run, names, subprocess.Popen(["ngspice", "-b", "sweep.sp"], cwd=run, text=True,
+                                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)))
+        for each, run, names, process in jobs:
+            output, _ = process.communicate(timeout=600)
+            self.runs += 1
+            if process.returncode or not (run / "sweep.txt").exists():
+                raise TableError(f"{run / 'sweep.sp'}: ngspice exit {process.returncode}")
+            columns = gmid.parse(output, (run / "sweep.txt").read_text(), names, each, run / "sweep.sp")
+            self.cache[(each["name"], requests)] = self.curves(each, requests, columns)
+        return self.cache[(corner["name"], requests)]
+
+    def curves(self, corner, requests, columns):
+        count = gmid.steps(corner)
         curves = []
         for index, (kind, w, l) in enumerate(requests, start=1):
             series = {quantity: np.abs(np.array(columns[gmid.vector(kind, index, quantity).lower()]))
@@ -58,8 +74,7 @@ class NgspiceModel:
             start = int(np.argmax(current > current.max() * 1e-9))
             curves.append({"log_id": np.log(current[start:]), "gm": series["gm"][start:], "gds": series["gds"][start:],
                            "cgg": gate[start:], "cgd": series["cgdo"][start:] + series["cgd"][start:],
-                           "vgs": np.linspace(0, vdd, count + 1)[start:]})
-        self.cache[key] = curves
+                           "vgs": np.linspace(0, corner["vdd"], count + 1)[start:]})
         return curves
 
     def devices(self, corner, requests):
@@ -94,21 +109,23 @@ def run(sizing_path="designs/sar_core/sizing.json", out=OUT, folder="build/bench
     lengths = {"input": section["sizes"]["input"]["l"], "load": section["sizes"]["load"]["l"]}
     corners = switchtables.corners()
     budgets = section["budgets"]
+    network = section["network"]["design"]
     mim = sizing["kit"]["mim_ca"]["value"]
-    tables = optimise.TableModel({kind: gmid.read(kind) for kind in gmid.KINDS})
+    tables = optimise.TableModel(gmid.read_all())
 
     began = time.perf_counter()
-    fast = optimise.search(tables, corners, budgets, lengths, mim)
+    fast = optimise.search(tables, corners, budgets, lengths, mim, network=network)
     table_seconds = time.perf_counter() - began
 
-    model = NgspiceModel(folder)
+    model = NgspiceModel(corners, folder)
     began = time.perf_counter()
-    slow = optimise.search(model, corners, budgets, lengths, mim)
+    slow = optimise.search(model, corners, budgets, lengths, mim, network=network)
     ngspice_seconds = time.perf_counter() - began
 
     result = {
         "generator": COMMAND,
         "lengths_um": lengths,
+        "network": network,
         "tables": {"seconds": table_seconds, "evaluations": fast["evaluations"], "area_um2": fast["area_um2"],
                    "feasible": fast["feasible"], "values": fast["values"]},
         "ngspice": {"seconds": ngspice_seconds, "evaluations": slow["evaluations"], "ngspice_runs": model.runs,

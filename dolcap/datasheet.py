@@ -908,8 +908,9 @@ def preamp_section(sizing_path, report_path, runs="build/signoff/sar_core/spec",
                   f"{report['verdict']}, on the layout script with sha256 {script[:12]} (sar_preamp)")
     bench_run = f"{layout_run} and the deck {deck_path} with sha256 {ran_deck[:12]}"
     models = listing([preamp.MODELS[kind].replace("sky130_fd_pr__", "") for kind in gmid.KINDS])
-    table_run = (f"``{gmid.COMMAND}``, " + " and ".join(f"{tables[kind]} sha256 {digest(tables[kind])}"
-                                                         for kind in gmid.KINDS))
+    paths = [tables[kind] if math.isclose(width, gmid.W_REF) else gmid.table_path(kind, width)
+             for kind in gmid.KINDS for width in gmid.WIDTHS]
+    table_run = f"``{gmid.COMMAND}``, " + listing([f"{path} sha256 {digest(path)}" for path in paths])
     wiring_run = f"``dolcap parasitics sar``, which read {wiring[0]} with sha256 {wiring[1]}"
 
     # ports, each of the cell's exactly once
@@ -1041,7 +1042,6 @@ def preamp_section(sizing_path, report_path, runs="build/signoff/sar_core/spec",
                     f"{reported:.3f}", worst, items["preamp_prediction"].get("status", "")]]
 
     load_units = len(roles["diode load"]) + len(roles["cross-coupled load"])
-    off_table = [f"{size['w']:g}" for size in sizes.values() if not math.isclose(size["w"], gmid.W_REF)]
     quad = ", ".join(part[0] for part in roles["input pair"])
     spread = (", ".join(f"{signed(min(found))} to {signed(max(found))} % in {key}" for key, found in apart.items())
               .rsplit(", ", 1))
@@ -1117,12 +1117,14 @@ def preamp_section(sizing_path, report_path, runs="build/signoff/sar_core/spec",
         "",
         paragraph(
             f"The device figures come from gm/ID tables of both devices at every corner, swept by {table_run}. "
-            f"Each curve is one finger of W = {gmid.W_REF:g} um with VDS = VDD/2 and VSB = 0, VGS from 0 to VDD "
+            f"Each curve is one finger of W = {listing([f'{width:g}' for width in gmid.WIDTHS])} um, each width in "
+            f"a table of its own, with VDS = VDD/2 and VSB = 0, VGS from 0 to VDD "
             f"in {gmid.STEP * 1000:g} mV steps, at L = {listing([f'{length:g}' for length in lengths])} um. The "
             "tables hold ID, gm, gds, the whole gate capacitance and the gate-drain capacitance per um of width. "
-            "They hold for that width only, because the models are binned by width, and every drawn width "
-            f"({listing(off_table)} um) differs from it, so the preamp bench is what checks the figures at the "
-            "drawn widths. The plot shows gm/ID against ID/W and the intrinsic gain gm/gds against gm/ID at "
+            "Because the models are binned by width, the optimiser reads each finger or unit as drawn, one "
+            "device at a time, at its own ID/W in the two tables whose widths lie either side of it and "
+            "interpolates in log W. The plot shows the W = "
+            f"{gmid.W_REF:g} um tables, gm/ID against ID/W and the intrinsic gain gm/gds against gm/ID at "
             f"{listing(list(gmid.PLOTTED))}."),
         f".. figure:: {figure_path(figure)}",
         "",

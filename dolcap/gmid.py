@@ -15,6 +15,8 @@ FIGURE = "doc/figures/gmid.png"
 COMMAND = "dolcap tables"
 LENGTHS = (0.5, 1.0, 2.0, 4.0, 8.0)
 W_REF = 1.0
+# further widths, each in a table of its own, so that a drawn finger is read between two sweeps
+WIDTHS = (0.42, 1.0, 2.5)
 STEP = 0.01
 FIELDS = ("corner", "l_um", "vgs_v", "vds_v", "id_a_um", "gm_s_um", "gds_s_um", "cgg_f_um", "cgd_f_um")
 QUANTITIES = ("id", "gm", "gds", "cgg", "cgd", "cgso", "cgdo", "cgbo")
@@ -40,7 +42,13 @@ def steps(corner):
     return math.ceil(corner["vdd"] / STEP - 1e-9)
 
 
-def deck(corner, lengths, library_path):
+def table_path(kind, width):
+    if abs(width - W_REF) < 1e-9:
+        return TABLES[kind]
+    return f"tables/gmid_{kind}_w{f'{width:g}'.replace('.', 'p')}.csv"
+
+
+def deck(corner, lengths, library_path, width=W_REF):
     vdd = corner["vdd"]
     count = steps(corner)
     lines = [f"* gm/ID sweep of the 3.3 V nfet and pfet at {corner['name']}",
@@ -54,7 +62,7 @@ def deck(corner, lengths, library_path):
     for index, l in enumerate(lengths, start=1):
         for kind in KINDS:
             lines.append(f"x{kind[0]}{index} d{kind[0]} g{kind[0]} 0 0 {switches.MODELS[kind]} "
-                         f"L={l:g} W={W_REF:g} nf=1")
+                         f"L={l:g} W={width:g} nf=1")
             names += [vector(kind, index, quantity) for quantity in QUANTITIES]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(names), f"dc vgate 0 {vdd:.6g} {vdd / count:.9g}",
@@ -94,7 +102,7 @@ def parse(log, data, names, corner, source):
     return columns
 
 
-def rows_of(columns, corner, lengths):
+def rows_of(columns, corner, lengths, width=W_REF):
     """Per-um figures of every instance, with the gate and drain capacitances as their totals."""
     vdd, count = corner["vdd"], steps(corner)
     tables = {kind: [] for kind in KINDS}
@@ -109,12 +117,12 @@ def rows_of(columns, corner, lengths):
                 drain = point["cgdo"] - point["cgd"]
                 tables[kind].append({
                     "corner": corner["name"], "l_um": float(l), "vgs_v": round(vdd * step / count, 6),
-                    "vds_v": vdd / 2, "id_a_um": abs(point["id"]) / W_REF, "gm_s_um": abs(point["gm"]) / W_REF,
-                    "gds_s_um": abs(point["gds"]) / W_REF, "cgg_f_um": gate / W_REF, "cgd_f_um": drain / W_REF})
+                    "vds_v": vdd / 2, "id_a_um": abs(point["id"]) / width, "gm_s_um": abs(point["gm"]) / width,
+                    "gds_s_um": abs(point["gds"]) / width, "cgg_f_um": gate / width, "cgd_f_um": drain / width})
     return tables
 
 
-def sweep(folder="build/gmid", lengths=LENGTHS, only=None, pdk_root=None, pdk=None, limits=LIMITS):
+def sweep(folder="build/gmid", lengths=LENGTHS, only=None, pdk_root=None, pdk=None, limits=LIMITS, width=W_REF):
     library_path = library(pdk_root, pdk)
     chosen = corners(limits)
     if only is not None:
@@ -126,10 +134,10 @@ def sweep(folder="build/gmid", lengths=LENGTHS, only=None, pdk_root=None, pdk=No
 
     tables = {kind: [] for kind in KINDS}
     for corner in chosen:
-        run = pathlib.Path(folder) / corner["name"]
+        run = pathlib.Path(folder) / f"w{width:g}" / corner["name"]
         run.mkdir(parents=True, exist_ok=True)
         (run / "sweep.txt").unlink(missing_ok=True)
-        text, names = deck(corner, lengths, library_path)
+        text, names = deck(corner, lengths, library_path, width)
         (run / "gmid.sp").write_text(text)
         result = subprocess.run(["ngspice", "-b", "gmid.sp"], cwd=run, capture_output=True, text=True, timeout=600)
         log = result.stdout + result.stderr
@@ -138,17 +146,17 @@ def sweep(folder="build/gmid", lengths=LENGTHS, only=None, pdk_root=None, pdk=No
             raise TableError(f"{run / 'gmid.log'}: ngspice exit {result.returncode}")
         data = (run / "sweep.txt").read_text() if (run / "sweep.txt").exists() else None
         columns = parse(log, data, names, corner, run / "gmid.log")
-        for kind, rows in rows_of(columns, corner, lengths).items():
+        for kind, rows in rows_of(columns, corner, lengths, width).items():
             tables[kind] += rows
     return tables
 
 
-def note(kind):
+def note(kind, width=W_REF):
     model = switches.MODELS[kind]
     signs = " Every figure is a magnitude, and vgs_v and vds_v are abs(VGS) and abs(VDS)." if kind == "pfet" else ""
     return (f"{model} (libs.tech/combined, each corner of {LIMITS} at its process and temperature), one finger of "
-            f"W = {W_REF:g} um and nf = 1, VSB = 0, VDS = VDD/2, VGS from 0 to VDD in {STEP * 1000:g} mV steps. "
-            f"Figures are per um of width at W = {W_REF:g} um only, because the models are binned by width. "
+            f"W = {width:g} um and nf = 1, VSB = 0, VDS = VDD/2, VGS from 0 to VDD in {STEP * 1000:g} mV steps. "
+            f"Figures are per um of width at W = {width:g} um only, because the models are binned by width. "
             f"id is the channel current, cgg the whole gate capacitance (intrinsic cgg plus the cgso, cgdo and "
             f"cgbo overlaps) and cgd the gate-drain capacitance (cgdo minus the model's transcapacitance dQg/dVd). "
             f"Source and drain areas are left at zero, and junction capacitance and leakage are not included."
@@ -255,10 +263,19 @@ def plot(tables, path=FIGURE):
     return path
 
 
-def write(folder="build/gmid", paths=None, figure=FIGURE, pdk_root=None, pdk=None, limits=LIMITS):
-    paths = paths or TABLES
-    tables = sweep(folder, pdk_root=pdk_root, pdk=pdk, limits=limits)
-    for kind in KINDS:
-        write_table(paths[kind], FIELDS, tables[kind], note(kind), command=COMMAND)
-    plot({kind: read(kind, paths[kind]) for kind in KINDS}, figure)
-    return [paths[kind] for kind in KINDS] + [figure]
+def write(folder="build/gmid", paths=None, figure=FIGURE, pdk_root=None, pdk=None, limits=LIMITS, widths=WIDTHS):
+    written = []
+    for width in widths:
+        paths_here = paths if paths and abs(width - W_REF) < 1e-9 else {kind: table_path(kind, width) for kind in KINDS}
+        tables = sweep(folder, pdk_root=pdk_root, pdk=pdk, limits=limits, width=width)
+        for kind in KINDS:
+            write_table(paths_here[kind], FIELDS, tables[kind], note(kind, width), command=COMMAND)
+            written.append(paths_here[kind])
+    reference = paths or TABLES
+    plot({kind: read(kind, reference[kind]) for kind in KINDS}, figure)
+    return written + [figure]
+
+
+def read_all(widths=WIDTHS):
+    """Every table, keyed by device type and width."""
+    return {(kind, width): read(kind, table_path(kind, width)) for kind in KINDS for width in widths}

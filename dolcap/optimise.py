@@ -4,7 +4,7 @@ import time
 import numpy as np
 from scipy import optimize
 
-from dolcap import comparator
+from dolcap import comparator, gmid
 
 LENGTHS = (0.5, 1.0, 2.0, 4.0, 8.0)
 W_MIN = 0.42
@@ -42,10 +42,15 @@ def stage(model, corner, lengths, values, budgets, network=None):
     network = network or NETWORK
     side = values["current"] / 2
     diode = side / (1 + CROSS)
-    devices = model.devices(corner, [("nfet", 2 * values["w_in"], lengths["input"], side),
-                                     ("pfet", DIODE_UNITS * values["w_load"], lengths["load"], diode),
-                                     ("pfet", CROSS * DIODE_UNITS * values["w_load"], lengths["load"], side - diode)])
-    pair, load, cross = devices
+    cross_units = round(CROSS * DIODE_UNITS)
+    counts = (2, DIODE_UNITS, cross_units)
+
+    # one finger or unit of each, as drawn, scaled by how many stand in parallel
+    fingers = model.devices(corner, [("nfet", values["w_in"], lengths["input"], side / 2),
+                                     ("pfet", values["w_load"], lengths["load"], diode / DIODE_UNITS),
+                                     ("pfet", values["w_load"], lengths["load"], (side - diode) / cross_units)])
+    pair, load, cross = ({name: (value if name == "vgs" else value * count) for name, value in finger.items()}
+                         for finger, count in zip(fingers, counts))
     conductance = load["gm"] - cross["gm"] + pair["gds"] + load["gds"] + cross["gds"]
     gain = pair["gm"] / conductance
 
@@ -234,13 +239,15 @@ def infeasible_constraint(model, corners, budgets, mim_ff_um2, lengths, network=
 
 
 class TableModel:
-    """Device figures interpolated from the gm/ID tables at a given current, by ID/W on each curve."""
+    """Device figures interpolated from the gm/ID tables at a given current: by ID/W along each curve,
+    then in log W between the two swept widths around the device's own."""
 
     def __init__(self, tables):
         self.curves = {}
-        for kind, rows in tables.items():
+        for key, rows in tables.items():
+            kind, width = key if isinstance(key, tuple) else (key, gmid.W_REF)
             for row in rows:
-                self.curves.setdefault((kind, row["corner"], row["l_um"]), []).append(row)
+                self.curves.setdefault((kind, row["corner"], row["l_um"], float(width)), []).append(row)
         for key, rows in self.curves.items():
             rows.sort(key=lambda row: row["vgs_v"])
             current = np.array([row["id_a_um"] for row in rows])
@@ -254,31 +261,47 @@ class TableModel:
                    for name in ("vgs_v", "gm_s_um", "gds_s_um", "cgg_f_um", "cgd_f_um")},
             }
 
-    def curve(self, corner, kind, l):
-        key = (kind, corner["name"], float(l))
-        if key not in self.curves:
+    def widths(self, corner, kind, l):
+        found = sorted(width for each, name, length, width in self.curves
+                       if each == kind and name == corner["name"] and length == float(l))
+        if not found:
             raise OptimiseError(f"gm/ID table: no {kind} L = {l:g} um at corner {corner['name']}")
-        return self.curves[key]
+        return found
+
+    def curve(self, corner, kind, l, width=None):
+        widths = self.widths(corner, kind, l)
+        chosen = min(widths, key=lambda each: abs(math.log(each / (width or gmid.W_REF))))
+        return self.curves[(kind, corner["name"], float(l), chosen)]
+
+    def per_width(self, corner, kind, l, width, density):
+        curve = self.curves[(kind, corner["name"], float(l), width)]
+        level = math.log(density)
+        if not curve["log_id"][0] <= level <= curve["log_id"][-1]:
+            raise OptimiseError(f"{kind} L = {l:g} um at {corner['name']}: {density:.3g} A/um is outside the table")
+        return {name: float(np.interp(level, curve["log_id"], curve[name]))
+                for name in ("gm_s_um", "gds_s_um", "cgg_f_um", "cgd_f_um", "vgs_v")}
 
     def device(self, corner, kind, w, l, current):
-        curve = self.curve(corner, kind, l)
-        density = math.log(current / w)
-        if not curve["log_id"][0] <= density <= curve["log_id"][-1]:
-            raise OptimiseError(f"{kind} L = {l:g} um at {corner['name']}: {current / w:.3g} A/um is outside the table")
-
-        def at(name):
-            return float(np.interp(density, curve["log_id"], curve[name]))
-
-        per_amp = current / math.exp(density)
-        return {"gm": at("gm_s_um") * per_amp, "gds": at("gds_s_um") * per_amp, "cgg": at("cgg_f_um") * w,
-                "cgd": at("cgd_f_um") * w, "vgs": at("vgs_v")}
+        widths = self.widths(corner, kind, l)
+        density = current / w
+        low = max([each for each in widths if each <= w] or [widths[0]])
+        high = min([each for each in widths if each >= w] or [widths[-1]])
+        below = self.per_width(corner, kind, l, low, density)
+        if high == low:
+            figures = below
+        else:
+            above = self.per_width(corner, kind, l, high, density)
+            share = math.log(w / low) / math.log(high / low)
+            figures = {name: below[name] + share * (above[name] - below[name]) for name in below}
+        return {"gm": figures["gm_s_um"] * w, "gds": figures["gds_s_um"] * w, "cgg": figures["cgg_f_um"] * w,
+                "cgd": figures["cgd_f_um"] * w, "vgs": figures["vgs_v"]}
 
     def devices(self, corner, requests):
         return [self.device(corner, kind, w, l, current) for kind, w, l, current in requests]
 
     def cox(self, corner):
         """Gate capacitance per um2 of the nfet in strong inversion, from the longest curve."""
-        longest = max(l for kind, name, l in self.curves if kind == "nfet" and name == corner["name"])
+        longest = max(l for kind, name, l, _ in self.curves if kind == "nfet" and name == corner["name"])
         return float(self.curve(corner, "nfet", longest)["cgg_f_um"][-1] / longest)
 
     def width_at(self, corner, kind, l, gm_id, current):

@@ -293,7 +293,7 @@ def size(facts=None, parasitics_path=PARASITICS):
         corners = switchtables.corners()
         sizing["switches"] = switches.size(figures, switchtables.read_leakage(), switchtables.read_resistance(),
                                            corners)
-        tables = {kind: gmid.read(kind) for kind in gmid.KINDS}
+        tables = gmid.read_all()
         sizing["preamp"] = optimise.size(tables, corners, sizing["switches"]["timing"], predicted["dac_power_nw"],
                                          sizing["switches"]["predicted"]["ktc_uv"], law, figures.get("preamp"))
     return rounded(sizing)

@@ -175,7 +175,9 @@ def test_preamp_tables_carry_the_run(tmp_path, monkeypatch):
     assert "port  direction  layer" in text and "BIAS  input" in text
     assert "input  input pair          M1A, M2A, M2B, M1B" in text
     assert "gain of each stage              at least 9.78" in text
-    assert "tt       10.98  12.07" in text
+    gain = json.loads((ROOT / "designs/sar_core/sizing.json").read_text())["preamp"]["predicted"]["corners"][0]
+    assert gain["corner"] == "tt"
+    assert f"tt       {gain['gain']:.2f}  {gain['gain'] * PREAMP_FACTORS['gain'][1]:.2f}" in text
     assert "drawn sar_preamp, transistors only          1296.4" in text
     assert f".. figure:: {plot}" in text
     assert "``dolcap benchmark preamp`` has not been\nrun" in text

@@ -115,3 +115,24 @@ def test_bias_off_the_table_fails():
         model.device({"name": "tt"}, "nfet", 1.0, 2.0, 1.0)
     with pytest.raises(optimise.OptimiseError, match="no nfet L = 3 um at corner nocorner"):
         model.device({"name": "nocorner"}, "nfet", 1.0, 3.0, 1e-7)
+
+
+def test_table_model_between_widths():
+    """At a swept width the model reads that width's table; between two it lies between them."""
+    tables = {("nfet", width): gmid.read("nfet", ROOT / gmid.table_path("nfet", width)) for width in (1.0, 2.5)}
+    model = optimise.TableModel(tables)
+    corner = {"name": "tt"}
+    density = 50e-9
+    narrow = model.device(corner, "nfet", 1.0, 2.0, density * 1.0)["gm"] / 1.0
+    wide = model.device(corner, "nfet", 2.5, 2.0, density * 2.5)["gm"] / 2.5
+    middle = model.device(corner, "nfet", 1.6, 2.0, density * 1.6)["gm"] / 1.6
+    assert narrow != wide and min(narrow, wide) < middle < max(narrow, wide)
+    rows = [row for row in tables[("nfet", 2.5)] if row["corner"] == "tt" and row["l_um"] == 2.0
+            and row["vgs_v"] == 0.8]
+    at_row = model.device(corner, "nfet", 2.5, 2.0, rows[0]["id_a_um"] * 2.5)
+    assert at_row["gm"] == pytest.approx(rows[0]["gm_s_um"] * 2.5, rel=1e-6)
+
+
+def test_every_width_table_is_committed():
+    tables = gmid.read_all()
+    assert sorted(tables) == sorted((kind, width) for kind in gmid.KINDS for width in gmid.WIDTHS)
