@@ -64,10 +64,11 @@ step                                               CPU (min)   wall (min)
 the switches and the preamplifier
 `dolcap size sar` alone                            1.79        0.45
 `dolcap switch-tables`                             0.93        0.92
-`dolcap tables` (gm/ID)                            0.32        0.31
+`dolcap tables` (gm/ID), one width                 0.32        0.31
 =================================================  ==========  ==========
 
-All four were timed with ``time`` on 2026-12-25. `dolcap size sar` runs the pedestal search
+All four were timed with ``time`` on 2026-12-25. `dolcap tables` now sweeps three widths, so it
+takes about three times the figure given for one. `dolcap size sar` runs the pedestal search
 (18 candidate input gates at 5 corners, one ngspice run a corner in parallel) and the MIM
 capacitance at each capacitance corner, besides the yield estimates and the area minimum of the
 preamplifier, which takes under a second (2,375 evaluations over 25 pairs of lengths). The
@@ -76,4 +77,5 @@ pytest suite repeats the sizing once.
 The benchmark of the area minimum, the preamplifier sized once on the gm/ID tables and once with
 an ngspice sweep of the very devices at every evaluation, is kept in
 designs/sar_core/preamp_benchmark.json by ``dolcap benchmark preamp``; doc/sar_core.rst gives
-its two times, evaluations and areas.
+its two times, evaluations and areas. It took 51 minutes of wall time, nearly all of it in 3,950
+ngspice runs of 5 to 9 devices, five at a time, and is not part of any target.

@@ -321,3 +321,15 @@ signoff" were ngspice runs of benches/sar_core/preamp.sp on the schematic netlis
      - The optimiser interpolates each curve by ID/W, which rises with VGS everywhere above the
        subthreshold floor.
      - tests/test_optimise.py (a table point read back), tests/test_gmid.py.
+   * - P4
+     - serious
+     - The first benchmark read the tables at W = 1 um and gave the ngspice side one device as wide
+       as all the fingers of a group (4.5 um for the quad's side). The gain constraint binds where
+       the input's gm/ID is nearly flat, so 2 to 3 % of gm/ID moved the input width by a third: the
+       two areas came out 9.4 % apart (``dolcap benchmark preamp`` outside CI, 653 s against
+       0.031 s).
+     - The gm/ID tables are swept at W = 0.42, 1 and 2.5 um, and both models read each finger or unit
+       as drawn, interpolating in log W between the tables either side of it.
+     - tests/test_optimise.py (a table read between two widths). The second benchmark's ngspice
+       search did not converge (1287 evaluations, its last point misses a budget), so the 5 %
+       agreement stays open in the row dolcap:preamp_sizing.

@@ -986,15 +986,19 @@ def preamp_section(sizing_path, report_path, runs="build/signoff/sar_core/spec",
             f"run, as there is no {benchmark_path}, so the time that the tables save is not known.")]
     else:
         fast, slow = benchmark_result["tables"], benchmark_result["ngspice"]
+        used = benchmark_result.get("network")
+        wiring_note = (f"Both searches take the design network, {used['wire_ff']:.2f} fF of output wiring and an AZ "
+                       f"bottom plate of {used['az_bottom']:g} of C_AZ." if used else
+                       f"Both searches take the tool's estimate of {optimise.WIRE_FF:g} fF of output wiring, not "
+                       "the extracted one, so their areas are not the sizing's.")
         runs_text = f", in {slow['ngspice_runs']} ngspice runs" if "ngspice_runs" in slow else ""
         cores = (f" on a machine with {benchmark_result['machine_cores']} cores"
                  if "machine_cores" in benchmark_result else "")
         benchmark_text = [
             paragraph(
                 f"``{benchmark.COMMAND}`` ran the search at the chosen lengths once on the tables and once with "
-                f"an ngspice sweep of the very devices at every call{runs_text}{cores}. Both searches take the "
-                f"tool's estimate of {optimise.WIRE_FF:g} fF of output wiring, not the extracted one, so their "
-                f"areas are not the sizing's. Figures from {benchmark_path} sha256 {digest(benchmark_path)}:"),
+                f"an ngspice sweep of the very devices, one finger or unit at a time, at every call{runs_text}"
+                f"{cores}. {wiring_note} Figures from {benchmark_path} sha256 {digest(benchmark_path)}:"),
             table(["model", "seconds", "evaluations", "area (um2)", "feasible"], [
                 ["gm/ID tables", f"{fast['seconds']:.3g}", fast["evaluations"], f"{fast['area_um2']:.2f}",
                  "yes" if fast["feasible"] else "no"],
@@ -1003,7 +1007,11 @@ def preamp_section(sizing_path, report_path, runs="build/signoff/sar_core/spec",
             ]),
             paragraph(
                 f"The tables are {benchmark_result['speedup']:.0f} times faster, and their area is "
-                f"{(fast['area_um2'] / slow['area_um2'] - 1) * 100:+.2f} % from the one found with ngspice."),
+                f"{(fast['area_um2'] / slow['area_um2'] - 1) * 100:+.2f} % from the one found with ngspice."
+                + ("" if slow["feasible"] else
+                   " The search with ngspice in the loop ended at a point that misses a budget, so this "
+                   "comparison of areas is not a like-for-like one, and the benchmark does not show the two "
+                   "areas within 5 %.")),
         ]
 
     # figures at the drawn sizes, design network beside bench network
