@@ -49,9 +49,9 @@ after `make views`.
 The whole of CI
 ---------------
 
-`.ci/run` on a clean clone of commit 5922aca, with CI=true and the Python environment installed
-from PyPI, took 5.0 minutes of wall time and 13.8 CPU minutes here (/usr/bin/time), and ended
-SIGNOFF OPEN for both configurations, with 335 tests passed. On 2 cores that is about 7 minutes
+`.ci/run` on a clean clone of commit 2b3fcfd, with CI=true and the Python environment installed
+from PyPI, took 5.4 minutes of wall time and 14.6 CPU minutes here (/usr/bin/time), and ended
+SIGNOFF OPEN for both configurations, with 344 tests passed. On 2 cores that is about 8 minutes
 of wall time, within the 45.
 
 Steps outside CI
