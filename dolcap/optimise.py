@@ -34,7 +34,7 @@ class OptimiseError(ValueError):
     pass
 
 
-def stage(model, corner, lengths, values, budgets, network=None):
+def stage(model, corner, lengths, values, network=None):
     """Small-signal figures of one preamplifier at one corner, the next stage and AZ capacitor behind it.
 
     network holds the output wiring (wire_ff) and the AZ capacitor's bottom-plate share (az_bottom).
@@ -141,7 +141,7 @@ def search(model, corners, budgets, lengths, mim_ff_um2, start=None, network=Non
         out = []
         for corner in corners:
             try:
-                out += [value - MARGIN for value in margins(stage(model, corner, lengths, values, budgets, network),
+                out += [value - MARGIN for value in margins(stage(model, corner, lengths, values, network),
                                                             budgets).values()]
             except OptimiseError:
                 # a bias off the table's ends counts as far from every budget
@@ -201,7 +201,7 @@ def report(model, corners, budgets, best, network=None):
     """Figures at every corner, the worst corner of each, and the constraint with the least margin."""
     per_corner = []
     for corner in corners:
-        figures = stage(model, corner, best["lengths"], best["values"], budgets, network)
+        figures = stage(model, corner, best["lengths"], best["values"], network)
         per_corner.append({"corner": corner["name"], **{key: float(value) for key, value in figures.items()},
                            "margins": {key: float(value) for key, value in margins(figures, budgets).items()}})
     least = {}
@@ -228,7 +228,7 @@ def infeasible_constraint(model, corners, budgets, mim_ff_um2, lengths, network=
         for l_load in lengths:
             for corner in corners:
                 try:
-                    figures = stage(model, corner, {"input": l_in, "load": l_load}, generous, budgets, network)
+                    figures = stage(model, corner, {"input": l_in, "load": l_load}, generous, network)
                 except OptimiseError:
                     continue
                 for name, value in margins(figures, budgets).items():

@@ -127,9 +127,14 @@ def inverse(matrix):
         raise SwitchError(str(error)) from None
 
 
+def matching(rows, corner, kind, size):
+    """Rows of a table at the corner for one device type and size {'w', 'l'}."""
+    return [row for row in rows if row["corner"] == corner and row["type"] == kind
+            and abs(row["w_um"] - size["w"]) < 1e-6 and abs(row["l_um"] - size["l"]) < 1e-6]
+
+
 def lookup(rows, corner, kind, w, l, key):
-    found = [row for row in rows if row["corner"] == corner and row["type"] == kind
-             and abs(row["w_um"] - w) < 1e-6 and abs(row["l_um"] - l) < 1e-6]
+    found = matching(rows, corner, kind, {"w": w, "l": l})
     if not found:
         raise SwitchError(f"leakage table: no {kind} w = {w} l = {l} at {corner}")
     return found[0][key]
@@ -240,9 +245,7 @@ def choose(rows, corners, figures, hold, search=None, hot="ff_hot", width=0.42, 
 def gate_resistance(rows, corner, sizes, n_group, p_group):
     """Worst on-resistance over the pass voltages of a transmission gate (ohm) and where it is."""
     def curve(group, kind):
-        w, l = sizes[group]["w"], sizes[group]["l"]
-        return {row["pass_v"]: row["ron_ohm"] for row in rows if row["corner"] == corner and row["type"] == kind
-                and abs(row["w_um"] - w) < 1e-6 and abs(row["l_um"] - l) < 1e-6}
+        return {row["pass_v"]: row["ron_ohm"] for row in matching(rows, corner, kind, sizes[group])}
 
     n, p = curve(n_group, "nfet"), curve(p_group, "pfet")
     if not n or set(n) != set(p):
@@ -253,9 +256,8 @@ def gate_resistance(rows, corner, sizes, n_group, p_group):
 
 
 def on_resistance(rows, corner, kind, size, volts):
-    for row in rows:
-        if (row["corner"] == corner and row["type"] == kind and abs(row["w_um"] - size["w"]) < 1e-6
-                and abs(row["l_um"] - size["l"]) < 1e-6 and abs(row["pass_v"] - volts) < 1e-6):
+    for row in matching(rows, corner, kind, size):
+        if abs(row["pass_v"] - volts) < 1e-6:
             return row["ron_ohm"]
     raise SwitchError(f"on-resistance table: no {kind} w = {size['w']} l = {size['l']} at {volts} V, {corner}")
 

@@ -263,3 +263,32 @@ def test_settle_bench_runs_the_bit_cycle():
     text = (ROOT / "benches/sar_core/settle.sp").read_text()
     half = re.search(r"msb_half find v\(offset\) at=([\d.]+)u", text).group(1)
     assert float(half) == pytest.approx(values["tmsb"] + switches.BIT_CYCLE_US / 2 + 0.01, abs=1e-9)
+
+
+def test_hold_bench_reads_inside_the_hold():
+    """The reading times written in the hold deck's control block follow the sizing's timing."""
+    timing = switches.timing()
+    text = (ROOT / "benches/sar_core/hold.sp").read_text()
+    scale = re.search(r"let scale = \(([\d.]+)u - ([\d.]+)u\) / \(([\d.]+)u - ([\d.]+)u\)", text).groups()
+    held = float(re.search(r"meas tran held find v\(offset\) at=([\d.]+)u", text).group(1))
+    closed = float(re.search(r"meas tran closed find v\(offset\) at=([\d.]+)u", text).group(1))
+    last, opened = timing["phases_us"]["conversion"][1], timing["phases_us"]["sample"][1]
+    assert float(scale[0]) - float(scale[1]) == pytest.approx(timing["hold_x_us"])
+    assert (float(scale[0]), float(scale[1])) == (last, opened)
+    assert (float(scale[2]), float(scale[3])) == (closed, held)
+    first_decision = timing["bit_cycles_us"][0][1]
+    assert first_decision < held < closed < last
+
+
+def test_sample_bench_keeps_the_timing_gap():
+    """The isolation gate closes the sizing's gap after the input gate opens, the comparator input
+    released between them."""
+    text = (ROOT / "benches/sar_core/sample.sp").read_text()
+    opens = float(re.search(r"vsamp samp 0 pwl\(.* ([\d.]+)u \{vdd\} ([\d.]+)u 0\)", text).group(1))
+    closes = float(re.search(r"vconv conv 0 pwl\(0 0 ([\d.]+)u", text).group(1))
+    released = float(re.search(r"vazhold azhold 0 pwl\(0 \{vdd\} ([\d.]+)u", text).group(1))
+    read = float(re.search(r"meas tran opened find v\(pedestal\) at=([\d.]+)u", text).group(1))
+    decided = float(re.search(r"meas tran decided find v\(pedestal\) at=([\d.]+)u", text).group(1))
+    assert closes - opens == pytest.approx(switches.GAP_US)
+    assert opens < released < closes and opens < read < closes
+    assert decided == pytest.approx(closes + switches.BIT_CYCLE_US, abs=0.01)
