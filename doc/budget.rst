@@ -77,5 +77,9 @@ pytest suite repeats the sizing once.
 The benchmark of the area minimum, the preamplifier sized once on the gm/ID tables and once with
 an ngspice sweep of the very devices at every evaluation, is kept in
 designs/sar_core/preamp_benchmark.json by ``dolcap benchmark preamp``; doc/sar_core.rst gives
-its two times, evaluations and areas. It took 51 minutes of wall time, nearly all of it in 3,950
-ngspice runs of 5 to 9 devices, five at a time, and is not part of any target.
+its two times, evaluations and areas. The run of 2026-12-25 took 131 s of wall time with ngspice in
+the loop (77 evaluations, 205 ngspice runs of 3 devices, five at a time, 599 s of processor time)
+against 0.019 s on the tables (45 evaluations): 7,016 times by wall time, and the two areas 118.42
+and 118.40 um2, both feasible. It is not part of any target. The run before it took 51 minutes
+and did not converge, because its deck wrote the widths too coarsely for SLSQP's step (design
+review, preamplifier findings, P5).

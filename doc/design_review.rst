@@ -331,5 +331,18 @@ signoff" were ngspice runs of benches/sar_core/preamp.sp on the schematic netlis
      - The gm/ID tables are swept at W = 0.42, 1 and 2.5 um, and both models read each finger or unit
        as drawn, interpolating in log W between the tables either side of it.
      - tests/test_optimise.py (a table read between two widths). The second benchmark's ngspice
-       search did not converge (1287 evaluations, its last point misses a budget), so the 5 %
-       agreement stays open in the row dolcap:preamp_sizing.
+       search did not converge (1287 evaluations, its last point misses a budget); P5 gives why.
+   * - P5
+     - serious
+     - The benchmark's deck wrote each width with six significant digits, and SLSQP's own
+       finite-difference step (1.5e-8 in log10 of a size) is far below that, so the ngspice search
+       saw no slope in either width and ended after 1287 evaluations at a point that misses a
+       budget (second benchmark, 3,067 s). Written with twelve digits, a step of 3e-8 still moved
+       the gain by about as much as ngspice's solution noise (3e-9 of it, with either sign).
+     - The deck writes widths with twelve significant digits, and both of the benchmark's searches
+       take a finite-difference step of 1e-4 in log10 of each size. The sizing's own search on the
+       tables keeps scipy's step.
+     - tests/test_benchmark.py (a step reaches the netlist; the ngspice sweep against the tables at
+       W = 1 um); tests/test_optimise.py (the longer step on the tables ends at the sizing's
+       minimum). The third benchmark: both searches end feasible, 0.02 % apart in area
+       (designs/sar_core/preamp_benchmark.json, doc/budget.rst).

@@ -2,6 +2,7 @@ import json
 import math
 import os
 import pathlib
+import resource
 import subprocess
 import time
 
@@ -17,8 +18,8 @@ COMMAND = "dolcap benchmark preamp"
 class NgspiceModel:
     """Device figures from an ngspice sweep of the very device at every call, for the benchmark."""
 
-    def __init__(self, corners, folder="build/benchmark", pdk_root=None):
-        self.library = gmid.library(pdk_root)
+    def __init__(self, corners, folder="build/benchmark", pdk_root=None, pdk=None):
+        self.library = gmid.library(pdk_root, pdk)
         self.corners = corners
         self.folder = pathlib.Path(folder)
         self.runs = 0
@@ -32,7 +33,7 @@ class NgspiceModel:
                  f"vdrainp dp 0 {-vdd / 2:g}"]
         names = []
         for index, (kind, w, l) in enumerate(requests, start=1):
-            lines.append(f"x{kind[0]}{index} d{kind[0]} g{kind[0]} 0 0 {gmid.switches.MODELS[kind]} L={l:g} W={w:.6g} nf=1")
+            lines.append(f"x{kind[0]}{index} d{kind[0]} g{kind[0]} 0 0 {gmid.switches.MODELS[kind]} L={l:g} W={w:.12g} nf=1")
             names += [gmid.vector(kind, index, quantity) for quantity in gmid.QUANTITIES]
         lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                   "save " + " ".join(names), f"dc vgate 0 {vdd:.6g} {vdd / count:.9g}",
@@ -114,21 +115,26 @@ def run(sizing_path="designs/sar_core/sizing.json", out=OUT, folder="build/bench
     tables = optimise.TableModel(gmid.read_all())
 
     began = time.perf_counter()
-    fast = optimise.search(tables, corners, budgets, lengths, mim, network=network)
+    fast = optimise.search(tables, corners, budgets, lengths, mim, network=network, step=optimise.NGSPICE_STEP)
     table_seconds = time.perf_counter() - began
 
     model = NgspiceModel(corners, folder)
     began = time.perf_counter()
-    slow = optimise.search(model, corners, budgets, lengths, mim, network=network)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    slow = optimise.search(model, corners, budgets, lengths, mim, network=network, step=optimise.NGSPICE_STEP)
     ngspice_seconds = time.perf_counter() - began
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_seconds = (after.ru_utime - children.ru_utime) + (after.ru_stime - children.ru_stime)
 
     result = {
         "generator": COMMAND,
         "lengths_um": lengths,
         "network": network,
+        "step_log10": optimise.NGSPICE_STEP,
         "tables": {"seconds": table_seconds, "evaluations": fast["evaluations"], "area_um2": fast["area_um2"],
                    "feasible": fast["feasible"], "values": fast["values"]},
         "ngspice": {"seconds": ngspice_seconds, "evaluations": slow["evaluations"], "ngspice_runs": model.runs,
+                    "ngspice_cpu_seconds": cpu_seconds,
                     "area_um2": slow["area_um2"], "feasible": slow["feasible"], "values": slow["values"]},
         "speedup": ngspice_seconds / table_seconds,
         "area_difference_pct": (fast["area_um2"] / slow["area_um2"] - 1) * 100,

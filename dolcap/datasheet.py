@@ -991,14 +991,21 @@ def preamp_section(sizing_path, report_path, runs="build/signoff/sar_core/spec",
                        f"bottom plate of {used['az_bottom']:g} of C_AZ." if used else
                        f"Both searches take the tool's estimate of {optimise.WIRE_FF:g} fF of output wiring, not "
                        "the extracted one, so their areas are not the sizing's.")
-        runs_text = f", in {slow['ngspice_runs']} ngspice runs" if "ngspice_runs" in slow else ""
+        runs_text = (f", in {slow['ngspice_runs']} ngspice runs, one a corner and five at a time"
+                     if "ngspice_runs" in slow else "")
         cores = (f" on a machine with {benchmark_result['machine_cores']} cores"
                  if "machine_cores" in benchmark_result else "")
+        cpu_text = (f" The ngspice runs took {slow['ngspice_cpu_seconds']:.0f} s of processor time in all."
+                    if "ngspice_cpu_seconds" in slow else "")
+        step_text = (f" Both take SLSQP's finite-difference step as {benchmark_result['step_log10']:g} in log10 of "
+                     "each size, longer than scipy's own, which is below ngspice's solution noise."
+                     if "step_log10" in benchmark_result else "")
         benchmark_text = [
             paragraph(
                 f"``{benchmark.COMMAND}`` ran the search at the chosen lengths once on the tables and once with "
                 f"an ngspice sweep of the very devices, one finger or unit at a time, at every call{runs_text}"
-                f"{cores}. {wiring_note} Figures from {benchmark_path} sha256 {digest(benchmark_path)}:"),
+                f"{cores}. {wiring_note}{step_text}{cpu_text} Figures from {benchmark_path} sha256 "
+                f"{digest(benchmark_path)}:"),
             table(["model", "seconds", "evaluations", "area (um2)", "feasible"], [
                 ["gm/ID tables", f"{fast['seconds']:.3g}", fast["evaluations"], f"{fast['area_um2']:.2f}",
                  "yes" if fast["feasible"] else "no"],
@@ -1008,10 +1015,13 @@ def preamp_section(sizing_path, report_path, runs="build/signoff/sar_core/spec",
             paragraph(
                 f"The tables are {benchmark_result['speedup']:.0f} times faster, and their area is "
                 f"{(fast['area_um2'] / slow['area_um2'] - 1) * 100:+.2f} % from the one found with ngspice."
-                + ("" if slow["feasible"] else
-                   " The search with ngspice in the loop ended at a point that misses a budget, so this "
+                + (" The search with ngspice in the loop ended at a point that misses a budget, so this "
                    "comparison of areas is not a like-for-like one, and the benchmark does not show the two "
-                   "areas within 5 %.")),
+                   "areas within 5 %." if not slow["feasible"] else
+                   " Both end at points that hold every budget, and the areas are more than 5 % apart."
+                   if abs(fast["area_um2"] / slow["area_um2"] - 1) > 0.05 else
+                   " Both end at points that hold every budget, within the 5 % of area that the tables are "
+                   "built for.")),
         ]
 
     # figures at the drawn sizes, design network beside bench network

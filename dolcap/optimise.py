@@ -24,6 +24,9 @@ GRID = 0.005
 BINDING = 0.02                   # a constraint within 2 % of its budget binds
 # the minimiser keeps 1 % over every budget, so that the sizes rounded to the grid still hold
 MARGIN = 0.01
+# SLSQP's finite-difference step for a search that calls ngspice, in log10 of each size (0.023 %):
+# scipy's own step (1.5e-8) is below the solution noise of ngspice's figures, about 3e-9 of the gain
+NGSPICE_STEP = 1e-4
 NAMES = ("w_in", "w_load", "current", "c_az")
 MARGINS = ("gain", "bandwidth", "noise", "current", "switch_offset", "tail_headroom", "pair_headroom")
 BOUNDS = {"w_in": (W_MIN, W_MAX), "w_load": (W_MIN, W_MAX), "current": (1e-9, 20e-6),
@@ -123,8 +126,11 @@ def worst(results, key, sense="min"):
     return pick(results, key=lambda entry: entry[key])
 
 
-def search(model, corners, budgets, lengths, mim_ff_um2, start=None, network=None):
-    """Least area at these lengths that holds every budget at every corner (scipy SLSQP on log sizes)."""
+def search(model, corners, budgets, lengths, mim_ff_um2, start=None, network=None, step=None):
+    """Least area at these lengths that holds every budget at every corner (scipy SLSQP on log sizes).
+
+    step is SLSQP's finite-difference step in log10 of each size; None keeps scipy's own.
+    """
     typical = [corner for corner in corners if corner["name"] == "tt"][0]
     calls = {"count": 0}
 
@@ -153,7 +159,7 @@ def search(model, corners, budgets, lengths, mim_ff_um2, start=None, network=Non
     bounds = [tuple(np.log10(BOUNDS[name])) for name in NAMES]
     result = optimize.minimize(objective, x0, method="SLSQP", bounds=bounds,
                                constraints=[{"type": "ineq", "fun": constraints}],
-                               options={"maxiter": 200, "ftol": 1e-6})
+                               options={"maxiter": 200, "ftol": 1e-6, **({"eps": step} if step else {})})
     values = {name: float(value) for name, value in unpack(result.x).items()}
     slack = constraints(result.x)
     return {"values": values, "area_um2": float(objective(result.x)), "feasible": bool(slack.min() >= -1e-6),

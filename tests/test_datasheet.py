@@ -183,16 +183,30 @@ def test_preamp_tables_carry_the_run(tmp_path, monkeypatch):
     assert "``dolcap benchmark preamp`` has not been\nrun" in text
 
 
-def test_preamp_benchmark_is_tabled(tmp_path, monkeypatch):
+@pytest.mark.parametrize("slow_area, feasible, verdict", [
+    (111.0, True, "within the 5 % of area"),
+    (115.7, True, "within the 5 % of area"),        # 4.93 % apart
+    (115.8, True, "more than 5 % apart"),            # 5.01 % apart
+    (104.7, True, "more than 5 % apart"),            # the tables' area the larger, by 5.06 %
+    (111.0, False, "misses a budget"),
+])
+def test_preamp_benchmark_is_tabled(tmp_path, monkeypatch, slow_area, feasible, verdict):
     runs, path, plot = preamp_run(tmp_path)
     (tmp_path / "preamp_benchmark.json").write_text(json.dumps({
+        "step_log10": 1e-4,
         "tables": {"seconds": 2.5, "evaluations": 80, "area_um2": 110.0, "feasible": True},
-        "ngspice": {"seconds": 900.0, "evaluations": 80, "ngspice_runs": 400, "area_um2": 111.0, "feasible": True},
+        "ngspice": {"seconds": 900.0, "evaluations": 80, "ngspice_runs": 400, "ngspice_cpu_seconds": 4000.0,
+                    "area_um2": slow_area, "feasible": feasible},
         "speedup": 360.0}))
     monkeypatch.chdir(ROOT)
-    text = "\n".join(datasheet.preamp_section(ROOT / "designs/sar_core/sizing.json", path, runs, figure=plot,
-                                              benchmark_path=tmp_path / "preamp_benchmark.json"))
-    assert "ngspice in the loop  900" in text and "360 times faster" in text
+    text = " ".join(datasheet.preamp_section(ROOT / "designs/sar_core/sizing.json", path, runs, figure=plot,
+                                             benchmark_path=tmp_path / "preamp_benchmark.json"))
+    flat = " ".join(text.split())
+    assert "ngspice in the loop 900" in flat and "360 times faster" in flat
+    assert "step as 0.0001 in log10" in flat and "4000 s of processor time" in flat
+    assert verdict in flat
+    others = {"within the 5 % of area", "more than 5 % apart", "misses a budget"} - {verdict}
+    assert not any(other in flat for other in others)
 
 
 def test_missing_preamp_log_fails(tmp_path, monkeypatch):

@@ -136,3 +136,18 @@ def test_table_model_between_widths():
 def test_every_width_table_is_committed():
     tables = gmid.read_all()
     assert sorted(tables) == sorted((kind, width) for kind in gmid.KINDS for width in gmid.WIDTHS)
+
+
+def test_the_benchmark_step_finds_the_sizing_minimum():
+    """The benchmark's searches take a finite-difference step of NGSPICE_STEP; on the tables, at the
+    sizing's lengths and network, that step ends at the sizing's own minimum."""
+    sizing = json.loads(SIZING.read_text())
+    section = sizing["preamp"]
+    lengths = {"input": section["sizes"]["input"]["l"], "load": section["sizes"]["load"]["l"]}
+    model = optimise.TableModel(gmid.read_all())
+    found = optimise.search(model, switchtables.corners(), section["budgets"], lengths, sizing["kit"]["mim_ca"]["value"],
+                            network=section["network"]["design"], step=optimise.NGSPICE_STEP)
+    assert found["feasible"]
+    assert found["area_um2"] == pytest.approx(section["optimiser"]["area_um2"], rel=1e-5)
+    for name, value in section["optimiser"]["values"].items():
+        assert found["values"][name] == pytest.approx(value, rel=1e-4), name

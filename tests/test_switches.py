@@ -2,6 +2,7 @@ import json
 import math
 import pathlib
 import re
+import subprocess
 
 import pytest
 
@@ -292,3 +293,34 @@ def test_sample_bench_keeps_the_timing_gap():
     assert closes - opens == pytest.approx(switches.GAP_US)
     assert opens < released < closes and opens < read < closes
     assert decided == pytest.approx(closes + switches.BIT_CYCLE_US, abs=0.01)
+
+
+def test_the_sample_decks_fit_against_the_python_fit(tmp_path):
+    """The sample deck's own straight-line fit, run by ngspice on made-up pedestals with a bow and a
+    step, gives the residual and slope of fit_residual; a swapped sign or a lost 1000 shows here."""
+    deck = (ROOT / "benches/sar_core/sample.sp").read_text()
+    start = deck.index("* straight-line fits")
+    block = deck[start:deck.index("\nprint ", start)]
+    supply = 3.3
+    lsb = supply / 4096
+    inputs = [index * supply / 8 for index in range(9)]
+    pedestals = [2.0 - 0.4 * x + 0.3 * (1 - (2 * x / supply - 1) ** 2) for x in inputs]
+    decisions = [1.0 + 0.1 * x + (0.2 if index == 6 else 0.0) for index, x in enumerate(inputs)]
+    as_vector = lambda values: "(" + ", ".join(f"{value:.12g}" for value in values) + ")"
+    lines = ["* the sample deck's fit on made-up pedestals", "v1 a 0 1", "r1 a 0 1", ".control",
+             "set num_threads=1", "set numdgt=9", "op", f"let supply = {supply}", "let lsb = supply / 4096",
+             "let inputs = vector(9)", "let pedestals = vector(9)", "let decisions = vector(9)"]
+    for name, values in (("inputs", inputs), ("pedestals", pedestals), ("decisions", decisions)):
+        lines += [f"let {name}[{index}] = {value:.12g}" for index, value in enumerate(values)]
+    lines += [block, "print pedestal_residual_lsb pedestal_slope decision_residual_lsb decision_slope",
+              ".endc", ".end", ""]
+    (tmp_path / "fit.sp").write_text("\n".join(lines))
+    result = subprocess.run(["ngspice", "-b", "fit.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout[-2000:]
+    printed = {name: float(value) for name, value in
+               re.findall(r"^\s*(\w+)\s*=\s*(\S+)\s*$", result.stdout, re.MULTILINE)}
+    for name, values in (("pedestal", pedestals), ("decision", decisions)):
+        residual, slope, _ = switches.fit_residual(inputs, values)
+        assert printed[f"{name}_residual_lsb"] == pytest.approx(residual / (lsb * 1000), rel=1e-6), name
+        assert printed[f"{name}_slope"] == pytest.approx(1 + slope / 1000, rel=1e-9), name
+    assert printed["pedestal_residual_lsb"] > 0.1 and printed["decision_residual_lsb"] > 0.1

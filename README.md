@@ -34,7 +34,8 @@ the specification, tables/switch_leakage.csv (off current) and tables/switch_ron
 tables/gmid_pfet.csv that the same target sweeps, by a scipy minimum of its area. The tables are
 committed, and neither `make` nor `make test` sweeps them again. `dolcap benchmark preamp` sizes
 the preamplifier once on the tables and once with ngspice in the loop, and writes the two times to
-designs/sar_core/preamp_benchmark.json; it takes most of an hour and is not part of any target.
+designs/sar_core/preamp_benchmark.json; it takes about two and a half minutes on five cores (run of
+2026-12-25) and is not part of any target.
 
 The tool runs as `.venv/bin/python -m dolcap` from the project root, so that a copy of the
 project with a patched writer (a planted fault) uses its own code.
