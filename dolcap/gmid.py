@@ -4,7 +4,6 @@ import pathlib
 import re
 import subprocess
 
-import numpy as np
 
 from dolcap import switches
 from dolcap.switchtables import LIMITS, TableError, corners, read_table, write_table
@@ -202,22 +201,6 @@ def branch(points):
     while start > 0 and ratios[start - 1] > ratios[start]:
         start -= 1
     return points[start:], ratios[start:]
-
-
-def lookup(rows, corner, l, gm_id):
-    falling, ratios = branch(curve(rows, corner, l))
-    if len(falling) < 2 or not ratios[-1] <= gm_id <= ratios[0]:
-        raise TableError(f"gm/ID = {gm_id:g} /V: outside the table's {ratios[-1]:.4g} to {ratios[0]:.4g} /V "
-                         f"at {corner}, L = {l:g} um")
-    rising = ratios[::-1]
-    result = {}
-    for key in ("id_a_um", "gds_s_um"):
-        values = [max(row[key], 1e-300) for row in falling[::-1]]
-        result[key] = float(np.exp(np.interp(gm_id, rising, np.log(values))))
-    result["gm_s_um"] = gm_id * result["id_a_um"]
-    for key in ("cgg_f_um", "cgd_f_um", "vgs_v"):
-        result[key] = float(np.interp(gm_id, rising, [row[key] for row in falling[::-1]]))
-    return result
 
 
 def plot(tables, path=FIGURE):

@@ -86,8 +86,8 @@ def test_bad_tables_corners_and_kits_fail_in_one_line(tmp_path, monkeypatch):
     fails(gmid.read, "nfet", renamed, match=re.escape(f"{renamed}: columns"))
 
     rows = gmid.read("nfet", NFET)
-    fails(gmid.lookup, rows, "sf_hot", 1.0, 10.0, match="corner 'sf_hot'")
-    fails(gmid.lookup, rows, "tt", 3.0, 10.0, match="L = 3 um")
+    fails(gmid.curve, rows, "sf_hot", 1.0, match="corner 'sf_hot'")
+    fails(gmid.curve, rows, "tt", 3.0, match="L = 3 um")
     fails(gmid.sweep, tmp_path, only=("sf_hot",), match="no corner 'sf_hot'")
     fails(gmid.parse, "Error: unknown subckt\n", None, [], {"vdd": 3.3}, "run.log", match="run.log: ngspice: Error")
 
@@ -96,20 +96,17 @@ def test_bad_tables_corners_and_kits_fail_in_one_line(tmp_path, monkeypatch):
     fails(gmid.sweep, tmp_path, match="no kit 'nokit'")
 
 
-def test_lookup_takes_the_falling_branch():
+def test_the_plotted_branch_starts_at_the_last_peak():
+    """The intrinsic-gain plot draws gm/ID from its last peak up to VDD, where it falls as VGS rises."""
     ratios = (10, 20, 15, 18, 12, 6, 3)
     rows = [{"corner": "tt", "l_um": 1.0, "vgs_v": 0.1 * index, "vds_v": 1.65, "id_a_um": 1e-6 * (index + 1),
              "gm_s_um": ratio * 1e-6 * (index + 1), "gds_s_um": 1e-8, "cgg_f_um": 1e-15, "cgd_f_um": 1e-16}
             for index, ratio in enumerate(ratios)]
-    picked = gmid.lookup(rows, "tt", 1.0, 15.0)
-    assert picked["vgs_v"] == pytest.approx(0.35)
-    assert picked["gm_s_um"] / picked["id_a_um"] == pytest.approx(15.0)
-    fails(gmid.lookup, rows, "tt", 1.0, 19.0, match="gm/ID = 19 /V: outside")
-    fails(gmid.lookup, rows, "tt", 1.0, 2.0, match="gm/ID = 2 /V: outside")
+    falling, found = gmid.branch(rows)
+    assert found == pytest.approx([18, 12, 6, 3])
+    assert falling[0]["vgs_v"] == pytest.approx(0.3)
 
     table = gmid.read("nfet", NFET)
-    falling, _ = gmid.branch(gmid.curve(table, "tt", 1.0))
-    picked = gmid.lookup(table, "tt", 1.0, 10.0)
-    assert falling[0]["vgs_v"] < picked["vgs_v"] < 3.3
-    assert picked["gm_s_um"] / picked["id_a_um"] == pytest.approx(10.0, rel=0.01)
-    fails(gmid.lookup, table, "tt", 1.0, 30.0, match="gm/ID = 30 /V: outside")
+    falling, found = gmid.branch(gmid.curve(table, "tt", 1.0))
+    assert all(later < earlier for earlier, later in zip(found, found[1:]))
+    assert falling[-1]["vgs_v"] == pytest.approx(3.3)
