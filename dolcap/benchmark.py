@@ -26,19 +26,7 @@ class NgspiceModel:
         self.cache = {}
 
     def deck(self, corner, requests):
-        vdd = corner["vdd"]
-        count = gmid.steps(corner)
-        lines = [f"* benchmark sweep at {corner['name']}", f".lib {self.library} {corner['process']}",
-                 f".temp {corner['temp']:g}", "vgate gn 0 0", f"vdrainn dn 0 {vdd / 2:g}", "egate gp 0 gn 0 -1",
-                 f"vdrainp dp 0 {-vdd / 2:g}"]
-        names = []
-        for index, (kind, w, l) in enumerate(requests, start=1):
-            lines.append(f"x{kind[0]}{index} d{kind[0]} g{kind[0]} 0 0 {gmid.switches.MODELS[kind]} L={l:g} W={w:.12g} nf=1")
-            names += [gmid.vector(kind, index, quantity) for quantity in gmid.QUANTITIES]
-        lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                  "save " + " ".join(names), f"dc vgate 0 {vdd:.6g} {vdd / count:.9g}",
-                  "wrdata sweep.txt " + " ".join(names), "quit", ".endc", ".end", ""]
-        return "\n".join(lines), names
+        return gmid.sweep_deck(corner, self.library, requests, f"benchmark sweep at {corner['name']}")
 
     def sweep(self, corner, requests):
         """DC sweeps of every requested device at VDS = VDD/2; a miss runs every corner at once, one

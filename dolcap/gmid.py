@@ -47,26 +47,36 @@ def table_path(kind, width):
     return f"tables/gmid_{kind}_w{f'{width:g}'.replace('.', 'p')}.csv"
 
 
-def deck(corner, lengths, library_path, width=W_REF):
+def swept(lengths, width=W_REF):
+    """The devices of one table deck, in instance order: an nfet and a pfet at each length."""
+    return [(kind, width, l) for l in lengths for kind in KINDS]
+
+
+def sweep_deck(corner, library_path, devices, title):
+    """A DC sweep of VGS from 0 to VDD at VDS = VDD/2 of every (kind, w, l) in devices, one finger
+    each, instance k of them named x<n or p><k>; the deck and the vectors that it writes."""
     vdd = corner["vdd"]
     count = steps(corner)
-    lines = [f"* gm/ID sweep of the 3.3 V nfet and pfet at {corner['name']}",
-             f".lib {library_path} {corner['process']}", f".temp {corner['temp']:g}",
+    lines = [f"* {title}", f".lib {library_path} {corner['process']}", f".temp {corner['temp']:g}",
              "vgate gn 0 0", f"vdrainn dn 0 {vdd / 2:g}"]
 
     # the pfet keeps its source and body at ground, so its gate and drain are driven below it
     lines += ["egate gp 0 gn 0 -1", f"vdrainp dp 0 {-vdd / 2:g}"]
 
+    # twelve digits, so that a search's small step in a width reaches ngspice (design review P5)
     names = []
-    for index, l in enumerate(lengths, start=1):
-        for kind in KINDS:
-            lines.append(f"x{kind[0]}{index} d{kind[0]} g{kind[0]} 0 0 {switches.MODELS[kind]} "
-                         f"L={l:g} W={width:g} nf=1")
-            names += [vector(kind, index, quantity) for quantity in QUANTITIES]
+    for index, (kind, w, l) in enumerate(devices, start=1):
+        lines.append(f"x{kind[0]}{index} d{kind[0]} g{kind[0]} 0 0 {switches.MODELS[kind]} L={l:g} W={w:.12g} nf=1")
+        names += [vector(kind, index, quantity) for quantity in QUANTITIES]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(names), f"dc vgate 0 {vdd:.6g} {vdd / count:.9g}",
               "wrdata sweep.txt " + " ".join(names), "quit", ".endc", ".end", ""]
     return "\n".join(lines), names
+
+
+def deck(corner, lengths, library_path, width=W_REF):
+    return sweep_deck(corner, library_path, swept(lengths, width),
+                      f"gm/ID sweep of the 3.3 V nfet and pfet at {corner['name']}")
 
 
 def parse(log, data, names, corner, source):
@@ -105,19 +115,18 @@ def rows_of(columns, corner, lengths, width=W_REF):
     """Per-um figures of every instance, with the gate and drain capacitances as their totals."""
     vdd, count = corner["vdd"], steps(corner)
     tables = {kind: [] for kind in KINDS}
-    for kind in KINDS:
-        for index, l in enumerate(lengths, start=1):
-            series = {quantity: columns[vector(kind, index, quantity).lower()] for quantity in QUANTITIES}
-            for step in range(count + 1):
-                point = {quantity: series[quantity][step] for quantity in QUANTITIES}
+    for index, (kind, _, l) in enumerate(swept(lengths, width), start=1):
+        series = {quantity: columns[vector(kind, index, quantity).lower()] for quantity in QUANTITIES}
+        for step in range(count + 1):
+            point = {quantity: series[quantity][step] for quantity in QUANTITIES}
 
-                # the model's cgg and cgd leave out the overlaps, and its cgd is the transcapacitance dQg/dVd
-                gate = point["cgg"] + point["cgso"] + point["cgdo"] + point["cgbo"]
-                drain = point["cgdo"] - point["cgd"]
-                tables[kind].append({
-                    "corner": corner["name"], "l_um": float(l), "vgs_v": round(vdd * step / count, 6),
-                    "vds_v": vdd / 2, "id_a_um": abs(point["id"]) / width, "gm_s_um": abs(point["gm"]) / width,
-                    "gds_s_um": abs(point["gds"]) / width, "cgg_f_um": gate / width, "cgd_f_um": drain / width})
+            # the model's cgg and cgd leave out the overlaps, and its cgd is the transcapacitance dQg/dVd
+            gate = point["cgg"] + point["cgso"] + point["cgdo"] + point["cgbo"]
+            drain = point["cgdo"] - point["cgd"]
+            tables[kind].append({
+                "corner": corner["name"], "l_um": float(l), "vgs_v": round(vdd * step / count, 6),
+                "vds_v": vdd / 2, "id_a_um": abs(point["id"]) / width, "gm_s_um": abs(point["gm"]) / width,
+                "gds_s_um": abs(point["gds"]) / width, "cgg_f_um": gate / width, "cgd_f_um": drain / width})
     return tables
 
 
