@@ -66,8 +66,8 @@ def ratios(values, prediction, allowed):
             raise PostError(f"the bench printed no usable {name}")
         expected = prediction[key] * scale
         out[f"{name}_ratio"] = abs(expected - values[name]) / (allowed[tolerance] * abs(values[name]))
-    if "current_ua" not in values:
-        raise PostError("the bench printed no current_ua")
+    if "current_ua" not in values or not math.isfinite(values["current_ua"]) or values["current_ua"] == 0:
+        raise PostError("the bench printed no usable current_ua")
     out["current_ratio"] = abs(prediction["current_a"] * 1e6 - values["current_ua"]) / (
         CURRENT_TOLERANCE * abs(values["current_ua"]))
     out["worst_ratio"] = max(out.values())

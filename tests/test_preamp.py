@@ -55,7 +55,7 @@ def test_ratio_by_hand():
 
 
 @pytest.mark.parametrize("figure, just_past", [("gain", 10.0 / 0.849), ("bandwidth", 1e6 / 0.799),
-                                                ("noise", 150.0 / 0.749)])
+                                                ("noise", 150.0 / 0.749), ("current", 0.5 / 0.9499)])
 def test_just_past_each_tolerance(figure, just_past):
     values = preampbench.ratios(bench(**{figure: just_past}), PREDICTION, ALLOWED)
     assert 1.0 < values["worst_ratio"] < 1.01
@@ -73,6 +73,17 @@ def test_missing_figure_fails():
     values = bench()
     values.pop("noise_uv")
     with pytest.raises(preampbench.PostError, match="no usable noise_uv"):
+        preampbench.ratios(values, PREDICTION, ALLOWED)
+
+
+@pytest.mark.parametrize("current", [float("nan"), 0.0, float("inf")])
+def test_a_garbled_current_fails(current):
+    """A NaN current once left the worst ratio to the other figures, as max() passes over NaN."""
+    with pytest.raises(preampbench.PostError, match="no usable current_ua"):
+        preampbench.ratios(bench(current=current), PREDICTION, ALLOWED)
+    values = bench()
+    values.pop("current_ua")
+    with pytest.raises(preampbench.PostError, match="no usable current_ua"):
         preampbench.ratios(values, PREDICTION, ALLOWED)
 
 
