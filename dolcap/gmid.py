@@ -15,7 +15,7 @@ COMMAND = "dolcap tables"
 LENGTHS = (0.5, 1.0, 2.0, 4.0, 8.0)
 W_REF = 1.0
 # further widths, each in a table of its own, so that a drawn finger is read between two sweeps
-WIDTHS = (0.42, 1.0, 2.5)
+WIDTHS = (0.42, 1.0, 2.5, 5.0)
 STEP = 0.01
 FIELDS = ("corner", "l_um", "vgs_v", "vds_v", "id_a_um", "gm_s_um", "gds_s_um", "cgg_f_um", "cgd_f_um")
 QUANTITIES = ("id", "gm", "gds", "cgg", "cgd", "cgso", "cgdo", "cgbo")

@@ -6,9 +6,10 @@ from scipy import optimize
 
 from dolcap import comparator, gmid
 
-LENGTHS = (0.5, 1.0, 2.0, 4.0, 8.0)
-W_MIN = 0.42
-W_MAX = 10.0
+LENGTHS = gmid.LENGTHS
+# a finger is read only between the narrowest and widest swept tables
+W_MIN = min(gmid.WIDTHS)
+W_MAX = max(gmid.WIDTHS)
 TAIL = {"l": 4.0, "gm_id": 10.0}
 # each side's load is three diode units and two cross-coupled units of one size, so the feedback R
 # is two thirds by construction and the side's conductance is (1 - R) / (1 + R) of the diodes alone
@@ -22,6 +23,7 @@ DRAIN_MARGIN_V = 0.1
 START = {"w_in": 2.0, "w_load": 0.42, "current": 0.3e-6, "c_az": 100e-15}
 GRID = 0.005
 BINDING = 0.02                   # a constraint within 2 % of its budget binds
+FEASIBLE = -1e-6                 # least slack that still counts as feasible
 # the minimiser keeps 1 % over every budget, so that the sizes rounded to the grid still hold
 MARGIN = 0.01
 # SLSQP's finite-difference step for a search that calls ngspice, in log10 of each size (0.023 %):
@@ -161,31 +163,44 @@ def search(model, corners, budgets, lengths, mim_ff_um2, start=None, network=Non
                                constraints=[{"type": "ineq", "fun": constraints}],
                                options={"maxiter": 200, "ftol": 1e-6, **({"eps": step} if step else {})})
     values = {name: float(value) for name, value in unpack(result.x).items()}
-    slack = constraints(result.x)
-    return {"values": values, "area_um2": float(objective(result.x)), "feasible": bool(slack.min() >= -1e-6),
+    return {"values": values, "area_um2": float(objective(result.x)), "feasible": holds(constraints(result.x)),
             "evaluations": calls["count"], "message": result.message}
 
 
+def holds(slack):
+    return bool(min(slack) >= FEASIBLE)
+
+
 def minimum(model, corners, budgets, mim_ff_um2, lengths=LENGTHS, network=None):
-    """The least area over every pair of input and load lengths; which constraint binds, and where."""
+    """The least area over every pair of input and load lengths; which constraint binds, and where.
+
+    A pair whose search stops on an error is kept in failed with its message, and counts apart from
+    the pairs searched.
+    """
     began = time.perf_counter()
-    tried = []
+    tried, failed = [], []
     for l_in in lengths:
         for l_load in lengths:
             chosen = {"input": l_in, "load": l_load}
             try:
                 found = search(model, corners, budgets, chosen, mim_ff_um2, network=network)
-            except OptimiseError:
+            except OptimiseError as error:
+                failed.append({"lengths": chosen, "message": str(error)})
                 continue
             tried.append({"lengths": chosen, **found})
-    feasible = [entry for entry in tried if entry["feasible"]]
-    if not feasible:
+    best = least(tried)
+    if best is None:
         binding = infeasible_constraint(model, corners, budgets, mim_ff_um2, lengths, network)
         raise OptimiseError(f"preamplifier: no size meets the {binding} budget at every corner")
-    best = min(feasible, key=lambda entry: entry["area_um2"])
     return {**best, "evaluations": sum(entry["evaluations"] for entry in tried), "tried": len(tried),
-            "seconds": time.perf_counter() - began, **report(model, corners, budgets, best, network)}
+            "failed": failed, "seconds": time.perf_counter() - began,
+            **report(model, corners, budgets, best, network)}
 
+
+def least(tried):
+    """The feasible search of least area, or None."""
+    feasible = [entry for entry in tried if entry["feasible"]]
+    return min(feasible, key=lambda entry: entry["area_um2"]) if feasible else None
 
 
 def snapped(model, corners, best):
@@ -196,11 +211,16 @@ def snapped(model, corners, best):
 
     values, lengths = best["values"], best["lengths"]
     typical = [corner for corner in corners if corner["name"] == "tt"][0]
-    return {
+    sizes = {
         "input": {"w": up(values["w_in"]), "l": lengths["input"]},
         "load": {"w": up(values["w_load"]), "l": lengths["load"]},
         "tail": {"w": up(tail_width(model, typical, values["current"])), "l": TAIL["l"]},
     }
+
+    # the tail is sized from gm/ID and never read back, so its drawn finger is held to the tables here
+    if sizes["tail"]["w"] > W_MAX:
+        raise OptimiseError(f"tail nfet: W = {sizes['tail']['w']:g} um is past the widest table, {W_MAX:g} um")
+    return sizes
 
 
 def report(model, corners, budgets, best, network=None):
@@ -210,19 +230,24 @@ def report(model, corners, budgets, best, network=None):
         figures = stage(model, corner, best["lengths"], best["values"], network)
         per_corner.append({"corner": corner["name"], **{key: float(value) for key, value in figures.items()},
                            "margins": {key: float(value) for key, value in margins(figures, budgets).items()}})
+    return {
+        "corners": per_corner,
+        "binding": binding(per_corner),
+        "worst": {"gain": worst(per_corner, "gain")["corner"], "bandwidth_hz": worst(per_corner, "bandwidth_hz")["corner"],
+                  "noise_v": worst(per_corner, "noise_v", "max")["corner"]},
+    }
+
+
+def binding(per_corner):
+    """Each constraint within BINDING of its budget at its worst corner, the least margin first."""
     least = {}
     for entry in per_corner:
         for name, value in entry["margins"].items():
             if name not in least or value < least[name][1]:
                 least[name] = (entry["corner"], float(value))
-    binding = sorted(((name, corner, value) for name, (corner, value) in least.items() if value < BINDING),
-                     key=lambda item: item[2])
-    return {
-        "corners": per_corner,
-        "binding": [{"constraint": name, "corner": corner, "margin": value} for name, corner, value in binding],
-        "worst": {"gain": worst(per_corner, "gain")["corner"], "bandwidth_hz": worst(per_corner, "bandwidth_hz")["corner"],
-                  "noise_v": worst(per_corner, "noise_v", "max")["corner"]},
-    }
+    bound = sorted(((name, corner, value) for name, (corner, value) in least.items() if value < BINDING),
+                   key=lambda item: item[2])
+    return [{"constraint": name, "corner": corner, "margin": value} for name, corner, value in bound]
 
 
 def infeasible_constraint(model, corners, budgets, mim_ff_um2, lengths, network=None):
@@ -246,7 +271,12 @@ def infeasible_constraint(model, corners, budgets, mim_ff_um2, lengths, network=
 
 class TableModel:
     """Device figures interpolated from the gm/ID tables at a given current: by ID/W along each curve,
-    then in log W between the two swept widths around the device's own."""
+    then in log W between the two swept widths around the device's own.
+
+    A finger is read only where it was swept. A width outside the narrowest and widest tables, a
+    length without a table, or a current density beyond the ends of a curve is refused, because the
+    models are binned by width and length, so the nearest table is no stand-in.
+    """
 
     def __init__(self, tables):
         self.curves = {}
@@ -271,32 +301,43 @@ class TableModel:
         found = sorted(width for each, name, length, width in self.curves
                        if each == kind and name == corner["name"] and length == float(l))
         if not found:
-            raise OptimiseError(f"gm/ID table: no {kind} L = {l:g} um at corner {corner['name']}")
+            lengths = sorted({length for each, name, length, _ in self.curves
+                              if each == kind and name == corner["name"]})
+            swept = ", ".join(f"{length:g}" for length in lengths) or "none"
+            raise OptimiseError(f"gm/ID table: no {kind} L = {l:g} um at corner {corner['name']} "
+                                f"(swept L: {swept} um)")
         return found
 
-    def curve(self, corner, kind, l, width=None):
-        widths = self.widths(corner, kind, l)
-        chosen = min(widths, key=lambda each: abs(math.log(each / (width or gmid.W_REF))))
-        return self.curves[(kind, corner["name"], float(l), chosen)]
+    def curve(self, corner, kind, l, width=gmid.W_REF):
+        if float(width) not in self.widths(corner, kind, l):
+            raise OptimiseError(f"gm/ID table: no {kind} W = {width:g} um table at L = {l:g} um, {corner['name']}")
+        return self.curves[(kind, corner["name"], float(l), float(width))]
 
-    def per_width(self, corner, kind, l, width, density):
+    def per_width(self, corner, kind, l, width, density, drawn=None):
         curve = self.curves[(kind, corner["name"], float(l), width)]
-        level = math.log(density)
+        level = math.log(density) if density > 0 else -math.inf
         if not curve["log_id"][0] <= level <= curve["log_id"][-1]:
-            raise OptimiseError(f"{kind} L = {l:g} um at {corner['name']}: {density:.3g} A/um is outside the table")
+            raise OptimiseError(f"{kind} W = {drawn or width:g} um L = {l:g} um at {corner['name']}: ID/W "
+                                f"{density:.3g} A/um is outside the table's {math.exp(curve['log_id'][0]):.3g} to "
+                                f"{math.exp(curve['log_id'][-1]):.3g} A/um (W = {width:g} um)")
         return {name: float(np.interp(level, curve["log_id"], curve[name]))
                 for name in ("gm_s_um", "gds_s_um", "cgg_f_um", "cgd_f_um", "vgs_v")}
 
     def device(self, corner, kind, w, l, current):
         widths = self.widths(corner, kind, l)
+
+        # a width rounded through log10 may land a few ulp past the widest table
+        if not widths[0] * (1 - 1e-9) <= w <= widths[-1] * (1 + 1e-9):
+            raise OptimiseError(f"{kind} W = {w:g} um L = {l:g} um at {corner['name']}: width outside the swept "
+                                f"{widths[0]:g} to {widths[-1]:g} um")
         density = current / w
         low = max([each for each in widths if each <= w] or [widths[0]])
         high = min([each for each in widths if each >= w] or [widths[-1]])
-        below = self.per_width(corner, kind, l, low, density)
+        below = self.per_width(corner, kind, l, low, density, w)
         if high == low:
             figures = below
         else:
-            above = self.per_width(corner, kind, l, high, density)
+            above = self.per_width(corner, kind, l, high, density, w)
             share = math.log(w / low) / math.log(high / low)
             figures = {name: below[name] + share * (above[name] - below[name]) for name in below}
         return {"gm": figures["gm_s_um"] * w, "gds": figures["gds_s_um"] * w, "cgg": figures["cgg_f_um"] * w,
@@ -358,7 +399,7 @@ def size(tables, corners, timing, dac_power_nw, ktc_uv, law, wiring=None):
         "az": {"c_ff": drawn["c_az"] * 1e15, "w_um": side, "l_um": side, "minimum_ff": best["values"]["c_az"] * 1e15},
         "area_um2": area(lengths, drawn, sizes["tail"]["w"], law.area_ff_um2),
         "optimiser": {"method": "scipy SLSQP on log sizes, every pair of lengths", "pairs": best["tried"],
-                      "evaluations": best["evaluations"], "area_um2": best["area_um2"],
+                      "failed": best["failed"], "evaluations": best["evaluations"], "area_um2": best["area_um2"],
                       "values": {name: float(value) for name, value in best["values"].items()},
                       "binding": best["binding"]},
         "network": {"design": design, "bench": bench,

@@ -101,7 +101,7 @@ def test_table_model_against_the_table_row():
     rows = gmid.read("nfet", ROOT / gmid.TABLES["nfet"])
     row = [entry for entry in rows if entry["corner"] == "tt" and entry["l_um"] == 2.0 and entry["vgs_v"] == 0.8][0]
     model = optimise.TableModel({"nfet": rows})
-    width = 3.0
+    width = gmid.W_REF
     device = model.device({"name": "tt"}, "nfet", width, 2.0, row["id_a_um"] * width)
     assert device["gm"] == pytest.approx(row["gm_s_um"] * width, rel=1e-6)
     assert device["vgs"] == pytest.approx(0.8, abs=1e-6)
@@ -115,6 +115,77 @@ def test_bias_off_the_table_fails():
         model.device({"name": "tt"}, "nfet", 1.0, 2.0, 1.0)
     with pytest.raises(optimise.OptimiseError, match="no nfet L = 3 um at corner nocorner"):
         model.device({"name": "nocorner"}, "nfet", 1.0, 3.0, 1e-7)
+
+
+@pytest.fixture(scope="module")
+def swept():
+    return optimise.TableModel(gmid.read_all())
+
+
+@pytest.mark.parametrize("kind", gmid.KINDS)
+@pytest.mark.parametrize("width", [min(gmid.WIDTHS) - optimise.GRID, max(gmid.WIDTHS) + optimise.GRID])
+def test_finger_one_grid_step_past_the_tables_fails(swept, kind, width):
+    with pytest.raises(optimise.OptimiseError) as error:
+        swept.device({"name": "tt"}, kind, width, 2.0, 50e-9 * width)
+    message = str(error.value)
+    assert f"{kind} W = {width:g} um" in message and "width outside the swept 0.42 to 5 um" in message
+    assert "\n" not in message
+
+
+@pytest.mark.parametrize("width", [min(gmid.WIDTHS), max(gmid.WIDTHS)])
+def test_finger_at_either_end_of_the_tables_reads(swept, width):
+    assert swept.device({"name": "tt"}, "nfet", width, 2.0, 50e-9 * width)["gm"] > 0
+
+
+@pytest.mark.parametrize("length", [min(gmid.LENGTHS) - optimise.GRID, 3.0, max(gmid.LENGTHS) + optimise.GRID])
+def test_length_without_a_table_fails(swept, length):
+    with pytest.raises(optimise.OptimiseError) as error:
+        swept.device({"name": "tt"}, "pfet", 1.0, length, 50e-9)
+    message = str(error.value)
+    assert f"no pfet L = {length:g} um at corner tt (swept L: 0.5, 1, 2, 4, 8 um)" in message
+    assert "\n" not in message
+
+
+@pytest.mark.parametrize("density", [1e-3, 1e-21, 0.0])
+def test_density_past_a_curve_fails(swept, density):
+    with pytest.raises(optimise.OptimiseError) as error:
+        swept.device({"name": "tt"}, "nfet", 1.6, 2.0, density * 1.6)
+    message = str(error.value)
+    assert "nfet W = 1.6 um L = 2 um at tt: ID/W" in message and "A/um is outside the table's" in message
+    assert "\n" not in message
+
+
+def test_drawn_fingers_lie_inside_the_tables():
+    sizes = json.loads(SIZING.read_text())["preamp"]["sizes"]
+    for group, size in sizes.items():
+        assert min(gmid.WIDTHS) <= size["w"] <= max(gmid.WIDTHS), group
+        assert size["l"] in gmid.LENGTHS, group
+    assert optimise.BOUNDS["w_in"] == optimise.BOUNDS["w_load"] == (min(gmid.WIDTHS), max(gmid.WIDTHS))
+
+
+# the log-W interpolation against a second ngspice sweep of a finger between two tables, at the preamplifier's
+# input and load lengths; the measured worst at 1.6 um was 1.1 % in gm, 5.5 % in gds (pfet, L = 2 um, deep
+# in weak inversion), 0.8 % in cgg and 5.7 mV in VGS
+INTERPOLATED = {"gm": ("gm_s_um", 0.015), "gds": ("gds_s_um", 0.07), "cgg": ("cgg_f_um", 0.015),
+                "cgd": ("cgd_f_um", 0.005)}
+INTERPOLATED_VGS_V = 0.008
+
+
+def test_interpolation_between_widths_against_ngspice(swept, tmp_path):
+    width, lengths = 1.6, (2.0, 8.0)
+    simulated = gmid.sweep(folder=tmp_path, lengths=lengths, only=["tt"], width=width)
+    compared = 0
+    for kind, rows in simulated.items():
+        for l in lengths:
+            curve = [row for row in rows if row["l_um"] == l]
+            for density in (1e-9, 1e-8, 5e-8, 2e-7):
+                row = min(curve, key=lambda each: abs(math.log(max(each["id_a_um"], 1e-30) / density)))
+                device = swept.device({"name": "tt"}, kind, width, l, row["id_a_um"] * width)
+                for name, (column, tolerance) in INTERPOLATED.items():
+                    assert device[name] / width == pytest.approx(row[column], rel=tolerance), (kind, l, density, name)
+                assert device["vgs"] == pytest.approx(row["vgs_v"], abs=INTERPOLATED_VGS_V), (kind, l, density)
+                compared += 1
+    assert compared == 16
 
 
 def test_table_model_between_widths():
@@ -151,3 +222,46 @@ def test_the_benchmark_step_finds_the_sizing_minimum():
     assert found["area_um2"] == pytest.approx(section["optimiser"]["area_um2"], rel=1e-5)
     for name, value in section["optimiser"]["values"].items():
         assert found["values"][name] == pytest.approx(value, rel=1e-4), name
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_area_pick_in_both_orders(order):
+    tried = [{"lengths": {"input": 1.0, "load": 8.0}, "feasible": True, "area_um2": 120.5},
+             {"lengths": {"input": 2.0, "load": 8.0}, "feasible": True, "area_um2": 118.4},
+             {"lengths": {"input": 0.5, "load": 8.0}, "feasible": False, "area_um2": 90.0}][::order]
+    assert optimise.least(tried)["lengths"] == {"input": 2.0, "load": 8.0}
+    assert optimise.least([entry for entry in tried if not entry["feasible"]]) is None
+
+
+@pytest.mark.parametrize("slack, feasible", [(-0.9e-6, True), (-1.1e-6, False), (0.0, True)])
+def test_feasibility_limit(slack, feasible):
+    assert optimise.holds([0.3, slack, 0.1]) is feasible
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_margin_pick_with_corners_swapped(order):
+    per_corner = [{"corner": "tt", "margins": {"gain": 0.05, "current": 0.01}},
+                  {"corner": "ff_hot", "margins": {"gain": 0.012, "current": 0.3}}][::order]
+    assert optimise.binding(per_corner) == [{"constraint": "current", "corner": "tt", "margin": 0.01},
+                                            {"constraint": "gain", "corner": "ff_hot", "margin": 0.012}]
+
+
+@pytest.mark.parametrize("margin, binds", [(optimise.BINDING - 1e-4, True), (optimise.BINDING + 1e-4, False)])
+def test_binding_cut(margin, binds):
+    found = optimise.binding([{"corner": "tt", "margins": {"noise": margin}}])
+    assert bool(found) is binds
+
+
+def test_failed_pair_is_kept_with_its_message(monkeypatch):
+    search = optimise.search
+
+    def failing(model, corners, budgets, lengths, mim_ff_um2, **options):
+        if lengths == {"input": 1.0, "load": 2.0}:
+            raise optimise.OptimiseError("nfet W = 11 um L = 1 um at tt: width outside the swept 0.42 to 5 um")
+        return search(model, corners, budgets, lengths, mim_ff_um2, **options)
+
+    monkeypatch.setattr(optimise, "search", failing)
+    found = optimise.minimum(SquareLaw(), [CORNER], LOOSE, MIM, lengths=(1.0, 2.0))
+    assert found["tried"] == 3
+    assert found["failed"] == [{"lengths": {"input": 1.0, "load": 2.0},
+                                "message": "nfet W = 11 um L = 1 um at tt: width outside the swept 0.42 to 5 um"}]

@@ -3,177 +3,177 @@ drc off
 snap internal
 cellname rename (UNNAMED) sar_preamp
 box 0 0 0 0
-box 1.060um 11.650um 10.250um 12.730um
+box 1.060um 11.645um 10.250um 12.725um
 paint nwell
-box 81.270um 11.650um 90.460um 12.730um
+box 81.270um 11.645um 90.460um 12.725um
 paint nwell
-box 9.890um 11.650um 19.080um 12.730um
+box 9.890um 11.645um 19.080um 12.725um
 paint nwell
-box 72.440um 11.650um 81.630um 12.730um
+box 72.440um 11.645um 81.630um 12.725um
 paint nwell
-box 18.720um 11.650um 27.910um 12.730um
+box 18.720um 11.645um 27.910um 12.725um
 paint nwell
-box 63.610um 11.650um 72.800um 12.730um
+box 63.610um 11.645um 72.800um 12.725um
 paint nwell
-box 27.550um 11.650um 36.740um 12.730um
+box 27.550um 11.645um 36.740um 12.725um
 paint nwell
-box 54.780um 11.650um 63.970um 12.730um
+box 54.780um 11.645um 63.970um 12.725um
 paint nwell
-box 36.380um 11.650um 45.570um 12.730um
+box 36.380um 11.645um 45.570um 12.725um
 paint nwell
-box 45.950um 11.650um 55.140um 12.730um
+box 45.950um 11.645um 55.140um 12.725um
 paint nwell
-box 0.500um 10.605um 91.020um 13.930um
+box 0.500um 10.600um 91.020um 13.925um
 paint nwell
 box 32.590um 4.235um 32.855um 4.905um
 paint mvndiff
 box 36.855um 4.235um 37.120um 4.905um
 paint mvndiff
-box 37.420um 4.235um 37.685um 6.750um
+box 37.420um 4.235um 37.685um 6.745um
 paint mvndiff
-box 39.685um 4.235um 39.950um 6.750um
+box 39.685um 4.235um 39.950um 6.745um
 paint mvndiff
-box 40.250um 4.235um 40.515um 6.750um
+box 40.250um 4.235um 40.515um 6.745um
 paint mvndiff
-box 42.515um 4.235um 42.780um 6.750um
+box 42.515um 4.235um 42.780um 6.745um
 paint mvndiff
-box 43.080um 4.235um 43.345um 6.750um
+box 43.080um 4.235um 43.345um 6.745um
 paint mvndiff
-box 45.345um 4.235um 45.610um 6.750um
+box 45.345um 4.235um 45.610um 6.745um
 paint mvndiff
-box 45.910um 4.235um 46.175um 6.750um
+box 45.910um 4.235um 46.175um 6.745um
 paint mvndiff
-box 48.175um 4.235um 48.440um 6.750um
+box 48.175um 4.235um 48.440um 6.745um
 paint mvndiff
-box 48.740um 4.235um 49.005um 6.750um
+box 48.740um 4.235um 49.005um 6.745um
 paint mvndiff
-box 51.005um 4.235um 51.270um 6.750um
+box 51.005um 4.235um 51.270um 6.745um
 paint mvndiff
-box 51.570um 4.235um 51.835um 6.750um
+box 51.570um 4.235um 51.835um 6.745um
 paint mvndiff
-box 53.835um 4.235um 54.100um 6.750um
+box 53.835um 4.235um 54.100um 6.745um
 paint mvndiff
 box 58.665um 4.235um 58.930um 4.905um
 paint mvndiff
 box 54.400um 4.235um 54.665um 4.905um
 paint mvndiff
-box 1.390um 11.980um 1.655um 12.400um
+box 1.390um 11.975um 1.655um 12.395um
 paint mvpdiff
-box 9.655um 11.980um 9.920um 12.400um
+box 9.655um 11.975um 9.920um 12.395um
 paint mvpdiff
-box 89.865um 11.980um 90.130um 12.400um
+box 89.865um 11.975um 90.130um 12.395um
 paint mvpdiff
-box 81.600um 11.980um 81.865um 12.400um
+box 81.600um 11.975um 81.865um 12.395um
 paint mvpdiff
-box 18.485um 11.980um 18.750um 12.400um
+box 18.485um 11.975um 18.750um 12.395um
 paint mvpdiff
-box 10.220um 11.980um 10.485um 12.400um
+box 10.220um 11.975um 10.485um 12.395um
 paint mvpdiff
-box 72.770um 11.980um 73.035um 12.400um
+box 72.770um 11.975um 73.035um 12.395um
 paint mvpdiff
-box 81.035um 11.980um 81.300um 12.400um
+box 81.035um 11.975um 81.300um 12.395um
 paint mvpdiff
-box 19.050um 11.980um 19.315um 12.400um
+box 19.050um 11.975um 19.315um 12.395um
 paint mvpdiff
-box 27.315um 11.980um 27.580um 12.400um
+box 27.315um 11.975um 27.580um 12.395um
 paint mvpdiff
-box 72.205um 11.980um 72.470um 12.400um
+box 72.205um 11.975um 72.470um 12.395um
 paint mvpdiff
-box 63.940um 11.980um 64.205um 12.400um
+box 63.940um 11.975um 64.205um 12.395um
 paint mvpdiff
-box 36.145um 11.980um 36.410um 12.400um
+box 36.145um 11.975um 36.410um 12.395um
 paint mvpdiff
-box 27.880um 11.980um 28.145um 12.400um
+box 27.880um 11.975um 28.145um 12.395um
 paint mvpdiff
-box 55.110um 11.980um 55.375um 12.400um
+box 55.110um 11.975um 55.375um 12.395um
 paint mvpdiff
-box 63.375um 11.980um 63.640um 12.400um
+box 63.375um 11.975um 63.640um 12.395um
 paint mvpdiff
-box 36.710um 11.980um 36.975um 12.400um
+box 36.710um 11.975um 36.975um 12.395um
 paint mvpdiff
-box 44.975um 11.980um 45.240um 12.400um
+box 44.975um 11.975um 45.240um 12.395um
 paint mvpdiff
-box 54.545um 11.980um 54.810um 12.400um
+box 54.545um 11.975um 54.810um 12.395um
 paint mvpdiff
-box 46.280um 11.980um 46.545um 12.400um
+box 46.280um 11.975um 46.545um 12.395um
 paint mvpdiff
 box 31.930um 0.500um 59.590um 0.790um
 paint mvpsd
-box 31.930um 9.885um 59.590um 10.175um
+box 31.930um 9.880um 59.590um 10.170um
 paint mvpsd
-box 31.930um 0.790um 32.220um 9.885um
+box 31.930um 0.790um 32.220um 9.880um
 paint mvpsd
-box 59.300um 0.790um 59.590um 9.885um
+box 59.300um 0.790um 59.590um 9.880um
 paint mvpsd
-box 0.830um 10.935um 90.690um 11.225um
+box 0.830um 10.930um 90.690um 11.220um
 paint mvnsd
-box 0.830um 13.310um 90.690um 13.600um
+box 0.830um 13.305um 90.690um 13.595um
 paint mvnsd
-box 0.830um 11.225um 1.120um 13.310um
+box 0.830um 11.220um 1.120um 13.305um
 paint mvnsd
-box 90.400um 11.225um 90.690um 13.310um
+box 90.400um 11.220um 90.690um 13.305um
 paint mvnsd
 box 32.855um 4.235um 36.855um 4.905um
 paint mvnfet
-box 37.685um 4.235um 39.685um 6.750um
+box 37.685um 4.235um 39.685um 6.745um
 paint mvnfet
-box 40.515um 4.235um 42.515um 6.750um
+box 40.515um 4.235um 42.515um 6.745um
 paint mvnfet
-box 43.345um 4.235um 45.345um 6.750um
+box 43.345um 4.235um 45.345um 6.745um
 paint mvnfet
-box 46.175um 4.235um 48.175um 6.750um
+box 46.175um 4.235um 48.175um 6.745um
 paint mvnfet
-box 49.005um 4.235um 51.005um 6.750um
+box 49.005um 4.235um 51.005um 6.745um
 paint mvnfet
-box 51.835um 4.235um 53.835um 6.750um
+box 51.835um 4.235um 53.835um 6.745um
 paint mvnfet
 box 54.665um 4.235um 58.665um 4.905um
 paint mvnfet
-box 1.655um 11.980um 9.655um 12.400um
+box 1.655um 11.975um 9.655um 12.395um
 paint mvpfet
-box 81.865um 11.980um 89.865um 12.400um
+box 81.865um 11.975um 89.865um 12.395um
 paint mvpfet
-box 10.485um 11.980um 18.485um 12.400um
+box 10.485um 11.975um 18.485um 12.395um
 paint mvpfet
-box 73.035um 11.980um 81.035um 12.400um
+box 73.035um 11.975um 81.035um 12.395um
 paint mvpfet
-box 19.315um 11.980um 27.315um 12.400um
+box 19.315um 11.975um 27.315um 12.395um
 paint mvpfet
-box 64.205um 11.980um 72.205um 12.400um
+box 64.205um 11.975um 72.205um 12.395um
 paint mvpfet
-box 28.145um 11.980um 36.145um 12.400um
+box 28.145um 11.975um 36.145um 12.395um
 paint mvpfet
-box 55.375um 11.980um 63.375um 12.400um
+box 55.375um 11.975um 63.375um 12.395um
 paint mvpfet
-box 36.975um 11.980um 44.975um 12.400um
+box 36.975um 11.975um 44.975um 12.395um
 paint mvpfet
-box 46.545um 11.980um 54.545um 12.400um
+box 46.545um 11.975um 54.545um 12.395um
 paint mvpfet
 box 32.855um 4.905um 36.855um 5.035um
 paint poly
 box 32.855um 3.825um 36.855um 4.235um
 paint poly
-box 37.685um 6.750um 39.685um 6.880um
+box 37.685um 6.745um 39.685um 6.875um
 paint poly
 box 37.685um 3.825um 39.685um 4.235um
 paint poly
-box 40.515um 6.750um 42.515um 6.880um
+box 40.515um 6.745um 42.515um 6.875um
 paint poly
 box 40.515um 3.825um 42.515um 4.235um
 paint poly
-box 43.345um 6.750um 45.345um 6.880um
+box 43.345um 6.745um 45.345um 6.875um
 paint poly
 box 43.345um 3.825um 45.345um 4.235um
 paint poly
-box 46.175um 6.750um 48.175um 6.880um
+box 46.175um 6.745um 48.175um 6.875um
 paint poly
 box 46.175um 3.825um 48.175um 4.235um
 paint poly
-box 49.005um 6.750um 51.005um 6.880um
+box 49.005um 6.745um 51.005um 6.875um
 paint poly
 box 49.005um 3.825um 51.005um 4.235um
 paint poly
-box 51.835um 6.750um 53.835um 6.880um
+box 51.835um 6.745um 53.835um 6.875um
 paint poly
 box 51.835um 3.825um 53.835um 4.235um
 paint poly
@@ -181,45 +181,45 @@ box 54.665um 4.905um 58.665um 5.035um
 paint poly
 box 54.665um 3.825um 58.665um 4.235um
 paint poly
-box 1.655um 12.400um 9.655um 12.530um
+box 1.655um 12.395um 9.655um 12.525um
 paint poly
-box 1.655um 11.525um 9.655um 11.980um
+box 1.655um 11.520um 9.655um 11.975um
 paint poly
-box 81.865um 12.400um 89.865um 12.530um
+box 81.865um 12.395um 89.865um 12.525um
 paint poly
-box 81.865um 11.525um 89.865um 11.980um
+box 81.865um 11.520um 89.865um 11.975um
 paint poly
-box 10.485um 12.400um 18.485um 12.530um
+box 10.485um 12.395um 18.485um 12.525um
 paint poly
-box 10.485um 11.525um 18.485um 11.980um
+box 10.485um 11.520um 18.485um 11.975um
 paint poly
-box 73.035um 12.400um 81.035um 12.530um
+box 73.035um 12.395um 81.035um 12.525um
 paint poly
-box 73.035um 11.525um 81.035um 11.980um
+box 73.035um 11.520um 81.035um 11.975um
 paint poly
-box 19.315um 12.400um 27.315um 12.530um
+box 19.315um 12.395um 27.315um 12.525um
 paint poly
-box 19.315um 11.525um 27.315um 11.980um
+box 19.315um 11.520um 27.315um 11.975um
 paint poly
-box 64.205um 12.400um 72.205um 12.530um
+box 64.205um 12.395um 72.205um 12.525um
 paint poly
-box 64.205um 11.525um 72.205um 11.980um
+box 64.205um 11.520um 72.205um 11.975um
 paint poly
-box 28.145um 12.400um 36.145um 12.530um
+box 28.145um 12.395um 36.145um 12.525um
 paint poly
-box 28.145um 11.525um 36.145um 11.980um
+box 28.145um 11.520um 36.145um 11.975um
 paint poly
-box 55.375um 12.400um 63.375um 12.530um
+box 55.375um 12.395um 63.375um 12.525um
 paint poly
-box 55.375um 11.525um 63.375um 11.980um
+box 55.375um 11.520um 63.375um 11.975um
 paint poly
-box 36.975um 12.400um 44.975um 12.530um
+box 36.975um 12.395um 44.975um 12.525um
 paint poly
-box 36.975um 11.525um 44.975um 11.980um
+box 36.975um 11.520um 44.975um 11.975um
 paint poly
-box 46.545um 12.400um 54.545um 12.530um
+box 46.545um 12.395um 54.545um 12.525um
 paint poly
-box 46.545um 11.525um 54.545um 11.980um
+box 46.545um 11.520um 54.545um 11.975um
 paint poly
 box 32.630um 4.225um 32.800um 4.915um
 paint li
@@ -227,39 +227,39 @@ box 36.910um 4.225um 37.080um 4.915um
 paint li
 box 34.770um 3.795um 34.940um 4.125um
 paint li
-box 37.460um 4.235um 37.630um 6.750um
+box 37.460um 4.235um 37.630um 6.745um
 paint li
-box 39.740um 4.235um 39.910um 6.750um
+box 39.740um 4.235um 39.910um 6.745um
 paint li
 box 38.600um 3.795um 38.770um 4.125um
 paint li
-box 40.290um 4.235um 40.460um 6.750um
+box 40.290um 4.235um 40.460um 6.745um
 paint li
-box 42.570um 4.235um 42.740um 6.750um
+box 42.570um 4.235um 42.740um 6.745um
 paint li
 box 41.430um 3.795um 41.600um 4.125um
 paint li
-box 43.120um 4.235um 43.290um 6.750um
+box 43.120um 4.235um 43.290um 6.745um
 paint li
-box 45.400um 4.235um 45.570um 6.750um
+box 45.400um 4.235um 45.570um 6.745um
 paint li
 box 44.260um 3.795um 44.430um 4.125um
 paint li
-box 45.950um 4.235um 46.120um 6.750um
+box 45.950um 4.235um 46.120um 6.745um
 paint li
-box 48.230um 4.235um 48.400um 6.750um
+box 48.230um 4.235um 48.400um 6.745um
 paint li
 box 47.090um 3.795um 47.260um 4.125um
 paint li
-box 48.780um 4.235um 48.950um 6.750um
+box 48.780um 4.235um 48.950um 6.745um
 paint li
-box 51.060um 4.235um 51.230um 6.750um
+box 51.060um 4.235um 51.230um 6.745um
 paint li
 box 49.920um 3.795um 50.090um 4.125um
 paint li
-box 51.610um 4.235um 51.780um 6.750um
+box 51.610um 4.235um 51.780um 6.745um
 paint li
-box 53.890um 4.235um 54.060um 6.750um
+box 53.890um 4.235um 54.060um 6.745um
 paint li
 box 52.750um 3.795um 52.920um 4.125um
 paint li
@@ -269,81 +269,81 @@ box 54.440um 4.225um 54.610um 4.915um
 paint li
 box 56.580um 3.795um 56.750um 4.125um
 paint li
-box 1.430um 11.980um 1.600um 12.400um
+box 1.430um 11.975um 1.600um 12.395um
 paint li
-box 9.710um 11.980um 9.880um 12.400um
+box 9.710um 11.975um 9.880um 12.395um
 paint li
-box 5.570um 11.495um 5.740um 11.825um
+box 5.570um 11.490um 5.740um 11.820um
 paint li
-box 89.920um 11.980um 90.090um 12.400um
+box 89.920um 11.975um 90.090um 12.395um
 paint li
-box 81.640um 11.980um 81.810um 12.400um
+box 81.640um 11.975um 81.810um 12.395um
 paint li
-box 85.780um 11.495um 85.950um 11.825um
+box 85.780um 11.490um 85.950um 11.820um
 paint li
-box 18.540um 11.980um 18.710um 12.400um
+box 18.540um 11.975um 18.710um 12.395um
 paint li
-box 10.260um 11.980um 10.430um 12.400um
+box 10.260um 11.975um 10.430um 12.395um
 paint li
-box 14.400um 11.495um 14.570um 11.825um
+box 14.400um 11.490um 14.570um 11.820um
 paint li
-box 72.810um 11.980um 72.980um 12.400um
+box 72.810um 11.975um 72.980um 12.395um
 paint li
-box 81.090um 11.980um 81.260um 12.400um
+box 81.090um 11.975um 81.260um 12.395um
 paint li
-box 76.950um 11.495um 77.120um 11.825um
+box 76.950um 11.490um 77.120um 11.820um
 paint li
-box 19.090um 11.980um 19.260um 12.400um
+box 19.090um 11.975um 19.260um 12.395um
 paint li
-box 27.370um 11.980um 27.540um 12.400um
+box 27.370um 11.975um 27.540um 12.395um
 paint li
-box 23.230um 11.495um 23.400um 11.825um
+box 23.230um 11.490um 23.400um 11.820um
 paint li
-box 72.260um 11.980um 72.430um 12.400um
+box 72.260um 11.975um 72.430um 12.395um
 paint li
-box 63.980um 11.980um 64.150um 12.400um
+box 63.980um 11.975um 64.150um 12.395um
 paint li
-box 68.120um 11.495um 68.290um 11.825um
+box 68.120um 11.490um 68.290um 11.820um
 paint li
-box 36.200um 11.980um 36.370um 12.400um
+box 36.200um 11.975um 36.370um 12.395um
 paint li
-box 27.920um 11.980um 28.090um 12.400um
+box 27.920um 11.975um 28.090um 12.395um
 paint li
-box 32.060um 11.495um 32.230um 11.825um
+box 32.060um 11.490um 32.230um 11.820um
 paint li
-box 55.150um 11.980um 55.320um 12.400um
+box 55.150um 11.975um 55.320um 12.395um
 paint li
-box 63.430um 11.980um 63.600um 12.400um
+box 63.430um 11.975um 63.600um 12.395um
 paint li
-box 59.290um 11.495um 59.460um 11.825um
+box 59.290um 11.490um 59.460um 11.820um
 paint li
-box 36.750um 11.980um 36.920um 12.400um
+box 36.750um 11.975um 36.920um 12.395um
 paint li
-box 45.030um 11.980um 45.200um 12.400um
+box 45.030um 11.975um 45.200um 12.395um
 paint li
-box 40.890um 11.495um 41.060um 11.825um
+box 40.890um 11.490um 41.060um 11.820um
 paint li
-box 54.600um 11.980um 54.770um 12.400um
+box 54.600um 11.975um 54.770um 12.395um
 paint li
-box 46.320um 11.980um 46.490um 12.400um
+box 46.320um 11.975um 46.490um 12.395um
 paint li
-box 50.460um 11.495um 50.630um 11.825um
+box 50.460um 11.490um 50.630um 11.820um
 paint li
 box 31.990um 0.560um 59.530um 0.730um
 paint li
-box 31.990um 9.945um 59.530um 10.115um
+box 31.990um 9.940um 59.530um 10.110um
 paint li
-box 31.990um 0.730um 32.160um 9.945um
+box 31.990um 0.730um 32.160um 9.940um
 paint li
-box 59.360um 0.730um 59.530um 9.945um
+box 59.360um 0.730um 59.530um 9.940um
 paint li
-box 0.890um 10.995um 90.630um 11.165um
+box 0.890um 10.990um 90.630um 11.160um
 paint li
-box 0.890um 13.370um 90.630um 13.540um
+box 0.890um 13.365um 90.630um 13.535um
 paint li
-box 0.890um 11.165um 1.060um 13.370um
+box 0.890um 11.160um 1.060um 13.365um
 paint li
-box 90.460um 11.165um 90.630um 13.370um
+box 90.460um 11.160um 90.630um 13.365um
 paint li
 box 32.600um 4.235um 32.830um 4.905um
 paint m1
@@ -351,39 +351,39 @@ box 36.880um 4.235um 37.110um 4.905um
 paint m1
 box 34.695um 3.800um 35.015um 4.120um
 paint m1
-box 37.430um 4.235um 37.660um 6.750um
+box 37.430um 4.235um 37.660um 6.745um
 paint m1
-box 39.710um 4.235um 39.940um 6.750um
+box 39.710um 4.235um 39.940um 6.745um
 paint m1
 box 38.525um 3.800um 38.845um 4.120um
 paint m1
-box 40.260um 4.235um 40.490um 6.750um
+box 40.260um 4.235um 40.490um 6.745um
 paint m1
-box 42.540um 4.235um 42.770um 6.750um
+box 42.540um 4.235um 42.770um 6.745um
 paint m1
 box 41.355um 3.800um 41.675um 4.120um
 paint m1
-box 43.090um 4.235um 43.320um 6.750um
+box 43.090um 4.235um 43.320um 6.745um
 paint m1
-box 45.370um 4.235um 45.600um 6.750um
+box 45.370um 4.235um 45.600um 6.745um
 paint m1
 box 44.185um 3.800um 44.505um 4.120um
 paint m1
-box 45.920um 4.235um 46.150um 6.750um
+box 45.920um 4.235um 46.150um 6.745um
 paint m1
-box 48.200um 4.235um 48.430um 6.750um
+box 48.200um 4.235um 48.430um 6.745um
 paint m1
 box 47.015um 3.800um 47.335um 4.120um
 paint m1
-box 48.750um 4.235um 48.980um 6.750um
+box 48.750um 4.235um 48.980um 6.745um
 paint m1
-box 51.030um 4.235um 51.260um 6.750um
+box 51.030um 4.235um 51.260um 6.745um
 paint m1
 box 49.845um 3.800um 50.165um 4.120um
 paint m1
-box 51.580um 4.235um 51.810um 6.750um
+box 51.580um 4.235um 51.810um 6.745um
 paint m1
-box 53.860um 4.235um 54.090um 6.750um
+box 53.860um 4.235um 54.090um 6.745um
 paint m1
 box 52.675um 3.800um 52.995um 4.120um
 paint m1
@@ -393,91 +393,91 @@ box 54.410um 4.235um 54.640um 4.905um
 paint m1
 box 56.505um 3.800um 56.825um 4.120um
 paint m1
-box 1.400um 11.980um 1.630um 12.400um
+box 1.400um 11.975um 1.630um 12.395um
 paint m1
-box 9.680um 11.980um 9.910um 12.400um
+box 9.680um 11.975um 9.910um 12.395um
 paint m1
-box 5.495um 11.500um 5.815um 11.820um
+box 5.495um 11.495um 5.815um 11.815um
 paint m1
-box 89.890um 11.980um 90.120um 12.400um
+box 89.890um 11.975um 90.120um 12.395um
 paint m1
-box 81.610um 11.980um 81.840um 12.400um
+box 81.610um 11.975um 81.840um 12.395um
 paint m1
-box 85.705um 11.500um 86.025um 11.820um
+box 85.705um 11.495um 86.025um 11.815um
 paint m1
-box 18.510um 11.980um 18.740um 12.400um
+box 18.510um 11.975um 18.740um 12.395um
 paint m1
-box 10.230um 11.980um 10.460um 12.400um
+box 10.230um 11.975um 10.460um 12.395um
 paint m1
-box 14.325um 11.500um 14.645um 11.820um
+box 14.325um 11.495um 14.645um 11.815um
 paint m1
-box 72.780um 11.980um 73.010um 12.400um
+box 72.780um 11.975um 73.010um 12.395um
 paint m1
-box 81.060um 11.980um 81.290um 12.400um
+box 81.060um 11.975um 81.290um 12.395um
 paint m1
-box 76.875um 11.500um 77.195um 11.820um
+box 76.875um 11.495um 77.195um 11.815um
 paint m1
-box 19.060um 11.980um 19.290um 12.400um
+box 19.060um 11.975um 19.290um 12.395um
 paint m1
-box 27.340um 11.980um 27.570um 12.400um
+box 27.340um 11.975um 27.570um 12.395um
 paint m1
-box 23.155um 11.500um 23.475um 11.820um
+box 23.155um 11.495um 23.475um 11.815um
 paint m1
-box 72.230um 11.980um 72.460um 12.400um
+box 72.230um 11.975um 72.460um 12.395um
 paint m1
-box 63.950um 11.980um 64.180um 12.400um
+box 63.950um 11.975um 64.180um 12.395um
 paint m1
-box 68.045um 11.500um 68.365um 11.820um
+box 68.045um 11.495um 68.365um 11.815um
 paint m1
-box 36.170um 11.980um 36.400um 12.400um
+box 36.170um 11.975um 36.400um 12.395um
 paint m1
-box 27.890um 11.980um 28.120um 12.400um
+box 27.890um 11.975um 28.120um 12.395um
 paint m1
-box 31.985um 11.500um 32.305um 11.820um
+box 31.985um 11.495um 32.305um 11.815um
 paint m1
-box 55.120um 11.980um 55.350um 12.400um
+box 55.120um 11.975um 55.350um 12.395um
 paint m1
-box 63.400um 11.980um 63.630um 12.400um
+box 63.400um 11.975um 63.630um 12.395um
 paint m1
-box 59.215um 11.500um 59.535um 11.820um
+box 59.215um 11.495um 59.535um 11.815um
 paint m1
-box 36.720um 11.980um 36.950um 12.400um
+box 36.720um 11.975um 36.950um 12.395um
 paint m1
-box 45.000um 11.980um 45.230um 12.400um
+box 45.000um 11.975um 45.230um 12.395um
 paint m1
-box 40.815um 11.500um 41.135um 11.820um
+box 40.815um 11.495um 41.135um 11.815um
 paint m1
-box 54.570um 11.980um 54.800um 12.400um
+box 54.570um 11.975um 54.800um 12.395um
 paint m1
-box 46.290um 11.980um 46.520um 12.400um
+box 46.290um 11.975um 46.520um 12.395um
 paint m1
-box 50.385um 11.500um 50.705um 11.820um
+box 50.385um 11.495um 50.705um 11.815um
 paint m1
 box 31.930um 0.500um 59.590um 0.790um
 paint m1
-box 31.930um 9.885um 59.590um 10.175um
+box 31.930um 9.880um 59.590um 10.170um
 paint m1
-box 31.930um 0.790um 32.220um 9.885um
+box 31.930um 0.790um 32.220um 9.880um
 paint m1
-box 59.300um 0.790um 59.590um 9.885um
+box 59.300um 0.790um 59.590um 9.880um
 paint m1
-box 0.830um 10.935um 90.690um 11.225um
+box 0.830um 10.930um 90.690um 11.220um
 paint m1
-box 0.830um 13.310um 90.690um 13.600um
+box 0.830um 13.305um 90.690um 13.595um
 paint m1
-box 0.830um 11.225um 1.120um 13.310um
+box 0.830um 11.220um 1.120um 13.305um
 paint m1
-box 90.400um 11.225um 90.690um 13.310um
+box 90.400um 11.220um 90.690um 13.305um
 paint m1
 box 31.930um 2.585um 59.590um 2.905um
 paint m1
-box 31.930um 7.770um 59.590um 8.090um
+box 31.930um 7.765um 59.590um 8.085um
 paint m1
 box 37.430um 3.800um 39.940um 4.120um
 paint m1
-box 37.430um 3.800um 37.660um 6.750um
+box 37.430um 3.800um 37.660um 6.745um
 paint m1
-box 39.710um 3.800um 39.940um 6.750um
+box 39.710um 3.800um 39.940um 6.745um
 paint m1
 box 38.555um 3.800um 38.815um 4.120um
 paint m1
@@ -485,97 +485,97 @@ box 38.555um 2.585um 38.815um 2.905um
 paint m1
 box 51.580um 3.800um 54.090um 4.120um
 paint m1
-box 51.580um 3.800um 51.810um 6.750um
+box 51.580um 3.800um 51.810um 6.745um
 paint m1
-box 53.860um 3.800um 54.090um 6.750um
+box 53.860um 3.800um 54.090um 6.745um
 paint m1
 box 52.705um 3.800um 52.965um 4.120um
 paint m1
 box 52.705um 2.585um 52.965um 2.905um
 paint m1
-box 5.495um 11.500um 27.570um 11.820um
+box 5.495um 11.495um 27.570um 11.815um
 paint m1
-box 9.680um 11.500um 9.910um 12.400um
+box 9.680um 11.495um 9.910um 12.395um
 paint m1
-box 10.230um 11.500um 10.460um 12.400um
+box 10.230um 11.495um 10.460um 12.395um
 paint m1
-box 27.340um 11.500um 27.570um 12.400um
+box 27.340um 11.495um 27.570um 12.395um
 paint m1
-box 31.985um 11.500um 41.135um 11.820um
+box 31.985um 11.495um 41.135um 11.815um
 paint m1
-box 9.680um 11.980um 9.910um 13.040um
+box 9.680um 11.975um 9.910um 13.035um
 paint m1
-box 9.665um 12.720um 9.925um 13.040um
+box 9.665um 12.715um 9.925um 13.035um
 paint m1
-box 10.230um 11.980um 10.460um 13.040um
+box 10.230um 11.975um 10.460um 13.035um
 paint m1
-box 10.215um 12.720um 10.475um 13.040um
+box 10.215um 12.715um 10.475um 13.035um
 paint m1
-box 27.340um 11.980um 27.570um 13.040um
+box 27.340um 11.975um 27.570um 13.035um
 paint m1
-box 27.325um 12.720um 27.585um 13.040um
+box 27.325um 12.715um 27.585um 13.035um
 paint m1
-box 27.890um 11.980um 28.120um 13.040um
+box 27.890um 11.975um 28.120um 13.035um
 paint m1
-box 27.875um 12.720um 28.135um 13.040um
+box 27.875um 12.715um 28.135um 13.035um
 paint m1
-box 45.000um 11.980um 45.230um 13.040um
+box 45.000um 11.975um 45.230um 13.035um
 paint m1
-box 44.985um 12.720um 45.245um 13.040um
+box 44.985um 12.715um 45.245um 13.035um
 paint m1
-box 63.950um 11.500um 86.025um 11.820um
+box 63.950um 11.495um 86.025um 11.815um
 paint m1
-box 81.610um 11.500um 81.840um 12.400um
+box 81.610um 11.495um 81.840um 12.395um
 paint m1
-box 81.060um 11.500um 81.290um 12.400um
+box 81.060um 11.495um 81.290um 12.395um
 paint m1
-box 63.950um 11.500um 64.180um 12.400um
+box 63.950um 11.495um 64.180um 12.395um
 paint m1
-box 50.385um 11.500um 59.535um 11.820um
+box 50.385um 11.495um 59.535um 11.815um
 paint m1
-box 81.610um 11.980um 81.840um 13.040um
+box 81.610um 11.975um 81.840um 13.035um
 paint m1
-box 81.595um 12.720um 81.855um 13.040um
+box 81.595um 12.715um 81.855um 13.035um
 paint m1
-box 81.060um 11.980um 81.290um 13.040um
+box 81.060um 11.975um 81.290um 13.035um
 paint m1
-box 81.045um 12.720um 81.305um 13.040um
+box 81.045um 12.715um 81.305um 13.035um
 paint m1
-box 63.950um 11.980um 64.180um 13.040um
+box 63.950um 11.975um 64.180um 13.035um
 paint m1
-box 63.935um 12.720um 64.195um 13.040um
+box 63.935um 12.715um 64.195um 13.035um
 paint m1
-box 63.400um 11.980um 63.630um 13.040um
+box 63.400um 11.975um 63.630um 13.035um
 paint m1
-box 63.385um 12.720um 63.645um 13.040um
+box 63.385um 12.715um 63.645um 13.035um
 paint m1
-box 46.290um 11.980um 46.520um 13.040um
+box 46.290um 11.975um 46.520um 13.035um
 paint m1
-box 46.275um 12.720um 46.535um 13.040um
+box 46.275um 12.715um 46.535um 13.035um
 paint m1
 box 31.930um 4.235um 32.830um 4.905um
 paint m1
 box 58.690um 4.235um 59.590um 4.905um
 paint m1
-box 0.830um 11.980um 1.630um 12.400um
+box 0.830um 11.975um 1.630um 12.395um
 paint m1
-box 89.890um 11.980um 90.690um 12.400um
+box 89.890um 11.975um 90.690um 12.395um
 paint m1
-box 9.680um 11.980um 10.460um 12.400um
+box 9.680um 11.975um 10.460um 12.395um
 paint m1
-box 18.510um 11.980um 19.290um 13.600um
+box 18.510um 11.975um 19.290um 13.595um
 paint m1
-box 27.340um 11.980um 28.120um 12.400um
+box 27.340um 11.975um 28.120um 12.395um
 paint m1
-box 36.170um 11.980um 36.950um 13.600um
+box 36.170um 11.975um 36.950um 13.595um
 paint m1
-box 54.570um 11.980um 55.350um 13.600um
+box 54.570um 11.975um 55.350um 13.595um
 paint m1
-box 63.400um 11.980um 64.180um 12.400um
+box 63.400um 11.975um 64.180um 12.395um
 paint m1
-box 72.230um 11.980um 73.010um 13.600um
+box 72.230um 11.975um 73.010um 13.595um
 paint m1
-box 81.060um 11.980um 81.840um 12.400um
+box 81.060um 11.975um 81.840um 12.395um
 paint m1
 box 34.725um 3.800um 34.985um 4.120um
 paint m1
@@ -591,23 +591,23 @@ box 47.045um 3.800um 47.305um 4.120um
 paint m1
 box 36.865um 4.585um 37.125um 4.905um
 paint m1
-box 40.245um 6.430um 40.505um 6.750um
+box 40.245um 6.425um 40.505um 6.745um
 paint m1
-box 43.075um 6.430um 43.335um 6.750um
+box 43.075um 6.425um 43.335um 6.745um
 paint m1
-box 45.905um 6.430um 46.165um 6.750um
+box 45.905um 6.425um 46.165um 6.745um
 paint m1
-box 48.735um 6.430um 48.995um 6.750um
+box 48.735um 6.425um 48.995um 6.745um
 paint m1
 box 54.395um 4.585um 54.655um 4.905um
 paint m1
-box 42.525um 6.430um 42.785um 6.750um
+box 42.525um 6.425um 42.785um 6.745um
 paint m1
-box 51.015um 6.430um 51.275um 6.750um
+box 51.015um 6.425um 51.275um 6.745um
 paint m1
-box 45.355um 6.430um 45.615um 6.750um
+box 45.355um 6.425um 45.615um 6.745um
 paint m1
-box 48.185um 6.430um 48.445um 6.750um
+box 48.185um 6.425um 48.445um 6.745um
 paint m1
 box 34.725um 3.285um 56.795um 3.605um
 paint m1
@@ -631,47 +631,47 @@ box 47.045um 1.185um 47.305um 1.505um
 paint m1
 box 48.460um 1.185um 48.720um 1.505um
 paint m1
-box 36.865um 7.070um 54.655um 7.390um
+box 36.865um 7.065um 54.655um 7.385um
 paint m1
-box 36.865um 7.070um 37.125um 7.390um
+box 36.865um 7.065um 37.125um 7.385um
 paint m1
-box 40.245um 7.070um 40.505um 7.390um
+box 40.245um 7.065um 40.505um 7.385um
 paint m1
-box 43.075um 7.070um 43.335um 7.390um
+box 43.075um 7.065um 43.335um 7.385um
 paint m1
-box 45.905um 7.070um 46.165um 7.390um
+box 45.905um 7.065um 46.165um 7.385um
 paint m1
-box 48.735um 7.070um 48.995um 7.390um
+box 48.735um 7.065um 48.995um 7.385um
 paint m1
-box 54.395um 7.070um 54.655um 7.390um
+box 54.395um 7.065um 54.655um 7.385um
 paint m1
-box 40.245um 8.470um 51.275um 8.790um
+box 40.245um 8.465um 51.275um 8.785um
 paint m1
-box 42.525um 8.470um 42.785um 8.790um
+box 42.525um 8.465um 42.785um 8.785um
 paint m1
-box 44.985um 8.470um 45.245um 8.790um
+box 44.985um 8.465um 45.245um 8.785um
 paint m1
-box 50.415um 8.470um 50.675um 8.790um
+box 50.415um 8.465um 50.675um 8.785um
 paint m1
-box 51.015um 8.470um 51.275um 8.790um
+box 51.015um 8.465um 51.275um 8.785um
 paint m1
-box 40.245um 9.170um 51.275um 9.490um
+box 40.245um 9.165um 51.275um 9.485um
 paint m1
-box 40.845um 9.170um 41.105um 9.490um
+box 40.845um 9.165um 41.105um 9.485um
 paint m1
-box 45.355um 9.170um 45.615um 9.490um
+box 45.355um 9.165um 45.615um 9.485um
 paint m1
-box 46.275um 9.170um 46.535um 9.490um
+box 46.275um 9.165um 46.535um 9.485um
 paint m1
-box 48.185um 9.170um 48.445um 9.490um
+box 48.185um 9.165um 48.445um 9.485um
 paint m1
-box 50.415um 11.500um 50.675um 11.820um
+box 50.415um 11.495um 50.675um 11.815um
 paint m1
-box 40.845um 11.500um 41.105um 11.820um
+box 40.845um 11.495um 41.105um 11.815um
 paint m1
 box 31.930um 0.000um 32.330um 0.790um
 paint m1
-box 0.830um 13.310um 1.230um 14.430um
+box 0.830um 13.305um 1.230um 14.425um
 paint m1
 box 38.555um 3.800um 38.815um 4.120um
 paint m2
@@ -685,29 +685,29 @@ box 52.705um 2.585um 52.965um 2.905um
 paint m2
 box 52.735um 2.645um 52.935um 4.060um
 paint m2
-box 9.665um 12.720um 9.925um 13.040um
+box 9.665um 12.715um 9.925um 13.035um
 paint m2
-box 10.215um 12.720um 10.475um 13.040um
+box 10.215um 12.715um 10.475um 13.035um
 paint m2
-box 27.325um 12.720um 27.585um 13.040um
+box 27.325um 12.715um 27.585um 13.035um
 paint m2
-box 27.875um 12.720um 28.135um 13.040um
+box 27.875um 12.715um 28.135um 13.035um
 paint m2
-box 44.985um 12.720um 45.245um 13.040um
+box 44.985um 12.715um 45.245um 13.035um
 paint m2
-box 9.665um 12.720um 45.245um 13.040um
+box 9.665um 12.715um 45.245um 13.035um
 paint m2
-box 81.595um 12.720um 81.855um 13.040um
+box 81.595um 12.715um 81.855um 13.035um
 paint m2
-box 81.045um 12.720um 81.305um 13.040um
+box 81.045um 12.715um 81.305um 13.035um
 paint m2
-box 63.935um 12.720um 64.195um 13.040um
+box 63.935um 12.715um 64.195um 13.035um
 paint m2
-box 63.385um 12.720um 63.645um 13.040um
+box 63.385um 12.715um 63.645um 13.035um
 paint m2
-box 46.275um 12.720um 46.535um 13.040um
+box 46.275um 12.715um 46.535um 13.035um
 paint m2
-box 46.275um 12.720um 81.855um 13.040um
+box 46.275um 12.715um 81.855um 13.035um
 paint m2
 box 34.725um 3.800um 34.985um 4.120um
 paint m2
@@ -735,43 +735,43 @@ box 47.075um 1.245um 47.275um 4.060um
 paint m2
 box 36.865um 4.585um 37.125um 4.905um
 paint m2
-box 36.895um 4.645um 37.095um 7.330um
+box 36.895um 4.645um 37.095um 7.325um
 paint m2
-box 40.245um 6.430um 40.505um 6.750um
+box 40.245um 6.425um 40.505um 6.745um
 paint m2
-box 40.275um 6.490um 40.475um 7.330um
+box 40.275um 6.485um 40.475um 7.325um
 paint m2
-box 43.075um 6.430um 43.335um 6.750um
+box 43.075um 6.425um 43.335um 6.745um
 paint m2
-box 43.105um 6.490um 43.305um 7.330um
+box 43.105um 6.485um 43.305um 7.325um
 paint m2
-box 45.905um 6.430um 46.165um 6.750um
+box 45.905um 6.425um 46.165um 6.745um
 paint m2
-box 45.935um 6.490um 46.135um 7.330um
+box 45.935um 6.485um 46.135um 7.325um
 paint m2
-box 48.735um 6.430um 48.995um 6.750um
+box 48.735um 6.425um 48.995um 6.745um
 paint m2
-box 48.765um 6.490um 48.965um 7.330um
+box 48.765um 6.485um 48.965um 7.325um
 paint m2
 box 54.395um 4.585um 54.655um 4.905um
 paint m2
-box 54.425um 4.645um 54.625um 7.330um
+box 54.425um 4.645um 54.625um 7.325um
 paint m2
-box 42.525um 6.430um 42.785um 6.750um
+box 42.525um 6.425um 42.785um 6.745um
 paint m2
-box 42.555um 6.490um 42.755um 8.730um
+box 42.555um 6.485um 42.755um 8.725um
 paint m2
-box 51.015um 6.430um 51.275um 6.750um
+box 51.015um 6.425um 51.275um 6.745um
 paint m2
-box 51.045um 6.490um 51.245um 8.730um
+box 51.045um 6.485um 51.245um 8.725um
 paint m2
-box 45.355um 6.430um 45.615um 6.750um
+box 45.355um 6.425um 45.615um 6.745um
 paint m2
-box 45.385um 6.490um 45.585um 9.430um
+box 45.385um 6.485um 45.585um 9.425um
 paint m2
-box 48.185um 6.430um 48.445um 6.750um
+box 48.185um 6.425um 48.445um 6.745um
 paint m2
-box 48.215um 6.490um 48.415um 9.430um
+box 48.215um 6.485um 48.415um 9.425um
 paint m2
 box 34.725um 3.285um 34.985um 3.605um
 paint m2
@@ -789,45 +789,45 @@ box 47.045um 1.185um 47.305um 1.505um
 paint m2
 box 48.460um 1.185um 48.720um 1.505um
 paint m2
-box 36.865um 7.070um 37.125um 7.390um
+box 36.865um 7.065um 37.125um 7.385um
 paint m2
-box 40.245um 7.070um 40.505um 7.390um
+box 40.245um 7.065um 40.505um 7.385um
 paint m2
-box 43.075um 7.070um 43.335um 7.390um
+box 43.075um 7.065um 43.335um 7.385um
 paint m2
-box 45.905um 7.070um 46.165um 7.390um
+box 45.905um 7.065um 46.165um 7.385um
 paint m2
-box 48.735um 7.070um 48.995um 7.390um
+box 48.735um 7.065um 48.995um 7.385um
 paint m2
-box 54.395um 7.070um 54.655um 7.390um
+box 54.395um 7.065um 54.655um 7.385um
 paint m2
-box 42.525um 8.470um 42.785um 8.790um
+box 42.525um 8.465um 42.785um 8.785um
 paint m2
-box 44.985um 8.470um 45.245um 8.790um
+box 44.985um 8.465um 45.245um 8.785um
 paint m2
-box 50.415um 8.470um 50.675um 8.790um
+box 50.415um 8.465um 50.675um 8.785um
 paint m2
-box 51.015um 8.470um 51.275um 8.790um
+box 51.015um 8.465um 51.275um 8.785um
 paint m2
-box 40.845um 9.170um 41.105um 9.490um
+box 40.845um 9.165um 41.105um 9.485um
 paint m2
-box 45.355um 9.170um 45.615um 9.490um
+box 45.355um 9.165um 45.615um 9.485um
 paint m2
-box 46.275um 9.170um 46.535um 9.490um
+box 46.275um 9.165um 46.535um 9.485um
 paint m2
-box 48.185um 9.170um 48.445um 9.490um
+box 48.185um 9.165um 48.445um 9.485um
 paint m2
-box 50.415um 11.500um 50.675um 11.820um
+box 50.415um 11.495um 50.675um 11.815um
 paint m2
-box 50.445um 8.530um 50.645um 11.760um
+box 50.445um 8.525um 50.645um 11.755um
 paint m2
-box 45.015um 8.530um 45.215um 14.430um
+box 45.015um 8.525um 45.215um 14.425um
 paint m2
-box 40.845um 11.500um 41.105um 11.820um
+box 40.845um 11.495um 41.105um 11.815um
 paint m2
-box 40.875um 9.230um 41.075um 11.760um
+box 40.875um 9.225um 41.075um 11.755um
 paint m2
-box 46.305um 9.230um 46.505um 14.430um
+box 46.305um 9.225um 46.505um 14.425um
 paint m2
 box 42.830um 0.000um 43.030um 2.145um
 paint m2
@@ -1019,45 +1019,45 @@ box 54.440um 4.665um 54.610um 4.835um
 paint mvndc
 box 54.440um 4.305um 54.610um 4.475um
 paint mvndc
-box 1.430um 12.105um 1.600um 12.275um
+box 1.430um 12.100um 1.600um 12.270um
 paint mvpdc
-box 9.710um 12.105um 9.880um 12.275um
+box 9.710um 12.100um 9.880um 12.270um
 paint mvpdc
-box 89.920um 12.105um 90.090um 12.275um
+box 89.920um 12.100um 90.090um 12.270um
 paint mvpdc
-box 81.640um 12.105um 81.810um 12.275um
+box 81.640um 12.100um 81.810um 12.270um
 paint mvpdc
-box 18.540um 12.105um 18.710um 12.275um
+box 18.540um 12.100um 18.710um 12.270um
 paint mvpdc
-box 10.260um 12.105um 10.430um 12.275um
+box 10.260um 12.100um 10.430um 12.270um
 paint mvpdc
-box 72.810um 12.105um 72.980um 12.275um
+box 72.810um 12.100um 72.980um 12.270um
 paint mvpdc
-box 81.090um 12.105um 81.260um 12.275um
+box 81.090um 12.100um 81.260um 12.270um
 paint mvpdc
-box 19.090um 12.105um 19.260um 12.275um
+box 19.090um 12.100um 19.260um 12.270um
 paint mvpdc
-box 27.370um 12.105um 27.540um 12.275um
+box 27.370um 12.100um 27.540um 12.270um
 paint mvpdc
-box 72.260um 12.105um 72.430um 12.275um
+box 72.260um 12.100um 72.430um 12.270um
 paint mvpdc
-box 63.980um 12.105um 64.150um 12.275um
+box 63.980um 12.100um 64.150um 12.270um
 paint mvpdc
-box 36.200um 12.105um 36.370um 12.275um
+box 36.200um 12.100um 36.370um 12.270um
 paint mvpdc
-box 27.920um 12.105um 28.090um 12.275um
+box 27.920um 12.100um 28.090um 12.270um
 paint mvpdc
-box 55.150um 12.105um 55.320um 12.275um
+box 55.150um 12.100um 55.320um 12.270um
 paint mvpdc
-box 63.430um 12.105um 63.600um 12.275um
+box 63.430um 12.100um 63.600um 12.270um
 paint mvpdc
-box 36.750um 12.105um 36.920um 12.275um
+box 36.750um 12.100um 36.920um 12.270um
 paint mvpdc
-box 45.030um 12.105um 45.200um 12.275um
+box 45.030um 12.100um 45.200um 12.270um
 paint mvpdc
-box 54.600um 12.105um 54.770um 12.275um
+box 54.600um 12.100um 54.770um 12.270um
 paint mvpdc
-box 46.320um 12.105um 46.490um 12.275um
+box 46.320um 12.100um 46.490um 12.270um
 paint mvpdc
 box 32.355um 0.560um 32.525um 0.730um
 paint mvpsc
@@ -1209,1243 +1209,1243 @@ box 58.635um 0.560um 58.805um 0.730um
 paint mvpsc
 box 58.995um 0.560um 59.165um 0.730um
 paint mvpsc
-box 32.355um 9.945um 32.525um 10.115um
+box 32.355um 9.940um 32.525um 10.110um
 paint mvpsc
-box 32.715um 9.945um 32.885um 10.115um
+box 32.715um 9.940um 32.885um 10.110um
 paint mvpsc
-box 33.075um 9.945um 33.245um 10.115um
+box 33.075um 9.940um 33.245um 10.110um
 paint mvpsc
-box 33.435um 9.945um 33.605um 10.115um
+box 33.435um 9.940um 33.605um 10.110um
 paint mvpsc
-box 33.795um 9.945um 33.965um 10.115um
+box 33.795um 9.940um 33.965um 10.110um
 paint mvpsc
-box 34.155um 9.945um 34.325um 10.115um
+box 34.155um 9.940um 34.325um 10.110um
 paint mvpsc
-box 34.515um 9.945um 34.685um 10.115um
+box 34.515um 9.940um 34.685um 10.110um
 paint mvpsc
-box 34.875um 9.945um 35.045um 10.115um
+box 34.875um 9.940um 35.045um 10.110um
 paint mvpsc
-box 35.235um 9.945um 35.405um 10.115um
+box 35.235um 9.940um 35.405um 10.110um
 paint mvpsc
-box 35.595um 9.945um 35.765um 10.115um
+box 35.595um 9.940um 35.765um 10.110um
 paint mvpsc
-box 35.955um 9.945um 36.125um 10.115um
+box 35.955um 9.940um 36.125um 10.110um
 paint mvpsc
-box 36.315um 9.945um 36.485um 10.115um
+box 36.315um 9.940um 36.485um 10.110um
 paint mvpsc
-box 36.675um 9.945um 36.845um 10.115um
+box 36.675um 9.940um 36.845um 10.110um
 paint mvpsc
-box 37.035um 9.945um 37.205um 10.115um
+box 37.035um 9.940um 37.205um 10.110um
 paint mvpsc
-box 37.395um 9.945um 37.565um 10.115um
+box 37.395um 9.940um 37.565um 10.110um
 paint mvpsc
-box 37.755um 9.945um 37.925um 10.115um
+box 37.755um 9.940um 37.925um 10.110um
 paint mvpsc
-box 38.115um 9.945um 38.285um 10.115um
+box 38.115um 9.940um 38.285um 10.110um
 paint mvpsc
-box 38.475um 9.945um 38.645um 10.115um
+box 38.475um 9.940um 38.645um 10.110um
 paint mvpsc
-box 38.835um 9.945um 39.005um 10.115um
+box 38.835um 9.940um 39.005um 10.110um
 paint mvpsc
-box 39.195um 9.945um 39.365um 10.115um
+box 39.195um 9.940um 39.365um 10.110um
 paint mvpsc
-box 39.555um 9.945um 39.725um 10.115um
+box 39.555um 9.940um 39.725um 10.110um
 paint mvpsc
-box 39.915um 9.945um 40.085um 10.115um
+box 39.915um 9.940um 40.085um 10.110um
 paint mvpsc
-box 40.275um 9.945um 40.445um 10.115um
+box 40.275um 9.940um 40.445um 10.110um
 paint mvpsc
-box 40.635um 9.945um 40.805um 10.115um
+box 40.635um 9.940um 40.805um 10.110um
 paint mvpsc
-box 40.995um 9.945um 41.165um 10.115um
+box 40.995um 9.940um 41.165um 10.110um
 paint mvpsc
-box 41.355um 9.945um 41.525um 10.115um
+box 41.355um 9.940um 41.525um 10.110um
 paint mvpsc
-box 41.715um 9.945um 41.885um 10.115um
+box 41.715um 9.940um 41.885um 10.110um
 paint mvpsc
-box 42.075um 9.945um 42.245um 10.115um
+box 42.075um 9.940um 42.245um 10.110um
 paint mvpsc
-box 42.435um 9.945um 42.605um 10.115um
+box 42.435um 9.940um 42.605um 10.110um
 paint mvpsc
-box 42.795um 9.945um 42.965um 10.115um
+box 42.795um 9.940um 42.965um 10.110um
 paint mvpsc
-box 43.155um 9.945um 43.325um 10.115um
+box 43.155um 9.940um 43.325um 10.110um
 paint mvpsc
-box 43.515um 9.945um 43.685um 10.115um
+box 43.515um 9.940um 43.685um 10.110um
 paint mvpsc
-box 43.875um 9.945um 44.045um 10.115um
+box 43.875um 9.940um 44.045um 10.110um
 paint mvpsc
-box 44.235um 9.945um 44.405um 10.115um
+box 44.235um 9.940um 44.405um 10.110um
 paint mvpsc
-box 44.595um 9.945um 44.765um 10.115um
+box 44.595um 9.940um 44.765um 10.110um
 paint mvpsc
-box 44.955um 9.945um 45.125um 10.115um
+box 44.955um 9.940um 45.125um 10.110um
 paint mvpsc
-box 45.315um 9.945um 45.485um 10.115um
+box 45.315um 9.940um 45.485um 10.110um
 paint mvpsc
-box 45.675um 9.945um 45.845um 10.115um
+box 45.675um 9.940um 45.845um 10.110um
 paint mvpsc
-box 46.035um 9.945um 46.205um 10.115um
+box 46.035um 9.940um 46.205um 10.110um
 paint mvpsc
-box 46.395um 9.945um 46.565um 10.115um
+box 46.395um 9.940um 46.565um 10.110um
 paint mvpsc
-box 46.755um 9.945um 46.925um 10.115um
+box 46.755um 9.940um 46.925um 10.110um
 paint mvpsc
-box 47.115um 9.945um 47.285um 10.115um
+box 47.115um 9.940um 47.285um 10.110um
 paint mvpsc
-box 47.475um 9.945um 47.645um 10.115um
+box 47.475um 9.940um 47.645um 10.110um
 paint mvpsc
-box 47.835um 9.945um 48.005um 10.115um
+box 47.835um 9.940um 48.005um 10.110um
 paint mvpsc
-box 48.195um 9.945um 48.365um 10.115um
+box 48.195um 9.940um 48.365um 10.110um
 paint mvpsc
-box 48.555um 9.945um 48.725um 10.115um
+box 48.555um 9.940um 48.725um 10.110um
 paint mvpsc
-box 48.915um 9.945um 49.085um 10.115um
+box 48.915um 9.940um 49.085um 10.110um
 paint mvpsc
-box 49.275um 9.945um 49.445um 10.115um
+box 49.275um 9.940um 49.445um 10.110um
 paint mvpsc
-box 49.635um 9.945um 49.805um 10.115um
+box 49.635um 9.940um 49.805um 10.110um
 paint mvpsc
-box 49.995um 9.945um 50.165um 10.115um
+box 49.995um 9.940um 50.165um 10.110um
 paint mvpsc
-box 50.355um 9.945um 50.525um 10.115um
+box 50.355um 9.940um 50.525um 10.110um
 paint mvpsc
-box 50.715um 9.945um 50.885um 10.115um
+box 50.715um 9.940um 50.885um 10.110um
 paint mvpsc
-box 51.075um 9.945um 51.245um 10.115um
+box 51.075um 9.940um 51.245um 10.110um
 paint mvpsc
-box 51.435um 9.945um 51.605um 10.115um
+box 51.435um 9.940um 51.605um 10.110um
 paint mvpsc
-box 51.795um 9.945um 51.965um 10.115um
+box 51.795um 9.940um 51.965um 10.110um
 paint mvpsc
-box 52.155um 9.945um 52.325um 10.115um
+box 52.155um 9.940um 52.325um 10.110um
 paint mvpsc
-box 52.515um 9.945um 52.685um 10.115um
+box 52.515um 9.940um 52.685um 10.110um
 paint mvpsc
-box 52.875um 9.945um 53.045um 10.115um
+box 52.875um 9.940um 53.045um 10.110um
 paint mvpsc
-box 53.235um 9.945um 53.405um 10.115um
+box 53.235um 9.940um 53.405um 10.110um
 paint mvpsc
-box 53.595um 9.945um 53.765um 10.115um
+box 53.595um 9.940um 53.765um 10.110um
 paint mvpsc
-box 53.955um 9.945um 54.125um 10.115um
+box 53.955um 9.940um 54.125um 10.110um
 paint mvpsc
-box 54.315um 9.945um 54.485um 10.115um
+box 54.315um 9.940um 54.485um 10.110um
 paint mvpsc
-box 54.675um 9.945um 54.845um 10.115um
+box 54.675um 9.940um 54.845um 10.110um
 paint mvpsc
-box 55.035um 9.945um 55.205um 10.115um
+box 55.035um 9.940um 55.205um 10.110um
 paint mvpsc
-box 55.395um 9.945um 55.565um 10.115um
+box 55.395um 9.940um 55.565um 10.110um
 paint mvpsc
-box 55.755um 9.945um 55.925um 10.115um
+box 55.755um 9.940um 55.925um 10.110um
 paint mvpsc
-box 56.115um 9.945um 56.285um 10.115um
+box 56.115um 9.940um 56.285um 10.110um
 paint mvpsc
-box 56.475um 9.945um 56.645um 10.115um
+box 56.475um 9.940um 56.645um 10.110um
 paint mvpsc
-box 56.835um 9.945um 57.005um 10.115um
+box 56.835um 9.940um 57.005um 10.110um
 paint mvpsc
-box 57.195um 9.945um 57.365um 10.115um
+box 57.195um 9.940um 57.365um 10.110um
 paint mvpsc
-box 57.555um 9.945um 57.725um 10.115um
+box 57.555um 9.940um 57.725um 10.110um
 paint mvpsc
-box 57.915um 9.945um 58.085um 10.115um
+box 57.915um 9.940um 58.085um 10.110um
 paint mvpsc
-box 58.275um 9.945um 58.445um 10.115um
+box 58.275um 9.940um 58.445um 10.110um
 paint mvpsc
-box 58.635um 9.945um 58.805um 10.115um
+box 58.635um 9.940um 58.805um 10.110um
 paint mvpsc
-box 58.995um 9.945um 59.165um 10.115um
+box 58.995um 9.940um 59.165um 10.110um
 paint mvpsc
-box 31.990um 0.935um 32.160um 1.105um
+box 31.990um 0.930um 32.160um 1.100um
 paint mvpsc
-box 31.990um 1.295um 32.160um 1.465um
+box 31.990um 1.290um 32.160um 1.460um
 paint mvpsc
-box 31.990um 1.655um 32.160um 1.825um
+box 31.990um 1.650um 32.160um 1.820um
 paint mvpsc
-box 31.990um 2.015um 32.160um 2.185um
+box 31.990um 2.010um 32.160um 2.180um
 paint mvpsc
-box 31.990um 2.375um 32.160um 2.545um
+box 31.990um 2.370um 32.160um 2.540um
 paint mvpsc
-box 31.990um 2.735um 32.160um 2.905um
+box 31.990um 2.730um 32.160um 2.900um
 paint mvpsc
-box 31.990um 3.095um 32.160um 3.265um
+box 31.990um 3.090um 32.160um 3.260um
 paint mvpsc
-box 31.990um 3.455um 32.160um 3.625um
+box 31.990um 3.450um 32.160um 3.620um
 paint mvpsc
-box 31.990um 3.815um 32.160um 3.985um
+box 31.990um 3.810um 32.160um 3.980um
 paint mvpsc
-box 31.990um 4.175um 32.160um 4.345um
+box 31.990um 4.170um 32.160um 4.340um
 paint mvpsc
-box 31.990um 4.535um 32.160um 4.705um
+box 31.990um 4.530um 32.160um 4.700um
 paint mvpsc
-box 31.990um 4.895um 32.160um 5.065um
+box 31.990um 4.890um 32.160um 5.060um
 paint mvpsc
-box 31.990um 5.255um 32.160um 5.425um
+box 31.990um 5.250um 32.160um 5.420um
 paint mvpsc
-box 31.990um 5.615um 32.160um 5.785um
+box 31.990um 5.610um 32.160um 5.780um
 paint mvpsc
-box 31.990um 5.975um 32.160um 6.145um
+box 31.990um 5.970um 32.160um 6.140um
 paint mvpsc
-box 31.990um 6.335um 32.160um 6.505um
+box 31.990um 6.330um 32.160um 6.500um
 paint mvpsc
-box 31.990um 6.695um 32.160um 6.865um
+box 31.990um 6.690um 32.160um 6.860um
 paint mvpsc
-box 31.990um 7.055um 32.160um 7.225um
+box 31.990um 7.050um 32.160um 7.220um
 paint mvpsc
-box 31.990um 7.415um 32.160um 7.585um
+box 31.990um 7.410um 32.160um 7.580um
 paint mvpsc
-box 31.990um 7.775um 32.160um 7.945um
+box 31.990um 7.770um 32.160um 7.940um
 paint mvpsc
-box 31.990um 8.135um 32.160um 8.305um
+box 31.990um 8.130um 32.160um 8.300um
 paint mvpsc
-box 31.990um 8.495um 32.160um 8.665um
+box 31.990um 8.490um 32.160um 8.660um
 paint mvpsc
-box 31.990um 8.855um 32.160um 9.025um
+box 31.990um 8.850um 32.160um 9.020um
 paint mvpsc
-box 31.990um 9.215um 32.160um 9.385um
+box 31.990um 9.210um 32.160um 9.380um
 paint mvpsc
-box 31.990um 9.575um 32.160um 9.745um
+box 31.990um 9.570um 32.160um 9.740um
 paint mvpsc
-box 59.360um 0.935um 59.530um 1.105um
+box 59.360um 0.930um 59.530um 1.100um
 paint mvpsc
-box 59.360um 1.295um 59.530um 1.465um
+box 59.360um 1.290um 59.530um 1.460um
 paint mvpsc
-box 59.360um 1.655um 59.530um 1.825um
+box 59.360um 1.650um 59.530um 1.820um
 paint mvpsc
-box 59.360um 2.015um 59.530um 2.185um
+box 59.360um 2.010um 59.530um 2.180um
 paint mvpsc
-box 59.360um 2.375um 59.530um 2.545um
+box 59.360um 2.370um 59.530um 2.540um
 paint mvpsc
-box 59.360um 2.735um 59.530um 2.905um
+box 59.360um 2.730um 59.530um 2.900um
 paint mvpsc
-box 59.360um 3.095um 59.530um 3.265um
+box 59.360um 3.090um 59.530um 3.260um
 paint mvpsc
-box 59.360um 3.455um 59.530um 3.625um
+box 59.360um 3.450um 59.530um 3.620um
 paint mvpsc
-box 59.360um 3.815um 59.530um 3.985um
+box 59.360um 3.810um 59.530um 3.980um
 paint mvpsc
-box 59.360um 4.175um 59.530um 4.345um
+box 59.360um 4.170um 59.530um 4.340um
 paint mvpsc
-box 59.360um 4.535um 59.530um 4.705um
+box 59.360um 4.530um 59.530um 4.700um
 paint mvpsc
-box 59.360um 4.895um 59.530um 5.065um
+box 59.360um 4.890um 59.530um 5.060um
 paint mvpsc
-box 59.360um 5.255um 59.530um 5.425um
+box 59.360um 5.250um 59.530um 5.420um
 paint mvpsc
-box 59.360um 5.615um 59.530um 5.785um
+box 59.360um 5.610um 59.530um 5.780um
 paint mvpsc
-box 59.360um 5.975um 59.530um 6.145um
+box 59.360um 5.970um 59.530um 6.140um
 paint mvpsc
-box 59.360um 6.335um 59.530um 6.505um
+box 59.360um 6.330um 59.530um 6.500um
 paint mvpsc
-box 59.360um 6.695um 59.530um 6.865um
+box 59.360um 6.690um 59.530um 6.860um
 paint mvpsc
-box 59.360um 7.055um 59.530um 7.225um
+box 59.360um 7.050um 59.530um 7.220um
 paint mvpsc
-box 59.360um 7.415um 59.530um 7.585um
+box 59.360um 7.410um 59.530um 7.580um
 paint mvpsc
-box 59.360um 7.775um 59.530um 7.945um
+box 59.360um 7.770um 59.530um 7.940um
 paint mvpsc
-box 59.360um 8.135um 59.530um 8.305um
+box 59.360um 8.130um 59.530um 8.300um
 paint mvpsc
-box 59.360um 8.495um 59.530um 8.665um
+box 59.360um 8.490um 59.530um 8.660um
 paint mvpsc
-box 59.360um 8.855um 59.530um 9.025um
+box 59.360um 8.850um 59.530um 9.020um
 paint mvpsc
-box 59.360um 9.215um 59.530um 9.385um
+box 59.360um 9.210um 59.530um 9.380um
 paint mvpsc
-box 59.360um 9.575um 59.530um 9.745um
+box 59.360um 9.570um 59.530um 9.740um
 paint mvpsc
-box 1.395um 10.995um 1.565um 11.165um
+box 1.395um 10.990um 1.565um 11.160um
 paint mvnsc
-box 1.755um 10.995um 1.925um 11.165um
+box 1.755um 10.990um 1.925um 11.160um
 paint mvnsc
-box 2.115um 10.995um 2.285um 11.165um
+box 2.115um 10.990um 2.285um 11.160um
 paint mvnsc
-box 2.475um 10.995um 2.645um 11.165um
+box 2.475um 10.990um 2.645um 11.160um
 paint mvnsc
-box 2.835um 10.995um 3.005um 11.165um
+box 2.835um 10.990um 3.005um 11.160um
 paint mvnsc
-box 3.195um 10.995um 3.365um 11.165um
+box 3.195um 10.990um 3.365um 11.160um
 paint mvnsc
-box 3.555um 10.995um 3.725um 11.165um
+box 3.555um 10.990um 3.725um 11.160um
 paint mvnsc
-box 3.915um 10.995um 4.085um 11.165um
+box 3.915um 10.990um 4.085um 11.160um
 paint mvnsc
-box 4.275um 10.995um 4.445um 11.165um
+box 4.275um 10.990um 4.445um 11.160um
 paint mvnsc
-box 4.635um 10.995um 4.805um 11.165um
+box 4.635um 10.990um 4.805um 11.160um
 paint mvnsc
-box 4.995um 10.995um 5.165um 11.165um
+box 4.995um 10.990um 5.165um 11.160um
 paint mvnsc
-box 5.355um 10.995um 5.525um 11.165um
+box 5.355um 10.990um 5.525um 11.160um
 paint mvnsc
-box 5.715um 10.995um 5.885um 11.165um
+box 5.715um 10.990um 5.885um 11.160um
 paint mvnsc
-box 6.075um 10.995um 6.245um 11.165um
+box 6.075um 10.990um 6.245um 11.160um
 paint mvnsc
-box 6.435um 10.995um 6.605um 11.165um
+box 6.435um 10.990um 6.605um 11.160um
 paint mvnsc
-box 6.795um 10.995um 6.965um 11.165um
+box 6.795um 10.990um 6.965um 11.160um
 paint mvnsc
-box 7.155um 10.995um 7.325um 11.165um
+box 7.155um 10.990um 7.325um 11.160um
 paint mvnsc
-box 7.515um 10.995um 7.685um 11.165um
+box 7.515um 10.990um 7.685um 11.160um
 paint mvnsc
-box 7.875um 10.995um 8.045um 11.165um
+box 7.875um 10.990um 8.045um 11.160um
 paint mvnsc
-box 8.235um 10.995um 8.405um 11.165um
+box 8.235um 10.990um 8.405um 11.160um
 paint mvnsc
-box 8.595um 10.995um 8.765um 11.165um
+box 8.595um 10.990um 8.765um 11.160um
 paint mvnsc
-box 8.955um 10.995um 9.125um 11.165um
+box 8.955um 10.990um 9.125um 11.160um
 paint mvnsc
-box 9.315um 10.995um 9.485um 11.165um
+box 9.315um 10.990um 9.485um 11.160um
 paint mvnsc
-box 9.675um 10.995um 9.845um 11.165um
+box 9.675um 10.990um 9.845um 11.160um
 paint mvnsc
-box 10.035um 10.995um 10.205um 11.165um
+box 10.035um 10.990um 10.205um 11.160um
 paint mvnsc
-box 10.395um 10.995um 10.565um 11.165um
+box 10.395um 10.990um 10.565um 11.160um
 paint mvnsc
-box 10.755um 10.995um 10.925um 11.165um
+box 10.755um 10.990um 10.925um 11.160um
 paint mvnsc
-box 11.115um 10.995um 11.285um 11.165um
+box 11.115um 10.990um 11.285um 11.160um
 paint mvnsc
-box 11.475um 10.995um 11.645um 11.165um
+box 11.475um 10.990um 11.645um 11.160um
 paint mvnsc
-box 11.835um 10.995um 12.005um 11.165um
+box 11.835um 10.990um 12.005um 11.160um
 paint mvnsc
-box 12.195um 10.995um 12.365um 11.165um
+box 12.195um 10.990um 12.365um 11.160um
 paint mvnsc
-box 12.555um 10.995um 12.725um 11.165um
+box 12.555um 10.990um 12.725um 11.160um
 paint mvnsc
-box 12.915um 10.995um 13.085um 11.165um
+box 12.915um 10.990um 13.085um 11.160um
 paint mvnsc
-box 13.275um 10.995um 13.445um 11.165um
+box 13.275um 10.990um 13.445um 11.160um
 paint mvnsc
-box 13.635um 10.995um 13.805um 11.165um
+box 13.635um 10.990um 13.805um 11.160um
 paint mvnsc
-box 13.995um 10.995um 14.165um 11.165um
+box 13.995um 10.990um 14.165um 11.160um
 paint mvnsc
-box 14.355um 10.995um 14.525um 11.165um
+box 14.355um 10.990um 14.525um 11.160um
 paint mvnsc
-box 14.715um 10.995um 14.885um 11.165um
+box 14.715um 10.990um 14.885um 11.160um
 paint mvnsc
-box 15.075um 10.995um 15.245um 11.165um
+box 15.075um 10.990um 15.245um 11.160um
 paint mvnsc
-box 15.435um 10.995um 15.605um 11.165um
+box 15.435um 10.990um 15.605um 11.160um
 paint mvnsc
-box 15.795um 10.995um 15.965um 11.165um
+box 15.795um 10.990um 15.965um 11.160um
 paint mvnsc
-box 16.155um 10.995um 16.325um 11.165um
+box 16.155um 10.990um 16.325um 11.160um
 paint mvnsc
-box 16.515um 10.995um 16.685um 11.165um
+box 16.515um 10.990um 16.685um 11.160um
 paint mvnsc
-box 16.875um 10.995um 17.045um 11.165um
+box 16.875um 10.990um 17.045um 11.160um
 paint mvnsc
-box 17.235um 10.995um 17.405um 11.165um
+box 17.235um 10.990um 17.405um 11.160um
 paint mvnsc
-box 17.595um 10.995um 17.765um 11.165um
+box 17.595um 10.990um 17.765um 11.160um
 paint mvnsc
-box 17.955um 10.995um 18.125um 11.165um
+box 17.955um 10.990um 18.125um 11.160um
 paint mvnsc
-box 18.315um 10.995um 18.485um 11.165um
+box 18.315um 10.990um 18.485um 11.160um
 paint mvnsc
-box 18.675um 10.995um 18.845um 11.165um
+box 18.675um 10.990um 18.845um 11.160um
 paint mvnsc
-box 19.035um 10.995um 19.205um 11.165um
+box 19.035um 10.990um 19.205um 11.160um
 paint mvnsc
-box 19.395um 10.995um 19.565um 11.165um
+box 19.395um 10.990um 19.565um 11.160um
 paint mvnsc
-box 19.755um 10.995um 19.925um 11.165um
+box 19.755um 10.990um 19.925um 11.160um
 paint mvnsc
-box 20.115um 10.995um 20.285um 11.165um
+box 20.115um 10.990um 20.285um 11.160um
 paint mvnsc
-box 20.475um 10.995um 20.645um 11.165um
+box 20.475um 10.990um 20.645um 11.160um
 paint mvnsc
-box 20.835um 10.995um 21.005um 11.165um
+box 20.835um 10.990um 21.005um 11.160um
 paint mvnsc
-box 21.195um 10.995um 21.365um 11.165um
+box 21.195um 10.990um 21.365um 11.160um
 paint mvnsc
-box 21.555um 10.995um 21.725um 11.165um
+box 21.555um 10.990um 21.725um 11.160um
 paint mvnsc
-box 21.915um 10.995um 22.085um 11.165um
+box 21.915um 10.990um 22.085um 11.160um
 paint mvnsc
-box 22.275um 10.995um 22.445um 11.165um
+box 22.275um 10.990um 22.445um 11.160um
 paint mvnsc
-box 22.635um 10.995um 22.805um 11.165um
+box 22.635um 10.990um 22.805um 11.160um
 paint mvnsc
-box 22.995um 10.995um 23.165um 11.165um
+box 22.995um 10.990um 23.165um 11.160um
 paint mvnsc
-box 23.355um 10.995um 23.525um 11.165um
+box 23.355um 10.990um 23.525um 11.160um
 paint mvnsc
-box 23.715um 10.995um 23.885um 11.165um
+box 23.715um 10.990um 23.885um 11.160um
 paint mvnsc
-box 24.075um 10.995um 24.245um 11.165um
+box 24.075um 10.990um 24.245um 11.160um
 paint mvnsc
-box 24.435um 10.995um 24.605um 11.165um
+box 24.435um 10.990um 24.605um 11.160um
 paint mvnsc
-box 24.795um 10.995um 24.965um 11.165um
+box 24.795um 10.990um 24.965um 11.160um
 paint mvnsc
-box 25.155um 10.995um 25.325um 11.165um
+box 25.155um 10.990um 25.325um 11.160um
 paint mvnsc
-box 25.515um 10.995um 25.685um 11.165um
+box 25.515um 10.990um 25.685um 11.160um
 paint mvnsc
-box 25.875um 10.995um 26.045um 11.165um
+box 25.875um 10.990um 26.045um 11.160um
 paint mvnsc
-box 26.235um 10.995um 26.405um 11.165um
+box 26.235um 10.990um 26.405um 11.160um
 paint mvnsc
-box 26.595um 10.995um 26.765um 11.165um
+box 26.595um 10.990um 26.765um 11.160um
 paint mvnsc
-box 26.955um 10.995um 27.125um 11.165um
+box 26.955um 10.990um 27.125um 11.160um
 paint mvnsc
-box 27.315um 10.995um 27.485um 11.165um
+box 27.315um 10.990um 27.485um 11.160um
 paint mvnsc
-box 27.675um 10.995um 27.845um 11.165um
+box 27.675um 10.990um 27.845um 11.160um
 paint mvnsc
-box 28.035um 10.995um 28.205um 11.165um
+box 28.035um 10.990um 28.205um 11.160um
 paint mvnsc
-box 28.395um 10.995um 28.565um 11.165um
+box 28.395um 10.990um 28.565um 11.160um
 paint mvnsc
-box 28.755um 10.995um 28.925um 11.165um
+box 28.755um 10.990um 28.925um 11.160um
 paint mvnsc
-box 29.115um 10.995um 29.285um 11.165um
+box 29.115um 10.990um 29.285um 11.160um
 paint mvnsc
-box 29.475um 10.995um 29.645um 11.165um
+box 29.475um 10.990um 29.645um 11.160um
 paint mvnsc
-box 29.835um 10.995um 30.005um 11.165um
+box 29.835um 10.990um 30.005um 11.160um
 paint mvnsc
-box 30.195um 10.995um 30.365um 11.165um
+box 30.195um 10.990um 30.365um 11.160um
 paint mvnsc
-box 30.555um 10.995um 30.725um 11.165um
+box 30.555um 10.990um 30.725um 11.160um
 paint mvnsc
-box 30.915um 10.995um 31.085um 11.165um
+box 30.915um 10.990um 31.085um 11.160um
 paint mvnsc
-box 31.275um 10.995um 31.445um 11.165um
+box 31.275um 10.990um 31.445um 11.160um
 paint mvnsc
-box 31.635um 10.995um 31.805um 11.165um
+box 31.635um 10.990um 31.805um 11.160um
 paint mvnsc
-box 31.995um 10.995um 32.165um 11.165um
+box 31.995um 10.990um 32.165um 11.160um
 paint mvnsc
-box 32.355um 10.995um 32.525um 11.165um
+box 32.355um 10.990um 32.525um 11.160um
 paint mvnsc
-box 32.715um 10.995um 32.885um 11.165um
+box 32.715um 10.990um 32.885um 11.160um
 paint mvnsc
-box 33.075um 10.995um 33.245um 11.165um
+box 33.075um 10.990um 33.245um 11.160um
 paint mvnsc
-box 33.435um 10.995um 33.605um 11.165um
+box 33.435um 10.990um 33.605um 11.160um
 paint mvnsc
-box 33.795um 10.995um 33.965um 11.165um
+box 33.795um 10.990um 33.965um 11.160um
 paint mvnsc
-box 34.155um 10.995um 34.325um 11.165um
+box 34.155um 10.990um 34.325um 11.160um
 paint mvnsc
-box 34.515um 10.995um 34.685um 11.165um
+box 34.515um 10.990um 34.685um 11.160um
 paint mvnsc
-box 34.875um 10.995um 35.045um 11.165um
+box 34.875um 10.990um 35.045um 11.160um
 paint mvnsc
-box 35.235um 10.995um 35.405um 11.165um
+box 35.235um 10.990um 35.405um 11.160um
 paint mvnsc
-box 35.595um 10.995um 35.765um 11.165um
+box 35.595um 10.990um 35.765um 11.160um
 paint mvnsc
-box 35.955um 10.995um 36.125um 11.165um
+box 35.955um 10.990um 36.125um 11.160um
 paint mvnsc
-box 36.315um 10.995um 36.485um 11.165um
+box 36.315um 10.990um 36.485um 11.160um
 paint mvnsc
-box 36.675um 10.995um 36.845um 11.165um
+box 36.675um 10.990um 36.845um 11.160um
 paint mvnsc
-box 37.035um 10.995um 37.205um 11.165um
+box 37.035um 10.990um 37.205um 11.160um
 paint mvnsc
-box 37.395um 10.995um 37.565um 11.165um
+box 37.395um 10.990um 37.565um 11.160um
 paint mvnsc
-box 37.755um 10.995um 37.925um 11.165um
+box 37.755um 10.990um 37.925um 11.160um
 paint mvnsc
-box 38.115um 10.995um 38.285um 11.165um
+box 38.115um 10.990um 38.285um 11.160um
 paint mvnsc
-box 38.475um 10.995um 38.645um 11.165um
+box 38.475um 10.990um 38.645um 11.160um
 paint mvnsc
-box 38.835um 10.995um 39.005um 11.165um
+box 38.835um 10.990um 39.005um 11.160um
 paint mvnsc
-box 39.195um 10.995um 39.365um 11.165um
+box 39.195um 10.990um 39.365um 11.160um
 paint mvnsc
-box 39.555um 10.995um 39.725um 11.165um
+box 39.555um 10.990um 39.725um 11.160um
 paint mvnsc
-box 39.915um 10.995um 40.085um 11.165um
+box 39.915um 10.990um 40.085um 11.160um
 paint mvnsc
-box 40.275um 10.995um 40.445um 11.165um
+box 40.275um 10.990um 40.445um 11.160um
 paint mvnsc
-box 40.635um 10.995um 40.805um 11.165um
+box 40.635um 10.990um 40.805um 11.160um
 paint mvnsc
-box 40.995um 10.995um 41.165um 11.165um
+box 40.995um 10.990um 41.165um 11.160um
 paint mvnsc
-box 41.355um 10.995um 41.525um 11.165um
+box 41.355um 10.990um 41.525um 11.160um
 paint mvnsc
-box 41.715um 10.995um 41.885um 11.165um
+box 41.715um 10.990um 41.885um 11.160um
 paint mvnsc
-box 42.075um 10.995um 42.245um 11.165um
+box 42.075um 10.990um 42.245um 11.160um
 paint mvnsc
-box 42.435um 10.995um 42.605um 11.165um
+box 42.435um 10.990um 42.605um 11.160um
 paint mvnsc
-box 42.795um 10.995um 42.965um 11.165um
+box 42.795um 10.990um 42.965um 11.160um
 paint mvnsc
-box 43.155um 10.995um 43.325um 11.165um
+box 43.155um 10.990um 43.325um 11.160um
 paint mvnsc
-box 43.515um 10.995um 43.685um 11.165um
+box 43.515um 10.990um 43.685um 11.160um
 paint mvnsc
-box 43.875um 10.995um 44.045um 11.165um
+box 43.875um 10.990um 44.045um 11.160um
 paint mvnsc
-box 44.235um 10.995um 44.405um 11.165um
+box 44.235um 10.990um 44.405um 11.160um
 paint mvnsc
-box 44.595um 10.995um 44.765um 11.165um
+box 44.595um 10.990um 44.765um 11.160um
 paint mvnsc
-box 44.955um 10.995um 45.125um 11.165um
+box 44.955um 10.990um 45.125um 11.160um
 paint mvnsc
-box 45.315um 10.995um 45.485um 11.165um
+box 45.315um 10.990um 45.485um 11.160um
 paint mvnsc
-box 45.675um 10.995um 45.845um 11.165um
+box 45.675um 10.990um 45.845um 11.160um
 paint mvnsc
-box 46.035um 10.995um 46.205um 11.165um
+box 46.035um 10.990um 46.205um 11.160um
 paint mvnsc
-box 46.395um 10.995um 46.565um 11.165um
+box 46.395um 10.990um 46.565um 11.160um
 paint mvnsc
-box 46.755um 10.995um 46.925um 11.165um
+box 46.755um 10.990um 46.925um 11.160um
 paint mvnsc
-box 47.115um 10.995um 47.285um 11.165um
+box 47.115um 10.990um 47.285um 11.160um
 paint mvnsc
-box 47.475um 10.995um 47.645um 11.165um
+box 47.475um 10.990um 47.645um 11.160um
 paint mvnsc
-box 47.835um 10.995um 48.005um 11.165um
+box 47.835um 10.990um 48.005um 11.160um
 paint mvnsc
-box 48.195um 10.995um 48.365um 11.165um
+box 48.195um 10.990um 48.365um 11.160um
 paint mvnsc
-box 48.555um 10.995um 48.725um 11.165um
+box 48.555um 10.990um 48.725um 11.160um
 paint mvnsc
-box 48.915um 10.995um 49.085um 11.165um
+box 48.915um 10.990um 49.085um 11.160um
 paint mvnsc
-box 49.275um 10.995um 49.445um 11.165um
+box 49.275um 10.990um 49.445um 11.160um
 paint mvnsc
-box 49.635um 10.995um 49.805um 11.165um
+box 49.635um 10.990um 49.805um 11.160um
 paint mvnsc
-box 49.995um 10.995um 50.165um 11.165um
+box 49.995um 10.990um 50.165um 11.160um
 paint mvnsc
-box 50.355um 10.995um 50.525um 11.165um
+box 50.355um 10.990um 50.525um 11.160um
 paint mvnsc
-box 50.715um 10.995um 50.885um 11.165um
+box 50.715um 10.990um 50.885um 11.160um
 paint mvnsc
-box 51.075um 10.995um 51.245um 11.165um
+box 51.075um 10.990um 51.245um 11.160um
 paint mvnsc
-box 51.435um 10.995um 51.605um 11.165um
+box 51.435um 10.990um 51.605um 11.160um
 paint mvnsc
-box 51.795um 10.995um 51.965um 11.165um
+box 51.795um 10.990um 51.965um 11.160um
 paint mvnsc
-box 52.155um 10.995um 52.325um 11.165um
+box 52.155um 10.990um 52.325um 11.160um
 paint mvnsc
-box 52.515um 10.995um 52.685um 11.165um
+box 52.515um 10.990um 52.685um 11.160um
 paint mvnsc
-box 52.875um 10.995um 53.045um 11.165um
+box 52.875um 10.990um 53.045um 11.160um
 paint mvnsc
-box 53.235um 10.995um 53.405um 11.165um
+box 53.235um 10.990um 53.405um 11.160um
 paint mvnsc
-box 53.595um 10.995um 53.765um 11.165um
+box 53.595um 10.990um 53.765um 11.160um
 paint mvnsc
-box 53.955um 10.995um 54.125um 11.165um
+box 53.955um 10.990um 54.125um 11.160um
 paint mvnsc
-box 54.315um 10.995um 54.485um 11.165um
+box 54.315um 10.990um 54.485um 11.160um
 paint mvnsc
-box 54.675um 10.995um 54.845um 11.165um
+box 54.675um 10.990um 54.845um 11.160um
 paint mvnsc
-box 55.035um 10.995um 55.205um 11.165um
+box 55.035um 10.990um 55.205um 11.160um
 paint mvnsc
-box 55.395um 10.995um 55.565um 11.165um
+box 55.395um 10.990um 55.565um 11.160um
 paint mvnsc
-box 55.755um 10.995um 55.925um 11.165um
+box 55.755um 10.990um 55.925um 11.160um
 paint mvnsc
-box 56.115um 10.995um 56.285um 11.165um
+box 56.115um 10.990um 56.285um 11.160um
 paint mvnsc
-box 56.475um 10.995um 56.645um 11.165um
+box 56.475um 10.990um 56.645um 11.160um
 paint mvnsc
-box 56.835um 10.995um 57.005um 11.165um
+box 56.835um 10.990um 57.005um 11.160um
 paint mvnsc
-box 57.195um 10.995um 57.365um 11.165um
+box 57.195um 10.990um 57.365um 11.160um
 paint mvnsc
-box 57.555um 10.995um 57.725um 11.165um
+box 57.555um 10.990um 57.725um 11.160um
 paint mvnsc
-box 57.915um 10.995um 58.085um 11.165um
+box 57.915um 10.990um 58.085um 11.160um
 paint mvnsc
-box 58.275um 10.995um 58.445um 11.165um
+box 58.275um 10.990um 58.445um 11.160um
 paint mvnsc
-box 58.635um 10.995um 58.805um 11.165um
+box 58.635um 10.990um 58.805um 11.160um
 paint mvnsc
-box 58.995um 10.995um 59.165um 11.165um
+box 58.995um 10.990um 59.165um 11.160um
 paint mvnsc
-box 59.355um 10.995um 59.525um 11.165um
+box 59.355um 10.990um 59.525um 11.160um
 paint mvnsc
-box 59.715um 10.995um 59.885um 11.165um
+box 59.715um 10.990um 59.885um 11.160um
 paint mvnsc
-box 60.075um 10.995um 60.245um 11.165um
+box 60.075um 10.990um 60.245um 11.160um
 paint mvnsc
-box 60.435um 10.995um 60.605um 11.165um
+box 60.435um 10.990um 60.605um 11.160um
 paint mvnsc
-box 60.795um 10.995um 60.965um 11.165um
+box 60.795um 10.990um 60.965um 11.160um
 paint mvnsc
-box 61.155um 10.995um 61.325um 11.165um
+box 61.155um 10.990um 61.325um 11.160um
 paint mvnsc
-box 61.515um 10.995um 61.685um 11.165um
+box 61.515um 10.990um 61.685um 11.160um
 paint mvnsc
-box 61.875um 10.995um 62.045um 11.165um
+box 61.875um 10.990um 62.045um 11.160um
 paint mvnsc
-box 62.235um 10.995um 62.405um 11.165um
+box 62.235um 10.990um 62.405um 11.160um
 paint mvnsc
-box 62.595um 10.995um 62.765um 11.165um
+box 62.595um 10.990um 62.765um 11.160um
 paint mvnsc
-box 62.955um 10.995um 63.125um 11.165um
+box 62.955um 10.990um 63.125um 11.160um
 paint mvnsc
-box 63.315um 10.995um 63.485um 11.165um
+box 63.315um 10.990um 63.485um 11.160um
 paint mvnsc
-box 63.675um 10.995um 63.845um 11.165um
+box 63.675um 10.990um 63.845um 11.160um
 paint mvnsc
-box 64.035um 10.995um 64.205um 11.165um
+box 64.035um 10.990um 64.205um 11.160um
 paint mvnsc
-box 64.395um 10.995um 64.565um 11.165um
+box 64.395um 10.990um 64.565um 11.160um
 paint mvnsc
-box 64.755um 10.995um 64.925um 11.165um
+box 64.755um 10.990um 64.925um 11.160um
 paint mvnsc
-box 65.115um 10.995um 65.285um 11.165um
+box 65.115um 10.990um 65.285um 11.160um
 paint mvnsc
-box 65.475um 10.995um 65.645um 11.165um
+box 65.475um 10.990um 65.645um 11.160um
 paint mvnsc
-box 65.835um 10.995um 66.005um 11.165um
+box 65.835um 10.990um 66.005um 11.160um
 paint mvnsc
-box 66.195um 10.995um 66.365um 11.165um
+box 66.195um 10.990um 66.365um 11.160um
 paint mvnsc
-box 66.555um 10.995um 66.725um 11.165um
+box 66.555um 10.990um 66.725um 11.160um
 paint mvnsc
-box 66.915um 10.995um 67.085um 11.165um
+box 66.915um 10.990um 67.085um 11.160um
 paint mvnsc
-box 67.275um 10.995um 67.445um 11.165um
+box 67.275um 10.990um 67.445um 11.160um
 paint mvnsc
-box 67.635um 10.995um 67.805um 11.165um
+box 67.635um 10.990um 67.805um 11.160um
 paint mvnsc
-box 67.995um 10.995um 68.165um 11.165um
+box 67.995um 10.990um 68.165um 11.160um
 paint mvnsc
-box 68.355um 10.995um 68.525um 11.165um
+box 68.355um 10.990um 68.525um 11.160um
 paint mvnsc
-box 68.715um 10.995um 68.885um 11.165um
+box 68.715um 10.990um 68.885um 11.160um
 paint mvnsc
-box 69.075um 10.995um 69.245um 11.165um
+box 69.075um 10.990um 69.245um 11.160um
 paint mvnsc
-box 69.435um 10.995um 69.605um 11.165um
+box 69.435um 10.990um 69.605um 11.160um
 paint mvnsc
-box 69.795um 10.995um 69.965um 11.165um
+box 69.795um 10.990um 69.965um 11.160um
 paint mvnsc
-box 70.155um 10.995um 70.325um 11.165um
+box 70.155um 10.990um 70.325um 11.160um
 paint mvnsc
-box 70.515um 10.995um 70.685um 11.165um
+box 70.515um 10.990um 70.685um 11.160um
 paint mvnsc
-box 70.875um 10.995um 71.045um 11.165um
+box 70.875um 10.990um 71.045um 11.160um
 paint mvnsc
-box 71.235um 10.995um 71.405um 11.165um
+box 71.235um 10.990um 71.405um 11.160um
 paint mvnsc
-box 71.595um 10.995um 71.765um 11.165um
+box 71.595um 10.990um 71.765um 11.160um
 paint mvnsc
-box 71.955um 10.995um 72.125um 11.165um
+box 71.955um 10.990um 72.125um 11.160um
 paint mvnsc
-box 72.315um 10.995um 72.485um 11.165um
+box 72.315um 10.990um 72.485um 11.160um
 paint mvnsc
-box 72.675um 10.995um 72.845um 11.165um
+box 72.675um 10.990um 72.845um 11.160um
 paint mvnsc
-box 73.035um 10.995um 73.205um 11.165um
+box 73.035um 10.990um 73.205um 11.160um
 paint mvnsc
-box 73.395um 10.995um 73.565um 11.165um
+box 73.395um 10.990um 73.565um 11.160um
 paint mvnsc
-box 73.755um 10.995um 73.925um 11.165um
+box 73.755um 10.990um 73.925um 11.160um
 paint mvnsc
-box 74.115um 10.995um 74.285um 11.165um
+box 74.115um 10.990um 74.285um 11.160um
 paint mvnsc
-box 74.475um 10.995um 74.645um 11.165um
+box 74.475um 10.990um 74.645um 11.160um
 paint mvnsc
-box 74.835um 10.995um 75.005um 11.165um
+box 74.835um 10.990um 75.005um 11.160um
 paint mvnsc
-box 75.195um 10.995um 75.365um 11.165um
+box 75.195um 10.990um 75.365um 11.160um
 paint mvnsc
-box 75.555um 10.995um 75.725um 11.165um
+box 75.555um 10.990um 75.725um 11.160um
 paint mvnsc
-box 75.915um 10.995um 76.085um 11.165um
+box 75.915um 10.990um 76.085um 11.160um
 paint mvnsc
-box 76.275um 10.995um 76.445um 11.165um
+box 76.275um 10.990um 76.445um 11.160um
 paint mvnsc
-box 76.635um 10.995um 76.805um 11.165um
+box 76.635um 10.990um 76.805um 11.160um
 paint mvnsc
-box 76.995um 10.995um 77.165um 11.165um
+box 76.995um 10.990um 77.165um 11.160um
 paint mvnsc
-box 77.355um 10.995um 77.525um 11.165um
+box 77.355um 10.990um 77.525um 11.160um
 paint mvnsc
-box 77.715um 10.995um 77.885um 11.165um
+box 77.715um 10.990um 77.885um 11.160um
 paint mvnsc
-box 78.075um 10.995um 78.245um 11.165um
+box 78.075um 10.990um 78.245um 11.160um
 paint mvnsc
-box 78.435um 10.995um 78.605um 11.165um
+box 78.435um 10.990um 78.605um 11.160um
 paint mvnsc
-box 78.795um 10.995um 78.965um 11.165um
+box 78.795um 10.990um 78.965um 11.160um
 paint mvnsc
-box 79.155um 10.995um 79.325um 11.165um
+box 79.155um 10.990um 79.325um 11.160um
 paint mvnsc
-box 79.515um 10.995um 79.685um 11.165um
+box 79.515um 10.990um 79.685um 11.160um
 paint mvnsc
-box 79.875um 10.995um 80.045um 11.165um
+box 79.875um 10.990um 80.045um 11.160um
 paint mvnsc
-box 80.235um 10.995um 80.405um 11.165um
+box 80.235um 10.990um 80.405um 11.160um
 paint mvnsc
-box 80.595um 10.995um 80.765um 11.165um
+box 80.595um 10.990um 80.765um 11.160um
 paint mvnsc
-box 80.955um 10.995um 81.125um 11.165um
+box 80.955um 10.990um 81.125um 11.160um
 paint mvnsc
-box 81.315um 10.995um 81.485um 11.165um
+box 81.315um 10.990um 81.485um 11.160um
 paint mvnsc
-box 81.675um 10.995um 81.845um 11.165um
+box 81.675um 10.990um 81.845um 11.160um
 paint mvnsc
-box 82.035um 10.995um 82.205um 11.165um
+box 82.035um 10.990um 82.205um 11.160um
 paint mvnsc
-box 82.395um 10.995um 82.565um 11.165um
+box 82.395um 10.990um 82.565um 11.160um
 paint mvnsc
-box 82.755um 10.995um 82.925um 11.165um
+box 82.755um 10.990um 82.925um 11.160um
 paint mvnsc
-box 83.115um 10.995um 83.285um 11.165um
+box 83.115um 10.990um 83.285um 11.160um
 paint mvnsc
-box 83.475um 10.995um 83.645um 11.165um
+box 83.475um 10.990um 83.645um 11.160um
 paint mvnsc
-box 83.835um 10.995um 84.005um 11.165um
+box 83.835um 10.990um 84.005um 11.160um
 paint mvnsc
-box 84.195um 10.995um 84.365um 11.165um
+box 84.195um 10.990um 84.365um 11.160um
 paint mvnsc
-box 84.555um 10.995um 84.725um 11.165um
+box 84.555um 10.990um 84.725um 11.160um
 paint mvnsc
-box 84.915um 10.995um 85.085um 11.165um
+box 84.915um 10.990um 85.085um 11.160um
 paint mvnsc
-box 85.275um 10.995um 85.445um 11.165um
+box 85.275um 10.990um 85.445um 11.160um
 paint mvnsc
-box 85.635um 10.995um 85.805um 11.165um
+box 85.635um 10.990um 85.805um 11.160um
 paint mvnsc
-box 85.995um 10.995um 86.165um 11.165um
+box 85.995um 10.990um 86.165um 11.160um
 paint mvnsc
-box 86.355um 10.995um 86.525um 11.165um
+box 86.355um 10.990um 86.525um 11.160um
 paint mvnsc
-box 86.715um 10.995um 86.885um 11.165um
+box 86.715um 10.990um 86.885um 11.160um
 paint mvnsc
-box 87.075um 10.995um 87.245um 11.165um
+box 87.075um 10.990um 87.245um 11.160um
 paint mvnsc
-box 87.435um 10.995um 87.605um 11.165um
+box 87.435um 10.990um 87.605um 11.160um
 paint mvnsc
-box 87.795um 10.995um 87.965um 11.165um
+box 87.795um 10.990um 87.965um 11.160um
 paint mvnsc
-box 88.155um 10.995um 88.325um 11.165um
+box 88.155um 10.990um 88.325um 11.160um
 paint mvnsc
-box 88.515um 10.995um 88.685um 11.165um
+box 88.515um 10.990um 88.685um 11.160um
 paint mvnsc
-box 88.875um 10.995um 89.045um 11.165um
+box 88.875um 10.990um 89.045um 11.160um
 paint mvnsc
-box 89.235um 10.995um 89.405um 11.165um
+box 89.235um 10.990um 89.405um 11.160um
 paint mvnsc
-box 89.595um 10.995um 89.765um 11.165um
+box 89.595um 10.990um 89.765um 11.160um
 paint mvnsc
-box 89.955um 10.995um 90.125um 11.165um
+box 89.955um 10.990um 90.125um 11.160um
 paint mvnsc
-box 1.395um 13.370um 1.565um 13.540um
+box 1.395um 13.365um 1.565um 13.535um
 paint mvnsc
-box 1.755um 13.370um 1.925um 13.540um
+box 1.755um 13.365um 1.925um 13.535um
 paint mvnsc
-box 2.115um 13.370um 2.285um 13.540um
+box 2.115um 13.365um 2.285um 13.535um
 paint mvnsc
-box 2.475um 13.370um 2.645um 13.540um
+box 2.475um 13.365um 2.645um 13.535um
 paint mvnsc
-box 2.835um 13.370um 3.005um 13.540um
+box 2.835um 13.365um 3.005um 13.535um
 paint mvnsc
-box 3.195um 13.370um 3.365um 13.540um
+box 3.195um 13.365um 3.365um 13.535um
 paint mvnsc
-box 3.555um 13.370um 3.725um 13.540um
+box 3.555um 13.365um 3.725um 13.535um
 paint mvnsc
-box 3.915um 13.370um 4.085um 13.540um
+box 3.915um 13.365um 4.085um 13.535um
 paint mvnsc
-box 4.275um 13.370um 4.445um 13.540um
+box 4.275um 13.365um 4.445um 13.535um
 paint mvnsc
-box 4.635um 13.370um 4.805um 13.540um
+box 4.635um 13.365um 4.805um 13.535um
 paint mvnsc
-box 4.995um 13.370um 5.165um 13.540um
+box 4.995um 13.365um 5.165um 13.535um
 paint mvnsc
-box 5.355um 13.370um 5.525um 13.540um
+box 5.355um 13.365um 5.525um 13.535um
 paint mvnsc
-box 5.715um 13.370um 5.885um 13.540um
+box 5.715um 13.365um 5.885um 13.535um
 paint mvnsc
-box 6.075um 13.370um 6.245um 13.540um
+box 6.075um 13.365um 6.245um 13.535um
 paint mvnsc
-box 6.435um 13.370um 6.605um 13.540um
+box 6.435um 13.365um 6.605um 13.535um
 paint mvnsc
-box 6.795um 13.370um 6.965um 13.540um
+box 6.795um 13.365um 6.965um 13.535um
 paint mvnsc
-box 7.155um 13.370um 7.325um 13.540um
+box 7.155um 13.365um 7.325um 13.535um
 paint mvnsc
-box 7.515um 13.370um 7.685um 13.540um
+box 7.515um 13.365um 7.685um 13.535um
 paint mvnsc
-box 7.875um 13.370um 8.045um 13.540um
+box 7.875um 13.365um 8.045um 13.535um
 paint mvnsc
-box 8.235um 13.370um 8.405um 13.540um
+box 8.235um 13.365um 8.405um 13.535um
 paint mvnsc
-box 8.595um 13.370um 8.765um 13.540um
+box 8.595um 13.365um 8.765um 13.535um
 paint mvnsc
-box 8.955um 13.370um 9.125um 13.540um
+box 8.955um 13.365um 9.125um 13.535um
 paint mvnsc
-box 9.315um 13.370um 9.485um 13.540um
+box 9.315um 13.365um 9.485um 13.535um
 paint mvnsc
-box 9.675um 13.370um 9.845um 13.540um
+box 9.675um 13.365um 9.845um 13.535um
 paint mvnsc
-box 10.035um 13.370um 10.205um 13.540um
+box 10.035um 13.365um 10.205um 13.535um
 paint mvnsc
-box 10.395um 13.370um 10.565um 13.540um
+box 10.395um 13.365um 10.565um 13.535um
 paint mvnsc
-box 10.755um 13.370um 10.925um 13.540um
+box 10.755um 13.365um 10.925um 13.535um
 paint mvnsc
-box 11.115um 13.370um 11.285um 13.540um
+box 11.115um 13.365um 11.285um 13.535um
 paint mvnsc
-box 11.475um 13.370um 11.645um 13.540um
+box 11.475um 13.365um 11.645um 13.535um
 paint mvnsc
-box 11.835um 13.370um 12.005um 13.540um
+box 11.835um 13.365um 12.005um 13.535um
 paint mvnsc
-box 12.195um 13.370um 12.365um 13.540um
+box 12.195um 13.365um 12.365um 13.535um
 paint mvnsc
-box 12.555um 13.370um 12.725um 13.540um
+box 12.555um 13.365um 12.725um 13.535um
 paint mvnsc
-box 12.915um 13.370um 13.085um 13.540um
+box 12.915um 13.365um 13.085um 13.535um
 paint mvnsc
-box 13.275um 13.370um 13.445um 13.540um
+box 13.275um 13.365um 13.445um 13.535um
 paint mvnsc
-box 13.635um 13.370um 13.805um 13.540um
+box 13.635um 13.365um 13.805um 13.535um
 paint mvnsc
-box 13.995um 13.370um 14.165um 13.540um
+box 13.995um 13.365um 14.165um 13.535um
 paint mvnsc
-box 14.355um 13.370um 14.525um 13.540um
+box 14.355um 13.365um 14.525um 13.535um
 paint mvnsc
-box 14.715um 13.370um 14.885um 13.540um
+box 14.715um 13.365um 14.885um 13.535um
 paint mvnsc
-box 15.075um 13.370um 15.245um 13.540um
+box 15.075um 13.365um 15.245um 13.535um
 paint mvnsc
-box 15.435um 13.370um 15.605um 13.540um
+box 15.435um 13.365um 15.605um 13.535um
 paint mvnsc
-box 15.795um 13.370um 15.965um 13.540um
+box 15.795um 13.365um 15.965um 13.535um
 paint mvnsc
-box 16.155um 13.370um 16.325um 13.540um
+box 16.155um 13.365um 16.325um 13.535um
 paint mvnsc
-box 16.515um 13.370um 16.685um 13.540um
+box 16.515um 13.365um 16.685um 13.535um
 paint mvnsc
-box 16.875um 13.370um 17.045um 13.540um
+box 16.875um 13.365um 17.045um 13.535um
 paint mvnsc
-box 17.235um 13.370um 17.405um 13.540um
+box 17.235um 13.365um 17.405um 13.535um
 paint mvnsc
-box 17.595um 13.370um 17.765um 13.540um
+box 17.595um 13.365um 17.765um 13.535um
 paint mvnsc
-box 17.955um 13.370um 18.125um 13.540um
+box 17.955um 13.365um 18.125um 13.535um
 paint mvnsc
-box 18.315um 13.370um 18.485um 13.540um
+box 18.315um 13.365um 18.485um 13.535um
 paint mvnsc
-box 18.675um 13.370um 18.845um 13.540um
+box 18.675um 13.365um 18.845um 13.535um
 paint mvnsc
-box 19.035um 13.370um 19.205um 13.540um
+box 19.035um 13.365um 19.205um 13.535um
 paint mvnsc
-box 19.395um 13.370um 19.565um 13.540um
+box 19.395um 13.365um 19.565um 13.535um
 paint mvnsc
-box 19.755um 13.370um 19.925um 13.540um
+box 19.755um 13.365um 19.925um 13.535um
 paint mvnsc
-box 20.115um 13.370um 20.285um 13.540um
+box 20.115um 13.365um 20.285um 13.535um
 paint mvnsc
-box 20.475um 13.370um 20.645um 13.540um
+box 20.475um 13.365um 20.645um 13.535um
 paint mvnsc
-box 20.835um 13.370um 21.005um 13.540um
+box 20.835um 13.365um 21.005um 13.535um
 paint mvnsc
-box 21.195um 13.370um 21.365um 13.540um
+box 21.195um 13.365um 21.365um 13.535um
 paint mvnsc
-box 21.555um 13.370um 21.725um 13.540um
+box 21.555um 13.365um 21.725um 13.535um
 paint mvnsc
-box 21.915um 13.370um 22.085um 13.540um
+box 21.915um 13.365um 22.085um 13.535um
 paint mvnsc
-box 22.275um 13.370um 22.445um 13.540um
+box 22.275um 13.365um 22.445um 13.535um
 paint mvnsc
-box 22.635um 13.370um 22.805um 13.540um
+box 22.635um 13.365um 22.805um 13.535um
 paint mvnsc
-box 22.995um 13.370um 23.165um 13.540um
+box 22.995um 13.365um 23.165um 13.535um
 paint mvnsc
-box 23.355um 13.370um 23.525um 13.540um
+box 23.355um 13.365um 23.525um 13.535um
 paint mvnsc
-box 23.715um 13.370um 23.885um 13.540um
+box 23.715um 13.365um 23.885um 13.535um
 paint mvnsc
-box 24.075um 13.370um 24.245um 13.540um
+box 24.075um 13.365um 24.245um 13.535um
 paint mvnsc
-box 24.435um 13.370um 24.605um 13.540um
+box 24.435um 13.365um 24.605um 13.535um
 paint mvnsc
-box 24.795um 13.370um 24.965um 13.540um
+box 24.795um 13.365um 24.965um 13.535um
 paint mvnsc
-box 25.155um 13.370um 25.325um 13.540um
+box 25.155um 13.365um 25.325um 13.535um
 paint mvnsc
-box 25.515um 13.370um 25.685um 13.540um
+box 25.515um 13.365um 25.685um 13.535um
 paint mvnsc
-box 25.875um 13.370um 26.045um 13.540um
+box 25.875um 13.365um 26.045um 13.535um
 paint mvnsc
-box 26.235um 13.370um 26.405um 13.540um
+box 26.235um 13.365um 26.405um 13.535um
 paint mvnsc
-box 26.595um 13.370um 26.765um 13.540um
+box 26.595um 13.365um 26.765um 13.535um
 paint mvnsc
-box 26.955um 13.370um 27.125um 13.540um
+box 26.955um 13.365um 27.125um 13.535um
 paint mvnsc
-box 27.315um 13.370um 27.485um 13.540um
+box 27.315um 13.365um 27.485um 13.535um
 paint mvnsc
-box 27.675um 13.370um 27.845um 13.540um
+box 27.675um 13.365um 27.845um 13.535um
 paint mvnsc
-box 28.035um 13.370um 28.205um 13.540um
+box 28.035um 13.365um 28.205um 13.535um
 paint mvnsc
-box 28.395um 13.370um 28.565um 13.540um
+box 28.395um 13.365um 28.565um 13.535um
 paint mvnsc
-box 28.755um 13.370um 28.925um 13.540um
+box 28.755um 13.365um 28.925um 13.535um
 paint mvnsc
-box 29.115um 13.370um 29.285um 13.540um
+box 29.115um 13.365um 29.285um 13.535um
 paint mvnsc
-box 29.475um 13.370um 29.645um 13.540um
+box 29.475um 13.365um 29.645um 13.535um
 paint mvnsc
-box 29.835um 13.370um 30.005um 13.540um
+box 29.835um 13.365um 30.005um 13.535um
 paint mvnsc
-box 30.195um 13.370um 30.365um 13.540um
+box 30.195um 13.365um 30.365um 13.535um
 paint mvnsc
-box 30.555um 13.370um 30.725um 13.540um
+box 30.555um 13.365um 30.725um 13.535um
 paint mvnsc
-box 30.915um 13.370um 31.085um 13.540um
+box 30.915um 13.365um 31.085um 13.535um
 paint mvnsc
-box 31.275um 13.370um 31.445um 13.540um
+box 31.275um 13.365um 31.445um 13.535um
 paint mvnsc
-box 31.635um 13.370um 31.805um 13.540um
+box 31.635um 13.365um 31.805um 13.535um
 paint mvnsc
-box 31.995um 13.370um 32.165um 13.540um
+box 31.995um 13.365um 32.165um 13.535um
 paint mvnsc
-box 32.355um 13.370um 32.525um 13.540um
+box 32.355um 13.365um 32.525um 13.535um
 paint mvnsc
-box 32.715um 13.370um 32.885um 13.540um
+box 32.715um 13.365um 32.885um 13.535um
 paint mvnsc
-box 33.075um 13.370um 33.245um 13.540um
+box 33.075um 13.365um 33.245um 13.535um
 paint mvnsc
-box 33.435um 13.370um 33.605um 13.540um
+box 33.435um 13.365um 33.605um 13.535um
 paint mvnsc
-box 33.795um 13.370um 33.965um 13.540um
+box 33.795um 13.365um 33.965um 13.535um
 paint mvnsc
-box 34.155um 13.370um 34.325um 13.540um
+box 34.155um 13.365um 34.325um 13.535um
 paint mvnsc
-box 34.515um 13.370um 34.685um 13.540um
+box 34.515um 13.365um 34.685um 13.535um
 paint mvnsc
-box 34.875um 13.370um 35.045um 13.540um
+box 34.875um 13.365um 35.045um 13.535um
 paint mvnsc
-box 35.235um 13.370um 35.405um 13.540um
+box 35.235um 13.365um 35.405um 13.535um
 paint mvnsc
-box 35.595um 13.370um 35.765um 13.540um
+box 35.595um 13.365um 35.765um 13.535um
 paint mvnsc
-box 35.955um 13.370um 36.125um 13.540um
+box 35.955um 13.365um 36.125um 13.535um
 paint mvnsc
-box 36.315um 13.370um 36.485um 13.540um
+box 36.315um 13.365um 36.485um 13.535um
 paint mvnsc
-box 36.675um 13.370um 36.845um 13.540um
+box 36.675um 13.365um 36.845um 13.535um
 paint mvnsc
-box 37.035um 13.370um 37.205um 13.540um
+box 37.035um 13.365um 37.205um 13.535um
 paint mvnsc
-box 37.395um 13.370um 37.565um 13.540um
+box 37.395um 13.365um 37.565um 13.535um
 paint mvnsc
-box 37.755um 13.370um 37.925um 13.540um
+box 37.755um 13.365um 37.925um 13.535um
 paint mvnsc
-box 38.115um 13.370um 38.285um 13.540um
+box 38.115um 13.365um 38.285um 13.535um
 paint mvnsc
-box 38.475um 13.370um 38.645um 13.540um
+box 38.475um 13.365um 38.645um 13.535um
 paint mvnsc
-box 38.835um 13.370um 39.005um 13.540um
+box 38.835um 13.365um 39.005um 13.535um
 paint mvnsc
-box 39.195um 13.370um 39.365um 13.540um
+box 39.195um 13.365um 39.365um 13.535um
 paint mvnsc
-box 39.555um 13.370um 39.725um 13.540um
+box 39.555um 13.365um 39.725um 13.535um
 paint mvnsc
-box 39.915um 13.370um 40.085um 13.540um
+box 39.915um 13.365um 40.085um 13.535um
 paint mvnsc
-box 40.275um 13.370um 40.445um 13.540um
+box 40.275um 13.365um 40.445um 13.535um
 paint mvnsc
-box 40.635um 13.370um 40.805um 13.540um
+box 40.635um 13.365um 40.805um 13.535um
 paint mvnsc
-box 40.995um 13.370um 41.165um 13.540um
+box 40.995um 13.365um 41.165um 13.535um
 paint mvnsc
-box 41.355um 13.370um 41.525um 13.540um
+box 41.355um 13.365um 41.525um 13.535um
 paint mvnsc
-box 41.715um 13.370um 41.885um 13.540um
+box 41.715um 13.365um 41.885um 13.535um
 paint mvnsc
-box 42.075um 13.370um 42.245um 13.540um
+box 42.075um 13.365um 42.245um 13.535um
 paint mvnsc
-box 42.435um 13.370um 42.605um 13.540um
+box 42.435um 13.365um 42.605um 13.535um
 paint mvnsc
-box 42.795um 13.370um 42.965um 13.540um
+box 42.795um 13.365um 42.965um 13.535um
 paint mvnsc
-box 43.155um 13.370um 43.325um 13.540um
+box 43.155um 13.365um 43.325um 13.535um
 paint mvnsc
-box 43.515um 13.370um 43.685um 13.540um
+box 43.515um 13.365um 43.685um 13.535um
 paint mvnsc
-box 43.875um 13.370um 44.045um 13.540um
+box 43.875um 13.365um 44.045um 13.535um
 paint mvnsc
-box 44.235um 13.370um 44.405um 13.540um
+box 44.235um 13.365um 44.405um 13.535um
 paint mvnsc
-box 44.595um 13.370um 44.765um 13.540um
+box 44.595um 13.365um 44.765um 13.535um
 paint mvnsc
-box 44.955um 13.370um 45.125um 13.540um
+box 44.955um 13.365um 45.125um 13.535um
 paint mvnsc
-box 45.315um 13.370um 45.485um 13.540um
+box 45.315um 13.365um 45.485um 13.535um
 paint mvnsc
-box 45.675um 13.370um 45.845um 13.540um
+box 45.675um 13.365um 45.845um 13.535um
 paint mvnsc
-box 46.035um 13.370um 46.205um 13.540um
+box 46.035um 13.365um 46.205um 13.535um
 paint mvnsc
-box 46.395um 13.370um 46.565um 13.540um
+box 46.395um 13.365um 46.565um 13.535um
 paint mvnsc
-box 46.755um 13.370um 46.925um 13.540um
+box 46.755um 13.365um 46.925um 13.535um
 paint mvnsc
-box 47.115um 13.370um 47.285um 13.540um
+box 47.115um 13.365um 47.285um 13.535um
 paint mvnsc
-box 47.475um 13.370um 47.645um 13.540um
+box 47.475um 13.365um 47.645um 13.535um
 paint mvnsc
-box 47.835um 13.370um 48.005um 13.540um
+box 47.835um 13.365um 48.005um 13.535um
 paint mvnsc
-box 48.195um 13.370um 48.365um 13.540um
+box 48.195um 13.365um 48.365um 13.535um
 paint mvnsc
-box 48.555um 13.370um 48.725um 13.540um
+box 48.555um 13.365um 48.725um 13.535um
 paint mvnsc
-box 48.915um 13.370um 49.085um 13.540um
+box 48.915um 13.365um 49.085um 13.535um
 paint mvnsc
-box 49.275um 13.370um 49.445um 13.540um
+box 49.275um 13.365um 49.445um 13.535um
 paint mvnsc
-box 49.635um 13.370um 49.805um 13.540um
+box 49.635um 13.365um 49.805um 13.535um
 paint mvnsc
-box 49.995um 13.370um 50.165um 13.540um
+box 49.995um 13.365um 50.165um 13.535um
 paint mvnsc
-box 50.355um 13.370um 50.525um 13.540um
+box 50.355um 13.365um 50.525um 13.535um
 paint mvnsc
-box 50.715um 13.370um 50.885um 13.540um
+box 50.715um 13.365um 50.885um 13.535um
 paint mvnsc
-box 51.075um 13.370um 51.245um 13.540um
+box 51.075um 13.365um 51.245um 13.535um
 paint mvnsc
-box 51.435um 13.370um 51.605um 13.540um
+box 51.435um 13.365um 51.605um 13.535um
 paint mvnsc
-box 51.795um 13.370um 51.965um 13.540um
+box 51.795um 13.365um 51.965um 13.535um
 paint mvnsc
-box 52.155um 13.370um 52.325um 13.540um
+box 52.155um 13.365um 52.325um 13.535um
 paint mvnsc
-box 52.515um 13.370um 52.685um 13.540um
+box 52.515um 13.365um 52.685um 13.535um
 paint mvnsc
-box 52.875um 13.370um 53.045um 13.540um
+box 52.875um 13.365um 53.045um 13.535um
 paint mvnsc
-box 53.235um 13.370um 53.405um 13.540um
+box 53.235um 13.365um 53.405um 13.535um
 paint mvnsc
-box 53.595um 13.370um 53.765um 13.540um
+box 53.595um 13.365um 53.765um 13.535um
 paint mvnsc
-box 53.955um 13.370um 54.125um 13.540um
+box 53.955um 13.365um 54.125um 13.535um
 paint mvnsc
-box 54.315um 13.370um 54.485um 13.540um
+box 54.315um 13.365um 54.485um 13.535um
 paint mvnsc
-box 54.675um 13.370um 54.845um 13.540um
+box 54.675um 13.365um 54.845um 13.535um
 paint mvnsc
-box 55.035um 13.370um 55.205um 13.540um
+box 55.035um 13.365um 55.205um 13.535um
 paint mvnsc
-box 55.395um 13.370um 55.565um 13.540um
+box 55.395um 13.365um 55.565um 13.535um
 paint mvnsc
-box 55.755um 13.370um 55.925um 13.540um
+box 55.755um 13.365um 55.925um 13.535um
 paint mvnsc
-box 56.115um 13.370um 56.285um 13.540um
+box 56.115um 13.365um 56.285um 13.535um
 paint mvnsc
-box 56.475um 13.370um 56.645um 13.540um
+box 56.475um 13.365um 56.645um 13.535um
 paint mvnsc
-box 56.835um 13.370um 57.005um 13.540um
+box 56.835um 13.365um 57.005um 13.535um
 paint mvnsc
-box 57.195um 13.370um 57.365um 13.540um
+box 57.195um 13.365um 57.365um 13.535um
 paint mvnsc
-box 57.555um 13.370um 57.725um 13.540um
+box 57.555um 13.365um 57.725um 13.535um
 paint mvnsc
-box 57.915um 13.370um 58.085um 13.540um
+box 57.915um 13.365um 58.085um 13.535um
 paint mvnsc
-box 58.275um 13.370um 58.445um 13.540um
+box 58.275um 13.365um 58.445um 13.535um
 paint mvnsc
-box 58.635um 13.370um 58.805um 13.540um
+box 58.635um 13.365um 58.805um 13.535um
 paint mvnsc
-box 58.995um 13.370um 59.165um 13.540um
+box 58.995um 13.365um 59.165um 13.535um
 paint mvnsc
-box 59.355um 13.370um 59.525um 13.540um
+box 59.355um 13.365um 59.525um 13.535um
 paint mvnsc
-box 59.715um 13.370um 59.885um 13.540um
+box 59.715um 13.365um 59.885um 13.535um
 paint mvnsc
-box 60.075um 13.370um 60.245um 13.540um
+box 60.075um 13.365um 60.245um 13.535um
 paint mvnsc
-box 60.435um 13.370um 60.605um 13.540um
+box 60.435um 13.365um 60.605um 13.535um
 paint mvnsc
-box 60.795um 13.370um 60.965um 13.540um
+box 60.795um 13.365um 60.965um 13.535um
 paint mvnsc
-box 61.155um 13.370um 61.325um 13.540um
+box 61.155um 13.365um 61.325um 13.535um
 paint mvnsc
-box 61.515um 13.370um 61.685um 13.540um
+box 61.515um 13.365um 61.685um 13.535um
 paint mvnsc
-box 61.875um 13.370um 62.045um 13.540um
+box 61.875um 13.365um 62.045um 13.535um
 paint mvnsc
-box 62.235um 13.370um 62.405um 13.540um
+box 62.235um 13.365um 62.405um 13.535um
 paint mvnsc
-box 62.595um 13.370um 62.765um 13.540um
+box 62.595um 13.365um 62.765um 13.535um
 paint mvnsc
-box 62.955um 13.370um 63.125um 13.540um
+box 62.955um 13.365um 63.125um 13.535um
 paint mvnsc
-box 63.315um 13.370um 63.485um 13.540um
+box 63.315um 13.365um 63.485um 13.535um
 paint mvnsc
-box 63.675um 13.370um 63.845um 13.540um
+box 63.675um 13.365um 63.845um 13.535um
 paint mvnsc
-box 64.035um 13.370um 64.205um 13.540um
+box 64.035um 13.365um 64.205um 13.535um
 paint mvnsc
-box 64.395um 13.370um 64.565um 13.540um
+box 64.395um 13.365um 64.565um 13.535um
 paint mvnsc
-box 64.755um 13.370um 64.925um 13.540um
+box 64.755um 13.365um 64.925um 13.535um
 paint mvnsc
-box 65.115um 13.370um 65.285um 13.540um
+box 65.115um 13.365um 65.285um 13.535um
 paint mvnsc
-box 65.475um 13.370um 65.645um 13.540um
+box 65.475um 13.365um 65.645um 13.535um
 paint mvnsc
-box 65.835um 13.370um 66.005um 13.540um
+box 65.835um 13.365um 66.005um 13.535um
 paint mvnsc
-box 66.195um 13.370um 66.365um 13.540um
+box 66.195um 13.365um 66.365um 13.535um
 paint mvnsc
-box 66.555um 13.370um 66.725um 13.540um
+box 66.555um 13.365um 66.725um 13.535um
 paint mvnsc
-box 66.915um 13.370um 67.085um 13.540um
+box 66.915um 13.365um 67.085um 13.535um
 paint mvnsc
-box 67.275um 13.370um 67.445um 13.540um
+box 67.275um 13.365um 67.445um 13.535um
 paint mvnsc
-box 67.635um 13.370um 67.805um 13.540um
+box 67.635um 13.365um 67.805um 13.535um
 paint mvnsc
-box 67.995um 13.370um 68.165um 13.540um
+box 67.995um 13.365um 68.165um 13.535um
 paint mvnsc
-box 68.355um 13.370um 68.525um 13.540um
+box 68.355um 13.365um 68.525um 13.535um
 paint mvnsc
-box 68.715um 13.370um 68.885um 13.540um
+box 68.715um 13.365um 68.885um 13.535um
 paint mvnsc
-box 69.075um 13.370um 69.245um 13.540um
+box 69.075um 13.365um 69.245um 13.535um
 paint mvnsc
-box 69.435um 13.370um 69.605um 13.540um
+box 69.435um 13.365um 69.605um 13.535um
 paint mvnsc
-box 69.795um 13.370um 69.965um 13.540um
+box 69.795um 13.365um 69.965um 13.535um
 paint mvnsc
-box 70.155um 13.370um 70.325um 13.540um
+box 70.155um 13.365um 70.325um 13.535um
 paint mvnsc
-box 70.515um 13.370um 70.685um 13.540um
+box 70.515um 13.365um 70.685um 13.535um
 paint mvnsc
-box 70.875um 13.370um 71.045um 13.540um
+box 70.875um 13.365um 71.045um 13.535um
 paint mvnsc
-box 71.235um 13.370um 71.405um 13.540um
+box 71.235um 13.365um 71.405um 13.535um
 paint mvnsc
-box 71.595um 13.370um 71.765um 13.540um
+box 71.595um 13.365um 71.765um 13.535um
 paint mvnsc
-box 71.955um 13.370um 72.125um 13.540um
+box 71.955um 13.365um 72.125um 13.535um
 paint mvnsc
-box 72.315um 13.370um 72.485um 13.540um
+box 72.315um 13.365um 72.485um 13.535um
 paint mvnsc
-box 72.675um 13.370um 72.845um 13.540um
+box 72.675um 13.365um 72.845um 13.535um
 paint mvnsc
-box 73.035um 13.370um 73.205um 13.540um
+box 73.035um 13.365um 73.205um 13.535um
 paint mvnsc
-box 73.395um 13.370um 73.565um 13.540um
+box 73.395um 13.365um 73.565um 13.535um
 paint mvnsc
-box 73.755um 13.370um 73.925um 13.540um
+box 73.755um 13.365um 73.925um 13.535um
 paint mvnsc
-box 74.115um 13.370um 74.285um 13.540um
+box 74.115um 13.365um 74.285um 13.535um
 paint mvnsc
-box 74.475um 13.370um 74.645um 13.540um
+box 74.475um 13.365um 74.645um 13.535um
 paint mvnsc
-box 74.835um 13.370um 75.005um 13.540um
+box 74.835um 13.365um 75.005um 13.535um
 paint mvnsc
-box 75.195um 13.370um 75.365um 13.540um
+box 75.195um 13.365um 75.365um 13.535um
 paint mvnsc
-box 75.555um 13.370um 75.725um 13.540um
+box 75.555um 13.365um 75.725um 13.535um
 paint mvnsc
-box 75.915um 13.370um 76.085um 13.540um
+box 75.915um 13.365um 76.085um 13.535um
 paint mvnsc
-box 76.275um 13.370um 76.445um 13.540um
+box 76.275um 13.365um 76.445um 13.535um
 paint mvnsc
-box 76.635um 13.370um 76.805um 13.540um
+box 76.635um 13.365um 76.805um 13.535um
 paint mvnsc
-box 76.995um 13.370um 77.165um 13.540um
+box 76.995um 13.365um 77.165um 13.535um
 paint mvnsc
-box 77.355um 13.370um 77.525um 13.540um
+box 77.355um 13.365um 77.525um 13.535um
 paint mvnsc
-box 77.715um 13.370um 77.885um 13.540um
+box 77.715um 13.365um 77.885um 13.535um
 paint mvnsc
-box 78.075um 13.370um 78.245um 13.540um
+box 78.075um 13.365um 78.245um 13.535um
 paint mvnsc
-box 78.435um 13.370um 78.605um 13.540um
+box 78.435um 13.365um 78.605um 13.535um
 paint mvnsc
-box 78.795um 13.370um 78.965um 13.540um
+box 78.795um 13.365um 78.965um 13.535um
 paint mvnsc
-box 79.155um 13.370um 79.325um 13.540um
+box 79.155um 13.365um 79.325um 13.535um
 paint mvnsc
-box 79.515um 13.370um 79.685um 13.540um
+box 79.515um 13.365um 79.685um 13.535um
 paint mvnsc
-box 79.875um 13.370um 80.045um 13.540um
+box 79.875um 13.365um 80.045um 13.535um
 paint mvnsc
-box 80.235um 13.370um 80.405um 13.540um
+box 80.235um 13.365um 80.405um 13.535um
 paint mvnsc
-box 80.595um 13.370um 80.765um 13.540um
+box 80.595um 13.365um 80.765um 13.535um
 paint mvnsc
-box 80.955um 13.370um 81.125um 13.540um
+box 80.955um 13.365um 81.125um 13.535um
 paint mvnsc
-box 81.315um 13.370um 81.485um 13.540um
+box 81.315um 13.365um 81.485um 13.535um
 paint mvnsc
-box 81.675um 13.370um 81.845um 13.540um
+box 81.675um 13.365um 81.845um 13.535um
 paint mvnsc
-box 82.035um 13.370um 82.205um 13.540um
+box 82.035um 13.365um 82.205um 13.535um
 paint mvnsc
-box 82.395um 13.370um 82.565um 13.540um
+box 82.395um 13.365um 82.565um 13.535um
 paint mvnsc
-box 82.755um 13.370um 82.925um 13.540um
+box 82.755um 13.365um 82.925um 13.535um
 paint mvnsc
-box 83.115um 13.370um 83.285um 13.540um
+box 83.115um 13.365um 83.285um 13.535um
 paint mvnsc
-box 83.475um 13.370um 83.645um 13.540um
+box 83.475um 13.365um 83.645um 13.535um
 paint mvnsc
-box 83.835um 13.370um 84.005um 13.540um
+box 83.835um 13.365um 84.005um 13.535um
 paint mvnsc
-box 84.195um 13.370um 84.365um 13.540um
+box 84.195um 13.365um 84.365um 13.535um
 paint mvnsc
-box 84.555um 13.370um 84.725um 13.540um
+box 84.555um 13.365um 84.725um 13.535um
 paint mvnsc
-box 84.915um 13.370um 85.085um 13.540um
+box 84.915um 13.365um 85.085um 13.535um
 paint mvnsc
-box 85.275um 13.370um 85.445um 13.540um
+box 85.275um 13.365um 85.445um 13.535um
 paint mvnsc
-box 85.635um 13.370um 85.805um 13.540um
+box 85.635um 13.365um 85.805um 13.535um
 paint mvnsc
-box 85.995um 13.370um 86.165um 13.540um
+box 85.995um 13.365um 86.165um 13.535um
 paint mvnsc
-box 86.355um 13.370um 86.525um 13.540um
+box 86.355um 13.365um 86.525um 13.535um
 paint mvnsc
-box 86.715um 13.370um 86.885um 13.540um
+box 86.715um 13.365um 86.885um 13.535um
 paint mvnsc
-box 87.075um 13.370um 87.245um 13.540um
+box 87.075um 13.365um 87.245um 13.535um
 paint mvnsc
-box 87.435um 13.370um 87.605um 13.540um
+box 87.435um 13.365um 87.605um 13.535um
 paint mvnsc
-box 87.795um 13.370um 87.965um 13.540um
+box 87.795um 13.365um 87.965um 13.535um
 paint mvnsc
-box 88.155um 13.370um 88.325um 13.540um
+box 88.155um 13.365um 88.325um 13.535um
 paint mvnsc
-box 88.515um 13.370um 88.685um 13.540um
+box 88.515um 13.365um 88.685um 13.535um
 paint mvnsc
-box 88.875um 13.370um 89.045um 13.540um
+box 88.875um 13.365um 89.045um 13.535um
 paint mvnsc
-box 89.235um 13.370um 89.405um 13.540um
+box 89.235um 13.365um 89.405um 13.535um
 paint mvnsc
-box 89.595um 13.370um 89.765um 13.540um
+box 89.595um 13.365um 89.765um 13.535um
 paint mvnsc
-box 89.955um 13.370um 90.125um 13.540um
+box 89.955um 13.365um 90.125um 13.535um
 paint mvnsc
 box 0.890um 11.460um 1.060um 11.630um
 paint mvnsc
@@ -2483,25 +2483,25 @@ box 52.750um 3.875um 52.920um 4.045um
 paint pc
 box 56.580um 3.875um 56.750um 4.045um
 paint pc
-box 5.570um 11.575um 5.740um 11.745um
+box 5.570um 11.570um 5.740um 11.740um
 paint pc
-box 85.780um 11.575um 85.950um 11.745um
+box 85.780um 11.570um 85.950um 11.740um
 paint pc
-box 14.400um 11.575um 14.570um 11.745um
+box 14.400um 11.570um 14.570um 11.740um
 paint pc
-box 76.950um 11.575um 77.120um 11.745um
+box 76.950um 11.570um 77.120um 11.740um
 paint pc
-box 23.230um 11.575um 23.400um 11.745um
+box 23.230um 11.570um 23.400um 11.740um
 paint pc
-box 68.120um 11.575um 68.290um 11.745um
+box 68.120um 11.570um 68.290um 11.740um
 paint pc
-box 32.060um 11.575um 32.230um 11.745um
+box 32.060um 11.570um 32.230um 11.740um
 paint pc
-box 59.290um 11.575um 59.460um 11.745um
+box 59.290um 11.570um 59.460um 11.740um
 paint pc
-box 40.890um 11.575um 41.060um 11.745um
+box 40.890um 11.570um 41.060um 11.740um
 paint pc
-box 50.460um 11.575um 50.630um 11.745um
+box 50.460um 11.570um 50.630um 11.740um
 paint pc
 box 32.630um 4.665um 32.800um 4.835um
 paint mcon
@@ -2703,65 +2703,65 @@ box 54.440um 4.305um 54.610um 4.475um
 paint mcon
 box 56.580um 3.875um 56.750um 4.045um
 paint mcon
-box 1.430um 12.105um 1.600um 12.275um
+box 1.430um 12.100um 1.600um 12.270um
 paint mcon
-box 9.710um 12.105um 9.880um 12.275um
+box 9.710um 12.100um 9.880um 12.270um
 paint mcon
-box 5.570um 11.575um 5.740um 11.745um
+box 5.570um 11.570um 5.740um 11.740um
 paint mcon
-box 89.920um 12.105um 90.090um 12.275um
+box 89.920um 12.100um 90.090um 12.270um
 paint mcon
-box 81.640um 12.105um 81.810um 12.275um
+box 81.640um 12.100um 81.810um 12.270um
 paint mcon
-box 85.780um 11.575um 85.950um 11.745um
+box 85.780um 11.570um 85.950um 11.740um
 paint mcon
-box 18.540um 12.105um 18.710um 12.275um
+box 18.540um 12.100um 18.710um 12.270um
 paint mcon
-box 10.260um 12.105um 10.430um 12.275um
+box 10.260um 12.100um 10.430um 12.270um
 paint mcon
-box 14.400um 11.575um 14.570um 11.745um
+box 14.400um 11.570um 14.570um 11.740um
 paint mcon
-box 72.810um 12.105um 72.980um 12.275um
+box 72.810um 12.100um 72.980um 12.270um
 paint mcon
-box 81.090um 12.105um 81.260um 12.275um
+box 81.090um 12.100um 81.260um 12.270um
 paint mcon
-box 76.950um 11.575um 77.120um 11.745um
+box 76.950um 11.570um 77.120um 11.740um
 paint mcon
-box 19.090um 12.105um 19.260um 12.275um
+box 19.090um 12.100um 19.260um 12.270um
 paint mcon
-box 27.370um 12.105um 27.540um 12.275um
+box 27.370um 12.100um 27.540um 12.270um
 paint mcon
-box 23.230um 11.575um 23.400um 11.745um
+box 23.230um 11.570um 23.400um 11.740um
 paint mcon
-box 72.260um 12.105um 72.430um 12.275um
+box 72.260um 12.100um 72.430um 12.270um
 paint mcon
-box 63.980um 12.105um 64.150um 12.275um
+box 63.980um 12.100um 64.150um 12.270um
 paint mcon
-box 68.120um 11.575um 68.290um 11.745um
+box 68.120um 11.570um 68.290um 11.740um
 paint mcon
-box 36.200um 12.105um 36.370um 12.275um
+box 36.200um 12.100um 36.370um 12.270um
 paint mcon
-box 27.920um 12.105um 28.090um 12.275um
+box 27.920um 12.100um 28.090um 12.270um
 paint mcon
-box 32.060um 11.575um 32.230um 11.745um
+box 32.060um 11.570um 32.230um 11.740um
 paint mcon
-box 55.150um 12.105um 55.320um 12.275um
+box 55.150um 12.100um 55.320um 12.270um
 paint mcon
-box 63.430um 12.105um 63.600um 12.275um
+box 63.430um 12.100um 63.600um 12.270um
 paint mcon
-box 59.290um 11.575um 59.460um 11.745um
+box 59.290um 11.570um 59.460um 11.740um
 paint mcon
-box 36.750um 12.105um 36.920um 12.275um
+box 36.750um 12.100um 36.920um 12.270um
 paint mcon
-box 45.030um 12.105um 45.200um 12.275um
+box 45.030um 12.100um 45.200um 12.270um
 paint mcon
-box 40.890um 11.575um 41.060um 11.745um
+box 40.890um 11.570um 41.060um 11.740um
 paint mcon
-box 54.600um 12.105um 54.770um 12.275um
+box 54.600um 12.100um 54.770um 12.270um
 paint mcon
-box 46.320um 12.105um 46.490um 12.275um
+box 46.320um 12.100um 46.490um 12.270um
 paint mcon
-box 50.460um 11.575um 50.630um 11.745um
+box 50.460um 11.570um 50.630um 11.740um
 paint mcon
 box 32.355um 0.560um 32.525um 0.730um
 paint mcon
@@ -2913,1243 +2913,1243 @@ box 58.635um 0.560um 58.805um 0.730um
 paint mcon
 box 58.995um 0.560um 59.165um 0.730um
 paint mcon
-box 32.355um 9.945um 32.525um 10.115um
+box 32.355um 9.940um 32.525um 10.110um
 paint mcon
-box 32.715um 9.945um 32.885um 10.115um
+box 32.715um 9.940um 32.885um 10.110um
 paint mcon
-box 33.075um 9.945um 33.245um 10.115um
+box 33.075um 9.940um 33.245um 10.110um
 paint mcon
-box 33.435um 9.945um 33.605um 10.115um
+box 33.435um 9.940um 33.605um 10.110um
 paint mcon
-box 33.795um 9.945um 33.965um 10.115um
+box 33.795um 9.940um 33.965um 10.110um
 paint mcon
-box 34.155um 9.945um 34.325um 10.115um
+box 34.155um 9.940um 34.325um 10.110um
 paint mcon
-box 34.515um 9.945um 34.685um 10.115um
+box 34.515um 9.940um 34.685um 10.110um
 paint mcon
-box 34.875um 9.945um 35.045um 10.115um
+box 34.875um 9.940um 35.045um 10.110um
 paint mcon
-box 35.235um 9.945um 35.405um 10.115um
+box 35.235um 9.940um 35.405um 10.110um
 paint mcon
-box 35.595um 9.945um 35.765um 10.115um
+box 35.595um 9.940um 35.765um 10.110um
 paint mcon
-box 35.955um 9.945um 36.125um 10.115um
+box 35.955um 9.940um 36.125um 10.110um
 paint mcon
-box 36.315um 9.945um 36.485um 10.115um
+box 36.315um 9.940um 36.485um 10.110um
 paint mcon
-box 36.675um 9.945um 36.845um 10.115um
+box 36.675um 9.940um 36.845um 10.110um
 paint mcon
-box 37.035um 9.945um 37.205um 10.115um
+box 37.035um 9.940um 37.205um 10.110um
 paint mcon
-box 37.395um 9.945um 37.565um 10.115um
+box 37.395um 9.940um 37.565um 10.110um
 paint mcon
-box 37.755um 9.945um 37.925um 10.115um
+box 37.755um 9.940um 37.925um 10.110um
 paint mcon
-box 38.115um 9.945um 38.285um 10.115um
+box 38.115um 9.940um 38.285um 10.110um
 paint mcon
-box 38.475um 9.945um 38.645um 10.115um
+box 38.475um 9.940um 38.645um 10.110um
 paint mcon
-box 38.835um 9.945um 39.005um 10.115um
+box 38.835um 9.940um 39.005um 10.110um
 paint mcon
-box 39.195um 9.945um 39.365um 10.115um
+box 39.195um 9.940um 39.365um 10.110um
 paint mcon
-box 39.555um 9.945um 39.725um 10.115um
+box 39.555um 9.940um 39.725um 10.110um
 paint mcon
-box 39.915um 9.945um 40.085um 10.115um
+box 39.915um 9.940um 40.085um 10.110um
 paint mcon
-box 40.275um 9.945um 40.445um 10.115um
+box 40.275um 9.940um 40.445um 10.110um
 paint mcon
-box 40.635um 9.945um 40.805um 10.115um
+box 40.635um 9.940um 40.805um 10.110um
 paint mcon
-box 40.995um 9.945um 41.165um 10.115um
+box 40.995um 9.940um 41.165um 10.110um
 paint mcon
-box 41.355um 9.945um 41.525um 10.115um
+box 41.355um 9.940um 41.525um 10.110um
 paint mcon
-box 41.715um 9.945um 41.885um 10.115um
+box 41.715um 9.940um 41.885um 10.110um
 paint mcon
-box 42.075um 9.945um 42.245um 10.115um
+box 42.075um 9.940um 42.245um 10.110um
 paint mcon
-box 42.435um 9.945um 42.605um 10.115um
+box 42.435um 9.940um 42.605um 10.110um
 paint mcon
-box 42.795um 9.945um 42.965um 10.115um
+box 42.795um 9.940um 42.965um 10.110um
 paint mcon
-box 43.155um 9.945um 43.325um 10.115um
+box 43.155um 9.940um 43.325um 10.110um
 paint mcon
-box 43.515um 9.945um 43.685um 10.115um
+box 43.515um 9.940um 43.685um 10.110um
 paint mcon
-box 43.875um 9.945um 44.045um 10.115um
+box 43.875um 9.940um 44.045um 10.110um
 paint mcon
-box 44.235um 9.945um 44.405um 10.115um
+box 44.235um 9.940um 44.405um 10.110um
 paint mcon
-box 44.595um 9.945um 44.765um 10.115um
+box 44.595um 9.940um 44.765um 10.110um
 paint mcon
-box 44.955um 9.945um 45.125um 10.115um
+box 44.955um 9.940um 45.125um 10.110um
 paint mcon
-box 45.315um 9.945um 45.485um 10.115um
+box 45.315um 9.940um 45.485um 10.110um
 paint mcon
-box 45.675um 9.945um 45.845um 10.115um
+box 45.675um 9.940um 45.845um 10.110um
 paint mcon
-box 46.035um 9.945um 46.205um 10.115um
+box 46.035um 9.940um 46.205um 10.110um
 paint mcon
-box 46.395um 9.945um 46.565um 10.115um
+box 46.395um 9.940um 46.565um 10.110um
 paint mcon
-box 46.755um 9.945um 46.925um 10.115um
+box 46.755um 9.940um 46.925um 10.110um
 paint mcon
-box 47.115um 9.945um 47.285um 10.115um
+box 47.115um 9.940um 47.285um 10.110um
 paint mcon
-box 47.475um 9.945um 47.645um 10.115um
+box 47.475um 9.940um 47.645um 10.110um
 paint mcon
-box 47.835um 9.945um 48.005um 10.115um
+box 47.835um 9.940um 48.005um 10.110um
 paint mcon
-box 48.195um 9.945um 48.365um 10.115um
+box 48.195um 9.940um 48.365um 10.110um
 paint mcon
-box 48.555um 9.945um 48.725um 10.115um
+box 48.555um 9.940um 48.725um 10.110um
 paint mcon
-box 48.915um 9.945um 49.085um 10.115um
+box 48.915um 9.940um 49.085um 10.110um
 paint mcon
-box 49.275um 9.945um 49.445um 10.115um
+box 49.275um 9.940um 49.445um 10.110um
 paint mcon
-box 49.635um 9.945um 49.805um 10.115um
+box 49.635um 9.940um 49.805um 10.110um
 paint mcon
-box 49.995um 9.945um 50.165um 10.115um
+box 49.995um 9.940um 50.165um 10.110um
 paint mcon
-box 50.355um 9.945um 50.525um 10.115um
+box 50.355um 9.940um 50.525um 10.110um
 paint mcon
-box 50.715um 9.945um 50.885um 10.115um
+box 50.715um 9.940um 50.885um 10.110um
 paint mcon
-box 51.075um 9.945um 51.245um 10.115um
+box 51.075um 9.940um 51.245um 10.110um
 paint mcon
-box 51.435um 9.945um 51.605um 10.115um
+box 51.435um 9.940um 51.605um 10.110um
 paint mcon
-box 51.795um 9.945um 51.965um 10.115um
+box 51.795um 9.940um 51.965um 10.110um
 paint mcon
-box 52.155um 9.945um 52.325um 10.115um
+box 52.155um 9.940um 52.325um 10.110um
 paint mcon
-box 52.515um 9.945um 52.685um 10.115um
+box 52.515um 9.940um 52.685um 10.110um
 paint mcon
-box 52.875um 9.945um 53.045um 10.115um
+box 52.875um 9.940um 53.045um 10.110um
 paint mcon
-box 53.235um 9.945um 53.405um 10.115um
+box 53.235um 9.940um 53.405um 10.110um
 paint mcon
-box 53.595um 9.945um 53.765um 10.115um
+box 53.595um 9.940um 53.765um 10.110um
 paint mcon
-box 53.955um 9.945um 54.125um 10.115um
+box 53.955um 9.940um 54.125um 10.110um
 paint mcon
-box 54.315um 9.945um 54.485um 10.115um
+box 54.315um 9.940um 54.485um 10.110um
 paint mcon
-box 54.675um 9.945um 54.845um 10.115um
+box 54.675um 9.940um 54.845um 10.110um
 paint mcon
-box 55.035um 9.945um 55.205um 10.115um
+box 55.035um 9.940um 55.205um 10.110um
 paint mcon
-box 55.395um 9.945um 55.565um 10.115um
+box 55.395um 9.940um 55.565um 10.110um
 paint mcon
-box 55.755um 9.945um 55.925um 10.115um
+box 55.755um 9.940um 55.925um 10.110um
 paint mcon
-box 56.115um 9.945um 56.285um 10.115um
+box 56.115um 9.940um 56.285um 10.110um
 paint mcon
-box 56.475um 9.945um 56.645um 10.115um
+box 56.475um 9.940um 56.645um 10.110um
 paint mcon
-box 56.835um 9.945um 57.005um 10.115um
+box 56.835um 9.940um 57.005um 10.110um
 paint mcon
-box 57.195um 9.945um 57.365um 10.115um
+box 57.195um 9.940um 57.365um 10.110um
 paint mcon
-box 57.555um 9.945um 57.725um 10.115um
+box 57.555um 9.940um 57.725um 10.110um
 paint mcon
-box 57.915um 9.945um 58.085um 10.115um
+box 57.915um 9.940um 58.085um 10.110um
 paint mcon
-box 58.275um 9.945um 58.445um 10.115um
+box 58.275um 9.940um 58.445um 10.110um
 paint mcon
-box 58.635um 9.945um 58.805um 10.115um
+box 58.635um 9.940um 58.805um 10.110um
 paint mcon
-box 58.995um 9.945um 59.165um 10.115um
+box 58.995um 9.940um 59.165um 10.110um
 paint mcon
-box 31.990um 0.935um 32.160um 1.105um
+box 31.990um 0.930um 32.160um 1.100um
 paint mcon
-box 31.990um 1.295um 32.160um 1.465um
+box 31.990um 1.290um 32.160um 1.460um
 paint mcon
-box 31.990um 1.655um 32.160um 1.825um
+box 31.990um 1.650um 32.160um 1.820um
 paint mcon
-box 31.990um 2.015um 32.160um 2.185um
+box 31.990um 2.010um 32.160um 2.180um
 paint mcon
-box 31.990um 2.375um 32.160um 2.545um
+box 31.990um 2.370um 32.160um 2.540um
 paint mcon
-box 31.990um 2.735um 32.160um 2.905um
+box 31.990um 2.730um 32.160um 2.900um
 paint mcon
-box 31.990um 3.095um 32.160um 3.265um
+box 31.990um 3.090um 32.160um 3.260um
 paint mcon
-box 31.990um 3.455um 32.160um 3.625um
+box 31.990um 3.450um 32.160um 3.620um
 paint mcon
-box 31.990um 3.815um 32.160um 3.985um
+box 31.990um 3.810um 32.160um 3.980um
 paint mcon
-box 31.990um 4.175um 32.160um 4.345um
+box 31.990um 4.170um 32.160um 4.340um
 paint mcon
-box 31.990um 4.535um 32.160um 4.705um
+box 31.990um 4.530um 32.160um 4.700um
 paint mcon
-box 31.990um 4.895um 32.160um 5.065um
+box 31.990um 4.890um 32.160um 5.060um
 paint mcon
-box 31.990um 5.255um 32.160um 5.425um
+box 31.990um 5.250um 32.160um 5.420um
 paint mcon
-box 31.990um 5.615um 32.160um 5.785um
+box 31.990um 5.610um 32.160um 5.780um
 paint mcon
-box 31.990um 5.975um 32.160um 6.145um
+box 31.990um 5.970um 32.160um 6.140um
 paint mcon
-box 31.990um 6.335um 32.160um 6.505um
+box 31.990um 6.330um 32.160um 6.500um
 paint mcon
-box 31.990um 6.695um 32.160um 6.865um
+box 31.990um 6.690um 32.160um 6.860um
 paint mcon
-box 31.990um 7.055um 32.160um 7.225um
+box 31.990um 7.050um 32.160um 7.220um
 paint mcon
-box 31.990um 7.415um 32.160um 7.585um
+box 31.990um 7.410um 32.160um 7.580um
 paint mcon
-box 31.990um 7.775um 32.160um 7.945um
+box 31.990um 7.770um 32.160um 7.940um
 paint mcon
-box 31.990um 8.135um 32.160um 8.305um
+box 31.990um 8.130um 32.160um 8.300um
 paint mcon
-box 31.990um 8.495um 32.160um 8.665um
+box 31.990um 8.490um 32.160um 8.660um
 paint mcon
-box 31.990um 8.855um 32.160um 9.025um
+box 31.990um 8.850um 32.160um 9.020um
 paint mcon
-box 31.990um 9.215um 32.160um 9.385um
+box 31.990um 9.210um 32.160um 9.380um
 paint mcon
-box 31.990um 9.575um 32.160um 9.745um
+box 31.990um 9.570um 32.160um 9.740um
 paint mcon
-box 59.360um 0.935um 59.530um 1.105um
+box 59.360um 0.930um 59.530um 1.100um
 paint mcon
-box 59.360um 1.295um 59.530um 1.465um
+box 59.360um 1.290um 59.530um 1.460um
 paint mcon
-box 59.360um 1.655um 59.530um 1.825um
+box 59.360um 1.650um 59.530um 1.820um
 paint mcon
-box 59.360um 2.015um 59.530um 2.185um
+box 59.360um 2.010um 59.530um 2.180um
 paint mcon
-box 59.360um 2.375um 59.530um 2.545um
+box 59.360um 2.370um 59.530um 2.540um
 paint mcon
-box 59.360um 2.735um 59.530um 2.905um
+box 59.360um 2.730um 59.530um 2.900um
 paint mcon
-box 59.360um 3.095um 59.530um 3.265um
+box 59.360um 3.090um 59.530um 3.260um
 paint mcon
-box 59.360um 3.455um 59.530um 3.625um
+box 59.360um 3.450um 59.530um 3.620um
 paint mcon
-box 59.360um 3.815um 59.530um 3.985um
+box 59.360um 3.810um 59.530um 3.980um
 paint mcon
-box 59.360um 4.175um 59.530um 4.345um
+box 59.360um 4.170um 59.530um 4.340um
 paint mcon
-box 59.360um 4.535um 59.530um 4.705um
+box 59.360um 4.530um 59.530um 4.700um
 paint mcon
-box 59.360um 4.895um 59.530um 5.065um
+box 59.360um 4.890um 59.530um 5.060um
 paint mcon
-box 59.360um 5.255um 59.530um 5.425um
+box 59.360um 5.250um 59.530um 5.420um
 paint mcon
-box 59.360um 5.615um 59.530um 5.785um
+box 59.360um 5.610um 59.530um 5.780um
 paint mcon
-box 59.360um 5.975um 59.530um 6.145um
+box 59.360um 5.970um 59.530um 6.140um
 paint mcon
-box 59.360um 6.335um 59.530um 6.505um
+box 59.360um 6.330um 59.530um 6.500um
 paint mcon
-box 59.360um 6.695um 59.530um 6.865um
+box 59.360um 6.690um 59.530um 6.860um
 paint mcon
-box 59.360um 7.055um 59.530um 7.225um
+box 59.360um 7.050um 59.530um 7.220um
 paint mcon
-box 59.360um 7.415um 59.530um 7.585um
+box 59.360um 7.410um 59.530um 7.580um
 paint mcon
-box 59.360um 7.775um 59.530um 7.945um
+box 59.360um 7.770um 59.530um 7.940um
 paint mcon
-box 59.360um 8.135um 59.530um 8.305um
+box 59.360um 8.130um 59.530um 8.300um
 paint mcon
-box 59.360um 8.495um 59.530um 8.665um
+box 59.360um 8.490um 59.530um 8.660um
 paint mcon
-box 59.360um 8.855um 59.530um 9.025um
+box 59.360um 8.850um 59.530um 9.020um
 paint mcon
-box 59.360um 9.215um 59.530um 9.385um
+box 59.360um 9.210um 59.530um 9.380um
 paint mcon
-box 59.360um 9.575um 59.530um 9.745um
+box 59.360um 9.570um 59.530um 9.740um
 paint mcon
-box 1.395um 10.995um 1.565um 11.165um
+box 1.395um 10.990um 1.565um 11.160um
 paint mcon
-box 1.755um 10.995um 1.925um 11.165um
+box 1.755um 10.990um 1.925um 11.160um
 paint mcon
-box 2.115um 10.995um 2.285um 11.165um
+box 2.115um 10.990um 2.285um 11.160um
 paint mcon
-box 2.475um 10.995um 2.645um 11.165um
+box 2.475um 10.990um 2.645um 11.160um
 paint mcon
-box 2.835um 10.995um 3.005um 11.165um
+box 2.835um 10.990um 3.005um 11.160um
 paint mcon
-box 3.195um 10.995um 3.365um 11.165um
+box 3.195um 10.990um 3.365um 11.160um
 paint mcon
-box 3.555um 10.995um 3.725um 11.165um
+box 3.555um 10.990um 3.725um 11.160um
 paint mcon
-box 3.915um 10.995um 4.085um 11.165um
+box 3.915um 10.990um 4.085um 11.160um
 paint mcon
-box 4.275um 10.995um 4.445um 11.165um
+box 4.275um 10.990um 4.445um 11.160um
 paint mcon
-box 4.635um 10.995um 4.805um 11.165um
+box 4.635um 10.990um 4.805um 11.160um
 paint mcon
-box 4.995um 10.995um 5.165um 11.165um
+box 4.995um 10.990um 5.165um 11.160um
 paint mcon
-box 5.355um 10.995um 5.525um 11.165um
+box 5.355um 10.990um 5.525um 11.160um
 paint mcon
-box 5.715um 10.995um 5.885um 11.165um
+box 5.715um 10.990um 5.885um 11.160um
 paint mcon
-box 6.075um 10.995um 6.245um 11.165um
+box 6.075um 10.990um 6.245um 11.160um
 paint mcon
-box 6.435um 10.995um 6.605um 11.165um
+box 6.435um 10.990um 6.605um 11.160um
 paint mcon
-box 6.795um 10.995um 6.965um 11.165um
+box 6.795um 10.990um 6.965um 11.160um
 paint mcon
-box 7.155um 10.995um 7.325um 11.165um
+box 7.155um 10.990um 7.325um 11.160um
 paint mcon
-box 7.515um 10.995um 7.685um 11.165um
+box 7.515um 10.990um 7.685um 11.160um
 paint mcon
-box 7.875um 10.995um 8.045um 11.165um
+box 7.875um 10.990um 8.045um 11.160um
 paint mcon
-box 8.235um 10.995um 8.405um 11.165um
+box 8.235um 10.990um 8.405um 11.160um
 paint mcon
-box 8.595um 10.995um 8.765um 11.165um
+box 8.595um 10.990um 8.765um 11.160um
 paint mcon
-box 8.955um 10.995um 9.125um 11.165um
+box 8.955um 10.990um 9.125um 11.160um
 paint mcon
-box 9.315um 10.995um 9.485um 11.165um
+box 9.315um 10.990um 9.485um 11.160um
 paint mcon
-box 9.675um 10.995um 9.845um 11.165um
+box 9.675um 10.990um 9.845um 11.160um
 paint mcon
-box 10.035um 10.995um 10.205um 11.165um
+box 10.035um 10.990um 10.205um 11.160um
 paint mcon
-box 10.395um 10.995um 10.565um 11.165um
+box 10.395um 10.990um 10.565um 11.160um
 paint mcon
-box 10.755um 10.995um 10.925um 11.165um
+box 10.755um 10.990um 10.925um 11.160um
 paint mcon
-box 11.115um 10.995um 11.285um 11.165um
+box 11.115um 10.990um 11.285um 11.160um
 paint mcon
-box 11.475um 10.995um 11.645um 11.165um
+box 11.475um 10.990um 11.645um 11.160um
 paint mcon
-box 11.835um 10.995um 12.005um 11.165um
+box 11.835um 10.990um 12.005um 11.160um
 paint mcon
-box 12.195um 10.995um 12.365um 11.165um
+box 12.195um 10.990um 12.365um 11.160um
 paint mcon
-box 12.555um 10.995um 12.725um 11.165um
+box 12.555um 10.990um 12.725um 11.160um
 paint mcon
-box 12.915um 10.995um 13.085um 11.165um
+box 12.915um 10.990um 13.085um 11.160um
 paint mcon
-box 13.275um 10.995um 13.445um 11.165um
+box 13.275um 10.990um 13.445um 11.160um
 paint mcon
-box 13.635um 10.995um 13.805um 11.165um
+box 13.635um 10.990um 13.805um 11.160um
 paint mcon
-box 13.995um 10.995um 14.165um 11.165um
+box 13.995um 10.990um 14.165um 11.160um
 paint mcon
-box 14.355um 10.995um 14.525um 11.165um
+box 14.355um 10.990um 14.525um 11.160um
 paint mcon
-box 14.715um 10.995um 14.885um 11.165um
+box 14.715um 10.990um 14.885um 11.160um
 paint mcon
-box 15.075um 10.995um 15.245um 11.165um
+box 15.075um 10.990um 15.245um 11.160um
 paint mcon
-box 15.435um 10.995um 15.605um 11.165um
+box 15.435um 10.990um 15.605um 11.160um
 paint mcon
-box 15.795um 10.995um 15.965um 11.165um
+box 15.795um 10.990um 15.965um 11.160um
 paint mcon
-box 16.155um 10.995um 16.325um 11.165um
+box 16.155um 10.990um 16.325um 11.160um
 paint mcon
-box 16.515um 10.995um 16.685um 11.165um
+box 16.515um 10.990um 16.685um 11.160um
 paint mcon
-box 16.875um 10.995um 17.045um 11.165um
+box 16.875um 10.990um 17.045um 11.160um
 paint mcon
-box 17.235um 10.995um 17.405um 11.165um
+box 17.235um 10.990um 17.405um 11.160um
 paint mcon
-box 17.595um 10.995um 17.765um 11.165um
+box 17.595um 10.990um 17.765um 11.160um
 paint mcon
-box 17.955um 10.995um 18.125um 11.165um
+box 17.955um 10.990um 18.125um 11.160um
 paint mcon
-box 18.315um 10.995um 18.485um 11.165um
+box 18.315um 10.990um 18.485um 11.160um
 paint mcon
-box 18.675um 10.995um 18.845um 11.165um
+box 18.675um 10.990um 18.845um 11.160um
 paint mcon
-box 19.035um 10.995um 19.205um 11.165um
+box 19.035um 10.990um 19.205um 11.160um
 paint mcon
-box 19.395um 10.995um 19.565um 11.165um
+box 19.395um 10.990um 19.565um 11.160um
 paint mcon
-box 19.755um 10.995um 19.925um 11.165um
+box 19.755um 10.990um 19.925um 11.160um
 paint mcon
-box 20.115um 10.995um 20.285um 11.165um
+box 20.115um 10.990um 20.285um 11.160um
 paint mcon
-box 20.475um 10.995um 20.645um 11.165um
+box 20.475um 10.990um 20.645um 11.160um
 paint mcon
-box 20.835um 10.995um 21.005um 11.165um
+box 20.835um 10.990um 21.005um 11.160um
 paint mcon
-box 21.195um 10.995um 21.365um 11.165um
+box 21.195um 10.990um 21.365um 11.160um
 paint mcon
-box 21.555um 10.995um 21.725um 11.165um
+box 21.555um 10.990um 21.725um 11.160um
 paint mcon
-box 21.915um 10.995um 22.085um 11.165um
+box 21.915um 10.990um 22.085um 11.160um
 paint mcon
-box 22.275um 10.995um 22.445um 11.165um
+box 22.275um 10.990um 22.445um 11.160um
 paint mcon
-box 22.635um 10.995um 22.805um 11.165um
+box 22.635um 10.990um 22.805um 11.160um
 paint mcon
-box 22.995um 10.995um 23.165um 11.165um
+box 22.995um 10.990um 23.165um 11.160um
 paint mcon
-box 23.355um 10.995um 23.525um 11.165um
+box 23.355um 10.990um 23.525um 11.160um
 paint mcon
-box 23.715um 10.995um 23.885um 11.165um
+box 23.715um 10.990um 23.885um 11.160um
 paint mcon
-box 24.075um 10.995um 24.245um 11.165um
+box 24.075um 10.990um 24.245um 11.160um
 paint mcon
-box 24.435um 10.995um 24.605um 11.165um
+box 24.435um 10.990um 24.605um 11.160um
 paint mcon
-box 24.795um 10.995um 24.965um 11.165um
+box 24.795um 10.990um 24.965um 11.160um
 paint mcon
-box 25.155um 10.995um 25.325um 11.165um
+box 25.155um 10.990um 25.325um 11.160um
 paint mcon
-box 25.515um 10.995um 25.685um 11.165um
+box 25.515um 10.990um 25.685um 11.160um
 paint mcon
-box 25.875um 10.995um 26.045um 11.165um
+box 25.875um 10.990um 26.045um 11.160um
 paint mcon
-box 26.235um 10.995um 26.405um 11.165um
+box 26.235um 10.990um 26.405um 11.160um
 paint mcon
-box 26.595um 10.995um 26.765um 11.165um
+box 26.595um 10.990um 26.765um 11.160um
 paint mcon
-box 26.955um 10.995um 27.125um 11.165um
+box 26.955um 10.990um 27.125um 11.160um
 paint mcon
-box 27.315um 10.995um 27.485um 11.165um
+box 27.315um 10.990um 27.485um 11.160um
 paint mcon
-box 27.675um 10.995um 27.845um 11.165um
+box 27.675um 10.990um 27.845um 11.160um
 paint mcon
-box 28.035um 10.995um 28.205um 11.165um
+box 28.035um 10.990um 28.205um 11.160um
 paint mcon
-box 28.395um 10.995um 28.565um 11.165um
+box 28.395um 10.990um 28.565um 11.160um
 paint mcon
-box 28.755um 10.995um 28.925um 11.165um
+box 28.755um 10.990um 28.925um 11.160um
 paint mcon
-box 29.115um 10.995um 29.285um 11.165um
+box 29.115um 10.990um 29.285um 11.160um
 paint mcon
-box 29.475um 10.995um 29.645um 11.165um
+box 29.475um 10.990um 29.645um 11.160um
 paint mcon
-box 29.835um 10.995um 30.005um 11.165um
+box 29.835um 10.990um 30.005um 11.160um
 paint mcon
-box 30.195um 10.995um 30.365um 11.165um
+box 30.195um 10.990um 30.365um 11.160um
 paint mcon
-box 30.555um 10.995um 30.725um 11.165um
+box 30.555um 10.990um 30.725um 11.160um
 paint mcon
-box 30.915um 10.995um 31.085um 11.165um
+box 30.915um 10.990um 31.085um 11.160um
 paint mcon
-box 31.275um 10.995um 31.445um 11.165um
+box 31.275um 10.990um 31.445um 11.160um
 paint mcon
-box 31.635um 10.995um 31.805um 11.165um
+box 31.635um 10.990um 31.805um 11.160um
 paint mcon
-box 31.995um 10.995um 32.165um 11.165um
+box 31.995um 10.990um 32.165um 11.160um
 paint mcon
-box 32.355um 10.995um 32.525um 11.165um
+box 32.355um 10.990um 32.525um 11.160um
 paint mcon
-box 32.715um 10.995um 32.885um 11.165um
+box 32.715um 10.990um 32.885um 11.160um
 paint mcon
-box 33.075um 10.995um 33.245um 11.165um
+box 33.075um 10.990um 33.245um 11.160um
 paint mcon
-box 33.435um 10.995um 33.605um 11.165um
+box 33.435um 10.990um 33.605um 11.160um
 paint mcon
-box 33.795um 10.995um 33.965um 11.165um
+box 33.795um 10.990um 33.965um 11.160um
 paint mcon
-box 34.155um 10.995um 34.325um 11.165um
+box 34.155um 10.990um 34.325um 11.160um
 paint mcon
-box 34.515um 10.995um 34.685um 11.165um
+box 34.515um 10.990um 34.685um 11.160um
 paint mcon
-box 34.875um 10.995um 35.045um 11.165um
+box 34.875um 10.990um 35.045um 11.160um
 paint mcon
-box 35.235um 10.995um 35.405um 11.165um
+box 35.235um 10.990um 35.405um 11.160um
 paint mcon
-box 35.595um 10.995um 35.765um 11.165um
+box 35.595um 10.990um 35.765um 11.160um
 paint mcon
-box 35.955um 10.995um 36.125um 11.165um
+box 35.955um 10.990um 36.125um 11.160um
 paint mcon
-box 36.315um 10.995um 36.485um 11.165um
+box 36.315um 10.990um 36.485um 11.160um
 paint mcon
-box 36.675um 10.995um 36.845um 11.165um
+box 36.675um 10.990um 36.845um 11.160um
 paint mcon
-box 37.035um 10.995um 37.205um 11.165um
+box 37.035um 10.990um 37.205um 11.160um
 paint mcon
-box 37.395um 10.995um 37.565um 11.165um
+box 37.395um 10.990um 37.565um 11.160um
 paint mcon
-box 37.755um 10.995um 37.925um 11.165um
+box 37.755um 10.990um 37.925um 11.160um
 paint mcon
-box 38.115um 10.995um 38.285um 11.165um
+box 38.115um 10.990um 38.285um 11.160um
 paint mcon
-box 38.475um 10.995um 38.645um 11.165um
+box 38.475um 10.990um 38.645um 11.160um
 paint mcon
-box 38.835um 10.995um 39.005um 11.165um
+box 38.835um 10.990um 39.005um 11.160um
 paint mcon
-box 39.195um 10.995um 39.365um 11.165um
+box 39.195um 10.990um 39.365um 11.160um
 paint mcon
-box 39.555um 10.995um 39.725um 11.165um
+box 39.555um 10.990um 39.725um 11.160um
 paint mcon
-box 39.915um 10.995um 40.085um 11.165um
+box 39.915um 10.990um 40.085um 11.160um
 paint mcon
-box 40.275um 10.995um 40.445um 11.165um
+box 40.275um 10.990um 40.445um 11.160um
 paint mcon
-box 40.635um 10.995um 40.805um 11.165um
+box 40.635um 10.990um 40.805um 11.160um
 paint mcon
-box 40.995um 10.995um 41.165um 11.165um
+box 40.995um 10.990um 41.165um 11.160um
 paint mcon
-box 41.355um 10.995um 41.525um 11.165um
+box 41.355um 10.990um 41.525um 11.160um
 paint mcon
-box 41.715um 10.995um 41.885um 11.165um
+box 41.715um 10.990um 41.885um 11.160um
 paint mcon
-box 42.075um 10.995um 42.245um 11.165um
+box 42.075um 10.990um 42.245um 11.160um
 paint mcon
-box 42.435um 10.995um 42.605um 11.165um
+box 42.435um 10.990um 42.605um 11.160um
 paint mcon
-box 42.795um 10.995um 42.965um 11.165um
+box 42.795um 10.990um 42.965um 11.160um
 paint mcon
-box 43.155um 10.995um 43.325um 11.165um
+box 43.155um 10.990um 43.325um 11.160um
 paint mcon
-box 43.515um 10.995um 43.685um 11.165um
+box 43.515um 10.990um 43.685um 11.160um
 paint mcon
-box 43.875um 10.995um 44.045um 11.165um
+box 43.875um 10.990um 44.045um 11.160um
 paint mcon
-box 44.235um 10.995um 44.405um 11.165um
+box 44.235um 10.990um 44.405um 11.160um
 paint mcon
-box 44.595um 10.995um 44.765um 11.165um
+box 44.595um 10.990um 44.765um 11.160um
 paint mcon
-box 44.955um 10.995um 45.125um 11.165um
+box 44.955um 10.990um 45.125um 11.160um
 paint mcon
-box 45.315um 10.995um 45.485um 11.165um
+box 45.315um 10.990um 45.485um 11.160um
 paint mcon
-box 45.675um 10.995um 45.845um 11.165um
+box 45.675um 10.990um 45.845um 11.160um
 paint mcon
-box 46.035um 10.995um 46.205um 11.165um
+box 46.035um 10.990um 46.205um 11.160um
 paint mcon
-box 46.395um 10.995um 46.565um 11.165um
+box 46.395um 10.990um 46.565um 11.160um
 paint mcon
-box 46.755um 10.995um 46.925um 11.165um
+box 46.755um 10.990um 46.925um 11.160um
 paint mcon
-box 47.115um 10.995um 47.285um 11.165um
+box 47.115um 10.990um 47.285um 11.160um
 paint mcon
-box 47.475um 10.995um 47.645um 11.165um
+box 47.475um 10.990um 47.645um 11.160um
 paint mcon
-box 47.835um 10.995um 48.005um 11.165um
+box 47.835um 10.990um 48.005um 11.160um
 paint mcon
-box 48.195um 10.995um 48.365um 11.165um
+box 48.195um 10.990um 48.365um 11.160um
 paint mcon
-box 48.555um 10.995um 48.725um 11.165um
+box 48.555um 10.990um 48.725um 11.160um
 paint mcon
-box 48.915um 10.995um 49.085um 11.165um
+box 48.915um 10.990um 49.085um 11.160um
 paint mcon
-box 49.275um 10.995um 49.445um 11.165um
+box 49.275um 10.990um 49.445um 11.160um
 paint mcon
-box 49.635um 10.995um 49.805um 11.165um
+box 49.635um 10.990um 49.805um 11.160um
 paint mcon
-box 49.995um 10.995um 50.165um 11.165um
+box 49.995um 10.990um 50.165um 11.160um
 paint mcon
-box 50.355um 10.995um 50.525um 11.165um
+box 50.355um 10.990um 50.525um 11.160um
 paint mcon
-box 50.715um 10.995um 50.885um 11.165um
+box 50.715um 10.990um 50.885um 11.160um
 paint mcon
-box 51.075um 10.995um 51.245um 11.165um
+box 51.075um 10.990um 51.245um 11.160um
 paint mcon
-box 51.435um 10.995um 51.605um 11.165um
+box 51.435um 10.990um 51.605um 11.160um
 paint mcon
-box 51.795um 10.995um 51.965um 11.165um
+box 51.795um 10.990um 51.965um 11.160um
 paint mcon
-box 52.155um 10.995um 52.325um 11.165um
+box 52.155um 10.990um 52.325um 11.160um
 paint mcon
-box 52.515um 10.995um 52.685um 11.165um
+box 52.515um 10.990um 52.685um 11.160um
 paint mcon
-box 52.875um 10.995um 53.045um 11.165um
+box 52.875um 10.990um 53.045um 11.160um
 paint mcon
-box 53.235um 10.995um 53.405um 11.165um
+box 53.235um 10.990um 53.405um 11.160um
 paint mcon
-box 53.595um 10.995um 53.765um 11.165um
+box 53.595um 10.990um 53.765um 11.160um
 paint mcon
-box 53.955um 10.995um 54.125um 11.165um
+box 53.955um 10.990um 54.125um 11.160um
 paint mcon
-box 54.315um 10.995um 54.485um 11.165um
+box 54.315um 10.990um 54.485um 11.160um
 paint mcon
-box 54.675um 10.995um 54.845um 11.165um
+box 54.675um 10.990um 54.845um 11.160um
 paint mcon
-box 55.035um 10.995um 55.205um 11.165um
+box 55.035um 10.990um 55.205um 11.160um
 paint mcon
-box 55.395um 10.995um 55.565um 11.165um
+box 55.395um 10.990um 55.565um 11.160um
 paint mcon
-box 55.755um 10.995um 55.925um 11.165um
+box 55.755um 10.990um 55.925um 11.160um
 paint mcon
-box 56.115um 10.995um 56.285um 11.165um
+box 56.115um 10.990um 56.285um 11.160um
 paint mcon
-box 56.475um 10.995um 56.645um 11.165um
+box 56.475um 10.990um 56.645um 11.160um
 paint mcon
-box 56.835um 10.995um 57.005um 11.165um
+box 56.835um 10.990um 57.005um 11.160um
 paint mcon
-box 57.195um 10.995um 57.365um 11.165um
+box 57.195um 10.990um 57.365um 11.160um
 paint mcon
-box 57.555um 10.995um 57.725um 11.165um
+box 57.555um 10.990um 57.725um 11.160um
 paint mcon
-box 57.915um 10.995um 58.085um 11.165um
+box 57.915um 10.990um 58.085um 11.160um
 paint mcon
-box 58.275um 10.995um 58.445um 11.165um
+box 58.275um 10.990um 58.445um 11.160um
 paint mcon
-box 58.635um 10.995um 58.805um 11.165um
+box 58.635um 10.990um 58.805um 11.160um
 paint mcon
-box 58.995um 10.995um 59.165um 11.165um
+box 58.995um 10.990um 59.165um 11.160um
 paint mcon
-box 59.355um 10.995um 59.525um 11.165um
+box 59.355um 10.990um 59.525um 11.160um
 paint mcon
-box 59.715um 10.995um 59.885um 11.165um
+box 59.715um 10.990um 59.885um 11.160um
 paint mcon
-box 60.075um 10.995um 60.245um 11.165um
+box 60.075um 10.990um 60.245um 11.160um
 paint mcon
-box 60.435um 10.995um 60.605um 11.165um
+box 60.435um 10.990um 60.605um 11.160um
 paint mcon
-box 60.795um 10.995um 60.965um 11.165um
+box 60.795um 10.990um 60.965um 11.160um
 paint mcon
-box 61.155um 10.995um 61.325um 11.165um
+box 61.155um 10.990um 61.325um 11.160um
 paint mcon
-box 61.515um 10.995um 61.685um 11.165um
+box 61.515um 10.990um 61.685um 11.160um
 paint mcon
-box 61.875um 10.995um 62.045um 11.165um
+box 61.875um 10.990um 62.045um 11.160um
 paint mcon
-box 62.235um 10.995um 62.405um 11.165um
+box 62.235um 10.990um 62.405um 11.160um
 paint mcon
-box 62.595um 10.995um 62.765um 11.165um
+box 62.595um 10.990um 62.765um 11.160um
 paint mcon
-box 62.955um 10.995um 63.125um 11.165um
+box 62.955um 10.990um 63.125um 11.160um
 paint mcon
-box 63.315um 10.995um 63.485um 11.165um
+box 63.315um 10.990um 63.485um 11.160um
 paint mcon
-box 63.675um 10.995um 63.845um 11.165um
+box 63.675um 10.990um 63.845um 11.160um
 paint mcon
-box 64.035um 10.995um 64.205um 11.165um
+box 64.035um 10.990um 64.205um 11.160um
 paint mcon
-box 64.395um 10.995um 64.565um 11.165um
+box 64.395um 10.990um 64.565um 11.160um
 paint mcon
-box 64.755um 10.995um 64.925um 11.165um
+box 64.755um 10.990um 64.925um 11.160um
 paint mcon
-box 65.115um 10.995um 65.285um 11.165um
+box 65.115um 10.990um 65.285um 11.160um
 paint mcon
-box 65.475um 10.995um 65.645um 11.165um
+box 65.475um 10.990um 65.645um 11.160um
 paint mcon
-box 65.835um 10.995um 66.005um 11.165um
+box 65.835um 10.990um 66.005um 11.160um
 paint mcon
-box 66.195um 10.995um 66.365um 11.165um
+box 66.195um 10.990um 66.365um 11.160um
 paint mcon
-box 66.555um 10.995um 66.725um 11.165um
+box 66.555um 10.990um 66.725um 11.160um
 paint mcon
-box 66.915um 10.995um 67.085um 11.165um
+box 66.915um 10.990um 67.085um 11.160um
 paint mcon
-box 67.275um 10.995um 67.445um 11.165um
+box 67.275um 10.990um 67.445um 11.160um
 paint mcon
-box 67.635um 10.995um 67.805um 11.165um
+box 67.635um 10.990um 67.805um 11.160um
 paint mcon
-box 67.995um 10.995um 68.165um 11.165um
+box 67.995um 10.990um 68.165um 11.160um
 paint mcon
-box 68.355um 10.995um 68.525um 11.165um
+box 68.355um 10.990um 68.525um 11.160um
 paint mcon
-box 68.715um 10.995um 68.885um 11.165um
+box 68.715um 10.990um 68.885um 11.160um
 paint mcon
-box 69.075um 10.995um 69.245um 11.165um
+box 69.075um 10.990um 69.245um 11.160um
 paint mcon
-box 69.435um 10.995um 69.605um 11.165um
+box 69.435um 10.990um 69.605um 11.160um
 paint mcon
-box 69.795um 10.995um 69.965um 11.165um
+box 69.795um 10.990um 69.965um 11.160um
 paint mcon
-box 70.155um 10.995um 70.325um 11.165um
+box 70.155um 10.990um 70.325um 11.160um
 paint mcon
-box 70.515um 10.995um 70.685um 11.165um
+box 70.515um 10.990um 70.685um 11.160um
 paint mcon
-box 70.875um 10.995um 71.045um 11.165um
+box 70.875um 10.990um 71.045um 11.160um
 paint mcon
-box 71.235um 10.995um 71.405um 11.165um
+box 71.235um 10.990um 71.405um 11.160um
 paint mcon
-box 71.595um 10.995um 71.765um 11.165um
+box 71.595um 10.990um 71.765um 11.160um
 paint mcon
-box 71.955um 10.995um 72.125um 11.165um
+box 71.955um 10.990um 72.125um 11.160um
 paint mcon
-box 72.315um 10.995um 72.485um 11.165um
+box 72.315um 10.990um 72.485um 11.160um
 paint mcon
-box 72.675um 10.995um 72.845um 11.165um
+box 72.675um 10.990um 72.845um 11.160um
 paint mcon
-box 73.035um 10.995um 73.205um 11.165um
+box 73.035um 10.990um 73.205um 11.160um
 paint mcon
-box 73.395um 10.995um 73.565um 11.165um
+box 73.395um 10.990um 73.565um 11.160um
 paint mcon
-box 73.755um 10.995um 73.925um 11.165um
+box 73.755um 10.990um 73.925um 11.160um
 paint mcon
-box 74.115um 10.995um 74.285um 11.165um
+box 74.115um 10.990um 74.285um 11.160um
 paint mcon
-box 74.475um 10.995um 74.645um 11.165um
+box 74.475um 10.990um 74.645um 11.160um
 paint mcon
-box 74.835um 10.995um 75.005um 11.165um
+box 74.835um 10.990um 75.005um 11.160um
 paint mcon
-box 75.195um 10.995um 75.365um 11.165um
+box 75.195um 10.990um 75.365um 11.160um
 paint mcon
-box 75.555um 10.995um 75.725um 11.165um
+box 75.555um 10.990um 75.725um 11.160um
 paint mcon
-box 75.915um 10.995um 76.085um 11.165um
+box 75.915um 10.990um 76.085um 11.160um
 paint mcon
-box 76.275um 10.995um 76.445um 11.165um
+box 76.275um 10.990um 76.445um 11.160um
 paint mcon
-box 76.635um 10.995um 76.805um 11.165um
+box 76.635um 10.990um 76.805um 11.160um
 paint mcon
-box 76.995um 10.995um 77.165um 11.165um
+box 76.995um 10.990um 77.165um 11.160um
 paint mcon
-box 77.355um 10.995um 77.525um 11.165um
+box 77.355um 10.990um 77.525um 11.160um
 paint mcon
-box 77.715um 10.995um 77.885um 11.165um
+box 77.715um 10.990um 77.885um 11.160um
 paint mcon
-box 78.075um 10.995um 78.245um 11.165um
+box 78.075um 10.990um 78.245um 11.160um
 paint mcon
-box 78.435um 10.995um 78.605um 11.165um
+box 78.435um 10.990um 78.605um 11.160um
 paint mcon
-box 78.795um 10.995um 78.965um 11.165um
+box 78.795um 10.990um 78.965um 11.160um
 paint mcon
-box 79.155um 10.995um 79.325um 11.165um
+box 79.155um 10.990um 79.325um 11.160um
 paint mcon
-box 79.515um 10.995um 79.685um 11.165um
+box 79.515um 10.990um 79.685um 11.160um
 paint mcon
-box 79.875um 10.995um 80.045um 11.165um
+box 79.875um 10.990um 80.045um 11.160um
 paint mcon
-box 80.235um 10.995um 80.405um 11.165um
+box 80.235um 10.990um 80.405um 11.160um
 paint mcon
-box 80.595um 10.995um 80.765um 11.165um
+box 80.595um 10.990um 80.765um 11.160um
 paint mcon
-box 80.955um 10.995um 81.125um 11.165um
+box 80.955um 10.990um 81.125um 11.160um
 paint mcon
-box 81.315um 10.995um 81.485um 11.165um
+box 81.315um 10.990um 81.485um 11.160um
 paint mcon
-box 81.675um 10.995um 81.845um 11.165um
+box 81.675um 10.990um 81.845um 11.160um
 paint mcon
-box 82.035um 10.995um 82.205um 11.165um
+box 82.035um 10.990um 82.205um 11.160um
 paint mcon
-box 82.395um 10.995um 82.565um 11.165um
+box 82.395um 10.990um 82.565um 11.160um
 paint mcon
-box 82.755um 10.995um 82.925um 11.165um
+box 82.755um 10.990um 82.925um 11.160um
 paint mcon
-box 83.115um 10.995um 83.285um 11.165um
+box 83.115um 10.990um 83.285um 11.160um
 paint mcon
-box 83.475um 10.995um 83.645um 11.165um
+box 83.475um 10.990um 83.645um 11.160um
 paint mcon
-box 83.835um 10.995um 84.005um 11.165um
+box 83.835um 10.990um 84.005um 11.160um
 paint mcon
-box 84.195um 10.995um 84.365um 11.165um
+box 84.195um 10.990um 84.365um 11.160um
 paint mcon
-box 84.555um 10.995um 84.725um 11.165um
+box 84.555um 10.990um 84.725um 11.160um
 paint mcon
-box 84.915um 10.995um 85.085um 11.165um
+box 84.915um 10.990um 85.085um 11.160um
 paint mcon
-box 85.275um 10.995um 85.445um 11.165um
+box 85.275um 10.990um 85.445um 11.160um
 paint mcon
-box 85.635um 10.995um 85.805um 11.165um
+box 85.635um 10.990um 85.805um 11.160um
 paint mcon
-box 85.995um 10.995um 86.165um 11.165um
+box 85.995um 10.990um 86.165um 11.160um
 paint mcon
-box 86.355um 10.995um 86.525um 11.165um
+box 86.355um 10.990um 86.525um 11.160um
 paint mcon
-box 86.715um 10.995um 86.885um 11.165um
+box 86.715um 10.990um 86.885um 11.160um
 paint mcon
-box 87.075um 10.995um 87.245um 11.165um
+box 87.075um 10.990um 87.245um 11.160um
 paint mcon
-box 87.435um 10.995um 87.605um 11.165um
+box 87.435um 10.990um 87.605um 11.160um
 paint mcon
-box 87.795um 10.995um 87.965um 11.165um
+box 87.795um 10.990um 87.965um 11.160um
 paint mcon
-box 88.155um 10.995um 88.325um 11.165um
+box 88.155um 10.990um 88.325um 11.160um
 paint mcon
-box 88.515um 10.995um 88.685um 11.165um
+box 88.515um 10.990um 88.685um 11.160um
 paint mcon
-box 88.875um 10.995um 89.045um 11.165um
+box 88.875um 10.990um 89.045um 11.160um
 paint mcon
-box 89.235um 10.995um 89.405um 11.165um
+box 89.235um 10.990um 89.405um 11.160um
 paint mcon
-box 89.595um 10.995um 89.765um 11.165um
+box 89.595um 10.990um 89.765um 11.160um
 paint mcon
-box 89.955um 10.995um 90.125um 11.165um
+box 89.955um 10.990um 90.125um 11.160um
 paint mcon
-box 1.395um 13.370um 1.565um 13.540um
+box 1.395um 13.365um 1.565um 13.535um
 paint mcon
-box 1.755um 13.370um 1.925um 13.540um
+box 1.755um 13.365um 1.925um 13.535um
 paint mcon
-box 2.115um 13.370um 2.285um 13.540um
+box 2.115um 13.365um 2.285um 13.535um
 paint mcon
-box 2.475um 13.370um 2.645um 13.540um
+box 2.475um 13.365um 2.645um 13.535um
 paint mcon
-box 2.835um 13.370um 3.005um 13.540um
+box 2.835um 13.365um 3.005um 13.535um
 paint mcon
-box 3.195um 13.370um 3.365um 13.540um
+box 3.195um 13.365um 3.365um 13.535um
 paint mcon
-box 3.555um 13.370um 3.725um 13.540um
+box 3.555um 13.365um 3.725um 13.535um
 paint mcon
-box 3.915um 13.370um 4.085um 13.540um
+box 3.915um 13.365um 4.085um 13.535um
 paint mcon
-box 4.275um 13.370um 4.445um 13.540um
+box 4.275um 13.365um 4.445um 13.535um
 paint mcon
-box 4.635um 13.370um 4.805um 13.540um
+box 4.635um 13.365um 4.805um 13.535um
 paint mcon
-box 4.995um 13.370um 5.165um 13.540um
+box 4.995um 13.365um 5.165um 13.535um
 paint mcon
-box 5.355um 13.370um 5.525um 13.540um
+box 5.355um 13.365um 5.525um 13.535um
 paint mcon
-box 5.715um 13.370um 5.885um 13.540um
+box 5.715um 13.365um 5.885um 13.535um
 paint mcon
-box 6.075um 13.370um 6.245um 13.540um
+box 6.075um 13.365um 6.245um 13.535um
 paint mcon
-box 6.435um 13.370um 6.605um 13.540um
+box 6.435um 13.365um 6.605um 13.535um
 paint mcon
-box 6.795um 13.370um 6.965um 13.540um
+box 6.795um 13.365um 6.965um 13.535um
 paint mcon
-box 7.155um 13.370um 7.325um 13.540um
+box 7.155um 13.365um 7.325um 13.535um
 paint mcon
-box 7.515um 13.370um 7.685um 13.540um
+box 7.515um 13.365um 7.685um 13.535um
 paint mcon
-box 7.875um 13.370um 8.045um 13.540um
+box 7.875um 13.365um 8.045um 13.535um
 paint mcon
-box 8.235um 13.370um 8.405um 13.540um
+box 8.235um 13.365um 8.405um 13.535um
 paint mcon
-box 8.595um 13.370um 8.765um 13.540um
+box 8.595um 13.365um 8.765um 13.535um
 paint mcon
-box 8.955um 13.370um 9.125um 13.540um
+box 8.955um 13.365um 9.125um 13.535um
 paint mcon
-box 9.315um 13.370um 9.485um 13.540um
+box 9.315um 13.365um 9.485um 13.535um
 paint mcon
-box 9.675um 13.370um 9.845um 13.540um
+box 9.675um 13.365um 9.845um 13.535um
 paint mcon
-box 10.035um 13.370um 10.205um 13.540um
+box 10.035um 13.365um 10.205um 13.535um
 paint mcon
-box 10.395um 13.370um 10.565um 13.540um
+box 10.395um 13.365um 10.565um 13.535um
 paint mcon
-box 10.755um 13.370um 10.925um 13.540um
+box 10.755um 13.365um 10.925um 13.535um
 paint mcon
-box 11.115um 13.370um 11.285um 13.540um
+box 11.115um 13.365um 11.285um 13.535um
 paint mcon
-box 11.475um 13.370um 11.645um 13.540um
+box 11.475um 13.365um 11.645um 13.535um
 paint mcon
-box 11.835um 13.370um 12.005um 13.540um
+box 11.835um 13.365um 12.005um 13.535um
 paint mcon
-box 12.195um 13.370um 12.365um 13.540um
+box 12.195um 13.365um 12.365um 13.535um
 paint mcon
-box 12.555um 13.370um 12.725um 13.540um
+box 12.555um 13.365um 12.725um 13.535um
 paint mcon
-box 12.915um 13.370um 13.085um 13.540um
+box 12.915um 13.365um 13.085um 13.535um
 paint mcon
-box 13.275um 13.370um 13.445um 13.540um
+box 13.275um 13.365um 13.445um 13.535um
 paint mcon
-box 13.635um 13.370um 13.805um 13.540um
+box 13.635um 13.365um 13.805um 13.535um
 paint mcon
-box 13.995um 13.370um 14.165um 13.540um
+box 13.995um 13.365um 14.165um 13.535um
 paint mcon
-box 14.355um 13.370um 14.525um 13.540um
+box 14.355um 13.365um 14.525um 13.535um
 paint mcon
-box 14.715um 13.370um 14.885um 13.540um
+box 14.715um 13.365um 14.885um 13.535um
 paint mcon
-box 15.075um 13.370um 15.245um 13.540um
+box 15.075um 13.365um 15.245um 13.535um
 paint mcon
-box 15.435um 13.370um 15.605um 13.540um
+box 15.435um 13.365um 15.605um 13.535um
 paint mcon
-box 15.795um 13.370um 15.965um 13.540um
+box 15.795um 13.365um 15.965um 13.535um
 paint mcon
-box 16.155um 13.370um 16.325um 13.540um
+box 16.155um 13.365um 16.325um 13.535um
 paint mcon
-box 16.515um 13.370um 16.685um 13.540um
+box 16.515um 13.365um 16.685um 13.535um
 paint mcon
-box 16.875um 13.370um 17.045um 13.540um
+box 16.875um 13.365um 17.045um 13.535um
 paint mcon
-box 17.235um 13.370um 17.405um 13.540um
+box 17.235um 13.365um 17.405um 13.535um
 paint mcon
-box 17.595um 13.370um 17.765um 13.540um
+box 17.595um 13.365um 17.765um 13.535um
 paint mcon
-box 17.955um 13.370um 18.125um 13.540um
+box 17.955um 13.365um 18.125um 13.535um
 paint mcon
-box 18.315um 13.370um 18.485um 13.540um
+box 18.315um 13.365um 18.485um 13.535um
 paint mcon
-box 18.675um 13.370um 18.845um 13.540um
+box 18.675um 13.365um 18.845um 13.535um
 paint mcon
-box 19.035um 13.370um 19.205um 13.540um
+box 19.035um 13.365um 19.205um 13.535um
 paint mcon
-box 19.395um 13.370um 19.565um 13.540um
+box 19.395um 13.365um 19.565um 13.535um
 paint mcon
-box 19.755um 13.370um 19.925um 13.540um
+box 19.755um 13.365um 19.925um 13.535um
 paint mcon
-box 20.115um 13.370um 20.285um 13.540um
+box 20.115um 13.365um 20.285um 13.535um
 paint mcon
-box 20.475um 13.370um 20.645um 13.540um
+box 20.475um 13.365um 20.645um 13.535um
 paint mcon
-box 20.835um 13.370um 21.005um 13.540um
+box 20.835um 13.365um 21.005um 13.535um
 paint mcon
-box 21.195um 13.370um 21.365um 13.540um
+box 21.195um 13.365um 21.365um 13.535um
 paint mcon
-box 21.555um 13.370um 21.725um 13.540um
+box 21.555um 13.365um 21.725um 13.535um
 paint mcon
-box 21.915um 13.370um 22.085um 13.540um
+box 21.915um 13.365um 22.085um 13.535um
 paint mcon
-box 22.275um 13.370um 22.445um 13.540um
+box 22.275um 13.365um 22.445um 13.535um
 paint mcon
-box 22.635um 13.370um 22.805um 13.540um
+box 22.635um 13.365um 22.805um 13.535um
 paint mcon
-box 22.995um 13.370um 23.165um 13.540um
+box 22.995um 13.365um 23.165um 13.535um
 paint mcon
-box 23.355um 13.370um 23.525um 13.540um
+box 23.355um 13.365um 23.525um 13.535um
 paint mcon
-box 23.715um 13.370um 23.885um 13.540um
+box 23.715um 13.365um 23.885um 13.535um
 paint mcon
-box 24.075um 13.370um 24.245um 13.540um
+box 24.075um 13.365um 24.245um 13.535um
 paint mcon
-box 24.435um 13.370um 24.605um 13.540um
+box 24.435um 13.365um 24.605um 13.535um
 paint mcon
-box 24.795um 13.370um 24.965um 13.540um
+box 24.795um 13.365um 24.965um 13.535um
 paint mcon
-box 25.155um 13.370um 25.325um 13.540um
+box 25.155um 13.365um 25.325um 13.535um
 paint mcon
-box 25.515um 13.370um 25.685um 13.540um
+box 25.515um 13.365um 25.685um 13.535um
 paint mcon
-box 25.875um 13.370um 26.045um 13.540um
+box 25.875um 13.365um 26.045um 13.535um
 paint mcon
-box 26.235um 13.370um 26.405um 13.540um
+box 26.235um 13.365um 26.405um 13.535um
 paint mcon
-box 26.595um 13.370um 26.765um 13.540um
+box 26.595um 13.365um 26.765um 13.535um
 paint mcon
-box 26.955um 13.370um 27.125um 13.540um
+box 26.955um 13.365um 27.125um 13.535um
 paint mcon
-box 27.315um 13.370um 27.485um 13.540um
+box 27.315um 13.365um 27.485um 13.535um
 paint mcon
-box 27.675um 13.370um 27.845um 13.540um
+box 27.675um 13.365um 27.845um 13.535um
 paint mcon
-box 28.035um 13.370um 28.205um 13.540um
+box 28.035um 13.365um 28.205um 13.535um
 paint mcon
-box 28.395um 13.370um 28.565um 13.540um
+box 28.395um 13.365um 28.565um 13.535um
 paint mcon
-box 28.755um 13.370um 28.925um 13.540um
+box 28.755um 13.365um 28.925um 13.535um
 paint mcon
-box 29.115um 13.370um 29.285um 13.540um
+box 29.115um 13.365um 29.285um 13.535um
 paint mcon
-box 29.475um 13.370um 29.645um 13.540um
+box 29.475um 13.365um 29.645um 13.535um
 paint mcon
-box 29.835um 13.370um 30.005um 13.540um
+box 29.835um 13.365um 30.005um 13.535um
 paint mcon
-box 30.195um 13.370um 30.365um 13.540um
+box 30.195um 13.365um 30.365um 13.535um
 paint mcon
-box 30.555um 13.370um 30.725um 13.540um
+box 30.555um 13.365um 30.725um 13.535um
 paint mcon
-box 30.915um 13.370um 31.085um 13.540um
+box 30.915um 13.365um 31.085um 13.535um
 paint mcon
-box 31.275um 13.370um 31.445um 13.540um
+box 31.275um 13.365um 31.445um 13.535um
 paint mcon
-box 31.635um 13.370um 31.805um 13.540um
+box 31.635um 13.365um 31.805um 13.535um
 paint mcon
-box 31.995um 13.370um 32.165um 13.540um
+box 31.995um 13.365um 32.165um 13.535um
 paint mcon
-box 32.355um 13.370um 32.525um 13.540um
+box 32.355um 13.365um 32.525um 13.535um
 paint mcon
-box 32.715um 13.370um 32.885um 13.540um
+box 32.715um 13.365um 32.885um 13.535um
 paint mcon
-box 33.075um 13.370um 33.245um 13.540um
+box 33.075um 13.365um 33.245um 13.535um
 paint mcon
-box 33.435um 13.370um 33.605um 13.540um
+box 33.435um 13.365um 33.605um 13.535um
 paint mcon
-box 33.795um 13.370um 33.965um 13.540um
+box 33.795um 13.365um 33.965um 13.535um
 paint mcon
-box 34.155um 13.370um 34.325um 13.540um
+box 34.155um 13.365um 34.325um 13.535um
 paint mcon
-box 34.515um 13.370um 34.685um 13.540um
+box 34.515um 13.365um 34.685um 13.535um
 paint mcon
-box 34.875um 13.370um 35.045um 13.540um
+box 34.875um 13.365um 35.045um 13.535um
 paint mcon
-box 35.235um 13.370um 35.405um 13.540um
+box 35.235um 13.365um 35.405um 13.535um
 paint mcon
-box 35.595um 13.370um 35.765um 13.540um
+box 35.595um 13.365um 35.765um 13.535um
 paint mcon
-box 35.955um 13.370um 36.125um 13.540um
+box 35.955um 13.365um 36.125um 13.535um
 paint mcon
-box 36.315um 13.370um 36.485um 13.540um
+box 36.315um 13.365um 36.485um 13.535um
 paint mcon
-box 36.675um 13.370um 36.845um 13.540um
+box 36.675um 13.365um 36.845um 13.535um
 paint mcon
-box 37.035um 13.370um 37.205um 13.540um
+box 37.035um 13.365um 37.205um 13.535um
 paint mcon
-box 37.395um 13.370um 37.565um 13.540um
+box 37.395um 13.365um 37.565um 13.535um
 paint mcon
-box 37.755um 13.370um 37.925um 13.540um
+box 37.755um 13.365um 37.925um 13.535um
 paint mcon
-box 38.115um 13.370um 38.285um 13.540um
+box 38.115um 13.365um 38.285um 13.535um
 paint mcon
-box 38.475um 13.370um 38.645um 13.540um
+box 38.475um 13.365um 38.645um 13.535um
 paint mcon
-box 38.835um 13.370um 39.005um 13.540um
+box 38.835um 13.365um 39.005um 13.535um
 paint mcon
-box 39.195um 13.370um 39.365um 13.540um
+box 39.195um 13.365um 39.365um 13.535um
 paint mcon
-box 39.555um 13.370um 39.725um 13.540um
+box 39.555um 13.365um 39.725um 13.535um
 paint mcon
-box 39.915um 13.370um 40.085um 13.540um
+box 39.915um 13.365um 40.085um 13.535um
 paint mcon
-box 40.275um 13.370um 40.445um 13.540um
+box 40.275um 13.365um 40.445um 13.535um
 paint mcon
-box 40.635um 13.370um 40.805um 13.540um
+box 40.635um 13.365um 40.805um 13.535um
 paint mcon
-box 40.995um 13.370um 41.165um 13.540um
+box 40.995um 13.365um 41.165um 13.535um
 paint mcon
-box 41.355um 13.370um 41.525um 13.540um
+box 41.355um 13.365um 41.525um 13.535um
 paint mcon
-box 41.715um 13.370um 41.885um 13.540um
+box 41.715um 13.365um 41.885um 13.535um
 paint mcon
-box 42.075um 13.370um 42.245um 13.540um
+box 42.075um 13.365um 42.245um 13.535um
 paint mcon
-box 42.435um 13.370um 42.605um 13.540um
+box 42.435um 13.365um 42.605um 13.535um
 paint mcon
-box 42.795um 13.370um 42.965um 13.540um
+box 42.795um 13.365um 42.965um 13.535um
 paint mcon
-box 43.155um 13.370um 43.325um 13.540um
+box 43.155um 13.365um 43.325um 13.535um
 paint mcon
-box 43.515um 13.370um 43.685um 13.540um
+box 43.515um 13.365um 43.685um 13.535um
 paint mcon
-box 43.875um 13.370um 44.045um 13.540um
+box 43.875um 13.365um 44.045um 13.535um
 paint mcon
-box 44.235um 13.370um 44.405um 13.540um
+box 44.235um 13.365um 44.405um 13.535um
 paint mcon
-box 44.595um 13.370um 44.765um 13.540um
+box 44.595um 13.365um 44.765um 13.535um
 paint mcon
-box 44.955um 13.370um 45.125um 13.540um
+box 44.955um 13.365um 45.125um 13.535um
 paint mcon
-box 45.315um 13.370um 45.485um 13.540um
+box 45.315um 13.365um 45.485um 13.535um
 paint mcon
-box 45.675um 13.370um 45.845um 13.540um
+box 45.675um 13.365um 45.845um 13.535um
 paint mcon
-box 46.035um 13.370um 46.205um 13.540um
+box 46.035um 13.365um 46.205um 13.535um
 paint mcon
-box 46.395um 13.370um 46.565um 13.540um
+box 46.395um 13.365um 46.565um 13.535um
 paint mcon
-box 46.755um 13.370um 46.925um 13.540um
+box 46.755um 13.365um 46.925um 13.535um
 paint mcon
-box 47.115um 13.370um 47.285um 13.540um
+box 47.115um 13.365um 47.285um 13.535um
 paint mcon
-box 47.475um 13.370um 47.645um 13.540um
+box 47.475um 13.365um 47.645um 13.535um
 paint mcon
-box 47.835um 13.370um 48.005um 13.540um
+box 47.835um 13.365um 48.005um 13.535um
 paint mcon
-box 48.195um 13.370um 48.365um 13.540um
+box 48.195um 13.365um 48.365um 13.535um
 paint mcon
-box 48.555um 13.370um 48.725um 13.540um
+box 48.555um 13.365um 48.725um 13.535um
 paint mcon
-box 48.915um 13.370um 49.085um 13.540um
+box 48.915um 13.365um 49.085um 13.535um
 paint mcon
-box 49.275um 13.370um 49.445um 13.540um
+box 49.275um 13.365um 49.445um 13.535um
 paint mcon
-box 49.635um 13.370um 49.805um 13.540um
+box 49.635um 13.365um 49.805um 13.535um
 paint mcon
-box 49.995um 13.370um 50.165um 13.540um
+box 49.995um 13.365um 50.165um 13.535um
 paint mcon
-box 50.355um 13.370um 50.525um 13.540um
+box 50.355um 13.365um 50.525um 13.535um
 paint mcon
-box 50.715um 13.370um 50.885um 13.540um
+box 50.715um 13.365um 50.885um 13.535um
 paint mcon
-box 51.075um 13.370um 51.245um 13.540um
+box 51.075um 13.365um 51.245um 13.535um
 paint mcon
-box 51.435um 13.370um 51.605um 13.540um
+box 51.435um 13.365um 51.605um 13.535um
 paint mcon
-box 51.795um 13.370um 51.965um 13.540um
+box 51.795um 13.365um 51.965um 13.535um
 paint mcon
-box 52.155um 13.370um 52.325um 13.540um
+box 52.155um 13.365um 52.325um 13.535um
 paint mcon
-box 52.515um 13.370um 52.685um 13.540um
+box 52.515um 13.365um 52.685um 13.535um
 paint mcon
-box 52.875um 13.370um 53.045um 13.540um
+box 52.875um 13.365um 53.045um 13.535um
 paint mcon
-box 53.235um 13.370um 53.405um 13.540um
+box 53.235um 13.365um 53.405um 13.535um
 paint mcon
-box 53.595um 13.370um 53.765um 13.540um
+box 53.595um 13.365um 53.765um 13.535um
 paint mcon
-box 53.955um 13.370um 54.125um 13.540um
+box 53.955um 13.365um 54.125um 13.535um
 paint mcon
-box 54.315um 13.370um 54.485um 13.540um
+box 54.315um 13.365um 54.485um 13.535um
 paint mcon
-box 54.675um 13.370um 54.845um 13.540um
+box 54.675um 13.365um 54.845um 13.535um
 paint mcon
-box 55.035um 13.370um 55.205um 13.540um
+box 55.035um 13.365um 55.205um 13.535um
 paint mcon
-box 55.395um 13.370um 55.565um 13.540um
+box 55.395um 13.365um 55.565um 13.535um
 paint mcon
-box 55.755um 13.370um 55.925um 13.540um
+box 55.755um 13.365um 55.925um 13.535um
 paint mcon
-box 56.115um 13.370um 56.285um 13.540um
+box 56.115um 13.365um 56.285um 13.535um
 paint mcon
-box 56.475um 13.370um 56.645um 13.540um
+box 56.475um 13.365um 56.645um 13.535um
 paint mcon
-box 56.835um 13.370um 57.005um 13.540um
+box 56.835um 13.365um 57.005um 13.535um
 paint mcon
-box 57.195um 13.370um 57.365um 13.540um
+box 57.195um 13.365um 57.365um 13.535um
 paint mcon
-box 57.555um 13.370um 57.725um 13.540um
+box 57.555um 13.365um 57.725um 13.535um
 paint mcon
-box 57.915um 13.370um 58.085um 13.540um
+box 57.915um 13.365um 58.085um 13.535um
 paint mcon
-box 58.275um 13.370um 58.445um 13.540um
+box 58.275um 13.365um 58.445um 13.535um
 paint mcon
-box 58.635um 13.370um 58.805um 13.540um
+box 58.635um 13.365um 58.805um 13.535um
 paint mcon
-box 58.995um 13.370um 59.165um 13.540um
+box 58.995um 13.365um 59.165um 13.535um
 paint mcon
-box 59.355um 13.370um 59.525um 13.540um
+box 59.355um 13.365um 59.525um 13.535um
 paint mcon
-box 59.715um 13.370um 59.885um 13.540um
+box 59.715um 13.365um 59.885um 13.535um
 paint mcon
-box 60.075um 13.370um 60.245um 13.540um
+box 60.075um 13.365um 60.245um 13.535um
 paint mcon
-box 60.435um 13.370um 60.605um 13.540um
+box 60.435um 13.365um 60.605um 13.535um
 paint mcon
-box 60.795um 13.370um 60.965um 13.540um
+box 60.795um 13.365um 60.965um 13.535um
 paint mcon
-box 61.155um 13.370um 61.325um 13.540um
+box 61.155um 13.365um 61.325um 13.535um
 paint mcon
-box 61.515um 13.370um 61.685um 13.540um
+box 61.515um 13.365um 61.685um 13.535um
 paint mcon
-box 61.875um 13.370um 62.045um 13.540um
+box 61.875um 13.365um 62.045um 13.535um
 paint mcon
-box 62.235um 13.370um 62.405um 13.540um
+box 62.235um 13.365um 62.405um 13.535um
 paint mcon
-box 62.595um 13.370um 62.765um 13.540um
+box 62.595um 13.365um 62.765um 13.535um
 paint mcon
-box 62.955um 13.370um 63.125um 13.540um
+box 62.955um 13.365um 63.125um 13.535um
 paint mcon
-box 63.315um 13.370um 63.485um 13.540um
+box 63.315um 13.365um 63.485um 13.535um
 paint mcon
-box 63.675um 13.370um 63.845um 13.540um
+box 63.675um 13.365um 63.845um 13.535um
 paint mcon
-box 64.035um 13.370um 64.205um 13.540um
+box 64.035um 13.365um 64.205um 13.535um
 paint mcon
-box 64.395um 13.370um 64.565um 13.540um
+box 64.395um 13.365um 64.565um 13.535um
 paint mcon
-box 64.755um 13.370um 64.925um 13.540um
+box 64.755um 13.365um 64.925um 13.535um
 paint mcon
-box 65.115um 13.370um 65.285um 13.540um
+box 65.115um 13.365um 65.285um 13.535um
 paint mcon
-box 65.475um 13.370um 65.645um 13.540um
+box 65.475um 13.365um 65.645um 13.535um
 paint mcon
-box 65.835um 13.370um 66.005um 13.540um
+box 65.835um 13.365um 66.005um 13.535um
 paint mcon
-box 66.195um 13.370um 66.365um 13.540um
+box 66.195um 13.365um 66.365um 13.535um
 paint mcon
-box 66.555um 13.370um 66.725um 13.540um
+box 66.555um 13.365um 66.725um 13.535um
 paint mcon
-box 66.915um 13.370um 67.085um 13.540um
+box 66.915um 13.365um 67.085um 13.535um
 paint mcon
-box 67.275um 13.370um 67.445um 13.540um
+box 67.275um 13.365um 67.445um 13.535um
 paint mcon
-box 67.635um 13.370um 67.805um 13.540um
+box 67.635um 13.365um 67.805um 13.535um
 paint mcon
-box 67.995um 13.370um 68.165um 13.540um
+box 67.995um 13.365um 68.165um 13.535um
 paint mcon
-box 68.355um 13.370um 68.525um 13.540um
+box 68.355um 13.365um 68.525um 13.535um
 paint mcon
-box 68.715um 13.370um 68.885um 13.540um
+box 68.715um 13.365um 68.885um 13.535um
 paint mcon
-box 69.075um 13.370um 69.245um 13.540um
+box 69.075um 13.365um 69.245um 13.535um
 paint mcon
-box 69.435um 13.370um 69.605um 13.540um
+box 69.435um 13.365um 69.605um 13.535um
 paint mcon
-box 69.795um 13.370um 69.965um 13.540um
+box 69.795um 13.365um 69.965um 13.535um
 paint mcon
-box 70.155um 13.370um 70.325um 13.540um
+box 70.155um 13.365um 70.325um 13.535um
 paint mcon
-box 70.515um 13.370um 70.685um 13.540um
+box 70.515um 13.365um 70.685um 13.535um
 paint mcon
-box 70.875um 13.370um 71.045um 13.540um
+box 70.875um 13.365um 71.045um 13.535um
 paint mcon
-box 71.235um 13.370um 71.405um 13.540um
+box 71.235um 13.365um 71.405um 13.535um
 paint mcon
-box 71.595um 13.370um 71.765um 13.540um
+box 71.595um 13.365um 71.765um 13.535um
 paint mcon
-box 71.955um 13.370um 72.125um 13.540um
+box 71.955um 13.365um 72.125um 13.535um
 paint mcon
-box 72.315um 13.370um 72.485um 13.540um
+box 72.315um 13.365um 72.485um 13.535um
 paint mcon
-box 72.675um 13.370um 72.845um 13.540um
+box 72.675um 13.365um 72.845um 13.535um
 paint mcon
-box 73.035um 13.370um 73.205um 13.540um
+box 73.035um 13.365um 73.205um 13.535um
 paint mcon
-box 73.395um 13.370um 73.565um 13.540um
+box 73.395um 13.365um 73.565um 13.535um
 paint mcon
-box 73.755um 13.370um 73.925um 13.540um
+box 73.755um 13.365um 73.925um 13.535um
 paint mcon
-box 74.115um 13.370um 74.285um 13.540um
+box 74.115um 13.365um 74.285um 13.535um
 paint mcon
-box 74.475um 13.370um 74.645um 13.540um
+box 74.475um 13.365um 74.645um 13.535um
 paint mcon
-box 74.835um 13.370um 75.005um 13.540um
+box 74.835um 13.365um 75.005um 13.535um
 paint mcon
-box 75.195um 13.370um 75.365um 13.540um
+box 75.195um 13.365um 75.365um 13.535um
 paint mcon
-box 75.555um 13.370um 75.725um 13.540um
+box 75.555um 13.365um 75.725um 13.535um
 paint mcon
-box 75.915um 13.370um 76.085um 13.540um
+box 75.915um 13.365um 76.085um 13.535um
 paint mcon
-box 76.275um 13.370um 76.445um 13.540um
+box 76.275um 13.365um 76.445um 13.535um
 paint mcon
-box 76.635um 13.370um 76.805um 13.540um
+box 76.635um 13.365um 76.805um 13.535um
 paint mcon
-box 76.995um 13.370um 77.165um 13.540um
+box 76.995um 13.365um 77.165um 13.535um
 paint mcon
-box 77.355um 13.370um 77.525um 13.540um
+box 77.355um 13.365um 77.525um 13.535um
 paint mcon
-box 77.715um 13.370um 77.885um 13.540um
+box 77.715um 13.365um 77.885um 13.535um
 paint mcon
-box 78.075um 13.370um 78.245um 13.540um
+box 78.075um 13.365um 78.245um 13.535um
 paint mcon
-box 78.435um 13.370um 78.605um 13.540um
+box 78.435um 13.365um 78.605um 13.535um
 paint mcon
-box 78.795um 13.370um 78.965um 13.540um
+box 78.795um 13.365um 78.965um 13.535um
 paint mcon
-box 79.155um 13.370um 79.325um 13.540um
+box 79.155um 13.365um 79.325um 13.535um
 paint mcon
-box 79.515um 13.370um 79.685um 13.540um
+box 79.515um 13.365um 79.685um 13.535um
 paint mcon
-box 79.875um 13.370um 80.045um 13.540um
+box 79.875um 13.365um 80.045um 13.535um
 paint mcon
-box 80.235um 13.370um 80.405um 13.540um
+box 80.235um 13.365um 80.405um 13.535um
 paint mcon
-box 80.595um 13.370um 80.765um 13.540um
+box 80.595um 13.365um 80.765um 13.535um
 paint mcon
-box 80.955um 13.370um 81.125um 13.540um
+box 80.955um 13.365um 81.125um 13.535um
 paint mcon
-box 81.315um 13.370um 81.485um 13.540um
+box 81.315um 13.365um 81.485um 13.535um
 paint mcon
-box 81.675um 13.370um 81.845um 13.540um
+box 81.675um 13.365um 81.845um 13.535um
 paint mcon
-box 82.035um 13.370um 82.205um 13.540um
+box 82.035um 13.365um 82.205um 13.535um
 paint mcon
-box 82.395um 13.370um 82.565um 13.540um
+box 82.395um 13.365um 82.565um 13.535um
 paint mcon
-box 82.755um 13.370um 82.925um 13.540um
+box 82.755um 13.365um 82.925um 13.535um
 paint mcon
-box 83.115um 13.370um 83.285um 13.540um
+box 83.115um 13.365um 83.285um 13.535um
 paint mcon
-box 83.475um 13.370um 83.645um 13.540um
+box 83.475um 13.365um 83.645um 13.535um
 paint mcon
-box 83.835um 13.370um 84.005um 13.540um
+box 83.835um 13.365um 84.005um 13.535um
 paint mcon
-box 84.195um 13.370um 84.365um 13.540um
+box 84.195um 13.365um 84.365um 13.535um
 paint mcon
-box 84.555um 13.370um 84.725um 13.540um
+box 84.555um 13.365um 84.725um 13.535um
 paint mcon
-box 84.915um 13.370um 85.085um 13.540um
+box 84.915um 13.365um 85.085um 13.535um
 paint mcon
-box 85.275um 13.370um 85.445um 13.540um
+box 85.275um 13.365um 85.445um 13.535um
 paint mcon
-box 85.635um 13.370um 85.805um 13.540um
+box 85.635um 13.365um 85.805um 13.535um
 paint mcon
-box 85.995um 13.370um 86.165um 13.540um
+box 85.995um 13.365um 86.165um 13.535um
 paint mcon
-box 86.355um 13.370um 86.525um 13.540um
+box 86.355um 13.365um 86.525um 13.535um
 paint mcon
-box 86.715um 13.370um 86.885um 13.540um
+box 86.715um 13.365um 86.885um 13.535um
 paint mcon
-box 87.075um 13.370um 87.245um 13.540um
+box 87.075um 13.365um 87.245um 13.535um
 paint mcon
-box 87.435um 13.370um 87.605um 13.540um
+box 87.435um 13.365um 87.605um 13.535um
 paint mcon
-box 87.795um 13.370um 87.965um 13.540um
+box 87.795um 13.365um 87.965um 13.535um
 paint mcon
-box 88.155um 13.370um 88.325um 13.540um
+box 88.155um 13.365um 88.325um 13.535um
 paint mcon
-box 88.515um 13.370um 88.685um 13.540um
+box 88.515um 13.365um 88.685um 13.535um
 paint mcon
-box 88.875um 13.370um 89.045um 13.540um
+box 88.875um 13.365um 89.045um 13.535um
 paint mcon
-box 89.235um 13.370um 89.405um 13.540um
+box 89.235um 13.365um 89.405um 13.535um
 paint mcon
-box 89.595um 13.370um 89.765um 13.540um
+box 89.595um 13.365um 89.765um 13.535um
 paint mcon
-box 89.955um 13.370um 90.125um 13.540um
+box 89.955um 13.365um 90.125um 13.535um
 paint mcon
 box 0.890um 11.460um 1.060um 11.630um
 paint mcon
@@ -4179,25 +4179,25 @@ box 52.705um 3.830um 52.965um 4.090um
 paint via
 box 52.705um 2.615um 52.965um 2.875um
 paint via
-box 9.665um 12.750um 9.925um 13.010um
+box 9.665um 12.745um 9.925um 13.005um
 paint via
-box 10.215um 12.750um 10.475um 13.010um
+box 10.215um 12.745um 10.475um 13.005um
 paint via
-box 27.325um 12.750um 27.585um 13.010um
+box 27.325um 12.745um 27.585um 13.005um
 paint via
-box 27.875um 12.750um 28.135um 13.010um
+box 27.875um 12.745um 28.135um 13.005um
 paint via
-box 44.985um 12.750um 45.245um 13.010um
+box 44.985um 12.745um 45.245um 13.005um
 paint via
-box 81.595um 12.750um 81.855um 13.010um
+box 81.595um 12.745um 81.855um 13.005um
 paint via
-box 81.045um 12.750um 81.305um 13.010um
+box 81.045um 12.745um 81.305um 13.005um
 paint via
-box 63.935um 12.750um 64.195um 13.010um
+box 63.935um 12.745um 64.195um 13.005um
 paint via
-box 63.385um 12.750um 63.645um 13.010um
+box 63.385um 12.745um 63.645um 13.005um
 paint via
-box 46.275um 12.750um 46.535um 13.010um
+box 46.275um 12.745um 46.535um 13.005um
 paint via
 box 34.725um 3.830um 34.985um 4.090um
 paint via
@@ -4213,23 +4213,23 @@ box 47.045um 3.830um 47.305um 4.090um
 paint via
 box 36.865um 4.615um 37.125um 4.875um
 paint via
-box 40.245um 6.460um 40.505um 6.720um
+box 40.245um 6.455um 40.505um 6.715um
 paint via
-box 43.075um 6.460um 43.335um 6.720um
+box 43.075um 6.455um 43.335um 6.715um
 paint via
-box 45.905um 6.460um 46.165um 6.720um
+box 45.905um 6.455um 46.165um 6.715um
 paint via
-box 48.735um 6.460um 48.995um 6.720um
+box 48.735um 6.455um 48.995um 6.715um
 paint via
 box 54.395um 4.615um 54.655um 4.875um
 paint via
-box 42.525um 6.460um 42.785um 6.720um
+box 42.525um 6.455um 42.785um 6.715um
 paint via
-box 51.015um 6.460um 51.275um 6.720um
+box 51.015um 6.455um 51.275um 6.715um
 paint via
-box 45.355um 6.460um 45.615um 6.720um
+box 45.355um 6.455um 45.615um 6.715um
 paint via
-box 48.185um 6.460um 48.445um 6.720um
+box 48.185um 6.455um 48.445um 6.715um
 paint via
 box 34.725um 3.315um 34.985um 3.575um
 paint via
@@ -4247,37 +4247,37 @@ box 47.045um 1.215um 47.305um 1.475um
 paint via
 box 48.460um 1.215um 48.720um 1.475um
 paint via
-box 36.865um 7.100um 37.125um 7.360um
+box 36.865um 7.095um 37.125um 7.355um
 paint via
-box 40.245um 7.100um 40.505um 7.360um
+box 40.245um 7.095um 40.505um 7.355um
 paint via
-box 43.075um 7.100um 43.335um 7.360um
+box 43.075um 7.095um 43.335um 7.355um
 paint via
-box 45.905um 7.100um 46.165um 7.360um
+box 45.905um 7.095um 46.165um 7.355um
 paint via
-box 48.735um 7.100um 48.995um 7.360um
+box 48.735um 7.095um 48.995um 7.355um
 paint via
-box 54.395um 7.100um 54.655um 7.360um
+box 54.395um 7.095um 54.655um 7.355um
 paint via
-box 42.525um 8.500um 42.785um 8.760um
+box 42.525um 8.495um 42.785um 8.755um
 paint via
-box 44.985um 8.500um 45.245um 8.760um
+box 44.985um 8.495um 45.245um 8.755um
 paint via
-box 50.415um 8.500um 50.675um 8.760um
+box 50.415um 8.495um 50.675um 8.755um
 paint via
-box 51.015um 8.500um 51.275um 8.760um
+box 51.015um 8.495um 51.275um 8.755um
 paint via
-box 40.845um 9.200um 41.105um 9.460um
+box 40.845um 9.195um 41.105um 9.455um
 paint via
-box 45.355um 9.200um 45.615um 9.460um
+box 45.355um 9.195um 45.615um 9.455um
 paint via
-box 46.275um 9.200um 46.535um 9.460um
+box 46.275um 9.195um 46.535um 9.455um
 paint via
-box 48.185um 9.200um 48.445um 9.460um
+box 48.185um 9.195um 48.445um 9.455um
 paint via
-box 50.415um 11.530um 50.675um 11.790um
+box 50.415um 11.525um 50.675um 11.785um
 paint via
-box 40.845um 11.530um 41.105um 11.790um
+box 40.845um 11.525um 41.105um 11.785um
 paint via
 box 42.830um 0.000um 43.030um 0.200um
 label INP c m2
@@ -4285,22 +4285,22 @@ port make 1
 box 48.490um 0.000um 48.690um 0.200um
 label INN c m2
 port make 2
-box 46.305um 14.230um 46.505um 14.430um
+box 46.305um 14.225um 46.505um 14.425um
 label OUTP c m2
 port make 3
-box 45.015um 14.230um 45.215um 14.430um
+box 45.015um 14.225um 45.215um 14.425um
 label OUTN c m2
 port make 4
 box 34.755um 0.000um 34.955um 0.200um
 label BIAS c m2
 port make 5
-box 0.830um 14.230um 1.230um 14.430um
+box 0.830um 14.225um 1.230um 14.425um
 label VDD c m1
 port make 6
 box 31.930um 0.000um 32.330um 0.200um
 label VSS c m1
 port make 7
-box 0.000um 0.000um 91.520um 14.430um
+box 0.000um 0.000um 91.520um 14.425um
 property FIXED_BBOX [box values]
 gds write sar_preamp
 quit -noprompt
