@@ -61,12 +61,14 @@ def test_just_past_each_tolerance(figure, just_past):
     assert 1.0 < values["worst_ratio"] < 1.01
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_worst_ratio_in_both_orders(order):
-    first, second = [bench(gain=12.0), bench(bandwidth=1.5e6)][::order]
-    worst = max(preampbench.ratios(first, PREDICTION, ALLOWED)["worst_ratio"],
-                preampbench.ratios(second, PREDICTION, ALLOWED)["worst_ratio"])
-    assert worst == pytest.approx(0.5e6 / (0.2 * 1.5e6))
+@pytest.mark.parametrize("gain, bandwidth, worst", [
+    (12.0, 1.1e6, 2.0 / (0.15 * 12.0)),
+    (10.5, 1.5e6, 0.5e6 / (0.2 * 1.5e6)),
+])
+def test_worst_ratio_in_both_orders(gain, bandwidth, worst):
+    values = preampbench.ratios(bench(gain=gain, bandwidth=bandwidth), PREDICTION, ALLOWED)
+    assert values["gain_ratio"] != pytest.approx(values["bandwidth_hz_ratio"])
+    assert values["worst_ratio"] == pytest.approx(worst)
 
 
 def test_missing_figure_fails():
