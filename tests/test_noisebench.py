@@ -89,6 +89,34 @@ def test_bad_matrix_fails(capacitance):
         noisebench.ktc(capacitance, 27)
 
 
+@pytest.mark.parametrize("capacitance", [
+    [[0.0, 0.0], [0.0, 100.0]],
+    [[100.0, 0.0], [0.0, 0.0]],
+])
+def test_all_zero_node_in_the_matrix_fails(capacitance):
+    with pytest.raises(ValueError, match="not positive definite") as error:
+        noisebench.ktc(capacitance, 27)
+    assert "\n" not in str(error.value)
+
+
+@pytest.mark.parametrize("node, lines", [
+    ("X", ("X0 X D11", "X2 Y X", "Cw0 VSS X", "Cw2 X Y")),
+    ("Y", ("X1 Y D5", "X2 Y X", "Cw1 Y VSS", "Cw2 X Y")),
+])
+def test_node_without_capacitance_fails(tmp_path, node, lines):
+    text = "".join(line + "\n" for line in NETWORK.splitlines() if not line.startswith(lines))
+    with pytest.raises(extracted.ExtractionError, match=f"no capacitance on node {node}$") as error:
+        noisebench.netlist_matrix(written(tmp_path, text), LAW)
+    assert "\n" not in str(error.value)
+
+
+@pytest.mark.parametrize("temp_c", [-273.15, -273.16, -300.0])
+def test_temperature_below_absolute_zero_fails(temp_c):
+    with pytest.raises(ValueError, match="below absolute zero") as error:
+        noisebench.ktc([[100.0, -10.0], [-10.0, 100.0]], temp_c)
+    assert "\n" not in str(error.value)
+
+
 def test_matrix_of_a_netlist(tmp_path):
     capacitance = noisebench.netlist_matrix(written(tmp_path, NETWORK), LAW)
     assert capacitance == pytest.approx(np.array([[62.5, -10.5], [-10.5, 63.5]]))
@@ -167,14 +195,33 @@ def test_nan_noise_fails():
         noisebench.parse(printout().replace("total_band = 3.989700000000e-05", "total_band = nan"))
 
 
+@pytest.mark.parametrize("temperatures", [(), ("27.000000", "85.000000")])
+def test_not_one_analysis_temperature_fails(temperatures):
+    lines = [line for line in printout().splitlines() if not line.startswith("Doing analysis")]
+    lines += [f"Doing analysis at TEMP = {temp} and TNOM = 27.000000" for temp in temperatures]
+    with pytest.raises(BenchError, match="no single analysis temperature") as error:
+        noisebench.parse("\n".join(lines) + "\n")
+    assert "\n" not in str(error.value)
+
+
 def test_missing_mim_value_fails():
     with pytest.raises(BenchError, match="no capacitance for X8"):
         noisebench.parse(printout(values={"X7": 37.58e-15}), ["X7", "X8"])
 
 
-@pytest.mark.parametrize("simulated, over", [(110.01, True), (89.99, True), (109.99, False), (90.01, False)])
-def test_error_just_past_the_limit(simulated, over):
-    assert (noisebench.error_pct(simulated, 100.0) > 10) == over
+@pytest.mark.parametrize("simulated, predicted, expected", [
+    (110.01, 100.0, 10.01), (89.99, 100.0, 10.01), (109.99, 100.0, 9.99), (90.01, 100.0, 9.99),
+    (90.0, 120.0, 25.0), (150.0, 120.0, 25.0),
+])
+def test_error_by_hand(simulated, predicted, expected):
+    assert noisebench.error_pct(simulated, predicted) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("predicted", [0.0, -40.0, float("nan")])
+def test_non_positive_prediction_fails(predicted):
+    with pytest.raises(ValueError, match="must be positive") as error:
+        noisebench.error_pct(40.0, predicted)
+    assert "\n" not in str(error.value)
 
 
 @pytest.mark.parametrize("band, wide", [(40.0, 40.1), (40.1, 40.0)])
@@ -214,6 +261,24 @@ def test_garbled_temperature_fails():
     environment = {name: "x" for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")}
     with pytest.raises(BenchError, match="SIGNOFF_TEMP"):
         noisebench.run_from_environment({**environment, "SIGNOFF_TEMP": "hot"})
+
+
+@pytest.mark.parametrize("temp_c, fails", [
+    ("27.02", True), ("26.98", True), ("27.009", False), ("26.991", False),
+])
+def test_signoff_temperature_against_the_analysis(tmp_path, monkeypatch, temp_c, fails):
+    netlist = written(tmp_path, NETWORK)
+    values = {name: 50e-15 for name in ("X0", "X1", "X2", "X3")}
+    monkeypatch.setattr(noisebench, "simulate", lambda header, path, folder, instances:
+                        noisebench.parse(printout(values=values), instances))
+    environment = {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(netlist),
+                   "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_TEMP": temp_c}
+    if fails:
+        with pytest.raises(BenchError, match=f"ngspice ran at 27.0 C, \\$SIGNOFF_TEMP is {temp_c} C$") as error:
+            noisebench.run_from_environment(environment)
+        assert "\n" not in str(error.value)
+    else:
+        assert "ktc_error_pct = " in noisebench.run_from_environment(environment)
 
 
 def typical_header(path, combined, temp_c):
