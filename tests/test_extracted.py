@@ -3,7 +3,7 @@ import pathlib
 import pytest
 
 from dolcap import capdac
-from dolcap.extracted import Extraction, ExtractionError, unit_figures
+from dolcap.extracted import Extraction, ExtractionError, parasitics, unit_figures
 
 CASES = pathlib.Path(__file__).parent / "cases" / "extracted"
 LAW = capdac.Law("combined", 2.0, 0.15, 0.47)
@@ -45,3 +45,74 @@ def test_missing_bit_fails(tmp_path):
     (tmp_path / "short.spice").write_text(text)
     with pytest.raises(ExtractionError, match="from X to D6"):
         unit_figures(Extraction(tmp_path / "short.spice", LAW))
+
+
+def changed(tmp_path, *changes):
+    text = (CASES / "tiny.spice").read_text()
+    for old, new in changes:
+        assert old in text
+        text = text.replace(old, new)
+    path = tmp_path / "changed.spice"
+    path.write_text(text)
+    return path
+
+
+def fails_in_one_line(path, words, read=lambda path: Extraction(path, LAW)):
+    with pytest.raises(ExtractionError) as error:
+        read(path)
+    message = str(error.value)
+    assert message.startswith(f"{path}: ") and words in message and "\n" not in message
+
+
+@pytest.mark.parametrize("change, words", [
+    (("l=2 w=4.85", "l=2"), "line 17: sky130_fd_pr__cap_mim_m3_1 without w and l"),
+    (("l=2 w=4.85", "w=4.85"), "line 17: sky130_fd_pr__cap_mim_m3_1 without w and l"),
+    (("l=2 w=4.85", ""), "line 17: sky130_fd_pr__cap_mim_m3_1 without w and l"),
+    (("\n+ w=4.85", ""), "line 14: sky130_fd_pr__cap_mim_m3_1 without w and l"),
+])
+def test_mim_without_w_and_l_fails(tmp_path, change, words):
+    fails_in_one_line(changed(tmp_path, change), words)
+
+
+def test_no_subckt_line_fails(tmp_path):
+    fails_in_one_line(changed(tmp_path, (".subckt tiny ", "* ports ")), "no .subckt line")
+
+
+def test_no_mim_device_fails(tmp_path):
+    path = tmp_path / "wiring.spice"
+    path.write_text(".subckt tiny X Y VSS\nCw0 X VSS 7f\nCw1 Y VSS 3f\n.ends\n")
+    fails_in_one_line(path, "no sky130_fd_pr__cap_mim_m3_1 device")
+
+
+def test_sample_without_a_value_fails():
+    values = {f"X{index}": 50.0 for index in range(13)}
+    fails_in_one_line(CASES / "tiny.spice", "no sample value for X13", lambda path: Extraction(path, LAW, values))
+    values["X13"] = 20.0
+    assert Extraction(CASES / "tiny.spice", LAW, values).capacitance("Y", "X") == (pytest.approx(50.25), 1)
+
+
+@pytest.mark.parametrize("change, count", [
+    (("X12 Y X", "X12 Y VSS"), 0),
+    (("X13 VSS VSS", "X13 Y X"), 2),
+])
+def test_bridge_count_other_than_one_fails(tmp_path, change, count):
+    fails_in_one_line(changed(tmp_path, change), f"{count} bridge devices from Y to X, expected 1",
+                      lambda path: unit_figures(Extraction(path, LAW)))
+
+
+# 0.4 fF and 0.1 fF from X to the sub array's D3 and D2, on top of 7 fF from X to VSS
+SUB_LINE_WIRING = ("Cw4 X Y 0.25f", "Cw4 X Y 0.25f\nCw5 X D3 0.4f\nCw6 D2 X 1e-16")
+
+
+def test_wiring_to_a_sub_bit_line_adds_to_cp_x(tmp_path):
+    figures = parasitics(Extraction(changed(tmp_path, SUB_LINE_WIRING), LAW))
+    assert figures["cp_x_ff"] == pytest.approx(7.5)
+    assert figures["cp_y_ff"] == pytest.approx(3.0)
+    assert figures["bits"]["D3"]["capacitance_ff"] == pytest.approx(50.0)
+
+
+@pytest.mark.xfail(strict=True, reason="unit_figures takes Cp_X as the wiring from X to VSS alone, so the "
+                                       "X to sub bit line wiring that parasitics adds is left out")
+def test_unit_figures_add_the_sub_bit_line_wiring_to_cp_x(tmp_path):
+    figures = unit_figures(Extraction(changed(tmp_path, SUB_LINE_WIRING), LAW))
+    assert figures["cp_x_ff"] == pytest.approx(7.5)
