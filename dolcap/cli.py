@@ -2,7 +2,8 @@ import argparse
 import subprocess
 import sys
 
-from dolcap import datasheet, extracted, gmid, kit, layoutcheck, linearity, noisebench, sar, switchtables, weightbench
+from dolcap import (datasheet, extracted, gmid, kit, layoutcheck, linearity, noisebench, sar, sizingfile, switchtables,
+                    weightbench)
 from dolcap.write import xschem
 
 SIZING = "designs/sar_core/sizing.json"
@@ -10,7 +11,7 @@ SIZING = "designs/sar_core/sizing.json"
 
 def size_pass():
     sizing = sar.size()
-    sar.write_sizing(sizing, SIZING)
+    sizingfile.write_sizing(sizing, SIZING)
     bridge = sizing["bridge"]
     print(f"unit {sizing['unit']['w_um']} um, bridge {bridge['w_um']} um ({bridge['trim_steps']} steps) -> {SIZING}")
     if "switches" in sizing:
@@ -36,8 +37,8 @@ def rebuild():
     result = subprocess.run(["make", "views", "extract"], capture_output=True, text=True)
     if result.returncode:
         tail = (result.stdout + result.stderr).strip().splitlines()[-1:] or ["no output"]
-        raise sar.SizingError(f"make views extract: exit {result.returncode}: {tail[0]}")
-    sar.write_sizing(sar.parasitics(sar.EXTRACTED), sar.PARASITICS)
+        raise sizingfile.SizingError(f"make views extract: exit {result.returncode}: {tail[0]}")
+    sizingfile.write_sizing(sar.parasitics(sar.EXTRACTED), sar.PARASITICS)
 
 
 def main(argv=None):
@@ -90,20 +91,20 @@ def main(argv=None):
     try:
         if arguments.command == "size":
             sizing = sar.size()
-            sar.write_sizing(sizing, arguments.out)
+            sizingfile.write_sizing(sizing, arguments.out)
             unit, predicted = sizing["unit"], sizing["predicted"]
             print(f"unit {unit['w_um']} um, Cu {unit['cu_pred_ff']} fF, DNL yield {predicted['dnl_yield']}, "
                   f"DAC {predicted['dac_power_nw']} nW -> {arguments.out}")
             if "switches" in sizing:
                 print(switch_summary(sizing))
         elif arguments.command == "draw":
-            sizing = sar.read_sizing(arguments.sizing)
+            sizing = sizingfile.read_sizing(arguments.sizing)
             for path in sar.draw(sizing, arguments.out):
                 print(path)
         elif arguments.command == "parasitics":
             extracted_path = arguments.extracted or f"build/extracted/{arguments.cell}.spice"
             figures = sar.parasitics(extracted_path, arguments.cell)
-            sar.write_sizing(figures, arguments.out)
+            sizingfile.write_sizing(figures, arguments.out)
             print(f"Cp_X {figures['cp_x_ff']} fF, Cp_Y {figures['cp_y_ff']} fF, C_XY {figures['c_xy_ff']} fF "
                   f"-> {arguments.out}")
         elif arguments.command == "settle":
@@ -112,7 +113,7 @@ def main(argv=None):
         elif arguments.command == "dnl-record":
             figures = linearity.record(arguments.runs, arguments.report, arguments.netlist, arguments.run_command,
                                        arguments.commit)
-            sar.write_sizing(figures, arguments.out)
+            sizingfile.write_sizing(figures, arguments.out)
             print(f"DNL yield {figures['dnl_yield']} on {figures['samples']} samples -> {arguments.out}")
         elif arguments.command == "bench":
             runner = noisebench if arguments.name == "noise" else weightbench
@@ -120,7 +121,7 @@ def main(argv=None):
         elif arguments.command == "check-layout":
             print(layoutcheck.check(arguments.gds).summary())
             if arguments.sizing:
-                bridge = sar.read_sizing(arguments.sizing)["bridge"]
+                bridge = sizingfile.read_sizing(arguments.sizing)["bridge"]
                 views = {arguments.gds: layoutcheck.bridge_size(arguments.gds)}
                 if arguments.netlist:
                     views[arguments.netlist] = layoutcheck.netlist_size(arguments.netlist)
@@ -148,7 +149,7 @@ def main(argv=None):
             with open(arguments.out, "w") as handle:
                 handle.write(text)
             print(arguments.out)
-    except (kit.KitError, sar.SizingError, xschem.NetlistError, extracted.ExtractionError,
+    except (kit.KitError, sizingfile.SizingError, xschem.NetlistError, extracted.ExtractionError,
             datasheet.DatasheetError, weightbench.BenchError, linearity.LinearityError, ValueError) as error:
         print(f"dolcap: {error}", file=sys.stderr)
         return 2

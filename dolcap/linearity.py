@@ -5,7 +5,7 @@ import re
 import numpy as np
 
 from dolcap import capdac, weightbench
-from dolcap.sar import read_json
+from dolcap.sizingfile import read_json
 
 FIGURES = ("within_1lsb", "max_abs_dnl_lsb", "max_abs_inl_lsb", "main_carry_lsb", "sub_dac_weight")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"

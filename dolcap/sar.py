@@ -1,15 +1,14 @@
 import hashlib
-import json
 import math
 import os
 import pathlib
 
 from dolcap import capdac, extracted, gmid, kit, optimise, preamp, switches, switchtables
+# read_sizing is imported for datasheet.py, which still reads it as sar's
+from dolcap.sizingfile import PARASITICS_VERSION, VERSION, SizingError, read_parasitics, read_sizing  # noqa: F401
 from dolcap.unitcell import GRID_UM, UnitCell, snap
 from dolcap.write import devices, magic, preamplayout, switchlayout, xschem
 
-VERSION = 3
-PARASITICS_VERSION = 1
 CELL = "sar_dac"
 PORTS = ["X", "Y"] + [f"D{index}" for index in range(11, -1, -1)] + ["VSS"]
 
@@ -29,10 +28,6 @@ EXTRACTED = "build/extracted/sar_dac.spice"
 EXTRACTOR = "signoff extract signoff/sar_core.toml sar_dac"
 EXTRACTED_SWITCHES = "build/extracted/sar_switches.spice"
 EXTRACTED_PREAMP = "build/extracted/sar_preamp.spice"
-
-
-class SizingError(Exception):
-    pass
 
 
 def source(fact, root):
@@ -177,25 +172,6 @@ def trim(law, facts, w, figures, spec, alone=None):
     return w, bridge, predictions
 
 
-def read_json(path):
-    try:
-        return json.loads(pathlib.Path(path).read_text())
-    except FileNotFoundError:
-        raise SizingError(f"{path}: file not found") from None
-    except json.JSONDecodeError as error:
-        raise SizingError(f"{path}: not JSON ({error.msg}, line {error.lineno})") from None
-
-
-def read_parasitics(path):
-    figures = read_json(path)
-    if not isinstance(figures, dict) or figures.get("version") != PARASITICS_VERSION:
-        raise SizingError(f"{path}: not a parasitics file of version {PARASITICS_VERSION}")
-    for key in ("drawn", "bits", "c_xy_ff", "cp_x_ff", "cp_y_ff", "sub_sum_ff"):
-        if key not in figures:
-            raise SizingError(f"{path}: no '{key}'")
-    return figures
-
-
 def parasitics(extracted_path=EXTRACTED, cell=CELL, facts=None, switches_path=EXTRACTED_SWITCHES,
                preamp_path=EXTRACTED_PREAMP):
     """Figures of the plate nodes read from signoff's extraction of the cell, the off capacitance of
@@ -297,34 +273,6 @@ def size(facts=None, parasitics_path=PARASITICS):
         sizing["preamp"] = optimise.size(tables, corners, sizing["switches"]["timing"], predicted["dac_power_nw"],
                                          sizing["switches"]["predicted"]["ktc_uv"], law, figures.get("preamp"))
     return rounded(sizing)
-
-
-def read_sizing(path):
-    sizing = read_json(path)
-    if not isinstance(sizing, dict) or sizing.get("version") != VERSION:
-        raise SizingError(f"{path}: version {sizing.get('version') if isinstance(sizing, dict) else None}, "
-                          f"this tool reads version {VERSION}")
-    for key in ("unit", "bridge", "layout", "array", "switches", "preamp"):
-        if not isinstance(sizing.get(key), dict):
-            raise SizingError(f"{path}: no '{key}' section")
-    for key, name in (("unit", "w_um"), ("bridge", "w_um"), ("bridge", "l_um")):
-        size = sizing[key].get(name)
-        if not isinstance(size, (int, float)) or not size > 0:
-            raise SizingError(f"{path}: {key}.{name} {size!r} is not a size")
-    try:
-        switches.devices(sizing["switches"].get("sizes") or {})
-        preamp.devices(sizing["preamp"].get("sizes") or {})
-    except ValueError as error:
-        raise SizingError(f"{path}: {error}") from None
-    return sizing
-
-
-def write_sizing(sizing, path):
-    path = pathlib.Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(".tmp")
-    temporary.write_text(json.dumps(sizing, indent=2) + "\n")
-    temporary.replace(path)
 
 
 def draw(sizing, folder, facts=None, command="dolcap draw sar"):

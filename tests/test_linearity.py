@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from dolcap import linearity, sar, weightbench
+from dolcap import linearity, sizingfile, weightbench
 
 IDEAL = np.array([2.0 ** (11 - index) for index in range(12)]) / 4095
 
@@ -90,5 +90,5 @@ def test_record_without_bridge_fails(tmp_path):
 def test_record_without_report_fails(tmp_path):
     runs, report, netlist = recorded_run(tmp_path)
     report.unlink()
-    with pytest.raises(sar.SizingError, match="report.json: file not found"):
+    with pytest.raises(sizingfile.SizingError, match="report.json: file not found"):
         linearity.record(runs, report, netlist, "run", "x")

@@ -3,7 +3,7 @@ import pathlib
 
 import pytest
 
-from dolcap import cli, sar
+from dolcap import cli, sar, sizingfile
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SIZING = ROOT / "designs/sar_core/sizing.json"
@@ -14,7 +14,7 @@ def test_sizing_is_repeatable():
 
 
 def test_drawn_views_equal_the_committed(tmp_path):
-    written = sar.draw(sar.read_sizing(SIZING), tmp_path)
+    written = sar.draw(sizingfile.read_sizing(SIZING), tmp_path)
     assert sorted(path.name for path in written) == ["sar_dac.sch", "sar_dac.sym", "sar_dac.tcl",
                                                      "sar_preamp.sch", "sar_preamp.sym", "sar_preamp.tcl",
                                                      "sar_switches.sch", "sar_switches.sym", "sar_switches.tcl"]

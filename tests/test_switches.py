@@ -324,3 +324,133 @@ def test_the_sample_decks_fit_against_the_python_fit(tmp_path):
         assert printed[f"{name}_residual_lsb"] == pytest.approx(residual / (lsb * 1000), rel=1e-6), name
         assert printed[f"{name}_slope"] == pytest.approx(1 + slope / 1000, rel=1e-9), name
     assert printed["pedestal_residual_lsb"] > 0.1 and printed["decision_residual_lsb"] > 0.1
+
+
+# the lengths that choose and floor_length pick
+
+def search_returning(values=None):
+    """A pedestal search that returns values[pair] (0.05 LSB at every corner where not given) and keeps
+    the candidates it was asked about."""
+    asked = []
+
+    def search(corners, sizes, candidates, c_x_ff, scales=None):
+        asked.append(list(candidates))
+        return {pair: dict((values or {}).get(pair, {corner["name"]: 0.05 for corner in corners}))
+                for pair in candidates}
+    return search, asked
+
+
+def test_choose_keeps_the_length_just_under_the_droop_limit():
+    made_up = figures()
+    hold = switches.timing()
+    # 1 pA out of X for the whole hold, in LSB at HOT (as in the droop test above)
+    per_pa = 1e-12 * hold["hold_x_us"] * 1e-6 * 2040 / (2040 ** 2 - 40 ** 2) * 1e15 / (3.6 / 4096)
+    limit = switches.DROOP_LSB / per_pa
+    rows = leakage(channel_n={0.5: 100 * limit, 1.0: limit * (1 + 1e-6), 1.5: limit * (1 - 1e-6)}, junction=0.0)
+    search, asked = search_returning()
+    sizes, found = switches.choose(rows, [HOT], made_up, hold, search, hot="hot")
+
+    grid = switches.LENGTH_GRID
+    assert found["held"] == [(n, p) for n in grid if n >= 1.5 for p in grid]
+    assert asked == [[(n, p) for n in (1.5, 2.0, 2.5) for p in grid if p <= switches.PEDESTAL_P_LONGEST]]
+    assert found["chosen"] == (1.5, 0.5)
+    assert sizes["input_n"] == {"w": 0.42, "l": 1.5} and sizes["input_p"] == {"w": 0.42, "l": 0.5}
+    # the purges: the nfet channel leaks up to 1.5 um and the floor is 0, the pfet channel never
+    assert sizes["purge_x_n"]["l"] == sizes["purge_y_n"]["l"] == 2.0 and sizes["purge_x_p"]["l"] == 0.5
+    for group in ("driver_n", "driver_p", "inverter_n", "isolation_n", "isolation_p"):
+        assert sizes[group] == {"w": 0.42, "l": grid[0]}
+
+
+def test_choose_fails_when_no_length_holds():
+    # a junction floor so high that the purges stop at the shortest length, their channels and the
+    # input's 50 pA each, far past the droop limit at every length
+    rows = leakage(channel_n={l: 50.0 for l in switches.LENGTH_GRID}, junction=1000.0)
+    with pytest.raises(switches.SwitchError, match="input gate: no lengths up to 8.0 um hold 0.1 LSB"):
+        switches.choose(rows, [HOT], figures(), switches.timing(), search_returning()[0], hot="hot")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choose_takes_the_least_worst_residual_in_both_orders(order):
+    # first pair: the lower residual at the first corner, the higher worst over both
+    higher, lower = {"hot": 0.1, "cold": 0.5}, {"cold": 0.3, "hot": 0.4}
+    first, second = (1.0, 2.0), (1.5, 1.0)
+    values = {first: higher, second: lower} if order == 1 else {first: lower, second: higher}
+    rows = leakage(junction=0.0) + leakage(junction=0.0, corner="cold")
+    grid = switches.LENGTH_GRID
+    # every other candidate is worse, the shortest pair too
+    everything = {(n, p): {"hot": 1.0, "cold": 1.0} for n in grid for p in grid}
+    search, _ = search_returning({**everything, **values})
+    sizes, found = switches.choose(rows, [HOT, COLD], figures(), switches.timing(), search, hot="hot")
+    assert found["chosen"] == (second if order == 1 else first)
+    assert (sizes["input_n"]["l"], sizes["input_p"]["l"]) == found["chosen"]
+
+
+def test_choose_breaks_a_tie_on_the_shorter_pair():
+    rows = leakage(junction=0.0)
+    grid = switches.LENGTH_GRID
+    values = {(n, p): {"hot": 1.0} for n in grid for p in grid}
+    values[(1.0, 2.0)] = values[(1.5, 1.0)] = {"hot": 0.2}
+    _, found = switches.choose(rows, [HOT], figures(), switches.timing(), search_returning(values)[0], hot="hot")
+    assert found["chosen"] == (1.5, 1.0)
+
+
+@pytest.mark.parametrize("share, length", [(1 - 1e-6, 0.5), (1.0, 0.5), (1 + 1e-6, 1.0)],
+                         ids=["just under", "at", "just over"])
+def test_floor_length_at_the_floor_share(share, length):
+    # the floor counts ngspice's default gmin: 0.5 pA of junction and 0.3 pA of gmin
+    at_share = switches.FLOOR_SHARE * (0.5 + 0.3)
+    rows = leakage(channel_n={0.5: at_share * share, 1.0: at_share * (1 - 1e-6)}, junction=0.5, gmin=0.3)
+    assert switches.floor_length(rows, "hot", "nfet", 0.42) == length
+
+
+def test_floor_length_fails_past_the_grid():
+    rows = leakage(channel_p={l: 1.0 for l in switches.LENGTH_GRID}, junction=0.5)
+    with pytest.raises(switches.SwitchError, match="pfet w = 0.42: no length up to 8.0 um"):
+        switches.floor_length(rows, "hot", "pfet", 0.42)
+
+
+def two_sided(junction_n, junction_p, channel_n, channel_p):
+    """Leakage rows with their own junction and channel current (pA, every length) for each type."""
+    return [{**row, "junction_pa": junction_n if row["type"] == "nfet" else junction_p,
+             "channel_pa": channel_n if row["type"] == "nfet" else channel_p} for row in leakage()]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_hold_currents_with_unequal_n_and_p_in_both_orders(order):
+    small, large = 0.2, 0.7
+    channel_n, channel_p = (small, large)[::order]
+    rows = two_sided(0.0, 0.0, channel_n, channel_p)
+    x, y = switches.hold_currents(sizes(), rows, "hot")
+    # the purge gate counts the larger of its two channels; the input gate its n channel at VREFN and
+    # its p channel at VREFP
+    assert x["mid"] == pytest.approx(-large)
+    assert x["vrefn"] == pytest.approx(-channel_n - large)
+    assert x["vrefp"] == pytest.approx(channel_p + large)
+    assert y == pytest.approx(-channel_n)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_hold_junctions_pull_against_each_other_in_both_orders(order):
+    junction_n, junction_p = (0.1, 0.4)[::order]
+    x, y = switches.hold_currents(sizes(), two_sided(junction_n, junction_p, 0.0, 0.0), "hot", gmin=False)
+    # four p drains (input, purge, both ends of the isolation gate) against four n drains
+    assert x["mid"] == x["vrefn"] == x["vrefp"] == pytest.approx(4 * (junction_p - junction_n))
+    assert y == pytest.approx(-junction_n)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bit_line_settling_takes_the_slower_driver_in_both_orders(order):
+    fast, slow = 1e4, 3e4
+    ohms_n, ohms_p = (fast, slow)[::order]
+    rows = resistance(1e9)
+    for row in rows:
+        # the nfet driver pulls to VREFN (0 V), the pfet to VREFP (VDD); other pass voltages must not count
+        if row["type"] == "nfet" and row["pass_v"] == 0.0:
+            row["ron_ohm"] = ohms_n
+        if row["type"] == "pfet" and abs(row["pass_v"] - HOT["vdd"]) < 1e-9:
+            row["ron_ohm"] = ohms_p
+    result = switches.settling(sizes(), rows, figures(), switches.timing(), HOT)
+    for bit in ("D11", "D5"):
+        load = figures()["bits"][bit]["capacitance_ff"]
+        assert result[bit]["ron_ohm"] == slow
+        assert result[bit]["tau_ns"] == pytest.approx(slow * load * 1e-15 * 1e9)

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from dolcap import kit, sar, switches
+from dolcap import kit, sizingfile, switches
 from dolcap.write import devices, magic, switchlayout
 
 SIZING = Path(__file__).parents[1] / "designs" / "sar_core" / "sizing.json"
@@ -19,7 +19,7 @@ def rules():
 
 @pytest.fixture(scope="module")
 def dac():
-    return magic.plan_dac(sar.read_sizing(SIZING), kit.load().rules)
+    return magic.plan_dac(sizingfile.read_sizing(SIZING), kit.load().rules)
 
 
 @pytest.fixture(scope="module")

@@ -2,7 +2,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from dolcap import switches
+from dolcap import kit, sizingfile, switches
 from dolcap.unitcell import snap, snap_up
 from dolcap.write import devices, magic
 from dolcap.write.devices import DeviceError, centre, rule
@@ -207,8 +207,50 @@ def exit_pin(plan, net, x, y):
     plan.labels.append((net, "m2", (x - WIRE / 2, 0.0, x + WIRE / 2, WIRE)))
 
 
-def plan_switches(sizes, dac_pins, rules):
-    """Floorplan of sar_switches under sar_dac: every shape and label, in the DAC's um."""
+@dataclass
+class Gaps:
+    """Clearances of the floorplan, taken from the rules."""
+    ring: float         # width of a tap ring
+    clear: float        # li, met1 and contact to gate
+    inner: float        # device or rail to the inside of a ring
+    apart: float        # n-tap ring to p-tap ring
+    rail_gap: float     # ring to a reference rail
+    via2_half: float
+    crossing: float     # a vertical's clearance from a via2 on another net's track
+    beside: float       # two verticals' clearance where their tracks share a level
+    margin: float       # side edge to the first slot
+
+    @classmethod
+    def from_rules(cls, rules):
+        licon = rule(rules, "licon.1")
+        ring = snap_up(licon + 2 * rule(rules, "licon.5c"))
+        clear = max(rule(rules, "li.3"), rule(rules, "met1.2"), rule(rules, "licon.14:nfet"))
+        inner = max(rule(rules, "diff/tap.3"), clear)
+        apart = max(rule(rules, "diff/tap.20"), rule(rules, "diff/tap.19") + rule(rules, "diff/tap.11"))
+        via2_half = rule(rules, "via2.1a") / 2
+        return cls(ring=ring, clear=clear, inner=inner, apart=apart,
+                   rail_gap=snap_up(rule(rules, "met1.2") + rule(rules, "via.5a")),
+                   via2_half=via2_half,
+                   crossing=via2_half + rule(rules, "met2.2") + WIRE / 2,
+                   beside=via2_half + rule(rules, "via.1a") / 2 + rule(rules, "met2.2"),
+                   margin=EDGE + 2 * ring + apart + inner + rule(rules, "via.1a"))
+
+
+@dataclass
+class Rows:
+    """Heights of the rows from the bottom edge, before the cell is moved under the DAC."""
+    pinside_bottom: float           # inside of the p-tap ring
+    rail_n: tuple[float, float]     # VREFN rail
+    y_n: float                      # nfet origins
+    nring_bottom: float             # n-tap ring
+    y_p: float                      # pfet origins
+    plow: float                     # lowest pfet extent from its origin
+    ptop: float                     # top of the pfet row
+    rail_p: tuple[float, float]     # VREFP rail
+
+
+def checked_parts(sizes, dac_pins, rules):
+    """The devices by name, each checked against the rules, once the DAC pins are all there."""
     parts = {part[0]: part[1:] for part in switches.devices(sizes)}
     for name, (kind, group, *_, w, l) in parts.items():
         try:
@@ -218,21 +260,12 @@ def plan_switches(sizes, dac_pins, rules):
     for name in (*switches.BITS, "X", "Y", "boundary"):
         if name not in dac_pins:
             raise DeviceError(f"{CELL}: the DAC pins have no '{name}'")
-    plan = magic.Plan(CELL, None)
-    west, dac_bottom, east, _ = dac_pins["boundary"]
+    return parts
 
-    licon = rule(rules, "licon.1")
-    ring = snap_up(licon + 2 * rule(rules, "licon.5c"))
-    clear = max(rule(rules, "li.3"), rule(rules, "met1.2"), rule(rules, "licon.14:nfet"))
-    inner = max(rule(rules, "diff/tap.3"), clear)
-    apart = max(rule(rules, "diff/tap.20"), rule(rules, "diff/tap.19") + rule(rules, "diff/tap.11"))
-    rail_gap = snap_up(rule(rules, "met1.2") + rule(rules, "via.5a"))
-    via2_half = rule(rules, "via2.1a") / 2
-    crossing = via2_half + rule(rules, "met2.2") + WIRE / 2
-    beside = via2_half + rule(rules, "via.1a") / 2 + rule(rules, "met2.2")
-    margin = EDGE + 2 * ring + apart + inner + rule(rules, "via.1a")
 
-    # slots, west to east
+def placed_slots(parts, dac_pins, rules, gaps):
+    """Slots west to east, each block under the DAC pins it drives."""
+    west, _, east, _ = dac_pins["boundary"]
     blocks = build_slots(parts, rules)
     anchors = {
         "main": middle([x for bit in switches.BITS[:6] for x in dac_pins[bit]]),
@@ -241,13 +274,15 @@ def plan_switches(sizes, dac_pins, rules):
         "sub": middle([x for bit in switches.BITS[6:] for x in dac_pins[bit]]),
         "purge": middle(dac_pins["Y"]),
     }
-    place(blocks, anchors, west + margin, east - margin, rule(rules, "diff/tap.15a"))
-    slots = [slot for _, block in blocks for slot in block]
+    place(blocks, anchors, west + gaps.margin, east - gaps.margin, rule(rules, "diff/tap.15a"))
+    return [slot for _, block in blocks for slot in block]
 
-    nshapes = [slot.nshape for slot in slots if slot.nfet]
-    pshapes = [slot.pshape for slot in slots if slot.pfet]
 
-    # nets that leave the rows downwards
+def bottom_channel(slots, parts, rules, gaps):
+    """Tracks under the rows for the nets that leave them downwards at more than one x.
+
+    Returns each tracked net's level and layer, its span and, for a port, the x of its pin.
+    """
     bottom_nets = {}
     for slot in slots:
         if slot.kind == "pair":
@@ -264,64 +299,75 @@ def plan_switches(sizes, dac_pins, rules):
             bottom_nets.setdefault(source, []).append(snap(centre(device.source)[0] + slot.x))
     tracked = {net: xs for net, xs in bottom_nets.items() if len(xs) > 1}
     exits = {net: max(xs) for net, xs in tracked.items() if net in switches.PORTS}
-    bottom_spans = channel_spans(tracked, rules)
-    bottom_tracks = pack(bottom_spans, tracked, order(tracked, {net: [x] for net, x in exits.items()}, crossing),
-                         rule(rules, "met3.2"), beside)
-    levels = max((level for level, _ in bottom_tracks.values()), default=-1) + 1
+    spans = channel_spans(tracked, rules)
+    tracks = pack(spans, tracked, order(tracked, {net: [x] for net, x in exits.items()}, gaps.crossing),
+                  rule(rules, "met3.2"), gaps.beside)
+    return tracks, spans, exits
 
-    def bottom_y(level):
-        return snap(CHANNEL_MARGIN + (levels - 1 - level) * TRACK_PITCH + TRACK / 2)
 
-    # rows, from the p-tap ring up
+def rows(slots, levels, rules, gaps):
+    """Rows from the p-tap ring up, over a bottom channel of levels tracks."""
+    nshapes = [slot.nshape for slot in slots if slot.nfet]
+    pshapes = [slot.pshape for slot in slots if slot.pfet]
     pring_bottom = snap_up(CHANNEL_MARGIN + max(levels - 1, 0) * TRACK_PITCH + TRACK + CHANNEL_MARGIN)
-    pinside_bottom = snap(pring_bottom + ring)
-    rail_n = (pinside_bottom + rail_gap, snap(pinside_bottom + rail_gap + RAIL))
+    pinside_bottom = snap(pring_bottom + gaps.ring)
+    rail_n = (pinside_bottom + gaps.rail_gap, snap(pinside_bottom + gaps.rail_gap + RAIL))
     nlow = min(device.extent[1] for device in nshapes)
-    y_n = snap_up(max(rail_n[1] + rule(rules, "met1.2") - nlow, pinside_bottom + clear - nlow,
+    y_n = snap_up(max(rail_n[1] + rule(rules, "met1.2") - nlow, pinside_bottom + gaps.clear - nlow,
                       pinside_bottom + rule(rules, "diff/tap.15b")))
     ntop = y_n + max(device.extent[3] for device in nshapes)
     ndiff_top = y_n + max(device.channel[3] for device in nshapes)
-    nring_bottom = snap_up(max(ndiff_top + rule(rules, "diff/tap.9") + rule(rules, "diff/tap.19"), ntop + clear))
+    nring_bottom = snap_up(max(ndiff_top + rule(rules, "diff/tap.9") + rule(rules, "diff/tap.19"),
+                               ntop + gaps.clear))
     plow = min(device.extent[1] for device in pshapes)
-    y_p = snap(nring_bottom + ring + inner - plow)
+    y_p = snap(nring_bottom + gaps.ring + gaps.inner - plow)
     ptop = y_p + max(device.extent[3] for device in pshapes)
     rail_p = (snap_up(ptop + rule(rules, "met1.2")), snap_up(ptop + rule(rules, "met1.2") + RAIL))
+    return Rows(pinside_bottom, rail_n, y_n, nring_bottom, y_p, plow, ptop, rail_p)
 
-    # devices
+
+def draw_devices(plan, slots, parts, rules, at):
     placed = {}
     for slot in slots:
         if slot.nfet:
             kind, _, _, _, _, _, w, l = parts[slot.nfet]
-            placed[slot.nfet] = devices.transistor(plan, rules, kind, w, l, (slot.x, y_n), flip=slot.kind == "nfet")
+            placed[slot.nfet] = devices.transistor(plan, rules, kind, w, l, (slot.x, at.y_n), flip=slot.kind == "nfet")
         if slot.pfet:
             kind, _, _, _, _, _, w, l = parts[slot.pfet]
-            placed[slot.pfet] = devices.transistor(plan, rules, kind, w, l, (snap(slot.x + slot.offset), y_p),
+            placed[slot.pfet] = devices.transistor(plan, rules, kind, w, l, (snap(slot.x + slot.offset), at.y_p),
                                                    flip=True)
+    return placed
 
-    # n-tap ring around the pfet row and the VREFP rail
-    lanes = {slot.net: slot.x for slot in slots if slot.kind == "lane"}
+
+def draw_rings(plan, slots, placed, lanes, rules, at, gaps):
+    """An n-tap ring around the pfet row and the VREFP rail, a p-tap ring around everything.
+
+    Returns the met1 sides of both rings and the p-tap ring's outer edge.
+    """
     pad = rule(rules, "via.1a") / 2 + rule(rules, "via.5a")
     prow = magic.bbox([placed[slot.pfet].extent for slot in slots if slot.pfet]
-                      + [(lanes["VREFP"] - pad, y_p + plow, lanes["VREFP"] + pad, ptop),
-                         (lanes["VDD"] - pad, y_p + plow, lanes["VDD"] + pad, ptop)])
-    ninside = (snap(prow[0] - inner), snap(nring_bottom + ring), snap(prow[2] + inner),
-               snap_up(max(rail_p[1] + rail_gap, ptop + inner)))
+                      + [(lanes["VREFP"] - pad, at.y_p + at.plow, lanes["VREFP"] + pad, at.ptop),
+                         (lanes["VDD"] - pad, at.y_p + at.plow, lanes["VDD"] + pad, at.ptop)])
+    ninside = (snap(prow[0] - gaps.inner), snap(at.nring_bottom + gaps.ring), snap(prow[2] + gaps.inner),
+               snap_up(max(at.rail_p[1] + gaps.rail_gap, at.ptop + gaps.inner)))
     nsides = devices.guard_ring(plan, rules, ninside, "n")
-    nouter = magic.grow(ninside, ring)
+    nouter = magic.grow(ninside, gaps.ring)
 
-    # p-tap ring around everything
     nrow = magic.bbox([placed[slot.nfet].extent for slot in slots if slot.nfet]
-                      + [(lanes[net] - pad, y_n, lanes[net] + pad, y_n) for net in ("VREFN", "VSS")])
-    spacing = max(rule(rules, "diff/tap.15b"), clear)
-    pinside = (snap(min(nrow[0] - spacing, nouter[0] - apart)), pinside_bottom,
-               snap(max(nrow[2] + spacing, nouter[2] + apart)), snap(nouter[3] + apart))
+                      + [(lanes[net] - pad, at.y_n, lanes[net] + pad, at.y_n) for net in ("VREFN", "VSS")])
+    spacing = max(rule(rules, "diff/tap.15b"), gaps.clear)
+    pinside = (snap(min(nrow[0] - spacing, nouter[0] - gaps.apart)), at.pinside_bottom,
+               snap(max(nrow[2] + spacing, nouter[2] + gaps.apart)), snap(nouter[3] + gaps.apart))
     psides = devices.guard_ring(plan, rules, pinside, "p")
-    pouter = magic.grow(pinside, ring)
+    return nsides, psides, magic.grow(pinside, gaps.ring)
 
-    # reference rails with the driver sources strapped on met1
+
+def draw_rails(plan, slots, parts, placed, lanes, rules, at):
+    """Reference rails with the driver sources strapped on met1; returns the VREFN and VREFP rails."""
+    pad = rule(rules, "via.1a") / 2 + rule(rules, "via.5a")
     drivers = [slot for slot in slots if slot.kind == "pair" and parts[slot.nfet][1] == "driver_n"]
-    nrail = (lanes["VREFN"] - pad, rail_n[0], max(placed[slot.nfet].source[2] for slot in drivers), rail_n[1])
-    prail = (lanes["VREFP"] - pad, rail_p[0], max(placed[slot.pfet].source[2] for slot in drivers), rail_p[1])
+    nrail = (lanes["VREFN"] - pad, at.rail_n[0], max(placed[slot.nfet].source[2] for slot in drivers), at.rail_n[1])
+    prail = (lanes["VREFP"] - pad, at.rail_p[0], max(placed[slot.pfet].source[2] for slot in drivers), at.rail_p[1])
     plan.add("m1", nrail)
     plan.add("m1", prail)
     for slot in drivers:
@@ -329,8 +375,11 @@ def plan_switches(sizes, dac_pins, rules):
         plan.add("m1", (source[0], nrail[1], source[2], source[3]))
         source = placed[slot.pfet].source
         plan.add("m1", (source[0], source[1], source[2], prail[3]))
+    return nrail, prail
 
-    # inverter supplies through met2 to the rings
+
+def draw_supplies(plan, slots, parts, placed, rules, nsides, psides):
+    """Inverter sources through met2 to the rings."""
     for slot in slots:
         if slot.kind == "pair" and parts[slot.nfet][1] != "driver_n":
             x, y = centre(placed[slot.nfet].source)
@@ -344,9 +393,14 @@ def plan_switches(sizes, dac_pins, rules):
             devices.via1(plan, rules, x, ring_y)
             vertical(plan, x, y, ring_y)
 
-    # shared gate jog between the rows, straight drain
-    downs = {}      # net -> [(x, upper end)]
-    ups = {}        # net -> [(x, lower end)]
+
+def wire_rows(plan, slots, parts, placed, rules):
+    """A pair's shared gate jogs between the rows, its drain runs straight; a lone device's pins get vias.
+
+    Returns the ends of the verticals that go down, net -> [(x, upper end)], and up, net -> [(x, lower end)].
+    """
+    downs = {}
+    ups = {}
     for slot in slots:
         if slot.kind == "pair":
             nfet, pfet = placed[slot.nfet], placed[slot.pfet]
@@ -379,20 +433,17 @@ def plan_switches(sizes, dac_pins, rules):
             x, y = centre(device.drain)
             devices.via1(plan, rules, x, y)
             ups.setdefault(drain, []).append((x, y))
+    return downs, ups
 
-    # lanes
-    landings = {"VREFN": nrail, "VREFP": prail, "VDD": nsides[0], "VSS": psides[0]}
-    for net, x in lanes.items():
-        y = centre(landings[net])[1]
-        devices.via1(plan, rules, x, y)
-        downs.setdefault(net, []).append((x, y))
 
-    # bottom channel and the pins on the bottom edge
+def draw_bottom(plan, downs, tracks, spans, exits, rules):
+    """The bottom channel and the pins on the bottom edge."""
+    levels = max((level for level, _ in tracks.values()), default=-1) + 1
     for net, ends in downs.items():
-        if net in bottom_tracks:
-            level, layer = bottom_tracks[net]
-            y = bottom_y(level)
-            span = bottom_spans[net]
+        if net in tracks:
+            level, layer = tracks[net]
+            y = snap(CHANNEL_MARGIN + (levels - 1 - level) * TRACK_PITCH + TRACK / 2)
+            span = spans[net]
             plan.add(layer, (span[0], y - TRACK / 2, span[1], y + TRACK / 2))
             for x, top in ends:
                 track_via(plan, rules, layer, x, y)
@@ -403,15 +454,17 @@ def plan_switches(sizes, dac_pins, rules):
             (x, top), = ends
             exit_pin(plan, net, x, top)
 
-    # top channel up to the bit-line, X and Y pins
+
+def draw_top(plan, ups, dac_pins, base, rules, gaps):
+    """The top channel from base up to the bit-line, X and Y pins; returns the top edge."""
     pins = {net: dac_pins[net] for net in ups}
     pin_x = {net: snap((x0 + x1) / 2) for net, (x0, x1) in pins.items()}
     device_x = {net: [x for x, _ in ends] for net, ends in ups.items()}
     top_verticals = {net: device_x[net] + [pin_x[net]] for net in ups}
     top_spans = channel_spans(top_verticals, rules)
-    top_tracks = pack(top_spans, top_verticals, order(device_x, {net: [x] for net, x in pin_x.items()}, crossing),
-                      rule(rules, "met3.2"), beside)
-    base = snap(pouter[3] + CHANNEL_MARGIN)
+    top_tracks = pack(top_spans, top_verticals,
+                      order(device_x, {net: [x] for net, x in pin_x.items()}, gaps.crossing),
+                      rule(rules, "met3.2"), gaps.beside)
     top_levels = max(level for level, _ in top_tracks.values()) + 1
     top = snap(base + (top_levels - 1) * TRACK_PITCH + TRACK + rule(rules, "met3.2") + PIN)
     pin_y = snap(top - PIN / 2)
@@ -426,7 +479,7 @@ def plan_switches(sizes, dac_pins, rules):
             vertical(plan, x, bottom, y)
         x = pin_x[net]
         near = min(pads, key=lambda other: abs(other - x))
-        if abs(near - x) < 2 * via2_half + rule(rules, "met2.2") + WIRE:
+        if abs(near - x) < 2 * gaps.via2_half + rule(rules, "met2.2") + WIRE:
             # no room for a second via, so the pin's met2 joins the first via's pad over its full height
             pad = pads[near]
             plan.add("m2", (min(x - WIRE / 2, pad[0]), pad[1], max(x + WIRE / 2, pad[2]), pad[3]))
@@ -437,14 +490,50 @@ def plan_switches(sizes, dac_pins, rules):
         x0, x1 = pins[net]
         plan.add("m3", (x0, top - PIN, x1, top))
         plan.labels.append((net, "m3", (x0, top - LABEL, x1, top)))
+    return top
 
-    # top edge on the DAC's bottom edge
+
+def under_dac(plan, dac_boundary, top):
+    """The cell's top edge moved onto the DAC's bottom edge, its sides on the DAC's."""
+    west, dac_bottom, east, _ = dac_boundary
     plan.boundary = (west, 0.0, east, top)
     dy = snap(dac_bottom - top)
     plan.shapes = [(layer, tuple(snap(value) for value in magic.shift(box, 0, dy))) for layer, box in plan.shapes]
     plan.labels = [(name, layer, tuple(snap(value) for value in magic.shift(box, 0, dy)))
                    for name, layer, box in plan.labels]
     plan.boundary = tuple(snap(value) for value in magic.shift(plan.boundary, 0, dy))
+
+
+def plan_switches(sizes, dac_pins, rules):
+    """Floorplan of sar_switches under sar_dac: every shape and label, in the DAC's um.
+
+    Drawn from the bottom edge up: the channel of the nets that leave downwards, the nfet row, the
+    pfet row in its n-tap ring, the p-tap ring around both, then the channel up to the DAC's pins.
+    """
+    parts = checked_parts(sizes, dac_pins, rules)
+    plan = magic.Plan(CELL, None)
+    gaps = Gaps.from_rules(rules)
+    slots = placed_slots(parts, dac_pins, rules, gaps)
+    lanes = {slot.net: slot.x for slot in slots if slot.kind == "lane"}
+
+    bottom_tracks, bottom_spans, exits = bottom_channel(slots, parts, rules, gaps)
+    at = rows(slots, max((level for level, _ in bottom_tracks.values()), default=-1) + 1, rules, gaps)
+    placed = draw_devices(plan, slots, parts, rules, at)
+    nsides, psides, pouter = draw_rings(plan, slots, placed, lanes, rules, at, gaps)
+    nrail, prail = draw_rails(plan, slots, parts, placed, lanes, rules, at)
+    draw_supplies(plan, slots, parts, placed, rules, nsides, psides)
+    downs, ups = wire_rows(plan, slots, parts, placed, rules)
+
+    # each lane lands on its rail or ring
+    landings = {"VREFN": nrail, "VREFP": prail, "VDD": nsides[0], "VSS": psides[0]}
+    for net, x in lanes.items():
+        y = centre(landings[net])[1]
+        devices.via1(plan, rules, x, y)
+        downs.setdefault(net, []).append((x, y))
+
+    draw_bottom(plan, downs, bottom_tracks, bottom_spans, exits, rules)
+    top = draw_top(plan, ups, dac_pins, snap(pouter[3] + CHANNEL_MARGIN), rules, gaps)
+    under_dac(plan, dac_pins["boundary"], top)
     plan.labels.sort(key=lambda label: switches.PORTS.index(label[0]))
     devices.paint_order(plan)
     return plan
@@ -459,8 +548,6 @@ def write(folder, sizes, dac_pins, rules, command="python -m dolcap.write.switch
 
 
 if __name__ == "__main__":
-    from dolcap import kit, sar
-
-    sizing = sar.read_sizing("designs/sar_core/sizing.json")
+    sizing = sizingfile.read_sizing("designs/sar_core/sizing.json")
     pins = read_dac_pins(sizing, kit.load())
     print(write(sys.argv[1] if len(sys.argv) > 1 else ".", switches.START, pins, devices.load_rules()))
