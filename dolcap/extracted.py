@@ -109,9 +109,14 @@ def unit_figures(extraction, main=MAIN, sub=SUB):
         raise ExtractionError(f"{extraction.path}: {devices} bridge devices from Y to X, expected 1")
     figures["bridge_ff"] = bridge
     figures["c_xy_ff"] = extraction.between("X", "Y")
-    figures["cp_x_ff"] = extraction.between("X", "VSS")
-    figures["cp_y_ff"] = extraction.between("Y", "VSS")
+    figures["cp_x_ff"] = stray(extraction, "X", "Y", main)
+    figures["cp_y_ff"] = stray(extraction, "Y", "X", sub)
     return figures
+
+
+def stray(extraction, node, other, own):
+    """Wiring from a plate node to VSS and to the other array's bit lines, which a conversion drives."""
+    return sum(value for net, value in extraction.on(node).items() if net not in own and net != other)
 
 
 def parasitics(extraction, main=MAIN, sub=SUB):
@@ -136,10 +141,7 @@ def parasitics(extraction, main=MAIN, sub=SUB):
     bridge, devices = extraction.capacitance("Y", "X")
     if devices != 1:
         raise ExtractionError(f"{extraction.path}: {devices} bridge devices from Y to X, expected 1")
-    loads = {}
-    for node, other, own in (("X", "Y", main), ("Y", "X", sub)):
-        wiring = extraction.on(node)
-        loads[node] = sum(value for net, value in wiring.items() if net not in own and net != other)
+    loads = {node: stray(extraction, node, other, own) for node, other, own in (("X", "Y", main), ("Y", "X", sub))}
     drawn = {}
     for name, top, bottom, _ in extraction.instances:
         key = "bridge" if (top, bottom) == ("Y", "X") else "unit" if (top, bottom) == ("X", main[-1]) else None

@@ -111,8 +111,6 @@ def test_wiring_to_a_sub_bit_line_adds_to_cp_x(tmp_path):
     assert figures["bits"]["D3"]["capacitance_ff"] == pytest.approx(50.0)
 
 
-@pytest.mark.xfail(strict=True, reason="unit_figures takes Cp_X as the wiring from X to VSS alone, so the "
-                                       "X to sub bit line wiring that parasitics adds is left out")
 def test_unit_figures_add_the_sub_bit_line_wiring_to_cp_x(tmp_path):
     figures = unit_figures(Extraction(changed(tmp_path, SUB_LINE_WIRING), LAW))
     assert figures["cp_x_ff"] == pytest.approx(7.5)
