@@ -1,3 +1,4 @@
+import contextlib
 import json
 import pathlib
 
@@ -8,6 +9,8 @@ from dolcap.datasheet import DatasheetError, read_report, sar_core
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "extracted"
+SIZING = ROOT / "designs/sar_core/sizing.json"
+ORDERS = [("ss_cold", "ff_hot"), ("ff_hot", "ss_cold")]       # the worse corner first in the corners, then last
 
 
 def report(tmp_path, **changes):
@@ -21,7 +24,7 @@ def report(tmp_path, **changes):
 
 def test_run_without_layout_script_fails(tmp_path):
     with pytest.raises(DatasheetError, match="did not read build/designs/sar_core/sar_dac.tcl"):
-        sar_core(ROOT / "designs/sar_core/sizing.json", CASES / "tiny.spice", report(tmp_path, inputs={}))
+        sar_core(SIZING, CASES / "tiny.spice", report(tmp_path, inputs={}))
 
 
 def test_passing_report_reads(tmp_path):
@@ -60,7 +63,7 @@ def test_report_without_figure_fails(tmp_path):
 def test_report_without_dnl_yield_fails(tmp_path):
     inputs = {"build/designs/sar_core/sar_dac.tcl": "0" * 64}
     with pytest.raises(DatasheetError, match="no figure spec.dnl_yield"):
-        sar_core(ROOT / "designs/sar_core/sizing.json", CASES / "tiny.spice", report(tmp_path, inputs=inputs),
+        sar_core(SIZING, CASES / "tiny.spice", report(tmp_path, inputs=inputs),
                  runs=tmp_path / "runs", figures_folder=tmp_path / "figures")
 
 
@@ -79,20 +82,23 @@ ROWS = {"hold": ("hold", "droop_lsb"), "settle": ("settle", "bitline_lsb"),
         "pedestal": ("sample", "pedestal_residual_lsb"), "ktc_noise": ("noise", "ktc_error_pct")}
 
 
-def switch_run(tmp_path, drop=None):
+def switch_run(tmp_path, drop=None, changed=None):
+    """A signoff run of the sampling path; changed is {(bench, corner): {name: figure}} over LOGS."""
+    printed = {(bench, corner): {**figures, **(changed or {}).get((bench, corner), {})}
+               for bench, (_, figures) in LOGS.items() for corner in CORNERS}
     runs = tmp_path / "spec"
-    for bench, (log, figures) in LOGS.items():
-        for corner in CORNERS:
-            folder = runs / bench / corner
-            folder.mkdir(parents=True)
-            (folder / log).write_text("".join(f"{name} = {value:.6e}\n" for name, value in figures.items()
-                                              if name != drop))
-    values = ["row,where,value,unit,netlist"] + [f"{row},{corner},{LOGS[bench][1][name]:.6e},,layout"
+    for (bench, corner), figures in printed.items():
+        folder = runs / bench / corner
+        folder.mkdir(parents=True)
+        (folder / LOGS[bench][0]).write_text("".join(f"{name} = {value:.6e}\n" for name, value in figures.items()
+                                                     if name != drop))
+    values = ["row,where,value,unit,netlist"] + [f"{row},{corner},{printed[bench, corner][name]:.6e},,layout"
                                                  for row, (bench, name) in ROWS.items() for corner in CORNERS]
     (runs / "values.csv").write_text("\n".join(values) + "\n")
     figures = {"sar_dac.area_um2": 7668.7, "sar_dac.wiring_fF": 984.4, "sar_switches.area_um2": 1717.6,
                "sar_switches.wiring_fF": 151.2,
-               **{f"spec.{row}": float(f"{LOGS[bench][1][name]:.6e}") for row, (bench, name) in ROWS.items()}}
+               **{f"spec.{row}": max(float(f"{printed[bench, corner][name]:.6e}") for corner in CORNERS)
+                  for row, (bench, name) in ROWS.items()}}
     checks = {name: {"status": "pass"} for name in ("drc", "lvs", "pex")}
     checks["spec"] = {"items": [{"name": row, "status": "pass"} for row in ROWS]}
     inputs = {f"build/designs/sar_core/{cell}.tcl": "0" * 64 for cell in ("sar_dac", "sar_switches")}
@@ -102,7 +108,7 @@ def switch_run(tmp_path, drop=None):
 def test_switch_tables_carry_the_run(tmp_path, monkeypatch):
     runs, path = switch_run(tmp_path)
     monkeypatch.chdir(ROOT)
-    text = "\n".join(datasheet.switch_section(ROOT / "designs/sar_core/sizing.json", path, runs))
+    text = "\n".join(datasheet.switch_section(SIZING, path, runs))
     assert "port       direction  layer  function" in text
     assert "MNS " in text and "tt       1.65     " in text
     assert "hold       hold.droop_lsb                0.1 LSB   0.0421" in text
@@ -114,18 +120,18 @@ def test_missing_switch_log_fails(tmp_path, monkeypatch):
     (runs / "settle" / "ss_hot" / "run.log").unlink()
     monkeypatch.chdir(ROOT)
     with pytest.raises(DatasheetError, match="settle/ss_hot/run.log: file not found"):
-        datasheet.switch_section(ROOT / "designs/sar_core/sizing.json", path, runs)
+        datasheet.switch_section(SIZING, path, runs)
 
 
 def test_missing_figure_in_log_fails(tmp_path, monkeypatch):
     runs, path = switch_run(tmp_path, drop="droop_mid_lsb")
     monkeypatch.chdir(ROOT)
     with pytest.raises(DatasheetError, match="hold/tt/run.log: no 'droop_mid_lsb = number' line"):
-        datasheet.switch_section(ROOT / "designs/sar_core/sizing.json", path, runs)
+        datasheet.switch_section(SIZING, path, runs)
 
 
 def test_sizing_without_switches_fails(tmp_path):
-    sizing = json.loads((ROOT / "designs/sar_core/sizing.json").read_text())
+    sizing = json.loads((SIZING).read_text())
     del sizing["switches"]
     (tmp_path / "sizing.json").write_text(json.dumps(sizing))
     with pytest.raises(DatasheetError, match="sizing.json: no 'switches' section"):
@@ -136,10 +142,11 @@ PREAMP_FACTORS = {"gain": ("gain", 1.1), "bandwidth_hz": ("bandwidth_hz", 0.9), 
                   "current_ua": ("current_a", 1.01e6)}
 
 
-def preamp_run(tmp_path, figures_drop=None):
+def preamp_run(tmp_path, figures_drop=None, sizing=SIZING, factors=None):
+    """A signoff run of the preamp bench; factors is {corner: {name: factor}} over PREAMP_FACTORS."""
     from dolcap import preampbench
 
-    sizing = json.loads((ROOT / "designs/sar_core/sizing.json").read_text())
+    sizing = json.loads(pathlib.Path(sizing).read_text())
     predicted = {entry["corner"]: entry for entry in sizing["preamp"]["predicted"]["corners"]}
     allowed = preampbench.tolerances(ROOT / "signoff/tolerances.toml")
     runs = tmp_path / "spec"
@@ -147,7 +154,7 @@ def preamp_run(tmp_path, figures_drop=None):
     for corner in CORNERS:
         folder = runs / "preamp" / corner
         folder.mkdir(parents=True)
-        printed = {name: float(f"{predicted[corner][key] * factor:.6e}")
+        printed = {name: float(f"{predicted[corner][key] * (factors or {}).get(corner, {}).get(name, factor):.6e}")
                    for name, (key, factor) in PREAMP_FACTORS.items()}
         (folder / "run.log").write_text("".join(f"{name}        =  {figure:.6e}\n" for name, figure in printed.items()))
         ratios = preampbench.ratios(printed, predicted[corner], allowed)
@@ -170,12 +177,12 @@ def preamp_run(tmp_path, figures_drop=None):
 def test_preamp_tables_carry_the_run(tmp_path, monkeypatch):
     runs, path, plot = preamp_run(tmp_path)
     monkeypatch.chdir(ROOT)
-    text = "\n".join(datasheet.preamp_section(ROOT / "designs/sar_core/sizing.json", path, runs, figure=plot,
+    text = "\n".join(datasheet.preamp_section(SIZING, path, runs, figure=plot,
                                               benchmark_path=tmp_path / "preamp_benchmark.json"))
     assert "port  direction  layer" in text and "BIAS  input" in text
     assert "input  input pair          M1A, M2A, M2B, M1B" in text
     assert "gain of each stage              at least 9.78" in text
-    gain = json.loads((ROOT / "designs/sar_core/sizing.json").read_text())["preamp"]["predicted"]["corners"][0]
+    gain = json.loads((SIZING).read_text())["preamp"]["predicted"]["corners"][0]
     assert gain["corner"] == "tt"
     assert f"tt       {gain['gain']:.2f}  {gain['gain'] * PREAMP_FACTORS['gain'][1]:.2f}" in text
     assert "drawn sar_preamp, transistors only          1296.4" in text
@@ -199,7 +206,7 @@ def test_preamp_benchmark_is_tabled(tmp_path, monkeypatch, slow_area, feasible, 
                     "area_um2": slow_area, "feasible": feasible},
         "speedup": 360.0}))
     monkeypatch.chdir(ROOT)
-    text = " ".join(datasheet.preamp_section(ROOT / "designs/sar_core/sizing.json", path, runs, figure=plot,
+    text = " ".join(datasheet.preamp_section(SIZING, path, runs, figure=plot,
                                              benchmark_path=tmp_path / "preamp_benchmark.json"))
     flat = " ".join(text.split())
     assert "ngspice in the loop 900" in flat and "360 times faster" in flat
@@ -214,7 +221,7 @@ def test_missing_preamp_log_fails(tmp_path, monkeypatch):
     (runs / "preamp" / "ss_hot" / "run.log").unlink()
     monkeypatch.chdir(ROOT)
     with pytest.raises(DatasheetError, match="preamp/ss_hot/run.log: file not found"):
-        datasheet.preamp_section(ROOT / "designs/sar_core/sizing.json", path, runs, figure=plot)
+        datasheet.preamp_section(SIZING, path, runs, figure=plot)
 
 
 def test_missing_gmid_plot_fails(tmp_path, monkeypatch):
@@ -222,14 +229,14 @@ def test_missing_gmid_plot_fails(tmp_path, monkeypatch):
     plot.unlink()
     monkeypatch.chdir(ROOT)
     with pytest.raises(DatasheetError, match="gmid.png: file not found"):
-        datasheet.preamp_section(ROOT / "designs/sar_core/sizing.json", path, runs, figure=plot)
+        datasheet.preamp_section(SIZING, path, runs, figure=plot)
 
 
 def test_missing_preamp_figure_fails(tmp_path, monkeypatch):
     runs, path, plot = preamp_run(tmp_path, figures_drop="sar_preamp.area_um2")
     monkeypatch.chdir(ROOT)
     with pytest.raises(DatasheetError, match="no figure sar_preamp.area_um2"):
-        datasheet.preamp_section(ROOT / "designs/sar_core/sizing.json", path, runs, figure=plot)
+        datasheet.preamp_section(SIZING, path, runs, figure=plot)
 
 
 def test_post_ratio_off_the_prediction_fails(tmp_path, monkeypatch):
@@ -238,12 +245,173 @@ def test_post_ratio_off_the_prediction_fails(tmp_path, monkeypatch):
     post.write_text(post.read_text().replace("gain_ratio = ", "gain_ratio = 1"))
     monkeypatch.chdir(ROOT)
     with pytest.raises(DatasheetError, match="tt/post.log: gain_ratio"):
-        datasheet.preamp_section(ROOT / "designs/sar_core/sizing.json", path, runs, figure=plot)
+        datasheet.preamp_section(SIZING, path, runs, figure=plot)
 
 
 def test_sizing_without_preamp_fails(tmp_path):
-    sizing = json.loads((ROOT / "designs/sar_core/sizing.json").read_text())
+    sizing = json.loads((SIZING).read_text())
     del sizing["preamp"]
     (tmp_path / "sizing.json").write_text(json.dumps(sizing))
     with pytest.raises(DatasheetError, match="sizing.json: no 'preamp' section"):
         sar_core(tmp_path / "sizing.json", CASES / "tiny.spice", report(tmp_path))
+
+
+def scale_value(runs, row, corner, factor):
+    """The run's values.csv with the entry of row at corner scaled by factor."""
+    path = runs / "values.csv"
+    lines = [line.split(",") for line in path.read_text().splitlines()]
+    path.write_text("".join(",".join(fields[:2] + [repr(float(fields[2]) * factor)] + fields[3:]
+                                     if fields[:2] == [row, corner] else fields) + "\n" for fields in lines))
+
+
+def scale_figure(path, name, factor):
+    body = json.loads(path.read_text())
+    body["figures"][name] *= factor
+    path.write_text(json.dumps(body))
+
+
+def row_of(text, *first):
+    """The cells of the table row that starts with the cells first."""
+    return next(line.split() for line in text.splitlines() if line.split()[:len(first)] == list(first))
+
+
+def switch_text(path, runs):
+    return "\n".join(datasheet.switch_section(SIZING, path, runs))
+
+
+def preamp_text(path, runs, plot, sizing=SIZING):
+    return "\n".join(datasheet.preamp_section(sizing, path, runs, figure=plot,
+                                              benchmark_path=path.parent / "preamp_benchmark.json"))
+
+
+@pytest.mark.parametrize("row", ROWS)
+@pytest.mark.parametrize("worse, less", ORDERS)
+def test_switch_row_takes_the_worst_corner(tmp_path, monkeypatch, row, worse, less):
+    bench, name = ROWS[row]
+    figure = LOGS[bench][1][name]
+    runs, path = switch_run(tmp_path, changed={(bench, worse): {name: 3 * figure}, (bench, less): {name: 2 * figure}})
+    monkeypatch.chdir(ROOT)
+    assert row_of(switch_text(path, runs), row, f"{bench}.{name}")[-3:-1] == [f"{3 * figure:#.3g}", worse]
+
+
+@pytest.mark.parametrize("worse, less", ORDERS)
+def test_switch_text_takes_the_worst_decision_and_lowest_x(tmp_path, monkeypatch, worse, less):
+    runs, path = switch_run(tmp_path, changed={
+        ("sample", worse): {"decision_residual_lsb": 0.3}, ("sample", less): {"decision_residual_lsb": 0.2},
+        ("settle", worse): {"x_lowest_mv": 20.0}, ("settle", less): {"x_lowest_mv": 30.0}})
+    monkeypatch.chdir(ROOT)
+    flat = " ".join(switch_text(path, runs).split())
+    assert f"The decision residual reaches 0.300 LSB at {worse}, above the 0.25 LSB" in flat
+    assert f"at 20.0 mV or more ({worse})" in flat
+
+
+@pytest.mark.parametrize("row", ROWS)
+@pytest.mark.parametrize("held, off", [("values", 0.0), ("values", 1e-6), ("report", 0.0), ("report", 1e-6)])
+def test_switch_figure_is_held_to_the_logs(tmp_path, monkeypatch, row, held, off):
+    bench, name = ROWS[row]
+    runs, path = switch_run(tmp_path)
+    if held == "values":
+        scale_value(runs, row, "ss_hot", 1 + off)
+        match = f"{bench}/ss_hot/{LOGS[bench][0]}: {name} = "
+    else:
+        scale_figure(path, f"spec.{row}", 1 + off)
+        match = f"figure spec.{row} is"
+    monkeypatch.chdir(ROOT)
+    with pytest.raises(DatasheetError, match=match) if off else contextlib.nullcontext():
+        switch_text(path, runs)
+
+
+def test_switch_row_missing_from_the_values_fails(tmp_path, monkeypatch):
+    runs, path = switch_run(tmp_path)
+    values = runs / "values.csv"
+    kept = [line for line in values.read_text().splitlines() if not line.startswith("pedestal,ss_hot,")]
+    values.write_text("\n".join(kept) + "\n")
+    monkeypatch.chdir(ROOT)
+    with pytest.raises(DatasheetError, match="values.csv: no pedestal at ss_hot"):
+        switch_text(path, runs)
+
+
+@pytest.mark.parametrize("worse, less", ORDERS)
+def test_preamp_row_takes_the_worst_corner(tmp_path, monkeypatch, worse, less):
+    runs, path, plot = preamp_run(tmp_path, factors={worse: {"gain": 1.3}, less: {"gain": 1.2}})
+    monkeypatch.chdir(ROOT)
+    assert row_of(preamp_text(path, runs, plot), "preamp_prediction", "preamp.worst_ratio")[-2] == worse
+
+
+@pytest.mark.parametrize("worse, less", ORDERS)
+def test_design_network_takes_the_worst_corners(tmp_path, monkeypatch, worse, less):
+    sizing = json.loads(SIZING.read_text())
+    for label in ("designed", "predicted"):
+        for entry in sizing["preamp"][label]["corners"]:
+            entry["gain"] = {worse: 9.0, less: 9.5}.get(entry["corner"], entry["gain"])
+    designed = {entry["corner"]: entry for entry in sizing["preamp"]["designed"]["corners"]}
+    designed[worse].update(bandwidth_hz=500e3, noise_v=160e-6)
+    designed[less].update(bandwidth_hz=600e3, noise_v=150e-6)
+    (tmp_path / "sizing.json").write_text(json.dumps(sizing))
+    runs, path, plot = preamp_run(tmp_path, sizing=tmp_path / "sizing.json")
+    monkeypatch.chdir(ROOT)
+    flat = " ".join(preamp_text(path, runs, plot, tmp_path / "sizing.json").split())
+    assert f"the least gain is 9.00 at {worse}" in flat
+    assert f"the least bandwidth 500 kHz at {worse}" in flat
+    assert f"the most noise 160.0 uV at {worse}" in flat
+
+
+@pytest.mark.parametrize("held, off", [("values", 0.0), ("values", 1e-6), ("report", 0.0), ("report", 1e-6),
+                                       ("post", 0.0), ("post", 2e-5)])   # the post step's tolerance is 1e-5
+def test_preamp_figure_is_held_to_the_logs(tmp_path, monkeypatch, held, off):
+    runs, path, plot = preamp_run(tmp_path)
+    post = runs / "preamp" / "ss_hot" / "post.log"
+    if held == "values":
+        scale_value(runs, "preamp_prediction", "ss_hot", 1 + off)
+        match = "ss_hot/post.log: worst_ratio = "
+    elif held == "report":
+        scale_figure(path, "spec.preamp_prediction", 1 + off)
+        match = "figure spec.preamp_prediction is"
+    else:
+        ratio = float(post.read_text().split("gain_ratio = ")[1].split()[0])
+        post.write_text(post.read_text().replace(f"gain_ratio = {ratio:.6g}", f"gain_ratio = {ratio * (1 + off)!r}"))
+        match = "ss_hot/post.log: gain_ratio = "
+    monkeypatch.chdir(ROOT)
+    with pytest.raises(DatasheetError, match=match) if off else contextlib.nullcontext():
+        preamp_text(path, runs, plot)
+
+
+def dac_run(tmp_path, yield_off=0.0, alone=None):
+    """Four weight-bench samples, three within 1 LSB, a report of their yield plus yield_off, and the sizing with
+    alone = {key: shift} added to its prediction for sar_dac alone."""
+    runs = tmp_path / "dnl"
+    for seed, within in enumerate((1, 1, 0, 1), start=1):
+        figures = {"within_1lsb": within, "max_abs_dnl_lsb": 0.5 + seed / 10, "max_abs_inl_lsb": 0.3,
+                   "main_carry_lsb": -0.02 * seed, "sub_dac_weight": 1 / 64,
+                   **{f"weight_d{bit}": 2.0 ** (bit - 12) for bit in range(12)}}
+        (runs / f"tt_sample_{seed}").mkdir(parents=True)
+        (runs / f"tt_sample_{seed}" / "command.log").write_text("".join(f"{name} = {value}\n"
+                                                                          for name, value in figures.items()))
+    sizing = json.loads(SIZING.read_text())
+    for key, shift in (alone or {}).items():
+        sizing["predicted_extracted"]["trimmed_sar_dac_alone"][key] += shift
+    (tmp_path / "sizing.json").write_text(json.dumps(sizing))
+    path = report(tmp_path, figures={"sar_dac.area_um2": 7668.7, "sar_dac.wiring_fF": 984.4,
+                                     "spec.dnl_yield": 0.75 + yield_off},
+                  inputs={"build/designs/sar_core/sar_dac.tcl": "0" * 64})
+    return "\n".join(datasheet.dac_section(tmp_path / "sizing.json", CASES / "tiny.spice", path, runs,
+                                           figures_folder=tmp_path / "figures"))
+
+
+def test_dac_section_carries_the_run(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    assert row_of(dac_run(tmp_path), "DNL", "yield", "(limit")[-2:] == ["0.94325", "0.75"]
+
+
+def test_dnl_yield_off_the_sample_logs_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    with pytest.raises(DatasheetError, match="the sample logs give a DNL yield of 0.75"):
+        dac_run(tmp_path, yield_off=1e-6)
+
+
+@pytest.mark.parametrize("alone", [{"main_carry_dnl_lsb": 1.1e-3}, {"main_carry_dnl_lsb": -1.1e-3},
+                                   {"dnl_yield": 1.1e-6}, {"dnl_yield": -1.1e-6}])
+def test_sizing_off_its_model_fails(tmp_path, monkeypatch, alone):
+    monkeypatch.chdir(ROOT)
+    with pytest.raises(DatasheetError, match="parasitics.json: gives a main carry"):
+        dac_run(tmp_path, alone=alone)
