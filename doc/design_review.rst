@@ -2,10 +2,11 @@ Design review findings
 ======================
 
 The plan was reviewed once before any design work; the second review of the plan added one case
-(issue 5), and a later round took up the bridge trim. The sampling path's findings follow at the
-end. Each finding is listed with its severity, the failing case in short, the fix or the
-reason for none, and the test or run that covers it. A finding whose part is not built yet names
-where it stands open.
+(issue 5), and later rounds took up the bridge trim, the comparator with the assembled core, and
+the 8T buffer. The findings of the sampling path and the preamplifier came up during the design
+work and follow the bridge trim. Each finding is listed with its severity, the failing case in
+short, the fix or the reason for none, and the test or run that covers it. A finding whose part is
+not built yet names where it stands open.
 
 .. list-table::
    :header-rows: 1
@@ -110,12 +111,18 @@ where it stands open.
      - Open, row sar_core:faults:latch_no_hold.
    * - 2.1
      - second review
-     - The offset search with alterparam resets the deck, and every reset draws new mismatch, so
-       the search follows several comparators. Seen in ngspice 45 on a one-resistor deck with
-       ``agauss``: 1104, 907 and 906 Ohm after two alterparam and reset steps.
-     - Not built: the comparator trim bench. Its rule is in the pending row: step the input
-       with alter, with no reset.
-     - Open, row sar_core:spec:offset* in signoff/pending.
+     - In plain ngspice, an offset search that steps with alterparam must reset the deck, and with
+       no seed in the deck the reset draws the ``agauss`` terms again, so the search follows
+       several comparators. The finding came from plain ngspice runs, not from signoff. A rerun in
+       ngspice 45 on a one-resistor deck (``agauss(1k, 100, 1)``, an operating point before and
+       after each of two alterparam and reset steps) gave 811, 1148 and 1040 Ohm with no seed in
+       the deck, and 886 Ohm three times with ``.option seed=1``.
+     - None in the bench, if signoff does what its manual says (``signoff help spec``, on decks): a
+       run is one sample and keeps its mismatch across alterparam and reset. A trim search under
+       signoff may therefore step the input with alter or with alterparam and reset. No search has
+       run under signoff yet.
+     - Open, issue 16 (the offset bench and its trim search), row sar_core:spec:offset* in
+       signoff/pending.
 
 Layout findings from this issue
 -------------------------------
@@ -346,3 +353,122 @@ signoff" were ngspice runs of benches/sar_core/preamp.sp on the schematic netlis
        W = 1 um); tests/test_optimise.py (the longer step on the tables ends at the sizing's
        minimum). The third benchmark: both searches end feasible, 0.02 % apart in area
        (designs/sar_core/preamp_benchmark.json, doc/budget.rst).
+
+Comparator and assembled core
+-----------------------------
+
+These are the findings of the later round on the comparator and the assembled core in the design
+review of the plan. The round covered the latch, the AZ chain and its bias, the assembled sar_core,
+the sequencer and their benches, and its figures come from ngspice runs of a two-stage copy of
+sar_preamp at the datasheet's sizes (bench gains 12.00 at tt, 13.56 at ss_cold and 10.78 at
+ff_hot, as in the datasheet). The round graded its findings high and medium. None of them is fixed
+yet, and no test covers any of them. The fix column gives the change that the plan now asks for,
+and the last column the issue and the pending row under which each stands open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 26 26 26
+
+   * - no.
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - C1
+     - high
+     - XC, preamp 1's input, is joined to X only during CONV and floats through az1 and az2. At tt
+       preamp 1's tail node falls from 1.24 V to 0.62 V as the tail powers up and pulls XC down by
+       211 mV through the input pair's gate capacitance, so the auto-zero stores about -0.21 V
+       (260 LSB). The off isolation gate also leaks 2.1 pA (tt) to 121 pA (ff_hot) toward VIN.
+     - Not built. A transmission gate holds XC at VCM from the end of a conversion through az1 and
+       az2 and opens just before CONV. The offset bench drives XC through the isolation gate from
+       X's capacitance, with an input sampled before az1, so that this gate is exercised.
+     - Open, issue 15 (the XC gate in sar_comparator, row cell:sar_comparator) and issue 16 (the
+       offset bench, row sar_core:spec:offset*).
+   * - C2
+     - medium
+     - Each 49.4 fF AZ capacitor drives a gate of about 41 fF with its Miller term, so a1 = 0.55 and
+       the gain from XC to the latch's inputs is 65.5 at tt and 53.9 at ff_hot, against the 95.6
+       that the budget assumes. The latch's 3.5-sigma term becomes 0.33 LSB at tt (budget 0.25)
+       and the offset row's margin 1.09. The preamp bench reads each stage's own output and cannot
+       see this.
+     - Not built. The budgets and the sizes take the gain as A1 a1 A2 a2, with the next input's
+       capacitance and the latch's. A comparator bench measures the gain from XC to the latch's
+       inputs, and the prediction is held to it.
+     - Open, issue 14 (the latch sized against A1 a1 A2 a2, row cell:sar_latch) and issue 15 (the
+       budgets end to end and the gain bench, row cell:sar_comparator).
+   * - C3
+     - medium
+     - The latch's inputs are the far plates of C_AZ2 and float after az2. A charge of 3 fC put
+       onto one of them gives 81 mV there but 38.6 mV at preamp 2's output, which recovers in 3 us
+       while the latch input still holds 49.7 mV. Read at the preamp output and divided by A1 A2,
+       kickback_latch comes out 4.6 times low, so kicks of 13 to 61 mV at the latch input pass and
+       latch_no_hold can stay green.
+     - Not built. The latch's inputs are labelled in the top cell and probed, the disturbance is
+       divided by the gain from XC to them measured in the same run, and the disturbance left
+       after reset is printed beside the peak.
+     - Open, issue 14 (the kickback bench at the latch's inputs), issue 15 (the labels in
+       sar_comparator) and issue 17 (the labels in sar_core), under the rows
+       sar_core:spec:kickback* and sar_core:faults:latch_no_hold.
+
+The round did not work through the carry bench's CPU time (row sar_core:spec:carry_codes*), the
+power row (issue 17, row sar_core:spec:power*) or whether az_switch_open is caught (issue 16, row
+sar_core:faults:az_switch_open), so these stand open without a finding. It dropped two cases: the
+trim search, on signoff's manual (see 2.1 above), and the AZ switch at ss_cold, which it found
+well on (about 24 kOhm).
+
+8T buffer
+---------
+
+These are the findings of the later round on the 8T buffer in the design review of the plan. Its
+figures come from ngspice runs of a schematic 8T cell with every device at 0.42 um by 0.15 um, the
+least-area cell under logic rules, which meets write_trip at every locked corner (lowest 0.545 V at
+ss_cold). The round graded its findings high and medium. The fix column gives the change that the
+plan now asks for. No part of sram8t is built yet, no issue for it is open, and none of these
+findings is fixed or has a test. Each stands open under the pending rows named in the last
+column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 26 26 26
+
+   * - no.
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - M1
+     - high
+     - The access devices are already at 0.42 um, the logic-rule minimum and the smallest
+       nfet_01v8 model bin, so write_access_shrunk cannot be a narrower device. A patch at 0.30 um
+       voids the run ("could not find a valid modelname") and breaks DRC, and the row would fail by
+       a simulator error that proves nothing. Lengthened to 0.6 um the cell still writes at every
+       corner (lowest trip 0.225 V), and at 1.0 um it fails at ff_hot (-0.04 V) and fs_hot
+       (-0.08 V) only.
+     - Not built. The fault's patch lengthens the write access devices (about 1.5 um at 0.42 um
+       wide) and is expected to fail the pattern row at ff_hot and fs_hot, by bit errors from a
+       completed run only.
+     - Open, rows sram8t:faults:write_access_shrunk and sram8t:spec:pattern*.
+   * - M2
+     - medium
+     - The hardest write corner is not locked. The trip is 0.449 V at fs, 1.62 V and -40 C, and
+       0.441 V at 85 C (1.47 times the 0.30 V limit), against 0.545 V at ss_cold, the lowest of the
+       locked corners. In sky130, sf is slow n and fast p, the easier write.
+     - Not built. A project row holds write.trip_v at vdd = 1.62 V at every corner, and fs at
+       1.62 V and -40 C goes into the crossing runs.
+     - Open, rows crossings:* and sram8t:spec:write_trip*. The project row is not written yet.
+   * - M3
+     - high
+     - A schematic 16 x 12 array costs about 9 CPU-s a 50 ns cycle. The listed pattern is 208
+       cycles, 31 CPU-min a corner and about 310 CPU-min with the fault's run, against 90 CPU-min
+       for the whole of CI.
+     - Not built. The pattern bench runs an extracted 16 x 2 array, which the specification allows
+       as a trimmed array, so that each read bit line keeps 15 unselected cells. That is about
+       2 CPU-min a corner, and its time goes into doc/budget.rst.
+     - Open, rows sram8t:spec:pattern* and cell:sram8t_array.
+
+The round dropped read-port leakage: 15 unselected cells at 15 pA move a 10 fF read bit line by
+about 1.1 mV in 50 ns. It did not run hold SNM, retention, any Monte Carlo (write trip at fs and
+1.62 V is the narrowest), an extracted array or the rule-minimum cell area. These stand open under
+the rows sram8t:spec:hold_snm*, sram8t:spec:retention*, sram8t:spec:write_trip*, cell:sram8t_cell,
+cell:sram8t_array and stretch:sram8t:bitcell_area.
