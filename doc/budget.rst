@@ -60,26 +60,28 @@ Steps outside CI
 =================================================  ==========  ==========
 step                                               CPU (min)   wall (min)
 =================================================  ==========  ==========
-`make size`, two passes of the bridge trim with    4.70        1.28
+`make size`, two passes of the bridge trim with    5.22        1.52
 the switches and the preamplifier
 `dolcap size sar` alone                            1.79        0.45
 `dolcap switch-tables`                             0.93        0.92
-`dolcap tables` (gm/ID), one width                 0.32        0.31
+`dolcap tables` (gm/ID), four widths               1.44        1.44
 =================================================  ==========  ==========
 
-All four were timed with ``time`` on 2026-12-25. `dolcap tables` now sweeps three widths, so it
-takes about three times the figure given for one. `dolcap size sar` runs the pedestal search
-(18 candidate input gates at 5 corners, one ngspice run a corner in parallel) and the MIM
+All four were timed with ``time`` on 2026-12-25, `make size` and `dolcap tables` in the runs
+that wrote the committed sizing.json and the W = 5 um tables. `dolcap size sar` runs the pedestal
+search (18 candidate input gates at 5 corners, one ngspice run a corner in parallel) and the MIM
 capacitance at each capacitance corner, besides the yield estimates and the area minimum of the
-preamplifier, which takes under a second (2,375 evaluations over 25 pairs of lengths). The
-pytest suite repeats the sizing once.
+preamplifier. The area minimum made 2,132 constraint evaluations over 25 pairs of lengths in the
+`make size` run (sizing.json, preamp.optimiser), and took 2.0 s when run alone on the same tables
+the same day. The pytest suite repeats the sizing once.
 
 The benchmark of the area minimum, the preamplifier sized once on the gm/ID tables and once with
 an ngspice sweep of the very devices at every evaluation, is kept in
 designs/sar_core/preamp_benchmark.json by ``dolcap benchmark preamp``; doc/sar_core.rst gives
-its two times, evaluations and areas. The run of 2026-12-25 took 131 s of wall time with ngspice in
-the loop (77 evaluations, 205 ngspice runs of 3 devices, five at a time, 599 s of processor time)
-against 0.019 s on the tables (45 evaluations): 7,016 times by wall time, and the two areas 118.42
-and 118.40 um2, both feasible. It is not part of any target. The run before it took 51 minutes
-and did not converge, because its deck wrote the widths too coarsely for SLSQP's step (design
-review, preamplifier findings, P5).
+its two times, evaluations and areas. The run of 2026-12-25 that wrote the committed file, on the
+tables of four widths, took 200 s of wall time with ngspice in the loop (84 evaluations, 225
+ngspice runs of 3 devices, five at a time, 903 s of processor time) against 0.033 s on the tables
+(39 evaluations): 6,139 times by wall time, and the two areas 118.39 and 118.40 um2, both
+feasible. It is not part of any target. An earlier run on the tables of three widths took 131 s,
+and one before that took 51 minutes and did not converge, because its deck wrote the widths too
+coarsely for SLSQP's step (design review, preamplifier findings, P5).

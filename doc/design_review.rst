@@ -113,10 +113,11 @@ not built yet names where it stands open.
      - second review
      - In plain ngspice, an offset search that steps with alterparam must reset the deck, and with
        no seed in the deck the reset draws the ``agauss`` terms again, so the search follows
-       several comparators. The finding came from plain ngspice runs, not from signoff. A rerun in
-       ngspice 45 on a one-resistor deck (``agauss(1k, 100, 1)``, an operating point before and
-       after each of two alterparam and reset steps) gave 811, 1148 and 1040 Ohm with no seed in
-       the deck, and 886 Ohm three times with ``.option seed=1``.
+       several comparators. The finding came from plain ngspice runs, not from signoff. On
+       2026-12-25, ``ngspice -b tests/cases/ngspice/agauss_reset.sp`` in ngspice 45 (one resistor of
+       ``agauss(1k, 100, 1)``, an operating point before and after each of two alterparam and
+       reset steps) gave 1230, 1103 and 876 Ohm, and agauss_reset_seeded.sp, the same deck with
+       ``.option seed=1``, gave 886 Ohm three times.
      - None in the bench, if signoff does what its manual says (``signoff help spec``, on decks): a
        run is one sample and keeps its mismatch across alterparam and reset. A trim search under
        signoff may therefore step the input with alter or with alterparam and reset. No search has
@@ -353,6 +354,21 @@ signoff" were ngspice runs of benches/sar_core/preamp.sp on the schematic netlis
        W = 1 um); tests/test_optimise.py (the longer step on the tables ends at the sizing's
        minimum). The third benchmark: both searches end feasible, 0.02 % apart in area
        (designs/sar_core/preamp_benchmark.json, doc/budget.rst).
+   * - P6
+     - serious
+     - The table model clamped a finger outside the swept widths to the nearest table, and the
+       search bound the widths at 10 um against a widest table of 2.5 um. The sized input finger
+       was 2.515 um, read as 2.5 um. A second simulation of an nfet_g5v0d10v5 finger of 5 um at
+       L = 1 um, at three corners, put the clamped gds more than a factor of 2 from the model and
+       gm about 3 % off (review of the landed work).
+     - The table model refuses a width outside the swept ones, a length without a table and an
+       ID/W beyond a curve, with one line naming the device and the range. A W = 5 um table is
+       swept, and the search bounds every width to 0.42 to 5 um. The input finger came out at
+       2.51 um, between the 2.5 and 5 um tables; the fourth benchmark's two areas are 0.0035 %
+       apart.
+     - tests/test_optimise.py (a finger one grid step past either end, lengths and densities
+       outside, the drawn fingers inside the tables, a 1.6 um finger at tt and the drawn input
+       finger at ff_hot against ngspice sweeps of their own).
 
 Comparator and assembled core
 -----------------------------

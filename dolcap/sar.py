@@ -4,8 +4,7 @@ import os
 import pathlib
 
 from dolcap import capdac, extracted, gmid, kit, optimise, preamp, switches, switchtables
-# read_sizing is imported for datasheet.py, which still reads it as sar's
-from dolcap.sizingfile import PARASITICS_VERSION, VERSION, SizingError, read_parasitics, read_sizing  # noqa: F401
+from dolcap.sizingfile import PARASITICS_VERSION, VERSION, SizingError, read_parasitics
 from dolcap.unitcell import GRID_UM, UnitCell, snap
 from dolcap.write import devices, magic, preamplayout, switchlayout, xschem
 

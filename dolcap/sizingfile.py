@@ -1,7 +1,3 @@
-"""The design's JSON files: the sizing and the parasitics, with their versions, read and checked, and written.
-
-Below sar and the layout writers, so that a writer can read a sizing without importing sar.
-"""
 import json
 import pathlib
 

@@ -1,8 +1,3 @@
-"""No two dolcap modules import each other, directly or through a cycle.
-
-Read from the source with ast, every import counted, those inside a function or under
-`if __name__ == "__main__"` too. Run as a script, it prints the graph.
-"""
 import ast
 import sys
 from pathlib import Path

@@ -169,23 +169,39 @@ def test_drawn_fingers_lie_inside_the_tables():
 INTERPOLATED = {"gm": ("gm_s_um", 0.015), "gds": ("gds_s_um", 0.07), "cgg": ("cgg_f_um", 0.015),
                 "cgd": ("cgd_f_um", 0.005)}
 INTERPOLATED_VGS_V = 0.008
+# the drawn input finger sits just above the 2.5 um table, so it is held closer
+DRAWN = {"gm": ("gm_s_um", 0.01), "gds": ("gds_s_um", 0.01), "cgg": ("cgg_f_um", 0.01), "cgd": ("cgd_f_um", 0.01)}
+DRAWN_VGS_V = 0.002
 
 
-def test_interpolation_between_widths_against_ngspice(swept, tmp_path):
-    width, lengths = 1.6, (2.0, 8.0)
-    simulated = gmid.sweep(folder=tmp_path, lengths=lengths, only=["tt"], width=width)
+def compare(model, simulated, corner, width, lengths, tolerances, vgs_tolerance):
     compared = 0
     for kind, rows in simulated.items():
         for l in lengths:
             curve = [row for row in rows if row["l_um"] == l]
             for density in (1e-9, 1e-8, 5e-8, 2e-7):
                 row = min(curve, key=lambda each: abs(math.log(max(each["id_a_um"], 1e-30) / density)))
-                device = swept.device({"name": "tt"}, kind, width, l, row["id_a_um"] * width)
-                for name, (column, tolerance) in INTERPOLATED.items():
+                device = model.device({"name": corner}, kind, width, l, row["id_a_um"] * width)
+                for name, (column, tolerance) in tolerances.items():
                     assert device[name] / width == pytest.approx(row[column], rel=tolerance), (kind, l, density, name)
-                assert device["vgs"] == pytest.approx(row["vgs_v"], abs=INTERPOLATED_VGS_V), (kind, l, density)
+                assert device["vgs"] == pytest.approx(row["vgs_v"], abs=vgs_tolerance), (kind, l, density)
                 compared += 1
-    assert compared == 16
+    return compared
+
+
+def test_interpolation_between_widths_against_ngspice(swept, tmp_path):
+    sizes = json.loads(SIZING.read_text())["preamp"]["sizes"]
+    lengths = tuple(sorted({sizes["input"]["l"], sizes["load"]["l"]}))
+    simulated = gmid.sweep(folder=tmp_path, lengths=lengths, only=["tt"], width=1.6)
+    assert compare(swept, simulated, "tt", 1.6, lengths, INTERPOLATED, INTERPOLATED_VGS_V) == 8 * len(lengths)
+
+
+def test_drawn_input_finger_against_ngspice(swept, tmp_path):
+    """At ff_hot, where the gain binds."""
+    finger = json.loads(SIZING.read_text())["preamp"]["sizes"]["input"]
+    simulated = gmid.sweep(folder=tmp_path, lengths=(finger["l"],), only=["ff_hot"], width=finger["w"])
+    simulated = {"nfet": simulated["nfet"]}
+    assert compare(swept, simulated, "ff_hot", finger["w"], (finger["l"],), DRAWN, DRAWN_VGS_V) == 4
 
 
 def test_table_model_between_widths():

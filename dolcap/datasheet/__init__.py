@@ -1,5 +1,3 @@
-"""The datasheet of sar_core, doc/sar_core.rst: a section for each drawn cell, one module each, on what
-they share in common. A new cell adds its module and its section to sar_core below."""
 from dolcap import benchmark, gmid, preampbench, sar, switchtables
 from dolcap.datasheet.common import COMMAND, DatasheetError, digest, read_report, table
 from dolcap.datasheet.dac import dac_section

@@ -1,6 +1,3 @@
-"""What the datasheet's sections share: the error, the table and paragraph writers, the names of the runs
-that figures come from, and the readers of the sizing, the parasitics, the signoff report, the bench logs
-and the run's table of values."""
 import csv
 import hashlib
 import json
@@ -10,7 +7,7 @@ import re
 import textwrap
 import tomllib
 
-from dolcap import sar, switches
+from dolcap import sizingfile, switches
 
 COMMAND = "dolcap datasheet sar"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -62,15 +59,15 @@ def carry(predicted):
 
 def read_sizing(path):
     try:
-        return sar.read_sizing(path)
-    except sar.SizingError as error:
+        return sizingfile.read_sizing(path)
+    except sizingfile.SizingError as error:
         raise DatasheetError(str(error)) from None
 
 
 def read_parasitics(path):
     try:
-        figures = sar.read_parasitics(path)
-    except sar.SizingError as error:
+        figures = sizingfile.read_parasitics(path)
+    except sizingfile.SizingError as error:
         raise DatasheetError(str(error)) from None
     extra = figures.get("switches")
     if not isinstance(extra, dict) or not all(isinstance(extra.get(name), (int, float)) for name in switches.OFF_NAMES):

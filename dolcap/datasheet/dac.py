@@ -1,5 +1,3 @@
-"""The datasheet's section on sar_dac: the array, the unit capacitor, layout and extraction, the bridge trim,
-the linearity measured by the weight bench against the prediction, and the caveat on the other model set."""
 import json
 import pathlib
 
@@ -153,8 +151,8 @@ def dac_section(sizing_path, extracted_path, report_path, runs="build/signoff/sa
             ["predicted Cu against the extracted unit", f"{error:+.2f}", "%"],
             ["C_XY, all from X to Y (bridge MIM and wiring)", round(figures["bridge_ff"], 3), "fF"],
             ["wiring alone from X to Y", round(figures["c_xy_ff"], 3), "fF"],
-            ["Cp_X, X to VSS", round(figures["cp_x_ff"], 3), "fF"],
-            ["Cp_Y, Y to VSS", round(figures["cp_y_ff"], 3), "fF"],
+            ["Cp_X, X to VSS and the sub bit lines", round(figures["cp_x_ff"], 3), "fF"],
+            ["Cp_Y, Y to VSS and the main bit lines", round(figures["cp_y_ff"], 3), "fF"],
         ]),
         f"Cp_Y is p = {p:.3f} of a unit. With a bridge equal to the unit it would narrow the sub-DAC and",
         "widen every code at a main-bit carry by about",

@@ -1,5 +1,3 @@
-"""The datasheet's section on sar_preamp: ports, sizes, budgets, the gm/ID tables, the area minimum, the
-benchmark against ngspice, the design and bench networks, and the preamp bench against the prediction."""
 import json
 import math
 import pathlib
@@ -351,7 +349,7 @@ def preamp_section(sizing_path, report_path, runs="build/signoff/sar_core/spec",
             ]),
             paragraph(
                 f"The tables are {benchmark_result['speedup']:.0f} times faster, and their area is "
-                f"{(fast['area_um2'] / slow['area_um2'] - 1) * 100:+.2f} % from the one found with ngspice."
+                f"{(fast['area_um2'] / slow['area_um2'] - 1) * 100:+.2g} % from the one found with ngspice."
                 + (" The search with ngspice in the loop ended at a point that misses a budget, so this "
                    "comparison of areas is not a like-for-like one, and the benchmark does not show the two "
                    "areas within 5 %." if not slow["feasible"] else
@@ -478,7 +476,10 @@ def preamp_section(sizing_path, report_path, runs="build/signoff/sar_core/spec",
             "tables hold ID, gm, gds, the whole gate capacitance and the gate-drain capacitance per um of width. "
             "Because the models are binned by width, the optimiser reads each finger or unit as drawn, one "
             "device at a time, at its own ID/W in the two tables whose widths lie either side of it and "
-            "interpolates in log W. The plot shows the W = "
+            "interpolates in log W. A finger narrower or wider than the swept widths, a length without a table "
+            "or an ID/W beyond the ends of a curve is refused, never read from the nearest table. The test suite "
+            "compares the interpolation with an ngspice sweep of a 1.6 um finger at tt, at the input and load "
+            "lengths, within 1.5 % in gm and the gate capacitance, 7 % in gds and 8 mV in VGS. The plot shows the W = "
             f"{gmid.W_REF:g} um tables, gm/ID against ID/W and the intrinsic gain gm/gds against gm/ID at "
             f"{listing(list(gmid.PLOTTED))}."),
         f".. figure:: {figure_path(figure)}",

@@ -1,5 +1,3 @@
-"""The datasheet's section on sar_switches: ports, sizes, timing, off current and droop, off capacitance,
-the signoff benches of the sampling path against the sizing's predictions, settling and the pedestal."""
 import math
 import pathlib
 import re
@@ -242,8 +240,8 @@ def switch_section(sizing_path, report_path, runs="build/signoff/sar_core/spec",
     cp_x, cp_y = figures["cp_x_ff"], figures["cp_y_ff"]
     off_x, off_y = extra["off_x_ff"], extra["off_y_ff"]
     carry_rows = [
-        ["Cp_X, X to VSS", f"{cp_x:.3f}", f"{cp_x + off_x:.3f}", "fF"],
-        ["Cp_Y, Y to VSS", f"{cp_y:.3f}", f"{cp_y + off_y:.3f}", "fF"],
+        ["Cp_X, X to VSS and the sub bit lines", f"{cp_x:.3f}", f"{cp_x + off_x:.3f}", "fF"],
+        ["Cp_Y, Y to VSS and the main bit lines", f"{cp_y:.3f}", f"{cp_y + off_y:.3f}", "fF"],
         ["sub-DAC weight", f"{alone['sub_dac_weight']:.6f}", f"{after['sub_dac_weight']:.6f}", ""],
         ["DNL at the main carry, nominal", f"{alone['main_carry_dnl_lsb']:+.3f}",
          f"{after['main_carry_dnl_lsb']:+.3f}", "LSB"],

@@ -30,12 +30,14 @@ sizing.json.
 
 The switches are sized from two tables that `make tables` sweeps with ngspice at every corner of
 the specification, tables/switch_leakage.csv (off current) and tables/switch_ron.csv
-(on-resistance), and the preamplifier from the gm/ID tables tables/gmid_nfet.csv and
-tables/gmid_pfet.csv that the same target sweeps, by a scipy minimum of its area. The tables are
-committed, and neither `make` nor `make test` sweeps them again. `dolcap benchmark preamp` sizes
-the preamplifier once on the tables and once with ngspice in the loop, and writes the two times to
-designs/sar_core/preamp_benchmark.json; it takes about two and a half minutes on five cores (run of
-2026-12-25) and is not part of any target.
+(on-resistance), and the preamplifier from the gm/ID tables that the same target sweeps, one
+finger of each device at W = 0.42, 1, 2.5 and 5 um (tables/gmid_nfet*.csv and
+tables/gmid_pfet*.csv), by a scipy minimum of its area. A finger is read only between the narrowest
+and the widest table, and at a swept length. The tables are committed, and neither `make` nor
+`make test` sweeps them again. `dolcap benchmark preamp` sizes the preamplifier once on the tables
+and once with ngspice in the loop, and writes the two times to
+designs/sar_core/preamp_benchmark.json. The run of 2026-12-25 that wrote the committed file took
+200 s of wall time, with five ngspice runs at a time on 8 cores. The benchmark is not part of any target.
 
 The tool runs as `.venv/bin/python -m dolcap` from the project root, so that a copy of the
 project with a patched writer (a planted fault) uses its own code.
