@@ -49,9 +49,9 @@ after `make views`.
 The whole of CI
 ---------------
 
-`.ci/run` on a clean clone of commit 2b3fcfd, with CI=true and the Python environment installed
-from PyPI, took 5.4 minutes of wall time and 14.6 CPU minutes here (/usr/bin/time), and ended
-SIGNOFF OPEN for both configurations, with 344 tests passed. On 2 cores that is about 8 minutes
+`.ci/run` on a clean clone of commit bc045d0, with CI=true and the Python environment installed
+from PyPI, took 6.0 minutes of wall time and 16.4 CPU minutes here (``time``), and ended
+SIGNOFF OPEN for both configurations, with 478 tests passed. On 2 cores that is about 9 minutes
 of wall time, within the 45.
 
 Steps outside CI
