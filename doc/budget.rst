@@ -72,8 +72,7 @@ that wrote the committed sizing.json and the W = 5 um tables. `dolcap size sar` 
 search (18 candidate input gates at 5 corners, one ngspice run a corner in parallel) and the MIM
 capacitance at each capacitance corner, besides the yield estimates and the area minimum of the
 preamplifier. The area minimum made 2,132 constraint evaluations over 25 pairs of lengths in the
-`make size` run (sizing.json, preamp.optimiser), and took 2.0 s when run alone on the same tables
-the same day. The pytest suite repeats the sizing once.
+`make size` run (sizing.json, preamp.optimiser). The pytest suite repeats the sizing once.
 
 The benchmark of the area minimum, the preamplifier sized once on the gm/ID tables and once with
 an ngspice sweep of the very devices at every evaluation, is kept in
