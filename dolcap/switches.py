@@ -149,8 +149,10 @@ def floor_pa(rows, corner, kind, w, l, gmin=True):
 def hold_currents(sizes, rows, corner, gmin=True):
     """Net current into X and into Y (pA) with the input at VREFN, mid-scale and VREFP, X and Y at VCM.
 
-    Every off channel on X counts at VDD/2 across, in the sense that the input drives it; the junctions
-    of the n and p drains on X pull against each other.
+    Every off channel on X counts at VDD/2 across, in the sense that the input drives it, and the junctions
+    of the n and p drains on X pull against each other. Of the purge gate's two channels only the one whose
+    source is at X's rail sits at the table's bias (the nfet with X at VREFN, the pfet at VREFP); the other
+    is VDD/2 past off, so the two are not added. At mid-scale the larger one stands as a bound.
     """
     def size(group):
         return sizes[group]["w"], sizes[group]["l"]
@@ -164,11 +166,11 @@ def hold_currents(sizes, rows, corner, gmin=True):
     # drains on X (the isolation gate is on during the hold, so its source counts as well)
     junctions = (floor("input_p", "pfet") + floor("purge_x_p", "pfet") + 2 * floor("isolation_p", "pfet")
                  - floor("input_n", "nfet") - floor("purge_x_n", "nfet") - 2 * floor("isolation_n", "nfet"))
-    purge = max(channel("purge_x_n", "nfet"), channel("purge_x_p", "pfet"))
+    purge_n, purge_p = channel("purge_x_n", "nfet"), channel("purge_x_p", "pfet")
     x = {
-        "vrefn": junctions - channel("input_n", "nfet") - purge,
-        "mid": junctions - purge,
-        "vrefp": junctions + channel("input_p", "pfet") + purge,
+        "vrefn": junctions - channel("input_n", "nfet") - purge_n,
+        "mid": junctions - max(purge_n, purge_p),
+        "vrefp": junctions + channel("input_p", "pfet") + purge_p,
     }
     y = -(floor("purge_y_n", "nfet") + channel("purge_y_n", "nfet"))
     return x, y

@@ -1,5 +1,6 @@
 import json
 import math
+import os
 import pathlib
 import re
 import subprocess
@@ -11,6 +12,7 @@ from dolcap import switches, switchtables
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SIZING = ROOT / "designs/sar_core/sizing.json"
 PARASITICS = ROOT / "designs/sar_core/parasitics.json"
+LIBRARY = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 HOT = {"name": "hot", "process": "ff", "vdd": 3.6, "temp": 85.0}
 COLD = {"name": "cold", "process": "ss", "vdd": 3.0, "temp": -40.0}
 
@@ -421,12 +423,19 @@ def test_hold_currents_with_unequal_n_and_p_in_both_orders(order):
     channel_n, channel_p = (small, large)[::order]
     rows = two_sided(0.0, 0.0, channel_n, channel_p)
     x, y = switches.hold_currents(sizes(), rows, "hot")
-    # the purge gate counts the larger of its two channels; the input gate its n channel at VREFN and
-    # its p channel at VREFP
+    # the input and purge gates count their n channels at VREFN and their p channels at VREFP, and the
+    # purge gate the larger of the two at mid-scale
     assert x["mid"] == pytest.approx(-large)
-    assert x["vrefn"] == pytest.approx(-channel_n - large)
-    assert x["vrefp"] == pytest.approx(channel_p + large)
+    assert x["vrefn"] == pytest.approx(-2 * channel_n)
+    assert x["vrefp"] == pytest.approx(2 * channel_p)
     assert y == pytest.approx(-channel_n)
+
+
+def test_purge_gate_channels_are_not_added():
+    # with equal channels the sum of the two would be twice the one that conducts
+    x, _ = switches.hold_currents(sizes(), two_sided(0.0, 0.0, 0.5, 0.5), "hot")
+    assert x["mid"] == pytest.approx(-0.5)
+    assert x["vrefn"] == pytest.approx(-1.0) and x["vrefp"] == pytest.approx(1.0)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -436,6 +445,97 @@ def test_hold_junctions_pull_against_each_other_in_both_orders(order):
     # four p drains (input, purge, both ends of the isolation gate) against four n drains
     assert x["mid"] == x["vrefn"] == x["vrefp"] == pytest.approx(4 * (junction_p - junction_n))
     assert y == pytest.approx(-junction_n)
+
+
+# the purge gate alone against the leakage table
+
+PURGE_TOLERANCE = 0.05
+PURGE_SOURCES = ("vcmlow", "vcmhigh")
+
+
+def printed_currents(output, names):
+    """Currents (A) that ngspice printed as `i(name) = value`; a missing or unreadable one fails the test."""
+    values = {}
+    for name in names:
+        found = re.search(rf"^\s*i\({name}\)\s*=\s*(\S+)\s*$", output, re.MULTILINE)
+        if not found:
+            pytest.fail(f"ngspice printed no i({name})")
+        try:
+            values[name] = float(found.group(1))
+        except ValueError:
+            values[name] = math.nan
+        if not math.isfinite(values[name]):
+            pytest.fail(f"ngspice printed i({name}) = {found.group(1)}, not a finite number")
+    return values
+
+
+@pytest.mark.parametrize("text, words", [
+    ("", "no i(vcmlow)"),
+    ("i(vcmlow) = -2.2e-13\n", "no i(vcmhigh)"),
+    ("i(vcmlow) = -2.2e-13\ni(vcmhigh) = 2.3e-1x\n", "i(vcmhigh) = 2.3e-1x, not a finite number"),
+    ("i(vcmlow) = nan\ni(vcmhigh) = 2.3e-14\n", "i(vcmlow) = nan, not a finite number"),
+], ids=["empty", "missing", "garbled", "nan"])
+def test_purge_reading_fails_on_missing_or_garbled_output(text, words):
+    with pytest.raises(pytest.fail.Exception, match=re.escape(words)):
+        printed_currents(text, PURGE_SOURCES)
+
+
+def test_purge_reading_takes_both_currents():
+    values = printed_currents(" i(vcmlow) = -2.2e-13\ni(vcmhigh) = 2.3e-14\n", PURGE_SOURCES)
+    assert values == {"vcmlow": -2.2e-13, "vcmhigh": 2.3e-14}
+
+
+def test_purge_gate_off_current_against_the_table(tmp_path):
+    """The committed purge gate at ff_hot with VDD/2 from X to VCM, X at either rail, against the
+    committed leakage table."""
+    corner = [entry for entry in switchtables.corners(ROOT / switchtables.LIMITS) if entry["name"] == "ff_hot"][0]
+    chosen = json.loads(SIZING.read_text())["switches"]["sizes"]
+    rows = switchtables.read_leakage(ROOT / switchtables.LEAKAGE)
+    n, p = chosen["purge_x_n"], chosen["purge_x_p"]
+    channel_n = switches.lookup(rows, "ff_hot", "nfet", n["w"], n["l"], "channel_pa")
+    channel_p = switches.lookup(rows, "ff_hot", "pfet", p["w"], p["l"], "channel_pa")
+
+    # the VCM ends of both drains sit VDD/2 from their bodies, so their junctions and ngspice's default
+    # gmin reach the VCM source as the table's floors, the n one out and the p one in
+    junctions = (switches.floor_pa(rows, "ff_hot", "nfet", n["w"], n["l"])
+                 - switches.floor_pa(rows, "ff_hot", "pfet", p["w"], p["l"]))
+
+    vdd, extension = corner["vdd"], switchtables.extension_um()
+
+    def device(name, kind, x, gate, vcm, body, size):
+        area, perimeter = switchtables.diffusion(extension, size["w"])
+        return (f"{name} {x} {gate} {vcm} {body} {switches.MODELS[kind]} L={size['l']:g} W={size['w']:g} nf=1 "
+                f"ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}")
+
+    # abstol comes down from 1 pA because an op can stop at the default before a sub-pA channel has
+    # settled, and the VCM current then comes out as the junctions alone
+    lines = [f"* purge gate off at {corner['name']}, X at either rail",
+             f".lib {LIBRARY} {corner['process']}", f".temp {corner['temp']:g}", ".options abstol=1e-18",
+             "vgn gn 0 0", f"vgp gp 0 {vdd:g}", "vbn bn 0 0", f"vbp bp 0 {vdd:g}"]
+    for side, volts in (("low", 0.0), ("high", vdd)):
+        lines += [f"vx{side} x{side} 0 {volts:g}", f"vcm{side} cm{side} 0 {vdd / 2:g}",
+                  device(f"xn{side}", "nfet", f"x{side}", "gn", f"cm{side}", "bn", n),
+                  device(f"xp{side}", "pfet", f"x{side}", "gp", f"cm{side}", "bp", p)]
+    lines += [".control", "set num_threads=1", "set numdgt=8", "op",
+              "print " + " ".join(f"i({name})" for name in PURGE_SOURCES), ".endc", ".end", ""]
+    (tmp_path / "purge.sp").write_text("\n".join(lines))
+    result = subprocess.run(["ngspice", "-b", "purge.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    output = result.stdout + result.stderr
+    if result.returncode or re.search(r"^\s*(error|fatal)\b|error:", output, re.IGNORECASE | re.MULTILINE):
+        pytest.fail(f"ngspice failed on purge.sp (exit {result.returncode}):\n{output[-2000:]}")
+    currents = printed_currents(result.stdout, PURGE_SOURCES)
+
+    # X at 0 V draws the channel out of VCM, X at VDD drives it back in
+    low = -currents["vcmlow"] * 1e12 - junctions
+    high = currents["vcmhigh"] * 1e12 + junctions
+
+    # only the device with gate and source on one rail is at the table's bias, the other is VDD/2 past
+    # off, so the gate carries the nfet's channel with X low, the pfet's with X high, and never the sum
+    assert low == pytest.approx(channel_n, rel=PURGE_TOLERANCE)
+    assert high == pytest.approx(channel_p, rel=PURGE_TOLERANCE)
+    assert max(low, high) == pytest.approx(max(channel_n, channel_p), rel=PURGE_TOLERANCE)
+    for simulated in (low, high):
+        assert simulated < (channel_n + channel_p) * (1 - PURGE_TOLERANCE)
 
 
 @pytest.mark.parametrize("order", [1, -1])
