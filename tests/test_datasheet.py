@@ -1,10 +1,12 @@
 import contextlib
+import hashlib
 import json
 import pathlib
+import re
 
 import pytest
 
-from dolcap import datasheet
+from dolcap import comparator, datasheet, noisebench, preampbench, sar, switchtables
 from dolcap.datasheet import DatasheetError, read_report, sar_core
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -144,8 +146,6 @@ PREAMP_FACTORS = {"gain": ("gain", 1.1), "bandwidth_hz": ("bandwidth_hz", 0.9), 
 
 def preamp_run(tmp_path, figures_drop=None, sizing=SIZING, factors=None):
     """A signoff run of the preamp bench; factors is {corner: {name: factor}} over PREAMP_FACTORS."""
-    from dolcap import preampbench
-
     sizing = json.loads(pathlib.Path(sizing).read_text())
     predicted = {entry["corner"]: entry for entry in sizing["preamp"]["predicted"]["corners"]}
     allowed = preampbench.tolerances(ROOT / "signoff/tolerances.toml")
@@ -167,8 +167,8 @@ def preamp_run(tmp_path, figures_drop=None, sizing=SIZING, factors=None):
     figures.pop(figures_drop, None)
     checks = {name: {"status": "pass"} for name in ("drc", "lvs", "pex")}
     checks["spec"] = {"items": [{"name": "preamp_prediction", "status": "pass"}]}
-    deck = datasheet.digest(ROOT / "benches/sar_core/preamp.sp")
-    inputs = {"build/designs/sar_core/sar_preamp.tcl": "1" * 64, "benches/sar_core/preamp.sp": deck + "0" * 52}
+    deck = hashlib.sha256((ROOT / "benches/sar_core/preamp.sp").read_bytes()).hexdigest()
+    inputs = {"build/designs/sar_core/sar_preamp.tcl": "1" * 64, "benches/sar_core/preamp.sp": deck}
     plot = tmp_path / "gmid.png"
     plot.write_bytes(b"\x89PNG\r\n")
     return runs, report(tmp_path, figures=figures, checks=checks, inputs=inputs), plot
@@ -275,13 +275,13 @@ def row_of(text, *first):
     return next(line.split() for line in text.splitlines() if line.split()[:len(first)] == list(first))
 
 
-def switch_text(path, runs):
-    return "\n".join(datasheet.switch_section(SIZING, path, runs))
+def switch_text(path, runs, sizing=SIZING):
+    return "\n".join(datasheet.switch_section(sizing, path, runs))
 
 
-def preamp_text(path, runs, plot, sizing=SIZING):
+def preamp_text(path, runs, plot, sizing=SIZING, **options):
     return "\n".join(datasheet.preamp_section(sizing, path, runs, figure=plot,
-                                              benchmark_path=path.parent / "preamp_benchmark.json"))
+                                              benchmark_path=path.parent / "preamp_benchmark.json", **options))
 
 
 @pytest.mark.parametrize("row", ROWS)
@@ -376,9 +376,9 @@ def test_preamp_figure_is_held_to_the_logs(tmp_path, monkeypatch, held, off):
         preamp_text(path, runs, plot)
 
 
-def dac_run(tmp_path, yield_off=0.0, alone=None):
+def dac_run(tmp_path, yield_off=0.0, alone=None, **options):
     """Four weight-bench samples, three within 1 LSB, a report of their yield plus yield_off, and the sizing with
-    alone = {key: shift} added to its prediction for sar_dac alone."""
+    alone = {key: shift} added to its prediction for sar_dac alone; options go to dac_section."""
     runs = tmp_path / "dnl"
     for seed, within in enumerate((1, 1, 0, 1), start=1):
         figures = {"within_1lsb": within, "max_abs_dnl_lsb": 0.5 + seed / 10, "max_abs_inl_lsb": 0.3,
@@ -395,7 +395,7 @@ def dac_run(tmp_path, yield_off=0.0, alone=None):
                                      "spec.dnl_yield": 0.75 + yield_off},
                   inputs={"build/designs/sar_core/sar_dac.tcl": "0" * 64})
     return "\n".join(datasheet.dac_section(tmp_path / "sizing.json", CASES / "tiny.spice", path, runs,
-                                           figures_folder=tmp_path / "figures"))
+                                           figures_folder=tmp_path / "figures", **options))
 
 
 def test_dac_section_carries_the_run(tmp_path, monkeypatch):
@@ -415,3 +415,321 @@ def test_sizing_off_its_model_fails(tmp_path, monkeypatch, alone):
     monkeypatch.chdir(ROOT)
     with pytest.raises(DatasheetError, match="parasitics.json: gives a main carry"):
         dac_run(tmp_path, alone=alone)
+
+
+DNL_YIELD = 'name = "dnl_yield"\nfigure = "dnl.within_1lsb"\nmin = 0.9\n'
+NO_BOUND = r"no \[\[spec\]\] row dnl_yield with a min"
+
+
+def limits_copy(tmp_path, old=DNL_YIELD, new=DNL_YIELD):
+    """A copy of the signoff configuration that includes a copy of its limits with old replaced by new."""
+    limits = (ROOT / "signoff/sar_core.limits.toml").read_text()
+    assert limits.count(old) == 1
+    (tmp_path / "sar_core.limits.toml").write_text(limits.replace(old, new))
+    config = (ROOT / "signoff/sar_core.toml").read_text()
+    included = 'include = "signoff/sar_core.limits.toml"'
+    assert config.count(included) == 1
+    (tmp_path / "sar_core.toml").write_text(config.replace(included,
+                                                           f'include = "{tmp_path / "sar_core.limits.toml"}"'))
+    return tmp_path / "sar_core.toml"
+
+
+def tolerances_copy(tmp_path, old, new):
+    text = (ROOT / "signoff/tolerances.toml").read_text()
+    assert text.count(old) == 1
+    (tmp_path / "tolerances.toml").write_text(text.replace(old, new))
+    return tmp_path / "tolerances.toml"
+
+
+@contextlib.contextmanager
+def failing(fails, match):
+    """A one-line DatasheetError matching match where fails, and no error at all where not."""
+    if not fails:
+        yield
+        return
+    with pytest.raises(DatasheetError, match=match) as raised:
+        yield
+    assert "\n" not in str(raised.value)
+
+
+# the report's DNL yield is 0.75, so the verdict flips between 0.75 and 0.7501
+@pytest.mark.parametrize("least, verdict", [(0.7, "meets"), (0.75, "meets"), (0.7501, "misses"), (0.95, "misses")])
+def test_dnl_yield_limit_is_read(tmp_path, monkeypatch, least, verdict):
+    config = limits_copy(tmp_path, new=DNL_YIELD.replace("min = 0.9", f"min = {least}"))
+    monkeypatch.chdir(ROOT)
+    text = dac_run(tmp_path, config=config)
+    flat = " ".join(text.split())
+    assert row_of(text, "DNL", "yield", "(limit", f"{least:g})")[-1] == "0.75"
+    assert f"The DNL yield of the trimmed design {verdict} the limit of {least:g}." in flat
+    assert not re.search(r"limit (of )?0\.9(?!\d)", flat)
+
+
+@pytest.mark.parametrize("old, new, stated", [
+    ("dnl_sigma_lsb = 0.30", "dnl_sigma_lsb = 0.25", "against the 25 % of dnl_sigma_lsb"),
+    ("sub_dac_weight = 0.02", "sub_dac_weight = 0.015", "against the 1.5 % of sub_dac_weight"),
+])
+def test_dac_tolerances_are_read(tmp_path, monkeypatch, old, new, stated):
+    tolerances = tolerances_copy(tmp_path, old, new)
+    monkeypatch.chdir(ROOT)
+    assert stated in " ".join(dac_run(tmp_path, tolerances_path=tolerances).split())
+
+
+@pytest.mark.parametrize("where, old, new, match", [
+    ("limits", DNL_YIELD, DNL_YIELD.replace('"dnl_yield"', '"dnl_yield_tt"'), NO_BOUND),
+    ("limits", DNL_YIELD, DNL_YIELD.replace("min = 0.9\n", ""), NO_BOUND),
+    ("limits", DNL_YIELD, DNL_YIELD.replace("min = 0.9", "max = 0.9"), NO_BOUND),
+    ("limits", DNL_YIELD, DNL_YIELD.replace("min = 0.9", 'min = "0.9"'), NO_BOUND),
+    ("limits", DNL_YIELD, DNL_YIELD.replace("min = 0.9", "min = 0.9 0.95"), "sar_core.limits.toml: not TOML"),
+    ("tolerances", "dnl_sigma_lsb = 0.30", "", r"no \[sar_core\] dnl_sigma_lsb"),
+    ("tolerances", "sub_dac_weight = 0.02", "", r"no \[sar_core\] sub_dac_weight"),
+    ("tolerances", "dnl_sigma_lsb = 0.30", 'dnl_sigma_lsb = "30 %"', r"no \[sar_core\] dnl_sigma_lsb"),
+    ("tolerances", "sub_dac_weight = 0.02", "sub_dac_weight = 0", r"no \[sar_core\] sub_dac_weight"),
+    ("tolerances", "sub_dac_weight = 0.02", "sub_dac_weight = -0.02", r"no \[sar_core\] sub_dac_weight"),
+    ("tolerances", "\n[sar_core]\n", "\n[sar_dac]\n", r"no \[sar_core\] dnl_sigma_lsb"),
+    ("tolerances", "sub_dac_weight = 0.02", "sub_dac_weight = = 0.02", "tolerances.toml: not TOML"),
+])
+def test_dac_limits_missing_or_garbled_fail(tmp_path, monkeypatch, where, old, new, match):
+    if where == "limits":
+        options = {"config": limits_copy(tmp_path, old, new)}
+    else:
+        options = {"tolerances_path": tolerances_copy(tmp_path, old, new)}
+    monkeypatch.chdir(ROOT)
+    with failing(True, match):
+        dac_run(tmp_path, **options)
+
+
+@pytest.mark.parametrize("missing, match", [("config", "absent.toml: file not found"),
+                                            ("limits", "sar_core.limits.toml: file not found"),
+                                            ("tolerances", "absent.toml: file not found")])
+def test_dac_limits_file_missing_fails(tmp_path, monkeypatch, missing, match):
+    options = {"config": limits_copy(tmp_path)}
+    if missing == "config":
+        options["config"] = tmp_path / "absent.toml"
+    elif missing == "limits":
+        (tmp_path / "sar_core.limits.toml").unlink()
+    else:
+        options["tolerances_path"] = tmp_path / "absent.toml"
+    monkeypatch.chdir(ROOT)
+    with failing(True, match):
+        dac_run(tmp_path, **options)
+
+
+# offsets as multiples of a check's relative tolerance, just past it and just inside it, in both senses
+OFFSETS = [(1.1, True), (-1.1, True), (0.9, False), (-0.9, False)]
+
+# the tolerances of the sections' checks: the budgets, wiring, deck, bias and kT/C are relative, designed
+# against predicted too, and the post step's ratios are relative and absolute
+CHECK_TOLERANCE = 1e-4
+DESIGNED_TOLERANCE = 1e-6
+POST_TOLERANCE = (1e-5, 1e-6)
+BUDGETS = ("gain_min", "bandwidth_min_hz", "noise_max_v", "current_max_a", "switch_offset_max_v", "duty")
+DECK_PARAMETERS = {"iref": lambda preamp: preamp["bias_reference_a"], "waz": lambda preamp: preamp["az"]["w_um"],
+                   "wtail": lambda preamp: preamp["sizes"]["tail"]["w"],
+                   "ltail": lambda preamp: preamp["sizes"]["tail"]["l"]}
+
+
+def sizing_copy(tmp_path, change):
+    """A copy of sizing.json after change(sizing)."""
+    sizing = json.loads(SIZING.read_text())
+    change(sizing)
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(sizing))
+    return path
+
+
+def by_corner(sizing, label):
+    return {entry["corner"]: entry for entry in sizing["preamp"][label]["corners"]}
+
+
+def bench_copy(tmp_path, report_path, parameter, figure):
+    """benches/sar_core with one .param of preamp.sp set to figure, and the report's sha256 of that deck."""
+    benches = tmp_path / "benches"
+    benches.mkdir()
+    deck = (ROOT / "benches/sar_core/preamp.sp").read_text()
+    lines = re.findall(r"^\.param .*$", deck, re.MULTILINE)
+    assert len(lines) == 1 and f"{parameter}=" in lines[0]
+    (benches / "preamp.sp").write_text(deck.replace(lines[0], re.sub(rf"\b{parameter}=\S+", f"{parameter}={figure!r}",
+                                                                     lines[0])))
+    body = json.loads(report_path.read_text())
+    body["inputs"][f"{benches}/preamp.sp"] = hashlib.sha256((benches / "preamp.sp").read_bytes()).hexdigest()
+    report_path.write_text(json.dumps(body))
+    return benches
+
+
+def post_ratio(runs, corner, key, change):
+    """The post log at corner with key rewritten as change(ratio), the ratio computed unrounded from the run log;
+    returns that ratio."""
+    folder = runs / "preamp" / corner
+    printed = {name: float(figure)
+               for name, figure in re.findall(r"^(\w+)\s*=\s*(\S+)$", (folder / "run.log").read_text(), re.MULTILINE)}
+    allowed = preampbench.tolerances(ROOT / "signoff/tolerances.toml")
+    exact = preampbench.ratios(printed, by_corner(json.loads(SIZING.read_text()), "predicted")[corner], allowed)[key]
+    post = folder / "post.log"
+    text = post.read_text()
+    assert len(re.findall(rf"^{key} = ", text, re.MULTILINE)) == 1
+    post.write_text(re.sub(rf"^{key} = \S+$", f"{key} = {change(exact)!r}", text, flags=re.MULTILINE))
+    return exact
+
+
+@pytest.mark.parametrize("key", BUDGETS)
+@pytest.mark.parametrize("offset, fails", OFFSETS)
+def test_budget_off_the_comparator_fails(tmp_path, monkeypatch, key, offset, fails):
+    monkeypatch.chdir(ROOT)
+    sizing = json.loads(SIZING.read_text())
+    again = comparator.budgets(switchtables.corners(switchtables.LIMITS), sizing["switches"]["timing"],
+                               sizing["predicted"]["dac_power_nw"], sizing["switches"]["predicted"]["ktc_uv"])
+    path = sizing_copy(tmp_path, lambda body: body["preamp"]["budgets"].update(
+        {key: again[key] * (1 + offset * CHECK_TOLERANCE)}))
+    runs, report_path, plot = preamp_run(tmp_path, sizing=path)
+    with failing(fails, rf"preamp.budgets: {key} is .*, dolcap.comparator gives"):
+        preamp_text(report_path, runs, plot, path)
+
+
+@pytest.mark.parametrize("label", ["design", "bench"])
+@pytest.mark.parametrize("offset, fails", OFFSETS)
+def test_network_wiring_off_the_extraction_fails(tmp_path, monkeypatch, label, offset, fails):
+    monkeypatch.chdir(ROOT)
+    extracted = json.loads((ROOT / sar.PARASITICS).read_text())["preamp"]["out_ff"]
+    path = sizing_copy(tmp_path, lambda body: body["preamp"]["network"][label].update(
+        wire_ff=extracted * (1 + offset * CHECK_TOLERANCE)))
+    runs, report_path, plot = preamp_run(tmp_path, sizing=path)
+    with failing(fails, rf"preamp.network.{label}: wire_ff .* is not the extracted {extracted} fF"):
+        preamp_text(report_path, runs, plot, path)
+
+
+@pytest.mark.parametrize("parameter", DECK_PARAMETERS)
+@pytest.mark.parametrize("offset, fails", OFFSETS)
+def test_deck_parameter_off_the_sizing_fails(tmp_path, monkeypatch, parameter, offset, fails):
+    monkeypatch.chdir(ROOT)
+    runs, report_path, plot = preamp_run(tmp_path)
+    expected = DECK_PARAMETERS[parameter](json.loads(SIZING.read_text())["preamp"])
+    benches = bench_copy(tmp_path, report_path, parameter, expected * (1 + offset * CHECK_TOLERANCE))
+    with failing(fails, rf"benches/preamp.sp: {parameter} is .*, .*sizing.json has"):
+        preamp_text(report_path, runs, plot, benches=benches)
+
+
+@pytest.mark.parametrize("digit", [0, 11, 12, 63])
+def test_deck_off_the_run_fails(tmp_path, monkeypatch, digit):
+    monkeypatch.chdir(ROOT)
+    runs, report_path, plot = preamp_run(tmp_path)
+    body = json.loads(report_path.read_text())
+    sha = body["inputs"]["benches/sar_core/preamp.sp"]
+    body["inputs"]["benches/sar_core/preamp.sp"] = sha[:digit] + f"{(int(sha[digit], 16) + 1) % 16:x}" + sha[digit + 1:]
+    report_path.write_text(json.dumps(body))
+    with failing(True, r"preamp.sp: sha256 [0-9a-f]{12}, the run read [0-9a-f]{12} \(run signoff again\)"):
+        preamp_text(report_path, runs, plot)
+
+
+@pytest.mark.parametrize("offset, fails", OFFSETS)
+def test_bias_off_half_the_tail_fails(tmp_path, monkeypatch, offset, fails):
+    monkeypatch.chdir(ROOT)
+    path = sizing_copy(tmp_path, lambda body: body["preamp"].update(
+        tail_current_a=2 * body["preamp"]["bias_reference_a"] * (1 + offset * CHECK_TOLERANCE)))
+    runs, report_path, plot = preamp_run(tmp_path, sizing=path)
+    with failing(fails, "preamp: bias_reference_a .* is not half of tail_current_a"):
+        preamp_text(report_path, runs, plot, path)
+
+
+@pytest.mark.parametrize("key", ["gain", "gm_id_input", "gm_id_load", "output_v"])
+@pytest.mark.parametrize("offset, fails", OFFSETS)
+def test_designed_off_the_predicted_fails(tmp_path, monkeypatch, key, offset, fails):
+    monkeypatch.chdir(ROOT)
+
+    def change(body):
+        by_corner(body, "designed")["ss_hot"][key] = by_corner(body, "predicted")["ss_hot"][key] * (
+            1 + offset * DESIGNED_TOLERANCE)
+
+    path = sizing_copy(tmp_path, change)
+    runs, report_path, plot = preamp_run(tmp_path, sizing=path)
+    with failing(fails, f"preamp: {key} at ss_hot differs between designed and predicted"):
+        preamp_text(report_path, runs, plot, path)
+
+
+@pytest.mark.parametrize("key", ["gain_ratio", "bandwidth_hz_ratio", "noise_uv_ratio", "current_ratio"])
+@pytest.mark.parametrize("offset, fails", OFFSETS)
+def test_post_ratio_just_off_the_prediction(tmp_path, monkeypatch, key, offset, fails):
+    monkeypatch.chdir(ROOT)
+    runs, report_path, plot = preamp_run(tmp_path)
+    exact = post_ratio(runs, "ss_hot", key, lambda ratio: ratio * (1 + offset * POST_TOLERANCE[0]))
+    assert exact * POST_TOLERANCE[0] > POST_TOLERANCE[1]
+    with failing(fails, f"ss_hot/post.log: {key} = "):
+        preamp_text(report_path, runs, plot)
+
+
+# a gain exactly at the prediction gives a ratio of 0, where the check's absolute tolerance holds
+@pytest.mark.parametrize("offset, fails", [(1.1, True), (0.9, False)])
+def test_post_ratio_near_zero_is_held_absolutely(tmp_path, monkeypatch, offset, fails):
+    monkeypatch.chdir(ROOT)
+    runs, report_path, plot = preamp_run(tmp_path, factors={"ss_hot": {"gain": 1.0}})
+    assert post_ratio(runs, "ss_hot", "gain_ratio", lambda ratio: ratio + offset * POST_TOLERANCE[1]) == 0
+    with failing(fails, "ss_hot/post.log: gain_ratio = "):
+        preamp_text(report_path, runs, plot)
+
+
+def ktc_of(sizing):
+    capacitance = sizing["switches"]["predicted"]["capacitance_ff"]
+    matrix = [[capacitance["c_xx"], -capacitance["c_xy"]], [-capacitance["c_xy"], capacitance["c_yy"]]]
+    return noisebench.ktc(matrix, sizing["specification"]["temp_c"])
+
+
+@pytest.mark.parametrize("offset, fails", OFFSETS)
+def test_ktc_off_the_capacitance_fails(tmp_path, monkeypatch, offset, fails):
+    monkeypatch.chdir(ROOT)
+    path = sizing_copy(tmp_path, lambda body: body["switches"]["predicted"].update(
+        ktc_uv=ktc_of(body) * (1 + offset * CHECK_TOLERANCE)))
+    runs, report_path = switch_run(tmp_path)
+    with failing(fails, "switches.predicted: ktc_uv .* is not the kT/C of capacitance_ff"):
+        switch_text(report_path, runs, path)
+
+
+@pytest.mark.parametrize("temp_c", [None, "27", 85.0])
+def test_ktc_at_another_temperature_fails(tmp_path, monkeypatch, temp_c):
+    monkeypatch.chdir(ROOT)
+
+    def change(body):
+        body["switches"]["predicted"]["ktc_uv"] = ktc_of(body)
+        if temp_c is None:
+            del body["specification"]["temp_c"]
+        else:
+            body["specification"]["temp_c"] = temp_c
+
+    runs, report_path = switch_run(tmp_path)
+    with failing(True, f"is not the kT/C of capacitance_ff at the specification's temperature {temp_c}"):
+        switch_text(report_path, runs, sizing_copy(tmp_path, change))
+
+
+GARBLED = "a garbled figure ends in a traceback, not in a one-line DatasheetError"
+
+
+@pytest.mark.parametrize("field, change", [
+    pytest.param("duty", lambda body: body["preamp"]["budgets"].update(duty="0.26"),
+                 marks=pytest.mark.xfail(strict=True, raises=TypeError, reason=GARBLED)),
+    pytest.param("wire_ff", lambda body: body["preamp"]["network"]["design"].update(wire_ff="25.93"),
+                 marks=pytest.mark.xfail(strict=True, raises=TypeError, reason=GARBLED)),
+    pytest.param("tail_current_a", lambda body: body["preamp"].update(tail_current_a="4.97584e-07"),
+                 marks=pytest.mark.xfail(strict=True, raises=TypeError, reason=GARBLED)),
+    pytest.param("gm_id_load", lambda body: by_corner(body, "designed")["ss_hot"].update(gm_id_load="7.87369"),
+                 marks=pytest.mark.xfail(strict=True, raises=ValueError, reason=GARBLED)),
+    pytest.param("ktc_uv", lambda body: body["switches"]["predicted"].update(ktc_uv="39.8494"),
+                 marks=pytest.mark.xfail(strict=True, raises=TypeError, reason=GARBLED)),
+])
+def test_garbled_checked_figure_fails(tmp_path, monkeypatch, field, change):
+    monkeypatch.chdir(ROOT)
+    path = sizing_copy(tmp_path, change)
+    with failing(True, field):
+        if field == "ktc_uv":
+            runs, report_path = switch_run(tmp_path)
+            switch_text(report_path, runs, path)
+        else:
+            runs, report_path, plot = preamp_run(tmp_path, sizing=path)
+            preamp_text(report_path, runs, plot, path)
+
+
+def test_garbled_deck_sha_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    runs, report_path, plot = preamp_run(tmp_path)
+    body = json.loads(report_path.read_text())
+    body["inputs"]["benches/sar_core/preamp.sp"] = "not a sha256"
+    report_path.write_text(json.dumps(body))
+    with failing(True, "preamp.sp: sha256 [0-9a-f]{12}, the run read not a sha256 "):
+        preamp_text(report_path, runs, plot)

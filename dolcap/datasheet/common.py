@@ -121,24 +121,49 @@ def read_values(path):
     return values
 
 
+def read_toml(path):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError:
+        raise DatasheetError(f"{path}: file not found") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path}: not TOML ({error})") from None
+
+
 def read_limits(config):
     """Every [[spec]] row of a signoff configuration and of the limits it includes, by name."""
     rows = {}
     paths = [pathlib.Path(config)]
     while paths:
         path = paths.pop()
-        try:
-            with open(path, "rb") as handle:
-                body = tomllib.load(handle)
-        except FileNotFoundError:
-            raise DatasheetError(f"{path}: file not found") from None
-        except tomllib.TOMLDecodeError as error:
-            raise DatasheetError(f"{path}: not TOML ({error})") from None
+        body = read_toml(path)
         if "include" in body:
             paths.append(pathlib.Path(body["include"]))
         for row in body.get("spec", []):
             rows.setdefault(row.get("name"), row)
     return rows
+
+
+def spec_bound(limits, config, row, bound):
+    """The min or max of a [[spec]] row from read_limits, which must be a number."""
+    figure = limits.get(row, {}).get(bound)
+    if isinstance(figure, bool) or not isinstance(figure, (int, float)) or not math.isfinite(figure):
+        raise DatasheetError(f"{config}: no [[spec]] row {row} with a {bound}")
+    return figure
+
+
+def read_tolerances(path, keys, section="sar_core"):
+    """The tolerances of keys in one section of a tolerances file, as fractions of the simulated figure."""
+    body = read_toml(path)
+    tolerances = body.get(section) if isinstance(body.get(section), dict) else {}
+    found = {}
+    for key in keys:
+        figure = tolerances.get(key)
+        if isinstance(figure, bool) or not isinstance(figure, (int, float)) or not 0 < figure < math.inf:
+            raise DatasheetError(f"{path}: no [{section}] {key} as a positive number")
+        found[key] = figure
+    return found
 
 
 def listing(items):

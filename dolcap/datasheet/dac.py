@@ -1,19 +1,23 @@
 import json
 import pathlib
 
-from dolcap import capdac, kit, linearity, sar
+from dolcap import capdac, kit, linearity, preampbench, sar
 from dolcap.datasheet.common import (COMMAND, DatasheetError, carry, digest, figure_path, named_signoff, named_sizing,
-                                     read_parasitics, read_report, read_sizing, report_figure, report_input, table)
+                                     read_limits, read_parasitics, read_report, read_sizing, read_tolerances,
+                                     report_figure, report_input, spec_bound, table)
 from dolcap.extracted import Extraction, unit_figures
 from dolcap.unitcell import UnitCell
 
 
 def dac_section(sizing_path, extracted_path, report_path, runs="build/signoff/sar_core/spec/dnl",
                 figures_folder="doc/figures", untrimmed="designs/sar_core/dnl_untrimmed.json", facts=None,
-                parasitics_path=sar.PARASITICS):
+                parasitics_path=sar.PARASITICS, config="signoff/sar_core.toml",
+                tolerances_path=preampbench.TOLERANCES):
     facts = facts or kit.load()
     sizing = read_sizing(sizing_path)
     report = read_report(report_path)
+    limit = spec_bound(read_limits(config), config, "dnl_yield", "min")
+    allowed = read_tolerances(tolerances_path, ("dnl_sigma_lsb", "sub_dac_weight"))
     figures = unit_figures(Extraction(extracted_path, capdac.combined_law(facts)))
     unit, predicted, caveat = sizing["unit"], sizing["predicted"], sizing["ngspice_law_caveat"]
     spec = sizing["specification"]
@@ -62,7 +66,7 @@ def dac_section(sizing_path, extracted_path, report_path, runs="build/signoff/sa
     per_ff = 63 / figures["unit_main_ff"] / (64 + 1 / figures["unit_main_ff"])
     sigma_error = (measured["main_carry_sigma_lsb"] / alone["dnl_sigma_main_carry_lsb"] - 1) * 100
     weight_error = (measured["sub_dac_weight"] / alone["sub_dac_weight"] - 1) * 100
-    verdict = "meets" if yield_figure >= 0.9 else "misses"
+    verdict = "meets" if yield_figure >= limit else "misses"
     bridge = sizing["bridge"]
     earlier_run = (f"``{earlier['run']['command']}`` on commit {earlier['run']['commit']}, signoff "
                    f"{earlier['run']['signoff']}, outside CI, kept in designs/sar_core/dnl_untrimmed.json")
@@ -217,15 +221,17 @@ def dac_section(sizing_path, extracted_path, report_path, runs="build/signoff/sa
              f"{measured['main_carry_sigma_lsb']:.3f}", "LSB"],
             ["sub-DAC weight", f"{before_alone['sub_dac_weight']:.6f}", f"{earlier['sub_dac_weight']:.6f}",
              f"{alone['sub_dac_weight']:.6f}", f"{measured['sub_dac_weight']:.6f}", ""],
-            ["DNL yield (limit 0.9)", before_alone["dnl_yield"], earlier["dnl_yield"], alone["dnl_yield"],
+            [f"DNL yield (limit {limit:g})", before_alone["dnl_yield"], earlier["dnl_yield"], alone["dnl_yield"],
              round(yield_figure, 4), ""],
             ["largest abs(INL), mean (stretch 1.0)", "", f"{earlier['inl_mean_lsb']:.3f}", "",
              f"{measured['inl_mean_lsb']:.3f}", "LSB"],
         ]),
-        f"The DNL yield of the trimmed design {verdict} the limit of 0.9. An ideal sub-DAC weighs",
+        f"The DNL yield of the trimmed design {verdict} the limit of {limit:g}. An ideal sub-DAC weighs",
         f"1/64 = {1 / 64:.6f} of a main unit. The measured sigma at the main carry is {sigma_error:+.1f} % from",
-        f"the prediction, against the 30 % of dnl_sigma_lsb in the tolerances, and the measured sub-DAC",
-        f"weight is {weight_error:+.3f} % from it, against the 2 % of sub_dac_weight.",
+        f"the prediction, against the {allowed['dnl_sigma_lsb'] * 100:g} % of dnl_sigma_lsb in the tolerances, "
+        "and the measured sub-DAC",
+        f"weight is {weight_error:+.3f} % from it, against the {allowed['sub_dac_weight'] * 100:g} % of "
+        "sub_dac_weight.",
         "",
         f"Sample {measured['worst_sample']} of the trimmed design has the largest abs(DNL), "
         f"{measured['worst_dnl_lsb']:.3f} LSB.",
