@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CELLS := sar_dac sar_switches sar_preamp
 export PDK_ROOT PDK
 
-.PHONY: all size tables views extract parasitics check check-layout test signoff datasheet clean
+.PHONY: all size tables switch-tables table-widths views extract parasitics check check-layout test signoff datasheet clean
 
 all: size views signoff datasheet
 
@@ -19,14 +19,24 @@ $(VENV)/.done: pyproject.toml
 	touch $@
 
 # size, draw, extract and read the parasitics again until the bridge trim settles (at most 3 passes)
-size: $(VENV)/.done
+size: $(VENV)/.done tables
 	$(DOLCAP) settle sar
 
-# gm/ID tables and the switches' off current and on-resistance at every corner, committed; not
-# part of all or test
-tables: $(VENV)/.done
-	$(DOLCAP) switch-tables
+# gm/ID tables at the widths of tables/widths.json, every corner, swept into build/tables
+TABLES := build/tables/.done
+tables: $(TABLES)
+
+$(TABLES): $(VENV)/.done tables/widths.json
 	$(DOLCAP) tables
+	touch $@
+
+# committed, and part of neither all nor test: the switches' off current and on-resistance, and the
+# gm/ID tables' widths, which probe every pair of neighbouring tables at every corner
+switch-tables: $(VENV)/.done
+	$(DOLCAP) switch-tables
+
+table-widths: $(VENV)/.done
+	$(DOLCAP) table-widths
 
 # views from the committed sizing, so that a patched writer reaches every view
 views: $(VENV)/.done
@@ -46,7 +56,7 @@ extract: $(VENV)/.done
 parasitics: extract
 	$(DOLCAP) parasitics sar
 
-check: $(VENV)/.done
+check: $(VENV)/.done $(TABLES)
 	$(VENV)/bin/python -m pytest -q
 
 check-layout: $(VENV)/.done
@@ -56,7 +66,8 @@ signoff: $(VENV)/.done
 	signoff run signoff/sar_core.toml
 	signoff run signoff/sram8t.toml
 
-datasheet: extract
+datasheet: extract $(TABLES)
+	$(DOLCAP) gmid-figure
 	$(DOLCAP) datasheet sar
 
 test: views extract check signoff

@@ -83,12 +83,30 @@ class NgspiceModel:
         return float(curve["cgg"][-1] / 8.0)
 
     def width_at(self, corner, kind, l, gm_id, current):
-        curve = self.sweep(corner, [(kind, 1.0, l)])[0]
-        ratio = curve["gm"] / np.exp(curve["log_id"])
-        above = np.nonzero(ratio <= gm_id)[0]
-        if not len(above):
-            raise optimise.OptimiseError(f"{kind} L = {l:g} um at {corner['name']}: gm/ID never falls to {gm_id:g} /V")
-        return current / math.exp(curve["log_id"][above[0]])
+        """Narrowest finger on the grid whose gm/ID, swept at its own width, reaches gm_id: bin by bin from
+        the narrowest, then a bisection over the grid inside the bin, so that the sweeps are reused."""
+        def ratio(step):
+            try:
+                return self.devices(corner, [(kind, step * gmid.GRID, l, current)])[0]["gm"] / current
+            except optimise.OptimiseError:
+                # a current past the strong end of the sweep is far below any gm/ID target
+                if math.log(current) > self.sweep(corner, [(kind, step * gmid.GRID, l)])[0]["log_id"][-1]:
+                    return -math.inf
+                raise
+
+        for index, (bottom, top) in enumerate(gmid.bins(kind, self.library)):
+            low = round(bottom / gmid.GRID) + (index > 0)
+            high = round(top / gmid.GRID)
+            if ratio(high) < gm_id:
+                continue
+            if ratio(low) >= gm_id:
+                return low * gmid.GRID
+            while high - low > 1:
+                middle = (low + high) // 2
+                low, high = (middle, high) if ratio(middle) < gm_id else (low, middle)
+            return high * gmid.GRID
+        raise optimise.OptimiseError(f"{kind} L = {l:g} um at {corner['name']}: gm/ID stays under {gm_id:g} /V at "
+                                     f"{current:.3g} A up to W = {gmid.SEARCHED[1]:g} um")
 
 
 def run(sizing_path="designs/sar_core/sizing.json", out=OUT, folder="build/benchmark"):

@@ -83,7 +83,12 @@ def main(argv=None):
     commands.add_parser("switch-tables", help="sweep the switches' off current and on-resistance at every corner")
     benchmark = commands.add_parser("benchmark", help="size the preamplifier once on the tables and once on ngspice")
     benchmark.add_argument("block", choices=["preamp"])
-    commands.add_parser("tables", help="sweep gm/ID of the 3.3 V nfet and pfet at every corner and plot it")
+    tables = commands.add_parser("tables", help="sweep the gm/ID tables of the 3.3 V nfet and pfet at every corner")
+    tables.add_argument("--out", default=gmid.FOLDER)
+    tables.add_argument("--jobs", type=int, help="ngspice runs at a time (default: every core)")
+    commands.add_parser("gmid-figure", help="plot the W = 1 um gm/ID tables into doc/figures/gmid.png")
+    widths = commands.add_parser("table-widths", help="choose the gm/ID tables' widths, probing between them")
+    widths.add_argument("--jobs", type=int, help="ngspice runs at a time (default: every core)")
     bench = commands.add_parser("bench", help="a command bench run by signoff for each corner and sample")
     bench.add_argument("name", choices=["dnl", "noise"])
     arguments = parser.parse_args(argv)
@@ -140,8 +145,14 @@ def main(argv=None):
             for path in switchtables.write():
                 print(path)
         elif arguments.command == "tables":
-            for path in gmid.write():
-                print(path)
+            written = gmid.write(arguments.out, workers=arguments.jobs)
+            print(f"{len(written)} tables -> {arguments.out}")
+        elif arguments.command == "gmid-figure":
+            print(gmid.plot({kind: gmid.read(kind) for kind in gmid.KINDS}))
+        elif arguments.command == "table-widths":
+            from dolcap import tablewidths
+            path, body = tablewidths.run(workers=arguments.jobs)
+            print(", ".join(f"{kind} {len(body[kind]['widths'])} widths" for kind in gmid.KINDS) + f" -> {path}")
         elif arguments.command == "netlist":
             print(xschem.export_netlist(arguments.schematic, arguments.out))
         else:

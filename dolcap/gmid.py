@@ -1,22 +1,33 @@
+import concurrent.futures
+import json
 import math
 import os
 import pathlib
 import re
 import subprocess
 
-
 from dolcap import switches
 from dolcap.switchtables import LIMITS, TableError, corners, read_table, write_table
 
 KINDS = ("nfet", "pfet")
-TABLES = {"nfet": "tables/gmid_nfet.csv", "pfet": "tables/gmid_pfet.csv"}
+FOLDER = "build/tables"
+WIDTHS_FILE = "tables/widths.json"
 FIGURE = "doc/figures/gmid.png"
 COMMAND = "dolcap tables"
+WIDTHS_COMMAND = "dolcap table-widths"
 LENGTHS = (0.5, 1.0, 2.0, 4.0, 8.0)
 W_REF = 1.0
-# further widths, each in a table of its own, so that a drawn finger is read between two sweeps
-WIDTHS = (0.42, 1.0, 2.5, 5.0)
+# narrowest and widest finger that the sizing reads
+SEARCHED = (0.42, 5.0)
+GRID = 0.005
 STEP = 0.01
+# ngspice was seen to drop every point of a DC sweep but the last when a deck saved about 1500 device
+# vectors, so a deck holds at most this many fingers (320 vectors)
+CHUNK = 40
+# the interpolation's stated tolerances (a fraction, VGS in V) and the densities (A/um) it is held at
+TOLERANCES = {"gm": 0.015, "gds": 0.07, "cgg": 0.015, "cgd": 0.005, "vgs": 0.008}
+DENSITIES = (1e-9, 3e-9, 1e-8, 3e-8, 1e-7, 3e-7, 1e-6)
+SHORTEST = 0.02
 FIELDS = ("corner", "l_um", "vgs_v", "vds_v", "id_a_um", "gm_s_um", "gds_s_um", "cgg_f_um", "cgd_f_um")
 QUANTITIES = ("id", "gm", "gds", "cgg", "cgd", "cgso", "cgdo", "cgbo")
 PLOTTED = ("tt", "ss_cold", "ff_hot")
@@ -41,15 +52,84 @@ def steps(corner):
     return math.ceil(corner["vdd"] / STEP - 1e-9)
 
 
-def table_path(kind, width):
-    if abs(width - W_REF) < 1e-9:
-        return TABLES[kind]
-    return f"tables/gmid_{kind}_w{f'{width:g}'.replace('.', 'p')}.csv"
+def table_path(kind, width, folder=FOLDER):
+    return f"{folder}/gmid_{kind}_w{f'{width:g}'.replace('.', 'p')}.csv"
 
 
-def swept(lengths, width=W_REF):
-    """The devices of one table deck, in instance order: an nfet and a pfet at each length."""
-    return [(kind, width, l) for l in lengths for kind in KINDS]
+def model_bins(kind, library_path=None):
+    """Width edges (um) of the device's .model bins, read from the files that the library's tt section
+    includes: the model named in the device's subcircuit, and the wmin and wmax of each of its bins."""
+    path = pathlib.Path(library_path or library())
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise TableError(f"{path}: file not found") from None
+    start = next((index for index, text in enumerate(lines) if re.fullmatch(r"\.lib\s+tt\s*", text.strip())), None)
+    if start is None:
+        raise TableError(f"{path}: no '.lib tt' section")
+    includes = []
+    for text in lines[start + 1:]:
+        if re.match(r"\.endl\b", text.strip()):
+            break
+        found = re.match(r"\.include\s+[\"']?([^\"'\s]+)", text.strip())
+        if found:
+            includes.append(path.parent / found.group(1))
+
+    subckt = switches.MODELS[kind]
+    for include in includes:
+        text = include.read_text(errors="replace") if include.is_file() else ""
+        body = re.search(rf"^\.subckt\s+{re.escape(subckt)}\s.*?^\.ends\b", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+        if body:
+            break
+    else:
+        raise TableError(f"{path}: no '.subckt {subckt}' in the files of its tt section")
+    card = re.search(rf"^M{re.escape(subckt)}\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)", body.group(0), re.MULTILINE | re.IGNORECASE)
+    if not card:
+        raise TableError(f"{include}: {subckt} has no transistor line")
+    model = card.group(1)
+
+    edges = set()
+    for block in re.finditer(rf"^\.model\s+{re.escape(model)}\.\d+\s+\w+(.*?)(?=^\.model\b|^\.ends\b)", body.group(0),
+                             re.MULTILINE | re.DOTALL | re.IGNORECASE):
+        values = dict(re.findall(r"\b(wmin|wmax)\s*=\s*(\S+)", block.group(1), re.IGNORECASE))
+        try:
+            edges |= {round(float(values[key]) * 1e6, 6) for key in ("wmin", "wmax")}
+        except (KeyError, ValueError):
+            raise TableError(f"{include}: a bin of {model} has no numeric wmin and wmax") from None
+    if not edges:
+        raise TableError(f"{include}: no '.model {model}.N' bins in {subckt}")
+    return sorted(edges)
+
+
+def bins(kind, library_path=None, searched=SEARCHED, edges=None):
+    """The model bins that the searched widths cross, as (narrowest, widest) pairs in um."""
+    edges = edges if edges is not None else model_bins(kind, library_path)
+    low, high = searched
+    if not edges[0] <= low < high <= edges[-1]:
+        raise TableError(f"{kind}: the searched {low:g} to {high:g} um leave the models' {edges[0]:g} to {edges[-1]:g} um")
+    inner = [edge for edge in edges if low < edge < high]
+    points = [low, *inner, high]
+    return list(zip(points, points[1:]))
+
+
+def in_bin(width, span, first):
+    """ngspice was seen to compute a finger on a bin edge, and up to 0.5 nm above it, with the lower bin's
+    parameters, so a bin holds its top edge and, but for the first, not its bottom."""
+    low, high = span
+    above = width >= low * (1 - 1e-9) if first else width > low * (1 + 1e-9)
+    return above and width <= high * (1 + 1e-9)
+
+
+def bin_of(width, spans):
+    for index, span in enumerate(spans):
+        if in_bin(width, span, index == 0):
+            return span
+    return None
+
+
+def ends(spans):
+    """The two tables of every bin: its bottom (one grid step above the edge but in the first bin) and top."""
+    return [(low if index == 0 else round(low + GRID, 6), high) for index, (low, high) in enumerate(spans)]
 
 
 def sweep_deck(corner, library_path, devices, title):
@@ -72,11 +152,6 @@ def sweep_deck(corner, library_path, devices, title):
               "save " + " ".join(names), f"dc vgate 0 {vdd:.6g} {vdd / count:.9g}",
               "wrdata sweep.txt " + " ".join(names), "quit", ".endc", ".end", ""]
     return "\n".join(lines), names
-
-
-def deck(corner, lengths, library_path, width=W_REF):
-    return sweep_deck(corner, library_path, swept(lengths, width),
-                      f"gm/ID sweep of the 3.3 V nfet and pfet at {corner['name']}")
 
 
 def parse(log, data, names, corner, source):
@@ -111,26 +186,53 @@ def parse(log, data, names, corner, source):
     return columns
 
 
-def rows_of(columns, corner, lengths, width=W_REF):
-    """Per-um figures of every instance, with the gate and drain capacitances as their totals."""
+def rows_of(columns, corner, devices):
+    """Per-um figures of every finger, keyed by (kind, width), with the gate and drain capacitances as totals."""
     vdd, count = corner["vdd"], steps(corner)
-    tables = {kind: [] for kind in KINDS}
-    for index, (kind, _, l) in enumerate(swept(lengths, width), start=1):
+    tables = {}
+    for index, (kind, width, l) in enumerate(devices, start=1):
         series = {quantity: columns[vector(kind, index, quantity).lower()] for quantity in QUANTITIES}
+        if not abs(series["id"][-1]) > 100 * abs(series["id"][0]):
+            raise TableError(f"{kind} W = {width:g} um L = {l:g} um at {corner['name']}: the current does not rise "
+                             f"through the sweep ({abs(series['id'][0]):.3g} to {abs(series['id'][-1]):.3g} A)")
+        rows = tables.setdefault((kind, width), [])
         for step in range(count + 1):
             point = {quantity: series[quantity][step] for quantity in QUANTITIES}
 
             # the model's cgg and cgd leave out the overlaps, and its cgd is the transcapacitance dQg/dVd
             gate = point["cgg"] + point["cgso"] + point["cgdo"] + point["cgbo"]
             drain = point["cgdo"] - point["cgd"]
-            tables[kind].append({
+            rows.append({
                 "corner": corner["name"], "l_um": float(l), "vgs_v": round(vdd * step / count, 6),
                 "vds_v": vdd / 2, "id_a_um": abs(point["id"]) / width, "gm_s_um": abs(point["gm"]) / width,
                 "gds_s_um": abs(point["gds"]) / width, "cgg_f_um": gate / width, "cgd_f_um": drain / width})
     return tables
 
 
-def sweep(folder="build/gmid", lengths=LENGTHS, only=None, pdk_root=None, pdk=None, limits=LIMITS, width=W_REF):
+def run_deck(run, corner, library_path, devices):
+    run.mkdir(parents=True, exist_ok=True)
+    (run / "sweep.txt").unlink(missing_ok=True)
+    text, names = sweep_deck(corner, library_path, devices,
+                             f"gm/ID sweep of the 3.3 V nfet and pfet at {corner['name']}")
+    (run / "gmid.sp").write_text(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", "gmid.sp"], cwd=run, capture_output=True, text=True, timeout=600)
+    except FileNotFoundError:
+        raise TableError("ngspice: not found") from None
+    except subprocess.TimeoutExpired:
+        raise TableError(f"{run / 'gmid.sp'}: ngspice did not finish in 600 s") from None
+    log = result.stdout + result.stderr
+    (run / "gmid.log").write_text(log)
+    if result.returncode:
+        raise TableError(f"{run / 'gmid.log'}: ngspice exit {result.returncode}")
+    data = (run / "sweep.txt").read_text() if (run / "sweep.txt").exists() else None
+    return rows_of(parse(log, data, names, corner, run / "gmid.log"), corner, devices)
+
+
+def sweep(folder="build/gmid", widths=None, lengths=LENGTHS, only=None, pdk_root=None, pdk=None, limits=LIMITS,
+          workers=None):
+    """Tables of every finger in widths ({kind: [um]}, default one finger of each kind at W_REF), keyed by
+    (kind, width), each at every length and corner; CHUNK fingers a deck, one run folder a deck."""
     library_path = library(pdk_root, pdk)
     chosen = corners(limits)
     if only is not None:
@@ -139,32 +241,30 @@ def sweep(folder="build/gmid", lengths=LENGTHS, only=None, pdk_root=None, pdk=No
         if unknown:
             raise TableError(f"{limits}: no corner '{unknown[0]}'")
         chosen = [corner for corner in chosen if corner["name"] in only]
+    widths = widths or {kind: [W_REF] for kind in KINDS}
+    devices = [(kind, float(width), float(l)) for kind in KINDS for width in widths.get(kind, ()) for l in lengths]
+    jobs = [(corner, index, devices[index:index + CHUNK]) for corner in chosen for index in range(0, len(devices), CHUNK)]
 
-    tables = {kind: [] for kind in KINDS}
-    for corner in chosen:
-        run = pathlib.Path(folder) / f"w{width:g}" / corner["name"]
-        run.mkdir(parents=True, exist_ok=True)
-        (run / "sweep.txt").unlink(missing_ok=True)
-        text, names = deck(corner, lengths, library_path, width)
-        (run / "gmid.sp").write_text(text)
-        result = subprocess.run(["ngspice", "-b", "gmid.sp"], cwd=run, capture_output=True, text=True, timeout=600)
-        log = result.stdout + result.stderr
-        (run / "gmid.log").write_text(log)
-        if result.returncode:
-            raise TableError(f"{run / 'gmid.log'}: ngspice exit {result.returncode}")
-        data = (run / "sweep.txt").read_text() if (run / "sweep.txt").exists() else None
-        columns = parse(log, data, names, corner, run / "gmid.log")
-        for kind, rows in rows_of(columns, corner, lengths, width).items():
-            tables[kind] += rows
+    def job(entry):
+        corner, index, part = entry
+        return corner, run_deck(pathlib.Path(folder) / corner["name"] / f"deck{index // CHUNK}", corner,
+                                library_path, part)
+
+    tables = {}
+    with concurrent.futures.ThreadPoolExecutor(workers or os.cpu_count() or 1) as pool:
+        for corner, part in pool.map(job, jobs):
+            for key, rows in part.items():
+                tables.setdefault(key, []).extend(rows)
     return tables
 
 
-def note(kind, width=W_REF):
+def note(kind, width, span):
     model = switches.MODELS[kind]
     signs = " Every figure is a magnitude, and vgs_v and vds_v are abs(VGS) and abs(VDS)." if kind == "pfet" else ""
     return (f"{model} (libs.tech/combined, each corner of {LIMITS} at its process and temperature), one finger of "
             f"W = {width:g} um and nf = 1, VSB = 0, VDS = VDD/2, VGS from 0 to VDD in {STEP * 1000:g} mV steps. "
-            f"Figures are per um of width at W = {width:g} um only, because the models are binned by width. "
+            f"Figures are per um of width at W = {width:g} um only, which the models compute with their bin from "
+            f"{span[0]:g} to {span[1]:g} um. "
             f"id is the channel current, cgg the whole gate capacitance (intrinsic cgg plus the cgso, cgdo and "
             f"cgbo overlaps) and cgd the gate-drain capacitance (cgdo minus the model's transcapacitance dQg/dVd). "
             f"Source and drain areas are left at zero, and junction capacitance and leakage are not included."
@@ -172,9 +272,9 @@ def note(kind, width=W_REF):
 
 
 def read(kind, path=None):
-    if kind not in TABLES:
+    if kind not in KINDS:
         raise TableError(f"device '{kind}': no gm/ID table, only {', '.join(KINDS)}")
-    path = pathlib.Path(path or TABLES[kind])
+    path = pathlib.Path(path or table_path(kind, W_REF))
     rows = read_table(path, FIELDS, exact=True)
     if not rows:
         raise TableError(f"{path}: no rows")
@@ -255,19 +355,61 @@ def plot(tables, path=FIGURE):
     return path
 
 
-def write(folder="build/gmid", paths=None, figure=FIGURE, pdk_root=None, pdk=None, limits=LIMITS, widths=WIDTHS):
+def write(folder=FOLDER, widths_file=WIDTHS_FILE, runs="build/gmid", pdk_root=None, pdk=None, limits=LIMITS,
+          workers=None):
+    """Every table that widths_file names, swept at every corner into folder."""
+    chosen = widths(widths_file, library(pdk_root, pdk))
+    tables = sweep(runs, widths=chosen, pdk_root=pdk_root, pdk=pdk, limits=limits, workers=workers)
     written = []
-    for width in widths:
-        paths_here = paths if paths and abs(width - W_REF) < 1e-9 else {kind: table_path(kind, width) for kind in KINDS}
-        tables = sweep(folder, pdk_root=pdk_root, pdk=pdk, limits=limits, width=width)
-        for kind in KINDS:
-            write_table(paths_here[kind], FIELDS, tables[kind], note(kind, width), command=COMMAND)
-            written.append(paths_here[kind])
-    reference = paths or TABLES
-    plot({kind: read(kind, reference[kind]) for kind in KINDS}, figure)
-    return written + [figure]
+    for kind in KINDS:
+        spans = bins(kind, library(pdk_root, pdk))
+        for width in chosen[kind]:
+            path = table_path(kind, width, folder)
+            write_table(path, FIELDS, tables[(kind, width)], note(kind, width, bin_of(width, spans)), command=COMMAND)
+            written.append(path)
+    return written
 
 
-def read_all(widths=WIDTHS):
-    """Every table, keyed by device type and width."""
-    return {(kind, width): read(kind, table_path(kind, width)) for kind in KINDS for width in widths}
+def read_all(folder=FOLDER, widths_file=WIDTHS_FILE):
+    """Every table that widths_file names, keyed by device type and width."""
+    chosen = widths(widths_file)
+    tables = {}
+    for kind in KINDS:
+        for width in chosen[kind]:
+            path = table_path(kind, width, folder)
+            if not pathlib.Path(path).is_file():
+                raise TableError(f"{path}: file not found (run make tables)")
+            tables[(kind, width)] = read(kind, path)
+    return tables
+
+
+def widths(path=WIDTHS_FILE, library_path=None):
+    """Table widths of each device from widths_file, whose bins must still be the models' own."""
+    path = pathlib.Path(path)
+    try:
+        body = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise TableError(f"{path}: file not found (run {WIDTHS_COMMAND})") from None
+    except json.JSONDecodeError as error:
+        raise TableError(f"{path}: not JSON ({error.msg})") from None
+    chosen = {}
+    for kind in KINDS:
+        entry = body.get(kind)
+        if not isinstance(entry, dict) or not isinstance(entry.get("widths"), list) or "bins" not in entry:
+            raise TableError(f"{path}: no {kind} widths and bins")
+        spans = bins(kind, library_path)
+        if [list(span) for span in spans] != entry["bins"]:
+            raise TableError(f"{path}: {kind} bins {entry['bins']} are not the models' {[list(span) for span in spans]} "
+                             f"(run {WIDTHS_COMMAND})")
+        values = entry["widths"]
+        if not all(isinstance(value, (int, float)) for value in values) or values != sorted(set(values)):
+            raise TableError(f"{path}: {kind} widths are not rising numbers")
+        missing = [end for pair in ends(spans) for end in pair if end not in values]
+        if missing:
+            raise TableError(f"{path}: {kind} has no table at {missing[0]:g} um, an end of a model bin")
+        strays = [value for value in values if bin_of(value, spans) is None]
+        if strays:
+            raise TableError(f"{path}: {kind} width {strays[0]:g} um is outside the searched {SEARCHED[0]:g} to "
+                             f"{SEARCHED[1]:g} um")
+        chosen[kind] = [float(value) for value in values]
+    return chosen

@@ -7,9 +7,8 @@ from scipy import optimize
 from dolcap import comparator, gmid
 
 LENGTHS = gmid.LENGTHS
-# a finger is read only between the narrowest and widest swept tables
-W_MIN = min(gmid.WIDTHS)
-W_MAX = max(gmid.WIDTHS)
+# a finger is read only inside the searched widths, from tables of its own model bin
+W_MIN, W_MAX = gmid.SEARCHED
 TAIL = {"l": 4.0, "gm_id": 10.0}
 # each side's load is three diode units and two cross-coupled units of one size, so the feedback R
 # is two thirds by construction and the side's conductance is (1 - R) / (1 + R) of the diodes alone
@@ -131,17 +130,28 @@ def worst(results, key, sense="min"):
 def search(model, corners, budgets, lengths, mim_ff_um2, start=None, network=None, step=None):
     """Least area at these lengths that holds every budget at every corner (scipy SLSQP on log sizes).
 
-    step is SLSQP's finite-difference step in log10 of each size; None keeps scipy's own.
+    step is SLSQP's finite-difference step in log10 of each size; None keeps scipy's own. A size that
+    the tables refuse during the search counts as far from every budget, and is counted in refused.
     """
     typical = [corner for corner in corners if corner["name"] == "tt"][0]
     calls = {"count": 0}
+    refused = {"count": 0, "first": None}
+
+    def refuse(error):
+        refused["count"] += 1
+        refused["first"] = refused["first"] or str(error)
 
     def unpack(x):
         return {name: 10 ** value for name, value in zip(NAMES, x)}
 
     def objective(x):
         values = unpack(x)
-        return area(lengths, values, tail_width(model, typical, values["current"]), mim_ff_um2)
+        try:
+            tail = tail_width(model, typical, values["current"])
+        except OptimiseError as error:
+            refuse(error)
+            tail = W_MAX
+        return area(lengths, values, tail, mim_ff_um2)
 
     def constraints(x):
         calls["count"] += 1
@@ -151,8 +161,8 @@ def search(model, corners, budgets, lengths, mim_ff_um2, start=None, network=Non
             try:
                 out += [value - MARGIN for value in margins(stage(model, corner, lengths, values, network),
                                                             budgets).values()]
-            except OptimiseError:
-                # a bias off the table's ends counts as far from every budget
+            except OptimiseError as error:
+                refuse(error)
                 out += [-10.0] * len(MARGINS)
         return np.array(out)
 
@@ -164,7 +174,7 @@ def search(model, corners, budgets, lengths, mim_ff_um2, start=None, network=Non
                                options={"maxiter": 200, "ftol": 1e-6, **({"eps": step} if step else {})})
     values = {name: float(value) for name, value in unpack(result.x).items()}
     return {"values": values, "area_um2": float(objective(result.x)), "feasible": holds(constraints(result.x)),
-            "evaluations": calls["count"], "message": result.message}
+            "evaluations": calls["count"], "message": result.message, "refused": refused}
 
 
 def holds(slack):
@@ -192,8 +202,11 @@ def minimum(model, corners, budgets, mim_ff_um2, lengths=LENGTHS, network=None):
     if best is None:
         binding = infeasible_constraint(model, corners, budgets, mim_ff_um2, lengths, network)
         raise OptimiseError(f"preamplifier: no size meets the {binding} budget at every corner")
+    first = next((f"L = {entry['lengths']['input']:g} and {entry['lengths']['load']:g} um: "
+                  f"{entry['refused']['first']}" for entry in tried if entry["refused"]["first"]), None)
+    refused = {"count": sum(entry["refused"]["count"] for entry in tried), "first": first}
     return {**best, "evaluations": sum(entry["evaluations"] for entry in tried), "tried": len(tried),
-            "failed": failed, "seconds": time.perf_counter() - began,
+            "failed": failed, "refused": refused, "seconds": time.perf_counter() - began,
             **report(model, corners, budgets, best, network)}
 
 
@@ -217,10 +230,16 @@ def snapped(model, corners, best):
         "tail": {"w": up(tail_width(model, typical, values["current"])), "l": TAIL["l"]},
     }
 
-    # the tail is sized from gm/ID and never read back, so its drawn finger is held to the tables here
-    if sizes["tail"]["w"] > W_MAX:
-        raise OptimiseError(f"tail nfet: W = {sizes['tail']['w']:g} um is past the widest table, {W_MAX:g} um")
+    # rounding up can carry the tail into the next bin, so it is read again at its drawn width
+    drawn = tail_gm_id(model, typical, sizes["tail"]["w"], values["current"])
+    if drawn < TAIL["gm_id"] * (1 - 1e-6):
+        raise OptimiseError(f"tail nfet: W = {sizes['tail']['w']:g} um reads a gm/ID of {drawn:.4g} /V at tt, "
+                            f"under its {TAIL['gm_id']:g} /V")
     return sizes
+
+
+def tail_gm_id(model, corner, w, current):
+    return model.device(corner, "nfet", w, TAIL["l"], current / 2)["gm"] / (current / 2)
 
 
 def report(model, corners, budgets, best, network=None):
@@ -270,20 +289,26 @@ def infeasible_constraint(model, corners, budgets, mim_ff_um2, lengths, network=
 
 
 class TableModel:
-    """Device figures interpolated from the gm/ID tables at a given current: by ID/W along each curve,
-    then in log W between the two swept widths around the device's own.
+    """Device figures interpolated from the gm/ID tables at a given current: by ID/W along each curve (gm and
+    gds in log), then in 1/W between the two tables of the device's own model bin around its width.
 
-    A finger is read only where it was swept. A width outside the narrowest and widest tables, a
-    length without a table, or a current density beyond the ends of a curve is refused, because the
-    models are binned by width and length, so the nearest table is no stand-in.
+    A finger is read only where it was swept. A width outside the searched widths, a width whose bin has
+    no table on one side of it, a length without a table, or a current density beyond the ends of a curve
+    is refused, because the models are binned by width and length, so a table of another bin is no
+    stand-in. spans holds each device's bins ({kind: [(narrowest, widest)]}), read from the models if None.
     """
 
-    def __init__(self, tables):
+    LOGARITHMIC = ("gm_s_um", "gds_s_um")
+    LINEAR = ("cgg_f_um", "cgd_f_um", "vgs_v")
+
+    def __init__(self, tables, spans=None):
         self.curves = {}
         for key, rows in tables.items():
             kind, width = key if isinstance(key, tuple) else (key, gmid.W_REF)
             for row in rows:
                 self.curves.setdefault((kind, row["corner"], row["l_um"], float(width)), []).append(row)
+        kinds = sorted({kind for kind, *_ in self.curves})
+        self.spans = spans if spans is not None else {kind: gmid.bins(kind) for kind in kinds}
         for key, rows in self.curves.items():
             rows.sort(key=lambda row: row["vgs_v"])
             current = np.array([row["id_a_um"] for row in rows])
@@ -293,8 +318,8 @@ class TableModel:
             kept = rows[start:]
             self.curves[key] = {
                 "log_id": np.log([row["id_a_um"] for row in kept]),
-                **{name: np.array([row[name] for row in kept])
-                   for name in ("vgs_v", "gm_s_um", "gds_s_um", "cgg_f_um", "cgd_f_um")},
+                **{name: np.log(np.maximum([row[name] for row in kept], 1e-300)) for name in self.LOGARITHMIC},
+                **{name: np.array([row[name] for row in kept]) for name in self.LINEAR},
             }
 
     def widths(self, corner, kind, l):
@@ -320,26 +345,43 @@ class TableModel:
             raise OptimiseError(f"{kind} W = {drawn or width:g} um L = {l:g} um at {corner['name']}: ID/W "
                                 f"{density:.3g} A/um is outside the table's {math.exp(curve['log_id'][0]):.3g} to "
                                 f"{math.exp(curve['log_id'][-1]):.3g} A/um (W = {width:g} um)")
-        return {name: float(np.interp(level, curve["log_id"], curve[name]))
-                for name in ("gm_s_um", "gds_s_um", "cgg_f_um", "cgd_f_um", "vgs_v")}
+        figures = {name: float(np.interp(level, curve["log_id"], curve[name])) for name in self.LINEAR}
+        figures.update({name: math.exp(np.interp(level, curve["log_id"], curve[name])) for name in self.LOGARITHMIC})
+        return figures
+
+    def span(self, kind, w):
+        """The model bin of a finger, or a refusal where it lies outside the searched widths."""
+        spans = self.spans.get(kind)
+        found = gmid.bin_of(w, spans) if spans else None
+        if found is None:
+            low, high = (spans[0][0], spans[-1][1]) if spans else (W_MIN, W_MAX)
+            raise OptimiseError(f"{kind} W = {w:g} um: width outside the searched {low:g} to {high:g} um")
+        return found
+
+    def bracket(self, corner, kind, w, l):
+        """The two tables of the finger's own bin on either side of it (one, where it sits on a table)."""
+        span = self.span(kind, w)
+        first = span == self.spans[kind][0]
+        own = [width for width in self.widths(corner, kind, l) if gmid.in_bin(width, span, first)]
+        below = [width for width in own if width <= w * (1 + 1e-9)]
+        above = [width for width in own if width >= w * (1 - 1e-9)]
+        if not below or not above:
+            side = "below" if not below else "above"
+            raise OptimiseError(f"{kind} W = {w:g} um L = {l:g} um at {corner['name']}: no table of its model bin "
+                                f"({span[0]:g} to {span[1]:g} um) {side} it, and a table of another bin is no stand-in")
+        return max(below), min(above)
 
     def device(self, corner, kind, w, l, current):
-        widths = self.widths(corner, kind, l)
-
-        # a width rounded through log10 may land a few ulp past the widest table
-        if not widths[0] * (1 - 1e-9) <= w <= widths[-1] * (1 + 1e-9):
-            raise OptimiseError(f"{kind} W = {w:g} um L = {l:g} um at {corner['name']}: width outside the swept "
-                                f"{widths[0]:g} to {widths[-1]:g} um")
+        low, high = self.bracket(corner, kind, w, l)
         density = current / w
-        low = max([each for each in widths if each <= w] or [widths[0]])
-        high = min([each for each in widths if each >= w] or [widths[-1]])
         below = self.per_width(corner, kind, l, low, density, w)
         if high == low:
             figures = below
         else:
             above = self.per_width(corner, kind, l, high, density, w)
-            share = math.log(w / low) / math.log(high / low)
-            figures = {name: below[name] + share * (above[name] - below[name]) for name in below}
+            share = (1 / w - 1 / low) / (1 / high - 1 / low)
+            figures = {name: below[name] + share * (above[name] - below[name]) for name in self.LINEAR}
+            figures.update({name: below[name] * (above[name] / below[name]) ** share for name in self.LOGARITHMIC})
         return {"gm": figures["gm_s_um"] * w, "gds": figures["gds_s_um"] * w, "cgg": figures["cgg_f_um"] * w,
                 "cgd": figures["cgd_f_um"] * w, "vgs": figures["vgs_v"]}
 
@@ -352,12 +394,33 @@ class TableModel:
         return float(self.curve(corner, "nfet", longest)["cgg_f_um"][-1] / longest)
 
     def width_at(self, corner, kind, l, gm_id, current):
-        curve = self.curve(corner, kind, l)
-        ratio = curve["gm_s_um"] / np.exp(curve["log_id"])
-        above = np.nonzero(ratio <= gm_id)[0]
-        if not len(above):
-            raise OptimiseError(f"{kind} L = {l:g} um at {corner['name']}: gm/ID never falls to {gm_id:g} /V")
-        return current / math.exp(curve["log_id"][above[0]])
+        """Narrowest finger on the searched widths whose gm/ID at this current, read at its own width, reaches
+        gm_id: the first bin whose top reaches it, then a bisection in log W inside that bin to a tenth of the
+        grid, because gm/ID steps at every bin edge."""
+        def ratio(w):
+            try:
+                return self.device(corner, kind, w, l, current)["gm"] / current
+            except OptimiseError:
+                # a density past the strong end of a curve is far below any gm/ID target
+                curve = self.curves[(kind, corner["name"], float(l), self.bracket(corner, kind, w, l)[0])]
+                if math.log(current / w) > curve["log_id"][-1]:
+                    return -math.inf
+                raise
+
+        # bins from the narrowest, so that a step down at an edge cannot hide a narrower finger
+        for index, (bottom, top) in enumerate(self.spans[kind]):
+            low = bottom if index == 0 else round(bottom + GRID, 6)
+            if ratio(top) < gm_id:
+                continue
+            if ratio(low) >= gm_id:
+                return low
+            high = top
+            while high - low > GRID / 10:
+                middle = math.sqrt(low * high)
+                low, high = (middle, high) if ratio(middle) < gm_id else (low, middle)
+            return high
+        raise OptimiseError(f"{kind} L = {l:g} um at {corner['name']}: gm/ID stays under {gm_id:g} /V at "
+                            f"{current:.3g} A up to W = {self.spans[kind][-1][1]:g} um")
 
 
 def az_width(law, c_az):
@@ -395,11 +458,14 @@ def size(tables, corners, timing, dac_power_nw, ktc_uv, law, wiring=None):
         "cross_ratio": CROSS,
         "diode_units": DIODE_UNITS,
         "tail_current_a": drawn["current"],
+        "tail_gm_id": {"target": TAIL["gm_id"], **{corner["name"]: tail_gm_id(model, corner, sizes["tail"]["w"],
+                                                                                drawn["current"]) for corner in corners}},
         "bias_reference_a": drawn["current"] / 2,
         "az": {"c_ff": drawn["c_az"] * 1e15, "w_um": side, "l_um": side, "minimum_ff": best["values"]["c_az"] * 1e15},
         "area_um2": area(lengths, drawn, sizes["tail"]["w"], law.area_ff_um2),
         "optimiser": {"method": "scipy SLSQP on log sizes, every pair of lengths", "pairs": best["tried"],
-                      "failed": best["failed"], "evaluations": best["evaluations"], "area_um2": best["area_um2"],
+                      "failed": best["failed"], "refused": best["refused"], "evaluations": best["evaluations"],
+                      "area_um2": best["area_um2"],
                       "values": {name: float(value) for name, value in best["values"].items()},
                       "binding": best["binding"]},
         "network": {"design": design, "bench": bench,

@@ -11,8 +11,8 @@ from dolcap.switchtables import TableError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LIBRARY = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-NFET = ROOT / gmid.TABLES["nfet"]
-PFET = ROOT / gmid.TABLES["pfet"]
+NFET = ROOT / gmid.table_path("nfet", gmid.W_REF)
+PFET = ROOT / gmid.table_path("pfet", gmid.W_REF)
 
 
 def row_at(rows, corner, l, vgs):
@@ -60,12 +60,13 @@ def test_table_points_against_a_direct_operating_point(tmp_path):
         assert gate == pytest.approx(row["cgg_f_um"], rel=0.02), (kind, l, vgs)
 
 
-def test_one_corner_regenerates_the_committed_table(tmp_path):
+def test_one_corner_regenerates_the_built_table(tmp_path):
+    """A deck of its own, with the fingers in another order, gives the table that make tables swept."""
     fresh = gmid.sweep(tmp_path, lengths=(1.0,), only=("tt",))
     for kind, path in (("nfet", NFET), ("pfet", PFET)):
-        committed = [row for row in gmid.read(kind, path) if row["corner"] == "tt" and row["l_um"] == 1.0]
-        assert len(fresh[kind]) == len(committed) == 331
-        for new, old in zip(fresh[kind], committed):
+        built = [row for row in gmid.read(kind, path) if row["corner"] == "tt" and row["l_um"] == 1.0]
+        assert len(fresh[(kind, gmid.W_REF)]) == len(built) == 331
+        for new, old in zip(fresh[(kind, gmid.W_REF)], built):
             for key in gmid.FIELDS[1:]:
                 assert new[key] == pytest.approx(old[key], rel=0.005, abs=1e-30), (kind, key, old["vgs_v"])
 
@@ -92,6 +93,11 @@ def test_bad_tables_corners_and_kits_fail_in_one_line(tmp_path, monkeypatch):
     fails(gmid.parse, "Error: unknown subckt\n", None, [], {"vdd": 3.3}, "run.log", match="run.log: ngspice: Error")
 
     fails(gmid.sweep, tmp_path, pdk="nokit", match="no kit 'nokit'")
+
+    # a sweep whose current stays flat, as ngspice wrote it for a deck of about 1500 device vectors
+    devices = [("nfet", 1.0, 2.0)]
+    columns = {gmid.vector("nfet", 1, quantity).lower(): [1e-6] * 331 for quantity in gmid.QUANTITIES}
+    fails(gmid.rows_of, columns, {"name": "tt", "vdd": 3.3}, devices, match="the current does not rise")
     monkeypatch.setenv("PDK", "nokit")
     fails(gmid.sweep, tmp_path, match="no kit 'nokit'")
 

@@ -1,3 +1,4 @@
+import hashlib
 import json
 import math
 import pathlib
@@ -93,16 +94,18 @@ def margin_text(name, margin):
 
 def preamp_section(sizing_path, report_path, runs="build/signoff/sar_core/spec", parasitics_path=sar.PARASITICS,
                    config="signoff/sar_core.toml", benches="benches/sar_core", tables=None, figure=gmid.FIGURE,
-                   benchmark_path=benchmark.OUT, tolerances_path=preampbench.TOLERANCES):
+                   benchmark_path=benchmark.OUT, tolerances_path=preampbench.TOLERANCES, widths_file=gmid.WIDTHS_FILE):
     sizing = read_sizing(sizing_path)
     report = read_report(report_path)
     figures = read_parasitics(parasitics_path)
     limits = read_limits(config)
-    tables = tables or gmid.TABLES
+    tables = tables or {kind: gmid.table_path(kind, gmid.W_REF) for kind in gmid.KINDS}
     try:
         corners = switchtables.corners(switchtables.LIMITS)
         allowed = preampbench.tolerances(tolerances_path)
         curves = {kind: gmid.read(kind, tables[kind]) for kind in gmid.KINDS}
+        chosen = gmid.widths(widths_file)
+        spans = {kind: gmid.bins(kind) for kind in gmid.KINDS}
     except (switchtables.TableError, preampbench.PostError) as error:
         raise DatasheetError(str(error)) from None
     names = [corner["name"] for corner in corners]
@@ -191,7 +194,7 @@ def preamp_section(sizing_path, report_path, runs="build/signoff/sar_core/spec",
     script = report_input(report, report_path, "build/designs/sar_core/sar_preamp.tcl")
     ran_deck = report_input(report, report_path, f"{benches}/preamp.sp")
     deck = read_preamp_deck(deck_path)
-    if not ran_deck.startswith(digest(deck_path)):
+    if ran_deck != hashlib.sha256(deck_path.read_bytes()).hexdigest():
         raise DatasheetError(f"{deck_path}: sha256 {digest(deck_path)}, the run read {ran_deck[:12]} "
                              "(run signoff again)")
     for name, expected in (("iref", reference), ("waz", az["w_um"]), ("wtail", sizes["tail"]["w"]),
@@ -243,9 +246,14 @@ def preamp_section(sizing_path, report_path, runs="build/signoff/sar_core/spec",
     layout_run = named_signoff(report, f"the layout script with sha256 {script[:12]} (sar_preamp)")
     bench_run = f"{layout_run} and the deck {deck_path} with sha256 {ran_deck[:12]}"
     models = listing([preamp.MODELS[kind].replace("sky130_fd_pr__", "") for kind in gmid.KINDS])
-    paths = [tables[kind] if math.isclose(width, gmid.W_REF) else gmid.table_path(kind, width)
-             for kind in gmid.KINDS for width in gmid.WIDTHS]
-    table_run = f"``{gmid.COMMAND}``, " + listing([f"{path} sha256 {digest(path)}" for path in paths])
+    table_run = (f"``{gmid.COMMAND}`` at the widths of {widths_file} (sha256 {digest(widths_file)}), the W = "
+                 f"{gmid.W_REF:g} um tables with sha256 " + listing([digest(tables[kind]) for kind in gmid.KINDS]))
+    size_mb = sum(pathlib.Path(gmid.table_path(kind, width)).stat().st_size for kind in gmid.KINDS
+                  for width in chosen[kind] if pathlib.Path(gmid.table_path(kind, width)).is_file()) / 1e6
+    width_rows = [[kind, f"{low:g} to {high:g}", ", ".join(f"{width:g}" for width in chosen[kind]
+                                                          if gmid.bin_of(width, spans[kind]) == (low, high))]
+                  for kind in gmid.KINDS for low, high in spans[kind]]
+    refused = optimiser.get("refused", {"count": 0, "first": None})
     wiring_run = f"``dolcap parasitics sar``, which read {wiring[0]} with sha256 {wiring[1]}"
 
     # ports, each of the cell's exactly once
@@ -470,18 +478,40 @@ def preamp_section(sizing_path, report_path, runs="build/signoff/sar_core/spec",
         "",
         paragraph(
             f"The device figures come from gm/ID tables of both devices at every corner, swept by {table_run}. "
-            f"Each curve is one finger of W = {listing([f'{width:g}' for width in gmid.WIDTHS])} um, each width in "
-            f"a table of its own, with VDS = VDD/2 and VSB = 0, VGS from 0 to VDD "
-            f"in {gmid.STEP * 1000:g} mV steps, at L = {listing([f'{length:g}' for length in lengths])} um. The "
-            "tables hold ID, gm, gds, the whole gate capacitance and the gate-drain capacitance per um of width. "
-            "Because the models are binned by width, the optimiser reads each finger or unit as drawn, one "
-            "device at a time, at its own ID/W in the two tables whose widths lie either side of it and "
-            "interpolates in log W. A finger narrower or wider than the swept widths, a length without a table "
-            "or an ID/W beyond the ends of a curve is refused, never read from the nearest table. The test suite "
-            "compares the interpolation with an ngspice sweep of a 1.6 um finger at tt, at the input and load "
-            "lengths, within 1.5 % in gm and the gate capacitance, 7 % in gds and 8 mV in VGS. The plot shows the W = "
-            f"{gmid.W_REF:g} um tables, gm/ID against ID/W and the intrinsic gain gm/gds against gm/ID at "
-            f"{listing(list(gmid.PLOTTED))}."),
+            f"Each table is one finger of its own width, with VDS = VDD/2 and VSB = 0, VGS from 0 to VDD in "
+            f"{gmid.STEP * 1000:g} mV steps, at L = {listing([f'{length:g}' for length in lengths])} um, and "
+            "holds ID, gm, gds, the whole gate capacitance and the gate-drain capacitance per um of width."),
+        paragraph(
+            "The models are binned by width, and each bin's parameters follow a line of their own in 1/W, so a "
+            "figure bends or steps at every edge. The bin edges are read from the wmin and wmax of the models' "
+            ".model lines. ngspice was seen to compute a finger on an edge, and up to 0.5 nm above it, with the "
+            f"lower bin, so a bin holds its top edge and its bottom table sits one {gmid.GRID * 1000:g} nm grid "
+            "step above the edge below. Every bin has a table at both ends. ``dolcap table-widths`` then probes "
+            "three fingers between each pair of neighbouring tables, at every corner and length and at ID/W "
+            f"from {gmid.DENSITIES[0]:g} to {gmid.DENSITIES[-1]:g} A/um, and adds the middle in 1/W wherever a "
+            f"probe misses a tolerance: {percent(gmid.TOLERANCES['gm'])} in gm, "
+            f"{percent(gmid.TOLERANCES['gds'], 0)} in gds, {percent(gmid.TOLERANCES['cgg'])} in the gate "
+            f"capacitance, {percent(gmid.TOLERANCES['cgd'])} in the gate-drain capacitance and "
+            f"{gmid.TOLERANCES['vgs'] * 1000:g} mV in VGS. Most of the added tables lie in the bins from 0.75 "
+            "to 1 um, where gds changes fastest with width just above the bin's lower edge. There the nfet's "
+            "channel-length modulation parameter pclm falls through zero at L = 2 um, and ngspice stops on a "
+            "fatal parameter check for a finger of 0.7525 um, off the drawing grid."),
+        table(["device", "model bin (um)", "table widths (um)"], width_rows),
+        paragraph(
+            "The optimiser reads each finger or unit as drawn, one device at a time, at its own ID/W along each "
+            "curve (gm and gds in log, the rest linearly), then in 1/W between the two tables of its own bin "
+            "that lie either side of it. A finger outside the searched widths, a finger whose bin has no table "
+            "on one side of it, a length without a table or an ID/W beyond the ends of a curve is refused, "
+            "never read from a table of another bin. The test suite holds a finger in the middle of every pair "
+            "of tables, one grid step either side of every edge, and the edge itself, to an ngspice sweep of "
+            "its own at tt, L = 2 and 8 um, within the same tolerances."),
+        paragraph(
+            f"The {sum(len(chosen[kind]) for kind in gmid.KINDS)} tables take {size_mb:.0f} MB, so they are not "
+            f"committed. ``make tables`` sweeps them into {gmid.FOLDER} from {widths_file}, which is committed, "
+            "before the sizing and the tests read them, and the sweep's CPU time is in doc/budget.rst. A 20 mV VGS step, "
+            "which the interpolation along the curves would bear (0.3 % in gm against the 10 mV tables), would "
+            f"still leave about {size_mb / 2:.0f} MB to commit. The plot shows the W = {gmid.W_REF:g} um tables, "
+            f"gm/ID against ID/W and the intrinsic gain gm/gds against gm/ID at {listing(list(gmid.PLOTTED))}."),
         f".. figure:: {figure_path(figure)}",
         "",
         paragraph(f"gm/ID of {models}, from {table_run}.", indent="   "),
@@ -495,11 +525,14 @@ def preamp_section(sizing_path, report_path, runs="build/signoff/sar_core/spec",
             "C_AZ, with the device figures interpolated along each curve by ID/W. The tail and the pair must "
             f"also stay saturated, with at least {optimise.TAIL_HEADROOM_V:g} V across the tail and "
             f"{optimise.DRAIN_MARGIN_V:g} V of drain margin. The tail is {optimise.TAIL['l']:g} um long and as "
-            f"wide as gm/ID = {optimise.TAIL['gm_id']:g} /V needs at tt. Every constraint keeps "
+            f"wide as gm/ID = {optimise.TAIL['gm_id']:g} /V needs at tt, read at its own width (the drawn tail "
+            f"reads {sizing['preamp']['tail_gm_id']['tt']:.2f} /V). Every constraint keeps "
             f"{percent(optimise.MARGIN, 0)} of margin at the minimum, so that the widths rounded up to the "
             f"{optimise.GRID * 1000:g} nm grid, and the AZ capacitor taken as the smallest square MIM on the "
             "grid, still meet the budgets. The search made "
-            f"{optimiser['evaluations']} constraint evaluations in all."
+            f"{optimiser['evaluations']} constraint evaluations in all, in which the tables refused a size "
+            f"{refused['count']} times"
+            + (f" (first: {refused['first']})." if refused["first"] else ".")
             + (f" The load width sits at its lower bound of {optimise.W_MIN:g} um." if at_bound else "")),
         paragraph(
             f"The constraints within {percent(optimise.BINDING, 0)} of their budget, at the minimum and at the "

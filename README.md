@@ -28,16 +28,17 @@ switch open. `make check-layout` checks the built GDS of sar_dac: each bit's cen
 dummy rings, the absence of X/Y edges, and the bridge width of the GDS and the netlist against
 sizing.json.
 
-The switches are sized from two tables that `make tables` sweeps with ngspice at every corner of
-the specification, tables/switch_leakage.csv (off current) and tables/switch_ron.csv
-(on-resistance), and the preamplifier from the gm/ID tables that the same target sweeps, one
-finger of each device at W = 0.42, 1, 2.5 and 5 um (tables/gmid_nfet*.csv and
-tables/gmid_pfet*.csv), by a scipy minimum of its area. A finger is read only between the narrowest
-and the widest table, and at a swept length. The tables are committed, and neither `make` nor
-`make test` sweeps them again. `dolcap benchmark preamp` sizes the preamplifier once on the tables
-and once with ngspice in the loop, and writes the two times to
-designs/sar_core/preamp_benchmark.json. The run of 2026-12-25 that wrote the committed file took
-200 s of wall time, with five ngspice runs at a time on 8 cores. The benchmark is not part of any target.
+The switches are sized from two tables that `make switch-tables` sweeps with ngspice at every
+corner of the specification, tables/switch_leakage.csv (off current) and tables/switch_ron.csv
+(on-resistance), both committed. The preamplifier is sized by a scipy minimum of its area on gm/ID
+tables, one finger of each device at every corner, at both ends of every model width bin between
+0.42 and 5 um and wherever a probe between two tables missed a tolerance. `make table-widths`
+chooses those widths into tables/widths.json, which is committed; `make tables` sweeps the 30 tables
+into build/tables (19 MB; doc/budget.rst gives its time), and `make size`, `make check` and `make test` do
+it first. A finger is read only between two tables of its own model bin, and at a swept length.
+`dolcap benchmark preamp` sizes the preamplifier once on the tables and once with ngspice in the
+loop, and writes the two times to designs/sar_core/preamp_benchmark.json. The benchmark is not part
+of any target; doc/budget.rst gives the times of its last run.
 
 The tool runs as `.venv/bin/python -m dolcap` from the project root, so that a copy of the
 project with a patched writer (a planted fault) uses its own code.
