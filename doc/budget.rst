@@ -49,6 +49,11 @@ after `make views`.
 The whole of CI
 ---------------
 
+``make tables`` sweeps the 30 gm/ID tables of tables/widths.json into build/tables before the
+tests, because they are not committed: 150 fingers (30 widths at 5 lengths) at 5 corners, 40 fingers a deck,
+20 ngspice runs. With two runs at a time (``dolcap tables --jobs 2``) it took 1.41 CPU minutes and
+0.72 minutes of wall time on 2026-12-25, and with every core 1.56 and 0.36.
+
 `.ci/run` on a clean clone of commit bc045d0, with CI=true and the Python environment installed
 from PyPI, took 6.0 minutes of wall time and 16.4 CPU minutes here (``time``), and ended
 SIGNOFF OPEN for both configurations, with 478 tests passed. On 2 cores that is about 9 minutes
@@ -60,15 +65,17 @@ Steps outside CI
 =================================================  ==========  ==========
 step                                               CPU (min)   wall (min)
 =================================================  ==========  ==========
-`make size`, two passes of the bridge trim with    5.22        1.52
-the switches and the preamplifier
+`make size`, the gm/ID tables and two passes of     6.41        1.77
+the bridge trim with the switches and the
+preamplifier
 `dolcap size sar` alone                            1.79        0.45
 `dolcap switch-tables`                             0.93        0.92
-`dolcap tables` (gm/ID), four widths               1.44        1.44
+`dolcap table-widths`, the probes between tables   5.89        1.21
 =================================================  ==========  ==========
 
-All four were timed with ``time`` on 2026-12-25, `make size` and `dolcap tables` in the runs
-that wrote the committed sizing.json and the W = 5 um tables. `dolcap size sar` runs the pedestal
+All four were timed with ``time`` on 2026-12-25. `make size` and `dolcap table-widths` are the runs
+that wrote the committed sizing.json and tables/widths.json; `make size` began with the sweep of
+the 30 gm/ID tables (``make tables``, about 22 s of its wall time). `dolcap size sar` runs the pedestal
 search (18 candidate input gates at 5 corners, one ngspice run a corner in parallel) and the MIM
 capacitance at each capacitance corner, besides the yield estimates and the area minimum of the
 preamplifier. The area minimum made 2,132 constraint evaluations over 25 pairs of lengths in the
@@ -78,9 +85,13 @@ The benchmark of the area minimum, the preamplifier sized once on the gm/ID tabl
 an ngspice sweep of the very devices at every evaluation, is kept in
 designs/sar_core/preamp_benchmark.json by ``dolcap benchmark preamp``; doc/sar_core.rst gives
 its two times, evaluations and areas. The run of 2026-12-25 that wrote the committed file, on the
-tables of four widths, took 200 s of wall time with ngspice in the loop (84 evaluations, 225
-ngspice runs of 3 devices, five at a time, 903 s of processor time) against 0.033 s on the tables
-(39 evaluations): 6,139 times by wall time, and the two areas 118.39 and 118.40 um2, both
-feasible. It is not part of any target. An earlier run on the tables of three widths took 131 s,
-and one before that took 51 minutes and did not converge, because its deck wrote the widths too
-coarsely for SLSQP's step (design review, preamplifier findings, P5).
+30 gm/ID tables of tables/widths.json, took 264 s of wall time with ngspice in the loop (84
+evaluations, 320 ngspice runs, five at a time, 1,117 s of processor time, more than before because the
+tail is now swept at its own width in a bisection over the grid) against 0.14 s on the tables (40
+evaluations): 1,903 times by wall time. The two areas are 119.97 and 118.26 um2, both feasible.
+The tables read the input pair's gm 0.22 to 0.27 % low at ff_hot (a second simulation at 2.508 and
+2.652 um), and the gain, which binds there, rises by only 0.2 % over that 6 % of input width, so
+the table search ends 1.4 % larger in area. It is not part of any target. The run on the tables of
+four widths took 200 s and gave 118.39 and 118.40 um2, with the input finger read from the table
+at 2.5 um across the model bin edge at 3 um; one before that took 51 minutes and did not converge,
+because its deck wrote the widths too coarsely for SLSQP's step (design review, preamplifier findings, P5).

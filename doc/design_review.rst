@@ -2,8 +2,8 @@ Design review findings
 ======================
 
 The plan was reviewed once before any design work; the second review of the plan added one case
-(issue 5), and later rounds took up the bridge trim, the comparator with the assembled core, and
-the 8T buffer. The findings of the sampling path and the preamplifier came up during the design
+(issue 5), and later rounds took up the bridge trim, the comparator with the assembled core, the 8T buffer and
+the gm/ID tables across the models' width bins. The findings of the sampling path and the preamplifier came up during the design
 work and follow the bridge trim. Each finding is listed with its severity, the failing case in
 short, the fix or the reason for none, and the test or run that covers it. A finding whose part is
 not built yet names where it stands open.
@@ -290,6 +290,19 @@ schematic netlist of sar_switches, before the layout existed.
        0.0207 LSB.
      - tests/test_switchtables.py (a table row's channel and junction current against a deck with
        Magic's units).
+   * - S8
+     - minor
+     - The hold current took the purge gate's larger channel everywhere, and a repair proposed to add
+       its n and p channels. A second simulation of the committed purge gate alone at ff_hot (X at
+       either rail, VCM at VDD/2, bodies on sources of their own) gives 0.1491 pA with X at 0 V, the
+       nfet's table figure within 0.01 %, and 0.0963 pA with X at VDD, the pfet's, and never the
+       0.245 pA sum: only the device whose source sits at X's rail is at the table's bias, the
+       other is VDD/2 past off.
+     - hold_currents counts the purge nfet at VREFN, the purge pfet at VREFP and the larger of the
+       two at mid-scale, as the input gate already did. The worst droop stays 0.083 LSB at ff_hot
+       (VREFN); the net current of the VREFP case at ff_hot moves from -0.132 to -0.185 pA.
+     - tests/test_switches.py (equal channels, where a sum would double the current; unequal
+       channels in both orders; the ngspice op of the gate against the leakage table within 5 %).
 
 Preamplifier findings
 ---------------------
@@ -369,6 +382,62 @@ signoff" were ngspice runs of benches/sar_core/preamp.sp on the schematic netlis
      - tests/test_optimise.py (a finger one grid step past either end, lengths and densities
        outside, the drawn fingers inside the tables, a 1.6 um finger at tt and the drawn input
        finger at ff_hot against ngspice sweeps of their own).
+
+Tables across the model bins
+----------------------------
+
+W1 is finding T1 of the design review's later round on the gm/ID tables across the models' width
+bins. W2 and W3 came up while it was fixed. The probe figures are ngspice sweeps at tt, L = 2 and
+8 um, ID/W from 1e-9 to 2e-7 A/um, of fingers of their own, against the table model before and
+after the fix (a script outside CI, not committed).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 26 26 26
+
+   * - no.
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - W1
+     - serious
+     - The 5 V models are binned at W = 0.75, 1 and 3 um (the nfet also at 5 um), each bin on a line
+       of its own in 1/W, and the tables sat at 0.42, 1, 2.5 and 5 um, so a finger between two
+       tables was read across a bend or a step. Worst error in gds: 80 % at an nfet of 0.6 um,
+       26 % at 0.875 um, 11 % at 3.5 um; a pfet of 0.6 um 15 % in gds and 3.3 % in gm.
+     - The bin edges are read from the wmin and wmax of the models' .model lines. Every bin has a
+       table at both ends, and ``dolcap table-widths`` adds the middle in 1/W of any pair of tables
+       between which a probe misses a tolerance, at every corner (tables/widths.json, 30 tables).
+       The table model reads a finger only between two tables of its own bin, in 1/W, and gm and
+       gds in log along each curve. After the fix the same fingers read within 3.7 % in gds (nfet,
+       0.6 um), 1.7 % (nfet, 3.5 um) and 0.5 % in gm. The preamplifier's input finger moved from
+       2.51 to 2.655 um and its tail from 0.67 to 0.65 um; its area from 118.48 to 120.06 um2.
+       The benchmark with ngspice in the loop ends 1.4 % smaller (118.26 against 119.97 um2), because
+       the gain binds where it is nearly flat in the input width and the tables read the pair's gm
+       0.25 % low there, well inside the tolerance (doc/budget.rst); this stays as it is.
+     - tests/test_optimise.py (a finger in the middle of every pair of tables, one grid step either
+       side of every edge, the edge itself and the 3.5 um nfet against sweeps of their own; a finger
+       between tables of two bins refused on a copy of the width list; the tail read at its own
+       width); tests/test_tablewidths.py (the refinement on made-up curves, and one listed miss: a
+       bump narrower than the probes' spacing is not seen).
+   * - W2
+     - minor
+     - The review took a finger on an edge to belong to the upper bin. ngspice here computes a
+       finger on an edge, and up to 0.5 nm above it, with the lower bin's parameters, at every
+       corner (nfet, L = 2 um: gds at 1.0005 um equals that at 1 um, at 1.001 um it is 9 % higher at
+       ss_cold). A lower bin's top table one grid step below the edge would have left the edge
+       itself read from the wrong bin.
+     - A bin holds its top edge, and its bottom table sits one grid step above the edge below.
+     - tests/test_optimise.py (the rule against an ngspice sweep at 0.995, 1, 1.0005 and 1.001 um,
+       and the bin of each finger on and beside every edge).
+   * - W3
+     - minor
+     - A probe deck of 190 fingers (1520 saved vectors) came back from ngspice with every point of
+       the DC sweep equal to the last one, and no error.
+     - A table deck holds at most 40 fingers, and a sweep whose current does not rise through it
+       fails with one line naming the finger.
+     - tests/test_gmid.py (a flat sweep fails).
 
 Comparator and assembled core
 -----------------------------
