@@ -26,7 +26,7 @@ size: $(VENV)/.done tables
 TABLES := build/tables/.done
 tables: $(TABLES)
 
-$(TABLES): $(VENV)/.done tables/widths.json
+$(TABLES): $(VENV)/.done tables/widths.json dolcap/gmid.py
 	$(DOLCAP) tables
 	touch $@
 

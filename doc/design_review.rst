@@ -416,6 +416,11 @@ after the fix (a script outside CI, not committed).
        The benchmark with ngspice in the loop ends 1.4 % smaller (118.26 against 119.97 um2), because
        the gain binds where it is nearly flat in the input width and the tables read the pair's gm
        0.25 % low there, well inside the tolerance (doc/budget.rst); this stays as it is.
+       Probes outside CI (not committed) also showed: the nfet's pclm in the bin from 0.75 to 1 um
+       falls through zero at L = 2 um, and ngspice stops with "Pclm is not positive" for a finger of
+       0.7525 um at ss_cold, off the drawing grid; and every other point of the old 10 mV tables,
+       read with gm and gds in log, stays within 0.32 % in gm, 0.23 % in gds and 0.26 mV of the full
+       tables, so a 20 mV step would be harmless but still leave about 10 MB.
      - tests/test_optimise.py (a finger in the middle of every pair of tables, one grid step either
        side of every edge, the edge itself and the 3.5 um nfet against sweeps of their own; a finger
        between tables of two bins refused on a copy of the width list; the tail read at its own

@@ -83,30 +83,25 @@ class NgspiceModel:
         return float(curve["cgg"][-1] / 8.0)
 
     def width_at(self, corner, kind, l, gm_id, current):
-        """Narrowest finger on the grid whose gm/ID, swept at its own width, reaches gm_id: bin by bin from
-        the narrowest, then a bisection over the grid inside the bin, so that the sweeps are reused."""
-        def ratio(step):
+        """Narrowest finger on the grid whose gm/ID, swept at its own width, reaches gm_id. Every width asked
+        for is rounded up to the grid, so that the sweeps are reused."""
+        def on_grid(w):
+            return math.ceil(round(w / gmid.GRID, 6)) * gmid.GRID
+
+        def reaches(w):
             try:
-                return self.devices(corner, [(kind, step * gmid.GRID, l, current)])[0]["gm"] / current
+                return self.devices(corner, [(kind, on_grid(w), l, current)])[0]["gm"] / current >= gm_id
             except optimise.OptimiseError:
                 # a current past the strong end of the sweep is far below any gm/ID target
-                if math.log(current) > self.sweep(corner, [(kind, step * gmid.GRID, l)])[0]["log_id"][-1]:
-                    return -math.inf
+                if math.log(current) > self.sweep(corner, [(kind, on_grid(w), l)])[0]["log_id"][-1]:
+                    return False
                 raise
 
-        for index, (bottom, top) in enumerate(gmid.bins(kind, self.library)):
-            low = round(bottom / gmid.GRID) + (index > 0)
-            high = round(top / gmid.GRID)
-            if ratio(high) < gm_id:
-                continue
-            if ratio(low) >= gm_id:
-                return low * gmid.GRID
-            while high - low > 1:
-                middle = (low + high) // 2
-                low, high = (middle, high) if ratio(middle) < gm_id else (low, middle)
-            return high * gmid.GRID
-        raise optimise.OptimiseError(f"{kind} L = {l:g} um at {corner['name']}: gm/ID stays under {gm_id:g} /V at "
-                                     f"{current:.3g} A up to W = {gmid.SEARCHED[1]:g} um")
+        found = optimise.narrowest(gmid.bins(kind, self.library), reaches, gmid.GRID)
+        if found is None:
+            raise optimise.OptimiseError(f"{kind} L = {l:g} um at {corner['name']}: gm/ID stays under {gm_id:g} /V "
+                                         f"at {current:.3g} A up to W = {gmid.SEARCHED[1]:g} um")
+        return on_grid(found)
 
 
 def run(sizing_path="designs/sar_core/sizing.json", out=OUT, folder="build/benchmark"):

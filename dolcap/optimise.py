@@ -395,8 +395,7 @@ class TableModel:
 
     def width_at(self, corner, kind, l, gm_id, current):
         """Narrowest finger on the searched widths whose gm/ID at this current, read at its own width, reaches
-        gm_id: the first bin whose top reaches it, then a bisection in log W inside that bin to a tenth of the
-        grid, because gm/ID steps at every bin edge."""
+        gm_id, to a tenth of the grid."""
         def ratio(w):
             try:
                 return self.device(corner, kind, w, l, current)["gm"] / current
@@ -407,20 +406,30 @@ class TableModel:
                     return -math.inf
                 raise
 
-        # bins from the narrowest, so that a step down at an edge cannot hide a narrower finger
-        for index, (bottom, top) in enumerate(self.spans[kind]):
-            low = bottom if index == 0 else round(bottom + GRID, 6)
-            if ratio(top) < gm_id:
-                continue
-            if ratio(low) >= gm_id:
-                return low
-            high = top
-            while high - low > GRID / 10:
-                middle = math.sqrt(low * high)
-                low, high = (middle, high) if ratio(middle) < gm_id else (low, middle)
-            return high
-        raise OptimiseError(f"{kind} L = {l:g} um at {corner['name']}: gm/ID stays under {gm_id:g} /V at "
-                            f"{current:.3g} A up to W = {self.spans[kind][-1][1]:g} um")
+        found = narrowest(self.spans[kind], lambda w: ratio(w) >= gm_id, GRID / 10)
+        if found is None:
+            raise OptimiseError(f"{kind} L = {l:g} um at {corner['name']}: gm/ID stays under {gm_id:g} /V at "
+                                f"{current:.3g} A up to W = {self.spans[kind][-1][1]:g} um")
+        return found
+
+
+def narrowest(spans, reaches, resolution):
+    """Narrowest width on the bins spans at which reaches(width) holds, or None: bin by bin from the narrowest,
+    so that a figure stepping down at an edge cannot hide a narrower finger, then a bisection in log W to
+    resolution inside the first bin whose top reaches. A bin but the first starts one grid step above its
+    bottom edge, which belongs to the bin below."""
+    for index, (bottom, top) in enumerate(spans):
+        low = bottom if index == 0 else round(bottom + GRID, 6)
+        if not reaches(top):
+            continue
+        if reaches(low):
+            return low
+        high = top
+        while high - low > resolution:
+            middle = math.sqrt(low * high)
+            low, high = (middle, high) if not reaches(middle) else (low, middle)
+        return high
+    return None
 
 
 def az_width(law, c_az):

@@ -232,6 +232,31 @@ def test_missing_gmid_plot_fails(tmp_path, monkeypatch):
         datasheet.preamp_section(SIZING, path, runs, figure=plot)
 
 
+def test_missing_gmid_table_fails(tmp_path, monkeypatch):
+    """A width in tables/widths.json whose table was never swept into build/tables."""
+    runs, path, plot = preamp_run(tmp_path)
+    monkeypatch.chdir(ROOT)
+    body = json.loads((ROOT / "tables/widths.json").read_text())
+    body["nfet"]["widths"] = sorted(body["nfet"]["widths"] + [2.0])
+    widths = tmp_path / "widths.json"
+    widths.write_text(json.dumps(body))
+    with pytest.raises(DatasheetError, match=r"build/tables/gmid_nfet_w2.csv: file not found \(run make tables\)"):
+        preamp_text(path, runs, plot, widths_file=widths)
+
+
+@pytest.mark.parametrize("drop", ["refused", "count"])
+def test_sizing_without_refused_sizes_fails(tmp_path, monkeypatch, drop):
+    monkeypatch.chdir(ROOT)
+
+    def change(body):
+        optimiser = body["preamp"]["optimiser"]
+        del (optimiser if drop == "refused" else optimiser["refused"])[drop]
+
+    runs, path, plot = preamp_run(tmp_path)
+    with pytest.raises(DatasheetError, match=f"no '{drop}'"):
+        preamp_text(path, runs, plot, sizing_copy(tmp_path, change))
+
+
 def test_missing_preamp_figure_fails(tmp_path, monkeypatch):
     runs, path, plot = preamp_run(tmp_path, figures_drop="sar_preamp.area_um2")
     monkeypatch.chdir(ROOT)

@@ -429,10 +429,19 @@ def test_a_finger_refused_during_the_search_is_counted():
                             start={**optimise.START, "w_in": 4.0})
     assert found["refused"]["count"] > 0
     assert found["refused"]["first"].startswith("nfet W = 4 um: refused for the test")
-    whole = optimise.minimum(Refusing(), [CORNER], LOOSE, MIM, lengths=(1.0,))
-    assert whole["refused"]["count"] >= 0
+    # minimum adds the counts of every pair of lengths and names the pair of the first refusal
+    search = optimise.search
+
+    def from_wide(model, corners, budgets, lengths, mim_ff_um2, **options):
+        return search(model, corners, budgets, lengths, mim_ff_um2, start={**optimise.START, "w_in": 4.0}, **options)
+
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(optimise, "search", from_wide)
+        whole = optimise.minimum(Refusing(), [CORNER], LOOSE, MIM, lengths=(1.0, 2.0))
+    assert whole["refused"]["count"] > found["refused"]["count"] > 0
+    assert whole["refused"]["first"].startswith("L = 1 and 1 um: nfet W = 4 um: refused for the test")
     sizing = json.loads(SIZING.read_text())["preamp"]["optimiser"]["refused"]
-    assert set(sizing) == {"count", "first"}
+    assert sizing["count"] > 0 and sizing["first"].startswith("L = ")
 
 
 def test_the_benchmark_step_finds_the_sizing_minimum():

@@ -123,7 +123,8 @@ def preamp_section(sizing_path, report_path, runs="build/signoff/sar_core/spec",
     sigma_mv, kick_mv = entries(budgets["latch"], ("offset_sigma_mv", "kick_mv"), f"{where}.budgets.latch")
     shares = dict(zip(comparator.SHARES, entries(budgets["shares"], comparator.SHARES, f"{where}.budgets.shares")))
     entries(az, ("c_ff", "w_um", "l_um", "minimum_ff"), f"{where}.az")
-    entries(optimiser, ("method", "pairs", "evaluations", "area_um2", "values", "binding"), f"{where}.optimiser")
+    entries(optimiser, ("method", "pairs", "evaluations", "area_um2", "values", "binding", "refused"),
+            f"{where}.optimiser")
     entries(optimiser["values"], optimise.NAMES, f"{where}.optimiser.values")
     design, bench = entries(network, ("design", "bench"), f"{where}.network")
     for label, mapping in (("design", design), ("bench", bench)):
@@ -248,12 +249,16 @@ def preamp_section(sizing_path, report_path, runs="build/signoff/sar_core/spec",
     models = listing([preamp.MODELS[kind].replace("sky130_fd_pr__", "") for kind in gmid.KINDS])
     table_run = (f"``{gmid.COMMAND}`` at the widths of {widths_file} (sha256 {digest(widths_file)}), the W = "
                  f"{gmid.W_REF:g} um tables with sha256 " + listing([digest(tables[kind]) for kind in gmid.KINDS]))
-    size_mb = sum(pathlib.Path(gmid.table_path(kind, width)).stat().st_size for kind in gmid.KINDS
-                  for width in chosen[kind] if pathlib.Path(gmid.table_path(kind, width)).is_file()) / 1e6
+    built = [pathlib.Path(gmid.table_path(kind, width)) for kind in gmid.KINDS for width in chosen[kind]]
+    missing = [path for path in built if not path.is_file()]
+    if missing:
+        raise DatasheetError(f"{missing[0]}: file not found (run make tables)")
+    size_mb = sum(path.stat().st_size for path in built) / 1e6
     width_rows = [[kind, f"{low:g} to {high:g}", ", ".join(f"{width:g}" for width in chosen[kind]
                                                           if gmid.bin_of(width, spans[kind]) == (low, high))]
                   for kind in gmid.KINDS for low, high in spans[kind]]
-    refused = optimiser.get("refused", {"count": 0, "first": None})
+    refused = optimiser["refused"]
+    entries(refused, ("count", "first"), f"{where}.optimiser.refused")
     wiring_run = f"``dolcap parasitics sar``, which read {wiring[0]} with sha256 {wiring[1]}"
 
     # ports, each of the cell's exactly once
@@ -494,8 +499,7 @@ def preamp_section(sizing_path, report_path, runs="build/signoff/sar_core/spec",
             f"capacitance, {percent(gmid.TOLERANCES['cgd'])} in the gate-drain capacitance and "
             f"{gmid.TOLERANCES['vgs'] * 1000:g} mV in VGS. Most of the added tables lie in the bins from 0.75 "
             "to 1 um, where gds changes fastest with width just above the bin's lower edge. There the nfet's "
-            "channel-length modulation parameter pclm falls through zero at L = 2 um, and ngspice stops on a "
-            "fatal parameter check for a finger of 0.7525 um, off the drawing grid."),
+            "channel-length modulation parameter pclm falls through zero at L = 2 um (design review, W1)."),
         table(["device", "model bin (um)", "table widths (um)"], width_rows),
         paragraph(
             "The optimiser reads each finger or unit as drawn, one device at a time, at its own ID/W along each "
@@ -509,8 +513,8 @@ def preamp_section(sizing_path, report_path, runs="build/signoff/sar_core/spec",
             f"The {sum(len(chosen[kind]) for kind in gmid.KINDS)} tables take {size_mb:.0f} MB, so they are not "
             f"committed. ``make tables`` sweeps them into {gmid.FOLDER} from {widths_file}, which is committed, "
             "before the sizing and the tests read them, and the sweep's CPU time is in doc/budget.rst. A 20 mV VGS step, "
-            "which the interpolation along the curves would bear (0.3 % in gm against the 10 mV tables), would "
-            f"still leave about {size_mb / 2:.0f} MB to commit. The plot shows the W = {gmid.W_REF:g} um tables, "
+            "which the interpolation along the curves would bear (design review, W1), would still leave "
+            f"about {size_mb / 2:.0f} MB to commit. The plot shows the W = {gmid.W_REF:g} um tables, "
             f"gm/ID against ID/W and the intrinsic gain gm/gds against gm/ID at {listing(list(gmid.PLOTTED))}."),
         f".. figure:: {figure_path(figure)}",
         "",

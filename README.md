@@ -34,7 +34,7 @@ corner of the specification, tables/switch_leakage.csv (off current) and tables/
 tables, one finger of each device at every corner, at both ends of every model width bin between
 0.42 and 5 um and wherever a probe between two tables missed a tolerance. `make table-widths`
 chooses those widths into tables/widths.json, which is committed; `make tables` sweeps the 30 tables
-into build/tables (19 MB; doc/budget.rst gives its time), and `make size`, `make check` and `make test` do
+into build/tables (19 MB when swept on 2026-12-25; doc/budget.rst gives its time), and `make size`, `make check` and `make test` do
 it first. A finger is read only between two tables of its own model bin, and at a swept length.
 `dolcap benchmark preamp` sizes the preamplifier once on the tables and once with ngspice in the
 loop, and writes the two times to designs/sar_core/preamp_benchmark.json. The benchmark is not part
