@@ -54,9 +54,9 @@ tests, because they are not committed: 150 fingers (30 widths at 5 lengths) at 5
 fingers a deck, 20 ngspice runs. With two runs at a time (``dolcap tables --jobs 2``) it took 1.41 CPU minutes and
 0.72 minutes of wall time on 2026-12-25, and with every core 1.56 and 0.36.
 
-`.ci/run` on a clean clone of commit b548310, with CI=true and the Python environment installed
-from PyPI, took 7.5 minutes of wall time and 19.4 CPU minutes here (``time``), and ended
-SIGNOFF OPEN for both configurations, with 633 tests passed and 6 listed misses (xfail). The
+`.ci/run` on a clean clone of commit 7c43dd2, with CI=true and the Python environment installed
+from PyPI, took 7.4 minutes of wall time and 20.2 CPU minutes here (``time``), and ended
+SIGNOFF OPEN for both configurations, with 636 tests passed and 6 listed misses (xfail). The
 sweep of the gm/ID tables and the tests that sweep fingers of their own against them are part of
 that. On 2 cores that is about 11 minutes of wall time, within the 45.
 
