@@ -5,10 +5,10 @@ DOLCAP := $(VENV)/bin/python -m dolcap
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-CELLS := sar_dac sar_switches sar_preamp
+CELLS := sar_dac sar_switches sar_preamp sar_latch
 export PDK_ROOT PDK
 
-.PHONY: all size tables switch-tables table-widths views extract parasitics check check-layout test signoff datasheet clean
+.PHONY: all size tables switch-tables table-widths mismatch views extract parasitics check check-layout test signoff datasheet clean
 
 all: size views signoff datasheet
 
@@ -37,6 +37,10 @@ switch-tables: $(VENV)/.done
 
 table-widths: $(VENV)/.done
 	$(DOLCAP) table-widths
+
+# committed, outside all and test: the Pelgrom law of the nfet and pfet from a Monte Carlo of matched pairs
+mismatch: $(VENV)/.done
+	$(DOLCAP) mismatch
 
 # views from the committed sizing, so that a patched writer reaches every view
 views: $(VENV)/.done

@@ -26,8 +26,11 @@ settle bench, 5 corners                            0.20        0.20
 sample bench, 5 corners                            0.90        0.90
 noise bench, 5 corners                             0.09        0.05
 preamp bench and its post step, 5 corners          0.12        0.04
+kick bench and its post step, 5 corners            0.59        0.20
+latch offset bench, 50 samples of 12 halvings      6.44        0.89
 whole `signoff run`, before sar_preamp             6.34        1.77
 whole `signoff run`, with sar_preamp               8.68        3.16
+whole `signoff run`, with sar_latch                21.85       5.77
 =================================================  ==========  ==========
 
 The drc, lvs and pex rows of sar_dac and the weight bench rows were measured on 2026-12-24 with
@@ -42,9 +45,14 @@ two faults, the second on the tree that was committed as 0ad684f, with sar_pream
 ``dolcap benchmark preamp`` held one core, and its faults check took 150 s of wall time against
 72 s in the first.
 
+The kick and latch offset rows are ``signoff sim signoff/sar_core.toml kickback`` and ``signoff sim
+signoff/sar_core.toml latch_offset`` on 2026-12-25, and the run with sar_latch is ``signoff run
+signoff/sar_core.toml`` on the same day on the working tree before the latch's commit. Its spec
+check took 105 s and its faults check 240 s of wall time.
+
 The faults check reruns whole rows: bridge_doubled the 100 samples of the weight bench,
-input_gate_short the hold bench and input_gate_unbalanced the sample bench at every corner, each
-after `make views`.
+input_gate_short the hold bench and input_gate_unbalanced the sample bench at every corner, and
+latch_no_hold the kick bench at every corner, each after `make views`.
 
 The whole of CI
 ---------------
@@ -68,19 +76,28 @@ step                                               CPU (min)   wall (min)
 =================================================  ==========  ==========
 `make size`, the gm/ID tables and two passes of     6.41        1.77
 the bridge trim with the switches and the
-preamplifier
-`dolcap size sar` alone                            1.79        0.45
+preamplifier, before sar_latch
+`dolcap size sar` alone, before sar_latch          1.79        0.45
+`dolcap size sar` alone, with sar_latch            12.43       3.80
+`dolcap mismatch`, 12 runs of 200 pairs            1.60        0.30
+`dolcap kick-variants`                             1.81        0.80
 `dolcap switch-tables`                             0.93        0.92
 `dolcap table-widths`, the probes between tables   5.89        1.21
 =================================================  ==========  ==========
 
-All four were timed with ``time`` on 2026-12-25. `make size` and `dolcap table-widths` are the runs
-that wrote the committed sizing.json and tables/widths.json; `make size` began with the sweep of
+All were timed with ``time`` on 2026-12-25. `make size` and `dolcap table-widths` are the runs
+that wrote tables/widths.json and the sizing.json before sar_latch; each pass of `make size` now
+also takes the latch's search, and the committed sizing.json was written by `dolcap size sar`,
+which a second run repeated exactly; `make size` began with the sweep of
 the 30 gm/ID tables (``make tables``, about 22 s of its wall time). `dolcap size sar` runs the pedestal
 search (18 candidate input gates at 5 corners, one ngspice run a corner in parallel) and the MIM
 capacitance at each capacitance corner, besides the yield estimates and the area minimum of the
 preamplifier. The area minimum made 2,132 constraint evaluations over 25 pairs of lengths in the
-`make size` run (sizing.json, preamp.optimiser). The pytest suite repeats the sizing once.
+`make size` run (sizing.json, preamp.optimiser). With sar_latch it also runs the latch's search:
+an offset transient of 13 latch copies at each of 4 input lengths, once more at each width it
+chose, and the kick transient at every corner, one ngspice run each, 8 at a time. The pytest
+suite repeats the sizing once with the latch's section taken as committed, and repeats the
+latch's offset transient at the chosen size alone (about 0.7 CPU minutes).
 
 The benchmark of the area minimum, the preamplifier sized once on the gm/ID tables and once with
 an ngspice sweep of the very devices at every evaluation, is kept in

@@ -451,9 +451,10 @@ These are the findings of the later round on the comparator and the assembled co
 review of the plan. The round covered the latch, the AZ chain and its bias, the assembled sar_core,
 the sequencer and their benches, and its figures come from ngspice runs of a two-stage copy of
 sar_preamp at the datasheet's sizes (bench gains 12.00 at tt, 13.56 at ss_cold and 10.78 at
-ff_hot, as in the datasheet). The round graded its findings high and medium. None of them is fixed
-yet, and no test covers any of them. The fix column gives the change that the plan now asks for,
-and the last column the issue and the pending row under which each stands open.
+ff_hot, as in the datasheet). The round graded its findings high and medium. The latch's parts of
+C2 and C3 are built; the rest of C2, C3 and all of C1 are not. The fix column gives the change that
+the plan now asks for, and the last column the tests and runs, or the issue and the pending row
+under which a part stands open.
 
 .. list-table::
    :header-rows: 1
@@ -485,8 +486,12 @@ and the last column the issue and the pending row under which each stands open.
      - Not built. The budgets and the sizes take the gain as A1 a1 A2 a2, with the next input's
        capacitance and the latch's. A comparator bench measures the gain from XC to the latch's
        inputs, and the prediction is held to it.
-     - Open, issue 14 (the latch sized against A1 a1 A2 a2, row cell:sar_latch) and issue 15 (the
-       budgets end to end and the gain bench, row cell:sar_comparator).
+     - Built for the latch: its sizing takes the smallest input as 0.5 LSB at 3 V times A1 a1 A2 a2,
+       with a1 from the tables' gate and Miller capacitance of preamp 2's input and a2 from the
+       latch's own gate capacitance (designs/sar_core/sizing.json, latch.chain: 51.1 at tt, 40.5 at
+       ff_hot), and the kick bench measures the gain from XC to the latch's inputs in its own run
+       (55.3 at tt, 40.8 at ff_hot on the extracted cells, signoff run of 2026-12-25). Open, issue
+       15 (the budgets end to end and the gain bench, row cell:sar_comparator).
    * - C3
      - medium
      - The latch's inputs are the far plates of C_AZ2 and float after az2. A charge of 3 fC put
@@ -497,15 +502,66 @@ and the last column the issue and the pending row under which each stands open.
      - Not built. The latch's inputs are labelled in the top cell and probed, the disturbance is
        divided by the gain from XC to them measured in the same run, and the disturbance left
        after reset is printed beside the peak.
-     - Open, issue 14 (the kickback bench at the latch's inputs), issue 15 (the labels in
-       sar_comparator) and issue 17 (the labels in sar_core), under the rows
-       sar_core:spec:kickback* and sar_core:faults:latch_no_hold.
+     - Built for the latch: benches/sar_core/kickback.sp reads the far plates of C_AZ2 behind two
+       extracted preamplifiers and divides by the gain measured in the same run, with the part left
+       at the end of the cycle beside it (tests/test_latch.py, the figure by hand and just past the
+       row; kickback_latch 0.085 to 0.114 LSB, signoff run of 2026-12-25). Open, issue 15 (the
+       labels in sar_comparator) and issue 17 (the labels in sar_core), under the row
+       sar_core:spec:kickback, and latch_no_hold, a listed miss (see L3 below).
 
 The round did not work through the carry bench's CPU time (row sar_core:spec:carry_codes*), the
 power row (issue 17, row sar_core:spec:power*) or whether az_switch_open is caught (issue 16, row
 sar_core:faults:az_switch_open), so these stand open without a finding. It dropped two cases: the
 trim search, on signoff's manual (see 2.1 above), and the AZ switch at ss_cold, which it found
 well on (about 24 kOhm).
+
+Latch findings
+--------------
+
+These came up while sar_latch was sized and drawn. The figures of the failing cases of L1 and L2
+are ngspice transients at tt of earlier versions of the schematic latch, run outside CI and not
+committed. The figures after the fixes come from ``dolcap kick-variants`` and the signoff run
+named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 26 26 26
+
+   * - no.
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - L1
+     - serious
+     - With the input pair's drains held at VSS through reset, as the reference design's text
+       keeps them still, the next decision joins them to X and Y at VDD, they share charge only up
+       to about 0.3 V and the input pair starts in triode. The first stage then loses the race to
+       the second, whose devices' thresholds move the decision 2 to 10 times as much as the input
+       pair's, and a 1 mV input was decided the wrong way.
+     - M10 and M11 hold P and Q at VDD through reset, apart from X and Y, so that every decision
+       starts with the input pair in saturation, and the first-stage tail is long (0.42 by 4 um).
+       The input pair now sets 4.82 of the 4.98 mV predicted, and the latch without M10 and M11
+       still decides a 1 mV input the wrong way.
+     - designs/sar_core/latch_kick.json (offset of both latches); the row latch_offset, 4.66 mV
+       over 50 samples (signoff run of 2026-12-25).
+   * - L2
+     - minor
+     - At ngspice's default reltol of 1e-3 and a 0.2 ns step, a latch fed 0.8 mV decided the
+       wrong way, and the decision turned with the step size.
+     - Every latch deck sets reltol to 1e-4, which gave the same decisions and kicks as a 0.02 ns
+       step.
+     - The sizing's decks, benches/sar_core/latch_offset.sp and kickback.sp.
+   * - L3
+     - medium
+     - latch_no_hold must fail kickback_latch. Without M10 and M11 the extracted latch decides
+       both the +0.1 and the -0.1 LSB inputs high at every corner, so the kick bench stops on the
+       wrong decision, and signoff counts a run without a figure as no catch. Where it measures,
+       the kick is 0.027 to 0.047 LSB against 0.085 to 0.114 LSB with the holders, so the row
+       would stay green on the kick alone.
+     - None: the design is not weakened to catch it. The fault stands as a listed miss with both
+       figures.
+     - signoff/pending, row sar_core:faults:latch_no_hold (signoff run of 2026-12-25).
 
 8T buffer
 ---------

@@ -79,7 +79,7 @@ def main(argv=None):
     keep.add_argument("--commit", required=True)
     keep.add_argument("--out", required=True)
     post = commands.add_parser("post", help="figures from a deck's run, run by signoff after the deck")
-    post.add_argument("bench", choices=["preamp"])
+    post.add_argument("bench", choices=["preamp", "kickback"])
     commands.add_parser("switch-tables", help="sweep the switches' off current and on-resistance at every corner")
     benchmark = commands.add_parser("benchmark", help="size the preamplifier once on the tables and once on ngspice")
     benchmark.add_argument("block", choices=["preamp"])
@@ -89,6 +89,9 @@ def main(argv=None):
     commands.add_parser("gmid-figure", help="plot the W = 1 um gm/ID tables into doc/figures/gmid.png")
     widths = commands.add_parser("table-widths", help="choose the gm/ID tables' widths, probing between them")
     widths.add_argument("--jobs", type=int, help="ngspice runs at a time (default: every core)")
+    matched = commands.add_parser("mismatch", help="fit the Pelgrom law to a Monte Carlo of matched nfet and pfet pairs")
+    matched.add_argument("--jobs", type=int, help="ngspice runs at a time (default: every core)")
+    commands.add_parser("kick-variants", help="the kick bench at tt on three latches, into a record and a plot")
     bench = commands.add_parser("bench", help="a command bench run by signoff for each corner and sample")
     bench.add_argument("name", choices=["dnl", "noise"])
     arguments = parser.parse_args(argv)
@@ -133,8 +136,9 @@ def main(argv=None):
                 layoutcheck.check_bridge((bridge["w_um"], bridge["l_um"]), views)
                 print(f"bridge {bridge['w_um']} x {bridge['l_um']} um in {', '.join(views)}")
         elif arguments.command == "post":
-            from dolcap import preampbench
-            print(preampbench.run_from_environment())
+            from dolcap import latchbench, preampbench
+            runner = latchbench if arguments.bench == "kickback" else preampbench
+            print(runner.run_from_environment())
         elif arguments.command == "benchmark":
             from dolcap import benchmark as timing
             result = timing.run()
@@ -153,6 +157,17 @@ def main(argv=None):
             from dolcap import tablewidths
             path, body = tablewidths.run(workers=arguments.jobs)
             print(", ".join(f"{kind} {len(body[kind]['widths'])} widths" for kind in gmid.KINDS) + f" -> {path}")
+        elif arguments.command == "mismatch":
+            from dolcap import mismatch
+            path, body = mismatch.run(workers=arguments.jobs)
+            print(", ".join(f"{kind} A_vt {body[kind]['a_vt_pair_mv_um']:g} mV um a pair, "
+                            f"A_beta {body[kind]['a_beta_pair_pct_um']:g} % um" for kind in mismatch.KINDS)
+                  + f" -> {path}")
+        elif arguments.command == "kick-variants":
+            from dolcap import latchvariants
+            out, figure, record = latchvariants.run()
+            print(", ".join(f"{name} {figures['latch_input_lsb']:.3g} LSB" for name, figures in record["variants"].items())
+                  + f" -> {out}, {figure}")
         elif arguments.command == "netlist":
             print(xschem.export_netlist(arguments.schematic, arguments.out))
         else:

@@ -15,6 +15,7 @@ SHARES = {
     "kickback_latch": 0.6,       # latch kick over both gains, of the 0.25 LSB row
     "power": 0.6,                # of the power left after the DAC, for both preamplifiers
     "decision": 0.5,             # of a bit cycle, for the chain to resolve 0.5 LSB
+    "latch": 0.1,                # of a bit cycle, for the latch to resolve its smallest input
 }
 
 OFFSET_LSB = 0.5

@@ -74,15 +74,24 @@ def ratios(values, prediction, allowed):
     return out
 
 
-def run_from_environment(environment=os.environ):
-    folder = environment.get("SIGNOFF_DIR")
-    corner = environment.get("SIGNOFF_CORNER")
-    if not folder or not corner:
-        raise PostError("SIGNOFF_DIR and SIGNOFF_CORNER must be set")
-    log = pathlib.Path(folder) / "run.log"
+def run_log(environment, names=("SIGNOFF_DIR",)):
+    """The deck's printed figures in the run folder that signoff names, and that folder."""
+    missing = [name for name in names if not environment.get(name)]
+    if missing:
+        raise PostError(" and ".join(names) + " must be set")
+    folder = pathlib.Path(environment["SIGNOFF_DIR"])
+    log = folder / "run.log"
     try:
         text = log.read_text()
     except FileNotFoundError:
         raise PostError(f"{log}: file not found") from None
-    values = ratios(printed(text, log), predicted(corner), tolerances())
+    return printed(text, log), folder
+
+
+def lines(values):
     return "\n".join(f"{name} = {value:.6g}" for name, value in values.items())
+
+
+def run_from_environment(environment=os.environ):
+    values, _ = run_log(environment, ("SIGNOFF_DIR", "SIGNOFF_CORNER"))
+    return lines(ratios(values, predicted(environment["SIGNOFF_CORNER"]), tolerances()))

@@ -3,10 +3,10 @@ import math
 import os
 import pathlib
 
-from dolcap import capdac, extracted, gmid, kit, optimise, preamp, switches, switchtables
+from dolcap import capdac, extracted, gmid, kit, latch, latchsizing, optimise, preamp, switches, switchtables
 from dolcap.sizingfile import PARASITICS_VERSION, VERSION, SizingError, read_parasitics
 from dolcap.unitcell import GRID_UM, UnitCell, snap
-from dolcap.write import devices, magic, preamplayout, switchlayout, xschem
+from dolcap.write import devices, latchlayout, magic, preamplayout, switchlayout, xschem
 
 CELL = "sar_dac"
 PORTS = ["X", "Y"] + [f"D{index}" for index in range(11, -1, -1)] + ["VSS"]
@@ -271,6 +271,8 @@ def size(facts=None, parasitics_path=PARASITICS):
         tables = gmid.read_all()
         sizing["preamp"] = optimise.size(tables, corners, sizing["switches"]["timing"], predicted["dac_power_nw"],
                                          sizing["switches"]["predicted"]["ktc_uv"], law, figures.get("preamp"))
+        sizing["latch"] = latchsizing.size(optimise.TableModel(tables), corners, sizing["switches"]["timing"],
+                                           sizing["preamp"])
     return rounded(sizing)
 
 
@@ -300,6 +302,13 @@ def draw(sizing, folder, facts=None, command="dolcap draw sar"):
              for name, kind, _, drain, gate, source, body, w, l in preamp.devices(sizes)]
     written += xschem.write_transistors(folder, preamp.CELL, parts, preamp.PORTS, command)
     written.append(preamplayout.write(folder, sizes, rules, command))
+
+    # the comparator's latch
+    sizes = sizing["latch"]["sizes"]
+    parts = [(name, kind, drain, gate, source, body, w, l)
+             for name, kind, _, drain, gate, source, body, w, l in latch.devices(sizes)]
+    written += xschem.write_transistors(folder, latch.CELL, parts, latch.PORTS, command)
+    written.append(latchlayout.write(folder, sizes, rules, command))
     return written
 
 

@@ -35,7 +35,7 @@ def read_sizing(path):
     if not isinstance(sizing, dict) or sizing.get("version") != VERSION:
         raise SizingError(f"{path}: version {sizing.get('version') if isinstance(sizing, dict) else None}, "
                           f"this tool reads version {VERSION}")
-    for key in ("unit", "bridge", "layout", "array", "switches", "preamp"):
+    for key in ("unit", "bridge", "layout", "array", "switches", "preamp", "latch"):
         if not isinstance(sizing.get(key), dict):
             raise SizingError(f"{path}: no '{key}' section")
     for key, name in (("unit", "w_um"), ("bridge", "w_um"), ("bridge", "l_um")):

@@ -9,13 +9,17 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 SIZING = ROOT / "designs/sar_core/sizing.json"
 
 
-def test_sizing_is_repeatable():
-    assert sar.size() == json.loads(SIZING.read_text())
+def test_sizing_is_repeatable(monkeypatch):
+    # the latch's own search runs ngspice for minutes; test_latch.py repeats its chosen size instead
+    committed = json.loads(SIZING.read_text())
+    monkeypatch.setattr(sar.latchsizing, "size", lambda *arguments, **options: committed["latch"])
+    assert sar.size() == committed
 
 
 def test_drawn_views_equal_the_committed(tmp_path):
     written = sar.draw(sizingfile.read_sizing(SIZING), tmp_path)
     assert sorted(path.name for path in written) == ["sar_dac.sch", "sar_dac.sym", "sar_dac.tcl",
+                                                     "sar_latch.sch", "sar_latch.sym", "sar_latch.tcl",
                                                      "sar_preamp.sch", "sar_preamp.sym", "sar_preamp.tcl",
                                                      "sar_switches.sch", "sar_switches.sym", "sar_switches.tcl"]
     for path in written:
@@ -29,17 +33,19 @@ def test_drawn_views_equal_the_committed(tmp_path):
     ('{"version": 1, "unit": {"w_um": 4}}', "version 1"),
     ('{"version": 2, "unit": {"w_um": 4}}', "version 2"),
     ('{"version": 3, "unit": {"w_um": -4}, "bridge": {"w_um": 4, "l_um": 4}, "layout": {}, "array": {}, '
-     '"switches": {}, "preamp": {}}', "unit.w_um -4 is not a size"),
+     '"switches": {}, "preamp": {}, "latch": {}}', "unit.w_um -4 is not a size"),
     ('{"version": 3, "unit": {"w_um": 4}, "bridge": {"w_um": 4, "l_um": 0}, "layout": {}, "array": {}, '
-     '"switches": {}, "preamp": {}}', "bridge.l_um 0 is not a size"),
+     '"switches": {}, "preamp": {}, "latch": {}}', "bridge.l_um 0 is not a size"),
     ('{"version": 3, "unit": {"w_um": 4}, "bridge": {"w_um": 4, "l_um": 4}, "array": {}}', "no 'layout'"),
     ('{"version": 3, "unit": {"w_um": 4}, "layout": {}, "array": {}}', "no 'bridge'"),
     ('{"version": 3, "unit": {"w_um": 4}, "bridge": {"w_um": 4, "l_um": 4}, "layout": {}, "array": {}}',
      "no 'switches'"),
     ('{"version": 3, "unit": {"w_um": 4}, "bridge": {"w_um": 4, "l_um": 4}, "layout": {}, "array": {}, '
-     '"switches": {"sizes": {"driver_n": {"w": 0.42}}}, "preamp": {}}', "switch sizes: no size for driver_p"),
+     '"switches": {"sizes": {"driver_n": {"w": 0.42}}}, "preamp": {}, "latch": {}}', "switch sizes: no size for driver_p"),
     ('{"version": 3, "unit": {"w_um": 4}, "bridge": {"w_um": 4, "l_um": 4}, "layout": {}, "array": {}, '
      '"switches": {}}', "no 'preamp'"),
+    ('{"version": 3, "unit": {"w_um": 4}, "bridge": {"w_um": 4, "l_um": 4}, "layout": {}, "array": {}, '
+     '"switches": {}, "preamp": {}}', "no 'latch'"),
 ])
 def test_bad_sizing_fails_in_one_line(tmp_path, capsys, text, words):
     path = tmp_path / "sizing.json"

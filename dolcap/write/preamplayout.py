@@ -47,6 +47,27 @@ def moved(device, dx, dy):
                    source=shift(device.source), well=shift(device.well), extent=shift(device.extent))
 
 
+def to_origin(plan, placed, order):
+    """Moves the plan and its placed devices so that the lower-left corner sits at the origin, with the
+    labels in order and the layers in paint order; returns the moved devices and the shift east."""
+    dx, dy = -plan.boundary[0], -plan.boundary[1]
+    plan.shapes = [(layer, tuple(snap(value) for value in magic.shift(box, dx, dy))) for layer, box in plan.shapes]
+    plan.labels = [(name, layer, tuple(snap(value) for value in magic.shift(box, dx, dy)))
+                   for name, layer, box in plan.labels]
+    plan.boundary = tuple(snap(value) for value in magic.shift(plan.boundary, dx, dy))
+    plan.labels.sort(key=lambda label: list(order).index(label[0]))
+    devices.paint_order(plan)
+    return {name: moved(device, dx, dy) for name, device in placed.items()}, dx
+
+
+def write_script(folder, cell, plan, command):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    script = folder / f"{cell}.tcl"
+    script.write_text(magic.tcl(plan, command))
+    return script
+
+
 def vertical(plan, x, y0, y1):
     plan.add("m2", (x - WIRE / 2, min(y0, y1) - WIRE / 2, x + WIRE / 2, max(y0, y1) + WIRE / 2))
 
@@ -297,15 +318,7 @@ def draw(sizes, rules):
     plan.add("m1", (x, nsides[1][1], x + TAB, top))
     plan.labels.append(("VDD", "m1", (x, top - LABEL, x + TAB, top)))
 
-    # lower-left corner at the origin
-    dx, dy = -plan.boundary[0], -plan.boundary[1]
-    plan.shapes = [(layer, tuple(snap(value) for value in magic.shift(box, dx, dy))) for layer, box in plan.shapes]
-    plan.labels = [(name, layer, tuple(snap(value) for value in magic.shift(box, dx, dy)))
-                   for name, layer, box in plan.labels]
-    plan.boundary = tuple(snap(value) for value in magic.shift(plan.boundary, dx, dy))
-    plan.labels.sort(key=lambda label: preamp.PORTS.index(label[0]))
-    devices.paint_order(plan)
-    placed = {name: moved(device, dx, dy) for name, device in placed.items()}
+    placed, dx = to_origin(plan, placed, preamp.PORTS)
     return plan, placed, snap(axis + dx)
 
 
@@ -315,11 +328,7 @@ def plan_preamp(sizes, rules):
 
 
 def write(folder, sizes, rules, command="python -m dolcap.write.preamplayout"):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    script = folder / f"{CELL}.tcl"
-    script.write_text(magic.tcl(plan_preamp(sizes, rules), command))
-    return script
+    return write_script(folder, CELL, plan_preamp(sizes, rules), command)
 
 
 if __name__ == "__main__":

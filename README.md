@@ -5,11 +5,12 @@ It finds the smallest area that still meets a fixed specification, predicts ever
 kit's own numbers, and holds the prediction against ngspice on the extracted layout at corners.
 The first block is sar_core (split 6+6 MIM DAC, reference switches, two auto-zeroed preamplifiers,
 low-kickback latch, 3.3 V devices, 2 kS/s); the second is sram8t, an 8T buffer of 16 words by 12
-bits at 1.8 V. So far the capacitor DAC of sar_core, its switches and its preamplifier are sized,
-drawn and through DRC, LVS and extraction. The DNL is measured on the extracted array over 100 mismatch
+bits at 1.8 V. So far the capacitor DAC of sar_core, its switches, its preamplifier and its latch
+are sized, drawn and through DRC, LVS and extraction. The DNL is measured on the extracted array over 100 mismatch
 samples, and the hold droop, bit-line settling, sampling pedestal and kT/C noise on the extracted
-DAC and switches at every corner, and the preamplifier's gain, bandwidth, noise and current
-against the sizing's prediction at every corner; the datasheet is doc/sar_core.rst.
+DAC and switches at every corner, the preamplifier's gain, bandwidth, noise and current
+against the sizing's prediction at every corner, the latch's offset over 50 mismatch samples and
+its kick behind two extracted preamplifiers at every corner; the datasheet is doc/sar_core.rst.
 
 ## Commands
 
@@ -39,6 +40,14 @@ it first. A finger is read only between two tables of its own model bin, and at 
 `dolcap benchmark preamp` sizes the preamplifier once on the tables and once with ngspice in the
 loop, and writes the two times to designs/sar_core/preamp_benchmark.json. The benchmark is not part
 of any target; doc/budget.rst gives the times of its last run.
+
+The latch is sized from the kit's transistor mismatch: `make mismatch` runs a Monte Carlo of
+matched pairs of each 5 V device at a few sizes and fits the Pelgrom law into tables/mismatch.json
+(committed), and `dolcap size sar` then finds the least input pair whose offset, taken over every
+device from ngspice transients of each device's threshold, meets the latch's budget, and checks
+its kick and decision time at every corner. `dolcap kick-variants` runs the kick bench on the
+latch, on the latch without its holders and on the conventional latch, into
+designs/sar_core/latch_kick.json and doc/figures/latch_kick.png; it is part of no target either.
 
 The tool runs as `.venv/bin/python -m dolcap` from the project root, so that a copy of the
 project with a patched writer (a planted fault) uses its own code.
