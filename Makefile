@@ -5,7 +5,7 @@ DOLCAP := $(VENV)/bin/python -m dolcap
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-CELLS := sar_dac sar_switches sar_preamp sar_latch
+CELLS := sar_dac sar_switches sar_preamp sar_latch sar_comparator
 export PDK_ROOT PDK
 
 .PHONY: all size tables switch-tables table-widths mismatch views extract parasitics check check-layout test signoff datasheet clean

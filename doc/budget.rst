@@ -26,11 +26,13 @@ settle bench, 5 corners                            0.20        0.20
 sample bench, 5 corners                            0.90        0.90
 noise bench, 5 corners                             0.09        0.05
 preamp bench and its post step, 5 corners          0.12        0.04
-kick bench and its post step, 5 corners            0.59        0.20
+kick bench on sar_comparator, 5 corners            0.72        0.19
+chain bench and its post step, 5 corners           0.17        0.05
 latch offset bench, 50 samples of 12 halvings      6.44        0.89
 whole `signoff run`, before sar_preamp             6.34        1.77
 whole `signoff run`, with sar_preamp               8.68        3.16
 whole `signoff run`, with sar_latch                21.85       5.77
+whole `signoff run`, with sar_comparator           22.30       6.05
 =================================================  ==========  ==========
 
 The drc, lvs and pex rows of sar_dac and the weight bench rows were measured on 2026-12-24 with
@@ -45,10 +47,10 @@ two faults, the second on the tree that was committed as 0ad684f, with sar_pream
 ``dolcap benchmark preamp`` held one core, and its faults check took 150 s of wall time against
 72 s in the first.
 
-The kick and latch offset rows are ``signoff sim signoff/sar_core.toml kickback`` and ``signoff sim
-signoff/sar_core.toml latch_offset`` on 2026-12-25, and the run with sar_latch is ``signoff run
-signoff/sar_core.toml`` on the same day on the working tree before the latch's commit. Its spec
-check took 105 s and its faults check 240 s of wall time.
+The kick, chain and latch offset rows are ``signoff sim signoff/sar_core.toml BENCH`` on
+2026-12-25, the kick row with the bench on sar_comparator, and the runs with sar_latch and with
+sar_comparator are ``signoff run signoff/sar_core.toml`` on the same day on the working tree before
+each commit. The spec check took 105 and 132 s, the faults check 240 and 266 s of wall time.
 
 The faults check reruns whole rows: bridge_doubled the 100 samples of the weight bench,
 input_gate_short the hold bench and input_gate_unbalanced the sample bench at every corner, and

@@ -451,8 +451,8 @@ These are the findings of the later round on the comparator and the assembled co
 review of the plan. The round covered the latch, the AZ chain and its bias, the assembled sar_core,
 the sequencer and their benches, and its figures come from ngspice runs of a two-stage copy of
 sar_preamp at the datasheet's sizes (bench gains 12.00 at tt, 13.56 at ss_cold and 10.78 at
-ff_hot, as in the datasheet). The round graded its findings high and medium. The latch's parts of
-C2 and C3 are built; the rest of C2, C3 and all of C1 are not. The fix column gives the change that
+ff_hot, as in the datasheet). The round graded its findings high and medium. The latch's and the
+comparator cell's parts of C1, C2 and C3 are built; the rest is not. The fix column gives the change that
 the plan now asks for, and the last column the tests and runs, or the issue and the pending row
 under which a part stands open.
 
@@ -474,8 +474,9 @@ under which a part stands open.
      - Not built. A transmission gate holds XC at VCM from the end of a conversion through az1 and
        az2 and opens just before CONV. The offset bench drives XC through the isolation gate from
        X's capacitance, with an input sampled before az1, so that this gate is exercised.
-     - Open, issue 15 (the XC gate in sar_comparator, row cell:sar_comparator) and issue 16 (the
-       offset bench, row sar_core:spec:offset*).
+     - Built in part: sar_comparator holds XC at VCM through a transmission gate (MXCN, MXCP) while
+       CONV is low, drawn and through LVS. Open, issue 16 (the offset bench that drives XC through the
+       isolation gate, row sar_core:spec:offset*).
    * - C2
      - medium
      - Each 49.4 fF AZ capacitor drives a gate of about 41 fF with its Miller term, so a1 = 0.55 and
@@ -490,8 +491,12 @@ under which a part stands open.
        with a1 from the tables' gate and Miller capacitance of preamp 2's input and a2 from the
        latch's own gate capacitance (designs/sar_core/sizing.json, latch.chain: 51.1 at tt, 40.5 at
        ff_hot), and the kick bench measures the gain from XC to the latch's inputs in its own run
-       (55.3 at tt, 40.8 at ff_hot on the extracted cells, signoff run of 2026-12-25). Open, issue
-       15 (the budgets end to end and the gain bench, row cell:sar_comparator).
+       (55.3 at tt, 40.8 at ff_hot on the extracted cells, signoff run of 2026-12-25). The comparator's
+       prediction takes a1 and a2 with the corner's MIM capacitance, the latch's input capacitance in
+       reset and the extracted wiring by role, and the project row comparator_gain holds it to the
+       extracted sar_comparator within the locked 15 % (tests/test_comparator.py, the coupling by
+       hand and the wiring by role). Open, issue 15 (the one minimum over the chain, row
+       dolcap:area_minimum).
    * - C3
      - medium
      - The latch's inputs are the far plates of C_AZ2 and float after az2. A charge of 3 fC put
@@ -502,12 +507,12 @@ under which a part stands open.
      - Not built. The latch's inputs are labelled in the top cell and probed, the disturbance is
        divided by the gain from XC to them measured in the same run, and the disturbance left
        after reset is printed beside the peak.
-     - Built for the latch: benches/sar_core/kickback.sp reads the far plates of C_AZ2 behind two
-       extracted preamplifiers and divides by the gain measured in the same run, with the part left
-       at the end of the cycle beside it (tests/test_latch.py, the figure by hand and just past the
-       row; kickback_latch 0.085 to 0.114 LSB, signoff run of 2026-12-25). Open, issue 15 (the
-       labels in sar_comparator) and issue 17 (the labels in sar_core), under the row
-       sar_core:spec:kickback, and latch_no_hold, a listed miss (see L3 below).
+     - Built for the comparator: benches/sar_core/kickback.sp reads the far plates of C_AZ2 at the
+       labels LP and LN of the extracted sar_comparator and divides by the gain measured in the same
+       run, with the part left at the end of the cycle beside it (tests/test_latch.py, the figure by
+       hand and just past the row; kickback_latch 0.079 to 0.118 LSB, signoff run of 2026-12-25).
+       Open, issue 17 (the labels in sar_core), under the row sar_core:spec:kickback, and
+       latch_no_hold, a listed miss (see L3 below).
 
 The round did not work through the carry bench's CPU time (row sar_core:spec:carry_codes*), the
 power row (issue 17, row sar_core:spec:power*) or whether az_switch_open is caught (issue 16, row
@@ -554,14 +559,15 @@ named in each row.
      - The sizing's decks, benches/sar_core/latch_offset.sp and kickback.sp.
    * - L3
      - medium
-     - latch_no_hold must fail kickback_latch. Without M10 and M11 the extracted latch decides
-       both the +0.1 and the -0.1 LSB inputs high at every corner, so the kick bench stops on the
-       wrong decision, and signoff counts a run without a figure as no catch. Where it measures,
-       the kick is 0.027 to 0.047 LSB against 0.085 to 0.114 LSB with the holders, so the row
-       would stay green on the kick alone.
+     - latch_no_hold must fail kickback_latch. With the kick bench on the extracted sar_comparator,
+       the latch without M10 and M11 kicks 0.091 to 0.109 LSB at the five corners against 0.079 to
+       0.118 LSB with them, both under the row's 0.25 LSB, so the row stays green. On the first
+       bench, of two extracted preamplifiers, kit MIM capacitors and the extracted latch, the same
+       fault decided both the +0.1 and the -0.1 LSB inputs high at every corner and gave no figure,
+       which signoff counts as no catch either.
      - None: the design is not weakened to catch it. The fault stands as a listed miss with both
        figures.
-     - signoff/pending, row sar_core:faults:latch_no_hold (signoff run of 2026-12-25).
+     - signoff/pending, row sar_core:faults:latch_no_hold (signoff runs of 2026-12-25).
 
 8T buffer
 ---------

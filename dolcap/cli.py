@@ -79,7 +79,7 @@ def main(argv=None):
     keep.add_argument("--commit", required=True)
     keep.add_argument("--out", required=True)
     post = commands.add_parser("post", help="figures from a deck's run, run by signoff after the deck")
-    post.add_argument("bench", choices=["preamp", "kickback"])
+    post.add_argument("bench", choices=["preamp", "kickback", "chain"])
     commands.add_parser("switch-tables", help="sweep the switches' off current and on-resistance at every corner")
     benchmark = commands.add_parser("benchmark", help="size the preamplifier once on the tables and once on ngspice")
     benchmark.add_argument("block", choices=["preamp"])
@@ -136,8 +136,8 @@ def main(argv=None):
                 layoutcheck.check_bridge((bridge["w_um"], bridge["l_um"]), views)
                 print(f"bridge {bridge['w_um']} x {bridge['l_um']} um in {', '.join(views)}")
         elif arguments.command == "post":
-            from dolcap import latchbench, preampbench
-            runner = latchbench if arguments.bench == "kickback" else preampbench
+            from dolcap import comparatorbench, latchbench, preampbench
+            runner = {"kickback": latchbench, "chain": comparatorbench}.get(arguments.bench, preampbench)
             print(runner.run_from_environment())
         elif arguments.command == "benchmark":
             from dolcap import benchmark as timing

@@ -5,8 +5,6 @@ import pathlib
 from dolcap.preampbench import PostError, lines, printed, run_log
 
 TIMES = ("tconv", "tfire", "treset", "tend", "delta_v", "lsb_v")
-# the step's own edge and the AZ switches' release are over by then
-SETTLED_S = 0.1e-6
 BEFORE_S = 10e-9
 CHAINS = (("pos", 1), ("neg", -1))
 
@@ -59,14 +57,14 @@ def figures(times, columns, constants):
     kicks = dict(zip(("pos", "neg"), columns[:2]))
     comps = dict(zip(("pos", "neg"), columns[2:4]))
     supply = max(columns[4])
+    # the gain from the two chains' difference, so that what both share (the tails' restart after az2) drops out
+    bases = {name: at(times, kicks[name], tfire - BEFORE_S, "LATCH") for name, _ in CHAINS}
+    gain = (bases["pos"] - bases["neg"]) / (2 * delta)
+    if not gain > 0:
+        raise PostError(f"gain {gain:.4g} from XC to the latch inputs is not positive")
     out = {}
     for name, sign in CHAINS:
-        trace = kicks[name]
-        start = at(times, trace, tconv - SETTLED_S, "the step")
-        base = at(times, trace, tfire - BEFORE_S, "LATCH")
-        gain = (base - start) / (sign * delta)
-        if not gain > 0:
-            raise PostError(f"{name} chain: gain {gain:.4g} from XC to the latch inputs is not positive")
+        trace, base = kicks[name], bases[name]
         window = [value - base for time, value in zip(times, trace) if tfire - BEFORE_S <= time <= tend]
         decided = at(times, comps[name], treset - BEFORE_S, "the reset")
         if (decided > supply / 2) != (sign > 0):
@@ -80,7 +78,7 @@ def figures(times, columns, constants):
         "latch_input_mv": worst["peak_v"] * 1e3,
         "after_reset_lsb": after["after_v"] / after["gain"] / lsb,
         "after_reset_mv": after["after_v"] * 1e3,
-        "gain": min(entry["gain"] for entry in out.values()),
+        "gain": gain,
     }
 
 

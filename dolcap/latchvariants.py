@@ -4,7 +4,7 @@ import pathlib
 import re
 import subprocess
 
-from dolcap import gmid, latch, latchbench, latchsizing, sizingfile
+from dolcap import comparatorcell, gmid, latch, latchbench, latchsizing, sizingfile
 
 COMMAND = "dolcap kick-variants"
 DECK = "benches/sar_core/kickback.sp"
@@ -39,10 +39,12 @@ def variant_subcircuit(sizes, dropped, shorted):
     return "\n".join(lines)
 
 
-def deck(sizes, dropped, shorted, library_path, corner=CORNER, bench=DECK, preamp=PREAMP):
+def deck(sizing, dropped, shorted, library_path, corner=CORNER, bench=DECK, preamp=PREAMP):
     lines = pathlib.Path(bench).read_text().split("\n")
     head = [lines[0], f".lib {library_path} {corner['process']}", f".param vdd={corner['vdd']:g}",
-            f".temp {corner['temp']:g}", variant_subcircuit(sizes, dropped, shorted), pathlib.Path(preamp).read_text()]
+            f".temp {corner['temp']:g}", variant_subcircuit(sizing["latch"]["sizes"], dropped, shorted),
+            pathlib.Path(preamp).read_text(),
+            comparatorcell.spice(sizing["comparator"]["sizes"], sizing["preamp"]["az"])]
     return "\n".join(head + lines[1:])
 
 
@@ -100,7 +102,7 @@ def run(sizing_path="designs/sar_core/sizing.json", out=OUT, figure=FIGURE, fold
     library_path = gmid.library()
     held = ("sar_latch", "without M10 and M11")
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(VARIANTS) + len(held)) as pool:
-        jobs = {name: pool.submit(run_one, name, deck(sizes, dropped, shorted, library_path), folder)
+        jobs = {name: pool.submit(run_one, name, deck(sizing, dropped, shorted, library_path), folder)
                 for name, (dropped, shorted) in VARIANTS.items()}
         offsets = {name: pool.submit(offset_of, sizes, VARIANTS[name][0], library_path, edge,
                                      pathlib.Path(folder) / ("offset_" + re.sub(r"\W+", "_", name))) for name in held}
@@ -108,8 +110,9 @@ def run(sizing_path="designs/sar_core/sizing.json", out=OUT, figure=FIGURE, fold
         offsets = {name: job.result() for name, job in offsets.items()}
     record = {
         "generator": COMMAND,
-        "note": ("the kick bench's deck at tt on the schematic netlists of sar_latch and sar_preamp, without "
-                 "layout parasitics, for the three latches; the positive decision's trace is plotted"),
+        "note": ("the kick bench's deck at tt on the schematic netlists of sar_comparator, sar_preamp and "
+                 "sar_latch, without layout parasitics, for the three latches; the positive decision's trace is "
+                 "plotted"),
         "deck": DECK,
         "corner": CORNER["name"],
         "variants": {name: {key: round(value, 6) for key, value in figures.items()}

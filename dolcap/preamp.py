@@ -49,10 +49,11 @@ def spice(sizes, cell=CELL):
     return cells.subcircuit(cell, PORTS, devices(sizes))
 
 
-def wiring(path):
-    """Wiring capacitance (fF) of each output in an extracted netlist, the OUTP-OUTN part counted twice
-    because the outputs move in opposite senses."""
-    totals = {"OUTP": 0.0, "OUTN": 0.0}
+def pair_wiring(path, positive, negative):
+    """Wiring capacitance (F) on each net of a differential pair in an extracted netlist, the capacitance
+    between them, and each net's share with the part between them counted twice, because the nets move in
+    opposite senses."""
+    totals = {positive: 0.0, negative: 0.0}
     between = 0.0
     try:
         lines = open(path).read().splitlines()
@@ -68,12 +69,18 @@ def wiring(path):
             raise ValueError(f"{path}: line {number}: capacitor not read: {line.strip()}")
         farads = float(found.group(1)) * scale.get(found.group(2), 1.0)
         nets = {fields[1].upper(), fields[2].upper()}
-        if nets == {"OUTP", "OUTN"}:
+        if nets == {positive, negative}:
             between += farads
         for net in totals:
             if net in nets:
                 totals[net] += farads
     if not all(totals.values()):
-        raise ValueError(f"{path}: no wiring capacitance on OUTP or OUTN")
-    return {"outp_ff": totals["OUTP"] * 1e15, "outn_ff": totals["OUTN"] * 1e15, "between_ff": between * 1e15,
-            "out_ff": ((totals["OUTP"] + totals["OUTN"]) / 2 + between) * 1e15}
+        raise ValueError(f"{path}: no wiring capacitance on {positive} or {negative}")
+    return totals[positive], totals[negative], between, (totals[positive] + totals[negative]) / 2 + between
+
+
+def wiring(path):
+    """Wiring capacitance (fF) of each output in an extracted netlist, the OUTP-OUTN part counted twice
+    because the outputs move in opposite senses."""
+    outp, outn, between, out = pair_wiring(path, "OUTP", "OUTN")
+    return {"outp_ff": outp * 1e15, "outn_ff": outn * 1e15, "between_ff": between * 1e15, "out_ff": out * 1e15}

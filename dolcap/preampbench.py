@@ -34,11 +34,11 @@ def printed(text, source):
     return values
 
 
-def tolerances(path=TOLERANCES):
+def tolerances(path=TOLERANCES, compared=COMPARED):
     try:
         with open(path, "rb") as handle:
             section = tomllib.load(handle)["sar_core"]
-        return {key: float(section[key]) for _, _, _, key in COMPARED}
+        return {key: float(section[key]) for _, _, _, key in compared}
     except FileNotFoundError:
         raise PostError(f"{path}: file not found") from None
     except (KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:

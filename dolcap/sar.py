@@ -3,10 +3,11 @@ import math
 import os
 import pathlib
 
-from dolcap import capdac, extracted, gmid, kit, latch, latchsizing, optimise, preamp, switches, switchtables
+from dolcap import (capdac, comparatorcell, comparatorchain, extracted, gmid, kit, latch, latchsizing, optimise, preamp,
+                    switches, switchtables)
 from dolcap.sizingfile import PARASITICS_VERSION, VERSION, SizingError, read_parasitics
 from dolcap.unitcell import GRID_UM, UnitCell, snap
-from dolcap.write import devices, latchlayout, magic, preamplayout, switchlayout, xschem
+from dolcap.write import comparatorlayout, devices, latchlayout, magic, preamplayout, switchlayout, xschem
 
 CELL = "sar_dac"
 PORTS = ["X", "Y"] + [f"D{index}" for index in range(11, -1, -1)] + ["VSS"]
@@ -27,6 +28,7 @@ EXTRACTED = "build/extracted/sar_dac.spice"
 EXTRACTOR = "signoff extract signoff/sar_core.toml sar_dac"
 EXTRACTED_SWITCHES = "build/extracted/sar_switches.spice"
 EXTRACTED_PREAMP = "build/extracted/sar_preamp.spice"
+EXTRACTED_COMPARATOR = "build/extracted/sar_comparator.spice"
 
 
 def source(fact, root):
@@ -172,7 +174,7 @@ def trim(law, facts, w, figures, spec, alone=None):
 
 
 def parasitics(extracted_path=EXTRACTED, cell=CELL, facts=None, switches_path=EXTRACTED_SWITCHES,
-               preamp_path=EXTRACTED_PREAMP):
+               preamp_path=EXTRACTED_PREAMP, comparator_path=EXTRACTED_COMPARATOR):
     """Figures of the plate nodes read from signoff's extraction of the cell, the off capacitance of
     the extracted sar_switches and the output wiring of the extracted sar_preamp, where extracted."""
     facts = facts or kit.load()
@@ -192,6 +194,10 @@ def parasitics(extracted_path=EXTRACTED, cell=CELL, facts=None, switches_path=EX
     if preamp_path and pathlib.Path(preamp_path).is_file():
         digest = hashlib.sha256(pathlib.Path(preamp_path).read_bytes()).hexdigest()[:12]
         result["preamp"] = {"netlist": str(preamp_path), "sha256": digest, **preamp.wiring(preamp_path)}
+    if comparator_path and pathlib.Path(comparator_path).is_file():
+        digest = hashlib.sha256(pathlib.Path(comparator_path).read_bytes()).hexdigest()[:12]
+        result["comparator"] = {"netlist": str(comparator_path), "sha256": digest,
+                                **comparatorchain.wiring(comparator_path)}
     return rounded(result, digits=9)
 
 
@@ -271,8 +277,11 @@ def size(facts=None, parasitics_path=PARASITICS):
         tables = gmid.read_all()
         sizing["preamp"] = optimise.size(tables, corners, sizing["switches"]["timing"], predicted["dac_power_nw"],
                                          sizing["switches"]["predicted"]["ktc_uv"], law, figures.get("preamp"))
-        sizing["latch"] = latchsizing.size(optimise.TableModel(tables), corners, sizing["switches"]["timing"],
-                                           sizing["preamp"])
+        # rounded as committed, so that the comparator's figures come out alike from a new search or the file
+        sizing["latch"] = rounded(latchsizing.size(optimise.TableModel(tables), corners, sizing["switches"]["timing"],
+                                                   sizing["preamp"]))
+        sizing["comparator"] = comparatorchain.section(optimise.TableModel(tables), corners, sizing["preamp"],
+                                                       sizing["latch"], wired=figures.get("comparator"))
     return rounded(sizing)
 
 
@@ -309,6 +318,15 @@ def draw(sizing, folder, facts=None, command="dolcap draw sar"):
              for name, kind, _, drain, gate, source, body, w, l in latch.devices(sizes)]
     written += xschem.write_transistors(folder, latch.CELL, parts, latch.PORTS, command)
     written.append(latchlayout.write(folder, sizes, rules, command))
+
+    # the comparator places the preamplifier twice and the latch
+    sizes = sizing["comparator"]["sizes"]
+    parts = [(name, kind, drain, gate, source, body, w, l)
+             for name, kind, _, drain, gate, source, body, w, l in comparatorcell.devices(sizes)]
+    capacitors = comparatorcell.capacitors(sizing["preamp"]["az"])
+    written += xschem.write_hierarchy(folder, comparatorcell.CELL, parts, capacitors, comparatorcell.cells_placed(),
+                                      comparatorcell.PORTS, command, {preamp.CELL: preamp.PORTS, latch.CELL: latch.PORTS})
+    written.append(comparatorlayout.write(folder, sizing, {**facts.rules, **rules}, command))
     return written
 
 

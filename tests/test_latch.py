@@ -203,12 +203,8 @@ def test_a_garbled_or_missing_trace_fails(tmp_path):
 def test_the_kick_deck_holds_the_sizing():
     sizing = json.loads(SIZING.read_text())
     text = (ROOT / "benches" / "sar_core" / "kickback.sp").read_text()
-    values = dict(re.findall(r"(\w+)=([-+0-9.eE]+)n?\b", text.split("\n")[2]))
-    preamp = sizing["preamp"]
-    assert float(values["waz"]) == preamp["az"]["w_um"]
-    assert float(values["iref"]) * 1e-9 == pytest.approx(preamp["bias_reference_a"], rel=1e-5)
-    assert float(values["wtail"]) == preamp["sizes"]["tail"]["w"]
-    assert float(values["ltail"]) == preamp["sizes"]["tail"]["l"]
+    reference = float(re.search(r"\.param iref=([0-9.]+)n", text).group(1)) * 1e-9
+    assert reference == pytest.approx(sizing["comparator"]["predicted"]["reference_a"], rel=1e-4)
     timing = sizing["latch"]["timing"]
     bit = sizing["switches"]["timing"]["bit_cycle_us"]
     times = dict(re.findall(r"(t\w+)=([0-9.]+)u", text))

@@ -1,6 +1,6 @@
-* sar_latch kick: two sar_preamp with output offset storage driving sar_latch, both decisions near the threshold
-* sizes of designs/sar_core/sizing.json (tests/test_latchbench.py holds them equal)
-.param iref=248.792n waz=4.82 wtail=0.65 ltail=4
+* sar_comparator kick: the latch fired near the threshold after az1 and az2, both decisions, at the labelled latch inputs
+* the reference current of designs/sar_core/sizing.json (tests/test_latch.py holds it and the timing equal)
+.param iref=109.67n
 .param delta_lsb=0.1 lsb={vdd/4096}
 
 * bench timing: az1 and az2 of 20 us each, then one 7.5 us bit cycle with LATCH from half to 0.9 of it
@@ -8,35 +8,19 @@
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-vcm cm 0 {vdd/2}
+vcm vcm 0 {vdd/2}
 vaz1 az1 0 pwl(0 {vdd} 20u {vdd} 20.02u 0)
-vaz2 az2 0 pwl(0 {vdd} 40u {vdd} 40.02u 0)
+vaz2 az2 0 pwl(0 0 20.02u 0 20.04u {vdd} 40u {vdd} 40.02u 0)
+vconv conv 0 pwl(0 0 {tconv} 0 {tconv+20n} {vdd})
 vlatch latch 0 pwl(0 0 {tfire} 0 {tfire+20n} {vdd} {treset} {vdd} {treset+20n} 0)
+ipos vdd ibiaspos {iref}
+ineg vdd ibiasneg {iref}
 
-* tail bias of both stages: a reference of one tail device's size carries half the tail current
-iref vdd bias {iref}
-xref bias bias vss vss sky130_fd_pr__nfet_g5v0d10v5 L={ltail} W={wtail} nf=1
-
-* one chain for each decision; XC sits at VCM through the auto-zero and steps by delta at the conversion
-vxcpos xcpos cm pwl(0 0 {tconv} 0 {tconv+20n} {delta_lsb*lsb})
-vxcneg xcneg cm pwl(0 0 {tconv} 0 {tconv+20n} {-delta_lsb*lsb})
-
-.subckt chain xc cm az1 az2 latch comp bias vdd vss waz=4.82
-xfirst xc cm outp outn bias vdd vss sar_preamp
-xaz1p nextp outp sky130_fd_pr__cap_mim_m3_1 w={waz} l={waz}
-xaz1n nextn outn sky130_fd_pr__cap_mim_m3_1 w={waz} l={waz}
-xs1p nextp az1 cm vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.42 nf=1
-xs1n nextn az1 cm vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.42 nf=1
-xsecond nextp nextn secondp secondn bias vdd vss sar_preamp
-xaz2p latchp secondp sky130_fd_pr__cap_mim_m3_1 w={waz} l={waz}
-xaz2n latchn secondn sky130_fd_pr__cap_mim_m3_1 w={waz} l={waz}
-xs2p latchp az2 cm vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.42 nf=1
-xs2n latchn az2 cm vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.42 nf=1
-xlatch latchp latchn latch comp vdd vss sar_latch
-.ends
-
-xpos xcpos cm az1 az2 latch comppos bias vdd vss chain waz={waz}
-xneg xcneg cm az1 az2 latch compneg bias vdd vss chain waz={waz}
+* one comparator for each decision; XC sits at VCM through the auto-zero and steps by delta at the conversion
+vxcpos xcpos vcm pwl(0 0 {tconv+20n} 0 {tconv+40n} {delta_lsb*lsb})
+vxcneg xcneg vcm pwl(0 0 {tconv+20n} 0 {tconv+40n} {-delta_lsb*lsb})
+xpos xcpos vcm ibiaspos az1 az2 conv latch comppos vdd vss sar_comparator
+xneg xcneg vcm ibiasneg az1 az2 conv latch compneg vdd vss sar_comparator
 
 .option reltol=1e-4
 
@@ -50,8 +34,8 @@ xneg xcneg cm az1 az2 latch compneg bias vdd vss chain waz={waz}
 .control
 set num_threads=1
 tran 10n 47.8u
-let kickpos = v(xpos.latchp) - v(xpos.latchn)
-let kickneg = v(xneg.latchp) - v(xneg.latchn)
+let kickpos = v(xpos.lp) - v(xpos.ln)
+let kickneg = v(xneg.lp) - v(xneg.ln)
 wrdata kick.txt kickpos kickneg v(comppos) v(compneg) v(latch)
 .endc
 .end

@@ -1,12 +1,13 @@
 from dolcap import benchmark, gmid, preampbench, sar, switchtables
 from dolcap.datasheet.common import COMMAND, DatasheetError, digest, read_report, table
+from dolcap.datasheet.comparator import comparator_section
 from dolcap.datasheet.dac import dac_section
 from dolcap.datasheet.latch import latch_section
 from dolcap.datasheet.preamp import preamp_section
 from dolcap.datasheet.switches import switch_section
 
-__all__ = ["COMMAND", "DatasheetError", "dac_section", "digest", "latch_section", "preamp_section", "read_report",
-           "sar_core", "switch_section", "table"]
+__all__ = ["COMMAND", "DatasheetError", "comparator_section", "dac_section", "digest", "latch_section", "preamp_section",
+           "read_report", "sar_core", "switch_section", "table"]
 
 
 def sar_core(sizing_path, extracted_path, report_path, runs="build/signoff/sar_core/spec/dnl",
@@ -26,11 +27,11 @@ def sar_core(sizing_path, extracted_path, report_path, runs="build/signoff/sar_c
         "sar_core",
         "========",
         "",
-        "sar_core is the analog core of a single-ended 12-bit SAR ADC for 3.3 V and 2 kS/s. Four of its",
+        "sar_core is the analog core of a single-ended 12-bit SAR ADC for 3.3 V and 2 kS/s. Five of its",
         "cells are drawn and signed off in DRC, LVS and extraction: sar_dac, the capacitor DAC,",
         "sar_switches, the bit-line drivers and the sampling switches, sar_preamp, the gain stage that",
-        "the comparator uses twice, and sar_latch, the comparator's latch. The comparator and the assembled",
-        "core are not drawn yet.",
+        "the comparator uses twice, sar_latch, the comparator's latch, and sar_comparator, which places",
+        "both with the AZ capacitors, switches and bias around them. The assembled core is not drawn yet.",
         "",
         *dac_section(sizing_path, extracted_path, report_path, runs, figures_folder, untrimmed, facts, parasitics_path,
                      config, tolerances_path),
@@ -38,5 +39,6 @@ def sar_core(sizing_path, extracted_path, report_path, runs="build/signoff/sar_c
         *preamp_section(sizing_path, report_path, spec_runs, parasitics_path, config, benches, gmid_tables,
                         gmid_figure, benchmark_path, tolerances_path),
         *latch_section(sizing_path, report_path, spec_runs, config, benches),
+        *comparator_section(sizing_path, report_path, spec_runs, benches),
     ]
     return "\n".join(text)

@@ -198,19 +198,21 @@ def latch_section(sizing_path, report_path, runs="build/signoff/sar_core/spec", 
                        f"a sigma over 50 samples is about 10 %. Run: {named_signoff(report, 'the drawn sar_latch')}.")]
 
     # kick
-    rows = [[name, f"{chain[name]['xc_to_latch']:.1f}", f"{measured[name]['gain']:.1f}",
+    gains = entries(sizing.get("comparator", {}).get("predicted"), ("corners",), f"{sizing_path}: comparator")[0]
+    rows = [[name, f"{gains[name]['gain']:.1f}", f"{measured[name]['gain']:.1f}",
              f"{predicted_kick[name]['peak_mv']:.2f}", f"{measured[name]['latch_input_mv']:.2f}",
              f"{measured[name]['latch_input_lsb']:.4f}", f"{measured[name]['after_reset_lsb']:.4f}"] for name in corners]
     text += ["Kick", "~~~~", "",
-             paragraph("The kick bench runs two extracted sar_preamp with output offset storage on kit MIM "
-                       "capacitors of the sizing's C_AZ and nfet AZ switches, and the extracted sar_latch, through "
-                       "az1 and az2 and one bit cycle, at every corner. XC steps by 0.1 LSB at the conversion, so "
-                       "that regeneration is slow, in one chain up and in another down. The figure is the peak "
+             paragraph("The kick bench runs the extracted sar_comparator, whose two sar_preamp with output offset "
+                       "storage drive sar_latch, through az1 and az2 and one bit cycle, at every corner. XC steps "
+                       "by 0.1 LSB at the conversion, so that regeneration is slow, in one comparator up and in "
+                       "another down. The figure is the peak "
                        "differential disturbance at the latch's inputs, the far plates of C_AZ2, from just before "
                        "LATCH rises until the next bit cycle, divided by the gain from XC to them measured in the "
-                       "same run. The part still there when the next bit cycle starts is given beside it. The "
-                       "prediction is the sizing's transient of the schematic latch behind the second stage's output "
-                       "impedance and C_AZ2, without layout parasitics."),
+                       "same run from the difference of the two comparators' latch inputs. The part still there when "
+                       "the next bit cycle starts is given beside it. The predicted kick is the sizing's transient of the "
+                       "schematic latch behind the second stage's output impedance and C_AZ2, and the predicted gain "
+                       "that of sar_comparator's section, both without layout parasitics."),
              table(["corner", "gain predicted", "gain measured", "kick predicted (mV)", "kick measured (mV)",
                     "kick (LSB)", "after reset (LSB)"], rows),
              paragraph(f"The worst corner is {worst} with {measured[worst]['latch_input_lsb']:.4f} LSB (at most "
@@ -222,11 +224,12 @@ def latch_section(sizing_path, report_path, runs="build/signoff/sar_core/spec", 
                        f"``{latchvariants.COMMAND}`` (outside CI): this latch, the latch without M10 and M11, and "
                        "the conventional latch without M3, M4, M10 and M11, as the reference design's Fig. 8 "
                        "compares them. The conventional latch's drains step at reset and kick the inputs by "
-                       f"{variants[names[2]]['latch_input_mv']:.1f} mV. Without the holders the drains float at VSS "
-                       "through reset, so the input pair starts each decision in triode. Its kick is the smallest "
-                       f"({variants[names[1]]['latch_input_mv']:.1f} mV), but its gain from XC falls from "
-                       f"{variants[names[0]]['gain']:.1f} to {variants[names[1]]['gain']:.1f}, and in the sizing's "
-                       f"offset transient it {held_text}, where this latch gives {own_offset:.2f} mV."),
+                       f"{variants[names[2]]['latch_input_mv']:.1f} mV. Without the holders the drains float near "
+                       "VSS through reset, so the input pair starts each decision in triode: its kick is "
+                       f"{variants[names[1]]['latch_input_mv']:.1f} mV against {variants[names[0]]['latch_input_mv']:.1f} "
+                       f"mV, it leaves {variants[names[1]]['after_reset_mv']:.2f} mV after reset against "
+                       f"{variants[names[0]]['after_reset_mv']:.2f} mV, and in the sizing's offset transient it "
+                       f"{held_text}, where this latch gives {own_offset:.2f} mV."),
              table(["latch", "kick (mV)", "kick (LSB)", "after reset (LSB)", "gain from XC"],
                    [[name, f"{variants[name]['latch_input_mv']:.2f}", f"{variants[name]['latch_input_lsb']:.4f}",
                      f"{variants[name]['after_reset_lsb']:.4f}", f"{variants[name]['gain']:.1f}"] for name in names]),

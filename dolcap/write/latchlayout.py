@@ -50,15 +50,15 @@ OVER = {"MQP": "MQN", "MBP": "MBN", "MDP": "MDN"}
 RISERS = ("COMPB", "COMP")
 
 
-def check_sizes(parts, rules):
+def check_sizes(parts, rules, cell=CELL):
     for name, (kind, group, *_, w, l) in parts.items():
         try:
             devices.check(rules, kind, w, l)
         except DeviceError as error:
-            raise DeviceError(f"{CELL}: {group} ({name}): {error}") from None
+            raise DeviceError(f"{cell}: {group} ({name}): {error}") from None
         for what, value, (low, high) in (("w", w, WIDTH), ("l", l, LENGTH)):
             if not low - 1e-9 <= value <= high + 1e-9:
-                raise DeviceError(f"{CELL}: {group} ({name}): {what} = {value} um is outside the {low} to {high} um "
+                raise DeviceError(f"{cell}: {group} ({name}): {what} = {value} um is outside the {low} to {high} um "
                                   f"that the layout draws")
 
 

@@ -1,0 +1,231 @@
+import math
+import pathlib
+import re
+import subprocess
+
+from dolcap import cells, comparator, comparatorcell, gmid, latch, latchsizing, preamp, switches
+
+FOLDER = "build/comparator"
+# the tail's drain sits about this far above VSS with the inputs at VCM (preamp tail headroom)
+TAIL_DRAIN_V = 0.6
+SWEEP_NA = (40.0, 250.0, 0.5)
+
+
+class ChainError(ValueError):
+    pass
+
+
+# each node pair: the driving nodes on its side and the other, and the outputs of the stage it drives
+NODES = {
+    "second_input": (("I2P", "I2N"), ("O1P", "O1N"), ("O2P", "O2N")),
+    "latch_input": (("LP", "LN"), ("O2P", "O2N"), None),
+}
+
+
+def node_wiring(path, node, other, driving, outputs):
+    """Extracted capacitance (fF) of one input node by what it couples to: the driving node of its own side
+    (in parallel with its AZ capacitor) and of the other side, the other input of the pair, the driven stage's
+    outputs of its own side and of the other, and everything else, which stays still."""
+    parts = {"drive_same_ff": 0.0, "drive_other_ff": 0.0, "between_ff": 0.0, "out_same_ff": 0.0,
+             "out_other_ff": 0.0, "still_ff": 0.0}
+    roles = {driving[0]: "drive_same_ff", driving[1]: "drive_other_ff", other: "between_ff"}
+    if outputs:
+        roles.update({outputs[0]: "out_same_ff", outputs[1]: "out_other_ff"})
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise ChainError(f"{path}: file not found") from None
+    scale = {"f": 1e-15, "a": 1e-18, "p": 1e-12}
+    for number, line in enumerate(lines, start=1):
+        if line[:1].upper() != "C":
+            continue
+        fields = line.split()
+        found = re.fullmatch(r"([-+0-9.eE]+)([fap]?)", fields[3]) if len(fields) >= 4 else None
+        if not found:
+            raise ChainError(f"{path}: line {number}: capacitor not read: {line.strip()}")
+        nets = [fields[1].upper(), fields[2].upper()]
+        if node not in nets:
+            continue
+        far = nets[1] if nets[0] == node else nets[0]
+        parts[roles.get(far, "still_ff")] += float(found.group(1)) * scale.get(found.group(2), 1.0) * 1e15
+    if not any(parts.values()):
+        raise ChainError(f"{path}: no wiring capacitance on {node}")
+    return parts
+
+
+def wiring(path):
+    """The wiring of preamp 2's and the latch's positive inputs in the extracted sar_comparator, by role."""
+    return {label: node_wiring(path, nodes[0], nodes[1], driving, outputs)
+            for label, (nodes, driving, outputs) in NODES.items()}
+
+
+def coupling(c_az, device, parts, gain=0.0):
+    """a = C / (C + load): the AZ capacitor with the wiring to its own driving node, against the next input's
+    devices and the wiring that loads it, the other input's share twice and the driven stage's outputs with
+    their Miller factors."""
+    couple = c_az + (parts["drive_same_ff"] - parts["drive_other_ff"]) * 1e-15
+    load = device + (parts["still_ff"] + 2 * parts["between_ff"] + (1 + gain) * parts["out_other_ff"]
+                     + (1 - gain) * parts["out_same_ff"]) * 1e-15
+    return couple / (couple + load)
+
+
+def noise_bandwidth(first_hz, second_hz):
+    """Noise bandwidth (Hz) of two real poles in cascade: the integral of 1 / ((1 + (f/f1)^2)(1 + (f/f2)^2))."""
+    if first_hz <= 0 or second_hz <= 0:
+        raise ChainError(f"poles {first_hz} and {second_hz} Hz: not positive")
+    return math.pi / 2 * first_hz * second_hz / (first_hz + second_hz)
+
+
+def input_noise(density_first, density_second, first_gain, first_hz, second_hz):
+    """rms noise (V) at XC of two stages with input densities (V^2/Hz), the second divided by the gain before it."""
+    if first_gain <= 0:
+        raise ChainError(f"gain {first_gain} before the second stage: not positive")
+    return math.sqrt((density_first + density_second / first_gain ** 2) * noise_bandwidth(first_hz, second_hz))
+
+
+def density(stage):
+    """Input-referred noise density (V^2/Hz) of one stage, from its integrated noise over one pole."""
+    return stage["stage_noise_v"] ** 2 / (math.pi / 2 * stage["bandwidth_hz"])
+
+
+def mirror_deck(corner, library_path, tail, reference):
+    lines = [f"* sar_comparator bias mirror at {corner['name']}", f".lib {library_path} {corner['process']}",
+             f".temp {corner['temp']:g}", f"vdd vdd 0 {corner['vdd']:g}", "iref vdd bias 100n",
+             f"xa bias bias stack 0 {cells.MODELS['nfet']} L={reference['l']:g} W={reference['w']:g} nf=1",
+             f"xb stack bias 0 0 {cells.MODELS['nfet']} L={reference['l']:g} W={reference['w']:g} nf=1",
+             f"vtail tail 0 {TAIL_DRAIN_V:g}",
+             f"xt tail bias 0 0 {cells.MODELS['nfet']} L={tail['l']:g} W={tail['w']:g} nf=1",
+             ".control", "set num_threads=1", f"dc iref {SWEEP_NA[0]:g}n {SWEEP_NA[1]:g}n {SWEEP_NA[2]:g}n",
+             "wrdata mirror.txt -i(vtail)", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def mirror(corner, library_path, tail, reference, run):
+    """(reference current, one tail device's current) in A over the swept reference currents."""
+    run = pathlib.Path(run)
+    run.mkdir(parents=True, exist_ok=True)
+    (run / "mirror.sp").write_text(mirror_deck(corner, library_path, tail, reference))
+    try:
+        result = subprocess.run(["ngspice", "-b", "mirror.sp"], cwd=run, capture_output=True, text=True, timeout=300)
+    except FileNotFoundError:
+        raise ChainError("ngspice: not found") from None
+    log = result.stdout + result.stderr
+    (run / "mirror.log").write_text(log)
+    if result.returncode or re.search(r"^\s*error", log, re.I | re.M):
+        raise ChainError(f"{run / 'mirror.log'}: ngspice failed on the bias mirror")
+    times, columns = latchsizing.read_columns(run / "mirror.txt", 1)
+    return list(zip(times, columns[0]))
+
+
+def reference_for(points, wanted):
+    """The reference current at which one tail device carries wanted, interpolated in the sweep."""
+    for (low, low_tail), (high, high_tail) in zip(points, points[1:]):
+        if low_tail <= wanted <= high_tail:
+            return low + (wanted - low_tail) * (high - low) / (high_tail - low_tail)
+    raise ChainError(f"a tail device's {wanted * 1e9:.4g} nA lies outside the mirror sweep "
+                     f"({points[0][1] * 1e9:.4g} to {points[-1][1] * 1e9:.4g} nA)")
+
+
+def tail_at(points, reference):
+    for (low, low_tail), (high, high_tail) in zip(points, points[1:]):
+        if low <= reference <= high:
+            return low_tail + (reference - low) * (high_tail - low_tail) / (high - low)
+    raise ChainError(f"a reference of {reference * 1e9:.4g} nA lies outside the mirror sweep")
+
+
+def input_deck(corner, library_path, latch_sizes):
+    lines = [f"* sar_latch input capacitance in reset at {corner['name']}", f".lib {library_path} {corner['process']}",
+             f".temp {corner['temp']:g}", latch.spice(latch_sizes), f"vdd vdd 0 {corner['vdd']:g}",
+             f"vcm cm 0 {corner['vdd'] / 2:g}", "vinp inp cm dc 0 ac 1", "vinn inn cm 0", "vlatch latch 0 0",
+             "xlatch inp inn latch comp vdd 0 sar_latch", ".option gmin=1e-15",
+             ".control", "set num_threads=1", "ac lin 1 1k 1k",
+             "let farads = abs(imag(i(vinp))) / (2 * pi * 1000)", "print farads", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def latch_input(corner, library_path, latch_sizes, run):
+    """Capacitance (F) of one latch input while it resets, as the chain sees it through the conversion."""
+    run = pathlib.Path(run)
+    run.mkdir(parents=True, exist_ok=True)
+    (run / "input.sp").write_text(input_deck(corner, library_path, latch_sizes))
+    result = subprocess.run(["ngspice", "-b", "input.sp"], cwd=run, capture_output=True, text=True, timeout=300)
+    log = result.stdout + result.stderr
+    (run / "input.log").write_text(log)
+    found = re.search(r"^farads\s*=\s*([-+0-9.eE]+)", log, re.M)
+    if result.returncode or re.search(r"^\s*error", log, re.I | re.M) or not found:
+        raise ChainError(f"{run / 'input.log'}: ngspice gave no input capacitance of the latch")
+    return float(found.group(1))
+
+
+def referred(corner, chain_gain, latch_section, stage):
+    """The chain's offset and kick at XC in LSB: the latch's SIGMAS-sigma offset and its predicted kick over
+    the chain's gain, and the AZ switches' charge as the preamplifier's sizing refers it to XC."""
+    lsb = corner["vdd"] / 4096
+    latch_offset = comparator.SIGMAS * latch_section["offset"]["sigma_mv"] * 1e-3 / chain_gain / lsb
+    switch = stage["switch_offset_v"] / lsb
+    kick = latch_section["kick"]["corners"][corner["name"]]["peak_mv"] * 1e-3 / chain_gain / lsb
+    return {"offset_latch_lsb": latch_offset, "offset_switches_lsb": switch, "offset_lsb": latch_offset + switch,
+            "kick_lsb": kick}
+
+
+def predict(model, corners, preamp, latch_sizes, sizes, folder=FOLDER, latch_section=None, wired=None):
+    """The chain's figures at every corner: gain from XC to the latch's inputs, noise at XC without the AZ
+    capacitors' kT/C, and the bias: the reference current that gives each tail device half the preamplifier's
+    tail current at tt, and what it gives at the other corners."""
+    library_path = gmid.library()
+    tail = preamp["sizes"]["tail"]
+    wanted = preamp["tail_current_a"] / 2
+    sweeps = {corner["name"]: mirror(corner, library_path, tail, sizes["reference"], f"{folder}/mirror_{corner['name']}")
+              for corner in corners}
+    if "tt" not in sweeps:
+        raise ChainError("no tt corner for the bias reference")
+    reference = reference_for(sweeps["tt"], wanted)
+    designed = {entry["corner"]: entry for entry in preamp["designed"]["corners"]}
+    quiet = dict.fromkeys(("drive_same_ff", "drive_other_ff", "between_ff", "out_same_ff", "out_other_ff",
+                           "still_ff"), 0.0)
+    wire = wired or {label: quiet for label in NODES}
+    try:
+        scales = switches.mim_scales(corners, preamp["az"]["w_um"], preamp["az"]["l_um"], f"{folder}/mim")
+    except switches.SwitchError as error:
+        raise ChainError(str(error)) from None
+    out = {}
+    for corner in corners:
+        name = corner["name"]
+        if name not in designed:
+            raise ChainError(f"preamplifier sizing: no designed figures at {name}")
+        stage = designed[name]
+        gain, a1, nominal = latchsizing.chain_gain(model, corner, preamp)
+
+        # the AZ capacitors at the corner's MIM capacitance, against the same next input
+        c_az = nominal * scales[name]
+        following = nominal * (1 - a1) / a1
+        a1 = coupling(c_az, following, wire["second_input"], gain)
+
+        # the latch resets through the conversion, with its tail off and its input pair's channels barely formed
+        c_in = latch_input(corner, library_path, latch_sizes, f"{folder}/input_{name}")
+        a2 = coupling(c_az, c_in, wire["latch_input"])
+
+        # the second stage drives C_AZ2 in series with the latch's input instead of the next preamplifier's
+        first_load = stage["load_ff"] * 1e-15
+        second_load = first_load + c_az * (a1 - a2)
+        second_hz = stage["bandwidth_hz"] * first_load / second_load
+        noise = input_noise(density(stage), density(stage), gain * a1, stage["bandwidth_hz"], second_hz)
+        chain = gain * a1 * gain * a2
+        budget = referred(corner, chain, latch_section, stage) if latch_section else {}
+        out[name] = {"gain": chain, "a1": a1, "a2": a2, "c_az_ff": c_az * 1e15, "latch_input_ff": c_in * 1e15,
+                     **budget,
+                     "first_pole_hz": stage["bandwidth_hz"], "second_pole_hz": second_hz,
+                     "noise_uv": noise * 1e6, "tail_device_a": tail_at(sweeps[name], reference),
+                     "supply_a": 4 * tail_at(sweeps[name], reference)}
+    return {"reference_a": reference, "corners": out,
+            "notes": ("gain and noise on ideal wiring from the preamplifier's designed figures, thermal noise "
+                      "only, the second stage's pole moved by its lighter load, the AZ capacitors at each corner's MIM "
+                      "capacitance, and the extracted wiring of preamp 2's and the latch's inputs where "
+                      "parasitics.json has it; the bias from an ngspice sweep of the stacked reference against one tail device with "
+                      f"its drain at {TAIL_DRAIN_V:g} V")}
+
+
+def section(model, corners, preamp, latch_section, sizes=None, folder=FOLDER, wired=None):
+    sizes = sizes or comparatorcell.START
+    return {"sizes": sizes, "predicted": predict(model, corners, preamp, latch_section["sizes"], sizes, folder,
+                                                 latch_section, wired)}

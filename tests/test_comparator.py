@@ -1,0 +1,152 @@
+import json
+import math
+import pathlib
+
+import pytest
+
+from dolcap import comparatorbench, comparatorcell, comparatorchain
+from dolcap.preampbench import PostError
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+SIZING = ROOT / "designs" / "sar_core" / "sizing.json"
+
+
+def test_two_equal_poles_by_hand():
+    # 1 / (1 + x^2)^2 integrates to pi/4 over x from 0 to infinity
+    assert comparatorchain.noise_bandwidth(1e6, 1e6) == pytest.approx(math.pi / 4 * 1e6)
+
+
+def test_a_far_second_pole_leaves_the_first_alone():
+    assert comparatorchain.noise_bandwidth(1e6, 1e12) == pytest.approx(math.pi / 2 * 1e6, rel=1e-5)
+    assert comparatorchain.noise_bandwidth(1e6, 2e6) == comparatorchain.noise_bandwidth(2e6, 1e6)
+
+
+def test_the_second_stage_is_divided_by_the_gain_before_it():
+    alone = comparatorchain.input_noise(1e-15, 0.0, 6.0, 1e6, 1e6)
+    both = comparatorchain.input_noise(1e-15, 1e-15, 6.0, 1e6, 1e6)
+    assert both == pytest.approx(alone * math.sqrt(1 + 1 / 36))
+    with pytest.raises(comparatorchain.ChainError, match="not positive"):
+        comparatorchain.input_noise(1e-15, 1e-15, 0.0, 1e6, 1e6)
+
+
+def test_the_stage_density_undoes_one_pole():
+    stage = {"stage_noise_v": 100e-6, "bandwidth_hz": 1e6}
+    density = comparatorchain.density(stage)
+    assert math.sqrt(density * math.pi / 2 * 1e6) == pytest.approx(100e-6)
+
+
+def test_the_reference_is_read_inside_the_sweep():
+    points = [(50e-9, 110e-9), (100e-9, 230e-9), (150e-9, 350e-9)]
+    assert comparatorchain.reference_for(points, 170e-9) == pytest.approx(75e-9)
+    assert comparatorchain.tail_at(points, 125e-9) == pytest.approx(290e-9)
+    with pytest.raises(comparatorchain.ChainError, match="outside the mirror sweep"):
+        comparatorchain.reference_for(points, 351e-9)
+    with pytest.raises(comparatorchain.ChainError, match="outside the mirror sweep"):
+        comparatorchain.tail_at(points, 151e-9)
+
+
+def test_the_coupling_of_two_capacitors_by_hand():
+    quiet = dict.fromkeys(("drive_same_ff", "drive_other_ff", "between_ff", "out_same_ff", "out_other_ff",
+                           "still_ff"), 0.0)
+    assert comparatorchain.coupling(49e-15, 41e-15, quiet) == pytest.approx(49 / 90)
+    parts = {**quiet, "drive_same_ff": 1.0, "between_ff": 0.5, "out_other_ff": 0.1, "still_ff": 2.0}
+    # 50 fF across, against 41 + 2 + 2 * 0.5 + (1 + 10) * 0.1 fF
+    assert comparatorchain.coupling(49e-15, 41e-15, parts, gain=10.0) == pytest.approx(50 / (50 + 45.1))
+
+
+def test_the_committed_chain_is_the_product_of_its_parts():
+    section = json.loads(SIZING.read_text())
+    designed = {entry["corner"]: entry for entry in section["preamp"]["designed"]["corners"]}
+    for name, entry in section["comparator"]["predicted"]["corners"].items():
+        expected = designed[name]["gain"] ** 2 * entry["a1"] * entry["a2"]
+        assert entry["gain"] == pytest.approx(expected, rel=1e-4), name
+        assert 0 < entry["a1"] < entry["a2"] < 1, name
+
+
+NETLIST = """* made up
+.subckt sar_comparator XC VSS
+C1 I2P VSS 3f
+C2 I2P O1P 2f
+C3 i2p o1n 0.5f
+C4 I2P I2N 1f
+C5 O2N I2P 0.25f
+C6 I2P XSECOND_TAIL 0.5f
+C7 LP VSS 4f
+C8 VDD VSS 9f
+.ends
+"""
+
+
+def test_the_wiring_by_role(tmp_path):
+    path = tmp_path / "sar_comparator.spice"
+    path.write_text(NETLIST)
+    parts = comparatorchain.wiring(path)["second_input"]
+    assert parts == pytest.approx({"drive_same_ff": 2.0, "drive_other_ff": 0.5, "between_ff": 1.0,
+                                   "out_same_ff": 0.0, "out_other_ff": 0.25, "still_ff": 3.5})
+    assert comparatorchain.wiring(path)["latch_input"]["still_ff"] == pytest.approx(4.0)
+
+
+def test_a_garbled_or_missing_extraction_fails(tmp_path):
+    path = tmp_path / "sar_comparator.spice"
+    path.write_text(NETLIST.replace("C7 LP VSS 4f", "C7 LP VSS four"))
+    with pytest.raises(comparatorchain.ChainError, match="line 9"):
+        comparatorchain.wiring(path)
+    path.write_text(NETLIST.replace("C7 LP VSS 4f\n", ""))
+    with pytest.raises(comparatorchain.ChainError, match="no wiring capacitance on LP"):
+        comparatorchain.wiring(path)
+    with pytest.raises(comparatorchain.ChainError, match="file not found"):
+        comparatorchain.wiring(tmp_path / "none.spice")
+
+
+def values(**changes):
+    printed = {"current_ua": 0.996, "hold_mv": -1.6, "gain": 60.0, "noise_uv": 100.0}
+    printed.update(changes)
+    return {name: figure for name, figure in printed.items() if figure is not None}
+
+
+PREDICTION = {"gain": 60.0 * 1.15, "noise_uv": 100.0, "supply_a": 0.996e-6}
+ALLOWED = {"preamp_gain": 0.15, "comparator_noise_uv": 0.25}
+
+
+def test_the_ratios_by_hand():
+    ratios = comparatorbench.ratios(values(), PREDICTION, ALLOWED)
+    assert ratios["gain_ratio"] == pytest.approx(1.0)
+    assert ratios["noise_uv_ratio"] == pytest.approx(0.0)
+    just_past = comparatorbench.ratios(values(noise_uv=100.0 / 1.2501), PREDICTION, ALLOWED)["noise_uv_ratio"]
+    assert just_past > 1.0
+
+
+@pytest.mark.parametrize("name", ["gain", "noise_uv", "current_ua", "hold_mv"])
+def test_a_missing_measure_fails(name):
+    with pytest.raises(PostError, match=name):
+        comparatorbench.ratios(values(**{name: None}), PREDICTION, ALLOWED)
+
+
+def test_a_garbled_measure_or_a_drifted_hold_fails():
+    with pytest.raises(PostError, match="gain"):
+        comparatorbench.ratios(values(gain=float("nan")), PREDICTION, ALLOWED)
+    with pytest.raises(PostError, match="beyond 20 mV"):
+        comparatorbench.ratios(values(hold_mv=-20.5), PREDICTION, ALLOWED)
+
+
+def test_a_missing_run_log_fails(tmp_path):
+    with pytest.raises(PostError, match="file not found"):
+        comparatorbench.run_from_environment({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "tt"})
+    with pytest.raises(PostError, match="must be set"):
+        comparatorbench.run_from_environment({"SIGNOFF_DIR": str(tmp_path)})
+
+
+def test_the_deck_holds_the_reference_of_the_sizing():
+    import re
+    text = (ROOT / "benches" / "sar_core" / "comparator.sp").read_text()
+    reference = float(re.search(r"\.param iref=([0-9.]+)n", text).group(1)) * 1e-9
+    predicted = json.loads(SIZING.read_text())["comparator"]["predicted"]["reference_a"]
+    assert reference == pytest.approx(predicted, rel=1e-4)
+
+
+def test_every_own_cell_is_placed_once_with_its_ports():
+    placed = comparatorcell.cells_placed()
+    assert [name for name, *_ in placed] == ["XFIRST", "XSECOND", "XLATCH"]
+    text = comparatorcell.spice(comparatorcell.START, {"w_um": 4.82, "l_um": 4.82})
+    assert "m=" not in " ".join(line for line in text.splitlines() if line.startswith(("XFIRST", "XSECOND", "XLATCH")))
+    assert text.count("sky130_fd_pr__cap_mim_m3_1 W=4.82 L=4.82") == 4
