@@ -225,7 +225,28 @@ def predict(model, corners, preamp, latch_sizes, sizes, folder=FOLDER, latch_sec
                       f"its drain at {TAIL_DRAIN_V:g} V")}
 
 
-def section(model, corners, preamp, latch_section, sizes=None, folder=FOLDER, wired=None):
+def power(corner, predicted, duty, latch_charge_c, timing, decisions=12):
+    """The comparator's power (W) at one corner over a conversion: the tails while on, IBIAS all the time
+    (counted at VDD) and the latch's charge at every decision."""
+    vdd = corner["vdd"]
+    rate = 1e6 / timing["period_us"]
+    parts = {"preamplifiers_w": predicted["corners"][corner["name"]]["supply_a"] * vdd * duty,
+             "reference_w": predicted["reference_a"] * vdd,
+             "latch_w": latch_charge_c * vdd * decisions * rate}
+    return {**parts, "total_w": sum(parts.values())}
+
+
+def section(model, corners, preamp, latch_section, sizes=None, folder=FOLDER, wired=None, timing=None,
+            dac_power_nw=None):
     sizes = sizes or comparatorcell.START
-    return {"sizes": sizes, "predicted": predict(model, corners, preamp, latch_section["sizes"], sizes, folder,
-                                                 latch_section, wired)}
+    predicted = predict(model, corners, preamp, latch_section["sizes"], sizes, folder, latch_section, wired)
+    out = {"sizes": sizes, "predicted": predicted}
+    typical = next((corner for corner in corners if corner["name"] == "tt"), None)
+    if timing and typical:
+        figures = power(typical, predicted, preamp["budgets"]["duty"],
+                        latch_section["charge_fc"]["tt"] * 1e-15, timing)
+        out["power_tt"] = {name.replace("_w", "_nw"): value * 1e9 for name, value in figures.items()}
+        if dac_power_nw is not None:
+            out["power_tt"]["with_dac_nw"] = out["power_tt"]["total_nw"] + dac_power_nw
+            out["power_tt"]["limit_nw"] = comparator.POWER_UW * 1e3
+    return out

@@ -150,3 +150,14 @@ def test_every_own_cell_is_placed_once_with_its_ports():
     text = comparatorcell.spice(comparatorcell.START, {"w_um": 4.82, "l_um": 4.82})
     assert "m=" not in " ".join(line for line in text.splitlines() if line.startswith(("XFIRST", "XSECOND", "XLATCH")))
     assert text.count("sky130_fd_pr__cap_mim_m3_1 W=4.82 L=4.82") == 4
+
+
+def test_the_power_by_hand():
+    corner = {"name": "tt", "vdd": 3.3}
+    predicted = {"reference_a": 100e-9, "corners": {"tt": {"supply_a": 1e-6}}}
+    figures = comparatorchain.power(corner, predicted, 0.25, 0.5e-12, {"period_us": 500.0})
+    assert figures["preamplifiers_w"] == pytest.approx(1e-6 * 3.3 * 0.25)
+    assert figures["reference_w"] == pytest.approx(330e-9)
+    # 12 decisions a conversion at 2 kS/s
+    assert figures["latch_w"] == pytest.approx(0.5e-12 * 3.3 * 24000)
+    assert figures["total_w"] == pytest.approx(sum(value for name, value in figures.items() if name != "total_w"))

@@ -30,7 +30,9 @@ def comparator_section(sizing_path, report_path, runs="build/signoff/sar_core/sp
     except switchtables.TableError as error:
         raise DatasheetError(str(error)) from None
     where = f"{sizing_path}: comparator"
-    sizes, predicted = entries(sizing.get("comparator"), ("sizes", "predicted"), where)
+    sizes, predicted, power = entries(sizing.get("comparator"), ("sizes", "predicted", "power_tt"), where)
+    entries(power, ("preamplifiers_nw", "reference_nw", "latch_nw", "total_nw", "with_dac_nw", "limit_nw"),
+            f"{where}.power_tt")
     reference, per_corner, notes = entries(predicted, ("reference_a", "corners", "notes"), f"{where}.predicted")
     for name in corners:
         entries(per_corner.get(name), ("gain", "a1", "a2", "latch_input_ff", "noise_uv", "tail_device_a", "supply_a",
@@ -130,6 +132,13 @@ def comparator_section(sizing_path, report_path, runs="build/signoff/sar_core/sp
                   + (" against the row's 0.5 LSB, so the chain's gain is short by this prediction, which is "
                      "below the simulated gain at every corner; the one minimum over the chain must mend it."
                      if per_corner["tt"]["offset_lsb"] > 0.5 else ", within the row's 0.5 LSB.")),
+        paragraph(f"The comparator's power at tt over a conversion is predicted at {power['total_nw']:.0f} nW: "
+                  f"{power['preamplifiers_nw']:.0f} nW in the two preamplifiers while their tails are on (duty "
+                  f"{sizing['preamp']['budgets']['duty']:g}), {power['reference_nw']:.0f} nW of IBIAS, which flows all "
+                  f"the time and counts at VDD, and {power['latch_nw']:.0f} nW in the latch, from its charge a "
+                  f"decision in the latch's sizing transient. With the DAC's {sizing['predicted']['dac_power_nw']:.1f} "
+                  f"nW that is {power['with_dac_nw']:.0f} nW against the power row's {power['limit_nw']:.0f} nW; the "
+                  "power bench of the assembled core is not built yet."),
         paragraph("The sizes are still those of the single-stage minimum of sar_preamp and the latch's own search; "
                   "the one minimum of the comparator's area over the chain is not built yet (signoff/pending, "
                   "dolcap:area_minimum)."),
