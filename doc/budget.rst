@@ -64,12 +64,15 @@ tests, because they are not committed: 150 fingers (30 widths at 5 lengths) at 5
 fingers a deck, 20 ngspice runs. With two runs at a time (``dolcap tables --jobs 2``) it took 1.41 CPU minutes and
 0.72 minutes of wall time on 2026-12-25, and with every core 1.56 and 0.36.
 
-`.ci/run` on a clean clone of commit 78d58a9, with sar_latch, CI=true and the Python environment
-installed from PyPI, took 10.1 minutes of wall time and 31.7 CPU minutes here (``time``), and ended
-SIGNOFF OPEN for both configurations, with 719 tests passed and 6 listed misses (xfail). The run
-before sar_latch, on commit 7c43dd2, took 7.4 minutes and 20.2 CPU minutes; the latch adds the
-offset and kick benches and the latch_no_hold fault to the signoff run, and its tests repeat the
-latch's offset transient once. On 2 cores that is about 16 minutes of wall time, within the 45.
+`.ci/run` on a clean clone of the commit that adds the comparator's power prediction, with
+sar_comparator, CI=true and the Python environment installed from PyPI, took 11.4 minutes of wall
+time and 34.1 CPU minutes here (``time``), and ended SIGNOFF OPEN for both configurations, with 750
+tests passed and 6 listed misses (xfail). The run on commit 78d58a9, with sar_latch, took 10.1
+minutes and 31.7 CPU minutes, and the run before sar_latch, on commit 7c43dd2, 7.4 minutes and 20.2
+CPU minutes. The latch added the offset and kick benches and the latch_no_hold fault to the signoff
+run, and its tests repeat the latch's offset transient once; the comparator adds its chain bench, a
+larger kick bench and its own sizing steps in the repeated sizing. On 2 cores that is about 18
+minutes of wall time, within the 45.
 
 Steps outside CI
 ----------------
