@@ -83,6 +83,31 @@ def input_noise(density_first, density_second, first_gain, first_hz, second_hz):
     return math.sqrt((density_first + density_second / first_gain ** 2) * noise_bandwidth(first_hz, second_hz))
 
 
+def residue(time, first_hz, second_hz):
+    """What is left of a unit step at the output of two real poles in cascade after time (s)."""
+    first, second = 1 / (2 * math.pi * first_hz), 1 / (2 * math.pi * second_hz)
+    if math.isclose(first, second, rel_tol=1e-6):
+        return (1 + time / first) * math.exp(-time / first)
+    return (first * math.exp(-time / first) - second * math.exp(-time / second)) / (first - second)
+
+
+def settling(first_hz, second_hz, swing_v, target_v, steps=200):
+    """Time (s) for the two poles to bring a step of swing_v within target_v, by bisection in a fixed count
+    of steps over a hundred of the slower time constants."""
+    if swing_v <= target_v:
+        return 0.0
+    low, high = 0.0, 100 / (2 * math.pi * min(first_hz, second_hz))
+    if swing_v * residue(high, first_hz, second_hz) > target_v:
+        raise ChainError(f"{swing_v:g} V does not settle within {target_v:g} V in {high * 1e6:.3g} us")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if swing_v * residue(middle, first_hz, second_hz) > target_v:
+            low = middle
+        else:
+            high = middle
+    return high
+
+
 def density(stage):
     """Input-referred noise density (V^2/Hz) of one stage, from its integrated noise over one pole."""
     return stage["stage_noise_v"] ** 2 / (math.pi / 2 * stage["bandwidth_hz"])
@@ -168,7 +193,7 @@ def referred(corner, chain_gain, latch_section, stage):
             "kick_lsb": kick}
 
 
-def predict(model, corners, preamp, latch_sizes, sizes, folder=FOLDER, latch_section=None, wired=None):
+def predict(model, corners, preamp, latch_sizes, sizes, timing, folder=FOLDER, latch_section=None, wired=None):
     """The chain's figures at every corner: gain from XC to the latch's inputs, noise at XC without the AZ
     capacitors' kT/C, and the bias: the reference current that gives each tail device half the preamplifier's
     tail current at tt, and what it gives at the other corners."""
@@ -181,6 +206,7 @@ def predict(model, corners, preamp, latch_sizes, sizes, folder=FOLDER, latch_sec
         raise ChainError("no tt corner for the bias reference")
     reference = reference_for(sweeps["tt"], wanted)
     designed = {entry["corner"]: entry for entry in preamp["designed"]["corners"]}
+    window = comparator.SHARES["decision"] * timing["bit_cycle_us"] * 1e-6
     quiet = dict.fromkeys(("drive_same_ff", "drive_other_ff", "between_ff", "out_same_ff", "out_other_ff",
                            "still_ff"), 0.0)
     wire = wired or {label: quiet for label in NODES}
@@ -211,8 +237,13 @@ def predict(model, corners, preamp, latch_sizes, sizes, folder=FOLDER, latch_sec
         second_hz = stage["bandwidth_hz"] * first_load / second_load
         noise = input_noise(density(stage), density(stage), gain * a1, stage["bandwidth_hz"], second_hz)
         chain = gain * a1 * gain * a2
+
+        # from the largest swing at the latch's inputs to within half of 0.5 LSB times the chain's gain
+        target = 0.5 * 0.5 * corner["vdd"] / 4096 * chain
+        settle = settling(stage["bandwidth_hz"], second_hz, comparator.DECISION_SWING_V, target)
         budget = referred(corner, chain, latch_section, stage) if latch_section else {}
         out[name] = {"gain": chain, "a1": a1, "a2": a2, "c_az_ff": c_az * 1e15, "latch_input_ff": c_in * 1e15,
+                     "settle_us": settle * 1e6, "window_us": window * 1e6,
                      **budget,
                      "first_pole_hz": stage["bandwidth_hz"], "second_pole_hz": second_hz,
                      "noise_uv": noise * 1e6, "tail_device_a": tail_at(sweeps[name], reference),
@@ -236,13 +267,13 @@ def power(corner, predicted, duty, latch_charge_c, timing, decisions=12):
     return {**parts, "total_w": sum(parts.values())}
 
 
-def section(model, corners, preamp, latch_section, sizes=None, folder=FOLDER, wired=None, timing=None,
+def section(model, corners, preamp, latch_section, timing, sizes=None, folder=FOLDER, wired=None,
             dac_power_nw=None):
     sizes = sizes or comparatorcell.START
-    predicted = predict(model, corners, preamp, latch_section["sizes"], sizes, folder, latch_section, wired)
+    predicted = predict(model, corners, preamp, latch_section["sizes"], sizes, timing, folder, latch_section, wired)
     out = {"sizes": sizes, "predicted": predicted}
     typical = next((corner for corner in corners if corner["name"] == "tt"), None)
-    if timing and typical:
+    if typical:
         figures = power(typical, predicted, preamp["budgets"]["duty"],
                         latch_section["charge_fc"]["tt"] * 1e-15, timing)
         out["power_tt"] = {name.replace("_w", "_nw"): value * 1e9 for name, value in figures.items()}

@@ -281,8 +281,8 @@ def size(facts=None, parasitics_path=PARASITICS):
         sizing["latch"] = rounded(latchsizing.size(optimise.TableModel(tables), corners, sizing["switches"]["timing"],
                                                    sizing["preamp"]))
         sizing["comparator"] = comparatorchain.section(optimise.TableModel(tables), corners, sizing["preamp"],
-                                                       sizing["latch"], wired=figures.get("comparator"),
-                                                       timing=sizing["switches"]["timing"],
+                                                       sizing["latch"], sizing["switches"]["timing"],
+                                                       wired=figures.get("comparator"),
                                                        dac_power_nw=predicted["dac_power_nw"])
     return rounded(sizing)
 

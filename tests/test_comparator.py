@@ -161,3 +161,18 @@ def test_the_power_by_hand():
     # 12 decisions a conversion at 2 kS/s
     assert figures["latch_w"] == pytest.approx(0.5e-12 * 3.3 * 24000)
     assert figures["total_w"] == pytest.approx(sum(value for name, value in figures.items() if name != "total_w"))
+
+
+def test_two_equal_poles_settle_by_hand():
+    # (1 + t/tau) exp(-t/tau) for equal poles; a far second pole leaves exp(-t/tau)
+    tau = 1 / (2 * math.pi * 1e6)
+    assert comparatorchain.residue(3 * tau, 1e6, 1e6) == pytest.approx(4 * math.exp(-3))
+    assert comparatorchain.residue(3 * tau, 1e6, 1e9) == pytest.approx(math.exp(-3), rel=2e-3)
+    time = comparatorchain.settling(1e6, 1e9, 1.0, math.exp(-5))
+    assert time == pytest.approx(5 * tau, rel=2e-3)
+
+
+def test_a_swing_that_never_settles_fails():
+    with pytest.raises(comparatorchain.ChainError, match="does not settle"):
+        comparatorchain.settling(1e6, 1e6, 1.0, 1e-60)
+    assert comparatorchain.settling(1e6, 1e6, 0.001, 0.002) == 0.0

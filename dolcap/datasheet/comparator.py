@@ -1,7 +1,7 @@
 import hashlib
 import pathlib
 
-from dolcap import comparatorbench, comparatorcell, switchtables
+from dolcap import comparator, comparatorbench, comparatorcell, switchtables
 from dolcap.datasheet.common import (DatasheetError, digest, entries, named_signoff, named_sizing, paragraph, read_log,
                                      read_report, read_sizing, read_values, report_figure, report_input, spec_items,
                                      table, value, worst_logged)
@@ -36,7 +36,8 @@ def comparator_section(sizing_path, report_path, runs="build/signoff/sar_core/sp
     reference, per_corner, notes = entries(predicted, ("reference_a", "corners", "notes"), f"{where}.predicted")
     for name in corners:
         entries(per_corner.get(name), ("gain", "a1", "a2", "latch_input_ff", "noise_uv", "tail_device_a", "supply_a",
-                                       "offset_latch_lsb", "offset_switches_lsb", "offset_lsb", "kick_lsb"),
+                                       "offset_latch_lsb", "offset_switches_lsb", "offset_lsb", "kick_lsb", "settle_us",
+                                       "window_us"),
                 f"{where}.predicted.{name}")
     az = sizing["preamp"]["az"]
     try:
@@ -125,9 +126,14 @@ def comparator_section(sizing_path, report_path, runs="build/signoff/sar_core/sp
                   "that all 50 samples of the offset row hold), the AZ switches' charge as the preamplifier's sizing "
                   "refers it, and the latch's predicted kick come to the figures below. The offset row is judged "
                   "at tt, at most 0.5 LSB; the two offset terms are added as worst cases."),
-        table(["corner", "latch offset (LSB)", "switches (LSB)", "offset (LSB)", "kick (LSB)"],
+        table(["corner", "latch offset (LSB)", "switches (LSB)", "offset (LSB)", "kick (LSB)", "settling (us)"],
               [[name, f"{per_corner[name]['offset_latch_lsb']:.3f}", f"{per_corner[name]['offset_switches_lsb']:.3f}",
-                f"{per_corner[name]['offset_lsb']:.3f}", f"{per_corner[name]['kick_lsb']:.3f}"] for name in corners]),
+                f"{per_corner[name]['offset_lsb']:.3f}", f"{per_corner[name]['kick_lsb']:.3f}",
+                f"{per_corner[name]['settle_us']:.2f}"] for name in corners]),
+        paragraph(f"The settling column is the time for the chain's two poles to bring a swing of "
+                  f"{comparator.DECISION_SWING_V:g} V at the latch's inputs within half of 0.5 LSB times the chain's "
+                  f"gain, against the {per_corner[corners[0]]['window_us']:g} us that the chain has of each bit cycle "
+                  f"(a share of {comparator.SHARES['decision']:g})."),
         paragraph(f"At tt the two terms come to {per_corner['tt']['offset_lsb']:.3f} LSB"
                   + (" against the row's 0.5 LSB, so the chain's gain is short by this prediction, which is "
                      "below the simulated gain at every corner; the one minimum over the chain must mend it."
