@@ -3,7 +3,7 @@ import pathlib
 import re
 import subprocess
 
-from dolcap import cells, comparator, comparatorcell, gmid, latch, latchsizing, preamp, switches
+from dolcap import cells, comparator, comparatorcell, extracted, gmid, latch, latchsizing, switches
 
 FOLDER = "build/comparator"
 # the tail's drain sits about this far above VSS with the inputs at VCM (preamp tail headroom)
@@ -32,22 +32,13 @@ def node_wiring(path, node, other, driving, outputs):
     if outputs:
         roles.update({outputs[0]: "out_same_ff", outputs[1]: "out_other_ff"})
     try:
-        lines = pathlib.Path(path).read_text().splitlines()
-    except FileNotFoundError:
-        raise ChainError(f"{path}: file not found") from None
-    scale = {"f": 1e-15, "a": 1e-18, "p": 1e-12}
-    for number, line in enumerate(lines, start=1):
-        if line[:1].upper() != "C":
-            continue
-        fields = line.split()
-        found = re.fullmatch(r"([-+0-9.eE]+)([fap]?)", fields[3]) if len(fields) >= 4 else None
-        if not found:
-            raise ChainError(f"{path}: line {number}: capacitor not read: {line.strip()}")
-        nets = [fields[1].upper(), fields[2].upper()]
-        if node not in nets:
-            continue
-        far = nets[1] if nets[0] == node else nets[0]
-        parts[roles.get(far, "still_ff")] += float(found.group(1)) * scale.get(found.group(2), 1.0) * 1e15
+        capacitors = extracted.wiring_capacitors(path)
+    except extracted.ExtractionError as error:
+        raise ChainError(str(error)) from None
+    for first, second, femtofarads in capacitors:
+        if node in (first, second):
+            far = second if first == node else first
+            parts[roles.get(far, "still_ff")] += femtofarads
     if not any(parts.values()):
         raise ChainError(f"{path}: no wiring capacitance on {node}")
     return parts
@@ -249,11 +240,11 @@ def predict(model, corners, preamp, latch_sizes, sizes, timing, folder=FOLDER, l
                      "noise_uv": noise * 1e6, "tail_device_a": tail_at(sweeps[name], reference),
                      "supply_a": 4 * tail_at(sweeps[name], reference)}
     return {"reference_a": reference, "corners": out,
-            "notes": ("gain and noise on ideal wiring from the preamplifier's designed figures, thermal noise "
-                      "only, the second stage's pole moved by its lighter load, the AZ capacitors at each corner's MIM "
-                      "capacitance, and the extracted wiring of preamp 2's and the latch's inputs where "
-                      "parasitics.json has it; the bias from an ngspice sweep of the stacked reference against one tail device with "
-                      f"its drain at {TAIL_DRAIN_V:g} V")}
+            "wiring": "extracted sar_comparator" if wired else "none: no extraction read yet",
+            "notes": ("gain and noise from the preamplifier's designed figures, thermal noise only, the second "
+                      "stage's pole moved by its lighter load and the AZ capacitors at each corner's MIM "
+                      "capacitance; the bias from an ngspice sweep of the stacked reference against one tail "
+                      f"device with its drain at {TAIL_DRAIN_V:g} V")}
 
 
 def power(corner, predicted, duty, latch_charge_c, timing, decisions=12):

@@ -17,6 +17,24 @@ class ExtractionError(Exception):
     pass
 
 
+def wiring_capacitors(path):
+    """(first net, second net, fF) of every capacitor of a flat extracted netlist, nets in upper case."""
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise ExtractionError(f"{path}: file not found") from None
+    found = []
+    for number, line in enumerate(lines, start=1):
+        if line[:1].upper() != "C":
+            continue
+        fields = line.split()
+        match = re.fullmatch(rf"({NUMBER})([afpnum]?)F?", fields[3], re.I) if len(fields) >= 4 else None
+        if not match:
+            raise ExtractionError(f"{path}: line {number}: capacitor not read: {line.strip()}")
+        found.append((fields[1].upper(), fields[2].upper(), float(match.group(1)) * SCALE[match.group(2).lower()] * 1e15))
+    return found
+
+
 class Extraction:
     """Capacitors of a flat extracted netlist: MIM devices by (top, bottom) and wiring by net pair."""
 

@@ -1,6 +1,4 @@
-import re
-
-from dolcap import cells
+from dolcap import cells, extracted
 
 CELL = "sar_preamp"
 PORTS = ["INP", "INN", "OUTP", "OUTN", "BIAS", "VDD", "VSS"]
@@ -56,23 +54,15 @@ def pair_wiring(path, positive, negative):
     totals = {positive: 0.0, negative: 0.0}
     between = 0.0
     try:
-        lines = open(path).read().splitlines()
-    except FileNotFoundError:
-        raise ValueError(f"{path}: file not found") from None
-    scale = {"f": 1e-15, "a": 1e-18, "p": 1e-12}
-    for number, line in enumerate(lines, start=1):
-        if not line[:1].upper() == "C":
-            continue
-        fields = line.split()
-        found = re.fullmatch(r"([-+0-9.eE]+)([fap]?)", fields[3]) if len(fields) >= 4 else None
-        if not found:
-            raise ValueError(f"{path}: line {number}: capacitor not read: {line.strip()}")
-        farads = float(found.group(1)) * scale.get(found.group(2), 1.0)
-        nets = {fields[1].upper(), fields[2].upper()}
-        if nets == {positive, negative}:
+        capacitors = extracted.wiring_capacitors(path)
+    except extracted.ExtractionError as error:
+        raise ValueError(str(error)) from None
+    for first, second, femtofarads in capacitors:
+        farads = femtofarads * 1e-15
+        if {first, second} == {positive, negative}:
             between += farads
         for net in totals:
-            if net in nets:
+            if net in (first, second):
                 totals[net] += farads
     if not all(totals.values()):
         raise ValueError(f"{path}: no wiring capacitance on {positive} or {negative}")

@@ -124,8 +124,9 @@ def latch_section(sizing_path, report_path, runs="build/signoff/sar_core/spec", 
         "",
         paragraph("sar_latch is the comparator's latch, after the low kick-back latch of the reference design "
                   "(\"A 455 nW 220 fJ/conversion-step 12 bits 2 kS/s SAR ADC for portable biopotential acquisition "
-                  "systems\", section 3.2). It is a two-stage dynamic latch of 5 V devices that draws no static "
-                  "current. The first stage is an nfet input pair with a weak clocked tail, whose drains P and Q are "
+                  "systems\", section 3.2). It is a two-stage dynamic latch of 5 V devices with no DC path from "
+                  "VDD to VSS in either state, so at rest it draws only leakage. The first stage is an nfet input "
+                  "pair with a weak clocked tail, whose drains P and Q are "
                   "joined to the regenerating nodes X and Y by M3 and M4 while the latch is fired. X and Y fall at "
                   "rates set by the inputs and release a cross-coupled second stage (DP, DN), whose static "
                   "inverters give COMP at full swing. While the latch resets, M3 and M4 are open, M5 and M6 "
