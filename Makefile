@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CELLS := sar_dac sar_switches sar_preamp sar_latch sar_comparator
 export PDK_ROOT PDK
 
-.PHONY: all size tables switch-tables table-widths mismatch views extract parasitics check check-layout test signoff datasheet clean
+.PHONY: all size tables switch-tables table-widths mismatch flicker views extract parasitics check check-layout test signoff datasheet clean
 
 all: size views signoff datasheet
 
@@ -41,6 +41,10 @@ table-widths: $(VENV)/.done
 # committed, outside all and test: the Pelgrom law of the nfet and pfet from a Monte Carlo of matched pairs
 mismatch: $(VENV)/.done
 	$(DOLCAP) mismatch
+
+# 1/f noise of one finger at both ends of every bin, into the committed tables/flicker.csv
+flicker: $(VENV)/.done
+	$(DOLCAP) flicker-table
 
 # views from the committed sizing, so that a patched writer reaches every view
 views: $(VENV)/.done

@@ -8,7 +8,7 @@ import time
 
 import numpy as np
 
-from dolcap import comparator, gmid, optimise, switchtables
+from dolcap import chainsizing, flicker, gmid, optimise, switchtables
 from dolcap.switchtables import TableError
 
 OUT = "designs/sar_core/preamp_benchmark.json"
@@ -31,7 +31,7 @@ class NgspiceModel:
     def sweep(self, corner, requests):
         """DC sweeps of every requested device at VDS = VDD/2; a miss runs every corner at once, one
         ngspice a corner in its own folder, because the search asks for the same devices at each."""
-        requests = tuple((kind, round(w, 9), l) for kind, w, l in requests)
+        requests = tuple((kind, round(w, 9), l, *[round(vsb, 3) for vsb in rest]) for kind, w, l, *rest in requests)
         if (corner["name"], requests) in self.cache:
             return self.cache[(corner["name"], requests)]
         jobs = []
@@ -55,7 +55,7 @@ class NgspiceModel:
     def curves(self, corner, requests, columns):
         count = gmid.steps(corner)
         curves = []
-        for index, (kind, w, l) in enumerate(requests, start=1):
+        for index, (kind, w, l, *_) in enumerate(requests, start=1):
             series = {quantity: np.abs(np.array(columns[gmid.vector(kind, index, quantity).lower()]))
                       for quantity in gmid.QUANTITIES}
             gate = series["cgg"] + series["cgso"] + series["cgdo"] + series["cgbo"]
@@ -67,9 +67,9 @@ class NgspiceModel:
         return curves
 
     def devices(self, corner, requests):
-        curves = self.sweep(corner, [(kind, w, l) for kind, w, l, _ in requests])
+        curves = self.sweep(corner, [(kind, w, l, *rest) for kind, w, l, _, *rest in requests])
         out = []
-        for (kind, w, l, current), curve in zip(requests, curves):
+        for (kind, w, l, current, *_), curve in zip(requests, curves):
             level = math.log(current)
             if not curve["log_id"][0] <= level <= curve["log_id"][-1]:
                 raise optimise.OptimiseError(f"{kind} W = {w:.3g} L = {l:g} at {corner['name']}: {current:.3g} A "
@@ -77,6 +77,16 @@ class NgspiceModel:
             out.append({name: float(np.interp(level, curve["log_id"], curve[name]))
                         for name in ("gm", "gds", "cgg", "cgd", "vgs")})
         return out
+
+    def flicker(self, corner, kind, w, l, current):
+        """The 1/f law from the flicker table, as the tables' search reads it: .noise is not run in the loop."""
+        if not hasattr(self, "flicker_table"):
+            self.flicker_table = flicker.read()
+        try:
+            return flicker.coefficient(self.flicker_table, {each: gmid.bins(each) for each in gmid.KINDS}, corner,
+                                       kind, w, l, current)
+        except TableError as error:
+            raise optimise.OptimiseError(str(error)) from None
 
     def cox(self, corner):
         curve = self.sweep(corner, [("nfet", 1.0, 8.0)])[0]
@@ -105,24 +115,24 @@ class NgspiceModel:
 
 
 def run(sizing_path="designs/sar_core/sizing.json", out=OUT, folder="build/benchmark"):
-    """The preamplifier's search at its chosen lengths, once on the tables and once on ngspice."""
+    """The chain's search at its chosen lengths and laws, once on the tables and once on ngspice."""
     sizing = json.loads(pathlib.Path(sizing_path).read_text())
-    section = sizing["preamp"]
-    lengths = {"input": section["sizes"]["input"]["l"], "load": section["sizes"]["load"]["l"]}
+    chosen = sizing["comparator"]["minimum"]
+    lengths, law = chosen["lengths"], chosen["law"]
     corners = switchtables.corners()
-    budgets = section["budgets"]
-    network = section["network"]["design"]
+    budgets = sizing["comparator"]["budgets"]
+    network = sizing["preamp"]["network"]["design"]
     mim = sizing["kit"]["mim_ca"]["value"]
-    tables = optimise.TableModel(gmid.read_all())
+    tables = optimise.TableModel(gmid.read_all(), flicker_table=flicker.read())
 
     began = time.perf_counter()
-    fast = optimise.search(tables, corners, budgets, lengths, mim, network=network, step=optimise.NGSPICE_STEP)
+    fast = chainsizing.search(tables, corners, budgets, lengths, mim, law, network=network, step=optimise.NGSPICE_STEP)
     table_seconds = time.perf_counter() - began
 
     model = NgspiceModel(corners, folder)
     began = time.perf_counter()
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    slow = optimise.search(model, corners, budgets, lengths, mim, network=network, step=optimise.NGSPICE_STEP)
+    slow = chainsizing.search(model, corners, budgets, lengths, mim, law, network=network, step=optimise.NGSPICE_STEP)
     ngspice_seconds = time.perf_counter() - began
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_seconds = (after.ru_utime - children.ru_utime) + (after.ru_stime - children.ru_stime)

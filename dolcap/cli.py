@@ -91,6 +91,8 @@ def main(argv=None):
     widths.add_argument("--jobs", type=int, help="ngspice runs at a time (default: every core)")
     matched = commands.add_parser("mismatch", help="fit the Pelgrom law to a Monte Carlo of matched nfet and pfet pairs")
     matched.add_argument("--jobs", type=int, help="ngspice runs at a time (default: every core)")
+    noisy = commands.add_parser("flicker-table", help="fit the 1/f noise law of one finger at every corner, width and length")
+    noisy.add_argument("--jobs", type=int, help="ngspice runs at a time (default: every core)")
     commands.add_parser("kick-variants", help="the kick bench at tt on three latches, into a record and a plot")
     bench = commands.add_parser("bench", help="a command bench run by signoff for each corner and sample")
     bench.add_argument("name", choices=["dnl", "noise"])
@@ -163,6 +165,10 @@ def main(argv=None):
             print(", ".join(f"{kind} A_vt {body[kind]['a_vt_pair_mv_um']:g} mV um a pair, "
                             f"A_beta {body[kind]['a_beta_pair_pct_um']:g} % um" for kind in mismatch.KINDS)
                   + f" -> {path}")
+        elif arguments.command == "flicker-table":
+            from dolcap import flicker
+            rows = flicker.write(workers=arguments.jobs)
+            print(f"{len(rows)} rows -> {flicker.TABLE}")
         elif arguments.command == "kick-variants":
             from dolcap import latchvariants
             out, figure, record = latchvariants.run()

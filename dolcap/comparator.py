@@ -2,17 +2,13 @@ import math
 
 BOLTZMANN = 1.380649e-23
 
-# figures that sar_latch must meet when it is sized; the preamplifiers' gain is set against them
-LATCH = {
-    "offset_sigma_mv": 5.0,      # input-referred offset of the latch, one sigma
-    "kick_mv": 10.0,             # peak differential kick at the latch input while it regenerates
-}
+# the latch's offset at the chain's first pass, before the minimum sets its target
+LATCH = {"offset_sigma_mv": 5.0}
 
-# shares of each specification row that the preamplifiers may take
+# shares of each specification row that the comparator's chain may take
 SHARES = {
-    "offset_latch": 0.5,         # latch offset over both gains, of the 0.5 LSB offset row
-    "offset_switches": 0.3,      # AZ switch charge over the AZ capacitor and the first gain
-    "kickback_latch": 0.6,       # latch kick over both gains, of the 0.25 LSB row
+    "offset": 0.8,               # the latch's 3.5 sigma and the AZ switches' charge over the chain, of 0.5 LSB
+    "kickback_latch": 0.6,       # latch kick over the chain's gain, of the 0.25 LSB row
     "power": 0.6,                # of the power left after the DAC, for both preamplifiers
     "decision": 0.5,             # of a bit cycle, for the chain to resolve 0.5 LSB
     "latch": 0.1,                # of a bit cycle, for the latch to resolve its smallest input
@@ -39,29 +35,17 @@ def lsb(vdd):
 
 
 def budgets(corners, timing, dac_power_nw, ktc_uv):
-    """Each preamplifier budget, at the corner where it is tightest, with the share that sets it."""
+    """The chain's budgets at XC, each with the share of its row that sets it."""
     if not corners:
         raise BudgetError("no corners to set the budgets at")
     low = min(corner["vdd"] for corner in corners)
-    small = lsb(low) * 1e3
-
-    # gain: the latch's offset and kick divided by both preamplifiers
-    offset_share = SHARES["offset_latch"] * OFFSET_LSB * small
-    kick_share = SHARES["kickback_latch"] * KICKBACK_LSB * small
-    chain = max(SIGMAS * LATCH["offset_sigma_mv"] / offset_share, LATCH["kick_mv"] / kick_share)
-    gain = math.sqrt(chain)
-
-    # bandwidth: a stage leaving its largest swing must reach half of 0.5 LSB times its gain in the time share
-    window = SHARES["decision"] * timing["bit_cycle_us"] * 1e-6
-    signal = gain * 0.5 * small * 1e-3
-    constants = math.log(2 * DECISION_SWING_V / signal)
-    bandwidth = constants / (2 * math.pi * window)
+    small = lsb(low)
 
     # noise: quantisation, kT/C and the comparator within the ENOB target with margin
     enob = ENOB_MIN + ENOB_MARGIN
     amplitude = low / 2 * 10 ** (SAMPLE_DBFS / 20)
     total = amplitude / math.sqrt(2) / 10 ** ((6.02 * enob + 1.76) / 20)
-    quantisation = small * 1e-3 / math.sqrt(12)
+    quantisation = small / math.sqrt(12)
     left = total ** 2 - quantisation ** 2 - (ktc_uv * 1e-6) ** 2
     if left <= 0:
         raise BudgetError(f"noise: quantisation and kT/C alone miss ENOB {enob}")
@@ -77,24 +61,22 @@ def budgets(corners, timing, dac_power_nw, ktc_uv):
     power = (POWER_UW - dac_power_nw * 1e-3) * SHARES["power"]
     current = power * 1e-6 / (2 * typical[0] * duty)
 
-    # AZ capacitor: the switch charge mismatch over the first gain within its offset share
-    switch_share = SHARES["offset_switches"] * OFFSET_LSB * small * 1e-3
+    window = SHARES["decision"] * timing["bit_cycle_us"] * 1e-6
     return {
-        "gain_min": gain,
-        "bandwidth_min_hz": bandwidth,
+        "offset_max_lsb": SHARES["offset"] * OFFSET_LSB,
+        "kick_max_lsb": SHARES["kickback_latch"] * KICKBACK_LSB,
         "noise_max_v": noise,
         "current_max_a": current,
-        "switch_offset_max_v": switch_share,
+        "settle_max_s": window,
         "duty": duty,
         "low_vdd": low,
         "why": {
-            "gain_min": ("offset" if SIGMAS * LATCH["offset_sigma_mv"] / offset_share
-                         >= LATCH["kick_mv"] / kick_share else "kickback"),
-            "bandwidth_min_hz": f"{constants:.2f} time constants in {window * 1e6:g} us",
+            "offset_max_lsb": f"{SHARES['offset']} of the {OFFSET_LSB} LSB offset row, at {SIGMAS} sigma of the latch",
+            "kick_max_lsb": f"{SHARES['kickback_latch']} of the {KICKBACK_LSB} LSB kickback_latch row",
             "noise_max_v": f"ENOB {enob} from noise alone",
             "current_max_a": f"{SHARES['power']} of the power after the DAC at duty {duty:.3f}",
+            "settle_max_s": f"{SHARES['decision']} of a bit cycle, 0.5 LSB resolved from a {DECISION_SWING_V:g} V swing",
         },
-        "latch": LATCH,
         "shares": SHARES,
     }
 

@@ -3,7 +3,7 @@ import pathlib
 import re
 import subprocess
 
-from dolcap import cells, comparator, comparatorcell, extracted, gmid, latch, latchsizing, switches
+from dolcap import cells, comparator, comparatorcell, extracted, flicker, gmid, latch, latchsizing, optimise, switches
 
 FOLDER = "build/comparator"
 # the tail's drain sits about this far above VSS with the inputs at VCM (preamp tail headroom)
@@ -99,9 +99,12 @@ def settling(first_hz, second_hz, swing_v, target_v, steps=200):
     return high
 
 
-def density(stage):
-    """Input-referred noise density (V^2/Hz) of one stage, from its integrated noise over one pole."""
-    return stage["stage_noise_v"] ** 2 / (math.pi / 2 * stage["bandwidth_hz"])
+def chain_noise(stage, first_gain, first_hz, second_hz, low_hz):
+    """rms noise (V) at XC of two like stages: thermal through both poles and 1/f from low_hz up, the second
+    stage's divided by the gain before it."""
+    thermal = input_noise(stage["thermal_density"], stage["thermal_density"], first_gain, first_hz, second_hz)
+    slow = flicker.power(stage["flicker_terms"], [first_hz, second_hz], low_hz) * (1 + 1 / first_gain ** 2)
+    return math.sqrt(thermal ** 2 + slow)
 
 
 def mirror_deck(corner, library_path, tail, reference):
@@ -173,20 +176,26 @@ def latch_input(corner, library_path, latch_sizes, run):
     return float(found.group(1))
 
 
-def referred(corner, chain_gain, latch_section, stage):
-    """The chain's offset and kick at XC in LSB: the latch's SIGMAS-sigma offset and its predicted kick over
-    the chain's gain, and the AZ switches' charge as the preamplifier's sizing refers it to XC."""
+def referred(corner, chain_gain, latch_section, switches_v):
+    """The chain's offset and kick at XC in LSB: the latch's SIGMAS-sigma offset and its kick as sized over the
+    chain's gain, and the AZ switches' charge referred to XC."""
     lsb = corner["vdd"] / 4096
     latch_offset = comparator.SIGMAS * latch_section["offset"]["sigma_mv"] * 1e-3 / chain_gain / lsb
-    switch = stage["switch_offset_v"] / lsb
+    switch = switches_v / lsb
     kick = latch_section["kick"]["corners"][corner["name"]]["peak_mv"] * 1e-3 / chain_gain / lsb
     return {"offset_latch_lsb": latch_offset, "offset_switches_lsb": switch, "offset_lsb": latch_offset + switch,
             "kick_lsb": kick}
 
 
+def switch_offset(charge, c_az, gain, a1):
+    """Offset (V) at XC of the AZ switches' charge: the first pair's over C_AZ1 and the first gain, the second
+    pair's over C_AZ2 and the gain up to the second stage's input as well."""
+    return charge / c_az / gain * (1 + 1 / (a1 * gain))
+
+
 def predict(model, corners, preamp, latch_sizes, sizes, timing, folder=FOLDER, latch_section=None, wired=None):
-    """The chain's figures at every corner: gain from XC to the latch's inputs, noise at XC without the AZ
-    capacitors' kT/C, and the bias: the reference current that gives each tail device half the preamplifier's
+    """The chain's figures at every corner: gain from XC to the latch's inputs, noise at XC with and without the AZ
+    capacitors' kT/C, the offset and kick referred to XC, and the bias: the reference current that gives each tail device half the preamplifier's
     tail current at tt, and what it gives at the other corners."""
     library_path = gmid.library()
     tail = preamp["sizes"]["tail"]
@@ -196,7 +205,6 @@ def predict(model, corners, preamp, latch_sizes, sizes, timing, folder=FOLDER, l
     if "tt" not in sweeps:
         raise ChainError("no tt corner for the bias reference")
     reference = reference_for(sweeps["tt"], wanted)
-    designed = {entry["corner"]: entry for entry in preamp["designed"]["corners"]}
     window = comparator.SHARES["decision"] * timing["bit_cycle_us"] * 1e-6
     quiet = dict.fromkeys(("drive_same_ff", "drive_other_ff", "between_ff", "out_same_ff", "out_other_ff",
                            "still_ff"), 0.0)
@@ -208,14 +216,16 @@ def predict(model, corners, preamp, latch_sizes, sizes, timing, folder=FOLDER, l
     out = {}
     for corner in corners:
         name = corner["name"]
-        if name not in designed:
-            raise ChainError(f"preamplifier sizing: no designed figures at {name}")
-        stage = designed[name]
-        gain, a1, nominal = latchsizing.chain_gain(model, corner, preamp)
+        lengths = {"input": preamp["sizes"]["input"]["l"], "load": preamp["sizes"]["load"]["l"]}
+        values = {"w_in": preamp["sizes"]["input"]["w"], "w_load": preamp["sizes"]["load"]["w"],
+                  "current": preamp["tail_current_a"], "c_az": preamp["az"]["c_ff"] * 1e-15}
+        network = preamp["network"]["design"]
+        stage = optimise.stage(model, corner, lengths, values, network)
+        gain = stage["gain"]
+        following = optimise.next_input(model, corner, lengths, values, gain)
 
-        # the AZ capacitors at the corner's MIM capacitance, against the same next input
-        c_az = nominal * scales[name]
-        following = nominal * (1 - a1) / a1
+        # the AZ capacitors at the corner's MIM capacitance
+        c_az = preamp["az"]["c_ff"] * 1e-15 * scales[name]
         a1 = coupling(c_az, following, wire["second_input"], gain)
 
         # the latch resets through the conversion, with its tail off and its input pair's channels barely formed
@@ -226,22 +236,28 @@ def predict(model, corners, preamp, latch_sizes, sizes, timing, folder=FOLDER, l
         first_load = stage["load_ff"] * 1e-15
         second_load = first_load + c_az * (a1 - a2)
         second_hz = stage["bandwidth_hz"] * first_load / second_load
-        noise = input_noise(density(stage), density(stage), gain * a1, stage["bandwidth_hz"], second_hz)
+        noise = chain_noise(stage, gain * a1, stage["bandwidth_hz"], second_hz, network["low_hz"])
         chain = gain * a1 * gain * a2
+        kt = 2 * comparator.BOLTZMANN * (corner["temp"] + 273.15)
+        sampled = kt / (c_az / a1) / (gain * a1) ** 2 + kt / (c_az / a2) / chain ** 2
+        charge = comparator.switch_charge(model.cox(corner), corner["vdd"], corner["vdd"] / 2)
 
         # from the largest swing at the latch's inputs to within half of 0.5 LSB times the chain's gain
         target = 0.5 * 0.5 * corner["vdd"] / 4096 * chain
         settle = settling(stage["bandwidth_hz"], second_hz, comparator.DECISION_SWING_V, target)
-        budget = referred(corner, chain, latch_section, stage) if latch_section else {}
+        budget = (referred(corner, chain, latch_section, switch_offset(charge, c_az, gain, a1))
+                  if latch_section else {})
         out[name] = {"gain": chain, "a1": a1, "a2": a2, "c_az_ff": c_az * 1e15, "latch_input_ff": c_in * 1e15,
                      "settle_us": settle * 1e6, "window_us": window * 1e6,
                      **budget,
                      "first_pole_hz": stage["bandwidth_hz"], "second_pole_hz": second_hz,
-                     "noise_uv": noise * 1e6, "tail_device_a": tail_at(sweeps[name], reference),
+                     "noise_uv": noise * 1e6, "ktc_noise_uv": math.sqrt(sampled) * 1e6,
+                     "noise_with_ktc_uv": math.sqrt(noise ** 2 + sampled) * 1e6, "tail_device_a": tail_at(sweeps[name], reference),
                      "supply_a": 4 * tail_at(sweeps[name], reference)}
     return {"reference_a": reference, "corners": out,
             "wiring": "extracted sar_comparator" if wired else "none: no extraction read yet",
-            "notes": ("gain and noise from the preamplifier's designed figures, thermal noise only, the second "
+            "notes": ("gain and noise from the preamplifier's figures at its designed network, noise_uv thermal and "
+                      "1/f from the conversion rate up and noise_with_ktc_uv with both AZ samples' kT/C too, the second "
                       "stage's pole moved by its lighter load and the AZ capacitors at each corner's MIM "
                       "capacitance; the bias from an ngspice sweep of the stacked reference against one tail "
                       f"device with its drain at {TAIL_DRAIN_V:g} V")}
@@ -258,14 +274,14 @@ def power(corner, predicted, duty, latch_charge_c, timing, decisions=12):
     return {**parts, "total_w": sum(parts.values())}
 
 
-def section(model, corners, preamp, latch_section, timing, sizes=None, folder=FOLDER, wired=None,
+def section(model, corners, preamp, latch_section, timing, budgets, sizes=None, folder=FOLDER, wired=None,
             dac_power_nw=None):
     sizes = sizes or comparatorcell.START
     predicted = predict(model, corners, preamp, latch_section["sizes"], sizes, timing, folder, latch_section, wired)
     out = {"sizes": sizes, "predicted": predicted}
     typical = next((corner for corner in corners if corner["name"] == "tt"), None)
     if typical:
-        figures = power(typical, predicted, preamp["budgets"]["duty"],
+        figures = power(typical, predicted, budgets["duty"],
                         latch_section["charge_fc"]["tt"] * 1e-15, timing)
         out["power_tt"] = {name.replace("_w", "_nw"): value * 1e9 for name, value in figures.items()}
         if dac_power_nw is not None:

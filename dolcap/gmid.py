@@ -28,7 +28,10 @@ CHUNK = 40
 TOLERANCES = {"gm": 0.015, "gds": 0.07, "cgg": 0.015, "cgd": 0.005, "vgs": 0.008}
 DENSITIES = (1e-9, 3e-9, 1e-8, 3e-8, 1e-7, 3e-7, 1e-6)
 SHORTEST = 0.02
-FIELDS = ("corner", "l_um", "vgs_v", "vds_v", "id_a_um", "gm_s_um", "gds_s_um", "cgg_f_um", "cgd_f_um")
+FIELDS = ("corner", "l_um", "vgs_v", "vds_v", "vsb_v", "id_a_um", "gm_s_um", "gds_s_um", "cgg_f_um", "cgd_f_um")
+# source-to-body voltages of the sweeps: a preamplifier's input pair sits on its tail at VCM less its VGS, between
+# 0.6 and 1.1 V over the corners, while every pfet and the tails have their source on the body
+BODY = {"nfet": (0.0, 0.4, 0.8, 1.2), "pfet": (0.0,)}
 QUANTITIES = ("id", "gm", "gds", "cgg", "cgd", "cgso", "cgdo", "cgbo")
 PLOTTED = ("tt", "ss_cold", "ff_hot")
 
@@ -133,8 +136,8 @@ def ends(spans):
 
 
 def sweep_deck(corner, library_path, devices, title):
-    """A DC sweep of VGS from 0 to VDD at VDS = VDD/2 of every (kind, w, l) in devices, one finger
-    each, instance k of them named x<n or p><k>; the deck and the vectors that it writes."""
+    """A DC sweep of VGS from 0 to VDD at VDS = VDD/2 of every (kind, w, l) or (kind, w, l, vsb) in devices, one
+    finger each, instance k of them named x<n or p><k>; the deck and the vectors that it writes."""
     vdd = corner["vdd"]
     count = steps(corner)
     lines = [f"* {title}", f".lib {library_path} {corner['process']}", f".temp {corner['temp']:g}",
@@ -143,10 +146,16 @@ def sweep_deck(corner, library_path, devices, title):
     # the pfet keeps its source and body at ground, so its gate and drain are driven below it
     lines += ["egate gp 0 gn 0 -1", f"vdrainp dp 0 {-vdd / 2:g}"]
 
+    # an nfet's body is taken below its grounded source
+    bodies = sorted({entry[3] for entry in devices if len(entry) > 3 and entry[3]})
+    lines += [f"vbody{index} bn{index} 0 {-vsb:g}" for index, vsb in enumerate(bodies)]
+
     # twelve digits, so that a search's small step in a width reaches ngspice (design review P5)
     names = []
-    for index, (kind, w, l) in enumerate(devices, start=1):
-        lines.append(f"x{kind[0]}{index} d{kind[0]} g{kind[0]} 0 0 {switches.MODELS[kind]} L={l:g} W={w:.12g} nf=1")
+    for index, (kind, w, l, *rest) in enumerate(devices, start=1):
+        vsb = rest[0] if rest else 0.0
+        body = f"bn{bodies.index(vsb)}" if vsb else "0"
+        lines.append(f"x{kind[0]}{index} d{kind[0]} g{kind[0]} 0 {body} {switches.MODELS[kind]} L={l:g} W={w:.12g} nf=1")
         names += [vector(kind, index, quantity) for quantity in QUANTITIES]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "save " + " ".join(names), f"dc vgate 0 {vdd:.6g} {vdd / count:.9g}",
@@ -190,7 +199,8 @@ def rows_of(columns, corner, devices):
     """Per-um figures of every finger, keyed by (kind, width), with the gate and drain capacitances as totals."""
     vdd, count = corner["vdd"], steps(corner)
     tables = {}
-    for index, (kind, width, l) in enumerate(devices, start=1):
+    for index, (kind, width, l, *rest) in enumerate(devices, start=1):
+        vsb = rest[0] if rest else 0.0
         series = {quantity: columns[vector(kind, index, quantity).lower()] for quantity in QUANTITIES}
         if not abs(series["id"][-1]) > 100 * abs(series["id"][0]):
             raise TableError(f"{kind} W = {width:g} um L = {l:g} um at {corner['name']}: the current does not rise "
@@ -204,7 +214,7 @@ def rows_of(columns, corner, devices):
             drain = point["cgdo"] - point["cgd"]
             rows.append({
                 "corner": corner["name"], "l_um": float(l), "vgs_v": round(vdd * step / count, 6),
-                "vds_v": vdd / 2, "id_a_um": abs(point["id"]) / width, "gm_s_um": abs(point["gm"]) / width,
+                "vds_v": vdd / 2, "vsb_v": vsb, "id_a_um": abs(point["id"]) / width, "gm_s_um": abs(point["gm"]) / width,
                 "gds_s_um": abs(point["gds"]) / width, "cgg_f_um": gate / width, "cgd_f_um": drain / width})
     return tables
 
@@ -230,9 +240,10 @@ def run_deck(run, corner, library_path, devices):
 
 
 def sweep(folder="build/gmid", widths=None, lengths=LENGTHS, only=None, pdk_root=None, pdk=None, limits=LIMITS,
-          workers=None):
+          workers=None, bodies=None):
     """Tables of every finger in widths ({kind: [um]}, default one finger of each kind at W_REF), keyed by
-    (kind, width), each at every length and corner; CHUNK fingers a deck, one run folder a deck."""
+    (kind, width), each at every length, corner and source-to-body voltage of bodies (default BODY); CHUNK
+    fingers a deck, one run folder a deck."""
     library_path = library(pdk_root, pdk)
     chosen = corners(limits)
     if only is not None:
@@ -242,7 +253,9 @@ def sweep(folder="build/gmid", widths=None, lengths=LENGTHS, only=None, pdk_root
             raise TableError(f"{limits}: no corner '{unknown[0]}'")
         chosen = [corner for corner in chosen if corner["name"] in only]
     widths = widths or {kind: [W_REF] for kind in KINDS}
-    devices = [(kind, float(width), float(l)) for kind in KINDS for width in widths.get(kind, ()) for l in lengths]
+    bodies = bodies or BODY
+    devices = [(kind, float(width), float(l), float(vsb)) for kind in KINDS for width in widths.get(kind, ())
+               for l in lengths for vsb in bodies.get(kind, (0.0,))]
     jobs = [(corner, index, devices[index:index + CHUNK]) for corner in chosen for index in range(0, len(devices), CHUNK)]
 
     def job(entry):
@@ -262,7 +275,7 @@ def note(kind, width, span):
     model = switches.MODELS[kind]
     signs = " Every figure is a magnitude, and vgs_v and vds_v are abs(VGS) and abs(VDS)." if kind == "pfet" else ""
     return (f"{model} (libs.tech/combined, each corner of {LIMITS} at its process and temperature), one finger of "
-            f"W = {width:g} um and nf = 1, VSB = 0, VDS = VDD/2, VGS from 0 to VDD in {STEP * 1000:g} mV steps. "
+            f"W = {width:g} um and nf = 1, VSB = {', '.join(f'{vsb:g}' for vsb in BODY[kind])} V, VDS = VDD/2, VGS from 0 to VDD in {STEP * 1000:g} mV steps. "
             f"Figures are per um of width at W = {width:g} um only, which the models compute with their bin from "
             f"{span[0]:g} to {span[1]:g} um. "
             f"id is the channel current, cgg the whole gate capacitance (intrinsic cgg plus the cgso, cgdo and "
@@ -283,15 +296,15 @@ def read(kind, path=None):
             raise TableError(f"{path}: line {number}: bias or current out of range in {row}")
     curves = {}
     for row in rows:
-        curves.setdefault((row["corner"], row["l_um"]), []).append(row["vgs_v"])
-    for (corner, l), voltages in curves.items():
+        curves.setdefault((row["corner"], row["l_um"], row["vsb_v"]), []).append(row["vgs_v"])
+    for (corner, l, _), voltages in curves.items():
         if len(voltages) < 3 or any(later <= earlier for earlier, later in zip(voltages, voltages[1:])):
             raise TableError(f"{path}: {corner}, L = {l:g} um: VGS does not rise through the curve")
     return rows
 
 
 def curve(rows, corner, l):
-    here = [row for row in rows if row["corner"] == corner]
+    here = [row for row in rows if row["corner"] == corner and not row.get("vsb_v")]
     if not here:
         names = sorted({row["corner"] for row in rows})
         raise TableError(f"corner '{corner}': not in the gm/ID table ({', '.join(names)})")

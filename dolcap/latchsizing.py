@@ -196,25 +196,6 @@ def check_tables(model, corners, sizes):
                 raise LatchError(f"{group} ({instance}): {error}") from None
 
 
-def chain_gain(model, corner, preamp):
-    """Gain from XC to the latch's inputs, A1 a1 A2 a2, each a = C_AZ / (C_AZ + the next input)."""
-    designed = {entry["corner"]: entry for entry in preamp["designed"]["corners"]}
-    if corner["name"] not in designed:
-        raise LatchError(f"preamplifier sizing: no designed figures at {corner['name']}")
-    gain = designed[corner["name"]]["gain"]
-    sizes = preamp["sizes"]["input"]
-    c_az = preamp["az"]["c_ff"] * 1e-15
-    finger = model.device(corner, "nfet", sizes["w"], sizes["l"], preamp["tail_current_a"] / 4)
-    following = 2 * (finger["cgg"] + finger["cgd"] * gain)
-    return gain, c_az / (c_az + following), c_az
-
-
-def latch_input(model, corner, sizes):
-    """Gate capacitance of one latch input with its fingers' channels formed, as in reset (VDS = 0)."""
-    w, l = sizes["input"]["w"], sizes["input"]["l"]
-    return 2 * model.cox(corner) * w * l
-
-
 def kick_deck(sizes, corner, library_path, edge_ns, network, near_v, smallest_v):
     """Two latches on floating inputs behind C_AZ2 (decisions of both signs, near the threshold), and two on
     ideal inputs at the smallest input they will get."""
@@ -289,17 +270,6 @@ def worst(per_corner, key):
     return {"corner": name, "value": per_corner[name][key]}
 
 
-def network_at(model, corner, preamp, sizes):
-    """The second preamplifier's output as the latch input sees it: its output resistance and capacitance and
-    C_AZ2, with the coupling a2 onto the latch's input capacitance."""
-    designed = {entry["corner"]: entry for entry in preamp["designed"]["corners"]}[corner["name"]]
-    load = designed["load_ff"] * 1e-15
-    c_az = preamp["az"]["c_ff"] * 1e-15
-    c_in = latch_input(model, corner, sizes)
-    return {"r_ohm": 1 / (2 * math.pi * designed["bandwidth_hz"] * load), "c_f": load, "c_az": c_az,
-            "output_v": designed["output_v"], "a2": c_az / (c_az + c_in), "c_in_f": c_in}
-
-
 def parallel(jobs, workers=None):
     workers = workers or os.cpu_count() or 1
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
@@ -307,10 +277,17 @@ def parallel(jobs, workers=None):
         return [future.result() for future in futures]
 
 
-def size(model, corners, timing, preamp, target_v=comparator.LATCH["offset_sigma_mv"] * 1e-3, start=None,
-         folder=FOLDER, workers=None, table=mismatch.TABLE):
-    """The least input pair area whose offset meets target_v, with the kick and decision time checked at every
-    corner; the other devices stay at their start sizes."""
+def size(model, corners, timing, networks, target_v=comparator.LATCH["offset_sigma_mv"] * 1e-3, start=None,
+         folder=FOLDER, workers=None, table=mismatch.TABLE, kick_max_lsb=comparator.SHARES["kickback_latch"]
+         * comparator.KICKBACK_LSB):
+    """The least input pair area whose offset meets target_v, with the decision time checked at every corner and
+    the kick referred to XC reported against kick_max_lsb for the chain to hold; the other devices stay at their
+    start sizes.
+
+    networks(sizes) gives, at every corner, the second preamplifier's output as the latch's input sees it
+    (r_ohm, c_f, output_v), the AZ capacitor c_az, the coupling a2 onto the latch's input c_in_f and the
+    chain's gain from XC (xc_to_latch).
+    """
     library_path = gmid.library()
     start = start or latch.START
     edge = timing["edge_ns"]
@@ -381,12 +358,8 @@ def size(model, corners, timing, preamp, target_v=comparator.LATCH["offset_sigma
     check_tables(model, corners, sizes)
 
     # kick and decision time at every corner, behind the preamplifier of each corner
-    chain = {}
-    for corner in corners:
-        gain, a1, _ = chain_gain(model, corner, preamp)
-        network = network_at(model, corner, preamp, sizes)
-        chain[corner["name"]] = {"gain": gain, "a1": a1, "a2": network["a2"], "network": network,
-                                 "xc_to_latch": gain * a1 * gain * network["a2"]}
+    chain = {name: {"network": network, "xc_to_latch": network["xc_to_latch"]}
+             for name, network in networks(sizes).items()}
     low = min(corner["vdd"] for corner in corners)
     smallest = {name: 0.5 * lsb(low) * entry["xc_to_latch"] for name, entry in chain.items()}
     near = {corner["name"]: NEAR_LSB * lsb(corner["vdd"]) * chain[corner["name"]]["xc_to_latch"] for corner in corners}
@@ -398,14 +371,14 @@ def size(model, corners, timing, preamp, target_v=comparator.LATCH["offset_sigma
     window = SHARE * timing["bit_cycle_us"] * 1e-6
     kick_worst, decision_worst = worst(per_corner, "peak_v"), worst(per_corner, "decision_s")
     failed = []
-    if kick_worst["value"] > comparator.LATCH["kick_mv"] * 1e-3:
-        failed.append(f"kick {kick_worst['value'] * 1e3:.3g} mV at {kick_worst['corner']}")
+    referred = {corner["name"]: per_corner[corner["name"]]["peak_v"] / chain[corner["name"]]["xc_to_latch"]
+                / lsb(corner["vdd"]) for corner in corners}
     if decision_worst["value"] > window:
         failed.append(f"decision {decision_worst['value'] * 1e9:.3g} ns at {decision_worst['corner']}")
     if failed:
         raise LatchError("latch at " + format_sizes(sizes["input"]) + ": " + ", ".join(failed) + " over the budget")
     return report(sizes, target_v, chosen, results, chain, smallest, near, per_corner, window,
-                  kick_worst, decision_worst)
+                  kick_worst, decision_worst, kick_max_lsb, referred)
 
 
 
@@ -417,7 +390,8 @@ def format_sizes(size_entry):
     return f"input W = {size_entry['w']:g} um L = {size_entry['l']:g} um"
 
 
-def report(sizes, target_v, chosen, results, chain, smallest, near, per_corner, window, kick_worst, decision_worst):
+def report(sizes, target_v, chosen, results, chain, smallest, near, per_corner, window, kick_worst, decision_worst,
+           kick_max_lsb, referred):
     groups = {}
     for instance, value in chosen["parts"].items():
         group = next(part[2] for part in latch.devices(sizes) if part[0] == instance)
@@ -446,15 +420,17 @@ def report(sizes, target_v, chosen, results, chain, smallest, near, per_corner, 
             "corner": "tt",
             "search": search,
         },
-        "chain": {name: {"gain": entry["gain"], "a1": entry["a1"], "a2": entry["a2"],
-                         "xc_to_latch": entry["xc_to_latch"], "input_ff": entry["network"]["c_in_f"] * 1e15}
+        "chain": {name: {"a2": entry["network"]["a2"], "xc_to_latch": entry["xc_to_latch"],
+                         "input_ff": entry["network"]["c_in_f"] * 1e15, "c_az_ff": entry["network"]["c_az"] * 1e15}
                   for name, entry in chain.items()},
         "kick": {
-            "budget_mv": comparator.LATCH["kick_mv"],
+            "budget_lsb": kick_max_lsb,
             "input_near_mv": {name: value * 1e3 for name, value in near.items()},
-            "corners": {name: {"peak_mv": figure["peak_v"] * 1e3, "after_reset_mv": figure["after_v"] * 1e3}
+            "corners": {name: {"peak_mv": figure["peak_v"] * 1e3, "after_reset_mv": figure["after_v"] * 1e3,
+                               "node_ff": (chain[name]["network"]["c_az"] + chain[name]["network"]["c_in_f"]) * 1e15}
                         for name, figure in per_corner.items()},
             "worst": {"corner": kick_worst["corner"], "peak_mv": kick_worst["value"] * 1e3},
+            "at_xc_lsb": referred,
             "wiring": "schematic, no layout parasitics",
         },
         "timing": {"fire_share": FIRE_SHARE, "reset_share": RESET_SHARE},

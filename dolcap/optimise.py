@@ -4,7 +4,8 @@ import time
 import numpy as np
 from scipy import optimize
 
-from dolcap import comparator, gmid
+from dolcap import comparator, flicker, gmid
+from dolcap.switchtables import TableError
 
 LENGTHS = gmid.LENGTHS
 # a finger is read only inside the searched widths, from tables of its own model bin
@@ -16,8 +17,11 @@ DIODE_UNITS = 3
 CROSS = 2 / 3
 WIRE_FF = 5.0                    # output wiring of one side
 AZ_BOTTOM = 0.1                  # bottom-plate parasitic of a MIM, of its capacitance
-NETWORK = {"wire_ff": WIRE_FF, "az_bottom": AZ_BOTTOM}
+# the conversion rate: the auto-zero takes out the noise below it, so the noise is integrated from there up
+LOW_HZ = 2000.0
+NETWORK = {"wire_ff": WIRE_FF, "az_bottom": AZ_BOTTOM, "low_hz": LOW_HZ}
 TAIL_HEADROOM_V = 0.25
+BODY_PASSES = 4
 DRAIN_MARGIN_V = 0.1
 START = {"w_in": 2.0, "w_load": 0.42, "current": 0.3e-6, "c_az": 100e-15}
 GRID = 0.005
@@ -28,8 +32,6 @@ MARGIN = 0.01
 # SLSQP's finite-difference step for a search that calls ngspice, in log10 of each size (0.023 %):
 # scipy's own step (1.5e-8) is below the solution noise of ngspice's figures, about 3e-9 of the gain
 NGSPICE_STEP = 1e-4
-NAMES = ("w_in", "w_load", "current", "c_az")
-MARGINS = ("gain", "bandwidth", "noise", "current", "switch_offset", "tail_headroom", "pair_headroom")
 BOUNDS = {"w_in": (W_MIN, W_MAX), "w_load": (W_MIN, W_MAX), "current": (1e-9, 20e-6),
           "c_az": (10e-15, 2e-12)}
 
@@ -49,8 +51,9 @@ def stage(model, corner, lengths, values, network=None):
     cross_units = round(CROSS * DIODE_UNITS)
     counts = (2, DIODE_UNITS, cross_units)
 
-    # one finger or unit of each, as drawn, scaled by how many stand in parallel
-    fingers = model.devices(corner, [("nfet", values["w_in"], lengths["input"], side / 2),
+    # one finger or unit of each, as drawn, scaled by how many stand in parallel; the pair at its own VSB
+    vsb = pair_body(model, corner, values["w_in"], lengths["input"], side / 2)
+    fingers = model.devices(corner, [("nfet", values["w_in"], lengths["input"], side / 2, vsb),
                                      ("pfet", values["w_load"], lengths["load"], diode / DIODE_UNITS),
                                      ("pfet", values["w_load"], lengths["load"], (side - diode) / cross_units)])
     pair, load, cross = ({name: (value if name == "vgs" else value * count) for name, value in finger.items()}
@@ -66,9 +69,12 @@ def stage(model, corner, lengths, values, network=None):
               + series + network["wire_ff"] * 1e-15)
     bandwidth = conductance / (2 * math.pi * load_f)
 
-    # noise of two identical stages and the AZ capacitors, referred to the first input
+    # thermal and 1/f noise of the pair and the loads, referred to the input; the tail's is common mode
     density = 2 * comparator.thermal(pair["gm"], corner["temp"]) * (1 + (load["gm"] + cross["gm"]) / pair["gm"])
-    first = density * math.pi / 2 * bandwidth
+    terms = flicker_terms(model, corner, lengths, values, side, diode, cross_units, pair, load, cross)
+    first = density * math.pi / 2 * bandwidth + flicker.power(terms, [bandwidth], network["low_hz"])
+
+    # two identical stages and the AZ capacitors, referred to the first input
     az = 2 * comparator.BOLTZMANN * (corner["temp"] + 273.15) / values["c_az"]
     noise = math.sqrt(first * (1 + 1 / gain ** 2) + az / gain ** 2)
 
@@ -83,6 +89,8 @@ def stage(model, corner, lengths, values, network=None):
         "bandwidth_hz": bandwidth,
         "noise_v": noise,
         "stage_noise_v": math.sqrt(first),
+        "thermal_density": density,
+        "flicker_terms": terms,
         "current_a": values["current"],
         "switch_offset_v": charge / values["c_az"] / gain,
         "tail_headroom_v": source - TAIL_HEADROOM_V,
@@ -94,17 +102,37 @@ def stage(model, corner, lengths, values, network=None):
     }
 
 
-def margins(figures, budgets):
-    """Each constraint as a relative margin, positive where it holds."""
-    return {
-        "gain": figures["gain"] / budgets["gain_min"] - 1,
-        "bandwidth": figures["bandwidth_hz"] / budgets["bandwidth_min_hz"] - 1,
-        "noise": 1 - figures["noise_v"] / budgets["noise_max_v"],
-        "current": 1 - figures["current_a"] / budgets["current_max_a"],
-        "switch_offset": 1 - figures["switch_offset_v"] / budgets["switch_offset_max_v"],
-        "tail_headroom": figures["tail_headroom_v"],
-        "pair_headroom": figures["pair_headroom_v"],
-    }
+def pair_body(model, corner, w, l, current):
+    """Source-to-body voltage (V) of an input finger whose gate is at VCM: its tail sits VGS below, and VGS rises
+    with VSB, so the two are read in turn BODY_PASSES times."""
+    vsb = 0.0
+    for _ in range(BODY_PASSES):
+        finger = model.devices(corner, [("nfet", w, l, current, vsb)])[0]
+        vsb = max(corner["vdd"] / 2 - finger["vgs"], 0.0)
+    return vsb
+
+
+def flicker_terms(model, corner, lengths, values, side, diode, cross_units, pair, load, cross):
+    """Each device group's 1/f law referred to the differential input: (coefficient, exponent)."""
+    input_law = model.flicker(corner, "nfet", values["w_in"], lengths["input"], side / 2)
+    diode_law = model.flicker(corner, "pfet", values["w_load"], lengths["load"], diode / DIODE_UNITS)
+    cross_law = model.flicker(corner, "pfet", values["w_load"], lengths["load"], (side - diode) / cross_units)
+
+    # two fingers a side halve a finger's law and two sides double it; a load unit's drain noise is divided by
+    # the side's transconductance
+    terms = [input_law]
+    for (coefficient, exponent), group, units in ((diode_law, load, DIODE_UNITS), (cross_law, cross, cross_units)):
+        unit_gm = group["gm"] / units
+        terms.append((2 * units * unit_gm ** 2 * coefficient / pair["gm"] ** 2, exponent))
+    return terms
+
+
+def next_input(model, corner, lengths, values, gain):
+    """Capacitance (F) of one input of the following preamplifier, its gate-drain part times the gain."""
+    current = values["current"] / 4
+    vsb = pair_body(model, corner, values["w_in"], lengths["input"], current)
+    finger = model.devices(corner, [("nfet", values["w_in"], lengths["input"], current, vsb)])[0]
+    return 2 * (finger["cgg"] + finger["cgd"] * gain)
 
 
 def tail_width(model, corner, current):
@@ -127,87 +155,8 @@ def worst(results, key, sense="min"):
     return pick(results, key=lambda entry: entry[key])
 
 
-def search(model, corners, budgets, lengths, mim_ff_um2, start=None, network=None, step=None):
-    """Least area at these lengths that holds every budget at every corner (scipy SLSQP on log sizes).
-
-    step is SLSQP's finite-difference step in log10 of each size; None keeps scipy's own. A size that
-    the tables refuse during the search counts as far from every budget, and is counted in refused.
-    """
-    typical = [corner for corner in corners if corner["name"] == "tt"][0]
-    calls = {"count": 0}
-    refused = {"count": 0, "first": None}
-
-    def refuse(error):
-        refused["count"] += 1
-        refused["first"] = refused["first"] or str(error)
-
-    def unpack(x):
-        return {name: 10 ** value for name, value in zip(NAMES, x)}
-
-    def objective(x):
-        values = unpack(x)
-        try:
-            tail = tail_width(model, typical, values["current"])
-        except OptimiseError as error:
-            refuse(error)
-            tail = W_MAX
-        return area(lengths, values, tail, mim_ff_um2)
-
-    def constraints(x):
-        calls["count"] += 1
-        values = unpack(x)
-        out = []
-        for corner in corners:
-            try:
-                out += [value - MARGIN for value in margins(stage(model, corner, lengths, values, network),
-                                                            budgets).values()]
-            except OptimiseError as error:
-                refuse(error)
-                out += [-10.0] * len(MARGINS)
-        return np.array(out)
-
-    begin = start or START
-    x0 = np.log10([begin[name] for name in NAMES])
-    bounds = [tuple(np.log10(BOUNDS[name])) for name in NAMES]
-    result = optimize.minimize(objective, x0, method="SLSQP", bounds=bounds,
-                               constraints=[{"type": "ineq", "fun": constraints}],
-                               options={"maxiter": 200, "ftol": 1e-6, **({"eps": step} if step else {})})
-    values = {name: float(value) for name, value in unpack(result.x).items()}
-    return {"values": values, "area_um2": float(objective(result.x)), "feasible": holds(constraints(result.x)),
-            "evaluations": calls["count"], "message": result.message, "refused": refused}
-
-
 def holds(slack):
     return bool(min(slack) >= FEASIBLE)
-
-
-def minimum(model, corners, budgets, mim_ff_um2, lengths=LENGTHS, network=None):
-    """The least area over every pair of input and load lengths; which constraint binds, and where.
-
-    A pair whose search stops on an error is kept in failed with its message, and counts apart from
-    the pairs searched.
-    """
-    began = time.perf_counter()
-    tried, failed = [], []
-    for l_in in lengths:
-        for l_load in lengths:
-            chosen = {"input": l_in, "load": l_load}
-            try:
-                found = search(model, corners, budgets, chosen, mim_ff_um2, network=network)
-            except OptimiseError as error:
-                failed.append({"lengths": chosen, "message": str(error)})
-                continue
-            tried.append({"lengths": chosen, **found})
-    best = least(tried)
-    if best is None:
-        binding = infeasible_constraint(model, corners, budgets, mim_ff_um2, lengths, network)
-        raise OptimiseError(f"preamplifier: no size meets the {binding} budget at every corner")
-    first = next((f"L = {entry['lengths']['input']:g} and {entry['lengths']['load']:g} um: "
-                  f"{entry['refused']['first']}" for entry in tried if entry["refused"]["first"]), None)
-    refused = {"count": sum(entry["refused"]["count"] for entry in tried), "first": first}
-    return {**best, "evaluations": sum(entry["evaluations"] for entry in tried), "tried": len(tried),
-            "failed": failed, "refused": refused, "seconds": time.perf_counter() - began,
-            **report(model, corners, budgets, best, network)}
 
 
 def least(tried):
@@ -242,16 +191,14 @@ def tail_gm_id(model, corner, w, current):
     return model.device(corner, "nfet", w, TAIL["l"], current / 2)["gm"] / (current / 2)
 
 
-def report(model, corners, budgets, best, network=None):
-    """Figures at every corner, the worst corner of each, and the constraint with the least margin."""
-    per_corner = []
-    for corner in corners:
-        figures = stage(model, corner, best["lengths"], best["values"], network)
-        per_corner.append({"corner": corner["name"], **{key: float(value) for key, value in figures.items()},
-                           "margins": {key: float(value) for key, value in margins(figures, budgets).items()}})
+def report(model, corners, lengths, values, network=None):
+    """One stage's figures at every corner and the worst corner of each."""
+    per_corner = [{"corner": corner["name"], **{key: float(value) for key, value in
+                                                stage(model, corner, lengths, values, network).items()
+                                                if key != "flicker_terms"}}
+                  for corner in corners]
     return {
         "corners": per_corner,
-        "binding": binding(per_corner),
         "worst": {"gain": worst(per_corner, "gain")["corner"], "bandwidth_hz": worst(per_corner, "bandwidth_hz")["corner"],
                   "noise_v": worst(per_corner, "noise_v", "max")["corner"]},
     }
@@ -269,25 +216,6 @@ def binding(per_corner):
     return [{"constraint": name, "corner": corner, "margin": value} for name, corner, value in bound]
 
 
-def infeasible_constraint(model, corners, budgets, mim_ff_um2, lengths, network=None):
-    """The constraint furthest from holding at the most generous sizes, to name in the error."""
-    generous = {"w_in": W_MAX, "w_load": BOUNDS["w_load"][0], "current": BOUNDS["current"][1] / 2,
-                "c_az": BOUNDS["c_az"][1]}
-    worst_margin = {}
-    for l_in in lengths:
-        for l_load in lengths:
-            for corner in corners:
-                try:
-                    figures = stage(model, corner, {"input": l_in, "load": l_load}, generous, network)
-                except OptimiseError:
-                    continue
-                for name, value in margins(figures, budgets).items():
-                    worst_margin[name] = max(worst_margin.get(name, -math.inf), value)
-    if not worst_margin:
-        raise OptimiseError("preamplifier: no pair of lengths has its bias inside the gm/ID tables")
-    return min(worst_margin, key=worst_margin.get)
-
-
 class TableModel:
     """Device figures interpolated from the gm/ID tables at a given current: by ID/W along each curve (gm and
     gds in log), then in 1/W between the two tables of the device's own model bin around its width.
@@ -301,12 +229,19 @@ class TableModel:
     LOGARITHMIC = ("gm_s_um", "gds_s_um")
     LINEAR = ("cgg_f_um", "cgd_f_um", "vgs_v")
 
-    def __init__(self, tables, spans=None):
+    def __init__(self, tables, spans=None, flicker_table=None):
+        self.flicker_table = flicker_table
         self.curves = {}
         for key, rows in tables.items():
             kind, width = key if isinstance(key, tuple) else (key, gmid.W_REF)
             for row in rows:
-                self.curves.setdefault((kind, row["corner"], row["l_um"], float(width)), []).append(row)
+                self.curves.setdefault((kind, row["corner"], row["l_um"], float(width), float(row.get("vsb_v", 0.0))),
+                                       []).append(row)
+        self.swept_widths, self.swept_bodies = {}, {}
+        for kind, name, l, width, vsb in sorted(self.curves):
+            if vsb == 0:
+                self.swept_widths.setdefault((kind, name, l), []).append(width)
+            self.swept_bodies.setdefault((kind, name, l, width), []).append(vsb)
         kinds = sorted({kind for kind, *_ in self.curves})
         self.spans = spans if spans is not None else {kind: gmid.bins(kind) for kind in kinds}
         for key, rows in self.curves.items():
@@ -323,10 +258,9 @@ class TableModel:
             }
 
     def widths(self, corner, kind, l):
-        found = sorted(width for each, name, length, width in self.curves
-                       if each == kind and name == corner["name"] and length == float(l))
+        found = self.swept_widths.get((kind, corner["name"], float(l)), [])
         if not found:
-            lengths = sorted({length for each, name, length, _ in self.curves
+            lengths = sorted({length for each, name, length, *_ in self.curves
                               if each == kind and name == corner["name"]})
             swept = ", ".join(f"{length:g}" for length in lengths) or "none"
             raise OptimiseError(f"gm/ID table: no {kind} L = {l:g} um at corner {corner['name']} "
@@ -336,10 +270,14 @@ class TableModel:
     def curve(self, corner, kind, l, width=gmid.W_REF):
         if float(width) not in self.widths(corner, kind, l):
             raise OptimiseError(f"gm/ID table: no {kind} W = {width:g} um table at L = {l:g} um, {corner['name']}")
-        return self.curves[(kind, corner["name"], float(l), float(width))]
+        return self.curves[(kind, corner["name"], float(l), float(width), 0.0)]
 
-    def per_width(self, corner, kind, l, width, density, drawn=None):
-        curve = self.curves[(kind, corner["name"], float(l), width)]
+    def bodies(self, corner, kind, l, width):
+        """Source-to-body voltages swept for a table."""
+        return self.swept_bodies.get((kind, corner["name"], float(l), float(width)), [])
+
+    def per_width(self, corner, kind, l, width, density, drawn=None, vsb=0.0):
+        curve = self.curves[(kind, corner["name"], float(l), width, vsb)]
         level = math.log(density) if density > 0 else -math.inf
         if not curve["log_id"][0] <= level <= curve["log_id"][-1]:
             raise OptimiseError(f"{kind} W = {drawn or width:g} um L = {l:g} um at {corner['name']}: ID/W "
@@ -371,26 +309,56 @@ class TableModel:
                                 f"({span[0]:g} to {span[1]:g} um) {side} it, and a table of another bin is no stand-in")
         return max(below), min(above)
 
-    def device(self, corner, kind, w, l, current):
+    def blend(self, below, above, share):
+        figures = {name: below[name] + share * (above[name] - below[name]) for name in self.LINEAR}
+        figures.update({name: below[name] * (above[name] / below[name]) ** share for name in self.LOGARITHMIC})
+        return figures
+
+    def at_width(self, corner, kind, w, l, density, vsb):
         low, high = self.bracket(corner, kind, w, l)
-        density = current / w
-        below = self.per_width(corner, kind, l, low, density, w)
+        below = self.per_width(corner, kind, l, low, density, w, vsb)
         if high == low:
-            figures = below
+            return below
+        above = self.per_width(corner, kind, l, high, density, w, vsb)
+        return self.blend(below, above, (1 / w - 1 / low) / (1 / high - 1 / low))
+
+    def device(self, corner, kind, w, l, current, vsb=0.0):
+        """A finger's figures at its current, between the tables of its bin in 1/W and between the swept
+        source-to-body voltages in VSB."""
+        density = current / w
+        if vsb == 0:
+            figures = self.at_width(corner, kind, w, l, density, 0.0)
         else:
-            above = self.per_width(corner, kind, l, high, density, w)
-            share = (1 / w - 1 / low) / (1 / high - 1 / low)
-            figures = {name: below[name] + share * (above[name] - below[name]) for name in self.LINEAR}
-            figures.update({name: below[name] * (above[name] / below[name]) ** share for name in self.LOGARITHMIC})
+            swept = self.bodies(corner, kind, l, self.bracket(corner, kind, w, l)[0])
+            below = [value for value in swept if value <= vsb]
+            above = [value for value in swept if value >= vsb]
+            if not below or not above:
+                raise OptimiseError(f"{kind} W = {w:g} um L = {l:g} um at {corner['name']}: VSB {vsb:.3g} V is "
+                                    f"outside the swept {swept[0]:g} to {swept[-1]:g} V")
+            low, high = max(below), min(above)
+            figures = self.at_width(corner, kind, w, l, density, low)
+            if high != low:
+                figures = self.blend(figures, self.at_width(corner, kind, w, l, density, high),
+                                     (vsb - low) / (high - low))
         return {"gm": figures["gm_s_um"] * w, "gds": figures["gds_s_um"] * w, "cgg": figures["cgg_f_um"] * w,
                 "cgd": figures["cgd_f_um"] * w, "vgs": figures["vgs_v"]}
 
     def devices(self, corner, requests):
-        return [self.device(corner, kind, w, l, current) for kind, w, l, current in requests]
+        """Figures of each (kind, w, l, current) or (kind, w, l, current, vsb)."""
+        return [self.device(corner, *request) for request in requests]
+
+    def flicker(self, corner, kind, w, l, current):
+        """The finger's gate-referred 1/f law (coefficient, exponent) from the flicker table."""
+        if self.flicker_table is None:
+            raise OptimiseError("no flicker table read")
+        try:
+            return flicker.coefficient(self.flicker_table, self.spans, corner, kind, w, l, current)
+        except TableError as error:
+            raise OptimiseError(str(error)) from None
 
     def cox(self, corner):
         """Gate capacitance per um2 of the nfet in strong inversion, from the longest curve."""
-        longest = max(l for kind, name, l, _ in self.curves if kind == "nfet" and name == corner["name"])
+        longest = max(l for kind, name, l in self.swept_widths if kind == "nfet" and name == corner["name"])
         return float(self.curve(corner, "nfet", longest)["cgg_f_um"][-1] / longest)
 
     def width_at(self, corner, kind, l, gm_id, current):
@@ -401,7 +369,7 @@ class TableModel:
                 return self.device(corner, kind, w, l, current)["gm"] / current
             except OptimiseError:
                 # a density past the strong end of a curve is far below any gm/ID target
-                curve = self.curves[(kind, corner["name"], float(l), self.bracket(corner, kind, w, l)[0])]
+                curve = self.curves[(kind, corner["name"], float(l), self.bracket(corner, kind, w, l)[0], 0.0)]
                 if math.log(current / w) > curve["log_id"][-1]:
                     return -math.inf
                 raise
@@ -438,31 +406,26 @@ def az_width(law, c_az):
     return round(math.ceil(max(side, 0.0) / GRID - 1e-9) * GRID, 3)
 
 
-def size(tables, corners, timing, dac_power_nw, ktc_uv, law, wiring=None):
-    """The preamplifier's section of sizing.json: budgets, the area minimum, sizes and predictions.
+def section(model, corners, chosen, law, wiring=None, low_hz=LOW_HZ):
+    """The preamplifier's section of sizing.json at the chain's minimum: sizes on the grid and each stage's
+    figures.
 
     wiring holds the output wiring read from the extracted sar_preamp (parasitics.json), which then
     replaces the estimate. The design keeps the AZ capacitor's bottom-plate share; the prediction
     is made for the bench's network, whose kit MIM capacitor has none.
     """
-    model = TableModel(tables)
-    budgets = comparator.budgets(corners, timing, dac_power_nw, ktc_uv)
     wire = wiring["out_ff"] if wiring else WIRE_FF
-    design = {"wire_ff": wire, "az_bottom": AZ_BOTTOM}
-    bench = {"wire_ff": wire, "az_bottom": 0.0}
-    best = minimum(model, corners, budgets, law.area_ff_um2, network=design)
-    sizes = snapped(model, corners, best)
-    side = az_width(law, best["values"]["c_az"])
-    drawn = {"w_in": sizes["input"]["w"], "w_load": sizes["load"]["w"], "current": best["values"]["current"],
+    design = {"wire_ff": wire, "az_bottom": AZ_BOTTOM, "low_hz": low_hz}
+    bench = {"wire_ff": wire, "az_bottom": 0.0, "low_hz": low_hz}
+    sizes = snapped(model, corners, chosen)
+    side = az_width(law, chosen["values"]["c_az"])
+    drawn = {"w_in": sizes["input"]["w"], "w_load": sizes["load"]["w"], "current": chosen["values"]["current"],
              "c_az": law.capacitance_ff(side) * 1e-15}
     lengths = {"input": sizes["input"]["l"], "load": sizes["load"]["l"]}
-    at_sizes = report(model, corners, budgets, {"lengths": lengths, "values": drawn}, bench)
-    designed = report(model, corners, budgets, {"lengths": lengths, "values": drawn}, design)
     return {
         "topology": "nfet pair as a common-centroid quad between dummies, each output loaded by three diode pfet "
                     "units and two cross-coupled units, two tail nfets on BIAS; output offset storage on AZ "
                     "capacitors",
-        "budgets": budgets,
         "sizes": sizes,
         "cross_ratio": CROSS,
         "diode_units": DIODE_UNITS,
@@ -470,15 +433,11 @@ def size(tables, corners, timing, dac_power_nw, ktc_uv, law, wiring=None):
         "tail_gm_id": {"target": TAIL["gm_id"], **{corner["name"]: tail_gm_id(model, corner, sizes["tail"]["w"],
                                                                                 drawn["current"]) for corner in corners}},
         "bias_reference_a": drawn["current"] / 2,
-        "az": {"c_ff": drawn["c_az"] * 1e15, "w_um": side, "l_um": side, "minimum_ff": best["values"]["c_az"] * 1e15},
+        "az": {"c_ff": drawn["c_az"] * 1e15, "w_um": side, "l_um": side,
+               "minimum_ff": chosen["values"]["c_az"] * 1e15},
         "area_um2": area(lengths, drawn, sizes["tail"]["w"], law.area_ff_um2),
-        "optimiser": {"method": "scipy SLSQP on log sizes, every pair of lengths", "pairs": best["tried"],
-                      "failed": best["failed"], "refused": best["refused"], "evaluations": best["evaluations"],
-                      "area_um2": best["area_um2"],
-                      "values": {name: float(value) for name, value in best["values"].items()},
-                      "binding": best["binding"]},
         "network": {"design": design, "bench": bench,
                     "wiring": "extracted sar_preamp" if wiring else "estimate, no extraction read yet"},
-        "designed": designed,
-        "predicted": at_sizes,
+        "designed": report(model, corners, lengths, drawn, design),
+        "predicted": report(model, corners, lengths, drawn, bench),
     }

@@ -3,9 +3,9 @@ import math
 import os
 import pathlib
 
-from dolcap import (capdac, comparatorcell, comparatorchain, extracted, gmid, kit, latch, latchsizing, optimise, preamp,
+from dolcap import (capdac, chainsizing, comparatorcell, comparatorchain, extracted, gmid, kit, latch, preamp,
                     switches, switchtables)
-from dolcap.sizingfile import PARASITICS_VERSION, VERSION, SizingError, read_parasitics
+from dolcap.sizingfile import PARASITICS_VERSION, VERSION, SizingError, read_parasitics, rounded
 from dolcap.unitcell import GRID_UM, UnitCell, snap
 from dolcap.write import comparatorlayout, devices, latchlayout, magic, preamplayout, switchlayout, xschem
 
@@ -34,16 +34,6 @@ EXTRACTED_COMPARATOR = "build/extracted/sar_comparator.spice"
 def source(fact, root):
     path = os.path.relpath(fact.path, root)
     return {"value": fact.value, "unit": fact.unit, "source": f"$PDK_ROOT/{path}:{fact.line}"}
-
-
-def rounded(value, digits=6):
-    if isinstance(value, dict):
-        return {key: rounded(item, digits) for key, item in value.items()}
-    if isinstance(value, (list, tuple)):
-        return [rounded(item, digits) for item in value]
-    if isinstance(value, float):
-        return float(f"{value:.{digits}g}") if math.isfinite(value) else value
-    return value
 
 
 def array_area(w, rules):
@@ -275,15 +265,9 @@ def size(facts=None, parasitics_path=PARASITICS):
         sizing["switches"] = switches.size(figures, switchtables.read_leakage(), switchtables.read_resistance(),
                                            corners)
         tables = gmid.read_all()
-        sizing["preamp"] = optimise.size(tables, corners, sizing["switches"]["timing"], predicted["dac_power_nw"],
-                                         sizing["switches"]["predicted"]["ktc_uv"], law, figures.get("preamp"))
-        # rounded as committed, so that the comparator's figures come out alike from a new search or the file
-        sizing["latch"] = rounded(latchsizing.size(optimise.TableModel(tables), corners, sizing["switches"]["timing"],
-                                                   sizing["preamp"]))
-        sizing["comparator"] = comparatorchain.section(optimise.TableModel(tables), corners, sizing["preamp"],
-                                                       sizing["latch"], sizing["switches"]["timing"],
-                                                       wired=figures.get("comparator"),
-                                                       dac_power_nw=predicted["dac_power_nw"])
+        sizing["preamp"], sizing["latch"], sizing["comparator"] = chainsizing.size(
+            tables, corners, sizing["switches"]["timing"], predicted["dac_power_nw"],
+            sizing["switches"]["predicted"]["ktc_uv"], law, {key: figures.get(key) for key in ("preamp", "comparator")})
     return rounded(sizing)
 
 

@@ -1,4 +1,5 @@
 import json
+import math
 import pathlib
 
 from dolcap import preamp, switches
@@ -9,6 +10,16 @@ PARASITICS_VERSION = 1
 
 class SizingError(Exception):
     pass
+
+
+def rounded(value, digits=6):
+    if isinstance(value, dict):
+        return {key: rounded(item, digits) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [rounded(item, digits) for item in value]
+    if isinstance(value, float):
+        return float(f"{value:.{digits}g}") if math.isfinite(value) else value
+    return value
 
 
 def read_json(path):

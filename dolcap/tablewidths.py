@@ -116,7 +116,8 @@ def run(path=gmid.WIDTHS_FILE, folder="build/table_widths", limits=LIMITS, worke
         spans = gmid.bins(kind, library)
 
         def sweeper(widths, kind=kind):
-            swept = gmid.sweep(pathlib.Path(folder) / kind, widths={kind: widths}, limits=limits, workers=workers)
+            swept = gmid.sweep(pathlib.Path(folder) / kind, widths={kind: widths}, limits=limits, workers=workers,
+                               bodies={kind: (0.0,)})
             return {width: swept[(kind, width)] for width in widths}
 
         chosen, intervals = refine(kind, spans, sweeper, names)

@@ -17,10 +17,10 @@ XMNOR5 OFF AZ2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.42 nf=1 m=1
 XMNOR6 OFF CONV VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.42 nf=1 m=1
 XMCONVP CONVB CONV VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=0.84 nf=1 m=1
 XMCONVN CONVB CONV VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.42 nf=1 m=1
-XCAZ1P I2P O1P sky130_fd_pr__cap_mim_m3_1 W=4.82 L=4.82 m=1
-XCAZ1N I2N O1N sky130_fd_pr__cap_mim_m3_1 W=4.82 L=4.82 m=1
-XCAZ2P LP O2P sky130_fd_pr__cap_mim_m3_1 W=4.82 L=4.82 m=1
-XCAZ2N LN O2N sky130_fd_pr__cap_mim_m3_1 W=4.82 L=4.82 m=1
+XCAZ1P I2P O1P sky130_fd_pr__cap_mim_m3_1 W=5.395 L=5.395 m=1
+XCAZ1N I2N O1N sky130_fd_pr__cap_mim_m3_1 W=5.395 L=5.395 m=1
+XCAZ2P LP O2P sky130_fd_pr__cap_mim_m3_1 W=5.395 L=5.395 m=1
+XCAZ2N LN O2N sky130_fd_pr__cap_mim_m3_1 W=5.395 L=5.395 m=1
 XFIRST XC VCM O1P O1N IBIAS VDD VSS sar_preamp
 XSECOND I2P I2N O2P O2N IBIAS VDD VSS sar_preamp
 XLATCH LP LN LATCH COMP VDD VSS sar_latch
@@ -29,12 +29,12 @@ XLATCH LP LN LATCH COMP VDD VSS sar_latch
 * expanding   symbol:  sar_preamp.sym # of pins=7
 .subckt sar_preamp INP INN OUTP OUTN BIAS VDD VSS
 *.PININFO INP:B INN:B OUTP:B OUTN:B BIAS:B VDD:B VSS:B
-XMDL VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2.655 nf=1 m=1
-XM1A OUTN INP TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2.655 nf=1 m=1
-XM2A OUTP INN TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2.655 nf=1 m=1
-XM2B OUTP INN TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2.655 nf=1 m=1
-XM1B OUTN INP TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2.655 nf=1 m=1
-XMDR VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2.655 nf=1 m=1
+XMDL VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=0.58 nf=1 m=1
+XM1A OUTN INP TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=0.58 nf=1 m=1
+XM2A OUTP INN TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=0.58 nf=1 m=1
+XM2B OUTP INN TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=0.58 nf=1 m=1
+XM1B OUTN INP TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=0.58 nf=1 m=1
+XMDR VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=0.58 nf=1 m=1
 XM3A OUTN OUTN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=8 W=0.42 nf=1 m=1
 XM3B OUTN OUTN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=8 W=0.42 nf=1 m=1
 XM3C OUTN OUTN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=8 W=0.42 nf=1 m=1
@@ -53,12 +53,12 @@ XM5B TAIL BIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=4 W=0.65 nf=1 m=1
 * expanding   symbol:  sar_latch.sym # of pins=6
 .subckt sar_latch INP INN LATCH COMP VDD VSS
 *.PININFO INP:B INN:B LATCH:B COMP:B VDD:B VSS:B
-XMDL VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=3.185 nf=1 m=1
-XM1A P INP TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=3.185 nf=1 m=1
-XM2A Q INN TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=3.185 nf=1 m=1
-XM2B Q INN TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=3.185 nf=1 m=1
-XM1B P INP TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=3.185 nf=1 m=1
-XMDR VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=3.185 nf=1 m=1
+XMDL VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2.98 nf=1 m=1
+XM1A P INP TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2.98 nf=1 m=1
+XM2A Q INN TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2.98 nf=1 m=1
+XM2B Q INN TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2.98 nf=1 m=1
+XM1B P INP TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2.98 nf=1 m=1
+XMDR VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2.98 nf=1 m=1
 XMTA TAIL LATCHD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=4 W=0.42 nf=1 m=1
 XMTB TAIL LATCHD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=4 W=0.42 nf=1 m=1
 XM3 X LATCHD P VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.42 nf=1 m=1

@@ -1,11 +1,11 @@
 .subckt sar_latch INP INN LATCH COMP VDD VSS
 *.PININFO INP:B INN:B LATCH:B COMP:B VDD:B VSS:B
-XMDL VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=3.185 nf=1 m=1
-XM1A P INP TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=3.185 nf=1 m=1
-XM2A Q INN TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=3.185 nf=1 m=1
-XM2B Q INN TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=3.185 nf=1 m=1
-XM1B P INP TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=3.185 nf=1 m=1
-XMDR VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=1 W=3.185 nf=1 m=1
+XMDL VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2.98 nf=1 m=1
+XM1A P INP TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2.98 nf=1 m=1
+XM2A Q INN TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2.98 nf=1 m=1
+XM2B Q INN TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2.98 nf=1 m=1
+XM1B P INP TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2.98 nf=1 m=1
+XMDR VSS VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2.98 nf=1 m=1
 XMTA TAIL LATCHD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=4 W=0.42 nf=1 m=1
 XMTB TAIL LATCHD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 L=4 W=0.42 nf=1 m=1
 XM3 X LATCHD P VSS sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=0.42 nf=1 m=1

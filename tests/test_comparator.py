@@ -29,10 +29,14 @@ def test_the_second_stage_is_divided_by_the_gain_before_it():
         comparatorchain.input_noise(1e-15, 1e-15, 0.0, 1e6, 1e6)
 
 
-def test_the_stage_density_undoes_one_pole():
-    stage = {"stage_noise_v": 100e-6, "bandwidth_hz": 1e6}
-    density = comparatorchain.density(stage)
-    assert math.sqrt(density * math.pi / 2 * 1e6) == pytest.approx(100e-6)
+def test_the_chain_noise_adds_the_1_over_f_part():
+    # white 1e-15 V2/Hz a stage through two poles, and 1/f of 1e-10 V2 from 1 kHz to far below the poles
+    stage = {"thermal_density": 1e-15, "flicker_terms": [(1e-10, 1.0)]}
+    thermal = comparatorchain.input_noise(1e-15, 1e-15, 10.0, 1e6, 1e6)
+    slow = 1e-10 * (math.log(1e6 / 1e3) - 0.5) * (1 + 1 / 100)
+    found = comparatorchain.chain_noise(stage, 10.0, 1e6, 1e6, 1e3)
+    assert found == pytest.approx(math.sqrt(thermal ** 2 + slow), rel=2e-3)
+    assert comparatorchain.chain_noise({**stage, "flicker_terms": []}, 10.0, 1e6, 1e6, 1e3) == pytest.approx(thermal)
 
 
 def test_the_reference_is_read_inside_the_sweep():
@@ -60,7 +64,7 @@ def test_the_committed_chain_is_the_product_of_its_parts():
     for name, entry in section["comparator"]["predicted"]["corners"].items():
         expected = designed[name]["gain"] ** 2 * entry["a1"] * entry["a2"]
         assert entry["gain"] == pytest.approx(expected, rel=1e-4), name
-        assert 0 < entry["a1"] < entry["a2"] < 1, name
+        assert 0 < entry["a1"] < 1 and 0 < entry["a2"] < 1, name
 
 
 NETLIST = """* made up

@@ -139,3 +139,19 @@ def test_script_places_the_subcells_and_writes_the_gds(tmp_path, sizing, rules):
     assert "gds read sar_preamp.gds" in text and "gds read sar_latch.gds" in text
     assert text.count("getcell sar_preamp") == 2 and text.count("getcell sar_latch") == 1
     assert text.rstrip().splitlines()[-2:] == ["gds write sar_comparator", "quit -noprompt"]
+
+
+@pytest.mark.parametrize("side", [4.82, 5.385, 5.97])
+def test_no_switch_wire_lies_under_a_riser_of_the_cell_above(sizing, rules, side):
+    """At 5.385 um the east switch of the first stage once put its drain wire under XSECOND's bias riser and
+    joined I2P to IBIAS; every AZ side moves the switches clear of it, and of the latch's clock riser."""
+    changed = copy.deepcopy(sizing)
+    changed["preamp"]["az"].update({"w_um": side, "l_um": side})
+    drawn = comparatorlayout.draw(changed, rules)
+    above = {instance.name: instance for instance in drawn.instances}
+    risers = {"MAZ1N": above["XSECOND"].pins["BIAS"], "MAZ1P": above["XSECOND"].pins["BIAS"],
+              "MAZ2P": above["XLATCH"].pins["LATCH"], "MAZ2N": above["XLATCH"].pins["LATCH"]}
+    for name, (_, box) in risers.items():
+        riser = (box[0] + box[2]) / 2
+        for terminal, (x, _) in drawn.terminals[name].items():
+            assert abs(x - riser) >= comparatorlayout.LANE - 1e-9, (name, terminal)

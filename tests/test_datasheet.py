@@ -6,7 +6,7 @@ import re
 
 import pytest
 
-from dolcap import comparator, datasheet, noisebench, preampbench, sar, switchtables
+from dolcap import comparator, comparatorbench, datasheet, noisebench, preampbench, sar, switchtables
 from dolcap.datasheet import DatasheetError, read_report, sar_core
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -181,7 +181,8 @@ def test_preamp_tables_carry_the_run(tmp_path, monkeypatch):
                                               benchmark_path=tmp_path / "preamp_benchmark.json"))
     assert "port  direction  layer" in text and "BIAS  input" in text
     assert "input  input pair          M1A, M2A, M2B, M1B" in text
-    assert "gain of each stage              at least 9.78" in text
+    assert "Budgets" not in text.splitlines() and "Area minimum" not in text.splitlines()
+    assert "sar_comparator gives under Area minimum" in " ".join(text.split())
     gain = json.loads((SIZING).read_text())["preamp"]["predicted"]["corners"][0]
     assert gain["corner"] == "tt"
     assert f"tt       {gain['gain']:.2f}  {gain['gain'] * PREAMP_FACTORS['gain'][1]:.2f}" in text
@@ -249,12 +250,12 @@ def test_sizing_without_refused_sizes_fails(tmp_path, monkeypatch, drop):
     monkeypatch.chdir(ROOT)
 
     def change(body):
-        optimiser = body["preamp"]["optimiser"]
-        del (optimiser if drop == "refused" else optimiser["refused"])[drop]
+        minimum = body["comparator"]["minimum"]
+        del (minimum if drop == "refused" else minimum["refused"])[drop]
 
-    runs, path, plot = preamp_run(tmp_path)
-    with pytest.raises(DatasheetError, match=f"no '{drop}'"):
-        preamp_text(path, runs, plot, sizing_copy(tmp_path, change))
+    runs, path = comparator_run(tmp_path)
+    with failing(True, f"comparator.minimum(.refused)?: no '{drop}'"):
+        comparator_text(path, runs, sizing_copy(tmp_path, change))
 
 
 def test_missing_preamp_figure_fails(tmp_path, monkeypatch):
@@ -370,6 +371,8 @@ def test_design_network_takes_the_worst_corners(tmp_path, monkeypatch, worse, le
         for entry in sizing["preamp"][label]["corners"]:
             entry["gain"] = {worse: 9.0, less: 9.5}.get(entry["corner"], entry["gain"])
     designed = {entry["corner"]: entry for entry in sizing["preamp"]["designed"]["corners"]}
+    for entry in designed.values():   # the other corners well inside both, so that the pair decides
+        entry.update(bandwidth_hz=900e3, noise_v=100e-6)
     designed[worse].update(bandwidth_hz=500e3, noise_v=160e-6)
     designed[less].update(bandwidth_hz=600e3, noise_v=150e-6)
     (tmp_path / "sizing.json").write_text(json.dumps(sizing))
@@ -547,7 +550,7 @@ OFFSETS = [(1.1, True), (-1.1, True), (0.9, False), (-0.9, False)]
 CHECK_TOLERANCE = 1e-4
 DESIGNED_TOLERANCE = 1e-6
 POST_TOLERANCE = (1e-5, 1e-6)
-BUDGETS = ("gain_min", "bandwidth_min_hz", "noise_max_v", "current_max_a", "switch_offset_max_v", "duty")
+BUDGETS = ("offset_max_lsb", "kick_max_lsb", "noise_max_v", "current_max_a", "settle_max_s", "duty")
 DECK_PARAMETERS = {"iref": lambda preamp: preamp["bias_reference_a"], "waz": lambda preamp: preamp["az"]["w_um"],
                    "wtail": lambda preamp: preamp["sizes"]["tail"]["w"],
                    "ltail": lambda preamp: preamp["sizes"]["tail"]["l"]}
@@ -603,11 +606,11 @@ def test_budget_off_the_comparator_fails(tmp_path, monkeypatch, key, offset, fai
     sizing = json.loads(SIZING.read_text())
     again = comparator.budgets(switchtables.corners(switchtables.LIMITS), sizing["switches"]["timing"],
                                sizing["predicted"]["dac_power_nw"], sizing["switches"]["predicted"]["ktc_uv"])
-    path = sizing_copy(tmp_path, lambda body: body["preamp"]["budgets"].update(
+    path = sizing_copy(tmp_path, lambda body: body["comparator"]["budgets"].update(
         {key: again[key] * (1 + offset * CHECK_TOLERANCE)}))
-    runs, report_path, plot = preamp_run(tmp_path, sizing=path)
-    with failing(fails, rf"preamp.budgets: {key} is .*, dolcap.comparator gives"):
-        preamp_text(report_path, runs, plot, path)
+    runs, report_path = comparator_run(tmp_path, sizing=path)
+    with failing(fails, rf"comparator.budgets: {key} is .*, dolcap.comparator gives"):
+        comparator_text(report_path, runs, path)
 
 
 @pytest.mark.parametrize("label", ["design", "bench"])
@@ -727,14 +730,12 @@ GARBLED = "a garbled figure ends in a traceback, not in a one-line DatasheetErro
 
 
 @pytest.mark.parametrize("field, change", [
-    pytest.param("duty", lambda body: body["preamp"]["budgets"].update(duty="0.26"),
-                 marks=pytest.mark.xfail(strict=True, raises=TypeError, reason=GARBLED)),
-    pytest.param("wire_ff", lambda body: body["preamp"]["network"]["design"].update(wire_ff="25.93"),
-                 marks=pytest.mark.xfail(strict=True, raises=TypeError, reason=GARBLED)),
-    pytest.param("tail_current_a", lambda body: body["preamp"].update(tail_current_a="4.97584e-07"),
-                 marks=pytest.mark.xfail(strict=True, raises=TypeError, reason=GARBLED)),
-    pytest.param("gm_id_load", lambda body: by_corner(body, "designed")["ss_hot"].update(gm_id_load="7.87369"),
-                 marks=pytest.mark.xfail(strict=True, raises=ValueError, reason=GARBLED)),
+    pytest.param("duty", lambda body: body["comparator"]["budgets"].update(duty="0.26")),
+    pytest.param("latch_area", lambda body: body["comparator"]["minimum"]["values"].update(latch_area="7.5")),
+    pytest.param("margin", lambda body: body["comparator"]["minimum"]["binding"][0].update(margin=None)),
+    pytest.param("wire_ff", lambda body: body["preamp"]["network"]["design"].update(wire_ff="25.93")),
+    pytest.param("tail_current_a", lambda body: body["preamp"].update(tail_current_a="4.97584e-07")),
+    pytest.param("gm_id_load", lambda body: by_corner(body, "designed")["ss_hot"].update(gm_id_load="7.87369")),
     pytest.param("ktc_uv", lambda body: body["switches"]["predicted"].update(ktc_uv="39.8494"),
                  marks=pytest.mark.xfail(strict=True, raises=TypeError, reason=GARBLED)),
 ])
@@ -745,6 +746,9 @@ def test_garbled_checked_figure_fails(tmp_path, monkeypatch, field, change):
         if field == "ktc_uv":
             runs, report_path = switch_run(tmp_path)
             switch_text(report_path, runs, path)
+        elif field in ("duty", "latch_area", "margin"):
+            runs, report_path = comparator_run(tmp_path, sizing=path)
+            comparator_text(report_path, runs, path)
         else:
             runs, report_path, plot = preamp_run(tmp_path, sizing=path)
             preamp_text(report_path, runs, plot, path)
@@ -758,3 +762,134 @@ def test_garbled_deck_sha_fails(tmp_path, monkeypatch):
     report_path.write_text(json.dumps(body))
     with failing(True, "preamp.sp: sha256 [0-9a-f]{12}, the run read not a sha256 "):
         preamp_text(report_path, runs, plot)
+
+
+COMPARATOR_FACTORS = {"gain": ("gain", 1.1, 1.0), "noise_uv": ("noise_uv", 1.2, 1.0),
+                      "current_ua": ("supply_a", 1.01, 1e6), "hold_mv": (None, -1.6, 1.0)}
+
+
+def comparator_run(tmp_path, sizing=SIZING):
+    """A signoff run of the chain bench, each figure its prediction times the factor of COMPARATOR_FACTORS."""
+    predicted = json.loads(pathlib.Path(sizing).read_text())["comparator"]["predicted"]["corners"]
+    allowed = comparatorbench.tolerances(ROOT / "signoff/tolerances.toml")
+    runs = tmp_path / "spec"
+    worst = {"gain_ratio": {}, "noise_uv_ratio": {}}
+    for corner in CORNERS:
+        folder = runs / "chain" / corner
+        folder.mkdir(parents=True)
+        printed = {name: float(f"{(predicted[corner][key] if key else 1.0) * factor * scale:.6e}")
+                   for name, (key, factor, scale) in COMPARATOR_FACTORS.items()}
+        (folder / "run.log").write_text("".join(f"{name} = {figure:.6e}\n" for name, figure in printed.items()))
+        ratios = comparatorbench.ratios(printed, predicted[corner], allowed)
+        (folder / "post.log").write_text("".join(f"{name} = {figure:.6g}\n" for name, figure in ratios.items()))
+        for key in worst:
+            worst[key][corner] = float(f"{ratios[key]:.6g}")
+    (runs / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(
+        f"{row},{corner},{worst[key][corner]},,layout\n" for row, key in (("comparator_gain", "gain_ratio"),
+                                                                          ("comparator_noise", "noise_uv_ratio"))
+        for corner in CORNERS))
+    figures = {"sar_dac.area_um2": 7668.7, "sar_dac.wiring_fF": 984.4, "sar_comparator.area_um2": 10524.8,
+               "sar_comparator.wiring_fF": 527.5, "spec.comparator_gain": max(worst["gain_ratio"].values()),
+               "spec.comparator_noise": max(worst["noise_uv_ratio"].values())}
+    checks = {name: {"status": "pass"} for name in ("drc", "lvs", "pex")}
+    checks["spec"] = {"items": [{"name": row, "status": "pass"} for row in ("comparator_gain", "comparator_noise")]}
+    deck = hashlib.sha256((ROOT / "benches/sar_core/comparator.sp").read_bytes()).hexdigest()
+    inputs = {"build/designs/sar_core/sar_comparator.tcl": "2" * 64, "benches/sar_core/comparator.sp": deck}
+    return runs, report(tmp_path, figures=figures, checks=checks, inputs=inputs)
+
+
+def comparator_text(path, runs, sizing=SIZING, **options):
+    return "\n".join(datasheet.comparator_section(sizing, path, runs, **options))
+
+
+def test_comparator_tables_carry_the_run(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    runs, path = comparator_run(tmp_path)
+    text = comparator_text(path, runs)
+    flat = " ".join(text.split())
+    section = json.loads(SIZING.read_text())["comparator"]
+    budgets, minimum = section["budgets"], section["minimum"]
+    assert row_of(text, "offset", "at", "XC")[3:7] == ["at", "most", f"{budgets['offset_max_lsb']:.2f}", "LSB"]
+    assert row_of(text, "kick", "at", "XC")[3:7] == ["at", "most", f"{budgets['kick_max_lsb']:.2f}", "LSB"]
+    assert row_of(text, "budget", f"{budgets['offset_max_lsb']:.3f}")[2:] == [
+        f"{budgets['kick_max_lsb']:.3f}", f"{budgets['noise_max_v'] * 1e6:.1f}", f"{budgets['settle_max_s'] * 1e6:.2f}"]
+    assert row_of(text, "counted", "area", "at", "the", "minimum")[-2:] == [f"{minimum['area_um2']:.2f}", "um2"]
+    assert row_of(text, "W", "L", "of", "one", "latch")[-3] == f"{minimum['values']['latch_area']:.2f}"
+    for entry in minimum["binding"]:
+        assert row_of(text, entry["constraint"], f"{entry['margin'] * 100:.1f}", "%", entry["corner"])
+    for number, entry in enumerate(minimum["passes"], start=1):
+        assert f"{entry['area_um2']:.2f}" in row_of(text, str(number), *entry["law"].split())
+    tt = section["predicted"]["corners"]["tt"]
+    assert row_of(text, "tt", f"{tt['offset_latch_lsb']:.3f}")[-2:] == [f"{tt['noise_with_ktc_uv']:.1f}",
+                                                                        f"{tt['settle_us']:.2f}"]
+    assert "The prediction holds every budget at every corner" in flat
+
+
+def test_comparator_prediction_over_a_budget_is_stated(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    path = sizing_copy(tmp_path, lambda body: body["comparator"]["predicted"]["corners"]["ss_hot"].update(
+        offset_lsb=0.45))
+    runs, report_path = comparator_run(tmp_path, sizing=path)
+    flat = " ".join(comparator_text(report_path, runs, path).split())
+    assert "The prediction misses the budgets in offset_lsb 0.45 LSB at ss_hot over 0.4." in flat
+    assert "The prediction holds" not in flat
+
+
+@pytest.mark.parametrize("offset, fails", OFFSETS)
+def test_binding_off_the_minimum_fails(tmp_path, monkeypatch, offset, fails):
+    monkeypatch.chdir(ROOT)
+    path = sizing_copy(tmp_path, lambda body: body["comparator"]["minimum"]["binding"][0].update(
+        margin=body["comparator"]["minimum"]["binding"][0]["margin"] * (1 + offset * CHECK_TOLERANCE)))
+    runs, report_path = comparator_run(tmp_path, sizing=path)
+    with failing(fails, r"comparator.minimum.binding: \w+ at \w+ has a margin of .*, the minimum's corners give"):
+        comparator_text(report_path, runs, path)
+
+
+def test_binding_that_leaves_out_a_constraint_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    path = sizing_copy(tmp_path, lambda body: body["comparator"]["minimum"]["binding"].pop())
+    runs, report_path = comparator_run(tmp_path, sizing=path)
+    with failing(True, "comparator.minimum.binding: lists .*, the minimum's corners bind"):
+        comparator_text(report_path, runs, path)
+
+
+@pytest.mark.parametrize("key", ["area_um2", "latch_target_mv", "latch_sigma_mv"])
+@pytest.mark.parametrize("offset, fails", OFFSETS)
+def test_last_pass_off_the_minimum_fails(tmp_path, monkeypatch, key, offset, fails):
+    monkeypatch.chdir(ROOT)
+    path = sizing_copy(tmp_path, lambda body: body["comparator"]["minimum"]["passes"][-1].update(
+        {key: body["comparator"]["minimum"]["passes"][-1][key] * (1 + offset * CHECK_TOLERANCE)}))
+    runs, report_path = comparator_run(tmp_path, sizing=path)
+    with failing(fails, rf"comparator.minimum.passes\[\d+\]: {key} is .*, .* gives"):
+        comparator_text(report_path, runs, path)
+
+
+@pytest.mark.parametrize("offset, fails", OFFSETS)
+def test_cell_area_off_its_devices_fails(tmp_path, monkeypatch, offset, fails):
+    monkeypatch.chdir(ROOT)
+    path = sizing_copy(tmp_path, lambda body: body["comparator"]["minimum"]["law"].update(
+        cell_um2=body["comparator"]["minimum"]["law"]["cell_um2"] * (1 + offset * CHECK_TOLERANCE)))
+    runs, report_path = comparator_run(tmp_path, sizing=path)
+    with failing(fails, "comparator.minimum.law: cell_um2 is .*, the cell's own devices give"):
+        comparator_text(report_path, runs, path)
+
+
+@pytest.mark.parametrize("where, key", [
+    (("comparator",), "budgets"), (("comparator",), "minimum"), (("comparator", "budgets"), "settle_max_s"),
+    (("comparator", "minimum"), "law"), (("comparator", "minimum"), "passes"),
+    (("comparator", "minimum", "values"), "latch_area"), (("comparator", "minimum", "law"), "cell_um2"),
+    (("comparator", "predicted", "corners", "ff_hot"), "noise_with_ktc_uv"),
+    (("comparator", "predicted", "corners", "tt"), "ktc_noise_uv"),
+])
+def test_comparator_sizing_without_a_key_fails(tmp_path, monkeypatch, where, key):
+    monkeypatch.chdir(ROOT)
+
+    def change(body):
+        for name in where:
+            body = body[name]
+        del body[key]
+
+    path = sizing_copy(tmp_path, change)
+    runs, report_path = comparator_run(tmp_path)
+    with failing(True, f"{'.'.join(where)}: no '{key}'"):
+        comparator_text(report_path, runs, path)

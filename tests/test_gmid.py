@@ -16,7 +16,8 @@ PFET = ROOT / gmid.table_path("pfet", gmid.W_REF)
 
 
 def row_at(rows, corner, l, vgs):
-    return [row for row in rows if row["corner"] == corner and row["l_um"] == l and abs(row["vgs_v"] - vgs) < 1e-6][0]
+    return [row for row in rows if row["corner"] == corner and row["l_um"] == l and abs(row["vgs_v"] - vgs) < 1e-6
+            and row["vsb_v"] == 0][0]
 
 
 def fails(call, *args, match, **keywords):
@@ -65,7 +66,7 @@ def test_one_corner_regenerates_the_built_table(tmp_path):
     fresh = gmid.sweep(tmp_path, lengths=(1.0,), only=("tt",))
     for kind, path in (("nfet", NFET), ("pfet", PFET)):
         built = [row for row in gmid.read(kind, path) if row["corner"] == "tt" and row["l_um"] == 1.0]
-        assert len(fresh[(kind, gmid.W_REF)]) == len(built) == 331
+        assert len(fresh[(kind, gmid.W_REF)]) == len(built) == 331 * len(gmid.BODY[kind])
         for new, old in zip(fresh[(kind, gmid.W_REF)], built):
             for key in gmid.FIELDS[1:]:
                 assert new[key] == pytest.approx(old[key], rel=0.005, abs=1e-30), (kind, key, old["vgs_v"])
@@ -76,9 +77,9 @@ def test_bad_tables_corners_and_kits_fail_in_one_line(tmp_path, monkeypatch):
     fails(gmid.read, "nfet", missing, match=re.escape(f"{missing}: file not found"))
 
     lines = NFET.read_text().splitlines()[:12]
-    for name, bad in (("word", "tt,1,abc,1.65,1e-12,1e-11,1e-13,1e-15,1e-16"),
-                      ("short", "tt,1,0.1,1.65,1e-12"),
-                      ("long", "tt,1,0.1,1.65,1e-12,1e-11,1e-13,1e-15,1e-16,7")):
+    for name, bad in (("word", "tt,1,abc,1.65,0,1e-12,1e-11,1e-13,1e-15,1e-16"),
+                      ("short", "tt,1,0.1,1.65,0,1e-12"),
+                      ("long", "tt,1,0.1,1.65,0,1e-12,1e-11,1e-13,1e-15,1e-16,7")):
         path = tmp_path / f"{name}.csv"
         path.write_text("\n".join(lines[:6] + [bad] + lines[7:]) + "\n")
         fails(gmid.read, "nfet", path, match=re.escape(f"{path}: row"))

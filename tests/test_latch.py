@@ -99,11 +99,14 @@ def test_a_finger_outside_the_tables_is_refused(model):
         latchsizing.check_tables(model, [corner], sizes)
 
 
-def test_the_coupling_onto_the_latch_input_by_hand(model):
+def test_the_latch_input_in_reset_is_under_its_full_oxide(model):
+    """ngspice's input capacitance of the committed latch in reset, per um2 of its two fingers on a side, lies
+    under Cox, because the tail is off and the channels are barely formed."""
+    sizing = json.loads(SIZING.read_text())
+    finger = sizing["latch"]["sizes"]["input"]
     corner = {"name": "tt"}
-    sizes = latch.START
-    c_in = latchsizing.latch_input(model, corner, sizes)
-    assert c_in == pytest.approx(2 * model.cox(corner) * sizes["input"]["w"] * sizes["input"]["l"])
+    read = sizing["comparator"]["predicted"]["corners"]["tt"]["latch_input_ff"] * 1e-15
+    assert 0.2 < read / (2 * finger["w"] * finger["l"]) / model.cox(corner) < 1.0
     # 11.6 nm of oxide alone gives 2.98 fF/um2; poly depletion and the inversion layer take a little
     assert 2.2e-15 < model.cox(corner) < 2.98e-15
 
@@ -119,7 +122,7 @@ def test_the_shifted_device_is_the_only_change():
 def test_committed_sizing_meets_its_budgets():
     section = json.loads(SIZING.read_text())["latch"]
     assert section["offset"]["sigma_mv"] <= section["offset"]["target_mv"]
-    assert section["kick"]["worst"]["peak_mv"] <= section["kick"]["budget_mv"]
+    assert max(section["kick"]["at_xc_lsb"].values()) <= section["kick"]["budget_lsb"]
     assert section["decision"]["worst"]["ns"] <= section["decision"]["window_ns"]
     for group, size in section["sizes"].items():
         assert gmid.SEARCHED[0] <= size["w"] <= gmid.SEARCHED[1], group
@@ -229,7 +232,7 @@ def test_both_writers_carry_the_isolation_and_hold_devices(tmp_path):
     assert (placed["M10"].kind, placed["M3"].kind) == ("pfet", "nfet")
 
 
-def latch_run(tmp_path, kicks=None, sigma=4.66, drop=None):
+def latch_run(tmp_path, kicks=None, sigma=3.73, drop=None):
     """A signoff run of the kick and offset benches, from made-up figures; kicks is {corner: LSB}."""
     from dolcap import datasheet
     corners = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
@@ -262,7 +265,9 @@ def test_latch_section_carries_the_run(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     text = "\n".join(datasheet.latch_section(SIZING, path, runs))
     assert "The worst corner is ff_hot with 0.1100 LSB (at most 0.25 LSB)" in text
-    assert "sigma 4.66 mV (at most 5 mV)" in text
+    budget = json.loads(SIZING.read_text())["latch"]["kick"]["budget_lsb"]
+    assert f"within the chain's budget of {budget:g} LSB" in " ".join(text.split())
+    assert "sigma 3.73 mV (at most 4.6 mV)" in text
     assert "M10, M11: hold P and Q at VDD in reset" in text
 
 
@@ -293,6 +298,68 @@ def test_latch_section_off_the_values_fails(tmp_path, monkeypatch):
         datasheet.latch_section(SIZING, path, runs)
 
 
+@pytest.mark.parametrize("offset, fails", [(1.1e-4, True), (-1.1e-4, True), (0.9e-4, False), (-0.9e-4, False)])
+def test_latch_section_holds_the_target_to_the_minimum(tmp_path, monkeypatch, offset, fails):
+    from dolcap.datasheet import DatasheetError
+    from test_datasheet import sizing_copy
+    runs, path, datasheet = latch_run(tmp_path)
+    monkeypatch.chdir(ROOT)
+
+    def change(body):
+        body["latch"]["offset"]["target_mv"] *= 1 + offset
+
+    sizing = sizing_copy(tmp_path, change)
+    if not fails:
+        datasheet.latch_section(sizing, path, runs)
+        return
+    with pytest.raises(DatasheetError, match="latch.offset: target .* mV, the chain's minimum sets") as raised:
+        datasheet.latch_section(sizing, path, runs)
+    assert "\n" not in str(raised.value)
+
+
+@pytest.mark.parametrize("key, match", [
+    ("budget_lsb", "latch.kick: budget_lsb is .*, the chain's budget kick_max_lsb is"),
+    ("at_xc_lsb", r"latch.kick.at_xc_lsb: ss_hot is .* LSB, the peak of .* mV over the gain of .* gives"),
+])
+def test_latch_section_holds_the_kick_to_the_chain(tmp_path, monkeypatch, key, match):
+    from dolcap.datasheet import DatasheetError
+    from test_datasheet import sizing_copy
+    runs, path, datasheet = latch_run(tmp_path)
+    monkeypatch.chdir(ROOT)
+
+    def change(body):
+        kick = body["latch"]["kick"]
+        if key == "budget_lsb":
+            kick["budget_lsb"] *= 1.00011
+        else:
+            kick["at_xc_lsb"]["ss_hot"] *= 1.00011
+
+    with pytest.raises(DatasheetError, match=match) as raised:
+        datasheet.latch_section(sizing_copy(tmp_path, change), path, runs)
+    assert "\n" not in str(raised.value)
+
+
+@pytest.mark.parametrize("drop, match", [
+    ("minimum", "comparator: no 'minimum'"), ("latch_area", "comparator.minimum.values: no 'latch_area'"),
+    ("input_v_um", "comparator.minimum.law: no 'input_v_um'"), ("budget_lsb", "latch.kick: no 'budget_lsb'"),
+])
+def test_latch_section_without_a_chain_figure_fails(tmp_path, monkeypatch, drop, match):
+    from dolcap.datasheet import DatasheetError
+    from test_datasheet import sizing_copy
+    runs, path, datasheet = latch_run(tmp_path)
+    monkeypatch.chdir(ROOT)
+
+    def change(body):
+        minimum = body["comparator"]["minimum"]
+        holder = {"minimum": body["comparator"], "latch_area": minimum["values"], "input_v_um": minimum["law"],
+                  "budget_lsb": body["latch"]["kick"]}[drop]
+        del holder[drop]
+
+    with pytest.raises(DatasheetError, match=match) as raised:
+        datasheet.latch_section(sizing_copy(tmp_path, change), path, runs)
+    assert "\n" not in str(raised.value)
+
+
 def offset_search(tmp_path, threshold_mv):
     """The offset deck on a made-up latch whose decision flips at threshold_mv."""
     import subprocess
@@ -319,3 +386,14 @@ def test_a_threshold_outside_the_searched_range_voids_the_run(tmp_path, threshol
     log = offset_search(tmp_path, threshold_mv)
     assert f"threshold_{side}_range find v(no_such_node) at=1n failed" in log
     assert "Error: no such vector" in log and "offset_mv =" not in log
+
+
+def test_the_offset_row_is_the_latch_target_with_its_sampling_error():
+    """The project row latch_offset allows the chain minimum's target for the latch plus two standard errors of a
+    sigma read from 50 samples, rounded to 0.1 mV."""
+    import tomllib
+    target = json.loads(SIZING.read_text())["latch"]["offset"]["target_mv"]
+    with open(ROOT / "signoff" / "sar_core.toml", "rb") as handle:
+        rows = {row["name"]: row for row in tomllib.load(handle)["spec"]}
+    samples = rows["latch_offset"]["samples"]
+    assert rows["latch_offset"]["max"] == pytest.approx(round(target * (1 + 2 / math.sqrt(2 * (samples - 1))), 1))

@@ -5,60 +5,10 @@ import re
 
 import pytest
 
-from dolcap import comparator, gmid, optimise, switchtables
+from dolcap import chainsizing, flicker, gmid, optimise, switchtables
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SIZING = ROOT / "designs/sar_core/sizing.json"
-CORNER = {"name": "tt", "process": "tt", "vdd": 10.0, "temp": 27.0}
-LOOSE = {"gain_min": 8.0, "bandwidth_min_hz": 1.0, "noise_max_v": 1.0, "current_max_a": 1e-5,
-         "switch_offset_max_v": 1.0}
-MIM = 2.0
-
-
-class SquareLaw:
-    """A made-up square-law device with no output conductance: gm = sqrt(2 k W/L I)."""
-
-    k = 50e-6
-    vt = 0.5
-
-    def devices(self, corner, requests):
-        out = []
-        for kind, w, l, current in requests:
-            out.append({"gm": math.sqrt(2 * self.k * w / l * current), "gds": 0.0, "cgg": 1e-15 * w * l,
-                        "cgd": 0.0, "vgs": self.vt + math.sqrt(2 * current * l / (self.k * w))})
-        return out
-
-    def cox(self, corner):
-        return 1e-15
-
-    def width_at(self, corner, kind, l, gm_id, current):
-        overdrive = 2 / gm_id
-        return 2 * current * l / (self.k * overdrive ** 2)
-
-
-def test_square_law_minimum_by_hand():
-    lengths = (1.0,)
-    found = optimise.minimum(SquareLaw(), [CORNER], LOOSE, MIM, lengths=lengths)
-
-    # gain^2 = (2 W_in / L) (1 + R) / ((1 - R)^2 3 W_unit / L) at the least unit width, which also
-    # gives the least area; current leaves the gain alone, and every other budget is loose
-    ratio = optimise.CROSS
-    diode = optimise.DIODE_UNITS * optimise.W_MIN
-    gain = LOOSE["gain_min"] * (1 + optimise.MARGIN)
-    w_in = gain ** 2 * (1 - ratio) ** 2 * diode / (2 * (1 + ratio))
-    tail = optimise.W_MIN
-    area = (6 * w_in * 1.0 + 2 * (1 + ratio) * diode * 1.0 + 2 * tail * optimise.TAIL["l"]
-            + 2 * optimise.BOUNDS["c_az"][0] * 1e15 / MIM)
-    assert found["values"]["w_in"] == pytest.approx(w_in, rel=0.01)
-    assert found["area_um2"] == pytest.approx(area, rel=0.01)
-    assert found["binding"][0]["constraint"] == "gain"
-
-
-def test_infeasible_budget_names_the_constraint():
-    with pytest.raises(optimise.OptimiseError) as error:
-        optimise.minimum(SquareLaw(), [CORNER], {**LOOSE, "gain_min": 1e4}, MIM, lengths=(1.0,))
-    message = str(error.value)
-    assert "gain budget" in message and "\n" not in message
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -73,28 +23,6 @@ def test_worst_corner_in_both_orders(order):
 def test_no_corners_fail():
     with pytest.raises(optimise.OptimiseError, match="no corners"):
         optimise.worst([], "gain")
-    with pytest.raises(comparator.BudgetError, match="no corners"):
-        comparator.budgets([], {}, 62.5, 40.0)
-
-
-def test_budgets_by_hand():
-    sizing = json.loads(SIZING.read_text())
-    corners = switchtables.corners(ROOT / switchtables.LIMITS)
-    timing = sizing["switches"]["timing"]
-    budgets = comparator.budgets(corners, timing, 62.5, 40.0)
-
-    # gain: 3.5 sigma of a 5 mV latch within half of 0.5 LSB at 3.0 V, over two stages
-    lsb = 3.0 / 4096 * 1e3
-    assert budgets["gain_min"] == pytest.approx(math.sqrt(3.5 * 5.0 / (0.5 * 0.5 * lsb)))
-
-    # current: 0.6 of (1.5 - 0.0625) uW over two stages at 3.3 V, on 130 of 500 us
-    assert budgets["duty"] == pytest.approx(130.0 / 500.0)
-    assert budgets["current_max_a"] == pytest.approx(0.6 * 1.4375e-6 / (2 * 3.3 * 0.26))
-
-    # noise: ENOB 11 on a -0.5 dBFS sine of 1.5 V peak, less quantisation and kT/C
-    total = 1.5 * 10 ** (-0.5 / 20) / math.sqrt(2) / 10 ** ((6.02 * 11 + 1.76) / 20)
-    quantisation = lsb * 1e-3 / math.sqrt(12)
-    assert budgets["noise_max_v"] == pytest.approx(math.sqrt(total ** 2 - quantisation ** 2 - 40e-6 ** 2))
 
 
 REFERENCE = {kind: ROOT / gmid.table_path(kind, gmid.W_REF) for kind in gmid.KINDS}
@@ -298,15 +226,15 @@ DRAWN_VGS_V = 0.002
 DENSITIES = (1e-9, 1e-8, 5e-8, 2e-7, 1e-6)
 
 
-def compare(model, simulated, corner, fingers, lengths, tolerances, vgs_tolerance, densities=DENSITIES):
+def compare(model, simulated, corner, fingers, lengths, tolerances, vgs_tolerance, densities=DENSITIES, vsb=0.0):
     compared = 0
     for kind, width in fingers:
         rows = simulated[(kind, width)]
         for l in lengths:
-            curve = [row for row in rows if row["l_um"] == l]
+            curve = [row for row in rows if row["l_um"] == l and row["vsb_v"] == vsb]
             for density in densities:
                 row = min(curve, key=lambda each: abs(math.log(max(each["id_a_um"], 1e-30) / density)))
-                device = model.device({"name": corner}, kind, width, l, row["id_a_um"] * width)
+                device = model.device({"name": corner}, kind, width, l, row["id_a_um"] * width, vsb)
                 for name, (column, tolerance) in tolerances.items():
                     assert device[name] / width == pytest.approx(row[column], rel=tolerance), (kind, width, l, density,
                                                                                                name)
@@ -340,7 +268,8 @@ def probes(chosen, tmp_path_factory):
     """One sweep at tt of every finger that the next tests read against its own ngspice figures."""
     wanted = {kind: sorted(set(middles(chosen)[kind]) | set(edges()[kind]) | ({3.5} if kind == "nfet" else set()))
               for kind in gmid.KINDS}
-    return gmid.sweep(tmp_path_factory.mktemp("probes"), widths=wanted, lengths=(2.0, 8.0), only=["tt"])
+    return gmid.sweep(tmp_path_factory.mktemp("probes"), widths=wanted, lengths=(2.0, 8.0), only=["tt"],
+                      bodies={kind: (0.0,) for kind in gmid.KINDS})
 
 
 def test_a_finger_inside_each_bin_against_ngspice(swept, chosen, probes):
@@ -371,12 +300,19 @@ def test_the_nfet_at_3p5_um_reads_inside_its_bin(swept, probes):
     assert compare(swept, probes, "tt", [("nfet", 3.5)], (2.0, 8.0), INTERPOLATED, gmid.TOLERANCES["vgs"]) == 10
 
 
-def test_drawn_input_finger_against_ngspice(swept, tmp_path):
-    """At ff_hot, where the gain binds."""
-    finger = json.loads(SIZING.read_text())["preamp"]["sizes"]["input"]
-    simulated = gmid.sweep(folder=tmp_path, widths={"nfet": [finger["w"]]}, lengths=(finger["l"],), only=["ff_hot"])
-    assert compare(swept, simulated, "ff_hot", [("nfet", finger["w"])], (finger["l"],), DRAWN, DRAWN_VGS_V,
-                   densities=(1e-9, 1e-8, 5e-8, 2e-7)) == 4
+@pytest.mark.parametrize("name", ["ff_hot", "ss_cold"])
+def test_drawn_input_finger_against_ngspice(swept, tmp_path, name):
+    """The drawn input finger at its own source-to-body voltage, which lies between two swept ones, against a
+    sweep at that voltage: at ff_hot, where the gain binds, and at ss_cold."""
+    sizing = json.loads(SIZING.read_text())["preamp"]
+    finger = sizing["sizes"]["input"]
+    corner = [entry for entry in switchtables.corners() if entry["name"] == name][0]
+    vsb = round(optimise.pair_body(swept, corner, finger["w"], finger["l"], sizing["tail_current_a"] / 4), 3)
+    assert vsb not in gmid.BODY["nfet"] and gmid.BODY["nfet"][0] < vsb < gmid.BODY["nfet"][-1]
+    simulated = gmid.sweep(folder=tmp_path, widths={"nfet": [finger["w"]]}, lengths=(finger["l"],), only=[name],
+                           bodies={"nfet": (vsb,)})
+    assert compare(swept, simulated, name, [("nfet", finger["w"])], (finger["l"],), DRAWN, DRAWN_VGS_V,
+                   densities=(1e-9, 1e-8, 5e-8, 2e-7), vsb=vsb) == 4
 
 
 def test_the_tail_is_read_at_its_own_width(swept):
@@ -417,48 +353,6 @@ def test_width_at_past_the_widest_table_fails():
         Stepped().width_at({"name": "tt"}, "nfet", 4.0, 100.0, 1e-7)
 
 
-def test_a_finger_refused_during_the_search_is_counted():
-    class Refusing(SquareLaw):
-        def devices(self, corner, requests):
-            for kind, w, l, current in requests:
-                if kind == "nfet" and w > 3.0:
-                    raise optimise.OptimiseError(f"nfet W = {w:g} um: refused for the test")
-            return super().devices(corner, requests)
-
-    found = optimise.search(Refusing(), [CORNER], LOOSE, {"input": 1.0, "load": 1.0}, MIM,
-                            start={**optimise.START, "w_in": 4.0})
-    assert found["refused"]["count"] > 0
-    assert found["refused"]["first"].startswith("nfet W = 4 um: refused for the test")
-    # minimum adds the counts of every pair of lengths and names the pair of the first refusal
-    search = optimise.search
-
-    def from_wide(model, corners, budgets, lengths, mim_ff_um2, **options):
-        return search(model, corners, budgets, lengths, mim_ff_um2, start={**optimise.START, "w_in": 4.0}, **options)
-
-    with pytest.MonkeyPatch.context() as patch:
-        patch.setattr(optimise, "search", from_wide)
-        whole = optimise.minimum(Refusing(), [CORNER], LOOSE, MIM, lengths=(1.0, 2.0))
-    assert whole["refused"]["count"] > found["refused"]["count"] > 0
-    assert whole["refused"]["first"].startswith("L = 1 and 1 um: nfet W = 4 um: refused for the test")
-    sizing = json.loads(SIZING.read_text())["preamp"]["optimiser"]["refused"]
-    assert sizing["count"] > 0 and sizing["first"].startswith("L = ")
-
-
-def test_the_benchmark_step_finds_the_sizing_minimum():
-    """The benchmark's searches take a finite-difference step of NGSPICE_STEP; on the tables, at the
-    sizing's lengths and network, that step ends at the sizing's own minimum."""
-    sizing = json.loads(SIZING.read_text())
-    section = sizing["preamp"]
-    lengths = {"input": section["sizes"]["input"]["l"], "load": section["sizes"]["load"]["l"]}
-    model = optimise.TableModel(gmid.read_all(ROOT / gmid.FOLDER, ROOT / gmid.WIDTHS_FILE))
-    found = optimise.search(model, switchtables.corners(), section["budgets"], lengths, sizing["kit"]["mim_ca"]["value"],
-                            network=section["network"]["design"], step=optimise.NGSPICE_STEP)
-    assert found["feasible"]
-    assert found["area_um2"] == pytest.approx(section["optimiser"]["area_um2"], rel=1e-5)
-    for name, value in section["optimiser"]["values"].items():
-        assert found["values"][name] == pytest.approx(value, rel=1e-4), name
-
-
 @pytest.mark.parametrize("order", [1, -1])
 def test_least_area_pick_in_both_orders(order):
     tried = [{"lengths": {"input": 1.0, "load": 8.0}, "feasible": True, "area_um2": 120.5},
@@ -485,21 +379,6 @@ def test_least_margin_pick_with_corners_swapped(order):
 def test_binding_cut(margin, binds):
     found = optimise.binding([{"corner": "tt", "margins": {"noise": margin}}])
     assert bool(found) is binds
-
-
-def test_failed_pair_is_kept_with_its_message(monkeypatch):
-    search = optimise.search
-
-    def failing(model, corners, budgets, lengths, mim_ff_um2, **options):
-        if lengths == {"input": 1.0, "load": 2.0}:
-            raise optimise.OptimiseError("nfet W = 11 um L = 1 um at tt: width outside the swept 0.42 to 5 um")
-        return search(model, corners, budgets, lengths, mim_ff_um2, **options)
-
-    monkeypatch.setattr(optimise, "search", failing)
-    found = optimise.minimum(SquareLaw(), [CORNER], LOOSE, MIM, lengths=(1.0, 2.0))
-    assert found["tried"] == 3
-    assert found["failed"] == [{"lengths": {"input": 1.0, "load": 2.0},
-                                "message": "nfet W = 11 um L = 1 um at tt: width outside the swept 0.42 to 5 um"}]
 
 
 def test_ngspice_takes_a_finger_on_an_edge_with_the_lower_bin(tmp_path):

@@ -10,9 +10,10 @@ SIZING = ROOT / "designs/sar_core/sizing.json"
 
 
 def test_sizing_is_repeatable(monkeypatch):
-    # the latch's own search runs ngspice for minutes; test_latch.py repeats its chosen size instead
+    # the chain's passes run ngspice for minutes; test_chainsizing.py repeats their last pass instead
     committed = json.loads(SIZING.read_text())
-    monkeypatch.setattr(sar.latchsizing, "size", lambda *arguments, **options: committed["latch"])
+    monkeypatch.setattr(sar.chainsizing, "size", lambda *arguments, **options: (
+        committed["preamp"], committed["latch"], committed["comparator"]))
     assert sar.size() == committed
 
 

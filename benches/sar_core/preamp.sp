@@ -3,7 +3,7 @@ xfirst inp inn outp outn bias vddfirst vss sar_preamp
 xsecond nextp nextn secondp secondn bias vddsecond vss sar_preamp
 
 * sizes of designs/sar_core/sizing.json (tests/test_preamp.py holds them equal)
-.param iref=248.792n waz=4.82 wtail=0.65 ltail=4
+.param iref=248.792n waz=5.395 wtail=0.65 ltail=4
 
 * output offset storage: the AZ capacitors have their bottom plates on the first stage's outputs,
 * and the second stage's inputs rest at VCM through 1 Tohm, as its open AZ switches leave them

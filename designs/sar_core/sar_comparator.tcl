@@ -47,21 +47,21 @@ box 55.450um 5.930um 55.715um 6.350um
 paint mvndiff
 box 56.215um 5.930um 56.480um 6.350um
 paint mvndiff
-box 41.170um 43.575um 41.435um 43.995um
+box 40.145um 41.570um 40.410um 41.990um
 paint mvndiff
-box 41.935um 43.575um 42.200um 43.995um
+box 40.910um 41.570um 41.175um 41.990um
 paint mvndiff
-box 57.685um 43.575um 57.950um 43.995um
+box 58.710um 41.570um 58.975um 41.990um
 paint mvndiff
-box 56.920um 43.575um 57.185um 43.995um
+box 57.945um 41.570um 58.210um 41.990um
 paint mvndiff
-box 41.170um 69.595um 41.435um 70.015um
+box 40.595um 66.160um 40.860um 66.580um
 paint mvndiff
-box 41.935um 69.595um 42.200um 70.015um
+box 41.360um 66.160um 41.625um 66.580um
 paint mvndiff
-box 57.685um 69.595um 57.950um 70.015um
+box 58.260um 66.160um 58.525um 66.580um
 paint mvndiff
-box 56.920um 69.595um 57.185um 70.015um
+box 57.495um 66.160um 57.760um 66.580um
 paint mvndiff
 box 37.740um 15.365um 38.005um 15.785um
 paint mvpdiff
@@ -91,37 +91,37 @@ box 37.080um 0.790um 37.370um 11.330um
 paint mvpsd
 box 61.710um 0.790um 62.000um 11.330um
 paint mvpsd
-box 40.510um 42.475um 42.860um 42.765um
+box 39.485um 40.470um 41.835um 40.760um
 paint mvpsd
-box 40.510um 44.495um 42.860um 44.785um
+box 39.485um 42.490um 41.835um 42.780um
 paint mvpsd
-box 40.510um 42.765um 40.800um 44.495um
+box 39.485um 40.760um 39.775um 42.490um
 paint mvpsd
-box 42.570um 42.765um 42.860um 44.495um
+box 41.545um 40.760um 41.835um 42.490um
 paint mvpsd
-box 56.260um 42.475um 58.610um 42.765um
+box 57.285um 40.470um 59.635um 40.760um
 paint mvpsd
-box 56.260um 44.495um 58.610um 44.785um
+box 57.285um 42.490um 59.635um 42.780um
 paint mvpsd
-box 56.260um 42.765um 56.550um 44.495um
+box 57.285um 40.760um 57.575um 42.490um
 paint mvpsd
-box 58.320um 42.765um 58.610um 44.495um
+box 59.345um 40.760um 59.635um 42.490um
 paint mvpsd
-box 40.510um 68.495um 42.860um 68.785um
+box 39.935um 65.060um 42.285um 65.350um
 paint mvpsd
-box 40.510um 70.515um 42.860um 70.805um
+box 39.935um 67.080um 42.285um 67.370um
 paint mvpsd
-box 40.510um 68.785um 40.800um 70.515um
+box 39.935um 65.350um 40.225um 67.080um
 paint mvpsd
-box 42.570um 68.785um 42.860um 70.515um
+box 41.995um 65.350um 42.285um 67.080um
 paint mvpsd
-box 56.260um 68.495um 58.610um 68.785um
+box 56.835um 65.060um 59.185um 65.350um
 paint mvpsd
-box 56.260um 70.515um 58.610um 70.805um
+box 56.835um 67.080um 59.185um 67.370um
 paint mvpsd
-box 56.260um 68.785um 56.550um 70.515um
+box 56.835um 65.350um 57.125um 67.080um
 paint mvpsd
-box 58.320um 68.785um 58.610um 70.515um
+box 58.895um 65.350um 59.185um 67.080um
 paint mvpsd
 box 37.080um 12.380um 62.000um 12.670um
 paint mvnsd
@@ -147,13 +147,13 @@ box 54.185um 5.930um 54.685um 6.350um
 paint mvnfet
 box 55.715um 5.930um 56.215um 6.350um
 paint mvnfet
-box 41.435um 43.575um 41.935um 43.995um
+box 40.410um 41.570um 40.910um 41.990um
 paint mvnfet
-box 57.185um 43.575um 57.685um 43.995um
+box 58.210um 41.570um 58.710um 41.990um
 paint mvnfet
-box 41.435um 69.595um 41.935um 70.015um
+box 40.860um 66.160um 41.360um 66.580um
 paint mvnfet
-box 57.185um 69.595um 57.685um 70.015um
+box 57.760um 66.160um 58.260um 66.580um
 paint mvnfet
 box 38.005um 15.365um 38.505um 15.785um
 paint mvpfet
@@ -217,21 +217,21 @@ box 44.125um 16.205um 44.625um 16.335um
 paint poly
 box 44.125um 14.910um 44.625um 15.365um
 paint poly
-box 41.435um 43.995um 41.935um 44.125um
+box 40.410um 41.990um 40.910um 42.120um
 paint poly
-box 41.435um 43.165um 41.935um 43.575um
+box 40.410um 41.160um 40.910um 41.570um
 paint poly
-box 57.185um 43.995um 57.685um 44.125um
+box 58.210um 41.990um 58.710um 42.120um
 paint poly
-box 57.185um 43.165um 57.685um 43.575um
+box 58.210um 41.160um 58.710um 41.570um
 paint poly
-box 41.435um 70.015um 41.935um 70.145um
+box 40.860um 66.580um 41.360um 66.710um
 paint poly
-box 41.435um 69.185um 41.935um 69.595um
+box 40.860um 65.750um 41.360um 66.160um
 paint poly
-box 57.185um 70.015um 57.685um 70.145um
+box 57.760um 66.580um 58.260um 66.710um
 paint poly
-box 57.185um 69.185um 57.685um 69.595um
+box 57.760um 65.750um 58.260um 66.160um
 paint poly
 box 37.780um 5.930um 37.950um 6.350um
 paint li
@@ -327,61 +327,61 @@ box 37.140um 12.610um 37.310um 21.405um
 paint li
 box 61.770um 12.610um 61.940um 21.405um
 paint li
-box 41.210um 43.575um 41.380um 43.995um
+box 40.185um 41.570um 40.355um 41.990um
 paint li
-box 41.990um 43.575um 42.160um 43.995um
+box 40.965um 41.570um 41.135um 41.990um
 paint li
-box 41.600um 43.135um 41.770um 43.465um
+box 40.575um 41.130um 40.745um 41.460um
 paint li
-box 40.570um 42.535um 42.800um 42.705um
+box 39.545um 40.530um 41.775um 40.700um
 paint li
-box 40.570um 44.555um 42.800um 44.725um
+box 39.545um 42.550um 41.775um 42.720um
 paint li
-box 40.570um 42.705um 40.740um 44.555um
+box 39.545um 40.700um 39.715um 42.550um
 paint li
-box 42.630um 42.705um 42.800um 44.555um
+box 41.605um 40.700um 41.775um 42.550um
 paint li
-box 57.740um 43.575um 57.910um 43.995um
+box 58.765um 41.570um 58.935um 41.990um
 paint li
-box 56.960um 43.575um 57.130um 43.995um
+box 57.985um 41.570um 58.155um 41.990um
 paint li
-box 57.350um 43.135um 57.520um 43.465um
+box 58.375um 41.130um 58.545um 41.460um
 paint li
-box 56.320um 42.535um 58.550um 42.705um
+box 57.345um 40.530um 59.575um 40.700um
 paint li
-box 56.320um 44.555um 58.550um 44.725um
+box 57.345um 42.550um 59.575um 42.720um
 paint li
-box 56.320um 42.705um 56.490um 44.555um
+box 57.345um 40.700um 57.515um 42.550um
 paint li
-box 58.380um 42.705um 58.550um 44.555um
+box 59.405um 40.700um 59.575um 42.550um
 paint li
-box 41.210um 69.595um 41.380um 70.015um
+box 40.635um 66.160um 40.805um 66.580um
 paint li
-box 41.990um 69.595um 42.160um 70.015um
+box 41.415um 66.160um 41.585um 66.580um
 paint li
-box 41.600um 69.155um 41.770um 69.485um
+box 41.025um 65.720um 41.195um 66.050um
 paint li
-box 40.570um 68.555um 42.800um 68.725um
+box 39.995um 65.120um 42.225um 65.290um
 paint li
-box 40.570um 70.575um 42.800um 70.745um
+box 39.995um 67.140um 42.225um 67.310um
 paint li
-box 40.570um 68.725um 40.740um 70.575um
+box 39.995um 65.290um 40.165um 67.140um
 paint li
-box 42.630um 68.725um 42.800um 70.575um
+box 42.055um 65.290um 42.225um 67.140um
 paint li
-box 57.740um 69.595um 57.910um 70.015um
+box 58.315um 66.160um 58.485um 66.580um
 paint li
-box 56.960um 69.595um 57.130um 70.015um
+box 57.535um 66.160um 57.705um 66.580um
 paint li
-box 57.350um 69.155um 57.520um 69.485um
+box 57.925um 65.720um 58.095um 66.050um
 paint li
-box 56.320um 68.555um 58.550um 68.725um
+box 56.895um 65.120um 59.125um 65.290um
 paint li
-box 56.320um 70.575um 58.550um 70.745um
+box 56.895um 67.140um 59.125um 67.310um
 paint li
-box 56.320um 68.725um 56.490um 70.575um
+box 56.895um 65.290um 57.065um 67.140um
 paint li
-box 58.380um 68.725um 58.550um 70.575um
+box 58.955um 65.290um 59.125um 67.140um
 paint li
 box 37.750um 5.930um 37.980um 6.350um
 paint m1
@@ -727,11 +727,11 @@ box 59.950um 22.965um 60.210um 23.285um
 paint m1
 box 2.570um 22.965um 2.830um 23.285um
 paint m1
-box 38.525um 23.665um 96.050um 23.985um
+box 41.525um 23.665um 96.050um 23.985um
 paint m1
 box 58.150um 23.665um 58.410um 23.985um
 paint m1
-box 38.525um 23.665um 38.785um 23.985um
+box 41.525um 23.665um 41.785um 23.985um
 paint m1
 box 95.790um 23.665um 96.050um 23.985um
 paint m1
@@ -739,171 +739,171 @@ box 1.970um 24.365um 57.810um 24.685um
 paint m1
 box 57.550um 24.365um 57.810um 24.685um
 paint m1
-box 52.260um 24.365um 52.520um 24.685um
+box 51.260um 24.365um 51.520um 24.685um
 paint m1
 box 1.970um 24.365um 2.230um 24.685um
 paint m1
-box 46.600um 25.065um 57.210um 25.385um
+box 47.600um 25.065um 57.210um 25.385um
 paint m1
 box 56.950um 25.065um 57.210um 25.385um
 paint m1
-box 46.600um 25.065um 46.860um 25.385um
+box 47.600um 25.065um 47.860um 25.385um
 paint m1
-box 41.180um 43.575um 41.410um 43.995um
+box 40.155um 41.570um 40.385um 41.990um
 paint m1
-box 41.960um 43.575um 42.190um 43.995um
+box 40.935um 41.570um 41.165um 41.990um
 paint m1
-box 41.525um 43.140um 41.845um 43.460um
+box 40.500um 41.135um 40.820um 41.455um
 paint m1
-box 40.510um 42.475um 42.860um 42.765um
+box 39.485um 40.470um 41.835um 40.760um
 paint m1
-box 40.510um 44.495um 42.860um 44.785um
+box 39.485um 42.490um 41.835um 42.780um
 paint m1
-box 40.510um 42.765um 40.800um 44.495um
+box 39.485um 40.760um 39.775um 42.490um
 paint m1
-box 42.570um 42.765um 42.860um 44.495um
+box 41.545um 40.760um 41.835um 42.490um
 paint m1
-box 41.555um 43.140um 41.815um 43.460um
+box 40.530um 41.135um 40.790um 41.455um
 paint m1
-box 41.945um 43.675um 42.205um 43.995um
+box 40.920um 41.670um 41.180um 41.990um
 paint m1
-box 41.165um 43.675um 41.425um 43.995um
+box 40.140um 41.670um 40.400um 41.990um
 paint m1
-box 40.655um 44.480um 40.915um 44.800um
+box 39.630um 42.475um 39.890um 42.795um
 paint m1
-box 57.710um 43.575um 57.940um 43.995um
+box 58.735um 41.570um 58.965um 41.990um
 paint m1
-box 56.930um 43.575um 57.160um 43.995um
+box 57.955um 41.570um 58.185um 41.990um
 paint m1
-box 57.275um 43.140um 57.595um 43.460um
+box 58.300um 41.135um 58.620um 41.455um
 paint m1
-box 56.260um 42.475um 58.610um 42.765um
+box 57.285um 40.470um 59.635um 40.760um
 paint m1
-box 56.260um 44.495um 58.610um 44.785um
+box 57.285um 42.490um 59.635um 42.780um
 paint m1
-box 56.260um 42.765um 56.550um 44.495um
+box 57.285um 40.760um 57.575um 42.490um
 paint m1
-box 58.320um 42.765um 58.610um 44.495um
+box 59.345um 40.760um 59.635um 42.490um
 paint m1
-box 57.305um 43.140um 57.565um 43.460um
+box 58.330um 41.135um 58.590um 41.455um
 paint m1
-box 56.915um 43.675um 57.175um 43.995um
+box 57.940um 41.670um 58.200um 41.990um
 paint m1
-box 57.695um 43.675um 57.955um 43.995um
+box 58.720um 41.670um 58.980um 41.990um
 paint m1
-box 58.205um 44.480um 58.465um 44.800um
+box 59.230um 42.475um 59.490um 42.795um
 paint m1
-box 41.165um 50.385um 41.425um 50.705um
+box 40.140um 48.955um 40.400um 49.275um
 paint m1
-box 41.555um 41.155um 41.815um 41.475um
+box 40.530um 39.150um 40.790um 39.470um
 paint m1
-box 40.655um 51.695um 40.915um 52.015um
+box 39.630um 50.265um 39.890um 50.585um
 paint m1
-box 57.695um 50.385um 57.955um 50.705um
+box 58.720um 48.955um 58.980um 49.275um
 paint m1
-box 57.305um 41.155um 57.565um 41.475um
+box 58.330um 39.150um 58.590um 39.470um
 paint m1
-box 58.205um 51.695um 58.465um 52.015um
+box 59.230um 50.265um 59.490um 50.585um
 paint m1
-box 2.570um 41.155um 57.565um 41.475um
+box 2.570um 39.150um 58.590um 39.470um
 paint m1
-box 2.570um 41.155um 2.830um 41.475um
+box 2.570um 39.150um 2.830um 39.470um
 paint m1
-box 1.970um 50.385um 57.955um 50.705um
+box 1.970um 48.955um 58.980um 49.275um
 paint m1
-box 1.970um 50.385um 2.230um 50.705um
+box 1.970um 48.955um 2.230um 49.275um
 paint m1
-box 60.335um 41.855um 96.050um 42.175um
+box 57.335um 39.850um 96.050um 40.170um
 paint m1
-box 60.335um 41.855um 60.595um 42.175um
+box 57.335um 39.850um 57.595um 40.170um
 paint m1
-box 95.790um 41.855um 96.050um 42.175um
+box 95.790um 39.850um 96.050um 40.170um
 paint m1
-box 41.180um 69.595um 41.410um 70.015um
+box 40.605um 66.160um 40.835um 66.580um
 paint m1
-box 41.960um 69.595um 42.190um 70.015um
+box 41.385um 66.160um 41.615um 66.580um
 paint m1
-box 41.525um 69.160um 41.845um 69.480um
+box 40.950um 65.725um 41.270um 66.045um
 paint m1
-box 40.510um 68.495um 42.860um 68.785um
+box 39.935um 65.060um 42.285um 65.350um
 paint m1
-box 40.510um 70.515um 42.860um 70.805um
+box 39.935um 67.080um 42.285um 67.370um
 paint m1
-box 40.510um 68.785um 40.800um 70.515um
+box 39.935um 65.350um 40.225um 67.080um
 paint m1
-box 42.570um 68.785um 42.860um 70.515um
+box 41.995um 65.350um 42.285um 67.080um
 paint m1
-box 41.555um 69.160um 41.815um 69.480um
+box 40.980um 65.725um 41.240um 66.045um
 paint m1
-box 41.945um 69.695um 42.205um 70.015um
+box 41.370um 66.260um 41.630um 66.580um
 paint m1
-box 41.165um 69.695um 41.425um 70.015um
+box 40.590um 66.260um 40.850um 66.580um
 paint m1
-box 40.655um 70.500um 40.915um 70.820um
+box 40.080um 67.065um 40.340um 67.385um
 paint m1
-box 57.710um 69.595um 57.940um 70.015um
+box 58.285um 66.160um 58.515um 66.580um
 paint m1
-box 56.930um 69.595um 57.160um 70.015um
+box 57.505um 66.160um 57.735um 66.580um
 paint m1
-box 57.275um 69.160um 57.595um 69.480um
+box 57.850um 65.725um 58.170um 66.045um
 paint m1
-box 56.260um 68.495um 58.610um 68.785um
+box 56.835um 65.060um 59.185um 65.350um
 paint m1
-box 56.260um 70.515um 58.610um 70.805um
+box 56.835um 67.080um 59.185um 67.370um
 paint m1
-box 56.260um 68.785um 56.550um 70.515um
+box 56.835um 65.350um 57.125um 67.080um
 paint m1
-box 58.320um 68.785um 58.610um 70.515um
+box 58.895um 65.350um 59.185um 67.080um
 paint m1
-box 57.305um 69.160um 57.565um 69.480um
+box 57.880um 65.725um 58.140um 66.045um
 paint m1
-box 56.915um 69.695um 57.175um 70.015um
+box 57.490um 66.260um 57.750um 66.580um
 paint m1
-box 57.695um 69.695um 57.955um 70.015um
+box 58.270um 66.260um 58.530um 66.580um
 paint m1
-box 58.205um 70.500um 58.465um 70.820um
+box 58.780um 67.065um 59.040um 67.385um
 paint m1
-box 41.165um 76.405um 41.425um 76.725um
+box 40.590um 73.545um 40.850um 73.865um
 paint m1
-box 41.555um 67.175um 41.815um 67.495um
+box 40.980um 63.740um 41.240um 64.060um
 paint m1
-box 40.655um 77.715um 40.915um 78.035um
+box 40.080um 74.855um 40.340um 75.175um
 paint m1
-box 57.695um 76.405um 57.955um 76.725um
+box 58.270um 73.545um 58.530um 73.865um
 paint m1
-box 57.305um 67.175um 57.565um 67.495um
+box 57.880um 63.740um 58.140um 64.060um
 paint m1
-box 58.205um 77.715um 58.465um 78.035um
+box 58.780um 74.855um 59.040um 75.175um
 paint m1
-box 41.555um 67.175um 96.650um 67.495um
+box 40.980um 63.740um 96.650um 64.060um
 paint m1
-box 96.390um 67.175um 96.650um 67.495um
+box 96.390um 63.740um 96.650um 64.060um
 paint m1
-box 1.970um 76.405um 57.955um 76.725um
+box 1.970um 73.545um 58.530um 73.865um
 paint m1
-box 1.970um 76.405um 2.230um 76.725um
+box 1.970um 73.545um 2.230um 73.865um
 paint m1
-box 64.360um 77.105um 97.250um 77.425um
+box 67.360um 74.245um 97.250um 74.565um
 paint m1
-box 64.360um 77.105um 64.620um 77.425um
+box 67.360um 74.245um 67.620um 74.565um
 paint m1
-box 96.990um 77.105um 97.250um 77.425um
+box 96.990um 74.245um 97.250um 74.565um
 paint m1
-box 35.730um 25.685um 98.720um 26.085um
+box 38.730um 25.685um 98.720um 26.085um
 paint m1
 box 61.710um 0.790um 98.720um 1.190um
 paint m1
-box 3.800um 51.705um 98.720um 52.105um
+box 3.800um 50.275um 98.720um 50.675um
 paint m1
-box 3.800um 77.725um 98.720um 78.125um
+box 3.800um 74.865um 98.720um 75.265um
 paint m1
 box 0.500um 12.670um 37.370um 13.070um
 paint m1
-box 0.500um 40.455um 95.320um 40.855um
+box 0.500um 38.450um 95.320um 38.850um
 paint m1
-box 0.500um 66.475um 95.320um 66.875um
+box 0.500um 63.040um 95.320um 63.440um
 paint m1
-box 0.500um 106.215um 41.085um 106.615um
+box 0.500um 103.150um 41.085um 103.550um
 paint m1
 box 38.515um 5.930um 38.775um 6.250um
 paint m2
@@ -1201,25 +1201,25 @@ box 2.570um 22.965um 2.830um 23.285um
 paint m2
 box 58.150um 23.665um 58.410um 23.985um
 paint m2
-box 38.525um 23.665um 38.785um 23.985um
+box 41.525um 23.665um 41.785um 23.985um
 paint m2
 box 95.790um 23.665um 96.050um 23.985um
 paint m2
-box 38.555um 23.725um 38.755um 26.185um
+box 41.555um 23.725um 41.755um 26.185um
 paint m2
 box 57.550um 24.365um 57.810um 24.685um
 paint m2
-box 52.260um 24.365um 52.520um 24.685um
+box 51.260um 24.365um 51.520um 24.685um
 paint m2
 box 1.970um 24.365um 2.230um 24.685um
 paint m2
-box 52.290um 24.425um 52.490um 26.185um
+box 51.290um 24.425um 51.490um 26.185um
 paint m2
 box 56.950um 25.065um 57.210um 25.385um
 paint m2
-box 46.600um 25.065um 46.860um 25.385um
+box 47.600um 25.065um 47.860um 25.385um
 paint m2
-box 46.630um 25.125um 46.830um 26.185um
+box 47.630um 25.125um 47.830um 26.185um
 paint m2
 box 56.980um 0.000um 57.180um 16.785um
 paint m2
@@ -1243,177 +1243,177 @@ box 60.580um 10.070um 60.780um 22.525um
 paint m2
 box 61.180um 0.000um 61.380um 13.230um
 paint m2
-box 41.555um 43.140um 41.815um 43.460um
+box 40.530um 41.135um 40.790um 41.455um
 paint m2
-box 41.945um 43.675um 42.205um 43.995um
+box 40.920um 41.670um 41.180um 41.990um
 paint m2
-box 41.165um 43.675um 41.425um 43.995um
+box 40.140um 41.670um 40.400um 41.990um
 paint m2
-box 40.655um 44.480um 40.915um 44.800um
+box 39.630um 42.475um 39.890um 42.795um
 paint m2
-box 57.305um 43.140um 57.565um 43.460um
+box 58.330um 41.135um 58.590um 41.455um
 paint m2
-box 56.915um 43.675um 57.175um 43.995um
+box 57.940um 41.670um 58.200um 41.990um
 paint m2
-box 57.695um 43.675um 57.955um 43.995um
+box 58.720um 41.670um 58.980um 41.990um
 paint m2
-box 58.205um 44.480um 58.465um 44.800um
+box 59.230um 42.475um 59.490um 42.795um
 paint m2
-box 48.240um 42.500um 48.520um 42.870um
+box 48.240um 40.495um 48.520um 40.865um
 paint m2
-box 48.815um 40.355um 49.015um 42.785um
+box 48.815um 38.350um 49.015um 40.780um
 paint m2
-box 48.280um 42.585um 49.015um 42.785um
+box 48.280um 40.580um 49.015um 40.780um
 paint m2
-box 46.590um 49.620um 46.870um 49.990um
+box 47.590um 48.190um 47.870um 48.560um
 paint m2
-box 46.630um 49.705um 46.830um 52.205um
+box 47.630um 48.275um 47.830um 50.775um
 paint m2
-box 41.935um 49.200um 42.215um 49.570um
+box 40.910um 47.770um 41.190um 48.140um
 paint m2
-box 41.975um 43.735um 42.175um 49.485um
+box 40.950um 41.730um 41.150um 48.055um
 paint m2
-box 41.195um 43.735um 41.395um 50.645um
+box 40.170um 41.730um 40.370um 49.215um
 paint m2
-box 41.165um 50.385um 41.425um 50.705um
+box 40.140um 48.955um 40.400um 49.275um
 paint m2
-box 41.585um 41.215um 41.785um 43.400um
+box 40.560um 39.210um 40.760um 41.395um
 paint m2
-box 41.555um 41.155um 41.815um 41.475um
+box 40.530um 39.150um 40.790um 39.470um
 paint m2
-box 40.685um 44.540um 40.885um 51.905um
+box 39.660um 42.535um 39.860um 50.475um
 paint m2
-box 40.655um 51.695um 40.915um 52.015um
+box 39.630um 50.265um 39.890um 50.585um
 paint m2
-box 50.600um 42.500um 50.880um 42.870um
+box 50.600um 40.495um 50.880um 40.865um
 paint m2
-box 50.105um 40.355um 50.305um 42.785um
+box 50.105um 38.350um 50.305um 40.780um
 paint m2
-box 50.105um 42.585um 50.840um 42.785um
+box 50.105um 40.580um 50.840um 40.780um
 paint m2
-box 52.250um 49.620um 52.530um 49.990um
+box 51.250um 48.190um 51.530um 48.560um
 paint m2
-box 52.290um 49.705um 52.490um 52.205um
+box 51.290um 48.275um 51.490um 50.775um
 paint m2
-box 56.905um 49.200um 57.185um 49.570um
+box 57.930um 47.770um 58.210um 48.140um
 paint m2
-box 56.945um 43.735um 57.145um 49.485um
+box 57.970um 41.730um 58.170um 48.055um
 paint m2
-box 57.725um 43.735um 57.925um 50.645um
+box 58.750um 41.730um 58.950um 49.215um
 paint m2
-box 57.695um 50.385um 57.955um 50.705um
+box 58.720um 48.955um 58.980um 49.275um
 paint m2
-box 57.335um 41.215um 57.535um 43.400um
+box 58.360um 39.210um 58.560um 41.395um
 paint m2
-box 57.305um 41.155um 57.565um 41.475um
+box 58.330um 39.150um 58.590um 39.470um
 paint m2
-box 58.235um 44.540um 58.435um 51.905um
+box 59.260um 42.535um 59.460um 50.475um
 paint m2
-box 58.205um 51.695um 58.465um 52.015um
+box 59.230um 50.265um 59.490um 50.585um
 paint m2
-box 2.570um 41.155um 2.830um 41.475um
+box 2.570um 39.150um 2.830um 39.470um
 paint m2
-box 1.970um 50.385um 2.230um 50.705um
+box 1.970um 48.955um 2.230um 49.275um
 paint m2
-box 60.335um 41.855um 60.595um 42.175um
+box 57.335um 39.850um 57.595um 40.170um
 paint m2
-box 95.790um 41.855um 96.050um 42.175um
+box 95.790um 39.850um 96.050um 40.170um
 paint m2
-box 60.365um 41.915um 60.565um 52.205um
+box 57.365um 39.910um 57.565um 50.775um
 paint m2
-box 41.555um 69.160um 41.815um 69.480um
+box 40.980um 65.725um 41.240um 66.045um
 paint m2
-box 41.945um 69.695um 42.205um 70.015um
+box 41.370um 66.260um 41.630um 66.580um
 paint m2
-box 41.165um 69.695um 41.425um 70.015um
+box 40.590um 66.260um 40.850um 66.580um
 paint m2
-box 40.655um 70.500um 40.915um 70.820um
+box 40.080um 67.065um 40.340um 67.385um
 paint m2
-box 57.305um 69.160um 57.565um 69.480um
+box 57.880um 65.725um 58.140um 66.045um
 paint m2
-box 56.915um 69.695um 57.175um 70.015um
+box 57.490um 66.260um 57.750um 66.580um
 paint m2
-box 57.695um 69.695um 57.955um 70.015um
+box 58.270um 66.260um 58.530um 66.580um
 paint m2
-box 58.205um 70.500um 58.465um 70.820um
+box 58.780um 67.065um 59.040um 67.385um
 paint m2
-box 48.240um 68.520um 48.520um 68.890um
+box 48.240um 65.085um 48.520um 65.455um
 paint m2
-box 48.815um 66.375um 49.015um 68.805um
+box 48.815um 62.940um 49.015um 65.370um
 paint m2
-box 48.280um 68.605um 49.015um 68.805um
+box 48.280um 65.170um 49.015um 65.370um
 paint m2
-box 47.590um 75.640um 47.870um 76.010um
+box 46.590um 72.780um 46.870um 73.150um
 paint m2
-box 47.630um 75.725um 47.830um 78.225um
+box 46.630um 72.865um 46.830um 75.365um
 paint m2
-box 41.935um 75.220um 42.215um 75.590um
+box 41.360um 72.360um 41.640um 72.730um
 paint m2
-box 41.975um 69.755um 42.175um 75.505um
+box 41.400um 66.320um 41.600um 72.645um
 paint m2
-box 41.195um 69.755um 41.395um 76.665um
+box 40.620um 66.320um 40.820um 73.805um
 paint m2
-box 41.165um 76.405um 41.425um 76.725um
+box 40.590um 73.545um 40.850um 73.865um
 paint m2
-box 41.585um 67.235um 41.785um 69.420um
+box 41.010um 63.800um 41.210um 65.985um
 paint m2
-box 41.555um 67.175um 41.815um 67.495um
+box 40.980um 63.740um 41.240um 64.060um
 paint m2
-box 40.685um 70.560um 40.885um 77.925um
+box 40.110um 67.125um 40.310um 75.065um
 paint m2
-box 40.655um 77.715um 40.915um 78.035um
+box 40.080um 74.855um 40.340um 75.175um
 paint m2
-box 50.600um 68.520um 50.880um 68.890um
+box 50.600um 65.085um 50.880um 65.455um
 paint m2
-box 50.105um 66.375um 50.305um 68.805um
+box 50.105um 62.940um 50.305um 65.370um
 paint m2
-box 50.105um 68.605um 50.840um 68.805um
+box 50.105um 65.170um 50.840um 65.370um
 paint m2
-box 51.250um 75.640um 51.530um 76.010um
+box 52.250um 72.780um 52.530um 73.150um
 paint m2
-box 51.290um 75.725um 51.490um 78.225um
+box 52.290um 72.865um 52.490um 75.365um
 paint m2
-box 56.905um 75.220um 57.185um 75.590um
+box 57.480um 72.360um 57.760um 72.730um
 paint m2
-box 56.945um 69.755um 57.145um 75.505um
+box 57.520um 66.320um 57.720um 72.645um
 paint m2
-box 57.725um 69.755um 57.925um 76.665um
+box 58.300um 66.320um 58.500um 73.805um
 paint m2
-box 57.695um 76.405um 57.955um 76.725um
+box 58.270um 73.545um 58.530um 73.865um
 paint m2
-box 57.335um 67.235um 57.535um 69.420um
+box 57.910um 63.800um 58.110um 65.985um
 paint m2
-box 57.305um 67.175um 57.565um 67.495um
+box 57.880um 63.740um 58.140um 64.060um
 paint m2
-box 58.235um 70.560um 58.435um 77.925um
+box 58.810um 67.125um 59.010um 75.065um
 paint m2
-box 58.205um 77.715um 58.465um 78.035um
+box 58.780um 74.855um 59.040um 75.175um
 paint m2
-box 96.390um 67.175um 96.650um 67.495um
+box 96.390um 63.740um 96.650um 64.060um
 paint m2
-box 1.970um 76.405um 2.230um 76.725um
+box 1.970um 73.545um 2.230um 73.865um
 paint m2
-box 64.360um 77.105um 64.620um 77.425um
+box 67.360um 74.245um 67.620um 74.565um
 paint m2
-box 96.990um 77.105um 97.250um 77.425um
+box 96.990um 74.245um 97.250um 74.565um
 paint m2
-box 64.390um 77.165um 64.590um 78.225um
+box 67.390um 74.305um 67.590um 75.365um
 paint m2
-box 54.490um 106.115um 54.690um 107.215um
+box 54.490um 103.050um 54.690um 104.150um
 paint m2
-box 97.020um 77.165um 97.220um 107.215um
+box 97.020um 74.305um 97.220um 104.150um
 paint m2
-box 2.000um 24.425um 2.200um 76.665um
+box 2.000um 24.425um 2.200um 73.805um
 paint m2
-box 2.600um 23.025um 2.800um 41.415um
+box 2.600um 23.025um 2.800um 39.410um
 paint m2
-box 95.820um 23.725um 96.020um 42.115um
+box 95.820um 23.725um 96.020um 40.110um
 paint m2
-box 96.420um 22.325um 96.620um 67.435um
+box 96.420um 22.325um 96.620um 64.000um
 paint m2
-box 97.720um 0.000um 98.720um 107.215um
+box 97.720um 0.000um 98.720um 104.150um
 paint m2
-box 0.500um 0.000um 1.500um 107.215um
+box 0.500um 0.000um 1.500um 104.150um
 paint m2
 box 37.780um 6.055um 37.950um 6.225um
 paint mvndc
@@ -1455,21 +1455,21 @@ box 55.490um 6.055um 55.660um 6.225um
 paint mvndc
 box 56.270um 6.055um 56.440um 6.225um
 paint mvndc
-box 41.210um 43.700um 41.380um 43.870um
+box 40.185um 41.695um 40.355um 41.865um
 paint mvndc
-box 41.990um 43.700um 42.160um 43.870um
+box 40.965um 41.695um 41.135um 41.865um
 paint mvndc
-box 57.740um 43.700um 57.910um 43.870um
+box 58.765um 41.695um 58.935um 41.865um
 paint mvndc
-box 56.960um 43.700um 57.130um 43.870um
+box 57.985um 41.695um 58.155um 41.865um
 paint mvndc
-box 41.210um 69.720um 41.380um 69.890um
+box 40.635um 66.285um 40.805um 66.455um
 paint mvndc
-box 41.990um 69.720um 42.160um 69.890um
+box 41.415um 66.285um 41.585um 66.455um
 paint mvndc
-box 57.740um 69.720um 57.910um 69.890um
+box 58.315um 66.285um 58.485um 66.455um
 paint mvndc
-box 56.960um 69.720um 57.130um 69.890um
+box 57.535um 66.285um 57.705um 66.455um
 paint mvndc
 box 37.780um 15.490um 37.950um 15.660um
 paint mvpdc
@@ -1891,133 +1891,133 @@ box 61.770um 10.655um 61.940um 10.825um
 paint mvpsc
 box 61.770um 11.015um 61.940um 11.185um
 paint mvpsc
-box 41.060um 42.535um 41.230um 42.705um
+box 40.035um 40.530um 40.205um 40.700um
 paint mvpsc
-box 41.420um 42.535um 41.590um 42.705um
+box 40.395um 40.530um 40.565um 40.700um
 paint mvpsc
-box 41.780um 42.535um 41.950um 42.705um
+box 40.755um 40.530um 40.925um 40.700um
 paint mvpsc
-box 42.140um 42.535um 42.310um 42.705um
+box 41.115um 40.530um 41.285um 40.700um
 paint mvpsc
-box 41.060um 44.555um 41.230um 44.725um
+box 40.035um 42.550um 40.205um 42.720um
 paint mvpsc
-box 41.420um 44.555um 41.590um 44.725um
+box 40.395um 42.550um 40.565um 42.720um
 paint mvpsc
-box 41.780um 44.555um 41.950um 44.725um
+box 40.755um 42.550um 40.925um 42.720um
 paint mvpsc
-box 42.140um 44.555um 42.310um 44.725um
+box 41.115um 42.550um 41.285um 42.720um
 paint mvpsc
-box 40.570um 43.005um 40.740um 43.175um
+box 39.545um 41.000um 39.715um 41.170um
 paint mvpsc
-box 40.570um 43.365um 40.740um 43.535um
+box 39.545um 41.360um 39.715um 41.530um
 paint mvpsc
-box 40.570um 43.725um 40.740um 43.895um
+box 39.545um 41.720um 39.715um 41.890um
 paint mvpsc
-box 40.570um 44.085um 40.740um 44.255um
+box 39.545um 42.080um 39.715um 42.250um
 paint mvpsc
-box 42.630um 43.005um 42.800um 43.175um
+box 41.605um 41.000um 41.775um 41.170um
 paint mvpsc
-box 42.630um 43.365um 42.800um 43.535um
+box 41.605um 41.360um 41.775um 41.530um
 paint mvpsc
-box 42.630um 43.725um 42.800um 43.895um
+box 41.605um 41.720um 41.775um 41.890um
 paint mvpsc
-box 42.630um 44.085um 42.800um 44.255um
+box 41.605um 42.080um 41.775um 42.250um
 paint mvpsc
-box 56.810um 42.535um 56.980um 42.705um
+box 57.835um 40.530um 58.005um 40.700um
 paint mvpsc
-box 57.170um 42.535um 57.340um 42.705um
+box 58.195um 40.530um 58.365um 40.700um
 paint mvpsc
-box 57.530um 42.535um 57.700um 42.705um
+box 58.555um 40.530um 58.725um 40.700um
 paint mvpsc
-box 57.890um 42.535um 58.060um 42.705um
+box 58.915um 40.530um 59.085um 40.700um
 paint mvpsc
-box 56.810um 44.555um 56.980um 44.725um
+box 57.835um 42.550um 58.005um 42.720um
 paint mvpsc
-box 57.170um 44.555um 57.340um 44.725um
+box 58.195um 42.550um 58.365um 42.720um
 paint mvpsc
-box 57.530um 44.555um 57.700um 44.725um
+box 58.555um 42.550um 58.725um 42.720um
 paint mvpsc
-box 57.890um 44.555um 58.060um 44.725um
+box 58.915um 42.550um 59.085um 42.720um
 paint mvpsc
-box 56.320um 43.005um 56.490um 43.175um
+box 57.345um 41.000um 57.515um 41.170um
 paint mvpsc
-box 56.320um 43.365um 56.490um 43.535um
+box 57.345um 41.360um 57.515um 41.530um
 paint mvpsc
-box 56.320um 43.725um 56.490um 43.895um
+box 57.345um 41.720um 57.515um 41.890um
 paint mvpsc
-box 56.320um 44.085um 56.490um 44.255um
+box 57.345um 42.080um 57.515um 42.250um
 paint mvpsc
-box 58.380um 43.005um 58.550um 43.175um
+box 59.405um 41.000um 59.575um 41.170um
 paint mvpsc
-box 58.380um 43.365um 58.550um 43.535um
+box 59.405um 41.360um 59.575um 41.530um
 paint mvpsc
-box 58.380um 43.725um 58.550um 43.895um
+box 59.405um 41.720um 59.575um 41.890um
 paint mvpsc
-box 58.380um 44.085um 58.550um 44.255um
+box 59.405um 42.080um 59.575um 42.250um
 paint mvpsc
-box 41.060um 68.555um 41.230um 68.725um
+box 40.485um 65.120um 40.655um 65.290um
 paint mvpsc
-box 41.420um 68.555um 41.590um 68.725um
+box 40.845um 65.120um 41.015um 65.290um
 paint mvpsc
-box 41.780um 68.555um 41.950um 68.725um
+box 41.205um 65.120um 41.375um 65.290um
 paint mvpsc
-box 42.140um 68.555um 42.310um 68.725um
+box 41.565um 65.120um 41.735um 65.290um
 paint mvpsc
-box 41.060um 70.575um 41.230um 70.745um
+box 40.485um 67.140um 40.655um 67.310um
 paint mvpsc
-box 41.420um 70.575um 41.590um 70.745um
+box 40.845um 67.140um 41.015um 67.310um
 paint mvpsc
-box 41.780um 70.575um 41.950um 70.745um
+box 41.205um 67.140um 41.375um 67.310um
 paint mvpsc
-box 42.140um 70.575um 42.310um 70.745um
+box 41.565um 67.140um 41.735um 67.310um
 paint mvpsc
-box 40.570um 69.025um 40.740um 69.195um
+box 39.995um 65.590um 40.165um 65.760um
 paint mvpsc
-box 40.570um 69.385um 40.740um 69.555um
+box 39.995um 65.950um 40.165um 66.120um
 paint mvpsc
-box 40.570um 69.745um 40.740um 69.915um
+box 39.995um 66.310um 40.165um 66.480um
 paint mvpsc
-box 40.570um 70.105um 40.740um 70.275um
+box 39.995um 66.670um 40.165um 66.840um
 paint mvpsc
-box 42.630um 69.025um 42.800um 69.195um
+box 42.055um 65.590um 42.225um 65.760um
 paint mvpsc
-box 42.630um 69.385um 42.800um 69.555um
+box 42.055um 65.950um 42.225um 66.120um
 paint mvpsc
-box 42.630um 69.745um 42.800um 69.915um
+box 42.055um 66.310um 42.225um 66.480um
 paint mvpsc
-box 42.630um 70.105um 42.800um 70.275um
+box 42.055um 66.670um 42.225um 66.840um
 paint mvpsc
-box 56.810um 68.555um 56.980um 68.725um
+box 57.385um 65.120um 57.555um 65.290um
 paint mvpsc
-box 57.170um 68.555um 57.340um 68.725um
+box 57.745um 65.120um 57.915um 65.290um
 paint mvpsc
-box 57.530um 68.555um 57.700um 68.725um
+box 58.105um 65.120um 58.275um 65.290um
 paint mvpsc
-box 57.890um 68.555um 58.060um 68.725um
+box 58.465um 65.120um 58.635um 65.290um
 paint mvpsc
-box 56.810um 70.575um 56.980um 70.745um
+box 57.385um 67.140um 57.555um 67.310um
 paint mvpsc
-box 57.170um 70.575um 57.340um 70.745um
+box 57.745um 67.140um 57.915um 67.310um
 paint mvpsc
-box 57.530um 70.575um 57.700um 70.745um
+box 58.105um 67.140um 58.275um 67.310um
 paint mvpsc
-box 57.890um 70.575um 58.060um 70.745um
+box 58.465um 67.140um 58.635um 67.310um
 paint mvpsc
-box 56.320um 69.025um 56.490um 69.195um
+box 56.895um 65.590um 57.065um 65.760um
 paint mvpsc
-box 56.320um 69.385um 56.490um 69.555um
+box 56.895um 65.950um 57.065um 66.120um
 paint mvpsc
-box 56.320um 69.745um 56.490um 69.915um
+box 56.895um 66.310um 57.065um 66.480um
 paint mvpsc
-box 56.320um 70.105um 56.490um 70.275um
+box 56.895um 66.670um 57.065um 66.840um
 paint mvpsc
-box 58.380um 69.025um 58.550um 69.195um
+box 58.955um 65.590um 59.125um 65.760um
 paint mvpsc
-box 58.380um 69.385um 58.550um 69.555um
+box 58.955um 65.950um 59.125um 66.120um
 paint mvpsc
-box 58.380um 69.745um 58.550um 69.915um
+box 58.955um 66.310um 59.125um 66.480um
 paint mvpsc
-box 58.380um 70.105um 58.550um 70.275um
+box 58.955um 66.670um 59.125um 66.840um
 paint mvpsc
 box 37.575um 12.440um 37.745um 12.610um
 paint mvnsc
@@ -2405,85 +2405,85 @@ box 42.760um 14.960um 42.930um 15.130um
 paint pc
 box 44.290um 14.960um 44.460um 15.130um
 paint pc
-box 41.600um 43.215um 41.770um 43.385um
+box 40.575um 41.210um 40.745um 41.380um
 paint pc
-box 57.350um 43.215um 57.520um 43.385um
+box 58.375um 41.210um 58.545um 41.380um
 paint pc
-box 41.600um 69.235um 41.770um 69.405um
+box 41.025um 65.800um 41.195um 65.970um
 paint pc
-box 57.350um 69.235um 57.520um 69.405um
+box 57.925um 65.800um 58.095um 65.970um
 paint pc
-box 43.860um 42.475um 48.960um 47.885um
+box 43.285um 40.470um 48.960um 46.455um
 paint m3
-box 44.000um 42.925um 48.820um 47.745um
+box 43.425um 40.920um 48.820um 46.315um
 paint mimcap
-box 44.000um 42.925um 48.820um 47.745um
+box 43.425um 40.920um 48.820um 46.315um
 paint m4
-box 48.215um 42.520um 48.545um 42.850um
+box 48.215um 40.515um 48.545um 40.845um
 paint m3
-box 46.430um 49.085um 47.030um 50.085um
+box 47.430um 47.655um 48.030um 48.655um
 paint m3
-box 46.430um 47.645um 47.030um 49.585um
+box 47.430um 46.215um 48.030um 48.155um
 paint m4
-box 46.565um 49.640um 46.895um 49.970um
+box 47.565um 48.210um 47.895um 48.540um
 paint m3
-box 41.910um 49.220um 42.240um 49.550um
+box 40.885um 47.790um 41.215um 48.120um
 paint m3
-box 41.925um 49.235um 46.880um 49.535um
+box 40.900um 47.805um 47.880um 48.105um
 paint m3
-box 50.160um 42.475um 55.260um 47.885um
+box 50.160um 40.470um 55.835um 46.455um
 paint m3
-box 50.300um 42.925um 55.120um 47.745um
+box 50.300um 40.920um 55.695um 46.315um
 paint mimcap
-box 50.300um 42.925um 55.120um 47.745um
+box 50.300um 40.920um 55.695um 46.315um
 paint m4
-box 50.575um 42.520um 50.905um 42.850um
+box 50.575um 40.515um 50.905um 40.845um
 paint m3
-box 52.090um 49.085um 52.690um 50.085um
+box 51.090um 47.655um 51.690um 48.655um
 paint m3
-box 52.090um 47.645um 52.690um 49.585um
+box 51.090um 46.215um 51.690um 48.155um
 paint m4
-box 52.225um 49.640um 52.555um 49.970um
+box 51.225um 48.210um 51.555um 48.540um
 paint m3
-box 56.880um 49.220um 57.210um 49.550um
+box 57.905um 47.790um 58.235um 48.120um
 paint m3
-box 52.240um 49.235um 57.195um 49.535um
+box 51.240um 47.805um 58.220um 48.105um
 paint m3
-box 43.860um 68.495um 48.960um 73.905um
+box 43.285um 65.060um 48.960um 71.045um
 paint m3
-box 44.000um 68.945um 48.820um 73.765um
+box 43.425um 65.510um 48.820um 70.905um
 paint mimcap
-box 44.000um 68.945um 48.820um 73.765um
+box 43.425um 65.510um 48.820um 70.905um
 paint m4
-box 48.215um 68.540um 48.545um 68.870um
+box 48.215um 65.105um 48.545um 65.435um
 paint m3
-box 47.430um 75.105um 48.030um 76.105um
+box 46.430um 72.245um 47.030um 73.245um
 paint m3
-box 47.430um 73.665um 48.030um 75.605um
+box 46.430um 70.805um 47.030um 72.745um
 paint m4
-box 47.565um 75.660um 47.895um 75.990um
+box 46.565um 72.800um 46.895um 73.130um
 paint m3
-box 41.910um 75.240um 42.240um 75.570um
+box 41.335um 72.380um 41.665um 72.710um
 paint m3
-box 41.925um 75.255um 47.880um 75.555um
+box 41.350um 72.395um 46.880um 72.695um
 paint m3
-box 50.160um 68.495um 55.260um 73.905um
+box 50.160um 65.060um 55.835um 71.045um
 paint m3
-box 50.300um 68.945um 55.120um 73.765um
+box 50.300um 65.510um 55.695um 70.905um
 paint mimcap
-box 50.300um 68.945um 55.120um 73.765um
+box 50.300um 65.510um 55.695um 70.905um
 paint m4
-box 50.575um 68.540um 50.905um 68.870um
+box 50.575um 65.105um 50.905um 65.435um
 paint m3
-box 51.090um 75.105um 51.690um 76.105um
+box 52.090um 72.245um 52.690um 73.245um
 paint m3
-box 51.090um 73.665um 51.690um 75.605um
+box 52.090um 70.805um 52.690um 72.745um
 paint m4
-box 51.225um 75.660um 51.555um 75.990um
+box 52.225um 72.800um 52.555um 73.130um
 paint m3
-box 56.880um 75.240um 57.210um 75.570um
+box 57.455um 72.380um 57.785um 72.710um
 paint m3
-box 51.240um 75.255um 57.195um 75.555um
+box 52.240um 72.395um 57.770um 72.695um
 paint m3
 box 37.780um 6.055um 37.950um 6.225um
 paint mcon
@@ -3533,283 +3533,283 @@ box 2.570um 22.995um 2.830um 23.255um
 paint via
 box 58.150um 23.695um 58.410um 23.955um
 paint via
-box 38.525um 23.695um 38.785um 23.955um
+box 41.525um 23.695um 41.785um 23.955um
 paint via
 box 95.790um 23.695um 96.050um 23.955um
 paint via
 box 57.550um 24.395um 57.810um 24.655um
 paint via
-box 52.260um 24.395um 52.520um 24.655um
+box 51.260um 24.395um 51.520um 24.655um
 paint via
 box 1.970um 24.395um 2.230um 24.655um
 paint via
 box 56.950um 25.095um 57.210um 25.355um
 paint via
-box 46.600um 25.095um 46.860um 25.355um
+box 47.600um 25.095um 47.860um 25.355um
 paint via
-box 41.210um 43.700um 41.380um 43.870um
+box 40.185um 41.695um 40.355um 41.865um
 paint mcon
-box 41.990um 43.700um 42.160um 43.870um
+box 40.965um 41.695um 41.135um 41.865um
 paint mcon
-box 41.600um 43.215um 41.770um 43.385um
+box 40.575um 41.210um 40.745um 41.380um
 paint mcon
-box 41.060um 42.535um 41.230um 42.705um
+box 40.035um 40.530um 40.205um 40.700um
 paint mcon
-box 41.420um 42.535um 41.590um 42.705um
+box 40.395um 40.530um 40.565um 40.700um
 paint mcon
-box 41.780um 42.535um 41.950um 42.705um
+box 40.755um 40.530um 40.925um 40.700um
 paint mcon
-box 42.140um 42.535um 42.310um 42.705um
+box 41.115um 40.530um 41.285um 40.700um
 paint mcon
-box 41.060um 44.555um 41.230um 44.725um
+box 40.035um 42.550um 40.205um 42.720um
 paint mcon
-box 41.420um 44.555um 41.590um 44.725um
+box 40.395um 42.550um 40.565um 42.720um
 paint mcon
-box 41.780um 44.555um 41.950um 44.725um
+box 40.755um 42.550um 40.925um 42.720um
 paint mcon
-box 42.140um 44.555um 42.310um 44.725um
+box 41.115um 42.550um 41.285um 42.720um
 paint mcon
-box 40.570um 43.005um 40.740um 43.175um
+box 39.545um 41.000um 39.715um 41.170um
 paint mcon
-box 40.570um 43.365um 40.740um 43.535um
+box 39.545um 41.360um 39.715um 41.530um
 paint mcon
-box 40.570um 43.725um 40.740um 43.895um
+box 39.545um 41.720um 39.715um 41.890um
 paint mcon
-box 40.570um 44.085um 40.740um 44.255um
+box 39.545um 42.080um 39.715um 42.250um
 paint mcon
-box 42.630um 43.005um 42.800um 43.175um
+box 41.605um 41.000um 41.775um 41.170um
 paint mcon
-box 42.630um 43.365um 42.800um 43.535um
+box 41.605um 41.360um 41.775um 41.530um
 paint mcon
-box 42.630um 43.725um 42.800um 43.895um
+box 41.605um 41.720um 41.775um 41.890um
 paint mcon
-box 42.630um 44.085um 42.800um 44.255um
+box 41.605um 42.080um 41.775um 42.250um
 paint mcon
-box 41.555um 43.170um 41.815um 43.430um
+box 40.530um 41.165um 40.790um 41.425um
 paint via
-box 41.945um 43.705um 42.205um 43.965um
+box 40.920um 41.700um 41.180um 41.960um
 paint via
-box 41.165um 43.705um 41.425um 43.965um
+box 40.140um 41.700um 40.400um 41.960um
 paint via
-box 40.655um 44.510um 40.915um 44.770um
+box 39.630um 42.505um 39.890um 42.765um
 paint via
-box 57.740um 43.700um 57.910um 43.870um
+box 58.765um 41.695um 58.935um 41.865um
 paint mcon
-box 56.960um 43.700um 57.130um 43.870um
+box 57.985um 41.695um 58.155um 41.865um
 paint mcon
-box 57.350um 43.215um 57.520um 43.385um
+box 58.375um 41.210um 58.545um 41.380um
 paint mcon
-box 56.810um 42.535um 56.980um 42.705um
+box 57.835um 40.530um 58.005um 40.700um
 paint mcon
-box 57.170um 42.535um 57.340um 42.705um
+box 58.195um 40.530um 58.365um 40.700um
 paint mcon
-box 57.530um 42.535um 57.700um 42.705um
+box 58.555um 40.530um 58.725um 40.700um
 paint mcon
-box 57.890um 42.535um 58.060um 42.705um
+box 58.915um 40.530um 59.085um 40.700um
 paint mcon
-box 56.810um 44.555um 56.980um 44.725um
+box 57.835um 42.550um 58.005um 42.720um
 paint mcon
-box 57.170um 44.555um 57.340um 44.725um
+box 58.195um 42.550um 58.365um 42.720um
 paint mcon
-box 57.530um 44.555um 57.700um 44.725um
+box 58.555um 42.550um 58.725um 42.720um
 paint mcon
-box 57.890um 44.555um 58.060um 44.725um
+box 58.915um 42.550um 59.085um 42.720um
 paint mcon
-box 56.320um 43.005um 56.490um 43.175um
+box 57.345um 41.000um 57.515um 41.170um
 paint mcon
-box 56.320um 43.365um 56.490um 43.535um
+box 57.345um 41.360um 57.515um 41.530um
 paint mcon
-box 56.320um 43.725um 56.490um 43.895um
+box 57.345um 41.720um 57.515um 41.890um
 paint mcon
-box 56.320um 44.085um 56.490um 44.255um
+box 57.345um 42.080um 57.515um 42.250um
 paint mcon
-box 58.380um 43.005um 58.550um 43.175um
+box 59.405um 41.000um 59.575um 41.170um
 paint mcon
-box 58.380um 43.365um 58.550um 43.535um
+box 59.405um 41.360um 59.575um 41.530um
 paint mcon
-box 58.380um 43.725um 58.550um 43.895um
+box 59.405um 41.720um 59.575um 41.890um
 paint mcon
-box 58.380um 44.085um 58.550um 44.255um
+box 59.405um 42.080um 59.575um 42.250um
 paint mcon
-box 57.305um 43.170um 57.565um 43.430um
+box 58.330um 41.165um 58.590um 41.425um
 paint via
-box 56.915um 43.705um 57.175um 43.965um
+box 57.940um 41.700um 58.200um 41.960um
 paint via
-box 57.695um 43.705um 57.955um 43.965um
+box 58.720um 41.700um 58.980um 41.960um
 paint via
-box 58.205um 44.510um 58.465um 44.770um
+box 59.230um 42.505um 59.490um 42.765um
 paint via
-box 44.080um 43.005um 48.740um 47.665um
+box 43.505um 41.000um 48.740um 46.235um
 paint mimcc
-box 48.240um 42.545um 48.520um 42.825um
+box 48.240um 40.540um 48.520um 40.820um
 paint via2
-box 46.570um 49.175um 46.890um 49.495um
+box 47.570um 47.745um 47.890um 48.065um
 paint via3
-box 46.590um 49.665um 46.870um 49.945um
+box 47.590um 48.235um 47.870um 48.515um
 paint via2
-box 41.935um 49.245um 42.215um 49.525um
+box 40.910um 47.815um 41.190um 48.095um
 paint via2
-box 41.165um 50.415um 41.425um 50.675um
+box 40.140um 48.985um 40.400um 49.245um
 paint via
-box 41.555um 41.185um 41.815um 41.445um
+box 40.530um 39.180um 40.790um 39.440um
 paint via
-box 40.655um 51.725um 40.915um 51.985um
+box 39.630um 50.295um 39.890um 50.555um
 paint via
-box 50.380um 43.005um 55.040um 47.665um
+box 50.380um 41.000um 55.615um 46.235um
 paint mimcc
-box 50.600um 42.545um 50.880um 42.825um
+box 50.600um 40.540um 50.880um 40.820um
 paint via2
-box 52.230um 49.175um 52.550um 49.495um
+box 51.230um 47.745um 51.550um 48.065um
 paint via3
-box 52.250um 49.665um 52.530um 49.945um
+box 51.250um 48.235um 51.530um 48.515um
 paint via2
-box 56.905um 49.245um 57.185um 49.525um
+box 57.930um 47.815um 58.210um 48.095um
 paint via2
-box 57.695um 50.415um 57.955um 50.675um
+box 58.720um 48.985um 58.980um 49.245um
 paint via
-box 57.305um 41.185um 57.565um 41.445um
+box 58.330um 39.180um 58.590um 39.440um
 paint via
-box 58.205um 51.725um 58.465um 51.985um
+box 59.230um 50.295um 59.490um 50.555um
 paint via
-box 2.570um 41.185um 2.830um 41.445um
+box 2.570um 39.180um 2.830um 39.440um
 paint via
-box 1.970um 50.415um 2.230um 50.675um
+box 1.970um 48.985um 2.230um 49.245um
 paint via
-box 60.335um 41.885um 60.595um 42.145um
+box 57.335um 39.880um 57.595um 40.140um
 paint via
-box 95.790um 41.885um 96.050um 42.145um
+box 95.790um 39.880um 96.050um 40.140um
 paint via
-box 41.210um 69.720um 41.380um 69.890um
+box 40.635um 66.285um 40.805um 66.455um
 paint mcon
-box 41.990um 69.720um 42.160um 69.890um
+box 41.415um 66.285um 41.585um 66.455um
 paint mcon
-box 41.600um 69.235um 41.770um 69.405um
+box 41.025um 65.800um 41.195um 65.970um
 paint mcon
-box 41.060um 68.555um 41.230um 68.725um
+box 40.485um 65.120um 40.655um 65.290um
 paint mcon
-box 41.420um 68.555um 41.590um 68.725um
+box 40.845um 65.120um 41.015um 65.290um
 paint mcon
-box 41.780um 68.555um 41.950um 68.725um
+box 41.205um 65.120um 41.375um 65.290um
 paint mcon
-box 42.140um 68.555um 42.310um 68.725um
+box 41.565um 65.120um 41.735um 65.290um
 paint mcon
-box 41.060um 70.575um 41.230um 70.745um
+box 40.485um 67.140um 40.655um 67.310um
 paint mcon
-box 41.420um 70.575um 41.590um 70.745um
+box 40.845um 67.140um 41.015um 67.310um
 paint mcon
-box 41.780um 70.575um 41.950um 70.745um
+box 41.205um 67.140um 41.375um 67.310um
 paint mcon
-box 42.140um 70.575um 42.310um 70.745um
+box 41.565um 67.140um 41.735um 67.310um
 paint mcon
-box 40.570um 69.025um 40.740um 69.195um
+box 39.995um 65.590um 40.165um 65.760um
 paint mcon
-box 40.570um 69.385um 40.740um 69.555um
+box 39.995um 65.950um 40.165um 66.120um
 paint mcon
-box 40.570um 69.745um 40.740um 69.915um
+box 39.995um 66.310um 40.165um 66.480um
 paint mcon
-box 40.570um 70.105um 40.740um 70.275um
+box 39.995um 66.670um 40.165um 66.840um
 paint mcon
-box 42.630um 69.025um 42.800um 69.195um
+box 42.055um 65.590um 42.225um 65.760um
 paint mcon
-box 42.630um 69.385um 42.800um 69.555um
+box 42.055um 65.950um 42.225um 66.120um
 paint mcon
-box 42.630um 69.745um 42.800um 69.915um
+box 42.055um 66.310um 42.225um 66.480um
 paint mcon
-box 42.630um 70.105um 42.800um 70.275um
+box 42.055um 66.670um 42.225um 66.840um
 paint mcon
-box 41.555um 69.190um 41.815um 69.450um
+box 40.980um 65.755um 41.240um 66.015um
 paint via
-box 41.945um 69.725um 42.205um 69.985um
+box 41.370um 66.290um 41.630um 66.550um
 paint via
-box 41.165um 69.725um 41.425um 69.985um
+box 40.590um 66.290um 40.850um 66.550um
 paint via
-box 40.655um 70.530um 40.915um 70.790um
+box 40.080um 67.095um 40.340um 67.355um
 paint via
-box 57.740um 69.720um 57.910um 69.890um
+box 58.315um 66.285um 58.485um 66.455um
 paint mcon
-box 56.960um 69.720um 57.130um 69.890um
+box 57.535um 66.285um 57.705um 66.455um
 paint mcon
-box 57.350um 69.235um 57.520um 69.405um
+box 57.925um 65.800um 58.095um 65.970um
 paint mcon
-box 56.810um 68.555um 56.980um 68.725um
+box 57.385um 65.120um 57.555um 65.290um
 paint mcon
-box 57.170um 68.555um 57.340um 68.725um
+box 57.745um 65.120um 57.915um 65.290um
 paint mcon
-box 57.530um 68.555um 57.700um 68.725um
+box 58.105um 65.120um 58.275um 65.290um
 paint mcon
-box 57.890um 68.555um 58.060um 68.725um
+box 58.465um 65.120um 58.635um 65.290um
 paint mcon
-box 56.810um 70.575um 56.980um 70.745um
+box 57.385um 67.140um 57.555um 67.310um
 paint mcon
-box 57.170um 70.575um 57.340um 70.745um
+box 57.745um 67.140um 57.915um 67.310um
 paint mcon
-box 57.530um 70.575um 57.700um 70.745um
+box 58.105um 67.140um 58.275um 67.310um
 paint mcon
-box 57.890um 70.575um 58.060um 70.745um
+box 58.465um 67.140um 58.635um 67.310um
 paint mcon
-box 56.320um 69.025um 56.490um 69.195um
+box 56.895um 65.590um 57.065um 65.760um
 paint mcon
-box 56.320um 69.385um 56.490um 69.555um
+box 56.895um 65.950um 57.065um 66.120um
 paint mcon
-box 56.320um 69.745um 56.490um 69.915um
+box 56.895um 66.310um 57.065um 66.480um
 paint mcon
-box 56.320um 70.105um 56.490um 70.275um
+box 56.895um 66.670um 57.065um 66.840um
 paint mcon
-box 58.380um 69.025um 58.550um 69.195um
+box 58.955um 65.590um 59.125um 65.760um
 paint mcon
-box 58.380um 69.385um 58.550um 69.555um
+box 58.955um 65.950um 59.125um 66.120um
 paint mcon
-box 58.380um 69.745um 58.550um 69.915um
+box 58.955um 66.310um 59.125um 66.480um
 paint mcon
-box 58.380um 70.105um 58.550um 70.275um
+box 58.955um 66.670um 59.125um 66.840um
 paint mcon
-box 57.305um 69.190um 57.565um 69.450um
+box 57.880um 65.755um 58.140um 66.015um
 paint via
-box 56.915um 69.725um 57.175um 69.985um
+box 57.490um 66.290um 57.750um 66.550um
 paint via
-box 57.695um 69.725um 57.955um 69.985um
+box 58.270um 66.290um 58.530um 66.550um
 paint via
-box 58.205um 70.530um 58.465um 70.790um
+box 58.780um 67.095um 59.040um 67.355um
 paint via
-box 44.080um 69.025um 48.740um 73.685um
+box 43.505um 65.590um 48.740um 70.825um
 paint mimcc
-box 48.240um 68.565um 48.520um 68.845um
+box 48.240um 65.130um 48.520um 65.410um
 paint via2
-box 47.570um 75.195um 47.890um 75.515um
+box 46.570um 72.335um 46.890um 72.655um
 paint via3
-box 47.590um 75.685um 47.870um 75.965um
+box 46.590um 72.825um 46.870um 73.105um
 paint via2
-box 41.935um 75.265um 42.215um 75.545um
+box 41.360um 72.405um 41.640um 72.685um
 paint via2
-box 41.165um 76.435um 41.425um 76.695um
+box 40.590um 73.575um 40.850um 73.835um
 paint via
-box 41.555um 67.205um 41.815um 67.465um
+box 40.980um 63.770um 41.240um 64.030um
 paint via
-box 40.655um 77.745um 40.915um 78.005um
+box 40.080um 74.885um 40.340um 75.145um
 paint via
-box 50.380um 69.025um 55.040um 73.685um
+box 50.380um 65.590um 55.615um 70.825um
 paint mimcc
-box 50.600um 68.565um 50.880um 68.845um
+box 50.600um 65.130um 50.880um 65.410um
 paint via2
-box 51.230um 75.195um 51.550um 75.515um
+box 52.230um 72.335um 52.550um 72.655um
 paint via3
-box 51.250um 75.685um 51.530um 75.965um
+box 52.250um 72.825um 52.530um 73.105um
 paint via2
-box 56.905um 75.265um 57.185um 75.545um
+box 57.480um 72.405um 57.760um 72.685um
 paint via2
-box 57.695um 76.435um 57.955um 76.695um
+box 58.270um 73.575um 58.530um 73.835um
 paint via
-box 57.305um 67.205um 57.565um 67.465um
+box 57.880um 63.770um 58.140um 64.030um
 paint via
-box 58.205um 77.745um 58.465um 78.005um
+box 58.780um 74.885um 59.040um 75.145um
 paint via
-box 96.390um 67.205um 96.650um 67.465um
+box 96.390um 63.770um 96.650um 64.030um
 paint via
-box 1.970um 76.435um 2.230um 76.695um
+box 1.970um 73.575um 2.230um 73.835um
 paint via
-box 64.360um 77.135um 64.620um 77.395um
+box 67.360um 74.275um 67.620um 74.535um
 paint via
-box 96.990um 77.135um 97.250um 77.395um
+box 96.990um 74.275um 97.250um 74.535um
 paint via
 box 97.860um 25.755um 98.120um 26.015um
 paint via
@@ -3819,29 +3819,29 @@ box 97.860um 0.860um 98.120um 1.120um
 paint via
 box 98.320um 0.860um 98.580um 1.120um
 paint via
-box 97.860um 51.775um 98.120um 52.035um
+box 97.860um 50.345um 98.120um 50.605um
 paint via
-box 98.320um 51.775um 98.580um 52.035um
+box 98.320um 50.345um 98.580um 50.605um
 paint via
-box 97.860um 77.795um 98.120um 78.055um
+box 97.860um 74.935um 98.120um 75.195um
 paint via
-box 98.320um 77.795um 98.580um 78.055um
+box 98.320um 74.935um 98.580um 75.195um
 paint via
 box 0.640um 12.740um 0.900um 13.000um
 paint via
 box 1.100um 12.740um 1.360um 13.000um
 paint via
-box 0.640um 40.525um 0.900um 40.785um
+box 0.640um 38.520um 0.900um 38.780um
 paint via
-box 1.100um 40.525um 1.360um 40.785um
+box 1.100um 38.520um 1.360um 38.780um
 paint via
-box 0.640um 66.545um 0.900um 66.805um
+box 0.640um 63.110um 0.900um 63.370um
 paint via
-box 1.100um 66.545um 1.360um 66.805um
+box 1.100um 63.110um 1.360um 63.370um
 paint via
-box 0.640um 106.285um 0.900um 106.545um
+box 0.640um 103.220um 0.900um 103.480um
 paint via
-box 1.100um 106.285um 1.360um 106.545um
+box 1.100um 103.220um 1.360um 103.480um
 paint via
 box 56.980um 0.000um 57.180um 0.200um
 label XC c m2
@@ -3861,10 +3861,10 @@ port make 5
 box 61.180um 0.000um 61.380um 0.200um
 label CONV c m2
 port make 6
-box 97.020um 107.015um 97.220um 107.215um
+box 97.020um 103.950um 97.220um 104.150um
 label LATCH c m2
 port make 7
-box 54.490um 107.015um 54.690um 107.215um
+box 54.490um 103.950um 54.690um 104.150um
 label COMP c m2
 port make 8
 box 0.500um 0.000um 1.500um 0.200um
@@ -3873,31 +3873,31 @@ port make 9
 box 97.720um 0.000um 98.720um 0.200um
 label VSS c m2
 port make 10
-box 50.105um 40.955um 50.305um 41.155um
+box 50.105um 38.950um 50.305um 39.150um
 label O1P c m2
 port make 11
-box 48.815um 40.955um 49.015um 41.155um
+box 48.815um 38.950um 49.015um 39.150um
 label O1N c m2
 port make 12
-box 52.290um 50.205um 52.490um 50.405um
+box 51.290um 48.775um 51.490um 48.975um
 label I2P c m2
 port make 13
-box 46.630um 50.205um 46.830um 50.405um
+box 47.630um 48.775um 47.830um 48.975um
 label I2N c m2
 port make 14
-box 48.815um 66.975um 49.015um 67.175um
+box 48.815um 63.540um 49.015um 63.740um
 label O2P c m2
 port make 15
-box 50.105um 66.975um 50.305um 67.175um
+box 50.105um 63.540um 50.305um 63.740um
 label O2N c m2
 port make 16
-box 47.630um 76.225um 47.830um 76.425um
+box 46.630um 73.365um 46.830um 73.565um
 label LP c m2
 port make 17
-box 51.290um 76.225um 51.490um 76.425um
+box 52.290um 73.365um 52.490um 73.565um
 label LN c m2
 port make 18
-box 0.000um 0.000um 99.220um 107.215um
+box 0.000um 0.000um 99.220um 104.150um
 property FIXED_BBOX [box values]
 gds read sar_preamp.gds
 gds read sar_latch.gds
@@ -3905,11 +3905,11 @@ load sar_comparator
 box 3.800um 25.985um 3.800um 25.985um
 getcell sar_preamp child 0 0 parent 3.800um 25.985um
 identify XFIRST
-box 3.800um 52.005um 3.800um 52.005um
-getcell sar_preamp h child 91.520um 0 parent 3.800um 52.005um
+box 3.800um 50.575um 3.800um 50.575um
+getcell sar_preamp h child 91.520um 0 parent 3.800um 50.575um
 identify XSECOND
-box 37.500um 78.025um 37.500um 78.025um
-getcell sar_latch child 0 0 parent 37.500um 78.025um
+box 34.500um 75.165um 34.500um 75.165um
+getcell sar_latch child 0 0 parent 34.500um 75.165um
 identify XLATCH
 gds write sar_comparator
 quit -noprompt

@@ -3,411 +3,411 @@ drc off
 snap internal
 cellname rename (UNNAMED) sar_latch
 box 0 0 0 0
-box 3.415um 25.090um 5.105um 26.170um
+box 6.415um 24.885um 8.105um 25.965um
 paint nwell
-box 19.015um 25.090um 20.705um 26.170um
+box 22.015um 24.885um 23.705um 25.965um
 paint nwell
-box 5.245um 25.090um 6.935um 26.170um
+box 8.245um 24.885um 9.935um 25.965um
 paint nwell
-box 17.185um 25.090um 18.875um 26.170um
+box 20.185um 24.885um 21.875um 25.965um
 paint nwell
-box 8.595um 25.090um 10.785um 26.590um
+box 11.595um 24.885um 13.785um 26.385um
 paint nwell
-box 13.335um 25.090um 15.525um 26.590um
+box 16.335um 24.885um 18.525um 26.385um
 paint nwell
-box 10.965um 25.090um 13.155um 26.170um
+box 13.965um 24.885um 16.155um 25.965um
 paint nwell
-box 23.100um 25.090um 24.790um 26.590um
+box 29.100um 24.885um 30.790um 26.385um
 paint nwell
-box 24.430um 25.090um 26.120um 26.590um
+box 30.430um 24.885um 32.120um 26.385um
 paint nwell
-box 15.855um 25.090um 17.545um 26.590um
+box 18.855um 24.885um 20.545um 26.385um
 paint nwell
-box 6.575um 25.090um 8.265um 26.590um
+box 9.575um 24.885um 11.265um 26.385um
 paint nwell
-box 2.855um 24.045um 26.680um 27.790um
+box 5.855um 23.840um 32.680um 27.585um
 paint nwell
-box 6.720um 5.635um 6.985um 8.820um
+box 6.720um 5.635um 6.985um 8.615um
 paint mvndiff
-box 7.985um 5.635um 8.250um 8.820um
+box 8.985um 5.635um 9.250um 8.615um
 paint mvndiff
-box 8.550um 5.635um 8.815um 8.820um
+box 9.550um 5.635um 9.815um 8.615um
 paint mvndiff
-box 9.815um 5.635um 10.080um 8.820um
+box 11.815um 5.635um 12.080um 8.615um
 paint mvndiff
-box 10.380um 5.635um 10.645um 8.820um
+box 12.380um 5.635um 12.645um 8.615um
 paint mvndiff
-box 11.645um 5.635um 11.910um 8.820um
+box 14.645um 5.635um 14.910um 8.615um
 paint mvndiff
-box 12.210um 5.635um 12.475um 8.820um
+box 15.210um 5.635um 15.475um 8.615um
 paint mvndiff
-box 13.475um 5.635um 13.740um 8.820um
+box 17.475um 5.635um 17.740um 8.615um
 paint mvndiff
-box 14.040um 5.635um 14.305um 8.820um
+box 18.040um 5.635um 18.305um 8.615um
 paint mvndiff
-box 15.305um 5.635um 15.570um 8.820um
+box 20.305um 5.635um 20.570um 8.615um
 paint mvndiff
-box 15.870um 5.635um 16.135um 8.820um
+box 20.870um 5.635um 21.135um 8.615um
 paint mvndiff
-box 17.135um 5.635um 17.400um 8.820um
+box 23.135um 5.635um 23.400um 8.615um
 paint mvndiff
 box 1.890um 5.635um 2.155um 6.055um
 paint mvndiff
 box 6.155um 5.635um 6.420um 6.055um
 paint mvndiff
-box 21.965um 5.635um 22.230um 6.055um
+box 27.965um 5.635um 28.230um 6.055um
 paint mvndiff
-box 17.700um 5.635um 17.965um 6.055um
+box 23.700um 5.635um 23.965um 6.055um
 paint mvndiff
-box 3.730um 13.280um 3.995um 13.700um
+box 6.730um 13.075um 6.995um 13.495um
 paint mvndiff
-box 4.495um 13.280um 4.760um 13.700um
+box 7.495um 13.075um 7.760um 13.495um
 paint mvndiff
-box 20.125um 13.280um 20.390um 13.700um
+box 23.125um 13.075um 23.390um 13.495um
 paint mvndiff
-box 19.360um 13.280um 19.625um 13.700um
+box 22.360um 13.075um 22.625um 13.495um
 paint mvndiff
-box 5.060um 13.280um 5.325um 14.280um
+box 8.060um 13.075um 8.325um 14.075um
 paint mvndiff
-box 6.325um 13.280um 6.590um 14.280um
+box 9.325um 13.075um 9.590um 14.075um
 paint mvndiff
-box 18.795um 13.280um 19.060um 14.280um
+box 21.795um 13.075um 22.060um 14.075um
 paint mvndiff
-box 17.530um 13.280um 17.795um 14.280um
+box 20.530um 13.075um 20.795um 14.075um
 paint mvndiff
-box 8.220um 13.280um 8.485um 13.700um
+box 11.220um 13.075um 11.485um 13.495um
 paint mvndiff
-box 8.985um 13.280um 9.250um 13.700um
+box 11.985um 13.075um 12.250um 13.495um
 paint mvndiff
-box 9.550um 13.280um 9.815um 13.700um
+box 12.550um 13.075um 12.815um 13.495um
 paint mvndiff
-box 10.315um 13.280um 10.580um 13.700um
+box 13.315um 13.075um 13.580um 13.495um
 paint mvndiff
-box 10.880um 13.280um 11.145um 13.700um
+box 13.880um 13.075um 14.145um 13.495um
 paint mvndiff
-box 11.645um 13.280um 11.910um 13.700um
+box 14.645um 13.075um 14.910um 13.495um
 paint mvndiff
-box 12.210um 13.280um 12.475um 13.700um
+box 15.210um 13.075um 15.475um 13.495um
 paint mvndiff
-box 12.975um 13.280um 13.240um 13.700um
+box 15.975um 13.075um 16.240um 13.495um
 paint mvndiff
-box 13.540um 13.280um 13.805um 13.700um
+box 16.540um 13.075um 16.805um 13.495um
 paint mvndiff
-box 14.305um 13.280um 14.570um 13.700um
+box 17.305um 13.075um 17.570um 13.495um
 paint mvndiff
-box 14.870um 13.280um 15.135um 13.700um
+box 17.870um 13.075um 18.135um 13.495um
 paint mvndiff
-box 15.635um 13.280um 15.900um 13.700um
+box 18.635um 13.075um 18.900um 13.495um
 paint mvndiff
-box 23.430um 13.280um 23.695um 13.700um
+box 29.430um 13.075um 29.695um 13.495um
 paint mvndiff
-box 24.195um 13.280um 24.460um 13.700um
+box 30.195um 13.075um 30.460um 13.495um
 paint mvndiff
-box 24.760um 13.280um 25.025um 13.700um
+box 30.760um 13.075um 31.025um 13.495um
 paint mvndiff
-box 25.525um 13.280um 25.790um 13.700um
+box 31.525um 13.075um 31.790um 13.495um
 paint mvndiff
-box 16.965um 13.280um 17.230um 13.700um
+box 19.965um 13.075um 20.230um 13.495um
 paint mvndiff
-box 16.200um 13.280um 16.465um 13.700um
+box 19.200um 13.075um 19.465um 13.495um
 paint mvndiff
-box 6.890um 13.280um 7.155um 13.700um
+box 9.890um 13.075um 10.155um 13.495um
 paint mvndiff
-box 7.655um 13.280um 7.920um 13.700um
+box 10.655um 13.075um 10.920um 13.495um
 paint mvndiff
-box 4.510um 25.420um 4.775um 25.840um
+box 7.510um 25.215um 7.775um 25.635um
 paint mvpdiff
-box 3.745um 25.420um 4.010um 25.840um
+box 6.745um 25.215um 7.010um 25.635um
 paint mvpdiff
-box 19.345um 25.420um 19.610um 25.840um
+box 22.345um 25.215um 22.610um 25.635um
 paint mvpdiff
-box 20.110um 25.420um 20.375um 25.840um
+box 23.110um 25.215um 23.375um 25.635um
 paint mvpdiff
-box 6.340um 25.420um 6.605um 25.840um
+box 9.340um 25.215um 9.605um 25.635um
 paint mvpdiff
-box 5.575um 25.420um 5.840um 25.840um
+box 8.575um 25.215um 8.840um 25.635um
 paint mvpdiff
-box 17.515um 25.420um 17.780um 25.840um
+box 20.515um 25.215um 20.780um 25.635um
 paint mvpdiff
-box 18.280um 25.420um 18.545um 25.840um
+box 21.280um 25.215um 21.545um 25.635um
 paint mvpdiff
-box 10.190um 25.420um 10.455um 26.260um
+box 13.190um 25.215um 13.455um 26.055um
 paint mvpdiff
-box 8.925um 25.420um 9.190um 26.260um
+box 11.925um 25.215um 12.190um 26.055um
 paint mvpdiff
-box 13.665um 25.420um 13.930um 26.260um
+box 16.665um 25.215um 16.930um 26.055um
 paint mvpdiff
-box 14.930um 25.420um 15.195um 26.260um
+box 17.930um 25.215um 18.195um 26.055um
 paint mvpdiff
-box 11.295um 25.420um 11.560um 25.840um
+box 14.295um 25.215um 14.560um 25.635um
 paint mvpdiff
-box 12.560um 25.420um 12.825um 25.840um
+box 15.560um 25.215um 15.825um 25.635um
 paint mvpdiff
-box 23.430um 25.420um 23.695um 26.260um
+box 29.430um 25.215um 29.695um 26.055um
 paint mvpdiff
-box 24.195um 25.420um 24.460um 26.260um
+box 30.195um 25.215um 30.460um 26.055um
 paint mvpdiff
-box 24.760um 25.420um 25.025um 26.260um
+box 30.760um 25.215um 31.025um 26.055um
 paint mvpdiff
-box 25.525um 25.420um 25.790um 26.260um
+box 31.525um 25.215um 31.790um 26.055um
 paint mvpdiff
-box 16.185um 25.420um 16.450um 26.260um
+box 19.185um 25.215um 19.450um 26.055um
 paint mvpdiff
-box 16.950um 25.420um 17.215um 26.260um
+box 19.950um 25.215um 20.215um 26.055um
 paint mvpdiff
-box 7.670um 25.420um 7.935um 26.260um
+box 10.670um 25.215um 10.935um 26.055um
 paint mvpdiff
-box 6.905um 25.420um 7.170um 26.260um
+box 9.905um 25.215um 10.170um 26.055um
 paint mvpdiff
-box 0.500um 0.500um 27.780um 0.790um
+box 0.500um 0.500um 33.780um 0.790um
 paint mvpsd
-box 0.500um 23.325um 27.780um 23.615um
+box 0.500um 23.120um 33.780um 23.410um
 paint mvpsd
-box 0.500um 0.790um 0.790um 23.325um
+box 0.500um 0.790um 0.790um 23.120um
 paint mvpsd
-box 27.490um 0.790um 27.780um 23.325um
+box 33.490um 0.790um 33.780um 23.120um
 paint mvpsd
-box 3.185um 24.375um 26.350um 24.665um
+box 6.185um 24.170um 32.350um 24.460um
 paint mvnsd
-box 3.185um 27.170um 26.350um 27.460um
+box 6.185um 26.965um 32.350um 27.255um
 paint mvnsd
-box 3.185um 24.665um 3.475um 27.170um
+box 6.185um 24.460um 6.475um 26.965um
 paint mvnsd
-box 26.060um 24.665um 26.350um 27.170um
+box 32.060um 24.460um 32.350um 26.965um
 paint mvnsd
-box 6.985um 5.635um 7.985um 8.820um
+box 6.985um 5.635um 8.985um 8.615um
 paint mvnfet
-box 8.815um 5.635um 9.815um 8.820um
+box 9.815um 5.635um 11.815um 8.615um
 paint mvnfet
-box 10.645um 5.635um 11.645um 8.820um
+box 12.645um 5.635um 14.645um 8.615um
 paint mvnfet
-box 12.475um 5.635um 13.475um 8.820um
+box 15.475um 5.635um 17.475um 8.615um
 paint mvnfet
-box 14.305um 5.635um 15.305um 8.820um
+box 18.305um 5.635um 20.305um 8.615um
 paint mvnfet
-box 16.135um 5.635um 17.135um 8.820um
+box 21.135um 5.635um 23.135um 8.615um
 paint mvnfet
 box 2.155um 5.635um 6.155um 6.055um
 paint mvnfet
-box 17.965um 5.635um 21.965um 6.055um
+box 23.965um 5.635um 27.965um 6.055um
 paint mvnfet
-box 3.995um 13.280um 4.495um 13.700um
+box 6.995um 13.075um 7.495um 13.495um
 paint mvnfet
-box 19.625um 13.280um 20.125um 13.700um
+box 22.625um 13.075um 23.125um 13.495um
 paint mvnfet
-box 5.325um 13.280um 6.325um 14.280um
+box 8.325um 13.075um 9.325um 14.075um
 paint mvnfet
-box 17.795um 13.280um 18.795um 14.280um
+box 20.795um 13.075um 21.795um 14.075um
 paint mvnfet
-box 8.485um 13.280um 8.985um 13.700um
+box 11.485um 13.075um 11.985um 13.495um
 paint mvnfet
-box 9.815um 13.280um 10.315um 13.700um
+box 12.815um 13.075um 13.315um 13.495um
 paint mvnfet
-box 11.145um 13.280um 11.645um 13.700um
+box 14.145um 13.075um 14.645um 13.495um
 paint mvnfet
-box 12.475um 13.280um 12.975um 13.700um
+box 15.475um 13.075um 15.975um 13.495um
 paint mvnfet
-box 13.805um 13.280um 14.305um 13.700um
+box 16.805um 13.075um 17.305um 13.495um
 paint mvnfet
-box 15.135um 13.280um 15.635um 13.700um
+box 18.135um 13.075um 18.635um 13.495um
 paint mvnfet
-box 23.695um 13.280um 24.195um 13.700um
+box 29.695um 13.075um 30.195um 13.495um
 paint mvnfet
-box 25.025um 13.280um 25.525um 13.700um
+box 31.025um 13.075um 31.525um 13.495um
 paint mvnfet
-box 16.465um 13.280um 16.965um 13.700um
+box 19.465um 13.075um 19.965um 13.495um
 paint mvnfet
-box 7.155um 13.280um 7.655um 13.700um
+box 10.155um 13.075um 10.655um 13.495um
 paint mvnfet
-box 4.010um 25.420um 4.510um 25.840um
+box 7.010um 25.215um 7.510um 25.635um
 paint mvpfet
-box 19.610um 25.420um 20.110um 25.840um
+box 22.610um 25.215um 23.110um 25.635um
 paint mvpfet
-box 5.840um 25.420um 6.340um 25.840um
+box 8.840um 25.215um 9.340um 25.635um
 paint mvpfet
-box 17.780um 25.420um 18.280um 25.840um
+box 20.780um 25.215um 21.280um 25.635um
 paint mvpfet
-box 9.190um 25.420um 10.190um 26.260um
+box 12.190um 25.215um 13.190um 26.055um
 paint mvpfet
-box 13.930um 25.420um 14.930um 26.260um
+box 16.930um 25.215um 17.930um 26.055um
 paint mvpfet
-box 11.560um 25.420um 12.560um 25.840um
+box 14.560um 25.215um 15.560um 25.635um
 paint mvpfet
-box 23.695um 25.420um 24.195um 26.260um
+box 29.695um 25.215um 30.195um 26.055um
 paint mvpfet
-box 25.025um 25.420um 25.525um 26.260um
+box 31.025um 25.215um 31.525um 26.055um
 paint mvpfet
-box 16.450um 25.420um 16.950um 26.260um
+box 19.450um 25.215um 19.950um 26.055um
 paint mvpfet
-box 7.170um 25.420um 7.670um 26.260um
+box 10.170um 25.215um 10.670um 26.055um
 paint mvpfet
-box 6.985um 8.820um 7.985um 8.950um
+box 6.985um 8.615um 8.985um 8.745um
 paint poly
-box 6.985um 5.225um 7.985um 5.635um
+box 6.985um 5.225um 8.985um 5.635um
 paint poly
-box 8.815um 8.820um 9.815um 8.950um
+box 9.815um 8.615um 11.815um 8.745um
 paint poly
-box 8.815um 5.225um 9.815um 5.635um
+box 9.815um 5.225um 11.815um 5.635um
 paint poly
-box 10.645um 8.820um 11.645um 8.950um
+box 12.645um 8.615um 14.645um 8.745um
 paint poly
-box 10.645um 5.225um 11.645um 5.635um
+box 12.645um 5.225um 14.645um 5.635um
 paint poly
-box 12.475um 8.820um 13.475um 8.950um
+box 15.475um 8.615um 17.475um 8.745um
 paint poly
-box 12.475um 5.225um 13.475um 5.635um
+box 15.475um 5.225um 17.475um 5.635um
 paint poly
-box 14.305um 8.820um 15.305um 8.950um
+box 18.305um 8.615um 20.305um 8.745um
 paint poly
-box 14.305um 5.225um 15.305um 5.635um
+box 18.305um 5.225um 20.305um 5.635um
 paint poly
-box 16.135um 8.820um 17.135um 8.950um
+box 21.135um 8.615um 23.135um 8.745um
 paint poly
-box 16.135um 5.225um 17.135um 5.635um
+box 21.135um 5.225um 23.135um 5.635um
 paint poly
 box 2.155um 6.055um 6.155um 6.185um
 paint poly
 box 2.155um 5.225um 6.155um 5.635um
 paint poly
-box 17.965um 6.055um 21.965um 6.185um
+box 23.965um 6.055um 27.965um 6.185um
 paint poly
-box 17.965um 5.225um 21.965um 5.635um
+box 23.965um 5.225um 27.965um 5.635um
 paint poly
-box 3.995um 13.150um 4.495um 13.280um
+box 6.995um 12.945um 7.495um 13.075um
 paint poly
-box 3.995um 13.700um 4.495um 14.110um
+box 6.995um 13.495um 7.495um 13.905um
 paint poly
-box 19.625um 13.150um 20.125um 13.280um
+box 22.625um 12.945um 23.125um 13.075um
 paint poly
-box 19.625um 13.700um 20.125um 14.110um
+box 22.625um 13.495um 23.125um 13.905um
 paint poly
-box 4.010um 25.840um 4.510um 25.970um
+box 7.010um 25.635um 7.510um 25.765um
 paint poly
-box 4.010um 24.965um 4.510um 25.420um
+box 7.010um 24.760um 7.510um 25.215um
 paint poly
-box 19.610um 25.840um 20.110um 25.970um
+box 22.610um 25.635um 23.110um 25.765um
 paint poly
-box 19.610um 24.965um 20.110um 25.420um
+box 22.610um 24.760um 23.110um 25.215um
 paint poly
-box 5.840um 25.840um 6.340um 25.970um
+box 8.840um 25.635um 9.340um 25.765um
 paint poly
-box 5.840um 24.965um 6.340um 25.420um
+box 8.840um 24.760um 9.340um 25.215um
 paint poly
-box 17.780um 25.840um 18.280um 25.970um
+box 20.780um 25.635um 21.280um 25.765um
 paint poly
-box 17.780um 24.965um 18.280um 25.420um
+box 20.780um 24.760um 21.280um 25.215um
 paint poly
-box 5.325um 13.150um 6.325um 13.280um
+box 8.325um 12.945um 9.325um 13.075um
 paint poly
-box 5.325um 14.280um 6.325um 14.690um
+box 8.325um 14.075um 9.325um 14.485um
 paint poly
-box 17.795um 13.150um 18.795um 13.280um
+box 20.795um 12.945um 21.795um 13.075um
 paint poly
-box 17.795um 14.280um 18.795um 14.690um
+box 20.795um 14.075um 21.795um 14.485um
 paint poly
-box 8.485um 13.150um 8.985um 13.280um
+box 11.485um 12.945um 11.985um 13.075um
 paint poly
-box 8.485um 13.700um 8.985um 14.110um
+box 11.485um 13.495um 11.985um 13.905um
 paint poly
-box 9.815um 13.150um 10.315um 13.280um
+box 12.815um 12.945um 13.315um 13.075um
 paint poly
-box 9.815um 13.700um 10.315um 14.110um
+box 12.815um 13.495um 13.315um 13.905um
 paint poly
-box 11.145um 13.150um 11.645um 13.280um
+box 14.145um 12.945um 14.645um 13.075um
 paint poly
-box 11.145um 13.700um 11.645um 14.110um
+box 14.145um 13.495um 14.645um 13.905um
 paint poly
-box 12.475um 13.150um 12.975um 13.280um
+box 15.475um 12.945um 15.975um 13.075um
 paint poly
-box 12.475um 13.700um 12.975um 14.110um
+box 15.475um 13.495um 15.975um 13.905um
 paint poly
-box 13.805um 13.150um 14.305um 13.280um
+box 16.805um 12.945um 17.305um 13.075um
 paint poly
-box 13.805um 13.700um 14.305um 14.110um
+box 16.805um 13.495um 17.305um 13.905um
 paint poly
-box 15.135um 13.150um 15.635um 13.280um
+box 18.135um 12.945um 18.635um 13.075um
 paint poly
-box 15.135um 13.700um 15.635um 14.110um
+box 18.135um 13.495um 18.635um 13.905um
 paint poly
-box 9.190um 26.260um 10.190um 26.390um
+box 12.190um 26.055um 13.190um 26.185um
 paint poly
-box 9.190um 24.965um 10.190um 25.420um
+box 12.190um 24.760um 13.190um 25.215um
 paint poly
-box 13.930um 26.260um 14.930um 26.390um
+box 16.930um 26.055um 17.930um 26.185um
 paint poly
-box 13.930um 24.965um 14.930um 25.420um
+box 16.930um 24.760um 17.930um 25.215um
 paint poly
-box 11.560um 25.840um 12.560um 25.970um
+box 14.560um 25.635um 15.560um 25.765um
 paint poly
-box 11.560um 24.965um 12.560um 25.420um
+box 14.560um 24.760um 15.560um 25.215um
 paint poly
-box 23.695um 13.150um 24.195um 13.280um
+box 29.695um 12.945um 30.195um 13.075um
 paint poly
-box 23.695um 13.700um 24.195um 14.110um
+box 29.695um 13.495um 30.195um 13.905um
 paint poly
-box 23.695um 26.260um 24.195um 26.390um
+box 29.695um 26.055um 30.195um 26.185um
 paint poly
-box 23.695um 24.965um 24.195um 25.420um
+box 29.695um 24.760um 30.195um 25.215um
 paint poly
-box 25.025um 13.150um 25.525um 13.280um
+box 31.025um 12.945um 31.525um 13.075um
 paint poly
-box 25.025um 13.700um 25.525um 14.110um
+box 31.025um 13.495um 31.525um 13.905um
 paint poly
-box 25.025um 26.260um 25.525um 26.390um
+box 31.025um 26.055um 31.525um 26.185um
 paint poly
-box 25.025um 24.965um 25.525um 25.420um
+box 31.025um 24.760um 31.525um 25.215um
 paint poly
-box 16.465um 13.150um 16.965um 13.280um
+box 19.465um 12.945um 19.965um 13.075um
 paint poly
-box 16.465um 13.700um 16.965um 14.110um
+box 19.465um 13.495um 19.965um 13.905um
 paint poly
-box 16.450um 26.260um 16.950um 26.390um
+box 19.450um 26.055um 19.950um 26.185um
 paint poly
-box 16.450um 24.965um 16.950um 25.420um
+box 19.450um 24.760um 19.950um 25.215um
 paint poly
-box 7.155um 13.150um 7.655um 13.280um
+box 10.155um 12.945um 10.655um 13.075um
 paint poly
-box 7.155um 13.700um 7.655um 14.110um
+box 10.155um 13.495um 10.655um 13.905um
 paint poly
-box 7.170um 26.260um 7.670um 26.390um
+box 10.170um 26.055um 10.670um 26.185um
 paint poly
-box 7.170um 24.965um 7.670um 25.420um
+box 10.170um 24.760um 10.670um 25.215um
 paint poly
-box 6.760um 5.620um 6.930um 8.830um
+box 6.760um 5.635um 6.930um 8.615um
 paint li
-box 8.040um 5.620um 8.210um 8.830um
+box 9.040um 5.635um 9.210um 8.615um
 paint li
-box 7.400um 5.195um 7.570um 5.525um
+box 7.900um 5.195um 8.070um 5.525um
 paint li
-box 8.590um 5.620um 8.760um 8.830um
+box 9.590um 5.635um 9.760um 8.615um
 paint li
-box 9.870um 5.620um 10.040um 8.830um
+box 11.870um 5.635um 12.040um 8.615um
 paint li
-box 9.230um 5.195um 9.400um 5.525um
+box 10.730um 5.195um 10.900um 5.525um
 paint li
-box 10.420um 5.620um 10.590um 8.830um
+box 12.420um 5.635um 12.590um 8.615um
 paint li
-box 11.700um 5.620um 11.870um 8.830um
+box 14.700um 5.635um 14.870um 8.615um
 paint li
-box 11.060um 5.195um 11.230um 5.525um
+box 13.560um 5.195um 13.730um 5.525um
 paint li
-box 12.250um 5.620um 12.420um 8.830um
+box 15.250um 5.635um 15.420um 8.615um
 paint li
-box 13.530um 5.620um 13.700um 8.830um
+box 17.530um 5.635um 17.700um 8.615um
 paint li
-box 12.890um 5.195um 13.060um 5.525um
+box 16.390um 5.195um 16.560um 5.525um
 paint li
-box 14.080um 5.620um 14.250um 8.830um
+box 18.080um 5.635um 18.250um 8.615um
 paint li
-box 15.360um 5.620um 15.530um 8.830um
+box 20.360um 5.635um 20.530um 8.615um
 paint li
-box 14.720um 5.195um 14.890um 5.525um
+box 19.220um 5.195um 19.390um 5.525um
 paint li
-box 15.910um 5.620um 16.080um 8.830um
+box 20.910um 5.635um 21.080um 8.615um
 paint li
-box 17.190um 5.620um 17.360um 8.830um
+box 23.190um 5.635um 23.360um 8.615um
 paint li
-box 16.550um 5.195um 16.720um 5.525um
+box 22.050um 5.195um 22.220um 5.525um
 paint li
 box 1.930um 5.635um 2.100um 6.055um
 paint li
@@ -415,213 +415,213 @@ box 6.210um 5.635um 6.380um 6.055um
 paint li
 box 4.070um 5.195um 4.240um 5.525um
 paint li
-box 22.020um 5.635um 22.190um 6.055um
+box 28.020um 5.635um 28.190um 6.055um
 paint li
-box 17.740um 5.635um 17.910um 6.055um
+box 23.740um 5.635um 23.910um 6.055um
 paint li
-box 19.880um 5.195um 20.050um 5.525um
+box 25.880um 5.195um 26.050um 5.525um
 paint li
-box 3.770um 13.280um 3.940um 13.700um
+box 6.770um 13.075um 6.940um 13.495um
 paint li
-box 4.550um 13.280um 4.720um 13.700um
+box 7.550um 13.075um 7.720um 13.495um
 paint li
-box 4.160um 13.810um 4.330um 14.140um
+box 7.160um 13.605um 7.330um 13.935um
 paint li
-box 20.180um 13.280um 20.350um 13.700um
+box 23.180um 13.075um 23.350um 13.495um
 paint li
-box 19.400um 13.280um 19.570um 13.700um
+box 22.400um 13.075um 22.570um 13.495um
 paint li
-box 19.790um 13.810um 19.960um 14.140um
+box 22.790um 13.605um 22.960um 13.935um
 paint li
-box 4.565um 25.420um 4.735um 25.840um
+box 7.565um 25.215um 7.735um 25.635um
 paint li
-box 3.785um 25.420um 3.955um 25.840um
+box 6.785um 25.215um 6.955um 25.635um
 paint li
-box 4.175um 24.935um 4.345um 25.265um
+box 7.175um 24.730um 7.345um 25.060um
 paint li
-box 19.385um 25.420um 19.555um 25.840um
+box 22.385um 25.215um 22.555um 25.635um
 paint li
-box 20.165um 25.420um 20.335um 25.840um
+box 23.165um 25.215um 23.335um 25.635um
 paint li
-box 19.775um 24.935um 19.945um 25.265um
+box 22.775um 24.730um 22.945um 25.060um
 paint li
-box 6.395um 25.420um 6.565um 25.840um
+box 9.395um 25.215um 9.565um 25.635um
 paint li
-box 5.615um 25.420um 5.785um 25.840um
+box 8.615um 25.215um 8.785um 25.635um
 paint li
-box 6.005um 24.935um 6.175um 25.265um
+box 9.005um 24.730um 9.175um 25.060um
 paint li
-box 17.555um 25.420um 17.725um 25.840um
+box 20.555um 25.215um 20.725um 25.635um
 paint li
-box 18.335um 25.420um 18.505um 25.840um
+box 21.335um 25.215um 21.505um 25.635um
 paint li
-box 17.945um 24.935um 18.115um 25.265um
+box 20.945um 24.730um 21.115um 25.060um
 paint li
-box 5.100um 13.280um 5.270um 14.280um
+box 8.100um 13.075um 8.270um 14.075um
 paint li
-box 6.380um 13.280um 6.550um 14.280um
+box 9.380um 13.075um 9.550um 14.075um
 paint li
-box 5.740um 14.390um 5.910um 14.720um
+box 8.740um 14.185um 8.910um 14.515um
 paint li
-box 18.850um 13.280um 19.020um 14.280um
+box 21.850um 13.075um 22.020um 14.075um
 paint li
-box 17.570um 13.280um 17.740um 14.280um
+box 20.570um 13.075um 20.740um 14.075um
 paint li
-box 18.210um 14.390um 18.380um 14.720um
+box 21.210um 14.185um 21.380um 14.515um
 paint li
-box 8.260um 13.280um 8.430um 13.700um
+box 11.260um 13.075um 11.430um 13.495um
 paint li
-box 9.040um 13.280um 9.210um 13.700um
+box 12.040um 13.075um 12.210um 13.495um
 paint li
-box 8.650um 13.810um 8.820um 14.140um
+box 11.650um 13.605um 11.820um 13.935um
 paint li
-box 9.590um 13.280um 9.760um 13.700um
+box 12.590um 13.075um 12.760um 13.495um
 paint li
-box 10.370um 13.280um 10.540um 13.700um
+box 13.370um 13.075um 13.540um 13.495um
 paint li
-box 9.980um 13.810um 10.150um 14.140um
+box 12.980um 13.605um 13.150um 13.935um
 paint li
-box 10.920um 13.280um 11.090um 13.700um
+box 13.920um 13.075um 14.090um 13.495um
 paint li
-box 11.700um 13.280um 11.870um 13.700um
+box 14.700um 13.075um 14.870um 13.495um
 paint li
-box 11.310um 13.810um 11.480um 14.140um
+box 14.310um 13.605um 14.480um 13.935um
 paint li
-box 12.250um 13.280um 12.420um 13.700um
+box 15.250um 13.075um 15.420um 13.495um
 paint li
-box 13.030um 13.280um 13.200um 13.700um
+box 16.030um 13.075um 16.200um 13.495um
 paint li
-box 12.640um 13.810um 12.810um 14.140um
+box 15.640um 13.605um 15.810um 13.935um
 paint li
-box 13.580um 13.280um 13.750um 13.700um
+box 16.580um 13.075um 16.750um 13.495um
 paint li
-box 14.360um 13.280um 14.530um 13.700um
+box 17.360um 13.075um 17.530um 13.495um
 paint li
-box 13.970um 13.810um 14.140um 14.140um
+box 16.970um 13.605um 17.140um 13.935um
 paint li
-box 14.910um 13.280um 15.080um 13.700um
+box 17.910um 13.075um 18.080um 13.495um
 paint li
-box 15.690um 13.280um 15.860um 13.700um
+box 18.690um 13.075um 18.860um 13.495um
 paint li
-box 15.300um 13.810um 15.470um 14.140um
+box 18.300um 13.605um 18.470um 13.935um
 paint li
-box 10.245um 25.420um 10.415um 26.260um
+box 13.245um 25.215um 13.415um 26.055um
 paint li
-box 8.965um 25.420um 9.135um 26.260um
+box 11.965um 25.215um 12.135um 26.055um
 paint li
-box 9.605um 24.935um 9.775um 25.265um
+box 12.605um 24.730um 12.775um 25.060um
 paint li
-box 13.705um 25.420um 13.875um 26.260um
+box 16.705um 25.215um 16.875um 26.055um
 paint li
-box 14.985um 25.420um 15.155um 26.260um
+box 17.985um 25.215um 18.155um 26.055um
 paint li
-box 14.345um 24.935um 14.515um 25.265um
+box 17.345um 24.730um 17.515um 25.060um
 paint li
-box 11.335um 25.420um 11.505um 25.840um
+box 14.335um 25.215um 14.505um 25.635um
 paint li
-box 12.615um 25.420um 12.785um 25.840um
+box 15.615um 25.215um 15.785um 25.635um
 paint li
-box 11.975um 24.935um 12.145um 25.265um
+box 14.975um 24.730um 15.145um 25.060um
 paint li
-box 23.470um 13.280um 23.640um 13.700um
+box 29.470um 13.075um 29.640um 13.495um
 paint li
-box 24.250um 13.280um 24.420um 13.700um
+box 30.250um 13.075um 30.420um 13.495um
 paint li
-box 23.860um 13.810um 24.030um 14.140um
+box 29.860um 13.605um 30.030um 13.935um
 paint li
-box 23.470um 25.420um 23.640um 26.260um
+box 29.470um 25.215um 29.640um 26.055um
 paint li
-box 24.250um 25.420um 24.420um 26.260um
+box 30.250um 25.215um 30.420um 26.055um
 paint li
-box 23.860um 24.935um 24.030um 25.265um
+box 29.860um 24.730um 30.030um 25.060um
 paint li
-box 24.800um 13.280um 24.970um 13.700um
+box 30.800um 13.075um 30.970um 13.495um
 paint li
-box 25.580um 13.280um 25.750um 13.700um
+box 31.580um 13.075um 31.750um 13.495um
 paint li
-box 25.190um 13.810um 25.360um 14.140um
+box 31.190um 13.605um 31.360um 13.935um
 paint li
-box 24.800um 25.420um 24.970um 26.260um
+box 30.800um 25.215um 30.970um 26.055um
 paint li
-box 25.580um 25.420um 25.750um 26.260um
+box 31.580um 25.215um 31.750um 26.055um
 paint li
-box 25.190um 24.935um 25.360um 25.265um
+box 31.190um 24.730um 31.360um 25.060um
 paint li
-box 17.020um 13.280um 17.190um 13.700um
+box 20.020um 13.075um 20.190um 13.495um
 paint li
-box 16.240um 13.280um 16.410um 13.700um
+box 19.240um 13.075um 19.410um 13.495um
 paint li
-box 16.630um 13.810um 16.800um 14.140um
+box 19.630um 13.605um 19.800um 13.935um
 paint li
-box 16.225um 25.420um 16.395um 26.260um
+box 19.225um 25.215um 19.395um 26.055um
 paint li
-box 17.005um 25.420um 17.175um 26.260um
+box 20.005um 25.215um 20.175um 26.055um
 paint li
-box 16.615um 24.935um 16.785um 25.265um
+box 19.615um 24.730um 19.785um 25.060um
 paint li
-box 6.930um 13.280um 7.100um 13.700um
+box 9.930um 13.075um 10.100um 13.495um
 paint li
-box 7.710um 13.280um 7.880um 13.700um
+box 10.710um 13.075um 10.880um 13.495um
 paint li
-box 7.320um 13.810um 7.490um 14.140um
+box 10.320um 13.605um 10.490um 13.935um
 paint li
-box 7.725um 25.420um 7.895um 26.260um
+box 10.725um 25.215um 10.895um 26.055um
 paint li
-box 6.945um 25.420um 7.115um 26.260um
+box 9.945um 25.215um 10.115um 26.055um
 paint li
-box 7.335um 24.935um 7.505um 25.265um
+box 10.335um 24.730um 10.505um 25.060um
 paint li
-box 0.560um 0.560um 27.720um 0.730um
+box 0.560um 0.560um 33.720um 0.730um
 paint li
-box 0.560um 23.385um 27.720um 23.555um
+box 0.560um 23.180um 33.720um 23.350um
 paint li
-box 0.560um 0.730um 0.730um 23.385um
+box 0.560um 0.730um 0.730um 23.180um
 paint li
-box 27.550um 0.730um 27.720um 23.385um
+box 33.550um 0.730um 33.720um 23.180um
 paint li
-box 3.245um 24.435um 26.290um 24.605um
+box 6.245um 24.230um 32.290um 24.400um
 paint li
-box 3.245um 27.230um 26.290um 27.400um
+box 6.245um 27.025um 32.290um 27.195um
 paint li
-box 3.245um 24.605um 3.415um 27.230um
+box 6.245um 24.400um 6.415um 27.025um
 paint li
-box 26.120um 24.605um 26.290um 27.230um
+box 32.120um 24.400um 32.290um 27.025um
 paint li
-box 6.730um 5.635um 6.960um 8.820um
+box 6.730um 5.635um 6.960um 8.615um
 paint m1
-box 8.010um 5.635um 8.240um 8.820um
+box 9.010um 5.635um 9.240um 8.615um
 paint m1
-box 7.325um 5.200um 7.645um 5.520um
+box 7.825um 5.200um 8.145um 5.520um
 paint m1
-box 8.560um 5.635um 8.790um 8.820um
+box 9.560um 5.635um 9.790um 8.615um
 paint m1
-box 9.840um 5.635um 10.070um 8.820um
+box 11.840um 5.635um 12.070um 8.615um
 paint m1
-box 9.155um 5.200um 9.475um 5.520um
+box 10.655um 5.200um 10.975um 5.520um
 paint m1
-box 10.390um 5.635um 10.620um 8.820um
+box 12.390um 5.635um 12.620um 8.615um
 paint m1
-box 11.670um 5.635um 11.900um 8.820um
+box 14.670um 5.635um 14.900um 8.615um
 paint m1
-box 10.985um 5.200um 11.305um 5.520um
+box 13.485um 5.200um 13.805um 5.520um
 paint m1
-box 12.220um 5.635um 12.450um 8.820um
+box 15.220um 5.635um 15.450um 8.615um
 paint m1
-box 13.500um 5.635um 13.730um 8.820um
+box 17.500um 5.635um 17.730um 8.615um
 paint m1
-box 12.815um 5.200um 13.135um 5.520um
+box 16.315um 5.200um 16.635um 5.520um
 paint m1
-box 14.050um 5.635um 14.280um 8.820um
+box 18.050um 5.635um 18.280um 8.615um
 paint m1
-box 15.330um 5.635um 15.560um 8.820um
+box 20.330um 5.635um 20.560um 8.615um
 paint m1
-box 14.645um 5.200um 14.965um 5.520um
+box 19.145um 5.200um 19.465um 5.520um
 paint m1
-box 15.880um 5.635um 16.110um 8.820um
+box 20.880um 5.635um 21.110um 8.615um
 paint m1
-box 17.160um 5.635um 17.390um 8.820um
+box 23.160um 5.635um 23.390um 8.615um
 paint m1
-box 16.475um 5.200um 16.795um 5.520um
+box 21.975um 5.200um 22.295um 5.520um
 paint m1
 box 1.900um 5.635um 2.130um 6.055um
 paint m1
@@ -629,307 +629,307 @@ box 6.180um 5.635um 6.410um 6.055um
 paint m1
 box 3.995um 5.200um 4.315um 5.520um
 paint m1
-box 21.990um 5.635um 22.220um 6.055um
+box 27.990um 5.635um 28.220um 6.055um
 paint m1
-box 17.710um 5.635um 17.940um 6.055um
+box 23.710um 5.635um 23.940um 6.055um
 paint m1
-box 19.805um 5.200um 20.125um 5.520um
+box 25.805um 5.200um 26.125um 5.520um
 paint m1
-box 3.740um 13.280um 3.970um 13.700um
+box 6.740um 13.075um 6.970um 13.495um
 paint m1
-box 4.520um 13.280um 4.750um 13.700um
+box 7.520um 13.075um 7.750um 13.495um
 paint m1
-box 4.085um 13.815um 4.405um 14.135um
+box 7.085um 13.610um 7.405um 13.930um
 paint m1
-box 20.150um 13.280um 20.380um 13.700um
+box 23.150um 13.075um 23.380um 13.495um
 paint m1
-box 19.370um 13.280um 19.600um 13.700um
+box 22.370um 13.075um 22.600um 13.495um
 paint m1
-box 19.715um 13.815um 20.035um 14.135um
+box 22.715um 13.610um 23.035um 13.930um
 paint m1
-box 4.535um 25.420um 4.765um 25.840um
+box 7.535um 25.215um 7.765um 25.635um
 paint m1
-box 3.755um 25.420um 3.985um 25.840um
+box 6.755um 25.215um 6.985um 25.635um
 paint m1
-box 4.100um 24.940um 4.420um 25.260um
+box 7.100um 24.735um 7.420um 25.055um
 paint m1
-box 19.355um 25.420um 19.585um 25.840um
+box 22.355um 25.215um 22.585um 25.635um
 paint m1
-box 20.135um 25.420um 20.365um 25.840um
+box 23.135um 25.215um 23.365um 25.635um
 paint m1
-box 19.700um 24.940um 20.020um 25.260um
+box 22.700um 24.735um 23.020um 25.055um
 paint m1
-box 6.365um 25.420um 6.595um 25.840um
+box 9.365um 25.215um 9.595um 25.635um
 paint m1
-box 5.585um 25.420um 5.815um 25.840um
+box 8.585um 25.215um 8.815um 25.635um
 paint m1
-box 5.930um 24.940um 6.250um 25.260um
+box 8.930um 24.735um 9.250um 25.055um
 paint m1
-box 17.525um 25.420um 17.755um 25.840um
+box 20.525um 25.215um 20.755um 25.635um
 paint m1
-box 18.305um 25.420um 18.535um 25.840um
+box 21.305um 25.215um 21.535um 25.635um
 paint m1
-box 17.870um 24.940um 18.190um 25.260um
+box 20.870um 24.735um 21.190um 25.055um
 paint m1
-box 5.070um 13.280um 5.300um 14.280um
+box 8.070um 13.075um 8.300um 14.075um
 paint m1
-box 6.350um 13.280um 6.580um 14.280um
+box 9.350um 13.075um 9.580um 14.075um
 paint m1
-box 5.665um 14.395um 5.985um 14.715um
+box 8.665um 14.190um 8.985um 14.510um
 paint m1
-box 18.820um 13.280um 19.050um 14.280um
+box 21.820um 13.075um 22.050um 14.075um
 paint m1
-box 17.540um 13.280um 17.770um 14.280um
+box 20.540um 13.075um 20.770um 14.075um
 paint m1
-box 18.135um 14.395um 18.455um 14.715um
+box 21.135um 14.190um 21.455um 14.510um
 paint m1
-box 8.230um 13.280um 8.460um 13.700um
+box 11.230um 13.075um 11.460um 13.495um
 paint m1
-box 9.010um 13.280um 9.240um 13.700um
+box 12.010um 13.075um 12.240um 13.495um
 paint m1
-box 8.575um 13.815um 8.895um 14.135um
+box 11.575um 13.610um 11.895um 13.930um
 paint m1
-box 9.560um 13.280um 9.790um 13.700um
+box 12.560um 13.075um 12.790um 13.495um
 paint m1
-box 10.340um 13.280um 10.570um 13.700um
+box 13.340um 13.075um 13.570um 13.495um
 paint m1
-box 9.905um 13.815um 10.225um 14.135um
+box 12.905um 13.610um 13.225um 13.930um
 paint m1
-box 10.890um 13.280um 11.120um 13.700um
+box 13.890um 13.075um 14.120um 13.495um
 paint m1
-box 11.670um 13.280um 11.900um 13.700um
+box 14.670um 13.075um 14.900um 13.495um
 paint m1
-box 11.235um 13.815um 11.555um 14.135um
+box 14.235um 13.610um 14.555um 13.930um
 paint m1
-box 12.220um 13.280um 12.450um 13.700um
+box 15.220um 13.075um 15.450um 13.495um
 paint m1
-box 13.000um 13.280um 13.230um 13.700um
+box 16.000um 13.075um 16.230um 13.495um
 paint m1
-box 12.565um 13.815um 12.885um 14.135um
+box 15.565um 13.610um 15.885um 13.930um
 paint m1
-box 13.550um 13.280um 13.780um 13.700um
+box 16.550um 13.075um 16.780um 13.495um
 paint m1
-box 14.330um 13.280um 14.560um 13.700um
+box 17.330um 13.075um 17.560um 13.495um
 paint m1
-box 13.895um 13.815um 14.215um 14.135um
+box 16.895um 13.610um 17.215um 13.930um
 paint m1
-box 14.880um 13.280um 15.110um 13.700um
+box 17.880um 13.075um 18.110um 13.495um
 paint m1
-box 15.660um 13.280um 15.890um 13.700um
+box 18.660um 13.075um 18.890um 13.495um
 paint m1
-box 15.225um 13.815um 15.545um 14.135um
+box 18.225um 13.610um 18.545um 13.930um
 paint m1
-box 10.215um 25.420um 10.445um 26.260um
+box 13.215um 25.215um 13.445um 26.055um
 paint m1
-box 8.935um 25.420um 9.165um 26.260um
+box 11.935um 25.215um 12.165um 26.055um
 paint m1
-box 9.530um 24.940um 9.850um 25.260um
+box 12.530um 24.735um 12.850um 25.055um
 paint m1
-box 13.675um 25.420um 13.905um 26.260um
+box 16.675um 25.215um 16.905um 26.055um
 paint m1
-box 14.955um 25.420um 15.185um 26.260um
+box 17.955um 25.215um 18.185um 26.055um
 paint m1
-box 14.270um 24.940um 14.590um 25.260um
+box 17.270um 24.735um 17.590um 25.055um
 paint m1
-box 11.305um 25.420um 11.535um 25.840um
+box 14.305um 25.215um 14.535um 25.635um
 paint m1
-box 12.585um 25.420um 12.815um 25.840um
+box 15.585um 25.215um 15.815um 25.635um
 paint m1
-box 11.900um 24.940um 12.220um 25.260um
+box 14.900um 24.735um 15.220um 25.055um
 paint m1
-box 23.440um 13.280um 23.670um 13.700um
+box 29.440um 13.075um 29.670um 13.495um
 paint m1
-box 24.220um 13.280um 24.450um 13.700um
+box 30.220um 13.075um 30.450um 13.495um
 paint m1
-box 23.785um 13.815um 24.105um 14.135um
+box 29.785um 13.610um 30.105um 13.930um
 paint m1
-box 23.440um 25.420um 23.670um 26.260um
+box 29.440um 25.215um 29.670um 26.055um
 paint m1
-box 24.220um 25.420um 24.450um 26.260um
+box 30.220um 25.215um 30.450um 26.055um
 paint m1
-box 23.785um 24.940um 24.105um 25.260um
+box 29.785um 24.735um 30.105um 25.055um
 paint m1
-box 24.770um 13.280um 25.000um 13.700um
+box 30.770um 13.075um 31.000um 13.495um
 paint m1
-box 25.550um 13.280um 25.780um 13.700um
+box 31.550um 13.075um 31.780um 13.495um
 paint m1
-box 25.115um 13.815um 25.435um 14.135um
+box 31.115um 13.610um 31.435um 13.930um
 paint m1
-box 24.770um 25.420um 25.000um 26.260um
+box 30.770um 25.215um 31.000um 26.055um
 paint m1
-box 25.550um 25.420um 25.780um 26.260um
+box 31.550um 25.215um 31.780um 26.055um
 paint m1
-box 25.115um 24.940um 25.435um 25.260um
+box 31.115um 24.735um 31.435um 25.055um
 paint m1
-box 16.990um 13.280um 17.220um 13.700um
+box 19.990um 13.075um 20.220um 13.495um
 paint m1
-box 16.210um 13.280um 16.440um 13.700um
+box 19.210um 13.075um 19.440um 13.495um
 paint m1
-box 16.555um 13.815um 16.875um 14.135um
+box 19.555um 13.610um 19.875um 13.930um
 paint m1
-box 16.195um 25.420um 16.425um 26.260um
+box 19.195um 25.215um 19.425um 26.055um
 paint m1
-box 16.975um 25.420um 17.205um 26.260um
+box 19.975um 25.215um 20.205um 26.055um
 paint m1
-box 16.540um 24.940um 16.860um 25.260um
+box 19.540um 24.735um 19.860um 25.055um
 paint m1
-box 6.900um 13.280um 7.130um 13.700um
+box 9.900um 13.075um 10.130um 13.495um
 paint m1
-box 7.680um 13.280um 7.910um 13.700um
+box 10.680um 13.075um 10.910um 13.495um
 paint m1
-box 7.245um 13.815um 7.565um 14.135um
+box 10.245um 13.610um 10.565um 13.930um
 paint m1
-box 7.695um 25.420um 7.925um 26.260um
+box 10.695um 25.215um 10.925um 26.055um
 paint m1
-box 6.915um 25.420um 7.145um 26.260um
+box 9.915um 25.215um 10.145um 26.055um
 paint m1
-box 7.260um 24.940um 7.580um 25.260um
+box 10.260um 24.735um 10.580um 25.055um
 paint m1
-box 0.500um 0.500um 27.780um 0.790um
+box 0.500um 0.500um 33.780um 0.790um
 paint m1
-box 0.500um 23.325um 27.780um 23.615um
+box 0.500um 23.120um 33.780um 23.410um
 paint m1
-box 0.500um 0.790um 0.790um 23.325um
+box 0.500um 0.790um 0.790um 23.120um
 paint m1
-box 27.490um 0.790um 27.780um 23.325um
+box 33.490um 0.790um 33.780um 23.120um
 paint m1
-box 3.185um 24.375um 26.350um 24.665um
+box 6.185um 24.170um 32.350um 24.460um
 paint m1
-box 3.185um 27.170um 26.350um 27.460um
+box 6.185um 26.965um 32.350um 27.255um
 paint m1
-box 3.185um 24.665um 3.475um 27.170um
+box 6.185um 24.460um 6.475um 26.965um
 paint m1
-box 26.060um 24.665um 26.350um 27.170um
+box 32.060um 24.460um 32.350um 26.965um
 paint m1
-box 0.500um 1.885um 27.780um 2.205um
+box 0.500um 1.885um 33.780um 2.205um
 paint m1
-box 0.500um 3.285um 27.780um 3.605um
+box 0.500um 3.285um 33.780um 3.605um
 paint m1
-box 0.500um 4.685um 27.780um 5.005um
+box 0.500um 4.685um 33.780um 5.005um
 paint m1
-box 0.500um 9.840um 27.780um 10.160um
+box 0.500um 9.635um 33.780um 9.955um
 paint m1
-box 0.500um 11.240um 27.780um 11.560um
+box 0.500um 11.035um 33.780um 11.355um
 paint m1
-box 0.500um 12.640um 27.780um 12.960um
+box 0.500um 12.435um 33.780um 12.755um
 paint m1
-box 0.500um 15.610um 27.780um 15.930um
+box 0.500um 15.405um 33.780um 15.725um
 paint m1
-box 0.500um 17.010um 27.780um 17.330um
+box 0.500um 16.805um 33.780um 17.125um
 paint m1
-box 0.500um 18.410um 27.780um 18.730um
+box 0.500um 18.205um 33.780um 18.525um
 paint m1
-box 0.500um 19.810um 27.780um 20.130um
+box 0.500um 19.605um 33.780um 19.925um
 paint m1
-box 6.730um 5.200um 8.240um 5.520um
+box 6.730um 5.200um 9.240um 5.520um
 paint m1
-box 6.730um 5.200um 6.960um 8.820um
+box 6.730um 5.200um 6.960um 8.615um
 paint m1
-box 8.010um 5.200um 8.240um 8.820um
+box 9.010um 5.200um 9.240um 8.615um
 paint m1
-box 15.880um 5.200um 17.390um 5.520um
+box 20.880um 5.200um 23.390um 5.520um
 paint m1
-box 15.880um 5.200um 16.110um 8.820um
+box 20.880um 5.200um 21.110um 8.615um
 paint m1
-box 17.160um 5.200um 17.390um 8.820um
+box 23.160um 5.200um 23.390um 8.615um
 paint m1
-box 8.230um 13.815um 9.240um 14.135um
+box 11.230um 13.610um 12.240um 13.930um
 paint m1
-box 8.230um 13.280um 8.460um 14.135um
+box 11.230um 13.075um 11.460um 13.930um
 paint m1
-box 9.010um 13.280um 9.240um 14.135um
+box 12.010um 13.075um 12.240um 13.930um
 paint m1
-box 14.880um 13.815um 15.890um 14.135um
+box 17.880um 13.610um 18.890um 13.930um
 paint m1
-box 14.880um 13.280um 15.110um 14.135um
+box 17.880um 13.075um 18.110um 13.930um
 paint m1
-box 15.660um 13.280um 15.890um 14.135um
+box 18.660um 13.075um 18.890um 13.930um
 paint m1
-box 5.070um 12.640um 5.300um 14.280um
+box 8.070um 12.435um 8.300um 14.075um
 paint m1
-box 18.820um 12.640um 19.050um 14.280um
+box 21.820um 12.435um 22.050um 14.075um
 paint m1
-box 9.010um 12.640um 9.240um 13.700um
+box 12.010um 12.435um 12.240um 13.495um
 paint m1
-box 8.230um 12.640um 8.460um 13.700um
+box 11.230um 12.435um 11.460um 13.495um
 paint m1
-box 9.560um 12.640um 9.790um 13.700um
+box 12.560um 12.435um 12.790um 13.495um
 paint m1
-box 10.890um 12.640um 11.120um 13.700um
+box 13.890um 12.435um 14.120um 13.495um
 paint m1
-box 12.220um 12.640um 12.450um 13.700um
+box 15.220um 12.435um 15.450um 13.495um
 paint m1
-box 13.550um 12.640um 13.780um 13.700um
+box 16.550um 12.435um 16.780um 13.495um
 paint m1
-box 15.660um 12.640um 15.890um 13.700um
+box 18.660um 12.435um 18.890um 13.495um
 paint m1
-box 14.880um 12.640um 15.110um 13.700um
+box 17.880um 12.435um 18.110um 13.495um
 paint m1
-box 23.440um 12.640um 23.670um 13.700um
+box 29.440um 12.435um 29.670um 13.495um
 paint m1
-box 24.770um 12.640um 25.000um 13.700um
+box 30.770um 12.435um 31.000um 13.495um
 paint m1
-box 16.990um 12.640um 17.220um 13.700um
+box 19.990um 12.435um 20.220um 13.495um
 paint m1
-box 6.900um 12.640um 7.130um 13.700um
+box 9.900um 12.435um 10.130um 13.495um
 paint m1
-box 4.535um 25.420um 4.765um 27.460um
+box 7.535um 25.215um 7.765um 27.255um
 paint m1
-box 19.355um 25.420um 19.585um 27.460um
+box 22.355um 25.215um 22.585um 27.255um
 paint m1
-box 6.365um 25.420um 6.595um 27.460um
+box 9.365um 25.215um 9.595um 27.255um
 paint m1
-box 17.525um 25.420um 17.755um 27.460um
+box 20.525um 25.215um 20.755um 27.255um
 paint m1
-box 10.215um 25.420um 10.445um 26.900um
+box 13.215um 25.215um 13.445um 26.695um
 paint m1
-box 10.200um 26.580um 10.460um 26.900um
+box 13.200um 26.375um 13.460um 26.695um
 paint m1
-box 13.675um 25.420um 13.905um 26.900um
+box 16.675um 25.215um 16.905um 26.695um
 paint m1
-box 13.660um 26.580um 13.920um 26.900um
+box 16.660um 26.375um 16.920um 26.695um
 paint m1
-box 12.585um 25.420um 12.815um 26.900um
+box 15.585um 25.215um 15.815um 26.695um
 paint m1
-box 12.570um 26.580um 12.830um 26.900um
+box 15.570um 26.375um 15.830um 26.695um
 paint m1
-box 11.305um 25.420um 11.535um 27.460um
+box 14.305um 25.215um 14.535um 27.255um
 paint m1
-box 23.440um 25.420um 23.670um 27.460um
+box 29.440um 25.215um 29.670um 27.255um
 paint m1
-box 24.770um 25.420um 25.000um 27.460um
+box 30.770um 25.215um 31.000um 27.255um
 paint m1
-box 16.195um 25.420um 16.425um 27.460um
+box 19.195um 25.215um 19.425um 27.255um
 paint m1
-box 7.695um 25.420um 7.925um 27.460um
+box 10.695um 25.215um 10.925um 27.255um
 paint m1
-box 7.355um 5.200um 7.615um 5.520um
+box 7.855um 5.200um 8.115um 5.520um
 paint m1
-box 9.185um 5.200um 9.445um 5.520um
+box 10.685um 5.200um 10.945um 5.520um
 paint m1
-box 9.825um 8.500um 10.085um 8.820um
+box 11.825um 8.295um 12.085um 8.615um
 paint m1
-box 8.545um 8.500um 8.805um 8.820um
+box 9.545um 8.295um 9.805um 8.615um
 paint m1
-box 11.015um 5.200um 11.275um 5.520um
+box 13.515um 5.200um 13.775um 5.520um
 paint m1
-box 11.655um 8.500um 11.915um 8.820um
+box 14.655um 8.295um 14.915um 8.615um
 paint m1
-box 10.375um 8.500um 10.635um 8.820um
+box 12.375um 8.295um 12.635um 8.615um
 paint m1
-box 12.845um 5.200um 13.105um 5.520um
+box 16.345um 5.200um 16.605um 5.520um
 paint m1
-box 13.485um 8.500um 13.745um 8.820um
+box 17.485um 8.295um 17.745um 8.615um
 paint m1
-box 12.205um 8.500um 12.465um 8.820um
+box 15.205um 8.295um 15.465um 8.615um
 paint m1
-box 14.675um 5.200um 14.935um 5.520um
+box 19.175um 5.200um 19.435um 5.520um
 paint m1
-box 15.315um 8.500um 15.575um 8.820um
+box 20.315um 8.295um 20.575um 8.615um
 paint m1
-box 14.035um 8.500um 14.295um 8.820um
+box 18.035um 8.295um 18.295um 8.615um
 paint m1
-box 16.505um 5.200um 16.765um 5.520um
+box 22.005um 5.200um 22.265um 5.520um
 paint m1
 box 4.025um 5.200um 4.285um 5.520um
 paint m1
@@ -937,375 +937,375 @@ box 6.165um 5.735um 6.425um 6.055um
 paint m1
 box 1.885um 5.735um 2.145um 6.055um
 paint m1
-box 19.835um 5.200um 20.095um 5.520um
+box 25.835um 5.200um 26.095um 5.520um
 paint m1
-box 17.695um 5.735um 17.955um 6.055um
+box 23.695um 5.735um 23.955um 6.055um
 paint m1
-box 21.975um 5.735um 22.235um 6.055um
+box 27.975um 5.735um 28.235um 6.055um
 paint m1
-box 4.115um 13.815um 4.375um 14.135um
+box 7.115um 13.610um 7.375um 13.930um
 paint m1
-box 4.505um 13.380um 4.765um 13.700um
+box 7.505um 13.175um 7.765um 13.495um
 paint m1
-box 3.725um 13.280um 3.985um 13.600um
+box 6.725um 13.075um 6.985um 13.395um
 paint m1
-box 19.745um 13.815um 20.005um 14.135um
+box 22.745um 13.610um 23.005um 13.930um
 paint m1
-box 19.355um 13.380um 19.615um 13.700um
+box 22.355um 13.175um 22.615um 13.495um
 paint m1
-box 20.135um 13.280um 20.395um 13.600um
+box 23.135um 13.075um 23.395um 13.395um
 paint m1
-box 5.695um 14.395um 5.955um 14.715um
+box 8.695um 14.190um 8.955um 14.510um
 paint m1
-box 6.335um 13.960um 6.595um 14.280um
+box 9.335um 13.755um 9.595um 14.075um
 paint m1
-box 18.165um 14.395um 18.425um 14.715um
+box 21.165um 14.190um 21.425um 14.510um
 paint m1
-box 17.525um 13.960um 17.785um 14.280um
+box 20.525um 13.755um 20.785um 14.075um
 paint m1
-box 9.935um 13.815um 10.195um 14.135um
+box 12.935um 13.610um 13.195um 13.930um
 paint m1
-box 10.325um 13.380um 10.585um 13.700um
+box 13.325um 13.175um 13.585um 13.495um
 paint m1
-box 11.265um 13.815um 11.525um 14.135um
+box 14.265um 13.610um 14.525um 13.930um
 paint m1
-box 11.655um 13.380um 11.915um 13.700um
+box 14.655um 13.175um 14.915um 13.495um
 paint m1
-box 12.595um 13.815um 12.855um 14.135um
+box 15.595um 13.610um 15.855um 13.930um
 paint m1
-box 12.985um 13.380um 13.245um 13.700um
+box 15.985um 13.175um 16.245um 13.495um
 paint m1
-box 13.925um 13.815um 14.185um 14.135um
+box 16.925um 13.610um 17.185um 13.930um
 paint m1
-box 14.315um 13.380um 14.575um 13.700um
+box 17.315um 13.175um 17.575um 13.495um
 paint m1
-box 23.815um 13.815um 24.075um 14.135um
+box 29.815um 13.610um 30.075um 13.930um
 paint m1
-box 24.205um 13.380um 24.465um 13.700um
+box 30.205um 13.175um 30.465um 13.495um
 paint m1
-box 25.145um 13.815um 25.405um 14.135um
+box 31.145um 13.610um 31.405um 13.930um
 paint m1
-box 25.535um 13.380um 25.795um 13.700um
+box 31.535um 13.175um 31.795um 13.495um
 paint m1
-box 16.585um 13.815um 16.845um 14.135um
+box 19.585um 13.610um 19.845um 13.930um
 paint m1
-box 16.195um 13.380um 16.455um 13.700um
+box 19.195um 13.175um 19.455um 13.495um
 paint m1
-box 7.275um 13.815um 7.535um 14.135um
+box 10.275um 13.610um 10.535um 13.930um
 paint m1
-box 7.665um 13.380um 7.925um 13.700um
+box 10.665um 13.175um 10.925um 13.495um
 paint m1
-box 4.130um 24.940um 4.390um 25.260um
+box 7.130um 24.735um 7.390um 25.055um
 paint m1
-box 3.740um 25.420um 4.000um 25.740um
+box 6.740um 25.215um 7.000um 25.535um
 paint m1
-box 19.730um 24.940um 19.990um 25.260um
+box 22.730um 24.735um 22.990um 25.055um
 paint m1
-box 20.120um 25.420um 20.380um 25.740um
+box 23.120um 25.215um 23.380um 25.535um
 paint m1
-box 5.960um 24.940um 6.220um 25.260um
+box 8.960um 24.735um 9.220um 25.055um
 paint m1
-box 5.570um 25.420um 5.830um 25.740um
+box 8.570um 25.215um 8.830um 25.535um
 paint m1
-box 17.900um 24.940um 18.160um 25.260um
+box 20.900um 24.735um 21.160um 25.055um
 paint m1
-box 18.290um 25.420um 18.550um 25.740um
+box 21.290um 25.215um 21.550um 25.535um
 paint m1
-box 9.560um 24.940um 9.820um 25.260um
+box 12.560um 24.735um 12.820um 25.055um
 paint m1
-box 8.920um 25.420um 9.180um 25.740um
+box 11.920um 25.215um 12.180um 25.535um
 paint m1
-box 14.300um 24.940um 14.560um 25.260um
+box 17.300um 24.735um 17.560um 25.055um
 paint m1
-box 14.940um 25.420um 15.200um 25.740um
+box 17.940um 25.215um 18.200um 25.535um
 paint m1
-box 11.930um 24.940um 12.190um 25.260um
+box 14.930um 24.735um 15.190um 25.055um
 paint m1
-box 23.815um 24.940um 24.075um 25.260um
+box 29.815um 24.735um 30.075um 25.055um
 paint m1
-box 24.205um 25.420um 24.465um 25.740um
+box 30.205um 25.215um 30.465um 25.535um
 paint m1
-box 25.145um 24.940um 25.405um 25.260um
+box 31.145um 24.735um 31.405um 25.055um
 paint m1
-box 25.535um 25.420um 25.795um 25.740um
+box 31.535um 25.215um 31.795um 25.535um
 paint m1
-box 16.570um 24.940um 16.830um 25.260um
+box 19.570um 24.735um 19.830um 25.055um
 paint m1
-box 16.960um 25.420um 17.220um 25.740um
+box 19.960um 25.215um 20.220um 25.535um
 paint m1
-box 7.290um 24.940um 7.550um 25.260um
+box 10.290um 24.735um 10.550um 25.055um
 paint m1
-box 6.900um 25.420um 7.160um 25.740um
+box 9.900um 25.215um 10.160um 25.535um
 paint m1
 box 1.160um 4.685um 1.420um 5.005um
 paint m1
-box 7.355um 4.685um 7.615um 5.005um
+box 7.855um 4.685um 8.115um 5.005um
 paint m1
-box 16.505um 4.685um 16.765um 5.005um
+box 22.005um 4.685um 22.265um 5.005um
 paint m1
-box 22.700um 4.685um 22.960um 5.005um
+box 28.700um 4.685um 28.960um 5.005um
 paint m1
-box 9.185um 3.985um 14.935um 4.305um
+box 10.685um 3.985um 19.435um 4.305um
 paint m1
-box 9.185um 3.985um 9.445um 4.305um
+box 10.685um 3.985um 10.945um 4.305um
 paint m1
-box 10.100um 3.985um 10.360um 4.305um
+box 12.100um 3.985um 12.360um 4.305um
 paint m1
-box 14.675um 3.985um 14.935um 4.305um
+box 19.175um 3.985um 19.435um 4.305um
 paint m1
-box 3.000um 10.540um 21.120um 10.860um
+box 6.000um 10.335um 24.120um 10.655um
 paint m1
-box 3.000um 10.540um 3.260um 10.860um
+box 6.000um 10.335um 6.260um 10.655um
 paint m1
-box 3.725um 10.540um 3.985um 10.860um
+box 6.725um 10.335um 6.985um 10.655um
 paint m1
-box 9.825um 10.540um 10.085um 10.860um
+box 11.825um 10.335um 12.085um 10.655um
 paint m1
-box 15.315um 10.540um 15.575um 10.860um
+box 20.315um 10.335um 20.575um 10.655um
 paint m1
-box 6.165um 9.140um 17.955um 9.460um
+box 6.165um 8.935um 23.955um 9.255um
 paint m1
-box 6.165um 9.140um 6.425um 9.460um
+box 6.165um 8.935um 6.425um 9.255um
 paint m1
-box 8.545um 9.140um 8.805um 9.460um
+box 9.545um 8.935um 9.805um 9.255um
 paint m1
-box 10.375um 9.140um 10.635um 9.460um
+box 12.375um 8.935um 12.635um 9.255um
 paint m1
-box 12.205um 9.140um 12.465um 9.460um
+box 15.205um 8.935um 15.465um 9.255um
 paint m1
-box 14.035um 9.140um 14.295um 9.460um
+box 18.035um 8.935um 18.295um 9.255um
 paint m1
-box 17.695um 9.140um 17.955um 9.460um
+box 23.695um 8.935um 23.955um 9.255um
 paint m1
-box 9.185um 2.585um 14.935um 2.905um
+box 10.685um 2.585um 19.435um 2.905um
 paint m1
-box 11.015um 2.585um 11.275um 2.905um
+box 13.515um 2.585um 13.775um 2.905um
 paint m1
-box 12.845um 2.585um 13.105um 2.905um
+box 16.345um 2.585um 16.605um 2.905um
 paint m1
-box 13.760um 2.585um 14.020um 2.905um
+box 17.760um 2.585um 18.020um 2.905um
 paint m1
-box 3.000um 11.940um 21.120um 12.260um
+box 6.000um 11.735um 24.120um 12.055um
 paint m1
-box 11.655um 11.940um 11.915um 12.260um
+box 14.655um 11.735um 14.915um 12.055um
 paint m1
-box 13.485um 11.940um 13.745um 12.260um
+box 17.485um 11.735um 17.745um 12.055um
 paint m1
-box 20.135um 11.940um 20.395um 12.260um
+box 23.135um 11.735um 23.395um 12.055um
 paint m1
-box 20.860um 11.940um 21.120um 12.260um
+box 23.860um 11.735um 24.120um 12.055um
 paint m1
-box 4.025um 1.185um 26.520um 1.505um
+box 4.025um 1.185um 32.520um 1.505um
 paint m1
 box 4.025um 1.185um 4.285um 1.505um
 paint m1
-box 19.835um 1.185um 20.095um 1.505um
+box 25.835um 1.185um 26.095um 1.505um
 paint m1
-box 26.260um 1.185um 26.520um 1.505um
+box 32.260um 1.185um 32.520um 1.505um
 paint m1
-box 1.160um 9.840um 1.420um 10.160um
+box 1.160um 9.635um 1.420um 9.955um
 paint m1
-box 1.885um 9.840um 2.145um 10.160um
+box 1.885um 9.635um 2.145um 9.955um
 paint m1
-box 21.975um 9.840um 22.235um 10.160um
+box 27.975um 9.635um 28.235um 9.955um
 paint m1
-box 22.700um 9.840um 22.960um 10.160um
+box 28.700um 9.635um 28.960um 9.955um
 paint m1
-box 4.115um 22.610um 26.520um 22.930um
+box 7.115um 22.405um 32.520um 22.725um
 paint m1
-box 4.115um 22.610um 4.375um 22.930um
+box 7.115um 22.405um 7.375um 22.725um
 paint m1
-box 5.960um 22.610um 6.220um 22.930um
+box 8.960um 22.405um 9.220um 22.725um
 paint m1
-box 17.900um 22.610um 18.160um 22.930um
+box 20.900um 22.405um 21.160um 22.725um
 paint m1
-box 19.730um 22.610um 19.990um 22.930um
+box 22.730um 22.405um 22.990um 22.725um
 paint m1
-box 25.535um 22.610um 25.795um 22.930um
+box 31.535um 22.405um 31.795um 22.725um
 paint m1
-box 26.260um 22.610um 26.520um 22.930um
+box 32.260um 22.405um 32.520um 22.725um
 paint m1
-box 4.505um 14.910um 5.955um 15.230um
+box 7.505um 14.705um 8.955um 15.025um
 paint m1
-box 4.505um 14.910um 4.765um 15.230um
+box 7.505um 14.705um 7.765um 15.025um
 paint m1
-box 5.570um 14.910um 5.830um 15.230um
+box 8.570um 14.705um 8.830um 15.025um
 paint m1
-box 18.165um 14.910um 19.615um 15.230um
+box 21.165um 14.705um 22.615um 15.025um
 paint m1
-box 18.165um 14.910um 18.425um 15.230um
+box 21.165um 14.705um 21.425um 15.025um
 paint m1
-box 19.355um 14.910um 19.615um 15.230um
+box 22.355um 14.705um 22.615um 15.025um
 paint m1
-box 6.335um 16.310um 17.785um 16.630um
+box 9.335um 16.105um 20.785um 16.425um
 paint m1
-box 6.335um 16.310um 6.595um 16.630um
+box 9.335um 16.105um 9.595um 16.425um
 paint m1
-box 7.275um 16.310um 7.535um 16.630um
+box 10.275um 16.105um 10.535um 16.425um
 paint m1
-box 8.920um 16.310um 9.180um 16.630um
+box 11.920um 16.105um 12.180um 16.425um
 paint m1
-box 10.325um 16.310um 10.585um 16.630um
+box 13.325um 16.105um 13.585um 16.425um
 paint m1
-box 11.265um 16.310um 11.525um 16.630um
+box 14.265um 16.105um 14.525um 16.425um
 paint m1
-box 12.595um 16.310um 12.855um 16.630um
+box 15.595um 16.105um 15.855um 16.425um
 paint m1
-box 14.300um 16.310um 14.560um 16.630um
+box 17.300um 16.105um 17.560um 16.425um
 paint m1
-box 6.335um 17.710um 17.785um 18.030um
+box 9.335um 17.505um 20.785um 17.825um
 paint m1
-box 9.560um 17.710um 9.820um 18.030um
+box 12.560um 17.505um 12.820um 17.825um
 paint m1
-box 11.655um 17.710um 11.915um 18.030um
+box 14.655um 17.505um 14.915um 17.825um
 paint m1
-box 12.985um 17.710um 13.245um 18.030um
+box 15.985um 17.505um 16.245um 17.825um
 paint m1
-box 13.925um 17.710um 14.185um 18.030um
+box 16.925um 17.505um 17.185um 17.825um
 paint m1
-box 14.940um 17.710um 15.200um 18.030um
+box 17.940um 17.505um 18.200um 17.825um
 paint m1
-box 16.570um 17.710um 16.830um 18.030um
+box 19.570um 17.505um 19.830um 17.825um
 paint m1
-box 17.525um 17.710um 17.785um 18.030um
+box 20.525um 17.505um 20.785um 17.825um
 paint m1
-box 4.115um 21.210um 27.120um 21.530um
+box 7.115um 21.005um 33.120um 21.325um
 paint m1
-box 23.815um 21.210um 24.075um 21.530um
+box 29.815um 21.005um 30.075um 21.325um
 paint m1
-box 26.860um 21.210um 27.120um 21.530um
+box 32.860um 21.005um 33.120um 21.325um
 paint m1
-box 4.115um 21.910um 25.405um 22.230um
+box 7.115um 21.705um 31.405um 22.025um
 paint m1
-box 11.930um 21.910um 12.190um 22.230um
+box 14.930um 21.705um 15.190um 22.025um
 paint m1
-box 24.205um 21.910um 24.465um 22.230um
+box 30.205um 21.705um 30.465um 22.025um
 paint m1
-box 25.145um 21.910um 25.405um 22.230um
+box 31.145um 21.705um 31.405um 22.025um
 paint m1
-box 16.195um 20.510um 17.220um 20.830um
+box 19.195um 20.305um 20.220um 20.625um
 paint m1
-box 16.195um 20.510um 16.455um 20.830um
+box 19.195um 20.305um 19.455um 20.625um
 paint m1
-box 16.960um 20.510um 17.220um 20.830um
+box 19.960um 20.305um 20.220um 20.625um
 paint m1
-box 6.900um 20.510um 7.925um 20.830um
+box 9.900um 20.305um 10.925um 20.625um
 paint m1
-box 6.900um 20.510um 7.160um 20.830um
+box 9.900um 20.305um 10.160um 20.625um
 paint m1
-box 7.665um 20.510um 7.925um 20.830um
+box 10.665um 20.305um 10.925um 20.625um
 paint m1
-box 3.000um 19.110um 4.000um 19.430um
+box 6.000um 18.905um 7.000um 19.225um
 paint m1
-box 3.000um 19.110um 3.260um 19.430um
+box 6.000um 18.905um 6.260um 19.225um
 paint m1
-box 3.740um 19.110um 4.000um 19.430um
+box 6.740um 18.905um 7.000um 19.225um
 paint m1
-box 20.120um 19.110um 21.120um 19.430um
+box 23.120um 18.905um 24.120um 19.225um
 paint m1
-box 20.120um 19.110um 20.380um 19.430um
+box 23.120um 18.905um 23.380um 19.225um
 paint m1
-box 20.860um 19.110um 21.120um 19.430um
+box 23.860um 18.905um 24.120um 19.225um
 paint m1
 box 1.160um 1.885um 1.420um 2.205um
 paint m1
-box 22.700um 1.885um 22.960um 2.205um
+box 28.700um 1.885um 28.960um 2.205um
 paint m1
 box 1.160um 3.285um 1.420um 3.605um
 paint m1
-box 22.700um 3.285um 22.960um 3.605um
+box 28.700um 3.285um 28.960um 3.605um
 paint m1
-box 1.160um 11.240um 1.420um 11.560um
+box 1.160um 11.035um 1.420um 11.355um
 paint m1
-box 22.700um 11.240um 22.960um 11.560um
+box 28.700um 11.035um 28.960um 11.355um
 paint m1
-box 1.160um 12.640um 1.420um 12.960um
+box 1.160um 12.435um 1.420um 12.755um
 paint m1
-box 22.700um 12.640um 22.960um 12.960um
+box 28.700um 12.435um 28.960um 12.755um
 paint m1
-box 1.160um 15.610um 1.420um 15.930um
+box 1.160um 15.405um 1.420um 15.725um
 paint m1
-box 22.700um 15.610um 22.960um 15.930um
+box 28.700um 15.405um 28.960um 15.725um
 paint m1
-box 1.160um 17.010um 1.420um 17.330um
+box 1.160um 16.805um 1.420um 17.125um
 paint m1
-box 22.700um 17.010um 22.960um 17.330um
+box 28.700um 16.805um 28.960um 17.125um
 paint m1
-box 1.160um 18.410um 1.420um 18.730um
+box 1.160um 18.205um 1.420um 18.525um
 paint m1
-box 22.700um 18.410um 22.960um 18.730um
+box 28.700um 18.205um 28.960um 18.525um
 paint m1
-box 1.160um 19.810um 1.420um 20.130um
+box 1.160um 19.605um 1.420um 19.925um
 paint m1
-box 22.700um 19.810um 22.960um 20.130um
+box 28.700um 19.605um 28.960um 19.925um
 paint m1
 box 0.500um 0.000um 0.900um 0.790um
 paint m1
-box 3.185um 27.170um 3.585um 28.290um
+box 6.185um 26.965um 6.585um 28.085um
 paint m1
-box 10.200um 26.580um 10.460um 26.900um
+box 13.200um 26.375um 13.460um 26.695um
 paint m2
-box 13.660um 26.580um 13.920um 26.900um
+box 16.660um 26.375um 16.920um 26.695um
 paint m2
-box 12.570um 26.580um 12.830um 26.900um
+box 15.570um 26.375um 15.830um 26.695um
 paint m2
-box 10.200um 26.580um 13.920um 26.900um
+box 13.200um 26.375um 16.920um 26.695um
 paint m2
-box 7.355um 5.200um 7.615um 5.520um
+box 7.855um 5.200um 8.115um 5.520um
 paint m2
-box 7.385um 4.745um 7.585um 5.460um
+box 7.885um 4.745um 8.085um 5.460um
 paint m2
-box 9.185um 5.200um 9.445um 5.520um
+box 10.685um 5.200um 10.945um 5.520um
 paint m2
-box 9.215um 4.045um 9.415um 5.460um
+box 10.715um 4.045um 10.915um 5.460um
 paint m2
-box 9.825um 8.500um 10.085um 8.820um
+box 11.825um 8.295um 12.085um 8.615um
 paint m2
-box 9.855um 8.560um 10.055um 10.800um
+box 11.855um 8.355um 12.055um 10.595um
 paint m2
-box 8.545um 8.500um 8.805um 8.820um
+box 9.545um 8.295um 9.805um 8.615um
 paint m2
-box 8.575um 8.560um 8.775um 9.400um
+box 9.575um 8.355um 9.775um 9.195um
 paint m2
-box 11.015um 5.200um 11.275um 5.520um
+box 13.515um 5.200um 13.775um 5.520um
 paint m2
-box 11.045um 2.645um 11.245um 5.460um
+box 13.545um 2.645um 13.745um 5.460um
 paint m2
-box 11.655um 8.500um 11.915um 8.820um
+box 14.655um 8.295um 14.915um 8.615um
 paint m2
-box 11.685um 8.560um 11.885um 12.200um
+box 14.685um 8.355um 14.885um 11.995um
 paint m2
-box 10.375um 8.500um 10.635um 8.820um
+box 12.375um 8.295um 12.635um 8.615um
 paint m2
-box 10.405um 8.560um 10.605um 9.400um
+box 12.405um 8.355um 12.605um 9.195um
 paint m2
-box 12.845um 5.200um 13.105um 5.520um
+box 16.345um 5.200um 16.605um 5.520um
 paint m2
-box 12.875um 2.645um 13.075um 5.460um
+box 16.375um 2.645um 16.575um 5.460um
 paint m2
-box 13.485um 8.500um 13.745um 8.820um
+box 17.485um 8.295um 17.745um 8.615um
 paint m2
-box 13.515um 8.560um 13.715um 12.200um
+box 17.515um 8.355um 17.715um 11.995um
 paint m2
-box 12.205um 8.500um 12.465um 8.820um
+box 15.205um 8.295um 15.465um 8.615um
 paint m2
-box 12.235um 8.560um 12.435um 9.400um
+box 15.235um 8.355um 15.435um 9.195um
 paint m2
-box 14.675um 5.200um 14.935um 5.520um
+box 19.175um 5.200um 19.435um 5.520um
 paint m2
-box 14.705um 4.045um 14.905um 5.460um
+box 19.205um 4.045um 19.405um 5.460um
 paint m2
-box 15.315um 8.500um 15.575um 8.820um
+box 20.315um 8.295um 20.575um 8.615um
 paint m2
-box 15.345um 8.560um 15.545um 10.800um
+box 20.345um 8.355um 20.545um 10.595um
 paint m2
-box 14.035um 8.500um 14.295um 8.820um
+box 18.035um 8.295um 18.295um 8.615um
 paint m2
-box 14.065um 8.560um 14.265um 9.400um
+box 18.065um 8.355um 18.265um 9.195um
 paint m2
-box 16.505um 5.200um 16.765um 5.520um
+box 22.005um 5.200um 22.265um 5.520um
 paint m2
-box 16.535um 4.745um 16.735um 5.460um
+box 22.035um 4.745um 22.235um 5.460um
 paint m2
 box 4.025um 5.200um 4.285um 5.520um
 paint m2
@@ -1313,1883 +1313,1927 @@ box 4.055um 1.245um 4.255um 5.460um
 paint m2
 box 6.165um 5.735um 6.425um 6.055um
 paint m2
-box 6.195um 5.795um 6.395um 9.400um
+box 6.195um 5.795um 6.395um 9.195um
 paint m2
 box 1.885um 5.735um 2.145um 6.055um
 paint m2
-box 1.915um 5.795um 2.115um 10.100um
+box 1.915um 5.795um 2.115um 9.895um
 paint m2
-box 19.835um 5.200um 20.095um 5.520um
+box 25.835um 5.200um 26.095um 5.520um
 paint m2
-box 19.865um 1.245um 20.065um 5.460um
+box 25.865um 1.245um 26.065um 5.460um
 paint m2
-box 17.695um 5.735um 17.955um 6.055um
+box 23.695um 5.735um 23.955um 6.055um
 paint m2
-box 17.725um 5.795um 17.925um 9.400um
+box 23.725um 5.795um 23.925um 9.195um
 paint m2
-box 21.975um 5.735um 22.235um 6.055um
+box 27.975um 5.735um 28.235um 6.055um
 paint m2
-box 22.005um 5.795um 22.205um 10.100um
+box 28.005um 5.795um 28.205um 9.895um
 paint m2
-box 4.115um 13.815um 4.375um 14.135um
+box 7.115um 13.610um 7.375um 13.930um
 paint m2
-box 4.145um 13.875um 4.345um 22.870um
+box 7.145um 13.670um 7.345um 22.665um
 paint m2
-box 4.505um 13.380um 4.765um 13.700um
+box 7.505um 13.175um 7.765um 13.495um
 paint m2
-box 4.535um 13.440um 4.735um 15.170um
+box 7.535um 13.235um 7.735um 14.965um
 paint m2
-box 3.725um 13.280um 3.985um 13.600um
+box 6.725um 13.075um 6.985um 13.395um
 paint m2
-box 3.755um 10.600um 3.955um 13.540um
+box 6.755um 10.395um 6.955um 13.335um
 paint m2
-box 19.745um 13.815um 20.005um 14.135um
+box 22.745um 13.610um 23.005um 13.930um
 paint m2
-box 19.775um 13.875um 19.975um 22.870um
+box 22.775um 13.670um 22.975um 22.665um
 paint m2
-box 19.355um 13.380um 19.615um 13.700um
+box 22.355um 13.175um 22.615um 13.495um
 paint m2
-box 19.385um 13.440um 19.585um 15.170um
+box 22.385um 13.235um 22.585um 14.965um
 paint m2
-box 20.135um 13.280um 20.395um 13.600um
+box 23.135um 13.075um 23.395um 13.395um
 paint m2
-box 20.165um 12.000um 20.365um 13.540um
+box 23.165um 11.795um 23.365um 13.335um
 paint m2
-box 5.695um 14.395um 5.955um 14.715um
+box 8.695um 14.190um 8.955um 14.510um
 paint m2
-box 5.725um 14.455um 5.925um 15.170um
+box 8.725um 14.250um 8.925um 14.965um
 paint m2
-box 6.335um 13.960um 6.595um 14.280um
+box 9.335um 13.755um 9.595um 14.075um
 paint m2
-box 6.365um 14.020um 6.565um 16.570um
+box 9.365um 13.815um 9.565um 16.365um
 paint m2
-box 18.165um 14.395um 18.425um 14.715um
+box 21.165um 14.190um 21.425um 14.510um
 paint m2
-box 18.195um 14.455um 18.395um 15.170um
+box 21.195um 14.250um 21.395um 14.965um
 paint m2
-box 17.525um 13.960um 17.785um 14.280um
+box 20.525um 13.755um 20.785um 14.075um
 paint m2
-box 17.555um 14.020um 17.755um 17.970um
+box 20.555um 13.815um 20.755um 17.765um
 paint m2
-box 9.935um 13.815um 10.195um 14.135um
+box 12.935um 13.610um 13.195um 13.930um
 paint m2
-box 9.965um 13.875um 10.165um 17.970um
+box 12.965um 13.670um 13.165um 17.765um
 paint m2
-box 10.325um 13.380um 10.585um 13.700um
+box 13.325um 13.175um 13.585um 13.495um
 paint m2
-box 10.355um 13.440um 10.555um 16.570um
+box 13.355um 13.235um 13.555um 16.365um
 paint m2
-box 11.265um 13.815um 11.525um 14.135um
+box 14.265um 13.610um 14.525um 13.930um
 paint m2
-box 11.295um 13.875um 11.495um 16.570um
+box 14.295um 13.670um 14.495um 16.365um
 paint m2
-box 11.655um 13.380um 11.915um 13.700um
+box 14.655um 13.175um 14.915um 13.495um
 paint m2
-box 11.685um 13.440um 11.885um 17.970um
+box 14.685um 13.235um 14.885um 17.765um
 paint m2
-box 12.595um 13.815um 12.855um 14.135um
+box 15.595um 13.610um 15.855um 13.930um
 paint m2
-box 12.625um 13.875um 12.825um 16.570um
+box 15.625um 13.670um 15.825um 16.365um
 paint m2
-box 12.985um 13.380um 13.245um 13.700um
+box 15.985um 13.175um 16.245um 13.495um
 paint m2
-box 13.015um 13.440um 13.215um 17.970um
+box 16.015um 13.235um 16.215um 17.765um
 paint m2
-box 13.925um 13.815um 14.185um 14.135um
+box 16.925um 13.610um 17.185um 13.930um
 paint m2
-box 13.955um 13.875um 14.155um 17.970um
+box 16.955um 13.670um 17.155um 17.765um
 paint m2
-box 14.315um 13.380um 14.575um 13.700um
+box 17.315um 13.175um 17.575um 13.495um
 paint m2
-box 14.345um 13.440um 14.545um 16.570um
+box 17.345um 13.235um 17.545um 16.365um
 paint m2
-box 23.815um 13.815um 24.075um 14.135um
+box 29.815um 13.610um 30.075um 13.930um
 paint m2
-box 23.845um 13.875um 24.045um 21.470um
+box 29.845um 13.670um 30.045um 21.265um
 paint m2
-box 24.205um 13.380um 24.465um 13.700um
+box 30.205um 13.175um 30.465um 13.495um
 paint m2
-box 24.235um 13.440um 24.435um 22.170um
+box 30.235um 13.235um 30.435um 21.965um
 paint m2
-box 25.145um 13.815um 25.405um 14.135um
+box 31.145um 13.610um 31.405um 13.930um
 paint m2
-box 25.175um 13.875um 25.375um 22.170um
+box 31.175um 13.670um 31.375um 21.965um
 paint m2
-box 25.535um 13.380um 25.795um 13.700um
+box 31.535um 13.175um 31.795um 13.495um
 paint m2
-box 25.565um 13.440um 25.765um 22.870um
+box 31.565um 13.235um 31.765um 22.665um
 paint m2
-box 16.585um 13.815um 16.845um 14.135um
+box 19.585um 13.610um 19.845um 13.930um
 paint m2
-box 16.615um 13.875um 16.815um 17.970um
+box 19.615um 13.670um 19.815um 17.765um
 paint m2
-box 16.195um 13.380um 16.455um 13.700um
+box 19.195um 13.175um 19.455um 13.495um
 paint m2
-box 16.225um 13.440um 16.425um 20.770um
+box 19.225um 13.235um 19.425um 20.565um
 paint m2
-box 7.275um 13.815um 7.535um 14.135um
+box 10.275um 13.610um 10.535um 13.930um
 paint m2
-box 7.305um 13.875um 7.505um 16.570um
+box 10.305um 13.670um 10.505um 16.365um
 paint m2
-box 7.665um 13.380um 7.925um 13.700um
+box 10.665um 13.175um 10.925um 13.495um
 paint m2
-box 7.695um 13.440um 7.895um 20.770um
+box 10.695um 13.235um 10.895um 20.565um
 paint m2
-box 4.130um 24.940um 4.390um 25.260um
+box 7.130um 24.735um 7.390um 25.055um
 paint m2
-box 4.160um 22.670um 4.360um 25.200um
+box 7.160um 22.465um 7.360um 24.995um
 paint m2
-box 3.740um 25.420um 4.000um 25.740um
+box 6.740um 25.215um 7.000um 25.535um
 paint m2
-box 3.770um 19.170um 3.970um 25.680um
+box 6.770um 18.965um 6.970um 25.475um
 paint m2
-box 19.730um 24.940um 19.990um 25.260um
+box 22.730um 24.735um 22.990um 25.055um
 paint m2
-box 19.760um 22.670um 19.960um 25.200um
+box 22.760um 22.465um 22.960um 24.995um
 paint m2
-box 20.120um 25.420um 20.380um 25.740um
+box 23.120um 25.215um 23.380um 25.535um
 paint m2
-box 20.150um 19.170um 20.350um 25.680um
+box 23.150um 18.965um 23.350um 25.475um
 paint m2
-box 5.960um 24.940um 6.220um 25.260um
+box 8.960um 24.735um 9.220um 25.055um
 paint m2
-box 5.990um 22.670um 6.190um 25.200um
+box 8.990um 22.465um 9.190um 24.995um
 paint m2
-box 5.570um 25.420um 5.830um 25.740um
+box 8.570um 25.215um 8.830um 25.535um
 paint m2
-box 5.600um 14.970um 5.800um 25.680um
+box 8.600um 14.765um 8.800um 25.475um
 paint m2
-box 17.900um 24.940um 18.160um 25.260um
+box 20.900um 24.735um 21.160um 25.055um
 paint m2
-box 17.930um 22.670um 18.130um 25.200um
+box 20.930um 22.465um 21.130um 24.995um
 paint m2
-box 18.290um 25.420um 18.550um 25.740um
+box 21.290um 25.215um 21.550um 25.535um
 paint m2
-box 18.320um 14.970um 18.520um 25.680um
+box 21.320um 14.765um 21.520um 25.475um
 paint m2
-box 9.560um 24.940um 9.820um 25.260um
+box 12.560um 24.735um 12.820um 25.055um
 paint m2
-box 9.590um 17.770um 9.790um 25.200um
+box 12.590um 17.565um 12.790um 24.995um
 paint m2
-box 8.920um 25.420um 9.180um 25.740um
+box 11.920um 25.215um 12.180um 25.535um
 paint m2
-box 8.950um 16.370um 9.150um 25.680um
+box 11.950um 16.165um 12.150um 25.475um
 paint m2
-box 14.300um 24.940um 14.560um 25.260um
+box 17.300um 24.735um 17.560um 25.055um
 paint m2
-box 14.330um 16.370um 14.530um 25.200um
+box 17.330um 16.165um 17.530um 24.995um
 paint m2
-box 14.940um 25.420um 15.200um 25.740um
+box 17.940um 25.215um 18.200um 25.535um
 paint m2
-box 14.970um 17.770um 15.170um 25.680um
+box 17.970um 17.565um 18.170um 25.475um
 paint m2
-box 11.930um 24.940um 12.190um 25.260um
+box 14.930um 24.735um 15.190um 25.055um
 paint m2
-box 11.960um 21.970um 12.160um 25.200um
+box 14.960um 21.765um 15.160um 24.995um
 paint m2
-box 23.815um 24.940um 24.075um 25.260um
+box 29.815um 24.735um 30.075um 25.055um
 paint m2
-box 23.845um 21.270um 24.045um 25.200um
+box 29.845um 21.065um 30.045um 24.995um
 paint m2
-box 24.205um 25.420um 24.465um 25.740um
+box 30.205um 25.215um 30.465um 25.535um
 paint m2
-box 24.235um 21.970um 24.435um 25.680um
+box 30.235um 21.765um 30.435um 25.475um
 paint m2
-box 25.145um 24.940um 25.405um 25.260um
+box 31.145um 24.735um 31.405um 25.055um
 paint m2
-box 25.175um 21.970um 25.375um 25.200um
+box 31.175um 21.765um 31.375um 24.995um
 paint m2
-box 25.535um 25.420um 25.795um 25.740um
+box 31.535um 25.215um 31.795um 25.535um
 paint m2
-box 25.565um 22.670um 25.765um 25.680um
+box 31.565um 22.465um 31.765um 25.475um
 paint m2
-box 16.570um 24.940um 16.830um 25.260um
+box 19.570um 24.735um 19.830um 25.055um
 paint m2
-box 16.600um 17.770um 16.800um 25.200um
+box 19.600um 17.565um 19.800um 24.995um
 paint m2
-box 16.960um 25.420um 17.220um 25.740um
+box 19.960um 25.215um 20.220um 25.535um
 paint m2
-box 16.990um 20.570um 17.190um 25.680um
+box 19.990um 20.365um 20.190um 25.475um
 paint m2
-box 7.290um 24.940um 7.550um 25.260um
+box 10.290um 24.735um 10.550um 25.055um
 paint m2
-box 7.320um 16.370um 7.520um 25.200um
+box 10.320um 16.165um 10.520um 24.995um
 paint m2
-box 6.900um 25.420um 7.160um 25.740um
+box 9.900um 25.215um 10.160um 25.535um
 paint m2
-box 6.930um 20.570um 7.130um 25.680um
+box 9.930um 20.365um 10.130um 25.475um
 paint m2
-box 3.030um 10.600um 3.230um 19.370um
+box 6.030um 10.395um 6.230um 19.165um
 paint m2
-box 20.890um 12.000um 21.090um 19.370um
+box 23.890um 11.795um 24.090um 19.165um
 paint m2
-box 26.290um 1.245um 26.490um 22.870um
+box 32.290um 1.245um 32.490um 22.665um
 paint m2
-box 26.890um 1.245um 27.090um 21.470um
+box 32.890um 1.245um 33.090um 21.265um
 paint m2
-box 1.190um 1.945um 1.390um 20.070um
+box 1.190um 1.945um 1.390um 19.865um
 paint m2
-box 22.730um 1.945um 22.930um 20.070um
+box 28.730um 1.945um 28.930um 19.865um
 paint m2
 box 1.160um 4.685um 1.420um 5.005um
 paint m2
-box 7.355um 4.685um 7.615um 5.005um
+box 7.855um 4.685um 8.115um 5.005um
 paint m2
-box 16.505um 4.685um 16.765um 5.005um
+box 22.005um 4.685um 22.265um 5.005um
 paint m2
-box 22.700um 4.685um 22.960um 5.005um
+box 28.700um 4.685um 28.960um 5.005um
 paint m2
-box 9.185um 3.985um 9.445um 4.305um
+box 10.685um 3.985um 10.945um 4.305um
 paint m2
-box 10.100um 3.985um 10.360um 4.305um
+box 12.100um 3.985um 12.360um 4.305um
 paint m2
-box 14.675um 3.985um 14.935um 4.305um
+box 19.175um 3.985um 19.435um 4.305um
 paint m2
-box 3.000um 10.540um 3.260um 10.860um
+box 6.000um 10.335um 6.260um 10.655um
 paint m2
-box 3.725um 10.540um 3.985um 10.860um
+box 6.725um 10.335um 6.985um 10.655um
 paint m2
-box 9.825um 10.540um 10.085um 10.860um
+box 11.825um 10.335um 12.085um 10.655um
 paint m2
-box 15.315um 10.540um 15.575um 10.860um
+box 20.315um 10.335um 20.575um 10.655um
 paint m2
-box 6.165um 9.140um 6.425um 9.460um
+box 6.165um 8.935um 6.425um 9.255um
 paint m2
-box 8.545um 9.140um 8.805um 9.460um
+box 9.545um 8.935um 9.805um 9.255um
 paint m2
-box 10.375um 9.140um 10.635um 9.460um
+box 12.375um 8.935um 12.635um 9.255um
 paint m2
-box 12.205um 9.140um 12.465um 9.460um
+box 15.205um 8.935um 15.465um 9.255um
 paint m2
-box 14.035um 9.140um 14.295um 9.460um
+box 18.035um 8.935um 18.295um 9.255um
 paint m2
-box 17.695um 9.140um 17.955um 9.460um
+box 23.695um 8.935um 23.955um 9.255um
 paint m2
-box 11.015um 2.585um 11.275um 2.905um
+box 13.515um 2.585um 13.775um 2.905um
 paint m2
-box 12.845um 2.585um 13.105um 2.905um
+box 16.345um 2.585um 16.605um 2.905um
 paint m2
-box 13.760um 2.585um 14.020um 2.905um
+box 17.760um 2.585um 18.020um 2.905um
 paint m2
-box 11.655um 11.940um 11.915um 12.260um
+box 14.655um 11.735um 14.915um 12.055um
 paint m2
-box 13.485um 11.940um 13.745um 12.260um
+box 17.485um 11.735um 17.745um 12.055um
 paint m2
-box 20.135um 11.940um 20.395um 12.260um
+box 23.135um 11.735um 23.395um 12.055um
 paint m2
-box 20.860um 11.940um 21.120um 12.260um
+box 23.860um 11.735um 24.120um 12.055um
 paint m2
 box 4.025um 1.185um 4.285um 1.505um
 paint m2
-box 19.835um 1.185um 20.095um 1.505um
+box 25.835um 1.185um 26.095um 1.505um
 paint m2
-box 26.260um 1.185um 26.520um 1.505um
+box 32.260um 1.185um 32.520um 1.505um
 paint m2
-box 1.160um 9.840um 1.420um 10.160um
+box 1.160um 9.635um 1.420um 9.955um
 paint m2
-box 1.885um 9.840um 2.145um 10.160um
+box 1.885um 9.635um 2.145um 9.955um
 paint m2
-box 21.975um 9.840um 22.235um 10.160um
+box 27.975um 9.635um 28.235um 9.955um
 paint m2
-box 22.700um 9.840um 22.960um 10.160um
+box 28.700um 9.635um 28.960um 9.955um
 paint m2
-box 4.115um 22.610um 4.375um 22.930um
+box 7.115um 22.405um 7.375um 22.725um
 paint m2
-box 4.115um 22.610um 4.390um 22.930um
+box 7.115um 22.405um 7.390um 22.725um
 paint m2
-box 5.960um 22.610um 6.220um 22.930um
+box 8.960um 22.405um 9.220um 22.725um
 paint m2
-box 17.900um 22.610um 18.160um 22.930um
+box 20.900um 22.405um 21.160um 22.725um
 paint m2
-box 19.730um 22.610um 19.990um 22.930um
+box 22.730um 22.405um 22.990um 22.725um
 paint m2
-box 19.730um 22.610um 20.005um 22.930um
+box 22.730um 22.405um 23.005um 22.725um
 paint m2
-box 25.535um 22.610um 25.795um 22.930um
+box 31.535um 22.405um 31.795um 22.725um
 paint m2
-box 26.260um 22.610um 26.520um 22.930um
+box 32.260um 22.405um 32.520um 22.725um
 paint m2
-box 4.505um 14.910um 4.765um 15.230um
+box 7.505um 14.705um 7.765um 15.025um
 paint m2
-box 5.570um 14.910um 5.830um 15.230um
+box 8.570um 14.705um 8.830um 15.025um
 paint m2
-box 5.570um 14.910um 5.955um 15.230um
+box 8.570um 14.705um 8.955um 15.025um
 paint m2
-box 18.165um 14.910um 18.425um 15.230um
+box 21.165um 14.705um 21.425um 15.025um
 paint m2
-box 18.165um 14.910um 18.550um 15.230um
+box 21.165um 14.705um 21.550um 15.025um
 paint m2
-box 19.355um 14.910um 19.615um 15.230um
+box 22.355um 14.705um 22.615um 15.025um
 paint m2
-box 6.335um 16.310um 6.595um 16.630um
+box 9.335um 16.105um 9.595um 16.425um
 paint m2
-box 7.275um 16.310um 7.535um 16.630um
+box 10.275um 16.105um 10.535um 16.425um
 paint m2
-box 7.275um 16.310um 7.550um 16.630um
+box 10.275um 16.105um 10.550um 16.425um
 paint m2
-box 8.920um 16.310um 9.180um 16.630um
+box 11.920um 16.105um 12.180um 16.425um
 paint m2
-box 10.325um 16.310um 10.585um 16.630um
+box 13.325um 16.105um 13.585um 16.425um
 paint m2
-box 11.265um 16.310um 11.525um 16.630um
+box 14.265um 16.105um 14.525um 16.425um
 paint m2
-box 12.595um 16.310um 12.855um 16.630um
+box 15.595um 16.105um 15.855um 16.425um
 paint m2
-box 14.300um 16.310um 14.560um 16.630um
+box 17.300um 16.105um 17.560um 16.425um
 paint m2
-box 14.300um 16.310um 14.575um 16.630um
+box 17.300um 16.105um 17.575um 16.425um
 paint m2
-box 9.560um 17.710um 9.820um 18.030um
+box 12.560um 17.505um 12.820um 17.825um
 paint m2
-box 9.560um 17.710um 10.195um 18.030um
+box 12.560um 17.505um 13.195um 17.825um
 paint m2
-box 11.655um 17.710um 11.915um 18.030um
+box 14.655um 17.505um 14.915um 17.825um
 paint m2
-box 12.985um 17.710um 13.245um 18.030um
+box 15.985um 17.505um 16.245um 17.825um
 paint m2
-box 13.925um 17.710um 14.185um 18.030um
+box 16.925um 17.505um 17.185um 17.825um
 paint m2
-box 14.940um 17.710um 15.200um 18.030um
+box 17.940um 17.505um 18.200um 17.825um
 paint m2
-box 16.570um 17.710um 16.830um 18.030um
+box 19.570um 17.505um 19.830um 17.825um
 paint m2
-box 16.570um 17.710um 16.845um 18.030um
+box 19.570um 17.505um 19.845um 17.825um
 paint m2
-box 17.525um 17.710um 17.785um 18.030um
+box 20.525um 17.505um 20.785um 17.825um
 paint m2
-box 23.815um 21.210um 24.075um 21.530um
+box 29.815um 21.005um 30.075um 21.325um
 paint m2
-box 26.860um 21.210um 27.120um 21.530um
+box 32.860um 21.005um 33.120um 21.325um
 paint m2
-box 11.930um 21.910um 12.190um 22.230um
+box 14.930um 21.705um 15.190um 22.025um
 paint m2
-box 24.205um 21.910um 24.465um 22.230um
+box 30.205um 21.705um 30.465um 22.025um
 paint m2
-box 25.145um 21.910um 25.405um 22.230um
+box 31.145um 21.705um 31.405um 22.025um
 paint m2
-box 16.195um 20.510um 16.455um 20.830um
+box 19.195um 20.305um 19.455um 20.625um
 paint m2
-box 16.960um 20.510um 17.220um 20.830um
+box 19.960um 20.305um 20.220um 20.625um
 paint m2
-box 6.900um 20.510um 7.160um 20.830um
+box 9.900um 20.305um 10.160um 20.625um
 paint m2
-box 7.665um 20.510um 7.925um 20.830um
+box 10.665um 20.305um 10.925um 20.625um
 paint m2
-box 3.000um 19.110um 3.260um 19.430um
+box 6.000um 18.905um 6.260um 19.225um
 paint m2
-box 3.740um 19.110um 4.000um 19.430um
+box 6.740um 18.905um 7.000um 19.225um
 paint m2
-box 20.120um 19.110um 20.380um 19.430um
+box 23.120um 18.905um 23.380um 19.225um
 paint m2
-box 20.860um 19.110um 21.120um 19.430um
+box 23.860um 18.905um 24.120um 19.225um
 paint m2
 box 1.160um 1.885um 1.420um 2.205um
 paint m2
-box 22.700um 1.885um 22.960um 2.205um
+box 28.700um 1.885um 28.960um 2.205um
 paint m2
 box 1.160um 3.285um 1.420um 3.605um
 paint m2
-box 22.700um 3.285um 22.960um 3.605um
+box 28.700um 3.285um 28.960um 3.605um
 paint m2
-box 1.160um 11.240um 1.420um 11.560um
+box 1.160um 11.035um 1.420um 11.355um
 paint m2
-box 22.700um 11.240um 22.960um 11.560um
+box 28.700um 11.035um 28.960um 11.355um
 paint m2
-box 1.160um 12.640um 1.420um 12.960um
+box 1.160um 12.435um 1.420um 12.755um
 paint m2
-box 22.700um 12.640um 22.960um 12.960um
+box 28.700um 12.435um 28.960um 12.755um
 paint m2
-box 1.160um 15.610um 1.420um 15.930um
+box 1.160um 15.405um 1.420um 15.725um
 paint m2
-box 22.700um 15.610um 22.960um 15.930um
+box 28.700um 15.405um 28.960um 15.725um
 paint m2
-box 1.160um 17.010um 1.420um 17.330um
+box 1.160um 16.805um 1.420um 17.125um
 paint m2
-box 22.700um 17.010um 22.960um 17.330um
+box 28.700um 16.805um 28.960um 17.125um
 paint m2
-box 1.160um 18.410um 1.420um 18.730um
+box 1.160um 18.205um 1.420um 18.525um
 paint m2
-box 22.700um 18.410um 22.960um 18.730um
+box 28.700um 18.205um 28.960um 18.525um
 paint m2
-box 1.160um 19.810um 1.420um 20.130um
+box 1.160um 19.605um 1.420um 19.925um
 paint m2
-box 22.700um 19.810um 22.960um 20.130um
+box 28.700um 19.605um 28.960um 19.925um
 paint m2
-box 16.990um 25.480um 17.190um 28.290um
+box 19.990um 25.275um 20.190um 28.085um
 paint m2
-box 6.930um 25.480um 7.130um 28.290um
+box 9.930um 25.275um 10.130um 28.085um
 paint m2
-box 10.130um 0.000um 10.330um 4.245um
+box 12.130um 0.000um 12.330um 4.245um
 paint m2
-box 13.790um 0.000um 13.990um 2.845um
+box 17.790um 0.000um 17.990um 2.845um
 paint m2
-box 26.890um 0.000um 27.090um 1.445um
+box 32.890um 0.000um 33.090um 1.445um
 paint m2
-box 6.760um 8.580um 6.930um 8.750um
+box 6.760um 8.300um 6.930um 8.470um
 paint mvndc
-box 6.760um 8.220um 6.930um 8.390um
+box 6.760um 7.940um 6.930um 8.110um
 paint mvndc
-box 6.760um 7.860um 6.930um 8.030um
+box 6.760um 7.580um 6.930um 7.750um
 paint mvndc
-box 6.760um 7.500um 6.930um 7.670um
+box 6.760um 7.220um 6.930um 7.390um
 paint mvndc
-box 6.760um 7.140um 6.930um 7.310um
+box 6.760um 6.860um 6.930um 7.030um
 paint mvndc
-box 6.760um 6.780um 6.930um 6.950um
+box 6.760um 6.500um 6.930um 6.670um
 paint mvndc
-box 6.760um 6.420um 6.930um 6.590um
+box 6.760um 6.140um 6.930um 6.310um
 paint mvndc
-box 6.760um 6.060um 6.930um 6.230um
+box 6.760um 5.780um 6.930um 5.950um
 paint mvndc
-box 6.760um 5.700um 6.930um 5.870um
+box 9.040um 8.300um 9.210um 8.470um
 paint mvndc
-box 8.040um 8.580um 8.210um 8.750um
+box 9.040um 7.940um 9.210um 8.110um
 paint mvndc
-box 8.040um 8.220um 8.210um 8.390um
+box 9.040um 7.580um 9.210um 7.750um
 paint mvndc
-box 8.040um 7.860um 8.210um 8.030um
+box 9.040um 7.220um 9.210um 7.390um
 paint mvndc
-box 8.040um 7.500um 8.210um 7.670um
+box 9.040um 6.860um 9.210um 7.030um
 paint mvndc
-box 8.040um 7.140um 8.210um 7.310um
+box 9.040um 6.500um 9.210um 6.670um
 paint mvndc
-box 8.040um 6.780um 8.210um 6.950um
+box 9.040um 6.140um 9.210um 6.310um
 paint mvndc
-box 8.040um 6.420um 8.210um 6.590um
+box 9.040um 5.780um 9.210um 5.950um
 paint mvndc
-box 8.040um 6.060um 8.210um 6.230um
+box 9.590um 8.300um 9.760um 8.470um
 paint mvndc
-box 8.040um 5.700um 8.210um 5.870um
+box 9.590um 7.940um 9.760um 8.110um
 paint mvndc
-box 8.590um 8.580um 8.760um 8.750um
+box 9.590um 7.580um 9.760um 7.750um
 paint mvndc
-box 8.590um 8.220um 8.760um 8.390um
+box 9.590um 7.220um 9.760um 7.390um
 paint mvndc
-box 8.590um 7.860um 8.760um 8.030um
+box 9.590um 6.860um 9.760um 7.030um
 paint mvndc
-box 8.590um 7.500um 8.760um 7.670um
+box 9.590um 6.500um 9.760um 6.670um
 paint mvndc
-box 8.590um 7.140um 8.760um 7.310um
+box 9.590um 6.140um 9.760um 6.310um
 paint mvndc
-box 8.590um 6.780um 8.760um 6.950um
+box 9.590um 5.780um 9.760um 5.950um
 paint mvndc
-box 8.590um 6.420um 8.760um 6.590um
+box 11.870um 8.300um 12.040um 8.470um
 paint mvndc
-box 8.590um 6.060um 8.760um 6.230um
+box 11.870um 7.940um 12.040um 8.110um
 paint mvndc
-box 8.590um 5.700um 8.760um 5.870um
+box 11.870um 7.580um 12.040um 7.750um
 paint mvndc
-box 9.870um 8.580um 10.040um 8.750um
+box 11.870um 7.220um 12.040um 7.390um
 paint mvndc
-box 9.870um 8.220um 10.040um 8.390um
+box 11.870um 6.860um 12.040um 7.030um
 paint mvndc
-box 9.870um 7.860um 10.040um 8.030um
+box 11.870um 6.500um 12.040um 6.670um
 paint mvndc
-box 9.870um 7.500um 10.040um 7.670um
+box 11.870um 6.140um 12.040um 6.310um
 paint mvndc
-box 9.870um 7.140um 10.040um 7.310um
+box 11.870um 5.780um 12.040um 5.950um
 paint mvndc
-box 9.870um 6.780um 10.040um 6.950um
+box 12.420um 8.300um 12.590um 8.470um
 paint mvndc
-box 9.870um 6.420um 10.040um 6.590um
+box 12.420um 7.940um 12.590um 8.110um
 paint mvndc
-box 9.870um 6.060um 10.040um 6.230um
+box 12.420um 7.580um 12.590um 7.750um
 paint mvndc
-box 9.870um 5.700um 10.040um 5.870um
+box 12.420um 7.220um 12.590um 7.390um
 paint mvndc
-box 10.420um 8.580um 10.590um 8.750um
+box 12.420um 6.860um 12.590um 7.030um
 paint mvndc
-box 10.420um 8.220um 10.590um 8.390um
+box 12.420um 6.500um 12.590um 6.670um
 paint mvndc
-box 10.420um 7.860um 10.590um 8.030um
+box 12.420um 6.140um 12.590um 6.310um
 paint mvndc
-box 10.420um 7.500um 10.590um 7.670um
+box 12.420um 5.780um 12.590um 5.950um
 paint mvndc
-box 10.420um 7.140um 10.590um 7.310um
+box 14.700um 8.300um 14.870um 8.470um
 paint mvndc
-box 10.420um 6.780um 10.590um 6.950um
+box 14.700um 7.940um 14.870um 8.110um
 paint mvndc
-box 10.420um 6.420um 10.590um 6.590um
+box 14.700um 7.580um 14.870um 7.750um
 paint mvndc
-box 10.420um 6.060um 10.590um 6.230um
+box 14.700um 7.220um 14.870um 7.390um
 paint mvndc
-box 10.420um 5.700um 10.590um 5.870um
+box 14.700um 6.860um 14.870um 7.030um
 paint mvndc
-box 11.700um 8.580um 11.870um 8.750um
+box 14.700um 6.500um 14.870um 6.670um
 paint mvndc
-box 11.700um 8.220um 11.870um 8.390um
+box 14.700um 6.140um 14.870um 6.310um
 paint mvndc
-box 11.700um 7.860um 11.870um 8.030um
+box 14.700um 5.780um 14.870um 5.950um
 paint mvndc
-box 11.700um 7.500um 11.870um 7.670um
+box 15.250um 8.300um 15.420um 8.470um
 paint mvndc
-box 11.700um 7.140um 11.870um 7.310um
+box 15.250um 7.940um 15.420um 8.110um
 paint mvndc
-box 11.700um 6.780um 11.870um 6.950um
+box 15.250um 7.580um 15.420um 7.750um
 paint mvndc
-box 11.700um 6.420um 11.870um 6.590um
+box 15.250um 7.220um 15.420um 7.390um
 paint mvndc
-box 11.700um 6.060um 11.870um 6.230um
+box 15.250um 6.860um 15.420um 7.030um
 paint mvndc
-box 11.700um 5.700um 11.870um 5.870um
+box 15.250um 6.500um 15.420um 6.670um
 paint mvndc
-box 12.250um 8.580um 12.420um 8.750um
+box 15.250um 6.140um 15.420um 6.310um
 paint mvndc
-box 12.250um 8.220um 12.420um 8.390um
+box 15.250um 5.780um 15.420um 5.950um
 paint mvndc
-box 12.250um 7.860um 12.420um 8.030um
+box 17.530um 8.300um 17.700um 8.470um
 paint mvndc
-box 12.250um 7.500um 12.420um 7.670um
+box 17.530um 7.940um 17.700um 8.110um
 paint mvndc
-box 12.250um 7.140um 12.420um 7.310um
+box 17.530um 7.580um 17.700um 7.750um
 paint mvndc
-box 12.250um 6.780um 12.420um 6.950um
+box 17.530um 7.220um 17.700um 7.390um
 paint mvndc
-box 12.250um 6.420um 12.420um 6.590um
+box 17.530um 6.860um 17.700um 7.030um
 paint mvndc
-box 12.250um 6.060um 12.420um 6.230um
+box 17.530um 6.500um 17.700um 6.670um
 paint mvndc
-box 12.250um 5.700um 12.420um 5.870um
+box 17.530um 6.140um 17.700um 6.310um
 paint mvndc
-box 13.530um 8.580um 13.700um 8.750um
+box 17.530um 5.780um 17.700um 5.950um
 paint mvndc
-box 13.530um 8.220um 13.700um 8.390um
+box 18.080um 8.300um 18.250um 8.470um
 paint mvndc
-box 13.530um 7.860um 13.700um 8.030um
+box 18.080um 7.940um 18.250um 8.110um
 paint mvndc
-box 13.530um 7.500um 13.700um 7.670um
+box 18.080um 7.580um 18.250um 7.750um
 paint mvndc
-box 13.530um 7.140um 13.700um 7.310um
+box 18.080um 7.220um 18.250um 7.390um
 paint mvndc
-box 13.530um 6.780um 13.700um 6.950um
+box 18.080um 6.860um 18.250um 7.030um
 paint mvndc
-box 13.530um 6.420um 13.700um 6.590um
+box 18.080um 6.500um 18.250um 6.670um
 paint mvndc
-box 13.530um 6.060um 13.700um 6.230um
+box 18.080um 6.140um 18.250um 6.310um
 paint mvndc
-box 13.530um 5.700um 13.700um 5.870um
+box 18.080um 5.780um 18.250um 5.950um
 paint mvndc
-box 14.080um 8.580um 14.250um 8.750um
+box 20.360um 8.300um 20.530um 8.470um
 paint mvndc
-box 14.080um 8.220um 14.250um 8.390um
+box 20.360um 7.940um 20.530um 8.110um
 paint mvndc
-box 14.080um 7.860um 14.250um 8.030um
+box 20.360um 7.580um 20.530um 7.750um
 paint mvndc
-box 14.080um 7.500um 14.250um 7.670um
+box 20.360um 7.220um 20.530um 7.390um
 paint mvndc
-box 14.080um 7.140um 14.250um 7.310um
+box 20.360um 6.860um 20.530um 7.030um
 paint mvndc
-box 14.080um 6.780um 14.250um 6.950um
+box 20.360um 6.500um 20.530um 6.670um
 paint mvndc
-box 14.080um 6.420um 14.250um 6.590um
+box 20.360um 6.140um 20.530um 6.310um
 paint mvndc
-box 14.080um 6.060um 14.250um 6.230um
+box 20.360um 5.780um 20.530um 5.950um
 paint mvndc
-box 14.080um 5.700um 14.250um 5.870um
+box 20.910um 8.300um 21.080um 8.470um
 paint mvndc
-box 15.360um 8.580um 15.530um 8.750um
+box 20.910um 7.940um 21.080um 8.110um
 paint mvndc
-box 15.360um 8.220um 15.530um 8.390um
+box 20.910um 7.580um 21.080um 7.750um
 paint mvndc
-box 15.360um 7.860um 15.530um 8.030um
+box 20.910um 7.220um 21.080um 7.390um
 paint mvndc
-box 15.360um 7.500um 15.530um 7.670um
+box 20.910um 6.860um 21.080um 7.030um
 paint mvndc
-box 15.360um 7.140um 15.530um 7.310um
+box 20.910um 6.500um 21.080um 6.670um
 paint mvndc
-box 15.360um 6.780um 15.530um 6.950um
+box 20.910um 6.140um 21.080um 6.310um
 paint mvndc
-box 15.360um 6.420um 15.530um 6.590um
+box 20.910um 5.780um 21.080um 5.950um
 paint mvndc
-box 15.360um 6.060um 15.530um 6.230um
+box 23.190um 8.300um 23.360um 8.470um
 paint mvndc
-box 15.360um 5.700um 15.530um 5.870um
+box 23.190um 7.940um 23.360um 8.110um
 paint mvndc
-box 15.910um 8.580um 16.080um 8.750um
+box 23.190um 7.580um 23.360um 7.750um
 paint mvndc
-box 15.910um 8.220um 16.080um 8.390um
+box 23.190um 7.220um 23.360um 7.390um
 paint mvndc
-box 15.910um 7.860um 16.080um 8.030um
+box 23.190um 6.860um 23.360um 7.030um
 paint mvndc
-box 15.910um 7.500um 16.080um 7.670um
+box 23.190um 6.500um 23.360um 6.670um
 paint mvndc
-box 15.910um 7.140um 16.080um 7.310um
+box 23.190um 6.140um 23.360um 6.310um
 paint mvndc
-box 15.910um 6.780um 16.080um 6.950um
-paint mvndc
-box 15.910um 6.420um 16.080um 6.590um
-paint mvndc
-box 15.910um 6.060um 16.080um 6.230um
-paint mvndc
-box 15.910um 5.700um 16.080um 5.870um
-paint mvndc
-box 17.190um 8.580um 17.360um 8.750um
-paint mvndc
-box 17.190um 8.220um 17.360um 8.390um
-paint mvndc
-box 17.190um 7.860um 17.360um 8.030um
-paint mvndc
-box 17.190um 7.500um 17.360um 7.670um
-paint mvndc
-box 17.190um 7.140um 17.360um 7.310um
-paint mvndc
-box 17.190um 6.780um 17.360um 6.950um
-paint mvndc
-box 17.190um 6.420um 17.360um 6.590um
-paint mvndc
-box 17.190um 6.060um 17.360um 6.230um
-paint mvndc
-box 17.190um 5.700um 17.360um 5.870um
+box 23.190um 5.780um 23.360um 5.950um
 paint mvndc
 box 1.930um 5.760um 2.100um 5.930um
 paint mvndc
 box 6.210um 5.760um 6.380um 5.930um
 paint mvndc
-box 22.020um 5.760um 22.190um 5.930um
+box 28.020um 5.760um 28.190um 5.930um
 paint mvndc
-box 17.740um 5.760um 17.910um 5.930um
+box 23.740um 5.760um 23.910um 5.930um
 paint mvndc
-box 3.770um 13.405um 3.940um 13.575um
+box 6.770um 13.200um 6.940um 13.370um
 paint mvndc
-box 4.550um 13.405um 4.720um 13.575um
+box 7.550um 13.200um 7.720um 13.370um
 paint mvndc
-box 20.180um 13.405um 20.350um 13.575um
+box 23.180um 13.200um 23.350um 13.370um
 paint mvndc
-box 19.400um 13.405um 19.570um 13.575um
+box 22.400um 13.200um 22.570um 13.370um
 paint mvndc
-box 5.100um 13.515um 5.270um 13.685um
+box 8.100um 13.310um 8.270um 13.480um
 paint mvndc
-box 5.100um 13.875um 5.270um 14.045um
+box 8.100um 13.670um 8.270um 13.840um
 paint mvndc
-box 6.380um 13.515um 6.550um 13.685um
+box 9.380um 13.310um 9.550um 13.480um
 paint mvndc
-box 6.380um 13.875um 6.550um 14.045um
+box 9.380um 13.670um 9.550um 13.840um
 paint mvndc
-box 18.850um 13.515um 19.020um 13.685um
+box 21.850um 13.310um 22.020um 13.480um
 paint mvndc
-box 18.850um 13.875um 19.020um 14.045um
+box 21.850um 13.670um 22.020um 13.840um
 paint mvndc
-box 17.570um 13.515um 17.740um 13.685um
+box 20.570um 13.310um 20.740um 13.480um
 paint mvndc
-box 17.570um 13.875um 17.740um 14.045um
+box 20.570um 13.670um 20.740um 13.840um
 paint mvndc
-box 8.260um 13.405um 8.430um 13.575um
+box 11.260um 13.200um 11.430um 13.370um
 paint mvndc
-box 9.040um 13.405um 9.210um 13.575um
+box 12.040um 13.200um 12.210um 13.370um
 paint mvndc
-box 9.590um 13.405um 9.760um 13.575um
+box 12.590um 13.200um 12.760um 13.370um
 paint mvndc
-box 10.370um 13.405um 10.540um 13.575um
+box 13.370um 13.200um 13.540um 13.370um
 paint mvndc
-box 10.920um 13.405um 11.090um 13.575um
+box 13.920um 13.200um 14.090um 13.370um
 paint mvndc
-box 11.700um 13.405um 11.870um 13.575um
+box 14.700um 13.200um 14.870um 13.370um
 paint mvndc
-box 12.250um 13.405um 12.420um 13.575um
+box 15.250um 13.200um 15.420um 13.370um
 paint mvndc
-box 13.030um 13.405um 13.200um 13.575um
+box 16.030um 13.200um 16.200um 13.370um
 paint mvndc
-box 13.580um 13.405um 13.750um 13.575um
+box 16.580um 13.200um 16.750um 13.370um
 paint mvndc
-box 14.360um 13.405um 14.530um 13.575um
+box 17.360um 13.200um 17.530um 13.370um
 paint mvndc
-box 14.910um 13.405um 15.080um 13.575um
+box 17.910um 13.200um 18.080um 13.370um
 paint mvndc
-box 15.690um 13.405um 15.860um 13.575um
+box 18.690um 13.200um 18.860um 13.370um
 paint mvndc
-box 23.470um 13.405um 23.640um 13.575um
+box 29.470um 13.200um 29.640um 13.370um
 paint mvndc
-box 24.250um 13.405um 24.420um 13.575um
+box 30.250um 13.200um 30.420um 13.370um
 paint mvndc
-box 24.800um 13.405um 24.970um 13.575um
+box 30.800um 13.200um 30.970um 13.370um
 paint mvndc
-box 25.580um 13.405um 25.750um 13.575um
+box 31.580um 13.200um 31.750um 13.370um
 paint mvndc
-box 17.020um 13.405um 17.190um 13.575um
+box 20.020um 13.200um 20.190um 13.370um
 paint mvndc
-box 16.240um 13.405um 16.410um 13.575um
+box 19.240um 13.200um 19.410um 13.370um
 paint mvndc
-box 6.930um 13.405um 7.100um 13.575um
+box 9.930um 13.200um 10.100um 13.370um
 paint mvndc
-box 7.710um 13.405um 7.880um 13.575um
+box 10.710um 13.200um 10.880um 13.370um
 paint mvndc
-box 4.565um 25.545um 4.735um 25.715um
+box 7.565um 25.340um 7.735um 25.510um
 paint mvpdc
-box 3.785um 25.545um 3.955um 25.715um
+box 6.785um 25.340um 6.955um 25.510um
 paint mvpdc
-box 19.385um 25.545um 19.555um 25.715um
+box 22.385um 25.340um 22.555um 25.510um
 paint mvpdc
-box 20.165um 25.545um 20.335um 25.715um
+box 23.165um 25.340um 23.335um 25.510um
 paint mvpdc
-box 6.395um 25.545um 6.565um 25.715um
+box 9.395um 25.340um 9.565um 25.510um
 paint mvpdc
-box 5.615um 25.545um 5.785um 25.715um
+box 8.615um 25.340um 8.785um 25.510um
 paint mvpdc
-box 17.555um 25.545um 17.725um 25.715um
+box 20.555um 25.340um 20.725um 25.510um
 paint mvpdc
-box 18.335um 25.545um 18.505um 25.715um
+box 21.335um 25.340um 21.505um 25.510um
 paint mvpdc
-box 10.245um 25.935um 10.415um 26.105um
+box 13.245um 25.730um 13.415um 25.900um
 paint mvpdc
-box 10.245um 25.575um 10.415um 25.745um
+box 13.245um 25.370um 13.415um 25.540um
 paint mvpdc
-box 8.965um 25.935um 9.135um 26.105um
+box 11.965um 25.730um 12.135um 25.900um
 paint mvpdc
-box 8.965um 25.575um 9.135um 25.745um
+box 11.965um 25.370um 12.135um 25.540um
 paint mvpdc
-box 13.705um 25.935um 13.875um 26.105um
+box 16.705um 25.730um 16.875um 25.900um
 paint mvpdc
-box 13.705um 25.575um 13.875um 25.745um
+box 16.705um 25.370um 16.875um 25.540um
 paint mvpdc
-box 14.985um 25.935um 15.155um 26.105um
+box 17.985um 25.730um 18.155um 25.900um
 paint mvpdc
-box 14.985um 25.575um 15.155um 25.745um
+box 17.985um 25.370um 18.155um 25.540um
 paint mvpdc
-box 11.335um 25.545um 11.505um 25.715um
+box 14.335um 25.340um 14.505um 25.510um
 paint mvpdc
-box 12.615um 25.545um 12.785um 25.715um
+box 15.615um 25.340um 15.785um 25.510um
 paint mvpdc
-box 23.470um 25.935um 23.640um 26.105um
+box 29.470um 25.730um 29.640um 25.900um
 paint mvpdc
-box 23.470um 25.575um 23.640um 25.745um
+box 29.470um 25.370um 29.640um 25.540um
 paint mvpdc
-box 24.250um 25.935um 24.420um 26.105um
+box 30.250um 25.730um 30.420um 25.900um
 paint mvpdc
-box 24.250um 25.575um 24.420um 25.745um
+box 30.250um 25.370um 30.420um 25.540um
 paint mvpdc
-box 24.800um 25.935um 24.970um 26.105um
+box 30.800um 25.730um 30.970um 25.900um
 paint mvpdc
-box 24.800um 25.575um 24.970um 25.745um
+box 30.800um 25.370um 30.970um 25.540um
 paint mvpdc
-box 25.580um 25.935um 25.750um 26.105um
+box 31.580um 25.730um 31.750um 25.900um
 paint mvpdc
-box 25.580um 25.575um 25.750um 25.745um
+box 31.580um 25.370um 31.750um 25.540um
 paint mvpdc
-box 16.225um 25.935um 16.395um 26.105um
+box 19.225um 25.730um 19.395um 25.900um
 paint mvpdc
-box 16.225um 25.575um 16.395um 25.745um
+box 19.225um 25.370um 19.395um 25.540um
 paint mvpdc
-box 17.005um 25.935um 17.175um 26.105um
+box 20.005um 25.730um 20.175um 25.900um
 paint mvpdc
-box 17.005um 25.575um 17.175um 25.745um
+box 20.005um 25.370um 20.175um 25.540um
 paint mvpdc
-box 7.725um 25.935um 7.895um 26.105um
+box 10.725um 25.730um 10.895um 25.900um
 paint mvpdc
-box 7.725um 25.575um 7.895um 25.745um
+box 10.725um 25.370um 10.895um 25.540um
 paint mvpdc
-box 6.945um 25.935um 7.115um 26.105um
+box 9.945um 25.730um 10.115um 25.900um
 paint mvpdc
-box 6.945um 25.575um 7.115um 25.745um
+box 9.945um 25.370um 10.115um 25.540um
 paint mvpdc
-box 0.915um 0.560um 1.085um 0.730um
+box 1.035um 0.560um 1.205um 0.730um
 paint mvpsc
-box 1.275um 0.560um 1.445um 0.730um
+box 1.395um 0.560um 1.565um 0.730um
 paint mvpsc
-box 1.635um 0.560um 1.805um 0.730um
+box 1.755um 0.560um 1.925um 0.730um
 paint mvpsc
-box 1.995um 0.560um 2.165um 0.730um
+box 2.115um 0.560um 2.285um 0.730um
 paint mvpsc
-box 2.355um 0.560um 2.525um 0.730um
+box 2.475um 0.560um 2.645um 0.730um
 paint mvpsc
-box 2.715um 0.560um 2.885um 0.730um
+box 2.835um 0.560um 3.005um 0.730um
 paint mvpsc
-box 3.075um 0.560um 3.245um 0.730um
+box 3.195um 0.560um 3.365um 0.730um
 paint mvpsc
-box 3.435um 0.560um 3.605um 0.730um
+box 3.555um 0.560um 3.725um 0.730um
 paint mvpsc
-box 3.795um 0.560um 3.965um 0.730um
+box 3.915um 0.560um 4.085um 0.730um
 paint mvpsc
-box 4.155um 0.560um 4.325um 0.730um
+box 4.275um 0.560um 4.445um 0.730um
 paint mvpsc
-box 4.515um 0.560um 4.685um 0.730um
+box 4.635um 0.560um 4.805um 0.730um
 paint mvpsc
-box 4.875um 0.560um 5.045um 0.730um
+box 4.995um 0.560um 5.165um 0.730um
 paint mvpsc
-box 5.235um 0.560um 5.405um 0.730um
+box 5.355um 0.560um 5.525um 0.730um
 paint mvpsc
-box 5.595um 0.560um 5.765um 0.730um
+box 5.715um 0.560um 5.885um 0.730um
 paint mvpsc
-box 5.955um 0.560um 6.125um 0.730um
+box 6.075um 0.560um 6.245um 0.730um
 paint mvpsc
-box 6.315um 0.560um 6.485um 0.730um
+box 6.435um 0.560um 6.605um 0.730um
 paint mvpsc
-box 6.675um 0.560um 6.845um 0.730um
+box 6.795um 0.560um 6.965um 0.730um
 paint mvpsc
-box 7.035um 0.560um 7.205um 0.730um
+box 7.155um 0.560um 7.325um 0.730um
 paint mvpsc
-box 7.395um 0.560um 7.565um 0.730um
+box 7.515um 0.560um 7.685um 0.730um
 paint mvpsc
-box 7.755um 0.560um 7.925um 0.730um
+box 7.875um 0.560um 8.045um 0.730um
 paint mvpsc
-box 8.115um 0.560um 8.285um 0.730um
+box 8.235um 0.560um 8.405um 0.730um
 paint mvpsc
-box 8.475um 0.560um 8.645um 0.730um
+box 8.595um 0.560um 8.765um 0.730um
 paint mvpsc
-box 8.835um 0.560um 9.005um 0.730um
+box 8.955um 0.560um 9.125um 0.730um
 paint mvpsc
-box 9.195um 0.560um 9.365um 0.730um
+box 9.315um 0.560um 9.485um 0.730um
 paint mvpsc
-box 9.555um 0.560um 9.725um 0.730um
+box 9.675um 0.560um 9.845um 0.730um
 paint mvpsc
-box 9.915um 0.560um 10.085um 0.730um
+box 10.035um 0.560um 10.205um 0.730um
 paint mvpsc
-box 10.275um 0.560um 10.445um 0.730um
+box 10.395um 0.560um 10.565um 0.730um
 paint mvpsc
-box 10.635um 0.560um 10.805um 0.730um
+box 10.755um 0.560um 10.925um 0.730um
 paint mvpsc
-box 10.995um 0.560um 11.165um 0.730um
+box 11.115um 0.560um 11.285um 0.730um
 paint mvpsc
-box 11.355um 0.560um 11.525um 0.730um
+box 11.475um 0.560um 11.645um 0.730um
 paint mvpsc
-box 11.715um 0.560um 11.885um 0.730um
+box 11.835um 0.560um 12.005um 0.730um
 paint mvpsc
-box 12.075um 0.560um 12.245um 0.730um
+box 12.195um 0.560um 12.365um 0.730um
 paint mvpsc
-box 12.435um 0.560um 12.605um 0.730um
+box 12.555um 0.560um 12.725um 0.730um
 paint mvpsc
-box 12.795um 0.560um 12.965um 0.730um
+box 12.915um 0.560um 13.085um 0.730um
 paint mvpsc
-box 13.155um 0.560um 13.325um 0.730um
+box 13.275um 0.560um 13.445um 0.730um
 paint mvpsc
-box 13.515um 0.560um 13.685um 0.730um
+box 13.635um 0.560um 13.805um 0.730um
 paint mvpsc
-box 13.875um 0.560um 14.045um 0.730um
+box 13.995um 0.560um 14.165um 0.730um
 paint mvpsc
-box 14.235um 0.560um 14.405um 0.730um
+box 14.355um 0.560um 14.525um 0.730um
 paint mvpsc
-box 14.595um 0.560um 14.765um 0.730um
+box 14.715um 0.560um 14.885um 0.730um
 paint mvpsc
-box 14.955um 0.560um 15.125um 0.730um
+box 15.075um 0.560um 15.245um 0.730um
 paint mvpsc
-box 15.315um 0.560um 15.485um 0.730um
+box 15.435um 0.560um 15.605um 0.730um
 paint mvpsc
-box 15.675um 0.560um 15.845um 0.730um
+box 15.795um 0.560um 15.965um 0.730um
 paint mvpsc
-box 16.035um 0.560um 16.205um 0.730um
+box 16.155um 0.560um 16.325um 0.730um
 paint mvpsc
-box 16.395um 0.560um 16.565um 0.730um
+box 16.515um 0.560um 16.685um 0.730um
 paint mvpsc
-box 16.755um 0.560um 16.925um 0.730um
+box 16.875um 0.560um 17.045um 0.730um
 paint mvpsc
-box 17.115um 0.560um 17.285um 0.730um
+box 17.235um 0.560um 17.405um 0.730um
 paint mvpsc
-box 17.475um 0.560um 17.645um 0.730um
+box 17.595um 0.560um 17.765um 0.730um
 paint mvpsc
-box 17.835um 0.560um 18.005um 0.730um
+box 17.955um 0.560um 18.125um 0.730um
 paint mvpsc
-box 18.195um 0.560um 18.365um 0.730um
+box 18.315um 0.560um 18.485um 0.730um
 paint mvpsc
-box 18.555um 0.560um 18.725um 0.730um
+box 18.675um 0.560um 18.845um 0.730um
 paint mvpsc
-box 18.915um 0.560um 19.085um 0.730um
+box 19.035um 0.560um 19.205um 0.730um
 paint mvpsc
-box 19.275um 0.560um 19.445um 0.730um
+box 19.395um 0.560um 19.565um 0.730um
 paint mvpsc
-box 19.635um 0.560um 19.805um 0.730um
+box 19.755um 0.560um 19.925um 0.730um
 paint mvpsc
-box 19.995um 0.560um 20.165um 0.730um
+box 20.115um 0.560um 20.285um 0.730um
 paint mvpsc
-box 20.355um 0.560um 20.525um 0.730um
+box 20.475um 0.560um 20.645um 0.730um
 paint mvpsc
-box 20.715um 0.560um 20.885um 0.730um
+box 20.835um 0.560um 21.005um 0.730um
 paint mvpsc
-box 21.075um 0.560um 21.245um 0.730um
+box 21.195um 0.560um 21.365um 0.730um
 paint mvpsc
-box 21.435um 0.560um 21.605um 0.730um
+box 21.555um 0.560um 21.725um 0.730um
 paint mvpsc
-box 21.795um 0.560um 21.965um 0.730um
+box 21.915um 0.560um 22.085um 0.730um
 paint mvpsc
-box 22.155um 0.560um 22.325um 0.730um
+box 22.275um 0.560um 22.445um 0.730um
 paint mvpsc
-box 22.515um 0.560um 22.685um 0.730um
+box 22.635um 0.560um 22.805um 0.730um
 paint mvpsc
-box 22.875um 0.560um 23.045um 0.730um
+box 22.995um 0.560um 23.165um 0.730um
 paint mvpsc
-box 23.235um 0.560um 23.405um 0.730um
+box 23.355um 0.560um 23.525um 0.730um
 paint mvpsc
-box 23.595um 0.560um 23.765um 0.730um
+box 23.715um 0.560um 23.885um 0.730um
 paint mvpsc
-box 23.955um 0.560um 24.125um 0.730um
+box 24.075um 0.560um 24.245um 0.730um
 paint mvpsc
-box 24.315um 0.560um 24.485um 0.730um
+box 24.435um 0.560um 24.605um 0.730um
 paint mvpsc
-box 24.675um 0.560um 24.845um 0.730um
+box 24.795um 0.560um 24.965um 0.730um
 paint mvpsc
-box 25.035um 0.560um 25.205um 0.730um
+box 25.155um 0.560um 25.325um 0.730um
 paint mvpsc
-box 25.395um 0.560um 25.565um 0.730um
+box 25.515um 0.560um 25.685um 0.730um
 paint mvpsc
-box 25.755um 0.560um 25.925um 0.730um
+box 25.875um 0.560um 26.045um 0.730um
 paint mvpsc
-box 26.115um 0.560um 26.285um 0.730um
+box 26.235um 0.560um 26.405um 0.730um
 paint mvpsc
-box 26.475um 0.560um 26.645um 0.730um
+box 26.595um 0.560um 26.765um 0.730um
 paint mvpsc
-box 26.835um 0.560um 27.005um 0.730um
+box 26.955um 0.560um 27.125um 0.730um
 paint mvpsc
-box 27.195um 0.560um 27.365um 0.730um
+box 27.315um 0.560um 27.485um 0.730um
 paint mvpsc
-box 0.915um 23.385um 1.085um 23.555um
+box 27.675um 0.560um 27.845um 0.730um
 paint mvpsc
-box 1.275um 23.385um 1.445um 23.555um
+box 28.035um 0.560um 28.205um 0.730um
 paint mvpsc
-box 1.635um 23.385um 1.805um 23.555um
+box 28.395um 0.560um 28.565um 0.730um
 paint mvpsc
-box 1.995um 23.385um 2.165um 23.555um
+box 28.755um 0.560um 28.925um 0.730um
 paint mvpsc
-box 2.355um 23.385um 2.525um 23.555um
+box 29.115um 0.560um 29.285um 0.730um
 paint mvpsc
-box 2.715um 23.385um 2.885um 23.555um
+box 29.475um 0.560um 29.645um 0.730um
 paint mvpsc
-box 3.075um 23.385um 3.245um 23.555um
+box 29.835um 0.560um 30.005um 0.730um
 paint mvpsc
-box 3.435um 23.385um 3.605um 23.555um
+box 30.195um 0.560um 30.365um 0.730um
 paint mvpsc
-box 3.795um 23.385um 3.965um 23.555um
+box 30.555um 0.560um 30.725um 0.730um
 paint mvpsc
-box 4.155um 23.385um 4.325um 23.555um
+box 30.915um 0.560um 31.085um 0.730um
 paint mvpsc
-box 4.515um 23.385um 4.685um 23.555um
+box 31.275um 0.560um 31.445um 0.730um
 paint mvpsc
-box 4.875um 23.385um 5.045um 23.555um
+box 31.635um 0.560um 31.805um 0.730um
 paint mvpsc
-box 5.235um 23.385um 5.405um 23.555um
+box 31.995um 0.560um 32.165um 0.730um
 paint mvpsc
-box 5.595um 23.385um 5.765um 23.555um
+box 32.355um 0.560um 32.525um 0.730um
 paint mvpsc
-box 5.955um 23.385um 6.125um 23.555um
+box 32.715um 0.560um 32.885um 0.730um
 paint mvpsc
-box 6.315um 23.385um 6.485um 23.555um
+box 33.075um 0.560um 33.245um 0.730um
 paint mvpsc
-box 6.675um 23.385um 6.845um 23.555um
+box 1.035um 23.180um 1.205um 23.350um
 paint mvpsc
-box 7.035um 23.385um 7.205um 23.555um
+box 1.395um 23.180um 1.565um 23.350um
 paint mvpsc
-box 7.395um 23.385um 7.565um 23.555um
+box 1.755um 23.180um 1.925um 23.350um
 paint mvpsc
-box 7.755um 23.385um 7.925um 23.555um
+box 2.115um 23.180um 2.285um 23.350um
 paint mvpsc
-box 8.115um 23.385um 8.285um 23.555um
+box 2.475um 23.180um 2.645um 23.350um
 paint mvpsc
-box 8.475um 23.385um 8.645um 23.555um
+box 2.835um 23.180um 3.005um 23.350um
 paint mvpsc
-box 8.835um 23.385um 9.005um 23.555um
+box 3.195um 23.180um 3.365um 23.350um
 paint mvpsc
-box 9.195um 23.385um 9.365um 23.555um
+box 3.555um 23.180um 3.725um 23.350um
 paint mvpsc
-box 9.555um 23.385um 9.725um 23.555um
+box 3.915um 23.180um 4.085um 23.350um
 paint mvpsc
-box 9.915um 23.385um 10.085um 23.555um
+box 4.275um 23.180um 4.445um 23.350um
 paint mvpsc
-box 10.275um 23.385um 10.445um 23.555um
+box 4.635um 23.180um 4.805um 23.350um
 paint mvpsc
-box 10.635um 23.385um 10.805um 23.555um
+box 4.995um 23.180um 5.165um 23.350um
 paint mvpsc
-box 10.995um 23.385um 11.165um 23.555um
+box 5.355um 23.180um 5.525um 23.350um
 paint mvpsc
-box 11.355um 23.385um 11.525um 23.555um
+box 5.715um 23.180um 5.885um 23.350um
 paint mvpsc
-box 11.715um 23.385um 11.885um 23.555um
+box 6.075um 23.180um 6.245um 23.350um
 paint mvpsc
-box 12.075um 23.385um 12.245um 23.555um
+box 6.435um 23.180um 6.605um 23.350um
 paint mvpsc
-box 12.435um 23.385um 12.605um 23.555um
+box 6.795um 23.180um 6.965um 23.350um
 paint mvpsc
-box 12.795um 23.385um 12.965um 23.555um
+box 7.155um 23.180um 7.325um 23.350um
 paint mvpsc
-box 13.155um 23.385um 13.325um 23.555um
+box 7.515um 23.180um 7.685um 23.350um
 paint mvpsc
-box 13.515um 23.385um 13.685um 23.555um
+box 7.875um 23.180um 8.045um 23.350um
 paint mvpsc
-box 13.875um 23.385um 14.045um 23.555um
+box 8.235um 23.180um 8.405um 23.350um
 paint mvpsc
-box 14.235um 23.385um 14.405um 23.555um
+box 8.595um 23.180um 8.765um 23.350um
 paint mvpsc
-box 14.595um 23.385um 14.765um 23.555um
+box 8.955um 23.180um 9.125um 23.350um
 paint mvpsc
-box 14.955um 23.385um 15.125um 23.555um
+box 9.315um 23.180um 9.485um 23.350um
 paint mvpsc
-box 15.315um 23.385um 15.485um 23.555um
+box 9.675um 23.180um 9.845um 23.350um
 paint mvpsc
-box 15.675um 23.385um 15.845um 23.555um
+box 10.035um 23.180um 10.205um 23.350um
 paint mvpsc
-box 16.035um 23.385um 16.205um 23.555um
+box 10.395um 23.180um 10.565um 23.350um
 paint mvpsc
-box 16.395um 23.385um 16.565um 23.555um
+box 10.755um 23.180um 10.925um 23.350um
 paint mvpsc
-box 16.755um 23.385um 16.925um 23.555um
+box 11.115um 23.180um 11.285um 23.350um
 paint mvpsc
-box 17.115um 23.385um 17.285um 23.555um
+box 11.475um 23.180um 11.645um 23.350um
 paint mvpsc
-box 17.475um 23.385um 17.645um 23.555um
+box 11.835um 23.180um 12.005um 23.350um
 paint mvpsc
-box 17.835um 23.385um 18.005um 23.555um
+box 12.195um 23.180um 12.365um 23.350um
 paint mvpsc
-box 18.195um 23.385um 18.365um 23.555um
+box 12.555um 23.180um 12.725um 23.350um
 paint mvpsc
-box 18.555um 23.385um 18.725um 23.555um
+box 12.915um 23.180um 13.085um 23.350um
 paint mvpsc
-box 18.915um 23.385um 19.085um 23.555um
+box 13.275um 23.180um 13.445um 23.350um
 paint mvpsc
-box 19.275um 23.385um 19.445um 23.555um
+box 13.635um 23.180um 13.805um 23.350um
 paint mvpsc
-box 19.635um 23.385um 19.805um 23.555um
+box 13.995um 23.180um 14.165um 23.350um
 paint mvpsc
-box 19.995um 23.385um 20.165um 23.555um
+box 14.355um 23.180um 14.525um 23.350um
 paint mvpsc
-box 20.355um 23.385um 20.525um 23.555um
+box 14.715um 23.180um 14.885um 23.350um
 paint mvpsc
-box 20.715um 23.385um 20.885um 23.555um
+box 15.075um 23.180um 15.245um 23.350um
 paint mvpsc
-box 21.075um 23.385um 21.245um 23.555um
+box 15.435um 23.180um 15.605um 23.350um
 paint mvpsc
-box 21.435um 23.385um 21.605um 23.555um
+box 15.795um 23.180um 15.965um 23.350um
 paint mvpsc
-box 21.795um 23.385um 21.965um 23.555um
+box 16.155um 23.180um 16.325um 23.350um
 paint mvpsc
-box 22.155um 23.385um 22.325um 23.555um
+box 16.515um 23.180um 16.685um 23.350um
 paint mvpsc
-box 22.515um 23.385um 22.685um 23.555um
+box 16.875um 23.180um 17.045um 23.350um
 paint mvpsc
-box 22.875um 23.385um 23.045um 23.555um
+box 17.235um 23.180um 17.405um 23.350um
 paint mvpsc
-box 23.235um 23.385um 23.405um 23.555um
+box 17.595um 23.180um 17.765um 23.350um
 paint mvpsc
-box 23.595um 23.385um 23.765um 23.555um
+box 17.955um 23.180um 18.125um 23.350um
 paint mvpsc
-box 23.955um 23.385um 24.125um 23.555um
+box 18.315um 23.180um 18.485um 23.350um
 paint mvpsc
-box 24.315um 23.385um 24.485um 23.555um
+box 18.675um 23.180um 18.845um 23.350um
 paint mvpsc
-box 24.675um 23.385um 24.845um 23.555um
+box 19.035um 23.180um 19.205um 23.350um
 paint mvpsc
-box 25.035um 23.385um 25.205um 23.555um
+box 19.395um 23.180um 19.565um 23.350um
 paint mvpsc
-box 25.395um 23.385um 25.565um 23.555um
+box 19.755um 23.180um 19.925um 23.350um
 paint mvpsc
-box 25.755um 23.385um 25.925um 23.555um
+box 20.115um 23.180um 20.285um 23.350um
 paint mvpsc
-box 26.115um 23.385um 26.285um 23.555um
+box 20.475um 23.180um 20.645um 23.350um
 paint mvpsc
-box 26.475um 23.385um 26.645um 23.555um
+box 20.835um 23.180um 21.005um 23.350um
 paint mvpsc
-box 26.835um 23.385um 27.005um 23.555um
+box 21.195um 23.180um 21.365um 23.350um
 paint mvpsc
-box 27.195um 23.385um 27.365um 23.555um
+box 21.555um 23.180um 21.725um 23.350um
 paint mvpsc
-box 0.560um 0.990um 0.730um 1.160um
+box 21.915um 23.180um 22.085um 23.350um
 paint mvpsc
-box 0.560um 1.350um 0.730um 1.520um
+box 22.275um 23.180um 22.445um 23.350um
 paint mvpsc
-box 0.560um 1.710um 0.730um 1.880um
+box 22.635um 23.180um 22.805um 23.350um
 paint mvpsc
-box 0.560um 2.070um 0.730um 2.240um
+box 22.995um 23.180um 23.165um 23.350um
 paint mvpsc
-box 0.560um 2.430um 0.730um 2.600um
+box 23.355um 23.180um 23.525um 23.350um
 paint mvpsc
-box 0.560um 2.790um 0.730um 2.960um
+box 23.715um 23.180um 23.885um 23.350um
 paint mvpsc
-box 0.560um 3.150um 0.730um 3.320um
+box 24.075um 23.180um 24.245um 23.350um
 paint mvpsc
-box 0.560um 3.510um 0.730um 3.680um
+box 24.435um 23.180um 24.605um 23.350um
 paint mvpsc
-box 0.560um 3.870um 0.730um 4.040um
+box 24.795um 23.180um 24.965um 23.350um
 paint mvpsc
-box 0.560um 4.230um 0.730um 4.400um
+box 25.155um 23.180um 25.325um 23.350um
 paint mvpsc
-box 0.560um 4.590um 0.730um 4.760um
+box 25.515um 23.180um 25.685um 23.350um
 paint mvpsc
-box 0.560um 4.950um 0.730um 5.120um
+box 25.875um 23.180um 26.045um 23.350um
 paint mvpsc
-box 0.560um 5.310um 0.730um 5.480um
+box 26.235um 23.180um 26.405um 23.350um
 paint mvpsc
-box 0.560um 5.670um 0.730um 5.840um
+box 26.595um 23.180um 26.765um 23.350um
 paint mvpsc
-box 0.560um 6.030um 0.730um 6.200um
+box 26.955um 23.180um 27.125um 23.350um
 paint mvpsc
-box 0.560um 6.390um 0.730um 6.560um
+box 27.315um 23.180um 27.485um 23.350um
 paint mvpsc
-box 0.560um 6.750um 0.730um 6.920um
+box 27.675um 23.180um 27.845um 23.350um
 paint mvpsc
-box 0.560um 7.110um 0.730um 7.280um
+box 28.035um 23.180um 28.205um 23.350um
 paint mvpsc
-box 0.560um 7.470um 0.730um 7.640um
+box 28.395um 23.180um 28.565um 23.350um
 paint mvpsc
-box 0.560um 7.830um 0.730um 8.000um
+box 28.755um 23.180um 28.925um 23.350um
 paint mvpsc
-box 0.560um 8.190um 0.730um 8.360um
+box 29.115um 23.180um 29.285um 23.350um
 paint mvpsc
-box 0.560um 8.550um 0.730um 8.720um
+box 29.475um 23.180um 29.645um 23.350um
 paint mvpsc
-box 0.560um 8.910um 0.730um 9.080um
+box 29.835um 23.180um 30.005um 23.350um
 paint mvpsc
-box 0.560um 9.270um 0.730um 9.440um
+box 30.195um 23.180um 30.365um 23.350um
 paint mvpsc
-box 0.560um 9.630um 0.730um 9.800um
+box 30.555um 23.180um 30.725um 23.350um
 paint mvpsc
-box 0.560um 9.990um 0.730um 10.160um
+box 30.915um 23.180um 31.085um 23.350um
 paint mvpsc
-box 0.560um 10.350um 0.730um 10.520um
+box 31.275um 23.180um 31.445um 23.350um
 paint mvpsc
-box 0.560um 10.710um 0.730um 10.880um
+box 31.635um 23.180um 31.805um 23.350um
 paint mvpsc
-box 0.560um 11.070um 0.730um 11.240um
+box 31.995um 23.180um 32.165um 23.350um
 paint mvpsc
-box 0.560um 11.430um 0.730um 11.600um
+box 32.355um 23.180um 32.525um 23.350um
 paint mvpsc
-box 0.560um 11.790um 0.730um 11.960um
+box 32.715um 23.180um 32.885um 23.350um
 paint mvpsc
-box 0.560um 12.150um 0.730um 12.320um
+box 33.075um 23.180um 33.245um 23.350um
 paint mvpsc
-box 0.560um 12.510um 0.730um 12.680um
+box 0.560um 1.070um 0.730um 1.240um
 paint mvpsc
-box 0.560um 12.870um 0.730um 13.040um
+box 0.560um 1.430um 0.730um 1.600um
 paint mvpsc
-box 0.560um 13.230um 0.730um 13.400um
+box 0.560um 1.790um 0.730um 1.960um
 paint mvpsc
-box 0.560um 13.590um 0.730um 13.760um
+box 0.560um 2.150um 0.730um 2.320um
 paint mvpsc
-box 0.560um 13.950um 0.730um 14.120um
+box 0.560um 2.510um 0.730um 2.680um
 paint mvpsc
-box 0.560um 14.310um 0.730um 14.480um
+box 0.560um 2.870um 0.730um 3.040um
 paint mvpsc
-box 0.560um 14.670um 0.730um 14.840um
+box 0.560um 3.230um 0.730um 3.400um
 paint mvpsc
-box 0.560um 15.030um 0.730um 15.200um
+box 0.560um 3.590um 0.730um 3.760um
 paint mvpsc
-box 0.560um 15.390um 0.730um 15.560um
+box 0.560um 3.950um 0.730um 4.120um
 paint mvpsc
-box 0.560um 15.750um 0.730um 15.920um
+box 0.560um 4.310um 0.730um 4.480um
 paint mvpsc
-box 0.560um 16.110um 0.730um 16.280um
+box 0.560um 4.670um 0.730um 4.840um
 paint mvpsc
-box 0.560um 16.470um 0.730um 16.640um
+box 0.560um 5.030um 0.730um 5.200um
 paint mvpsc
-box 0.560um 16.830um 0.730um 17.000um
+box 0.560um 5.390um 0.730um 5.560um
 paint mvpsc
-box 0.560um 17.190um 0.730um 17.360um
+box 0.560um 5.750um 0.730um 5.920um
 paint mvpsc
-box 0.560um 17.550um 0.730um 17.720um
+box 0.560um 6.110um 0.730um 6.280um
 paint mvpsc
-box 0.560um 17.910um 0.730um 18.080um
+box 0.560um 6.470um 0.730um 6.640um
 paint mvpsc
-box 0.560um 18.270um 0.730um 18.440um
+box 0.560um 6.830um 0.730um 7.000um
 paint mvpsc
-box 0.560um 18.630um 0.730um 18.800um
+box 0.560um 7.190um 0.730um 7.360um
 paint mvpsc
-box 0.560um 18.990um 0.730um 19.160um
+box 0.560um 7.550um 0.730um 7.720um
 paint mvpsc
-box 0.560um 19.350um 0.730um 19.520um
+box 0.560um 7.910um 0.730um 8.080um
 paint mvpsc
-box 0.560um 19.710um 0.730um 19.880um
+box 0.560um 8.270um 0.730um 8.440um
 paint mvpsc
-box 0.560um 20.070um 0.730um 20.240um
+box 0.560um 8.630um 0.730um 8.800um
 paint mvpsc
-box 0.560um 20.430um 0.730um 20.600um
+box 0.560um 8.990um 0.730um 9.160um
 paint mvpsc
-box 0.560um 20.790um 0.730um 20.960um
+box 0.560um 9.350um 0.730um 9.520um
 paint mvpsc
-box 0.560um 21.150um 0.730um 21.320um
+box 0.560um 9.710um 0.730um 9.880um
 paint mvpsc
-box 0.560um 21.510um 0.730um 21.680um
+box 0.560um 10.070um 0.730um 10.240um
 paint mvpsc
-box 0.560um 21.870um 0.730um 22.040um
+box 0.560um 10.430um 0.730um 10.600um
 paint mvpsc
-box 0.560um 22.230um 0.730um 22.400um
+box 0.560um 10.790um 0.730um 10.960um
 paint mvpsc
-box 0.560um 22.590um 0.730um 22.760um
+box 0.560um 11.150um 0.730um 11.320um
 paint mvpsc
-box 0.560um 22.950um 0.730um 23.120um
+box 0.560um 11.510um 0.730um 11.680um
 paint mvpsc
-box 27.550um 0.990um 27.720um 1.160um
+box 0.560um 11.870um 0.730um 12.040um
 paint mvpsc
-box 27.550um 1.350um 27.720um 1.520um
+box 0.560um 12.230um 0.730um 12.400um
 paint mvpsc
-box 27.550um 1.710um 27.720um 1.880um
+box 0.560um 12.590um 0.730um 12.760um
 paint mvpsc
-box 27.550um 2.070um 27.720um 2.240um
+box 0.560um 12.950um 0.730um 13.120um
 paint mvpsc
-box 27.550um 2.430um 27.720um 2.600um
+box 0.560um 13.310um 0.730um 13.480um
 paint mvpsc
-box 27.550um 2.790um 27.720um 2.960um
+box 0.560um 13.670um 0.730um 13.840um
 paint mvpsc
-box 27.550um 3.150um 27.720um 3.320um
+box 0.560um 14.030um 0.730um 14.200um
 paint mvpsc
-box 27.550um 3.510um 27.720um 3.680um
+box 0.560um 14.390um 0.730um 14.560um
 paint mvpsc
-box 27.550um 3.870um 27.720um 4.040um
+box 0.560um 14.750um 0.730um 14.920um
 paint mvpsc
-box 27.550um 4.230um 27.720um 4.400um
+box 0.560um 15.110um 0.730um 15.280um
 paint mvpsc
-box 27.550um 4.590um 27.720um 4.760um
+box 0.560um 15.470um 0.730um 15.640um
 paint mvpsc
-box 27.550um 4.950um 27.720um 5.120um
+box 0.560um 15.830um 0.730um 16.000um
 paint mvpsc
-box 27.550um 5.310um 27.720um 5.480um
+box 0.560um 16.190um 0.730um 16.360um
 paint mvpsc
-box 27.550um 5.670um 27.720um 5.840um
+box 0.560um 16.550um 0.730um 16.720um
 paint mvpsc
-box 27.550um 6.030um 27.720um 6.200um
+box 0.560um 16.910um 0.730um 17.080um
 paint mvpsc
-box 27.550um 6.390um 27.720um 6.560um
+box 0.560um 17.270um 0.730um 17.440um
 paint mvpsc
-box 27.550um 6.750um 27.720um 6.920um
+box 0.560um 17.630um 0.730um 17.800um
 paint mvpsc
-box 27.550um 7.110um 27.720um 7.280um
+box 0.560um 17.990um 0.730um 18.160um
 paint mvpsc
-box 27.550um 7.470um 27.720um 7.640um
+box 0.560um 18.350um 0.730um 18.520um
 paint mvpsc
-box 27.550um 7.830um 27.720um 8.000um
+box 0.560um 18.710um 0.730um 18.880um
 paint mvpsc
-box 27.550um 8.190um 27.720um 8.360um
+box 0.560um 19.070um 0.730um 19.240um
 paint mvpsc
-box 27.550um 8.550um 27.720um 8.720um
+box 0.560um 19.430um 0.730um 19.600um
 paint mvpsc
-box 27.550um 8.910um 27.720um 9.080um
+box 0.560um 19.790um 0.730um 19.960um
 paint mvpsc
-box 27.550um 9.270um 27.720um 9.440um
+box 0.560um 20.150um 0.730um 20.320um
 paint mvpsc
-box 27.550um 9.630um 27.720um 9.800um
+box 0.560um 20.510um 0.730um 20.680um
 paint mvpsc
-box 27.550um 9.990um 27.720um 10.160um
+box 0.560um 20.870um 0.730um 21.040um
 paint mvpsc
-box 27.550um 10.350um 27.720um 10.520um
+box 0.560um 21.230um 0.730um 21.400um
 paint mvpsc
-box 27.550um 10.710um 27.720um 10.880um
+box 0.560um 21.590um 0.730um 21.760um
 paint mvpsc
-box 27.550um 11.070um 27.720um 11.240um
+box 0.560um 21.950um 0.730um 22.120um
 paint mvpsc
-box 27.550um 11.430um 27.720um 11.600um
+box 0.560um 22.310um 0.730um 22.480um
 paint mvpsc
-box 27.550um 11.790um 27.720um 11.960um
+box 0.560um 22.670um 0.730um 22.840um
 paint mvpsc
-box 27.550um 12.150um 27.720um 12.320um
+box 33.550um 1.070um 33.720um 1.240um
 paint mvpsc
-box 27.550um 12.510um 27.720um 12.680um
+box 33.550um 1.430um 33.720um 1.600um
 paint mvpsc
-box 27.550um 12.870um 27.720um 13.040um
+box 33.550um 1.790um 33.720um 1.960um
 paint mvpsc
-box 27.550um 13.230um 27.720um 13.400um
+box 33.550um 2.150um 33.720um 2.320um
 paint mvpsc
-box 27.550um 13.590um 27.720um 13.760um
+box 33.550um 2.510um 33.720um 2.680um
 paint mvpsc
-box 27.550um 13.950um 27.720um 14.120um
+box 33.550um 2.870um 33.720um 3.040um
 paint mvpsc
-box 27.550um 14.310um 27.720um 14.480um
+box 33.550um 3.230um 33.720um 3.400um
 paint mvpsc
-box 27.550um 14.670um 27.720um 14.840um
+box 33.550um 3.590um 33.720um 3.760um
 paint mvpsc
-box 27.550um 15.030um 27.720um 15.200um
+box 33.550um 3.950um 33.720um 4.120um
 paint mvpsc
-box 27.550um 15.390um 27.720um 15.560um
+box 33.550um 4.310um 33.720um 4.480um
 paint mvpsc
-box 27.550um 15.750um 27.720um 15.920um
+box 33.550um 4.670um 33.720um 4.840um
 paint mvpsc
-box 27.550um 16.110um 27.720um 16.280um
+box 33.550um 5.030um 33.720um 5.200um
 paint mvpsc
-box 27.550um 16.470um 27.720um 16.640um
+box 33.550um 5.390um 33.720um 5.560um
 paint mvpsc
-box 27.550um 16.830um 27.720um 17.000um
+box 33.550um 5.750um 33.720um 5.920um
 paint mvpsc
-box 27.550um 17.190um 27.720um 17.360um
+box 33.550um 6.110um 33.720um 6.280um
 paint mvpsc
-box 27.550um 17.550um 27.720um 17.720um
+box 33.550um 6.470um 33.720um 6.640um
 paint mvpsc
-box 27.550um 17.910um 27.720um 18.080um
+box 33.550um 6.830um 33.720um 7.000um
 paint mvpsc
-box 27.550um 18.270um 27.720um 18.440um
+box 33.550um 7.190um 33.720um 7.360um
 paint mvpsc
-box 27.550um 18.630um 27.720um 18.800um
+box 33.550um 7.550um 33.720um 7.720um
 paint mvpsc
-box 27.550um 18.990um 27.720um 19.160um
+box 33.550um 7.910um 33.720um 8.080um
 paint mvpsc
-box 27.550um 19.350um 27.720um 19.520um
+box 33.550um 8.270um 33.720um 8.440um
 paint mvpsc
-box 27.550um 19.710um 27.720um 19.880um
+box 33.550um 8.630um 33.720um 8.800um
 paint mvpsc
-box 27.550um 20.070um 27.720um 20.240um
+box 33.550um 8.990um 33.720um 9.160um
 paint mvpsc
-box 27.550um 20.430um 27.720um 20.600um
+box 33.550um 9.350um 33.720um 9.520um
 paint mvpsc
-box 27.550um 20.790um 27.720um 20.960um
+box 33.550um 9.710um 33.720um 9.880um
 paint mvpsc
-box 27.550um 21.150um 27.720um 21.320um
+box 33.550um 10.070um 33.720um 10.240um
 paint mvpsc
-box 27.550um 21.510um 27.720um 21.680um
+box 33.550um 10.430um 33.720um 10.600um
 paint mvpsc
-box 27.550um 21.870um 27.720um 22.040um
+box 33.550um 10.790um 33.720um 10.960um
 paint mvpsc
-box 27.550um 22.230um 27.720um 22.400um
+box 33.550um 11.150um 33.720um 11.320um
 paint mvpsc
-box 27.550um 22.590um 27.720um 22.760um
+box 33.550um 11.510um 33.720um 11.680um
 paint mvpsc
-box 27.550um 22.950um 27.720um 23.120um
+box 33.550um 11.870um 33.720um 12.040um
 paint mvpsc
-box 3.700um 24.435um 3.870um 24.605um
+box 33.550um 12.230um 33.720um 12.400um
+paint mvpsc
+box 33.550um 12.590um 33.720um 12.760um
+paint mvpsc
+box 33.550um 12.950um 33.720um 13.120um
+paint mvpsc
+box 33.550um 13.310um 33.720um 13.480um
+paint mvpsc
+box 33.550um 13.670um 33.720um 13.840um
+paint mvpsc
+box 33.550um 14.030um 33.720um 14.200um
+paint mvpsc
+box 33.550um 14.390um 33.720um 14.560um
+paint mvpsc
+box 33.550um 14.750um 33.720um 14.920um
+paint mvpsc
+box 33.550um 15.110um 33.720um 15.280um
+paint mvpsc
+box 33.550um 15.470um 33.720um 15.640um
+paint mvpsc
+box 33.550um 15.830um 33.720um 16.000um
+paint mvpsc
+box 33.550um 16.190um 33.720um 16.360um
+paint mvpsc
+box 33.550um 16.550um 33.720um 16.720um
+paint mvpsc
+box 33.550um 16.910um 33.720um 17.080um
+paint mvpsc
+box 33.550um 17.270um 33.720um 17.440um
+paint mvpsc
+box 33.550um 17.630um 33.720um 17.800um
+paint mvpsc
+box 33.550um 17.990um 33.720um 18.160um
+paint mvpsc
+box 33.550um 18.350um 33.720um 18.520um
+paint mvpsc
+box 33.550um 18.710um 33.720um 18.880um
+paint mvpsc
+box 33.550um 19.070um 33.720um 19.240um
+paint mvpsc
+box 33.550um 19.430um 33.720um 19.600um
+paint mvpsc
+box 33.550um 19.790um 33.720um 19.960um
+paint mvpsc
+box 33.550um 20.150um 33.720um 20.320um
+paint mvpsc
+box 33.550um 20.510um 33.720um 20.680um
+paint mvpsc
+box 33.550um 20.870um 33.720um 21.040um
+paint mvpsc
+box 33.550um 21.230um 33.720um 21.400um
+paint mvpsc
+box 33.550um 21.590um 33.720um 21.760um
+paint mvpsc
+box 33.550um 21.950um 33.720um 22.120um
+paint mvpsc
+box 33.550um 22.310um 33.720um 22.480um
+paint mvpsc
+box 33.550um 22.670um 33.720um 22.840um
+paint mvpsc
+box 6.760um 24.230um 6.930um 24.400um
+paint mvnsc
+box 7.120um 24.230um 7.290um 24.400um
+paint mvnsc
+box 7.480um 24.230um 7.650um 24.400um
+paint mvnsc
+box 7.840um 24.230um 8.010um 24.400um
+paint mvnsc
+box 8.200um 24.230um 8.370um 24.400um
+paint mvnsc
+box 8.560um 24.230um 8.730um 24.400um
+paint mvnsc
+box 8.920um 24.230um 9.090um 24.400um
+paint mvnsc
+box 9.280um 24.230um 9.450um 24.400um
+paint mvnsc
+box 9.640um 24.230um 9.810um 24.400um
+paint mvnsc
+box 10.000um 24.230um 10.170um 24.400um
+paint mvnsc
+box 10.360um 24.230um 10.530um 24.400um
+paint mvnsc
+box 10.720um 24.230um 10.890um 24.400um
+paint mvnsc
+box 11.080um 24.230um 11.250um 24.400um
+paint mvnsc
+box 11.440um 24.230um 11.610um 24.400um
+paint mvnsc
+box 11.800um 24.230um 11.970um 24.400um
+paint mvnsc
+box 12.160um 24.230um 12.330um 24.400um
+paint mvnsc
+box 12.520um 24.230um 12.690um 24.400um
 paint mvnsc
-box 4.060um 24.435um 4.230um 24.605um
+box 12.880um 24.230um 13.050um 24.400um
 paint mvnsc
-box 4.420um 24.435um 4.590um 24.605um
+box 13.240um 24.230um 13.410um 24.400um
 paint mvnsc
-box 4.780um 24.435um 4.950um 24.605um
+box 13.600um 24.230um 13.770um 24.400um
 paint mvnsc
-box 5.140um 24.435um 5.310um 24.605um
+box 13.960um 24.230um 14.130um 24.400um
 paint mvnsc
-box 5.500um 24.435um 5.670um 24.605um
+box 14.320um 24.230um 14.490um 24.400um
 paint mvnsc
-box 5.860um 24.435um 6.030um 24.605um
+box 14.680um 24.230um 14.850um 24.400um
 paint mvnsc
-box 6.220um 24.435um 6.390um 24.605um
+box 15.040um 24.230um 15.210um 24.400um
 paint mvnsc
-box 6.580um 24.435um 6.750um 24.605um
+box 15.400um 24.230um 15.570um 24.400um
 paint mvnsc
-box 6.940um 24.435um 7.110um 24.605um
+box 15.760um 24.230um 15.930um 24.400um
 paint mvnsc
-box 7.300um 24.435um 7.470um 24.605um
+box 16.120um 24.230um 16.290um 24.400um
 paint mvnsc
-box 7.660um 24.435um 7.830um 24.605um
+box 16.480um 24.230um 16.650um 24.400um
 paint mvnsc
-box 8.020um 24.435um 8.190um 24.605um
+box 16.840um 24.230um 17.010um 24.400um
 paint mvnsc
-box 8.380um 24.435um 8.550um 24.605um
+box 17.200um 24.230um 17.370um 24.400um
 paint mvnsc
-box 8.740um 24.435um 8.910um 24.605um
+box 17.560um 24.230um 17.730um 24.400um
 paint mvnsc
-box 9.100um 24.435um 9.270um 24.605um
+box 17.920um 24.230um 18.090um 24.400um
 paint mvnsc
-box 9.460um 24.435um 9.630um 24.605um
+box 18.280um 24.230um 18.450um 24.400um
 paint mvnsc
-box 9.820um 24.435um 9.990um 24.605um
+box 18.640um 24.230um 18.810um 24.400um
 paint mvnsc
-box 10.180um 24.435um 10.350um 24.605um
+box 19.000um 24.230um 19.170um 24.400um
 paint mvnsc
-box 10.540um 24.435um 10.710um 24.605um
+box 19.360um 24.230um 19.530um 24.400um
 paint mvnsc
-box 10.900um 24.435um 11.070um 24.605um
+box 19.720um 24.230um 19.890um 24.400um
 paint mvnsc
-box 11.260um 24.435um 11.430um 24.605um
+box 20.080um 24.230um 20.250um 24.400um
 paint mvnsc
-box 11.620um 24.435um 11.790um 24.605um
+box 20.440um 24.230um 20.610um 24.400um
 paint mvnsc
-box 11.980um 24.435um 12.150um 24.605um
+box 20.800um 24.230um 20.970um 24.400um
 paint mvnsc
-box 12.340um 24.435um 12.510um 24.605um
+box 21.160um 24.230um 21.330um 24.400um
 paint mvnsc
-box 12.700um 24.435um 12.870um 24.605um
+box 21.520um 24.230um 21.690um 24.400um
 paint mvnsc
-box 13.060um 24.435um 13.230um 24.605um
+box 21.880um 24.230um 22.050um 24.400um
 paint mvnsc
-box 13.420um 24.435um 13.590um 24.605um
+box 22.240um 24.230um 22.410um 24.400um
 paint mvnsc
-box 13.780um 24.435um 13.950um 24.605um
+box 22.600um 24.230um 22.770um 24.400um
 paint mvnsc
-box 14.140um 24.435um 14.310um 24.605um
+box 22.960um 24.230um 23.130um 24.400um
 paint mvnsc
-box 14.500um 24.435um 14.670um 24.605um
+box 23.320um 24.230um 23.490um 24.400um
 paint mvnsc
-box 14.860um 24.435um 15.030um 24.605um
+box 23.680um 24.230um 23.850um 24.400um
 paint mvnsc
-box 15.220um 24.435um 15.390um 24.605um
+box 24.040um 24.230um 24.210um 24.400um
 paint mvnsc
-box 15.580um 24.435um 15.750um 24.605um
+box 24.400um 24.230um 24.570um 24.400um
 paint mvnsc
-box 15.940um 24.435um 16.110um 24.605um
+box 24.760um 24.230um 24.930um 24.400um
 paint mvnsc
-box 16.300um 24.435um 16.470um 24.605um
+box 25.120um 24.230um 25.290um 24.400um
 paint mvnsc
-box 16.660um 24.435um 16.830um 24.605um
+box 25.480um 24.230um 25.650um 24.400um
 paint mvnsc
-box 17.020um 24.435um 17.190um 24.605um
+box 25.840um 24.230um 26.010um 24.400um
 paint mvnsc
-box 17.380um 24.435um 17.550um 24.605um
+box 26.200um 24.230um 26.370um 24.400um
 paint mvnsc
-box 17.740um 24.435um 17.910um 24.605um
+box 26.560um 24.230um 26.730um 24.400um
 paint mvnsc
-box 18.100um 24.435um 18.270um 24.605um
+box 26.920um 24.230um 27.090um 24.400um
 paint mvnsc
-box 18.460um 24.435um 18.630um 24.605um
+box 27.280um 24.230um 27.450um 24.400um
 paint mvnsc
-box 18.820um 24.435um 18.990um 24.605um
+box 27.640um 24.230um 27.810um 24.400um
 paint mvnsc
-box 19.180um 24.435um 19.350um 24.605um
+box 28.000um 24.230um 28.170um 24.400um
 paint mvnsc
-box 19.540um 24.435um 19.710um 24.605um
+box 28.360um 24.230um 28.530um 24.400um
 paint mvnsc
-box 19.900um 24.435um 20.070um 24.605um
+box 28.720um 24.230um 28.890um 24.400um
 paint mvnsc
-box 20.260um 24.435um 20.430um 24.605um
+box 29.080um 24.230um 29.250um 24.400um
 paint mvnsc
-box 20.620um 24.435um 20.790um 24.605um
+box 29.440um 24.230um 29.610um 24.400um
 paint mvnsc
-box 20.980um 24.435um 21.150um 24.605um
+box 29.800um 24.230um 29.970um 24.400um
 paint mvnsc
-box 21.340um 24.435um 21.510um 24.605um
+box 30.160um 24.230um 30.330um 24.400um
 paint mvnsc
-box 21.700um 24.435um 21.870um 24.605um
+box 30.520um 24.230um 30.690um 24.400um
 paint mvnsc
-box 22.060um 24.435um 22.230um 24.605um
+box 30.880um 24.230um 31.050um 24.400um
 paint mvnsc
-box 22.420um 24.435um 22.590um 24.605um
+box 31.240um 24.230um 31.410um 24.400um
 paint mvnsc
-box 22.780um 24.435um 22.950um 24.605um
+box 31.600um 24.230um 31.770um 24.400um
 paint mvnsc
-box 23.140um 24.435um 23.310um 24.605um
+box 6.760um 27.025um 6.930um 27.195um
 paint mvnsc
-box 23.500um 24.435um 23.670um 24.605um
+box 7.120um 27.025um 7.290um 27.195um
 paint mvnsc
-box 23.860um 24.435um 24.030um 24.605um
+box 7.480um 27.025um 7.650um 27.195um
 paint mvnsc
-box 24.220um 24.435um 24.390um 24.605um
+box 7.840um 27.025um 8.010um 27.195um
 paint mvnsc
-box 24.580um 24.435um 24.750um 24.605um
+box 8.200um 27.025um 8.370um 27.195um
 paint mvnsc
-box 24.940um 24.435um 25.110um 24.605um
+box 8.560um 27.025um 8.730um 27.195um
 paint mvnsc
-box 25.300um 24.435um 25.470um 24.605um
+box 8.920um 27.025um 9.090um 27.195um
 paint mvnsc
-box 25.660um 24.435um 25.830um 24.605um
+box 9.280um 27.025um 9.450um 27.195um
 paint mvnsc
-box 3.700um 27.230um 3.870um 27.400um
+box 9.640um 27.025um 9.810um 27.195um
 paint mvnsc
-box 4.060um 27.230um 4.230um 27.400um
+box 10.000um 27.025um 10.170um 27.195um
 paint mvnsc
-box 4.420um 27.230um 4.590um 27.400um
+box 10.360um 27.025um 10.530um 27.195um
 paint mvnsc
-box 4.780um 27.230um 4.950um 27.400um
+box 10.720um 27.025um 10.890um 27.195um
 paint mvnsc
-box 5.140um 27.230um 5.310um 27.400um
+box 11.080um 27.025um 11.250um 27.195um
 paint mvnsc
-box 5.500um 27.230um 5.670um 27.400um
+box 11.440um 27.025um 11.610um 27.195um
 paint mvnsc
-box 5.860um 27.230um 6.030um 27.400um
+box 11.800um 27.025um 11.970um 27.195um
 paint mvnsc
-box 6.220um 27.230um 6.390um 27.400um
+box 12.160um 27.025um 12.330um 27.195um
 paint mvnsc
-box 6.580um 27.230um 6.750um 27.400um
+box 12.520um 27.025um 12.690um 27.195um
 paint mvnsc
-box 6.940um 27.230um 7.110um 27.400um
+box 12.880um 27.025um 13.050um 27.195um
 paint mvnsc
-box 7.300um 27.230um 7.470um 27.400um
+box 13.240um 27.025um 13.410um 27.195um
 paint mvnsc
-box 7.660um 27.230um 7.830um 27.400um
+box 13.600um 27.025um 13.770um 27.195um
 paint mvnsc
-box 8.020um 27.230um 8.190um 27.400um
+box 13.960um 27.025um 14.130um 27.195um
 paint mvnsc
-box 8.380um 27.230um 8.550um 27.400um
+box 14.320um 27.025um 14.490um 27.195um
 paint mvnsc
-box 8.740um 27.230um 8.910um 27.400um
+box 14.680um 27.025um 14.850um 27.195um
 paint mvnsc
-box 9.100um 27.230um 9.270um 27.400um
+box 15.040um 27.025um 15.210um 27.195um
 paint mvnsc
-box 9.460um 27.230um 9.630um 27.400um
+box 15.400um 27.025um 15.570um 27.195um
 paint mvnsc
-box 9.820um 27.230um 9.990um 27.400um
+box 15.760um 27.025um 15.930um 27.195um
 paint mvnsc
-box 10.180um 27.230um 10.350um 27.400um
+box 16.120um 27.025um 16.290um 27.195um
 paint mvnsc
-box 10.540um 27.230um 10.710um 27.400um
+box 16.480um 27.025um 16.650um 27.195um
 paint mvnsc
-box 10.900um 27.230um 11.070um 27.400um
+box 16.840um 27.025um 17.010um 27.195um
 paint mvnsc
-box 11.260um 27.230um 11.430um 27.400um
+box 17.200um 27.025um 17.370um 27.195um
 paint mvnsc
-box 11.620um 27.230um 11.790um 27.400um
+box 17.560um 27.025um 17.730um 27.195um
 paint mvnsc
-box 11.980um 27.230um 12.150um 27.400um
+box 17.920um 27.025um 18.090um 27.195um
 paint mvnsc
-box 12.340um 27.230um 12.510um 27.400um
+box 18.280um 27.025um 18.450um 27.195um
 paint mvnsc
-box 12.700um 27.230um 12.870um 27.400um
+box 18.640um 27.025um 18.810um 27.195um
 paint mvnsc
-box 13.060um 27.230um 13.230um 27.400um
+box 19.000um 27.025um 19.170um 27.195um
 paint mvnsc
-box 13.420um 27.230um 13.590um 27.400um
+box 19.360um 27.025um 19.530um 27.195um
 paint mvnsc
-box 13.780um 27.230um 13.950um 27.400um
+box 19.720um 27.025um 19.890um 27.195um
 paint mvnsc
-box 14.140um 27.230um 14.310um 27.400um
+box 20.080um 27.025um 20.250um 27.195um
 paint mvnsc
-box 14.500um 27.230um 14.670um 27.400um
+box 20.440um 27.025um 20.610um 27.195um
 paint mvnsc
-box 14.860um 27.230um 15.030um 27.400um
+box 20.800um 27.025um 20.970um 27.195um
 paint mvnsc
-box 15.220um 27.230um 15.390um 27.400um
+box 21.160um 27.025um 21.330um 27.195um
 paint mvnsc
-box 15.580um 27.230um 15.750um 27.400um
+box 21.520um 27.025um 21.690um 27.195um
 paint mvnsc
-box 15.940um 27.230um 16.110um 27.400um
+box 21.880um 27.025um 22.050um 27.195um
 paint mvnsc
-box 16.300um 27.230um 16.470um 27.400um
+box 22.240um 27.025um 22.410um 27.195um
 paint mvnsc
-box 16.660um 27.230um 16.830um 27.400um
+box 22.600um 27.025um 22.770um 27.195um
 paint mvnsc
-box 17.020um 27.230um 17.190um 27.400um
+box 22.960um 27.025um 23.130um 27.195um
 paint mvnsc
-box 17.380um 27.230um 17.550um 27.400um
+box 23.320um 27.025um 23.490um 27.195um
 paint mvnsc
-box 17.740um 27.230um 17.910um 27.400um
+box 23.680um 27.025um 23.850um 27.195um
 paint mvnsc
-box 18.100um 27.230um 18.270um 27.400um
+box 24.040um 27.025um 24.210um 27.195um
 paint mvnsc
-box 18.460um 27.230um 18.630um 27.400um
+box 24.400um 27.025um 24.570um 27.195um
 paint mvnsc
-box 18.820um 27.230um 18.990um 27.400um
+box 24.760um 27.025um 24.930um 27.195um
 paint mvnsc
-box 19.180um 27.230um 19.350um 27.400um
+box 25.120um 27.025um 25.290um 27.195um
 paint mvnsc
-box 19.540um 27.230um 19.710um 27.400um
+box 25.480um 27.025um 25.650um 27.195um
 paint mvnsc
-box 19.900um 27.230um 20.070um 27.400um
+box 25.840um 27.025um 26.010um 27.195um
 paint mvnsc
-box 20.260um 27.230um 20.430um 27.400um
+box 26.200um 27.025um 26.370um 27.195um
 paint mvnsc
-box 20.620um 27.230um 20.790um 27.400um
+box 26.560um 27.025um 26.730um 27.195um
 paint mvnsc
-box 20.980um 27.230um 21.150um 27.400um
+box 26.920um 27.025um 27.090um 27.195um
 paint mvnsc
-box 21.340um 27.230um 21.510um 27.400um
+box 27.280um 27.025um 27.450um 27.195um
 paint mvnsc
-box 21.700um 27.230um 21.870um 27.400um
+box 27.640um 27.025um 27.810um 27.195um
 paint mvnsc
-box 22.060um 27.230um 22.230um 27.400um
+box 28.000um 27.025um 28.170um 27.195um
 paint mvnsc
-box 22.420um 27.230um 22.590um 27.400um
+box 28.360um 27.025um 28.530um 27.195um
 paint mvnsc
-box 22.780um 27.230um 22.950um 27.400um
+box 28.720um 27.025um 28.890um 27.195um
 paint mvnsc
-box 23.140um 27.230um 23.310um 27.400um
+box 29.080um 27.025um 29.250um 27.195um
 paint mvnsc
-box 23.500um 27.230um 23.670um 27.400um
+box 29.440um 27.025um 29.610um 27.195um
 paint mvnsc
-box 23.860um 27.230um 24.030um 27.400um
+box 29.800um 27.025um 29.970um 27.195um
 paint mvnsc
-box 24.220um 27.230um 24.390um 27.400um
+box 30.160um 27.025um 30.330um 27.195um
 paint mvnsc
-box 24.580um 27.230um 24.750um 27.400um
+box 30.520um 27.025um 30.690um 27.195um
 paint mvnsc
-box 24.940um 27.230um 25.110um 27.400um
+box 30.880um 27.025um 31.050um 27.195um
 paint mvnsc
-box 25.300um 27.230um 25.470um 27.400um
+box 31.240um 27.025um 31.410um 27.195um
 paint mvnsc
-box 25.660um 27.230um 25.830um 27.400um
+box 31.600um 27.025um 31.770um 27.195um
 paint mvnsc
-box 3.245um 24.930um 3.415um 25.100um
+box 6.245um 24.725um 6.415um 24.895um
 paint mvnsc
-box 3.245um 25.290um 3.415um 25.460um
+box 6.245um 25.085um 6.415um 25.255um
 paint mvnsc
-box 3.245um 25.650um 3.415um 25.820um
+box 6.245um 25.445um 6.415um 25.615um
 paint mvnsc
-box 3.245um 26.010um 3.415um 26.180um
+box 6.245um 25.805um 6.415um 25.975um
 paint mvnsc
-box 3.245um 26.370um 3.415um 26.540um
+box 6.245um 26.165um 6.415um 26.335um
 paint mvnsc
-box 3.245um 26.730um 3.415um 26.900um
+box 6.245um 26.525um 6.415um 26.695um
 paint mvnsc
-box 26.120um 24.930um 26.290um 25.100um
+box 32.120um 24.725um 32.290um 24.895um
 paint mvnsc
-box 26.120um 25.290um 26.290um 25.460um
+box 32.120um 25.085um 32.290um 25.255um
 paint mvnsc
-box 26.120um 25.650um 26.290um 25.820um
+box 32.120um 25.445um 32.290um 25.615um
 paint mvnsc
-box 26.120um 26.010um 26.290um 26.180um
+box 32.120um 25.805um 32.290um 25.975um
 paint mvnsc
-box 26.120um 26.370um 26.290um 26.540um
+box 32.120um 26.165um 32.290um 26.335um
 paint mvnsc
-box 26.120um 26.730um 26.290um 26.900um
+box 32.120um 26.525um 32.290um 26.695um
 paint mvnsc
-box 7.400um 5.275um 7.570um 5.445um
+box 7.900um 5.275um 8.070um 5.445um
 paint pc
-box 9.230um 5.275um 9.400um 5.445um
+box 10.730um 5.275um 10.900um 5.445um
 paint pc
-box 11.060um 5.275um 11.230um 5.445um
+box 13.560um 5.275um 13.730um 5.445um
 paint pc
-box 12.890um 5.275um 13.060um 5.445um
+box 16.390um 5.275um 16.560um 5.445um
 paint pc
-box 14.720um 5.275um 14.890um 5.445um
+box 19.220um 5.275um 19.390um 5.445um
 paint pc
-box 16.550um 5.275um 16.720um 5.445um
+box 22.050um 5.275um 22.220um 5.445um
 paint pc
 box 4.070um 5.275um 4.240um 5.445um
 paint pc
-box 19.880um 5.275um 20.050um 5.445um
+box 25.880um 5.275um 26.050um 5.445um
 paint pc
-box 4.160um 13.890um 4.330um 14.060um
+box 7.160um 13.685um 7.330um 13.855um
 paint pc
-box 19.790um 13.890um 19.960um 14.060um
+box 22.790um 13.685um 22.960um 13.855um
 paint pc
-box 4.175um 25.015um 4.345um 25.185um
+box 7.175um 24.810um 7.345um 24.980um
 paint pc
-box 19.775um 25.015um 19.945um 25.185um
+box 22.775um 24.810um 22.945um 24.980um
 paint pc
-box 6.005um 25.015um 6.175um 25.185um
+box 9.005um 24.810um 9.175um 24.980um
 paint pc
-box 17.945um 25.015um 18.115um 25.185um
+box 20.945um 24.810um 21.115um 24.980um
 paint pc
-box 5.740um 14.470um 5.910um 14.640um
+box 8.740um 14.265um 8.910um 14.435um
 paint pc
-box 18.210um 14.470um 18.380um 14.640um
+box 21.210um 14.265um 21.380um 14.435um
 paint pc
-box 8.650um 13.890um 8.820um 14.060um
+box 11.650um 13.685um 11.820um 13.855um
 paint pc
-box 9.980um 13.890um 10.150um 14.060um
+box 12.980um 13.685um 13.150um 13.855um
 paint pc
-box 11.310um 13.890um 11.480um 14.060um
+box 14.310um 13.685um 14.480um 13.855um
 paint pc
-box 12.640um 13.890um 12.810um 14.060um
+box 15.640um 13.685um 15.810um 13.855um
 paint pc
-box 13.970um 13.890um 14.140um 14.060um
+box 16.970um 13.685um 17.140um 13.855um
 paint pc
-box 15.300um 13.890um 15.470um 14.060um
+box 18.300um 13.685um 18.470um 13.855um
 paint pc
-box 9.605um 25.015um 9.775um 25.185um
+box 12.605um 24.810um 12.775um 24.980um
 paint pc
-box 14.345um 25.015um 14.515um 25.185um
+box 17.345um 24.810um 17.515um 24.980um
 paint pc
-box 11.975um 25.015um 12.145um 25.185um
+box 14.975um 24.810um 15.145um 24.980um
 paint pc
-box 23.860um 13.890um 24.030um 14.060um
+box 29.860um 13.685um 30.030um 13.855um
 paint pc
-box 23.860um 25.015um 24.030um 25.185um
+box 29.860um 24.810um 30.030um 24.980um
 paint pc
-box 25.190um 13.890um 25.360um 14.060um
+box 31.190um 13.685um 31.360um 13.855um
 paint pc
-box 25.190um 25.015um 25.360um 25.185um
+box 31.190um 24.810um 31.360um 24.980um
 paint pc
-box 16.630um 13.890um 16.800um 14.060um
+box 19.630um 13.685um 19.800um 13.855um
 paint pc
-box 16.615um 25.015um 16.785um 25.185um
+box 19.615um 24.810um 19.785um 24.980um
 paint pc
-box 7.320um 13.890um 7.490um 14.060um
+box 10.320um 13.685um 10.490um 13.855um
 paint pc
-box 7.335um 25.015um 7.505um 25.185um
+box 10.335um 24.810um 10.505um 24.980um
 paint pc
-box 6.760um 8.580um 6.930um 8.750um
+box 6.760um 8.300um 6.930um 8.470um
 paint mcon
-box 6.760um 8.220um 6.930um 8.390um
+box 6.760um 7.940um 6.930um 8.110um
 paint mcon
-box 6.760um 7.860um 6.930um 8.030um
+box 6.760um 7.580um 6.930um 7.750um
 paint mcon
-box 6.760um 7.500um 6.930um 7.670um
+box 6.760um 7.220um 6.930um 7.390um
 paint mcon
-box 6.760um 7.140um 6.930um 7.310um
+box 6.760um 6.860um 6.930um 7.030um
 paint mcon
-box 6.760um 6.780um 6.930um 6.950um
+box 6.760um 6.500um 6.930um 6.670um
 paint mcon
-box 6.760um 6.420um 6.930um 6.590um
+box 6.760um 6.140um 6.930um 6.310um
 paint mcon
-box 6.760um 6.060um 6.930um 6.230um
+box 6.760um 5.780um 6.930um 5.950um
 paint mcon
-box 6.760um 5.700um 6.930um 5.870um
+box 9.040um 8.300um 9.210um 8.470um
 paint mcon
-box 8.040um 8.580um 8.210um 8.750um
+box 9.040um 7.940um 9.210um 8.110um
 paint mcon
-box 8.040um 8.220um 8.210um 8.390um
+box 9.040um 7.580um 9.210um 7.750um
 paint mcon
-box 8.040um 7.860um 8.210um 8.030um
+box 9.040um 7.220um 9.210um 7.390um
 paint mcon
-box 8.040um 7.500um 8.210um 7.670um
+box 9.040um 6.860um 9.210um 7.030um
 paint mcon
-box 8.040um 7.140um 8.210um 7.310um
+box 9.040um 6.500um 9.210um 6.670um
 paint mcon
-box 8.040um 6.780um 8.210um 6.950um
+box 9.040um 6.140um 9.210um 6.310um
 paint mcon
-box 8.040um 6.420um 8.210um 6.590um
+box 9.040um 5.780um 9.210um 5.950um
 paint mcon
-box 8.040um 6.060um 8.210um 6.230um
+box 7.900um 5.275um 8.070um 5.445um
 paint mcon
-box 8.040um 5.700um 8.210um 5.870um
+box 9.590um 8.300um 9.760um 8.470um
 paint mcon
-box 7.400um 5.275um 7.570um 5.445um
+box 9.590um 7.940um 9.760um 8.110um
 paint mcon
-box 8.590um 8.580um 8.760um 8.750um
+box 9.590um 7.580um 9.760um 7.750um
 paint mcon
-box 8.590um 8.220um 8.760um 8.390um
+box 9.590um 7.220um 9.760um 7.390um
 paint mcon
-box 8.590um 7.860um 8.760um 8.030um
+box 9.590um 6.860um 9.760um 7.030um
 paint mcon
-box 8.590um 7.500um 8.760um 7.670um
+box 9.590um 6.500um 9.760um 6.670um
 paint mcon
-box 8.590um 7.140um 8.760um 7.310um
+box 9.590um 6.140um 9.760um 6.310um
 paint mcon
-box 8.590um 6.780um 8.760um 6.950um
+box 9.590um 5.780um 9.760um 5.950um
 paint mcon
-box 8.590um 6.420um 8.760um 6.590um
+box 11.870um 8.300um 12.040um 8.470um
 paint mcon
-box 8.590um 6.060um 8.760um 6.230um
+box 11.870um 7.940um 12.040um 8.110um
 paint mcon
-box 8.590um 5.700um 8.760um 5.870um
+box 11.870um 7.580um 12.040um 7.750um
 paint mcon
-box 9.870um 8.580um 10.040um 8.750um
+box 11.870um 7.220um 12.040um 7.390um
 paint mcon
-box 9.870um 8.220um 10.040um 8.390um
+box 11.870um 6.860um 12.040um 7.030um
 paint mcon
-box 9.870um 7.860um 10.040um 8.030um
+box 11.870um 6.500um 12.040um 6.670um
 paint mcon
-box 9.870um 7.500um 10.040um 7.670um
+box 11.870um 6.140um 12.040um 6.310um
 paint mcon
-box 9.870um 7.140um 10.040um 7.310um
+box 11.870um 5.780um 12.040um 5.950um
 paint mcon
-box 9.870um 6.780um 10.040um 6.950um
+box 10.730um 5.275um 10.900um 5.445um
 paint mcon
-box 9.870um 6.420um 10.040um 6.590um
+box 12.420um 8.300um 12.590um 8.470um
 paint mcon
-box 9.870um 6.060um 10.040um 6.230um
+box 12.420um 7.940um 12.590um 8.110um
 paint mcon
-box 9.870um 5.700um 10.040um 5.870um
+box 12.420um 7.580um 12.590um 7.750um
 paint mcon
-box 9.230um 5.275um 9.400um 5.445um
+box 12.420um 7.220um 12.590um 7.390um
 paint mcon
-box 10.420um 8.580um 10.590um 8.750um
+box 12.420um 6.860um 12.590um 7.030um
 paint mcon
-box 10.420um 8.220um 10.590um 8.390um
+box 12.420um 6.500um 12.590um 6.670um
 paint mcon
-box 10.420um 7.860um 10.590um 8.030um
+box 12.420um 6.140um 12.590um 6.310um
 paint mcon
-box 10.420um 7.500um 10.590um 7.670um
+box 12.420um 5.780um 12.590um 5.950um
 paint mcon
-box 10.420um 7.140um 10.590um 7.310um
+box 14.700um 8.300um 14.870um 8.470um
 paint mcon
-box 10.420um 6.780um 10.590um 6.950um
+box 14.700um 7.940um 14.870um 8.110um
 paint mcon
-box 10.420um 6.420um 10.590um 6.590um
+box 14.700um 7.580um 14.870um 7.750um
 paint mcon
-box 10.420um 6.060um 10.590um 6.230um
+box 14.700um 7.220um 14.870um 7.390um
 paint mcon
-box 10.420um 5.700um 10.590um 5.870um
+box 14.700um 6.860um 14.870um 7.030um
 paint mcon
-box 11.700um 8.580um 11.870um 8.750um
+box 14.700um 6.500um 14.870um 6.670um
 paint mcon
-box 11.700um 8.220um 11.870um 8.390um
+box 14.700um 6.140um 14.870um 6.310um
 paint mcon
-box 11.700um 7.860um 11.870um 8.030um
+box 14.700um 5.780um 14.870um 5.950um
 paint mcon
-box 11.700um 7.500um 11.870um 7.670um
+box 13.560um 5.275um 13.730um 5.445um
 paint mcon
-box 11.700um 7.140um 11.870um 7.310um
+box 15.250um 8.300um 15.420um 8.470um
 paint mcon
-box 11.700um 6.780um 11.870um 6.950um
+box 15.250um 7.940um 15.420um 8.110um
 paint mcon
-box 11.700um 6.420um 11.870um 6.590um
+box 15.250um 7.580um 15.420um 7.750um
 paint mcon
-box 11.700um 6.060um 11.870um 6.230um
+box 15.250um 7.220um 15.420um 7.390um
 paint mcon
-box 11.700um 5.700um 11.870um 5.870um
+box 15.250um 6.860um 15.420um 7.030um
 paint mcon
-box 11.060um 5.275um 11.230um 5.445um
+box 15.250um 6.500um 15.420um 6.670um
 paint mcon
-box 12.250um 8.580um 12.420um 8.750um
+box 15.250um 6.140um 15.420um 6.310um
 paint mcon
-box 12.250um 8.220um 12.420um 8.390um
+box 15.250um 5.780um 15.420um 5.950um
 paint mcon
-box 12.250um 7.860um 12.420um 8.030um
+box 17.530um 8.300um 17.700um 8.470um
 paint mcon
-box 12.250um 7.500um 12.420um 7.670um
+box 17.530um 7.940um 17.700um 8.110um
 paint mcon
-box 12.250um 7.140um 12.420um 7.310um
+box 17.530um 7.580um 17.700um 7.750um
 paint mcon
-box 12.250um 6.780um 12.420um 6.950um
+box 17.530um 7.220um 17.700um 7.390um
 paint mcon
-box 12.250um 6.420um 12.420um 6.590um
+box 17.530um 6.860um 17.700um 7.030um
 paint mcon
-box 12.250um 6.060um 12.420um 6.230um
+box 17.530um 6.500um 17.700um 6.670um
 paint mcon
-box 12.250um 5.700um 12.420um 5.870um
+box 17.530um 6.140um 17.700um 6.310um
 paint mcon
-box 13.530um 8.580um 13.700um 8.750um
+box 17.530um 5.780um 17.700um 5.950um
 paint mcon
-box 13.530um 8.220um 13.700um 8.390um
+box 16.390um 5.275um 16.560um 5.445um
 paint mcon
-box 13.530um 7.860um 13.700um 8.030um
+box 18.080um 8.300um 18.250um 8.470um
 paint mcon
-box 13.530um 7.500um 13.700um 7.670um
+box 18.080um 7.940um 18.250um 8.110um
 paint mcon
-box 13.530um 7.140um 13.700um 7.310um
+box 18.080um 7.580um 18.250um 7.750um
 paint mcon
-box 13.530um 6.780um 13.700um 6.950um
+box 18.080um 7.220um 18.250um 7.390um
 paint mcon
-box 13.530um 6.420um 13.700um 6.590um
+box 18.080um 6.860um 18.250um 7.030um
 paint mcon
-box 13.530um 6.060um 13.700um 6.230um
+box 18.080um 6.500um 18.250um 6.670um
 paint mcon
-box 13.530um 5.700um 13.700um 5.870um
+box 18.080um 6.140um 18.250um 6.310um
 paint mcon
-box 12.890um 5.275um 13.060um 5.445um
+box 18.080um 5.780um 18.250um 5.950um
 paint mcon
-box 14.080um 8.580um 14.250um 8.750um
+box 20.360um 8.300um 20.530um 8.470um
 paint mcon
-box 14.080um 8.220um 14.250um 8.390um
+box 20.360um 7.940um 20.530um 8.110um
 paint mcon
-box 14.080um 7.860um 14.250um 8.030um
+box 20.360um 7.580um 20.530um 7.750um
 paint mcon
-box 14.080um 7.500um 14.250um 7.670um
+box 20.360um 7.220um 20.530um 7.390um
 paint mcon
-box 14.080um 7.140um 14.250um 7.310um
+box 20.360um 6.860um 20.530um 7.030um
 paint mcon
-box 14.080um 6.780um 14.250um 6.950um
+box 20.360um 6.500um 20.530um 6.670um
 paint mcon
-box 14.080um 6.420um 14.250um 6.590um
+box 20.360um 6.140um 20.530um 6.310um
 paint mcon
-box 14.080um 6.060um 14.250um 6.230um
+box 20.360um 5.780um 20.530um 5.950um
 paint mcon
-box 14.080um 5.700um 14.250um 5.870um
+box 19.220um 5.275um 19.390um 5.445um
 paint mcon
-box 15.360um 8.580um 15.530um 8.750um
+box 20.910um 8.300um 21.080um 8.470um
 paint mcon
-box 15.360um 8.220um 15.530um 8.390um
+box 20.910um 7.940um 21.080um 8.110um
 paint mcon
-box 15.360um 7.860um 15.530um 8.030um
+box 20.910um 7.580um 21.080um 7.750um
 paint mcon
-box 15.360um 7.500um 15.530um 7.670um
+box 20.910um 7.220um 21.080um 7.390um
 paint mcon
-box 15.360um 7.140um 15.530um 7.310um
+box 20.910um 6.860um 21.080um 7.030um
 paint mcon
-box 15.360um 6.780um 15.530um 6.950um
+box 20.910um 6.500um 21.080um 6.670um
 paint mcon
-box 15.360um 6.420um 15.530um 6.590um
+box 20.910um 6.140um 21.080um 6.310um
 paint mcon
-box 15.360um 6.060um 15.530um 6.230um
+box 20.910um 5.780um 21.080um 5.950um
 paint mcon
-box 15.360um 5.700um 15.530um 5.870um
+box 23.190um 8.300um 23.360um 8.470um
 paint mcon
-box 14.720um 5.275um 14.890um 5.445um
+box 23.190um 7.940um 23.360um 8.110um
 paint mcon
-box 15.910um 8.580um 16.080um 8.750um
+box 23.190um 7.580um 23.360um 7.750um
 paint mcon
-box 15.910um 8.220um 16.080um 8.390um
+box 23.190um 7.220um 23.360um 7.390um
 paint mcon
-box 15.910um 7.860um 16.080um 8.030um
+box 23.190um 6.860um 23.360um 7.030um
 paint mcon
-box 15.910um 7.500um 16.080um 7.670um
+box 23.190um 6.500um 23.360um 6.670um
 paint mcon
-box 15.910um 7.140um 16.080um 7.310um
+box 23.190um 6.140um 23.360um 6.310um
 paint mcon
-box 15.910um 6.780um 16.080um 6.950um
+box 23.190um 5.780um 23.360um 5.950um
 paint mcon
-box 15.910um 6.420um 16.080um 6.590um
-paint mcon
-box 15.910um 6.060um 16.080um 6.230um
-paint mcon
-box 15.910um 5.700um 16.080um 5.870um
-paint mcon
-box 17.190um 8.580um 17.360um 8.750um
-paint mcon
-box 17.190um 8.220um 17.360um 8.390um
-paint mcon
-box 17.190um 7.860um 17.360um 8.030um
-paint mcon
-box 17.190um 7.500um 17.360um 7.670um
-paint mcon
-box 17.190um 7.140um 17.360um 7.310um
-paint mcon
-box 17.190um 6.780um 17.360um 6.950um
-paint mcon
-box 17.190um 6.420um 17.360um 6.590um
-paint mcon
-box 17.190um 6.060um 17.360um 6.230um
-paint mcon
-box 17.190um 5.700um 17.360um 5.870um
-paint mcon
-box 16.550um 5.275um 16.720um 5.445um
+box 22.050um 5.275um 22.220um 5.445um
 paint mcon
 box 1.930um 5.760um 2.100um 5.930um
 paint mcon
@@ -3197,1043 +3241,1135 @@ box 6.210um 5.760um 6.380um 5.930um
 paint mcon
 box 4.070um 5.275um 4.240um 5.445um
 paint mcon
-box 22.020um 5.760um 22.190um 5.930um
+box 28.020um 5.760um 28.190um 5.930um
 paint mcon
-box 17.740um 5.760um 17.910um 5.930um
+box 23.740um 5.760um 23.910um 5.930um
 paint mcon
-box 19.880um 5.275um 20.050um 5.445um
+box 25.880um 5.275um 26.050um 5.445um
 paint mcon
-box 3.770um 13.405um 3.940um 13.575um
+box 6.770um 13.200um 6.940um 13.370um
 paint mcon
-box 4.550um 13.405um 4.720um 13.575um
+box 7.550um 13.200um 7.720um 13.370um
 paint mcon
-box 4.160um 13.890um 4.330um 14.060um
+box 7.160um 13.685um 7.330um 13.855um
 paint mcon
-box 20.180um 13.405um 20.350um 13.575um
+box 23.180um 13.200um 23.350um 13.370um
 paint mcon
-box 19.400um 13.405um 19.570um 13.575um
+box 22.400um 13.200um 22.570um 13.370um
 paint mcon
-box 19.790um 13.890um 19.960um 14.060um
+box 22.790um 13.685um 22.960um 13.855um
 paint mcon
-box 4.565um 25.545um 4.735um 25.715um
+box 7.565um 25.340um 7.735um 25.510um
 paint mcon
-box 3.785um 25.545um 3.955um 25.715um
+box 6.785um 25.340um 6.955um 25.510um
 paint mcon
-box 4.175um 25.015um 4.345um 25.185um
+box 7.175um 24.810um 7.345um 24.980um
 paint mcon
-box 19.385um 25.545um 19.555um 25.715um
+box 22.385um 25.340um 22.555um 25.510um
 paint mcon
-box 20.165um 25.545um 20.335um 25.715um
+box 23.165um 25.340um 23.335um 25.510um
 paint mcon
-box 19.775um 25.015um 19.945um 25.185um
+box 22.775um 24.810um 22.945um 24.980um
 paint mcon
-box 6.395um 25.545um 6.565um 25.715um
+box 9.395um 25.340um 9.565um 25.510um
 paint mcon
-box 5.615um 25.545um 5.785um 25.715um
+box 8.615um 25.340um 8.785um 25.510um
 paint mcon
-box 6.005um 25.015um 6.175um 25.185um
+box 9.005um 24.810um 9.175um 24.980um
 paint mcon
-box 17.555um 25.545um 17.725um 25.715um
+box 20.555um 25.340um 20.725um 25.510um
 paint mcon
-box 18.335um 25.545um 18.505um 25.715um
+box 21.335um 25.340um 21.505um 25.510um
 paint mcon
-box 17.945um 25.015um 18.115um 25.185um
+box 20.945um 24.810um 21.115um 24.980um
 paint mcon
-box 5.100um 13.515um 5.270um 13.685um
+box 8.100um 13.310um 8.270um 13.480um
 paint mcon
-box 5.100um 13.875um 5.270um 14.045um
+box 8.100um 13.670um 8.270um 13.840um
 paint mcon
-box 6.380um 13.515um 6.550um 13.685um
+box 9.380um 13.310um 9.550um 13.480um
 paint mcon
-box 6.380um 13.875um 6.550um 14.045um
+box 9.380um 13.670um 9.550um 13.840um
 paint mcon
-box 5.740um 14.470um 5.910um 14.640um
+box 8.740um 14.265um 8.910um 14.435um
 paint mcon
-box 18.850um 13.515um 19.020um 13.685um
+box 21.850um 13.310um 22.020um 13.480um
 paint mcon
-box 18.850um 13.875um 19.020um 14.045um
+box 21.850um 13.670um 22.020um 13.840um
 paint mcon
-box 17.570um 13.515um 17.740um 13.685um
+box 20.570um 13.310um 20.740um 13.480um
 paint mcon
-box 17.570um 13.875um 17.740um 14.045um
+box 20.570um 13.670um 20.740um 13.840um
 paint mcon
-box 18.210um 14.470um 18.380um 14.640um
+box 21.210um 14.265um 21.380um 14.435um
 paint mcon
-box 8.260um 13.405um 8.430um 13.575um
+box 11.260um 13.200um 11.430um 13.370um
 paint mcon
-box 9.040um 13.405um 9.210um 13.575um
+box 12.040um 13.200um 12.210um 13.370um
 paint mcon
-box 8.650um 13.890um 8.820um 14.060um
+box 11.650um 13.685um 11.820um 13.855um
 paint mcon
-box 9.590um 13.405um 9.760um 13.575um
+box 12.590um 13.200um 12.760um 13.370um
 paint mcon
-box 10.370um 13.405um 10.540um 13.575um
+box 13.370um 13.200um 13.540um 13.370um
 paint mcon
-box 9.980um 13.890um 10.150um 14.060um
+box 12.980um 13.685um 13.150um 13.855um
 paint mcon
-box 10.920um 13.405um 11.090um 13.575um
+box 13.920um 13.200um 14.090um 13.370um
 paint mcon
-box 11.700um 13.405um 11.870um 13.575um
+box 14.700um 13.200um 14.870um 13.370um
 paint mcon
-box 11.310um 13.890um 11.480um 14.060um
+box 14.310um 13.685um 14.480um 13.855um
 paint mcon
-box 12.250um 13.405um 12.420um 13.575um
+box 15.250um 13.200um 15.420um 13.370um
 paint mcon
-box 13.030um 13.405um 13.200um 13.575um
+box 16.030um 13.200um 16.200um 13.370um
 paint mcon
-box 12.640um 13.890um 12.810um 14.060um
+box 15.640um 13.685um 15.810um 13.855um
 paint mcon
-box 13.580um 13.405um 13.750um 13.575um
+box 16.580um 13.200um 16.750um 13.370um
 paint mcon
-box 14.360um 13.405um 14.530um 13.575um
+box 17.360um 13.200um 17.530um 13.370um
 paint mcon
-box 13.970um 13.890um 14.140um 14.060um
+box 16.970um 13.685um 17.140um 13.855um
 paint mcon
-box 14.910um 13.405um 15.080um 13.575um
+box 17.910um 13.200um 18.080um 13.370um
 paint mcon
-box 15.690um 13.405um 15.860um 13.575um
+box 18.690um 13.200um 18.860um 13.370um
 paint mcon
-box 15.300um 13.890um 15.470um 14.060um
+box 18.300um 13.685um 18.470um 13.855um
 paint mcon
-box 10.245um 25.935um 10.415um 26.105um
+box 13.245um 25.730um 13.415um 25.900um
 paint mcon
-box 10.245um 25.575um 10.415um 25.745um
+box 13.245um 25.370um 13.415um 25.540um
 paint mcon
-box 8.965um 25.935um 9.135um 26.105um
+box 11.965um 25.730um 12.135um 25.900um
 paint mcon
-box 8.965um 25.575um 9.135um 25.745um
+box 11.965um 25.370um 12.135um 25.540um
 paint mcon
-box 9.605um 25.015um 9.775um 25.185um
+box 12.605um 24.810um 12.775um 24.980um
 paint mcon
-box 13.705um 25.935um 13.875um 26.105um
+box 16.705um 25.730um 16.875um 25.900um
 paint mcon
-box 13.705um 25.575um 13.875um 25.745um
+box 16.705um 25.370um 16.875um 25.540um
 paint mcon
-box 14.985um 25.935um 15.155um 26.105um
+box 17.985um 25.730um 18.155um 25.900um
 paint mcon
-box 14.985um 25.575um 15.155um 25.745um
+box 17.985um 25.370um 18.155um 25.540um
 paint mcon
-box 14.345um 25.015um 14.515um 25.185um
+box 17.345um 24.810um 17.515um 24.980um
 paint mcon
-box 11.335um 25.545um 11.505um 25.715um
+box 14.335um 25.340um 14.505um 25.510um
 paint mcon
-box 12.615um 25.545um 12.785um 25.715um
+box 15.615um 25.340um 15.785um 25.510um
 paint mcon
-box 11.975um 25.015um 12.145um 25.185um
+box 14.975um 24.810um 15.145um 24.980um
 paint mcon
-box 23.470um 13.405um 23.640um 13.575um
+box 29.470um 13.200um 29.640um 13.370um
 paint mcon
-box 24.250um 13.405um 24.420um 13.575um
+box 30.250um 13.200um 30.420um 13.370um
 paint mcon
-box 23.860um 13.890um 24.030um 14.060um
+box 29.860um 13.685um 30.030um 13.855um
 paint mcon
-box 23.470um 25.935um 23.640um 26.105um
+box 29.470um 25.730um 29.640um 25.900um
 paint mcon
-box 23.470um 25.575um 23.640um 25.745um
+box 29.470um 25.370um 29.640um 25.540um
 paint mcon
-box 24.250um 25.935um 24.420um 26.105um
+box 30.250um 25.730um 30.420um 25.900um
 paint mcon
-box 24.250um 25.575um 24.420um 25.745um
+box 30.250um 25.370um 30.420um 25.540um
 paint mcon
-box 23.860um 25.015um 24.030um 25.185um
+box 29.860um 24.810um 30.030um 24.980um
 paint mcon
-box 24.800um 13.405um 24.970um 13.575um
+box 30.800um 13.200um 30.970um 13.370um
 paint mcon
-box 25.580um 13.405um 25.750um 13.575um
+box 31.580um 13.200um 31.750um 13.370um
 paint mcon
-box 25.190um 13.890um 25.360um 14.060um
+box 31.190um 13.685um 31.360um 13.855um
 paint mcon
-box 24.800um 25.935um 24.970um 26.105um
+box 30.800um 25.730um 30.970um 25.900um
 paint mcon
-box 24.800um 25.575um 24.970um 25.745um
+box 30.800um 25.370um 30.970um 25.540um
 paint mcon
-box 25.580um 25.935um 25.750um 26.105um
+box 31.580um 25.730um 31.750um 25.900um
 paint mcon
-box 25.580um 25.575um 25.750um 25.745um
+box 31.580um 25.370um 31.750um 25.540um
 paint mcon
-box 25.190um 25.015um 25.360um 25.185um
+box 31.190um 24.810um 31.360um 24.980um
 paint mcon
-box 17.020um 13.405um 17.190um 13.575um
+box 20.020um 13.200um 20.190um 13.370um
 paint mcon
-box 16.240um 13.405um 16.410um 13.575um
+box 19.240um 13.200um 19.410um 13.370um
 paint mcon
-box 16.630um 13.890um 16.800um 14.060um
+box 19.630um 13.685um 19.800um 13.855um
 paint mcon
-box 16.225um 25.935um 16.395um 26.105um
+box 19.225um 25.730um 19.395um 25.900um
 paint mcon
-box 16.225um 25.575um 16.395um 25.745um
+box 19.225um 25.370um 19.395um 25.540um
 paint mcon
-box 17.005um 25.935um 17.175um 26.105um
+box 20.005um 25.730um 20.175um 25.900um
 paint mcon
-box 17.005um 25.575um 17.175um 25.745um
+box 20.005um 25.370um 20.175um 25.540um
 paint mcon
-box 16.615um 25.015um 16.785um 25.185um
+box 19.615um 24.810um 19.785um 24.980um
 paint mcon
-box 6.930um 13.405um 7.100um 13.575um
+box 9.930um 13.200um 10.100um 13.370um
 paint mcon
-box 7.710um 13.405um 7.880um 13.575um
+box 10.710um 13.200um 10.880um 13.370um
 paint mcon
-box 7.320um 13.890um 7.490um 14.060um
+box 10.320um 13.685um 10.490um 13.855um
 paint mcon
-box 7.725um 25.935um 7.895um 26.105um
+box 10.725um 25.730um 10.895um 25.900um
 paint mcon
-box 7.725um 25.575um 7.895um 25.745um
+box 10.725um 25.370um 10.895um 25.540um
 paint mcon
-box 6.945um 25.935um 7.115um 26.105um
+box 9.945um 25.730um 10.115um 25.900um
 paint mcon
-box 6.945um 25.575um 7.115um 25.745um
+box 9.945um 25.370um 10.115um 25.540um
 paint mcon
-box 7.335um 25.015um 7.505um 25.185um
+box 10.335um 24.810um 10.505um 24.980um
 paint mcon
-box 0.915um 0.560um 1.085um 0.730um
+box 1.035um 0.560um 1.205um 0.730um
 paint mcon
-box 1.275um 0.560um 1.445um 0.730um
+box 1.395um 0.560um 1.565um 0.730um
 paint mcon
-box 1.635um 0.560um 1.805um 0.730um
+box 1.755um 0.560um 1.925um 0.730um
 paint mcon
-box 1.995um 0.560um 2.165um 0.730um
+box 2.115um 0.560um 2.285um 0.730um
 paint mcon
-box 2.355um 0.560um 2.525um 0.730um
+box 2.475um 0.560um 2.645um 0.730um
 paint mcon
-box 2.715um 0.560um 2.885um 0.730um
+box 2.835um 0.560um 3.005um 0.730um
 paint mcon
-box 3.075um 0.560um 3.245um 0.730um
+box 3.195um 0.560um 3.365um 0.730um
 paint mcon
-box 3.435um 0.560um 3.605um 0.730um
+box 3.555um 0.560um 3.725um 0.730um
 paint mcon
-box 3.795um 0.560um 3.965um 0.730um
+box 3.915um 0.560um 4.085um 0.730um
 paint mcon
-box 4.155um 0.560um 4.325um 0.730um
+box 4.275um 0.560um 4.445um 0.730um
 paint mcon
-box 4.515um 0.560um 4.685um 0.730um
+box 4.635um 0.560um 4.805um 0.730um
 paint mcon
-box 4.875um 0.560um 5.045um 0.730um
+box 4.995um 0.560um 5.165um 0.730um
 paint mcon
-box 5.235um 0.560um 5.405um 0.730um
+box 5.355um 0.560um 5.525um 0.730um
 paint mcon
-box 5.595um 0.560um 5.765um 0.730um
+box 5.715um 0.560um 5.885um 0.730um
 paint mcon
-box 5.955um 0.560um 6.125um 0.730um
+box 6.075um 0.560um 6.245um 0.730um
 paint mcon
-box 6.315um 0.560um 6.485um 0.730um
+box 6.435um 0.560um 6.605um 0.730um
 paint mcon
-box 6.675um 0.560um 6.845um 0.730um
+box 6.795um 0.560um 6.965um 0.730um
 paint mcon
-box 7.035um 0.560um 7.205um 0.730um
+box 7.155um 0.560um 7.325um 0.730um
 paint mcon
-box 7.395um 0.560um 7.565um 0.730um
+box 7.515um 0.560um 7.685um 0.730um
 paint mcon
-box 7.755um 0.560um 7.925um 0.730um
+box 7.875um 0.560um 8.045um 0.730um
 paint mcon
-box 8.115um 0.560um 8.285um 0.730um
+box 8.235um 0.560um 8.405um 0.730um
 paint mcon
-box 8.475um 0.560um 8.645um 0.730um
+box 8.595um 0.560um 8.765um 0.730um
 paint mcon
-box 8.835um 0.560um 9.005um 0.730um
+box 8.955um 0.560um 9.125um 0.730um
 paint mcon
-box 9.195um 0.560um 9.365um 0.730um
+box 9.315um 0.560um 9.485um 0.730um
 paint mcon
-box 9.555um 0.560um 9.725um 0.730um
+box 9.675um 0.560um 9.845um 0.730um
 paint mcon
-box 9.915um 0.560um 10.085um 0.730um
+box 10.035um 0.560um 10.205um 0.730um
 paint mcon
-box 10.275um 0.560um 10.445um 0.730um
+box 10.395um 0.560um 10.565um 0.730um
 paint mcon
-box 10.635um 0.560um 10.805um 0.730um
+box 10.755um 0.560um 10.925um 0.730um
 paint mcon
-box 10.995um 0.560um 11.165um 0.730um
+box 11.115um 0.560um 11.285um 0.730um
 paint mcon
-box 11.355um 0.560um 11.525um 0.730um
+box 11.475um 0.560um 11.645um 0.730um
 paint mcon
-box 11.715um 0.560um 11.885um 0.730um
+box 11.835um 0.560um 12.005um 0.730um
 paint mcon
-box 12.075um 0.560um 12.245um 0.730um
+box 12.195um 0.560um 12.365um 0.730um
 paint mcon
-box 12.435um 0.560um 12.605um 0.730um
+box 12.555um 0.560um 12.725um 0.730um
 paint mcon
-box 12.795um 0.560um 12.965um 0.730um
+box 12.915um 0.560um 13.085um 0.730um
 paint mcon
-box 13.155um 0.560um 13.325um 0.730um
+box 13.275um 0.560um 13.445um 0.730um
 paint mcon
-box 13.515um 0.560um 13.685um 0.730um
+box 13.635um 0.560um 13.805um 0.730um
 paint mcon
-box 13.875um 0.560um 14.045um 0.730um
+box 13.995um 0.560um 14.165um 0.730um
 paint mcon
-box 14.235um 0.560um 14.405um 0.730um
+box 14.355um 0.560um 14.525um 0.730um
 paint mcon
-box 14.595um 0.560um 14.765um 0.730um
+box 14.715um 0.560um 14.885um 0.730um
 paint mcon
-box 14.955um 0.560um 15.125um 0.730um
+box 15.075um 0.560um 15.245um 0.730um
 paint mcon
-box 15.315um 0.560um 15.485um 0.730um
+box 15.435um 0.560um 15.605um 0.730um
 paint mcon
-box 15.675um 0.560um 15.845um 0.730um
+box 15.795um 0.560um 15.965um 0.730um
 paint mcon
-box 16.035um 0.560um 16.205um 0.730um
+box 16.155um 0.560um 16.325um 0.730um
 paint mcon
-box 16.395um 0.560um 16.565um 0.730um
+box 16.515um 0.560um 16.685um 0.730um
 paint mcon
-box 16.755um 0.560um 16.925um 0.730um
+box 16.875um 0.560um 17.045um 0.730um
 paint mcon
-box 17.115um 0.560um 17.285um 0.730um
+box 17.235um 0.560um 17.405um 0.730um
 paint mcon
-box 17.475um 0.560um 17.645um 0.730um
+box 17.595um 0.560um 17.765um 0.730um
 paint mcon
-box 17.835um 0.560um 18.005um 0.730um
+box 17.955um 0.560um 18.125um 0.730um
 paint mcon
-box 18.195um 0.560um 18.365um 0.730um
+box 18.315um 0.560um 18.485um 0.730um
 paint mcon
-box 18.555um 0.560um 18.725um 0.730um
+box 18.675um 0.560um 18.845um 0.730um
 paint mcon
-box 18.915um 0.560um 19.085um 0.730um
+box 19.035um 0.560um 19.205um 0.730um
 paint mcon
-box 19.275um 0.560um 19.445um 0.730um
+box 19.395um 0.560um 19.565um 0.730um
 paint mcon
-box 19.635um 0.560um 19.805um 0.730um
+box 19.755um 0.560um 19.925um 0.730um
 paint mcon
-box 19.995um 0.560um 20.165um 0.730um
+box 20.115um 0.560um 20.285um 0.730um
 paint mcon
-box 20.355um 0.560um 20.525um 0.730um
+box 20.475um 0.560um 20.645um 0.730um
 paint mcon
-box 20.715um 0.560um 20.885um 0.730um
+box 20.835um 0.560um 21.005um 0.730um
 paint mcon
-box 21.075um 0.560um 21.245um 0.730um
+box 21.195um 0.560um 21.365um 0.730um
 paint mcon
-box 21.435um 0.560um 21.605um 0.730um
+box 21.555um 0.560um 21.725um 0.730um
 paint mcon
-box 21.795um 0.560um 21.965um 0.730um
+box 21.915um 0.560um 22.085um 0.730um
 paint mcon
-box 22.155um 0.560um 22.325um 0.730um
+box 22.275um 0.560um 22.445um 0.730um
 paint mcon
-box 22.515um 0.560um 22.685um 0.730um
+box 22.635um 0.560um 22.805um 0.730um
 paint mcon
-box 22.875um 0.560um 23.045um 0.730um
+box 22.995um 0.560um 23.165um 0.730um
 paint mcon
-box 23.235um 0.560um 23.405um 0.730um
+box 23.355um 0.560um 23.525um 0.730um
 paint mcon
-box 23.595um 0.560um 23.765um 0.730um
+box 23.715um 0.560um 23.885um 0.730um
 paint mcon
-box 23.955um 0.560um 24.125um 0.730um
+box 24.075um 0.560um 24.245um 0.730um
 paint mcon
-box 24.315um 0.560um 24.485um 0.730um
+box 24.435um 0.560um 24.605um 0.730um
 paint mcon
-box 24.675um 0.560um 24.845um 0.730um
+box 24.795um 0.560um 24.965um 0.730um
 paint mcon
-box 25.035um 0.560um 25.205um 0.730um
+box 25.155um 0.560um 25.325um 0.730um
 paint mcon
-box 25.395um 0.560um 25.565um 0.730um
+box 25.515um 0.560um 25.685um 0.730um
 paint mcon
-box 25.755um 0.560um 25.925um 0.730um
+box 25.875um 0.560um 26.045um 0.730um
 paint mcon
-box 26.115um 0.560um 26.285um 0.730um
+box 26.235um 0.560um 26.405um 0.730um
 paint mcon
-box 26.475um 0.560um 26.645um 0.730um
+box 26.595um 0.560um 26.765um 0.730um
 paint mcon
-box 26.835um 0.560um 27.005um 0.730um
+box 26.955um 0.560um 27.125um 0.730um
 paint mcon
-box 27.195um 0.560um 27.365um 0.730um
+box 27.315um 0.560um 27.485um 0.730um
 paint mcon
-box 0.915um 23.385um 1.085um 23.555um
+box 27.675um 0.560um 27.845um 0.730um
 paint mcon
-box 1.275um 23.385um 1.445um 23.555um
+box 28.035um 0.560um 28.205um 0.730um
 paint mcon
-box 1.635um 23.385um 1.805um 23.555um
+box 28.395um 0.560um 28.565um 0.730um
 paint mcon
-box 1.995um 23.385um 2.165um 23.555um
+box 28.755um 0.560um 28.925um 0.730um
 paint mcon
-box 2.355um 23.385um 2.525um 23.555um
+box 29.115um 0.560um 29.285um 0.730um
 paint mcon
-box 2.715um 23.385um 2.885um 23.555um
+box 29.475um 0.560um 29.645um 0.730um
 paint mcon
-box 3.075um 23.385um 3.245um 23.555um
+box 29.835um 0.560um 30.005um 0.730um
 paint mcon
-box 3.435um 23.385um 3.605um 23.555um
+box 30.195um 0.560um 30.365um 0.730um
 paint mcon
-box 3.795um 23.385um 3.965um 23.555um
+box 30.555um 0.560um 30.725um 0.730um
 paint mcon
-box 4.155um 23.385um 4.325um 23.555um
+box 30.915um 0.560um 31.085um 0.730um
 paint mcon
-box 4.515um 23.385um 4.685um 23.555um
+box 31.275um 0.560um 31.445um 0.730um
 paint mcon
-box 4.875um 23.385um 5.045um 23.555um
+box 31.635um 0.560um 31.805um 0.730um
 paint mcon
-box 5.235um 23.385um 5.405um 23.555um
+box 31.995um 0.560um 32.165um 0.730um
 paint mcon
-box 5.595um 23.385um 5.765um 23.555um
+box 32.355um 0.560um 32.525um 0.730um
 paint mcon
-box 5.955um 23.385um 6.125um 23.555um
+box 32.715um 0.560um 32.885um 0.730um
 paint mcon
-box 6.315um 23.385um 6.485um 23.555um
+box 33.075um 0.560um 33.245um 0.730um
 paint mcon
-box 6.675um 23.385um 6.845um 23.555um
+box 1.035um 23.180um 1.205um 23.350um
 paint mcon
-box 7.035um 23.385um 7.205um 23.555um
+box 1.395um 23.180um 1.565um 23.350um
 paint mcon
-box 7.395um 23.385um 7.565um 23.555um
+box 1.755um 23.180um 1.925um 23.350um
 paint mcon
-box 7.755um 23.385um 7.925um 23.555um
+box 2.115um 23.180um 2.285um 23.350um
 paint mcon
-box 8.115um 23.385um 8.285um 23.555um
+box 2.475um 23.180um 2.645um 23.350um
 paint mcon
-box 8.475um 23.385um 8.645um 23.555um
+box 2.835um 23.180um 3.005um 23.350um
 paint mcon
-box 8.835um 23.385um 9.005um 23.555um
+box 3.195um 23.180um 3.365um 23.350um
 paint mcon
-box 9.195um 23.385um 9.365um 23.555um
+box 3.555um 23.180um 3.725um 23.350um
 paint mcon
-box 9.555um 23.385um 9.725um 23.555um
+box 3.915um 23.180um 4.085um 23.350um
 paint mcon
-box 9.915um 23.385um 10.085um 23.555um
+box 4.275um 23.180um 4.445um 23.350um
 paint mcon
-box 10.275um 23.385um 10.445um 23.555um
+box 4.635um 23.180um 4.805um 23.350um
 paint mcon
-box 10.635um 23.385um 10.805um 23.555um
+box 4.995um 23.180um 5.165um 23.350um
 paint mcon
-box 10.995um 23.385um 11.165um 23.555um
+box 5.355um 23.180um 5.525um 23.350um
 paint mcon
-box 11.355um 23.385um 11.525um 23.555um
+box 5.715um 23.180um 5.885um 23.350um
 paint mcon
-box 11.715um 23.385um 11.885um 23.555um
+box 6.075um 23.180um 6.245um 23.350um
 paint mcon
-box 12.075um 23.385um 12.245um 23.555um
+box 6.435um 23.180um 6.605um 23.350um
 paint mcon
-box 12.435um 23.385um 12.605um 23.555um
+box 6.795um 23.180um 6.965um 23.350um
 paint mcon
-box 12.795um 23.385um 12.965um 23.555um
+box 7.155um 23.180um 7.325um 23.350um
 paint mcon
-box 13.155um 23.385um 13.325um 23.555um
+box 7.515um 23.180um 7.685um 23.350um
 paint mcon
-box 13.515um 23.385um 13.685um 23.555um
+box 7.875um 23.180um 8.045um 23.350um
 paint mcon
-box 13.875um 23.385um 14.045um 23.555um
+box 8.235um 23.180um 8.405um 23.350um
 paint mcon
-box 14.235um 23.385um 14.405um 23.555um
+box 8.595um 23.180um 8.765um 23.350um
 paint mcon
-box 14.595um 23.385um 14.765um 23.555um
+box 8.955um 23.180um 9.125um 23.350um
 paint mcon
-box 14.955um 23.385um 15.125um 23.555um
+box 9.315um 23.180um 9.485um 23.350um
 paint mcon
-box 15.315um 23.385um 15.485um 23.555um
+box 9.675um 23.180um 9.845um 23.350um
 paint mcon
-box 15.675um 23.385um 15.845um 23.555um
+box 10.035um 23.180um 10.205um 23.350um
 paint mcon
-box 16.035um 23.385um 16.205um 23.555um
+box 10.395um 23.180um 10.565um 23.350um
 paint mcon
-box 16.395um 23.385um 16.565um 23.555um
+box 10.755um 23.180um 10.925um 23.350um
 paint mcon
-box 16.755um 23.385um 16.925um 23.555um
+box 11.115um 23.180um 11.285um 23.350um
 paint mcon
-box 17.115um 23.385um 17.285um 23.555um
+box 11.475um 23.180um 11.645um 23.350um
 paint mcon
-box 17.475um 23.385um 17.645um 23.555um
+box 11.835um 23.180um 12.005um 23.350um
 paint mcon
-box 17.835um 23.385um 18.005um 23.555um
+box 12.195um 23.180um 12.365um 23.350um
 paint mcon
-box 18.195um 23.385um 18.365um 23.555um
+box 12.555um 23.180um 12.725um 23.350um
 paint mcon
-box 18.555um 23.385um 18.725um 23.555um
+box 12.915um 23.180um 13.085um 23.350um
 paint mcon
-box 18.915um 23.385um 19.085um 23.555um
+box 13.275um 23.180um 13.445um 23.350um
 paint mcon
-box 19.275um 23.385um 19.445um 23.555um
+box 13.635um 23.180um 13.805um 23.350um
 paint mcon
-box 19.635um 23.385um 19.805um 23.555um
+box 13.995um 23.180um 14.165um 23.350um
 paint mcon
-box 19.995um 23.385um 20.165um 23.555um
+box 14.355um 23.180um 14.525um 23.350um
 paint mcon
-box 20.355um 23.385um 20.525um 23.555um
+box 14.715um 23.180um 14.885um 23.350um
 paint mcon
-box 20.715um 23.385um 20.885um 23.555um
+box 15.075um 23.180um 15.245um 23.350um
 paint mcon
-box 21.075um 23.385um 21.245um 23.555um
+box 15.435um 23.180um 15.605um 23.350um
 paint mcon
-box 21.435um 23.385um 21.605um 23.555um
+box 15.795um 23.180um 15.965um 23.350um
 paint mcon
-box 21.795um 23.385um 21.965um 23.555um
+box 16.155um 23.180um 16.325um 23.350um
 paint mcon
-box 22.155um 23.385um 22.325um 23.555um
+box 16.515um 23.180um 16.685um 23.350um
 paint mcon
-box 22.515um 23.385um 22.685um 23.555um
+box 16.875um 23.180um 17.045um 23.350um
 paint mcon
-box 22.875um 23.385um 23.045um 23.555um
+box 17.235um 23.180um 17.405um 23.350um
 paint mcon
-box 23.235um 23.385um 23.405um 23.555um
+box 17.595um 23.180um 17.765um 23.350um
 paint mcon
-box 23.595um 23.385um 23.765um 23.555um
+box 17.955um 23.180um 18.125um 23.350um
 paint mcon
-box 23.955um 23.385um 24.125um 23.555um
+box 18.315um 23.180um 18.485um 23.350um
 paint mcon
-box 24.315um 23.385um 24.485um 23.555um
+box 18.675um 23.180um 18.845um 23.350um
 paint mcon
-box 24.675um 23.385um 24.845um 23.555um
+box 19.035um 23.180um 19.205um 23.350um
 paint mcon
-box 25.035um 23.385um 25.205um 23.555um
+box 19.395um 23.180um 19.565um 23.350um
 paint mcon
-box 25.395um 23.385um 25.565um 23.555um
+box 19.755um 23.180um 19.925um 23.350um
 paint mcon
-box 25.755um 23.385um 25.925um 23.555um
+box 20.115um 23.180um 20.285um 23.350um
 paint mcon
-box 26.115um 23.385um 26.285um 23.555um
+box 20.475um 23.180um 20.645um 23.350um
 paint mcon
-box 26.475um 23.385um 26.645um 23.555um
+box 20.835um 23.180um 21.005um 23.350um
 paint mcon
-box 26.835um 23.385um 27.005um 23.555um
+box 21.195um 23.180um 21.365um 23.350um
 paint mcon
-box 27.195um 23.385um 27.365um 23.555um
+box 21.555um 23.180um 21.725um 23.350um
 paint mcon
-box 0.560um 0.990um 0.730um 1.160um
+box 21.915um 23.180um 22.085um 23.350um
 paint mcon
-box 0.560um 1.350um 0.730um 1.520um
+box 22.275um 23.180um 22.445um 23.350um
 paint mcon
-box 0.560um 1.710um 0.730um 1.880um
+box 22.635um 23.180um 22.805um 23.350um
 paint mcon
-box 0.560um 2.070um 0.730um 2.240um
+box 22.995um 23.180um 23.165um 23.350um
 paint mcon
-box 0.560um 2.430um 0.730um 2.600um
+box 23.355um 23.180um 23.525um 23.350um
 paint mcon
-box 0.560um 2.790um 0.730um 2.960um
+box 23.715um 23.180um 23.885um 23.350um
 paint mcon
-box 0.560um 3.150um 0.730um 3.320um
+box 24.075um 23.180um 24.245um 23.350um
 paint mcon
-box 0.560um 3.510um 0.730um 3.680um
+box 24.435um 23.180um 24.605um 23.350um
 paint mcon
-box 0.560um 3.870um 0.730um 4.040um
+box 24.795um 23.180um 24.965um 23.350um
 paint mcon
-box 0.560um 4.230um 0.730um 4.400um
+box 25.155um 23.180um 25.325um 23.350um
 paint mcon
-box 0.560um 4.590um 0.730um 4.760um
+box 25.515um 23.180um 25.685um 23.350um
 paint mcon
-box 0.560um 4.950um 0.730um 5.120um
+box 25.875um 23.180um 26.045um 23.350um
 paint mcon
-box 0.560um 5.310um 0.730um 5.480um
+box 26.235um 23.180um 26.405um 23.350um
 paint mcon
-box 0.560um 5.670um 0.730um 5.840um
+box 26.595um 23.180um 26.765um 23.350um
 paint mcon
-box 0.560um 6.030um 0.730um 6.200um
+box 26.955um 23.180um 27.125um 23.350um
 paint mcon
-box 0.560um 6.390um 0.730um 6.560um
+box 27.315um 23.180um 27.485um 23.350um
 paint mcon
-box 0.560um 6.750um 0.730um 6.920um
+box 27.675um 23.180um 27.845um 23.350um
 paint mcon
-box 0.560um 7.110um 0.730um 7.280um
+box 28.035um 23.180um 28.205um 23.350um
 paint mcon
-box 0.560um 7.470um 0.730um 7.640um
+box 28.395um 23.180um 28.565um 23.350um
 paint mcon
-box 0.560um 7.830um 0.730um 8.000um
+box 28.755um 23.180um 28.925um 23.350um
 paint mcon
-box 0.560um 8.190um 0.730um 8.360um
+box 29.115um 23.180um 29.285um 23.350um
 paint mcon
-box 0.560um 8.550um 0.730um 8.720um
+box 29.475um 23.180um 29.645um 23.350um
 paint mcon
-box 0.560um 8.910um 0.730um 9.080um
+box 29.835um 23.180um 30.005um 23.350um
 paint mcon
-box 0.560um 9.270um 0.730um 9.440um
+box 30.195um 23.180um 30.365um 23.350um
 paint mcon
-box 0.560um 9.630um 0.730um 9.800um
+box 30.555um 23.180um 30.725um 23.350um
 paint mcon
-box 0.560um 9.990um 0.730um 10.160um
+box 30.915um 23.180um 31.085um 23.350um
 paint mcon
-box 0.560um 10.350um 0.730um 10.520um
+box 31.275um 23.180um 31.445um 23.350um
 paint mcon
-box 0.560um 10.710um 0.730um 10.880um
+box 31.635um 23.180um 31.805um 23.350um
 paint mcon
-box 0.560um 11.070um 0.730um 11.240um
+box 31.995um 23.180um 32.165um 23.350um
 paint mcon
-box 0.560um 11.430um 0.730um 11.600um
+box 32.355um 23.180um 32.525um 23.350um
 paint mcon
-box 0.560um 11.790um 0.730um 11.960um
+box 32.715um 23.180um 32.885um 23.350um
 paint mcon
-box 0.560um 12.150um 0.730um 12.320um
+box 33.075um 23.180um 33.245um 23.350um
 paint mcon
-box 0.560um 12.510um 0.730um 12.680um
+box 0.560um 1.070um 0.730um 1.240um
 paint mcon
-box 0.560um 12.870um 0.730um 13.040um
+box 0.560um 1.430um 0.730um 1.600um
 paint mcon
-box 0.560um 13.230um 0.730um 13.400um
+box 0.560um 1.790um 0.730um 1.960um
 paint mcon
-box 0.560um 13.590um 0.730um 13.760um
+box 0.560um 2.150um 0.730um 2.320um
 paint mcon
-box 0.560um 13.950um 0.730um 14.120um
+box 0.560um 2.510um 0.730um 2.680um
 paint mcon
-box 0.560um 14.310um 0.730um 14.480um
+box 0.560um 2.870um 0.730um 3.040um
 paint mcon
-box 0.560um 14.670um 0.730um 14.840um
+box 0.560um 3.230um 0.730um 3.400um
 paint mcon
-box 0.560um 15.030um 0.730um 15.200um
+box 0.560um 3.590um 0.730um 3.760um
 paint mcon
-box 0.560um 15.390um 0.730um 15.560um
+box 0.560um 3.950um 0.730um 4.120um
 paint mcon
-box 0.560um 15.750um 0.730um 15.920um
+box 0.560um 4.310um 0.730um 4.480um
 paint mcon
-box 0.560um 16.110um 0.730um 16.280um
+box 0.560um 4.670um 0.730um 4.840um
 paint mcon
-box 0.560um 16.470um 0.730um 16.640um
+box 0.560um 5.030um 0.730um 5.200um
 paint mcon
-box 0.560um 16.830um 0.730um 17.000um
+box 0.560um 5.390um 0.730um 5.560um
 paint mcon
-box 0.560um 17.190um 0.730um 17.360um
+box 0.560um 5.750um 0.730um 5.920um
 paint mcon
-box 0.560um 17.550um 0.730um 17.720um
+box 0.560um 6.110um 0.730um 6.280um
 paint mcon
-box 0.560um 17.910um 0.730um 18.080um
+box 0.560um 6.470um 0.730um 6.640um
 paint mcon
-box 0.560um 18.270um 0.730um 18.440um
+box 0.560um 6.830um 0.730um 7.000um
 paint mcon
-box 0.560um 18.630um 0.730um 18.800um
+box 0.560um 7.190um 0.730um 7.360um
 paint mcon
-box 0.560um 18.990um 0.730um 19.160um
+box 0.560um 7.550um 0.730um 7.720um
 paint mcon
-box 0.560um 19.350um 0.730um 19.520um
+box 0.560um 7.910um 0.730um 8.080um
 paint mcon
-box 0.560um 19.710um 0.730um 19.880um
+box 0.560um 8.270um 0.730um 8.440um
 paint mcon
-box 0.560um 20.070um 0.730um 20.240um
+box 0.560um 8.630um 0.730um 8.800um
 paint mcon
-box 0.560um 20.430um 0.730um 20.600um
+box 0.560um 8.990um 0.730um 9.160um
 paint mcon
-box 0.560um 20.790um 0.730um 20.960um
+box 0.560um 9.350um 0.730um 9.520um
 paint mcon
-box 0.560um 21.150um 0.730um 21.320um
+box 0.560um 9.710um 0.730um 9.880um
 paint mcon
-box 0.560um 21.510um 0.730um 21.680um
+box 0.560um 10.070um 0.730um 10.240um
 paint mcon
-box 0.560um 21.870um 0.730um 22.040um
+box 0.560um 10.430um 0.730um 10.600um
 paint mcon
-box 0.560um 22.230um 0.730um 22.400um
+box 0.560um 10.790um 0.730um 10.960um
 paint mcon
-box 0.560um 22.590um 0.730um 22.760um
+box 0.560um 11.150um 0.730um 11.320um
 paint mcon
-box 0.560um 22.950um 0.730um 23.120um
+box 0.560um 11.510um 0.730um 11.680um
 paint mcon
-box 27.550um 0.990um 27.720um 1.160um
+box 0.560um 11.870um 0.730um 12.040um
 paint mcon
-box 27.550um 1.350um 27.720um 1.520um
+box 0.560um 12.230um 0.730um 12.400um
 paint mcon
-box 27.550um 1.710um 27.720um 1.880um
+box 0.560um 12.590um 0.730um 12.760um
 paint mcon
-box 27.550um 2.070um 27.720um 2.240um
+box 0.560um 12.950um 0.730um 13.120um
 paint mcon
-box 27.550um 2.430um 27.720um 2.600um
+box 0.560um 13.310um 0.730um 13.480um
 paint mcon
-box 27.550um 2.790um 27.720um 2.960um
+box 0.560um 13.670um 0.730um 13.840um
 paint mcon
-box 27.550um 3.150um 27.720um 3.320um
+box 0.560um 14.030um 0.730um 14.200um
 paint mcon
-box 27.550um 3.510um 27.720um 3.680um
+box 0.560um 14.390um 0.730um 14.560um
 paint mcon
-box 27.550um 3.870um 27.720um 4.040um
+box 0.560um 14.750um 0.730um 14.920um
 paint mcon
-box 27.550um 4.230um 27.720um 4.400um
+box 0.560um 15.110um 0.730um 15.280um
 paint mcon
-box 27.550um 4.590um 27.720um 4.760um
+box 0.560um 15.470um 0.730um 15.640um
 paint mcon
-box 27.550um 4.950um 27.720um 5.120um
+box 0.560um 15.830um 0.730um 16.000um
 paint mcon
-box 27.550um 5.310um 27.720um 5.480um
+box 0.560um 16.190um 0.730um 16.360um
 paint mcon
-box 27.550um 5.670um 27.720um 5.840um
+box 0.560um 16.550um 0.730um 16.720um
 paint mcon
-box 27.550um 6.030um 27.720um 6.200um
+box 0.560um 16.910um 0.730um 17.080um
 paint mcon
-box 27.550um 6.390um 27.720um 6.560um
+box 0.560um 17.270um 0.730um 17.440um
 paint mcon
-box 27.550um 6.750um 27.720um 6.920um
+box 0.560um 17.630um 0.730um 17.800um
 paint mcon
-box 27.550um 7.110um 27.720um 7.280um
+box 0.560um 17.990um 0.730um 18.160um
 paint mcon
-box 27.550um 7.470um 27.720um 7.640um
+box 0.560um 18.350um 0.730um 18.520um
 paint mcon
-box 27.550um 7.830um 27.720um 8.000um
+box 0.560um 18.710um 0.730um 18.880um
 paint mcon
-box 27.550um 8.190um 27.720um 8.360um
+box 0.560um 19.070um 0.730um 19.240um
 paint mcon
-box 27.550um 8.550um 27.720um 8.720um
+box 0.560um 19.430um 0.730um 19.600um
 paint mcon
-box 27.550um 8.910um 27.720um 9.080um
+box 0.560um 19.790um 0.730um 19.960um
 paint mcon
-box 27.550um 9.270um 27.720um 9.440um
+box 0.560um 20.150um 0.730um 20.320um
 paint mcon
-box 27.550um 9.630um 27.720um 9.800um
+box 0.560um 20.510um 0.730um 20.680um
 paint mcon
-box 27.550um 9.990um 27.720um 10.160um
+box 0.560um 20.870um 0.730um 21.040um
 paint mcon
-box 27.550um 10.350um 27.720um 10.520um
+box 0.560um 21.230um 0.730um 21.400um
 paint mcon
-box 27.550um 10.710um 27.720um 10.880um
+box 0.560um 21.590um 0.730um 21.760um
 paint mcon
-box 27.550um 11.070um 27.720um 11.240um
+box 0.560um 21.950um 0.730um 22.120um
 paint mcon
-box 27.550um 11.430um 27.720um 11.600um
+box 0.560um 22.310um 0.730um 22.480um
 paint mcon
-box 27.550um 11.790um 27.720um 11.960um
+box 0.560um 22.670um 0.730um 22.840um
 paint mcon
-box 27.550um 12.150um 27.720um 12.320um
+box 33.550um 1.070um 33.720um 1.240um
 paint mcon
-box 27.550um 12.510um 27.720um 12.680um
+box 33.550um 1.430um 33.720um 1.600um
 paint mcon
-box 27.550um 12.870um 27.720um 13.040um
+box 33.550um 1.790um 33.720um 1.960um
 paint mcon
-box 27.550um 13.230um 27.720um 13.400um
+box 33.550um 2.150um 33.720um 2.320um
 paint mcon
-box 27.550um 13.590um 27.720um 13.760um
+box 33.550um 2.510um 33.720um 2.680um
 paint mcon
-box 27.550um 13.950um 27.720um 14.120um
+box 33.550um 2.870um 33.720um 3.040um
 paint mcon
-box 27.550um 14.310um 27.720um 14.480um
+box 33.550um 3.230um 33.720um 3.400um
 paint mcon
-box 27.550um 14.670um 27.720um 14.840um
+box 33.550um 3.590um 33.720um 3.760um
 paint mcon
-box 27.550um 15.030um 27.720um 15.200um
+box 33.550um 3.950um 33.720um 4.120um
 paint mcon
-box 27.550um 15.390um 27.720um 15.560um
+box 33.550um 4.310um 33.720um 4.480um
 paint mcon
-box 27.550um 15.750um 27.720um 15.920um
+box 33.550um 4.670um 33.720um 4.840um
 paint mcon
-box 27.550um 16.110um 27.720um 16.280um
+box 33.550um 5.030um 33.720um 5.200um
 paint mcon
-box 27.550um 16.470um 27.720um 16.640um
+box 33.550um 5.390um 33.720um 5.560um
 paint mcon
-box 27.550um 16.830um 27.720um 17.000um
+box 33.550um 5.750um 33.720um 5.920um
 paint mcon
-box 27.550um 17.190um 27.720um 17.360um
+box 33.550um 6.110um 33.720um 6.280um
 paint mcon
-box 27.550um 17.550um 27.720um 17.720um
+box 33.550um 6.470um 33.720um 6.640um
 paint mcon
-box 27.550um 17.910um 27.720um 18.080um
+box 33.550um 6.830um 33.720um 7.000um
 paint mcon
-box 27.550um 18.270um 27.720um 18.440um
+box 33.550um 7.190um 33.720um 7.360um
 paint mcon
-box 27.550um 18.630um 27.720um 18.800um
+box 33.550um 7.550um 33.720um 7.720um
 paint mcon
-box 27.550um 18.990um 27.720um 19.160um
+box 33.550um 7.910um 33.720um 8.080um
 paint mcon
-box 27.550um 19.350um 27.720um 19.520um
+box 33.550um 8.270um 33.720um 8.440um
 paint mcon
-box 27.550um 19.710um 27.720um 19.880um
+box 33.550um 8.630um 33.720um 8.800um
 paint mcon
-box 27.550um 20.070um 27.720um 20.240um
+box 33.550um 8.990um 33.720um 9.160um
 paint mcon
-box 27.550um 20.430um 27.720um 20.600um
+box 33.550um 9.350um 33.720um 9.520um
 paint mcon
-box 27.550um 20.790um 27.720um 20.960um
+box 33.550um 9.710um 33.720um 9.880um
 paint mcon
-box 27.550um 21.150um 27.720um 21.320um
+box 33.550um 10.070um 33.720um 10.240um
 paint mcon
-box 27.550um 21.510um 27.720um 21.680um
+box 33.550um 10.430um 33.720um 10.600um
 paint mcon
-box 27.550um 21.870um 27.720um 22.040um
+box 33.550um 10.790um 33.720um 10.960um
 paint mcon
-box 27.550um 22.230um 27.720um 22.400um
+box 33.550um 11.150um 33.720um 11.320um
 paint mcon
-box 27.550um 22.590um 27.720um 22.760um
+box 33.550um 11.510um 33.720um 11.680um
 paint mcon
-box 27.550um 22.950um 27.720um 23.120um
+box 33.550um 11.870um 33.720um 12.040um
 paint mcon
-box 3.700um 24.435um 3.870um 24.605um
+box 33.550um 12.230um 33.720um 12.400um
 paint mcon
-box 4.060um 24.435um 4.230um 24.605um
+box 33.550um 12.590um 33.720um 12.760um
 paint mcon
-box 4.420um 24.435um 4.590um 24.605um
+box 33.550um 12.950um 33.720um 13.120um
 paint mcon
-box 4.780um 24.435um 4.950um 24.605um
+box 33.550um 13.310um 33.720um 13.480um
 paint mcon
-box 5.140um 24.435um 5.310um 24.605um
+box 33.550um 13.670um 33.720um 13.840um
 paint mcon
-box 5.500um 24.435um 5.670um 24.605um
+box 33.550um 14.030um 33.720um 14.200um
 paint mcon
-box 5.860um 24.435um 6.030um 24.605um
+box 33.550um 14.390um 33.720um 14.560um
 paint mcon
-box 6.220um 24.435um 6.390um 24.605um
+box 33.550um 14.750um 33.720um 14.920um
 paint mcon
-box 6.580um 24.435um 6.750um 24.605um
+box 33.550um 15.110um 33.720um 15.280um
 paint mcon
-box 6.940um 24.435um 7.110um 24.605um
+box 33.550um 15.470um 33.720um 15.640um
 paint mcon
-box 7.300um 24.435um 7.470um 24.605um
+box 33.550um 15.830um 33.720um 16.000um
 paint mcon
-box 7.660um 24.435um 7.830um 24.605um
+box 33.550um 16.190um 33.720um 16.360um
 paint mcon
-box 8.020um 24.435um 8.190um 24.605um
+box 33.550um 16.550um 33.720um 16.720um
 paint mcon
-box 8.380um 24.435um 8.550um 24.605um
+box 33.550um 16.910um 33.720um 17.080um
 paint mcon
-box 8.740um 24.435um 8.910um 24.605um
+box 33.550um 17.270um 33.720um 17.440um
 paint mcon
-box 9.100um 24.435um 9.270um 24.605um
+box 33.550um 17.630um 33.720um 17.800um
 paint mcon
-box 9.460um 24.435um 9.630um 24.605um
+box 33.550um 17.990um 33.720um 18.160um
 paint mcon
-box 9.820um 24.435um 9.990um 24.605um
+box 33.550um 18.350um 33.720um 18.520um
 paint mcon
-box 10.180um 24.435um 10.350um 24.605um
+box 33.550um 18.710um 33.720um 18.880um
 paint mcon
-box 10.540um 24.435um 10.710um 24.605um
+box 33.550um 19.070um 33.720um 19.240um
 paint mcon
-box 10.900um 24.435um 11.070um 24.605um
+box 33.550um 19.430um 33.720um 19.600um
 paint mcon
-box 11.260um 24.435um 11.430um 24.605um
+box 33.550um 19.790um 33.720um 19.960um
 paint mcon
-box 11.620um 24.435um 11.790um 24.605um
+box 33.550um 20.150um 33.720um 20.320um
 paint mcon
-box 11.980um 24.435um 12.150um 24.605um
+box 33.550um 20.510um 33.720um 20.680um
 paint mcon
-box 12.340um 24.435um 12.510um 24.605um
+box 33.550um 20.870um 33.720um 21.040um
 paint mcon
-box 12.700um 24.435um 12.870um 24.605um
+box 33.550um 21.230um 33.720um 21.400um
 paint mcon
-box 13.060um 24.435um 13.230um 24.605um
+box 33.550um 21.590um 33.720um 21.760um
 paint mcon
-box 13.420um 24.435um 13.590um 24.605um
+box 33.550um 21.950um 33.720um 22.120um
 paint mcon
-box 13.780um 24.435um 13.950um 24.605um
+box 33.550um 22.310um 33.720um 22.480um
 paint mcon
-box 14.140um 24.435um 14.310um 24.605um
+box 33.550um 22.670um 33.720um 22.840um
 paint mcon
-box 14.500um 24.435um 14.670um 24.605um
+box 6.760um 24.230um 6.930um 24.400um
 paint mcon
-box 14.860um 24.435um 15.030um 24.605um
+box 7.120um 24.230um 7.290um 24.400um
 paint mcon
-box 15.220um 24.435um 15.390um 24.605um
+box 7.480um 24.230um 7.650um 24.400um
 paint mcon
-box 15.580um 24.435um 15.750um 24.605um
+box 7.840um 24.230um 8.010um 24.400um
 paint mcon
-box 15.940um 24.435um 16.110um 24.605um
+box 8.200um 24.230um 8.370um 24.400um
 paint mcon
-box 16.300um 24.435um 16.470um 24.605um
+box 8.560um 24.230um 8.730um 24.400um
 paint mcon
-box 16.660um 24.435um 16.830um 24.605um
+box 8.920um 24.230um 9.090um 24.400um
 paint mcon
-box 17.020um 24.435um 17.190um 24.605um
+box 9.280um 24.230um 9.450um 24.400um
 paint mcon
-box 17.380um 24.435um 17.550um 24.605um
+box 9.640um 24.230um 9.810um 24.400um
 paint mcon
-box 17.740um 24.435um 17.910um 24.605um
+box 10.000um 24.230um 10.170um 24.400um
 paint mcon
-box 18.100um 24.435um 18.270um 24.605um
+box 10.360um 24.230um 10.530um 24.400um
 paint mcon
-box 18.460um 24.435um 18.630um 24.605um
+box 10.720um 24.230um 10.890um 24.400um
 paint mcon
-box 18.820um 24.435um 18.990um 24.605um
+box 11.080um 24.230um 11.250um 24.400um
 paint mcon
-box 19.180um 24.435um 19.350um 24.605um
+box 11.440um 24.230um 11.610um 24.400um
 paint mcon
-box 19.540um 24.435um 19.710um 24.605um
+box 11.800um 24.230um 11.970um 24.400um
 paint mcon
-box 19.900um 24.435um 20.070um 24.605um
+box 12.160um 24.230um 12.330um 24.400um
 paint mcon
-box 20.260um 24.435um 20.430um 24.605um
+box 12.520um 24.230um 12.690um 24.400um
 paint mcon
-box 20.620um 24.435um 20.790um 24.605um
+box 12.880um 24.230um 13.050um 24.400um
 paint mcon
-box 20.980um 24.435um 21.150um 24.605um
+box 13.240um 24.230um 13.410um 24.400um
 paint mcon
-box 21.340um 24.435um 21.510um 24.605um
+box 13.600um 24.230um 13.770um 24.400um
 paint mcon
-box 21.700um 24.435um 21.870um 24.605um
+box 13.960um 24.230um 14.130um 24.400um
 paint mcon
-box 22.060um 24.435um 22.230um 24.605um
+box 14.320um 24.230um 14.490um 24.400um
 paint mcon
-box 22.420um 24.435um 22.590um 24.605um
+box 14.680um 24.230um 14.850um 24.400um
 paint mcon
-box 22.780um 24.435um 22.950um 24.605um
+box 15.040um 24.230um 15.210um 24.400um
 paint mcon
-box 23.140um 24.435um 23.310um 24.605um
+box 15.400um 24.230um 15.570um 24.400um
 paint mcon
-box 23.500um 24.435um 23.670um 24.605um
+box 15.760um 24.230um 15.930um 24.400um
 paint mcon
-box 23.860um 24.435um 24.030um 24.605um
+box 16.120um 24.230um 16.290um 24.400um
 paint mcon
-box 24.220um 24.435um 24.390um 24.605um
+box 16.480um 24.230um 16.650um 24.400um
 paint mcon
-box 24.580um 24.435um 24.750um 24.605um
+box 16.840um 24.230um 17.010um 24.400um
 paint mcon
-box 24.940um 24.435um 25.110um 24.605um
+box 17.200um 24.230um 17.370um 24.400um
 paint mcon
-box 25.300um 24.435um 25.470um 24.605um
+box 17.560um 24.230um 17.730um 24.400um
 paint mcon
-box 25.660um 24.435um 25.830um 24.605um
+box 17.920um 24.230um 18.090um 24.400um
 paint mcon
-box 3.700um 27.230um 3.870um 27.400um
+box 18.280um 24.230um 18.450um 24.400um
 paint mcon
-box 4.060um 27.230um 4.230um 27.400um
+box 18.640um 24.230um 18.810um 24.400um
 paint mcon
-box 4.420um 27.230um 4.590um 27.400um
+box 19.000um 24.230um 19.170um 24.400um
 paint mcon
-box 4.780um 27.230um 4.950um 27.400um
+box 19.360um 24.230um 19.530um 24.400um
 paint mcon
-box 5.140um 27.230um 5.310um 27.400um
+box 19.720um 24.230um 19.890um 24.400um
 paint mcon
-box 5.500um 27.230um 5.670um 27.400um
+box 20.080um 24.230um 20.250um 24.400um
 paint mcon
-box 5.860um 27.230um 6.030um 27.400um
+box 20.440um 24.230um 20.610um 24.400um
 paint mcon
-box 6.220um 27.230um 6.390um 27.400um
+box 20.800um 24.230um 20.970um 24.400um
 paint mcon
-box 6.580um 27.230um 6.750um 27.400um
+box 21.160um 24.230um 21.330um 24.400um
 paint mcon
-box 6.940um 27.230um 7.110um 27.400um
+box 21.520um 24.230um 21.690um 24.400um
 paint mcon
-box 7.300um 27.230um 7.470um 27.400um
+box 21.880um 24.230um 22.050um 24.400um
 paint mcon
-box 7.660um 27.230um 7.830um 27.400um
+box 22.240um 24.230um 22.410um 24.400um
 paint mcon
-box 8.020um 27.230um 8.190um 27.400um
+box 22.600um 24.230um 22.770um 24.400um
 paint mcon
-box 8.380um 27.230um 8.550um 27.400um
+box 22.960um 24.230um 23.130um 24.400um
 paint mcon
-box 8.740um 27.230um 8.910um 27.400um
+box 23.320um 24.230um 23.490um 24.400um
 paint mcon
-box 9.100um 27.230um 9.270um 27.400um
+box 23.680um 24.230um 23.850um 24.400um
 paint mcon
-box 9.460um 27.230um 9.630um 27.400um
+box 24.040um 24.230um 24.210um 24.400um
 paint mcon
-box 9.820um 27.230um 9.990um 27.400um
+box 24.400um 24.230um 24.570um 24.400um
 paint mcon
-box 10.180um 27.230um 10.350um 27.400um
+box 24.760um 24.230um 24.930um 24.400um
 paint mcon
-box 10.540um 27.230um 10.710um 27.400um
+box 25.120um 24.230um 25.290um 24.400um
 paint mcon
-box 10.900um 27.230um 11.070um 27.400um
+box 25.480um 24.230um 25.650um 24.400um
 paint mcon
-box 11.260um 27.230um 11.430um 27.400um
+box 25.840um 24.230um 26.010um 24.400um
 paint mcon
-box 11.620um 27.230um 11.790um 27.400um
+box 26.200um 24.230um 26.370um 24.400um
 paint mcon
-box 11.980um 27.230um 12.150um 27.400um
+box 26.560um 24.230um 26.730um 24.400um
 paint mcon
-box 12.340um 27.230um 12.510um 27.400um
+box 26.920um 24.230um 27.090um 24.400um
 paint mcon
-box 12.700um 27.230um 12.870um 27.400um
+box 27.280um 24.230um 27.450um 24.400um
 paint mcon
-box 13.060um 27.230um 13.230um 27.400um
+box 27.640um 24.230um 27.810um 24.400um
 paint mcon
-box 13.420um 27.230um 13.590um 27.400um
+box 28.000um 24.230um 28.170um 24.400um
 paint mcon
-box 13.780um 27.230um 13.950um 27.400um
+box 28.360um 24.230um 28.530um 24.400um
 paint mcon
-box 14.140um 27.230um 14.310um 27.400um
+box 28.720um 24.230um 28.890um 24.400um
 paint mcon
-box 14.500um 27.230um 14.670um 27.400um
+box 29.080um 24.230um 29.250um 24.400um
 paint mcon
-box 14.860um 27.230um 15.030um 27.400um
+box 29.440um 24.230um 29.610um 24.400um
 paint mcon
-box 15.220um 27.230um 15.390um 27.400um
+box 29.800um 24.230um 29.970um 24.400um
 paint mcon
-box 15.580um 27.230um 15.750um 27.400um
+box 30.160um 24.230um 30.330um 24.400um
 paint mcon
-box 15.940um 27.230um 16.110um 27.400um
+box 30.520um 24.230um 30.690um 24.400um
 paint mcon
-box 16.300um 27.230um 16.470um 27.400um
+box 30.880um 24.230um 31.050um 24.400um
 paint mcon
-box 16.660um 27.230um 16.830um 27.400um
+box 31.240um 24.230um 31.410um 24.400um
 paint mcon
-box 17.020um 27.230um 17.190um 27.400um
+box 31.600um 24.230um 31.770um 24.400um
 paint mcon
-box 17.380um 27.230um 17.550um 27.400um
+box 6.760um 27.025um 6.930um 27.195um
 paint mcon
-box 17.740um 27.230um 17.910um 27.400um
+box 7.120um 27.025um 7.290um 27.195um
 paint mcon
-box 18.100um 27.230um 18.270um 27.400um
+box 7.480um 27.025um 7.650um 27.195um
 paint mcon
-box 18.460um 27.230um 18.630um 27.400um
+box 7.840um 27.025um 8.010um 27.195um
 paint mcon
-box 18.820um 27.230um 18.990um 27.400um
+box 8.200um 27.025um 8.370um 27.195um
 paint mcon
-box 19.180um 27.230um 19.350um 27.400um
+box 8.560um 27.025um 8.730um 27.195um
 paint mcon
-box 19.540um 27.230um 19.710um 27.400um
+box 8.920um 27.025um 9.090um 27.195um
 paint mcon
-box 19.900um 27.230um 20.070um 27.400um
+box 9.280um 27.025um 9.450um 27.195um
 paint mcon
-box 20.260um 27.230um 20.430um 27.400um
+box 9.640um 27.025um 9.810um 27.195um
 paint mcon
-box 20.620um 27.230um 20.790um 27.400um
+box 10.000um 27.025um 10.170um 27.195um
 paint mcon
-box 20.980um 27.230um 21.150um 27.400um
+box 10.360um 27.025um 10.530um 27.195um
 paint mcon
-box 21.340um 27.230um 21.510um 27.400um
+box 10.720um 27.025um 10.890um 27.195um
 paint mcon
-box 21.700um 27.230um 21.870um 27.400um
+box 11.080um 27.025um 11.250um 27.195um
 paint mcon
-box 22.060um 27.230um 22.230um 27.400um
+box 11.440um 27.025um 11.610um 27.195um
 paint mcon
-box 22.420um 27.230um 22.590um 27.400um
+box 11.800um 27.025um 11.970um 27.195um
 paint mcon
-box 22.780um 27.230um 22.950um 27.400um
+box 12.160um 27.025um 12.330um 27.195um
 paint mcon
-box 23.140um 27.230um 23.310um 27.400um
+box 12.520um 27.025um 12.690um 27.195um
 paint mcon
-box 23.500um 27.230um 23.670um 27.400um
+box 12.880um 27.025um 13.050um 27.195um
 paint mcon
-box 23.860um 27.230um 24.030um 27.400um
+box 13.240um 27.025um 13.410um 27.195um
 paint mcon
-box 24.220um 27.230um 24.390um 27.400um
+box 13.600um 27.025um 13.770um 27.195um
 paint mcon
-box 24.580um 27.230um 24.750um 27.400um
+box 13.960um 27.025um 14.130um 27.195um
 paint mcon
-box 24.940um 27.230um 25.110um 27.400um
+box 14.320um 27.025um 14.490um 27.195um
 paint mcon
-box 25.300um 27.230um 25.470um 27.400um
+box 14.680um 27.025um 14.850um 27.195um
 paint mcon
-box 25.660um 27.230um 25.830um 27.400um
+box 15.040um 27.025um 15.210um 27.195um
 paint mcon
-box 3.245um 24.930um 3.415um 25.100um
+box 15.400um 27.025um 15.570um 27.195um
 paint mcon
-box 3.245um 25.290um 3.415um 25.460um
+box 15.760um 27.025um 15.930um 27.195um
 paint mcon
-box 3.245um 25.650um 3.415um 25.820um
+box 16.120um 27.025um 16.290um 27.195um
 paint mcon
-box 3.245um 26.010um 3.415um 26.180um
+box 16.480um 27.025um 16.650um 27.195um
 paint mcon
-box 3.245um 26.370um 3.415um 26.540um
+box 16.840um 27.025um 17.010um 27.195um
 paint mcon
-box 3.245um 26.730um 3.415um 26.900um
+box 17.200um 27.025um 17.370um 27.195um
 paint mcon
-box 26.120um 24.930um 26.290um 25.100um
+box 17.560um 27.025um 17.730um 27.195um
 paint mcon
-box 26.120um 25.290um 26.290um 25.460um
+box 17.920um 27.025um 18.090um 27.195um
 paint mcon
-box 26.120um 25.650um 26.290um 25.820um
+box 18.280um 27.025um 18.450um 27.195um
 paint mcon
-box 26.120um 26.010um 26.290um 26.180um
+box 18.640um 27.025um 18.810um 27.195um
 paint mcon
-box 26.120um 26.370um 26.290um 26.540um
+box 19.000um 27.025um 19.170um 27.195um
 paint mcon
-box 26.120um 26.730um 26.290um 26.900um
+box 19.360um 27.025um 19.530um 27.195um
 paint mcon
-box 10.200um 26.610um 10.460um 26.870um
+box 19.720um 27.025um 19.890um 27.195um
+paint mcon
+box 20.080um 27.025um 20.250um 27.195um
+paint mcon
+box 20.440um 27.025um 20.610um 27.195um
+paint mcon
+box 20.800um 27.025um 20.970um 27.195um
+paint mcon
+box 21.160um 27.025um 21.330um 27.195um
+paint mcon
+box 21.520um 27.025um 21.690um 27.195um
+paint mcon
+box 21.880um 27.025um 22.050um 27.195um
+paint mcon
+box 22.240um 27.025um 22.410um 27.195um
+paint mcon
+box 22.600um 27.025um 22.770um 27.195um
+paint mcon
+box 22.960um 27.025um 23.130um 27.195um
+paint mcon
+box 23.320um 27.025um 23.490um 27.195um
+paint mcon
+box 23.680um 27.025um 23.850um 27.195um
+paint mcon
+box 24.040um 27.025um 24.210um 27.195um
+paint mcon
+box 24.400um 27.025um 24.570um 27.195um
+paint mcon
+box 24.760um 27.025um 24.930um 27.195um
+paint mcon
+box 25.120um 27.025um 25.290um 27.195um
+paint mcon
+box 25.480um 27.025um 25.650um 27.195um
+paint mcon
+box 25.840um 27.025um 26.010um 27.195um
+paint mcon
+box 26.200um 27.025um 26.370um 27.195um
+paint mcon
+box 26.560um 27.025um 26.730um 27.195um
+paint mcon
+box 26.920um 27.025um 27.090um 27.195um
+paint mcon
+box 27.280um 27.025um 27.450um 27.195um
+paint mcon
+box 27.640um 27.025um 27.810um 27.195um
+paint mcon
+box 28.000um 27.025um 28.170um 27.195um
+paint mcon
+box 28.360um 27.025um 28.530um 27.195um
+paint mcon
+box 28.720um 27.025um 28.890um 27.195um
+paint mcon
+box 29.080um 27.025um 29.250um 27.195um
+paint mcon
+box 29.440um 27.025um 29.610um 27.195um
+paint mcon
+box 29.800um 27.025um 29.970um 27.195um
+paint mcon
+box 30.160um 27.025um 30.330um 27.195um
+paint mcon
+box 30.520um 27.025um 30.690um 27.195um
+paint mcon
+box 30.880um 27.025um 31.050um 27.195um
+paint mcon
+box 31.240um 27.025um 31.410um 27.195um
+paint mcon
+box 31.600um 27.025um 31.770um 27.195um
+paint mcon
+box 6.245um 24.725um 6.415um 24.895um
+paint mcon
+box 6.245um 25.085um 6.415um 25.255um
+paint mcon
+box 6.245um 25.445um 6.415um 25.615um
+paint mcon
+box 6.245um 25.805um 6.415um 25.975um
+paint mcon
+box 6.245um 26.165um 6.415um 26.335um
+paint mcon
+box 6.245um 26.525um 6.415um 26.695um
+paint mcon
+box 32.120um 24.725um 32.290um 24.895um
+paint mcon
+box 32.120um 25.085um 32.290um 25.255um
+paint mcon
+box 32.120um 25.445um 32.290um 25.615um
+paint mcon
+box 32.120um 25.805um 32.290um 25.975um
+paint mcon
+box 32.120um 26.165um 32.290um 26.335um
+paint mcon
+box 32.120um 26.525um 32.290um 26.695um
+paint mcon
+box 13.200um 26.405um 13.460um 26.665um
 paint via
-box 13.660um 26.610um 13.920um 26.870um
+box 16.660um 26.405um 16.920um 26.665um
 paint via
-box 12.570um 26.610um 12.830um 26.870um
+box 15.570um 26.405um 15.830um 26.665um
 paint via
-box 7.355um 5.230um 7.615um 5.490um
+box 7.855um 5.230um 8.115um 5.490um
 paint via
-box 9.185um 5.230um 9.445um 5.490um
+box 10.685um 5.230um 10.945um 5.490um
 paint via
-box 9.825um 8.530um 10.085um 8.790um
+box 11.825um 8.325um 12.085um 8.585um
 paint via
-box 8.545um 8.530um 8.805um 8.790um
+box 9.545um 8.325um 9.805um 8.585um
 paint via
-box 11.015um 5.230um 11.275um 5.490um
+box 13.515um 5.230um 13.775um 5.490um
 paint via
-box 11.655um 8.530um 11.915um 8.790um
+box 14.655um 8.325um 14.915um 8.585um
 paint via
-box 10.375um 8.530um 10.635um 8.790um
+box 12.375um 8.325um 12.635um 8.585um
 paint via
-box 12.845um 5.230um 13.105um 5.490um
+box 16.345um 5.230um 16.605um 5.490um
 paint via
-box 13.485um 8.530um 13.745um 8.790um
+box 17.485um 8.325um 17.745um 8.585um
 paint via
-box 12.205um 8.530um 12.465um 8.790um
+box 15.205um 8.325um 15.465um 8.585um
 paint via
-box 14.675um 5.230um 14.935um 5.490um
+box 19.175um 5.230um 19.435um 5.490um
 paint via
-box 15.315um 8.530um 15.575um 8.790um
+box 20.315um 8.325um 20.575um 8.585um
 paint via
-box 14.035um 8.530um 14.295um 8.790um
+box 18.035um 8.325um 18.295um 8.585um
 paint via
-box 16.505um 5.230um 16.765um 5.490um
+box 22.005um 5.230um 22.265um 5.490um
 paint via
 box 4.025um 5.230um 4.285um 5.490um
 paint via
@@ -4241,311 +4377,311 @@ box 6.165um 5.765um 6.425um 6.025um
 paint via
 box 1.885um 5.765um 2.145um 6.025um
 paint via
-box 19.835um 5.230um 20.095um 5.490um
+box 25.835um 5.230um 26.095um 5.490um
 paint via
-box 17.695um 5.765um 17.955um 6.025um
+box 23.695um 5.765um 23.955um 6.025um
 paint via
-box 21.975um 5.765um 22.235um 6.025um
+box 27.975um 5.765um 28.235um 6.025um
 paint via
-box 4.115um 13.845um 4.375um 14.105um
+box 7.115um 13.640um 7.375um 13.900um
 paint via
-box 4.505um 13.410um 4.765um 13.670um
+box 7.505um 13.205um 7.765um 13.465um
 paint via
-box 3.725um 13.310um 3.985um 13.570um
+box 6.725um 13.105um 6.985um 13.365um
 paint via
-box 19.745um 13.845um 20.005um 14.105um
+box 22.745um 13.640um 23.005um 13.900um
 paint via
-box 19.355um 13.410um 19.615um 13.670um
+box 22.355um 13.205um 22.615um 13.465um
 paint via
-box 20.135um 13.310um 20.395um 13.570um
+box 23.135um 13.105um 23.395um 13.365um
 paint via
-box 5.695um 14.425um 5.955um 14.685um
+box 8.695um 14.220um 8.955um 14.480um
 paint via
-box 6.335um 13.990um 6.595um 14.250um
+box 9.335um 13.785um 9.595um 14.045um
 paint via
-box 18.165um 14.425um 18.425um 14.685um
+box 21.165um 14.220um 21.425um 14.480um
 paint via
-box 17.525um 13.990um 17.785um 14.250um
+box 20.525um 13.785um 20.785um 14.045um
 paint via
-box 9.935um 13.845um 10.195um 14.105um
+box 12.935um 13.640um 13.195um 13.900um
 paint via
-box 10.325um 13.410um 10.585um 13.670um
+box 13.325um 13.205um 13.585um 13.465um
 paint via
-box 11.265um 13.845um 11.525um 14.105um
+box 14.265um 13.640um 14.525um 13.900um
 paint via
-box 11.655um 13.410um 11.915um 13.670um
+box 14.655um 13.205um 14.915um 13.465um
 paint via
-box 12.595um 13.845um 12.855um 14.105um
+box 15.595um 13.640um 15.855um 13.900um
 paint via
-box 12.985um 13.410um 13.245um 13.670um
+box 15.985um 13.205um 16.245um 13.465um
 paint via
-box 13.925um 13.845um 14.185um 14.105um
+box 16.925um 13.640um 17.185um 13.900um
 paint via
-box 14.315um 13.410um 14.575um 13.670um
+box 17.315um 13.205um 17.575um 13.465um
 paint via
-box 23.815um 13.845um 24.075um 14.105um
+box 29.815um 13.640um 30.075um 13.900um
 paint via
-box 24.205um 13.410um 24.465um 13.670um
+box 30.205um 13.205um 30.465um 13.465um
 paint via
-box 25.145um 13.845um 25.405um 14.105um
+box 31.145um 13.640um 31.405um 13.900um
 paint via
-box 25.535um 13.410um 25.795um 13.670um
+box 31.535um 13.205um 31.795um 13.465um
 paint via
-box 16.585um 13.845um 16.845um 14.105um
+box 19.585um 13.640um 19.845um 13.900um
 paint via
-box 16.195um 13.410um 16.455um 13.670um
+box 19.195um 13.205um 19.455um 13.465um
 paint via
-box 7.275um 13.845um 7.535um 14.105um
+box 10.275um 13.640um 10.535um 13.900um
 paint via
-box 7.665um 13.410um 7.925um 13.670um
+box 10.665um 13.205um 10.925um 13.465um
 paint via
-box 4.130um 24.970um 4.390um 25.230um
+box 7.130um 24.765um 7.390um 25.025um
 paint via
-box 3.740um 25.450um 4.000um 25.710um
+box 6.740um 25.245um 7.000um 25.505um
 paint via
-box 19.730um 24.970um 19.990um 25.230um
+box 22.730um 24.765um 22.990um 25.025um
 paint via
-box 20.120um 25.450um 20.380um 25.710um
+box 23.120um 25.245um 23.380um 25.505um
 paint via
-box 5.960um 24.970um 6.220um 25.230um
+box 8.960um 24.765um 9.220um 25.025um
 paint via
-box 5.570um 25.450um 5.830um 25.710um
+box 8.570um 25.245um 8.830um 25.505um
 paint via
-box 17.900um 24.970um 18.160um 25.230um
+box 20.900um 24.765um 21.160um 25.025um
 paint via
-box 18.290um 25.450um 18.550um 25.710um
+box 21.290um 25.245um 21.550um 25.505um
 paint via
-box 9.560um 24.970um 9.820um 25.230um
+box 12.560um 24.765um 12.820um 25.025um
 paint via
-box 8.920um 25.450um 9.180um 25.710um
+box 11.920um 25.245um 12.180um 25.505um
 paint via
-box 14.300um 24.970um 14.560um 25.230um
+box 17.300um 24.765um 17.560um 25.025um
 paint via
-box 14.940um 25.450um 15.200um 25.710um
+box 17.940um 25.245um 18.200um 25.505um
 paint via
-box 11.930um 24.970um 12.190um 25.230um
+box 14.930um 24.765um 15.190um 25.025um
 paint via
-box 23.815um 24.970um 24.075um 25.230um
+box 29.815um 24.765um 30.075um 25.025um
 paint via
-box 24.205um 25.450um 24.465um 25.710um
+box 30.205um 25.245um 30.465um 25.505um
 paint via
-box 25.145um 24.970um 25.405um 25.230um
+box 31.145um 24.765um 31.405um 25.025um
 paint via
-box 25.535um 25.450um 25.795um 25.710um
+box 31.535um 25.245um 31.795um 25.505um
 paint via
-box 16.570um 24.970um 16.830um 25.230um
+box 19.570um 24.765um 19.830um 25.025um
 paint via
-box 16.960um 25.450um 17.220um 25.710um
+box 19.960um 25.245um 20.220um 25.505um
 paint via
-box 7.290um 24.970um 7.550um 25.230um
+box 10.290um 24.765um 10.550um 25.025um
 paint via
-box 6.900um 25.450um 7.160um 25.710um
+box 9.900um 25.245um 10.160um 25.505um
 paint via
 box 1.160um 4.715um 1.420um 4.975um
 paint via
-box 7.355um 4.715um 7.615um 4.975um
+box 7.855um 4.715um 8.115um 4.975um
 paint via
-box 16.505um 4.715um 16.765um 4.975um
+box 22.005um 4.715um 22.265um 4.975um
 paint via
-box 22.700um 4.715um 22.960um 4.975um
+box 28.700um 4.715um 28.960um 4.975um
 paint via
-box 9.185um 4.015um 9.445um 4.275um
+box 10.685um 4.015um 10.945um 4.275um
 paint via
-box 10.100um 4.015um 10.360um 4.275um
+box 12.100um 4.015um 12.360um 4.275um
 paint via
-box 14.675um 4.015um 14.935um 4.275um
+box 19.175um 4.015um 19.435um 4.275um
 paint via
-box 3.000um 10.570um 3.260um 10.830um
+box 6.000um 10.365um 6.260um 10.625um
 paint via
-box 3.725um 10.570um 3.985um 10.830um
+box 6.725um 10.365um 6.985um 10.625um
 paint via
-box 9.825um 10.570um 10.085um 10.830um
+box 11.825um 10.365um 12.085um 10.625um
 paint via
-box 15.315um 10.570um 15.575um 10.830um
+box 20.315um 10.365um 20.575um 10.625um
 paint via
-box 6.165um 9.170um 6.425um 9.430um
+box 6.165um 8.965um 6.425um 9.225um
 paint via
-box 8.545um 9.170um 8.805um 9.430um
+box 9.545um 8.965um 9.805um 9.225um
 paint via
-box 10.375um 9.170um 10.635um 9.430um
+box 12.375um 8.965um 12.635um 9.225um
 paint via
-box 12.205um 9.170um 12.465um 9.430um
+box 15.205um 8.965um 15.465um 9.225um
 paint via
-box 14.035um 9.170um 14.295um 9.430um
+box 18.035um 8.965um 18.295um 9.225um
 paint via
-box 17.695um 9.170um 17.955um 9.430um
+box 23.695um 8.965um 23.955um 9.225um
 paint via
-box 11.015um 2.615um 11.275um 2.875um
+box 13.515um 2.615um 13.775um 2.875um
 paint via
-box 12.845um 2.615um 13.105um 2.875um
+box 16.345um 2.615um 16.605um 2.875um
 paint via
-box 13.760um 2.615um 14.020um 2.875um
+box 17.760um 2.615um 18.020um 2.875um
 paint via
-box 11.655um 11.970um 11.915um 12.230um
+box 14.655um 11.765um 14.915um 12.025um
 paint via
-box 13.485um 11.970um 13.745um 12.230um
+box 17.485um 11.765um 17.745um 12.025um
 paint via
-box 20.135um 11.970um 20.395um 12.230um
+box 23.135um 11.765um 23.395um 12.025um
 paint via
-box 20.860um 11.970um 21.120um 12.230um
+box 23.860um 11.765um 24.120um 12.025um
 paint via
 box 4.025um 1.215um 4.285um 1.475um
 paint via
-box 19.835um 1.215um 20.095um 1.475um
+box 25.835um 1.215um 26.095um 1.475um
 paint via
-box 26.260um 1.215um 26.520um 1.475um
+box 32.260um 1.215um 32.520um 1.475um
 paint via
-box 1.160um 9.870um 1.420um 10.130um
+box 1.160um 9.665um 1.420um 9.925um
 paint via
-box 1.885um 9.870um 2.145um 10.130um
+box 1.885um 9.665um 2.145um 9.925um
 paint via
-box 21.975um 9.870um 22.235um 10.130um
+box 27.975um 9.665um 28.235um 9.925um
 paint via
-box 22.700um 9.870um 22.960um 10.130um
+box 28.700um 9.665um 28.960um 9.925um
 paint via
-box 4.115um 22.640um 4.375um 22.900um
+box 7.115um 22.435um 7.375um 22.695um
 paint via
-box 5.960um 22.640um 6.220um 22.900um
+box 8.960um 22.435um 9.220um 22.695um
 paint via
-box 17.900um 22.640um 18.160um 22.900um
+box 20.900um 22.435um 21.160um 22.695um
 paint via
-box 19.730um 22.640um 19.990um 22.900um
+box 22.730um 22.435um 22.990um 22.695um
 paint via
-box 25.535um 22.640um 25.795um 22.900um
+box 31.535um 22.435um 31.795um 22.695um
 paint via
-box 26.260um 22.640um 26.520um 22.900um
+box 32.260um 22.435um 32.520um 22.695um
 paint via
-box 4.505um 14.940um 4.765um 15.200um
+box 7.505um 14.735um 7.765um 14.995um
 paint via
-box 5.570um 14.940um 5.830um 15.200um
+box 8.570um 14.735um 8.830um 14.995um
 paint via
-box 18.165um 14.940um 18.425um 15.200um
+box 21.165um 14.735um 21.425um 14.995um
 paint via
-box 19.355um 14.940um 19.615um 15.200um
+box 22.355um 14.735um 22.615um 14.995um
 paint via
-box 6.335um 16.340um 6.595um 16.600um
+box 9.335um 16.135um 9.595um 16.395um
 paint via
-box 7.275um 16.340um 7.535um 16.600um
+box 10.275um 16.135um 10.535um 16.395um
 paint via
-box 8.920um 16.340um 9.180um 16.600um
+box 11.920um 16.135um 12.180um 16.395um
 paint via
-box 10.325um 16.340um 10.585um 16.600um
+box 13.325um 16.135um 13.585um 16.395um
 paint via
-box 11.265um 16.340um 11.525um 16.600um
+box 14.265um 16.135um 14.525um 16.395um
 paint via
-box 12.595um 16.340um 12.855um 16.600um
+box 15.595um 16.135um 15.855um 16.395um
 paint via
-box 14.300um 16.340um 14.560um 16.600um
+box 17.300um 16.135um 17.560um 16.395um
 paint via
-box 9.560um 17.740um 9.820um 18.000um
+box 12.560um 17.535um 12.820um 17.795um
 paint via
-box 11.655um 17.740um 11.915um 18.000um
+box 14.655um 17.535um 14.915um 17.795um
 paint via
-box 12.985um 17.740um 13.245um 18.000um
+box 15.985um 17.535um 16.245um 17.795um
 paint via
-box 13.925um 17.740um 14.185um 18.000um
+box 16.925um 17.535um 17.185um 17.795um
 paint via
-box 14.940um 17.740um 15.200um 18.000um
+box 17.940um 17.535um 18.200um 17.795um
 paint via
-box 16.570um 17.740um 16.830um 18.000um
+box 19.570um 17.535um 19.830um 17.795um
 paint via
-box 17.525um 17.740um 17.785um 18.000um
+box 20.525um 17.535um 20.785um 17.795um
 paint via
-box 23.815um 21.240um 24.075um 21.500um
+box 29.815um 21.035um 30.075um 21.295um
 paint via
-box 26.860um 21.240um 27.120um 21.500um
+box 32.860um 21.035um 33.120um 21.295um
 paint via
-box 11.930um 21.940um 12.190um 22.200um
+box 14.930um 21.735um 15.190um 21.995um
 paint via
-box 24.205um 21.940um 24.465um 22.200um
+box 30.205um 21.735um 30.465um 21.995um
 paint via
-box 25.145um 21.940um 25.405um 22.200um
+box 31.145um 21.735um 31.405um 21.995um
 paint via
-box 16.195um 20.540um 16.455um 20.800um
+box 19.195um 20.335um 19.455um 20.595um
 paint via
-box 16.960um 20.540um 17.220um 20.800um
+box 19.960um 20.335um 20.220um 20.595um
 paint via
-box 6.900um 20.540um 7.160um 20.800um
+box 9.900um 20.335um 10.160um 20.595um
 paint via
-box 7.665um 20.540um 7.925um 20.800um
+box 10.665um 20.335um 10.925um 20.595um
 paint via
-box 3.000um 19.140um 3.260um 19.400um
+box 6.000um 18.935um 6.260um 19.195um
 paint via
-box 3.740um 19.140um 4.000um 19.400um
+box 6.740um 18.935um 7.000um 19.195um
 paint via
-box 20.120um 19.140um 20.380um 19.400um
+box 23.120um 18.935um 23.380um 19.195um
 paint via
-box 20.860um 19.140um 21.120um 19.400um
+box 23.860um 18.935um 24.120um 19.195um
 paint via
 box 1.160um 1.915um 1.420um 2.175um
 paint via
-box 22.700um 1.915um 22.960um 2.175um
+box 28.700um 1.915um 28.960um 2.175um
 paint via
 box 1.160um 3.315um 1.420um 3.575um
 paint via
-box 22.700um 3.315um 22.960um 3.575um
+box 28.700um 3.315um 28.960um 3.575um
 paint via
-box 1.160um 11.270um 1.420um 11.530um
+box 1.160um 11.065um 1.420um 11.325um
 paint via
-box 22.700um 11.270um 22.960um 11.530um
+box 28.700um 11.065um 28.960um 11.325um
 paint via
-box 1.160um 12.670um 1.420um 12.930um
+box 1.160um 12.465um 1.420um 12.725um
 paint via
-box 22.700um 12.670um 22.960um 12.930um
+box 28.700um 12.465um 28.960um 12.725um
 paint via
-box 1.160um 15.640um 1.420um 15.900um
+box 1.160um 15.435um 1.420um 15.695um
 paint via
-box 22.700um 15.640um 22.960um 15.900um
+box 28.700um 15.435um 28.960um 15.695um
 paint via
-box 1.160um 17.040um 1.420um 17.300um
+box 1.160um 16.835um 1.420um 17.095um
 paint via
-box 22.700um 17.040um 22.960um 17.300um
+box 28.700um 16.835um 28.960um 17.095um
 paint via
-box 1.160um 18.440um 1.420um 18.700um
+box 1.160um 18.235um 1.420um 18.495um
 paint via
-box 22.700um 18.440um 22.960um 18.700um
+box 28.700um 18.235um 28.960um 18.495um
 paint via
-box 1.160um 19.840um 1.420um 20.100um
+box 1.160um 19.635um 1.420um 19.895um
 paint via
-box 22.700um 19.840um 22.960um 20.100um
+box 28.700um 19.635um 28.960um 19.895um
 paint via
-box 10.130um 0.000um 10.330um 0.200um
+box 12.130um 0.000um 12.330um 0.200um
 label INP c m2
 port make 1
-box 13.790um 0.000um 13.990um 0.200um
+box 17.790um 0.000um 17.990um 0.200um
 label INN c m2
 port make 2
-box 26.890um 0.000um 27.090um 0.200um
+box 32.890um 0.000um 33.090um 0.200um
 label LATCH c m2
 port make 3
-box 16.990um 28.090um 17.190um 28.290um
+box 19.990um 27.885um 20.190um 28.085um
 label COMP c m2
 port make 4
-box 3.185um 28.090um 3.585um 28.290um
+box 6.185um 27.885um 6.585um 28.085um
 label VDD c m1
 port make 5
 box 0.500um 0.000um 0.900um 0.200um
 label VSS c m1
 port make 6
-box 7.430um 10.600um 7.630um 10.800um
+box 10.430um 10.395um 10.630um 10.595um
 label P c m1
 port make 7
-box 16.490um 12.000um 16.690um 12.200um
+box 19.490um 11.795um 19.690um 11.995um
 label Q c m1
 port make 8
-box 5.130um 14.970um 5.330um 15.170um
+box 8.130um 14.765um 8.330um 14.965um
 label X c m1
 port make 9
-box 18.790um 14.970um 18.990um 15.170um
+box 21.790um 14.765um 21.990um 14.965um
 label Y c m1
 port make 10
-box 9.100um 16.370um 9.300um 16.570um
+box 12.100um 16.165um 12.300um 16.365um
 label DP c m1
 port make 11
-box 14.820um 17.770um 15.020um 17.970um
+box 17.820um 17.565um 18.020um 17.765um
 label DN c m1
 port make 12
-box 0.000um 0.000um 28.280um 28.290um
+box 0.000um 0.000um 34.280um 28.085um
 property FIXED_BBOX [box values]
 gds write sar_latch
 quit -noprompt

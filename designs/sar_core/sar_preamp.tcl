@@ -3,4304 +3,3832 @@ drc off
 snap internal
 cellname rename (UNNAMED) sar_preamp
 box 0 0 0 0
-box 1.060um 11.790um 10.250um 12.870um
+box 1.060um 9.785um 10.250um 10.865um
 paint nwell
-box 81.270um 11.790um 90.460um 12.870um
+box 81.270um 9.785um 90.460um 10.865um
 paint nwell
-box 9.890um 11.790um 19.080um 12.870um
+box 9.890um 9.785um 19.080um 10.865um
 paint nwell
-box 72.440um 11.790um 81.630um 12.870um
+box 72.440um 9.785um 81.630um 10.865um
 paint nwell
-box 18.720um 11.790um 27.910um 12.870um
+box 18.720um 9.785um 27.910um 10.865um
 paint nwell
-box 63.610um 11.790um 72.800um 12.870um
+box 63.610um 9.785um 72.800um 10.865um
 paint nwell
-box 27.550um 11.790um 36.740um 12.870um
+box 27.550um 9.785um 36.740um 10.865um
 paint nwell
-box 54.780um 11.790um 63.970um 12.870um
+box 54.780um 9.785um 63.970um 10.865um
 paint nwell
-box 36.380um 11.790um 45.570um 12.870um
+box 36.380um 9.785um 45.570um 10.865um
 paint nwell
-box 45.950um 11.790um 55.140um 12.870um
+box 45.950um 9.785um 55.140um 10.865um
 paint nwell
-box 0.500um 10.745um 91.020um 14.070um
+box 0.500um 8.740um 91.020um 12.065um
 paint nwell
-box 32.590um 4.235um 32.855um 4.885um
+box 35.590um 4.235um 35.855um 4.885um
 paint mvndiff
-box 36.855um 4.235um 37.120um 4.885um
+box 39.855um 4.235um 40.120um 4.885um
 paint mvndiff
-box 37.420um 4.235um 37.685um 6.890um
+box 40.420um 4.235um 40.685um 4.815um
 paint mvndiff
-box 39.685um 4.235um 39.950um 6.890um
+box 41.685um 4.235um 41.950um 4.815um
 paint mvndiff
-box 40.250um 4.235um 40.515um 6.890um
+box 42.250um 4.235um 42.515um 4.815um
 paint mvndiff
-box 42.515um 4.235um 42.780um 6.890um
+box 43.515um 4.235um 43.780um 4.815um
 paint mvndiff
-box 43.080um 4.235um 43.345um 6.890um
+box 44.080um 4.235um 44.345um 4.815um
 paint mvndiff
-box 45.345um 4.235um 45.610um 6.890um
+box 45.345um 4.235um 45.610um 4.815um
 paint mvndiff
-box 45.910um 4.235um 46.175um 6.890um
+box 45.910um 4.235um 46.175um 4.815um
 paint mvndiff
-box 48.175um 4.235um 48.440um 6.890um
+box 47.175um 4.235um 47.440um 4.815um
 paint mvndiff
-box 48.740um 4.235um 49.005um 6.890um
+box 47.740um 4.235um 48.005um 4.815um
 paint mvndiff
-box 51.005um 4.235um 51.270um 6.890um
+box 49.005um 4.235um 49.270um 4.815um
 paint mvndiff
-box 51.570um 4.235um 51.835um 6.890um
+box 49.570um 4.235um 49.835um 4.815um
 paint mvndiff
-box 53.835um 4.235um 54.100um 6.890um
+box 50.835um 4.235um 51.100um 4.815um
 paint mvndiff
-box 58.665um 4.235um 58.930um 4.885um
+box 55.665um 4.235um 55.930um 4.885um
 paint mvndiff
-box 54.400um 4.235um 54.665um 4.885um
+box 51.400um 4.235um 51.665um 4.885um
 paint mvndiff
-box 1.390um 12.120um 1.655um 12.540um
+box 1.390um 10.115um 1.655um 10.535um
 paint mvpdiff
-box 9.655um 12.120um 9.920um 12.540um
+box 9.655um 10.115um 9.920um 10.535um
 paint mvpdiff
-box 89.865um 12.120um 90.130um 12.540um
+box 89.865um 10.115um 90.130um 10.535um
 paint mvpdiff
-box 81.600um 12.120um 81.865um 12.540um
+box 81.600um 10.115um 81.865um 10.535um
 paint mvpdiff
-box 18.485um 12.120um 18.750um 12.540um
+box 18.485um 10.115um 18.750um 10.535um
 paint mvpdiff
-box 10.220um 12.120um 10.485um 12.540um
+box 10.220um 10.115um 10.485um 10.535um
 paint mvpdiff
-box 72.770um 12.120um 73.035um 12.540um
+box 72.770um 10.115um 73.035um 10.535um
 paint mvpdiff
-box 81.035um 12.120um 81.300um 12.540um
+box 81.035um 10.115um 81.300um 10.535um
 paint mvpdiff
-box 19.050um 12.120um 19.315um 12.540um
+box 19.050um 10.115um 19.315um 10.535um
 paint mvpdiff
-box 27.315um 12.120um 27.580um 12.540um
+box 27.315um 10.115um 27.580um 10.535um
 paint mvpdiff
-box 72.205um 12.120um 72.470um 12.540um
+box 72.205um 10.115um 72.470um 10.535um
 paint mvpdiff
-box 63.940um 12.120um 64.205um 12.540um
+box 63.940um 10.115um 64.205um 10.535um
 paint mvpdiff
-box 36.145um 12.120um 36.410um 12.540um
+box 36.145um 10.115um 36.410um 10.535um
 paint mvpdiff
-box 27.880um 12.120um 28.145um 12.540um
+box 27.880um 10.115um 28.145um 10.535um
 paint mvpdiff
-box 55.110um 12.120um 55.375um 12.540um
+box 55.110um 10.115um 55.375um 10.535um
 paint mvpdiff
-box 63.375um 12.120um 63.640um 12.540um
+box 63.375um 10.115um 63.640um 10.535um
 paint mvpdiff
-box 36.710um 12.120um 36.975um 12.540um
+box 36.710um 10.115um 36.975um 10.535um
 paint mvpdiff
-box 44.975um 12.120um 45.240um 12.540um
+box 44.975um 10.115um 45.240um 10.535um
 paint mvpdiff
-box 54.545um 12.120um 54.810um 12.540um
+box 54.545um 10.115um 54.810um 10.535um
 paint mvpdiff
-box 46.280um 12.120um 46.545um 12.540um
+box 46.280um 10.115um 46.545um 10.535um
 paint mvpdiff
-box 31.930um 0.500um 59.590um 0.790um
+box 34.930um 0.500um 56.590um 0.790um
 paint mvpsd
-box 31.930um 10.025um 59.590um 10.315um
+box 34.930um 8.020um 56.590um 8.310um
 paint mvpsd
-box 31.930um 0.790um 32.220um 10.025um
+box 34.930um 0.790um 35.220um 8.020um
 paint mvpsd
-box 59.300um 0.790um 59.590um 10.025um
+box 56.300um 0.790um 56.590um 8.020um
 paint mvpsd
-box 0.830um 11.075um 90.690um 11.365um
+box 0.830um 9.070um 90.690um 9.360um
 paint mvnsd
-box 0.830um 13.450um 90.690um 13.740um
+box 0.830um 11.445um 90.690um 11.735um
 paint mvnsd
-box 0.830um 11.365um 1.120um 13.450um
+box 0.830um 9.360um 1.120um 11.445um
 paint mvnsd
-box 90.400um 11.365um 90.690um 13.450um
+box 90.400um 9.360um 90.690um 11.445um
 paint mvnsd
-box 32.855um 4.235um 36.855um 4.885um
+box 35.855um 4.235um 39.855um 4.885um
 paint mvnfet
-box 37.685um 4.235um 39.685um 6.890um
+box 40.685um 4.235um 41.685um 4.815um
 paint mvnfet
-box 40.515um 4.235um 42.515um 6.890um
+box 42.515um 4.235um 43.515um 4.815um
 paint mvnfet
-box 43.345um 4.235um 45.345um 6.890um
+box 44.345um 4.235um 45.345um 4.815um
 paint mvnfet
-box 46.175um 4.235um 48.175um 6.890um
+box 46.175um 4.235um 47.175um 4.815um
 paint mvnfet
-box 49.005um 4.235um 51.005um 6.890um
+box 48.005um 4.235um 49.005um 4.815um
 paint mvnfet
-box 51.835um 4.235um 53.835um 6.890um
+box 49.835um 4.235um 50.835um 4.815um
 paint mvnfet
-box 54.665um 4.235um 58.665um 4.885um
+box 51.665um 4.235um 55.665um 4.885um
 paint mvnfet
-box 1.655um 12.120um 9.655um 12.540um
+box 1.655um 10.115um 9.655um 10.535um
 paint mvpfet
-box 81.865um 12.120um 89.865um 12.540um
+box 81.865um 10.115um 89.865um 10.535um
 paint mvpfet
-box 10.485um 12.120um 18.485um 12.540um
+box 10.485um 10.115um 18.485um 10.535um
 paint mvpfet
-box 73.035um 12.120um 81.035um 12.540um
+box 73.035um 10.115um 81.035um 10.535um
 paint mvpfet
-box 19.315um 12.120um 27.315um 12.540um
+box 19.315um 10.115um 27.315um 10.535um
 paint mvpfet
-box 64.205um 12.120um 72.205um 12.540um
+box 64.205um 10.115um 72.205um 10.535um
 paint mvpfet
-box 28.145um 12.120um 36.145um 12.540um
+box 28.145um 10.115um 36.145um 10.535um
 paint mvpfet
-box 55.375um 12.120um 63.375um 12.540um
+box 55.375um 10.115um 63.375um 10.535um
 paint mvpfet
-box 36.975um 12.120um 44.975um 12.540um
+box 36.975um 10.115um 44.975um 10.535um
 paint mvpfet
-box 46.545um 12.120um 54.545um 12.540um
+box 46.545um 10.115um 54.545um 10.535um
 paint mvpfet
-box 32.855um 4.885um 36.855um 5.015um
+box 35.855um 4.885um 39.855um 5.015um
 paint poly
-box 32.855um 3.825um 36.855um 4.235um
+box 35.855um 3.825um 39.855um 4.235um
 paint poly
-box 37.685um 6.890um 39.685um 7.020um
+box 40.685um 4.815um 41.685um 4.945um
 paint poly
-box 37.685um 3.825um 39.685um 4.235um
+box 40.685um 3.825um 41.685um 4.235um
 paint poly
-box 40.515um 6.890um 42.515um 7.020um
+box 42.515um 4.815um 43.515um 4.945um
 paint poly
-box 40.515um 3.825um 42.515um 4.235um
+box 42.515um 3.825um 43.515um 4.235um
 paint poly
-box 43.345um 6.890um 45.345um 7.020um
+box 44.345um 4.815um 45.345um 4.945um
 paint poly
-box 43.345um 3.825um 45.345um 4.235um
+box 44.345um 3.825um 45.345um 4.235um
 paint poly
-box 46.175um 6.890um 48.175um 7.020um
+box 46.175um 4.815um 47.175um 4.945um
 paint poly
-box 46.175um 3.825um 48.175um 4.235um
+box 46.175um 3.825um 47.175um 4.235um
 paint poly
-box 49.005um 6.890um 51.005um 7.020um
+box 48.005um 4.815um 49.005um 4.945um
 paint poly
-box 49.005um 3.825um 51.005um 4.235um
+box 48.005um 3.825um 49.005um 4.235um
 paint poly
-box 51.835um 6.890um 53.835um 7.020um
+box 49.835um 4.815um 50.835um 4.945um
 paint poly
-box 51.835um 3.825um 53.835um 4.235um
+box 49.835um 3.825um 50.835um 4.235um
 paint poly
-box 54.665um 4.885um 58.665um 5.015um
+box 51.665um 4.885um 55.665um 5.015um
 paint poly
-box 54.665um 3.825um 58.665um 4.235um
+box 51.665um 3.825um 55.665um 4.235um
 paint poly
-box 1.655um 12.540um 9.655um 12.670um
+box 1.655um 10.535um 9.655um 10.665um
 paint poly
-box 1.655um 11.665um 9.655um 12.120um
+box 1.655um 9.660um 9.655um 10.115um
 paint poly
-box 81.865um 12.540um 89.865um 12.670um
+box 81.865um 10.535um 89.865um 10.665um
 paint poly
-box 81.865um 11.665um 89.865um 12.120um
+box 81.865um 9.660um 89.865um 10.115um
 paint poly
-box 10.485um 12.540um 18.485um 12.670um
+box 10.485um 10.535um 18.485um 10.665um
 paint poly
-box 10.485um 11.665um 18.485um 12.120um
+box 10.485um 9.660um 18.485um 10.115um
 paint poly
-box 73.035um 12.540um 81.035um 12.670um
+box 73.035um 10.535um 81.035um 10.665um
 paint poly
-box 73.035um 11.665um 81.035um 12.120um
+box 73.035um 9.660um 81.035um 10.115um
 paint poly
-box 19.315um 12.540um 27.315um 12.670um
+box 19.315um 10.535um 27.315um 10.665um
 paint poly
-box 19.315um 11.665um 27.315um 12.120um
+box 19.315um 9.660um 27.315um 10.115um
 paint poly
-box 64.205um 12.540um 72.205um 12.670um
+box 64.205um 10.535um 72.205um 10.665um
 paint poly
-box 64.205um 11.665um 72.205um 12.120um
+box 64.205um 9.660um 72.205um 10.115um
 paint poly
-box 28.145um 12.540um 36.145um 12.670um
+box 28.145um 10.535um 36.145um 10.665um
 paint poly
-box 28.145um 11.665um 36.145um 12.120um
+box 28.145um 9.660um 36.145um 10.115um
 paint poly
-box 55.375um 12.540um 63.375um 12.670um
+box 55.375um 10.535um 63.375um 10.665um
 paint poly
-box 55.375um 11.665um 63.375um 12.120um
+box 55.375um 9.660um 63.375um 10.115um
 paint poly
-box 36.975um 12.540um 44.975um 12.670um
+box 36.975um 10.535um 44.975um 10.665um
 paint poly
-box 36.975um 11.665um 44.975um 12.120um
+box 36.975um 9.660um 44.975um 10.115um
 paint poly
-box 46.545um 12.540um 54.545um 12.670um
+box 46.545um 10.535um 54.545um 10.665um
 paint poly
-box 46.545um 11.665um 54.545um 12.120um
+box 46.545um 9.660um 54.545um 10.115um
 paint poly
-box 32.630um 4.215um 32.800um 4.905um
+box 35.630um 4.215um 35.800um 4.905um
 paint li
-box 36.910um 4.215um 37.080um 4.905um
+box 39.910um 4.215um 40.080um 4.905um
 paint li
-box 34.770um 3.795um 34.940um 4.125um
+box 37.770um 3.795um 37.940um 4.125um
 paint li
-box 37.460um 4.235um 37.630um 6.890um
+box 40.460um 4.235um 40.630um 4.815um
 paint li
-box 39.740um 4.235um 39.910um 6.890um
+box 41.740um 4.235um 41.910um 4.815um
 paint li
-box 38.600um 3.795um 38.770um 4.125um
+box 41.100um 3.795um 41.270um 4.125um
 paint li
-box 40.290um 4.235um 40.460um 6.890um
+box 42.290um 4.235um 42.460um 4.815um
 paint li
-box 42.570um 4.235um 42.740um 6.890um
+box 43.570um 4.235um 43.740um 4.815um
 paint li
-box 41.430um 3.795um 41.600um 4.125um
+box 42.930um 3.795um 43.100um 4.125um
 paint li
-box 43.120um 4.235um 43.290um 6.890um
+box 44.120um 4.235um 44.290um 4.815um
 paint li
-box 45.400um 4.235um 45.570um 6.890um
+box 45.400um 4.235um 45.570um 4.815um
 paint li
-box 44.260um 3.795um 44.430um 4.125um
+box 44.760um 3.795um 44.930um 4.125um
 paint li
-box 45.950um 4.235um 46.120um 6.890um
+box 45.950um 4.235um 46.120um 4.815um
 paint li
-box 48.230um 4.235um 48.400um 6.890um
+box 47.230um 4.235um 47.400um 4.815um
 paint li
-box 47.090um 3.795um 47.260um 4.125um
+box 46.590um 3.795um 46.760um 4.125um
 paint li
-box 48.780um 4.235um 48.950um 6.890um
+box 47.780um 4.235um 47.950um 4.815um
 paint li
-box 51.060um 4.235um 51.230um 6.890um
+box 49.060um 4.235um 49.230um 4.815um
 paint li
-box 49.920um 3.795um 50.090um 4.125um
+box 48.420um 3.795um 48.590um 4.125um
 paint li
-box 51.610um 4.235um 51.780um 6.890um
+box 49.610um 4.235um 49.780um 4.815um
 paint li
-box 53.890um 4.235um 54.060um 6.890um
+box 50.890um 4.235um 51.060um 4.815um
 paint li
-box 52.750um 3.795um 52.920um 4.125um
+box 50.250um 3.795um 50.420um 4.125um
 paint li
-box 58.720um 4.215um 58.890um 4.905um
+box 55.720um 4.215um 55.890um 4.905um
 paint li
-box 54.440um 4.215um 54.610um 4.905um
+box 51.440um 4.215um 51.610um 4.905um
 paint li
-box 56.580um 3.795um 56.750um 4.125um
+box 53.580um 3.795um 53.750um 4.125um
 paint li
-box 1.430um 12.120um 1.600um 12.540um
+box 1.430um 10.115um 1.600um 10.535um
 paint li
-box 9.710um 12.120um 9.880um 12.540um
+box 9.710um 10.115um 9.880um 10.535um
 paint li
-box 5.570um 11.635um 5.740um 11.965um
+box 5.570um 9.630um 5.740um 9.960um
 paint li
-box 89.920um 12.120um 90.090um 12.540um
+box 89.920um 10.115um 90.090um 10.535um
 paint li
-box 81.640um 12.120um 81.810um 12.540um
+box 81.640um 10.115um 81.810um 10.535um
 paint li
-box 85.780um 11.635um 85.950um 11.965um
+box 85.780um 9.630um 85.950um 9.960um
 paint li
-box 18.540um 12.120um 18.710um 12.540um
+box 18.540um 10.115um 18.710um 10.535um
 paint li
-box 10.260um 12.120um 10.430um 12.540um
+box 10.260um 10.115um 10.430um 10.535um
 paint li
-box 14.400um 11.635um 14.570um 11.965um
+box 14.400um 9.630um 14.570um 9.960um
 paint li
-box 72.810um 12.120um 72.980um 12.540um
+box 72.810um 10.115um 72.980um 10.535um
 paint li
-box 81.090um 12.120um 81.260um 12.540um
+box 81.090um 10.115um 81.260um 10.535um
 paint li
-box 76.950um 11.635um 77.120um 11.965um
+box 76.950um 9.630um 77.120um 9.960um
 paint li
-box 19.090um 12.120um 19.260um 12.540um
+box 19.090um 10.115um 19.260um 10.535um
 paint li
-box 27.370um 12.120um 27.540um 12.540um
+box 27.370um 10.115um 27.540um 10.535um
 paint li
-box 23.230um 11.635um 23.400um 11.965um
+box 23.230um 9.630um 23.400um 9.960um
 paint li
-box 72.260um 12.120um 72.430um 12.540um
+box 72.260um 10.115um 72.430um 10.535um
 paint li
-box 63.980um 12.120um 64.150um 12.540um
+box 63.980um 10.115um 64.150um 10.535um
 paint li
-box 68.120um 11.635um 68.290um 11.965um
+box 68.120um 9.630um 68.290um 9.960um
 paint li
-box 36.200um 12.120um 36.370um 12.540um
+box 36.200um 10.115um 36.370um 10.535um
 paint li
-box 27.920um 12.120um 28.090um 12.540um
+box 27.920um 10.115um 28.090um 10.535um
 paint li
-box 32.060um 11.635um 32.230um 11.965um
+box 32.060um 9.630um 32.230um 9.960um
 paint li
-box 55.150um 12.120um 55.320um 12.540um
+box 55.150um 10.115um 55.320um 10.535um
 paint li
-box 63.430um 12.120um 63.600um 12.540um
+box 63.430um 10.115um 63.600um 10.535um
 paint li
-box 59.290um 11.635um 59.460um 11.965um
+box 59.290um 9.630um 59.460um 9.960um
 paint li
-box 36.750um 12.120um 36.920um 12.540um
+box 36.750um 10.115um 36.920um 10.535um
 paint li
-box 45.030um 12.120um 45.200um 12.540um
+box 45.030um 10.115um 45.200um 10.535um
 paint li
-box 40.890um 11.635um 41.060um 11.965um
+box 40.890um 9.630um 41.060um 9.960um
 paint li
-box 54.600um 12.120um 54.770um 12.540um
+box 54.600um 10.115um 54.770um 10.535um
 paint li
-box 46.320um 12.120um 46.490um 12.540um
+box 46.320um 10.115um 46.490um 10.535um
 paint li
-box 50.460um 11.635um 50.630um 11.965um
+box 50.460um 9.630um 50.630um 9.960um
 paint li
-box 31.990um 0.560um 59.530um 0.730um
+box 34.990um 0.560um 56.530um 0.730um
 paint li
-box 31.990um 10.085um 59.530um 10.255um
+box 34.990um 8.080um 56.530um 8.250um
 paint li
-box 31.990um 0.730um 32.160um 10.085um
+box 34.990um 0.730um 35.160um 8.080um
 paint li
-box 59.360um 0.730um 59.530um 10.085um
+box 56.360um 0.730um 56.530um 8.080um
 paint li
-box 0.890um 11.135um 90.630um 11.305um
+box 0.890um 9.130um 90.630um 9.300um
 paint li
-box 0.890um 13.510um 90.630um 13.680um
+box 0.890um 11.505um 90.630um 11.675um
 paint li
-box 0.890um 11.305um 1.060um 13.510um
+box 0.890um 9.300um 1.060um 11.505um
 paint li
-box 90.460um 11.305um 90.630um 13.510um
+box 90.460um 9.300um 90.630um 11.505um
 paint li
-box 32.600um 4.235um 32.830um 4.885um
+box 35.600um 4.235um 35.830um 4.885um
 paint m1
-box 36.880um 4.235um 37.110um 4.885um
+box 39.880um 4.235um 40.110um 4.885um
 paint m1
-box 34.695um 3.800um 35.015um 4.120um
+box 37.695um 3.800um 38.015um 4.120um
 paint m1
-box 37.430um 4.235um 37.660um 6.890um
+box 40.430um 4.235um 40.660um 4.815um
 paint m1
-box 39.710um 4.235um 39.940um 6.890um
+box 41.710um 4.235um 41.940um 4.815um
 paint m1
-box 38.525um 3.800um 38.845um 4.120um
+box 41.025um 3.800um 41.345um 4.120um
 paint m1
-box 40.260um 4.235um 40.490um 6.890um
+box 42.260um 4.235um 42.490um 4.815um
 paint m1
-box 42.540um 4.235um 42.770um 6.890um
+box 43.540um 4.235um 43.770um 4.815um
 paint m1
-box 41.355um 3.800um 41.675um 4.120um
+box 42.855um 3.800um 43.175um 4.120um
 paint m1
-box 43.090um 4.235um 43.320um 6.890um
+box 44.090um 4.235um 44.320um 4.815um
 paint m1
-box 45.370um 4.235um 45.600um 6.890um
+box 45.370um 4.235um 45.600um 4.815um
 paint m1
-box 44.185um 3.800um 44.505um 4.120um
+box 44.685um 3.800um 45.005um 4.120um
 paint m1
-box 45.920um 4.235um 46.150um 6.890um
+box 45.920um 4.235um 46.150um 4.815um
 paint m1
-box 48.200um 4.235um 48.430um 6.890um
+box 47.200um 4.235um 47.430um 4.815um
 paint m1
-box 47.015um 3.800um 47.335um 4.120um
+box 46.515um 3.800um 46.835um 4.120um
 paint m1
-box 48.750um 4.235um 48.980um 6.890um
+box 47.750um 4.235um 47.980um 4.815um
 paint m1
-box 51.030um 4.235um 51.260um 6.890um
+box 49.030um 4.235um 49.260um 4.815um
 paint m1
-box 49.845um 3.800um 50.165um 4.120um
+box 48.345um 3.800um 48.665um 4.120um
 paint m1
-box 51.580um 4.235um 51.810um 6.890um
+box 49.580um 4.235um 49.810um 4.815um
 paint m1
-box 53.860um 4.235um 54.090um 6.890um
+box 50.860um 4.235um 51.090um 4.815um
 paint m1
-box 52.675um 3.800um 52.995um 4.120um
+box 50.175um 3.800um 50.495um 4.120um
 paint m1
-box 58.690um 4.235um 58.920um 4.885um
+box 55.690um 4.235um 55.920um 4.885um
 paint m1
-box 54.410um 4.235um 54.640um 4.885um
+box 51.410um 4.235um 51.640um 4.885um
 paint m1
-box 56.505um 3.800um 56.825um 4.120um
+box 53.505um 3.800um 53.825um 4.120um
 paint m1
-box 1.400um 12.120um 1.630um 12.540um
+box 1.400um 10.115um 1.630um 10.535um
 paint m1
-box 9.680um 12.120um 9.910um 12.540um
+box 9.680um 10.115um 9.910um 10.535um
 paint m1
-box 5.495um 11.640um 5.815um 11.960um
+box 5.495um 9.635um 5.815um 9.955um
 paint m1
-box 89.890um 12.120um 90.120um 12.540um
+box 89.890um 10.115um 90.120um 10.535um
 paint m1
-box 81.610um 12.120um 81.840um 12.540um
+box 81.610um 10.115um 81.840um 10.535um
 paint m1
-box 85.705um 11.640um 86.025um 11.960um
+box 85.705um 9.635um 86.025um 9.955um
 paint m1
-box 18.510um 12.120um 18.740um 12.540um
+box 18.510um 10.115um 18.740um 10.535um
 paint m1
-box 10.230um 12.120um 10.460um 12.540um
+box 10.230um 10.115um 10.460um 10.535um
 paint m1
-box 14.325um 11.640um 14.645um 11.960um
+box 14.325um 9.635um 14.645um 9.955um
 paint m1
-box 72.780um 12.120um 73.010um 12.540um
+box 72.780um 10.115um 73.010um 10.535um
 paint m1
-box 81.060um 12.120um 81.290um 12.540um
+box 81.060um 10.115um 81.290um 10.535um
 paint m1
-box 76.875um 11.640um 77.195um 11.960um
+box 76.875um 9.635um 77.195um 9.955um
 paint m1
-box 19.060um 12.120um 19.290um 12.540um
+box 19.060um 10.115um 19.290um 10.535um
 paint m1
-box 27.340um 12.120um 27.570um 12.540um
+box 27.340um 10.115um 27.570um 10.535um
 paint m1
-box 23.155um 11.640um 23.475um 11.960um
+box 23.155um 9.635um 23.475um 9.955um
 paint m1
-box 72.230um 12.120um 72.460um 12.540um
+box 72.230um 10.115um 72.460um 10.535um
 paint m1
-box 63.950um 12.120um 64.180um 12.540um
+box 63.950um 10.115um 64.180um 10.535um
 paint m1
-box 68.045um 11.640um 68.365um 11.960um
+box 68.045um 9.635um 68.365um 9.955um
 paint m1
-box 36.170um 12.120um 36.400um 12.540um
+box 36.170um 10.115um 36.400um 10.535um
 paint m1
-box 27.890um 12.120um 28.120um 12.540um
+box 27.890um 10.115um 28.120um 10.535um
 paint m1
-box 31.985um 11.640um 32.305um 11.960um
+box 31.985um 9.635um 32.305um 9.955um
 paint m1
-box 55.120um 12.120um 55.350um 12.540um
+box 55.120um 10.115um 55.350um 10.535um
 paint m1
-box 63.400um 12.120um 63.630um 12.540um
+box 63.400um 10.115um 63.630um 10.535um
 paint m1
-box 59.215um 11.640um 59.535um 11.960um
+box 59.215um 9.635um 59.535um 9.955um
 paint m1
-box 36.720um 12.120um 36.950um 12.540um
+box 36.720um 10.115um 36.950um 10.535um
 paint m1
-box 45.000um 12.120um 45.230um 12.540um
+box 45.000um 10.115um 45.230um 10.535um
 paint m1
-box 40.815um 11.640um 41.135um 11.960um
+box 40.815um 9.635um 41.135um 9.955um
 paint m1
-box 54.570um 12.120um 54.800um 12.540um
+box 54.570um 10.115um 54.800um 10.535um
 paint m1
-box 46.290um 12.120um 46.520um 12.540um
+box 46.290um 10.115um 46.520um 10.535um
 paint m1
-box 50.385um 11.640um 50.705um 11.960um
+box 50.385um 9.635um 50.705um 9.955um
 paint m1
-box 31.930um 0.500um 59.590um 0.790um
+box 34.930um 0.500um 56.590um 0.790um
 paint m1
-box 31.930um 10.025um 59.590um 10.315um
+box 34.930um 8.020um 56.590um 8.310um
 paint m1
-box 31.930um 0.790um 32.220um 10.025um
+box 34.930um 0.790um 35.220um 8.020um
 paint m1
-box 59.300um 0.790um 59.590um 10.025um
+box 56.300um 0.790um 56.590um 8.020um
 paint m1
-box 0.830um 11.075um 90.690um 11.365um
+box 0.830um 9.070um 90.690um 9.360um
 paint m1
-box 0.830um 13.450um 90.690um 13.740um
+box 0.830um 11.445um 90.690um 11.735um
 paint m1
-box 0.830um 11.365um 1.120um 13.450um
+box 0.830um 9.360um 1.120um 11.445um
 paint m1
-box 90.400um 11.365um 90.690um 13.450um
+box 90.400um 9.360um 90.690um 11.445um
 paint m1
-box 31.930um 2.585um 59.590um 2.905um
+box 34.930um 2.585um 56.590um 2.905um
 paint m1
-box 31.930um 7.910um 59.590um 8.230um
+box 34.930um 5.905um 56.590um 6.225um
 paint m1
-box 37.430um 3.800um 39.940um 4.120um
+box 40.430um 3.800um 41.940um 4.120um
 paint m1
-box 37.430um 3.800um 37.660um 6.890um
+box 40.430um 3.800um 40.660um 4.815um
 paint m1
-box 39.710um 3.800um 39.940um 6.890um
+box 41.710um 3.800um 41.940um 4.815um
 paint m1
-box 38.555um 3.800um 38.815um 4.120um
+box 41.055um 3.800um 41.315um 4.120um
 paint m1
-box 38.555um 2.585um 38.815um 2.905um
+box 41.055um 2.585um 41.315um 2.905um
 paint m1
-box 51.580um 3.800um 54.090um 4.120um
+box 49.580um 3.800um 51.090um 4.120um
 paint m1
-box 51.580um 3.800um 51.810um 6.890um
+box 49.580um 3.800um 49.810um 4.815um
 paint m1
-box 53.860um 3.800um 54.090um 6.890um
+box 50.860um 3.800um 51.090um 4.815um
 paint m1
-box 52.705um 3.800um 52.965um 4.120um
+box 50.205um 3.800um 50.465um 4.120um
 paint m1
-box 52.705um 2.585um 52.965um 2.905um
+box 50.205um 2.585um 50.465um 2.905um
 paint m1
-box 5.495um 11.640um 27.570um 11.960um
+box 5.495um 9.635um 27.570um 9.955um
 paint m1
-box 9.680um 11.640um 9.910um 12.540um
+box 9.680um 9.635um 9.910um 10.535um
 paint m1
-box 10.230um 11.640um 10.460um 12.540um
+box 10.230um 9.635um 10.460um 10.535um
 paint m1
-box 27.340um 11.640um 27.570um 12.540um
+box 27.340um 9.635um 27.570um 10.535um
 paint m1
-box 31.985um 11.640um 41.135um 11.960um
+box 31.985um 9.635um 41.135um 9.955um
 paint m1
-box 9.680um 12.120um 9.910um 13.180um
+box 9.680um 10.115um 9.910um 11.175um
 paint m1
-box 9.665um 12.860um 9.925um 13.180um
+box 9.665um 10.855um 9.925um 11.175um
 paint m1
-box 10.230um 12.120um 10.460um 13.180um
+box 10.230um 10.115um 10.460um 11.175um
 paint m1
-box 10.215um 12.860um 10.475um 13.180um
+box 10.215um 10.855um 10.475um 11.175um
 paint m1
-box 27.340um 12.120um 27.570um 13.180um
+box 27.340um 10.115um 27.570um 11.175um
 paint m1
-box 27.325um 12.860um 27.585um 13.180um
+box 27.325um 10.855um 27.585um 11.175um
 paint m1
-box 27.890um 12.120um 28.120um 13.180um
+box 27.890um 10.115um 28.120um 11.175um
 paint m1
-box 27.875um 12.860um 28.135um 13.180um
+box 27.875um 10.855um 28.135um 11.175um
 paint m1
-box 45.000um 12.120um 45.230um 13.180um
+box 45.000um 10.115um 45.230um 11.175um
 paint m1
-box 44.985um 12.860um 45.245um 13.180um
+box 44.985um 10.855um 45.245um 11.175um
 paint m1
-box 63.950um 11.640um 86.025um 11.960um
+box 63.950um 9.635um 86.025um 9.955um
 paint m1
-box 81.610um 11.640um 81.840um 12.540um
+box 81.610um 9.635um 81.840um 10.535um
 paint m1
-box 81.060um 11.640um 81.290um 12.540um
+box 81.060um 9.635um 81.290um 10.535um
 paint m1
-box 63.950um 11.640um 64.180um 12.540um
+box 63.950um 9.635um 64.180um 10.535um
 paint m1
-box 50.385um 11.640um 59.535um 11.960um
+box 50.385um 9.635um 59.535um 9.955um
 paint m1
-box 81.610um 12.120um 81.840um 13.180um
+box 81.610um 10.115um 81.840um 11.175um
 paint m1
-box 81.595um 12.860um 81.855um 13.180um
+box 81.595um 10.855um 81.855um 11.175um
 paint m1
-box 81.060um 12.120um 81.290um 13.180um
+box 81.060um 10.115um 81.290um 11.175um
 paint m1
-box 81.045um 12.860um 81.305um 13.180um
+box 81.045um 10.855um 81.305um 11.175um
 paint m1
-box 63.950um 12.120um 64.180um 13.180um
+box 63.950um 10.115um 64.180um 11.175um
 paint m1
-box 63.935um 12.860um 64.195um 13.180um
+box 63.935um 10.855um 64.195um 11.175um
 paint m1
-box 63.400um 12.120um 63.630um 13.180um
+box 63.400um 10.115um 63.630um 11.175um
 paint m1
-box 63.385um 12.860um 63.645um 13.180um
+box 63.385um 10.855um 63.645um 11.175um
 paint m1
-box 46.290um 12.120um 46.520um 13.180um
+box 46.290um 10.115um 46.520um 11.175um
 paint m1
-box 46.275um 12.860um 46.535um 13.180um
+box 46.275um 10.855um 46.535um 11.175um
 paint m1
-box 31.930um 4.235um 32.830um 4.885um
+box 34.930um 4.235um 35.830um 4.885um
 paint m1
-box 58.690um 4.235um 59.590um 4.885um
+box 55.690um 4.235um 56.590um 4.885um
 paint m1
-box 0.830um 12.120um 1.630um 12.540um
+box 0.830um 10.115um 1.630um 10.535um
 paint m1
-box 89.890um 12.120um 90.690um 12.540um
+box 89.890um 10.115um 90.690um 10.535um
 paint m1
-box 9.680um 12.120um 10.460um 12.540um
+box 9.680um 10.115um 10.460um 10.535um
 paint m1
-box 18.510um 12.120um 19.290um 13.740um
+box 18.510um 10.115um 19.290um 11.735um
 paint m1
-box 27.340um 12.120um 28.120um 12.540um
+box 27.340um 10.115um 28.120um 10.535um
 paint m1
-box 36.170um 12.120um 36.950um 13.740um
+box 36.170um 10.115um 36.950um 11.735um
 paint m1
-box 54.570um 12.120um 55.350um 13.740um
+box 54.570um 10.115um 55.350um 11.735um
 paint m1
-box 63.400um 12.120um 64.180um 12.540um
+box 63.400um 10.115um 64.180um 10.535um
 paint m1
-box 72.230um 12.120um 73.010um 13.740um
+box 72.230um 10.115um 73.010um 11.735um
 paint m1
-box 81.060um 12.120um 81.840um 12.540um
+box 81.060um 10.115um 81.840um 10.535um
 paint m1
-box 34.725um 3.800um 34.985um 4.120um
+box 37.725um 3.800um 37.985um 4.120um
 paint m1
-box 56.535um 3.800um 56.795um 4.120um
+box 53.535um 3.800um 53.795um 4.120um
 paint m1
-box 41.385um 3.800um 41.645um 4.120um
+box 42.885um 3.800um 43.145um 4.120um
 paint m1
-box 49.875um 3.800um 50.135um 4.120um
+box 48.375um 3.800um 48.635um 4.120um
 paint m1
-box 44.215um 3.800um 44.475um 4.120um
+box 44.715um 3.800um 44.975um 4.120um
 paint m1
-box 47.045um 3.800um 47.305um 4.120um
+box 46.545um 3.800um 46.805um 4.120um
 paint m1
-box 36.865um 4.565um 37.125um 4.885um
+box 39.865um 4.565um 40.125um 4.885um
 paint m1
-box 40.245um 6.570um 40.505um 6.890um
+box 42.245um 4.495um 42.505um 4.815um
 paint m1
-box 43.075um 6.570um 43.335um 6.890um
+box 44.075um 4.495um 44.335um 4.815um
 paint m1
-box 45.905um 6.570um 46.165um 6.890um
+box 45.905um 4.495um 46.165um 4.815um
 paint m1
-box 48.735um 6.570um 48.995um 6.890um
+box 47.735um 4.495um 47.995um 4.815um
 paint m1
-box 54.395um 4.565um 54.655um 4.885um
+box 51.395um 4.565um 51.655um 4.885um
 paint m1
-box 42.525um 6.570um 42.785um 6.890um
+box 43.525um 4.495um 43.785um 4.815um
 paint m1
-box 51.015um 6.570um 51.275um 6.890um
+box 49.015um 4.495um 49.275um 4.815um
 paint m1
-box 45.355um 6.570um 45.615um 6.890um
+box 45.355um 4.495um 45.615um 4.815um
 paint m1
-box 48.185um 6.570um 48.445um 6.890um
+box 47.185um 4.495um 47.445um 4.815um
 paint m1
-box 34.725um 3.285um 56.795um 3.605um
+box 37.725um 3.285um 53.795um 3.605um
 paint m1
-box 34.725um 3.285um 34.985um 3.605um
+box 37.725um 3.285um 37.985um 3.605um
 paint m1
-box 56.535um 3.285um 56.795um 3.605um
+box 53.535um 3.285um 53.795um 3.605um
 paint m1
-box 41.385um 1.885um 50.135um 2.205um
+box 42.885um 1.885um 48.635um 2.205um
 paint m1
-box 41.385um 1.885um 41.645um 2.205um
+box 42.885um 1.885um 43.145um 2.205um
 paint m1
-box 42.800um 1.885um 43.060um 2.205um
+box 43.800um 1.885um 44.060um 2.205um
 paint m1
-box 49.875um 1.885um 50.135um 2.205um
+box 48.375um 1.885um 48.635um 2.205um
 paint m1
-box 41.385um 1.185um 50.135um 1.505um
+box 42.885um 1.185um 48.635um 1.505um
 paint m1
-box 44.215um 1.185um 44.475um 1.505um
+box 44.715um 1.185um 44.975um 1.505um
 paint m1
-box 47.045um 1.185um 47.305um 1.505um
+box 46.545um 1.185um 46.805um 1.505um
 paint m1
-box 48.460um 1.185um 48.720um 1.505um
+box 47.460um 1.185um 47.720um 1.505um
 paint m1
-box 36.865um 7.210um 54.655um 7.530um
+box 39.865um 5.205um 51.655um 5.525um
 paint m1
-box 36.865um 7.210um 37.125um 7.530um
+box 39.865um 5.205um 40.125um 5.525um
 paint m1
-box 40.245um 7.210um 40.505um 7.530um
+box 42.245um 5.205um 42.505um 5.525um
 paint m1
-box 43.075um 7.210um 43.335um 7.530um
+box 44.075um 5.205um 44.335um 5.525um
 paint m1
-box 45.905um 7.210um 46.165um 7.530um
+box 45.905um 5.205um 46.165um 5.525um
 paint m1
-box 48.735um 7.210um 48.995um 7.530um
+box 47.735um 5.205um 47.995um 5.525um
 paint m1
-box 54.395um 7.210um 54.655um 7.530um
+box 51.395um 5.205um 51.655um 5.525um
 paint m1
-box 40.245um 8.610um 51.275um 8.930um
+box 40.845um 6.605um 50.675um 6.925um
 paint m1
-box 42.525um 8.610um 42.785um 8.930um
+box 43.525um 6.605um 43.785um 6.925um
 paint m1
-box 44.985um 8.610um 45.245um 8.930um
+box 44.985um 6.605um 45.245um 6.925um
 paint m1
-box 50.415um 8.610um 50.675um 8.930um
+box 49.015um 6.605um 49.275um 6.925um
 paint m1
-box 51.015um 8.610um 51.275um 8.930um
+box 50.415um 6.605um 50.675um 6.925um
 paint m1
-box 40.245um 9.310um 51.275um 9.630um
+box 40.845um 7.305um 50.675um 7.625um
 paint m1
-box 40.845um 9.310um 41.105um 9.630um
+box 40.845um 7.305um 41.105um 7.625um
 paint m1
-box 45.355um 9.310um 45.615um 9.630um
+box 45.355um 7.305um 45.615um 7.625um
 paint m1
-box 46.275um 9.310um 46.535um 9.630um
+box 46.275um 7.305um 46.535um 7.625um
 paint m1
-box 48.185um 9.310um 48.445um 9.630um
+box 47.185um 7.305um 47.445um 7.625um
 paint m1
-box 50.415um 11.640um 50.675um 11.960um
+box 50.415um 9.635um 50.675um 9.955um
 paint m1
-box 40.845um 11.640um 41.105um 11.960um
+box 40.845um 9.635um 41.105um 9.955um
 paint m1
-box 31.930um 0.000um 32.330um 0.790um
+box 34.930um 0.000um 35.330um 0.790um
 paint m1
-box 0.830um 13.450um 1.230um 14.570um
+box 0.830um 11.445um 1.230um 12.565um
 paint m1
-box 38.555um 3.800um 38.815um 4.120um
+box 41.055um 3.800um 41.315um 4.120um
 paint m2
-box 38.555um 2.585um 38.815um 2.905um
+box 41.055um 2.585um 41.315um 2.905um
 paint m2
-box 38.585um 2.645um 38.785um 4.060um
+box 41.085um 2.645um 41.285um 4.060um
 paint m2
-box 52.705um 3.800um 52.965um 4.120um
+box 50.205um 3.800um 50.465um 4.120um
 paint m2
-box 52.705um 2.585um 52.965um 2.905um
+box 50.205um 2.585um 50.465um 2.905um
 paint m2
-box 52.735um 2.645um 52.935um 4.060um
+box 50.235um 2.645um 50.435um 4.060um
 paint m2
-box 9.665um 12.860um 9.925um 13.180um
+box 9.665um 10.855um 9.925um 11.175um
 paint m2
-box 10.215um 12.860um 10.475um 13.180um
+box 10.215um 10.855um 10.475um 11.175um
 paint m2
-box 27.325um 12.860um 27.585um 13.180um
+box 27.325um 10.855um 27.585um 11.175um
 paint m2
-box 27.875um 12.860um 28.135um 13.180um
+box 27.875um 10.855um 28.135um 11.175um
 paint m2
-box 44.985um 12.860um 45.245um 13.180um
+box 44.985um 10.855um 45.245um 11.175um
 paint m2
-box 9.665um 12.860um 45.245um 13.180um
+box 9.665um 10.855um 45.245um 11.175um
 paint m2
-box 81.595um 12.860um 81.855um 13.180um
+box 81.595um 10.855um 81.855um 11.175um
 paint m2
-box 81.045um 12.860um 81.305um 13.180um
+box 81.045um 10.855um 81.305um 11.175um
 paint m2
-box 63.935um 12.860um 64.195um 13.180um
+box 63.935um 10.855um 64.195um 11.175um
 paint m2
-box 63.385um 12.860um 63.645um 13.180um
+box 63.385um 10.855um 63.645um 11.175um
 paint m2
-box 46.275um 12.860um 46.535um 13.180um
+box 46.275um 10.855um 46.535um 11.175um
 paint m2
-box 46.275um 12.860um 81.855um 13.180um
+box 46.275um 10.855um 81.855um 11.175um
 paint m2
-box 34.725um 3.800um 34.985um 4.120um
+box 37.725um 3.800um 37.985um 4.120um
 paint m2
-box 34.755um 3.345um 34.955um 4.060um
+box 37.755um 3.345um 37.955um 4.060um
 paint m2
-box 56.535um 3.800um 56.795um 4.120um
+box 53.535um 3.800um 53.795um 4.120um
 paint m2
-box 56.565um 3.345um 56.765um 4.060um
+box 53.565um 3.345um 53.765um 4.060um
 paint m2
-box 41.385um 3.800um 41.645um 4.120um
+box 42.885um 3.800um 43.145um 4.120um
 paint m2
-box 41.415um 1.945um 41.615um 4.060um
+box 42.915um 1.945um 43.115um 4.060um
 paint m2
-box 49.875um 3.800um 50.135um 4.120um
+box 48.375um 3.800um 48.635um 4.120um
 paint m2
-box 49.905um 1.945um 50.105um 4.060um
+box 48.405um 1.945um 48.605um 4.060um
 paint m2
-box 44.215um 3.800um 44.475um 4.120um
+box 44.715um 3.800um 44.975um 4.120um
 paint m2
-box 44.245um 1.245um 44.445um 4.060um
+box 44.745um 1.245um 44.945um 4.060um
 paint m2
-box 47.045um 3.800um 47.305um 4.120um
+box 46.545um 3.800um 46.805um 4.120um
 paint m2
-box 47.075um 1.245um 47.275um 4.060um
+box 46.575um 1.245um 46.775um 4.060um
 paint m2
-box 36.865um 4.565um 37.125um 4.885um
+box 39.865um 4.565um 40.125um 4.885um
 paint m2
-box 36.895um 4.625um 37.095um 7.470um
+box 39.895um 4.625um 40.095um 5.465um
 paint m2
-box 40.245um 6.570um 40.505um 6.890um
+box 42.245um 4.495um 42.505um 4.815um
 paint m2
-box 40.275um 6.630um 40.475um 7.470um
+box 42.275um 4.555um 42.475um 5.465um
 paint m2
-box 43.075um 6.570um 43.335um 6.890um
+box 44.075um 4.495um 44.335um 4.815um
 paint m2
-box 43.105um 6.630um 43.305um 7.470um
+box 44.105um 4.555um 44.305um 5.465um
 paint m2
-box 45.905um 6.570um 46.165um 6.890um
+box 45.905um 4.495um 46.165um 4.815um
 paint m2
-box 45.935um 6.630um 46.135um 7.470um
+box 45.935um 4.555um 46.135um 5.465um
 paint m2
-box 48.735um 6.570um 48.995um 6.890um
+box 47.735um 4.495um 47.995um 4.815um
 paint m2
-box 48.765um 6.630um 48.965um 7.470um
+box 47.765um 4.555um 47.965um 5.465um
 paint m2
-box 54.395um 4.565um 54.655um 4.885um
+box 51.395um 4.565um 51.655um 4.885um
 paint m2
-box 54.425um 4.625um 54.625um 7.470um
+box 51.425um 4.625um 51.625um 5.465um
 paint m2
-box 42.525um 6.570um 42.785um 6.890um
+box 43.525um 4.495um 43.785um 4.815um
 paint m2
-box 42.555um 6.630um 42.755um 8.870um
+box 43.555um 4.555um 43.755um 6.865um
 paint m2
-box 51.015um 6.570um 51.275um 6.890um
+box 49.015um 4.495um 49.275um 4.815um
 paint m2
-box 51.045um 6.630um 51.245um 8.870um
+box 49.045um 4.555um 49.245um 6.865um
 paint m2
-box 45.355um 6.570um 45.615um 6.890um
+box 45.355um 4.495um 45.615um 4.815um
 paint m2
-box 45.385um 6.630um 45.585um 9.570um
+box 45.385um 4.555um 45.585um 7.565um
 paint m2
-box 48.185um 6.570um 48.445um 6.890um
+box 47.185um 4.495um 47.445um 4.815um
 paint m2
-box 48.215um 6.630um 48.415um 9.570um
+box 47.215um 4.555um 47.415um 7.565um
 paint m2
-box 34.725um 3.285um 34.985um 3.605um
+box 37.725um 3.285um 37.985um 3.605um
 paint m2
-box 56.535um 3.285um 56.795um 3.605um
+box 53.535um 3.285um 53.795um 3.605um
 paint m2
-box 41.385um 1.885um 41.645um 2.205um
+box 42.885um 1.885um 43.145um 2.205um
 paint m2
-box 42.800um 1.885um 43.060um 2.205um
+box 43.800um 1.885um 44.060um 2.205um
 paint m2
-box 49.875um 1.885um 50.135um 2.205um
+box 48.375um 1.885um 48.635um 2.205um
 paint m2
-box 44.215um 1.185um 44.475um 1.505um
+box 44.715um 1.185um 44.975um 1.505um
 paint m2
-box 47.045um 1.185um 47.305um 1.505um
+box 46.545um 1.185um 46.805um 1.505um
 paint m2
-box 48.460um 1.185um 48.720um 1.505um
+box 47.460um 1.185um 47.720um 1.505um
 paint m2
-box 36.865um 7.210um 37.125um 7.530um
+box 39.865um 5.205um 40.125um 5.525um
 paint m2
-box 40.245um 7.210um 40.505um 7.530um
+box 42.245um 5.205um 42.505um 5.525um
 paint m2
-box 43.075um 7.210um 43.335um 7.530um
+box 44.075um 5.205um 44.335um 5.525um
 paint m2
-box 45.905um 7.210um 46.165um 7.530um
+box 45.905um 5.205um 46.165um 5.525um
 paint m2
-box 48.735um 7.210um 48.995um 7.530um
+box 47.735um 5.205um 47.995um 5.525um
 paint m2
-box 54.395um 7.210um 54.655um 7.530um
+box 51.395um 5.205um 51.655um 5.525um
 paint m2
-box 42.525um 8.610um 42.785um 8.930um
+box 43.525um 6.605um 43.785um 6.925um
 paint m2
-box 44.985um 8.610um 45.245um 8.930um
+box 44.985um 6.605um 45.245um 6.925um
 paint m2
-box 50.415um 8.610um 50.675um 8.930um
+box 49.015um 6.605um 49.275um 6.925um
 paint m2
-box 51.015um 8.610um 51.275um 8.930um
+box 50.415um 6.605um 50.675um 6.925um
 paint m2
-box 40.845um 9.310um 41.105um 9.630um
+box 40.845um 7.305um 41.105um 7.625um
 paint m2
-box 45.355um 9.310um 45.615um 9.630um
+box 45.355um 7.305um 45.615um 7.625um
 paint m2
-box 46.275um 9.310um 46.535um 9.630um
+box 46.275um 7.305um 46.535um 7.625um
 paint m2
-box 48.185um 9.310um 48.445um 9.630um
+box 47.185um 7.305um 47.445um 7.625um
 paint m2
-box 50.415um 11.640um 50.675um 11.960um
+box 50.415um 9.635um 50.675um 9.955um
 paint m2
-box 50.445um 8.670um 50.645um 11.900um
+box 50.445um 6.665um 50.645um 9.895um
 paint m2
-box 45.015um 8.670um 45.215um 14.570um
+box 45.015um 6.665um 45.215um 12.565um
 paint m2
-box 40.845um 11.640um 41.105um 11.960um
+box 40.845um 9.635um 41.105um 9.955um
 paint m2
-box 40.875um 9.370um 41.075um 11.900um
+box 40.875um 7.365um 41.075um 9.895um
 paint m2
-box 46.305um 9.370um 46.505um 14.570um
+box 46.305um 7.365um 46.505um 12.565um
 paint m2
-box 42.830um 0.000um 43.030um 2.145um
+box 43.830um 0.000um 44.030um 2.145um
 paint m2
-box 48.490um 0.000um 48.690um 1.445um
+box 47.490um 0.000um 47.690um 1.445um
 paint m2
-box 34.755um 0.000um 34.955um 3.545um
+box 37.755um 0.000um 37.955um 3.545um
 paint m2
-box 32.630um 4.655um 32.800um 4.825um
+box 35.630um 4.655um 35.800um 4.825um
 paint mvndc
-box 32.630um 4.295um 32.800um 4.465um
+box 35.630um 4.295um 35.800um 4.465um
 paint mvndc
-box 36.910um 4.655um 37.080um 4.825um
+box 39.910um 4.655um 40.080um 4.825um
 paint mvndc
-box 36.910um 4.295um 37.080um 4.465um
+box 39.910um 4.295um 40.080um 4.465um
 paint mvndc
-box 37.460um 6.560um 37.630um 6.730um
+box 40.460um 4.440um 40.630um 4.610um
 paint mvndc
-box 37.460um 6.200um 37.630um 6.370um
+box 41.740um 4.440um 41.910um 4.610um
 paint mvndc
-box 37.460um 5.840um 37.630um 6.010um
+box 42.290um 4.440um 42.460um 4.610um
 paint mvndc
-box 37.460um 5.480um 37.630um 5.650um
+box 43.570um 4.440um 43.740um 4.610um
 paint mvndc
-box 37.460um 5.120um 37.630um 5.290um
+box 44.120um 4.440um 44.290um 4.610um
 paint mvndc
-box 37.460um 4.760um 37.630um 4.930um
+box 45.400um 4.440um 45.570um 4.610um
 paint mvndc
-box 37.460um 4.400um 37.630um 4.570um
+box 45.950um 4.440um 46.120um 4.610um
 paint mvndc
-box 39.740um 6.560um 39.910um 6.730um
+box 47.230um 4.440um 47.400um 4.610um
 paint mvndc
-box 39.740um 6.200um 39.910um 6.370um
+box 47.780um 4.440um 47.950um 4.610um
 paint mvndc
-box 39.740um 5.840um 39.910um 6.010um
+box 49.060um 4.440um 49.230um 4.610um
 paint mvndc
-box 39.740um 5.480um 39.910um 5.650um
+box 49.610um 4.440um 49.780um 4.610um
 paint mvndc
-box 39.740um 5.120um 39.910um 5.290um
+box 50.890um 4.440um 51.060um 4.610um
 paint mvndc
-box 39.740um 4.760um 39.910um 4.930um
+box 55.720um 4.655um 55.890um 4.825um
 paint mvndc
-box 39.740um 4.400um 39.910um 4.570um
+box 55.720um 4.295um 55.890um 4.465um
 paint mvndc
-box 40.290um 6.560um 40.460um 6.730um
+box 51.440um 4.655um 51.610um 4.825um
 paint mvndc
-box 40.290um 6.200um 40.460um 6.370um
+box 51.440um 4.295um 51.610um 4.465um
 paint mvndc
-box 40.290um 5.840um 40.460um 6.010um
-paint mvndc
-box 40.290um 5.480um 40.460um 5.650um
-paint mvndc
-box 40.290um 5.120um 40.460um 5.290um
-paint mvndc
-box 40.290um 4.760um 40.460um 4.930um
-paint mvndc
-box 40.290um 4.400um 40.460um 4.570um
-paint mvndc
-box 42.570um 6.560um 42.740um 6.730um
-paint mvndc
-box 42.570um 6.200um 42.740um 6.370um
-paint mvndc
-box 42.570um 5.840um 42.740um 6.010um
-paint mvndc
-box 42.570um 5.480um 42.740um 5.650um
-paint mvndc
-box 42.570um 5.120um 42.740um 5.290um
-paint mvndc
-box 42.570um 4.760um 42.740um 4.930um
-paint mvndc
-box 42.570um 4.400um 42.740um 4.570um
-paint mvndc
-box 43.120um 6.560um 43.290um 6.730um
-paint mvndc
-box 43.120um 6.200um 43.290um 6.370um
-paint mvndc
-box 43.120um 5.840um 43.290um 6.010um
-paint mvndc
-box 43.120um 5.480um 43.290um 5.650um
-paint mvndc
-box 43.120um 5.120um 43.290um 5.290um
-paint mvndc
-box 43.120um 4.760um 43.290um 4.930um
-paint mvndc
-box 43.120um 4.400um 43.290um 4.570um
-paint mvndc
-box 45.400um 6.560um 45.570um 6.730um
-paint mvndc
-box 45.400um 6.200um 45.570um 6.370um
-paint mvndc
-box 45.400um 5.840um 45.570um 6.010um
-paint mvndc
-box 45.400um 5.480um 45.570um 5.650um
-paint mvndc
-box 45.400um 5.120um 45.570um 5.290um
-paint mvndc
-box 45.400um 4.760um 45.570um 4.930um
-paint mvndc
-box 45.400um 4.400um 45.570um 4.570um
-paint mvndc
-box 45.950um 6.560um 46.120um 6.730um
-paint mvndc
-box 45.950um 6.200um 46.120um 6.370um
-paint mvndc
-box 45.950um 5.840um 46.120um 6.010um
-paint mvndc
-box 45.950um 5.480um 46.120um 5.650um
-paint mvndc
-box 45.950um 5.120um 46.120um 5.290um
-paint mvndc
-box 45.950um 4.760um 46.120um 4.930um
-paint mvndc
-box 45.950um 4.400um 46.120um 4.570um
-paint mvndc
-box 48.230um 6.560um 48.400um 6.730um
-paint mvndc
-box 48.230um 6.200um 48.400um 6.370um
-paint mvndc
-box 48.230um 5.840um 48.400um 6.010um
-paint mvndc
-box 48.230um 5.480um 48.400um 5.650um
-paint mvndc
-box 48.230um 5.120um 48.400um 5.290um
-paint mvndc
-box 48.230um 4.760um 48.400um 4.930um
-paint mvndc
-box 48.230um 4.400um 48.400um 4.570um
-paint mvndc
-box 48.780um 6.560um 48.950um 6.730um
-paint mvndc
-box 48.780um 6.200um 48.950um 6.370um
-paint mvndc
-box 48.780um 5.840um 48.950um 6.010um
-paint mvndc
-box 48.780um 5.480um 48.950um 5.650um
-paint mvndc
-box 48.780um 5.120um 48.950um 5.290um
-paint mvndc
-box 48.780um 4.760um 48.950um 4.930um
-paint mvndc
-box 48.780um 4.400um 48.950um 4.570um
-paint mvndc
-box 51.060um 6.560um 51.230um 6.730um
-paint mvndc
-box 51.060um 6.200um 51.230um 6.370um
-paint mvndc
-box 51.060um 5.840um 51.230um 6.010um
-paint mvndc
-box 51.060um 5.480um 51.230um 5.650um
-paint mvndc
-box 51.060um 5.120um 51.230um 5.290um
-paint mvndc
-box 51.060um 4.760um 51.230um 4.930um
-paint mvndc
-box 51.060um 4.400um 51.230um 4.570um
-paint mvndc
-box 51.610um 6.560um 51.780um 6.730um
-paint mvndc
-box 51.610um 6.200um 51.780um 6.370um
-paint mvndc
-box 51.610um 5.840um 51.780um 6.010um
-paint mvndc
-box 51.610um 5.480um 51.780um 5.650um
-paint mvndc
-box 51.610um 5.120um 51.780um 5.290um
-paint mvndc
-box 51.610um 4.760um 51.780um 4.930um
-paint mvndc
-box 51.610um 4.400um 51.780um 4.570um
-paint mvndc
-box 53.890um 6.560um 54.060um 6.730um
-paint mvndc
-box 53.890um 6.200um 54.060um 6.370um
-paint mvndc
-box 53.890um 5.840um 54.060um 6.010um
-paint mvndc
-box 53.890um 5.480um 54.060um 5.650um
-paint mvndc
-box 53.890um 5.120um 54.060um 5.290um
-paint mvndc
-box 53.890um 4.760um 54.060um 4.930um
-paint mvndc
-box 53.890um 4.400um 54.060um 4.570um
-paint mvndc
-box 58.720um 4.655um 58.890um 4.825um
-paint mvndc
-box 58.720um 4.295um 58.890um 4.465um
-paint mvndc
-box 54.440um 4.655um 54.610um 4.825um
-paint mvndc
-box 54.440um 4.295um 54.610um 4.465um
-paint mvndc
-box 1.430um 12.245um 1.600um 12.415um
+box 1.430um 10.240um 1.600um 10.410um
 paint mvpdc
-box 9.710um 12.245um 9.880um 12.415um
+box 9.710um 10.240um 9.880um 10.410um
 paint mvpdc
-box 89.920um 12.245um 90.090um 12.415um
+box 89.920um 10.240um 90.090um 10.410um
 paint mvpdc
-box 81.640um 12.245um 81.810um 12.415um
+box 81.640um 10.240um 81.810um 10.410um
 paint mvpdc
-box 18.540um 12.245um 18.710um 12.415um
+box 18.540um 10.240um 18.710um 10.410um
 paint mvpdc
-box 10.260um 12.245um 10.430um 12.415um
+box 10.260um 10.240um 10.430um 10.410um
 paint mvpdc
-box 72.810um 12.245um 72.980um 12.415um
+box 72.810um 10.240um 72.980um 10.410um
 paint mvpdc
-box 81.090um 12.245um 81.260um 12.415um
+box 81.090um 10.240um 81.260um 10.410um
 paint mvpdc
-box 19.090um 12.245um 19.260um 12.415um
+box 19.090um 10.240um 19.260um 10.410um
 paint mvpdc
-box 27.370um 12.245um 27.540um 12.415um
+box 27.370um 10.240um 27.540um 10.410um
 paint mvpdc
-box 72.260um 12.245um 72.430um 12.415um
+box 72.260um 10.240um 72.430um 10.410um
 paint mvpdc
-box 63.980um 12.245um 64.150um 12.415um
+box 63.980um 10.240um 64.150um 10.410um
 paint mvpdc
-box 36.200um 12.245um 36.370um 12.415um
+box 36.200um 10.240um 36.370um 10.410um
 paint mvpdc
-box 27.920um 12.245um 28.090um 12.415um
+box 27.920um 10.240um 28.090um 10.410um
 paint mvpdc
-box 55.150um 12.245um 55.320um 12.415um
+box 55.150um 10.240um 55.320um 10.410um
 paint mvpdc
-box 63.430um 12.245um 63.600um 12.415um
+box 63.430um 10.240um 63.600um 10.410um
 paint mvpdc
-box 36.750um 12.245um 36.920um 12.415um
+box 36.750um 10.240um 36.920um 10.410um
 paint mvpdc
-box 45.030um 12.245um 45.200um 12.415um
+box 45.030um 10.240um 45.200um 10.410um
 paint mvpdc
-box 54.600um 12.245um 54.770um 12.415um
+box 54.600um 10.240um 54.770um 10.410um
 paint mvpdc
-box 46.320um 12.245um 46.490um 12.415um
+box 46.320um 10.240um 46.490um 10.410um
 paint mvpdc
-box 32.355um 0.560um 32.525um 0.730um
+box 35.415um 0.560um 35.585um 0.730um
 paint mvpsc
-box 32.715um 0.560um 32.885um 0.730um
+box 35.775um 0.560um 35.945um 0.730um
 paint mvpsc
-box 33.075um 0.560um 33.245um 0.730um
+box 36.135um 0.560um 36.305um 0.730um
 paint mvpsc
-box 33.435um 0.560um 33.605um 0.730um
+box 36.495um 0.560um 36.665um 0.730um
 paint mvpsc
-box 33.795um 0.560um 33.965um 0.730um
+box 36.855um 0.560um 37.025um 0.730um
 paint mvpsc
-box 34.155um 0.560um 34.325um 0.730um
+box 37.215um 0.560um 37.385um 0.730um
 paint mvpsc
-box 34.515um 0.560um 34.685um 0.730um
+box 37.575um 0.560um 37.745um 0.730um
 paint mvpsc
-box 34.875um 0.560um 35.045um 0.730um
+box 37.935um 0.560um 38.105um 0.730um
 paint mvpsc
-box 35.235um 0.560um 35.405um 0.730um
+box 38.295um 0.560um 38.465um 0.730um
 paint mvpsc
-box 35.595um 0.560um 35.765um 0.730um
+box 38.655um 0.560um 38.825um 0.730um
 paint mvpsc
-box 35.955um 0.560um 36.125um 0.730um
+box 39.015um 0.560um 39.185um 0.730um
 paint mvpsc
-box 36.315um 0.560um 36.485um 0.730um
+box 39.375um 0.560um 39.545um 0.730um
 paint mvpsc
-box 36.675um 0.560um 36.845um 0.730um
+box 39.735um 0.560um 39.905um 0.730um
 paint mvpsc
-box 37.035um 0.560um 37.205um 0.730um
+box 40.095um 0.560um 40.265um 0.730um
 paint mvpsc
-box 37.395um 0.560um 37.565um 0.730um
+box 40.455um 0.560um 40.625um 0.730um
 paint mvpsc
-box 37.755um 0.560um 37.925um 0.730um
+box 40.815um 0.560um 40.985um 0.730um
 paint mvpsc
-box 38.115um 0.560um 38.285um 0.730um
+box 41.175um 0.560um 41.345um 0.730um
 paint mvpsc
-box 38.475um 0.560um 38.645um 0.730um
+box 41.535um 0.560um 41.705um 0.730um
 paint mvpsc
-box 38.835um 0.560um 39.005um 0.730um
+box 41.895um 0.560um 42.065um 0.730um
 paint mvpsc
-box 39.195um 0.560um 39.365um 0.730um
+box 42.255um 0.560um 42.425um 0.730um
 paint mvpsc
-box 39.555um 0.560um 39.725um 0.730um
+box 42.615um 0.560um 42.785um 0.730um
 paint mvpsc
-box 39.915um 0.560um 40.085um 0.730um
+box 42.975um 0.560um 43.145um 0.730um
 paint mvpsc
-box 40.275um 0.560um 40.445um 0.730um
+box 43.335um 0.560um 43.505um 0.730um
 paint mvpsc
-box 40.635um 0.560um 40.805um 0.730um
+box 43.695um 0.560um 43.865um 0.730um
 paint mvpsc
-box 40.995um 0.560um 41.165um 0.730um
+box 44.055um 0.560um 44.225um 0.730um
 paint mvpsc
-box 41.355um 0.560um 41.525um 0.730um
+box 44.415um 0.560um 44.585um 0.730um
 paint mvpsc
-box 41.715um 0.560um 41.885um 0.730um
+box 44.775um 0.560um 44.945um 0.730um
 paint mvpsc
-box 42.075um 0.560um 42.245um 0.730um
+box 45.135um 0.560um 45.305um 0.730um
 paint mvpsc
-box 42.435um 0.560um 42.605um 0.730um
+box 45.495um 0.560um 45.665um 0.730um
 paint mvpsc
-box 42.795um 0.560um 42.965um 0.730um
+box 45.855um 0.560um 46.025um 0.730um
 paint mvpsc
-box 43.155um 0.560um 43.325um 0.730um
+box 46.215um 0.560um 46.385um 0.730um
 paint mvpsc
-box 43.515um 0.560um 43.685um 0.730um
+box 46.575um 0.560um 46.745um 0.730um
 paint mvpsc
-box 43.875um 0.560um 44.045um 0.730um
+box 46.935um 0.560um 47.105um 0.730um
 paint mvpsc
-box 44.235um 0.560um 44.405um 0.730um
+box 47.295um 0.560um 47.465um 0.730um
 paint mvpsc
-box 44.595um 0.560um 44.765um 0.730um
+box 47.655um 0.560um 47.825um 0.730um
 paint mvpsc
-box 44.955um 0.560um 45.125um 0.730um
+box 48.015um 0.560um 48.185um 0.730um
 paint mvpsc
-box 45.315um 0.560um 45.485um 0.730um
+box 48.375um 0.560um 48.545um 0.730um
 paint mvpsc
-box 45.675um 0.560um 45.845um 0.730um
+box 48.735um 0.560um 48.905um 0.730um
 paint mvpsc
-box 46.035um 0.560um 46.205um 0.730um
+box 49.095um 0.560um 49.265um 0.730um
 paint mvpsc
-box 46.395um 0.560um 46.565um 0.730um
+box 49.455um 0.560um 49.625um 0.730um
 paint mvpsc
-box 46.755um 0.560um 46.925um 0.730um
+box 49.815um 0.560um 49.985um 0.730um
 paint mvpsc
-box 47.115um 0.560um 47.285um 0.730um
+box 50.175um 0.560um 50.345um 0.730um
 paint mvpsc
-box 47.475um 0.560um 47.645um 0.730um
+box 50.535um 0.560um 50.705um 0.730um
 paint mvpsc
-box 47.835um 0.560um 48.005um 0.730um
+box 50.895um 0.560um 51.065um 0.730um
 paint mvpsc
-box 48.195um 0.560um 48.365um 0.730um
+box 51.255um 0.560um 51.425um 0.730um
 paint mvpsc
-box 48.555um 0.560um 48.725um 0.730um
+box 51.615um 0.560um 51.785um 0.730um
 paint mvpsc
-box 48.915um 0.560um 49.085um 0.730um
+box 51.975um 0.560um 52.145um 0.730um
 paint mvpsc
-box 49.275um 0.560um 49.445um 0.730um
+box 52.335um 0.560um 52.505um 0.730um
 paint mvpsc
-box 49.635um 0.560um 49.805um 0.730um
+box 52.695um 0.560um 52.865um 0.730um
 paint mvpsc
-box 49.995um 0.560um 50.165um 0.730um
+box 53.055um 0.560um 53.225um 0.730um
 paint mvpsc
-box 50.355um 0.560um 50.525um 0.730um
+box 53.415um 0.560um 53.585um 0.730um
 paint mvpsc
-box 50.715um 0.560um 50.885um 0.730um
+box 53.775um 0.560um 53.945um 0.730um
 paint mvpsc
-box 51.075um 0.560um 51.245um 0.730um
+box 54.135um 0.560um 54.305um 0.730um
 paint mvpsc
-box 51.435um 0.560um 51.605um 0.730um
+box 54.495um 0.560um 54.665um 0.730um
 paint mvpsc
-box 51.795um 0.560um 51.965um 0.730um
+box 54.855um 0.560um 55.025um 0.730um
 paint mvpsc
-box 52.155um 0.560um 52.325um 0.730um
+box 55.215um 0.560um 55.385um 0.730um
 paint mvpsc
-box 52.515um 0.560um 52.685um 0.730um
+box 55.575um 0.560um 55.745um 0.730um
 paint mvpsc
-box 52.875um 0.560um 53.045um 0.730um
+box 55.935um 0.560um 56.105um 0.730um
 paint mvpsc
-box 53.235um 0.560um 53.405um 0.730um
+box 35.415um 8.080um 35.585um 8.250um
 paint mvpsc
-box 53.595um 0.560um 53.765um 0.730um
+box 35.775um 8.080um 35.945um 8.250um
 paint mvpsc
-box 53.955um 0.560um 54.125um 0.730um
+box 36.135um 8.080um 36.305um 8.250um
 paint mvpsc
-box 54.315um 0.560um 54.485um 0.730um
+box 36.495um 8.080um 36.665um 8.250um
 paint mvpsc
-box 54.675um 0.560um 54.845um 0.730um
+box 36.855um 8.080um 37.025um 8.250um
 paint mvpsc
-box 55.035um 0.560um 55.205um 0.730um
+box 37.215um 8.080um 37.385um 8.250um
 paint mvpsc
-box 55.395um 0.560um 55.565um 0.730um
+box 37.575um 8.080um 37.745um 8.250um
 paint mvpsc
-box 55.755um 0.560um 55.925um 0.730um
+box 37.935um 8.080um 38.105um 8.250um
 paint mvpsc
-box 56.115um 0.560um 56.285um 0.730um
+box 38.295um 8.080um 38.465um 8.250um
 paint mvpsc
-box 56.475um 0.560um 56.645um 0.730um
+box 38.655um 8.080um 38.825um 8.250um
 paint mvpsc
-box 56.835um 0.560um 57.005um 0.730um
+box 39.015um 8.080um 39.185um 8.250um
 paint mvpsc
-box 57.195um 0.560um 57.365um 0.730um
+box 39.375um 8.080um 39.545um 8.250um
 paint mvpsc
-box 57.555um 0.560um 57.725um 0.730um
+box 39.735um 8.080um 39.905um 8.250um
 paint mvpsc
-box 57.915um 0.560um 58.085um 0.730um
+box 40.095um 8.080um 40.265um 8.250um
 paint mvpsc
-box 58.275um 0.560um 58.445um 0.730um
+box 40.455um 8.080um 40.625um 8.250um
 paint mvpsc
-box 58.635um 0.560um 58.805um 0.730um
+box 40.815um 8.080um 40.985um 8.250um
 paint mvpsc
-box 58.995um 0.560um 59.165um 0.730um
+box 41.175um 8.080um 41.345um 8.250um
 paint mvpsc
-box 32.355um 10.085um 32.525um 10.255um
+box 41.535um 8.080um 41.705um 8.250um
 paint mvpsc
-box 32.715um 10.085um 32.885um 10.255um
+box 41.895um 8.080um 42.065um 8.250um
 paint mvpsc
-box 33.075um 10.085um 33.245um 10.255um
+box 42.255um 8.080um 42.425um 8.250um
 paint mvpsc
-box 33.435um 10.085um 33.605um 10.255um
+box 42.615um 8.080um 42.785um 8.250um
 paint mvpsc
-box 33.795um 10.085um 33.965um 10.255um
+box 42.975um 8.080um 43.145um 8.250um
 paint mvpsc
-box 34.155um 10.085um 34.325um 10.255um
+box 43.335um 8.080um 43.505um 8.250um
 paint mvpsc
-box 34.515um 10.085um 34.685um 10.255um
+box 43.695um 8.080um 43.865um 8.250um
 paint mvpsc
-box 34.875um 10.085um 35.045um 10.255um
+box 44.055um 8.080um 44.225um 8.250um
 paint mvpsc
-box 35.235um 10.085um 35.405um 10.255um
+box 44.415um 8.080um 44.585um 8.250um
 paint mvpsc
-box 35.595um 10.085um 35.765um 10.255um
+box 44.775um 8.080um 44.945um 8.250um
 paint mvpsc
-box 35.955um 10.085um 36.125um 10.255um
+box 45.135um 8.080um 45.305um 8.250um
 paint mvpsc
-box 36.315um 10.085um 36.485um 10.255um
+box 45.495um 8.080um 45.665um 8.250um
 paint mvpsc
-box 36.675um 10.085um 36.845um 10.255um
+box 45.855um 8.080um 46.025um 8.250um
 paint mvpsc
-box 37.035um 10.085um 37.205um 10.255um
+box 46.215um 8.080um 46.385um 8.250um
 paint mvpsc
-box 37.395um 10.085um 37.565um 10.255um
+box 46.575um 8.080um 46.745um 8.250um
 paint mvpsc
-box 37.755um 10.085um 37.925um 10.255um
+box 46.935um 8.080um 47.105um 8.250um
 paint mvpsc
-box 38.115um 10.085um 38.285um 10.255um
+box 47.295um 8.080um 47.465um 8.250um
 paint mvpsc
-box 38.475um 10.085um 38.645um 10.255um
+box 47.655um 8.080um 47.825um 8.250um
 paint mvpsc
-box 38.835um 10.085um 39.005um 10.255um
+box 48.015um 8.080um 48.185um 8.250um
 paint mvpsc
-box 39.195um 10.085um 39.365um 10.255um
+box 48.375um 8.080um 48.545um 8.250um
 paint mvpsc
-box 39.555um 10.085um 39.725um 10.255um
+box 48.735um 8.080um 48.905um 8.250um
 paint mvpsc
-box 39.915um 10.085um 40.085um 10.255um
+box 49.095um 8.080um 49.265um 8.250um
 paint mvpsc
-box 40.275um 10.085um 40.445um 10.255um
+box 49.455um 8.080um 49.625um 8.250um
 paint mvpsc
-box 40.635um 10.085um 40.805um 10.255um
+box 49.815um 8.080um 49.985um 8.250um
 paint mvpsc
-box 40.995um 10.085um 41.165um 10.255um
+box 50.175um 8.080um 50.345um 8.250um
 paint mvpsc
-box 41.355um 10.085um 41.525um 10.255um
+box 50.535um 8.080um 50.705um 8.250um
 paint mvpsc
-box 41.715um 10.085um 41.885um 10.255um
+box 50.895um 8.080um 51.065um 8.250um
 paint mvpsc
-box 42.075um 10.085um 42.245um 10.255um
+box 51.255um 8.080um 51.425um 8.250um
 paint mvpsc
-box 42.435um 10.085um 42.605um 10.255um
+box 51.615um 8.080um 51.785um 8.250um
 paint mvpsc
-box 42.795um 10.085um 42.965um 10.255um
+box 51.975um 8.080um 52.145um 8.250um
 paint mvpsc
-box 43.155um 10.085um 43.325um 10.255um
+box 52.335um 8.080um 52.505um 8.250um
 paint mvpsc
-box 43.515um 10.085um 43.685um 10.255um
+box 52.695um 8.080um 52.865um 8.250um
 paint mvpsc
-box 43.875um 10.085um 44.045um 10.255um
+box 53.055um 8.080um 53.225um 8.250um
 paint mvpsc
-box 44.235um 10.085um 44.405um 10.255um
+box 53.415um 8.080um 53.585um 8.250um
 paint mvpsc
-box 44.595um 10.085um 44.765um 10.255um
+box 53.775um 8.080um 53.945um 8.250um
 paint mvpsc
-box 44.955um 10.085um 45.125um 10.255um
+box 54.135um 8.080um 54.305um 8.250um
 paint mvpsc
-box 45.315um 10.085um 45.485um 10.255um
+box 54.495um 8.080um 54.665um 8.250um
 paint mvpsc
-box 45.675um 10.085um 45.845um 10.255um
+box 54.855um 8.080um 55.025um 8.250um
 paint mvpsc
-box 46.035um 10.085um 46.205um 10.255um
+box 55.215um 8.080um 55.385um 8.250um
 paint mvpsc
-box 46.395um 10.085um 46.565um 10.255um
+box 55.575um 8.080um 55.745um 8.250um
 paint mvpsc
-box 46.755um 10.085um 46.925um 10.255um
+box 55.935um 8.080um 56.105um 8.250um
 paint mvpsc
-box 47.115um 10.085um 47.285um 10.255um
+box 34.990um 1.080um 35.160um 1.250um
 paint mvpsc
-box 47.475um 10.085um 47.645um 10.255um
+box 34.990um 1.440um 35.160um 1.610um
 paint mvpsc
-box 47.835um 10.085um 48.005um 10.255um
+box 34.990um 1.800um 35.160um 1.970um
 paint mvpsc
-box 48.195um 10.085um 48.365um 10.255um
+box 34.990um 2.160um 35.160um 2.330um
 paint mvpsc
-box 48.555um 10.085um 48.725um 10.255um
+box 34.990um 2.520um 35.160um 2.690um
 paint mvpsc
-box 48.915um 10.085um 49.085um 10.255um
+box 34.990um 2.880um 35.160um 3.050um
 paint mvpsc
-box 49.275um 10.085um 49.445um 10.255um
+box 34.990um 3.240um 35.160um 3.410um
 paint mvpsc
-box 49.635um 10.085um 49.805um 10.255um
+box 34.990um 3.600um 35.160um 3.770um
 paint mvpsc
-box 49.995um 10.085um 50.165um 10.255um
+box 34.990um 3.960um 35.160um 4.130um
 paint mvpsc
-box 50.355um 10.085um 50.525um 10.255um
+box 34.990um 4.320um 35.160um 4.490um
 paint mvpsc
-box 50.715um 10.085um 50.885um 10.255um
+box 34.990um 4.680um 35.160um 4.850um
 paint mvpsc
-box 51.075um 10.085um 51.245um 10.255um
+box 34.990um 5.040um 35.160um 5.210um
 paint mvpsc
-box 51.435um 10.085um 51.605um 10.255um
+box 34.990um 5.400um 35.160um 5.570um
 paint mvpsc
-box 51.795um 10.085um 51.965um 10.255um
+box 34.990um 5.760um 35.160um 5.930um
 paint mvpsc
-box 52.155um 10.085um 52.325um 10.255um
+box 34.990um 6.120um 35.160um 6.290um
 paint mvpsc
-box 52.515um 10.085um 52.685um 10.255um
+box 34.990um 6.480um 35.160um 6.650um
 paint mvpsc
-box 52.875um 10.085um 53.045um 10.255um
+box 34.990um 6.840um 35.160um 7.010um
 paint mvpsc
-box 53.235um 10.085um 53.405um 10.255um
+box 34.990um 7.200um 35.160um 7.370um
 paint mvpsc
-box 53.595um 10.085um 53.765um 10.255um
+box 34.990um 7.560um 35.160um 7.730um
 paint mvpsc
-box 53.955um 10.085um 54.125um 10.255um
+box 56.360um 1.080um 56.530um 1.250um
 paint mvpsc
-box 54.315um 10.085um 54.485um 10.255um
+box 56.360um 1.440um 56.530um 1.610um
 paint mvpsc
-box 54.675um 10.085um 54.845um 10.255um
+box 56.360um 1.800um 56.530um 1.970um
 paint mvpsc
-box 55.035um 10.085um 55.205um 10.255um
+box 56.360um 2.160um 56.530um 2.330um
 paint mvpsc
-box 55.395um 10.085um 55.565um 10.255um
+box 56.360um 2.520um 56.530um 2.690um
 paint mvpsc
-box 55.755um 10.085um 55.925um 10.255um
+box 56.360um 2.880um 56.530um 3.050um
 paint mvpsc
-box 56.115um 10.085um 56.285um 10.255um
+box 56.360um 3.240um 56.530um 3.410um
 paint mvpsc
-box 56.475um 10.085um 56.645um 10.255um
+box 56.360um 3.600um 56.530um 3.770um
 paint mvpsc
-box 56.835um 10.085um 57.005um 10.255um
+box 56.360um 3.960um 56.530um 4.130um
 paint mvpsc
-box 57.195um 10.085um 57.365um 10.255um
+box 56.360um 4.320um 56.530um 4.490um
 paint mvpsc
-box 57.555um 10.085um 57.725um 10.255um
+box 56.360um 4.680um 56.530um 4.850um
 paint mvpsc
-box 57.915um 10.085um 58.085um 10.255um
+box 56.360um 5.040um 56.530um 5.210um
 paint mvpsc
-box 58.275um 10.085um 58.445um 10.255um
+box 56.360um 5.400um 56.530um 5.570um
 paint mvpsc
-box 58.635um 10.085um 58.805um 10.255um
+box 56.360um 5.760um 56.530um 5.930um
 paint mvpsc
-box 58.995um 10.085um 59.165um 10.255um
+box 56.360um 6.120um 56.530um 6.290um
 paint mvpsc
-box 31.990um 1.000um 32.160um 1.170um
+box 56.360um 6.480um 56.530um 6.650um
 paint mvpsc
-box 31.990um 1.360um 32.160um 1.530um
+box 56.360um 6.840um 56.530um 7.010um
 paint mvpsc
-box 31.990um 1.720um 32.160um 1.890um
+box 56.360um 7.200um 56.530um 7.370um
 paint mvpsc
-box 31.990um 2.080um 32.160um 2.250um
+box 56.360um 7.560um 56.530um 7.730um
 paint mvpsc
-box 31.990um 2.440um 32.160um 2.610um
-paint mvpsc
-box 31.990um 2.800um 32.160um 2.970um
-paint mvpsc
-box 31.990um 3.160um 32.160um 3.330um
-paint mvpsc
-box 31.990um 3.520um 32.160um 3.690um
-paint mvpsc
-box 31.990um 3.880um 32.160um 4.050um
-paint mvpsc
-box 31.990um 4.240um 32.160um 4.410um
-paint mvpsc
-box 31.990um 4.600um 32.160um 4.770um
-paint mvpsc
-box 31.990um 4.960um 32.160um 5.130um
-paint mvpsc
-box 31.990um 5.320um 32.160um 5.490um
-paint mvpsc
-box 31.990um 5.680um 32.160um 5.850um
-paint mvpsc
-box 31.990um 6.040um 32.160um 6.210um
-paint mvpsc
-box 31.990um 6.400um 32.160um 6.570um
-paint mvpsc
-box 31.990um 6.760um 32.160um 6.930um
-paint mvpsc
-box 31.990um 7.120um 32.160um 7.290um
-paint mvpsc
-box 31.990um 7.480um 32.160um 7.650um
-paint mvpsc
-box 31.990um 7.840um 32.160um 8.010um
-paint mvpsc
-box 31.990um 8.200um 32.160um 8.370um
-paint mvpsc
-box 31.990um 8.560um 32.160um 8.730um
-paint mvpsc
-box 31.990um 8.920um 32.160um 9.090um
-paint mvpsc
-box 31.990um 9.280um 32.160um 9.450um
-paint mvpsc
-box 31.990um 9.640um 32.160um 9.810um
-paint mvpsc
-box 59.360um 1.000um 59.530um 1.170um
-paint mvpsc
-box 59.360um 1.360um 59.530um 1.530um
-paint mvpsc
-box 59.360um 1.720um 59.530um 1.890um
-paint mvpsc
-box 59.360um 2.080um 59.530um 2.250um
-paint mvpsc
-box 59.360um 2.440um 59.530um 2.610um
-paint mvpsc
-box 59.360um 2.800um 59.530um 2.970um
-paint mvpsc
-box 59.360um 3.160um 59.530um 3.330um
-paint mvpsc
-box 59.360um 3.520um 59.530um 3.690um
-paint mvpsc
-box 59.360um 3.880um 59.530um 4.050um
-paint mvpsc
-box 59.360um 4.240um 59.530um 4.410um
-paint mvpsc
-box 59.360um 4.600um 59.530um 4.770um
-paint mvpsc
-box 59.360um 4.960um 59.530um 5.130um
-paint mvpsc
-box 59.360um 5.320um 59.530um 5.490um
-paint mvpsc
-box 59.360um 5.680um 59.530um 5.850um
-paint mvpsc
-box 59.360um 6.040um 59.530um 6.210um
-paint mvpsc
-box 59.360um 6.400um 59.530um 6.570um
-paint mvpsc
-box 59.360um 6.760um 59.530um 6.930um
-paint mvpsc
-box 59.360um 7.120um 59.530um 7.290um
-paint mvpsc
-box 59.360um 7.480um 59.530um 7.650um
-paint mvpsc
-box 59.360um 7.840um 59.530um 8.010um
-paint mvpsc
-box 59.360um 8.200um 59.530um 8.370um
-paint mvpsc
-box 59.360um 8.560um 59.530um 8.730um
-paint mvpsc
-box 59.360um 8.920um 59.530um 9.090um
-paint mvpsc
-box 59.360um 9.280um 59.530um 9.450um
-paint mvpsc
-box 59.360um 9.640um 59.530um 9.810um
-paint mvpsc
-box 1.395um 11.135um 1.565um 11.305um
+box 1.395um 9.130um 1.565um 9.300um
 paint mvnsc
-box 1.755um 11.135um 1.925um 11.305um
+box 1.755um 9.130um 1.925um 9.300um
 paint mvnsc
-box 2.115um 11.135um 2.285um 11.305um
+box 2.115um 9.130um 2.285um 9.300um
 paint mvnsc
-box 2.475um 11.135um 2.645um 11.305um
+box 2.475um 9.130um 2.645um 9.300um
 paint mvnsc
-box 2.835um 11.135um 3.005um 11.305um
+box 2.835um 9.130um 3.005um 9.300um
 paint mvnsc
-box 3.195um 11.135um 3.365um 11.305um
+box 3.195um 9.130um 3.365um 9.300um
 paint mvnsc
-box 3.555um 11.135um 3.725um 11.305um
+box 3.555um 9.130um 3.725um 9.300um
 paint mvnsc
-box 3.915um 11.135um 4.085um 11.305um
+box 3.915um 9.130um 4.085um 9.300um
 paint mvnsc
-box 4.275um 11.135um 4.445um 11.305um
+box 4.275um 9.130um 4.445um 9.300um
 paint mvnsc
-box 4.635um 11.135um 4.805um 11.305um
+box 4.635um 9.130um 4.805um 9.300um
 paint mvnsc
-box 4.995um 11.135um 5.165um 11.305um
+box 4.995um 9.130um 5.165um 9.300um
 paint mvnsc
-box 5.355um 11.135um 5.525um 11.305um
+box 5.355um 9.130um 5.525um 9.300um
 paint mvnsc
-box 5.715um 11.135um 5.885um 11.305um
+box 5.715um 9.130um 5.885um 9.300um
 paint mvnsc
-box 6.075um 11.135um 6.245um 11.305um
+box 6.075um 9.130um 6.245um 9.300um
 paint mvnsc
-box 6.435um 11.135um 6.605um 11.305um
+box 6.435um 9.130um 6.605um 9.300um
 paint mvnsc
-box 6.795um 11.135um 6.965um 11.305um
+box 6.795um 9.130um 6.965um 9.300um
 paint mvnsc
-box 7.155um 11.135um 7.325um 11.305um
+box 7.155um 9.130um 7.325um 9.300um
 paint mvnsc
-box 7.515um 11.135um 7.685um 11.305um
+box 7.515um 9.130um 7.685um 9.300um
 paint mvnsc
-box 7.875um 11.135um 8.045um 11.305um
+box 7.875um 9.130um 8.045um 9.300um
 paint mvnsc
-box 8.235um 11.135um 8.405um 11.305um
+box 8.235um 9.130um 8.405um 9.300um
 paint mvnsc
-box 8.595um 11.135um 8.765um 11.305um
+box 8.595um 9.130um 8.765um 9.300um
 paint mvnsc
-box 8.955um 11.135um 9.125um 11.305um
+box 8.955um 9.130um 9.125um 9.300um
 paint mvnsc
-box 9.315um 11.135um 9.485um 11.305um
+box 9.315um 9.130um 9.485um 9.300um
 paint mvnsc
-box 9.675um 11.135um 9.845um 11.305um
+box 9.675um 9.130um 9.845um 9.300um
 paint mvnsc
-box 10.035um 11.135um 10.205um 11.305um
+box 10.035um 9.130um 10.205um 9.300um
 paint mvnsc
-box 10.395um 11.135um 10.565um 11.305um
+box 10.395um 9.130um 10.565um 9.300um
 paint mvnsc
-box 10.755um 11.135um 10.925um 11.305um
+box 10.755um 9.130um 10.925um 9.300um
 paint mvnsc
-box 11.115um 11.135um 11.285um 11.305um
+box 11.115um 9.130um 11.285um 9.300um
 paint mvnsc
-box 11.475um 11.135um 11.645um 11.305um
+box 11.475um 9.130um 11.645um 9.300um
 paint mvnsc
-box 11.835um 11.135um 12.005um 11.305um
+box 11.835um 9.130um 12.005um 9.300um
 paint mvnsc
-box 12.195um 11.135um 12.365um 11.305um
+box 12.195um 9.130um 12.365um 9.300um
 paint mvnsc
-box 12.555um 11.135um 12.725um 11.305um
+box 12.555um 9.130um 12.725um 9.300um
 paint mvnsc
-box 12.915um 11.135um 13.085um 11.305um
+box 12.915um 9.130um 13.085um 9.300um
 paint mvnsc
-box 13.275um 11.135um 13.445um 11.305um
+box 13.275um 9.130um 13.445um 9.300um
 paint mvnsc
-box 13.635um 11.135um 13.805um 11.305um
+box 13.635um 9.130um 13.805um 9.300um
 paint mvnsc
-box 13.995um 11.135um 14.165um 11.305um
+box 13.995um 9.130um 14.165um 9.300um
 paint mvnsc
-box 14.355um 11.135um 14.525um 11.305um
+box 14.355um 9.130um 14.525um 9.300um
 paint mvnsc
-box 14.715um 11.135um 14.885um 11.305um
+box 14.715um 9.130um 14.885um 9.300um
 paint mvnsc
-box 15.075um 11.135um 15.245um 11.305um
+box 15.075um 9.130um 15.245um 9.300um
 paint mvnsc
-box 15.435um 11.135um 15.605um 11.305um
+box 15.435um 9.130um 15.605um 9.300um
 paint mvnsc
-box 15.795um 11.135um 15.965um 11.305um
+box 15.795um 9.130um 15.965um 9.300um
 paint mvnsc
-box 16.155um 11.135um 16.325um 11.305um
+box 16.155um 9.130um 16.325um 9.300um
 paint mvnsc
-box 16.515um 11.135um 16.685um 11.305um
+box 16.515um 9.130um 16.685um 9.300um
 paint mvnsc
-box 16.875um 11.135um 17.045um 11.305um
+box 16.875um 9.130um 17.045um 9.300um
 paint mvnsc
-box 17.235um 11.135um 17.405um 11.305um
+box 17.235um 9.130um 17.405um 9.300um
 paint mvnsc
-box 17.595um 11.135um 17.765um 11.305um
+box 17.595um 9.130um 17.765um 9.300um
 paint mvnsc
-box 17.955um 11.135um 18.125um 11.305um
+box 17.955um 9.130um 18.125um 9.300um
 paint mvnsc
-box 18.315um 11.135um 18.485um 11.305um
+box 18.315um 9.130um 18.485um 9.300um
 paint mvnsc
-box 18.675um 11.135um 18.845um 11.305um
+box 18.675um 9.130um 18.845um 9.300um
 paint mvnsc
-box 19.035um 11.135um 19.205um 11.305um
+box 19.035um 9.130um 19.205um 9.300um
 paint mvnsc
-box 19.395um 11.135um 19.565um 11.305um
+box 19.395um 9.130um 19.565um 9.300um
 paint mvnsc
-box 19.755um 11.135um 19.925um 11.305um
+box 19.755um 9.130um 19.925um 9.300um
 paint mvnsc
-box 20.115um 11.135um 20.285um 11.305um
+box 20.115um 9.130um 20.285um 9.300um
 paint mvnsc
-box 20.475um 11.135um 20.645um 11.305um
+box 20.475um 9.130um 20.645um 9.300um
 paint mvnsc
-box 20.835um 11.135um 21.005um 11.305um
+box 20.835um 9.130um 21.005um 9.300um
 paint mvnsc
-box 21.195um 11.135um 21.365um 11.305um
+box 21.195um 9.130um 21.365um 9.300um
 paint mvnsc
-box 21.555um 11.135um 21.725um 11.305um
+box 21.555um 9.130um 21.725um 9.300um
 paint mvnsc
-box 21.915um 11.135um 22.085um 11.305um
+box 21.915um 9.130um 22.085um 9.300um
 paint mvnsc
-box 22.275um 11.135um 22.445um 11.305um
+box 22.275um 9.130um 22.445um 9.300um
 paint mvnsc
-box 22.635um 11.135um 22.805um 11.305um
+box 22.635um 9.130um 22.805um 9.300um
 paint mvnsc
-box 22.995um 11.135um 23.165um 11.305um
+box 22.995um 9.130um 23.165um 9.300um
 paint mvnsc
-box 23.355um 11.135um 23.525um 11.305um
+box 23.355um 9.130um 23.525um 9.300um
 paint mvnsc
-box 23.715um 11.135um 23.885um 11.305um
+box 23.715um 9.130um 23.885um 9.300um
 paint mvnsc
-box 24.075um 11.135um 24.245um 11.305um
+box 24.075um 9.130um 24.245um 9.300um
 paint mvnsc
-box 24.435um 11.135um 24.605um 11.305um
+box 24.435um 9.130um 24.605um 9.300um
 paint mvnsc
-box 24.795um 11.135um 24.965um 11.305um
+box 24.795um 9.130um 24.965um 9.300um
 paint mvnsc
-box 25.155um 11.135um 25.325um 11.305um
+box 25.155um 9.130um 25.325um 9.300um
 paint mvnsc
-box 25.515um 11.135um 25.685um 11.305um
+box 25.515um 9.130um 25.685um 9.300um
 paint mvnsc
-box 25.875um 11.135um 26.045um 11.305um
+box 25.875um 9.130um 26.045um 9.300um
 paint mvnsc
-box 26.235um 11.135um 26.405um 11.305um
+box 26.235um 9.130um 26.405um 9.300um
 paint mvnsc
-box 26.595um 11.135um 26.765um 11.305um
+box 26.595um 9.130um 26.765um 9.300um
 paint mvnsc
-box 26.955um 11.135um 27.125um 11.305um
+box 26.955um 9.130um 27.125um 9.300um
 paint mvnsc
-box 27.315um 11.135um 27.485um 11.305um
+box 27.315um 9.130um 27.485um 9.300um
 paint mvnsc
-box 27.675um 11.135um 27.845um 11.305um
+box 27.675um 9.130um 27.845um 9.300um
 paint mvnsc
-box 28.035um 11.135um 28.205um 11.305um
+box 28.035um 9.130um 28.205um 9.300um
 paint mvnsc
-box 28.395um 11.135um 28.565um 11.305um
+box 28.395um 9.130um 28.565um 9.300um
 paint mvnsc
-box 28.755um 11.135um 28.925um 11.305um
+box 28.755um 9.130um 28.925um 9.300um
 paint mvnsc
-box 29.115um 11.135um 29.285um 11.305um
+box 29.115um 9.130um 29.285um 9.300um
 paint mvnsc
-box 29.475um 11.135um 29.645um 11.305um
+box 29.475um 9.130um 29.645um 9.300um
 paint mvnsc
-box 29.835um 11.135um 30.005um 11.305um
+box 29.835um 9.130um 30.005um 9.300um
 paint mvnsc
-box 30.195um 11.135um 30.365um 11.305um
+box 30.195um 9.130um 30.365um 9.300um
 paint mvnsc
-box 30.555um 11.135um 30.725um 11.305um
+box 30.555um 9.130um 30.725um 9.300um
 paint mvnsc
-box 30.915um 11.135um 31.085um 11.305um
+box 30.915um 9.130um 31.085um 9.300um
 paint mvnsc
-box 31.275um 11.135um 31.445um 11.305um
+box 31.275um 9.130um 31.445um 9.300um
 paint mvnsc
-box 31.635um 11.135um 31.805um 11.305um
+box 31.635um 9.130um 31.805um 9.300um
 paint mvnsc
-box 31.995um 11.135um 32.165um 11.305um
+box 31.995um 9.130um 32.165um 9.300um
 paint mvnsc
-box 32.355um 11.135um 32.525um 11.305um
+box 32.355um 9.130um 32.525um 9.300um
 paint mvnsc
-box 32.715um 11.135um 32.885um 11.305um
+box 32.715um 9.130um 32.885um 9.300um
 paint mvnsc
-box 33.075um 11.135um 33.245um 11.305um
+box 33.075um 9.130um 33.245um 9.300um
 paint mvnsc
-box 33.435um 11.135um 33.605um 11.305um
+box 33.435um 9.130um 33.605um 9.300um
 paint mvnsc
-box 33.795um 11.135um 33.965um 11.305um
+box 33.795um 9.130um 33.965um 9.300um
 paint mvnsc
-box 34.155um 11.135um 34.325um 11.305um
+box 34.155um 9.130um 34.325um 9.300um
 paint mvnsc
-box 34.515um 11.135um 34.685um 11.305um
+box 34.515um 9.130um 34.685um 9.300um
 paint mvnsc
-box 34.875um 11.135um 35.045um 11.305um
+box 34.875um 9.130um 35.045um 9.300um
 paint mvnsc
-box 35.235um 11.135um 35.405um 11.305um
+box 35.235um 9.130um 35.405um 9.300um
 paint mvnsc
-box 35.595um 11.135um 35.765um 11.305um
+box 35.595um 9.130um 35.765um 9.300um
 paint mvnsc
-box 35.955um 11.135um 36.125um 11.305um
+box 35.955um 9.130um 36.125um 9.300um
 paint mvnsc
-box 36.315um 11.135um 36.485um 11.305um
+box 36.315um 9.130um 36.485um 9.300um
 paint mvnsc
-box 36.675um 11.135um 36.845um 11.305um
+box 36.675um 9.130um 36.845um 9.300um
 paint mvnsc
-box 37.035um 11.135um 37.205um 11.305um
+box 37.035um 9.130um 37.205um 9.300um
 paint mvnsc
-box 37.395um 11.135um 37.565um 11.305um
+box 37.395um 9.130um 37.565um 9.300um
 paint mvnsc
-box 37.755um 11.135um 37.925um 11.305um
+box 37.755um 9.130um 37.925um 9.300um
 paint mvnsc
-box 38.115um 11.135um 38.285um 11.305um
+box 38.115um 9.130um 38.285um 9.300um
 paint mvnsc
-box 38.475um 11.135um 38.645um 11.305um
+box 38.475um 9.130um 38.645um 9.300um
 paint mvnsc
-box 38.835um 11.135um 39.005um 11.305um
+box 38.835um 9.130um 39.005um 9.300um
 paint mvnsc
-box 39.195um 11.135um 39.365um 11.305um
+box 39.195um 9.130um 39.365um 9.300um
 paint mvnsc
-box 39.555um 11.135um 39.725um 11.305um
+box 39.555um 9.130um 39.725um 9.300um
 paint mvnsc
-box 39.915um 11.135um 40.085um 11.305um
+box 39.915um 9.130um 40.085um 9.300um
 paint mvnsc
-box 40.275um 11.135um 40.445um 11.305um
+box 40.275um 9.130um 40.445um 9.300um
 paint mvnsc
-box 40.635um 11.135um 40.805um 11.305um
+box 40.635um 9.130um 40.805um 9.300um
 paint mvnsc
-box 40.995um 11.135um 41.165um 11.305um
+box 40.995um 9.130um 41.165um 9.300um
 paint mvnsc
-box 41.355um 11.135um 41.525um 11.305um
+box 41.355um 9.130um 41.525um 9.300um
 paint mvnsc
-box 41.715um 11.135um 41.885um 11.305um
+box 41.715um 9.130um 41.885um 9.300um
 paint mvnsc
-box 42.075um 11.135um 42.245um 11.305um
+box 42.075um 9.130um 42.245um 9.300um
 paint mvnsc
-box 42.435um 11.135um 42.605um 11.305um
+box 42.435um 9.130um 42.605um 9.300um
 paint mvnsc
-box 42.795um 11.135um 42.965um 11.305um
+box 42.795um 9.130um 42.965um 9.300um
 paint mvnsc
-box 43.155um 11.135um 43.325um 11.305um
+box 43.155um 9.130um 43.325um 9.300um
 paint mvnsc
-box 43.515um 11.135um 43.685um 11.305um
+box 43.515um 9.130um 43.685um 9.300um
 paint mvnsc
-box 43.875um 11.135um 44.045um 11.305um
+box 43.875um 9.130um 44.045um 9.300um
 paint mvnsc
-box 44.235um 11.135um 44.405um 11.305um
+box 44.235um 9.130um 44.405um 9.300um
 paint mvnsc
-box 44.595um 11.135um 44.765um 11.305um
+box 44.595um 9.130um 44.765um 9.300um
 paint mvnsc
-box 44.955um 11.135um 45.125um 11.305um
+box 44.955um 9.130um 45.125um 9.300um
 paint mvnsc
-box 45.315um 11.135um 45.485um 11.305um
+box 45.315um 9.130um 45.485um 9.300um
 paint mvnsc
-box 45.675um 11.135um 45.845um 11.305um
+box 45.675um 9.130um 45.845um 9.300um
 paint mvnsc
-box 46.035um 11.135um 46.205um 11.305um
+box 46.035um 9.130um 46.205um 9.300um
 paint mvnsc
-box 46.395um 11.135um 46.565um 11.305um
+box 46.395um 9.130um 46.565um 9.300um
 paint mvnsc
-box 46.755um 11.135um 46.925um 11.305um
+box 46.755um 9.130um 46.925um 9.300um
 paint mvnsc
-box 47.115um 11.135um 47.285um 11.305um
+box 47.115um 9.130um 47.285um 9.300um
 paint mvnsc
-box 47.475um 11.135um 47.645um 11.305um
+box 47.475um 9.130um 47.645um 9.300um
 paint mvnsc
-box 47.835um 11.135um 48.005um 11.305um
+box 47.835um 9.130um 48.005um 9.300um
 paint mvnsc
-box 48.195um 11.135um 48.365um 11.305um
+box 48.195um 9.130um 48.365um 9.300um
 paint mvnsc
-box 48.555um 11.135um 48.725um 11.305um
+box 48.555um 9.130um 48.725um 9.300um
 paint mvnsc
-box 48.915um 11.135um 49.085um 11.305um
+box 48.915um 9.130um 49.085um 9.300um
 paint mvnsc
-box 49.275um 11.135um 49.445um 11.305um
+box 49.275um 9.130um 49.445um 9.300um
 paint mvnsc
-box 49.635um 11.135um 49.805um 11.305um
+box 49.635um 9.130um 49.805um 9.300um
 paint mvnsc
-box 49.995um 11.135um 50.165um 11.305um
+box 49.995um 9.130um 50.165um 9.300um
 paint mvnsc
-box 50.355um 11.135um 50.525um 11.305um
+box 50.355um 9.130um 50.525um 9.300um
 paint mvnsc
-box 50.715um 11.135um 50.885um 11.305um
+box 50.715um 9.130um 50.885um 9.300um
 paint mvnsc
-box 51.075um 11.135um 51.245um 11.305um
+box 51.075um 9.130um 51.245um 9.300um
 paint mvnsc
-box 51.435um 11.135um 51.605um 11.305um
+box 51.435um 9.130um 51.605um 9.300um
 paint mvnsc
-box 51.795um 11.135um 51.965um 11.305um
+box 51.795um 9.130um 51.965um 9.300um
 paint mvnsc
-box 52.155um 11.135um 52.325um 11.305um
+box 52.155um 9.130um 52.325um 9.300um
 paint mvnsc
-box 52.515um 11.135um 52.685um 11.305um
+box 52.515um 9.130um 52.685um 9.300um
 paint mvnsc
-box 52.875um 11.135um 53.045um 11.305um
+box 52.875um 9.130um 53.045um 9.300um
 paint mvnsc
-box 53.235um 11.135um 53.405um 11.305um
+box 53.235um 9.130um 53.405um 9.300um
 paint mvnsc
-box 53.595um 11.135um 53.765um 11.305um
+box 53.595um 9.130um 53.765um 9.300um
 paint mvnsc
-box 53.955um 11.135um 54.125um 11.305um
+box 53.955um 9.130um 54.125um 9.300um
 paint mvnsc
-box 54.315um 11.135um 54.485um 11.305um
+box 54.315um 9.130um 54.485um 9.300um
 paint mvnsc
-box 54.675um 11.135um 54.845um 11.305um
+box 54.675um 9.130um 54.845um 9.300um
 paint mvnsc
-box 55.035um 11.135um 55.205um 11.305um
+box 55.035um 9.130um 55.205um 9.300um
 paint mvnsc
-box 55.395um 11.135um 55.565um 11.305um
+box 55.395um 9.130um 55.565um 9.300um
 paint mvnsc
-box 55.755um 11.135um 55.925um 11.305um
+box 55.755um 9.130um 55.925um 9.300um
 paint mvnsc
-box 56.115um 11.135um 56.285um 11.305um
+box 56.115um 9.130um 56.285um 9.300um
 paint mvnsc
-box 56.475um 11.135um 56.645um 11.305um
+box 56.475um 9.130um 56.645um 9.300um
 paint mvnsc
-box 56.835um 11.135um 57.005um 11.305um
+box 56.835um 9.130um 57.005um 9.300um
 paint mvnsc
-box 57.195um 11.135um 57.365um 11.305um
+box 57.195um 9.130um 57.365um 9.300um
 paint mvnsc
-box 57.555um 11.135um 57.725um 11.305um
+box 57.555um 9.130um 57.725um 9.300um
 paint mvnsc
-box 57.915um 11.135um 58.085um 11.305um
+box 57.915um 9.130um 58.085um 9.300um
 paint mvnsc
-box 58.275um 11.135um 58.445um 11.305um
+box 58.275um 9.130um 58.445um 9.300um
 paint mvnsc
-box 58.635um 11.135um 58.805um 11.305um
+box 58.635um 9.130um 58.805um 9.300um
 paint mvnsc
-box 58.995um 11.135um 59.165um 11.305um
+box 58.995um 9.130um 59.165um 9.300um
 paint mvnsc
-box 59.355um 11.135um 59.525um 11.305um
+box 59.355um 9.130um 59.525um 9.300um
 paint mvnsc
-box 59.715um 11.135um 59.885um 11.305um
+box 59.715um 9.130um 59.885um 9.300um
 paint mvnsc
-box 60.075um 11.135um 60.245um 11.305um
+box 60.075um 9.130um 60.245um 9.300um
 paint mvnsc
-box 60.435um 11.135um 60.605um 11.305um
+box 60.435um 9.130um 60.605um 9.300um
 paint mvnsc
-box 60.795um 11.135um 60.965um 11.305um
+box 60.795um 9.130um 60.965um 9.300um
 paint mvnsc
-box 61.155um 11.135um 61.325um 11.305um
+box 61.155um 9.130um 61.325um 9.300um
 paint mvnsc
-box 61.515um 11.135um 61.685um 11.305um
+box 61.515um 9.130um 61.685um 9.300um
 paint mvnsc
-box 61.875um 11.135um 62.045um 11.305um
+box 61.875um 9.130um 62.045um 9.300um
 paint mvnsc
-box 62.235um 11.135um 62.405um 11.305um
+box 62.235um 9.130um 62.405um 9.300um
 paint mvnsc
-box 62.595um 11.135um 62.765um 11.305um
+box 62.595um 9.130um 62.765um 9.300um
 paint mvnsc
-box 62.955um 11.135um 63.125um 11.305um
+box 62.955um 9.130um 63.125um 9.300um
 paint mvnsc
-box 63.315um 11.135um 63.485um 11.305um
+box 63.315um 9.130um 63.485um 9.300um
 paint mvnsc
-box 63.675um 11.135um 63.845um 11.305um
+box 63.675um 9.130um 63.845um 9.300um
 paint mvnsc
-box 64.035um 11.135um 64.205um 11.305um
+box 64.035um 9.130um 64.205um 9.300um
 paint mvnsc
-box 64.395um 11.135um 64.565um 11.305um
+box 64.395um 9.130um 64.565um 9.300um
 paint mvnsc
-box 64.755um 11.135um 64.925um 11.305um
+box 64.755um 9.130um 64.925um 9.300um
 paint mvnsc
-box 65.115um 11.135um 65.285um 11.305um
+box 65.115um 9.130um 65.285um 9.300um
 paint mvnsc
-box 65.475um 11.135um 65.645um 11.305um
+box 65.475um 9.130um 65.645um 9.300um
 paint mvnsc
-box 65.835um 11.135um 66.005um 11.305um
+box 65.835um 9.130um 66.005um 9.300um
 paint mvnsc
-box 66.195um 11.135um 66.365um 11.305um
+box 66.195um 9.130um 66.365um 9.300um
 paint mvnsc
-box 66.555um 11.135um 66.725um 11.305um
+box 66.555um 9.130um 66.725um 9.300um
 paint mvnsc
-box 66.915um 11.135um 67.085um 11.305um
+box 66.915um 9.130um 67.085um 9.300um
 paint mvnsc
-box 67.275um 11.135um 67.445um 11.305um
+box 67.275um 9.130um 67.445um 9.300um
 paint mvnsc
-box 67.635um 11.135um 67.805um 11.305um
+box 67.635um 9.130um 67.805um 9.300um
 paint mvnsc
-box 67.995um 11.135um 68.165um 11.305um
+box 67.995um 9.130um 68.165um 9.300um
 paint mvnsc
-box 68.355um 11.135um 68.525um 11.305um
+box 68.355um 9.130um 68.525um 9.300um
 paint mvnsc
-box 68.715um 11.135um 68.885um 11.305um
+box 68.715um 9.130um 68.885um 9.300um
 paint mvnsc
-box 69.075um 11.135um 69.245um 11.305um
+box 69.075um 9.130um 69.245um 9.300um
 paint mvnsc
-box 69.435um 11.135um 69.605um 11.305um
+box 69.435um 9.130um 69.605um 9.300um
 paint mvnsc
-box 69.795um 11.135um 69.965um 11.305um
+box 69.795um 9.130um 69.965um 9.300um
 paint mvnsc
-box 70.155um 11.135um 70.325um 11.305um
+box 70.155um 9.130um 70.325um 9.300um
 paint mvnsc
-box 70.515um 11.135um 70.685um 11.305um
+box 70.515um 9.130um 70.685um 9.300um
 paint mvnsc
-box 70.875um 11.135um 71.045um 11.305um
+box 70.875um 9.130um 71.045um 9.300um
 paint mvnsc
-box 71.235um 11.135um 71.405um 11.305um
+box 71.235um 9.130um 71.405um 9.300um
 paint mvnsc
-box 71.595um 11.135um 71.765um 11.305um
+box 71.595um 9.130um 71.765um 9.300um
 paint mvnsc
-box 71.955um 11.135um 72.125um 11.305um
+box 71.955um 9.130um 72.125um 9.300um
 paint mvnsc
-box 72.315um 11.135um 72.485um 11.305um
+box 72.315um 9.130um 72.485um 9.300um
 paint mvnsc
-box 72.675um 11.135um 72.845um 11.305um
+box 72.675um 9.130um 72.845um 9.300um
 paint mvnsc
-box 73.035um 11.135um 73.205um 11.305um
+box 73.035um 9.130um 73.205um 9.300um
 paint mvnsc
-box 73.395um 11.135um 73.565um 11.305um
+box 73.395um 9.130um 73.565um 9.300um
 paint mvnsc
-box 73.755um 11.135um 73.925um 11.305um
+box 73.755um 9.130um 73.925um 9.300um
 paint mvnsc
-box 74.115um 11.135um 74.285um 11.305um
+box 74.115um 9.130um 74.285um 9.300um
 paint mvnsc
-box 74.475um 11.135um 74.645um 11.305um
+box 74.475um 9.130um 74.645um 9.300um
 paint mvnsc
-box 74.835um 11.135um 75.005um 11.305um
+box 74.835um 9.130um 75.005um 9.300um
 paint mvnsc
-box 75.195um 11.135um 75.365um 11.305um
+box 75.195um 9.130um 75.365um 9.300um
 paint mvnsc
-box 75.555um 11.135um 75.725um 11.305um
+box 75.555um 9.130um 75.725um 9.300um
 paint mvnsc
-box 75.915um 11.135um 76.085um 11.305um
+box 75.915um 9.130um 76.085um 9.300um
 paint mvnsc
-box 76.275um 11.135um 76.445um 11.305um
+box 76.275um 9.130um 76.445um 9.300um
 paint mvnsc
-box 76.635um 11.135um 76.805um 11.305um
+box 76.635um 9.130um 76.805um 9.300um
 paint mvnsc
-box 76.995um 11.135um 77.165um 11.305um
+box 76.995um 9.130um 77.165um 9.300um
 paint mvnsc
-box 77.355um 11.135um 77.525um 11.305um
+box 77.355um 9.130um 77.525um 9.300um
 paint mvnsc
-box 77.715um 11.135um 77.885um 11.305um
+box 77.715um 9.130um 77.885um 9.300um
 paint mvnsc
-box 78.075um 11.135um 78.245um 11.305um
+box 78.075um 9.130um 78.245um 9.300um
 paint mvnsc
-box 78.435um 11.135um 78.605um 11.305um
+box 78.435um 9.130um 78.605um 9.300um
 paint mvnsc
-box 78.795um 11.135um 78.965um 11.305um
+box 78.795um 9.130um 78.965um 9.300um
 paint mvnsc
-box 79.155um 11.135um 79.325um 11.305um
+box 79.155um 9.130um 79.325um 9.300um
 paint mvnsc
-box 79.515um 11.135um 79.685um 11.305um
+box 79.515um 9.130um 79.685um 9.300um
 paint mvnsc
-box 79.875um 11.135um 80.045um 11.305um
+box 79.875um 9.130um 80.045um 9.300um
 paint mvnsc
-box 80.235um 11.135um 80.405um 11.305um
+box 80.235um 9.130um 80.405um 9.300um
 paint mvnsc
-box 80.595um 11.135um 80.765um 11.305um
+box 80.595um 9.130um 80.765um 9.300um
 paint mvnsc
-box 80.955um 11.135um 81.125um 11.305um
+box 80.955um 9.130um 81.125um 9.300um
 paint mvnsc
-box 81.315um 11.135um 81.485um 11.305um
+box 81.315um 9.130um 81.485um 9.300um
 paint mvnsc
-box 81.675um 11.135um 81.845um 11.305um
+box 81.675um 9.130um 81.845um 9.300um
 paint mvnsc
-box 82.035um 11.135um 82.205um 11.305um
+box 82.035um 9.130um 82.205um 9.300um
 paint mvnsc
-box 82.395um 11.135um 82.565um 11.305um
+box 82.395um 9.130um 82.565um 9.300um
 paint mvnsc
-box 82.755um 11.135um 82.925um 11.305um
+box 82.755um 9.130um 82.925um 9.300um
 paint mvnsc
-box 83.115um 11.135um 83.285um 11.305um
+box 83.115um 9.130um 83.285um 9.300um
 paint mvnsc
-box 83.475um 11.135um 83.645um 11.305um
+box 83.475um 9.130um 83.645um 9.300um
 paint mvnsc
-box 83.835um 11.135um 84.005um 11.305um
+box 83.835um 9.130um 84.005um 9.300um
 paint mvnsc
-box 84.195um 11.135um 84.365um 11.305um
+box 84.195um 9.130um 84.365um 9.300um
 paint mvnsc
-box 84.555um 11.135um 84.725um 11.305um
+box 84.555um 9.130um 84.725um 9.300um
 paint mvnsc
-box 84.915um 11.135um 85.085um 11.305um
+box 84.915um 9.130um 85.085um 9.300um
 paint mvnsc
-box 85.275um 11.135um 85.445um 11.305um
+box 85.275um 9.130um 85.445um 9.300um
 paint mvnsc
-box 85.635um 11.135um 85.805um 11.305um
+box 85.635um 9.130um 85.805um 9.300um
 paint mvnsc
-box 85.995um 11.135um 86.165um 11.305um
+box 85.995um 9.130um 86.165um 9.300um
 paint mvnsc
-box 86.355um 11.135um 86.525um 11.305um
+box 86.355um 9.130um 86.525um 9.300um
 paint mvnsc
-box 86.715um 11.135um 86.885um 11.305um
+box 86.715um 9.130um 86.885um 9.300um
 paint mvnsc
-box 87.075um 11.135um 87.245um 11.305um
+box 87.075um 9.130um 87.245um 9.300um
 paint mvnsc
-box 87.435um 11.135um 87.605um 11.305um
+box 87.435um 9.130um 87.605um 9.300um
 paint mvnsc
-box 87.795um 11.135um 87.965um 11.305um
+box 87.795um 9.130um 87.965um 9.300um
 paint mvnsc
-box 88.155um 11.135um 88.325um 11.305um
+box 88.155um 9.130um 88.325um 9.300um
 paint mvnsc
-box 88.515um 11.135um 88.685um 11.305um
+box 88.515um 9.130um 88.685um 9.300um
 paint mvnsc
-box 88.875um 11.135um 89.045um 11.305um
+box 88.875um 9.130um 89.045um 9.300um
 paint mvnsc
-box 89.235um 11.135um 89.405um 11.305um
+box 89.235um 9.130um 89.405um 9.300um
 paint mvnsc
-box 89.595um 11.135um 89.765um 11.305um
+box 89.595um 9.130um 89.765um 9.300um
 paint mvnsc
-box 89.955um 11.135um 90.125um 11.305um
+box 89.955um 9.130um 90.125um 9.300um
 paint mvnsc
-box 1.395um 13.510um 1.565um 13.680um
+box 1.395um 11.505um 1.565um 11.675um
 paint mvnsc
-box 1.755um 13.510um 1.925um 13.680um
+box 1.755um 11.505um 1.925um 11.675um
 paint mvnsc
-box 2.115um 13.510um 2.285um 13.680um
+box 2.115um 11.505um 2.285um 11.675um
 paint mvnsc
-box 2.475um 13.510um 2.645um 13.680um
+box 2.475um 11.505um 2.645um 11.675um
 paint mvnsc
-box 2.835um 13.510um 3.005um 13.680um
+box 2.835um 11.505um 3.005um 11.675um
 paint mvnsc
-box 3.195um 13.510um 3.365um 13.680um
+box 3.195um 11.505um 3.365um 11.675um
 paint mvnsc
-box 3.555um 13.510um 3.725um 13.680um
+box 3.555um 11.505um 3.725um 11.675um
 paint mvnsc
-box 3.915um 13.510um 4.085um 13.680um
+box 3.915um 11.505um 4.085um 11.675um
 paint mvnsc
-box 4.275um 13.510um 4.445um 13.680um
+box 4.275um 11.505um 4.445um 11.675um
 paint mvnsc
-box 4.635um 13.510um 4.805um 13.680um
+box 4.635um 11.505um 4.805um 11.675um
 paint mvnsc
-box 4.995um 13.510um 5.165um 13.680um
+box 4.995um 11.505um 5.165um 11.675um
 paint mvnsc
-box 5.355um 13.510um 5.525um 13.680um
+box 5.355um 11.505um 5.525um 11.675um
 paint mvnsc
-box 5.715um 13.510um 5.885um 13.680um
+box 5.715um 11.505um 5.885um 11.675um
 paint mvnsc
-box 6.075um 13.510um 6.245um 13.680um
+box 6.075um 11.505um 6.245um 11.675um
 paint mvnsc
-box 6.435um 13.510um 6.605um 13.680um
+box 6.435um 11.505um 6.605um 11.675um
 paint mvnsc
-box 6.795um 13.510um 6.965um 13.680um
+box 6.795um 11.505um 6.965um 11.675um
 paint mvnsc
-box 7.155um 13.510um 7.325um 13.680um
+box 7.155um 11.505um 7.325um 11.675um
 paint mvnsc
-box 7.515um 13.510um 7.685um 13.680um
+box 7.515um 11.505um 7.685um 11.675um
 paint mvnsc
-box 7.875um 13.510um 8.045um 13.680um
+box 7.875um 11.505um 8.045um 11.675um
 paint mvnsc
-box 8.235um 13.510um 8.405um 13.680um
+box 8.235um 11.505um 8.405um 11.675um
 paint mvnsc
-box 8.595um 13.510um 8.765um 13.680um
+box 8.595um 11.505um 8.765um 11.675um
 paint mvnsc
-box 8.955um 13.510um 9.125um 13.680um
+box 8.955um 11.505um 9.125um 11.675um
 paint mvnsc
-box 9.315um 13.510um 9.485um 13.680um
+box 9.315um 11.505um 9.485um 11.675um
 paint mvnsc
-box 9.675um 13.510um 9.845um 13.680um
+box 9.675um 11.505um 9.845um 11.675um
 paint mvnsc
-box 10.035um 13.510um 10.205um 13.680um
+box 10.035um 11.505um 10.205um 11.675um
 paint mvnsc
-box 10.395um 13.510um 10.565um 13.680um
+box 10.395um 11.505um 10.565um 11.675um
 paint mvnsc
-box 10.755um 13.510um 10.925um 13.680um
+box 10.755um 11.505um 10.925um 11.675um
 paint mvnsc
-box 11.115um 13.510um 11.285um 13.680um
+box 11.115um 11.505um 11.285um 11.675um
 paint mvnsc
-box 11.475um 13.510um 11.645um 13.680um
+box 11.475um 11.505um 11.645um 11.675um
 paint mvnsc
-box 11.835um 13.510um 12.005um 13.680um
+box 11.835um 11.505um 12.005um 11.675um
 paint mvnsc
-box 12.195um 13.510um 12.365um 13.680um
+box 12.195um 11.505um 12.365um 11.675um
 paint mvnsc
-box 12.555um 13.510um 12.725um 13.680um
+box 12.555um 11.505um 12.725um 11.675um
 paint mvnsc
-box 12.915um 13.510um 13.085um 13.680um
+box 12.915um 11.505um 13.085um 11.675um
 paint mvnsc
-box 13.275um 13.510um 13.445um 13.680um
+box 13.275um 11.505um 13.445um 11.675um
 paint mvnsc
-box 13.635um 13.510um 13.805um 13.680um
+box 13.635um 11.505um 13.805um 11.675um
 paint mvnsc
-box 13.995um 13.510um 14.165um 13.680um
+box 13.995um 11.505um 14.165um 11.675um
 paint mvnsc
-box 14.355um 13.510um 14.525um 13.680um
+box 14.355um 11.505um 14.525um 11.675um
 paint mvnsc
-box 14.715um 13.510um 14.885um 13.680um
+box 14.715um 11.505um 14.885um 11.675um
 paint mvnsc
-box 15.075um 13.510um 15.245um 13.680um
+box 15.075um 11.505um 15.245um 11.675um
 paint mvnsc
-box 15.435um 13.510um 15.605um 13.680um
+box 15.435um 11.505um 15.605um 11.675um
 paint mvnsc
-box 15.795um 13.510um 15.965um 13.680um
+box 15.795um 11.505um 15.965um 11.675um
 paint mvnsc
-box 16.155um 13.510um 16.325um 13.680um
+box 16.155um 11.505um 16.325um 11.675um
 paint mvnsc
-box 16.515um 13.510um 16.685um 13.680um
+box 16.515um 11.505um 16.685um 11.675um
 paint mvnsc
-box 16.875um 13.510um 17.045um 13.680um
+box 16.875um 11.505um 17.045um 11.675um
 paint mvnsc
-box 17.235um 13.510um 17.405um 13.680um
+box 17.235um 11.505um 17.405um 11.675um
 paint mvnsc
-box 17.595um 13.510um 17.765um 13.680um
+box 17.595um 11.505um 17.765um 11.675um
 paint mvnsc
-box 17.955um 13.510um 18.125um 13.680um
+box 17.955um 11.505um 18.125um 11.675um
 paint mvnsc
-box 18.315um 13.510um 18.485um 13.680um
+box 18.315um 11.505um 18.485um 11.675um
 paint mvnsc
-box 18.675um 13.510um 18.845um 13.680um
+box 18.675um 11.505um 18.845um 11.675um
 paint mvnsc
-box 19.035um 13.510um 19.205um 13.680um
+box 19.035um 11.505um 19.205um 11.675um
 paint mvnsc
-box 19.395um 13.510um 19.565um 13.680um
+box 19.395um 11.505um 19.565um 11.675um
 paint mvnsc
-box 19.755um 13.510um 19.925um 13.680um
+box 19.755um 11.505um 19.925um 11.675um
 paint mvnsc
-box 20.115um 13.510um 20.285um 13.680um
+box 20.115um 11.505um 20.285um 11.675um
 paint mvnsc
-box 20.475um 13.510um 20.645um 13.680um
+box 20.475um 11.505um 20.645um 11.675um
 paint mvnsc
-box 20.835um 13.510um 21.005um 13.680um
+box 20.835um 11.505um 21.005um 11.675um
 paint mvnsc
-box 21.195um 13.510um 21.365um 13.680um
+box 21.195um 11.505um 21.365um 11.675um
 paint mvnsc
-box 21.555um 13.510um 21.725um 13.680um
+box 21.555um 11.505um 21.725um 11.675um
 paint mvnsc
-box 21.915um 13.510um 22.085um 13.680um
+box 21.915um 11.505um 22.085um 11.675um
 paint mvnsc
-box 22.275um 13.510um 22.445um 13.680um
+box 22.275um 11.505um 22.445um 11.675um
 paint mvnsc
-box 22.635um 13.510um 22.805um 13.680um
+box 22.635um 11.505um 22.805um 11.675um
 paint mvnsc
-box 22.995um 13.510um 23.165um 13.680um
+box 22.995um 11.505um 23.165um 11.675um
 paint mvnsc
-box 23.355um 13.510um 23.525um 13.680um
+box 23.355um 11.505um 23.525um 11.675um
 paint mvnsc
-box 23.715um 13.510um 23.885um 13.680um
+box 23.715um 11.505um 23.885um 11.675um
 paint mvnsc
-box 24.075um 13.510um 24.245um 13.680um
+box 24.075um 11.505um 24.245um 11.675um
 paint mvnsc
-box 24.435um 13.510um 24.605um 13.680um
+box 24.435um 11.505um 24.605um 11.675um
 paint mvnsc
-box 24.795um 13.510um 24.965um 13.680um
+box 24.795um 11.505um 24.965um 11.675um
 paint mvnsc
-box 25.155um 13.510um 25.325um 13.680um
+box 25.155um 11.505um 25.325um 11.675um
 paint mvnsc
-box 25.515um 13.510um 25.685um 13.680um
+box 25.515um 11.505um 25.685um 11.675um
 paint mvnsc
-box 25.875um 13.510um 26.045um 13.680um
+box 25.875um 11.505um 26.045um 11.675um
 paint mvnsc
-box 26.235um 13.510um 26.405um 13.680um
+box 26.235um 11.505um 26.405um 11.675um
 paint mvnsc
-box 26.595um 13.510um 26.765um 13.680um
+box 26.595um 11.505um 26.765um 11.675um
 paint mvnsc
-box 26.955um 13.510um 27.125um 13.680um
+box 26.955um 11.505um 27.125um 11.675um
 paint mvnsc
-box 27.315um 13.510um 27.485um 13.680um
+box 27.315um 11.505um 27.485um 11.675um
 paint mvnsc
-box 27.675um 13.510um 27.845um 13.680um
+box 27.675um 11.505um 27.845um 11.675um
 paint mvnsc
-box 28.035um 13.510um 28.205um 13.680um
+box 28.035um 11.505um 28.205um 11.675um
 paint mvnsc
-box 28.395um 13.510um 28.565um 13.680um
+box 28.395um 11.505um 28.565um 11.675um
 paint mvnsc
-box 28.755um 13.510um 28.925um 13.680um
+box 28.755um 11.505um 28.925um 11.675um
 paint mvnsc
-box 29.115um 13.510um 29.285um 13.680um
+box 29.115um 11.505um 29.285um 11.675um
 paint mvnsc
-box 29.475um 13.510um 29.645um 13.680um
+box 29.475um 11.505um 29.645um 11.675um
 paint mvnsc
-box 29.835um 13.510um 30.005um 13.680um
+box 29.835um 11.505um 30.005um 11.675um
 paint mvnsc
-box 30.195um 13.510um 30.365um 13.680um
+box 30.195um 11.505um 30.365um 11.675um
 paint mvnsc
-box 30.555um 13.510um 30.725um 13.680um
+box 30.555um 11.505um 30.725um 11.675um
 paint mvnsc
-box 30.915um 13.510um 31.085um 13.680um
+box 30.915um 11.505um 31.085um 11.675um
 paint mvnsc
-box 31.275um 13.510um 31.445um 13.680um
+box 31.275um 11.505um 31.445um 11.675um
 paint mvnsc
-box 31.635um 13.510um 31.805um 13.680um
+box 31.635um 11.505um 31.805um 11.675um
 paint mvnsc
-box 31.995um 13.510um 32.165um 13.680um
+box 31.995um 11.505um 32.165um 11.675um
 paint mvnsc
-box 32.355um 13.510um 32.525um 13.680um
+box 32.355um 11.505um 32.525um 11.675um
 paint mvnsc
-box 32.715um 13.510um 32.885um 13.680um
+box 32.715um 11.505um 32.885um 11.675um
 paint mvnsc
-box 33.075um 13.510um 33.245um 13.680um
+box 33.075um 11.505um 33.245um 11.675um
 paint mvnsc
-box 33.435um 13.510um 33.605um 13.680um
+box 33.435um 11.505um 33.605um 11.675um
 paint mvnsc
-box 33.795um 13.510um 33.965um 13.680um
+box 33.795um 11.505um 33.965um 11.675um
 paint mvnsc
-box 34.155um 13.510um 34.325um 13.680um
+box 34.155um 11.505um 34.325um 11.675um
 paint mvnsc
-box 34.515um 13.510um 34.685um 13.680um
+box 34.515um 11.505um 34.685um 11.675um
 paint mvnsc
-box 34.875um 13.510um 35.045um 13.680um
+box 34.875um 11.505um 35.045um 11.675um
 paint mvnsc
-box 35.235um 13.510um 35.405um 13.680um
+box 35.235um 11.505um 35.405um 11.675um
 paint mvnsc
-box 35.595um 13.510um 35.765um 13.680um
+box 35.595um 11.505um 35.765um 11.675um
 paint mvnsc
-box 35.955um 13.510um 36.125um 13.680um
+box 35.955um 11.505um 36.125um 11.675um
 paint mvnsc
-box 36.315um 13.510um 36.485um 13.680um
+box 36.315um 11.505um 36.485um 11.675um
 paint mvnsc
-box 36.675um 13.510um 36.845um 13.680um
+box 36.675um 11.505um 36.845um 11.675um
 paint mvnsc
-box 37.035um 13.510um 37.205um 13.680um
+box 37.035um 11.505um 37.205um 11.675um
 paint mvnsc
-box 37.395um 13.510um 37.565um 13.680um
+box 37.395um 11.505um 37.565um 11.675um
 paint mvnsc
-box 37.755um 13.510um 37.925um 13.680um
+box 37.755um 11.505um 37.925um 11.675um
 paint mvnsc
-box 38.115um 13.510um 38.285um 13.680um
+box 38.115um 11.505um 38.285um 11.675um
 paint mvnsc
-box 38.475um 13.510um 38.645um 13.680um
+box 38.475um 11.505um 38.645um 11.675um
 paint mvnsc
-box 38.835um 13.510um 39.005um 13.680um
+box 38.835um 11.505um 39.005um 11.675um
 paint mvnsc
-box 39.195um 13.510um 39.365um 13.680um
+box 39.195um 11.505um 39.365um 11.675um
 paint mvnsc
-box 39.555um 13.510um 39.725um 13.680um
+box 39.555um 11.505um 39.725um 11.675um
 paint mvnsc
-box 39.915um 13.510um 40.085um 13.680um
+box 39.915um 11.505um 40.085um 11.675um
 paint mvnsc
-box 40.275um 13.510um 40.445um 13.680um
+box 40.275um 11.505um 40.445um 11.675um
 paint mvnsc
-box 40.635um 13.510um 40.805um 13.680um
+box 40.635um 11.505um 40.805um 11.675um
 paint mvnsc
-box 40.995um 13.510um 41.165um 13.680um
+box 40.995um 11.505um 41.165um 11.675um
 paint mvnsc
-box 41.355um 13.510um 41.525um 13.680um
+box 41.355um 11.505um 41.525um 11.675um
 paint mvnsc
-box 41.715um 13.510um 41.885um 13.680um
+box 41.715um 11.505um 41.885um 11.675um
 paint mvnsc
-box 42.075um 13.510um 42.245um 13.680um
+box 42.075um 11.505um 42.245um 11.675um
 paint mvnsc
-box 42.435um 13.510um 42.605um 13.680um
+box 42.435um 11.505um 42.605um 11.675um
 paint mvnsc
-box 42.795um 13.510um 42.965um 13.680um
+box 42.795um 11.505um 42.965um 11.675um
 paint mvnsc
-box 43.155um 13.510um 43.325um 13.680um
+box 43.155um 11.505um 43.325um 11.675um
 paint mvnsc
-box 43.515um 13.510um 43.685um 13.680um
+box 43.515um 11.505um 43.685um 11.675um
 paint mvnsc
-box 43.875um 13.510um 44.045um 13.680um
+box 43.875um 11.505um 44.045um 11.675um
 paint mvnsc
-box 44.235um 13.510um 44.405um 13.680um
+box 44.235um 11.505um 44.405um 11.675um
 paint mvnsc
-box 44.595um 13.510um 44.765um 13.680um
+box 44.595um 11.505um 44.765um 11.675um
 paint mvnsc
-box 44.955um 13.510um 45.125um 13.680um
+box 44.955um 11.505um 45.125um 11.675um
 paint mvnsc
-box 45.315um 13.510um 45.485um 13.680um
+box 45.315um 11.505um 45.485um 11.675um
 paint mvnsc
-box 45.675um 13.510um 45.845um 13.680um
+box 45.675um 11.505um 45.845um 11.675um
 paint mvnsc
-box 46.035um 13.510um 46.205um 13.680um
+box 46.035um 11.505um 46.205um 11.675um
 paint mvnsc
-box 46.395um 13.510um 46.565um 13.680um
+box 46.395um 11.505um 46.565um 11.675um
 paint mvnsc
-box 46.755um 13.510um 46.925um 13.680um
+box 46.755um 11.505um 46.925um 11.675um
 paint mvnsc
-box 47.115um 13.510um 47.285um 13.680um
+box 47.115um 11.505um 47.285um 11.675um
 paint mvnsc
-box 47.475um 13.510um 47.645um 13.680um
+box 47.475um 11.505um 47.645um 11.675um
 paint mvnsc
-box 47.835um 13.510um 48.005um 13.680um
+box 47.835um 11.505um 48.005um 11.675um
 paint mvnsc
-box 48.195um 13.510um 48.365um 13.680um
+box 48.195um 11.505um 48.365um 11.675um
 paint mvnsc
-box 48.555um 13.510um 48.725um 13.680um
+box 48.555um 11.505um 48.725um 11.675um
 paint mvnsc
-box 48.915um 13.510um 49.085um 13.680um
+box 48.915um 11.505um 49.085um 11.675um
 paint mvnsc
-box 49.275um 13.510um 49.445um 13.680um
+box 49.275um 11.505um 49.445um 11.675um
 paint mvnsc
-box 49.635um 13.510um 49.805um 13.680um
+box 49.635um 11.505um 49.805um 11.675um
 paint mvnsc
-box 49.995um 13.510um 50.165um 13.680um
+box 49.995um 11.505um 50.165um 11.675um
 paint mvnsc
-box 50.355um 13.510um 50.525um 13.680um
+box 50.355um 11.505um 50.525um 11.675um
 paint mvnsc
-box 50.715um 13.510um 50.885um 13.680um
+box 50.715um 11.505um 50.885um 11.675um
 paint mvnsc
-box 51.075um 13.510um 51.245um 13.680um
+box 51.075um 11.505um 51.245um 11.675um
 paint mvnsc
-box 51.435um 13.510um 51.605um 13.680um
+box 51.435um 11.505um 51.605um 11.675um
 paint mvnsc
-box 51.795um 13.510um 51.965um 13.680um
+box 51.795um 11.505um 51.965um 11.675um
 paint mvnsc
-box 52.155um 13.510um 52.325um 13.680um
+box 52.155um 11.505um 52.325um 11.675um
 paint mvnsc
-box 52.515um 13.510um 52.685um 13.680um
+box 52.515um 11.505um 52.685um 11.675um
 paint mvnsc
-box 52.875um 13.510um 53.045um 13.680um
+box 52.875um 11.505um 53.045um 11.675um
 paint mvnsc
-box 53.235um 13.510um 53.405um 13.680um
+box 53.235um 11.505um 53.405um 11.675um
 paint mvnsc
-box 53.595um 13.510um 53.765um 13.680um
+box 53.595um 11.505um 53.765um 11.675um
 paint mvnsc
-box 53.955um 13.510um 54.125um 13.680um
+box 53.955um 11.505um 54.125um 11.675um
 paint mvnsc
-box 54.315um 13.510um 54.485um 13.680um
+box 54.315um 11.505um 54.485um 11.675um
 paint mvnsc
-box 54.675um 13.510um 54.845um 13.680um
+box 54.675um 11.505um 54.845um 11.675um
 paint mvnsc
-box 55.035um 13.510um 55.205um 13.680um
+box 55.035um 11.505um 55.205um 11.675um
 paint mvnsc
-box 55.395um 13.510um 55.565um 13.680um
+box 55.395um 11.505um 55.565um 11.675um
 paint mvnsc
-box 55.755um 13.510um 55.925um 13.680um
+box 55.755um 11.505um 55.925um 11.675um
 paint mvnsc
-box 56.115um 13.510um 56.285um 13.680um
+box 56.115um 11.505um 56.285um 11.675um
 paint mvnsc
-box 56.475um 13.510um 56.645um 13.680um
+box 56.475um 11.505um 56.645um 11.675um
 paint mvnsc
-box 56.835um 13.510um 57.005um 13.680um
+box 56.835um 11.505um 57.005um 11.675um
 paint mvnsc
-box 57.195um 13.510um 57.365um 13.680um
+box 57.195um 11.505um 57.365um 11.675um
 paint mvnsc
-box 57.555um 13.510um 57.725um 13.680um
+box 57.555um 11.505um 57.725um 11.675um
 paint mvnsc
-box 57.915um 13.510um 58.085um 13.680um
+box 57.915um 11.505um 58.085um 11.675um
 paint mvnsc
-box 58.275um 13.510um 58.445um 13.680um
+box 58.275um 11.505um 58.445um 11.675um
 paint mvnsc
-box 58.635um 13.510um 58.805um 13.680um
+box 58.635um 11.505um 58.805um 11.675um
 paint mvnsc
-box 58.995um 13.510um 59.165um 13.680um
+box 58.995um 11.505um 59.165um 11.675um
 paint mvnsc
-box 59.355um 13.510um 59.525um 13.680um
+box 59.355um 11.505um 59.525um 11.675um
 paint mvnsc
-box 59.715um 13.510um 59.885um 13.680um
+box 59.715um 11.505um 59.885um 11.675um
 paint mvnsc
-box 60.075um 13.510um 60.245um 13.680um
+box 60.075um 11.505um 60.245um 11.675um
 paint mvnsc
-box 60.435um 13.510um 60.605um 13.680um
+box 60.435um 11.505um 60.605um 11.675um
 paint mvnsc
-box 60.795um 13.510um 60.965um 13.680um
+box 60.795um 11.505um 60.965um 11.675um
 paint mvnsc
-box 61.155um 13.510um 61.325um 13.680um
+box 61.155um 11.505um 61.325um 11.675um
 paint mvnsc
-box 61.515um 13.510um 61.685um 13.680um
+box 61.515um 11.505um 61.685um 11.675um
 paint mvnsc
-box 61.875um 13.510um 62.045um 13.680um
+box 61.875um 11.505um 62.045um 11.675um
 paint mvnsc
-box 62.235um 13.510um 62.405um 13.680um
+box 62.235um 11.505um 62.405um 11.675um
 paint mvnsc
-box 62.595um 13.510um 62.765um 13.680um
+box 62.595um 11.505um 62.765um 11.675um
 paint mvnsc
-box 62.955um 13.510um 63.125um 13.680um
+box 62.955um 11.505um 63.125um 11.675um
 paint mvnsc
-box 63.315um 13.510um 63.485um 13.680um
+box 63.315um 11.505um 63.485um 11.675um
 paint mvnsc
-box 63.675um 13.510um 63.845um 13.680um
+box 63.675um 11.505um 63.845um 11.675um
 paint mvnsc
-box 64.035um 13.510um 64.205um 13.680um
+box 64.035um 11.505um 64.205um 11.675um
 paint mvnsc
-box 64.395um 13.510um 64.565um 13.680um
+box 64.395um 11.505um 64.565um 11.675um
 paint mvnsc
-box 64.755um 13.510um 64.925um 13.680um
+box 64.755um 11.505um 64.925um 11.675um
 paint mvnsc
-box 65.115um 13.510um 65.285um 13.680um
+box 65.115um 11.505um 65.285um 11.675um
 paint mvnsc
-box 65.475um 13.510um 65.645um 13.680um
+box 65.475um 11.505um 65.645um 11.675um
 paint mvnsc
-box 65.835um 13.510um 66.005um 13.680um
+box 65.835um 11.505um 66.005um 11.675um
 paint mvnsc
-box 66.195um 13.510um 66.365um 13.680um
+box 66.195um 11.505um 66.365um 11.675um
 paint mvnsc
-box 66.555um 13.510um 66.725um 13.680um
+box 66.555um 11.505um 66.725um 11.675um
 paint mvnsc
-box 66.915um 13.510um 67.085um 13.680um
+box 66.915um 11.505um 67.085um 11.675um
 paint mvnsc
-box 67.275um 13.510um 67.445um 13.680um
+box 67.275um 11.505um 67.445um 11.675um
 paint mvnsc
-box 67.635um 13.510um 67.805um 13.680um
+box 67.635um 11.505um 67.805um 11.675um
 paint mvnsc
-box 67.995um 13.510um 68.165um 13.680um
+box 67.995um 11.505um 68.165um 11.675um
 paint mvnsc
-box 68.355um 13.510um 68.525um 13.680um
+box 68.355um 11.505um 68.525um 11.675um
 paint mvnsc
-box 68.715um 13.510um 68.885um 13.680um
+box 68.715um 11.505um 68.885um 11.675um
 paint mvnsc
-box 69.075um 13.510um 69.245um 13.680um
+box 69.075um 11.505um 69.245um 11.675um
 paint mvnsc
-box 69.435um 13.510um 69.605um 13.680um
+box 69.435um 11.505um 69.605um 11.675um
 paint mvnsc
-box 69.795um 13.510um 69.965um 13.680um
+box 69.795um 11.505um 69.965um 11.675um
 paint mvnsc
-box 70.155um 13.510um 70.325um 13.680um
+box 70.155um 11.505um 70.325um 11.675um
 paint mvnsc
-box 70.515um 13.510um 70.685um 13.680um
+box 70.515um 11.505um 70.685um 11.675um
 paint mvnsc
-box 70.875um 13.510um 71.045um 13.680um
+box 70.875um 11.505um 71.045um 11.675um
 paint mvnsc
-box 71.235um 13.510um 71.405um 13.680um
+box 71.235um 11.505um 71.405um 11.675um
 paint mvnsc
-box 71.595um 13.510um 71.765um 13.680um
+box 71.595um 11.505um 71.765um 11.675um
 paint mvnsc
-box 71.955um 13.510um 72.125um 13.680um
+box 71.955um 11.505um 72.125um 11.675um
 paint mvnsc
-box 72.315um 13.510um 72.485um 13.680um
+box 72.315um 11.505um 72.485um 11.675um
 paint mvnsc
-box 72.675um 13.510um 72.845um 13.680um
+box 72.675um 11.505um 72.845um 11.675um
 paint mvnsc
-box 73.035um 13.510um 73.205um 13.680um
+box 73.035um 11.505um 73.205um 11.675um
 paint mvnsc
-box 73.395um 13.510um 73.565um 13.680um
+box 73.395um 11.505um 73.565um 11.675um
 paint mvnsc
-box 73.755um 13.510um 73.925um 13.680um
+box 73.755um 11.505um 73.925um 11.675um
 paint mvnsc
-box 74.115um 13.510um 74.285um 13.680um
+box 74.115um 11.505um 74.285um 11.675um
 paint mvnsc
-box 74.475um 13.510um 74.645um 13.680um
+box 74.475um 11.505um 74.645um 11.675um
 paint mvnsc
-box 74.835um 13.510um 75.005um 13.680um
+box 74.835um 11.505um 75.005um 11.675um
 paint mvnsc
-box 75.195um 13.510um 75.365um 13.680um
+box 75.195um 11.505um 75.365um 11.675um
 paint mvnsc
-box 75.555um 13.510um 75.725um 13.680um
+box 75.555um 11.505um 75.725um 11.675um
 paint mvnsc
-box 75.915um 13.510um 76.085um 13.680um
+box 75.915um 11.505um 76.085um 11.675um
 paint mvnsc
-box 76.275um 13.510um 76.445um 13.680um
+box 76.275um 11.505um 76.445um 11.675um
 paint mvnsc
-box 76.635um 13.510um 76.805um 13.680um
+box 76.635um 11.505um 76.805um 11.675um
 paint mvnsc
-box 76.995um 13.510um 77.165um 13.680um
+box 76.995um 11.505um 77.165um 11.675um
 paint mvnsc
-box 77.355um 13.510um 77.525um 13.680um
+box 77.355um 11.505um 77.525um 11.675um
 paint mvnsc
-box 77.715um 13.510um 77.885um 13.680um
+box 77.715um 11.505um 77.885um 11.675um
 paint mvnsc
-box 78.075um 13.510um 78.245um 13.680um
+box 78.075um 11.505um 78.245um 11.675um
 paint mvnsc
-box 78.435um 13.510um 78.605um 13.680um
+box 78.435um 11.505um 78.605um 11.675um
 paint mvnsc
-box 78.795um 13.510um 78.965um 13.680um
+box 78.795um 11.505um 78.965um 11.675um
 paint mvnsc
-box 79.155um 13.510um 79.325um 13.680um
+box 79.155um 11.505um 79.325um 11.675um
 paint mvnsc
-box 79.515um 13.510um 79.685um 13.680um
+box 79.515um 11.505um 79.685um 11.675um
 paint mvnsc
-box 79.875um 13.510um 80.045um 13.680um
+box 79.875um 11.505um 80.045um 11.675um
 paint mvnsc
-box 80.235um 13.510um 80.405um 13.680um
+box 80.235um 11.505um 80.405um 11.675um
 paint mvnsc
-box 80.595um 13.510um 80.765um 13.680um
+box 80.595um 11.505um 80.765um 11.675um
 paint mvnsc
-box 80.955um 13.510um 81.125um 13.680um
+box 80.955um 11.505um 81.125um 11.675um
 paint mvnsc
-box 81.315um 13.510um 81.485um 13.680um
+box 81.315um 11.505um 81.485um 11.675um
 paint mvnsc
-box 81.675um 13.510um 81.845um 13.680um
+box 81.675um 11.505um 81.845um 11.675um
 paint mvnsc
-box 82.035um 13.510um 82.205um 13.680um
+box 82.035um 11.505um 82.205um 11.675um
 paint mvnsc
-box 82.395um 13.510um 82.565um 13.680um
+box 82.395um 11.505um 82.565um 11.675um
 paint mvnsc
-box 82.755um 13.510um 82.925um 13.680um
+box 82.755um 11.505um 82.925um 11.675um
 paint mvnsc
-box 83.115um 13.510um 83.285um 13.680um
+box 83.115um 11.505um 83.285um 11.675um
 paint mvnsc
-box 83.475um 13.510um 83.645um 13.680um
+box 83.475um 11.505um 83.645um 11.675um
 paint mvnsc
-box 83.835um 13.510um 84.005um 13.680um
+box 83.835um 11.505um 84.005um 11.675um
 paint mvnsc
-box 84.195um 13.510um 84.365um 13.680um
+box 84.195um 11.505um 84.365um 11.675um
 paint mvnsc
-box 84.555um 13.510um 84.725um 13.680um
+box 84.555um 11.505um 84.725um 11.675um
 paint mvnsc
-box 84.915um 13.510um 85.085um 13.680um
+box 84.915um 11.505um 85.085um 11.675um
 paint mvnsc
-box 85.275um 13.510um 85.445um 13.680um
+box 85.275um 11.505um 85.445um 11.675um
 paint mvnsc
-box 85.635um 13.510um 85.805um 13.680um
+box 85.635um 11.505um 85.805um 11.675um
 paint mvnsc
-box 85.995um 13.510um 86.165um 13.680um
+box 85.995um 11.505um 86.165um 11.675um
 paint mvnsc
-box 86.355um 13.510um 86.525um 13.680um
+box 86.355um 11.505um 86.525um 11.675um
 paint mvnsc
-box 86.715um 13.510um 86.885um 13.680um
+box 86.715um 11.505um 86.885um 11.675um
 paint mvnsc
-box 87.075um 13.510um 87.245um 13.680um
+box 87.075um 11.505um 87.245um 11.675um
 paint mvnsc
-box 87.435um 13.510um 87.605um 13.680um
+box 87.435um 11.505um 87.605um 11.675um
 paint mvnsc
-box 87.795um 13.510um 87.965um 13.680um
+box 87.795um 11.505um 87.965um 11.675um
 paint mvnsc
-box 88.155um 13.510um 88.325um 13.680um
+box 88.155um 11.505um 88.325um 11.675um
 paint mvnsc
-box 88.515um 13.510um 88.685um 13.680um
+box 88.515um 11.505um 88.685um 11.675um
 paint mvnsc
-box 88.875um 13.510um 89.045um 13.680um
+box 88.875um 11.505um 89.045um 11.675um
 paint mvnsc
-box 89.235um 13.510um 89.405um 13.680um
+box 89.235um 11.505um 89.405um 11.675um
 paint mvnsc
-box 89.595um 13.510um 89.765um 13.680um
+box 89.595um 11.505um 89.765um 11.675um
 paint mvnsc
-box 89.955um 13.510um 90.125um 13.680um
+box 89.955um 11.505um 90.125um 11.675um
 paint mvnsc
-box 0.890um 11.605um 1.060um 11.775um
+box 0.890um 9.600um 1.060um 9.770um
 paint mvnsc
-box 0.890um 11.965um 1.060um 12.135um
+box 0.890um 9.960um 1.060um 10.130um
 paint mvnsc
-box 0.890um 12.325um 1.060um 12.495um
+box 0.890um 10.320um 1.060um 10.490um
 paint mvnsc
-box 0.890um 12.685um 1.060um 12.855um
+box 0.890um 10.680um 1.060um 10.850um
 paint mvnsc
-box 0.890um 13.045um 1.060um 13.215um
+box 0.890um 11.040um 1.060um 11.210um
 paint mvnsc
-box 90.460um 11.605um 90.630um 11.775um
+box 90.460um 9.600um 90.630um 9.770um
 paint mvnsc
-box 90.460um 11.965um 90.630um 12.135um
+box 90.460um 9.960um 90.630um 10.130um
 paint mvnsc
-box 90.460um 12.325um 90.630um 12.495um
+box 90.460um 10.320um 90.630um 10.490um
 paint mvnsc
-box 90.460um 12.685um 90.630um 12.855um
+box 90.460um 10.680um 90.630um 10.850um
 paint mvnsc
-box 90.460um 13.045um 90.630um 13.215um
+box 90.460um 11.040um 90.630um 11.210um
 paint mvnsc
-box 34.770um 3.875um 34.940um 4.045um
+box 37.770um 3.875um 37.940um 4.045um
 paint pc
-box 38.600um 3.875um 38.770um 4.045um
+box 41.100um 3.875um 41.270um 4.045um
 paint pc
-box 41.430um 3.875um 41.600um 4.045um
+box 42.930um 3.875um 43.100um 4.045um
 paint pc
-box 44.260um 3.875um 44.430um 4.045um
+box 44.760um 3.875um 44.930um 4.045um
 paint pc
-box 47.090um 3.875um 47.260um 4.045um
+box 46.590um 3.875um 46.760um 4.045um
 paint pc
-box 49.920um 3.875um 50.090um 4.045um
+box 48.420um 3.875um 48.590um 4.045um
 paint pc
-box 52.750um 3.875um 52.920um 4.045um
+box 50.250um 3.875um 50.420um 4.045um
 paint pc
-box 56.580um 3.875um 56.750um 4.045um
+box 53.580um 3.875um 53.750um 4.045um
 paint pc
-box 5.570um 11.715um 5.740um 11.885um
+box 5.570um 9.710um 5.740um 9.880um
 paint pc
-box 85.780um 11.715um 85.950um 11.885um
+box 85.780um 9.710um 85.950um 9.880um
 paint pc
-box 14.400um 11.715um 14.570um 11.885um
+box 14.400um 9.710um 14.570um 9.880um
 paint pc
-box 76.950um 11.715um 77.120um 11.885um
+box 76.950um 9.710um 77.120um 9.880um
 paint pc
-box 23.230um 11.715um 23.400um 11.885um
+box 23.230um 9.710um 23.400um 9.880um
 paint pc
-box 68.120um 11.715um 68.290um 11.885um
+box 68.120um 9.710um 68.290um 9.880um
 paint pc
-box 32.060um 11.715um 32.230um 11.885um
+box 32.060um 9.710um 32.230um 9.880um
 paint pc
-box 59.290um 11.715um 59.460um 11.885um
+box 59.290um 9.710um 59.460um 9.880um
 paint pc
-box 40.890um 11.715um 41.060um 11.885um
+box 40.890um 9.710um 41.060um 9.880um
 paint pc
-box 50.460um 11.715um 50.630um 11.885um
+box 50.460um 9.710um 50.630um 9.880um
 paint pc
-box 32.630um 4.655um 32.800um 4.825um
+box 35.630um 4.655um 35.800um 4.825um
 paint mcon
-box 32.630um 4.295um 32.800um 4.465um
+box 35.630um 4.295um 35.800um 4.465um
 paint mcon
-box 36.910um 4.655um 37.080um 4.825um
+box 39.910um 4.655um 40.080um 4.825um
 paint mcon
-box 36.910um 4.295um 37.080um 4.465um
+box 39.910um 4.295um 40.080um 4.465um
 paint mcon
-box 34.770um 3.875um 34.940um 4.045um
+box 37.770um 3.875um 37.940um 4.045um
 paint mcon
-box 37.460um 6.560um 37.630um 6.730um
+box 40.460um 4.440um 40.630um 4.610um
 paint mcon
-box 37.460um 6.200um 37.630um 6.370um
+box 41.740um 4.440um 41.910um 4.610um
 paint mcon
-box 37.460um 5.840um 37.630um 6.010um
+box 41.100um 3.875um 41.270um 4.045um
 paint mcon
-box 37.460um 5.480um 37.630um 5.650um
+box 42.290um 4.440um 42.460um 4.610um
 paint mcon
-box 37.460um 5.120um 37.630um 5.290um
+box 43.570um 4.440um 43.740um 4.610um
 paint mcon
-box 37.460um 4.760um 37.630um 4.930um
+box 42.930um 3.875um 43.100um 4.045um
 paint mcon
-box 37.460um 4.400um 37.630um 4.570um
+box 44.120um 4.440um 44.290um 4.610um
 paint mcon
-box 39.740um 6.560um 39.910um 6.730um
+box 45.400um 4.440um 45.570um 4.610um
 paint mcon
-box 39.740um 6.200um 39.910um 6.370um
+box 44.760um 3.875um 44.930um 4.045um
 paint mcon
-box 39.740um 5.840um 39.910um 6.010um
+box 45.950um 4.440um 46.120um 4.610um
 paint mcon
-box 39.740um 5.480um 39.910um 5.650um
+box 47.230um 4.440um 47.400um 4.610um
 paint mcon
-box 39.740um 5.120um 39.910um 5.290um
+box 46.590um 3.875um 46.760um 4.045um
 paint mcon
-box 39.740um 4.760um 39.910um 4.930um
+box 47.780um 4.440um 47.950um 4.610um
 paint mcon
-box 39.740um 4.400um 39.910um 4.570um
+box 49.060um 4.440um 49.230um 4.610um
 paint mcon
-box 38.600um 3.875um 38.770um 4.045um
+box 48.420um 3.875um 48.590um 4.045um
 paint mcon
-box 40.290um 6.560um 40.460um 6.730um
+box 49.610um 4.440um 49.780um 4.610um
 paint mcon
-box 40.290um 6.200um 40.460um 6.370um
+box 50.890um 4.440um 51.060um 4.610um
 paint mcon
-box 40.290um 5.840um 40.460um 6.010um
+box 50.250um 3.875um 50.420um 4.045um
 paint mcon
-box 40.290um 5.480um 40.460um 5.650um
+box 55.720um 4.655um 55.890um 4.825um
 paint mcon
-box 40.290um 5.120um 40.460um 5.290um
+box 55.720um 4.295um 55.890um 4.465um
 paint mcon
-box 40.290um 4.760um 40.460um 4.930um
+box 51.440um 4.655um 51.610um 4.825um
 paint mcon
-box 40.290um 4.400um 40.460um 4.570um
+box 51.440um 4.295um 51.610um 4.465um
 paint mcon
-box 42.570um 6.560um 42.740um 6.730um
+box 53.580um 3.875um 53.750um 4.045um
 paint mcon
-box 42.570um 6.200um 42.740um 6.370um
+box 1.430um 10.240um 1.600um 10.410um
 paint mcon
-box 42.570um 5.840um 42.740um 6.010um
+box 9.710um 10.240um 9.880um 10.410um
 paint mcon
-box 42.570um 5.480um 42.740um 5.650um
+box 5.570um 9.710um 5.740um 9.880um
 paint mcon
-box 42.570um 5.120um 42.740um 5.290um
+box 89.920um 10.240um 90.090um 10.410um
 paint mcon
-box 42.570um 4.760um 42.740um 4.930um
+box 81.640um 10.240um 81.810um 10.410um
 paint mcon
-box 42.570um 4.400um 42.740um 4.570um
+box 85.780um 9.710um 85.950um 9.880um
 paint mcon
-box 41.430um 3.875um 41.600um 4.045um
+box 18.540um 10.240um 18.710um 10.410um
 paint mcon
-box 43.120um 6.560um 43.290um 6.730um
+box 10.260um 10.240um 10.430um 10.410um
 paint mcon
-box 43.120um 6.200um 43.290um 6.370um
+box 14.400um 9.710um 14.570um 9.880um
 paint mcon
-box 43.120um 5.840um 43.290um 6.010um
+box 72.810um 10.240um 72.980um 10.410um
 paint mcon
-box 43.120um 5.480um 43.290um 5.650um
+box 81.090um 10.240um 81.260um 10.410um
 paint mcon
-box 43.120um 5.120um 43.290um 5.290um
+box 76.950um 9.710um 77.120um 9.880um
 paint mcon
-box 43.120um 4.760um 43.290um 4.930um
+box 19.090um 10.240um 19.260um 10.410um
 paint mcon
-box 43.120um 4.400um 43.290um 4.570um
+box 27.370um 10.240um 27.540um 10.410um
 paint mcon
-box 45.400um 6.560um 45.570um 6.730um
+box 23.230um 9.710um 23.400um 9.880um
 paint mcon
-box 45.400um 6.200um 45.570um 6.370um
+box 72.260um 10.240um 72.430um 10.410um
 paint mcon
-box 45.400um 5.840um 45.570um 6.010um
+box 63.980um 10.240um 64.150um 10.410um
 paint mcon
-box 45.400um 5.480um 45.570um 5.650um
+box 68.120um 9.710um 68.290um 9.880um
 paint mcon
-box 45.400um 5.120um 45.570um 5.290um
+box 36.200um 10.240um 36.370um 10.410um
 paint mcon
-box 45.400um 4.760um 45.570um 4.930um
+box 27.920um 10.240um 28.090um 10.410um
 paint mcon
-box 45.400um 4.400um 45.570um 4.570um
+box 32.060um 9.710um 32.230um 9.880um
 paint mcon
-box 44.260um 3.875um 44.430um 4.045um
+box 55.150um 10.240um 55.320um 10.410um
 paint mcon
-box 45.950um 6.560um 46.120um 6.730um
+box 63.430um 10.240um 63.600um 10.410um
 paint mcon
-box 45.950um 6.200um 46.120um 6.370um
+box 59.290um 9.710um 59.460um 9.880um
 paint mcon
-box 45.950um 5.840um 46.120um 6.010um
+box 36.750um 10.240um 36.920um 10.410um
 paint mcon
-box 45.950um 5.480um 46.120um 5.650um
+box 45.030um 10.240um 45.200um 10.410um
 paint mcon
-box 45.950um 5.120um 46.120um 5.290um
+box 40.890um 9.710um 41.060um 9.880um
 paint mcon
-box 45.950um 4.760um 46.120um 4.930um
+box 54.600um 10.240um 54.770um 10.410um
 paint mcon
-box 45.950um 4.400um 46.120um 4.570um
+box 46.320um 10.240um 46.490um 10.410um
 paint mcon
-box 48.230um 6.560um 48.400um 6.730um
+box 50.460um 9.710um 50.630um 9.880um
 paint mcon
-box 48.230um 6.200um 48.400um 6.370um
+box 35.415um 0.560um 35.585um 0.730um
 paint mcon
-box 48.230um 5.840um 48.400um 6.010um
+box 35.775um 0.560um 35.945um 0.730um
 paint mcon
-box 48.230um 5.480um 48.400um 5.650um
+box 36.135um 0.560um 36.305um 0.730um
 paint mcon
-box 48.230um 5.120um 48.400um 5.290um
+box 36.495um 0.560um 36.665um 0.730um
 paint mcon
-box 48.230um 4.760um 48.400um 4.930um
+box 36.855um 0.560um 37.025um 0.730um
 paint mcon
-box 48.230um 4.400um 48.400um 4.570um
+box 37.215um 0.560um 37.385um 0.730um
 paint mcon
-box 47.090um 3.875um 47.260um 4.045um
+box 37.575um 0.560um 37.745um 0.730um
 paint mcon
-box 48.780um 6.560um 48.950um 6.730um
+box 37.935um 0.560um 38.105um 0.730um
 paint mcon
-box 48.780um 6.200um 48.950um 6.370um
+box 38.295um 0.560um 38.465um 0.730um
 paint mcon
-box 48.780um 5.840um 48.950um 6.010um
+box 38.655um 0.560um 38.825um 0.730um
 paint mcon
-box 48.780um 5.480um 48.950um 5.650um
+box 39.015um 0.560um 39.185um 0.730um
 paint mcon
-box 48.780um 5.120um 48.950um 5.290um
+box 39.375um 0.560um 39.545um 0.730um
 paint mcon
-box 48.780um 4.760um 48.950um 4.930um
+box 39.735um 0.560um 39.905um 0.730um
 paint mcon
-box 48.780um 4.400um 48.950um 4.570um
+box 40.095um 0.560um 40.265um 0.730um
 paint mcon
-box 51.060um 6.560um 51.230um 6.730um
+box 40.455um 0.560um 40.625um 0.730um
 paint mcon
-box 51.060um 6.200um 51.230um 6.370um
+box 40.815um 0.560um 40.985um 0.730um
 paint mcon
-box 51.060um 5.840um 51.230um 6.010um
+box 41.175um 0.560um 41.345um 0.730um
 paint mcon
-box 51.060um 5.480um 51.230um 5.650um
+box 41.535um 0.560um 41.705um 0.730um
 paint mcon
-box 51.060um 5.120um 51.230um 5.290um
+box 41.895um 0.560um 42.065um 0.730um
 paint mcon
-box 51.060um 4.760um 51.230um 4.930um
+box 42.255um 0.560um 42.425um 0.730um
 paint mcon
-box 51.060um 4.400um 51.230um 4.570um
+box 42.615um 0.560um 42.785um 0.730um
 paint mcon
-box 49.920um 3.875um 50.090um 4.045um
+box 42.975um 0.560um 43.145um 0.730um
 paint mcon
-box 51.610um 6.560um 51.780um 6.730um
+box 43.335um 0.560um 43.505um 0.730um
 paint mcon
-box 51.610um 6.200um 51.780um 6.370um
+box 43.695um 0.560um 43.865um 0.730um
 paint mcon
-box 51.610um 5.840um 51.780um 6.010um
+box 44.055um 0.560um 44.225um 0.730um
 paint mcon
-box 51.610um 5.480um 51.780um 5.650um
+box 44.415um 0.560um 44.585um 0.730um
 paint mcon
-box 51.610um 5.120um 51.780um 5.290um
+box 44.775um 0.560um 44.945um 0.730um
 paint mcon
-box 51.610um 4.760um 51.780um 4.930um
+box 45.135um 0.560um 45.305um 0.730um
 paint mcon
-box 51.610um 4.400um 51.780um 4.570um
+box 45.495um 0.560um 45.665um 0.730um
 paint mcon
-box 53.890um 6.560um 54.060um 6.730um
+box 45.855um 0.560um 46.025um 0.730um
 paint mcon
-box 53.890um 6.200um 54.060um 6.370um
+box 46.215um 0.560um 46.385um 0.730um
 paint mcon
-box 53.890um 5.840um 54.060um 6.010um
+box 46.575um 0.560um 46.745um 0.730um
 paint mcon
-box 53.890um 5.480um 54.060um 5.650um
+box 46.935um 0.560um 47.105um 0.730um
 paint mcon
-box 53.890um 5.120um 54.060um 5.290um
+box 47.295um 0.560um 47.465um 0.730um
 paint mcon
-box 53.890um 4.760um 54.060um 4.930um
+box 47.655um 0.560um 47.825um 0.730um
 paint mcon
-box 53.890um 4.400um 54.060um 4.570um
+box 48.015um 0.560um 48.185um 0.730um
 paint mcon
-box 52.750um 3.875um 52.920um 4.045um
+box 48.375um 0.560um 48.545um 0.730um
 paint mcon
-box 58.720um 4.655um 58.890um 4.825um
+box 48.735um 0.560um 48.905um 0.730um
 paint mcon
-box 58.720um 4.295um 58.890um 4.465um
+box 49.095um 0.560um 49.265um 0.730um
 paint mcon
-box 54.440um 4.655um 54.610um 4.825um
+box 49.455um 0.560um 49.625um 0.730um
 paint mcon
-box 54.440um 4.295um 54.610um 4.465um
+box 49.815um 0.560um 49.985um 0.730um
 paint mcon
-box 56.580um 3.875um 56.750um 4.045um
+box 50.175um 0.560um 50.345um 0.730um
 paint mcon
-box 1.430um 12.245um 1.600um 12.415um
+box 50.535um 0.560um 50.705um 0.730um
 paint mcon
-box 9.710um 12.245um 9.880um 12.415um
+box 50.895um 0.560um 51.065um 0.730um
 paint mcon
-box 5.570um 11.715um 5.740um 11.885um
+box 51.255um 0.560um 51.425um 0.730um
 paint mcon
-box 89.920um 12.245um 90.090um 12.415um
+box 51.615um 0.560um 51.785um 0.730um
 paint mcon
-box 81.640um 12.245um 81.810um 12.415um
+box 51.975um 0.560um 52.145um 0.730um
 paint mcon
-box 85.780um 11.715um 85.950um 11.885um
+box 52.335um 0.560um 52.505um 0.730um
 paint mcon
-box 18.540um 12.245um 18.710um 12.415um
+box 52.695um 0.560um 52.865um 0.730um
 paint mcon
-box 10.260um 12.245um 10.430um 12.415um
+box 53.055um 0.560um 53.225um 0.730um
 paint mcon
-box 14.400um 11.715um 14.570um 11.885um
+box 53.415um 0.560um 53.585um 0.730um
 paint mcon
-box 72.810um 12.245um 72.980um 12.415um
+box 53.775um 0.560um 53.945um 0.730um
 paint mcon
-box 81.090um 12.245um 81.260um 12.415um
+box 54.135um 0.560um 54.305um 0.730um
 paint mcon
-box 76.950um 11.715um 77.120um 11.885um
+box 54.495um 0.560um 54.665um 0.730um
 paint mcon
-box 19.090um 12.245um 19.260um 12.415um
+box 54.855um 0.560um 55.025um 0.730um
 paint mcon
-box 27.370um 12.245um 27.540um 12.415um
+box 55.215um 0.560um 55.385um 0.730um
 paint mcon
-box 23.230um 11.715um 23.400um 11.885um
+box 55.575um 0.560um 55.745um 0.730um
 paint mcon
-box 72.260um 12.245um 72.430um 12.415um
+box 55.935um 0.560um 56.105um 0.730um
 paint mcon
-box 63.980um 12.245um 64.150um 12.415um
+box 35.415um 8.080um 35.585um 8.250um
 paint mcon
-box 68.120um 11.715um 68.290um 11.885um
+box 35.775um 8.080um 35.945um 8.250um
 paint mcon
-box 36.200um 12.245um 36.370um 12.415um
+box 36.135um 8.080um 36.305um 8.250um
 paint mcon
-box 27.920um 12.245um 28.090um 12.415um
+box 36.495um 8.080um 36.665um 8.250um
 paint mcon
-box 32.060um 11.715um 32.230um 11.885um
+box 36.855um 8.080um 37.025um 8.250um
 paint mcon
-box 55.150um 12.245um 55.320um 12.415um
+box 37.215um 8.080um 37.385um 8.250um
 paint mcon
-box 63.430um 12.245um 63.600um 12.415um
+box 37.575um 8.080um 37.745um 8.250um
 paint mcon
-box 59.290um 11.715um 59.460um 11.885um
+box 37.935um 8.080um 38.105um 8.250um
 paint mcon
-box 36.750um 12.245um 36.920um 12.415um
+box 38.295um 8.080um 38.465um 8.250um
 paint mcon
-box 45.030um 12.245um 45.200um 12.415um
+box 38.655um 8.080um 38.825um 8.250um
 paint mcon
-box 40.890um 11.715um 41.060um 11.885um
+box 39.015um 8.080um 39.185um 8.250um
 paint mcon
-box 54.600um 12.245um 54.770um 12.415um
+box 39.375um 8.080um 39.545um 8.250um
 paint mcon
-box 46.320um 12.245um 46.490um 12.415um
+box 39.735um 8.080um 39.905um 8.250um
 paint mcon
-box 50.460um 11.715um 50.630um 11.885um
+box 40.095um 8.080um 40.265um 8.250um
 paint mcon
-box 32.355um 0.560um 32.525um 0.730um
+box 40.455um 8.080um 40.625um 8.250um
 paint mcon
-box 32.715um 0.560um 32.885um 0.730um
+box 40.815um 8.080um 40.985um 8.250um
 paint mcon
-box 33.075um 0.560um 33.245um 0.730um
+box 41.175um 8.080um 41.345um 8.250um
 paint mcon
-box 33.435um 0.560um 33.605um 0.730um
+box 41.535um 8.080um 41.705um 8.250um
 paint mcon
-box 33.795um 0.560um 33.965um 0.730um
+box 41.895um 8.080um 42.065um 8.250um
 paint mcon
-box 34.155um 0.560um 34.325um 0.730um
+box 42.255um 8.080um 42.425um 8.250um
 paint mcon
-box 34.515um 0.560um 34.685um 0.730um
+box 42.615um 8.080um 42.785um 8.250um
 paint mcon
-box 34.875um 0.560um 35.045um 0.730um
+box 42.975um 8.080um 43.145um 8.250um
 paint mcon
-box 35.235um 0.560um 35.405um 0.730um
+box 43.335um 8.080um 43.505um 8.250um
 paint mcon
-box 35.595um 0.560um 35.765um 0.730um
+box 43.695um 8.080um 43.865um 8.250um
 paint mcon
-box 35.955um 0.560um 36.125um 0.730um
+box 44.055um 8.080um 44.225um 8.250um
 paint mcon
-box 36.315um 0.560um 36.485um 0.730um
+box 44.415um 8.080um 44.585um 8.250um
 paint mcon
-box 36.675um 0.560um 36.845um 0.730um
+box 44.775um 8.080um 44.945um 8.250um
 paint mcon
-box 37.035um 0.560um 37.205um 0.730um
+box 45.135um 8.080um 45.305um 8.250um
 paint mcon
-box 37.395um 0.560um 37.565um 0.730um
+box 45.495um 8.080um 45.665um 8.250um
 paint mcon
-box 37.755um 0.560um 37.925um 0.730um
+box 45.855um 8.080um 46.025um 8.250um
 paint mcon
-box 38.115um 0.560um 38.285um 0.730um
+box 46.215um 8.080um 46.385um 8.250um
 paint mcon
-box 38.475um 0.560um 38.645um 0.730um
+box 46.575um 8.080um 46.745um 8.250um
 paint mcon
-box 38.835um 0.560um 39.005um 0.730um
+box 46.935um 8.080um 47.105um 8.250um
 paint mcon
-box 39.195um 0.560um 39.365um 0.730um
+box 47.295um 8.080um 47.465um 8.250um
 paint mcon
-box 39.555um 0.560um 39.725um 0.730um
+box 47.655um 8.080um 47.825um 8.250um
 paint mcon
-box 39.915um 0.560um 40.085um 0.730um
+box 48.015um 8.080um 48.185um 8.250um
 paint mcon
-box 40.275um 0.560um 40.445um 0.730um
+box 48.375um 8.080um 48.545um 8.250um
 paint mcon
-box 40.635um 0.560um 40.805um 0.730um
+box 48.735um 8.080um 48.905um 8.250um
 paint mcon
-box 40.995um 0.560um 41.165um 0.730um
+box 49.095um 8.080um 49.265um 8.250um
 paint mcon
-box 41.355um 0.560um 41.525um 0.730um
+box 49.455um 8.080um 49.625um 8.250um
 paint mcon
-box 41.715um 0.560um 41.885um 0.730um
+box 49.815um 8.080um 49.985um 8.250um
 paint mcon
-box 42.075um 0.560um 42.245um 0.730um
+box 50.175um 8.080um 50.345um 8.250um
 paint mcon
-box 42.435um 0.560um 42.605um 0.730um
+box 50.535um 8.080um 50.705um 8.250um
 paint mcon
-box 42.795um 0.560um 42.965um 0.730um
+box 50.895um 8.080um 51.065um 8.250um
 paint mcon
-box 43.155um 0.560um 43.325um 0.730um
+box 51.255um 8.080um 51.425um 8.250um
 paint mcon
-box 43.515um 0.560um 43.685um 0.730um
+box 51.615um 8.080um 51.785um 8.250um
 paint mcon
-box 43.875um 0.560um 44.045um 0.730um
+box 51.975um 8.080um 52.145um 8.250um
 paint mcon
-box 44.235um 0.560um 44.405um 0.730um
+box 52.335um 8.080um 52.505um 8.250um
 paint mcon
-box 44.595um 0.560um 44.765um 0.730um
+box 52.695um 8.080um 52.865um 8.250um
 paint mcon
-box 44.955um 0.560um 45.125um 0.730um
+box 53.055um 8.080um 53.225um 8.250um
 paint mcon
-box 45.315um 0.560um 45.485um 0.730um
+box 53.415um 8.080um 53.585um 8.250um
 paint mcon
-box 45.675um 0.560um 45.845um 0.730um
+box 53.775um 8.080um 53.945um 8.250um
 paint mcon
-box 46.035um 0.560um 46.205um 0.730um
+box 54.135um 8.080um 54.305um 8.250um
 paint mcon
-box 46.395um 0.560um 46.565um 0.730um
+box 54.495um 8.080um 54.665um 8.250um
 paint mcon
-box 46.755um 0.560um 46.925um 0.730um
+box 54.855um 8.080um 55.025um 8.250um
 paint mcon
-box 47.115um 0.560um 47.285um 0.730um
+box 55.215um 8.080um 55.385um 8.250um
 paint mcon
-box 47.475um 0.560um 47.645um 0.730um
+box 55.575um 8.080um 55.745um 8.250um
 paint mcon
-box 47.835um 0.560um 48.005um 0.730um
+box 55.935um 8.080um 56.105um 8.250um
 paint mcon
-box 48.195um 0.560um 48.365um 0.730um
+box 34.990um 1.080um 35.160um 1.250um
 paint mcon
-box 48.555um 0.560um 48.725um 0.730um
+box 34.990um 1.440um 35.160um 1.610um
 paint mcon
-box 48.915um 0.560um 49.085um 0.730um
+box 34.990um 1.800um 35.160um 1.970um
 paint mcon
-box 49.275um 0.560um 49.445um 0.730um
+box 34.990um 2.160um 35.160um 2.330um
 paint mcon
-box 49.635um 0.560um 49.805um 0.730um
+box 34.990um 2.520um 35.160um 2.690um
 paint mcon
-box 49.995um 0.560um 50.165um 0.730um
+box 34.990um 2.880um 35.160um 3.050um
 paint mcon
-box 50.355um 0.560um 50.525um 0.730um
+box 34.990um 3.240um 35.160um 3.410um
 paint mcon
-box 50.715um 0.560um 50.885um 0.730um
+box 34.990um 3.600um 35.160um 3.770um
 paint mcon
-box 51.075um 0.560um 51.245um 0.730um
+box 34.990um 3.960um 35.160um 4.130um
 paint mcon
-box 51.435um 0.560um 51.605um 0.730um
+box 34.990um 4.320um 35.160um 4.490um
 paint mcon
-box 51.795um 0.560um 51.965um 0.730um
+box 34.990um 4.680um 35.160um 4.850um
 paint mcon
-box 52.155um 0.560um 52.325um 0.730um
+box 34.990um 5.040um 35.160um 5.210um
 paint mcon
-box 52.515um 0.560um 52.685um 0.730um
+box 34.990um 5.400um 35.160um 5.570um
 paint mcon
-box 52.875um 0.560um 53.045um 0.730um
+box 34.990um 5.760um 35.160um 5.930um
 paint mcon
-box 53.235um 0.560um 53.405um 0.730um
+box 34.990um 6.120um 35.160um 6.290um
 paint mcon
-box 53.595um 0.560um 53.765um 0.730um
+box 34.990um 6.480um 35.160um 6.650um
 paint mcon
-box 53.955um 0.560um 54.125um 0.730um
+box 34.990um 6.840um 35.160um 7.010um
 paint mcon
-box 54.315um 0.560um 54.485um 0.730um
+box 34.990um 7.200um 35.160um 7.370um
 paint mcon
-box 54.675um 0.560um 54.845um 0.730um
+box 34.990um 7.560um 35.160um 7.730um
 paint mcon
-box 55.035um 0.560um 55.205um 0.730um
+box 56.360um 1.080um 56.530um 1.250um
 paint mcon
-box 55.395um 0.560um 55.565um 0.730um
+box 56.360um 1.440um 56.530um 1.610um
 paint mcon
-box 55.755um 0.560um 55.925um 0.730um
+box 56.360um 1.800um 56.530um 1.970um
 paint mcon
-box 56.115um 0.560um 56.285um 0.730um
+box 56.360um 2.160um 56.530um 2.330um
 paint mcon
-box 56.475um 0.560um 56.645um 0.730um
+box 56.360um 2.520um 56.530um 2.690um
 paint mcon
-box 56.835um 0.560um 57.005um 0.730um
+box 56.360um 2.880um 56.530um 3.050um
 paint mcon
-box 57.195um 0.560um 57.365um 0.730um
+box 56.360um 3.240um 56.530um 3.410um
 paint mcon
-box 57.555um 0.560um 57.725um 0.730um
+box 56.360um 3.600um 56.530um 3.770um
 paint mcon
-box 57.915um 0.560um 58.085um 0.730um
+box 56.360um 3.960um 56.530um 4.130um
 paint mcon
-box 58.275um 0.560um 58.445um 0.730um
+box 56.360um 4.320um 56.530um 4.490um
 paint mcon
-box 58.635um 0.560um 58.805um 0.730um
+box 56.360um 4.680um 56.530um 4.850um
 paint mcon
-box 58.995um 0.560um 59.165um 0.730um
+box 56.360um 5.040um 56.530um 5.210um
 paint mcon
-box 32.355um 10.085um 32.525um 10.255um
+box 56.360um 5.400um 56.530um 5.570um
 paint mcon
-box 32.715um 10.085um 32.885um 10.255um
+box 56.360um 5.760um 56.530um 5.930um
 paint mcon
-box 33.075um 10.085um 33.245um 10.255um
+box 56.360um 6.120um 56.530um 6.290um
 paint mcon
-box 33.435um 10.085um 33.605um 10.255um
+box 56.360um 6.480um 56.530um 6.650um
 paint mcon
-box 33.795um 10.085um 33.965um 10.255um
+box 56.360um 6.840um 56.530um 7.010um
 paint mcon
-box 34.155um 10.085um 34.325um 10.255um
+box 56.360um 7.200um 56.530um 7.370um
 paint mcon
-box 34.515um 10.085um 34.685um 10.255um
+box 56.360um 7.560um 56.530um 7.730um
 paint mcon
-box 34.875um 10.085um 35.045um 10.255um
+box 1.395um 9.130um 1.565um 9.300um
 paint mcon
-box 35.235um 10.085um 35.405um 10.255um
+box 1.755um 9.130um 1.925um 9.300um
 paint mcon
-box 35.595um 10.085um 35.765um 10.255um
+box 2.115um 9.130um 2.285um 9.300um
 paint mcon
-box 35.955um 10.085um 36.125um 10.255um
+box 2.475um 9.130um 2.645um 9.300um
 paint mcon
-box 36.315um 10.085um 36.485um 10.255um
+box 2.835um 9.130um 3.005um 9.300um
 paint mcon
-box 36.675um 10.085um 36.845um 10.255um
+box 3.195um 9.130um 3.365um 9.300um
 paint mcon
-box 37.035um 10.085um 37.205um 10.255um
+box 3.555um 9.130um 3.725um 9.300um
 paint mcon
-box 37.395um 10.085um 37.565um 10.255um
+box 3.915um 9.130um 4.085um 9.300um
 paint mcon
-box 37.755um 10.085um 37.925um 10.255um
+box 4.275um 9.130um 4.445um 9.300um
 paint mcon
-box 38.115um 10.085um 38.285um 10.255um
+box 4.635um 9.130um 4.805um 9.300um
 paint mcon
-box 38.475um 10.085um 38.645um 10.255um
+box 4.995um 9.130um 5.165um 9.300um
 paint mcon
-box 38.835um 10.085um 39.005um 10.255um
+box 5.355um 9.130um 5.525um 9.300um
 paint mcon
-box 39.195um 10.085um 39.365um 10.255um
+box 5.715um 9.130um 5.885um 9.300um
 paint mcon
-box 39.555um 10.085um 39.725um 10.255um
+box 6.075um 9.130um 6.245um 9.300um
 paint mcon
-box 39.915um 10.085um 40.085um 10.255um
+box 6.435um 9.130um 6.605um 9.300um
 paint mcon
-box 40.275um 10.085um 40.445um 10.255um
+box 6.795um 9.130um 6.965um 9.300um
 paint mcon
-box 40.635um 10.085um 40.805um 10.255um
+box 7.155um 9.130um 7.325um 9.300um
 paint mcon
-box 40.995um 10.085um 41.165um 10.255um
+box 7.515um 9.130um 7.685um 9.300um
 paint mcon
-box 41.355um 10.085um 41.525um 10.255um
+box 7.875um 9.130um 8.045um 9.300um
 paint mcon
-box 41.715um 10.085um 41.885um 10.255um
+box 8.235um 9.130um 8.405um 9.300um
 paint mcon
-box 42.075um 10.085um 42.245um 10.255um
+box 8.595um 9.130um 8.765um 9.300um
 paint mcon
-box 42.435um 10.085um 42.605um 10.255um
+box 8.955um 9.130um 9.125um 9.300um
 paint mcon
-box 42.795um 10.085um 42.965um 10.255um
+box 9.315um 9.130um 9.485um 9.300um
 paint mcon
-box 43.155um 10.085um 43.325um 10.255um
+box 9.675um 9.130um 9.845um 9.300um
 paint mcon
-box 43.515um 10.085um 43.685um 10.255um
+box 10.035um 9.130um 10.205um 9.300um
 paint mcon
-box 43.875um 10.085um 44.045um 10.255um
+box 10.395um 9.130um 10.565um 9.300um
 paint mcon
-box 44.235um 10.085um 44.405um 10.255um
+box 10.755um 9.130um 10.925um 9.300um
 paint mcon
-box 44.595um 10.085um 44.765um 10.255um
+box 11.115um 9.130um 11.285um 9.300um
 paint mcon
-box 44.955um 10.085um 45.125um 10.255um
+box 11.475um 9.130um 11.645um 9.300um
 paint mcon
-box 45.315um 10.085um 45.485um 10.255um
+box 11.835um 9.130um 12.005um 9.300um
 paint mcon
-box 45.675um 10.085um 45.845um 10.255um
+box 12.195um 9.130um 12.365um 9.300um
 paint mcon
-box 46.035um 10.085um 46.205um 10.255um
+box 12.555um 9.130um 12.725um 9.300um
 paint mcon
-box 46.395um 10.085um 46.565um 10.255um
+box 12.915um 9.130um 13.085um 9.300um
 paint mcon
-box 46.755um 10.085um 46.925um 10.255um
+box 13.275um 9.130um 13.445um 9.300um
 paint mcon
-box 47.115um 10.085um 47.285um 10.255um
+box 13.635um 9.130um 13.805um 9.300um
 paint mcon
-box 47.475um 10.085um 47.645um 10.255um
+box 13.995um 9.130um 14.165um 9.300um
 paint mcon
-box 47.835um 10.085um 48.005um 10.255um
+box 14.355um 9.130um 14.525um 9.300um
 paint mcon
-box 48.195um 10.085um 48.365um 10.255um
+box 14.715um 9.130um 14.885um 9.300um
 paint mcon
-box 48.555um 10.085um 48.725um 10.255um
+box 15.075um 9.130um 15.245um 9.300um
 paint mcon
-box 48.915um 10.085um 49.085um 10.255um
+box 15.435um 9.130um 15.605um 9.300um
 paint mcon
-box 49.275um 10.085um 49.445um 10.255um
+box 15.795um 9.130um 15.965um 9.300um
 paint mcon
-box 49.635um 10.085um 49.805um 10.255um
+box 16.155um 9.130um 16.325um 9.300um
 paint mcon
-box 49.995um 10.085um 50.165um 10.255um
+box 16.515um 9.130um 16.685um 9.300um
 paint mcon
-box 50.355um 10.085um 50.525um 10.255um
+box 16.875um 9.130um 17.045um 9.300um
 paint mcon
-box 50.715um 10.085um 50.885um 10.255um
+box 17.235um 9.130um 17.405um 9.300um
 paint mcon
-box 51.075um 10.085um 51.245um 10.255um
+box 17.595um 9.130um 17.765um 9.300um
 paint mcon
-box 51.435um 10.085um 51.605um 10.255um
+box 17.955um 9.130um 18.125um 9.300um
 paint mcon
-box 51.795um 10.085um 51.965um 10.255um
+box 18.315um 9.130um 18.485um 9.300um
 paint mcon
-box 52.155um 10.085um 52.325um 10.255um
+box 18.675um 9.130um 18.845um 9.300um
 paint mcon
-box 52.515um 10.085um 52.685um 10.255um
+box 19.035um 9.130um 19.205um 9.300um
 paint mcon
-box 52.875um 10.085um 53.045um 10.255um
+box 19.395um 9.130um 19.565um 9.300um
 paint mcon
-box 53.235um 10.085um 53.405um 10.255um
+box 19.755um 9.130um 19.925um 9.300um
 paint mcon
-box 53.595um 10.085um 53.765um 10.255um
+box 20.115um 9.130um 20.285um 9.300um
 paint mcon
-box 53.955um 10.085um 54.125um 10.255um
+box 20.475um 9.130um 20.645um 9.300um
 paint mcon
-box 54.315um 10.085um 54.485um 10.255um
+box 20.835um 9.130um 21.005um 9.300um
 paint mcon
-box 54.675um 10.085um 54.845um 10.255um
+box 21.195um 9.130um 21.365um 9.300um
 paint mcon
-box 55.035um 10.085um 55.205um 10.255um
+box 21.555um 9.130um 21.725um 9.300um
 paint mcon
-box 55.395um 10.085um 55.565um 10.255um
+box 21.915um 9.130um 22.085um 9.300um
 paint mcon
-box 55.755um 10.085um 55.925um 10.255um
+box 22.275um 9.130um 22.445um 9.300um
 paint mcon
-box 56.115um 10.085um 56.285um 10.255um
+box 22.635um 9.130um 22.805um 9.300um
 paint mcon
-box 56.475um 10.085um 56.645um 10.255um
+box 22.995um 9.130um 23.165um 9.300um
 paint mcon
-box 56.835um 10.085um 57.005um 10.255um
+box 23.355um 9.130um 23.525um 9.300um
 paint mcon
-box 57.195um 10.085um 57.365um 10.255um
+box 23.715um 9.130um 23.885um 9.300um
 paint mcon
-box 57.555um 10.085um 57.725um 10.255um
+box 24.075um 9.130um 24.245um 9.300um
 paint mcon
-box 57.915um 10.085um 58.085um 10.255um
+box 24.435um 9.130um 24.605um 9.300um
 paint mcon
-box 58.275um 10.085um 58.445um 10.255um
+box 24.795um 9.130um 24.965um 9.300um
 paint mcon
-box 58.635um 10.085um 58.805um 10.255um
+box 25.155um 9.130um 25.325um 9.300um
 paint mcon
-box 58.995um 10.085um 59.165um 10.255um
+box 25.515um 9.130um 25.685um 9.300um
 paint mcon
-box 31.990um 1.000um 32.160um 1.170um
+box 25.875um 9.130um 26.045um 9.300um
 paint mcon
-box 31.990um 1.360um 32.160um 1.530um
+box 26.235um 9.130um 26.405um 9.300um
 paint mcon
-box 31.990um 1.720um 32.160um 1.890um
+box 26.595um 9.130um 26.765um 9.300um
 paint mcon
-box 31.990um 2.080um 32.160um 2.250um
+box 26.955um 9.130um 27.125um 9.300um
 paint mcon
-box 31.990um 2.440um 32.160um 2.610um
+box 27.315um 9.130um 27.485um 9.300um
 paint mcon
-box 31.990um 2.800um 32.160um 2.970um
+box 27.675um 9.130um 27.845um 9.300um
 paint mcon
-box 31.990um 3.160um 32.160um 3.330um
+box 28.035um 9.130um 28.205um 9.300um
 paint mcon
-box 31.990um 3.520um 32.160um 3.690um
+box 28.395um 9.130um 28.565um 9.300um
 paint mcon
-box 31.990um 3.880um 32.160um 4.050um
+box 28.755um 9.130um 28.925um 9.300um
 paint mcon
-box 31.990um 4.240um 32.160um 4.410um
+box 29.115um 9.130um 29.285um 9.300um
 paint mcon
-box 31.990um 4.600um 32.160um 4.770um
+box 29.475um 9.130um 29.645um 9.300um
 paint mcon
-box 31.990um 4.960um 32.160um 5.130um
+box 29.835um 9.130um 30.005um 9.300um
 paint mcon
-box 31.990um 5.320um 32.160um 5.490um
+box 30.195um 9.130um 30.365um 9.300um
 paint mcon
-box 31.990um 5.680um 32.160um 5.850um
+box 30.555um 9.130um 30.725um 9.300um
 paint mcon
-box 31.990um 6.040um 32.160um 6.210um
+box 30.915um 9.130um 31.085um 9.300um
 paint mcon
-box 31.990um 6.400um 32.160um 6.570um
+box 31.275um 9.130um 31.445um 9.300um
 paint mcon
-box 31.990um 6.760um 32.160um 6.930um
+box 31.635um 9.130um 31.805um 9.300um
 paint mcon
-box 31.990um 7.120um 32.160um 7.290um
+box 31.995um 9.130um 32.165um 9.300um
 paint mcon
-box 31.990um 7.480um 32.160um 7.650um
+box 32.355um 9.130um 32.525um 9.300um
 paint mcon
-box 31.990um 7.840um 32.160um 8.010um
+box 32.715um 9.130um 32.885um 9.300um
 paint mcon
-box 31.990um 8.200um 32.160um 8.370um
+box 33.075um 9.130um 33.245um 9.300um
 paint mcon
-box 31.990um 8.560um 32.160um 8.730um
+box 33.435um 9.130um 33.605um 9.300um
 paint mcon
-box 31.990um 8.920um 32.160um 9.090um
+box 33.795um 9.130um 33.965um 9.300um
 paint mcon
-box 31.990um 9.280um 32.160um 9.450um
+box 34.155um 9.130um 34.325um 9.300um
 paint mcon
-box 31.990um 9.640um 32.160um 9.810um
+box 34.515um 9.130um 34.685um 9.300um
 paint mcon
-box 59.360um 1.000um 59.530um 1.170um
+box 34.875um 9.130um 35.045um 9.300um
 paint mcon
-box 59.360um 1.360um 59.530um 1.530um
+box 35.235um 9.130um 35.405um 9.300um
 paint mcon
-box 59.360um 1.720um 59.530um 1.890um
+box 35.595um 9.130um 35.765um 9.300um
 paint mcon
-box 59.360um 2.080um 59.530um 2.250um
+box 35.955um 9.130um 36.125um 9.300um
 paint mcon
-box 59.360um 2.440um 59.530um 2.610um
+box 36.315um 9.130um 36.485um 9.300um
 paint mcon
-box 59.360um 2.800um 59.530um 2.970um
+box 36.675um 9.130um 36.845um 9.300um
 paint mcon
-box 59.360um 3.160um 59.530um 3.330um
+box 37.035um 9.130um 37.205um 9.300um
 paint mcon
-box 59.360um 3.520um 59.530um 3.690um
+box 37.395um 9.130um 37.565um 9.300um
 paint mcon
-box 59.360um 3.880um 59.530um 4.050um
+box 37.755um 9.130um 37.925um 9.300um
 paint mcon
-box 59.360um 4.240um 59.530um 4.410um
+box 38.115um 9.130um 38.285um 9.300um
 paint mcon
-box 59.360um 4.600um 59.530um 4.770um
+box 38.475um 9.130um 38.645um 9.300um
 paint mcon
-box 59.360um 4.960um 59.530um 5.130um
+box 38.835um 9.130um 39.005um 9.300um
 paint mcon
-box 59.360um 5.320um 59.530um 5.490um
+box 39.195um 9.130um 39.365um 9.300um
 paint mcon
-box 59.360um 5.680um 59.530um 5.850um
+box 39.555um 9.130um 39.725um 9.300um
 paint mcon
-box 59.360um 6.040um 59.530um 6.210um
+box 39.915um 9.130um 40.085um 9.300um
 paint mcon
-box 59.360um 6.400um 59.530um 6.570um
+box 40.275um 9.130um 40.445um 9.300um
 paint mcon
-box 59.360um 6.760um 59.530um 6.930um
+box 40.635um 9.130um 40.805um 9.300um
 paint mcon
-box 59.360um 7.120um 59.530um 7.290um
+box 40.995um 9.130um 41.165um 9.300um
 paint mcon
-box 59.360um 7.480um 59.530um 7.650um
+box 41.355um 9.130um 41.525um 9.300um
 paint mcon
-box 59.360um 7.840um 59.530um 8.010um
+box 41.715um 9.130um 41.885um 9.300um
 paint mcon
-box 59.360um 8.200um 59.530um 8.370um
+box 42.075um 9.130um 42.245um 9.300um
 paint mcon
-box 59.360um 8.560um 59.530um 8.730um
+box 42.435um 9.130um 42.605um 9.300um
 paint mcon
-box 59.360um 8.920um 59.530um 9.090um
+box 42.795um 9.130um 42.965um 9.300um
 paint mcon
-box 59.360um 9.280um 59.530um 9.450um
+box 43.155um 9.130um 43.325um 9.300um
 paint mcon
-box 59.360um 9.640um 59.530um 9.810um
+box 43.515um 9.130um 43.685um 9.300um
 paint mcon
-box 1.395um 11.135um 1.565um 11.305um
+box 43.875um 9.130um 44.045um 9.300um
 paint mcon
-box 1.755um 11.135um 1.925um 11.305um
+box 44.235um 9.130um 44.405um 9.300um
 paint mcon
-box 2.115um 11.135um 2.285um 11.305um
+box 44.595um 9.130um 44.765um 9.300um
 paint mcon
-box 2.475um 11.135um 2.645um 11.305um
+box 44.955um 9.130um 45.125um 9.300um
 paint mcon
-box 2.835um 11.135um 3.005um 11.305um
+box 45.315um 9.130um 45.485um 9.300um
 paint mcon
-box 3.195um 11.135um 3.365um 11.305um
+box 45.675um 9.130um 45.845um 9.300um
 paint mcon
-box 3.555um 11.135um 3.725um 11.305um
+box 46.035um 9.130um 46.205um 9.300um
 paint mcon
-box 3.915um 11.135um 4.085um 11.305um
+box 46.395um 9.130um 46.565um 9.300um
 paint mcon
-box 4.275um 11.135um 4.445um 11.305um
+box 46.755um 9.130um 46.925um 9.300um
 paint mcon
-box 4.635um 11.135um 4.805um 11.305um
+box 47.115um 9.130um 47.285um 9.300um
 paint mcon
-box 4.995um 11.135um 5.165um 11.305um
+box 47.475um 9.130um 47.645um 9.300um
 paint mcon
-box 5.355um 11.135um 5.525um 11.305um
+box 47.835um 9.130um 48.005um 9.300um
 paint mcon
-box 5.715um 11.135um 5.885um 11.305um
+box 48.195um 9.130um 48.365um 9.300um
 paint mcon
-box 6.075um 11.135um 6.245um 11.305um
+box 48.555um 9.130um 48.725um 9.300um
 paint mcon
-box 6.435um 11.135um 6.605um 11.305um
+box 48.915um 9.130um 49.085um 9.300um
 paint mcon
-box 6.795um 11.135um 6.965um 11.305um
+box 49.275um 9.130um 49.445um 9.300um
 paint mcon
-box 7.155um 11.135um 7.325um 11.305um
+box 49.635um 9.130um 49.805um 9.300um
 paint mcon
-box 7.515um 11.135um 7.685um 11.305um
+box 49.995um 9.130um 50.165um 9.300um
 paint mcon
-box 7.875um 11.135um 8.045um 11.305um
+box 50.355um 9.130um 50.525um 9.300um
 paint mcon
-box 8.235um 11.135um 8.405um 11.305um
+box 50.715um 9.130um 50.885um 9.300um
 paint mcon
-box 8.595um 11.135um 8.765um 11.305um
+box 51.075um 9.130um 51.245um 9.300um
 paint mcon
-box 8.955um 11.135um 9.125um 11.305um
+box 51.435um 9.130um 51.605um 9.300um
 paint mcon
-box 9.315um 11.135um 9.485um 11.305um
+box 51.795um 9.130um 51.965um 9.300um
 paint mcon
-box 9.675um 11.135um 9.845um 11.305um
+box 52.155um 9.130um 52.325um 9.300um
 paint mcon
-box 10.035um 11.135um 10.205um 11.305um
+box 52.515um 9.130um 52.685um 9.300um
 paint mcon
-box 10.395um 11.135um 10.565um 11.305um
+box 52.875um 9.130um 53.045um 9.300um
 paint mcon
-box 10.755um 11.135um 10.925um 11.305um
+box 53.235um 9.130um 53.405um 9.300um
 paint mcon
-box 11.115um 11.135um 11.285um 11.305um
+box 53.595um 9.130um 53.765um 9.300um
 paint mcon
-box 11.475um 11.135um 11.645um 11.305um
+box 53.955um 9.130um 54.125um 9.300um
 paint mcon
-box 11.835um 11.135um 12.005um 11.305um
+box 54.315um 9.130um 54.485um 9.300um
 paint mcon
-box 12.195um 11.135um 12.365um 11.305um
+box 54.675um 9.130um 54.845um 9.300um
 paint mcon
-box 12.555um 11.135um 12.725um 11.305um
+box 55.035um 9.130um 55.205um 9.300um
 paint mcon
-box 12.915um 11.135um 13.085um 11.305um
+box 55.395um 9.130um 55.565um 9.300um
 paint mcon
-box 13.275um 11.135um 13.445um 11.305um
+box 55.755um 9.130um 55.925um 9.300um
 paint mcon
-box 13.635um 11.135um 13.805um 11.305um
+box 56.115um 9.130um 56.285um 9.300um
 paint mcon
-box 13.995um 11.135um 14.165um 11.305um
+box 56.475um 9.130um 56.645um 9.300um
 paint mcon
-box 14.355um 11.135um 14.525um 11.305um
+box 56.835um 9.130um 57.005um 9.300um
 paint mcon
-box 14.715um 11.135um 14.885um 11.305um
+box 57.195um 9.130um 57.365um 9.300um
 paint mcon
-box 15.075um 11.135um 15.245um 11.305um
+box 57.555um 9.130um 57.725um 9.300um
 paint mcon
-box 15.435um 11.135um 15.605um 11.305um
+box 57.915um 9.130um 58.085um 9.300um
 paint mcon
-box 15.795um 11.135um 15.965um 11.305um
+box 58.275um 9.130um 58.445um 9.300um
 paint mcon
-box 16.155um 11.135um 16.325um 11.305um
+box 58.635um 9.130um 58.805um 9.300um
 paint mcon
-box 16.515um 11.135um 16.685um 11.305um
+box 58.995um 9.130um 59.165um 9.300um
 paint mcon
-box 16.875um 11.135um 17.045um 11.305um
+box 59.355um 9.130um 59.525um 9.300um
 paint mcon
-box 17.235um 11.135um 17.405um 11.305um
+box 59.715um 9.130um 59.885um 9.300um
 paint mcon
-box 17.595um 11.135um 17.765um 11.305um
+box 60.075um 9.130um 60.245um 9.300um
 paint mcon
-box 17.955um 11.135um 18.125um 11.305um
+box 60.435um 9.130um 60.605um 9.300um
 paint mcon
-box 18.315um 11.135um 18.485um 11.305um
+box 60.795um 9.130um 60.965um 9.300um
 paint mcon
-box 18.675um 11.135um 18.845um 11.305um
+box 61.155um 9.130um 61.325um 9.300um
 paint mcon
-box 19.035um 11.135um 19.205um 11.305um
+box 61.515um 9.130um 61.685um 9.300um
 paint mcon
-box 19.395um 11.135um 19.565um 11.305um
+box 61.875um 9.130um 62.045um 9.300um
 paint mcon
-box 19.755um 11.135um 19.925um 11.305um
+box 62.235um 9.130um 62.405um 9.300um
 paint mcon
-box 20.115um 11.135um 20.285um 11.305um
+box 62.595um 9.130um 62.765um 9.300um
 paint mcon
-box 20.475um 11.135um 20.645um 11.305um
+box 62.955um 9.130um 63.125um 9.300um
 paint mcon
-box 20.835um 11.135um 21.005um 11.305um
+box 63.315um 9.130um 63.485um 9.300um
 paint mcon
-box 21.195um 11.135um 21.365um 11.305um
+box 63.675um 9.130um 63.845um 9.300um
 paint mcon
-box 21.555um 11.135um 21.725um 11.305um
+box 64.035um 9.130um 64.205um 9.300um
 paint mcon
-box 21.915um 11.135um 22.085um 11.305um
+box 64.395um 9.130um 64.565um 9.300um
 paint mcon
-box 22.275um 11.135um 22.445um 11.305um
+box 64.755um 9.130um 64.925um 9.300um
 paint mcon
-box 22.635um 11.135um 22.805um 11.305um
+box 65.115um 9.130um 65.285um 9.300um
 paint mcon
-box 22.995um 11.135um 23.165um 11.305um
+box 65.475um 9.130um 65.645um 9.300um
 paint mcon
-box 23.355um 11.135um 23.525um 11.305um
+box 65.835um 9.130um 66.005um 9.300um
 paint mcon
-box 23.715um 11.135um 23.885um 11.305um
+box 66.195um 9.130um 66.365um 9.300um
 paint mcon
-box 24.075um 11.135um 24.245um 11.305um
+box 66.555um 9.130um 66.725um 9.300um
 paint mcon
-box 24.435um 11.135um 24.605um 11.305um
+box 66.915um 9.130um 67.085um 9.300um
 paint mcon
-box 24.795um 11.135um 24.965um 11.305um
+box 67.275um 9.130um 67.445um 9.300um
 paint mcon
-box 25.155um 11.135um 25.325um 11.305um
+box 67.635um 9.130um 67.805um 9.300um
 paint mcon
-box 25.515um 11.135um 25.685um 11.305um
+box 67.995um 9.130um 68.165um 9.300um
 paint mcon
-box 25.875um 11.135um 26.045um 11.305um
+box 68.355um 9.130um 68.525um 9.300um
 paint mcon
-box 26.235um 11.135um 26.405um 11.305um
+box 68.715um 9.130um 68.885um 9.300um
 paint mcon
-box 26.595um 11.135um 26.765um 11.305um
+box 69.075um 9.130um 69.245um 9.300um
 paint mcon
-box 26.955um 11.135um 27.125um 11.305um
+box 69.435um 9.130um 69.605um 9.300um
 paint mcon
-box 27.315um 11.135um 27.485um 11.305um
+box 69.795um 9.130um 69.965um 9.300um
 paint mcon
-box 27.675um 11.135um 27.845um 11.305um
+box 70.155um 9.130um 70.325um 9.300um
 paint mcon
-box 28.035um 11.135um 28.205um 11.305um
+box 70.515um 9.130um 70.685um 9.300um
 paint mcon
-box 28.395um 11.135um 28.565um 11.305um
+box 70.875um 9.130um 71.045um 9.300um
 paint mcon
-box 28.755um 11.135um 28.925um 11.305um
+box 71.235um 9.130um 71.405um 9.300um
 paint mcon
-box 29.115um 11.135um 29.285um 11.305um
+box 71.595um 9.130um 71.765um 9.300um
 paint mcon
-box 29.475um 11.135um 29.645um 11.305um
+box 71.955um 9.130um 72.125um 9.300um
 paint mcon
-box 29.835um 11.135um 30.005um 11.305um
+box 72.315um 9.130um 72.485um 9.300um
 paint mcon
-box 30.195um 11.135um 30.365um 11.305um
+box 72.675um 9.130um 72.845um 9.300um
 paint mcon
-box 30.555um 11.135um 30.725um 11.305um
+box 73.035um 9.130um 73.205um 9.300um
 paint mcon
-box 30.915um 11.135um 31.085um 11.305um
+box 73.395um 9.130um 73.565um 9.300um
 paint mcon
-box 31.275um 11.135um 31.445um 11.305um
+box 73.755um 9.130um 73.925um 9.300um
 paint mcon
-box 31.635um 11.135um 31.805um 11.305um
+box 74.115um 9.130um 74.285um 9.300um
 paint mcon
-box 31.995um 11.135um 32.165um 11.305um
+box 74.475um 9.130um 74.645um 9.300um
 paint mcon
-box 32.355um 11.135um 32.525um 11.305um
+box 74.835um 9.130um 75.005um 9.300um
 paint mcon
-box 32.715um 11.135um 32.885um 11.305um
+box 75.195um 9.130um 75.365um 9.300um
 paint mcon
-box 33.075um 11.135um 33.245um 11.305um
+box 75.555um 9.130um 75.725um 9.300um
 paint mcon
-box 33.435um 11.135um 33.605um 11.305um
+box 75.915um 9.130um 76.085um 9.300um
 paint mcon
-box 33.795um 11.135um 33.965um 11.305um
+box 76.275um 9.130um 76.445um 9.300um
 paint mcon
-box 34.155um 11.135um 34.325um 11.305um
+box 76.635um 9.130um 76.805um 9.300um
 paint mcon
-box 34.515um 11.135um 34.685um 11.305um
+box 76.995um 9.130um 77.165um 9.300um
 paint mcon
-box 34.875um 11.135um 35.045um 11.305um
+box 77.355um 9.130um 77.525um 9.300um
 paint mcon
-box 35.235um 11.135um 35.405um 11.305um
+box 77.715um 9.130um 77.885um 9.300um
 paint mcon
-box 35.595um 11.135um 35.765um 11.305um
+box 78.075um 9.130um 78.245um 9.300um
 paint mcon
-box 35.955um 11.135um 36.125um 11.305um
+box 78.435um 9.130um 78.605um 9.300um
 paint mcon
-box 36.315um 11.135um 36.485um 11.305um
+box 78.795um 9.130um 78.965um 9.300um
 paint mcon
-box 36.675um 11.135um 36.845um 11.305um
+box 79.155um 9.130um 79.325um 9.300um
 paint mcon
-box 37.035um 11.135um 37.205um 11.305um
+box 79.515um 9.130um 79.685um 9.300um
 paint mcon
-box 37.395um 11.135um 37.565um 11.305um
+box 79.875um 9.130um 80.045um 9.300um
 paint mcon
-box 37.755um 11.135um 37.925um 11.305um
+box 80.235um 9.130um 80.405um 9.300um
 paint mcon
-box 38.115um 11.135um 38.285um 11.305um
+box 80.595um 9.130um 80.765um 9.300um
 paint mcon
-box 38.475um 11.135um 38.645um 11.305um
+box 80.955um 9.130um 81.125um 9.300um
 paint mcon
-box 38.835um 11.135um 39.005um 11.305um
+box 81.315um 9.130um 81.485um 9.300um
 paint mcon
-box 39.195um 11.135um 39.365um 11.305um
+box 81.675um 9.130um 81.845um 9.300um
 paint mcon
-box 39.555um 11.135um 39.725um 11.305um
+box 82.035um 9.130um 82.205um 9.300um
 paint mcon
-box 39.915um 11.135um 40.085um 11.305um
+box 82.395um 9.130um 82.565um 9.300um
 paint mcon
-box 40.275um 11.135um 40.445um 11.305um
+box 82.755um 9.130um 82.925um 9.300um
 paint mcon
-box 40.635um 11.135um 40.805um 11.305um
+box 83.115um 9.130um 83.285um 9.300um
 paint mcon
-box 40.995um 11.135um 41.165um 11.305um
+box 83.475um 9.130um 83.645um 9.300um
 paint mcon
-box 41.355um 11.135um 41.525um 11.305um
+box 83.835um 9.130um 84.005um 9.300um
 paint mcon
-box 41.715um 11.135um 41.885um 11.305um
+box 84.195um 9.130um 84.365um 9.300um
 paint mcon
-box 42.075um 11.135um 42.245um 11.305um
+box 84.555um 9.130um 84.725um 9.300um
 paint mcon
-box 42.435um 11.135um 42.605um 11.305um
+box 84.915um 9.130um 85.085um 9.300um
 paint mcon
-box 42.795um 11.135um 42.965um 11.305um
+box 85.275um 9.130um 85.445um 9.300um
 paint mcon
-box 43.155um 11.135um 43.325um 11.305um
+box 85.635um 9.130um 85.805um 9.300um
 paint mcon
-box 43.515um 11.135um 43.685um 11.305um
+box 85.995um 9.130um 86.165um 9.300um
 paint mcon
-box 43.875um 11.135um 44.045um 11.305um
+box 86.355um 9.130um 86.525um 9.300um
 paint mcon
-box 44.235um 11.135um 44.405um 11.305um
+box 86.715um 9.130um 86.885um 9.300um
 paint mcon
-box 44.595um 11.135um 44.765um 11.305um
+box 87.075um 9.130um 87.245um 9.300um
 paint mcon
-box 44.955um 11.135um 45.125um 11.305um
+box 87.435um 9.130um 87.605um 9.300um
 paint mcon
-box 45.315um 11.135um 45.485um 11.305um
+box 87.795um 9.130um 87.965um 9.300um
 paint mcon
-box 45.675um 11.135um 45.845um 11.305um
+box 88.155um 9.130um 88.325um 9.300um
 paint mcon
-box 46.035um 11.135um 46.205um 11.305um
+box 88.515um 9.130um 88.685um 9.300um
 paint mcon
-box 46.395um 11.135um 46.565um 11.305um
+box 88.875um 9.130um 89.045um 9.300um
 paint mcon
-box 46.755um 11.135um 46.925um 11.305um
+box 89.235um 9.130um 89.405um 9.300um
 paint mcon
-box 47.115um 11.135um 47.285um 11.305um
+box 89.595um 9.130um 89.765um 9.300um
 paint mcon
-box 47.475um 11.135um 47.645um 11.305um
+box 89.955um 9.130um 90.125um 9.300um
 paint mcon
-box 47.835um 11.135um 48.005um 11.305um
+box 1.395um 11.505um 1.565um 11.675um
 paint mcon
-box 48.195um 11.135um 48.365um 11.305um
+box 1.755um 11.505um 1.925um 11.675um
 paint mcon
-box 48.555um 11.135um 48.725um 11.305um
+box 2.115um 11.505um 2.285um 11.675um
 paint mcon
-box 48.915um 11.135um 49.085um 11.305um
+box 2.475um 11.505um 2.645um 11.675um
 paint mcon
-box 49.275um 11.135um 49.445um 11.305um
+box 2.835um 11.505um 3.005um 11.675um
 paint mcon
-box 49.635um 11.135um 49.805um 11.305um
+box 3.195um 11.505um 3.365um 11.675um
 paint mcon
-box 49.995um 11.135um 50.165um 11.305um
+box 3.555um 11.505um 3.725um 11.675um
 paint mcon
-box 50.355um 11.135um 50.525um 11.305um
+box 3.915um 11.505um 4.085um 11.675um
 paint mcon
-box 50.715um 11.135um 50.885um 11.305um
+box 4.275um 11.505um 4.445um 11.675um
 paint mcon
-box 51.075um 11.135um 51.245um 11.305um
+box 4.635um 11.505um 4.805um 11.675um
 paint mcon
-box 51.435um 11.135um 51.605um 11.305um
+box 4.995um 11.505um 5.165um 11.675um
 paint mcon
-box 51.795um 11.135um 51.965um 11.305um
+box 5.355um 11.505um 5.525um 11.675um
 paint mcon
-box 52.155um 11.135um 52.325um 11.305um
+box 5.715um 11.505um 5.885um 11.675um
 paint mcon
-box 52.515um 11.135um 52.685um 11.305um
+box 6.075um 11.505um 6.245um 11.675um
 paint mcon
-box 52.875um 11.135um 53.045um 11.305um
+box 6.435um 11.505um 6.605um 11.675um
 paint mcon
-box 53.235um 11.135um 53.405um 11.305um
+box 6.795um 11.505um 6.965um 11.675um
 paint mcon
-box 53.595um 11.135um 53.765um 11.305um
+box 7.155um 11.505um 7.325um 11.675um
 paint mcon
-box 53.955um 11.135um 54.125um 11.305um
+box 7.515um 11.505um 7.685um 11.675um
 paint mcon
-box 54.315um 11.135um 54.485um 11.305um
+box 7.875um 11.505um 8.045um 11.675um
 paint mcon
-box 54.675um 11.135um 54.845um 11.305um
+box 8.235um 11.505um 8.405um 11.675um
 paint mcon
-box 55.035um 11.135um 55.205um 11.305um
+box 8.595um 11.505um 8.765um 11.675um
 paint mcon
-box 55.395um 11.135um 55.565um 11.305um
+box 8.955um 11.505um 9.125um 11.675um
 paint mcon
-box 55.755um 11.135um 55.925um 11.305um
+box 9.315um 11.505um 9.485um 11.675um
 paint mcon
-box 56.115um 11.135um 56.285um 11.305um
+box 9.675um 11.505um 9.845um 11.675um
 paint mcon
-box 56.475um 11.135um 56.645um 11.305um
+box 10.035um 11.505um 10.205um 11.675um
 paint mcon
-box 56.835um 11.135um 57.005um 11.305um
+box 10.395um 11.505um 10.565um 11.675um
 paint mcon
-box 57.195um 11.135um 57.365um 11.305um
+box 10.755um 11.505um 10.925um 11.675um
 paint mcon
-box 57.555um 11.135um 57.725um 11.305um
+box 11.115um 11.505um 11.285um 11.675um
 paint mcon
-box 57.915um 11.135um 58.085um 11.305um
+box 11.475um 11.505um 11.645um 11.675um
 paint mcon
-box 58.275um 11.135um 58.445um 11.305um
+box 11.835um 11.505um 12.005um 11.675um
 paint mcon
-box 58.635um 11.135um 58.805um 11.305um
+box 12.195um 11.505um 12.365um 11.675um
 paint mcon
-box 58.995um 11.135um 59.165um 11.305um
+box 12.555um 11.505um 12.725um 11.675um
 paint mcon
-box 59.355um 11.135um 59.525um 11.305um
+box 12.915um 11.505um 13.085um 11.675um
 paint mcon
-box 59.715um 11.135um 59.885um 11.305um
+box 13.275um 11.505um 13.445um 11.675um
 paint mcon
-box 60.075um 11.135um 60.245um 11.305um
+box 13.635um 11.505um 13.805um 11.675um
 paint mcon
-box 60.435um 11.135um 60.605um 11.305um
+box 13.995um 11.505um 14.165um 11.675um
 paint mcon
-box 60.795um 11.135um 60.965um 11.305um
+box 14.355um 11.505um 14.525um 11.675um
 paint mcon
-box 61.155um 11.135um 61.325um 11.305um
+box 14.715um 11.505um 14.885um 11.675um
 paint mcon
-box 61.515um 11.135um 61.685um 11.305um
+box 15.075um 11.505um 15.245um 11.675um
 paint mcon
-box 61.875um 11.135um 62.045um 11.305um
+box 15.435um 11.505um 15.605um 11.675um
 paint mcon
-box 62.235um 11.135um 62.405um 11.305um
+box 15.795um 11.505um 15.965um 11.675um
 paint mcon
-box 62.595um 11.135um 62.765um 11.305um
+box 16.155um 11.505um 16.325um 11.675um
 paint mcon
-box 62.955um 11.135um 63.125um 11.305um
+box 16.515um 11.505um 16.685um 11.675um
 paint mcon
-box 63.315um 11.135um 63.485um 11.305um
+box 16.875um 11.505um 17.045um 11.675um
 paint mcon
-box 63.675um 11.135um 63.845um 11.305um
+box 17.235um 11.505um 17.405um 11.675um
 paint mcon
-box 64.035um 11.135um 64.205um 11.305um
+box 17.595um 11.505um 17.765um 11.675um
 paint mcon
-box 64.395um 11.135um 64.565um 11.305um
+box 17.955um 11.505um 18.125um 11.675um
 paint mcon
-box 64.755um 11.135um 64.925um 11.305um
+box 18.315um 11.505um 18.485um 11.675um
 paint mcon
-box 65.115um 11.135um 65.285um 11.305um
+box 18.675um 11.505um 18.845um 11.675um
 paint mcon
-box 65.475um 11.135um 65.645um 11.305um
+box 19.035um 11.505um 19.205um 11.675um
 paint mcon
-box 65.835um 11.135um 66.005um 11.305um
+box 19.395um 11.505um 19.565um 11.675um
 paint mcon
-box 66.195um 11.135um 66.365um 11.305um
+box 19.755um 11.505um 19.925um 11.675um
 paint mcon
-box 66.555um 11.135um 66.725um 11.305um
+box 20.115um 11.505um 20.285um 11.675um
 paint mcon
-box 66.915um 11.135um 67.085um 11.305um
+box 20.475um 11.505um 20.645um 11.675um
 paint mcon
-box 67.275um 11.135um 67.445um 11.305um
+box 20.835um 11.505um 21.005um 11.675um
 paint mcon
-box 67.635um 11.135um 67.805um 11.305um
+box 21.195um 11.505um 21.365um 11.675um
 paint mcon
-box 67.995um 11.135um 68.165um 11.305um
+box 21.555um 11.505um 21.725um 11.675um
 paint mcon
-box 68.355um 11.135um 68.525um 11.305um
+box 21.915um 11.505um 22.085um 11.675um
 paint mcon
-box 68.715um 11.135um 68.885um 11.305um
+box 22.275um 11.505um 22.445um 11.675um
 paint mcon
-box 69.075um 11.135um 69.245um 11.305um
+box 22.635um 11.505um 22.805um 11.675um
 paint mcon
-box 69.435um 11.135um 69.605um 11.305um
+box 22.995um 11.505um 23.165um 11.675um
 paint mcon
-box 69.795um 11.135um 69.965um 11.305um
+box 23.355um 11.505um 23.525um 11.675um
 paint mcon
-box 70.155um 11.135um 70.325um 11.305um
+box 23.715um 11.505um 23.885um 11.675um
 paint mcon
-box 70.515um 11.135um 70.685um 11.305um
+box 24.075um 11.505um 24.245um 11.675um
 paint mcon
-box 70.875um 11.135um 71.045um 11.305um
+box 24.435um 11.505um 24.605um 11.675um
 paint mcon
-box 71.235um 11.135um 71.405um 11.305um
+box 24.795um 11.505um 24.965um 11.675um
 paint mcon
-box 71.595um 11.135um 71.765um 11.305um
+box 25.155um 11.505um 25.325um 11.675um
 paint mcon
-box 71.955um 11.135um 72.125um 11.305um
+box 25.515um 11.505um 25.685um 11.675um
 paint mcon
-box 72.315um 11.135um 72.485um 11.305um
+box 25.875um 11.505um 26.045um 11.675um
 paint mcon
-box 72.675um 11.135um 72.845um 11.305um
+box 26.235um 11.505um 26.405um 11.675um
 paint mcon
-box 73.035um 11.135um 73.205um 11.305um
+box 26.595um 11.505um 26.765um 11.675um
 paint mcon
-box 73.395um 11.135um 73.565um 11.305um
+box 26.955um 11.505um 27.125um 11.675um
 paint mcon
-box 73.755um 11.135um 73.925um 11.305um
+box 27.315um 11.505um 27.485um 11.675um
 paint mcon
-box 74.115um 11.135um 74.285um 11.305um
+box 27.675um 11.505um 27.845um 11.675um
 paint mcon
-box 74.475um 11.135um 74.645um 11.305um
+box 28.035um 11.505um 28.205um 11.675um
 paint mcon
-box 74.835um 11.135um 75.005um 11.305um
+box 28.395um 11.505um 28.565um 11.675um
 paint mcon
-box 75.195um 11.135um 75.365um 11.305um
+box 28.755um 11.505um 28.925um 11.675um
 paint mcon
-box 75.555um 11.135um 75.725um 11.305um
+box 29.115um 11.505um 29.285um 11.675um
 paint mcon
-box 75.915um 11.135um 76.085um 11.305um
+box 29.475um 11.505um 29.645um 11.675um
 paint mcon
-box 76.275um 11.135um 76.445um 11.305um
+box 29.835um 11.505um 30.005um 11.675um
 paint mcon
-box 76.635um 11.135um 76.805um 11.305um
+box 30.195um 11.505um 30.365um 11.675um
 paint mcon
-box 76.995um 11.135um 77.165um 11.305um
+box 30.555um 11.505um 30.725um 11.675um
 paint mcon
-box 77.355um 11.135um 77.525um 11.305um
+box 30.915um 11.505um 31.085um 11.675um
 paint mcon
-box 77.715um 11.135um 77.885um 11.305um
+box 31.275um 11.505um 31.445um 11.675um
 paint mcon
-box 78.075um 11.135um 78.245um 11.305um
+box 31.635um 11.505um 31.805um 11.675um
 paint mcon
-box 78.435um 11.135um 78.605um 11.305um
+box 31.995um 11.505um 32.165um 11.675um
 paint mcon
-box 78.795um 11.135um 78.965um 11.305um
+box 32.355um 11.505um 32.525um 11.675um
 paint mcon
-box 79.155um 11.135um 79.325um 11.305um
+box 32.715um 11.505um 32.885um 11.675um
 paint mcon
-box 79.515um 11.135um 79.685um 11.305um
+box 33.075um 11.505um 33.245um 11.675um
 paint mcon
-box 79.875um 11.135um 80.045um 11.305um
+box 33.435um 11.505um 33.605um 11.675um
 paint mcon
-box 80.235um 11.135um 80.405um 11.305um
+box 33.795um 11.505um 33.965um 11.675um
 paint mcon
-box 80.595um 11.135um 80.765um 11.305um
+box 34.155um 11.505um 34.325um 11.675um
 paint mcon
-box 80.955um 11.135um 81.125um 11.305um
+box 34.515um 11.505um 34.685um 11.675um
 paint mcon
-box 81.315um 11.135um 81.485um 11.305um
+box 34.875um 11.505um 35.045um 11.675um
 paint mcon
-box 81.675um 11.135um 81.845um 11.305um
+box 35.235um 11.505um 35.405um 11.675um
 paint mcon
-box 82.035um 11.135um 82.205um 11.305um
+box 35.595um 11.505um 35.765um 11.675um
 paint mcon
-box 82.395um 11.135um 82.565um 11.305um
+box 35.955um 11.505um 36.125um 11.675um
 paint mcon
-box 82.755um 11.135um 82.925um 11.305um
+box 36.315um 11.505um 36.485um 11.675um
 paint mcon
-box 83.115um 11.135um 83.285um 11.305um
+box 36.675um 11.505um 36.845um 11.675um
 paint mcon
-box 83.475um 11.135um 83.645um 11.305um
+box 37.035um 11.505um 37.205um 11.675um
 paint mcon
-box 83.835um 11.135um 84.005um 11.305um
+box 37.395um 11.505um 37.565um 11.675um
 paint mcon
-box 84.195um 11.135um 84.365um 11.305um
+box 37.755um 11.505um 37.925um 11.675um
 paint mcon
-box 84.555um 11.135um 84.725um 11.305um
+box 38.115um 11.505um 38.285um 11.675um
 paint mcon
-box 84.915um 11.135um 85.085um 11.305um
+box 38.475um 11.505um 38.645um 11.675um
 paint mcon
-box 85.275um 11.135um 85.445um 11.305um
+box 38.835um 11.505um 39.005um 11.675um
 paint mcon
-box 85.635um 11.135um 85.805um 11.305um
+box 39.195um 11.505um 39.365um 11.675um
 paint mcon
-box 85.995um 11.135um 86.165um 11.305um
+box 39.555um 11.505um 39.725um 11.675um
 paint mcon
-box 86.355um 11.135um 86.525um 11.305um
+box 39.915um 11.505um 40.085um 11.675um
 paint mcon
-box 86.715um 11.135um 86.885um 11.305um
+box 40.275um 11.505um 40.445um 11.675um
 paint mcon
-box 87.075um 11.135um 87.245um 11.305um
+box 40.635um 11.505um 40.805um 11.675um
 paint mcon
-box 87.435um 11.135um 87.605um 11.305um
+box 40.995um 11.505um 41.165um 11.675um
 paint mcon
-box 87.795um 11.135um 87.965um 11.305um
+box 41.355um 11.505um 41.525um 11.675um
 paint mcon
-box 88.155um 11.135um 88.325um 11.305um
+box 41.715um 11.505um 41.885um 11.675um
 paint mcon
-box 88.515um 11.135um 88.685um 11.305um
+box 42.075um 11.505um 42.245um 11.675um
 paint mcon
-box 88.875um 11.135um 89.045um 11.305um
+box 42.435um 11.505um 42.605um 11.675um
 paint mcon
-box 89.235um 11.135um 89.405um 11.305um
+box 42.795um 11.505um 42.965um 11.675um
 paint mcon
-box 89.595um 11.135um 89.765um 11.305um
+box 43.155um 11.505um 43.325um 11.675um
 paint mcon
-box 89.955um 11.135um 90.125um 11.305um
+box 43.515um 11.505um 43.685um 11.675um
 paint mcon
-box 1.395um 13.510um 1.565um 13.680um
+box 43.875um 11.505um 44.045um 11.675um
 paint mcon
-box 1.755um 13.510um 1.925um 13.680um
+box 44.235um 11.505um 44.405um 11.675um
 paint mcon
-box 2.115um 13.510um 2.285um 13.680um
+box 44.595um 11.505um 44.765um 11.675um
 paint mcon
-box 2.475um 13.510um 2.645um 13.680um
+box 44.955um 11.505um 45.125um 11.675um
 paint mcon
-box 2.835um 13.510um 3.005um 13.680um
+box 45.315um 11.505um 45.485um 11.675um
 paint mcon
-box 3.195um 13.510um 3.365um 13.680um
+box 45.675um 11.505um 45.845um 11.675um
 paint mcon
-box 3.555um 13.510um 3.725um 13.680um
+box 46.035um 11.505um 46.205um 11.675um
 paint mcon
-box 3.915um 13.510um 4.085um 13.680um
+box 46.395um 11.505um 46.565um 11.675um
 paint mcon
-box 4.275um 13.510um 4.445um 13.680um
+box 46.755um 11.505um 46.925um 11.675um
 paint mcon
-box 4.635um 13.510um 4.805um 13.680um
+box 47.115um 11.505um 47.285um 11.675um
 paint mcon
-box 4.995um 13.510um 5.165um 13.680um
+box 47.475um 11.505um 47.645um 11.675um
 paint mcon
-box 5.355um 13.510um 5.525um 13.680um
+box 47.835um 11.505um 48.005um 11.675um
 paint mcon
-box 5.715um 13.510um 5.885um 13.680um
+box 48.195um 11.505um 48.365um 11.675um
 paint mcon
-box 6.075um 13.510um 6.245um 13.680um
+box 48.555um 11.505um 48.725um 11.675um
 paint mcon
-box 6.435um 13.510um 6.605um 13.680um
+box 48.915um 11.505um 49.085um 11.675um
 paint mcon
-box 6.795um 13.510um 6.965um 13.680um
+box 49.275um 11.505um 49.445um 11.675um
 paint mcon
-box 7.155um 13.510um 7.325um 13.680um
+box 49.635um 11.505um 49.805um 11.675um
 paint mcon
-box 7.515um 13.510um 7.685um 13.680um
+box 49.995um 11.505um 50.165um 11.675um
 paint mcon
-box 7.875um 13.510um 8.045um 13.680um
+box 50.355um 11.505um 50.525um 11.675um
 paint mcon
-box 8.235um 13.510um 8.405um 13.680um
+box 50.715um 11.505um 50.885um 11.675um
 paint mcon
-box 8.595um 13.510um 8.765um 13.680um
+box 51.075um 11.505um 51.245um 11.675um
 paint mcon
-box 8.955um 13.510um 9.125um 13.680um
+box 51.435um 11.505um 51.605um 11.675um
 paint mcon
-box 9.315um 13.510um 9.485um 13.680um
+box 51.795um 11.505um 51.965um 11.675um
 paint mcon
-box 9.675um 13.510um 9.845um 13.680um
+box 52.155um 11.505um 52.325um 11.675um
 paint mcon
-box 10.035um 13.510um 10.205um 13.680um
+box 52.515um 11.505um 52.685um 11.675um
 paint mcon
-box 10.395um 13.510um 10.565um 13.680um
+box 52.875um 11.505um 53.045um 11.675um
 paint mcon
-box 10.755um 13.510um 10.925um 13.680um
+box 53.235um 11.505um 53.405um 11.675um
 paint mcon
-box 11.115um 13.510um 11.285um 13.680um
+box 53.595um 11.505um 53.765um 11.675um
 paint mcon
-box 11.475um 13.510um 11.645um 13.680um
+box 53.955um 11.505um 54.125um 11.675um
 paint mcon
-box 11.835um 13.510um 12.005um 13.680um
+box 54.315um 11.505um 54.485um 11.675um
 paint mcon
-box 12.195um 13.510um 12.365um 13.680um
+box 54.675um 11.505um 54.845um 11.675um
 paint mcon
-box 12.555um 13.510um 12.725um 13.680um
+box 55.035um 11.505um 55.205um 11.675um
 paint mcon
-box 12.915um 13.510um 13.085um 13.680um
+box 55.395um 11.505um 55.565um 11.675um
 paint mcon
-box 13.275um 13.510um 13.445um 13.680um
+box 55.755um 11.505um 55.925um 11.675um
 paint mcon
-box 13.635um 13.510um 13.805um 13.680um
+box 56.115um 11.505um 56.285um 11.675um
 paint mcon
-box 13.995um 13.510um 14.165um 13.680um
+box 56.475um 11.505um 56.645um 11.675um
 paint mcon
-box 14.355um 13.510um 14.525um 13.680um
+box 56.835um 11.505um 57.005um 11.675um
 paint mcon
-box 14.715um 13.510um 14.885um 13.680um
+box 57.195um 11.505um 57.365um 11.675um
 paint mcon
-box 15.075um 13.510um 15.245um 13.680um
+box 57.555um 11.505um 57.725um 11.675um
 paint mcon
-box 15.435um 13.510um 15.605um 13.680um
+box 57.915um 11.505um 58.085um 11.675um
 paint mcon
-box 15.795um 13.510um 15.965um 13.680um
+box 58.275um 11.505um 58.445um 11.675um
 paint mcon
-box 16.155um 13.510um 16.325um 13.680um
+box 58.635um 11.505um 58.805um 11.675um
 paint mcon
-box 16.515um 13.510um 16.685um 13.680um
+box 58.995um 11.505um 59.165um 11.675um
 paint mcon
-box 16.875um 13.510um 17.045um 13.680um
+box 59.355um 11.505um 59.525um 11.675um
 paint mcon
-box 17.235um 13.510um 17.405um 13.680um
+box 59.715um 11.505um 59.885um 11.675um
 paint mcon
-box 17.595um 13.510um 17.765um 13.680um
+box 60.075um 11.505um 60.245um 11.675um
 paint mcon
-box 17.955um 13.510um 18.125um 13.680um
+box 60.435um 11.505um 60.605um 11.675um
 paint mcon
-box 18.315um 13.510um 18.485um 13.680um
+box 60.795um 11.505um 60.965um 11.675um
 paint mcon
-box 18.675um 13.510um 18.845um 13.680um
+box 61.155um 11.505um 61.325um 11.675um
 paint mcon
-box 19.035um 13.510um 19.205um 13.680um
+box 61.515um 11.505um 61.685um 11.675um
 paint mcon
-box 19.395um 13.510um 19.565um 13.680um
+box 61.875um 11.505um 62.045um 11.675um
 paint mcon
-box 19.755um 13.510um 19.925um 13.680um
+box 62.235um 11.505um 62.405um 11.675um
 paint mcon
-box 20.115um 13.510um 20.285um 13.680um
+box 62.595um 11.505um 62.765um 11.675um
 paint mcon
-box 20.475um 13.510um 20.645um 13.680um
+box 62.955um 11.505um 63.125um 11.675um
 paint mcon
-box 20.835um 13.510um 21.005um 13.680um
+box 63.315um 11.505um 63.485um 11.675um
 paint mcon
-box 21.195um 13.510um 21.365um 13.680um
+box 63.675um 11.505um 63.845um 11.675um
 paint mcon
-box 21.555um 13.510um 21.725um 13.680um
+box 64.035um 11.505um 64.205um 11.675um
 paint mcon
-box 21.915um 13.510um 22.085um 13.680um
+box 64.395um 11.505um 64.565um 11.675um
 paint mcon
-box 22.275um 13.510um 22.445um 13.680um
+box 64.755um 11.505um 64.925um 11.675um
 paint mcon
-box 22.635um 13.510um 22.805um 13.680um
+box 65.115um 11.505um 65.285um 11.675um
 paint mcon
-box 22.995um 13.510um 23.165um 13.680um
+box 65.475um 11.505um 65.645um 11.675um
 paint mcon
-box 23.355um 13.510um 23.525um 13.680um
+box 65.835um 11.505um 66.005um 11.675um
 paint mcon
-box 23.715um 13.510um 23.885um 13.680um
+box 66.195um 11.505um 66.365um 11.675um
 paint mcon
-box 24.075um 13.510um 24.245um 13.680um
+box 66.555um 11.505um 66.725um 11.675um
 paint mcon
-box 24.435um 13.510um 24.605um 13.680um
+box 66.915um 11.505um 67.085um 11.675um
 paint mcon
-box 24.795um 13.510um 24.965um 13.680um
+box 67.275um 11.505um 67.445um 11.675um
 paint mcon
-box 25.155um 13.510um 25.325um 13.680um
+box 67.635um 11.505um 67.805um 11.675um
 paint mcon
-box 25.515um 13.510um 25.685um 13.680um
+box 67.995um 11.505um 68.165um 11.675um
 paint mcon
-box 25.875um 13.510um 26.045um 13.680um
+box 68.355um 11.505um 68.525um 11.675um
 paint mcon
-box 26.235um 13.510um 26.405um 13.680um
+box 68.715um 11.505um 68.885um 11.675um
 paint mcon
-box 26.595um 13.510um 26.765um 13.680um
+box 69.075um 11.505um 69.245um 11.675um
 paint mcon
-box 26.955um 13.510um 27.125um 13.680um
+box 69.435um 11.505um 69.605um 11.675um
 paint mcon
-box 27.315um 13.510um 27.485um 13.680um
+box 69.795um 11.505um 69.965um 11.675um
 paint mcon
-box 27.675um 13.510um 27.845um 13.680um
+box 70.155um 11.505um 70.325um 11.675um
 paint mcon
-box 28.035um 13.510um 28.205um 13.680um
+box 70.515um 11.505um 70.685um 11.675um
 paint mcon
-box 28.395um 13.510um 28.565um 13.680um
+box 70.875um 11.505um 71.045um 11.675um
 paint mcon
-box 28.755um 13.510um 28.925um 13.680um
+box 71.235um 11.505um 71.405um 11.675um
 paint mcon
-box 29.115um 13.510um 29.285um 13.680um
+box 71.595um 11.505um 71.765um 11.675um
 paint mcon
-box 29.475um 13.510um 29.645um 13.680um
+box 71.955um 11.505um 72.125um 11.675um
 paint mcon
-box 29.835um 13.510um 30.005um 13.680um
+box 72.315um 11.505um 72.485um 11.675um
 paint mcon
-box 30.195um 13.510um 30.365um 13.680um
+box 72.675um 11.505um 72.845um 11.675um
 paint mcon
-box 30.555um 13.510um 30.725um 13.680um
+box 73.035um 11.505um 73.205um 11.675um
 paint mcon
-box 30.915um 13.510um 31.085um 13.680um
+box 73.395um 11.505um 73.565um 11.675um
 paint mcon
-box 31.275um 13.510um 31.445um 13.680um
+box 73.755um 11.505um 73.925um 11.675um
 paint mcon
-box 31.635um 13.510um 31.805um 13.680um
+box 74.115um 11.505um 74.285um 11.675um
 paint mcon
-box 31.995um 13.510um 32.165um 13.680um
+box 74.475um 11.505um 74.645um 11.675um
 paint mcon
-box 32.355um 13.510um 32.525um 13.680um
+box 74.835um 11.505um 75.005um 11.675um
 paint mcon
-box 32.715um 13.510um 32.885um 13.680um
+box 75.195um 11.505um 75.365um 11.675um
 paint mcon
-box 33.075um 13.510um 33.245um 13.680um
+box 75.555um 11.505um 75.725um 11.675um
 paint mcon
-box 33.435um 13.510um 33.605um 13.680um
+box 75.915um 11.505um 76.085um 11.675um
 paint mcon
-box 33.795um 13.510um 33.965um 13.680um
+box 76.275um 11.505um 76.445um 11.675um
 paint mcon
-box 34.155um 13.510um 34.325um 13.680um
+box 76.635um 11.505um 76.805um 11.675um
 paint mcon
-box 34.515um 13.510um 34.685um 13.680um
+box 76.995um 11.505um 77.165um 11.675um
 paint mcon
-box 34.875um 13.510um 35.045um 13.680um
+box 77.355um 11.505um 77.525um 11.675um
 paint mcon
-box 35.235um 13.510um 35.405um 13.680um
+box 77.715um 11.505um 77.885um 11.675um
 paint mcon
-box 35.595um 13.510um 35.765um 13.680um
+box 78.075um 11.505um 78.245um 11.675um
 paint mcon
-box 35.955um 13.510um 36.125um 13.680um
+box 78.435um 11.505um 78.605um 11.675um
 paint mcon
-box 36.315um 13.510um 36.485um 13.680um
+box 78.795um 11.505um 78.965um 11.675um
 paint mcon
-box 36.675um 13.510um 36.845um 13.680um
+box 79.155um 11.505um 79.325um 11.675um
 paint mcon
-box 37.035um 13.510um 37.205um 13.680um
+box 79.515um 11.505um 79.685um 11.675um
 paint mcon
-box 37.395um 13.510um 37.565um 13.680um
+box 79.875um 11.505um 80.045um 11.675um
 paint mcon
-box 37.755um 13.510um 37.925um 13.680um
+box 80.235um 11.505um 80.405um 11.675um
 paint mcon
-box 38.115um 13.510um 38.285um 13.680um
+box 80.595um 11.505um 80.765um 11.675um
 paint mcon
-box 38.475um 13.510um 38.645um 13.680um
+box 80.955um 11.505um 81.125um 11.675um
 paint mcon
-box 38.835um 13.510um 39.005um 13.680um
+box 81.315um 11.505um 81.485um 11.675um
 paint mcon
-box 39.195um 13.510um 39.365um 13.680um
+box 81.675um 11.505um 81.845um 11.675um
 paint mcon
-box 39.555um 13.510um 39.725um 13.680um
+box 82.035um 11.505um 82.205um 11.675um
 paint mcon
-box 39.915um 13.510um 40.085um 13.680um
+box 82.395um 11.505um 82.565um 11.675um
 paint mcon
-box 40.275um 13.510um 40.445um 13.680um
+box 82.755um 11.505um 82.925um 11.675um
 paint mcon
-box 40.635um 13.510um 40.805um 13.680um
+box 83.115um 11.505um 83.285um 11.675um
 paint mcon
-box 40.995um 13.510um 41.165um 13.680um
+box 83.475um 11.505um 83.645um 11.675um
 paint mcon
-box 41.355um 13.510um 41.525um 13.680um
+box 83.835um 11.505um 84.005um 11.675um
 paint mcon
-box 41.715um 13.510um 41.885um 13.680um
+box 84.195um 11.505um 84.365um 11.675um
 paint mcon
-box 42.075um 13.510um 42.245um 13.680um
+box 84.555um 11.505um 84.725um 11.675um
 paint mcon
-box 42.435um 13.510um 42.605um 13.680um
+box 84.915um 11.505um 85.085um 11.675um
 paint mcon
-box 42.795um 13.510um 42.965um 13.680um
+box 85.275um 11.505um 85.445um 11.675um
 paint mcon
-box 43.155um 13.510um 43.325um 13.680um
+box 85.635um 11.505um 85.805um 11.675um
 paint mcon
-box 43.515um 13.510um 43.685um 13.680um
+box 85.995um 11.505um 86.165um 11.675um
 paint mcon
-box 43.875um 13.510um 44.045um 13.680um
+box 86.355um 11.505um 86.525um 11.675um
 paint mcon
-box 44.235um 13.510um 44.405um 13.680um
+box 86.715um 11.505um 86.885um 11.675um
 paint mcon
-box 44.595um 13.510um 44.765um 13.680um
+box 87.075um 11.505um 87.245um 11.675um
 paint mcon
-box 44.955um 13.510um 45.125um 13.680um
+box 87.435um 11.505um 87.605um 11.675um
 paint mcon
-box 45.315um 13.510um 45.485um 13.680um
+box 87.795um 11.505um 87.965um 11.675um
 paint mcon
-box 45.675um 13.510um 45.845um 13.680um
+box 88.155um 11.505um 88.325um 11.675um
 paint mcon
-box 46.035um 13.510um 46.205um 13.680um
+box 88.515um 11.505um 88.685um 11.675um
 paint mcon
-box 46.395um 13.510um 46.565um 13.680um
+box 88.875um 11.505um 89.045um 11.675um
 paint mcon
-box 46.755um 13.510um 46.925um 13.680um
+box 89.235um 11.505um 89.405um 11.675um
 paint mcon
-box 47.115um 13.510um 47.285um 13.680um
+box 89.595um 11.505um 89.765um 11.675um
 paint mcon
-box 47.475um 13.510um 47.645um 13.680um
+box 89.955um 11.505um 90.125um 11.675um
 paint mcon
-box 47.835um 13.510um 48.005um 13.680um
+box 0.890um 9.600um 1.060um 9.770um
 paint mcon
-box 48.195um 13.510um 48.365um 13.680um
+box 0.890um 9.960um 1.060um 10.130um
 paint mcon
-box 48.555um 13.510um 48.725um 13.680um
+box 0.890um 10.320um 1.060um 10.490um
 paint mcon
-box 48.915um 13.510um 49.085um 13.680um
+box 0.890um 10.680um 1.060um 10.850um
 paint mcon
-box 49.275um 13.510um 49.445um 13.680um
+box 0.890um 11.040um 1.060um 11.210um
 paint mcon
-box 49.635um 13.510um 49.805um 13.680um
+box 90.460um 9.600um 90.630um 9.770um
 paint mcon
-box 49.995um 13.510um 50.165um 13.680um
+box 90.460um 9.960um 90.630um 10.130um
 paint mcon
-box 50.355um 13.510um 50.525um 13.680um
+box 90.460um 10.320um 90.630um 10.490um
 paint mcon
-box 50.715um 13.510um 50.885um 13.680um
+box 90.460um 10.680um 90.630um 10.850um
 paint mcon
-box 51.075um 13.510um 51.245um 13.680um
+box 90.460um 11.040um 90.630um 11.210um
 paint mcon
-box 51.435um 13.510um 51.605um 13.680um
-paint mcon
-box 51.795um 13.510um 51.965um 13.680um
-paint mcon
-box 52.155um 13.510um 52.325um 13.680um
-paint mcon
-box 52.515um 13.510um 52.685um 13.680um
-paint mcon
-box 52.875um 13.510um 53.045um 13.680um
-paint mcon
-box 53.235um 13.510um 53.405um 13.680um
-paint mcon
-box 53.595um 13.510um 53.765um 13.680um
-paint mcon
-box 53.955um 13.510um 54.125um 13.680um
-paint mcon
-box 54.315um 13.510um 54.485um 13.680um
-paint mcon
-box 54.675um 13.510um 54.845um 13.680um
-paint mcon
-box 55.035um 13.510um 55.205um 13.680um
-paint mcon
-box 55.395um 13.510um 55.565um 13.680um
-paint mcon
-box 55.755um 13.510um 55.925um 13.680um
-paint mcon
-box 56.115um 13.510um 56.285um 13.680um
-paint mcon
-box 56.475um 13.510um 56.645um 13.680um
-paint mcon
-box 56.835um 13.510um 57.005um 13.680um
-paint mcon
-box 57.195um 13.510um 57.365um 13.680um
-paint mcon
-box 57.555um 13.510um 57.725um 13.680um
-paint mcon
-box 57.915um 13.510um 58.085um 13.680um
-paint mcon
-box 58.275um 13.510um 58.445um 13.680um
-paint mcon
-box 58.635um 13.510um 58.805um 13.680um
-paint mcon
-box 58.995um 13.510um 59.165um 13.680um
-paint mcon
-box 59.355um 13.510um 59.525um 13.680um
-paint mcon
-box 59.715um 13.510um 59.885um 13.680um
-paint mcon
-box 60.075um 13.510um 60.245um 13.680um
-paint mcon
-box 60.435um 13.510um 60.605um 13.680um
-paint mcon
-box 60.795um 13.510um 60.965um 13.680um
-paint mcon
-box 61.155um 13.510um 61.325um 13.680um
-paint mcon
-box 61.515um 13.510um 61.685um 13.680um
-paint mcon
-box 61.875um 13.510um 62.045um 13.680um
-paint mcon
-box 62.235um 13.510um 62.405um 13.680um
-paint mcon
-box 62.595um 13.510um 62.765um 13.680um
-paint mcon
-box 62.955um 13.510um 63.125um 13.680um
-paint mcon
-box 63.315um 13.510um 63.485um 13.680um
-paint mcon
-box 63.675um 13.510um 63.845um 13.680um
-paint mcon
-box 64.035um 13.510um 64.205um 13.680um
-paint mcon
-box 64.395um 13.510um 64.565um 13.680um
-paint mcon
-box 64.755um 13.510um 64.925um 13.680um
-paint mcon
-box 65.115um 13.510um 65.285um 13.680um
-paint mcon
-box 65.475um 13.510um 65.645um 13.680um
-paint mcon
-box 65.835um 13.510um 66.005um 13.680um
-paint mcon
-box 66.195um 13.510um 66.365um 13.680um
-paint mcon
-box 66.555um 13.510um 66.725um 13.680um
-paint mcon
-box 66.915um 13.510um 67.085um 13.680um
-paint mcon
-box 67.275um 13.510um 67.445um 13.680um
-paint mcon
-box 67.635um 13.510um 67.805um 13.680um
-paint mcon
-box 67.995um 13.510um 68.165um 13.680um
-paint mcon
-box 68.355um 13.510um 68.525um 13.680um
-paint mcon
-box 68.715um 13.510um 68.885um 13.680um
-paint mcon
-box 69.075um 13.510um 69.245um 13.680um
-paint mcon
-box 69.435um 13.510um 69.605um 13.680um
-paint mcon
-box 69.795um 13.510um 69.965um 13.680um
-paint mcon
-box 70.155um 13.510um 70.325um 13.680um
-paint mcon
-box 70.515um 13.510um 70.685um 13.680um
-paint mcon
-box 70.875um 13.510um 71.045um 13.680um
-paint mcon
-box 71.235um 13.510um 71.405um 13.680um
-paint mcon
-box 71.595um 13.510um 71.765um 13.680um
-paint mcon
-box 71.955um 13.510um 72.125um 13.680um
-paint mcon
-box 72.315um 13.510um 72.485um 13.680um
-paint mcon
-box 72.675um 13.510um 72.845um 13.680um
-paint mcon
-box 73.035um 13.510um 73.205um 13.680um
-paint mcon
-box 73.395um 13.510um 73.565um 13.680um
-paint mcon
-box 73.755um 13.510um 73.925um 13.680um
-paint mcon
-box 74.115um 13.510um 74.285um 13.680um
-paint mcon
-box 74.475um 13.510um 74.645um 13.680um
-paint mcon
-box 74.835um 13.510um 75.005um 13.680um
-paint mcon
-box 75.195um 13.510um 75.365um 13.680um
-paint mcon
-box 75.555um 13.510um 75.725um 13.680um
-paint mcon
-box 75.915um 13.510um 76.085um 13.680um
-paint mcon
-box 76.275um 13.510um 76.445um 13.680um
-paint mcon
-box 76.635um 13.510um 76.805um 13.680um
-paint mcon
-box 76.995um 13.510um 77.165um 13.680um
-paint mcon
-box 77.355um 13.510um 77.525um 13.680um
-paint mcon
-box 77.715um 13.510um 77.885um 13.680um
-paint mcon
-box 78.075um 13.510um 78.245um 13.680um
-paint mcon
-box 78.435um 13.510um 78.605um 13.680um
-paint mcon
-box 78.795um 13.510um 78.965um 13.680um
-paint mcon
-box 79.155um 13.510um 79.325um 13.680um
-paint mcon
-box 79.515um 13.510um 79.685um 13.680um
-paint mcon
-box 79.875um 13.510um 80.045um 13.680um
-paint mcon
-box 80.235um 13.510um 80.405um 13.680um
-paint mcon
-box 80.595um 13.510um 80.765um 13.680um
-paint mcon
-box 80.955um 13.510um 81.125um 13.680um
-paint mcon
-box 81.315um 13.510um 81.485um 13.680um
-paint mcon
-box 81.675um 13.510um 81.845um 13.680um
-paint mcon
-box 82.035um 13.510um 82.205um 13.680um
-paint mcon
-box 82.395um 13.510um 82.565um 13.680um
-paint mcon
-box 82.755um 13.510um 82.925um 13.680um
-paint mcon
-box 83.115um 13.510um 83.285um 13.680um
-paint mcon
-box 83.475um 13.510um 83.645um 13.680um
-paint mcon
-box 83.835um 13.510um 84.005um 13.680um
-paint mcon
-box 84.195um 13.510um 84.365um 13.680um
-paint mcon
-box 84.555um 13.510um 84.725um 13.680um
-paint mcon
-box 84.915um 13.510um 85.085um 13.680um
-paint mcon
-box 85.275um 13.510um 85.445um 13.680um
-paint mcon
-box 85.635um 13.510um 85.805um 13.680um
-paint mcon
-box 85.995um 13.510um 86.165um 13.680um
-paint mcon
-box 86.355um 13.510um 86.525um 13.680um
-paint mcon
-box 86.715um 13.510um 86.885um 13.680um
-paint mcon
-box 87.075um 13.510um 87.245um 13.680um
-paint mcon
-box 87.435um 13.510um 87.605um 13.680um
-paint mcon
-box 87.795um 13.510um 87.965um 13.680um
-paint mcon
-box 88.155um 13.510um 88.325um 13.680um
-paint mcon
-box 88.515um 13.510um 88.685um 13.680um
-paint mcon
-box 88.875um 13.510um 89.045um 13.680um
-paint mcon
-box 89.235um 13.510um 89.405um 13.680um
-paint mcon
-box 89.595um 13.510um 89.765um 13.680um
-paint mcon
-box 89.955um 13.510um 90.125um 13.680um
-paint mcon
-box 0.890um 11.605um 1.060um 11.775um
-paint mcon
-box 0.890um 11.965um 1.060um 12.135um
-paint mcon
-box 0.890um 12.325um 1.060um 12.495um
-paint mcon
-box 0.890um 12.685um 1.060um 12.855um
-paint mcon
-box 0.890um 13.045um 1.060um 13.215um
-paint mcon
-box 90.460um 11.605um 90.630um 11.775um
-paint mcon
-box 90.460um 11.965um 90.630um 12.135um
-paint mcon
-box 90.460um 12.325um 90.630um 12.495um
-paint mcon
-box 90.460um 12.685um 90.630um 12.855um
-paint mcon
-box 90.460um 13.045um 90.630um 13.215um
-paint mcon
-box 38.555um 3.830um 38.815um 4.090um
+box 41.055um 3.830um 41.315um 4.090um
 paint via
-box 38.555um 2.615um 38.815um 2.875um
+box 41.055um 2.615um 41.315um 2.875um
 paint via
-box 52.705um 3.830um 52.965um 4.090um
+box 50.205um 3.830um 50.465um 4.090um
 paint via
-box 52.705um 2.615um 52.965um 2.875um
+box 50.205um 2.615um 50.465um 2.875um
 paint via
-box 9.665um 12.890um 9.925um 13.150um
+box 9.665um 10.885um 9.925um 11.145um
 paint via
-box 10.215um 12.890um 10.475um 13.150um
+box 10.215um 10.885um 10.475um 11.145um
 paint via
-box 27.325um 12.890um 27.585um 13.150um
+box 27.325um 10.885um 27.585um 11.145um
 paint via
-box 27.875um 12.890um 28.135um 13.150um
+box 27.875um 10.885um 28.135um 11.145um
 paint via
-box 44.985um 12.890um 45.245um 13.150um
+box 44.985um 10.885um 45.245um 11.145um
 paint via
-box 81.595um 12.890um 81.855um 13.150um
+box 81.595um 10.885um 81.855um 11.145um
 paint via
-box 81.045um 12.890um 81.305um 13.150um
+box 81.045um 10.885um 81.305um 11.145um
 paint via
-box 63.935um 12.890um 64.195um 13.150um
+box 63.935um 10.885um 64.195um 11.145um
 paint via
-box 63.385um 12.890um 63.645um 13.150um
+box 63.385um 10.885um 63.645um 11.145um
 paint via
-box 46.275um 12.890um 46.535um 13.150um
+box 46.275um 10.885um 46.535um 11.145um
 paint via
-box 34.725um 3.830um 34.985um 4.090um
+box 37.725um 3.830um 37.985um 4.090um
 paint via
-box 56.535um 3.830um 56.795um 4.090um
+box 53.535um 3.830um 53.795um 4.090um
 paint via
-box 41.385um 3.830um 41.645um 4.090um
+box 42.885um 3.830um 43.145um 4.090um
 paint via
-box 49.875um 3.830um 50.135um 4.090um
+box 48.375um 3.830um 48.635um 4.090um
 paint via
-box 44.215um 3.830um 44.475um 4.090um
+box 44.715um 3.830um 44.975um 4.090um
 paint via
-box 47.045um 3.830um 47.305um 4.090um
+box 46.545um 3.830um 46.805um 4.090um
 paint via
-box 36.865um 4.595um 37.125um 4.855um
+box 39.865um 4.595um 40.125um 4.855um
 paint via
-box 40.245um 6.600um 40.505um 6.860um
+box 42.245um 4.525um 42.505um 4.785um
 paint via
-box 43.075um 6.600um 43.335um 6.860um
+box 44.075um 4.525um 44.335um 4.785um
 paint via
-box 45.905um 6.600um 46.165um 6.860um
+box 45.905um 4.525um 46.165um 4.785um
 paint via
-box 48.735um 6.600um 48.995um 6.860um
+box 47.735um 4.525um 47.995um 4.785um
 paint via
-box 54.395um 4.595um 54.655um 4.855um
+box 51.395um 4.595um 51.655um 4.855um
 paint via
-box 42.525um 6.600um 42.785um 6.860um
+box 43.525um 4.525um 43.785um 4.785um
 paint via
-box 51.015um 6.600um 51.275um 6.860um
+box 49.015um 4.525um 49.275um 4.785um
 paint via
-box 45.355um 6.600um 45.615um 6.860um
+box 45.355um 4.525um 45.615um 4.785um
 paint via
-box 48.185um 6.600um 48.445um 6.860um
+box 47.185um 4.525um 47.445um 4.785um
 paint via
-box 34.725um 3.315um 34.985um 3.575um
+box 37.725um 3.315um 37.985um 3.575um
 paint via
-box 56.535um 3.315um 56.795um 3.575um
+box 53.535um 3.315um 53.795um 3.575um
 paint via
-box 41.385um 1.915um 41.645um 2.175um
+box 42.885um 1.915um 43.145um 2.175um
 paint via
-box 42.800um 1.915um 43.060um 2.175um
+box 43.800um 1.915um 44.060um 2.175um
 paint via
-box 49.875um 1.915um 50.135um 2.175um
+box 48.375um 1.915um 48.635um 2.175um
 paint via
-box 44.215um 1.215um 44.475um 1.475um
+box 44.715um 1.215um 44.975um 1.475um
 paint via
-box 47.045um 1.215um 47.305um 1.475um
+box 46.545um 1.215um 46.805um 1.475um
 paint via
-box 48.460um 1.215um 48.720um 1.475um
+box 47.460um 1.215um 47.720um 1.475um
 paint via
-box 36.865um 7.240um 37.125um 7.500um
+box 39.865um 5.235um 40.125um 5.495um
 paint via
-box 40.245um 7.240um 40.505um 7.500um
+box 42.245um 5.235um 42.505um 5.495um
 paint via
-box 43.075um 7.240um 43.335um 7.500um
+box 44.075um 5.235um 44.335um 5.495um
 paint via
-box 45.905um 7.240um 46.165um 7.500um
+box 45.905um 5.235um 46.165um 5.495um
 paint via
-box 48.735um 7.240um 48.995um 7.500um
+box 47.735um 5.235um 47.995um 5.495um
 paint via
-box 54.395um 7.240um 54.655um 7.500um
+box 51.395um 5.235um 51.655um 5.495um
 paint via
-box 42.525um 8.640um 42.785um 8.900um
+box 43.525um 6.635um 43.785um 6.895um
 paint via
-box 44.985um 8.640um 45.245um 8.900um
+box 44.985um 6.635um 45.245um 6.895um
 paint via
-box 50.415um 8.640um 50.675um 8.900um
+box 49.015um 6.635um 49.275um 6.895um
 paint via
-box 51.015um 8.640um 51.275um 8.900um
+box 50.415um 6.635um 50.675um 6.895um
 paint via
-box 40.845um 9.340um 41.105um 9.600um
+box 40.845um 7.335um 41.105um 7.595um
 paint via
-box 45.355um 9.340um 45.615um 9.600um
+box 45.355um 7.335um 45.615um 7.595um
 paint via
-box 46.275um 9.340um 46.535um 9.600um
+box 46.275um 7.335um 46.535um 7.595um
 paint via
-box 48.185um 9.340um 48.445um 9.600um
+box 47.185um 7.335um 47.445um 7.595um
 paint via
-box 50.415um 11.670um 50.675um 11.930um
+box 50.415um 9.665um 50.675um 9.925um
 paint via
-box 40.845um 11.670um 41.105um 11.930um
+box 40.845um 9.665um 41.105um 9.925um
 paint via
-box 42.830um 0.000um 43.030um 0.200um
+box 43.830um 0.000um 44.030um 0.200um
 label INP c m2
 port make 1
-box 48.490um 0.000um 48.690um 0.200um
+box 47.490um 0.000um 47.690um 0.200um
 label INN c m2
 port make 2
-box 46.305um 14.370um 46.505um 14.570um
+box 46.305um 12.365um 46.505um 12.565um
 label OUTP c m2
 port make 3
-box 45.015um 14.370um 45.215um 14.570um
+box 45.015um 12.365um 45.215um 12.565um
 label OUTN c m2
 port make 4
-box 34.755um 0.000um 34.955um 0.200um
+box 37.755um 0.000um 37.955um 0.200um
 label BIAS c m2
 port make 5
-box 0.830um 14.370um 1.230um 14.570um
+box 0.830um 12.365um 1.230um 12.565um
 label VDD c m1
 port make 6
-box 31.930um 0.000um 32.330um 0.200um
+box 34.930um 0.000um 35.330um 0.200um
 label VSS c m1
 port make 7
-box 0.000um 0.000um 91.520um 14.570um
+box 0.000um 0.000um 91.520um 12.565um
 property FIXED_BBOX [box values]
 gds write sar_preamp
 quit -noprompt

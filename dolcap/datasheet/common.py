@@ -86,6 +86,23 @@ def entries(mapping, keys, where):
     return found
 
 
+def numbers(mapping, keys, where):
+    """mapping[key] for each of keys as a finite number, or a DatasheetError naming where and the key."""
+    found = entries(mapping, keys, where)
+    for key, figure in zip(keys, found):
+        if isinstance(figure, bool) or not isinstance(figure, (int, float)) or not math.isfinite(figure):
+            raise DatasheetError(f"{where}: '{key}' is {figure!r}, not a number")
+    return found
+
+
+def percent(fraction, digits=1):
+    return f"{fraction * 100:.{digits}f} %"
+
+
+def margin_text(name, margin):
+    return f"{margin:.3f} V" if name.endswith("headroom") else percent(margin)
+
+
 def read_log(path, names):
     """Every printed 'name = number' line of a bench log, as the printed text, for each of names."""
     path = pathlib.Path(path)
@@ -173,7 +190,7 @@ def listing(items):
 def paragraph(text, indent=""):
     """text filled to 100 columns, a number kept on the line of its unit and an inline literal whole."""
     kept = re.sub(r"``.+?``", lambda found: found.group(0).replace(" ", "\0"), text)
-    kept = re.sub(r"(\d) (?=(?:%|[munpfkT]?(?:V|A|W|F|Hz|ohm|s)|um2?|LSB|dB|dBFS|bit)\b)", "\\1\0", kept)
+    kept = re.sub(r"(\d) (?=%|(?:[munpfkT]?(?:V|A|W|F|Hz|ohm|s)|[nu]m2?|LSB|dB|dBFS|bit)\b)", "\\1\0", kept)
     filled = textwrap.fill(kept, width=100, initial_indent=indent, subsequent_indent=indent, break_long_words=False,
                            break_on_hyphens=False)
     return filled.replace("\0", " ") + "\n"

@@ -3,9 +3,9 @@ import json
 import math
 import pathlib
 
-from dolcap import comparator, latch, latchbench, latchvariants, mismatch, switchtables
+from dolcap import chainsizing, comparator, latch, latchbench, latchvariants, mismatch, switchtables
 from dolcap.datasheet.common import (DatasheetError, digest, entries, figure_path, named_signoff, named_sizing,
-                                     paragraph, read_limits, read_log, read_report, read_sizing, read_values,
+                                     numbers, paragraph, read_limits, read_log, read_report, read_sizing, read_values,
                                      report_figure, report_input, spec_bound, spec_items, table, value, worst_logged)
 
 KICK_POST = ("latch_input_lsb", "latch_input_mv", "after_reset_lsb", "after_reset_mv", "gain")
@@ -51,18 +51,43 @@ def latch_section(sizing_path, report_path, runs="build/signoff/sar_core/spec", 
     report = read_report(report_path)
     limits = read_limits(config)
     try:
-        corners = [corner["name"] for corner in switchtables.corners(switchtables.LIMITS)]
+        every = switchtables.corners(switchtables.LIMITS)
     except switchtables.TableError as error:
         raise DatasheetError(str(error)) from None
+    corners = [corner["name"] for corner in every]
     where = f"{sizing_path}: latch"
     section = sizing["latch"]
     sizes, area, offset, chain, kick, timing, decision = entries(
         section, ("sizes", "gate_area_um2", "offset", "chain", "kick", "timing", "decision"), where)
     target, sigma, groups, search = entries(offset, ("target_mv", "sigma_mv", "groups_mv", "search"), f"{where}.offset")
-    if not math.isclose(target, comparator.LATCH["offset_sigma_mv"]):
-        raise DatasheetError(f"{where}.offset: target {target} mV, dolcap.comparator budgets "
-                             f"{comparator.LATCH['offset_sigma_mv']} mV")
-    predicted_kick = entries(kick, ("corners",), f"{where}.kick")[0]
+    numbers(offset, ("target_mv", "sigma_mv"), f"{where}.offset")
+
+    # the offset target and the kick budget that the chain's minimum set
+    chosen = f"{sizing_path}: comparator.minimum"
+    law, values = entries(entries(sizing.get("comparator"), ("minimum",), f"{sizing_path}: comparator")[0],
+                          ("law", "values"), chosen)
+    numbers(law, ("input_v_um", "others_v"), f"{chosen}.law")
+    finger = numbers(values, ("latch_area",), f"{chosen}.values")[0]
+    wanted = chainsizing.latch_sigma(law, finger) * 1e3
+    if not math.isclose(target, wanted, rel_tol=1e-4):
+        raise DatasheetError(f"{where}.offset: target {target} mV, the chain's minimum sets {wanted:.6g} mV "
+                             "(run dolcap size sar)")
+    predicted_kick, budget, referred = entries(kick, ("corners", "budget_lsb", "at_xc_lsb"), f"{where}.kick")
+    numbers(kick, ("budget_lsb",), f"{where}.kick")
+    kick_max = numbers(sizing["comparator"].get("budgets"), ("kick_max_lsb",),
+                       f"{sizing_path}: comparator.budgets")[0]
+    if not math.isclose(budget, kick_max, rel_tol=1e-4):
+        raise DatasheetError(f"{where}.kick: budget_lsb is {budget}, the chain's budget kick_max_lsb is {kick_max}")
+    for corner in every:
+        name = corner["name"]
+        peak = numbers(predicted_kick.get(name) if isinstance(predicted_kick, dict) else None, ("peak_mv",),
+                       f"{where}.kick.corners.{name}")[0]
+        gain = numbers(chain.get(name) if isinstance(chain, dict) else None, ("xc_to_latch",),
+                       f"{where}.chain.{name}")[0]
+        at_xc = numbers(referred, (name,), f"{where}.kick.at_xc_lsb")[0]
+        if not math.isclose(at_xc, peak * 1e-3 / gain / comparator.lsb(corner["vdd"]), rel_tol=1e-4):
+            raise DatasheetError(f"{where}.kick.at_xc_lsb: {name} is {at_xc} LSB, the peak of {peak} mV over the "
+                                 f"gain of {gain} gives {peak * 1e-3 / gain / comparator.lsb(corner['vdd']):.6g} LSB")
     fire, reset = entries(timing, ("fire_share", "reset_share"), f"{where}.timing")
     try:
         parts = latch.devices(sizes)
@@ -186,13 +211,15 @@ def latch_section(sizing_path, report_path, runs="build/signoff/sar_core/spec", 
                        "The sizing moves the gate of each device in turn by 1 mV in an ngspice transient of the "
                        "schematic at tt and reads how far that moves the decision against a 1 mV input, in the "
                        "linear part of regeneration. Each device's threshold sigma from the fitted law, times that "
-                       "sensitivity, adds in power. The least input pair that meets the budget is searched at each "
-                       "swept length. The other devices stay at their starting sizes."),
+                       "sensitivity, adds in power. The least input pair that meets the target is searched at each "
+                       "swept length. The other devices stay at their starting sizes. The target comes from the "
+                       "comparator's area minimum (sar_comparator, Area minimum). It is the offset that the latch's "
+                       f"law gives for the minimum's input finger of {finger:.2f} um2."),
              table(["group", "part of the offset (mV, one sigma)"], share_rows),
              table(["input L (um)", "least W (um)", "offset (mV)", "gate area (um2)"],
                    [[length, *((f"{entry['w_um']:g}", f"{entry['sigma_mv']:.3f}", f"{entry['gate_area_um2']:.2f}")
                                if "w_um" in entry else ("refused", "", ""))] for length, entry in search.items()]),
-             paragraph(f"Predicted sigma {sigma:.2f} mV against the budget of {target:g} mV. The project row "
+             paragraph(f"Predicted sigma {sigma:.2f} mV against the target of {target:.2f} mV. The project row "
                        f"latch_offset measures it on the extracted cell over 50 mismatch samples at tt, each found by "
                        f"12 halvings of an 80 mV input range (0.02 mV): sigma {measured_sigma:.2f} mV (at most "
                        f"{limit_offset:g} mV), {measured_sigma / sigma:.2f} of the prediction. The sampling error of "
@@ -202,7 +229,9 @@ def latch_section(sizing_path, report_path, runs="build/signoff/sar_core/spec", 
     gains = entries(sizing.get("comparator", {}).get("predicted"), ("corners",), f"{sizing_path}: comparator")[0]
     rows = [[name, f"{gains[name]['gain']:.1f}", f"{measured[name]['gain']:.1f}",
              f"{predicted_kick[name]['peak_mv']:.2f}", f"{measured[name]['latch_input_mv']:.2f}",
-             f"{measured[name]['latch_input_lsb']:.4f}", f"{measured[name]['after_reset_lsb']:.4f}"] for name in corners]
+             f"{referred[name]:.4f}", f"{measured[name]['latch_input_lsb']:.4f}",
+             f"{measured[name]['after_reset_lsb']:.4f}"] for name in corners]
+    highest = max(corners, key=lambda name: referred[name])
     text += ["Kick", "~~~~", "",
              paragraph("The kick bench runs the extracted sar_comparator, whose two sar_preamp with output offset "
                        "storage drive sar_latch, through az1 and az2 and one bit cycle, at every corner. XC steps "
@@ -213,12 +242,16 @@ def latch_section(sizing_path, report_path, runs="build/signoff/sar_core/spec", 
                        "same run from the difference of the two comparators' latch inputs. The part still there when "
                        "the next bit cycle starts is given beside it. The predicted kick is the sizing's transient of the "
                        "schematic latch behind the second stage's output impedance and C_AZ2, and the predicted gain "
-                       "that of sar_comparator's section, both without layout parasitics."),
+                       "that of sar_comparator's section, both without layout parasitics. The sizing refers the "
+                       "predicted kick to XC over the chain's gain from the tables, and holds it to the chain's kick "
+                       f"budget of {budget:g} LSB (sar_comparator, Budgets)."),
              table(["corner", "gain predicted", "gain measured", "kick predicted (mV)", "kick measured (mV)",
-                    "kick (LSB)", "after reset (LSB)"], rows),
+                    "kick predicted (LSB)", "kick measured (LSB)", "after reset (LSB)"], rows),
              paragraph(f"The worst corner is {worst} with {measured[worst]['latch_input_lsb']:.4f} LSB (at most "
-                       f"{limit_kick:g} LSB), and the kick at the latch's inputs stays under the "
-                       f"{comparator.LATCH['kick_mv']:g} mV that the preamplifiers' gain was set against. Run: "
+                       f"{limit_kick:g} LSB), "
+                       + ("within" if measured[worst]["latch_input_lsb"] <= budget else "over")
+                       + f" the chain's budget of {budget:g} LSB. The prediction is at most "
+                       f"{referred[highest]:.4f} LSB, at {highest}. Run: "
                        f"{named_signoff(report, 'the drawn sar_latch and sar_preamp')}.")]
     names = list(latchvariants.VARIANTS)
     text += [paragraph("The same bench at tt on three latches of schematic netlists, from "

@@ -5,11 +5,11 @@ import pathlib
 import re
 from fractions import Fraction
 
-from dolcap import benchmark, comparator, gmid, optimise, preamp, preampbench, sar, switchtables
+from dolcap import benchmark, gmid, optimise, preamp, preampbench, sar, switchtables
 from dolcap.datasheet.common import (NUMBER, DatasheetError, digest, entries, figure_path, listing, named_signoff,
-                                     named_sizing, paragraph, read_limits, read_log, read_parasitics, read_report,
-                                     read_sizing, read_values, report_figure, report_input, spec_items, table, value,
-                                     worst_logged)
+                                     named_sizing, numbers, paragraph, percent, read_limits, read_log, read_parasitics,
+                                     read_report, read_sizing, read_values, report_figure, report_input, spec_bound,
+                                     spec_items, table, value, worst_logged)
 
 # figures the preamp deck prints, and those its post step prints
 PREAMP_DECK = ("current_ua", "gain", "bandwidth_hz", "noise_uv")
@@ -80,16 +80,8 @@ def preamp_role(part):
     return "diode load" if gate == drain else "cross-coupled load"
 
 
-def percent(fraction, digits=1):
-    return f"{fraction * 100:.{digits}f} %"
-
-
 def signed(number):
     return f"{number:+.1f}" if round(number, 1) else "0.0"
-
-
-def margin_text(name, margin):
-    return f"{margin:.3f} V" if name.endswith("headroom") else percent(margin)
 
 
 def preamp_section(sizing_path, report_path, runs="build/signoff/sar_core/spec", parasitics_path=sar.PARASITICS,
@@ -113,54 +105,28 @@ def preamp_section(sizing_path, report_path, runs="build/signoff/sar_core/spec",
     # sizing
     where = f"{sizing_path}: preamp"
     section = sizing["preamp"]
-    budgets, sizes, cross, diodes, tail_current, reference, az, area, optimiser, network, designed, predicted = \
-        entries(section, ("budgets", "sizes", "cross_ratio", "diode_units", "tail_current_a", "bias_reference_a",
-                          "az", "area_um2", "optimiser", "network", "designed", "predicted"), where)
-    entries(budgets, ("gain_min", "bandwidth_min_hz", "noise_max_v", "current_max_a", "switch_offset_max_v", "duty",
-                      "low_vdd", "why", "latch", "shares"), f"{where}.budgets")
-    why = dict(zip(("gain_min", "bandwidth_min_hz", "noise_max_v", "current_max_a"), entries(
-        budgets["why"], ("gain_min", "bandwidth_min_hz", "noise_max_v", "current_max_a"), f"{where}.budgets.why")))
-    sigma_mv, kick_mv = entries(budgets["latch"], ("offset_sigma_mv", "kick_mv"), f"{where}.budgets.latch")
-    shares = dict(zip(comparator.SHARES, entries(budgets["shares"], comparator.SHARES, f"{where}.budgets.shares")))
-    entries(az, ("c_ff", "w_um", "l_um", "minimum_ff"), f"{where}.az")
-    entries(optimiser, ("method", "pairs", "evaluations", "area_um2", "values", "binding", "refused"),
-            f"{where}.optimiser")
-    entries(optimiser["values"], optimise.NAMES, f"{where}.optimiser.values")
+    sizes, cross, diodes, tail_current, reference, az, area, tail_gm_id, network, designed, predicted = entries(
+        section, ("sizes", "cross_ratio", "diode_units", "tail_current_a", "bias_reference_a", "az", "area_um2",
+                  "tail_gm_id", "network", "designed", "predicted"), where)
+    numbers(section, ("tail_current_a", "bias_reference_a", "area_um2"), where)
+    numbers(az, ("c_ff", "w_um", "l_um"), f"{where}.az")
+    numbers(tail_gm_id, ("target", "tt"), f"{where}.tail_gm_id")
     design, bench = entries(network, ("design", "bench"), f"{where}.network")
     for label, mapping in (("design", design), ("bench", bench)):
-        entries(mapping, ("wire_ff", "az_bottom"), f"{where}.network.{label}")
+        numbers(mapping, ("wire_ff", "az_bottom"), f"{where}.network.{label}")
     results = {}
     for label, mapping in (("designed", designed), ("predicted", predicted)):
-        listed, _, _ = entries(mapping, ("corners", "binding", "worst"), f"{where}.{label}")
+        listed, _ = entries(mapping, ("corners", "worst"), f"{where}.{label}")
         by_corner = {entry.get("corner"): entry for entry in listed if isinstance(entry, dict)}
         for name in names:
             if name not in by_corner:
                 raise DatasheetError(f"{where}.{label}: no corner {name}")
-            entries(by_corner[name], ("gain", "bandwidth_hz", "noise_v", "stage_noise_v", "current_a", "gm_id_input",
-                                      "gm_id_load", "load_ff", "output_v", "margins"), f"{where}.{label}.{name}")
+            numbers(by_corner[name], ("gain", "bandwidth_hz", "noise_v", "stage_noise_v", "current_a", "gm_id_input",
+                                      "gm_id_load", "load_ff", "output_v"), f"{where}.{label}.{name}")
         results[label] = by_corner
     timing = sizing["switches"].get("timing", {})
-    dac_power = sizing.get("predicted", {}).get("dac_power_nw")
-    ktc = sizing["switches"].get("predicted", {}).get("ktc_uv")
-    try:
-        again = comparator.budgets(corners, timing, dac_power, ktc)
-    except (KeyError, TypeError, comparator.BudgetError) as error:
-        raise DatasheetError(f"{sizing_path}: the preamplifier's budgets cannot be set again ({error})") from None
-    for key in ("gain_min", "bandwidth_min_hz", "noise_max_v", "current_max_a", "switch_offset_max_v", "duty"):
-        if not math.isclose(again[key], budgets[key], rel_tol=1e-4):
-            raise DatasheetError(f"{where}.budgets: {key} is {budgets[key]}, dolcap.comparator gives {again[key]:.6g} "
-                                 "(run dolcap size sar)")
-
-    # the specification rows the budgets take their shares of
-    rows = {}
-    for row, bound, constant in (("offset", "max", comparator.OFFSET_LSB), ("kickback_latch", "max",
-                                 comparator.KICKBACK_LSB), ("power", "max", comparator.POWER_UW),
-                                 ("enob", "min", comparator.ENOB_MIN), ("preamp_prediction", "max", None)):
-        if bound not in limits.get(row, {}):
-            raise DatasheetError(f"{config}: no [[spec]] row {row} with a {bound}")
-        rows[row] = limits[row][bound]
-        if constant is not None and not math.isclose(rows[row], constant):
-            raise DatasheetError(f"{config}: the {row} row's {bound} is {rows[row]}, the budgets take {constant}")
+    duty = numbers(sizing.get("comparator", {}).get("budgets"), ("duty",), f"{sizing_path}: comparator.budgets")[0]
+    row_limit = spec_bound(limits, config, "preamp_prediction", "max")
 
     # extracted output wiring, which both networks must carry
     extra = figures.get("preamp")
@@ -257,8 +223,6 @@ def preamp_section(sizing_path, report_path, runs="build/signoff/sar_core/spec",
     width_rows = [[kind, f"{low:g} to {high:g}", ", ".join(f"{width:g}" for width in chosen[kind]
                                                           if gmid.bin_of(width, spans[kind]) == (low, high))]
                   for kind in gmid.KINDS for low, high in spans[kind]]
-    refused = optimiser["refused"]
-    entries(refused, ("count", "first"), f"{where}.optimiser.refused")
     wiring_run = f"``dolcap parasitics sar``, which read {wiring[0]} with sha256 {wiring[1]}"
 
     # ports, each of the cell's exactly once
@@ -275,55 +239,19 @@ def preamp_section(sizing_path, report_path, runs="build/signoff/sar_core/spec",
         raise DatasheetError(f"the port table lists {' '.join(row[0] for row in port_rows)}, "
                              f"{preamp.CELL} has {' '.join(preamp.PORTS)}")
 
-    # budgets
-    low = budgets["low_vdd"]
-    lsb_mv = comparator.lsb(low) * 1e3
-    offset_need = comparator.SIGMAS * sigma_mv / (shares["offset_latch"] * rows["offset"] * lsb_mv)
-    kick_need = kick_mv / (shares["kickback_latch"] * rows["kickback_latch"] * lsb_mv)
-    typical = [corner["vdd"] for corner in corners if corner["name"] == "tt"][0]
+    # duty of the tails
     phases = timing["phases_us"]
     on_us = (phases["az2"][1] - phases["az1"][0]) + (phases["conversion"][1] - phases["conversion"][0])
-    switch = comparator.AZ_SWITCH
-    by_offset = why["gain_min"] == "offset"
-    budget_rows = [
-        ["gain of each stage", f"at least {budgets['gain_min']:.2f}", "",
-         (f"latch offset, {comparator.SIGMAS:g} x {sigma_mv:g} mV over A1 A2, within {shares['offset_latch']:g} "
-          f"of the offset row" if by_offset else
-          f"latch kick, {kick_mv:g} mV over A1 A2, within {shares['kickback_latch']:g} of the kickback_latch row")],
-        ["bandwidth of each stage", f"at least {budgets['bandwidth_min_hz'] / 1e3:.0f}", "kHz",
-         f"{why['bandwidth_min_hz']}, {shares['decision']:g} of a bit cycle"],
-        ["noise, both stages and AZ", f"at most {budgets['noise_max_v'] * 1e6:.0f}", "uV rms",
-         f"{why['noise_max_v']} at {comparator.SAMPLE_DBFS:g} dBFS, after quantisation and kT/C"],
-        ["tail current of each stage", f"at most {budgets['current_max_a'] * 1e9:.0f}", "nA",
-         f"{why['current_max_a']}, two stages at {typical:g} V"],
-        ["offset left by the AZ switches", f"at most {budgets['switch_offset_max_v'] * 1e6:.1f}", "uV",
-         f"{shares['offset_switches']:g} of the offset row, switch charge mismatch over C_AZ and A1"],
-    ]
 
-    # area minimum
+    # area of one stage
     drawn_values = {"w_in": sizes["input"]["w"], "w_load": sizes["load"]["w"], "c_az": 0.0}
     lengths_drawn = {"input": sizes["input"]["l"], "load": sizes["load"]["l"]}
     gates = optimise.area(lengths_drawn, drawn_values, sizes["tail"]["w"], 1.0)
     mim_ca = sizing["kit"]["mim_ca"]["value"]
-    at_bound = optimiser["values"]["w_load"] <= optimise.W_MIN * (1 + 1e-6)
-    least = {}
-    for name in names:
-        for key, margin in results["designed"][name]["margins"].items():
-            if key not in least or margin < least[key][1]:
-                least[key] = (name, margin)
-    binding_rows = []
-    for entry in optimiser["binding"]:
-        name, corner, margin = entries(entry, ("constraint", "corner", "margin"), f"{where}.optimiser.binding")
-        if name not in least:
-            raise DatasheetError(f"{where}.designed: no margin {name}")
-        binding_rows.append([name, margin_text(name, margin), corner, margin_text(name, least[name][1]),
-                             least[name][0]])
     area_rows = [
-        ["gates and AZ capacitors at the minimum", f"{optimiser['area_um2']:.2f}", "um2"],
         ["gates and AZ capacitors at the drawn sizes", f"{area:.2f}", "um2"],
         ["gates alone, at the drawn sizes", f"{gates:.2f}", "um2"],
         [f"two AZ capacitors at {mim_ca:g} fF/um2", f"{area - gates:.2f}", "um2"],
-        ["C_AZ at the minimum", f"{az['minimum_ff']:.2f}", "fF"],
         [f"C_AZ drawn, {az['w_um']:g} um by {az['l_um']:g} um", f"{az['c_ff']:.2f}", "fF"],
         ["drawn sar_preamp, transistors only", f"{report['figures']['sar_preamp.area_um2']:.1f}", "um2"],
         ["drawn sar_preamp against the gate area", f"{report['figures']['sar_preamp.area_um2'] / gates:.1f}", "x"],
@@ -372,6 +300,21 @@ def preamp_section(sizing_path, report_path, runs="build/signoff/sar_core/spec",
                    "built for.")),
         ]
 
+        # a benchmark of an earlier search
+        alone = "values" in fast and "latch_area" not in fast["values"]
+        searched = lengths_drawn
+        if "lengths_um" in benchmark_result:
+            searched = dict(zip(("input", "load"), numbers(benchmark_result["lengths_um"], ("input", "load"),
+                                                           f"{benchmark_path}: lengths_um")))
+        if alone or searched != lengths_drawn:
+            benchmark_text.append(paragraph(
+                "These figures are from a run of the benchmark on "
+                + ("the earlier search of one preamplifier alone" if alone else "another search")
+                + (f", at input and load lengths of {searched['input']:g} and {searched['load']:g} um where the "
+                   f"chain's minimum chose {lengths_drawn['input']:g} and {lengths_drawn['load']:g} um"
+                   if searched != lengths_drawn else "")
+                + ". They show the time that the tables save, but their areas are not the comparator's."))
+
     # figures at the drawn sizes, design network beside bench network
     network_rows = []
     for name in names:
@@ -404,7 +347,7 @@ def preamp_section(sizing_path, report_path, runs="build/signoff/sar_core/spec",
             apart[key].append((got / expected - 1) * 100)
             row += [style.format(expected), style.format(got), f"{ratio[ratio_key]:.3f}"]
         compare_rows.append(row + [f"{ratio['worst_ratio']:.3f}"])
-    signoff_row = [["preamp_prediction", "preamp.worst_ratio", f"{rows['preamp_prediction']:g}",
+    signoff_row = [["preamp_prediction", "preamp.worst_ratio", f"{row_limit:g}",
                     f"{reported:.3f}", worst, items["preamp_prediction"].get("status", "")]]
 
     load_units = len(roles["diode load"]) + len(roles["cross-coupled load"])
@@ -431,15 +374,10 @@ def preamp_section(sizing_path, report_path, runs="build/signoff/sar_core/spec",
             "next through two AZ capacitors, kit MIM capacitors with their bottom plates on the driving stage's "
             "outputs. While auto-zeroing (az1 and az2, see Timing) the AZ switches hold the inputs of the "
             "following stage at VCM, and each capacitor stores the amplified offset of the stage that drives it. "
-            "The input offset that is left is"),
-        "   V_os = V_os,latch / (A1 A2) + dQ / (C_AZ A1)",
-        "",
-        paragraph(
-            "where V_os,latch is the latch's offset, A1 and A2 are the gains of the two stages, and dQ is the "
-            "charge mismatch of the AZ switches as they open. The preamplifiers are powered only during "
-            f"auto-zero and conversion, {on_us:g} us of every {timing['period_us']:g} us conversion (duty "
-            f"{budgets['duty']:g}), and BIAS is held at VSS for the rest. The AZ capacitors are not part of "
-            "sar_preamp."),
+            "The offset left at the comparator's input is given under Budgets in sar_comparator. The "
+            f"preamplifiers are powered only during auto-zero and conversion, {on_us:g} us of every "
+            f"{timing['period_us']:g} us conversion (duty {duty:g}), and BIAS is held at VSS for the rest. The AZ "
+            "capacitors are not part of sar_preamp."),
         paragraph(
             "The nfets form one row, the tails outermost and the quad with its dummies between them, inside a "
             "p-tap ring, with the gate tracks below the row and the source and drain tracks above it. VSS "
@@ -451,33 +389,24 @@ def preamp_section(sizing_path, report_path, runs="build/signoff/sar_core/spec",
         "Device sizes",
         "~~~~~~~~~~~~",
         "",
-        paragraph(f"Every device has a single finger. Sizes from {sizing_run}."),
+        paragraph(
+            f"Every device has a single finger. Sizes from {sizing_run}. They are the sizes of the one area "
+            "minimum of the whole comparator, both stages with their AZ capacitors and the latch, which "
+            "sar_comparator gives under Area minimum with the budgets that bind it. This section gives one "
+            "stage's own figures at those sizes."),
         table(["group", "role", "instances", "type", "W (um)", "L (um)", "count"], size_rows),
         paragraph(
             f"The tail carries {tail_current * 1e9:.1f} nA. It is biased from a reference nfet of one tail "
-            f"device's size that carries half of it, {reference * 1e9:.1f} nA. Each AZ capacitor is a "
+            f"device's size that carries half of it, {reference * 1e9:.1f} nA. The tail is "
+            f"{optimise.TAIL['l']:g} um long and as wide as gm/ID = {tail_gm_id['target']:g} /V needs at tt, "
+            f"read at its own width, and the drawn tail reads {tail_gm_id['tt']:.2f} /V. Each AZ capacitor is a "
             f"{az['w_um']:g} um by {az['l_um']:g} um MIM of {az['c_ff']:.2f} fF."),
-        "Budgets",
-        "~~~~~~~",
-        "",
         paragraph(
-            "Each budget is a share of a row of the specification, set at the corner where it is tightest, "
-            f"with 1 LSB taken at the lowest supply, {low:g} V ({lsb_mv * 1e3:.0f} uV). The offset row allows "
-            f"{rows['offset']:g} LSB, the kickback_latch row {rows['kickback_latch']:g} LSB and the power row "
-            f"{rows['power']:g} uW at tt. The latch is assumed to have an offset of {sigma_mv:g} mV (one sigma, "
-            f"taken at {comparator.SIGMAS:g} sigma) and a kick of {kick_mv:g} mV at its input, figures that "
-            f"sar_latch must meet when it is sized. Budgets from {sizing_run}."),
-        table(["budget", "limit", "unit", "set by"], budget_rows),
-        paragraph(
-            "Each stage's gain is the square root of the larger product A1 A2 that the latch needs, "
-            f"{offset_need:.1f} for its offset against {kick_need:.1f} for its kick. A stage must leave its "
-            f"largest swing of {comparator.DECISION_SWING_V:g} V and come within half of a 0.5 LSB input times "
-            f"its gain in {shares['decision']:g} of the {timing['bit_cycle_us']:g} us bit cycle. The noise "
-            f"budget takes ENOB {rows['enob']:g} of the enob row with {comparator.ENOB_MARGIN:g} bit to spare, "
-            f"less the quantisation noise and the {ktc:.2f} uV kT/C of X. The current is "
-            f"{shares['power']:g} of the power row less the DAC's {dac_power:.1f} nW, over two stages. The AZ "
-            f"switch is {switch['w']:g} um by {switch['l']:g} um with a charge mismatch of "
-            f"{percent(switch['mismatch'], 0)} of its channel charge."),
+            "The area below counts the gate area of every device and of one stage's two AZ capacitors at the "
+            "MIM's area capacitance. It does not count the layout's overhead of diffusion, contacts, wells, "
+            "guard rings and wiring. The drawn sar_preamp holds the transistors but not the AZ capacitors, and "
+            f"is set against the gate area alone. The drawn cell's figures are from {layout_run}."),
+        table(["figure", "value", "unit"], area_rows),
         "gm/ID tables",
         "~~~~~~~~~~~~",
         "",
@@ -519,35 +448,6 @@ def preamp_section(sizing_path, report_path, runs="build/signoff/sar_core/spec",
         f".. figure:: {figure_path(figure)}",
         "",
         paragraph(f"gm/ID of {models}, from {table_run}.", indent="   "),
-        "Area minimum",
-        "~~~~~~~~~~~~",
-        "",
-        paragraph(
-            "The sizes are the least area of gates and AZ capacitors that holds every budget at every corner. "
-            f"The minimiser is {optimiser['method']}. For each of the {optimiser['pairs']} pairs of input and "
-            "load lengths from the gm/ID tables it varies the input width, the load width, the tail current and "
-            "C_AZ, with the device figures interpolated along each curve by ID/W. The tail and the pair must "
-            f"also stay saturated, with at least {optimise.TAIL_HEADROOM_V:g} V across the tail and "
-            f"{optimise.DRAIN_MARGIN_V:g} V of drain margin. The tail is {optimise.TAIL['l']:g} um long and as "
-            f"wide as gm/ID = {optimise.TAIL['gm_id']:g} /V needs at tt, read at its own width (the drawn tail "
-            f"reads {sizing['preamp']['tail_gm_id']['tt']:.2f} /V). Every constraint keeps "
-            f"{percent(optimise.MARGIN, 0)} of margin at the minimum, so that the widths rounded up to the "
-            f"{optimise.GRID * 1000:g} nm grid, and the AZ capacitor taken as the smallest square MIM on the "
-            "grid, still meet the budgets. The search made "
-            f"{optimiser['evaluations']} constraint evaluations in all, in which the tables refused a size "
-            f"{refused['count']} times"
-            + (f" (first: {refused['first']})." if refused["first"] else ".")
-            + (f" The load width sits at its lower bound of {optimise.W_MIN:g} um." if at_bound else "")),
-        paragraph(
-            f"The constraints within {percent(optimise.BINDING, 0)} of their budget, at the minimum and at the "
-            f"drawn sizes in the design network, from {sizing_run}:"),
-        table(["constraint", "margin at the minimum", "corner", "margin as drawn", "corner"], binding_rows),
-        paragraph(
-            "The minimum counts the gate area of every device and the area of the two AZ capacitors at the "
-            "MIM's area capacitance. It does not count the layout's overhead of diffusion, contacts, wells, "
-            "guard rings and wiring. The drawn sar_preamp holds the transistors but not the AZ capacitors, and "
-            f"is set against the gate area alone. The drawn cell's figures are from {layout_run}."),
-        table(["figure", "value", "unit"], area_rows),
         *benchmark_text,
         "Design and bench networks",
         "~~~~~~~~~~~~~~~~~~~~~~~~~",
@@ -567,11 +467,10 @@ def preamp_section(sizing_path, report_path, runs="build/signoff/sar_core/spec",
         table(["corner", "gain", "gm/ID in", "gm/ID load", "output (V)", "load (fF)", "bench", "bandwidth (kHz)",
                "bench", "noise (uV)", "bench"], network_rows),
         paragraph(
-            f"In the design network the least gain is {mine[low_gain]['gain']:.2f} at {low_gain} against "
-            f"{budgets['gain_min']:.2f}, the least bandwidth {mine[low_band]['bandwidth_hz'] / 1e3:.0f} kHz at "
-            f"{low_band} against {budgets['bandwidth_min_hz'] / 1e3:.0f} kHz, and the most noise "
-            f"{mine[high_noise]['noise_v'] * 1e6:.1f} uV at {high_noise} against "
-            f"{budgets['noise_max_v'] * 1e6:.0f} uV."),
+            f"In the design network the least gain is {mine[low_gain]['gain']:.2f} at {low_gain}, the least "
+            f"bandwidth {mine[low_band]['bandwidth_hz'] / 1e3:.0f} kHz at {low_band} and the most noise "
+            f"{mine[high_noise]['noise_v'] * 1e6:.1f} uV at {high_noise}. The comparator's budgets hold the whole "
+            "chain rather than one stage, and sar_comparator sets the chain's figures beside them."),
         "Preamplifier bench",
         "~~~~~~~~~~~~~~~~~~",
         "",

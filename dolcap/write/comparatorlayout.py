@@ -52,6 +52,7 @@ class Layout:
     instances: list = field(default_factory=list)
     placed: dict = field(default_factory=dict)      # transistor -> Device
     capacitors: dict = field(default_factory=dict)  # capacitor -> capm box
+    terminals: dict = field(default_factory=dict)   # AZ switch -> {terminal: (x, y)} of its met2 wires
     axis: float = 0.0
 
 
@@ -367,17 +368,33 @@ def draw(sizing, rules):
         capm_top = snap(capm_bottom + side)
         y_landing = snap(capm_top + rules["magic:capm.11"].value)
 
-        # switches beside the plates, mirrored
+        # switches beside the plates, mirrored, each moved outward until none of its met2 wires lies under
+        # the bias or clock riser of the cell above
+        if index == 0:
+            riser_pins = pins_of(preamp_plan, preamp_size[0], True, left, 0.0)["BIAS"]
+        else:
+            riser_pins = pins_of(latch_plan, latch_size[0], False, snap(axis - latch_axis), 0.0)["LATCH"]
+        riser_x = centre(riser_pins[1])[0]
+        pieces = {name: (east, *switch(rules, parts, name, east)) for name, east in ((west_switch, False),
+                                                                                     (east_switch, True))}
+
+        def offset(east, box, gap):
+            return snap(axis + gap - box[0]) if east else snap(axis - gap - box[2])
+
+        # both switches of a stage keep one gap, so that they stay mirrored
+        gap = snap(unit.plate_gap / 2 + unit.surround + side + unit.surround + MARGIN)
+        while not all(abs(x + offset(east, box, gap) - riser_x) >= LANE - 1e-9
+                      for east, _, _, points, box in pieces.values() for x, _ in points.values()):
+            gap = snap(gap + STEP)
         switches = {}
-        for name, east in ((west_switch, False), (east_switch, True)):
-            piece, device, points, box = switch(rules, parts, name, east)
-            gap = snap(unit.plate_gap / 2 + unit.surround + side + unit.surround + MARGIN)
-            sx = snap(axis + gap - box[0]) if east else snap(axis - gap - box[2])
+        for name, (east, piece, device, points, box) in pieces.items():
+            sx = offset(east, box, gap)
             sy = snap(y_spare + TRACK / 2 + CLEAR - box[1])
             paste(plan, piece, sx, sy)
             layout.placed[name] = preamplayout.moved(device, sx, sy)
             switches[name] = ({key: (snap(x + sx), snap(y + sy)) for key, (x, y) in points.items()},
                               magic.shift(box, sx, sy))
+            layout.terminals[name] = switches[name][0]
         top_of_switches = max(box[3] for _, box in switches.values())
 
         # tracks above: vcm, the latch clock where the stage has one, the vss band along the next cell

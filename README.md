@@ -31,12 +31,15 @@ sizing.json.
 
 The switches are sized from two tables that `make switch-tables` sweeps with ngspice at every
 corner of the specification, tables/switch_leakage.csv (off current) and tables/switch_ron.csv
-(on-resistance), both committed. The preamplifier is sized by a scipy minimum of its area on gm/ID
-tables, one finger of each device at every corner, at both ends of every model width bin between
-0.42 and 5 um and wherever a probe between two tables missed a tolerance. `make table-widths`
-chooses those widths into tables/widths.json, which is committed; `make tables` sweeps the 30 tables
-into build/tables (19 MB when swept on 2026-12-25; doc/budget.rst gives its time), and `make size`, `make check` and `make test` do
-it first. A finger is read only between two tables of its own model bin, and at a swept length.
+(on-resistance), both committed. The comparator's preamplifiers are sized on gm/ID tables, one
+finger of each device at every corner, at both ends of every model width bin between 0.42 and 5 um
+and wherever a probe between two tables missed a tolerance, the nfet also at source-to-body voltages
+of 0.4, 0.8 and 1.2 V for the input pair on its tail. `make table-widths` chooses those widths into
+tables/widths.json, which is committed; `make tables` sweeps the 30 tables into build/tables (doc/budget.rst
+gives their size and time), and `make size`, `make check` and `make test` do it first. A finger is read
+only between two tables of its own model bin, and at a swept length. The 1/f noise of a finger is read
+from tables/flicker.csv (committed), which `make flicker` fits from ngspice noise runs at both ends of
+every bin, every length, corner and density of the gm/ID tables.
 `dolcap benchmark preamp` sizes the preamplifier once on the tables and once with ngspice in the
 loop, and writes the two times to designs/sar_core/preamp_benchmark.json. The benchmark is not part
 of any target; doc/budget.rst gives the times of its last run.
