@@ -33,6 +33,7 @@ whole `signoff run`, before sar_preamp             6.34        1.77
 whole `signoff run`, with sar_preamp               8.68        3.16
 whole `signoff run`, with sar_latch                21.85       5.77
 whole `signoff run`, with sar_comparator           22.30       6.05
+whole `signoff run`, with the chain minimum        19.69       5.34
 =================================================  ==========  ==========
 
 The drc, lvs and pex rows of sar_dac and the weight bench rows were measured on 2026-12-24 with
@@ -50,7 +51,10 @@ two faults, the second on the tree that was committed as 0ad684f, with sar_pream
 The kick, chain and latch offset rows are ``signoff sim signoff/sar_core.toml BENCH`` on
 2026-12-25, the kick row with the bench on sar_comparator, and the runs with sar_latch and with
 sar_comparator are ``signoff run signoff/sar_core.toml`` on the same day on the working tree before
-each commit. The spec check took 105 and 132 s, the faults check 240 and 266 s of wall time.
+each commit. The spec check took 105 and 132 s, the faults check 240 and 266 s of wall time. The
+run with the chain minimum is ``signoff run signoff/sar_core.toml`` under /usr/bin/time on
+2026-12-25 on the working tree before its commit, while the pytest suite ran beside it; its spec
+check took 107 s and its faults check 213 s.
 
 The faults check reruns whole rows: bridge_doubled the 100 samples of the weight bench,
 input_gate_short the hold bench and input_gate_unbalanced the sample bench at every corner, and
@@ -60,9 +64,11 @@ The whole of CI
 ---------------
 
 ``make tables`` sweeps the 30 gm/ID tables of tables/widths.json into build/tables before the
-tests, because they are not committed: 150 fingers (30 widths at 5 lengths) at 5 corners, 40
-fingers a deck, 20 ngspice runs. With two runs at a time (``dolcap tables --jobs 2``) it took 1.41 CPU minutes and
-0.72 minutes of wall time on 2026-12-25, and with every core 1.56 and 0.36.
+tests, because they are not committed: 360 fingers a corner (30 widths at 5 lengths, the nfet at
+4 source-to-body voltages) at 5 corners, 40 fingers a deck, 45 ngspice runs. With two runs at a
+time (``dolcap tables --jobs 2``) it took 3.71 CPU minutes and 1.96 minutes of wall time on
+2026-12-25, while ``dolcap size sar`` held most of the other cores. Before the source-to-body
+voltages were swept it took 1.41 CPU minutes and 0.72 minutes of wall time.
 
 `.ci/run` on a clean clone of the commit that adds the comparator's power prediction, with
 sar_comparator, CI=true and the Python environment installed from PyPI, took 11.4 minutes of wall

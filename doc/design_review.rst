@@ -2,9 +2,9 @@ Design review findings
 ======================
 
 The plan was reviewed once before any design work; the second review of the plan added one case
-(issue 5), and later rounds took up the bridge trim, the comparator with the assembled core, the 8T buffer and
-the gm/ID tables across the models' width bins. The findings of the sampling path and the preamplifier came up during the design
-work and follow the bridge trim. Each finding is listed with its severity, the failing case in
+(issue 5), and later rounds took up the bridge trim, the comparator with the assembled core, the
+8T buffer and the gm/ID tables across the models' width bins. The findings of the sampling path,
+the preamplifier, the latch and the comparator's chain came up during the design work. Each finding is listed with its severity, the failing case in
 short, the fix or the reason for none, and the test or run that covers it. A finding whose part is
 not built yet names where it stands open.
 
@@ -489,14 +489,14 @@ under which a part stands open.
        inputs, and the prediction is held to it.
      - Built for the latch: its sizing takes the smallest input as 0.5 LSB at 3 V times A1 a1 A2 a2,
        with a1 from the tables' gate and Miller capacitance of preamp 2's input and a2 from the
-       latch's own gate capacitance (designs/sar_core/sizing.json, latch.chain: 51.1 at tt, 40.5 at
+       latch's own gate capacitance (designs/sar_core/sizing.json, latch.chain: 74.7 at tt, 57.9 at
        ff_hot), and the kick bench measures the gain from XC to the latch's inputs in its own run
-       (55.3 at tt, 40.8 at ff_hot on the extracted cells, signoff run of 2026-12-25). The comparator's
+       (70.6 at tt, 55.1 at ff_hot on the extracted cells, signoff run of 2026-12-25). The comparator's
        prediction takes a1 and a2 with the corner's MIM capacitance, the latch's input capacitance in
        reset and the extracted wiring by role, and the project row comparator_gain holds it to the
        extracted sar_comparator within the locked 15 % (tests/test_comparator.py, the coupling by
-       hand and the wiring by role). Open, issue 15 (the one minimum over the chain, row
-       dolcap:area_minimum).
+       hand and the wiring by role; worst ratio 0.235, 3.5 % at ss_hot, signoff run of
+       2026-12-25). The sizes come from one minimum over the whole chain (K4 below).
    * - C3
      - medium
      - The latch's inputs are the far plates of C_AZ2 and float after az2. A charge of 3 fC put
@@ -510,7 +510,7 @@ under which a part stands open.
      - Built for the comparator: benches/sar_core/kickback.sp reads the far plates of C_AZ2 at the
        labels LP and LN of the extracted sar_comparator and divides by the gain measured in the same
        run, with the part left at the end of the cycle beside it (tests/test_latch.py, the figure by
-       hand and just past the row; kickback_latch 0.079 to 0.118 LSB, signoff run of 2026-12-25).
+       hand and just past the row; kickback_latch 0.091 to 0.122 LSB, signoff run of 2026-12-25).
        Open, issue 17 (the labels in sar_core), under the row sar_core:spec:kickback, and
        latch_no_hold, a listed miss (see L3 below).
 
@@ -546,10 +546,11 @@ named in each row.
        pair's, and a 1 mV input was decided the wrong way.
      - M10 and M11 hold P and Q at VDD through reset, apart from X and Y, so that every decision
        starts with the input pair in saturation, and the first-stage tail is long (0.42 by 4 um).
-       The input pair now sets 4.82 of the 4.98 mV predicted, and the latch without M10 and M11
-       still decides a 1 mV input the wrong way.
-     - designs/sar_core/latch_kick.json (offset of both latches); the row latch_offset, 4.66 mV
-       over 50 samples (signoff run of 2026-12-25).
+       At the sizes of designs/sar_core/latch_kick.json the input pair set 4.82 of the 4.98 mV
+       predicted, and the latch without M10 and M11 still decided a 1 mV input the wrong way; at
+       the chain minimum's sizes it sets 3.52 of the 3.85 mV predicted (sizing.json, latch.offset).
+     - designs/sar_core/latch_kick.json (offset of both latches at the earlier sizes); the row
+       latch_offset, 4.24 mV over 50 samples against its 4.6 mV (signoff run of 2026-12-25).
    * - L2
      - minor
      - At ngspice's default reltol of 1e-3 and a 0.2 ns step, a latch fed 0.8 mV decided the
@@ -560,14 +561,77 @@ named in each row.
    * - L3
      - medium
      - latch_no_hold must fail kickback_latch. With the kick bench on the extracted sar_comparator,
-       the latch without M10 and M11 kicks 0.091 to 0.109 LSB at the five corners against 0.079 to
-       0.118 LSB with them, both under the row's 0.25 LSB, so the row stays green. On the first
+       the latch without M10 and M11 kicks 0.077 to 0.108 LSB at the five corners against 0.091 to
+       0.122 LSB with them, both under the row's 0.25 LSB, so the row stays green. On the first
        bench, of two extracted preamplifiers, kit MIM capacitors and the extracted latch, the same
        fault decided both the +0.1 and the -0.1 LSB inputs high at every corner and gave no figure,
        which signoff counts as no catch either.
      - None: the design is not weakened to catch it. The fault stands as a listed miss with both
        figures.
      - signoff/pending, row sar_core:faults:latch_no_hold (signoff runs of 2026-12-25).
+
+Comparator chain findings
+-------------------------
+
+These came up while the comparator's chain was sized as one minimum and held against the extracted
+sar_comparator. The failing cases are signoff runs and sizing runs of 2026-12-25 at earlier states
+of the sizing, not committed; the figures after the fixes are from the signoff run of 2026-12-25
+named in doc/sar_core.rst, section sar_comparator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 26 26 26
+
+   * - no.
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - K1
+     - serious
+     - The gm/ID tables were swept with source and body joined. The input pair's source sits about
+       1 V above the body, so the tables read its gm 8.2 % low at ff_cold (2.719 against
+       2.962 uS from ngspice at the drawn finger), and the predicted chain gain missed the
+       extracted cell's: comparator_gain failed at 1.198 (at most 1).
+     - The nfet tables are swept at VSB of 0, 0.4, 0.8 and 1.2 V, and every read of the input pair
+       interpolates at the pair's own VSB from the tail's drain voltage. A VSB past 1.2 V is refused
+       and counted, never clipped.
+     - tests/test_optimise.py, test_drawn_input_finger_against_ngspice and
+       test_the_body_is_read_between_the_swept_voltages_and_refused_past_them; the row
+       comparator_gain, worst ratio 0.235 (3.5 % at ss_hot).
+   * - K2
+     - serious
+     - The noise prediction held thermal noise only. The bench integrates from 2 kHz, where the
+       input pair's 1/f noise is larger than its thermal noise, so comparator_noise came out 1.30
+       to 1.78 across the corners (at most 1).
+     - A flicker table (tables/flicker.csv, ``dolcap flicker-table``) fits a 1/f law to each
+       device's .noise density at the ends of every width bin and length, and the chain's noise
+       integrates that law from 2 kHz up through both poles, the second stage's divided by the first
+       stage's gain.
+     - tests/test_flicker.py (a made-up law, a log with a missing point, a finger inside a bin
+       against ngspice); tests/test_comparator.py, test_the_chain_noise_adds_the_1_over_f_part; the
+       row comparator_noise, worst ratio 0.124 (3.1 % at ff_hot).
+   * - K3
+     - serious
+     - At C_AZ of 5.385 um the first AZ switch's wire ran under a met2 riser of the preamplifier
+       above it, and LVS found I2P shorted to IBIAS.
+     - The AZ switches are placed outside the riser lanes of the cell above them, for every C_AZ.
+     - tests/test_comparatorlayout.py, test_no_switch_wire_lies_under_a_riser_of_the_cell_above;
+       lvs of sar_comparator.
+   * - K4
+     - medium
+     - The preamplifier was sized alone against its own gain and noise, and the latch afterwards
+       to what that gain could divide. The chain's gain at tt was 51.1, the latch's target 5.0 mV
+       and the counted area about 281 um2, with no trade of the preamplifier's current against the
+       latch's offset.
+     - One SLSQP minimum over the input and load widths, the tail current, C_AZ and the latch's
+       input finger, against the chain's offset, kick, noise, settling and current at every corner,
+       with the latch's laws read again from ngspice at each pass (dolcap/chainsizing.py). The
+       chain's gain at tt is now 74.7, the latch's target 3.85 mV and the counted area 264.7 um2.
+       The DAC and the core's wiring are not in the minimum yet.
+     - tests/test_chainsizing.py (a made-up two-constraint problem, an infeasible budget, the worst
+       corner in both orders, a failed pair of lengths counted); the rows comparator_gain,
+       comparator_noise and latch_offset; signoff/pending, row dolcap:area_minimum.
 
 8T buffer
 ---------

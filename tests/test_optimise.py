@@ -315,6 +315,19 @@ def test_drawn_input_finger_against_ngspice(swept, tmp_path, name):
                    densities=(1e-9, 1e-8, 5e-8, 2e-7), vsb=vsb) == 4
 
 
+def test_the_body_is_read_between_the_swept_voltages_and_refused_past_them(swept):
+    """Halfway between two swept VSB the linear figures are the mean and gm, gds the geometric mean."""
+    corner = {"name": "tt"}
+    low, middle, high = (swept.device(corner, "nfet", 0.58, 1.0, 100e-9, vsb) for vsb in (0.4, 0.6, 0.8))
+    for key in ("cgg", "vgs"):
+        assert middle[key] == pytest.approx((low[key] + high[key]) / 2, rel=1e-9)
+    for key in ("gm", "gds"):
+        assert middle[key] == pytest.approx(math.sqrt(low[key] * high[key]), rel=1e-9)
+    assert low["vgs"] < high["vgs"]
+    with pytest.raises(optimise.OptimiseError, match="VSB 1.25 V is outside the swept 0 to 1.2 V"):
+        swept.device(corner, "nfet", 0.58, 1.0, 100e-9, 1.25)
+
+
 def test_the_tail_is_read_at_its_own_width(swept):
     """The drawn tail reaches its gm/ID at tt at its own width, and one grid step narrower does not."""
     sizing = json.loads(SIZING.read_text())["preamp"]

@@ -357,16 +357,17 @@ def comparator_section(sizing_path, report_path, runs="build/signoff/sar_core/sp
                   "tail is off, so its input pair's channels are barely formed). Both take the wiring of the "
                   "extracted sar_comparator by role: the part to the driving node adds to the AZ capacitor, the "
                   "part to the other input counts twice, the part to preamp 2's outputs counts with its Miller "
-                  "factor, and the rest loads the node (designs/sar_core/parasitics.json). The thermal noise is "
-                  "that of both stages at XC over the two stages' poles, the second moved by its lighter load. "
-                  "Flicker noise is not in it."),
+                  "factor, and the rest loads the node (designs/sar_core/parasitics.json). The noise is that of "
+                  "both stages at XC: the thermal part over the two stages' poles, the second moved by its "
+                  "lighter load, and the 1/f part from 2 kHz, the conversion rate, up through the same poles, "
+                  "with each device's 1/f law from the flicker table (tables/flicker.csv)."),
         paragraph("The bench holds the comparator in the conversion state (CONV high, AZ1, AZ2 and LATCH low) and "
                   "reads the gain at 1 kHz and the noise from 2 kHz, the conversion rate, up. Its AZ switches are "
                   "held just into weak inversion by a replica of their size carrying 0.5 pA, about 50 Gohm to "
                   "VCM, in place of the charge that az1 and az2 leave on the floating nodes, because the DC point "
                   "needs a path there; the latch's inputs are printed as hold_mv, their distance from VCM, and "
                   f"the post step refuses more than {comparatorbench.HOLD_MV:g} mV. The rows hold the gain to the "
-                  "locked 15 % of preamp_gain and the thermal noise to the 25 % of comparator_noise_uv."),
+                  "locked 15 % of preamp_gain and the noise to the 25 % of comparator_noise_uv."),
         table(["corner", "gain predicted", "gain simulated", "noise predicted (uV)", "noise simulated (uV)",
                "supply predicted (nA)", "supply simulated (nA)"],
               [[name, f"{per_corner[name]['gain']:.1f}", f"{simulated[name]['gain']:.1f}",
@@ -382,11 +383,11 @@ def comparator_section(sizing_path, report_path, runs="build/signoff/sar_core/sp
         paragraph(f"Referred to XC over the predicted gain, the latch's offset ({comparator.SIGMAS:g} sigma of its "
                   "predicted sigma, so that all 50 samples of the offset row hold), both AZ switch pairs' charge and "
                   "the latch's predicted kick come to the figures below, the two offset terms added as worst "
-                  "cases. The noise adds to the thermal noise the kT/C of both AZ samples, each on its node's whole "
+                  "cases. The noise adds to the thermal and 1/f noise the kT/C of both AZ samples, each on its node's whole "
                   "capacitance, referred to XC. The settling is the time for the chain's two poles to bring a swing of "
                   f"{comparator.DECISION_SWING_V:g} V at the latch's inputs within half of 0.5 LSB times the chain's "
                   f"gain. Figures from {sizing_run}, with each budget in the last row."),
-        table(["corner", "latch offset (LSB)", "switches (LSB)", "offset (LSB)", "kick (LSB)", "thermal (uV)",
+        table(["corner", "latch offset (LSB)", "switches (LSB)", "offset (LSB)", "kick (LSB)", "thermal and 1/f (uV)",
                "kT/C (uV)", "noise (uV)", "settling (us)"], figure_rows),
         paragraph(verdict),
         paragraph(f"The comparator's power at tt over a conversion is predicted at {power['total_nw']:.0f} nW: "
