@@ -70,10 +70,12 @@ time (``dolcap tables --jobs 2``) it took 3.71 CPU minutes and 1.96 minutes of w
 2026-12-25, while ``dolcap size sar`` held most of the other cores. Before the source-to-body
 voltages were swept it took 1.41 CPU minutes and 0.72 minutes of wall time.
 
-`.ci/run` on a clean clone of the commit that adds the comparator's power prediction, with
-sar_comparator, CI=true and the Python environment installed from PyPI, took 11.4 minutes of wall
-time and 34.1 CPU minutes here (``time``), and ended SIGNOFF OPEN for both configurations, with 750
-tests passed and 6 listed misses (xfail). The run on commit 78d58a9, with sar_latch, took 10.1
+`.ci/run` on a clean clone of commit 878f436, with the chain minimum, CI=true and the Python
+environment installed from PyPI, took 10.3 minutes of wall time and 31.7 CPU minutes here
+(/usr/bin/time), while `dolcap size sar` ran beside it, and ended SIGNOFF OPEN for both
+configurations, with 823 tests passed and 2 listed misses (xfail). The run on the commit that
+added the comparator's power prediction took 11.4 minutes and 34.1 CPU minutes, with 750 tests
+passed and 6 listed misses. The run on commit 78d58a9, with sar_latch, took 10.1
 minutes and 31.7 CPU minutes, and the run before sar_latch, on commit 7c43dd2, 7.4 minutes and 20.2
 CPU minutes. The latch added the offset and kick benches and the latch_no_hold fault to the signoff
 run, and its tests repeat the latch's offset transient once; the comparator adds its chain bench, a
@@ -91,6 +93,8 @@ the bridge trim with the switches and the
 preamplifier, before sar_latch
 `dolcap size sar` alone, before sar_latch          1.79        0.45
 `dolcap size sar` alone, with sar_latch            12.43       3.80
+`dolcap size sar` alone, the chain minimum         21.83       11.75
+`dolcap flicker-table`, 4 runs at a time           33          9
 `dolcap mismatch`, 12 runs of 200 pairs            1.60        0.30
 `dolcap kick-variants`                             1.81        0.80
 `dolcap switch-tables`                             0.93        0.92
@@ -99,8 +103,11 @@ preamplifier, before sar_latch
 
 All were timed with ``time`` on 2026-12-25. `make size` and `dolcap table-widths` are the runs
 that wrote tables/widths.json and the sizing.json before sar_latch; each pass of `make size` now
-also takes the latch's search, and the committed sizing.json was written by `dolcap size sar`,
-which a second run repeated exactly; `make size` began with the sweep of
+also takes the latch's search, and the committed sizing.json was written by `dolcap size sar`
+with the chain minimum, which a second run repeated exactly. That run shared the machine with a
+clean-clone CI run, so its wall time is longer than alone; the chain minimum reads the latch's laws
+again with ngspice at each of its three passes. The flicker table (tables/flicker.csv) is swept once
+and committed, outside CI. `make size` began with the sweep of
 the 30 gm/ID tables (``make tables``, about 22 s of its wall time). `dolcap size sar` runs the pedestal
 search (18 candidate input gates at 5 corners, one ngspice run a corner in parallel) and the MIM
 capacitance at each capacitance corner, besides the yield estimates and the area minimum of the
