@@ -474,9 +474,11 @@ under which a part stands open.
      - Not built. A transmission gate holds XC at VCM from the end of a conversion through az1 and
        az2 and opens just before CONV. The offset bench drives XC through the isolation gate from
        X's capacitance, with an input sampled before az1, so that this gate is exercised.
-     - Built in part: sar_comparator holds XC at VCM through a transmission gate (MXCN, MXCP) while
-       CONV is low, drawn and through LVS. Open, issue 16 (the offset bench that drives XC through the
-       isolation gate, row sar_core:spec:offset*).
+     - Built: sar_comparator holds XC at VCM through a transmission gate (MXCN, MXCP) while CONV is
+       low, drawn and through LVS. benches/sar_core/offset.sp holds X at 0.1 VDD through az1 and az2
+       and joins it to XC through the extracted isolation gate of sar_switches at CONV, and the rows
+       offset and offset_sigma hold the 50 samples (doc/sar_core.rst, Offset after auto-zero). The
+       droop at X over the hold, with every device on X, is held by the row hold.
    * - C2
      - medium
      - Each 49.4 fF AZ capacitor drives a gate of about 41 fF with its Miller term, so a1 = 0.55 and
@@ -514,9 +516,11 @@ under which a part stands open.
        Open, issue 17 (the labels in sar_core), under the row sar_core:spec:kickback, and
        latch_no_hold, a listed miss (see L3 below).
 
-The round did not work through the carry bench's CPU time (row sar_core:spec:carry_codes*), the
-power row (issue 17, row sar_core:spec:power*) or whether az_switch_open is caught (issue 16, row
-sar_core:faults:az_switch_open), so these stand open without a finding. It dropped two cases: the
+The round did not work through the carry bench's CPU time (row sar_core:spec:carry_codes*) or the
+power row (issue 17, row sar_core:spec:power*), so these stand open without a finding. Whether
+az_switch_open is caught is answered by the offset bench: with MAZ1P held open, preamp 2's positive
+input keeps what it held with the tails off, and the comparator decides one way over the whole
+span of 32 LSB, which fails the row offset in every sample. It dropped two cases: the
 trim search, on signoff's manual (see 2.1 above), and the AZ switch at ss_cold, which it found
 well on (about 24 kOhm).
 

@@ -3,7 +3,8 @@ import pathlib
 import re
 import subprocess
 
-from dolcap import cells, comparator, comparatorcell, extracted, flicker, gmid, latch, latchsizing, optimise, switches
+from dolcap import (cells, comparator, comparatorcell, extracted, flicker, gmid, latch, latchsizing, mismatch, optimise,
+                    switches)
 
 FOLDER = "build/comparator"
 # the tail's drain sits about this far above VSS with the inputs at VCM (preamp tail headroom)
@@ -193,6 +194,21 @@ def switch_offset(charge, c_az, gain, a1):
     return charge / c_az / gain * (1 + 1 / (a1 * gain))
 
 
+def offset_sigma(corner, figures, latch_sigma_mv, cox_f_um2, table=mismatch.TABLE):
+    """One sigma (LSB) of the offset left at XC after auto-zero over mismatch: the latch's over the chain's gain,
+    and both AZ switch pairs', half of each switch's channel charge moving with its own threshold."""
+    lsb = corner["vdd"] / 4096
+    switch = comparator.AZ_SWITCH
+    stage = math.sqrt(figures["gain"] / (figures["a1"] * figures["a2"]))
+    pair_v = math.sqrt(2) * mismatch.sigma_vt("nfet", switch["w"], switch["l"], table)
+    charge = 0.5 * cox_f_um2 * switch["w"] * switch["l"] * pair_v
+    c_az = figures["c_az_ff"] * 1e-15
+    switches = charge / c_az / stage * math.sqrt(1 + 1 / (figures["a1"] * stage) ** 2) / lsb
+    latch_part = latch_sigma_mv * 1e-3 / figures["gain"] / lsb
+    return {"latch_lsb": latch_part, "switches_lsb": switches, "sigma_lsb": math.hypot(latch_part, switches),
+            "switch_pair_mv": pair_v * 1e3, "stage_gain": stage}
+
+
 def predict(model, corners, preamp, latch_sizes, sizes, timing, folder=FOLDER, latch_section=None, wired=None):
     """The chain's figures at every corner: gain from XC to the latch's inputs, noise at XC with and without the AZ
     capacitors' kT/C, the offset and kick referred to XC, and the bias: the reference current that gives each tail device half the preamplifier's
@@ -284,6 +300,8 @@ def section(model, corners, preamp, latch_section, timing, budgets, sizes=None, 
         figures = power(typical, predicted, budgets["duty"],
                         latch_section["charge_fc"]["tt"] * 1e-15, timing)
         out["power_tt"] = {name.replace("_w", "_nw"): value * 1e9 for name, value in figures.items()}
+        out["offset_sigma_tt"] = offset_sigma(typical, predicted["corners"]["tt"], latch_section["offset"]["sigma_mv"],
+                                              model.cox(typical))
         if dac_power_nw is not None:
             out["power_tt"]["with_dac_nw"] = out["power_tt"]["total_nw"] + dac_power_nw
             out["power_tt"]["limit_nw"] = comparator.POWER_UW * 1e3

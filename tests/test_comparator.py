@@ -180,3 +180,16 @@ def test_a_swing_that_never_settles_fails():
     with pytest.raises(comparatorchain.ChainError, match="does not settle"):
         comparatorchain.settling(1e6, 1e6, 1.0, 1e-60)
     assert comparatorchain.settling(1e6, 1e6, 0.001, 0.002) == 0.0
+
+
+def test_the_offset_sigma_by_hand():
+    """A_vt of 8.5059 mV um gives 18.56 mV for one 0.42 x 0.5 um switch and 26.25 mV for the pair; half the
+    channel charge difference, 0.5 x 2.5 fF/um2 x 0.21 um2 x 26.25 mV = 6.891 aC, over 50 fF and the stage gain
+    sqrt(100 / 0.4) = 15.81, and the second pair's share sqrt(1 + 1 / (0.8 x 15.81)^2), is 8.744 uV or
+    0.01085 LSB at 3.3 V; the latch's 4 mV over a chain gain of 100 is 0.04965 LSB; together 0.05082 LSB."""
+    figures = {"gain": 100.0, "a1": 0.8, "a2": 0.5, "c_az_ff": 50.0}
+    found = comparatorchain.offset_sigma({"vdd": 3.3}, figures, 4.0, 2.5e-15)
+    assert found["switch_pair_mv"] == pytest.approx(26.25, rel=1e-3)
+    assert found["switches_lsb"] == pytest.approx(0.01085, rel=1e-3)
+    assert found["latch_lsb"] == pytest.approx(0.04965, rel=1e-3)
+    assert found["sigma_lsb"] == pytest.approx(0.05082, rel=1e-3)

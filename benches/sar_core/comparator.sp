@@ -1,7 +1,7 @@
 * sar_comparator in the conversion state: gain from XC to the latch's inputs, input-referred noise and supply current
 xcomp xc vcm ibias az1 az2 conv latch comp vddcomp vss sar_comparator
 
-* the reference current of designs/sar_core/sizing.json (tests/test_comparatorbench.py holds it equal)
+* the reference current of designs/sar_core/sizing.json (tests/test_comparator.py holds it equal)
 .param iref=109.67n
 
 vdd vdd 0 {vdd}

@@ -16,7 +16,7 @@ vrefn vrefn 0 0
 vcm vcm 0 {vdd/2}
 vin vin 0 0
 
-* phases of designs/sar_core/sizing.json (tests/test_benches.py holds them equal)
+* phases of designs/sar_core/sizing.json (tests/test_switches.py holds them equal)
 .param tpurge=5u tsample=5.1u thold=405u tconv=405.1u tcycle=7.5u tlast=495.1u tedge=20n
 vrst rst 0 pwl(0 {vdd} {tpurge} {vdd} {tpurge+tedge} 0)
 vsamp samp 0 pwl(0 0 {tsample} 0 {tsample+tedge} {vdd} {thold} {vdd} {thold+tedge} 0)

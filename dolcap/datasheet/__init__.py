@@ -3,11 +3,12 @@ from dolcap.datasheet.common import COMMAND, DatasheetError, digest, read_report
 from dolcap.datasheet.comparator import comparator_section
 from dolcap.datasheet.dac import dac_section
 from dolcap.datasheet.latch import latch_section
+from dolcap.datasheet.offset import offset_section
 from dolcap.datasheet.preamp import preamp_section
 from dolcap.datasheet.switches import switch_section
 
-__all__ = ["COMMAND", "DatasheetError", "comparator_section", "dac_section", "digest", "latch_section", "preamp_section",
-           "read_report", "sar_core", "switch_section", "table"]
+__all__ = ["COMMAND", "DatasheetError", "comparator_section", "dac_section", "digest", "latch_section",
+           "offset_section", "preamp_section", "read_report", "sar_core", "switch_section", "table"]
 
 
 def sar_core(sizing_path, extracted_path, report_path, runs="build/signoff/sar_core/spec/dnl",
@@ -21,7 +22,8 @@ def sar_core(sizing_path, extracted_path, report_path, runs="build/signoff/sar_c
         "   tables/switch_leakage.csv, tables/widths.json and the gm/ID tables in build/tables, doc/figures/gmid.png,",
         "   tables/mismatch.json, designs/sar_core/latch_kick.json, doc/figures/latch_kick.png,",
         "   designs/sar_core/preamp_benchmark.json where it exists, build/extracted/sar_dac.spice, the decks",
-        "   in benches/sar_core, signoff/tolerances.toml and the signoff run in build/signoff/sar_core;",
+        "   in benches/sar_core, signoff/tolerances.toml and the signoff run in build/signoff/sar_core,",
+        "   which also gives doc/figures/offset.png;",
         "   do not edit",
         "",
         "sar_core",
@@ -40,5 +42,6 @@ def sar_core(sizing_path, extracted_path, report_path, runs="build/signoff/sar_c
                         gmid_figure, benchmark_path, tolerances_path),
         *latch_section(sizing_path, report_path, spec_runs, config, benches),
         *comparator_section(sizing_path, report_path, spec_runs, benches),
+        *offset_section(sizing_path, report_path, spec_runs, config),
     ]
     return "\n".join(text)

@@ -5,12 +5,14 @@ It finds the smallest area that still meets a fixed specification, predicts ever
 kit's own numbers, and holds the prediction against ngspice on the extracted layout at corners.
 The first block is sar_core (split 6+6 MIM DAC, reference switches, two auto-zeroed preamplifiers,
 low-kickback latch, 3.3 V devices, 2 kS/s); the second is sram8t, an 8T buffer of 16 words by 12
-bits at 1.8 V. So far the capacitor DAC of sar_core, its switches, its preamplifier and its latch
-are sized, drawn and through DRC, LVS and extraction. The DNL is measured on the extracted array over 100 mismatch
-samples, and the hold droop, bit-line settling, sampling pedestal and kT/C noise on the extracted
-DAC and switches at every corner, the preamplifier's gain, bandwidth, noise and current
-against the sizing's prediction at every corner, the latch's offset over 50 mismatch samples and
-its kick behind two extracted preamplifiers at every corner; the datasheet is doc/sar_core.rst.
+bits at 1.8 V. So far the capacitor DAC of sar_core, its switches, its preamplifier, its latch and
+the comparator that joins two preamplifiers and the latch are sized, drawn and through DRC, LVS and
+extraction. The DNL is measured on the extracted array over 100 mismatch samples, and the hold
+droop, bit-line settling, sampling pedestal and kT/C noise on the extracted DAC and switches at
+every corner, the preamplifier's gain, bandwidth, noise and current against the sizing's prediction
+at every corner, the latch's offset over 50 mismatch samples, the comparator's gain, noise and kick
+at every corner, its residual offset after auto-zero over 50 mismatch samples, its threshold at the
+first and twelfth decision of a conversion and its power; the datasheet is doc/sar_core.rst.
 
 ## Commands
 
