@@ -5,7 +5,7 @@ DOLCAP := $(VENV)/bin/python -m dolcap
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-CELLS := sar_dac sar_switches sar_preamp sar_latch sar_comparator
+CELLS := sar_dac sar_switches sar_preamp sar_latch sar_comparator sar_core
 export PDK_ROOT PDK
 
 .PHONY: all size tables switch-tables table-widths mismatch flicker views extract parasitics check check-layout test signoff datasheet clean
@@ -48,8 +48,10 @@ flicker: $(VENV)/.done
 
 # views from the committed sizing, so that a patched writer reaches every view
 views: $(VENV)/.done
-	rm -rf build/designs build/netlists build/gds
+	rm -rf build/designs build/netlists build/gds build/rtl
 	mkdir -p build/netlists build/gds $(HOME)/.xschem
+	$(DOLCAP) sequencer --sizing designs/sar_core/sizing.json --out build/rtl
+	iverilog -g2005 -I build/rtl -o build/rtl/sar_seq rtl/sar_seq.v
 	$(DOLCAP) draw sar --sizing designs/sar_core/sizing.json --out build/designs/sar_core
 	for cell in $(CELLS); do \
 	  $(DOLCAP) netlist build/designs/sar_core/$$cell.sch --out build/netlists || exit 1; \

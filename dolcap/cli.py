@@ -2,8 +2,8 @@ import argparse
 import subprocess
 import sys
 
-from dolcap import (datasheet, extracted, gmid, kit, layoutcheck, linearity, noisebench, sar, sizingfile, switchtables,
-                    weightbench)
+from dolcap import (datasheet, extracted, gmid, kit, layoutcheck, linearity, noisebench, sar, sequencer, sizingfile,
+                    switchtables, weightbench)
 from dolcap.write import xschem
 
 SIZING = "designs/sar_core/sizing.json"
@@ -96,6 +96,9 @@ def main(argv=None):
     commands.add_parser("kick-variants", help="the kick bench at tt on three latches, into a record and a plot")
     bench = commands.add_parser("bench", help="a command bench run by signoff for each corner and sample")
     bench.add_argument("name", choices=["dnl", "noise"])
+    phases = commands.add_parser("sequencer", help="write the sequencer's phases from sizing.json into a Verilog include")
+    phases.add_argument("--sizing", default=SIZING)
+    phases.add_argument("--out", default="build/rtl")
     arguments = parser.parse_args(argv)
 
     try:
@@ -176,13 +179,16 @@ def main(argv=None):
                   + f" -> {out}, {figure}")
         elif arguments.command == "netlist":
             print(xschem.export_netlist(arguments.schematic, arguments.out))
+        elif arguments.command == "sequencer":
+            print(sequencer.write(arguments.sizing, arguments.out))
         else:
             text = datasheet.sar_core(arguments.sizing, arguments.extracted, arguments.report)
             with open(arguments.out, "w") as handle:
                 handle.write(text)
             print(arguments.out)
     except (kit.KitError, sizingfile.SizingError, xschem.NetlistError, extracted.ExtractionError,
-            datasheet.DatasheetError, weightbench.BenchError, linearity.LinearityError, ValueError) as error:
+            datasheet.DatasheetError, weightbench.BenchError, linearity.LinearityError, sequencer.SequencerError,
+            ValueError) as error:
         print(f"dolcap: {error}", file=sys.stderr)
         return 2
     return 0

@@ -7,7 +7,8 @@ from dolcap import (capdac, chainsizing, comparatorcell, comparatorchain, extrac
                     switches, switchtables)
 from dolcap.sizingfile import PARASITICS_VERSION, VERSION, SizingError, read_parasitics, rounded
 from dolcap.unitcell import GRID_UM, UnitCell, snap
-from dolcap.write import comparatorlayout, devices, latchlayout, magic, preamplayout, switchlayout, xschem
+from dolcap.write import (comparatorlayout, corelayout, devices, latchlayout, magic, preamplayout, switchlayout,
+                          xschem)
 
 CELL = "sar_dac"
 PORTS = ["X", "Y"] + [f"D{index}" for index in range(11, -1, -1)] + ["VSS"]
@@ -313,6 +314,18 @@ def draw(sizing, folder, facts=None, command="dolcap draw sar"):
     written += xschem.write_hierarchy(folder, comparatorcell.CELL, parts, capacitors, comparatorcell.cells_placed(),
                                       comparatorcell.PORTS, command, {preamp.CELL: preamp.PORTS, latch.CELL: latch.PORTS})
     written.append(comparatorlayout.write(folder, sizing, {**facts.rules, **rules}, command))
+
+    # the core: the DAC, the switches under it and the comparator under both
+    dac_nets = ["X", "Y", *switches.BITS, "VSS"]
+    switch_nets = ["X", "Y", *switches.BITS, "XC", "VIN", "VCM", "VREFP", "VREFN", "SAMP", "RST", "CONV",
+                   *switches.CONTROLS, "VDD", "VSS"]
+    comparator_nets = ["XC", "VCM", "IBIAS", "AZ1", "AZ2", "CONV", "LATCH", "COMP", "VDD", "VSS"]
+    placed = [("XDAC", CELL, dac_nets), ("XSW", switches.CELL, switch_nets),
+              ("XCOMP", comparatorcell.CELL, comparator_nets)]
+    written += xschem.write_hierarchy(folder, corelayout.CELL, [], [], placed, corelayout.PORTS, command,
+                                      {CELL: PORTS, switches.CELL: switches.PORTS,
+                                       comparatorcell.CELL: comparatorcell.PORTS})
+    written.append(corelayout.write(folder, sizing, rules, facts, command))
     return written
 
 

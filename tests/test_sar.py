@@ -20,6 +20,7 @@ def test_sizing_is_repeatable(monkeypatch):
 def test_drawn_views_equal_the_committed(tmp_path):
     written = sar.draw(sizingfile.read_sizing(SIZING), tmp_path)
     assert sorted(path.name for path in written) == ["sar_comparator.sch", "sar_comparator.sym", "sar_comparator.tcl",
+                                                     "sar_core.sch", "sar_core.sym", "sar_core.tcl",
                                                      "sar_dac.sch", "sar_dac.sym", "sar_dac.tcl",
                                                      "sar_latch.sch", "sar_latch.sym", "sar_latch.tcl",
                                                      "sar_preamp.sch", "sar_preamp.sym", "sar_preamp.tcl",

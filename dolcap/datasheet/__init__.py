@@ -1,13 +1,14 @@
 from dolcap import benchmark, gmid, preampbench, sar, switchtables
 from dolcap.datasheet.common import COMMAND, DatasheetError, digest, read_report, table
 from dolcap.datasheet.comparator import comparator_section
+from dolcap.datasheet.core import core_section
 from dolcap.datasheet.dac import dac_section
 from dolcap.datasheet.latch import latch_section
 from dolcap.datasheet.offset import offset_section
 from dolcap.datasheet.preamp import preamp_section
 from dolcap.datasheet.switches import switch_section
 
-__all__ = ["COMMAND", "DatasheetError", "comparator_section", "dac_section", "digest", "latch_section",
+__all__ = ["COMMAND", "DatasheetError", "comparator_section", "core_section", "dac_section", "digest", "latch_section",
            "offset_section", "preamp_section", "read_report", "sar_core", "switch_section", "table"]
 
 
@@ -23,17 +24,17 @@ def sar_core(sizing_path, extracted_path, report_path, runs="build/signoff/sar_c
         "   tables/mismatch.json, designs/sar_core/latch_kick.json, doc/figures/latch_kick.png,",
         "   designs/sar_core/preamp_benchmark.json where it exists, build/extracted/sar_dac.spice, the decks",
         "   in benches/sar_core, signoff/tolerances.toml and the signoff run in build/signoff/sar_core,",
-        "   which also gives doc/figures/offset.png;",
+        "   which also gives doc/figures/offset.png, and build/gds/sar_core.gds, which gives doc/figures/sar_core.png;",
         "   do not edit",
         "",
         "sar_core",
         "========",
         "",
-        "sar_core is the analog core of a single-ended 12-bit SAR ADC for 3.3 V and 2 kS/s. Five of its",
-        "cells are drawn and signed off in DRC, LVS and extraction: sar_dac, the capacitor DAC,",
+        "sar_core is the analog core of a single-ended 12-bit SAR ADC for 3.3 V and 2 kS/s. It is drawn",
+        "and signed off in DRC, LVS and extraction with its five own cells: sar_dac, the capacitor DAC,",
         "sar_switches, the bit-line drivers and the sampling switches, sar_preamp, the gain stage that",
         "the comparator uses twice, sar_latch, the comparator's latch, and sar_comparator, which places",
-        "both with the AZ capacitors, switches and bias around them. The assembled core is not drawn yet.",
+        "both with the AZ capacitors, switches and bias around them.",
         "",
         *dac_section(sizing_path, extracted_path, report_path, runs, figures_folder, untrimmed, facts, parasitics_path,
                      config, tolerances_path),
@@ -43,5 +44,6 @@ def sar_core(sizing_path, extracted_path, report_path, runs="build/signoff/sar_c
         *latch_section(sizing_path, report_path, spec_runs, config, benches),
         *comparator_section(sizing_path, report_path, spec_runs, benches),
         *offset_section(sizing_path, report_path, spec_runs, config),
+        *core_section(sizing_path, report_path, spec_runs, config),
     ]
     return "\n".join(text)

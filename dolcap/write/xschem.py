@@ -222,10 +222,10 @@ def transistor_texts(parts):
     return texts
 
 
-def check_cell(cell, parts, ports, names):
+def check_cell(cell, parts, ports, names, what="transistors"):
     check_name(cell, "cell")
     if not parts:
-        raise ValueError("no transistors")
+        raise ValueError(f"no {what}")
     for port in ports:
         check_name(port, "port")
     check_unique(ports, "port")
@@ -330,10 +330,12 @@ def write_hierarchy(folder, cell, parts, capacitors, placed, ports, command, cel
     placed: (instance, own cell, nets in its port order); cell_ports: each own cell's ports. Writes
     folder/cell.sch and .sym and returns their paths.
     """
-    check_cell(cell, parts, ports,
-               [part[0] for part in parts] + [entry[0] for entry in capacitors] + [entry[0] for entry in placed])
+    check_cell(cell, parts + capacitors + placed, ports,
+               [part[0] for part in parts] + [entry[0] for entry in capacitors] + [entry[0] for entry in placed],
+               "transistors, capacitors or instances")
     texts = transistor_texts(parts)
-    check_instances([(name, top, bottom) for name, top, bottom, _, _ in capacitors])
+    if capacitors:
+        check_instances([(name, top, bottom) for name, top, bottom, _, _ in capacitors])
     capacitor_texts = [(name, top, bottom, size_text(w, f"{name} W"), size_text(l, f"{name} L"))
                        for name, top, bottom, w, l in capacitors]
     for name, subcell, nets in placed:
