@@ -31,12 +31,14 @@ chain bench and its post step, 5 corners           0.17        0.05
 latch offset bench, 50 samples of 12 halvings      6.44        0.89
 offset bench, 50 samples of a 12-decision search   9.57        1.40
 decisions bench at tt, seven conversions           1.40        1.40
+power bench, one conversion of sar_core at tt      0.71        0.75
 whole `signoff run`, before sar_preamp             6.34        1.77
 whole `signoff run`, with sar_preamp               8.68        3.16
 whole `signoff run`, with sar_latch                21.85       5.77
 whole `signoff run`, with sar_comparator           22.30       6.05
 whole `signoff run`, with the chain minimum        19.69       5.34
 whole `signoff run`, with the offset benches       41.55       12.76
+whole `signoff run`, with sar_core                 49.09       14.43
 =================================================  ==========  ==========
 
 The drc, lvs and pex rows of sar_dac and the weight bench rows were measured on 2026-12-24 with
@@ -59,10 +61,14 @@ run with the chain minimum is ``signoff run signoff/sar_core.toml`` under /usr/b
 2026-12-25 on the working tree before its commit, while the pytest suite ran beside it; its spec
 check took 107 s and its faults check 213 s. The run with the offset benches is the same command on
 commit 17ad080; its spec check took 223 s and its faults check 541 s, of which az_switch_open
-reruns the 50 samples of the offset row. The offset row is ``signoff sim signoff/sar_core.toml
+reruns the 50 samples of the offset row. The run with sar_core is the same command on commit 728f918; its spec check took 261 s and its
+faults check 603 s, in which each fault's `make views` now draws sar_core too. The offset row is
+``signoff sim signoff/sar_core.toml
 comparator --samples 50`` and the decisions row ``signoff sim signoff/sar_core.toml decisions
 --corner tt``, both on 2026-12-25; the decisions bench's other four corners were not timed apart,
-and they are part of the whole run's figure.
+and they are part of the whole run's figure. The power row is ``signoff sim
+signoff/sar_core.toml power`` on 2026-12-25, one 500 us transient of the extracted sar_core at
+10 ns steps with the sequencer in Icarus Verilog.
 
 The faults check reruns whole rows: bridge_doubled the 100 samples of the weight bench,
 input_gate_short the hold bench and input_gate_unbalanced the sample bench at every corner, and

@@ -60,8 +60,11 @@ not built yet names where it stands open.
    * - 6
      - serious
      - Under a layout fault the kickback bench probes nets two levels down and the run is void.
-     - sar_dac labels X and Y in its own top cell; the sar_core top cell is not built.
-     - Open, row cell:sar_core.
+     - sar_dac labels X and Y in its own top cell. The sar_core top cell labels X and Y on their
+       met4 straps, and both outputs of each preamplifier and the latch's inputs where
+       sar_comparator labels them (dolcap/write/corelayout.py).
+     - tests/test_corelayout.py (every port and probe labelled once); lvs of sar_core. The kick
+       bench at X on sar_core is not built (row sar_core:spec:kickback).
    * - 7
      - serious
      - The .noise case reads NaN through fully-on nfet drivers.
@@ -73,9 +76,10 @@ not built yet names where it stands open.
    * - 8
      - serious
      - Sequencer levels fixed at 3.3 V leave switches leaking at 3.6 V.
-     - The benches of the sampling path drive every control at {vdd}. The XSPICE sequencer is not
-       built.
-     - hold, settle and pedestal decks; open for the sequencer, row dolcap:xspice_sequencer.
+     - The benches of the sampling path drive every control at {vdd}. The power bench drives
+       sar_core from rtl/sar_seq.v through d_cosim, with dac_bridge outputs at {vdd} and the
+       adc_bridge threshold at {vdd}/2.
+     - hold, settle and pedestal decks; benches/sar_core/power.sp.
    * - 9
      - serious
      - About 476 runs with 4.2 s of model loading each break the 45-minute budget.
@@ -86,8 +90,11 @@ not built yet names where it stands open.
      - C_T VREF^2 fs misstates the DAC energy.
      - dolcap/capdac.py computes the energy from a charge model of both arrays with
        MSB-to-VREF+ sampling, 12 trials and the return to the purge state.
-     - tests/test_capdac.py (charge model against a scalar recalculation); the power bench is
-       not built (row sar_core:spec:power*).
+     - tests/test_capdac.py (charge model against a scalar recalculation). The power bench reads
+       101 nW from VREFP at tt against the 62.5 nW of the DAC's charge model, which counts the
+       plates' charge only, not the bit lines' own capacitance or the current through a driver
+       pair while both conduct; the difference was not split further. The row core_power holds
+       the whole against the prediction.
    * - 11
      - minor
      - A wildcard pending row lets a met row regress while its twin is open.
@@ -244,8 +251,8 @@ schematic netlist of sar_switches, before the layout existed.
        sample bench holds the comparator input at VCM through a bench switch and closes the
        isolation gate 0.1 us after the input gate opens, as the timing does; the sequencer must
        keep that gap under 0.5 us (0.03 LSB).
-     - sample bench prints decision_residual_lsb beside the pedestal row's figure; the gap is
-       open for the sequencer, row dolcap:xspice_sequencer.
+     - sample bench prints decision_residual_lsb beside the pedestal row's figure;
+       tests/test_sequencer.py holds the sequencer's gap from sizing.json at 0.1 us.
    * - S3
      - serious
      - The pedestal's bow depends on how the n and p channel charges offset each other. With
@@ -270,7 +277,8 @@ schematic netlist of sar_switches, before the layout existed.
        and X lost 176 LSB (outside signoff, ff_hot).
      - The hold bench reads the droop before the return. The sequencer must return the bit lines
        only while RST holds X and Y at VCM.
-     - Open for the sequencer, row dolcap:xspice_sequencer.
+     - rtl/sar_seq.v returns the bit lines halfway through the purge; tests/test_sequencer.py
+       reads them back at the sampling pattern while RST is high.
    * - S6
      - minor
      - The droop was predicted on the typical MIM capacitance, 21 % under the hold bench at

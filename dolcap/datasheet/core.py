@@ -5,7 +5,6 @@ from dolcap import sequencer
 from dolcap.datasheet.common import (DatasheetError, digest, entries, named_signoff, named_sizing, numbers, paragraph,
                                      read_limits, read_log, read_report, read_sizing, report_figure, spec_bound,
                                      spec_items, table, value)
-from dolcap.write import corelayout
 
 FIGURE = "doc/figures/sar_core.png"
 GDS = "build/gds/sar_core.gds"
@@ -58,6 +57,18 @@ def plot(gds=GDS, path=FIGURE):
     return path
 
 
+def read_power(path):
+    """The power bench's figures at tt; the supplies must add to the whole."""
+    printed = read_log(path, POWER)
+    measured = {key: value(printed, key) for key in POWER}
+    parts = sum(measured[key] for key in ("vdd_uw", "vrefp_uw", "vrefn_uw", "vcm_uw"))
+    if not math.isclose(parts, measured["analog_uw"], rel_tol=1e-4):
+        raise DatasheetError(f"{path}: the supplies add to {parts:.6g} uW, analog_uw is {measured['analog_uw']}")
+    if measured["code"] - measured["ideal_code"] != measured["code_error"]:
+        raise DatasheetError(f"{path}: code_error is not code - ideal_code")
+    return measured
+
+
 def core_section(sizing_path, report_path, runs="build/signoff/sar_core/spec", config="signoff/sar_core.toml",
                  gds=GDS, figure=FIGURE):
     sizing = read_sizing(sizing_path)
@@ -70,16 +81,11 @@ def core_section(sizing_path, report_path, runs="build/signoff/sar_core/spec", c
     for row in ("power", "core_power", "area"):
         if row not in items:
             raise DatasheetError(f"{report_path}: no spec row {row}")
-    printed = read_log(pathlib.Path(runs) / "power" / "tt" / "run.log", POWER)
-    measured = {key: value(printed, key) for key in POWER}
+    measured = read_power(pathlib.Path(runs) / "power" / "tt" / "run.log")
     for row, key in (("power", "analog_uw"), ("core_power", "power_ratio")):
         reported = report_figure(report, report_path, f"spec.{row}")
         if not math.isclose(reported, measured[key], rel_tol=1e-5):
             raise DatasheetError(f"{report_path}: figure spec.{row} is {reported}, the power log {measured[key]}")
-    parts = sum(measured[key] for key in ("vdd_uw", "vrefp_uw", "vrefn_uw", "vcm_uw"))
-    if not math.isclose(parts, measured["analog_uw"], rel_tol=1e-4):
-        raise DatasheetError(f"{runs}/power/tt/run.log: the supplies add to {parts} uW, analog_uw is "
-                             f"{measured['analog_uw']}")
     area = report_figure(report, report_path, "sar_core.area_um2")
     try:
         phases = sequencer.phases(sizing)
@@ -145,8 +151,10 @@ def core_section(sizing_path, report_path, runs="build/signoff/sar_core/spec", c
             ["area", "", f"{area:.0f}", f"at most {spec_bound(limits, config, 'area', 'max'):g}", "um2"],
         ]),
         paragraph(f"The prediction is the comparator's {power['total_nw']:.0f} nW and the DAC's {dac_nw:.1f} nW "
-                  f"from {named_sizing(sizing_path)}; it does not count the bit-line drivers, the purge and AZ "
-                  "switches' charge from VCM or the sequencer's edges. The area's stretch row asks for at most "
+                  f"from {named_sizing(sizing_path)}. The DAC's part is the mean over all codes of its charge "
+                  "model, which counts the plates' charge only, while the bench converts one input; the "
+                  "prediction does not count the bit-line drivers' own charge or the charge that the "
+                  "comparator's AZ and XC switches draw from VCM. The area's stretch row asks for at most "
                   f"{spec_bound(limits, config, 'area_stretch', 'max'):g} um2. The sizing does not predict the "
                   "drawn area yet, so the area's prediction row stays open. Run: "
                   f"{run}, layout script sha256 {digest('designs/sar_core/sar_core.tcl')}."),

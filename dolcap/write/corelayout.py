@@ -5,7 +5,7 @@ from pathlib import Path
 from dolcap import comparatorcell, kit, sizingfile, switches
 from dolcap.unitcell import snap
 from dolcap.write import comparatorlayout, devices, magic, switchlayout
-from dolcap.write.devices import DeviceError, centre, rule
+from dolcap.write.devices import DeviceError, centre
 
 CELL = "sar_core"
 PORTS = ["VDD", "VSS", "VREFP", "VREFN", "VCM", "VIN", "IBIAS", "RST", "SAMP", "AZ1", "AZ2", "CONV", "LATCH",
@@ -93,6 +93,11 @@ def draw(sizing, rules, facts):
     def comparator_point(box):
         return snap(x0 + (box[0] + box[2]) / 2), snap(channel_bottom - height + (height - (box[1] + box[3]) / 2))
 
+    def comparator_box(box):
+        x, y = comparator_point(box)
+        half_w, half_h = (box[2] - box[0]) / 2, (box[3] - box[1]) / 2
+        return x - half_w, y - half_h, x + half_w, y + half_h
+
     # the channel: each net down from the switches' pin to its track, along it, and down to the comparator
     for level, net in enumerate(CHANNEL):
         y = snap(channel_top - MARGIN - level * PITCH)
@@ -133,9 +138,7 @@ def draw(sizing, rules, facts):
     # bench can probe them when signoff keeps only the top cell's labels
     for net in PROBED:
         layer, box = comparator_pins[net]
-        x, y = comparator_point(box)
-        half_w, half_h = (box[2] - box[0]) / 2, (box[3] - box[1]) / 2
-        box = (x - half_w, y - half_h, x + half_w, y + half_h)
+        box = comparator_box(box)
         plan.add(layer, box)
         plan.labels.append((net, layer, box))
 
@@ -146,9 +149,7 @@ def draw(sizing, rules, facts):
             layer = "m2"
         elif net in comparator_pins:
             layer, box = comparator_pins[net]
-            x, y = comparator_point(box)
-            half_w, half_h = (box[2] - box[0]) / 2, (box[3] - box[1]) / 2
-            box = (x - half_w, y - half_h, x + half_w, y + half_h)
+            box = comparator_box(box)
         else:
             raise DeviceError(f"{CELL}: port {net} is on no subcell pin")
         plan.add(layer, box)

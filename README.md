@@ -5,14 +5,15 @@ It finds the smallest area that still meets a fixed specification, predicts ever
 kit's own numbers, and holds the prediction against ngspice on the extracted layout at corners.
 The first block is sar_core (split 6+6 MIM DAC, reference switches, two auto-zeroed preamplifiers,
 low-kickback latch, 3.3 V devices, 2 kS/s); the second is sram8t, an 8T buffer of 16 words by 12
-bits at 1.8 V. So far the capacitor DAC of sar_core, its switches, its preamplifier, its latch and
-the comparator that joins two preamplifiers and the latch are sized, drawn and through DRC, LVS and
-extraction. The DNL is measured on the extracted array over 100 mismatch samples, and the hold
+bits at 1.8 V. So far sar_core is sized, drawn and through DRC, LVS and extraction, with its
+capacitor DAC, its switches, its preamplifier, its latch and the comparator that joins two
+preamplifiers and the latch, and it converts under a Verilog sequencer in ngspice. The DNL is measured on the extracted array over 100 mismatch samples, and the hold
 droop, bit-line settling, sampling pedestal and kT/C noise on the extracted DAC and switches at
 every corner, the preamplifier's gain, bandwidth, noise and current against the sizing's prediction
 at every corner, the latch's offset over 50 mismatch samples, the comparator's gain, noise and kick
 at every corner, its residual offset after auto-zero over 50 mismatch samples, its threshold at the
-first and twelfth decision of a conversion and its power; the datasheet is doc/sar_core.rst.
+first and twelfth decision of a conversion and its power, and the analog power of the whole core
+over one conversion; the datasheet is doc/sar_core.rst.
 
 ## Commands
 
@@ -22,7 +23,8 @@ first and twelfth decision of a conversion and its power; the datasheet is doc/s
 Both create their own Python environment in .venv on a fresh machine. `make check` runs pytest
 alone, `make views` writes the schematics, symbols and layout scripts from the committed
 designs/sar_core/sizing.json into build/designs/ and builds build/netlists/ and build/gds/ from
-there. `make extract` writes signoff's extraction to build/extracted/, which some tests read, and
+there; it also writes the sequencer's phases from sizing.json into build/rtl/ and compiles
+rtl/sar_seq.v there. `make extract` writes signoff's extraction to build/extracted/, which some tests read, and
 `make parasitics` reads Cp_X, Cp_Y and the X-to-Y capacitance from it into
 designs/sar_core/parasitics.json. `make size` sizes the unit, trims the bridge against those
 parasitics, and draws, extracts and reads them again until the bridge width settles.
@@ -65,7 +67,8 @@ project with a patched writer (a planted fault) uses its own code.
 | the SKY130 PDK, sky130A in $PDK_ROOT | model set libs.tech/combined, Magic and KLayout rules, xschem symbols |
 | xschem | netlist export of the schematics |
 | Magic | layout from the generated Tcl, GDS |
-| ngspice | benches |
+| ngspice | benches, with XSPICE's d_cosim and its Icarus shim (ivlng) for the sequencer |
+| Icarus Verilog | compiles rtl/sar_seq.v, the SAR sequencer, in `make views` |
 | signoff | the project's sign-off: DRC, LVS, extraction, specification rows and faults |
 
 `signoff run signoff/sar_core.toml` prints a verdict on its last line. Only SIGNOFF PASS is
