@@ -33,7 +33,7 @@ vaz2 az2 0 pulse(0 {vdd} {taz2+tedge} {tedge} {tedge} {taz2end-taz2-2*tedge} {tp
 vconv conv 0 pulse(0 {vdd} {tconv} {tedge} {tedge} {tlast-tconv-tedge} {tperiod})
 vclock clock 0 pulse(0 {vdd} {tconv+fire*tcycle} {tedge} {tedge} {(release-fire)*tcycle-tedge} {tcycle})
 blatch latch 0 v = v(clock) * u(v(conv) - {vdd/2})
-vb b11 0 0
+vb11 b11 0 0
 vb10 b10 0 0
 vb9 b9 0 0
 vb8 b8 0 0
@@ -49,6 +49,11 @@ vb0 b0 0 0
 * decisions at 10 ns steps agree with 5 ns to 0.001 LSB; 20 ns moves them by tenths of an LSB
 .option reltol=1e-4
 .csparam supply={vdd}
+.csparam cycle={tcycle}
+.csparam start={tconv}
+.csparam fire={fire}
+.csparam release={release}
+.csparam period={tperiod}
 .csparam predicted_nw={power_nw}
 
 .control
@@ -56,9 +61,6 @@ set num_threads=1
 set numdgt=8
 
 let lsb = supply / 4096
-let cycle = 7.5u
-let period = 142.5u
-let start = 45.1u
 let decisions = 12
 let conversions = 7
 
@@ -141,14 +143,14 @@ while c < conversions
     alter vdrive dc = level
 
     delete all
-    let next = base + (k + 0.5) * cycle - 20n
+    let next = base + (k + fire) * cycle - 20n
     stop when time ge $&next
     resume
     let missed = max(missed, abs(time[length(time) - 1] - next))
     let xnow = v(x)[length(v(x)) - 1] - mid
 
     delete all
-    let next = base + (k + 0.85) * cycle
+    let next = base + (k + release - 0.05) * cycle
     stop when time ge $&next
     resume
     let missed = max(missed, abs(time[length(time) - 1] - next))

@@ -33,7 +33,7 @@ vaz1 az1 0 pwl(0 0 {taz1} 0 {taz1+tedge} {vdd} {taz2} {vdd} {taz2+tedge} 0)
 vaz2 az2 0 pwl(0 0 {taz2+tedge} 0 {taz2+2*tedge} {vdd} {taz2end} {vdd} {taz2end+tedge} 0)
 vconv conv 0 pwl(0 0 {tconv} 0 {tconv+tedge} {vdd})
 vlatch latch 0 pulse(0 {vdd} {tconv+fire*tcycle} {tedge} {tedge} {(release-fire)*tcycle-tedge} {tcycle})
-vb b11 0 0
+vb11 b11 0 0
 vb10 b10 0 0
 vb9 b9 0 0
 vb8 b8 0 0
@@ -48,6 +48,10 @@ vb0 b0 0 0
 
 .option reltol=1e-4
 .csparam supply={vdd}
+.csparam cycle={tcycle}
+.csparam start={tconv}
+.csparam fire={fire}
+.csparam release={release}
 
 .control
 set num_threads=1
@@ -57,8 +61,6 @@ set numdgt=8
 let lsb = supply / 4096
 let span = 32 * lsb
 let decisions = 12
-let cycle = 7.5u
-let start = 45.1u
 
 * the run pauses at each time in turn, set as it goes; a pause that lands 15 ns or more after its
 * time, past the 10 ns step, voids the run. The drive's gain onto X is measured between the end of sampling and CONV: X is
@@ -82,8 +84,8 @@ let moved = v(x)[length(v(x)) - 1] - mid
 let gain = (moved - held) / level
 
 * each trial is set from X as it stands at the start of its cycle (the first 200 ns after CONV,
-* once X and XC have shared their charge), X is read 20 ns before LATCH fires and COMP 0.35 of a
-* cycle after it; the search keeps the measured X of the last decision of each sense
+* once X and XC have shared their charge), X is read 20 ns before LATCH fires and COMP 0.05 of a
+* cycle before LATCH falls; the search keeps the measured X of the last decision of each sense
 let low = -span
 let high = span
 let trial = 0
@@ -99,14 +101,14 @@ while k < decisions
   alter vdrive dc = level
 
   delete all
-  let next = start + (k + 0.5) * cycle - 20n
+  let next = start + (k + fire) * cycle - 20n
   stop when time ge $&next
   resume
   let missed = max(missed, abs(time[length(time) - 1] - next))
   let xnow = v(x)[length(v(x)) - 1] - mid
 
   delete all
-  let next = start + (k + 0.85) * cycle
+  let next = start + (k + release - 0.05) * cycle
   stop when time ge $&next
   resume
   let missed = max(missed, abs(time[length(time) - 1] - next))
