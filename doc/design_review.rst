@@ -517,12 +517,12 @@ under which a part stands open.
      - Not built. The latch's inputs are labelled in the top cell and probed, the disturbance is
        divided by the gain from XC to them measured in the same run, and the disturbance left
        after reset is printed beside the peak.
-     - Built for the comparator: benches/sar_core/kickback.sp reads the far plates of C_AZ2 at the
-       labels LP and LN of the extracted sar_comparator and divides by the gain measured in the same
-       run, with the part left at the end of the cycle beside it (tests/test_latch.py, the figure by
-       hand and just past the row; kickback_latch 0.091 to 0.122 LSB, signoff run of 2026-12-25).
-       Open, issue 17 (the labels in sar_core), under the row sar_core:spec:kickback, and
-       latch_no_hold, a listed miss (see L3 below).
+     - Built: benches/sar_core/kickback.sp reads the far plates of C_AZ2 at the labels LP and LN
+       of sar_comparator inside the extracted sar_core, which labels them in its top cell too, and
+       divides by the gain measured in the same run, with the part left at the end of the cycle
+       beside it, and reads X for the row kickback (tests/test_latch.py, the figures by hand and
+       just past the rows; doc/sar_core.rst, sar_latch Kick and Kick at X). latch_no_hold stays a
+       listed miss (see L3 below).
 
 The round did not work through the carry bench's CPU time (row sar_core:spec:carry_codes*) or the
 power row (issue 17, row sar_core:spec:power*), so these stand open without a finding. Whether

@@ -9,7 +9,7 @@ BEFORE_S = 10e-9
 CHAINS = (("pos", 1), ("neg", -1))
 
 
-def read_trace(path, count=5):
+def read_trace(path, count=7):
     """kick.txt as written by wrdata: time and value of each of count vectors on every line."""
     try:
         lines = pathlib.Path(path).read_text().splitlines()
@@ -42,9 +42,10 @@ def at(times, values, moment, what):
 
 
 def figures(times, columns, constants):
-    """Kick at the latch inputs in LSB at XC: the peak differential disturbance from just before LATCH rises to
-    the end of the cycle, over the gain from XC to the latch inputs measured in the same run, worst of both
-    decisions; with the part left at the end and the gain."""
+    """Kick at X and at the latch inputs in LSB: the peak deviation of X, and the peak differential disturbance
+    at the latch inputs over the gain from X to them measured in the same run, from just before LATCH rises to
+    the end of the cycle, worst of both decisions; with the part left at the latch inputs at the end and the
+    gain."""
     missing = [name for name in TIMES if name not in constants]
     if missing:
         raise PostError(f"the bench printed no {missing[0]}")
@@ -57,6 +58,9 @@ def figures(times, columns, constants):
     kicks = dict(zip(("pos", "neg"), columns[:2]))
     comps = dict(zip(("pos", "neg"), columns[2:4]))
     supply = max(columns[4])
+    nodes = dict(zip(("pos", "neg"), columns[5:7]))
+    if len(nodes) != 2:
+        raise PostError("the trace has no X of both cores")
     # the gain from the two chains' difference, so that what both share (the tails' restart after az2) drops out
     bases = {name: at(times, kicks[name], tfire - BEFORE_S, "LATCH") for name, _ in CHAINS}
     gain = (bases["pos"] - bases["neg"]) / (2 * delta)
@@ -71,9 +75,17 @@ def figures(times, columns, constants):
             raise PostError(f"{name} chain: COMP {decided:.3g} V before reset, the wrong decision")
         out[name] = {"gain": gain, "peak_v": max(abs(value) for value in window),
                      "after_v": abs(at(times, trace, tend, "the end") - base)}
+
+        # X itself, from just before LATCH rises to the end of the cycle
+        node = at(times, nodes[name], tfire - BEFORE_S, "LATCH")
+        out[name]["node_v"] = max(abs(value - node) for time, value in zip(times, nodes[name])
+                                  if tfire - BEFORE_S <= time <= tend)
     worst = max(out.values(), key=lambda entry: entry["peak_v"] / entry["gain"])
     after = max(out.values(), key=lambda entry: entry["after_v"] / entry["gain"])
+    node = max(entry["node_v"] for entry in out.values())
     return {
+        "dac_node_lsb": node / lsb,
+        "dac_node_uv": node * 1e6,
         "latch_input_lsb": worst["peak_v"] / worst["gain"] / lsb,
         "latch_input_mv": worst["peak_v"] * 1e3,
         "after_reset_lsb": after["after_v"] / after["gain"] / lsb,

@@ -139,12 +139,13 @@ def test_the_chosen_size_repeats_its_offset(tmp_path):
     assert sigma * 1e3 == pytest.approx(section["offset"]["sigma_mv"], rel=1e-4)
 
 
-def trace(peak=2e-3, gain=50.0, after=1e-4):
-    """A made-up kick.txt: each chain steps by gain * delta at tconv, kicks by peak after tfire and keeps after."""
+def trace(peak=2e-3, gain=50.0, after=1e-4, node=(1e-4, 5e-5)):
+    """A made-up kick.txt: each chain steps by gain * delta at tconv, kicks by peak after tfire and keeps after;
+    X of the pos and neg core kicks by node[0] and node[1] at 44.5 us."""
     delta, lsb = 8.05664e-5, 8.05664e-4
     constants = {"tconv": 40e-6, "tfire": 43e-6, "treset": 46e-6, "tend": 47e-6, "delta_v": delta, "lsb_v": lsb}
     times = [index * 0.1e-6 for index in range(480)]
-    columns = [[], [], [], [], []]
+    columns = [[] for _ in range(7)]
     for time in times:
         for index, sign in enumerate((1, -1)):
             level = sign * gain * delta if time >= 40.05e-6 else 0.0
@@ -153,6 +154,8 @@ def trace(peak=2e-3, gain=50.0, after=1e-4):
             elif time >= 46e-6:
                 level += sign * after
             columns[index].append(level)
+            kick = node[index] if abs(time - 44.5e-6) < 1e-9 else 0.0
+            columns[5 + index].append(1.65 + sign * delta - sign * kick)
         columns[2].append(3.3)
         columns[3].append(0.0 if time >= 43.5e-6 else 3.3)
         columns[4].append(3.3 if 43e-6 <= time < 46e-6 else 0.0)
@@ -166,6 +169,19 @@ def test_the_kick_figure_by_hand():
     assert figures["latch_input_mv"] == pytest.approx(2.0)
     assert figures["latch_input_lsb"] == pytest.approx(2e-3 / 50.0 / 8.05664e-4)
     assert figures["after_reset_lsb"] == pytest.approx(1e-4 / 50.0 / 8.05664e-4)
+
+
+@pytest.mark.parametrize("node", [(1e-4, 5e-5), (5e-5, 1e-4)])
+def test_the_kick_at_x_by_hand_in_both_orders(node):
+    figures = latchbench.figures(*trace(node=node))
+    assert figures["dac_node_uv"] == pytest.approx(100.0)
+    assert figures["dac_node_lsb"] == pytest.approx(1e-4 / 8.05664e-4)
+
+
+def test_a_kick_at_x_just_past_the_row():
+    peak = 0.25 * 8.05664e-4
+    assert latchbench.figures(*trace(node=(peak * 1.01, 0.0)))["dac_node_lsb"] > 0.25
+    assert latchbench.figures(*trace(node=(0.0, peak * 0.99)))["dac_node_lsb"] < 0.25
 
 
 def test_a_kick_just_past_the_row():
@@ -193,10 +209,13 @@ def test_a_wrong_decision_fails():
 
 def test_a_garbled_or_missing_trace_fails(tmp_path):
     path = tmp_path / "kick.txt"
-    path.write_text("0 1 0 1 0 1 0 1 0 1\n0 1 0 nan 0 1 0 1 0 1\n")
+    path.write_text("0 1 0 1 0 1 0 1 0 1 0 1 0 1\n0 1 0 nan 0 1 0 1 0 1 0 1 0 1\n")
     with pytest.raises(PostError, match="line 2"):
         latchbench.read_trace(path)
-    path.write_text("0 1 0 1 0 1 0 1 0 x\n")
+    path.write_text("0 1 0 1 0 1 0 1 0 1\n")
+    with pytest.raises(PostError, match="10 numbers, not 14"):
+        latchbench.read_trace(path)
+    path.write_text("0 1 0 1 0 1 0 1 0 1 0 1 0 x\n")
     with pytest.raises(PostError, match="not read"):
         latchbench.read_trace(path)
     with pytest.raises(PostError, match="not found"):

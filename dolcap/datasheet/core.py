@@ -1,7 +1,7 @@
 import math
 import pathlib
 
-from dolcap import sequencer
+from dolcap import sequencer, switchtables
 from dolcap.datasheet.common import (DatasheetError, digest, entries, named_signoff, named_sizing, numbers, paragraph,
                                      read_limits, read_log, read_report, read_sizing, report_figure, spec_bound,
                                      spec_items, table, value)
@@ -78,7 +78,7 @@ def core_section(sizing_path, report_path, runs="build/signoff/sar_core/spec", c
     numbers(power, ("total_nw", "with_dac_nw", "limit_nw"), f"{sizing_path}: comparator.power_tt")
     dac_nw = sizing["predicted"]["dac_power_nw"]
     items = spec_items(report)
-    for row in ("power", "core_power", "area"):
+    for row in ("power", "core_power", "area", "kickback"):
         if row not in items:
             raise DatasheetError(f"{report_path}: no spec row {row}")
     measured = read_power(pathlib.Path(runs) / "power" / "tt" / "run.log")
@@ -87,6 +87,18 @@ def core_section(sizing_path, report_path, runs="build/signoff/sar_core/spec", c
         if not math.isclose(reported, measured[key], rel_tol=1e-5):
             raise DatasheetError(f"{report_path}: figure spec.{row} is {reported}, the power log {measured[key]}")
     area = report_figure(report, report_path, "sar_core.area_um2")
+
+    # the kick at X, from the kick bench's post step at every corner
+    corners = [corner["name"] for corner in switchtables.corners(switchtables.LIMITS)]
+    kicks = {}
+    for name in corners:
+        posted = read_log(pathlib.Path(runs) / "kickback" / name / "post.log", ("dac_node_lsb", "dac_node_uv"))
+        kicks[name] = {key: value(posted, key) for key in ("dac_node_lsb", "dac_node_uv")}
+    worst_kick = max(corners, key=lambda name: kicks[name]["dac_node_lsb"])
+    reported = report_figure(report, report_path, "spec.kickback")
+    if not math.isclose(reported, kicks[worst_kick]["dac_node_lsb"], rel_tol=1e-5):
+        raise DatasheetError(f"{report_path}: figure spec.kickback is {reported}, the logs' worst "
+                             f"{kicks[worst_kick]['dac_node_lsb']}")
     try:
         phases = sequencer.phases(sizing)
     except sequencer.SequencerError as error:
@@ -132,6 +144,17 @@ def core_section(sizing_path, report_path, runs="build/signoff/sar_core/spec", c
              f"{phases['CONV_END'] / 1000:g}"],
             ["output", f"{phases['CONV_END'] / 1000:g}", f"{phases['PERIOD'] / 1000:g}"],
         ]),
+        "Kick at X",
+        "~~~~~~~~~",
+        "",
+        paragraph("The kick bench of sar_latch runs on the extracted sar_core (sar_latch, Kick) and also reads X, "
+                  "the DAC's top plate, from just before LATCH rises to the end of the bit cycle; the figure is "
+                  "its peak deviation, worst of the two decisions. The comparator's two preamplifiers stand "
+                  "between the latch and XC, and XC reaches X through the isolation gate."),
+        table(["corner", "kick at X (uV)", "kick at X (LSB)"],
+              [[name, f"{kicks[name]['dac_node_uv']:.2f}", f"{kicks[name]['dac_node_lsb']:.4f}"] for name in corners]),
+        paragraph(f"The worst is {kicks[worst_kick]['dac_node_lsb']:.4f} LSB at {worst_kick}, against the kickback "
+                  f"row's {spec_bound(limits, config, 'kickback', 'max'):g} LSB. Run: {run}."),
         "Power and area",
         "~~~~~~~~~~~~~~",
         "",

@@ -233,13 +233,15 @@ def latch_section(sizing_path, report_path, runs="build/signoff/sar_core/spec", 
              f"{measured[name]['after_reset_lsb']:.4f}"] for name in corners]
     highest = max(corners, key=lambda name: referred[name])
     text += ["Kick", "~~~~", "",
-             paragraph("The kick bench runs the extracted sar_comparator, whose two sar_preamp with output offset "
-                       "storage drive sar_latch, through az1 and az2 and one bit cycle, at every corner. XC steps "
-                       "by 0.1 LSB at the conversion, so that regeneration is slow, in one comparator up and in "
-                       "another down. The figure is the peak "
+             paragraph("The kick bench runs the extracted sar_core, in which sar_comparator's two sar_preamp with "
+                       "output offset storage drive sar_latch, through sampling, az1 and az2 and one bit cycle, at "
+                       "every corner. X sits 0.1 LSB from VCM through the decision, so that regeneration is slow, "
+                       "above it in one core and below it in another: a first pass of the bench finds how far the "
+                       "end of sampling and the isolation gate's closing move X, and the second samples an input "
+                       "shifted back by that much. The figure is the peak "
                        "differential disturbance at the latch's inputs, the far plates of C_AZ2, from just before "
-                       "LATCH rises until the next bit cycle, divided by the gain from XC to them measured in the "
-                       "same run from the difference of the two comparators' latch inputs. The part still there when "
+                       "LATCH rises until the next bit cycle, divided by the gain from X to them measured in the "
+                       "same run from the difference of the two cores' latch inputs. The part still there when "
                        "the next bit cycle starts is given beside it. The predicted kick is the sizing's transient of the "
                        "schematic latch behind the second stage's output impedance and C_AZ2, and the predicted gain "
                        "that of sar_comparator's section, both without layout parasitics. The sizing refers the "
