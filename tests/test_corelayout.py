@@ -38,9 +38,23 @@ def test_the_straps_pass_over_no_dummy_capacitor(drawn):
 def test_the_channel_tracks_keep_their_spacing(drawn):
     plan, _, _ = drawn
     tracks = sorted((box for layer, box in plan.shapes if layer == "m3" and box[2] - box[0] > 5), key=lambda box: box[1])
-    assert len(tracks) == len(corelayout.CHANNEL)
+    assert len(tracks) == len(corelayout.PORTS) - 2 + 1
     for lower, upper in zip(tracks, tracks[1:]):
         assert upper[1] - lower[3] >= 0.3 - 1e-9
+
+
+def test_every_port_is_on_the_cells_edge(drawn):
+    plan, _, _ = drawn
+    west, bottom, east, _ = plan.boundary
+    for name, _, box in plan.labels:
+        if name in corelayout.PORTS:
+            assert abs(box[0] - west) < 1e-6 or abs(box[2] - east) < 1e-6 or abs(box[1] - bottom) < 1e-6, name
+
+
+def test_a_port_on_no_pin_fails():
+    with pytest.raises(DeviceError, match="net VREFP is on no pin"):
+        corelayout.channel_routes({"XC": (0, 0, 1, 1), "CONV": (2, 0, 3, 1), "VCM": (4, 0, 5, 1), "VDD": (6, 0, 7, 1),
+                                   "VSS": (8, 0, 9, 1)}, {}, 0.0)
 
 
 def test_the_comparator_is_mirrored_under_the_switches(drawn):

@@ -13,7 +13,7 @@ box 54.090um -26.740um 54.370um -26.370um
 paint m2
 box 34.815um -26.655um 35.015um -25.455um
 paint m2
-box 54.130um -30.455um 54.330um -26.455um
+box 54.130um -44.455um 54.330um -26.455um
 paint m2
 box 39.855um -27.440um 40.135um -27.070um
 paint m2
@@ -21,7 +21,7 @@ box 58.290um -27.440um 58.570um -27.070um
 paint m2
 box 39.895um -27.355um 40.095um -25.455um
 paint m2
-box 58.330um -30.455um 58.530um -27.155um
+box 58.330um -44.455um 58.530um -27.155um
 paint m2
 box 93.760um -28.140um 94.040um -27.770um
 paint m2
@@ -29,7 +29,7 @@ box 54.690um -28.140um 54.970um -27.770um
 paint m2
 box 93.800um -28.055um 94.000um -25.455um
 paint m2
-box 54.730um -30.455um 54.930um -27.855um
+box 54.730um -44.455um 54.930um -27.855um
 paint m2
 box 40.830um -28.840um 41.110um -28.470um
 paint m2
@@ -37,7 +37,7 @@ box -1.990um -28.840um -1.710um -28.470um
 paint m2
 box 40.870um -28.755um 41.070um -25.455um
 paint m2
-box -1.950um -30.455um -1.750um -28.555um
+box -1.950um -44.455um -1.750um -28.555um
 paint m2
 box -3.730um -11.700um -3.470um -11.380um
 paint m2
@@ -51,71 +51,103 @@ box -3.740um -29.540um -3.460um -29.170um
 paint m2
 box 41.490um -29.455um 41.690um -25.455um
 paint m2
-box 95.270um -30.455um 95.470um -29.255um
+box 95.270um -44.455um 95.470um -29.255um
 paint m2
-box 47.255um -69.505um 47.455um -69.305um
+box 2.860um -30.240um 3.140um -29.870um
 paint m2
-box 45.965um -69.505um 46.165um -69.305um
+box 2.900um -30.155um 3.100um -25.455um
 paint m2
-box 45.965um -94.095um 46.165um -93.895um
+box 2.240um -30.940um 2.520um -30.570um
 paint m2
-box 47.255um -94.095um 47.455um -93.895um
+box 2.280um -30.855um 2.480um -25.455um
 paint m2
-box 43.780um -103.920um 43.980um -103.720um
+box 30.115um -31.640um 30.395um -31.270um
 paint m2
-box 49.440um -103.920um 49.640um -103.720um
+box 30.155um -31.555um 30.355um -25.455um
 paint m2
-box -2.350um -30.555um -1.350um -30.355um
+box 55.290um -32.340um 55.570um -31.970um
 paint m2
-box 94.870um -30.555um 95.870um -30.355um
+box 55.330um -44.455um 55.530um -32.055um
 paint m2
-box 2.900um -25.555um 3.100um -25.355um
+box 95.900um -33.040um 96.180um -32.670um
 paint m2
-box 2.280um -25.555um 2.480um -25.355um
+box 95.940um -32.955um 96.140um -25.455um
 paint m2
-box 54.730um -30.555um 54.930um -30.355um
+box 37.195um -33.740um 37.475um -33.370um
 paint m2
-box 30.155um -25.555um 30.355um -25.355um
+box 37.235um -33.655um 37.435um -25.455um
 paint m2
-box 55.330um -30.555um 55.530um -30.355um
+box 57.090um -34.440um 57.370um -34.070um
 paint m2
-box 95.940um -25.555um 96.140um -25.355um
+box 57.130um -44.455um 57.330um -34.155um
 paint m2
-box 37.235um -25.555um 37.435um -25.355um
+box 57.690um -35.140um 57.970um -34.770um
 paint m2
-box 57.130um -30.555um 57.330um -30.355um
+box 57.730um -44.455um 57.930um -34.855um
 paint m2
-box 57.730um -30.555um 57.930um -30.355um
+box 3.835um -35.840um 4.115um -35.470um
 paint m2
-box 58.330um -30.555um 58.530um -30.355um
+box 3.875um -35.755um 4.075um -25.455um
 paint m2
-box 94.170um -134.505um 94.370um -134.305um
+box 5.165um -36.540um 5.445um -36.170um
 paint m2
-box 3.875um -25.555um 4.075um -25.355um
+box 5.205um -36.455um 5.405um -25.455um
 paint m2
-box 5.205um -25.555um 5.405um -25.355um
+box 6.495um -37.240um 6.775um -36.870um
 paint m2
-box 6.535um -25.555um 6.735um -25.355um
+box 6.535um -37.155um 6.735um -25.455um
 paint m2
-box 7.865um -25.555um 8.065um -25.355um
+box 7.825um -37.940um 8.105um -37.570um
 paint m2
-box 9.195um -25.555um 9.395um -25.355um
+box 7.865um -37.855um 8.065um -25.455um
 paint m2
-box 10.525um -25.555um 10.725um -25.355um
+box 9.155um -38.640um 9.435um -38.270um
 paint m2
-box 71.060um -25.555um 71.260um -25.355um
+box 9.195um -38.555um 9.395um -25.455um
 paint m2
-box 72.390um -25.555um 72.590um -25.355um
+box 10.485um -39.340um 10.765um -38.970um
 paint m2
-box 73.720um -25.555um 73.920um -25.355um
+box 10.525um -39.255um 10.725um -25.455um
 paint m2
-box 75.050um -25.555um 75.250um -25.355um
+box 71.020um -40.040um 71.300um -39.670um
 paint m2
-box 76.380um -25.555um 76.580um -25.355um
+box 71.060um -39.955um 71.260um -25.455um
 paint m2
-box 77.710um -25.555um 77.910um -25.355um
+box 72.350um -40.740um 72.630um -40.370um
 paint m2
-box 51.640um -134.505um 51.840um -134.305um
+box 72.390um -40.655um 72.590um -25.455um
+paint m2
+box 73.680um -41.440um 73.960um -41.070um
+paint m2
+box 73.720um -41.355um 73.920um -25.455um
+paint m2
+box 75.010um -42.140um 75.290um -41.770um
+paint m2
+box 75.050um -42.055um 75.250um -25.455um
+paint m2
+box 76.340um -42.840um 76.620um -42.470um
+paint m2
+box 76.380um -42.755um 76.580um -25.455um
+paint m2
+box 77.670um -43.540um 77.950um -43.170um
+paint m2
+box 77.710um -43.455um 77.910um -25.455um
+paint m2
+box 47.255um -83.505um 47.455um -83.305um
+paint m2
+box 45.965um -83.505um 46.165um -83.305um
+paint m2
+box 45.965um -108.095um 46.165um -107.895um
+paint m2
+box 47.255um -108.095um 47.455um -107.895um
+paint m2
+box 43.780um -117.920um 43.980um -117.720um
+paint m2
+box 49.440um -117.920um 49.640um -117.720um
+paint m2
+box 94.170um -148.505um 94.370um -148.305um
+paint m2
+box 51.640um -148.505um 51.840um -148.305um
 paint m2
 box 34.715um -26.725um 54.430um -26.385um
 paint m3
@@ -123,31 +155,111 @@ box 34.750um -26.720um 35.080um -26.390um
 paint m3
 box 54.065um -26.720um 54.395um -26.390um
 paint m3
-box 39.795um -27.425um 58.630um -27.085um
+box -4.100um -27.425um 58.630um -27.085um
 paint m3
 box 39.830um -27.420um 40.160um -27.090um
 paint m3
 box 58.265um -27.420um 58.595um -27.090um
 paint m3
-box 54.630um -28.125um 94.100um -27.785um
+box 54.630um -28.125um 127.120um -27.785um
 paint m3
 box 93.735um -28.120um 94.065um -27.790um
 paint m3
 box 54.665um -28.120um 54.995um -27.790um
 paint m3
-box -2.050um -28.825um 41.170um -28.485um
+box -4.100um -28.825um 41.170um -28.485um
 paint m3
 box 40.805um -28.820um 41.135um -28.490um
 paint m3
 box -2.015um -28.820um -1.685um -28.490um
 paint m3
-box -3.800um -29.525um 95.570um -29.185um
+box -4.100um -29.525um 95.570um -29.185um
 paint m3
 box 41.425um -29.520um 41.755um -29.190um
 paint m3
 box 95.205um -29.520um 95.535um -29.190um
 paint m3
 box -3.765um -29.520um -3.435um -29.190um
+paint m3
+box -4.100um -30.225um 3.200um -29.885um
+paint m3
+box 2.835um -30.220um 3.165um -29.890um
+paint m3
+box -4.100um -30.925um 2.580um -30.585um
+paint m3
+box 2.215um -30.920um 2.545um -30.590um
+paint m3
+box -4.100um -31.625um 30.455um -31.285um
+paint m3
+box 30.090um -31.620um 30.420um -31.290um
+paint m3
+box 55.230um -32.325um 127.120um -31.985um
+paint m3
+box 55.265um -32.320um 55.595um -31.990um
+paint m3
+box 95.840um -33.025um 127.120um -32.685um
+paint m3
+box 95.875um -33.020um 96.205um -32.690um
+paint m3
+box -4.100um -33.725um 37.535um -33.385um
+paint m3
+box 37.170um -33.720um 37.500um -33.390um
+paint m3
+box 57.030um -34.425um 127.120um -34.085um
+paint m3
+box 57.065um -34.420um 57.395um -34.090um
+paint m3
+box 57.630um -35.125um 127.120um -34.785um
+paint m3
+box 57.665um -35.120um 57.995um -34.790um
+paint m3
+box -4.100um -35.825um 4.175um -35.485um
+paint m3
+box 3.810um -35.820um 4.140um -35.490um
+paint m3
+box -4.100um -36.525um 5.505um -36.185um
+paint m3
+box 5.140um -36.520um 5.470um -36.190um
+paint m3
+box -4.100um -37.225um 6.835um -36.885um
+paint m3
+box 6.470um -37.220um 6.800um -36.890um
+paint m3
+box -4.100um -37.925um 8.165um -37.585um
+paint m3
+box 7.800um -37.920um 8.130um -37.590um
+paint m3
+box -4.100um -38.625um 9.495um -38.285um
+paint m3
+box 9.130um -38.620um 9.460um -38.290um
+paint m3
+box -4.100um -39.325um 10.825um -38.985um
+paint m3
+box 10.460um -39.320um 10.790um -38.990um
+paint m3
+box 70.960um -40.025um 127.120um -39.685um
+paint m3
+box 70.995um -40.020um 71.325um -39.690um
+paint m3
+box 72.290um -40.725um 127.120um -40.385um
+paint m3
+box 72.325um -40.720um 72.655um -40.390um
+paint m3
+box 73.620um -41.425um 127.120um -41.085um
+paint m3
+box 73.655um -41.420um 73.985um -41.090um
+paint m3
+box 74.950um -42.125um 127.120um -41.785um
+paint m3
+box 74.985um -42.120um 75.315um -41.790um
+paint m3
+box 76.280um -42.825um 127.120um -42.485um
+paint m3
+box 76.315um -42.820um 76.645um -42.490um
+paint m3
+box 77.610um -43.525um 127.120um -43.185um
+paint m3
+box 77.645um -43.520um 77.975um -43.190um
 paint m3
 box 27.970um -12.900um 28.490um -12.380um
 paint m3
@@ -193,113 +305,153 @@ box 95.230um -29.495um 95.510um -29.215um
 paint via2
 box -3.740um -29.495um -3.460um -29.215um
 paint via2
+box 2.860um -30.195um 3.140um -29.915um
+paint via2
+box 2.240um -30.895um 2.520um -30.615um
+paint via2
+box 30.115um -31.595um 30.395um -31.315um
+paint via2
+box 55.290um -32.295um 55.570um -32.015um
+paint via2
+box 95.900um -32.995um 96.180um -32.715um
+paint via2
+box 37.195um -33.695um 37.475um -33.415um
+paint via2
+box 57.090um -34.395um 57.370um -34.115um
+paint via2
+box 57.690um -35.095um 57.970um -34.815um
+paint via2
+box 3.835um -35.795um 4.115um -35.515um
+paint via2
+box 5.165um -36.495um 5.445um -36.215um
+paint via2
+box 6.495um -37.195um 6.775um -36.915um
+paint via2
+box 7.825um -37.895um 8.105um -37.615um
+paint via2
+box 9.155um -38.595um 9.435um -38.315um
+paint via2
+box 10.485um -39.295um 10.765um -39.015um
+paint via2
+box 71.020um -39.995um 71.300um -39.715um
+paint via2
+box 72.350um -40.695um 72.630um -40.415um
+paint via2
+box 73.680um -41.395um 73.960um -41.115um
+paint via2
+box 75.010um -42.095um 75.290um -41.815um
+paint via2
+box 76.340um -42.795um 76.620um -42.515um
+paint via2
+box 77.670um -43.495um 77.950um -43.215um
+paint via2
 box 28.070um -12.800um 28.390um -12.480um
 paint via3
 box 95.880um -12.800um 96.200um -12.480um
 paint via3
+box -4.100um -27.425um -3.500um -27.085um
+label CONV c m3
+port make 1
+box 126.520um -28.125um 127.120um -27.785um
+label VCM c m3
+port make 2
+box -4.100um -28.825um -3.500um -28.485um
+label VDD c m3
+port make 3
+box -4.100um -29.525um -3.500um -29.185um
+label VSS c m3
+port make 4
+box -4.100um -30.225um -3.500um -29.885um
+label VREFP c m3
+port make 5
+box -4.100um -30.925um -3.500um -30.585um
+label VREFN c m3
+port make 6
+box -4.100um -31.625um -3.500um -31.285um
+label VIN c m3
+port make 7
+box 126.520um -32.325um 127.120um -31.985um
+label IBIAS c m3
+port make 8
+box 126.520um -33.025um 127.120um -32.685um
+label RST c m3
+port make 9
+box -4.100um -33.725um -3.500um -33.385um
+label SAMP c m3
+port make 10
+box 126.520um -34.425um 127.120um -34.085um
+label AZ1 c m3
+port make 11
+box 126.520um -35.125um 127.120um -34.785um
+label AZ2 c m3
+port make 12
+box -4.100um -35.825um -3.500um -35.485um
+label B11 c m3
+port make 13
+box -4.100um -36.525um -3.500um -36.185um
+label B10 c m3
+port make 14
+box -4.100um -37.225um -3.500um -36.885um
+label B9 c m3
+port make 15
+box -4.100um -37.925um -3.500um -37.585um
+label B8 c m3
+port make 16
+box -4.100um -38.625um -3.500um -38.285um
+label B7 c m3
+port make 17
+box -4.100um -39.325um -3.500um -38.985um
+label B6 c m3
+port make 18
+box 126.520um -40.025um 127.120um -39.685um
+label B5 c m3
+port make 19
+box 126.520um -40.725um 127.120um -40.385um
+label B4 c m3
+port make 20
+box 126.520um -41.425um 127.120um -41.085um
+label B3 c m3
+port make 21
+box 126.520um -42.125um 127.120um -41.785um
+label B2 c m3
+port make 22
+box 126.520um -42.825um 127.120um -42.485um
+label B1 c m3
+port make 23
+box 126.520um -43.525um 127.120um -43.185um
+label B0 c m3
+port make 24
 box 30.370um -10.940um 30.890um -10.440um
 label X c m4
-port make 1
+port make 25
 box 98.180um -10.940um 98.700um -10.440um
 label Y c m4
-port make 2
-box 47.255um -69.505um 47.455um -69.305um
-label O1P c m2
-port make 3
-box 45.965um -69.505um 46.165um -69.305um
-label O1N c m2
-port make 4
-box 45.965um -94.095um 46.165um -93.895um
-label O2P c m2
-port make 5
-box 47.255um -94.095um 47.455um -93.895um
-label O2N c m2
-port make 6
-box 43.780um -103.920um 43.980um -103.720um
-label LP c m2
-port make 7
-box 49.440um -103.920um 49.640um -103.720um
-label LN c m2
-port make 8
-box -2.350um -30.555um -1.350um -30.355um
-label VDD c m2
-port make 9
-box 94.870um -30.555um 95.870um -30.355um
-label VSS c m2
-port make 10
-box 2.900um -25.555um 3.100um -25.355um
-label VREFP c m2
-port make 11
-box 2.280um -25.555um 2.480um -25.355um
-label VREFN c m2
-port make 12
-box 54.730um -30.555um 54.930um -30.355um
-label VCM c m2
-port make 13
-box 30.155um -25.555um 30.355um -25.355um
-label VIN c m2
-port make 14
-box 55.330um -30.555um 55.530um -30.355um
-label IBIAS c m2
-port make 15
-box 95.940um -25.555um 96.140um -25.355um
-label RST c m2
-port make 16
-box 37.235um -25.555um 37.435um -25.355um
-label SAMP c m2
-port make 17
-box 57.130um -30.555um 57.330um -30.355um
-label AZ1 c m2
-port make 18
-box 57.730um -30.555um 57.930um -30.355um
-label AZ2 c m2
-port make 19
-box 58.330um -30.555um 58.530um -30.355um
-label CONV c m2
-port make 20
-box 94.170um -134.505um 94.370um -134.305um
-label LATCH c m2
-port make 21
-box 3.875um -25.555um 4.075um -25.355um
-label B11 c m2
-port make 22
-box 5.205um -25.555um 5.405um -25.355um
-label B10 c m2
-port make 23
-box 6.535um -25.555um 6.735um -25.355um
-label B9 c m2
-port make 24
-box 7.865um -25.555um 8.065um -25.355um
-label B8 c m2
-port make 25
-box 9.195um -25.555um 9.395um -25.355um
-label B7 c m2
 port make 26
-box 10.525um -25.555um 10.725um -25.355um
-label B6 c m2
+box 47.255um -83.505um 47.455um -83.305um
+label O1P c m2
 port make 27
-box 71.060um -25.555um 71.260um -25.355um
-label B5 c m2
+box 45.965um -83.505um 46.165um -83.305um
+label O1N c m2
 port make 28
-box 72.390um -25.555um 72.590um -25.355um
-label B4 c m2
+box 45.965um -108.095um 46.165um -107.895um
+label O2P c m2
 port make 29
-box 73.720um -25.555um 73.920um -25.355um
-label B3 c m2
+box 47.255um -108.095um 47.455um -107.895um
+label O2N c m2
 port make 30
-box 75.050um -25.555um 75.250um -25.355um
-label B2 c m2
+box 43.780um -117.920um 43.980um -117.720um
+label LP c m2
 port make 31
-box 76.380um -25.555um 76.580um -25.355um
-label B1 c m2
+box 49.440um -117.920um 49.640um -117.720um
+label LN c m2
 port make 32
-box 77.710um -25.555um 77.910um -25.355um
-label B0 c m2
+box 94.170um -148.505um 94.370um -148.305um
+label LATCH c m2
 port make 33
-box 51.640um -134.505um 51.840um -134.305um
+box 51.640um -148.505um 51.840um -148.305um
 label COMP c m2
 port make 34
-box -4.100um -134.505um 127.120um 46.675um
+box -4.100um -148.505um 127.120um 46.675um
 property FIXED_BBOX [box values]
 gds read sar_dac.gds
 gds read sar_switches.gds
@@ -311,8 +463,8 @@ identify XDAC
 box 0.000um 0.000um 0.000um 0.000um
 getcell sar_switches child 0.000um 0.000um parent 0.000um 0.000um
 identify XSW
-box -2.850um -134.505um -2.850um -134.505um
-getcell sar_comparator v child 0.000um 104.150um parent -2.850um -134.505um
+box -2.850um -148.505um -2.850um -148.505um
+getcell sar_comparator v child 0.000um 104.150um parent -2.850um -148.505um
 identify XCOMP
 gds write sar_core
 quit -noprompt

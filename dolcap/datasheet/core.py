@@ -116,8 +116,9 @@ def core_section(sizing_path, report_path, runs="build/signoff/sar_core/spec", c
                   "between the two joins XC, CONV, VCM, VDD and VSS, and VSS reaches the DAC's guard ring west of "
                   "the cells. X and Y leave the DAC's met4 sheets on a met4 strap each, between the dummy "
                   "capacitors of its bottom row, to a via3 on the switches' met3 pin. X, Y, both outputs of each "
-                  "preamplifier and the latch's inputs are labelled in the top cell. The ports other than LATCH and "
-                  "COMP stand on the subcells' pins inside the cell, not on its edge."),
+                  "preamplifier and the latch's inputs are labelled in the top cell. The channel also carries every "
+                  "other port of sar_switches and sar_comparator on a met3 track to the nearer side edge, where it "
+                  "is labelled, and LATCH and COMP leave on the bottom edge."),
         table(["port", "direction", "function"], [[name, *entry] for name, entry in PINS.items()]),
         f".. figure:: {pathlib.Path(figure).relative_to('doc')}",
         "",

@@ -14,6 +14,7 @@ WIRE = 0.2          # met2 wire of the channel
 TRACK = 0.34        # met3 track of the channel
 PITCH = 0.7
 MARGIN = 1.0        # channel edge to its first and last track
+PIN = 0.6           # met3 pin at the end of a track on the cell's edge
 STRAP = 0.52        # met4 strap from a DAC sheet to the switches' pin, as wide as a via3's pad
 OUTSIDE = 0.75      # the VSS riser of the DAC's ring, west of the cells' edge
 # nets that the channel joins from the switches' bottom edge to the comparator's top edge, top track first
@@ -70,6 +71,25 @@ def sheet_of(dac_plan, label):
     raise DeviceError(f"{CELL}: no met4 sheet under sar_dac's label {label[0]}")
 
 
+def channel_routes(switch_pins, comparator_pins, west):
+    """(net, x of the switches' pin, x of the comparator's pin, edge) of every net in the channel, in track
+    order from the top: the nets that join the two cells first, then each other port of the core, which runs
+    to the nearer side edge."""
+    middle = (min(box[0] for box in switch_pins.values()) + max(box[2] for box in switch_pins.values())) / 2
+    routes = []
+    for net in [*CHANNEL, *(net for net in PORTS if net not in CHANNEL and net not in ("LATCH", "COMP"))]:
+        upper = [snap((switch_pins[net][0] + switch_pins[net][2]) / 2)] if net in switch_pins else []
+        lower = [net] if net in comparator_pins else []
+        if not upper and not lower:
+            raise DeviceError(f"{CELL}: net {net} is on no pin of sar_switches or sar_comparator")
+        side = None
+        if net in PORTS:
+            at = [*upper, *(centre(comparator_pins[net][1])[0] + west for _ in lower)]
+            side = "west" if net == "VSS" or sum(at) / len(at) < middle else "east"
+        routes.append((net, upper, lower, side))
+    return routes
+
+
 def draw(sizing, rules, facts):
     """Every own shape and label of sar_core and its three subcells, in the DAC's um."""
     dac_plan = magic.plan_dac(sizing, facts.rules)
@@ -81,10 +101,12 @@ def draw(sizing, rules, facts):
     # the comparator under the switches, mirrored top to bottom so that its pins face theirs
     switch_pins = {name: box for name, layer, box in switch_plan.labels}
     comparator_pins = {name: (layer, box) for name, layer, box in comparator.plan.labels}
-    width, height = comparator.plan.boundary[2], comparator.plan.boundary[3]
+    height = comparator.plan.boundary[3]
     west = switch_plan.boundary[0]
+    edges = {"west": snap(west - OUTSIDE - 0.5), "east": pins["boundary"][2]}
+    routes = channel_routes(switch_pins, comparator_pins, west)
     channel_top = switch_plan.boundary[1]
-    channel_bottom = snap(channel_top - 2 * MARGIN - (len(CHANNEL) - 1) * PITCH)
+    channel_bottom = snap(channel_top - 2 * MARGIN - (len(routes) - 1) * PITCH)
     x0 = west
     placed = [Placed("XDAC", "sar_dac", (0.0, 0.0), (0.0, 0.0), ""),
               Placed("XSW", switches.CELL, (0.0, 0.0), (0.0, 0.0), ""),
@@ -98,12 +120,12 @@ def draw(sizing, rules, facts):
         half_w, half_h = (box[2] - box[0]) / 2, (box[3] - box[1]) / 2
         return x - half_w, y - half_h, x + half_w, y + half_h
 
-    # the channel: each net down from the switches' pin to its track, along it, and down to the comparator
-    for level, net in enumerate(CHANNEL):
+    # the channel: a track for each net, reached from the switches' pins above and the comparator's below,
+    # and for each port of the core run on to the cell's edge, where it is labelled
+    for level, (net, upper, lower, side) in enumerate(routes):
         y = snap(channel_top - MARGIN - level * PITCH)
-        upper = snap((switch_pins[net][0] + switch_pins[net][2]) / 2)
-        lower = comparator_point(comparator_pins[net][1])[0]
-        ends = [upper, lower]
+        lower = [comparator_point(comparator_pins[net][1])[0] for _ in lower]
+        ends = upper + lower
         if net == "VSS":
             # the DAC's ring joins VSS west of the cells, from its south-west corner
             ring_y = snap(pins["boundary"][1] + 0.8)
@@ -112,11 +134,19 @@ def draw(sizing, rules, facts):
             devices.via1(plan, rules, riser, ring_y)
             vertical(plan, riser, ring_y, y)
             ends.append(riser)
-        plan.add("m3", (min(ends) - 0.2, y - TRACK / 2, max(ends) + 0.2, y + TRACK / 2))
+        left, right = min(ends) - 0.2, max(ends) + 0.2
+        if side:
+            left, right = (edges["west"], right) if side == "west" else (left, edges["east"])
+            pin = (left, y - TRACK / 2, left + PIN, y + TRACK / 2) if side == "west" else \
+                (right - PIN, y - TRACK / 2, right, y + TRACK / 2)
+            plan.labels.append((net, "m3", pin))
+        plan.add("m3", (left, y - TRACK / 2, right, y + TRACK / 2))
         for x in ends:
             devices.via2(plan, rules, x, y)
-        vertical(plan, upper, channel_top, y)
-        vertical(plan, lower, y, channel_bottom)
+        for x in upper:
+            vertical(plan, x, channel_top, y)
+        for x in lower:
+            vertical(plan, x, y, channel_bottom)
 
     # X and Y: a met4 strap from each sheet down to the switches' met3 pin, with a via3 on the pin
     labels = {name: (layer, box) for name, layer, box in dac_plan.labels}
@@ -142,21 +172,15 @@ def draw(sizing, rules, facts):
         plan.add(layer, box)
         plan.labels.append((net, layer, box))
 
-    # ports: each on a copy of its subcell pin's metal
-    for net in PORTS:
-        if net in switch_pins and net not in ("VCM", "CONV", "VDD", "VSS"):
-            box = switch_pins[net]
-            layer = "m2"
-        elif net in comparator_pins:
-            layer, box = comparator_pins[net]
-            box = comparator_box(box)
-        else:
-            raise DeviceError(f"{CELL}: port {net} is on no subcell pin")
+    # LATCH and COMP leave the comparator on the cell's bottom edge
+    for net in ("LATCH", "COMP"):
+        layer, box = comparator_pins[net]
+        box = comparator_box(box)
         plan.add(layer, box)
         plan.labels.append((net, layer, box))
 
     bottom = snap(channel_bottom - height)
-    plan.boundary = (snap(west - OUTSIDE - 0.5), bottom, pins["boundary"][2], pins["boundary"][3])
+    plan.boundary = (edges["west"], bottom, edges["east"], pins["boundary"][3])
     devices.paint_order(plan)
     return plan, placed
 
