@@ -4,7 +4,8 @@ Design review findings
 The plan was reviewed once before any design work; the second review of the plan added one case
 (issue 5), and later rounds took up the bridge trim, the comparator with the assembled core, the
 8T buffer and the gm/ID tables across the models' width bins. The findings of the sampling path,
-the preamplifier, the latch and the comparator's chain came up during the design work. Each finding is listed with its severity, the failing case in
+the preamplifier, the latch, the comparator's chain and the assembled core came up during the
+design work. Each finding is listed with its severity, the failing case in
 short, the fix or the reason for none, and the test or run that covers it. A finding whose part is
 not built yet names where it stands open.
 
@@ -572,9 +573,10 @@ named in each row.
      - The sizing's decks, benches/sar_core/latch_offset.sp and kickback.sp.
    * - L3
      - medium
-     - latch_no_hold must fail kickback_latch. With the kick bench on the extracted sar_comparator,
-       the latch without M10 and M11 kicks 0.077 to 0.108 LSB at the five corners against 0.091 to
-       0.122 LSB with them, both under the row's 0.25 LSB, so the row stays green. On the first
+     - latch_no_hold must fail kickback_latch. With the kick bench on the extracted sar_core, the
+       latch without M10 and M11 kicks 0.074 to 0.111 LSB at the five corners against 0.089 to
+       0.116 LSB with them, both under the row's 0.25 LSB, so the row stays green; on the bench of
+       sar_comparator alone the figures were 0.077 to 0.108 and 0.091 to 0.122 LSB. On the first
        bench, of two extracted preamplifiers, kit MIM capacitors and the extracted latch, the same
        fault decided both the +0.1 and the -0.1 LSB inputs high at every corner and gave no figure,
        which signoff counts as no catch either.
@@ -644,6 +646,45 @@ named in doc/sar_core.rst, section sar_comparator.
      - tests/test_chainsizing.py (a made-up two-constraint problem, an infeasible budget, the worst
        corner in both orders, a failed pair of lengths counted); the rows comparator_gain,
        comparator_noise and latch_offset; signoff/pending, row dolcap:area_minimum.
+
+Assembled core findings
+-----------------------
+
+These came up while sar_core was drawn and run under the sequencer. The failing cases are runs of
+2026-12-25 on the working tree, not committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 26 26 26
+
+   * - no.
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - A1
+     - serious
+     - With the sequencer's Verilog at a 1 ps precision, ngspice stepped back 1.4 ns past the CONV
+       event that the Icarus shim had already run, and the shim printed "Error: time reversal",
+       which voids the power row's run; at 50 ns steps the step back was 14 ns.
+     - rtl/sar_seq.v counts in 10 ns units, the phases are written in them, and the power bench
+       steps at most 10 ns, so that a step back stays within one unit, which the shim accepts.
+     - the rows power and core_power; tests/test_sequencer.py (a phase off the unit fails).
+   * - A2
+     - medium
+     - The kick bench on sar_core sampled VIN at VCM + 0.5 LSB, and at tt and ss the first
+       decision went low: the end of sampling and the isolation gate's closing had moved X by 0.5
+       to 0.8 LSB (finding S2), so the kick was read near a wrong or slow decision.
+     - A first pass of the bench reads how far X moved by the decision, and the second samples
+       an input shifted back by that much, so that X sits 0.1 LSB from VCM in each core.
+     - benches/sar_core/kickback.sp; the rows kickback and kickback_latch.
+   * - A3
+     - minor
+     - The sequencer's test was to show that a comparator of the wrong sense gives the complement
+       of the code. With every decision wrong, X moves away from VCM at each step, and the code
+       runs to 0 or 4095 instead.
+     - The test asserts the far end and that it differs from the right code.
+     - tests/test_sequencer.py, test_a_comparator_of_the_wrong_sense_is_caught.
 
 8T buffer
 ---------

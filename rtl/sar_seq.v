@@ -2,7 +2,9 @@
 // output, at the phases of designs/sar_core/sizing.json (sar_seq_phases.vh, written by
 // `dolcap sequencer`). A bit line low puts VREFP on its bottom plate; B11..B0 at the output phase are
 // the output code, the complement of the bottom-plate pattern.
-`timescale 1ns/1ps
+// 10 ns units, as sar_seq_phases.vh counts them: the Icarus shim in ngspice takes a step back of less
+// than one unit as no time reversal
+`timescale 10ns/10ns
 
 module sar_seq (
     input  wire        comp,

@@ -55,7 +55,7 @@ def test_the_phases_in_the_verilog_are_those_of_the_sizing():
     timing = sizing["switches"]["timing"]
     spans = timing["phases_us"]
     text = sequencer.include(SIZING)
-    found = {name: int(value) for name, value in re.findall(r"localparam integer (\w+) = (\d+);", text)}
+    found = {name: int(value) * sequencer.UNIT_NS for name, value in re.findall(r"localparam integer (\w+) = (\d+);", text)}
     for name, span in (("PURGE", "purge"), ("SAMPLE", "sample"), ("AZ1", "az1"), ("AZ2", "az2"),
                        ("CONV", "conversion")):
         assert found[f"{name}_START"] == pytest.approx(spans[span][0] * 1000)
@@ -81,3 +81,12 @@ def test_a_missing_or_garbled_phase_fails(change, message):
     change(sizing)
     with pytest.raises(sequencer.SequencerError, match=message):
         sequencer.phases(sizing)
+
+
+def test_a_phase_off_the_verilog_unit_fails(tmp_path):
+    sizing = copy.deepcopy(json.loads(SIZING.read_text()))
+    sizing["switches"]["timing"]["edge_ns"] = 25
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(sizing))
+    with pytest.raises(sequencer.SequencerError, match="EDGE at 25 ns is not a whole number of 10 ns units"):
+        sequencer.include(path)

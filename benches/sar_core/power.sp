@@ -34,7 +34,8 @@ acontrols [rst_d samp_d az1_d az2_d conv_d latch_d b11_d b10_d b9_d b8_d b7_d b6
 .control
 set num_threads=1
 set numdgt=8
-* at 50 ns steps ngspice backs up past the sequencer's events, which the Icarus shim reports as errors
+* steps of at most 10 ns keep a step back after a sequencer event within the Verilog's 10 ns unit,
+* which the Icarus shim then does not report as a time reversal
 tran 10n 500u 0 10n
 
 * the average of V times I over the supplies, the references and VCM over the period
