@@ -26,7 +26,7 @@ settle bench, 5 corners                            0.20        0.20
 sample bench, 5 corners                            0.90        0.90
 noise bench, 5 corners                             0.09        0.05
 preamp bench and its post step, 5 corners          0.12        0.04
-kick bench on sar_comparator, 5 corners            0.72        0.19
+kick bench on sar_core, 5 corners, two passes     1.30        0.30
 chain bench and its post step, 5 corners           0.17        0.05
 latch offset bench, 50 samples of 12 halvings      6.44        0.89
 offset bench, 50 samples of a 12-decision search   9.57        1.40
@@ -39,6 +39,7 @@ whole `signoff run`, with sar_comparator           22.30       6.05
 whole `signoff run`, with the chain minimum        19.69       5.34
 whole `signoff run`, with the offset benches       41.55       12.76
 whole `signoff run`, with sar_core                 49.09       14.43
+whole `signoff run`, sar_core's kick at X          45.71       13.23
 =================================================  ==========  ==========
 
 The drc, lvs and pex rows of sar_dac and the weight bench rows were measured on 2026-12-24 with
@@ -53,22 +54,23 @@ two faults, the second on the tree that was committed as 0ad684f, with sar_pream
 ``dolcap benchmark preamp`` held one core, and its faults check took 150 s of wall time against
 72 s in the first.
 
-The kick, chain and latch offset rows are ``signoff sim signoff/sar_core.toml BENCH`` on
-2026-12-25, the kick row with the bench on sar_comparator, and the runs with sar_latch and with
-sar_comparator are ``signoff run signoff/sar_core.toml`` on the same day on the working tree before
-each commit. The spec check took 105 and 132 s, the faults check 240 and 266 s of wall time. The
-run with the chain minimum is ``signoff run signoff/sar_core.toml`` under /usr/bin/time on
-2026-12-25 on the working tree before its commit, while the pytest suite ran beside it; its spec
-check took 107 s and its faults check 213 s. The run with the offset benches is the same command on
-commit 17ad080; its spec check took 223 s and its faults check 541 s, of which az_switch_open
-reruns the 50 samples of the offset row. The run with sar_core is the same command on commit 728f918; its spec check took 261 s and its
-faults check 603 s, in which each fault's `make views` now draws sar_core too. The offset row is
-``signoff sim signoff/sar_core.toml
-comparator --samples 50`` and the decisions row ``signoff sim signoff/sar_core.toml decisions
---corner tt``, both on 2026-12-25; the decisions bench's other four corners were not timed apart,
-and they are part of the whole run's figure. The power row is ``signoff sim
-signoff/sar_core.toml power`` on 2026-12-25, one 500 us transient of the extracted sar_core at
-10 ns steps with the sequencer in Icarus Verilog.
+The kick, chain and latch offset rows are ``signoff sim signoff/sar_core.toml BENCH`` on 2026-12-25,
+the kick row with the bench on two sar_core, and the runs with sar_latch and with sar_comparator are
+``signoff run signoff/sar_core.toml`` on the same day on the working tree before each commit. The
+spec check took 105 and 132 s, the faults check 240 and 266 s of wall time. The run with the chain
+minimum is ``signoff run signoff/sar_core.toml`` under /usr/bin/time on 2026-12-25 on the working
+tree before its commit, while the pytest suite ran beside it; its spec check took 107 s and its
+faults check 213 s. The run with the offset benches is the same command on commit 17ad080; its spec
+check took 223 s and its faults check 541 s, of which az_switch_open reruns the 50 samples of the
+offset row. The run with sar_core is the same command on commit 728f918; its spec check took 261 s
+and its faults check 603 s, in which each fault's `make views` now draws sar_core too. The last run,
+on commit 71ec989, has the kick bench on two extracted sar_core (two passes of the first bit cycle)
+and sar_core's ports on its edge; its spec check took 245 s and its faults check 548 s. The offset
+row is ``signoff sim signoff/sar_core.toml comparator --samples 50`` and the decisions row ``signoff
+sim signoff/sar_core.toml decisions --corner tt``, both on 2026-12-25; the decisions bench's other
+four corners were not timed apart, and they are part of the whole run's figure. The power row is
+``signoff sim signoff/sar_core.toml power`` on 2026-12-25, one 500 us transient of the extracted
+sar_core at 10 ns steps with the sequencer in Icarus Verilog.
 
 The faults check reruns whole rows: bridge_doubled the 100 samples of the weight bench,
 input_gate_short the hold bench and input_gate_unbalanced the sample bench at every corner, and
