@@ -72,19 +72,19 @@ def sheet_of(dac_plan, label):
 
 
 def channel_routes(switch_pins, comparator_pins, west):
-    """(net, x of the switches' pin, x of the comparator's pin, edge) of every net in the channel, in track
-    order from the top: the nets that join the two cells first, then each other port of the core, which runs
-    to the nearer side edge."""
+    """(net, [x of the switches' pin], [the comparator's pin box, in its own um], edge or None) of every net in
+    the channel, in track order from the top: the nets that join the two cells first, then each other port of
+    the core, which runs to the nearer side edge."""
     middle = (min(box[0] for box in switch_pins.values()) + max(box[2] for box in switch_pins.values())) / 2
     routes = []
     for net in [*CHANNEL, *(net for net in PORTS if net not in CHANNEL and net not in ("LATCH", "COMP"))]:
         upper = [snap((switch_pins[net][0] + switch_pins[net][2]) / 2)] if net in switch_pins else []
-        lower = [net] if net in comparator_pins else []
+        lower = [comparator_pins[net][1]] if net in comparator_pins else []
         if not upper and not lower:
             raise DeviceError(f"{CELL}: net {net} is on no pin of sar_switches or sar_comparator")
         side = None
         if net in PORTS:
-            at = [*upper, *(centre(comparator_pins[net][1])[0] + west for _ in lower)]
+            at = [*upper, *(centre(box)[0] + west for box in lower)]
             side = "west" if net == "VSS" or sum(at) / len(at) < middle else "east"
         routes.append((net, upper, lower, side))
     return routes
@@ -124,7 +124,7 @@ def draw(sizing, rules, facts):
     # and for each port of the core run on to the cell's edge, where it is labelled
     for level, (net, upper, lower, side) in enumerate(routes):
         y = snap(channel_top - MARGIN - level * PITCH)
-        lower = [comparator_point(comparator_pins[net][1])[0] for _ in lower]
+        lower = [comparator_point(box)[0] for box in lower]
         ends = upper + lower
         if net == "VSS":
             # the DAC's ring joins VSS west of the cells, from its south-west corner
