@@ -86,17 +86,20 @@ time (``dolcap tables --jobs 2``) it took 3.71 CPU minutes and 1.96 minutes of w
 2026-12-25, while ``dolcap size sar`` held most of the other cores. Before the source-to-body
 voltages were swept it took 1.41 CPU minutes and 0.72 minutes of wall time.
 
-`.ci/run` on a clean clone of commit 878f436, with the chain minimum, CI=true and the Python
-environment installed from PyPI, took 10.3 minutes of wall time and 31.7 CPU minutes here
-(/usr/bin/time), while `dolcap size sar` ran beside it, and ended SIGNOFF OPEN for both
-configurations, with 823 tests passed and 2 listed misses (xfail). The run on the commit that
-added the comparator's power prediction took 11.4 minutes and 34.1 CPU minutes, with 750 tests
-passed and 6 listed misses. The run on commit 78d58a9, with sar_latch, took 10.1
-minutes and 31.7 CPU minutes, and the run before sar_latch, on commit 7c43dd2, 7.4 minutes and 20.2
-CPU minutes. The latch added the offset and kick benches and the latch_no_hold fault to the signoff
-run, and its tests repeat the latch's offset transient once; the comparator adds its chain bench, a
-larger kick bench and its own sizing steps in the repeated sizing. On 2 cores that is about 18
-minutes of wall time, within the 45.
+`.ci/run` on a clean clone of commit c4ccefa, with sar_core drawn, its offset, decisions, power and
+kick benches and the az_switch_open fault, CI=true and the Python environment installed from PyPI,
+took 17.9 minutes of wall time and 53.1 CPU minutes here (/usr/bin/time), and ended SIGNOFF OPEN for
+both configurations, with 885 tests passed and 2 listed misses (xfail). Half its CPU minutes, about
+27, is what 2 cores would take at the least, within the 45. `.ci/run` on a clean clone of commit
+878f436, with the chain minimum, CI=true and the Python environment installed from PyPI, took 10.3
+minutes of wall time and 31.7 CPU minutes here (/usr/bin/time), while `dolcap size sar` ran beside
+it, and ended SIGNOFF OPEN for both configurations, with 823 tests passed and 2 listed misses
+(xfail). The run on the commit that added the comparator's power prediction took 11.4 minutes and
+34.1 CPU minutes, with 750 tests passed and 6 listed misses. The run on commit 78d58a9, with
+sar_latch, took 10.1 minutes and 31.7 CPU minutes, and the run before sar_latch, on commit 7c43dd2,
+7.4 minutes and 20.2 CPU minutes. The latch added the offset and kick benches and the latch_no_hold
+fault to the signoff run, and its tests repeat the latch's offset transient once; the comparator
+adds its chain bench, a larger kick bench and its own sizing steps in the repeated sizing.
 
 Steps outside CI
 ----------------
