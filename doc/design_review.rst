@@ -92,10 +92,10 @@ not built yet names where it stands open.
      - dolcap/capdac.py computes the energy from a charge model of both arrays with
        MSB-to-VREF+ sampling, 12 trials and the return to the purge state.
      - tests/test_capdac.py (charge model against a scalar recalculation). The power bench reads
-       101 nW from VREFP at tt against the 62.5 nW of the DAC's charge model, which counts the
-       plates' charge only, not the bit lines' own capacitance or the current through a driver
-       pair while both conduct; the difference was not split further. The row core_power holds
-       the whole against the prediction.
+       101 nW from VREFP at tt (signoff run of 2026-12-25 on commit 71ec989) against the 62.5 nW
+       of the DAC's charge model, which counts the plates' charge only, not the bit lines' own
+       capacitance or the current through a driver pair while both conduct; the difference was
+       not split further. The row core_power holds the whole against the prediction.
    * - 11
      - minor
      - A wildcard pending row lets a met row regress while its twin is open.

@@ -4,8 +4,8 @@ xcore vdd vss vrefp vrefn vcm vin ibias rst samp az1 az2 conv latch
 
 * the reference current and the predicted power of the comparator and the DAC at tt, of
 * designs/sar_core/sizing.json (tests/test_powerbench.py holds them equal), the reference drawn from VDD
-* so that it counts there; the input 52.5 LSB above mid-scale, where the parasitic capacitance at X
-* moves the code by less than an LSB
+* so that it counts there; the input 52.5 LSB above mid-scale, where the parasitic capacitance at X,
+* about 1.3 % of its sampling capacitance, moves the code by under an LSB
 .param iref=109.67n predicted_nw=1322.71 vin_lsb=2100.5
 
 vdd vdd 0 {vdd}

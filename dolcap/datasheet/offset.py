@@ -146,8 +146,9 @@ def offset_section(sizing_path, report_path, runs="build/signoff/sar_core/spec",
                   "threshold is the midpoint of the last X decided high and the last decided low, an interval of "
                   "64 / 2^12 = 0.016 LSB. An interval wider than 0.02 LSB voids the run. A comparator that decides "
                   "one way over the whole span prints the span, 32 LSB, as a bound of its offset, with "
-                  "beyond_span = 1, which fails the row. The decks step at 10 ns at most, because 20 ns moved the "
-                  "threshold by tenths of an LSB while 5 ns agreed with 10 ns to 0.001 LSB."),
+                  "beyond_span = 1, which fails the row. The decks step at 10 ns at most: in ``signoff sim`` runs "
+                  "of the offset bench at tt on 2026-12-25, 5 ns steps agreed with 10 ns to 0.001 LSB, while 20 ns "
+                  "steps, on an earlier search of 17 decisions over 1024 LSB, moved the threshold by 0.7 LSB."),
         table(["figure", "predicted", "simulated", "limit", "unit"], [
             ["worst of the 50 samples (sample " + str(number) + ")", "", f"{worst:.3f}", f"at most {row_max:g}",
              "LSB"],
