@@ -8,7 +8,10 @@ import numpy as np
 
 from dolcap import capdac
 
-DECK = pathlib.Path(__file__).resolve().parents[1] / "benches" / "sar_core" / "weights.sp"
+BENCHES = pathlib.Path(__file__).resolve().parents[1] / "benches" / "sar_core"
+# the extracted sar_dac alone, and the extracted sar_core as the converter is built: the DNL row's deck
+DECK = BENCHES / "weights.sp"
+CORE_DECK = BENCHES / "core_weights.sp"
 BITS = tuple(name.lower() for name in capdac.NAMES)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 MAIN_CARRY = 2047
@@ -62,8 +65,8 @@ def parse(text, probes=(), source="ngspice output"):
     return np.array(weight), values
 
 
-def simulate(header, netlist, folder, probes=()):
-    output, log = run_deck(folder, "weights", deck_text(header, netlist, probes))
+def simulate(header, netlist, folder, probes=(), template=DECK):
+    output, log = run_deck(folder, "weights", deck_text(header, netlist, probes, template))
     return parse(output, probes, str(log))
 
 
@@ -111,5 +114,6 @@ def run_from_environment(environment=os.environ):
     missing = [name for name in names if not environment.get(name)]
     if missing:
         raise BenchError(f"${missing[0]}: not set (the bench runs under signoff)")
-    weight, _ = simulate(environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], environment["SIGNOFF_DIR"])
+    weight, _ = simulate(environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"], environment["SIGNOFF_DIR"],
+                         template=CORE_DECK)
     return report(weight)

@@ -37,7 +37,8 @@ def test_the_straps_pass_over_no_dummy_capacitor(drawn):
 
 def test_the_channel_tracks_keep_their_spacing(drawn):
     plan, _, _ = drawn
-    tracks = sorted((box for layer, box in plan.shapes if layer == "m3" and box[2] - box[0] > 5), key=lambda box: box[1])
+    tracks = sorted((box for layer, box in plan.shapes if layer == "m3" and box[2] - box[0] > 5
+                     and abs(box[3] - box[1] - corelayout.TRACK) < 1e-6), key=lambda box: box[1])
     assert len(tracks) == len(corelayout.PORTS) - 2 + 1
     for lower, upper in zip(tracks, tracks[1:]):
         assert upper[1] - lower[3] >= 0.3 - 1e-9

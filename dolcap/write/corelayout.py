@@ -17,6 +17,7 @@ MARGIN = 1.0        # channel edge to its first and last track
 PIN = 0.6           # met3 pin at the end of a track on the cell's edge
 STRAP = 0.52        # met4 strap from a DAC sheet to the switches' pin, as wide as a via3's pad
 OUTSIDE = 0.75      # the VSS riser of the DAC's ring, west of the cells' edge
+SHIELD_OVER = 0.5   # the VSS shield's reach past the main bit lines' buses, north and east
 # nets that the channel joins from the switches' bottom edge to the comparator's top edge, top track first
 CHANNEL = ("XC", "CONV", "VCM", "VDD", "VSS")
 PROBED = ("O1P", "O1N", "O2P", "O2N", "LP", "LN")
@@ -58,6 +59,33 @@ def strap_column(dac_plan, pin, sheet, step):
             if all(right + gap <= box[0] or box[2] + gap <= left or box[1] >= sheet[1] for box, gap in others):
                 return at
     raise DeviceError(f"{CELL}: no room for a met4 strap from x = {x} um up to the sheet")
+
+
+def shield(plan, rules, dac_plan, ring_y):
+    """A met3 plate on VSS over the main array's bit-line buses, from the DAC's south ring up past the
+    highest bus, between the buses' met3 exits and their east end; returns it.
+
+    X's strap and its jog pass within Magic's 8 um side halo of every main bus: unshielded, each line
+    gains a few hundredths of a fF at X whatever its weight, and a fF at X is 64/Cu, about 1.6 LSB.
+    Under the plate the lines couple to VSS instead. The plate joins the ring's met1 by three via
+    stacks. The sub array's buses stay bare: a fF at Y is 1/Cu, and Y's strap crosses them.
+    """
+    main = {f"D{11 - index}" for index in range(6)}
+    buses = [box for bit, layer, box in dac_plan.lines if bit in main and layer == "m2"]
+    exits = [box for bit, layer, box in dac_plan.lines if bit in main and layer == "m3"]
+    if not buses or not exits:
+        raise DeviceError(f"{CELL}: sar_dac's plan holds no bus or exit of the main bit lines")
+    spacing = devices.rule(rules, "met3.2")
+    west = snap(max(box[2] for box in exits) + spacing + 0.1)
+    east = snap(max(box[2] for box in buses) + SHIELD_OVER)
+    plate = (west, snap(ring_y - 0.2), east, snap(max(box[3] for box in buses) + SHIELD_OVER))
+    plan.add("m3", plate)
+    for x in (west + 1.0, (west + east) / 2, east - 1.5):
+        x = snap(x)
+        devices.via1(plan, rules, x, ring_y)
+        devices.via2(plan, rules, x + 0.5, ring_y)
+        plan.add("m2", (x - 0.2, ring_y - 0.2, x + 0.7, ring_y + 0.2))
+    return plate
 
 
 def sheet_of(dac_plan, label):
@@ -163,6 +191,8 @@ def draw(sizing, rules, facts):
                         jog + STRAP / 2))
         plan.add("m4", (column - STRAP / 2, jog - STRAP / 2, column + STRAP / 2, sheet[1] + 0.6))
         plan.labels.append((net, "m4", (column - STRAP / 2, jog + 1.0, column + STRAP / 2, jog + 1.5)))
+
+    shield(plan, rules, dac_plan, snap(pins["boundary"][1] + 0.8))
 
     # the preamplifiers' outputs and the latch's inputs, labelled where sar_comparator labels them, so that a
     # bench can probe them when signoff keeps only the top cell's labels

@@ -47,6 +47,7 @@ class Plan:
     shapes: list = field(default_factory=list)     # (layer, box)
     labels: list = field(default_factory=list)     # (name, layer, box)
     grids: dict = field(default_factory=dict)      # name -> (columns, rows, origin, centre, sheet, tracks, skirts)
+    lines: list = field(default_factory=list)      # (bit, layer, box): the bit lines' buses, tracks and exits
     boundary: tuple = (0, 0, 0, 0)
 
     def add(self, layer, box):
@@ -146,8 +147,10 @@ def plan_dac(sizing, rules):
             xs = [x for x, _ in tracks] + [exit_x, exit_x + STUB_WIDTH]
             bus_box = (min(xs) - 0.3, bus_box[1], max(xs) + 0.3, bus_box[3])
             plan.add("m2", bus_box)
+            plan.lines.append((bit, "m2", bus_box))
             for x, track_top in tracks:
                 plan.add("m1", (x - TRACK_WIDTH / 2, bus_box[1], x + TRACK_WIDTH / 2, track_top))
+                plan.lines.append((bit, "m1", (x - TRACK_WIDTH / 2, bus_box[1], x + TRACK_WIDTH / 2, track_top)))
                 plan.add("via", (x - VIA1 / 2, bus_box[1] + 0.07, x + VIA1 / 2, bus_box[1] + 0.07 + VIA1))
             plan.add("via2", (exit_x + 0.06, bus_box[1] + 0.06, exit_x + 0.06 + VIA2, bus_box[1] + 0.06 + VIA2))
             stubs.append((bit, exit_x, bus_box[3]))
@@ -169,6 +172,7 @@ def plan_dac(sizing, rules):
     for bit, x, top in stubs:
         box = (x, plan.boundary[1], x + STUB_WIDTH, top)
         plan.add("m3", box)
+        plan.lines.append((bit, "m3", box))
         plan.labels.append((bit, "m3", (x, plan.boundary[1], x + STUB_WIDTH, plan.boundary[1] + 0.4)))
 
     plan.labels.append(("X", "m4", centre_box(main_sheet)))
