@@ -4,7 +4,7 @@ import sys
 
 from dolcap import (datasheet, extracted, gmid, kit, layoutcheck, linearity, noisebench, sar, sequencer, sizingfile,
                     switchtables, weightbench)
-from dolcap.write import xschem
+from dolcap.write import corelayout, xschem
 
 SIZING = "designs/sar_core/sizing.json"
 
@@ -27,9 +27,8 @@ def switch_summary(sizing):
     text = (f"hold {timing['hold_x_us']} us on X, {timing['hold_y_us']} us on Y; input gate n {sizes['input_n']['l']} um, "
             f"p {sizes['input_p']['l']} um; droop {droop['droop_lsb']:.3f} LSB ({droop['corner']}, input {droop['input']})")
     drawn = sizing.get("predicted_extracted", {})
-    if "trimmed_sar_dac_alone" in drawn:
-        text += (f"\nnominal main carry {drawn['trimmed']['main_carry_dnl_lsb']:+.3f} LSB with the switches, "
-                 f"{drawn['trimmed_sar_dac_alone']['main_carry_dnl_lsb']:+.3f} LSB for sar_dac alone")
+    if "trimmed" in drawn:
+        text += f"\nnominal main carry {drawn['trimmed']['main_carry_dnl_lsb']:+.3f} LSB on sar_core"
     return text
 
 
@@ -51,7 +50,7 @@ def main(argv=None):
     settle.add_argument("block", choices=["sar"])
     stray = commands.add_parser("parasitics", help="read the plate nodes' parasitics from signoff's extraction")
     stray.add_argument("block", choices=["sar"])
-    stray.add_argument("--cell", default=sar.CELL, help="the cell whose extraction holds Y (sar_dac until sar_core is drawn)")
+    stray.add_argument("--cell", default=corelayout.CELL, help="the cell whose extraction holds X and Y")
     stray.add_argument("--extracted", help="default build/extracted/CELL.spice")
     stray.add_argument("--out", default=sar.PARASITICS)
     draw = commands.add_parser("draw", help="write the schematic, symbol and layout script of a block")

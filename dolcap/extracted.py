@@ -5,6 +5,9 @@ import re
 from dolcap.capdac import Law
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
+# the kit's transistors, which an extraction of sar_core holds beside the capacitors; they are counted and
+# left to the benches
+TRANSISTORS = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -36,7 +39,8 @@ def wiring_capacitors(path):
 
 
 class Extraction:
-    """Capacitors of a flat extracted netlist: MIM devices by (top, bottom) and wiring by net pair."""
+    """Capacitors of a flat extracted netlist: MIM devices by (top, bottom) and wiring by net pair, every
+    net in upper case. The kit's transistors are counted by model and otherwise passed over."""
 
     def __init__(self, path, law: Law, values=None):
         """values, where given, holds a capacitance in fF for every MIM instance by name (one sample)."""
@@ -47,6 +51,7 @@ class Extraction:
         self.instances = []
         self.sizes = {}
         self.ports = []
+        self.transistors = collections.Counter()
         try:
             text = self.path.read_text()
         except FileNotFoundError:
@@ -79,7 +84,11 @@ class Extraction:
             return
         head = fields[0].lower()
         if head == ".subckt":
-            self.ports = fields[2:]
+            self.ports = [port.upper() for port in fields[2:]]
+            return
+        fields = [fields[0], *(field.upper() for field in fields[1:3]), *fields[3:]]
+        if head.startswith("x") and len(fields) >= 6 and fields[5] in TRANSISTORS:
+            self.transistors[fields[5]] += 1
         elif head.startswith("x") and len(fields) >= 4 and fields[3] == MIM:
             sizes = dict(re.findall(rf"(\w+)=({NUMBER})", " ".join(fields[4:])))
             if "w" not in sizes or "l" not in sizes:

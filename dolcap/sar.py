@@ -25,8 +25,9 @@ SPECIFICATION = {
 ARRAY = {"bits": list(capdac.BITS), "bridge_units": 1, "sub_dummy": False}
 LAYOUT = {"columns": 9, "rows": 7, "dummy_um": 2.0}
 PARASITICS = "designs/sar_core/parasitics.json"
-EXTRACTED = "build/extracted/sar_dac.spice"
-EXTRACTOR = "signoff extract signoff/sar_core.toml sar_dac"
+# the bridge trim reads the assembled core, whose extraction holds the DAC with every wiring of the top cell
+EXTRACTED = "build/extracted/sar_core.spice"
+EXTRACTOR = "signoff extract signoff/sar_core.toml sar_core"
 EXTRACTED_SWITCHES = "build/extracted/sar_switches.spice"
 EXTRACTED_PREAMP = "build/extracted/sar_preamp.spice"
 EXTRACTED_COMPARATOR = "build/extracted/sar_comparator.spice"
@@ -120,12 +121,11 @@ def scaled(figures, factor, unit_w):
             "drawn": {"unit": {"w_um": unit_w, "l_um": unit_w}, "bridge": {"w_um": unit_w + extra, "l_um": unit_w}}}
 
 
-def trim(law, facts, w, figures, spec, alone=None):
+def trim(law, facts, w, figures, spec):
     """Bridge trimmed against the extraction; the unit grows while the trimmed yield misses the target.
 
     The drawn width stands while the trim lies within one grid step of it, so that a design that
-    is sized, drawn and extracted again keeps its width. alone holds sar_dac's figures without the
-    switches, for the prediction that the weight bench on sar_dac is held to.
+    is sized, drawn and extracted again keeps its width.
     """
     overlap = facts.m4_m3_overlap.value
     units = sum(ARRAY["bits"])
@@ -135,7 +135,6 @@ def trim(law, facts, w, figures, spec, alone=None):
         cell = UnitCell.from_rules(w, facts.rules)
         dac = capdac.make_dac(law, cell, overlap)
         here = figures if abs(w - drawn_unit) < 1e-9 else scaled(figures, dac.unit_ff / drawn_cu, w)
-        bare = alone if alone is None or abs(w - drawn_unit) < 1e-9 else scaled(alone, dac.unit_ff / drawn_cu, w)
         slope = bridge_slope(law, cell, overlap)
         exact, target = trimmed_width(here, slope, units)
         drawn = here["drawn"]["bridge"]["w_um"]
@@ -158,16 +157,14 @@ def trim(law, facts, w, figures, spec, alone=None):
         "slope_ff_um": slope,
         "drawn_w_um": drawn,
     }
-    predictions = {"untrimmed": untrimmed, "trimmed": trimmed}
-    if bare is not None:
-        predictions["trimmed_sar_dac_alone"] = predict_extracted(dac, bare, spec, trimmed["c_xy_ff"])
-    return w, bridge, predictions
+    return w, bridge, {"untrimmed": untrimmed, "trimmed": trimmed}
 
 
-def parasitics(extracted_path=EXTRACTED, cell=CELL, facts=None, switches_path=EXTRACTED_SWITCHES,
+def parasitics(extracted_path=EXTRACTED, cell=corelayout.CELL, facts=None, switches_path=EXTRACTED_SWITCHES,
                preamp_path=EXTRACTED_PREAMP, comparator_path=EXTRACTED_COMPARATOR):
     """Figures of the plate nodes read from signoff's extraction of the cell, the off capacitance of
-    the extracted sar_switches and the output wiring of the extracted sar_preamp, where extracted."""
+    the extracted sar_switches with the part of it that is wiring, and the output wiring of the
+    extracted sar_preamp, where extracted."""
     facts = facts or kit.load()
     figures = extracted.parasitics(extracted.Extraction(extracted_path, capdac.combined_law(facts)))
     digest = hashlib.sha256(pathlib.Path(extracted_path).read_bytes()).hexdigest()[:12]
@@ -181,7 +178,7 @@ def parasitics(extracted_path=EXTRACTED, cell=CELL, facts=None, switches_path=EX
     if switches_path and pathlib.Path(switches_path).is_file():
         digest = hashlib.sha256(pathlib.Path(switches_path).read_bytes()).hexdigest()[:12]
         result["switches"] = {"netlist": str(switches_path), "sha256": digest, "bench": "benches/sar_core/offcap.sp",
-                              **switches.off_capacitance(switches_path)}
+                              **switches.off_capacitance(switches_path), **switches.off_wiring(switches_path)}
     if preamp_path and pathlib.Path(preamp_path).is_file():
         digest = hashlib.sha256(pathlib.Path(preamp_path).read_bytes()).hexdigest()[:12]
         result["preamp"] = {"netlist": str(preamp_path), "sha256": digest, **preamp.wiring(preamp_path)}
@@ -203,7 +200,7 @@ def size(facts=None, parasitics_path=PARASITICS):
     if parasitics_path and pathlib.Path(parasitics_path).exists():
         bare = read_parasitics(parasitics_path)
         figures = switches.with_switches(bare)
-        w, bridge, predictions = trim(law, facts, w, figures, spec, bare if figures is not bare else None)
+        w, bridge, predictions = trim(law, facts, w, figures, spec)
         drawn = {"parasitics": str(parasitics_path), "extraction": figures.get("extraction"),
                  "drawn": figures["drawn"], **predictions}
     cell, dac, predicted = predict(law, w, facts, spec)

@@ -6,7 +6,7 @@ import subprocess
 
 import numpy as np
 
-from dolcap import cells, noisebench
+from dolcap import cells, extracted, noisebench
 
 CELL = "sar_switches"
 BITS = [f"D{index}" for index in range(11, -1, -1)]
@@ -113,11 +113,35 @@ def capacitance_matrix(figures):
 
 
 def with_switches(figures):
-    """The figures with the off capacitance that sar_switches adds to X and Y, where it has been measured."""
+    """The figures with the junctions that sar_switches adds to X and Y, where they have been measured.
+
+    The figures are read from sar_core's extraction, which holds the wiring of sar_switches already, so
+    only the off capacitance less the cell's own wiring on the node is added.
+    """
     extra = figures.get("switches")
     if not extra:
         return figures
-    return {**figures, "cp_x_ff": figures["cp_x_ff"] + extra["off_x_ff"], "cp_y_ff": figures["cp_y_ff"] + extra["off_y_ff"]}
+    missing = [key for key in ("off_x_ff", "off_y_ff", "wiring_x_ff", "wiring_y_ff") if key not in extra]
+    if missing:
+        raise SwitchError(f"parasitics: switches: no {missing[0]}")
+    return {**figures, "cp_x_ff": figures["cp_x_ff"] + extra["off_x_ff"] - extra["wiring_x_ff"],
+            "cp_y_ff": figures["cp_y_ff"] + extra["off_y_ff"] - extra["wiring_y_ff"]}
+
+
+def off_wiring(netlist):
+    """The wiring capacitance (fF) of the extracted sar_switches on X and on Y, to every other net: the part of
+    the off capacitance that an extraction of sar_core holds already."""
+    try:
+        capacitors = extracted.wiring_capacitors(netlist)
+    except extracted.ExtractionError as error:
+        raise SwitchError(str(error)) from None
+    wiring = {}
+    for node in ("X", "Y"):
+        wiring[f"wiring_{node.lower()}_ff"] = sum(value for first, second, value in capacitors
+                                                  if node in (first, second) and first != second)
+        if not any(node in (first, second) for first, second, _ in capacitors):
+            raise SwitchError(f"{netlist}: no wiring capacitor on {node}")
+    return wiring
 
 
 def inverse(matrix):

@@ -70,3 +70,41 @@ def test_no_room_for_a_strap_fails(drawn):
     sheet = (0.0, 0.0, 0.9, 20.0)
     with pytest.raises(DeviceError, match="no room for a met4 strap"):
         corelayout.strap_column(dac, (0.2, 0.6), sheet, 0.1)
+
+
+def main_lines(dac, layer):
+    return [box for bit, kind, box in dac.lines if kind == layer and bit in {f"D{index}" for index in range(6, 12)}]
+
+
+def test_the_shield_covers_every_main_bus_east_of_the_exits(drawn):
+    plan, _, dac = drawn
+    plates = [box for layer, box in plan.shapes if layer == "m3" and box[3] - box[1] > 3]
+    assert len(plates) == 1
+    plate = plates[0]
+    exits = main_lines(dac, "m3")
+    for bus in main_lines(dac, "m2"):
+        assert plate[1] < bus[1] and bus[3] < plate[3]
+        assert plate[0] <= max(box[2] for box in exits) + 0.5 and bus[2] < plate[2]
+    for box in exits:
+        assert box[2] + 0.3 <= plate[0]
+
+
+def test_x_strap_runs_over_the_shield_where_it_passes_the_main_buses(drawn):
+    plan, _, dac = drawn
+    plate = next(box for layer, box in plan.shapes if layer == "m3" and box[3] - box[1] > 3)
+    buses = main_lines(dac, "m2")
+    top = max(box[3] for box in buses)
+    label = next(box for name, layer, box in plan.labels if name == "X")
+    column = next(box for layer, box in plan.shapes if layer == "m4" and box[0] <= label[0] + 1e-6
+                  and label[2] <= box[2] + 1e-6
+                  and box[3] - box[1] > 5)
+    # within Magic's 8 um side halo of a bus, the strap has the plate beneath it
+    assert plate[0] + 8 <= column[0] and column[2] <= plate[2] - 8
+    assert plate[3] >= top
+
+
+def test_a_dac_plan_without_main_buses_fails(drawn):
+    _, _, dac = drawn
+    bare = magic.Plan(dac.cell, dac.unit)
+    with pytest.raises(DeviceError, match="no bus or exit of the main bit lines"):
+        corelayout.shield(magic.Plan("sar_core", None), devices.load_rules(), bare, -11.54)

@@ -404,9 +404,9 @@ def test_preamp_figure_is_held_to_the_logs(tmp_path, monkeypatch, held, off):
         preamp_text(path, runs, plot)
 
 
-def dac_run(tmp_path, yield_off=0.0, alone=None, **options):
+def dac_run(tmp_path, yield_off=0.0, trimmed=None, **options):
     """Four weight-bench samples, three within 1 LSB, a report of their yield plus yield_off, and the sizing with
-    alone = {key: shift} added to its prediction for sar_dac alone; options go to dac_section."""
+    trimmed = {key: shift} added to its trimmed prediction; options go to dac_section."""
     runs = tmp_path / "dnl"
     for seed, within in enumerate((1, 1, 0, 1), start=1):
         figures = {"within_1lsb": within, "max_abs_dnl_lsb": 0.5 + seed / 10, "max_abs_inl_lsb": 0.3,
@@ -416,8 +416,8 @@ def dac_run(tmp_path, yield_off=0.0, alone=None, **options):
         (runs / f"tt_sample_{seed}" / "command.log").write_text("".join(f"{name} = {value}\n"
                                                                           for name, value in figures.items()))
     sizing = json.loads(SIZING.read_text())
-    for key, shift in (alone or {}).items():
-        sizing["predicted_extracted"]["trimmed_sar_dac_alone"][key] += shift
+    for key, shift in (trimmed or {}).items():
+        sizing["predicted_extracted"]["trimmed"][key] += shift
     (tmp_path / "sizing.json").write_text(json.dumps(sizing))
     path = report(tmp_path, figures={"sar_dac.area_um2": 7668.7, "sar_dac.wiring_fF": 984.4,
                                      "spec.dnl_yield": 0.75 + yield_off},
@@ -428,7 +428,8 @@ def dac_run(tmp_path, yield_off=0.0, alone=None, **options):
 
 def test_dac_section_carries_the_run(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
-    assert row_of(dac_run(tmp_path), "DNL", "yield", "(limit")[-2:] == ["0.94325", "0.75"]
+    predicted = json.loads(SIZING.read_text())["predicted_extracted"]["trimmed"]["dnl_yield"]
+    assert row_of(dac_run(tmp_path), "DNL", "yield", "(limit")[-2:] == [f"{predicted:g}", "0.75"]
 
 
 def test_dnl_yield_off_the_sample_logs_fails(tmp_path, monkeypatch):
@@ -437,12 +438,12 @@ def test_dnl_yield_off_the_sample_logs_fails(tmp_path, monkeypatch):
         dac_run(tmp_path, yield_off=1e-6)
 
 
-@pytest.mark.parametrize("alone", [{"main_carry_dnl_lsb": 1.1e-3}, {"main_carry_dnl_lsb": -1.1e-3},
-                                   {"dnl_yield": 1.1e-6}, {"dnl_yield": -1.1e-6}])
-def test_sizing_off_its_model_fails(tmp_path, monkeypatch, alone):
+@pytest.mark.parametrize("trimmed", [{"main_carry_dnl_lsb": 1.1e-3}, {"main_carry_dnl_lsb": -1.1e-3},
+                                     {"dnl_yield": 1.1e-6}, {"dnl_yield": -1.1e-6}])
+def test_sizing_off_its_model_fails(tmp_path, monkeypatch, trimmed):
     monkeypatch.chdir(ROOT)
     with pytest.raises(DatasheetError, match="parasitics.json: gives a main carry"):
-        dac_run(tmp_path, alone=alone)
+        dac_run(tmp_path, trimmed=trimmed)
 
 
 DNL_YIELD = 'name = "dnl_yield"\nfigure = "dnl.within_1lsb"\nmin = 0.9\n'
@@ -488,7 +489,7 @@ def test_dnl_yield_limit_is_read(tmp_path, monkeypatch, least, verdict):
     text = dac_run(tmp_path, config=config)
     flat = " ".join(text.split())
     assert row_of(text, "DNL", "yield", "(limit", f"{least:g})")[-1] == "0.75"
-    assert f"The DNL yield of the trimmed design {verdict} the limit of {least:g}." in flat
+    assert f"The DNL yield of the assembled, trimmed sar_core {verdict} the limit of {least:g} at tt." in flat
     assert not re.search(r"limit (of )?0\.9(?!\d)", flat)
 
 

@@ -114,3 +114,27 @@ def test_wiring_to_a_sub_bit_line_adds_to_cp_x(tmp_path):
 def test_unit_figures_add_the_sub_bit_line_wiring_to_cp_x(tmp_path):
     figures = unit_figures(Extraction(changed(tmp_path, SUB_LINE_WIRING), LAW))
     assert figures["cp_x_ff"] == pytest.approx(7.5)
+
+
+# an extraction of sar_core: the kit's transistors beside the capacitors, and nets in lower case
+CORE_LINES = ("Cw4 X Y 0.25f", "Cw4 X Y 0.25f\nX20 d6 B6 VREFN VSS sky130_fd_pr__nfet_g5v0d10v5 ad=0.11 w=0.42 l=0.5\n"
+                               "X21 d6 B6 VREFP VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5\nCw7 x vss 1f")
+
+
+def test_transistors_are_counted_and_passed_over(tmp_path):
+    extraction = Extraction(changed(tmp_path, CORE_LINES), LAW)
+    assert extraction.transistors == {"sky130_fd_pr__nfet_g5v0d10v5": 1, "sky130_fd_pr__pfet_g5v0d10v5": 1}
+    assert extraction.capacitance("X", "D6") == (pytest.approx(2.0 * 5.0 * 5.0 + 2.5), 1)
+
+
+def test_nets_in_lower_case_are_read_as_upper(tmp_path):
+    figures = parasitics(Extraction(changed(tmp_path, CORE_LINES), LAW))
+    assert figures["cp_x_ff"] == pytest.approx(8.0)
+    lower = changed(tmp_path, ("X5 X D6", "X5 x d6"), ("Cw1 X D6", "Cw1 x d6"))
+    assert Extraction(lower, LAW).capacitance("X", "D6") == (pytest.approx(2.0 * 5.0 * 5.0 + 2.5), 1)
+
+
+@pytest.mark.parametrize("line", ["X20 d6 B6 VREFN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+                                  "X20 d6 B6 VREFN sky130_fd_pr__nfet_g5v0d10v5"])
+def test_an_unknown_subcircuit_line_fails(tmp_path, line):
+    fails_in_one_line(changed(tmp_path, ("Cw4 X Y 0.25f", f"Cw4 X Y 0.25f\n{line}")), "line 23: not read")

@@ -220,6 +220,43 @@ def test_missing_extraction_names_the_file(tmp_path):
         switches.off_capacitance(path, tmp_path / "run")
 
 
+# off capacitance: the junctions that the extraction of sar_core does not hold
+
+def test_with_switches_adds_the_off_capacitance_less_the_cells_wiring():
+    extra = {"off_x_ff": 6.5, "off_y_ff": 1.6, "wiring_x_ff": 4.9, "wiring_y_ff": 1.3}
+    added = switches.with_switches({**figures(), "cp_x_ff": 39.0, "cp_y_ff": 14.0, "switches": extra})
+    assert added["cp_x_ff"] == pytest.approx(39.0 + 1.6)
+    assert added["cp_y_ff"] == pytest.approx(14.0 + 0.3)
+
+
+@pytest.mark.parametrize("key", ["off_x_ff", "wiring_x_ff", "wiring_y_ff"])
+def test_with_switches_without_a_figure_fails(key):
+    extra = {"off_x_ff": 6.5, "off_y_ff": 1.6, "wiring_x_ff": 4.9, "wiring_y_ff": 1.3}
+    extra.pop(key)
+    with pytest.raises(switches.SwitchError, match=f"switches: no {key}"):
+        switches.with_switches({**figures(), "switches": extra})
+
+
+def test_off_wiring_sums_every_capacitor_on_the_node(tmp_path):
+    path = tmp_path / "sar_switches.spice"
+    path.write_text(".subckt sar_switches X Y VSS\nC0 X VSS 2f\nC1 vin X 0.5f\nC2 X X 9f\nC3 Y VSS 1e-15\n"
+                    "X0 X SAMP VIN VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2.5\n.ends\n")
+    assert switches.off_wiring(path) == {"wiring_x_ff": pytest.approx(2.5), "wiring_y_ff": pytest.approx(1.0)}
+
+
+@pytest.mark.parametrize("text, words", [
+    (".subckt sar_switches X Y VSS\nC0 X VSS 2f\n.ends\n", "no wiring capacitor on Y"),
+    (".subckt sar_switches X Y VSS\nC0 X VSS 2q\nC1 Y VSS 1f\n.ends\n", "line 2: capacitor not read"),
+    (None, "file not found"),
+])
+def test_off_wiring_fails_on_a_missing_or_garbled_extraction(tmp_path, text, words):
+    path = tmp_path / "sar_switches.spice"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(switches.SwitchError, match=words):
+        switches.off_wiring(path)
+
+
 def test_parasitics_without_plates_fail():
     with pytest.raises(switches.SwitchError, match="parasitics"):
         switches.capacitance_matrix({"bits": {}})

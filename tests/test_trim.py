@@ -10,7 +10,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 SIZING = ROOT / "designs" / "sar_core" / "sizing.json"
 GDS = ROOT / "build" / "gds" / "sar_dac.gds"
 NETLIST = ROOT / "build" / "netlists" / "sar_dac.spice"
-EXTRACTED = ROOT / "build" / "extracted" / "sar_dac.spice"
+EXTRACTED = ROOT / "build" / "extracted" / "sar_core.spice"
 W = 4.185
 SPEC = {**sar.SPECIFICATION, "samples": 200}
 
@@ -129,7 +129,7 @@ def test_bridge_within_a_nanometre_passes():
 
 
 def test_sub_dac_weight_at_nominal(tmp_path, facts):
-    """The weight bench without mismatch against the sizing's predicted sub-DAC weight."""
+    """The weight bench on the extracted sar_core without mismatch against the sizing's trimmed sub-DAC weight."""
     if not EXTRACTED.exists():
         pytest.fail(f"{EXTRACTED}: missing; run `make views extract` first")
     combined = pathlib.Path(facts.pdk_root) / facts.kit / "libs.tech" / "combined"
@@ -137,12 +137,12 @@ def test_sub_dac_weight_at_nominal(tmp_path, facts):
     header = ["* tt without mismatch"]
     for line in lines[start + 1:stop]:
         header.append(f".include {combined / line.split()[1]}" if line.startswith(".include ") else line)
-    (tmp_path / "header.spice").write_text("\n".join(header + [".temp 27", ""]))
+    (tmp_path / "header.spice").write_text("\n".join(header + [".temp 27", f".param vdd={sar.SPECIFICATION['vref_v']}",
+                                                                 ""]))
 
-    weight, _ = weightbench.simulate(tmp_path / "header.spice", EXTRACTED, tmp_path)
+    weight, _ = weightbench.simulate(tmp_path / "header.spice", EXTRACTED, tmp_path, template=weightbench.CORE_DECK)
     simulated = weightbench.figures(weight)["sub_dac_weight"]
-    drawn = json.loads(SIZING.read_text())["predicted_extracted"]
-    predicted = drawn.get("trimmed_sar_dac_alone", drawn["trimmed"])["sub_dac_weight"]
+    predicted = json.loads(SIZING.read_text())["predicted_extracted"]["trimmed"]["sub_dac_weight"]
 
     # the sub-DAC spans 63 of its units, so its error at the main carry is 63 units times the
     # relative error, in LSB of the main unit's sixty-fourth

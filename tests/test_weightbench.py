@@ -1,4 +1,5 @@
 import os
+import re
 import pathlib
 
 import numpy as np
@@ -149,3 +150,58 @@ def test_dnl_against_the_sample_capacitances(tmp_path):
     assert np.abs(simulated - calculated).max() < 0.05
     assert simulated[worst] == pytest.approx(calculated[worst], abs=0.05)
     assert weightbench.figures(weight)["main_carry_lsb"] == pytest.approx(simulated[2047])
+
+
+CORE = ROOT / "build" / "extracted" / "sar_core.spice"
+TRANSIENT = ROOT / "tests" / "cases" / "core_weights_tran.sp"
+
+
+def test_core_deck_takes_signoffs_header_and_netlist():
+    text = weightbench.deck_text("/h/header.spice", "/n/sar_core.spice", template=weightbench.CORE_DECK)
+    assert ".include /h/header.spice\n" in text and ".include /n/sar_core.spice\n" in text
+    assert "sar_core" in text and "set num_threads=1" in text
+
+
+def transient_weights(output):
+    """Each bit's weight from the floating-X transient: X's step over the line's own step."""
+    values = {}
+    for name, value in re.findall(rf"^(\w+)\s*=\s*({weightbench.NUMBER})", output, re.MULTILINE):
+        values[name.lower()] = float(value)
+    weight = []
+    for bit in weightbench.BITS:
+        names = [f"{edge}_{bit}" for edge in ("before", "after", "low", "high")]
+        if not all(name in values for name in names):
+            raise weightbench.BenchError(f"transient: no measure for {bit}")
+        before, after, low, high = (values[name] for name in names)
+        weight.append((after - before) / (high - low))
+    return np.array(weight)
+
+
+def test_core_deck_against_a_transient_of_the_switches_driving_the_lines(tmp_path):
+    """The AC deck forces each bit line by a source; the transient lets the core's own switches drive them
+    and reads the step of a floating X. Both on the extracted sar_core at tt without mismatch."""
+    if not CORE.exists():
+        pytest.fail(f"{CORE}: missing; run `make views extract` first")
+    facts = kit.load()
+    combined = pathlib.Path(facts.pdk_root) / facts.kit / "libs.tech" / "combined"
+    lines, start, stop = kit.spice_section(str(combined / "sky130.lib.spice"), "tt")
+    header = ["* tt without mismatch"]
+    for line in lines[start + 1:stop]:
+        header.append(f".include {combined / line.split()[1]}" if line.startswith(".include ") else line)
+    (tmp_path / "header.spice").write_text("\n".join(header + [".temp 27", ".param vdd=3.3", ""]))
+
+    ac, _ = weightbench.simulate(tmp_path / "header.spice", CORE, tmp_path / "ac", template=weightbench.CORE_DECK)
+    output, _ = weightbench.run_deck(tmp_path / "tran", "tran", weightbench.deck_text(
+        tmp_path / "header.spice", CORE, template=TRANSIENT))
+    transient = transient_weights(output)
+
+    # the transient's X drifts by a few tens of uV through the open switches during each pulse, about
+    # 0.03 LSB at a main carry; a factor of 2 or a swapped sense in either deck moves a carry by tenths
+    assert np.abs(capdac.carry_dnl(ac) - capdac.carry_dnl(transient)).max() < 0.05
+    assert weightbench.figures(ac)["sub_dac_weight"] == pytest.approx(weightbench.figures(transient)["sub_dac_weight"],
+                                                                      rel=5e-4)
+
+
+def test_transient_weights_fail_on_a_missing_measure():
+    with pytest.raises(weightbench.BenchError, match="no measure for d11"):
+        transient_weights("before_d11 = 1.0\nafter_d11 = 2.0\nlow_d11 = 0\n")

@@ -7,6 +7,12 @@ box -3.800um -11.740um -1.850um -11.340um
 paint m1
 box -3.730um -11.700um -3.470um -11.380um
 paint m1
+box 10.650um -11.700um 10.910um -11.380um
+paint m1
+box 30.455um -11.700um 30.715um -11.380um
+paint m1
+box 49.760um -11.700um 50.020um -11.380um
+paint m1
 box 34.775um -26.740um 35.055um -26.370um
 paint m2
 box 54.090um -26.740um 54.370um -26.370um
@@ -132,6 +138,24 @@ paint m2
 box 77.670um -43.540um 77.950um -43.170um
 paint m2
 box 77.710um -43.455um 77.910um -25.455um
+paint m2
+box 10.650um -11.700um 10.910um -11.380um
+paint m2
+box 11.140um -11.725um 11.420um -11.355um
+paint m2
+box 10.580um -11.740um 11.480um -11.340um
+paint m2
+box 30.455um -11.700um 30.715um -11.380um
+paint m2
+box 30.945um -11.725um 31.225um -11.355um
+paint m2
+box 30.385um -11.740um 31.285um -11.340um
+paint m2
+box 49.760um -11.700um 50.020um -11.380um
+paint m2
+box 50.250um -11.725um 50.530um -11.355um
+paint m2
+box 49.690um -11.740um 50.590um -11.340um
 paint m2
 box 47.255um -83.505um 47.455um -83.305um
 paint m2
@@ -281,6 +305,14 @@ box 95.780um -12.200um 98.700um -11.680um
 paint m4
 box 98.180um -12.200um 98.700um -0.450um
 paint m4
+box 9.780um -11.740um 51.390um -5.340um
+paint m3
+box 11.115um -11.705um 11.445um -11.375um
+paint m3
+box 30.920um -11.705um 31.250um -11.375um
+paint m3
+box 50.225um -11.705um 50.555um -11.375um
+paint m3
 box 34.775um -26.695um 35.055um -26.415um
 paint via2
 box 54.090um -26.695um 54.370um -26.415um
@@ -349,6 +381,18 @@ box 28.070um -12.800um 28.390um -12.480um
 paint via3
 box 95.880um -12.800um 96.200um -12.480um
 paint via3
+box 10.650um -11.670um 10.910um -11.410um
+paint via
+box 11.140um -11.680um 11.420um -11.400um
+paint via2
+box 30.455um -11.670um 30.715um -11.410um
+paint via
+box 30.945um -11.680um 31.225um -11.400um
+paint via2
+box 49.760um -11.670um 50.020um -11.410um
+paint via
+box 50.250um -11.680um 50.530um -11.400um
+paint via2
 box -4.100um -27.425um -3.500um -27.085um
 label CONV c m3
 port make 1

@@ -115,7 +115,12 @@ def core_section(sizing_path, report_path, runs="build/signoff/sar_core/spec", c
                   "under both, mirrored so that its inputs face the switches' outputs. A channel of met3 tracks "
                   "between the two joins XC, CONV, VCM, VDD and VSS, and VSS reaches the DAC's guard ring west of "
                   "the cells. X and Y leave the DAC's met4 sheets on a met4 strap each, between the dummy "
-                  "capacitors of its bottom row, to a via3 on the switches' met3 pin. X, Y, both outputs of each "
+                  "capacitors of its bottom row, to a via3 on the switches' met3 pin. X's strap and its jog pass "
+                  "over the main bit lines' met2 buses, so a met3 plate on VSS, joined to the DAC's guard ring, "
+                  "lies between them over every main bus east of the buses' exits. Unshielded, the strap couples "
+                  "each main line to X by about the same few hundredths of a fF whatever the line's weight, and "
+                  "a fF at X weighs 64 LSB over a unit's capacitance, about 1.6 LSB. Y's strap crosses the sub "
+                  "buses bare, where a fF weighs 1/64 of that. X, Y, both outputs of each "
                   "preamplifier and the latch's inputs are labelled in the top cell. The channel also carries every "
                   "other port of sar_switches and sar_comparator on a met3 track to the nearer side edge, where it "
                   "is labelled, and LATCH and COMP leave on the bottom edge."),

@@ -1,7 +1,7 @@
 import json
 import pathlib
 
-from dolcap import capdac, kit, linearity, preampbench, sar
+from dolcap import capdac, kit, linearity, preampbench, sar, switches
 from dolcap.datasheet.common import (COMMAND, DatasheetError, carry, digest, figure_path, named_signoff, named_sizing,
                                      read_limits, read_parasitics, read_report, read_sizing, read_tolerances,
                                      report_figure, report_input, spec_bound, table)
@@ -46,26 +46,28 @@ def dac_section(sizing_path, extracted_path, report_path, runs="build/signoff/sa
         earlier = json.loads(pathlib.Path(untrimmed).read_text())
     except FileNotFoundError:
         raise DatasheetError(f"{untrimmed}: file not found (the untrimmed run, kept by dolcap dnl-record)") from None
-    if "trimmed_sar_dac_alone" not in drawn:
-        raise DatasheetError(f"{sizing_path}: no 'trimmed_sar_dac_alone' in predicted_extracted (run dolcap size sar)")
-    alone = drawn["trimmed_sar_dac_alone"]
 
-    # the weight bench runs sar_dac alone, and sizing.json keeps the untrimmed prediction only with the
-    # switches, so it is computed here with the sizing's model, which must first give the kept trimmed one
-    bare = read_parasitics(parasitics_path)
+    # sizing.json keeps both predictions with the switches' junctions on sar_core's extraction; the
+    # parasitics must give the kept trimmed one again with the sizing's model
+    core = read_parasitics(parasitics_path)
+    try:
+        attached = switches.with_switches(core)
+    except switches.SwitchError as error:
+        raise DatasheetError(f"{parasitics_path}: {error}") from None
     law = capdac.combined_law(facts)
     dac = capdac.make_dac(law, UnitCell.from_rules(unit["w_um"], facts.rules), facts.m4_m3_overlap.value)
-    check = sar.predict_extracted(dac, bare, spec, alone["c_xy_ff"])
-    if abs(check["main_carry_dnl_lsb"] - alone["main_carry_dnl_lsb"]) > 1e-3 or abs(
-            check["dnl_yield"] - alone["dnl_yield"]) > 1e-6:
+    check = sar.predict_extracted(dac, attached, spec, after["c_xy_ff"])
+    if abs(check["main_carry_dnl_lsb"] - after["main_carry_dnl_lsb"]) > 1e-3 or abs(
+            check["dnl_yield"] - after["dnl_yield"]) > 1e-6:
         raise DatasheetError(f"{parasitics_path}: gives a main carry of {check['main_carry_dnl_lsb']:+.4f} LSB and a "
-                             f"DNL yield of {check['dnl_yield']} for sar_dac alone, {sizing_path} keeps "
-                             f"{alone['main_carry_dnl_lsb']:+.4f} and {alone['dnl_yield']} (run dolcap size sar)")
-    before_alone = sar.predict_extracted(dac, bare, spec, before["c_xy_ff"])
-    extra = bare["switches"]
+                             f"DNL yield of {check['dnl_yield']} trimmed, {sizing_path} keeps "
+                             f"{after['main_carry_dnl_lsb']:+.4f} and {after['dnl_yield']} (run dolcap size sar)")
+    extra = core["switches"]
+    junction_y = extra["off_y_ff"] - extra["wiring_y_ff"]
+    top_y = core["cp_y_ff"] - figures["cp_y_ff"]
     per_ff = 63 / figures["unit_main_ff"] / (64 + 1 / figures["unit_main_ff"])
-    sigma_error = (measured["main_carry_sigma_lsb"] / alone["dnl_sigma_main_carry_lsb"] - 1) * 100
-    weight_error = (measured["sub_dac_weight"] / alone["sub_dac_weight"] - 1) * 100
+    sigma_error = (measured["main_carry_sigma_lsb"] / after["dnl_sigma_main_carry_lsb"] - 1) * 100
+    weight_error = (measured["sub_dac_weight"] / after["sub_dac_weight"] - 1) * 100
     verdict = "meets" if yield_figure >= limit else "misses"
     bridge = sizing["bridge"]
     earlier_run = (f"``{earlier['run']['command']}`` on commit {earlier['run']['commit']}, signoff "
@@ -167,66 +169,70 @@ def dac_section(sizing_path, extracted_path, report_path, runs="build/signoff/sa
         "",
         "The sub-DAC weighs C_XY / (C_Y + C_XY + Cp_Y) of a main unit, where C_XY is the whole capacitance",
         "from Y to X (the bridge's MIM, its plate overlap and every wiring coupling) and C_Y the sub array's",
-        "capacitance to Y. It is 1/64 when C_XY = (C_Y + Cp_Y) / 63. ``dolcap size sar`` reads C_Y, Cp_Y",
-        "and C_XY from designs/sar_core/parasitics.json, adds the off capacitance of sar_switches to Cp_Y",
-        "(see Off capacitance) and widens the bridge, at the unit's length, by",
-        f"the capacitance still missing at {bridge['slope_ff_um']:.3f} fF/um (the kit's MIM and Magic's overlap of the",
+        "capacitance to Y. It is 1/64 when C_XY = (C_Y + Cp_Y) / 63. ``dolcap parasitics sar`` reads C_Y,",
+        "Cp_Y and C_XY from signoff's extraction of the assembled sar_core into",
+        "designs/sar_core/parasitics.json, so that every wiring of the top cell and of sar_switches is in",
+        "them. ``dolcap size sar`` adds the switches' junctions, the off capacitance of sar_switches less",
+        "the cell's own wiring on the node (see Off capacitance), and widens the bridge, at the unit's length,",
+        f"by the capacitance still missing at {bridge['slope_ff_um']:.3f} fF/um (the kit's MIM and Magic's overlap "
+        "of the",
         "wider plate), rounded to the 0.005 um grid. The drawn width stands while the trim lies within",
         "one grid step of it. ``make size`` sizes, draws, extracts and reads the parasitics again until",
         "the width settles, in at most three passes.",
         "",
-        f"The trimmed bridge is {bridge['w_um']} um by {bridge['l_um']} um, {bridge['trim_steps']} grid steps wider "
-        f"than the unit, for a",
-        f"target C_XY of {bridge['target_c_xy_ff']:.3f} fF with sar_switches attached. sar_dac alone is therefore "
-        f"trimmed for {extra['off_y_ff']:.3f} fF",
-        f"more on Y than it has, which moves its main carry by "
-        f"{alone['main_carry_dnl_lsb'] - after['main_carry_dnl_lsb']:+.3f} LSB. The wiring of sar_core will add",
-        f"to Cp_Y as well, about {per_ff:.3f} LSB a fF at every main carry, and will enter the trim when sar_core",
-        "is drawn.",
+        f"The extraction of sar_core gives Cp_Y = {core['cp_y_ff']:.3f} fF against {figures['cp_y_ff']:.3f} fF for "
+        f"sar_dac alone: the top",
+        f"cell and the wiring of sar_switches add {top_y:.3f} fF, and the junctions {junction_y:.3f} fF more, each "
+        f"fF about {per_ff:.3f} LSB",
+        f"at every main carry. The trimmed bridge is {bridge['w_um']} um by {bridge['l_um']} um, "
+        f"{bridge['trim_steps']} grid steps wider than the",
+        f"unit, for a target C_XY of {bridge['target_c_xy_ff']:.3f} fF (exactly {bridge['exact_w_um']} um wide), "
+        f"from {sizing_run}.",
         "",
         "Linearity",
         "---------",
         "",
-        "The weight bench drives each bit line of the extracted sar_dac in turn, with X and Y floating,",
-        "and reads the step at X in an AC analysis at 1 MHz. All twelve weights come from one ngspice run,",
-        "so one mismatch draw of the kit's MIM model serves every bit. The 4096-code transfer is built from",
-        "the weights with the output code taken as the complement of the bottom-plate pattern, and DNL and",
-        "INL are given in end-point LSB. A sample counts toward the DNL yield when its largest abs(DNL) is",
-        "under 1 LSB. The bench is ``dolcap bench dnl`` on the deck benches/sar_core/weights.sp.",
+        "The weight bench runs on the extracted sar_core, as the converter is built: the core sits in the",
+        "conversion state (RST, SAMP, the AZ phases, CONV and LATCH low) with the bit-line controls in the",
+        "sampling pattern, X and Y float at VCM, and a source on each bit line's net in turn drives it in an",
+        "AC analysis at 1 MHz, whose step at X is that bit's weight. All twelve weights come from one",
+        "ngspice run, so one mismatch draw of the kit's MIM model serves every bit. The 4096-code transfer",
+        "is built from the weights with the output code taken as the complement of the bottom-plate pattern,",
+        "and DNL and INL are given in end-point LSB. A sample counts toward the DNL yield when its largest",
+        "abs(DNL) is under 1 LSB. The bench is ``dolcap bench dnl`` on the deck",
+        "benches/sar_core/core_weights.sp; a test holds its nominal carries within 0.05 LSB of a transient",
+        "in which the core's own switches drive the lines and X floats.",
         "",
-        "The prediction applies the kit's unit mismatch to the array as extracted: every bit's capacitance",
-        "with its wiring, C_XY as the bridge, and Cp_X and Cp_Y. The weight bench runs sar_dac alone, so",
-        "the predictions in this table leave out the switches. For the untrimmed column C_XY is taken",
-        "back by the trim's capacitance. The trimmed prediction is written by",
-        f"{sizing_run} from designs/sar_core/parasitics.json, which",
-        f"``dolcap parasitics sar`` read from the netlist with sha256 {drawn['extraction']['sha256']}.",
-        "sizing.json keeps the untrimmed prediction only with the switches attached, so",
-        f"``{COMMAND}`` computes it for sar_dac alone with the sizing's model, after checking",
-        "that the model gives the trimmed prediction that sizing.json keeps.",
+        "The prediction applies the kit's unit mismatch to the array as extracted in sar_core: every bit's",
+        "capacitance with its wiring, C_XY as the bridge, and Cp_X and Cp_Y with the switches' junctions.",
+        "For the untrimmed column C_XY is taken back by the trim's capacitance. Both predictions are",
+        f"written by {sizing_run} from designs/sar_core/parasitics.json, which",
+        f"``dolcap parasitics sar`` read from the netlist with sha256 {drawn['extraction']['sha256']};",
+        f"``{COMMAND}`` checks that the parasitics give the trimmed one again.",
         f"The trimmed measurement is from {run}, {measured['samples']} mismatch samples at",
         "tt with the seeds signoff assigns. The untrimmed measurement is from",
-        f"{earlier_run}.",
+        f"{earlier_run}, with the bridge drawn as wide as the unit.",
         "",
         table(["figure", "untrimmed, predicted", "untrimmed, measured", "trimmed, predicted", "trimmed, measured",
                "unit"], [
             ["bridge width", earlier["bridge_um"]["w"], earlier["bridge_um"]["w"], bridge["w_um"], bridge["w_um"], "um"],
-            ["C_XY", f"{before_alone['c_xy_ff']:.3f}", "", f"{alone['c_xy_ff']:.3f}", "", "fF"],
-            ["DNL at the main carry, nominal", f"{before_alone['main_carry_dnl_lsb']:+.3f}", "",
-             f"{alone['main_carry_dnl_lsb']:+.3f}", "", "LSB"],
-            ["largest nominal main-bit carry", carry(before_alone), "", carry(alone), "", "LSB"],
+            ["C_XY", f"{before['c_xy_ff']:.3f}", "", f"{after['c_xy_ff']:.3f}", "", "fF"],
+            ["DNL at the main carry, nominal", f"{before['main_carry_dnl_lsb']:+.3f}", "",
+             f"{after['main_carry_dnl_lsb']:+.3f}", "", "LSB"],
+            ["largest nominal main-bit carry", carry(before), "", carry(after), "", "LSB"],
             ["DNL at the main carry, mean", "", f"{earlier['main_carry_mean_lsb']:+.3f}", "",
              f"{measured['main_carry_mean_lsb']:+.3f}", "LSB"],
-            ["sigma of DNL at the main carry", f"{before_alone['dnl_sigma_main_carry_lsb']:.3f}",
-             f"{earlier['main_carry_sigma_lsb']:.3f}", f"{alone['dnl_sigma_main_carry_lsb']:.3f}",
+            ["sigma of DNL at the main carry", f"{before['dnl_sigma_main_carry_lsb']:.3f}",
+             f"{earlier['main_carry_sigma_lsb']:.3f}", f"{after['dnl_sigma_main_carry_lsb']:.3f}",
              f"{measured['main_carry_sigma_lsb']:.3f}", "LSB"],
-            ["sub-DAC weight", f"{before_alone['sub_dac_weight']:.6f}", f"{earlier['sub_dac_weight']:.6f}",
-             f"{alone['sub_dac_weight']:.6f}", f"{measured['sub_dac_weight']:.6f}", ""],
-            [f"DNL yield (limit {limit:g})", before_alone["dnl_yield"], earlier["dnl_yield"], alone["dnl_yield"],
+            ["sub-DAC weight", f"{before['sub_dac_weight']:.6f}", f"{earlier['sub_dac_weight']:.6f}",
+             f"{after['sub_dac_weight']:.6f}", f"{measured['sub_dac_weight']:.6f}", ""],
+            [f"DNL yield (limit {limit:g})", before["dnl_yield"], earlier["dnl_yield"], after["dnl_yield"],
              round(yield_figure, 4), ""],
             ["largest abs(INL), mean (stretch 1.0)", "", f"{earlier['inl_mean_lsb']:.3f}", "",
              f"{measured['inl_mean_lsb']:.3f}", "LSB"],
         ]),
-        f"The DNL yield of the trimmed design {verdict} the limit of {limit:g}. An ideal sub-DAC weighs",
+        f"The DNL yield of the assembled, trimmed sar_core {verdict} the limit of {limit:g} at tt. An ideal sub-DAC weighs",
         f"1/64 = {1 / 64:.6f} of a main unit. The measured sigma at the main carry is {sigma_error:+.1f} % from",
         f"the prediction, against the {allowed['dnl_sigma_lsb'] * 100:g} % of dnl_sigma_lsb in the tolerances, "
         "and the measured sub-DAC",

@@ -2,10 +2,11 @@ import math
 import pathlib
 import re
 
-from dolcap import noisebench, sar, switches, switchtables
+from dolcap import capdac, kit, noisebench, sar, switches, switchtables
 from dolcap.datasheet.common import (NUMBER, DatasheetError, carry, digest, entries, listing, named_signoff,
                                      named_sizing, read_limits, read_log, read_parasitics, read_report, read_sizing,
                                      read_values, report_figure, report_input, spec_items, table, value, worst_logged)
+from dolcap.unitcell import UnitCell
 
 # figures each signoff bench prints, and the log it prints them to
 BENCH_FIGURES = {
@@ -84,7 +85,7 @@ def switch_section(sizing_path, report_path, runs="build/signoff/sar_core/spec",
     for label, mapping in (("droop", droop), ("droop_without_gmin", bench_droop)):
         entries(mapping, ("worst", "cases"), f"{where}.predicted.{label}")
     drawn = entries(sizing, ("predicted_extracted",), sizing_path)[0]
-    after, alone = entries(drawn, ("trimmed", "trimmed_sar_dac_alone"), f"{sizing_path}: predicted_extracted")
+    after = entries(drawn, ("trimmed",), f"{sizing_path}: predicted_extracted")[0]
     for corner in corners:
         name = corner["name"]
         for mapping, label in ((settle, "settle"), (pedestal, "pedestal_residual_lsb"), (scales, "mim_scale")):
@@ -236,17 +237,22 @@ def switch_section(sizing_path, report_path, runs="build/signoff/sar_core/spec",
         raise DatasheetError(f"{where}.predicted: ktc_uv {ktc} is not the kT/C of capacitance_ff at the "
                              f"specification's temperature {temp_c}")
 
-    # off capacitance and the main carry
+    # off capacitance and the main carry: sar_core's extraction holds the cell's wiring, the trim adds the junctions
     cp_x, cp_y = figures["cp_x_ff"], figures["cp_y_ff"]
-    off_x, off_y = extra["off_x_ff"], extra["off_y_ff"]
+    off_x, off_y, wiring_x, wiring_y = entries(extra, ("off_x_ff", "off_y_ff", "wiring_x_ff", "wiring_y_ff"),
+                                               f"{parasitics_path}: switches")
+    facts = kit.load()
+    dac = capdac.make_dac(capdac.combined_law(facts), UnitCell.from_rules(sizing["unit"]["w_um"], facts.rules),
+                          facts.m4_m3_overlap.value)
+    bare = sar.predict_extracted(dac, figures, sizing["specification"], after["c_xy_ff"])
     carry_rows = [
-        ["Cp_X, X to VSS and the sub bit lines", f"{cp_x:.3f}", f"{cp_x + off_x:.3f}", "fF"],
-        ["Cp_Y, Y to VSS and the main bit lines", f"{cp_y:.3f}", f"{cp_y + off_y:.3f}", "fF"],
-        ["sub-DAC weight", f"{alone['sub_dac_weight']:.6f}", f"{after['sub_dac_weight']:.6f}", ""],
-        ["DNL at the main carry, nominal", f"{alone['main_carry_dnl_lsb']:+.3f}",
+        ["Cp_X, X to VSS and the sub bit lines", f"{cp_x:.3f}", f"{cp_x + off_x - wiring_x:.3f}", "fF"],
+        ["Cp_Y, Y to VSS and the main bit lines", f"{cp_y:.3f}", f"{cp_y + off_y - wiring_y:.3f}", "fF"],
+        ["sub-DAC weight", f"{bare['sub_dac_weight']:.6f}", f"{after['sub_dac_weight']:.6f}", ""],
+        ["DNL at the main carry, nominal", f"{bare['main_carry_dnl_lsb']:+.3f}",
          f"{after['main_carry_dnl_lsb']:+.3f}", "LSB"],
-        ["largest nominal main-bit carry", carry(alone), carry(after), "LSB"],
-        ["DNL yield", alone["dnl_yield"], after["dnl_yield"], ""],
+        ["largest nominal main-bit carry", carry(bare), carry(after), "LSB"],
+        ["DNL yield", bare["dnl_yield"], after["dnl_yield"], ""],
     ]
 
     # predicted beside simulated
@@ -400,14 +406,18 @@ def switch_section(sizing_path, report_path, runs="build/signoff/sar_core/spec",
         "~~~~~~~~~~~~~~~",
         "",
         f"With every switch open the extracted sar_switches adds {off_x:.3f} fF to X and {off_y:.3f} fF to Y at tt,",
-        f"from {offcap_run}.",
+        f"from {offcap_run}. Of these, {wiring_x:.3f} fF and {wiring_y:.3f} fF are the cell's own extracted wiring, "
+        "which the",
+        f"extraction of sar_core holds already; the junctions, {off_x - wiring_x:.3f} fF on X and "
+        f"{off_y - wiring_y:.3f} fF on Y, are what the",
+        "trim adds to sar_core's Cp_X and Cp_Y.",
         f"The cell covers {report['figures']['sar_switches.area_um2']:.1f} um2 and carries "
         f"{report['figures']['sar_switches.wiring_fF']:.1f} fF of wiring, from {run}.",
         "",
-        "The bridge is trimmed with the switches attached (see Bridge trim). The prediction for sar_dac",
-        f"alone and with sar_switches, from {sizing_run}:",
+        "The bridge is trimmed with the junctions added (see Bridge trim). The prediction at the trimmed",
+        f"C_XY on sar_core's extraction without the junctions and with them, from {sizing_run}:",
         "",
-        table(["figure", "sar_dac alone", "with sar_switches", "unit"], carry_rows),
+        table(["figure", "sar_core's wiring", "with the junctions", "unit"], carry_rows),
         "Signoff benches",
         "~~~~~~~~~~~~~~~",
         "",
