@@ -19,8 +19,8 @@ step                                               CPU (min)   wall (min)
 drc of sar_dac (KLayout and Magic)                 0.100       0.065
 lvs of sar_dac                                     0.028       0.012
 pex of sar_dac                                     0.029       0.012
-weight bench, `signoff sim` of 2 samples           0.083       0.058
-spec, 100 samples of the weight bench              1.66        0.25
+weight bench, `signoff sim` of 2 samples           0.085       0.054
+spec, 100 samples of the weight bench              2.33        0.33
 hold bench, 5 corners                              0.97        0.97
 settle bench, 5 corners                            0.20        0.20
 sample bench, 5 corners                            0.90        0.90
@@ -40,11 +40,13 @@ whole `signoff run`, with the chain minimum        19.69       5.34
 whole `signoff run`, with the offset benches       41.55       12.76
 whole `signoff run`, with sar_core                 49.09       14.43
 whole `signoff run`, sar_core's kick at X          45.71       13.23
+whole `signoff run`, weight bench on sar_core      52.39       14.89
 =================================================  ==========  ==========
 
-The drc, lvs and pex rows of sar_dac and the weight bench rows were measured on 2026-12-24 with
-``signoff run signoff/sar_core.toml --only CHECK`` and ``signoff sim``; the trimmed bridge and the
-switches change no count there. The hold, settle and sample rows are ngspice runs, on 2026-12-25, of the decks that
+The drc, lvs and pex rows of sar_dac were measured on 2026-12-24 with
+``signoff run signoff/sar_core.toml --only CHECK``. The weight bench rows are ``signoff sim
+signoff/sar_core.toml dnl --corner tt --samples N`` on 2026-12-26, with the bench on the extracted
+sar_core. The hold, settle and sample rows are ngspice runs, on 2026-12-25, of the decks that
 ``signoff run`` wrote for each corner (build/signoff/sar_core/spec/BENCH/CORNER/run.sp), one after
 another, so their wall time equals their CPU time. The noise row is from ``signoff sim
 signoff/sar_core.toml noise``, the preamp row from ``signoff sim signoff/sar_core.toml preamp``,
@@ -65,7 +67,10 @@ check took 223 s and its faults check 541 s, of which az_switch_open reruns the 
 offset row. The run with sar_core is the same command on commit 728f918; its spec check took 261 s
 and its faults check 603 s, in which each fault's `make views` now draws sar_core too. The last run,
 on commit 71ec989, has the kick bench on two extracted sar_core (two passes of the first bit cycle)
-and sar_core's ports on its edge; its spec check took 245 s and its faults check 548 s. The offset
+and sar_core's ports on its edge; its spec check took 245 s and its faults check 548 s. The run
+with the weight bench on sar_core is the same command on 2026-12-26 on the working tree after
+commit 61bf85b, with the VSS plate under X's strap; its spec check took 263 s and its faults check
+630 s. The offset
 row is ``signoff sim signoff/sar_core.toml comparator --samples 50`` and the decisions row ``signoff
 sim signoff/sar_core.toml decisions --corner tt``, both on 2026-12-25; the decisions bench's other
 four corners were not timed apart, and they are part of the whole run's figure. The power row is

@@ -206,12 +206,12 @@ trim.
      - serious
      - The trim is tuned on sar_dac alone, while in sar_core Y also carries the off purge switch
        and its wiring, about +0.14 LSB at every main carry.
-     - ``dolcap parasitics sar`` runs an AC bench (benches/sar_core/offcap.sp) on the extracted
-       sar_switches with every switch open and adds its capacitance on X and Y to Cp_X and Cp_Y
-       before the trim. The weight bench still reads sar_dac alone and is held to the prediction
-       without the switches.
-     - designs/sar_core/parasitics.json (switches section), tests/test_parasitics.py. Open for the
-       core's own wiring: row cell:sar_core.
+     - ``dolcap parasitics sar`` reads the extraction of sar_core, which holds the switches'
+       wiring, and runs an AC bench (benches/sar_core/offcap.sp) on the extracted sar_switches
+       with every switch open; the trim adds that capacitance less the cell's wiring, the
+       junctions, to Cp_X and Cp_Y. The weight bench runs on the extracted sar_core.
+     - designs/sar_core/parasitics.json (switches section), tests/test_parasitics.py,
+       tests/test_switches.py, the row dnl_yield.
 
 Sampling path findings
 ----------------------
@@ -650,8 +650,10 @@ named in doc/sar_core.rst, section sar_comparator.
 Assembled core findings
 -----------------------
 
-These came up while sar_core was drawn and run under the sequencer. The failing cases are runs of
-2026-12-25 on the working tree, not committed.
+These came up while sar_core was drawn and run under the sequencer. The failing cases of A1 to A3
+are runs of 2026-12-25 on the working tree, not committed; that of A4 is ``signoff sim
+signoff/sar_core.toml dnl --corner tt --samples 100`` on 2026-12-26 with the weight bench on
+sar_core, before the plate was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -685,6 +687,11 @@ These came up while sar_core was drawn and run under the sequencer. The failing 
        runs to 0 or 4095 instead.
      - The test asserts the far end and that it differs from the right code.
      - tests/test_sequencer.py, test_a_comparator_of_the_wrong_sense_is_caught.
+   * - A4
+     - serious
+     - X's strap in sar_core coupled each main bit line to X alike; dnl_yield missed at tt.
+     - A VSS met3 plate shields the main buses; the trim reads sar_core's extraction.
+     - The row dnl_yield; tests/test_corelayout.py.
 
 8T buffer
 ---------

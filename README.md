@@ -25,11 +25,11 @@ alone, `make views` writes the schematics, symbols and layout scripts from the c
 designs/sar_core/sizing.json into build/designs/ and builds build/netlists/ and build/gds/ from
 there; it also writes the sequencer's phases from sizing.json into build/rtl/ and compiles
 rtl/sar_seq.v there. `make extract` writes signoff's extraction to build/extracted/, which some tests read, and
-`make parasitics` reads Cp_X, Cp_Y and the X-to-Y capacitance from it into
-designs/sar_core/parasitics.json. `make size` sizes the unit, trims the bridge against those
+`make parasitics` reads Cp_X, Cp_Y and the X-to-Y capacitance of the assembled sar_core from it
+into designs/sar_core/parasitics.json. `make size` sizes the unit, trims the bridge against those
 parasitics, and draws, extracts and reads them again until the bridge width settles.
-The parasitics include the capacitance that the extracted sar_switches adds to X and Y with every
-switch open. `make check-layout` checks the built GDS of sar_dac: each bit's centroid, the closed
+The trim adds the junctions of sar_switches on X and Y, the capacitance that the extracted cell adds
+with every switch open less its own wiring, which sar_core's extraction holds already. `make check-layout` checks the built GDS of sar_dac: each bit's centroid, the closed
 dummy rings, the absence of X/Y edges, and the bridge width of the GDS and the netlist against
 sizing.json.
 
