@@ -47,7 +47,7 @@ class Plan:
     shapes: list = field(default_factory=list)     # (layer, box)
     labels: list = field(default_factory=list)     # (name, layer, box)
     grids: dict = field(default_factory=dict)      # name -> (columns, rows, origin, centre, sheet, tracks, skirts)
-    lines: list = field(default_factory=list)      # (bit, layer, box): the bit lines' buses, tracks and exits
+    lines: list = field(default_factory=list)      # (bit, layer, box): the bit lines' buses and exits
     boundary: tuple = (0, 0, 0, 0)
 
     def add(self, layer, box):
@@ -150,7 +150,6 @@ def plan_dac(sizing, rules):
             plan.lines.append((bit, "m2", bus_box))
             for x, track_top in tracks:
                 plan.add("m1", (x - TRACK_WIDTH / 2, bus_box[1], x + TRACK_WIDTH / 2, track_top))
-                plan.lines.append((bit, "m1", (x - TRACK_WIDTH / 2, bus_box[1], x + TRACK_WIDTH / 2, track_top)))
                 plan.add("via", (x - VIA1 / 2, bus_box[1] + 0.07, x + VIA1 / 2, bus_box[1] + 0.07 + VIA1))
             plan.add("via2", (exit_x + 0.06, bus_box[1] + 0.06, exit_x + 0.06 + VIA2, bus_box[1] + 0.06 + VIA2))
             stubs.append((bit, exit_x, bus_box[3]))
