@@ -94,10 +94,10 @@ voltages were swept it took 1.41 CPU minutes and 0.72 minutes of wall time.
 `.ci/run` on a clean clone of commit 5252160, with the weight bench on sar_core and the VSS plate
 under X's strap, CI=true and the Python environment installed from PyPI, took 20.9 minutes of wall
 time and 61.3 CPU minutes here (/usr/bin/time), and ended SIGNOFF OPEN for both configurations,
-with 903 tests passed and 2 listed misses (xfail); about 31 CPU minutes is what 2 cores would take
-at the least. `.ci/run` on a clean clone of commit c4ccefa, with sar_core drawn, its offset, decisions, power and
-kick benches and the az_switch_open fault, CI=true and the Python environment installed from PyPI,
-took 17.9 minutes of wall time and 53.1 CPU minutes here (/usr/bin/time), and ended SIGNOFF OPEN for
+with 903 tests passed and 2 listed misses (xfail). Half its CPU minutes, about 31, is what 2 cores
+would take at the least, within the 45. `.ci/run` on a clean clone of commit c4ccefa, with sar_core
+drawn, its offset, decisions, power and kick benches and the az_switch_open fault, CI=true and the
+Python environment installed from PyPI, took 17.9 minutes of wall time and 53.1 CPU minutes here (/usr/bin/time), and ended SIGNOFF OPEN for
 both configurations, with 885 tests passed and 2 listed misses (xfail). Half its CPU minutes, about
 27, is what 2 cores would take at the least, within the 45. `.ci/run` on a clean clone of commit
 878f436, with the chain minimum, CI=true and the Python environment installed from PyPI, took 10.3
