@@ -9,6 +9,7 @@ import numpy as np
 from dolcap import cells, extracted, noisebench
 
 CELL = "sar_switches"
+CORE = "sar_core"
 BITS = [f"D{index}" for index in range(11, -1, -1)]
 CONTROLS = [f"B{index}" for index in range(11, -1, -1)]
 PORTS = ["X", "Y", *BITS, "XC", "VIN", "VCM", "VREFP", "VREFN", "SAMP", "RST", "CONV", *CONTROLS, "VDD", "VSS"]
@@ -113,19 +114,23 @@ def capacitance_matrix(figures):
 
 
 def with_switches(figures):
-    """The figures with the junctions that sar_switches adds to X and Y, where they have been measured.
+    """The figures with what sar_switches adds to X and Y, where it has been measured.
 
-    The figures are read from sar_core's extraction, which holds the wiring of sar_switches already, so
-    only the off capacitance less the cell's own wiring on the node is added.
+    An extraction of sar_core holds the wiring of sar_switches already, so on its figures only the
+    junctions are added, the off capacitance less the cell's own wiring on the node; on an extraction
+    of sar_dac alone the whole off capacitance is.
     """
     extra = figures.get("switches")
     if not extra:
         return figures
-    missing = [key for key in ("off_x_ff", "off_y_ff", "wiring_x_ff", "wiring_y_ff") if key not in extra]
+    core = figures.get("cell") == CORE
+    keys = ["off_x_ff", "off_y_ff"] + (["wiring_x_ff", "wiring_y_ff"] if core else [])
+    missing = [key for key in keys if key not in extra]
     if missing:
         raise SwitchError(f"parasitics: switches: no {missing[0]}")
-    return {**figures, "cp_x_ff": figures["cp_x_ff"] + extra["off_x_ff"] - extra["wiring_x_ff"],
-            "cp_y_ff": figures["cp_y_ff"] + extra["off_y_ff"] - extra["wiring_y_ff"]}
+    held_x, held_y = (extra["wiring_x_ff"], extra["wiring_y_ff"]) if core else (0.0, 0.0)
+    return {**figures, "cp_x_ff": figures["cp_x_ff"] + extra["off_x_ff"] - held_x,
+            "cp_y_ff": figures["cp_y_ff"] + extra["off_y_ff"] - held_y}
 
 
 def off_wiring(netlist):

@@ -222,19 +222,29 @@ def test_missing_extraction_names_the_file(tmp_path):
 
 # off capacitance: the junctions that the extraction of sar_core does not hold
 
-def test_with_switches_adds_the_off_capacitance_less_the_cells_wiring():
+def test_with_switches_adds_the_off_capacitance_less_the_cells_wiring_on_sar_core():
     extra = {"off_x_ff": 6.5, "off_y_ff": 1.6, "wiring_x_ff": 4.9, "wiring_y_ff": 1.3}
-    added = switches.with_switches({**figures(), "cp_x_ff": 39.0, "cp_y_ff": 14.0, "switches": extra})
+    added = switches.with_switches({**figures(), "cell": "sar_core", "cp_x_ff": 39.0, "cp_y_ff": 14.0,
+                                    "switches": extra})
     assert added["cp_x_ff"] == pytest.approx(39.0 + 1.6)
     assert added["cp_y_ff"] == pytest.approx(14.0 + 0.3)
 
 
-@pytest.mark.parametrize("key", ["off_x_ff", "wiring_x_ff", "wiring_y_ff"])
-def test_with_switches_without_a_figure_fails(key):
+def test_with_switches_adds_the_whole_off_capacitance_on_sar_dac_alone():
+    extra = {"off_x_ff": 6.5, "off_y_ff": 1.6}
+    added = switches.with_switches({**figures(), "cell": "sar_dac", "cp_x_ff": 32.0, "cp_y_ff": 12.0,
+                                    "switches": extra})
+    assert added["cp_x_ff"] == pytest.approx(32.0 + 6.5)
+    assert added["cp_y_ff"] == pytest.approx(12.0 + 1.6)
+
+
+@pytest.mark.parametrize("cell, key", [("sar_core", "off_x_ff"), ("sar_core", "wiring_x_ff"),
+                                       ("sar_core", "wiring_y_ff"), ("sar_dac", "off_y_ff")])
+def test_with_switches_without_a_figure_fails(cell, key):
     extra = {"off_x_ff": 6.5, "off_y_ff": 1.6, "wiring_x_ff": 4.9, "wiring_y_ff": 1.3}
     extra.pop(key)
     with pytest.raises(switches.SwitchError, match=f"switches: no {key}"):
-        switches.with_switches({**figures(), "switches": extra})
+        switches.with_switches({**figures(), "cell": cell, "switches": extra})
 
 
 def test_off_wiring_sums_every_capacitor_on_the_node(tmp_path):

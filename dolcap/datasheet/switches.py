@@ -245,9 +245,13 @@ def switch_section(sizing_path, report_path, runs="build/signoff/sar_core/spec",
     dac = capdac.make_dac(capdac.combined_law(facts), UnitCell.from_rules(sizing["unit"]["w_um"], facts.rules),
                           facts.m4_m3_overlap.value)
     bare = sar.predict_extracted(dac, figures, sizing["specification"], after["c_xy_ff"])
+    try:
+        attached = switches.with_switches(figures)
+    except switches.SwitchError as error:
+        raise DatasheetError(f"{parasitics_path}: {error}") from None
     carry_rows = [
-        ["Cp_X, X to VSS and the sub bit lines", f"{cp_x:.3f}", f"{cp_x + off_x - wiring_x:.3f}", "fF"],
-        ["Cp_Y, Y to VSS and the main bit lines", f"{cp_y:.3f}", f"{cp_y + off_y - wiring_y:.3f}", "fF"],
+        ["Cp_X, X to VSS and the sub bit lines", f"{cp_x:.3f}", f"{attached['cp_x_ff']:.3f}", "fF"],
+        ["Cp_Y, Y to VSS and the main bit lines", f"{cp_y:.3f}", f"{attached['cp_y_ff']:.3f}", "fF"],
         ["sub-DAC weight", f"{bare['sub_dac_weight']:.6f}", f"{after['sub_dac_weight']:.6f}", ""],
         ["DNL at the main carry, nominal", f"{bare['main_carry_dnl_lsb']:+.3f}",
          f"{after['main_carry_dnl_lsb']:+.3f}", "LSB"],

@@ -29,7 +29,8 @@ rtl/sar_seq.v there. `make extract` writes signoff's extraction to build/extract
 into designs/sar_core/parasitics.json. `make size` sizes the unit, trims the bridge against those
 parasitics, and draws, extracts and reads them again until the bridge width settles.
 The trim adds the junctions of sar_switches on X and Y, the capacitance that the extracted cell adds
-with every switch open less its own wiring, which sar_core's extraction holds already. `make check-layout` checks the built GDS of sar_dac: each bit's centroid, the closed
+with every switch open less its own wiring, which sar_core's extraction holds already.
+`make check-layout` checks the built GDS of sar_dac: each bit's centroid, the closed
 dummy rings, the absence of X/Y edges, and the bridge width of the GDS and the netlist against
 sizing.json.
 
